@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# Makefile: set-up, benches and tests of lanepll
+# ----------------------------------------------------------------------------
+PYTHON        ?= python3
+export PDK_ROOT ?= /opt/pdk
+export PDK     = ihp-sg13g2
+
+.PHONY: setup cosim tables loop vco unit signoff test svaricap slice settle-transistors
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $@
+
+cosim: setup
+	$(PYTHON) -m lanepll.cosim
+
+tables: setup
+	$(PYTHON) -m lanepll.tables --header-dir build/headers
+
+# ----------------------------------------------------------------------------
+# Main job: the closed loop at the typical corner
+# ----------------------------------------------------------------------------
+loop: cosim
+	signoff sim signoff/lanepll.toml loop --corner tt
+
+vco: setup
+	signoff sim signoff/lanepll.toml vco --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests: unit tests, then the whole sign-off
+# ----------------------------------------------------------------------------
+unit: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run signoff/lanepll.toml
+
+test: unit signoff
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------------
+# The kit's accumulation varactor stops a transient above 50 C; the log is the
+# record that the varactor note names.
+svaricap: setup
+	mkdir -p build/svaricap
+	$(PYTHON) -c "from pathlib import Path; from lanepll import tables; tables.write_headers(Path('build/svaricap'))"
+	cd build/svaricap && SPICE_USERINIT_DIR=. ngspice -b ../../bench/svaricap_hot.cir > svaricap.log 2>&1; \
+	    echo "ngspice exit $$?"; grep -iE "error|abort|too small|length" svaricap.log | head -5
+
+slice: cosim
+	$(PYTHON) -m lanepll.loop --slice slow
+
+settle-transistors: cosim
+	$(PYTHON) -m lanepll.loop --whole tt

@@ -1,0 +1,88 @@
+// ----------------------------------------------------------------------------
+// behav_div.sv: behavioural multi-modulus divider with its modulator
+// ----------------------------------------------------------------------------
+`timescale 1ps / 1fs
+
+module behav_div #(
+    parameter int LATENCY = 1
+) (
+    input  logic [2:0] port_in,
+    output logic [4:0] port_out
+);
+
+    // d_cosim maps one input and one output vector, MSB first:
+    // port_in = {vco, ref, reset_n}, port_out = {div, P[3:0]}.
+    //
+    // LATENCY counts the output edges between the edge that retimes P and
+    // the edge that starts the cycle using it. The default of 1 gives the
+    // rule of the transistor divider, where a value retimed on one output
+    // edge sets the cycle that starts at the next one.
+
+    // ------------------------------------------------------------------------
+    // Reset value of N
+    // ------------------------------------------------------------------------
+    localparam logic [4:0]  N_INT    = 5'd26;
+    localparam logic [23:0] FRACTION = 24'd11184811;   // round(2/3 * 2^24)
+
+    logic       vco_clock;
+    logic       ref_clock;
+    logic       reset_n;
+    logic [4:0] modulus;
+    logic [3:0] p;
+
+    assign vco_clock = port_in[2];
+    assign ref_clock = port_in[1];
+    assign reset_n   = port_in[0];
+
+    // ------------------------------------------------------------------------
+    // Modulator
+    // ------------------------------------------------------------------------
+    mash modulator (
+        .clock    (ref_clock),
+        .reset_n  (reset_n),
+        .n_int    (N_INT),
+        .fraction (FRACTION),
+        .offset   (),
+        .modulus  (modulus)
+    );
+
+    assign p = modulus[3:0];
+
+    // ------------------------------------------------------------------------
+    // Counter
+    // ------------------------------------------------------------------------
+    // The output edge is the register update on the VCO edge that completes
+    // the count, with no delay, because the bridge after it carries the
+    // delay of the divider.
+    localparam int STAGES = LATENCY > 0 ? LATENCY : 1;
+
+    logic [3:0] retimed [STAGES];
+    logic [4:0] in_force;
+    logic [4:0] next_modulus;
+    logic [4:0] count;
+    logic       div;
+
+    assign next_modulus = LATENCY > 0 ? {1'b1, retimed[STAGES-1]} : {1'b1, p};
+
+    always_ff @(posedge vco_clock or negedge reset_n)
+        if (!reset_n) begin
+            foreach (retimed[stage]) retimed[stage] <= N_INT[3:0];
+            in_force <= N_INT;
+            count    <= '0;
+            div      <= 1'b0;
+        end else if (count == in_force - 5'd1) begin
+            retimed[0] <= p;
+            for (int stage = 1; stage < STAGES; stage++)
+                retimed[stage] <= retimed[stage-1];
+            in_force <= next_modulus;
+            count    <= '0;
+            div      <= 1'b1;
+        end else begin
+            count <= count + 5'd1;
+            if (count + 5'd1 == {1'b0, in_force[4:1]})
+                div <= 1'b0;
+        end
+
+    assign port_out = {div, p};
+
+endmodule

@@ -1,0 +1,71 @@
+Divider design failures
+=======================
+
+PMOS bulk on vss in the first cell
+----------------------------------
+
+The first netlist of div23cml drew 34 mA at tt. The two CMOS input inverters
+had their PMOS bulk tied to vss, which forward-biases the source junction. The
+bulk now goes to vdd (those inverters were later removed altogether).
+
+Latch input on an unconnected net
+---------------------------------
+
+The first CML cell divided by 4 in both modes. Latch 1 took its f input from a
+net name that no device drove, so it only followed the hold pair. The input
+was reconnected to the latch 2 output, and the cell then divided by 2 and 3.
+
+One-sided gates against a reference stall at slow
+-------------------------------------------------
+
+The NOR and AND gates were first built as one-sided pairs against vref, half a
+swing below vdd. At slow, with a sine clock, the cell settled into a state of
+about 0.1 V swing in which the low level sat next to vref and no latch could
+decide. Every gate is now a differential pair with a series switch, and one
+override transistor that takes the tail when the gating input is low, so vref
+was dropped.
+
+No headroom for higher current density
+--------------------------------------
+
+Raising the latch current to 400 and 500 uA with the same devices, and later
+raising vck to 0.88 V, stopped the cell at slow (1.14 V, 125 C). The data pair
+Vgs and the clock switch left the tail in triode, so the swing collapsed.
+The cell stays at 300 uA a latch with vck near 0.8 V, and the data and hold
+devices were widened to about 25 uA/um so their Vgs stays low.
+
+Modulus loop longer than two input periods
+------------------------------------------
+
+The chain divided by 33 instead of 31 at tt and 4 GHz. The modout of the
+first TSPC cell must reach the first cell within two input periods of the
+falling edge of its output, and the path took about 510 ps (AC-coupled
+converter with a cross-coupled restore stage, two modout buffers and an input
+inverter in the CML cell). The converter was reduced to two inversions, a CML
+buffer now doubles its input swing, the latch stage in the TSPC cell drives
+modout directly, and the CML cell gates modin without an inverter. The loop is
+now about 320 ps from the CML output at slow, and slow fails from 4.6 GHz.
+
+Mirror-loaded converter at the fast corner
+------------------------------------------
+
+A differential pair with a PMOS mirror load replaced the AC-coupled converter
+for speed. At fast its output idled below the trip point of the next inverter,
+so ck1 swung only to 0.42 V and the chain stopped. The converter went back to
+an AC-coupled inverter held at its own trip point, which does not depend on
+levels.
+
+Operating point of the whole divider
+------------------------------------
+
+Transient runs of the complete mmd failed in the operating point with a time
+step too small at vbn, depending on corner and sizes. The bistable latches
+leave the solver without a unique start. Decks now set rshunt=1e7 and a
+nodeset of 0.6 V on vbn, which converged at every corner tried.
+
+Ratio measure out of interval
+-----------------------------
+
+The first bench run printed ratio31 as failed, because the last measured edge
+fell after the end of the run. The stop time now leaves three and a half
+periods of the divide-by-31 cycle after the measurement starts.

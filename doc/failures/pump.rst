@@ -1,0 +1,58 @@
+Detector, pump and filter: design failures
+==========================================
+
+Reset delay far too long
+------------------------
+
+The first reset delay used four inverters with 0.5 um channels and gave a
+minimum up/dn pulse of 870 ps at tt. The kit flop alone needs about 280 ps from
+RESET_B to Q, so the chain only has to add about 150 ps. Minimum-length stages
+give 160 ps and a minimum pulse of 510 ps.
+
+Skew between up and upb
+-----------------------
+
+Taking upb from Q_N put 50 ps between the up and upb edges. Q_N leads Q on a
+clock edge and lags it on reset, so no fixed delay matches both. Both phases
+are now taken from Q, with an always-on pass gate in place of one inverter,
+which leaves 3 ps on the rising edge and 29 ps on the falling edge.
+
+Down current lost at the bottom of the window
+---------------------------------------------
+
+With 0.5 um sources and a 0.16 V drop across the reference resistor, the
+source drains sat at 0.12 V. The down current fell by 2.4 % at vlo - 50 mV and
+the mismatch reached 2.4 %. The drop was raised to 0.2 V, the sources were
+lengthened to 1 um and the cascodes to 1 um (NMOS), which keeps the DC mismatch
+within 1 % from 0.35 V to 0.87 V at every corner.
+
+Dump node sagging under pulses
+------------------------------
+
+In the first transient testbench the pump delivered 10 to 25 % less charge than
+its DC current. Two single-stage amplifiers with 40 uA tails drove dump, but a
+steady phase error draws Icp times the error over the period from dump, and
+dump fell 150 mV below out. Every time a switch pair flipped, ns or ps moved by
+that difference and the charge went to out. A 20 uA source into dump now
+cancels the offset current's share in lock, a two-stage follower holds the mean
+difference under 2 mV, and 10 pF on dump limits the step within a pulse. The
+remaining error is the ratio of the ns and ps capacitance to the dump
+capacitance, about 1 %.
+
+Switches below the cascodes
+---------------------------
+
+Moving the switches below the cascodes kept ns and ps still, but each cascode
+then turned off between pulses. About 1.5 pF of cascode gate capacitance had to
+be recharged at every pulse, and the subthreshold tails took more than 20
+reference cycles to reach a periodic state. The switches were put back above
+the cascodes.
+
+Pulse widths differ between testbench copies
+--------------------------------------------
+
+The testbench first took Iup as the charge difference between the leading and
+in-phase copies divided by the set phase. The reset NAND's delay depends on
+which input arrives last, so the up pulse grew by 491 ps for a 500 ps step and
+the down pulse shifted by 17 ps. That read as 2 % of false mismatch. The
+testbench now measures both widths in every copy and solves for Iup and Idn.

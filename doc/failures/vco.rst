@@ -1,0 +1,101 @@
+VCO failures
+============
+
+Tank resonated near 11 GHz
+--------------------------
+
+The first tank held only the varactor and the bank (70 fF differential with
+every bit off), and the QVCO ran at 10.8 GHz on a 1.2 nH coil that needs
+1.09 to 1.58 pF. The bank now carries a fixed differential MIM and the
+varactor was enlarged, which moved band 0 to the top of the range.
+
+Switched bank Q of 27
+---------------------
+
+With 16 um for the bank LSB switch, the on-state Q of the bank was 27 at
+4 GHz, against the 40 that is required. The switch widths were doubled
+(32 um for the LSB, scaled like the MIMs), which gives an on-state Q of 54
+at tt for about 50 fF more off-state capacitance.
+
+No start at the slow corner
+---------------------------
+
+With the switch gates DC-coupled to the opposite tank node, the pair ran at
+an overdrive of nearly vdd and gave only 0.5 mS of negative conductance per
+mA. Band 15 at Vlo did not start at slow even at 10 mA, because the coil Q
+falls to 9 at 125 C with rcoil at 1.1. The switch gates are now AC-coupled
+and biased from a replica at low overdrive, and the coil width went from 12 um
+to 16 um (Q of 16 at 3.75 GHz, tt). Band 15 now starts at slow.
+
+Transient stopped at the fast corner
+------------------------------------
+
+At -40 C the transient stopped with "Timestep too small" on the tuning
+source branch within the first nanoseconds. The bench now feeds vtune through
+100 ohm and sets xmu=0.4, which keeps trapezoidal integration but damps its
+ringing on that node.
+
+Initial conditions drove the coil
+---------------------------------
+
+A first start used .ic to put the two tank nodes 0.2 V apart. The operating
+point then forced 150 mA through the coil, which is a short at DC, and the
+start was violent. A 100 ps current kick across the tank replaced it.
+
+Kvco of 117 MHz/V
+-----------------
+
+With 72 um of varactor per side, band 0 tuned by only 42 MHz over the window
+at tt, because the tank swing of about 0.75 V smears the C-V curve across
+more than the window. The varactor width was raised until band 8 tuned at
+about 280 MHz/V at tt.
+
+No start at slow with a wide varactor
+-------------------------------------
+
+A single varactor instance of w=240u, ng=120 did not let band 0 start at slow
+with vtune at Vlo. In RF mode the kit's model adds a fixed gate resistance
+(rgo, 40 ohm) to each instance, so the wide device put about 200 ohm of
+parallel loss on the tank. The varactor is now 45 parallel instances of
+w=4u (m=45), which leaves about 2 kohm for varactor and bank together at Vlo.
+
+Bank range short by a quarter
+-----------------------------
+
+The bank covered 3.79 to 4.47 GHz at tt, although its small-signal step was
+27 fF. In the running oscillator the bank moved the tank by only 340 fF over
+the 15 codes, because the off-state junction capacitance of the switches
+grows with the swing. The MIMs and switches were scaled up by 1.37 and the
+fixed MIM reduced to keep band 0 at the top of the range.
+
+Filter coil tuned to the fundamental
+------------------------------------
+
+The first filter coil of 2 nH was sized for a guessed 80 fF at the common
+source node. The node holds about 0.7 pF (the two coupling devices' sources),
+so the coil resonated at 4.3 GHz instead of near 8 GHz. It is now 0.6 nH
+(7.3 GHz with the node at its DC bias). With the filter in place the core
+current rose from 14.8 mA to 17.5 mA at tt, because the swing grew.
+
+Tank swing over the junction rating (open)
+------------------------------------------
+
+The kit rates the drain-bulk and source-bulk junctions at 1.6 V for both lv
+and hv NMOS (VDB_MAX, VSB_MAX in the model cards). The switch drains sit on
+the tank, whose DC level is vdd, so the single-ended amplitude must stay under
+0.34 V at the fast corner. The tail-less core is limited by the supply, not by
+its current, and peaks near 2 V at tt. Start-up at slow needs about three
+times the current that a 0.34 V amplitude at fast would allow, because the
+coil Q moves from 9 (slow) to 22 (fast). The hv devices would only raise the
+gate ratings. An amplitude control that acts on the replica bias, or a tail
+device, is needed to meet the device stress row.
+
+Q ahead of I at band 15
+-----------------------
+
+The two cores are identical, so nothing in the first core set the sign of the
+quadrature. A tt transient started with Q kicked 60 ps before I settled with
+Q leading by 91 degrees at band 15 (3.65 GHz), while band 0 fell back to I
+first. A 75 ohm rppd in series with each coupling gate now delays the
+coupling drive, and the same Q-first starts settle with Q lagging I by
+90.0 degrees (band 15) and 90.5 degrees (band 0).

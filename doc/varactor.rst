@@ -1,0 +1,66 @@
+=====================
+lanepll QVCO varactor
+=====================
+
+1 Design
+========
+
+Each tank is tuned by a pair of inversion-mode MOS varactors. Every device is
+an sg13_lv_nmos in the kit's RF mode (rfmode=1) with source and drain tied to
+vtune and the body on vss. The gate of each device is AC-coupled to one tank
+node through a cap_cmim and is held at vbias through a 20 kohm rppd. The gate
+therefore sits at vbias while the tank stays at vdd, and the device sees
+Vgs = vbias - vtune. A higher vtune leaves less inversion charge, so the
+capacitance falls and Kvco is positive.
+
+The kit's RF model places a fixed gate resistance (rgo of 40 ohm) in every
+instance whatever its width. A single wide device (w=240u, ng=120) loaded the
+tank with about 200 ohm at Vlo. The varactor is therefore built as 45 parallel
+devices of w=4u, l=0.25u, ng=2 (m=45), which raises the parallel resistance of
+the tank with varactor and bank from 210 ohm to about 2 kohm at Vlo.
+
+The cells of the varactor are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Instance
+     - Device
+     - Reason
+   * - xca, xcb
+     - cap_cmim 55 um x 55 um (4.5 pF)
+     - AC coupling, about 5 times the device's Cmax
+   * - xra, xrb
+     - rppd w=0.5u l=40u (20 kohm)
+     - gate bias with a light tank load
+   * - xmva, xmvb
+     - sg13_lv_nmos w=4u l=0.25u ng=2 m=45, rfmode=1
+     - tuning capacitance, many instances for Q
+
+2 Bias
+======
+
+The bias block makes vbias from its resistor ladder as a fixed fraction of
+vdd. The varactor needs vbias = 0.83 vdd. This puts the steep part of the
+large-signal C-V curve inside the tuning window (Vlo = 0.35 vdd to
+Vhi = 0.65 vdd) at every corner, because both the window and vbias follow
+vdd and the device threshold moves by less than the window width.
+
+3 Measured tuning
+=================
+
+The figures below come from lanepll/vco.py (schematic, first cut) with the
+full QVCO, its buffers and the bias block.
+
+4 The kit's accumulation varactor
+=================================
+
+The kit's accumulation device, sg13_hv_svaricap, would be the natural choice.
+The testbench bench/svaricap_hot.cir drives a pair of svaricap gates with a
+4 GHz differential sine at 125 C. Its transient stops at the initial time
+point (0 s, one data row) with the message "Timestep too small; initial
+timepoint: trouble with xvar:dsubw-instance d.xvar.dsubw". The same deck at
+27 C runs to its 2 ns end (1008 points). The device cannot be simulated at the
+hot end of the range, so the lv NMOS in RF mode stands in until the kit's model
+can serve.

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# cosim.py: builds the d_cosim libraries with Verilator
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "cosim"
+
+# ----------------------------------------------------------------------------
+# Libraries
+# ----------------------------------------------------------------------------
+# name: (top module, sources with the top last, Verilator parameters)
+LIBRARIES = {
+    "loop_logic": ("loop_logic", ["rtl/mash.sv", "rtl/loop_logic.sv"], []),
+    "behav_div":  ("behav_div",  ["rtl/mash.sv", "bench/behav_div.sv"], []),
+}
+
+FAILED = re.compile(r"^%Error|^\s*error:|Error \d+$|Can not find|are required", re.M)
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def behav_div_variant(latency):
+    """Library name and entry for a divider with another modulus latency."""
+    name = f"behav_div_latency{latency}"
+    return name, ("behav_div", ["rtl/mash.sv", "bench/behav_div.sv"], [f"-GLATENCY={latency}"])
+
+
+def clean_environment():
+    # Make reads CXXFLAGS and friends from the environment. They are dropped
+    # so that no host-tuned flag (-march=native) reaches the build.
+    environment = dict(os.environ)
+    for variable in ("CFLAGS", "CXXFLAGS", "CPPFLAGS", "LDFLAGS", "OPT", "OPT_FAST", "OPT_GLOBAL"):
+        environment.pop(variable, None)
+    return environment
+
+
+def build(name, top, sources, parameters, output=OUTPUT):
+    """Run ngspice's vlnggen script on one top; returns the library path."""
+    for tool in ("ngspice", "verilator", "c++"):
+        if shutil.which(tool) is None:
+            raise BuildError(f"{tool} is not on PATH")
+
+    # vlnggen names the library after the first argument ending in .v, so the
+    # top is linked in under that name. Verilator still reads it as
+    # SystemVerilog, and its file name warning is off because the link's name
+    # need not match the module's.
+    folder = output / f"{name}.build"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    paths = [str(ROOT / source) for source in sources[:-1]]
+    (folder / f"{name}.v").symlink_to(ROOT / sources[-1])
+    paths.append(f"{name}.v")
+
+    library = output / f"{name}.so"
+    library.unlink(missing_ok=True)
+    command = ["ngspice", "vlnggen", "--", "--top-module", top, "-Wall",
+               "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL", "-Wno-DECLFILENAME", *parameters, *paths]
+    log = folder / "build.log"
+    with open(log, "w") as out:
+        done = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
+                              stderr=subprocess.STDOUT, env=clean_environment())
+    text = log.read_text(errors="replace")
+
+    # vlnggen quits with status 0 when Verilator or the compiler fails, so the
+    # log and the library itself are checked as well.
+    built = folder / f"{name}.so"
+    if done.returncode != 0 or (bad := FAILED.search(text)) or not built.exists():
+        reason = bad.group(0).strip() if done.returncode == 0 and bad else f"exit {done.returncode}"
+        if not built.exists():
+            reason += ", no library written"
+        raise BuildError(f"{name}: build failed ({reason}), see {log}")
+    if "-march=native" in text:
+        raise BuildError(f"{name}: -march=native reached the compiler, see {log}")
+
+    shutil.copy2(built, library)
+    return library
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the d_cosim libraries into build/cosim")
+    parser.add_argument("names", nargs="*", help="libraries to build (default: all)")
+    parser.add_argument("--latency", type=int, action="append", default=[],
+                        help="also build behav_div with this modulus latency")
+    parser.add_argument("--output", type=Path, default=OUTPUT)
+    options = parser.parse_args(argv)
+
+    libraries = dict(LIBRARIES)
+    for latency in options.latency:
+        name, entry = behav_div_variant(latency)
+        libraries[name] = entry
+    names = options.names or list(libraries)
+    unknown = [name for name in names if name not in libraries]
+    if unknown:
+        parser.error(f"unknown library: {', '.join(unknown)}")
+
+    options.output.mkdir(parents=True, exist_ok=True)
+    try:
+        for name in names:
+            top, sources, parameters = libraries[name]
+            print(f"cosim: {build(name, top, sources, parameters, options.output.resolve())}")
+    except BuildError as error:
+        print(f"cosim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------------------
+* varactor.sp: AC-coupled inversion-mode MOS varactor pair
+* ----------------------------------------------------------------------------
+
+.subckt varactor a b vtune vbias vss
+
+* ---- coupling capacitors ----------------------------------------------------
+xca  a   ga  cap_cmim w=55u l=55u                  $ about 5x Cmax
+xcb  b   gb  cap_cmim w=55u l=55u                  $ matches xca
+
+* ---- gate bias --------------------------------------------------------------
+xra  ga  vbias  vss  rppd w=0.5u l=40u              $ 20 kohm, light tank load
+xrb  gb  vbias  vss  rppd w=0.5u l=40u              $ matches xra
+
+* ---- varactors, source and drain on vtune --------------------------------------
+* The kit's RF model puts a fixed gate resistance (rgo) in each instance, so
+* the varactor is many small parallel devices (m) to keep its Q.
+xmva vtune ga vtune vss sg13_lv_nmos w=4u l=0.25u ng=2 m=45 rfmode=1 $ Kvco
+xmvb vtune gb vtune vss sg13_lv_nmos w=4u l=0.25u ng=2 m=45 rfmode=1 $ matches xmva
+
+.ends varactor
