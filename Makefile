@@ -5,7 +5,7 @@ PYTHON        ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK     = ihp-sg13g2
 
-.PHONY: setup cosim tables loop vco unit signoff test svaricap slice settle-transistors
+.PHONY: setup cosim tables loop vco unit signoff test svaricap slice settle-transistors bring-up plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -60,3 +60,11 @@ slice: cosim
 
 settle-transistors: cosim
 	$(PYTHON) -m lanepll.loop --whole tt
+
+# One swap of the bring-up: BLOCKS=refbuf,pfd (empty: every block a model)
+bring-up: cosim
+	$(PYTHON) -m lanepll.loop --bring-up "$(BLOCKS)" tt
+
+# Datasheet plots from the last whole run (build/signoff/lanepll)
+plots: setup
+	$(PYTHON) -m lanepll.plots build/signoff/lanepll

@@ -18,16 +18,12 @@ module behav_div #(
     // rule of the transistor divider, where a value retimed on one output
     // edge sets the cycle that starts at the next one.
 
-    // ------------------------------------------------------------------------
-    // Reset value of N
-    // ------------------------------------------------------------------------
-    localparam logic [4:0]  N_INT    = 5'd26;
-    localparam logic [23:0] FRACTION = 24'd11184811;   // round(2/3 * 2^24)
+    // The counter restarts from the modulator's reset value of N.
+    localparam logic [4:0] N_INT = 5'd26;
 
     logic       vco_clock;
     logic       ref_clock;
     logic       reset_n;
-    logic [4:0] modulus;
     logic [3:0] p;
 
     assign vco_clock = port_in[2];
@@ -35,18 +31,12 @@ module behav_div #(
     assign reset_n   = port_in[0];
 
     // ------------------------------------------------------------------------
-    // Modulator
+    // Modulator, as in the loop runs
     // ------------------------------------------------------------------------
-    mash modulator (
-        .clock    (ref_clock),
-        .reset_n  (reset_n),
-        .n_int    (N_INT),
-        .fraction (FRACTION),
-        .offset   (),
-        .modulus  (modulus)
+    loop_logic modulator (
+        .port_in  ({ref_clock, reset_n}),
+        .port_out (p)
     );
-
-    assign p = modulus[3:0];
 
     // ------------------------------------------------------------------------
     // Counter

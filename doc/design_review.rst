@@ -128,3 +128,66 @@ stands on the pending list (signoff/pending).
      - Time a 20 ns slice at slow; use the two-run form above 30 minutes.
      - Slice timing recorded in the loop note; the loop bench takes the
        two-run form.
+
+2 Cases from the second review
+==============================
+
+A second reading of the plan and the specification, with nothing simulated, gave
+the cases below. Each was checked by the shortest run that shows it where the part
+exists; the rule for a part not built yet is carried on the pending list with the
+part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Two identical cores with one crossed coupling can run with Q at +90
+       or -90 degrees, and eight starts at one code cannot show which. A
+       transient at tt started Q-first settled with Q leading I by 91
+       degrees at band 15 (band 0 returned to I first), so the case held.
+     - serious
+     - 75 ohm in series with each coupling gate gives the coupling path a
+       defined phase lag that leaves only the I-first mode stable: Q-first
+       starts then settle with Q lagging by 90.0 degrees (band 15) and
+       90.5 degrees (band 0).
+     - Hand transients at tt, codes 0 and 15, from I-first and Q-first
+       starts. The start-up bench with mismatch, supply ramps and Q-first
+       starts at codes 0 and 15 is not built yet (row iq_order pending).
+   * - S2
+     - N written after reset has no defined sequence: a write during the
+       band search mixes two targets, a write in lock needs more tuning
+       than the window holds, and separate N_int and fraction fields let
+       the loop see a wrong ratio for a while.
+     - serious
+     - N_int and the fraction are buffered, one commit write loads both,
+       clears lock and restarts from the band search.
+     - Not built yet (registers and sequencer); the rule stands with the
+       registers on the pending list, with logic-bench cases for a write
+       during the search and in lock.
+   * - S3
+     - At slow with a top frequency of 4.12 GHz and N = 27.33 the search
+       correctly ends at the top code with the count about 2 off, sets
+       cal_fail and stops, although the closed loop would lock with vtune
+       near 0.66 V.
+     - serious
+     - At an end code, cal_fail only when the count error exceeds the
+       band's half-width from vmid; otherwise the loop closes. Model cold
+       starts at 3.9 and 4.1 GHz as well as 4.0 GHz.
+     - Not built yet (band search, model); the rule stands with the band
+       search on the pending list.
+   * - S4
+     - A bank step onto an end code leaves vtune above vhi for about
+       100 ns while the 2 MHz loop pulls it in, which meets the lock
+       detector's end-code condition and raises a false loss of lock.
+     - moderate
+     - The lock detector's end-code condition takes the tracker's 2 us
+       wait and 16-sample filter. Temperature ramps at 3.9 and 4.1 GHz as
+       well as 4.0 GHz.
+     - Not built yet (lock detector, tracker, model ramp); the rule stands
+       with the lock detector on the pending list.

@@ -17,20 +17,25 @@ corner's netlist of every leaf block.
    counter with the modulator in d_cosim (bench/behav_div.sv), retiming its
    modulus on its own output edge as the transistor divider does. The run starts
    with the preset vtune that gives 4.0 GHz on the fit, the divider aligned 0.5 ns
-   behind the lock offset (reference leading), and runs 540 reference cycles.
+   behind the lock offset (reference leading), and runs 480 reference cycles.
    It gives freq_error_ppm and phase_drift_ps, both taken from the oscillator's
    edges against the ideal N f_ref edge train (lanepll/phase.py).
 2. The transistor run. Every block is transistors (spice/lanepll.sp), the modulator
    runs in d_cosim and drives the retime flops. The oscillator starts from a small
-   initial tank current with vtune preset, and runs with the pump off until the
-   divider is running. The reference then takes a phase jump that leaves it
-   leading the divider by the lock offset plus or minus 0.5 ns, and the pump is
-   enabled just after the next divider edge, when the detector is idle. Ten
-   reference cycles follow. count_errors counts divider cycles whose number of VCO
-   cycles (zero crossings of I minus Ib) differs from 16 + P read on the retime
-   flops. sign_errors counts the runs (one a step sign) whose net pump charge
-   over the ten cycles, taken from the filter's capacitor voltages, has the wrong
-   sign.
+   initial tank current with band and vtune preset, and runs with the pump off
+   until the divider runs on the modulator's pattern. A burst of nine reference
+   cycles at 2 ns while the oscillator starts takes the modulator through its
+   reset pipeline, so that no reset moduli reach the compared cycles. A short
+   first run finds the divider edges. In the second run, identical up to that
+   point, the reference takes a phase jump that leaves it leading the divider by
+   the nominal lock offset plus 0.5 ns, and the pump is enabled 0.2 ns after the
+   divider edge before it, when the detector is idle. Ten reference cycles
+   follow. count_errors counts divider cycles whose number of VCO cycles (zero
+   crossings of I minus Ib) differs from 16 + P read on the retime flops just
+   before the cycle starts. sign_errors is 1 when the net pump charge over the ten
+   cycles, taken from the filter's capacitor voltages, does not have the sign of
+   the phase error that the run started from (measured against the settling
+   run's lock offset).
 
 The settling run fails the bench when vtune leaves vlo..vhi from loop closure to
 the end of the run. The band code is a constant of the testbench in both runs.
@@ -43,9 +48,99 @@ The settling run was first closed with every block as a behavioural stand-in
 time, keeping the loop locked at each swap. The figures below are from those runs
 at tt on the schematic, with a fixed 250 MHz/V oscillator fit.
 
-BRINGUP_TABLE
+Each row below is one settling run at tt (schematic, 540 reference cycles), made
+with the block set shown as transistors and every other block a stand-in, which is
+what ``make bring-up BLOCKS=...`` runs. They were made while the blocks were being
+designed and were not repeated after the last changes (vbias moved to 0.83 vdd,
+pump enable turned into current steering); the loop bench's own settling run
+(section 1) is the current figure. Times are wall seconds on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor blocks
+     - freq_error_ppm
+     - phase_drift_ps
+     - Lock offset (ns)
+     - Wall time (s)
+   * - none
+     - 0.60
+     - 0.08
+     - 0.68
+     - 25
+   * - refbuf
+     - 1.15
+     - 0.02
+     - 0.74
+     - 56
+   * - bias
+     - 0.26
+     - 0.22
+     - 0.68
+     - 167
+   * - lpf
+     - 2.28
+     - 0.91
+     - 0.68
+     - 55
+   * - cp, earlier revision
+     - 28.1
+     - 6.94
+     - 0.73
+     - 534
+   * - cp
+     - 0.13
+     - 0.22
+     - 0.69
+     - 774
+   * - pfd
+     - 0.74
+     - 0.04
+     - 0.67
+     - 779
+   * - refbuf, bias, pfd, cp, lpf, varactor (loop bench, fitted oscillator)
+     - 0.96
+     - 0.13
+     - 0.80
+     - about 1,800
+
+The earlier pump revision is the one failure of the bring-up (doc/failures/loop.rst).
+
 
 3 CPU time of the whole transistor deck
 =======================================
 
-SLICE_TEXT
+A 20 ns slice of the whole transistor deck (spice/lanepll.sp with the modulator
+in d_cosim, every block as transistors: 398 device instances in the project's blocks
+and the detector's standard cells) was timed at slow with ``make slice`` before the
+loop bench was wired into CI. The machine was shared with other runs, so the times
+are high rather than low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Simulated
+     - Time points
+     - Rejected
+     - Iterations
+     - CPU time (s)
+   * - slow
+     - 20 ns
+     - 5,931
+     - 142
+     - 19,691
+     - 292, of which about 60 for the operating point
+   * - tt (same deck by hand)
+     - 20 ns
+     - 20,274
+     - not recorded
+     - not recorded
+     - 373
+
+The slow slice gives about 12 s of CPU a simulated nanosecond after the operating
+point, so a settling run of 480 reference cycles (3.2 us) would take about 11 hours
+a corner at slow, and more at tt, against the 30 minutes allowed. The loop bench
+therefore takes the two-run form of section 1, and the whole-transistor settling
+run is kept as ``make settle-transistors``. That target has not been run, so no
+figure of it is recorded.

@@ -51,7 +51,41 @@ vdd and the device threshold moves by less than the window width.
 =================
 
 The figures below come from lanepll/vco.py (schematic, first cut) with the
-full QVCO, its buffers and the bias block.
+full QVCO, its buffers and the bias block, with vbias at 0.83 vdd. Kvco is
+the slope between Vlo and Vhi of the band that holds 4.0 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 17 17
+
+   * - Corner
+     - Band for 4.0 GHz
+     - vtune (V)
+     - Kvco (MHz/V)
+     - Slope Vlo to Vmid (MHz/V)
+     - Slope Vmid to Vhi (MHz/V)
+   * - tt
+     - 7
+     - 0.62
+     - 328
+     - 325
+     - 331
+   * - slow
+     - 6
+     - 0.53
+     - 495
+     - 538
+     - 451
+   * - fast
+     - 7
+     - 0.53
+     - 269
+     - 268
+     - 270
+
+Kvco falls from band 0 to band 15 because the varactor is a smaller share of
+the tank capacitance as bank bits are switched in (tt: 526 MHz/V at band 0,
+202 MHz/V at band 15).
 
 4 The kit's accumulation varactor
 =================================

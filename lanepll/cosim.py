@@ -18,7 +18,7 @@ OUTPUT = ROOT / "build" / "cosim"
 # name: (top module, sources with the top last, Verilator parameters)
 LIBRARIES = {
     "loop_logic": ("loop_logic", ["rtl/mash.sv", "rtl/loop_logic.sv"], []),
-    "behav_div":  ("behav_div",  ["rtl/mash.sv", "bench/behav_div.sv"], []),
+    "behav_div":  ("behav_div",  ["rtl/mash.sv", "rtl/loop_logic.sv", "bench/behav_div.sv"], []),
 }
 
 FAILED = re.compile(r"^%Error|^\s*error:|Error \d+$|Can not find|are required", re.M)
@@ -31,7 +31,7 @@ class BuildError(RuntimeError):
 def behav_div_variant(latency):
     """Library name and entry for a divider with another modulus latency."""
     name = f"behav_div_latency{latency}"
-    return name, ("behav_div", ["rtl/mash.sv", "bench/behav_div.sv"], [f"-GLATENCY={latency}"])
+    return name, ("behav_div", ["rtl/mash.sv", "rtl/loop_logic.sv", "bench/behav_div.sv"], [f"-GLATENCY={latency}"])
 
 
 def clean_environment():

@@ -19,26 +19,28 @@ T_VCO = 1 / (RATIO * F_REF)
 STEP = 0.5e-9
 EDGE = 150e-12
 OFFSET_CURRENT = 20e-6
-PUMP_CURRENT = 200e-6
-NOMINAL_LAG = OFFSET_CURRENT / PUMP_CURRENT / F_REF
+PUMP_STEP = 50e-6
+PUMP_CODE = 4
+DESIGN_GAIN = 200e-6 * 250e6
 COSIM = Path(os.environ.get("LANEPLL_COSIM", sim.ROOT / "build" / "cosim"))
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Blocks that the settling run takes as transistors; the rest are models.
 SETTLING_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "bias", "varactor")
-SETTLE_CYCLES = 540
+SETTLE_CYCLES = 480
 ALIGN_CYCLES = 40
 ALIGN_ATTEMPTS = 6
 ALIGN_TOLERANCE = 20e-12
 FIRST_EDGE = 3e-9
-GATE = 25e-9
+GATE = 60e-9
 # Inner filter nodes preset with vcp and vtune
 LPF_INNER = "v(xlpf.c1)={0:.6f}"
 TRANSISTOR_CYCLES = 10
 SETTLE_WINDOW = 75
-LEVELS = ("qvco", "mmd", "lanepll")
-REF_START = 1e-9
-READY_CYCLES = 4.5
+BURST_PERIOD = 2e-9
+BURST_CYCLES = 9
+REF_START = 20e-9
+READY_CYCLES = 2
 
 # Estimated wire loads between blocks
 WIRE = {"refo": 20e-15, "divo": 15e-15, "up": 5e-15, "dn": 5e-15, "upb": 5e-15,
@@ -60,10 +62,33 @@ def reference_edges(start, cycles):
 def reference_pwl(edges, vdd):
     """A 0-to-vdd square wave with straight 150 ps edges centred on the given rising mid-points."""
     points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + T_REF / 2
+    for rise, following in zip(edges, [*edges[1:], edges[-1] + T_REF]):
+        fall = rise + min(T_REF, following - rise) / 2
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
+
+
+# ----------------------------------------------------------------------------
+# Pump code
+# ----------------------------------------------------------------------------
+def kvco(fit):
+    """Gain of the fitted band across the tuning window (second to fourth point), in Hz/V."""
+    vtunes, freqs = fit
+    return (freqs[3] - freqs[1]) / (vtunes[3] - vtunes[1])
+
+
+def pump_code(kvco):
+    """Pump code that keeps Icp times Kvco at its design value (200 uA at 250 MHz/V, a 2 MHz loop)."""
+    return int(min(7, max(1, round(DESIGN_GAIN / (PUMP_STEP * kvco)))))
+
+
+def nominal_lag(code):
+    """Divider lag behind the reference in lock, from the offset current."""
+    return OFFSET_CURRENT / (PUMP_STEP * code) / F_REF
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vic{bit} ic{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(3))
 
 
 # ----------------------------------------------------------------------------
@@ -77,7 +102,7 @@ def wires(nets):
     return "\n".join(f"xw_{net} {net} 0 cparasitic c={WIRE[net]:.3g}" for net in nets)
 
 
-def settling_deck(header, netlist, fit, vdd, timing, stop, transistors):
+def settling_deck(header, netlist, fit, vdd, timing, stop, transistors, code=PUMP_CODE):
     """Deck of the settling run; fit is (vtune points, frequencies) of the preset band."""
     vtunes, freqs = fit
     control = " ".join(f"{value:.6g}" for value in vtunes)
@@ -96,9 +121,7 @@ vref refsrc 0 pwl({reference_pwl(edges, vdd)})
 rref refsrc refin 50
 ven en 0 {enable}
 vpreset preset 0 0
-vic2 ic2 0 {vdd}
-vic1 ic1 0 0
-vic0 ic0 0 0
+{code_sources(code, vdd)}
 vrst rst 0 pwl(0 0 1n 0 1.01n {vdd})
 vgate gate 0 pwl(0 0 {timing['gate']:.6e} 0 {timing['gate'] + 1e-12:.6e} {vdd})
 
@@ -144,18 +167,19 @@ wrdata vtune.txt v(vtune) v(vlo) v(vhi)
 
 
 def event_edges(path, rising=True):
-    """Rising (or falling) event times of one digital node printed by eprint."""
+    """Rising (or falling) transitions of one digital node printed by eprint."""
     path = Path(path)
     if not path.exists():
         raise LoopError(f"{path} was not written")
-    times = []
+    times, level = [], None
     for line in path.read_text().splitlines():
         words = line.split()
         if len(words) == 2 and words[0][:1].isdigit():
             state = words[1][:1]
             if state in "01":
-                if (state == "1") == rising:
+                if level is not None and state != level and (state == "1") == rising:
                     times.append(float(words[0]))
+                level = state
             elif state not in "uUxXzZ":
                 raise LoopError(f"{path}: unreadable state {words[1]!r}")
     if len(times) < 2:
@@ -180,15 +204,15 @@ def lags(divider, first, last):
     return numpy.where(lag > T_REF / 2, lag - T_REF, lag)
 
 
-def align(header, netlist, fit, vdd, folder, transistors):
+def align(header, netlist, fit, vdd, folder, transistors, code):
     """Gate time and oscillator phase that put the divider edges the lock offset plus the step behind the reference."""
-    target = NOMINAL_LAG + STEP
+    target = nominal_lag(code) + STEP
     timing = {"gate": GATE, "phase": 0.0, "enable": 0.0}
     tried = []
     for attempt in range(ALIGN_ATTEMPTS):
         probe = folder / f"align{attempt}"
         probe.mkdir(parents=True, exist_ok=True)
-        sim.run(settling_deck(header, netlist, fit, vdd, timing, ALIGN_CYCLES * T_REF, transistors), probe, "align")
+        sim.run(settling_deck(header, netlist, fit, vdd, timing, ALIGN_CYCLES * T_REF, transistors, code), probe, "align")
         divider = event_edges(probe / "div_edges.txt")
         lag = float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8)))
         tried.append((abs(lag - target), lag, dict(timing, first_divider=float(divider[0]))))
@@ -208,15 +232,15 @@ def align(header, netlist, fit, vdd, folder, transistors):
     return best, lag
 
 
-def settle(header, netlist, fit, vdd, folder, transistors=SETTLING_BLOCKS):
+def settle(header, netlist, fit, vdd, folder, transistors=SETTLING_BLOCKS, code=PUMP_CODE):
     """Preset, step and settle; returns the figures of the settling run."""
     folder.mkdir(parents=True, exist_ok=True)
-    timing, lag = align(header, netlist, fit, vdd, folder, transistors)
+    timing, lag = align(header, netlist, fit, vdd, folder, transistors, code)
 
     # Loop closes just after the first divider edge, when the detector is idle
     timing["enable"] = timing["first_divider"] + 1e-9
     stop = FIRST_EDGE + SETTLE_CYCLES * T_REF + T_REF / 4
-    sim.run(settling_deck(header, netlist, fit, vdd, timing, stop, transistors), folder, "settle")
+    sim.run(settling_deck(header, netlist, fit, vdd, timing, stop, transistors, code), folder, "settle")
     window_check(folder, vdd, timing["enable"])
     vco_edges = event_edges(folder / "vco_edges.txt")
     divider = event_edges(folder / "div_edges.txt")
@@ -232,7 +256,7 @@ def settle(header, netlist, fit, vdd, folder, transistors=SETTLING_BLOCKS):
 # ----------------------------------------------------------------------------
 # Transistor run: every block as transistors, started in lock, ten cycles
 # ----------------------------------------------------------------------------
-def transistor_deck(header, netlist, vdd, band, vtune, edges, enable, stop):
+def transistor_deck(header, netlist, vdd, band, vtune, edges, enable, stop, code=PUMP_CODE):
     """The whole analog deck with the modulator in d_cosim; the pump closes the loop at enable."""
     bits = "\n".join(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(4))
     return f"""lanepll transistor run
@@ -246,9 +270,7 @@ rref refsrc ref 50
 vbias_en bias_en 0 {vdd}
 vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 10e-12:.6e} {vdd})
 vpreset preset 0 0
-vic2 ic2 0 {vdd}
-vic1 ic1 0 0
-vic0 ic0 0 0
+{code_sources(code, vdd)}
 vrst rst 0 pwl(0 0 0.5n 0 0.51n {vdd})
 {bits}
 
@@ -268,9 +290,9 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 .model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:g} input_load=1e-15
 + t_rise=50e-12 t_fall=50e-12)
 
-* The divider's latches have no easy operating point: a 1 Gohm shunt on
+* The divider's latches have no easy operating point: a 10 Mohm shunt on
 * every node and the tail bias guess let it converge.
-.option method=trap xmu=0.4 rshunt=1e9
+.option method=trap xmu=0.4 rshunt=1e7
 .nodeset v(xtop.vbn)=0.55
 
 * 20 mV on the I tank at the operating point drives a few mA through the
@@ -317,18 +339,22 @@ def pump_charge(filter_record, t_from, t_to):
     return sum(cap * (after - before) for cap, after, before in zip(FILTER_CAPS, end, start))
 
 
-def transistor_runs(header, netlist, vdd, band, vtune, lock_lag, folder, cycles=TRANSISTOR_CYCLES, steps=(1, -1)):
+def transistor_runs(header, netlist, vdd, band, vtune, code, folder, cycles=TRANSISTOR_CYCLES, steps=(1,)):
     """Pump off until the divider runs on the modulator, then a reference phase jump to the lock offset
     plus or minus the step and ten cycles of closed loop; one run a step sign."""
     folder.mkdir(parents=True, exist_ok=True)
-    edges = reference_edges(REF_START, 40)
+    # A burst of fast reference cycles while the oscillator starts takes the
+    # modulator through its reset pipeline, so the divider runs on its real
+    # pattern by the time the loop closes.
+    burst = 1e-9 + BURST_PERIOD * numpy.arange(BURST_CYCLES)
+    edges = numpy.concatenate([burst, reference_edges(REF_START, 40)])
 
     # Divider edges before the jump are the same in every run, since nothing
     # before it differs, so one short run finds them.
     probe = folder / "align"
     probe.mkdir(exist_ok=True)
     ready = REF_START + READY_CYCLES * T_REF
-    sim.run(transistor_deck(header, netlist, vdd, band, vtune, edges, 1.0, ready + 2 * T_REF), probe, "align")
+    sim.run(transistor_deck(header, netlist, vdd, band, vtune, edges, ready + 3 * T_REF, ready + 2 * T_REF, code), probe, "align")
     _, divider, _, _ = transistor_record(probe, vdd)
     after = divider[divider > ready]
     if len(after) < 2:
@@ -340,15 +366,15 @@ def transistor_runs(header, netlist, vdd, band, vtune, lock_lag, folder, cycles=
     def one(sign):
         run = folder / ("plus" if sign > 0 else "minus")
         run.mkdir(exist_ok=True)
-        lead = lock_lag + sign * STEP
+        lead = nominal_lag(code) + sign * STEP
         jumped = numpy.concatenate([edges[edges < before],
                                     reference_edges(first - lead, cycles + 2)])
-        sim.run(transistor_deck(header, netlist, vdd, band, vtune, jumped, enable, stop), run, "step")
+        sim.run(transistor_deck(header, netlist, vdd, band, vtune, jumped, enable, stop, code), run, "step")
         vco_edges, divider, codes, record = transistor_record(run, vdd)
         keep = (divider > before - 0.1e-9) & (divider < stop)
         window = divider[keep]
         errors = phase.count_errors(vco_edges, window, codes[keep][:-1])
-        initial = float(window[1] - (first - lead)) - lock_lag
+        initial = float(window[1] - (first - lead))
         charge = pump_charge(record, enable, stop - 0.6e-9)
         result = {"errors": errors, "charge": charge, "initial": initial, "sign": sign,
                   "cycles": len(window) - 1}
@@ -371,8 +397,18 @@ def loop_fit(header, netlist, folder, vdd):
 
     target = RATIO * F_REF
     mid = 0.5 * vdd
-    centres = vco.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], range(16))
-    band = int(numpy.argmin([abs(freq - target) for freq in centres]))
+    centres = {}
+
+    def measure(bands):
+        bands = [band for band in bands if band not in centres]
+        found = vco.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], bands)
+        centres.update(zip(bands, found))
+
+    # Frequency falls with the code: a coarse pass, then the codes around the crossing
+    measure((0, 5, 10, 15))
+    above = max([band for band, freq in centres.items() if freq >= target], default=0)
+    measure(range(above, min(above + 6, 16)))
+    band = min(centres, key=lambda code: abs(centres[code] - target))
     vtunes = [fraction * vdd for fraction in (0.30, 0.35, 0.50, 0.65, 0.70)]
     freqs = vco.tuning(header, netlist, folder, band, vtunes)
     if numpy.any(numpy.diff(freqs) <= 0):
@@ -385,19 +421,12 @@ def loop_fit(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def with_levels(netlist, folder):
-    """The leaf blocks and the levels above them (qvco, mmd, lanepll) as one file."""
-    path = folder / "blocks.sp"
-    levels = [f'.include "{sim.ROOT / "spice" / name}.sp"' for name in LEVELS]
-    path.write_text("\n".join([f'.include "{netlist}"', *levels, ""]))
-    return path
-
-
 def signs(runs, lock_lag):
-    """Runs whose net pump charge disagrees in sign with the phase error they started from."""
+    """Runs whose net pump charge disagrees in sign with the phase error they started from
+    (the divider's lag at the first compared edge less the lock offset)."""
     wrong = 0
     for run in runs:
-        initial = run["initial"] + NOMINAL_LAG - lock_lag
+        initial = run["initial"] - lock_lag
         if abs(initial) < 0.2e-9:
             raise LoopError(f"the {run['sign']:+d} step run started {initial * 1e12:.0f} ps from lock, too close to tell a sign")
         wrong += (run["charge"] > 0) != (initial > 0)
@@ -408,18 +437,20 @@ def main():
     header, netlist = sim.inputs()
     corner, vdd, _ = sim.corner()
     folder = sim.workdir("loop")
-    netlist = with_levels(netlist, folder)
+    netlist = sim.with_levels(netlist, folder)
     band, fit = loop_fit(header, netlist, folder / "fit", vdd)
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
+    code = pump_code(kvco(fit))
 
     # Both runs at once: the transistor run takes the nominal lock offset and
     # its sign test is referred to the settling run's measured one.
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, header, netlist, fit, vdd, folder / "settle")
-        transistors = pool.submit(transistor_runs, header, netlist, vdd, band, vtune, NOMINAL_LAG, folder / "transistors")
+        settling = pool.submit(settle, header, netlist, fit, vdd, folder / "settle", SETTLING_BLOCKS, code)
+        transistors = pool.submit(transistor_runs, header, netlist, vdd, band, vtune, code, folder / "transistors")
         figures, runs = settling.result(), transistors.result()
 
-    print(f"note: band {band}, vtune {vtune:.4f} V for 4.0 GHz, lock offset {figures['lock_lag_ns']:.3f} ns (settling run)")
+    print(f"note: band {band}, vtune {vtune:.4f} V for 4.0 GHz, Kvco {kvco(fit) / 1e6:.0f} MHz/V, pump code {code} (fit)")
+    print(f"note: lock offset {figures['lock_lag_ns']:.3f} ns (settling run)")
     for run in runs:
         print(f"note: step {run['sign']:+d}: {run['cycles']} divider cycles, charge {run['charge'] * 1e15:.1f} fC (transistor run)")
     print(f"freq_error_ppm = {figures['freq_error_ppm']:.4g}")
@@ -449,13 +480,13 @@ def slice_timing(corner="slow", length=20e-9):
     """CPU time of a slice of the whole transistor deck, for the extrapolation of a settling run."""
     header, netlist, folder = hand_inputs(corner)
     vdd = tables.header_vdd(header)
-    netlist = with_levels(netlist, folder)
+    netlist = sim.with_levels(netlist, folder)
     edges = reference_edges(REF_START, int(length / T_REF) + 2)
-    deck = transistor_deck(header, netlist, vdd, 7, 0.5 * vdd, edges, length, length)
+    deck = transistor_deck(header, netlist, vdd, 7, 0.5 * vdd, edges, 2 * length, length)
     deck = deck.replace(".control\nset num_threads=1\nrun\n", ".control\nset num_threads=1\nrun\nrusage all\n")
     text = sim.run(deck, folder, "slice")
     for key in ("Transient timepoints", "Rejected timepoints", "Transient iterations", "Total analysis time"):
-        found = re.search(rf"{key}\s*=\s*(\S+)", text.split("rusage all")[-1] if "rusage all" in text else text)
+        found = re.search(rf"{key}(?: \(seconds\))?\s*=\s*(\S+)", text)
         print(f"{key}: {found.group(1) if found else 'not found'}")
 
 
@@ -463,18 +494,34 @@ def whole_settle(corner="tt"):
     """The settling run on transistors alone: hours a corner, so it is a make target."""
     header, netlist, folder = hand_inputs(corner)
     vdd = tables.header_vdd(header)
-    netlist = with_levels(netlist, folder)
+    netlist = sim.with_levels(netlist, folder)
     band, fit = loop_fit(header, netlist, folder / "fit", vdd)
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
-    run, = transistor_runs(header, netlist, vdd, band, vtune, NOMINAL_LAG, folder / "whole", SETTLE_CYCLES, (1,))
+    run, = transistor_runs(header, netlist, vdd, band, vtune, pump_code(kvco(fit)), folder / "whole", SETTLE_CYCLES, (1,))
     print(f"whole-transistor settle at {corner}: freq_error_ppm {run['freq_error_ppm']:.4g}, "
           f"phase_drift_ps {run['phase_drift_ps']:.4g}, count_errors {run['errors']}")
+
+
+def bring_up(blocks="", corner="tt"):
+    """Settling run with only the named blocks as transistors and a fixed 250 MHz/V oscillator."""
+    header, netlist, folder = hand_inputs(corner)
+    vdd = tables.header_vdd(header)
+    chosen = tuple(name for name in blocks.split(",") if name)
+    unknown = [name for name in chosen if name not in SETTLING_BLOCKS]
+    if unknown:
+        raise LoopError(f"not a block of the settling run: {', '.join(unknown)}")
+    fit = ([0.3 * vdd, 0.5 * vdd, 0.7 * vdd], [RATIO * F_REF + (fraction - 0.5) * vdd * 250e6 for fraction in (0.3, 0.5, 0.7)])
+    figures = settle(header, netlist, fit, vdd, folder / ("bringup_" + ("_".join(chosen) or "models")), chosen)
+    print(f"bring-up at {corner} with {', '.join(chosen) or 'models only'}: freq_error_ppm {figures['freq_error_ppm']:.3g}, "
+          f"phase_drift_ps {figures['phase_drift_ps']:.3g}, lock offset {figures['lock_lag_ns']:.3f} ns")
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--slice"]:
             sys.exit(slice_timing(*sys.argv[2:3]))
+        if sys.argv[1:2] == ["--bring-up"]:
+            sys.exit(bring_up(*sys.argv[2:4]))
         if sys.argv[1:2] == ["--whole"]:
             sys.exit(whole_settle(*sys.argv[2:3]))
         sys.exit(main())

@@ -73,3 +73,11 @@ def wrdata(path, columns):
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SimError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
     return data[:, 0], data[:, 1::2]
+
+
+def with_levels(netlist, folder, levels=("qvco", "mmd", "lanepll")):
+    """The leaf blocks of the signoff netlist and the levels above them, as one file to include."""
+    path = Path(folder) / "blocks.sp"
+    lines = [f'.include "{netlist}"', *(f'.include "{ROOT / "spice" / name}.sp"' for name in levels)]
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -210,15 +210,15 @@ def parallel(task, jobs):
         pool.shutdown(wait=True, cancel_futures=True)
 
 
-def stressed_devices(netlist):
-    cells = subcircuits(Path(netlist).read_text())
+def stressed_devices(*paths):
+    cells = subcircuits("\n".join(Path(path).read_text() for path in paths))
     top = {"qvco": ("xvco", ["ip", "in", "qp", "qn", "vtune", "vbias", "b0", "b1", "b2", "b3", "vdd", "0"]),
            "outbuf": ("xoi", ["ip", "in", "oip", "oin", "vbn", "vddb", "0"]),
            "divbuf": ("xdi", ["ip", "in", "dip", "din", "vbn", "vddb", "0"])}
     found = []
     for cell in STRESSED:
         if cell not in cells:
-            raise sim.SimError(f"{netlist}: no subcircuit {cell}")
+            raise sim.SimError(f"no subcircuit {cell} in {', '.join(map(str, paths))}")
         name, nodes = top[cell]
         found.extend(transistors(cells, cell, name, nodes))
     return found
@@ -228,9 +228,10 @@ def main():
     header, netlist = sim.inputs()
     corner, vdd, _ = sim.corner()
     folder = sim.workdir("vco")
+    devices = stressed_devices(netlist, sim.ROOT / "spice" / "qvco.sp")
+    netlist = sim.with_levels(netlist, folder, ("qvco",))
     low, mid, high = (fraction * vdd for fraction in WINDOW)
     vtunes = [low - EDGE, low, mid, high, high + EDGE]
-    devices = stressed_devices(netlist)
 
     jobs = [(band, vtune) for band in BANDS for vtune in vtunes]
     runs = parallel(lambda job: point(header, netlist, folder, *job, vdd, devices), jobs)

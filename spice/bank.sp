@@ -5,7 +5,7 @@
 .subckt bank a b b0 b1 b2 b3 vss
 
 * ---- fixed part --------------------------------------------------------------
-xcfix a    b   cap_cmim w=16.5u l=16.5u                  $ puts code 0 at 4.4 GHz
+xcfix a    b   cap_cmim w=16.5u l=16.5u                  $ sets the top of band 0
 
 * ---- bit 0 ------------------------------------------------------------------
 xca0  a    x0  cap_cmim w=7.9u l=7.9u                    $ unit step

@@ -76,7 +76,7 @@ xchi   vhi  vss cap_cmim w=36u l=36u
 * Varactor bias
 * ----------------------------------------------------------------------------
 * The tap is set by the ratio of these two lengths; keep their sum at 75.8 um.
-xrvb1  top   vbias vss rppd w=0.5u l=37.8u                  $ upper leg, less the header resistance
-xrvb2  vbias vss   vss rppd w=0.5u l=38u                    $ lower leg
+xrvb1  top   vbias vss rppd w=0.5u l=12.7u                  $ upper leg, less the header resistance
+xrvb2  vbias vss   vss rppd w=0.5u l=62.9u                  $ lower leg, 0.83 vdd for the varactor
 
 .ends bias

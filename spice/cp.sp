@@ -37,36 +37,21 @@ xpr0  pr0  psrc  vdd vdd sg13_lv_pmos w=10u l=0.5u  ng=2 m=2 $ two source units,
 * ----------------------------------------------------------------------------
 * Leg gate selection
 * ----------------------------------------------------------------------------
-* A leg that is off has its source gate tied to the rail. The cascodes stay
-* biased, so out is high impedance whenever en is low.
-xgn0a gm0  en   nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgn0b gn0  ic0  gm0  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgn0c gn0  enb  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
+* A leg that is off has its source gate tied to the rail. The legs stay
+* biased whatever en is, so the pump acts as soon as en rises; en steers the
+* current instead (below).
+xgn0b gn0  ic0  nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
 xgn0d gn0  icb0 vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
-xgn1a gm1  en   nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgn1b gn1  ic1  gm1  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgn1c gn1  enb  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
+xgn1b gn1  ic1  nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
 xgn1d gn1  icb1 vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
-xgn2a gm2  en   nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgn2b gn2  ic2  gm2  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgn2c gn2  enb  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
+xgn2b gn2  ic2  nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
 xgn2d gn2  icb2 vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
-xgnoa gno  en   nsrc vss sg13_lv_nmos w=1u l=0.13u ng=1  $ pass
-xgnoc gno  enb  vss  vss sg13_lv_nmos w=1u l=0.13u ng=1  $ clamp
-xgpoa gpo  enb  psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgpoc gpo  en   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
 
-xgp0a pm0  enb  psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgp0b gp0  icb0 pm0  vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgp0c gp0  en   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
+xgp0b gp0  icb0 psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
 xgp0d gp0  ic0  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
-xgp1a pm1  enb  psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgp1b gp1  icb1 pm1  vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgp1c gp1  en   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
+xgp1b gp1  icb1 psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
 xgp1d gp1  ic1  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
-xgp2a pm2  enb  psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgp2b gp2  icb2 pm2  vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
-xgp2c gp2  en   vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
+xgp2b gp2  icb2 psrc vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ pass
 xgp2d gp2  ic2  vdd  vdd sg13_lv_pmos w=1u l=0.13u ng=1  $ clamp
 
 * ----------------------------------------------------------------------------
@@ -90,24 +75,49 @@ xnc   ns   ibias nc  vss sg13_lv_nmos w=10u l=1u    ng=8 m=20 $ code 4 density, 
 xpc   ps   pcas  pc  vdd sg13_lv_pmos w=10u l=0.25u ng=4 m=20 $ code 4 density, small drain
 
 * ----------------------------------------------------------------------------
+* Enable gating
+* ----------------------------------------------------------------------------
+* en acts on the switch gates, not on the mirrors, so the pump acts from the
+* first pulse after en rises. With en low every current goes to dump and out
+* is high impedance. No switch is added in series, because the out-side PMOS
+* switch has little gate drive at low vtune.
+xnup  upbe up   nup  vss sg13_lv_nmos w=4u l=0.13u ng=2  $ nand up, en
+xnue  nup  en   vss  vss sg13_lv_nmos w=4u l=0.13u ng=2  $ nand up, en
+xpup  upbe up   vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ nand up, en
+xpue  upbe en   vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ nand up, en
+xiun  upe  upbe vss  vss sg13_lv_nmos w=2u l=0.13u ng=1  $ inverter
+xiup  upe  upbe vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ inverter
+
+xndn  dnbe dn   ndn  vss sg13_lv_nmos w=4u l=0.13u ng=2  $ nand dn, en
+xnde  ndn  en   vss  vss sg13_lv_nmos w=4u l=0.13u ng=2  $ nand dn, en
+xpdn  dnbe dn   vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ nand dn, en
+xpde  dnbe en   vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ nand dn, en
+xidn  dne  dnbe vss  vss sg13_lv_nmos w=2u l=0.13u ng=1  $ inverter
+xidp  dne  dnbe vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ inverter
+
+* ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
 * The switches sit above the cascodes, so only ns and ps move when the
-* current is steered, and only by the difference between out and dump.
-xsdo  out  dn   ns  vss sg13_lv_nmos w=8u  l=0.13u ng=2  $ 350 uA at 0.4 V gate drive
-xsdd  dump dnb  ns  vss sg13_lv_nmos w=8u  l=0.13u ng=2  $ matches xsdo
-xsuo  out  upb  ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ 350 uA at 0.4 V gate drive
-xsud  dump up   ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ matches xsuo
+* current is steered, and only by the difference between out and dump. upb
+* and dnb from the detector are not needed once en is folded in here.
+xsdo  out  dne  ns  vss sg13_lv_nmos w=8u  l=0.13u ng=2  $ 350 uA at 0.4 V gate drive
+xsdd  dump dnbe ns  vss sg13_lv_nmos w=8u  l=0.13u ng=2  $ matches xsdo
+xsuo  out  upbe ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ 350 uA at 0.4 V gate drive
+xsud  dump upe  ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ matches xsuo
 
 * ----------------------------------------------------------------------------
 * Offset current, 20 uA
 * ----------------------------------------------------------------------------
 * In lock the up pulse outlasts the down pulse by Ioff/Icp of a period, and
 * that charge is drawn from dump. An equal source into dump returns it, so
-* the replica amplifier carries no mean current in lock.
-xno0  no0  gno  vss vss sg13_lv_nmos w=10u l=1u ng=2 m=2   $ two units
-xno1  out  ibias no0 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=2  $ cascode
-xpo0  po0  gpo  vdd vdd sg13_lv_pmos w=10u l=0.5u  ng=2 m=2 $ two units
+* the replica amplifier carries no mean current in lock. With en low the sink
+* is steered to dump as well, where the source cancels it.
+xno0  no0  nsrc vss vss sg13_lv_nmos w=10u l=1u ng=2 m=2   $ two units
+xno1  no1  ibias no0 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=2  $ cascode
+xnoe  out  en   no1 vss sg13_lv_nmos w=2u l=0.13u ng=1      $ enable
+xnox  dump enb  no1 vss sg13_lv_nmos w=2u l=0.13u ng=1      $ disabled, to dump
+xpo0  po0  psrc vdd vdd sg13_lv_pmos w=10u l=0.5u  ng=2 m=2 $ two units
 xpo1  dump pcas po0 vdd sg13_lv_pmos w=10u l=0.25u ng=2 m=2 $ cascode
 
 * ----------------------------------------------------------------------------

@@ -18,7 +18,7 @@ xcvb vb    vss  cap_cmim w=7u l=7u                          $ 75 fF bypass
 * ---- pair and loads -----------------------------------------------------------
 xm1  outn  gp   tail vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ switches fully at 0.5 mA
 xm2  outp  gn   tail vss  sg13_lv_nmos w=8u l=0.13u ng=4    $ matches xm1
-xrlp vdd   outp vss  rppd w=1u l=1.92u                      $ 500 ohm, common mode vdd - 0.25 V
+xrlp vdd   outp vss  rppd w=1u l=1.92u                      $ about 570 ohm, common mode vdd - 0.25 V
 xrln vdd   outn vss  rppd w=1u l=1.92u                      $ matches xrlp
 
 * ---- tail, 10 units -----------------------------------------------------------

@@ -21,7 +21,7 @@ xcvb vb    vss  cap_cmim w=10u l=10u                        $ 150 fF bypass
 * ---- pair and loads -----------------------------------------------------------
 xm1  outn  gp   tail vss  sg13_lv_nmos w=24u l=0.13u ng=12  $ gain 3 at 1.5 mA
 xm2  outp  gn   tail vss  sg13_lv_nmos w=24u l=0.13u ng=12  $ matches xm1
-xrlp vdd   outp vss  rppd w=4u l=2.3u                       $ 150 ohm, edge into 100 fF
+xrlp vdd   outp vss  rppd w=4u l=2.3u                       $ about 165 ohm, edge into 100 fF
 xrln vdd   outn vss  rppd w=4u l=2.3u                       $ matches xrlp
 
 * ---- tail, 30 units -----------------------------------------------------------

@@ -88,7 +88,7 @@ def test_mash(tmp_path):
 def test_lint():
     require("verilator")
     for top, sources in (("loop_logic", ["rtl/mash.sv", "rtl/loop_logic.sv"]),
-                         ("behav_div", ["rtl/mash.sv", "bench/behav_div.sv"])):
+                         ("behav_div", ["rtl/mash.sv", "rtl/loop_logic.sv", "bench/behav_div.sv"])):
         done = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL",
                                "--top-module", top, *sources], capture_output=True, text=True, cwd=ROOT)
         assert done.returncode == 0, done.stdout + done.stderr
@@ -100,7 +100,7 @@ def test_lint():
 @pytest.mark.parametrize("latency", [0, 1, 2])
 def test_behav_div(tmp_path, latency):
     output = icarus(tmp_path, "behav_div_tb",
-                    [ROOT / "rtl/mash.sv", ROOT / "bench/behav_div.sv", RTL / "behav_div_tb.sv"],
+                    [ROOT / "rtl/mash.sv", ROOT / "rtl/loop_logic.sv", ROOT / "bench/behav_div.sv", RTL / "behav_div_tb.sv"],
                     defines=[f"-Pbehav_div_tb.LATENCY={latency}"])
     assert f"latency {latency}" in output
 

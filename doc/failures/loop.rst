@@ -51,3 +51,16 @@ VCO runs inside the loop bench lacked the qvco level
 The signoff netlist holds the leaf blocks only, so the oscillator fit failed with
 "unknown subckt qvco". The loop bench now writes one file that includes the leaf
 netlist and the levels above it (qvco, mmd, lanepll).
+
+Phase steps of one VCO period in the settling run (open)
+--------------------------------------------------------
+
+In the settling run at tt with pump code 3, the VCO phase against the ideal
+N f_ref phase stepped by about −250 ps, one VCO period, at 0.37, 1.4 and
+2.3 us, and the loop then pulled the divider back onto the reference. Such a
+step means that one divider cycle held one VCO cycle more than the modulator
+asked, so the behavioural divider or its d_cosim input handling is suspected,
+not the transistor blocks. The divider edges were about 1 ns behind the
+reference then, far from the modulator's update on the reference falling edge.
+The cause was not found. The settling figures at 480 cycles still met their
+rows at tt (16.3 ppm and 3.4 ps) in that run, with little margin.

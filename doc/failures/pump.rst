@@ -56,3 +56,21 @@ in-phase copies divided by the set phase. The reset NAND's delay depends on
 which input arrives last, so the up pulse grew by 491 ps for a 500 ps step and
 the down pulse shifted by 17 ps. That read as 2 % of false mismatch. The
 testbench now measures both widths in every copy and solves for Iup and Idn.
+
+Pump took about 100 ns to act after en rose
+-------------------------------------------
+
+The first cut disabled the pump by tying the legs' mirror gates to the rails,
+so en rising had to recharge several picofarads of mirror gate from the 20 uA
+reference. In the closed-loop transistor run at tt the up pulses after loop
+closure delivered a small part of their charge for the first tens of
+nanoseconds while the offset sink acted at once, and the net charge over ten
+cycles came out negative after a step that needed a positive one. The legs now
+stay biased whatever en is, and en is folded into the switch gates (a NAND and
+an inverter per side), so the pump acts from the first pulse after en rises. A
+first attempt put a static enable switch in series with each out-side switch.
+At slow the series PMOS left the up path too little gate drive at a vtune near
+0.55 V, the up current nearly vanished and vtune fell to 0.29 V within ten
+cycles, so the gating moved into the gates instead. The same edit removed a
+doubled instance name (xgp0b) that had put two pass devices in parallel in one
+leg.

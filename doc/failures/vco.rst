@@ -98,4 +98,16 @@ quadrature. A tt transient started with Q kicked 60 ps before I settled with
 Q leading by 91 degrees at band 15 (3.65 GHz), while band 0 fell back to I
 first. A 75 ohm rppd in series with each coupling gate now delays the
 coupling drive, and the same Q-first starts settle with Q lagging I by
-90.0 degrees (band 15) and 90.5 degrees (band 0).
+90.0 degrees (band 15) and 90.5 degrees (band 0). The lag costs current,
+because the coupling devices now conduct longer beside the switches. The QVCO
+with the bias block draws 25.5 to 28.5 mA at tt against 17 to 19 mA without
+the resistors, well over the 10 mA that its 12 mW budget allows (open).
+
+Output buffer edge at slow (open)
+---------------------------------
+
+Into 100 fF per side the output buffer gives 0.94 V differential with 37 ps
+20-80 % edges at tt (band 7). At slow, band 0 (4.46 GHz) gives 0.77 V and
+43 ps, over the 40 ps target, since the tail current and the pair's gm both
+drop at 125 C. A lower load resistor with a larger tail would fix the edge
+within the buffer budget.
