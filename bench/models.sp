@@ -61,7 +61,7 @@ c3 vtune vss 1p
 elo vlo vss vdd vss 0.35
 emid vmid vss vdd vss 0.50
 ehi vhi vss vdd vss 0.65
-ebias vbias vss vdd vss 0.50
+ebias vbias vss vdd vss 0.83
 ibp vdd ibp 20u
 ibn ibn vss 20u
 ivbn vdd vbn 100u

@@ -59,11 +59,15 @@ def reference_edges(start, cycles):
     return start + T_REF * numpy.arange(cycles)
 
 
-def reference_pwl(edges, vdd):
-    """A 0-to-vdd square wave with straight 150 ps edges centred on the given rising mid-points."""
+def reference_falls(edges):
+    """Falling mid-points: half the way to the next rising edge, at most half a period."""
+    return [rise + min(T_REF, following - rise) / 2 for rise, following in zip(edges, [*edges[1:], edges[-1] + T_REF])]
+
+
+def reference_pwl(edges, vdd, falls=None):
+    """A 0-to-vdd pulse train with straight 150 ps edges centred on the given mid-points."""
     points = [(0.0, 0.0)]
-    for rise, following in zip(edges, [*edges[1:], edges[-1] + T_REF]):
-        fall = rise + min(T_REF, following - rise) / 2
+    for rise, fall in zip(edges, reference_falls(edges) if falls is None else falls):
         points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
@@ -256,7 +260,7 @@ def settle(header, netlist, fit, vdd, folder, transistors=SETTLING_BLOCKS, code=
 # ----------------------------------------------------------------------------
 # Transistor run: every block as transistors, started in lock, ten cycles
 # ----------------------------------------------------------------------------
-def transistor_deck(header, netlist, vdd, band, vtune, edges, enable, stop, code=PUMP_CODE):
+def transistor_deck(header, netlist, vdd, band, vtune, edges, enable, stop, code=PUMP_CODE, falls=None):
     """The whole analog deck with the modulator in d_cosim; the pump closes the loop at enable."""
     bits = "\n".join(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(4))
     return f"""lanepll transistor run
@@ -265,7 +269,7 @@ def transistor_deck(header, netlist, vdd, band, vtune, edges, enable, stop, code
 .include "{STDCELLS}"
 
 vdd vdd 0 {vdd}
-vref refsrc 0 pwl({reference_pwl(edges, vdd)})
+vref refsrc 0 pwl({reference_pwl(edges, vdd, falls)})
 rref refsrc ref 50
 vbias_en bias_en 0 {vdd}
 vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 10e-12:.6e} {vdd})
@@ -339,6 +343,27 @@ def pump_charge(filter_record, t_from, t_to):
     return sum(cap * (after - before) for cap, after, before in zip(FILTER_CAPS, end, start))
 
 
+def jumped_reference(edges, before, start, cycles):
+    """Reference edges of the align run up to the divider edge before the jump, then a new train from start.
+
+    The detector must be idle after that divider edge. Where no reference edge
+    leads it by less than half a period, the divider led the reference before
+    the jump, so the edge would latch dn until the jumped reference came: a
+    reference edge is then put 0.3 ns ahead of it. Its falling edge lies between
+    the two retime samples, as the dropped reference edge's did, so the modulator
+    takes the same number of steps and the divider edges up to the jump stay as
+    the align run found them."""
+    falls = reference_falls(edges)
+    kept = edges < before
+    rises, kept_falls = list(edges[kept]), [fall for fall, keep in zip(falls, kept) if keep]
+    if not numpy.any((edges >= before - T_REF / 2) & (edges < before)):
+        rises.append(before - 0.3e-9)
+        kept_falls.append(before + 2.5e-9)
+        kept_falls[-2] = min(kept_falls[-2], before - 0.6e-9)
+    train = reference_edges(start, cycles)
+    return numpy.concatenate([rises, train]), [*kept_falls, *reference_falls(train)]
+
+
 def transistor_runs(header, netlist, vdd, band, vtune, code, folder, cycles=TRANSISTOR_CYCLES, steps=(1,)):
     """Pump off until the divider runs on the modulator, then a reference phase jump to the lock offset
     plus or minus the step and ten cycles of closed loop; one run a step sign."""
@@ -367,9 +392,8 @@ def transistor_runs(header, netlist, vdd, band, vtune, code, folder, cycles=TRAN
         run = folder / ("plus" if sign > 0 else "minus")
         run.mkdir(exist_ok=True)
         lead = nominal_lag(code) + sign * STEP
-        jumped = numpy.concatenate([edges[edges < before],
-                                    reference_edges(first - lead, cycles + 2)])
-        sim.run(transistor_deck(header, netlist, vdd, band, vtune, jumped, enable, stop, code), run, "step")
+        rises, falls = jumped_reference(edges, before, first - lead, cycles + 2)
+        sim.run(transistor_deck(header, netlist, vdd, band, vtune, rises, enable, stop, code, falls), run, "step")
         vco_edges, divider, codes, record = transistor_record(run, vdd)
         keep = (divider > before - 0.1e-9) & (divider < stop)
         window = divider[keep]

@@ -113,3 +113,34 @@ def test_kvco_of_fit_and_lock_offset():
     assert loop.kvco(fit) == pytest.approx(350e6)
     assert loop.nominal_lag(4) == pytest.approx(0.1 / 150e6)
     assert loop.nominal_lag(2) == pytest.approx(2 * loop.nominal_lag(4))
+
+
+# ----------------------------------------------------------------------------
+# Reference jump of the transistor run
+# ----------------------------------------------------------------------------
+def monotonic(rises, falls):
+    text = loop.reference_pwl(numpy.array(rises), 1.2, falls).split()
+    time = numpy.array(text[0::2], float)
+    return bool(numpy.all(numpy.diff(time) > 0))
+
+
+def test_jump_keeps_a_leading_reference_edge():
+    edges = loop.REF_START + loop.T_REF * numpy.arange(10)
+    before = edges[4] + 1.0e-9
+    rises, falls = loop.jumped_reference(edges, before, before + 5e-9, 3)
+    assert list(rises[:5]) == pytest.approx(list(edges[:5]))
+    assert falls[:5] == pytest.approx(loop.reference_falls(edges)[:5])
+    assert rises[5] == pytest.approx(before + 5e-9)
+    assert monotonic(rises, falls)
+
+
+@pytest.mark.parametrize("late", [1.0e-9, 3.0e-9, 3.2e-9])
+def test_jump_adds_an_edge_where_the_divider_led(late):
+    edges = loop.REF_START + loop.T_REF * numpy.arange(10)
+    before = edges[4] - late
+    rises, falls = loop.jumped_reference(edges, before, before + 5e-9, 3)
+    assert rises[4] == pytest.approx(before - 0.3e-9)
+    assert falls[4] == pytest.approx(before + 2.5e-9)
+    assert falls[3] < before - 0.45e-9
+    assert rises[5] == pytest.approx(before + 5e-9)
+    assert monotonic(rises, falls)

@@ -23,7 +23,27 @@ on the kit's devices; the modulator is SystemVerilog.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the figures of the release run, `signoff run
+signoff/lanepll.toml` on a clean clone (the CI run), at every corner. Every figure
+is from the schematic: no block is drawn yet, so nothing is extracted, and the
+loop model is not built yet. The limits are the specification's; signoff/pending
+lists every row that is not met or not built, with its reason.
+
+| Row | Figure (bench) | tt | slow | fast | Limit | Status |
+|---|---|---|---|---|---|---|
+| range_low | f_min_ghz (vco) | 3.630 | 3.464 | 3.752 | ≤ 3.9 GHz | met |
+| range_high | f_max_ghz (vco) | 4.558 | 4.569 | 4.488 | ≥ 4.1 GHz | met |
+| band_overlap | overlap_min_pct (vco) | 55.1 | 61.2 | 57.8 | ≥ 30 % | met on the schematic bank |
+| device_stress | soa_margin_v (vco) | −0.575 | 0.024 | −0.897 | ≥ 0 V | not met (pending) |
+LOOP_ROWS
+
+The loop figures come from the loop bench's two runs (doc/loop.rst):
+freq_error_ppm and phase_drift_ps from the settling run (behavioural oscillator
+fitted at the corner and behavioural divider, every other analog block as
+transistors), count_errors and sign_errors from ten reference cycles of the
+whole transistor deck started in lock with a 0.5 ns step. The other rows of the
+specification (start-up order, divider speed, phase noise, quadrature, spur,
+power, the model rows, jitter, the logic bench and the flow) are not built yet.
 
 ## 3 Commands
 
