@@ -91,7 +91,7 @@ at tt from each block's own testbench runs, named in the block notes.
      - Two kit sg13g2_dfrbp_1 flops, reset delayed about 158 ps by transistor inverters
      - 60 uA at 150 MHz
    * - cp
-     - Cascoded current-steering pump, 50 uA a code step, 20 uA offset sink, replica follower on the dump node
+     - Cascoded current-steering pump, 50 uA a code step, 20 uA offset sink, replica follower on the dump node, en folded into the switch gates
      - 464 uA
    * - lpf
      - R1 7.01 kohm, C1 80 pF, C2 2 pF, R3 10 kohm, C3 1 pF (rppd, cap_cmim), preset switches
@@ -130,7 +130,10 @@ The choices that the requirement names are listed with the run that supports eac
 5 Results
 =========
 
-RESULTS_TABLE
+The figures of the sign-off rows, at every corner and each with the run that made
+it, are tabulated in the lanepll overview, section 2 (Results). All of them come from schematics;
+nothing is extracted yet. The loop's two-run form and its bring-up are described
+in "lanepll closed-loop bench", section 1.
 
 6 Not met and not built
 =======================

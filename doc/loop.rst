@@ -18,6 +18,8 @@ corner's netlist of every leaf block.
    modulus on its own output edge as the transistor divider does. The run starts
    with the preset vtune that gives 4.0 GHz on the fit, the divider aligned 0.5 ns
    behind the lock offset (reference leading), and runs 480 reference cycles.
+   The pump code is chosen from the fitted Kvco so that Icp times Kvco stays at
+   200 uA times 250 MHz/V, the 2 MHz design point.
    It gives freq_error_ppm and phase_drift_ps, both taken from the oscillator's
    edges against the ideal N f_ref edge train (lanepll/phase.py).
 2. The transistor run. Every block is transistors (spice/lanepll.sp), the modulator
@@ -29,7 +31,9 @@ corner's netlist of every leaf block.
    first run finds the divider edges. In the second run, identical up to that
    point, the reference takes a phase jump that leaves it leading the divider by
    the nominal lock offset plus 0.5 ns, and the pump is enabled 0.2 ns after the
-   divider edge before it, when the detector is idle. Ten reference cycles
+   divider edge before it, when the detector is idle. Where the divider led the
+   reference before the jump, one reference edge is placed 0.3 ns ahead of that
+   divider edge so that the detector is idle there too. Ten reference cycles
    follow. count_errors counts divider cycles whose number of VCO cycles (zero
    crossings of I minus Ib) differs from 16 + P read on the retime flops just
    before the cycle starts. sign_errors is 1 when the net pump charge over the ten
@@ -104,7 +108,7 @@ pump enable turned into current steering); the loop bench's own settling run
      - 0.80
      - about 1,800
 
-The earlier pump revision is the one failure of the bring-up (doc/failures/loop.rst).
+The earlier pump revision is the one failure of the bring-up ("Loop failures").
 
 
 3 CPU time of the whole transistor deck
@@ -144,3 +148,8 @@ a corner at slow, and more at tt, against the 30 minutes allowed. The loop bench
 therefore takes the two-run form of section 1, and the whole-transistor settling
 run is kept as ``make settle-transistors``. That target has not been run, so no
 figure of it is recorded.
+
+In the CI run of this release (``.ci/run`` on a clean clone, 8 cores) the spec
+check, which runs the vco and loop benches at the three corners side by side,
+took 1,610 s. The transistor run of the loop bench took about 10 minutes at slow
+and about 15 at tt and fast, after its short first run.

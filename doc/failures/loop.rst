@@ -41,9 +41,12 @@ Whole deck had no operating point
 The whole transistor deck failed its operating point, in gmin and source
 stepping, because the divider's latches have no easy DC solution. Starting with
 uic instead left the bias block off (vbn at 0.1 V) and the tanks swinging 4 V.
-The deck now takes the operating point with a 1 Gohm shunt on every node and a
-nodeset on vbn, and a 20 mV offset on the I tank at the operating point starts
-the oscillator within 2 ns.
+The deck now takes the operating point with a shunt on every node and a nodeset
+on vbn, and a 20 mV offset on the I tank at the operating point starts the
+oscillator within 2 ns. A 1 Gohm shunt served at tt and slow, but at fast the
+first time point failed with "Timestep too small" on the reference buffer after
+an operating point with NaN branch currents; 10 Mohm, the value the divider's
+own testbench uses, converges at all three corners.
 
 VCO runs inside the loop bench lacked the qvco level
 ----------------------------------------------------
@@ -52,15 +55,30 @@ The signoff netlist holds the leaf blocks only, so the oscillator fit failed wit
 "unknown subckt qvco". The loop bench now writes one file that includes the leaf
 netlist and the levels above it (qvco, mmd, lanepll).
 
-Phase steps of one VCO period in the settling run (open)
---------------------------------------------------------
+Phase steps in the settling run with the series-switch pump
+-----------------------------------------------------------
 
-In the settling run at tt with pump code 3, the VCO phase against the ideal
-N f_ref phase stepped by about −250 ps, one VCO period, at 0.37, 1.4 and
-2.3 us, and the loop then pulled the divider back onto the reference. Such a
-step means that one divider cycle held one VCO cycle more than the modulator
-asked, so the behavioural divider or its d_cosim input handling is suspected,
-not the transistor blocks. The divider edges were about 1 ns behind the
-reference then, far from the modulator's update on the reference falling edge.
-The cause was not found. The settling figures at 480 cycles still met their
-rows at tt (16.3 ppm and 3.4 ps) in that run, with little margin.
+With the pump revision that enabled its out side through a series switch, the
+settling run at tt (pump code 3) showed steps of about −200 to −300 ps in the
+VCO phase at 0.37, 1.4 and 2.3 us, which the loop then pulled back, and ended
+at 16.3 ppm and 3.4 ps, inside the rows only by a small margin. A comparison
+with a modulus pattern from an Icarus run was first taken for a divider slip,
+but that pattern starts from another reset phase, so it proved nothing. With
+the enable moved into the switch gates the same run ends at 0.47 ppm and
+0.055 ps with no such step (CI run of this release), so the steps are put down
+to the series-switch revision, whose up path also failed at slow (see the pump
+failures). No further cause was sought.
+
+Detector paired the wrong edges at the reference jump
+-----------------------------------------------------
+
+In the transistor run at slow the net pump charge after a +0.5 ns step came out
+at −3.7 pC and vtune fell from 0.55 V to 0.29 V in ten cycles. Before the jump
+the divider happened to lead the reference by about 1.1 ns, so the divider edge
+just before the jump found no reference edge ahead of it and latched dn until
+the jumped reference arrived 5 ns later. The detector then paired each divider
+edge with the following reference edge, a 5 ns error of the wrong sign. Where no
+reference edge leads that divider edge by less than half a period, the run now
+places one 0.3 ns ahead of it, with its falling edge between the same two
+retime samples as the dropped one, so the divider edges up to the jump are those
+that the short first run found.

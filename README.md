@@ -23,8 +23,8 @@ on the kit's devices; the modulator is SystemVerilog.
 
 ## 2 Results
 
-The table below gives the figures of the release run, `signoff run
-signoff/lanepll.toml` on a clean clone (the CI run), at every corner. Every figure
+The table below gives the figures of `signoff run signoff/lanepll.toml` as run by
+`.ci/run` on a clean clone of this release, at every corner; it ended SIGNOFF OPEN. Every figure
 is from the schematic: no block is drawn yet, so nothing is extracted, and the
 loop model is not built yet. The limits are the specification's; signoff/pending
 lists every row that is not met or not built, with its reason.
@@ -35,15 +35,29 @@ lists every row that is not met or not built, with its reason.
 | range_high | f_max_ghz (vco) | 4.558 | 4.569 | 4.488 | ≥ 4.1 GHz | met |
 | band_overlap | overlap_min_pct (vco) | 55.1 | 61.2 | 57.8 | ≥ 30 % | met on the schematic bank |
 | device_stress | soa_margin_v (vco) | −0.575 | 0.024 | −0.897 | ≥ 0 V | not met (pending) |
-LOOP_ROWS
+| lock_typical_frequency, lock_frequency | freq_error_ppm (loop, settling run) | 0.47 | 0.52 | 0.88 | ≤ 20 ppm | met |
+| lock_typical_phase, lock_phase | phase_drift_ps (loop, settling run) | 0.055 | 0.038 | 0.141 | ≤ 5 ps | met |
+| lock_typical_count, lock_count | count_errors (loop, transistor run) | 0 | 0 | 0 | 0 | met |
+| lock_typical_sign, lock_sign | sign_errors (loop, transistor run) | 0 | 0 | 0 | 0 | met |
+| model_agreement | step_mismatch_pct (loop) | – | – | – | ≤ 20 % | not built (pending) |
 
-The loop figures come from the loop bench's two runs (doc/loop.rst):
+The loop figures come from the loop bench's two runs ("lanepll closed-loop bench", section 1):
 freq_error_ppm and phase_drift_ps from the settling run (behavioural oscillator
 fitted at the corner and behavioural divider, every other analog block as
 transistors), count_errors and sign_errors from ten reference cycles of the
 whole transistor deck started in lock with a 0.5 ns step. The other rows of the
 specification (start-up order, divider speed, phase noise, quadrature, spur,
 power, the model rows, jitter, the logic bench and the flow) are not built yet.
+In that run the loop bench chose band 7, 6 and 8 and pump code 3, 2 and 4 at tt,
+slow and fast from the fitted Kvco of 328, 495 and 256 MHz/V, and the settling
+run's lock offset was 1.03, 1.53 and 0.78 ns.
+
+The plots below were made by `make plots` (lanepll/plots.py) from that run:
+doc/plots/tuning_tt.png, tuning_slow.png and tuning_fast.png (all 16 bands of the
+vco bench) and doc/plots/lock_tt.png (the settling run at tt).
+
+![Tuning curves at tt](doc/plots/tuning_tt.png)
+![Settling after the 0.5 ns step at tt](doc/plots/lock_tt.png)
 
 ## 3 Commands
 
