@@ -64,7 +64,12 @@ digital inputs at 0 and vdd.
 
 Every block is a hand-written subcircuit in spice/, one a file, with the reasons
 for its sizes beside the devices. The supply currents below are schematic figures
-at tt from each block's own testbench runs, named in the block notes.
+at tt taken while each block was designed: the QVCO and buffer currents from the
+vco bench (lanepll/vco.py, its CSV of band, vtune, frequency and currents), the
+pump and detector currents from bench/pump.cir, and the divider, reference
+buffer, comparator and bias currents from scratch testbenches that are not part
+of the project. None was rerun after the last changes, and no power row is built
+yet.
 
 .. list-table::
    :header-rows: 1
