@@ -31,7 +31,8 @@ class BuildError(RuntimeError):
 def behav_div_variant(latency):
     """Library name and entry for a divider with another modulus latency."""
     name = f"behav_div_latency{latency}"
-    return name, ("behav_div", ["rtl/mash.sv", "rtl/loop_logic.sv", "bench/behav_div.sv"], [f"-GLATENCY={latency}"])
+    top, sources, _ = LIBRARIES["behav_div"]
+    return name, (top, sources, [f"-GLATENCY={latency}"])
 
 
 def clean_environment():
