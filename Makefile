@@ -5,7 +5,7 @@ PYTHON        ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK     = ihp-sg13g2
 
-.PHONY: setup cosim tables loop vco unit signoff test svaricap slice settle-transistors bring-up plots
+.PHONY: setup cosim tables loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -30,6 +30,9 @@ loop: cosim
 
 vco: setup
 	signoff sim signoff/lanepll.toml vco --corner tt
+
+startup: setup
+	signoff sim signoff/lanepll.toml startup --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off

@@ -156,9 +156,14 @@ part.
        defined phase lag that leaves only the I-first mode stable: Q-first
        starts then settle with Q lagging by 90.0 degrees (band 15) and
        90.5 degrees (band 0).
-     - Hand transients at tt, codes 0 and 15, from I-first and Q-first
-       starts. The start-up bench with mismatch, supply ramps and Q-first
-       starts at codes 0 and 15 is not built yet (row iq_order pending).
+     - Start-up bench (lanepll/startup.py, row iq_order) at tt, slow and
+       fast: ten starts a corner, four from supply ramps (codes 0, 15, 7, 8)
+       and six from tanks driven at full swing in the Q-first mode (codes 0
+       and 15, both window edges), eight of them on fixed-seed mismatch
+       samples of the kit's models. Every start must end in a sustained
+       oscillation with Q lagging I. The bench also showed that band 15 at
+       Vlo did not start at slow ("VCO failures", section "No start at slow
+       in band 15").
    * - S2
      - N written after reset has no defined sequence: a write during the
        band search mixes two targets, a write in lock needs more tuning

@@ -25,7 +25,7 @@ xm3  sp    cpg  cs   vss  sg13_lv_nmos w=192u l=0.13u ng=96 $ 2x switch, low deg
 xm4  sn    cng  cs   vss  sg13_lv_nmos w=192u l=0.13u ng=96 $ matches xm3
 
 * ---- replica bias, 1/16 of one side -----------------------------------------
-xrref vdd  vg   vss  rppd w=1u l=9u                        $ 2.4 kohm, sets the start-up current
+xrref vdd  vg   vss  rppd w=1u l=5u                        $ 1.35 kohm: start-up gm at slow, band 15, Vlo
 xm5   vg   vg   rr   vss  sg13_lv_nmos w=6u l=0.13u ng=3   $ switch replica
 xm6   rr   vdd  vss  vss  sg13_lv_nmos w=12u l=0.13u ng=6  $ coupling replica
 xcvg  vg   vss  cap_cmim w=10u l=10u                       $ 150 fF bypass

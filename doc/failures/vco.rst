@@ -103,6 +103,39 @@ because the coupling devices now conduct longer beside the switches. The QVCO
 with the bias block draws 25.5 to 28.5 mA at tt against 17 to 19 mA without
 the resistors, well over the 10 mA that its 12 mW budget allows (open).
 
+No start at slow in band 15
+---------------------------
+
+The start-up bench found what the vco bench could not: at slow, band 15 with
+vtune at Vlo had almost no excess loop gain. From tanks driven at full swing the
+oscillation shrank to 10 to 20 mV and stayed there (nominal models), and with a
+mismatch sample a supply-ramp start at band 15, Vmid, died within 16 ns and had
+not restarted at 120 ns. The vco bench had reported a frequency there from a
+steady swing of only 0.225 V peak-to-peak differential (a rerun of that point),
+just over its 0.2 V floor, against about 1.7 V once the core starts. The cause
+is the replica bias: its 2.4 kohm resistor from vdd gave 5.7 mA a core at rest at
+slow against 7.2 mA at tt (an operating point of one core), the opposite of what
+the coil needs, whose Q falls to 9 at 125 C. Four changes were tried at slow (hand runs of the start-up deck on the starts
+that had failed, and of single vco bench points):
+
+* replica resistor 1.6 kohm: the four weakest starts (band 15 at Vlo and Vmid,
+  band 8 at Vhi) oscillated, the slowest after about 45 ns; QVCO 31.4 mA at tt (band 7, Vmid) and 41.1 mA at fast (band 0, Vhi).
+* replica resistor 0.93 kohm: the two starts at band 15 that had died settled
+  within 25 ns; 35.7 and 47.1 mA.
+* a constant-gm reference (beta multiplier, rppd) mirrored into the replica:
+  the rest current still fell from fast (10.3 mA) to tt (9.0 mA) to slow
+  (8.1 mA), so it did not help where help is needed.
+* the replica itself as the unit device of a constant-gm loop: the same order
+  (10.3, 8.4 and 7.1 mA at fast, tt and slow); why the loop did not hold the
+  replica's gm was not traced further.
+
+The replica resistor is now 1.35 kohm: in a hand run of the start-up bench at
+slow every start settles, the last by 34 ns (band 15, Vlo, supply ramp,
+mismatch seed 2), and a single vco bench point gives 33.0 mA at tt (band 7, Vmid) and 43.4 mA at fast (band 0, Vhi)
+against 27.4 and 35.5 mA before. The cost goes to the device stress and power
+rows, which were not met before either; a bias that follows the coil loss, or
+an amplitude control with a high start-up current, is the fix for both (open).
+
 Output buffer edge at slow (open)
 ---------------------------------
 
