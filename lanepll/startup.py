@@ -113,12 +113,7 @@ def deck(header, netlist, case, vdd):
 vsup  vdd  0 {supply}
 ebuf  vddb 0 vdd 0 1
 een   en   0 vdd 0 1
-xbias en ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
-xpump ibp ibp 0 0 sg13_lv_nmos w=2u l=1u
-xibn  ibn 0 cparasitic c=1f
-vibn  ibn vdd 0
-xwvb  vbias 0 cparasitic c=10f
-xwvn  vbn   0 cparasitic c=10f
+{vco.BIAS}
 {bits}
 
 * ---- tuning voltage ({point} of the window) --------------------------------------
@@ -126,19 +121,7 @@ vtsrc vts 0 {vtune:.4f}
 rtune vts vtune 100
 
 * ---- oscillator and its loads ------------------------------------------------
-xvco ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
-xoi  ip in oip oin vbn vddb 0 outbuf
-xoq  qp qn oqp oqn vbn vddb 0 outbuf
-xdi  ip in dip din vbn vddb 0 divbuf
-xdq  qp qn dqp dqn vbn vddb 0 divbuf
-coip oip 0 100f
-coin oin 0 100f
-coqp oqp 0 100f
-coqn oqn 0 100f
-cdip dip 0 15f
-cdin din 0 15f
-cdqp dqp 0 15f
-cdqn dqn 0 15f
+{vco.LOADS}
 
 * ---- start ({start}) -------------------------------------------------------------
 {excite}

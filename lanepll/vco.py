@@ -73,33 +73,16 @@ def transistors(cells, cell, path, nodes):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-
-def deck(header, netlist, band, vtune, vdd, probes):
-    bits = "\n".join(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):.4f}" for k in range(4))
-    saves = " ".join(f"v({node})" for node in probes)
-    return f"""* vco bench, band {band}, vtune {vtune:.4f} V
-.include {header}
-.include {netlist}
-.option method=trap xmu=0.4
-
-* ---- supplies and bias ------------------------------------------------------
-vcore vdd  0 {vdd}
-vbuf  vddb 0 {vdd}
-ven   en   0 {vdd}
-xbias en ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+# Bias block and oscillator with its loads, shared with the start-up bench:
+# both outputs into 100 fF, the divider buffer on I and its dummy on Q.
+BIAS = """xbias en ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
 xpump ibp ibp 0 0 sg13_lv_nmos w=2u l=1u
 xibn  ibn 0 cparasitic c=1f
 vibn  ibn vdd 0
 xwvb  vbias 0 cparasitic c=10f
-xwvn  vbn   0 cparasitic c=10f
+xwvn  vbn   0 cparasitic c=10f"""
 
-* ---- tuning and band --------------------------------------------------------
-vtsrc vts 0 {vtune:.4f}
-rtune vts vtune 100
-{bits}
-
-* ---- oscillator and loads ---------------------------------------------------
-xvco ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
+LOADS = """xvco ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
 xoi  ip in oip oin vbn vddb 0 outbuf
 xoq  qp qn oqp oqn vbn vddb 0 outbuf
 xdi  ip in dip din vbn vddb 0 divbuf
@@ -115,7 +98,30 @@ cdqn dqn 0 15f
 xwdip dip 0 cparasitic c=5f
 xwdin din 0 cparasitic c=5f
 xwdqp dqp 0 cparasitic c=5f
-xwdqn dqn 0 cparasitic c=5f
+xwdqn dqn 0 cparasitic c=5f"""
+
+
+def deck(header, netlist, band, vtune, vdd, probes):
+    bits = "\n".join(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):.4f}" for k in range(4))
+    saves = " ".join(f"v({node})" for node in probes)
+    return f"""* vco bench, band {band}, vtune {vtune:.4f} V
+.include {header}
+.include {netlist}
+.option method=trap xmu=0.4
+
+* ---- supplies and bias ------------------------------------------------------
+vcore vdd  0 {vdd}
+vbuf  vddb 0 {vdd}
+ven   en   0 {vdd}
+{BIAS}
+
+* ---- tuning and band --------------------------------------------------------
+vtsrc vts 0 {vtune:.4f}
+rtune vts vtune 100
+{bits}
+
+* ---- oscillator and loads ---------------------------------------------------
+{LOADS}
 
 * ---- start kick -------------------------------------------------------------
 ikick ip in pulse(0 4m 50p 10p 10p 100p 1)
