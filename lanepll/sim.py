@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -20,6 +21,15 @@ FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*fa
 
 class SimError(RuntimeError):
     pass
+
+
+def entry(main):
+    """Run a bench's main; a SimError ends it with its message and exit status 1."""
+    try:
+        main()
+    except SimError as failure:
+        print(f"Error: {failure}", file=sys.stderr)
+        sys.exit(1)
 
 
 def corner():

@@ -227,8 +227,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except sim.SimError as failure:
-        print(f"Error: {failure}", file=sys.stderr)
-        sys.exit(1)
+    sim.entry(main)
