@@ -64,12 +64,13 @@ digital inputs at 0 and vdd.
 
 Every block is a hand-written subcircuit in spice/, one a file, with the reasons
 for its sizes beside the devices. The supply currents below are schematic figures
-at tt taken while each block was designed: the QVCO and buffer currents from the
-vco bench (lanepll/vco.py, its CSV of band, vtune, frequency and currents), the
-pump and detector currents from bench/pump.cir, and the divider, reference
-buffer, comparator and bias currents from scratch testbenches that are not part
-of the project. None was rerun after the last changes, and no power row is built
-yet.
+at tt. The QVCO and buffer currents are the range over the 80 points (16 bands, five
+vtune values) of the vco bench (lanepll/vco.py, its CSV of band, vtune, frequency
+and currents) in the CI run of this release. The pump and detector currents are
+from bench/pump.cir, and the divider, reference buffer, comparator and bias
+currents from scratch testbenches that are not part of the project, all taken
+while each block was designed and not rerun after the last changes. No power row
+is built yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +83,10 @@ yet.
      - (passive)
    * - core, varactor, bank (qvco)
      - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind 4.5 pF; 4-bit bank
-     - 25.5 to 28.5 mA with bias
+     - 29.7 to 33.3 mA with bias
    * - outbuf, divbuf
      - CML buffers, AC-coupled from the tanks; a dummy divbuf loads the Q tank
-     - 6.8 to 7.3 mA for four
+     - 7.0 to 7.4 mA for four
    * - div23cml, cml2cmos, div23tspc, retime (mmd)
      - CML 2/3, converter, three TSPC 2/3 cells, four retime flops on the falling edge of fdiv
      - 1.97 mA at 4.0 GHz
@@ -146,6 +147,6 @@ in "lanepll closed-loop bench", section 1.
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores at tt and fast (tank peaks above the 1.6 V
-junction rating), the QVCO current (about 27 mA at tt against the 12 mW budget;
+junction rating), the QVCO current (30 to 33 mA at tt against the 12 mW budget;
 the power row itself is not built yet), the rest of the logic, the phase-domain
 model, the bank layout and the logic's flow.

@@ -149,7 +149,48 @@ therefore takes the two-run form of section 1, and the whole-transistor settling
 run is kept as ``make settle-transistors``. That target has not been run, so no
 figure of it is recorded.
 
-In the CI run of this release (``.ci/run`` on a clean clone, 8 cores) the spec
-check, which runs the vco and loop benches at the three corners side by side,
-took 1,610 s. The transistor run of the loop bench took about 10 minutes at slow
-and about 15 at tt and fast, after its short first run.
+The core's replica resistor went from 2.4 to 1.35 kohm so that the QVCO starts
+at slow ("VCO failures", section "No start at slow in band 15"), and the whole
+transistor deck became slower with it. ``make slice`` at the two revisions, run
+side by side on one machine, gave 5,748 time points (73 rejected), 19,302
+iterations and 70 s of analysis before the change, and 9,309 time points (961
+rejected), 29,653 iterations and 111 s after it. In the 20 ns of the slice the
+earlier core at slow had barely begun to oscillate from its 10 mV start, while
+the new one reaches its full swing, so part of the difference is the start
+itself.
+
+In the CI run before that change the spec check, which then ran the vco and loop
+benches at the three corners side by side, took 1,610 s; the transistor run of
+the loop bench took about 10 minutes at slow and about 15 at tt and fast, after
+its short first run. The first clean-clone CI run after the change, with the
+start-up bench added and the benches in the order vco, startup, loop, took 3,543 s
+for the spec check and 59 minutes 52 seconds in all. signoff ran eight of the nine
+bench corners at once, so the loop bench at fast started 9 minutes late, and the
+loop bench at tt took 55 minutes while the vco and start-up benches shared the
+cores with it. The loop bench now comes first in signoff/lanepll.toml and the
+start-up bench runs two simulations at a time instead of four.
+
+4 Open points
+=============
+
+One divider cycle of 28 where the modulator gave 27 (open)
+------------------------------------------------------------
+
+In the settling run at tt of the CI run of this release, the phase error settled
+towards +240 ps, one VCO period, and about 1.3 us into the run fell back to zero
+(doc/plots/lock_tt.png). The divider's cycle counts, read from the eprinted
+oscillator and divider edges, follow the modulator's period-9 pattern for 3 or 4
+periods except one cycle of 28 where the pattern and the modulus code on the
+divider's outputs give 27. A rerun of the same deck to 1.36 us with the codes
+printed repeats it: the modulus retimed at that cycle's start edge was 27 and 28
+oscillator cycles passed before the next divider edge, so the counter missed one
+oscillator edge. A reference falling edge, which clocks the modulator in the same
+d_cosim instance, came 0.7 ps after an oscillator rising edge inside that cycle;
+at N = 26 2/3 such near-coincidences recur every third reference cycle at a fixed
+lock phase, and two others of 0.27 and 0.66 ps earlier in the run did not miss
+an edge. A reproduction with the oscillator, a reference source through the same
+bridge and the divider alone did not bring the two edges closer than 3 ps, and
+missed no edge. The cause is not found. The hit comes before the measured window,
+so the lock figures of that run stand, but the settling run can carry a
+one-period phase hit that the transistor divider would not make. The item is on
+signoff/pending (settle-divider-edge).

@@ -19,7 +19,7 @@ import numpy
 
 from lanepll import sim, vco
 
-PROCESSES = int(os.environ.get("LANEPLL_PROCESSES", 4))
+PROCESSES = int(os.environ.get("LANEPLL_PROCESSES", 2))
 STEP = 4e-12
 RAMP = 2e-9          # supply ramp, 0 to vdd
 NOISE_STOP = 3e-9    # seeded noise current into each tank node until then

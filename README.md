@@ -31,12 +31,13 @@ lists every row that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.630 | 3.464 | 3.752 | ≤ 3.9 GHz | met |
-| range_high | f_max_ghz (vco) | 4.558 | 4.569 | 4.488 | ≥ 4.1 GHz | met |
-| band_overlap | overlap_min_pct (vco) | 55.1 | 61.2 | 57.8 | ≥ 30 % | met on the schematic bank |
-| device_stress | soa_margin_v (vco) | −0.575 | 0.024 | −0.897 | ≥ 0 V | not met (pending) |
-| lock_typical_frequency, lock_frequency | freq_error_ppm (loop, settling run) | 0.47 | 0.52 | 0.88 | ≤ 20 ppm | met |
-| lock_typical_phase, lock_phase | phase_drift_ps (loop, settling run) | 0.055 | 0.038 | 0.141 | ≤ 5 ps | met |
+| range_low | f_min_ghz (vco) | 3.643 | 3.497 | 3.761 | ≤ 3.9 GHz | met |
+| range_high | f_max_ghz (vco) | 4.506 | 4.538 | 4.426 | ≥ 4.1 GHz | met |
+| band_overlap | overlap_min_pct (vco) | 53.4 | 54.5 | 59.7 | ≥ 30 % | met on the schematic bank |
+| device_stress | soa_margin_v (vco) | −0.642 | −0.095 | −0.953 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 89.17 | 89.03 | 89.03 | ≥ 45° | met |
+| lock_typical_frequency, lock_frequency | freq_error_ppm (loop, settling run) | 3.68 | 0.57 | 0.68 | ≤ 20 ppm | met |
+| lock_typical_phase, lock_phase | phase_drift_ps (loop, settling run) | 0.913 | 0.049 | 0.103 | ≤ 5 ps | met |
 | lock_typical_count, lock_count | count_errors (loop, transistor run) | 0 | 0 | 0 | 0 | met |
 | lock_typical_sign, lock_sign | sign_errors (loop, transistor run) | 0 | 0 | 0 | 0 | met |
 | model_agreement | step_mismatch_pct (loop) | – | – | – | ≤ 20 % | not built (pending) |
@@ -45,12 +46,18 @@ The loop figures come from the loop bench's two runs ("lanepll closed-loop bench
 freq_error_ppm and phase_drift_ps from the settling run (behavioural oscillator
 fitted at the corner and behavioural divider, every other analog block as
 transistors), count_errors and sign_errors from ten reference cycles of the
-whole transistor deck started in lock with a 0.5 ns step. The other rows of the
-specification (start-up order, divider speed, phase noise, quadrature, spur,
-power, the model rows, jitter, the logic bench and the flow) are not built yet.
-In that run the loop bench chose band 7, 6 and 8 and pump code 3, 2 and 4 at tt,
-slow and fast from the fitted Kvco of 328, 495 and 256 MHz/V, and the settling
-run's lock offset was 1.03, 1.53 and 0.78 ns.
+whole transistor deck started in lock with a 0.5 ns step. In that run the loop
+bench chose band 7, 6 and 8 and pump code 3, 3 and 4 at tt, slow and fast from
+the fitted Kvco of 291, 395 and 239 MHz/V, and the settling run's lock offset was
+1.02, 1.09 and 0.78 ns. At tt the settling run also shows one divider cycle of
+28 where the modulator's period-9 pattern gives 27, about 1.3 us into the run; the
+loop recovers the 250 ps phase hit before the measured window, and the cause is
+still open (see "lanepll closed-loop bench", section 4).
+q_lag_min_deg is the least lag of Q behind I over the ten starts of the start-up
+bench at each corner (supply ramps and tanks driven in the Q-first mode, at band
+codes 0, 7, 8 and 15, eight of them on fixed-seed mismatch samples). The other
+rows of the specification (divider speed, phase noise, quadrature, spur, power,
+the model rows, jitter, the logic bench and the flow) are not built yet.
 
 The plots below were made by `make plots` (lanepll/plots.py) from that run:
 doc/plots/tuning_tt.png, tuning_slow.png and tuning_fast.png (all 16 bands of the
