@@ -159,7 +159,7 @@ part.
      - Start-up bench (lanepll/startup.py, row iq_order) at tt, slow and
        fast: ten starts a corner, four from supply ramps (codes 0, 15, 7, 8)
        and six from tanks driven at full swing in the Q-first mode (codes 0
-       and 15, both window edges), eight of them on fixed-seed mismatch
+       and 15 at Vlo, Vmid and Vhi), eight of them on fixed-seed mismatch
        samples of the kit's models. Every start must end in a sustained
        oscillation with Q lagging I. The bench also showed that band 15 at
        Vlo did not start at slow ("VCO failures", section "No start at slow

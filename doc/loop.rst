@@ -167,8 +167,16 @@ start-up bench added and the benches in the order vco, startup, loop, took 3,543
 for the spec check and 59 minutes 52 seconds in all. signoff ran eight of the nine
 bench corners at once, so the loop bench at fast started 9 minutes late, and the
 loop bench at tt took 55 minutes while the vco and start-up benches shared the
-cores with it. The loop bench now comes first in signoff/lanepll.toml and the
-start-up bench runs two simulations at a time instead of four.
+cores with it. signoff takes the bench corners in the order of the rows of the
+locked limits, so the loop bench at fast is always the ninth and waits for the
+first of the other eight to end; putting the loop bench first in
+signoff/lanepll.toml did not change that. A second run, with the start-up bench
+at two simulations at a time, took 3,443 s for the spec check and 58 minutes
+6 seconds in all: the loop bench at fast started after 9.2 minutes, when the
+start-up bench at slow ended, and its transistor run (fit 3.6 minutes, first
+run 13.5, step run 31) set the end. The start-up bench now runs its ten starts at
+once, so that it frees its slot soonest, and the loop bench's oscillator fit runs
+each of its passes at once (six simulations).
 
 4 Open points
 =============

@@ -41,6 +41,9 @@ BURST_PERIOD = 2e-9
 BURST_CYCLES = 9
 REF_START = 20e-9
 READY_CYCLES = 2
+# The fit stands before both runs of every corner, so each of its three passes
+# (at most six points) runs at once.
+FIT_PROCESSES = 6
 
 # Estimated wire loads between blocks
 WIRE = {"refo": 20e-15, "divo": 15e-15, "up": 5e-15, "dn": 5e-15, "upb": 5e-15,
@@ -425,7 +428,8 @@ def loop_fit(header, netlist, folder, vdd):
 
     def measure(bands):
         bands = [band for band in bands if band not in centres]
-        found = vco.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], bands)
+        found = vco.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], bands,
+                             FIT_PROCESSES)
         centres.update(zip(bands, found))
 
     # Frequency falls with the code: a coarse pass, then the codes around the crossing
@@ -434,7 +438,7 @@ def loop_fit(header, netlist, folder, vdd):
     measure(range(above, min(above + 6, 16)))
     band = min(centres, key=lambda code: abs(centres[code] - target))
     vtunes = [fraction * vdd for fraction in (0.30, 0.35, 0.50, 0.65, 0.70)]
-    freqs = vco.tuning(header, netlist, folder, band, vtunes)
+    freqs = vco.tuning(header, netlist, folder, band, vtunes, FIT_PROCESSES)
     if numpy.any(numpy.diff(freqs) <= 0):
         raise LoopError(f"band {band}: tuning curve not rising ({', '.join(f'{f / 1e9:.4f}' for f in freqs)} GHz)")
     if not freqs[1] <= target <= freqs[3]:

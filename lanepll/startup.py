@@ -19,7 +19,9 @@ import numpy
 
 from lanepll import sim, vco
 
-PROCESSES = int(os.environ.get("LANEPLL_PROCESSES", 2))
+# Every start at once: the bench then frees its sign-off slot soonest, which
+# the loop bench at the last corner is waiting for.
+PROCESSES = int(os.environ.get("LANEPLL_PROCESSES", 10))
 STEP = 4e-12
 RAMP = 2e-9          # supply ramp, 0 to vdd
 NOISE_STOP = 3e-9    # seeded noise current into each tank node until then

@@ -200,16 +200,16 @@ def point(header, netlist, folder, band, vtune, vdd, devices=()):
     return result
 
 
-def tuning(header, netlist, folder, band, vtunes):
+def tuning(header, netlist, folder, band, vtunes, processes=PROCESSES):
     """Oscillation frequency in Hz of one band at each tuning voltage."""
     _, vdd, _ = sim.corner()
-    runs = parallel(lambda vtune: point(header, netlist, folder, band, vtune, vdd), vtunes)
+    runs = parallel(lambda vtune: point(header, netlist, folder, band, vtune, vdd), vtunes, processes)
     return [run["freq"] for run in runs]
 
 
-def parallel(task, jobs):
+def parallel(task, jobs, processes=PROCESSES):
     """Runs in a pool; the first failure cancels the runs not yet started."""
-    pool = ThreadPoolExecutor(PROCESSES)
+    pool = ThreadPoolExecutor(processes)
     try:
         return list(pool.map(task, jobs))
     finally:

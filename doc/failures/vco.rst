@@ -120,7 +120,7 @@ that had failed, and of single vco bench points):
 
 * replica resistor 1.6 kohm: the four weakest starts (band 15 at Vlo and Vmid,
   band 8 at Vhi) oscillated, the slowest after about 45 ns; QVCO 31.4 mA at tt (band 7, Vmid) and 41.1 mA at fast (band 0, Vhi).
-* replica resistor 0.93 kohm: the two starts at band 15 that had died settled
+* replica resistor 0.97 kohm: the two starts at band 15 that had died settled
   within 25 ns; 35.7 and 47.1 mA.
 * a constant-gm reference (beta multiplier, rppd) mirrored into the replica:
   the rest current still fell from fast (10.3 mA) to tt (9.0 mA) to slow
