@@ -16,6 +16,7 @@ BANDS = range(16)
 WINDOW = (0.35, 0.50, 0.65)
 EDGE = 0.05
 PROCESSES = int(os.environ.get("LANEPLL_PROCESSES", 4))
+NICE = 10
 
 STEP = 4e-12
 STOP = 26e-9
@@ -231,6 +232,10 @@ def stressed_devices(*paths):
 
 
 def main():
+    # The loop bench at the last corner waits for a sign-off slot and then sets
+    # the end of the whole run, so this bench, which sign-off starts beside it,
+    # yields the processor to it. The figures do not depend on it.
+    os.nice(NICE)
     header, netlist = sim.inputs()
     corner, vdd, _ = sim.corner()
     folder = sim.workdir("vco")
