@@ -66,7 +66,7 @@ Every block is a hand-written subcircuit in spice/, one a file, with the reasons
 for its sizes beside the devices. The supply currents below are schematic figures
 at tt. The QVCO and buffer currents are the range over the 80 points (16 bands, five
 vtune values) of the vco bench (lanepll/vco.py, its CSV of band, vtune, frequency
-and currents) in the CI run of this release. The pump and detector currents are
+and currents) in the CI run of this release (commit bd88c2f). The pump and detector currents are
 from bench/pump.cir, and the divider, reference buffer, comparator and bias
 currents from scratch testbenches that are not part of the project, all taken
 while each block was designed and not rerun after the last changes. No power row

@@ -174,9 +174,18 @@ signoff/lanepll.toml did not change that. A second run, with the start-up bench
 at two simulations at a time, took 3,443 s for the spec check and 58 minutes
 6 seconds in all: the loop bench at fast started after 9.2 minutes, when the
 start-up bench at slow ended, and its transistor run (fit 3.6 minutes, first
-run 13.5, step run 31) set the end. The start-up bench now runs its ten starts at
-once, so that it frees its slot soonest, and the loop bench's oscillator fit runs
-each of its passes at once (six simulations).
+run 13.5, step run 31) set the end. A third run, with the start-up bench's ten
+starts at once and the loop bench's fit passes at once (six simulations), was
+stopped after 30 minutes: the loop bench at fast started after 5.4 minutes, but
+its first run, beside thirty start-up and twelve vco simulations, was still going
+at 29 minutes. The vco bench now runs at a lower scheduling priority (nice 10),
+with its time-out raised from 40 to 60 minutes, so that the loop bench keeps its
+cores. In the CI run of this release (commit bd88c2f, clean clone, 8 cores) the
+spec check took 3,056 s and the whole run 51 minutes 40 seconds: the loop bench
+at fast started after 3.8 minutes and ended last, after 47 minutes, and the vco
+bench ended after 43 minutes. That is under the 60-minute bar but well over the
+30 minutes that the specification aims at; the whole transistor deck's speed is
+the main lever left.
 
 4 Open points
 =============
