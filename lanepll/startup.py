@@ -12,12 +12,11 @@
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
-from lanepll import sim, vco
+from lanepll import phase, sim, vco
 
 # Every start at once: the bench then frees its sign-off slot soonest, which
 # the loop bench at the last corner is waiting for.
@@ -140,12 +139,6 @@ wrdata tank.dat v(ip) v(in) v(qp) v(qn)
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-def rising(time, signal):
-    """Interpolated rising zero crossings."""
-    k = numpy.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0))
-    return time[k] - signal[k] * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-
-
 def q_lag(time, tank):
     """Lag of Q behind I in degrees at the end of the run, its spread and the frequency."""
     keep = time >= STOP - MEASURE
@@ -160,7 +153,7 @@ def q_lag(time, tank):
         if swing < MIN_HOLD * before:
             raise sim.SimError(f"{label} swing falling: {before:.3f} V then {swing:.3f} V")
     freq = vco.frequency(time, i)
-    ei, eq = rising(time, i), rising(time, q)
+    ei, eq = phase.crossings(time, i, 0.0), phase.crossings(time, q, 0.0)
     lags = []
     for edge in ei[1:-1]:
         later = eq[eq >= edge]
@@ -193,7 +186,7 @@ def start(header, netlist, folder, case, vdd):
         sim.run(deck(models, netlist, case, vdd), work, name)
         time, tank = sim.wrdata(work / "tank.dat", 4)
         lag, spread, freq = q_lag(time, tank)
-    except sim.SimError as failure:
+    except (sim.SimError, phase.MeasureError) as failure:
         raise sim.SimError(f"{name}: {failure}") from None
     return name, lag, spread, freq, start_time(time, tank)
 
@@ -213,8 +206,7 @@ def main():
     netlist = sim.with_levels(netlist, folder, ("qvco",))
     only = sys.argv[1:]
     cases = [case for case in CASES if not only or case[0] in only]
-    with ThreadPoolExecutor(PROCESSES) as pool:
-        results = list(pool.map(lambda case: attempt(header, netlist, folder, case, vdd), cases))
+    results = vco.parallel(lambda case: attempt(header, netlist, folder, case, vdd), cases, PROCESSES)
     failed = [result for result in results if isinstance(result, str)]
     for result in results:
         if isinstance(result, str):
