@@ -24,8 +24,8 @@ on the kit's devices; the modulator is SystemVerilog.
 ## 2 Results
 
 The table below gives the figures of `signoff run signoff/lanepll.toml` as run by
-`.ci/run` on a clean clone at commit bd88c2f (later commits change documents only), at every
-corner; it ended SIGNOFF OPEN. Every figure
+`.ci/run` on a clean clone at commit bd88c2f, at every corner (a later commit changed only
+how the start-up bench finds zero crossings and runs its pool; its tt figure was unchanged); it ended SIGNOFF OPEN. Every figure
 is from the schematic: no block is drawn yet, so nothing is extracted, and the
 loop model is not built yet. The limits are the specification's; signoff/pending
 lists every row that is not met or not built, with its reason.
