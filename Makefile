@@ -5,7 +5,7 @@ PYTHON        ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK     = ihp-sg13g2
 
-.PHONY: setup cosim tables loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
+.PHONY: setup cosim tables headers deck loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -20,7 +20,17 @@ cosim: setup
 	$(PYTHON) -m lanepll.cosim
 
 tables: setup
-	$(PYTHON) -m lanepll.tables --header-dir build/headers
+	$(PYTHON) -m lanepll.tables
+
+# Models, blocks and .spiceinit at one corner, for bench decks run by hand:
+# make deck BENCH=div CORNER=slow
+CORNER ?= tt
+headers: setup
+	$(PYTHON) -m lanepll.sim $(CORNER)
+
+deck: headers
+	mkdir -p build/deck/$(BENCH)
+	cd build/deck/$(BENCH) && SPICE_USERINIT_DIR=$(CURDIR)/build/headers ngspice -b $(CURDIR)/bench/$(BENCH).cir
 
 # ----------------------------------------------------------------------------
 # Main job: the closed loop at the typical corner
@@ -40,7 +50,7 @@ startup: setup
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim headers
 	signoff run signoff/lanepll.toml
 
 test: unit signoff

@@ -5,11 +5,21 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-import numpy
+from lanepll import phase
 
 ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "lanepll.limits.toml"
+CONFIG = ROOT / "signoff" / "lanepll.toml"
+LEVELS = ("qvco", "mmd", "lanepll")
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# Include lines of a bench deck run by hand after `make headers`; a command
+# bench puts the corner's header and netlist in their place.
+HAND_MODELS = "../build/headers/models.spice"
+HAND_CELLS = "../build/headers/cells.sp"
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
@@ -57,10 +67,39 @@ def run(deck, folder, name):
     folder = Path(folder)
     path = folder / f"{name}.cir"
     path.write_text(deck)
-    log = folder / f"{name}.log"
+    return execute(folder, name, [path.name])
+
+
+def bench(deck, folder, params=None, header=None, cells=None, name=None):
+    """Run bench/DECK.cir in folder with the corner's header and cells in place of the hand-run
+    includes, and the parameters as a second input file, whose .param lines take precedence."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = name or deck
+    source = ROOT / "bench" / f"{deck}.cir"
+    text = source.read_text()
+    swaps = {HAND_MODELS: header, HAND_CELLS: cells}
+    for hand, actual in swaps.items():
+        if actual is None:
+            continue
+        text, count = re.subn(rf"^\.include\s+\"?{re.escape(hand)}\"?\s*$", f'.include "{actual}"', text, flags=re.M)
+        if count != 1:
+            raise SimError(f"{source}: expected one .include {hand}, found {count}")
+    (folder / f"{name}.cir").write_text(text)
+    files = [f"{name}.cir"]
+    if params:
+        lines = [f"* parameters of {name}"] + [f".param {key}={value}" for key, value in params.items()]
+        (folder / f"{name}.params.sp").write_text("\n".join(lines) + "\n")
+        files.append(f"{name}.params.sp")
+    return execute(folder, name, files)
+
+
+def execute(folder, name, files):
+    log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", *files], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
+    path = Path(folder) / files[0]
     if done.returncode != 0:
         raise SimError(f"ngspice exited {done.returncode} on {path}")
     if bad := ERROR.search(text):
@@ -76,18 +115,83 @@ def measures(text):
 
 def wrdata(path, columns):
     """Columns written by ngspice's wrdata: time and value pairs; returns time and the values."""
-    path = Path(path)
-    if not path.exists():
-        raise SimError(f"{path} was not written")
-    data = numpy.loadtxt(path, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != 2 * columns:
-        raise SimError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
-    return data[:, 0], data[:, 1::2]
+    try:
+        return phase.read_waveform(path, columns)
+    except phase.MeasureError as failure:
+        raise SimError(str(failure)) from None
 
 
-def with_levels(netlist, folder, levels=("qvco", "mmd", "lanepll")):
+def with_levels(netlist, folder, levels=LEVELS):
     """The leaf blocks of the signoff netlist and the levels above them, as one file to include."""
     path = Path(folder) / "blocks.sp"
     lines = [f'.include "{netlist}"', *(f'.include "{ROOT / "spice" / name}.sp"' for name in levels)]
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+# ----------------------------------------------------------------------------
+# Corners and hand-run headers
+# ----------------------------------------------------------------------------
+def corners():
+    """Corners of the locked limits: name -> process, res, cap, hbt, temp, vdd and parameters."""
+    found = {}
+    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+        found[entry["name"]] = {"process": entry["process"], "temp": entry["temp"], "vdd": entry["vdd"],
+                                "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ"),
+                                "hbt": entry.get("hbt", "typ"), "params": entry.get("params", {})}
+    return found
+
+
+def leaf_cells():
+    return tomllib.loads(CONFIG.read_text())["library"]["cells"]
+
+
+def model_lines(corner):
+    """The kit's model sections and the corner's parameters (no temperature, no options)."""
+    kit = os.environ.get("PDK_ROOT", "")
+    if not kit or not (Path(kit) / "ihp-sg13g2").is_dir():
+        raise SimError("PDK_ROOT must point at a folder holding ihp-sg13g2")
+    models = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    entry = corners()[corner]
+    process = entry["process"]
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{entry['res']}",
+             f".lib {models}/cornerCAP.lib cap_{entry['cap']}",
+             f".lib {models}/cornerHBT.lib hbt_{entry['hbt']}",
+             f".lib {models}/cornerDIO.lib dio_{process}",
+             f".include {models}/sg13g2_bondpad.lib",
+             f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return lines
+
+
+def init_lines(temp=None):
+    """The kit's .spiceinit for a run folder; temp sets the temperature of a hand run."""
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+    osdi = kit / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    lines.append(f"setcs sourcepath = ( $sourcepath {kit}/libs.ref/sg13g2_stdcell/spice )")
+    if temp is not None:
+        lines.append(f"option temp={temp}")
+    return lines
+
+
+def hand_headers(folder, corner="tt"):
+    """models.spice, cells.sp and .spiceinit for decks run by hand at one corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "models.spice").write_text(f"* models at {corner}, written by make headers\n"
+                                         + "\n".join(model_lines(corner)) + "\n")
+    cells = [*leaf_cells(), *LEVELS]
+    (folder / "cells.sp").write_text("* blocks, written by make headers\n"
+                                     + "\n".join(f'.include "{ROOT / "spice" / name}.sp"' for name in cells)
+                                     + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')
+    (folder / ".spiceinit").write_text("\n".join(init_lines(corners()[corner]["temp"])) + "\n")
+    return folder
+
+
+if __name__ == "__main__":
+    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    print(f"headers: {hand_headers(ROOT / 'build' / 'headers', corner)} at {corner}")

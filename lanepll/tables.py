@@ -2,7 +2,6 @@
 # tables.py: gm/ID and inverter delay tables from ngspice
 # ----------------------------------------------------------------------------
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -15,11 +14,7 @@ from lanepll import sim
 # ----------------------------------------------------------------------------
 # Corners and sweeps
 # ----------------------------------------------------------------------------
-CORNERS = {
-    "tt":   {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt", "temp": 27,  "vdd": 1.2,  "rcoil": 1.0},
-    "slow": {"mos": "ss", "res": "wcs", "cap": "wcs", "hbt": "wcs", "dio": "ss", "temp": 125, "vdd": 1.14, "rcoil": 1.1},
-    "fast": {"mos": "ff", "res": "bcs", "cap": "bcs", "hbt": "bcs", "dio": "ff", "temp": -40, "vdd": 1.26, "rcoil": 0.9},
-}
+CORNERS = sim.corners()
 
 DEVICES = {
     "sg13_lv_nmos": (+1, [0.13, 0.25, 0.5, 1.0]),
@@ -33,7 +28,6 @@ VGS_STEP = 0.01
 INVERTER_NMOS_UM = [0.5, 1.0, 2.0, 4.0]
 INVERTER_RATIO = 2.0
 FANOUTS = [1, 4]
-OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 
 def generated_line(what):
@@ -43,36 +37,14 @@ def generated_line(what):
 # ----------------------------------------------------------------------------
 # Headers
 # ----------------------------------------------------------------------------
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not (Path(root) / "ihp-sg13g2").is_dir():
-        raise sim.SimError("PDK_ROOT must point at a folder holding ihp-sg13g2")
-    return Path(root) / "ihp-sg13g2"
-
-
 def write_headers(folder):
-    kit = pdk_root()
-    models = kit / "libs.tech" / "ngspice" / "models"
+    """A header a corner (models, seed, temperature, supply) and the kit's .spiceinit."""
     folder.mkdir(parents=True, exist_ok=True)
     for name, corner in CORNERS.items():
-        lines = [f"* hand-run header, corner {name}",
-                 f".lib {models}/cornerMOSlv.lib mos_{corner['mos']}",
-                 f".lib {models}/cornerMOShv.lib mos_{corner['mos']}",
-                 f".lib {models}/cornerRES.lib res_{corner['res']}",
-                 f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-                 f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-                 f".lib {models}/cornerDIO.lib dio_{corner['dio']}",
-                 f".include {models}/sg13g2_bondpad.lib",
-                 ".option seed=1",
-                 f".temp {corner['temp']}",
-                 f".param vdd={corner['vdd']}",
-                 f".param rcoil={corner['rcoil']}"]
+        lines = [f"* hand-run header, corner {name}", *sim.model_lines(name),
+                 ".option seed=1", f".temp {corner['temp']}"]
         (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
-    osdi = kit / "libs.tech" / "ngspice" / "osdi"
-    init = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    init += [f"osdi {osdi}/{name}.osdi" for name in OSDI]
-    init.append(f"setcs sourcepath = ( $sourcepath {kit}/libs.ref/sg13g2_stdcell/spice )")
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(sim.init_lines()) + "\n")
 
 
 def header_vdd(header):
