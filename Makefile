@@ -4,6 +4,8 @@
 PYTHON        ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK     = ihp-sg13g2
+# ngspice runs at once within one bench corner (signoff runs the corners side by side)
+export LANEPLL_JOBS ?= 4
 
 .PHONY: setup cosim tables headers deck loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
 

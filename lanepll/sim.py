@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from lanepll import phase
@@ -107,6 +108,16 @@ def execute(folder, name, files):
     if failed := FAILED.search(text):
         raise SimError(f"{path}: measure {failed.group(1) or failed.group(2)} failed")
     return text
+
+
+def parallel(task, jobs):
+    """Runs in a pool of LANEPLL_JOBS workers (the Makefile sets it); the first failure cancels
+    the runs not yet started."""
+    pool = ThreadPoolExecutor(int(os.environ.get("LANEPLL_JOBS", 2)))
+    try:
+        return list(pool.map(task, jobs))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
 
 def measures(text):
