@@ -1,0 +1,49 @@
+// ----------------------------------------------------------------------------
+// lanepll_logic_cosim.sv: lanepll logic in d_cosim vectors
+// ----------------------------------------------------------------------------
+`timescale 1ps / 1fs
+
+module lanepll_logic_cosim #(
+    parameter logic [4:0]  N_INT_RESET    = 5'd26,
+    parameter logic [23:0] FRACTION_RESET = 24'd11184811
+) (
+    input  logic [4:0]  port_in,
+    output logic [16:0] port_out
+);
+
+    // d_cosim maps one vector each way, MSB first:
+    // port_in  = {ref_clk, div_clk, reset_n, above_hi, above_lo}
+    // port_out = {cal_fail, lol, lock, preset, pump_en, bias_en, icp, band, p}
+    logic [23:0] unused_rdata;
+    logic [3:0] p;
+    logic [3:0] band;
+    logic [2:0] icp;
+    logic       bias_en, pump_en, preset, lock, lol, cal_fail;
+
+    lanepll_logic #(
+        .N_INT_RESET    (N_INT_RESET),
+        .FRACTION_RESET (FRACTION_RESET)
+    ) logic_top (
+        .ref_clk   (port_in[4]),
+        .div_clk   (port_in[3]),
+        .reset_n   (port_in[2]),
+        .above_hi  (port_in[1]),
+        .above_lo  (port_in[0]),
+        .reg_addr  (4'd0),
+        .reg_wdata (24'd0),
+        .reg_we    (1'b0),
+        .reg_rdata (unused_rdata),
+        .p         (p),
+        .band      (band),
+        .bias_en   (bias_en),
+        .pump_en   (pump_en),
+        .preset    (preset),
+        .icp       (icp),
+        .lock      (lock),
+        .lol       (lol),
+        .cal_fail  (cal_fail)
+    );
+
+    assign port_out = {cal_fail, lol, lock, preset, pump_en, bias_en, icp, band, p};
+
+endmodule

@@ -1,0 +1,107 @@
+// ----------------------------------------------------------------------------
+// regs.sv: register bus, divider ratio and status
+// ----------------------------------------------------------------------------
+`timescale 1ps / 1fs
+
+module regs #(
+    parameter logic [4:0]  N_INT_RESET    = 5'd26,
+    parameter logic [23:0] FRACTION_RESET = 24'd11184811,
+    parameter logic [47:0] ICP_RESET      = {16{3'd4}},
+    parameter logic [7:0]  CONTROL_RESET  = 8'h03
+) (
+    input  logic        clock,
+    input  logic        reset_n,
+
+    input  logic [3:0]  addr,
+    input  logic [23:0] wdata,
+    input  logic        we,
+    output logic [23:0] rdata,
+
+    output logic [4:0]  n_int,
+    output logic [23:0] fraction,
+    output logic        commit,
+    output logic        run_enable,
+    output logic        tracker_enable,
+    output logic        override_enable,
+    output logic [3:0]  override_band,
+    output logic [47:0] icp_table,
+
+    input  logic        lock,
+    input  logic        lol,
+    input  logic        cal_fail,
+    input  logic [3:0]  band,
+    input  logic [2:0]  state,
+    input  logic [1:0]  tries
+);
+
+    // ------------------------------------------------------------------------
+    // Address map
+    // ------------------------------------------------------------------------
+    localparam logic [3:0] N_INT_SHADOW    = 4'h0;
+    localparam logic [3:0] FRACTION_SHADOW = 4'h1;
+    localparam logic [3:0] COMMIT          = 4'h2;
+    localparam logic [3:0] FRACTION_ACTIVE = 4'h3;
+    localparam logic [3:0] CONTROL         = 4'h4;
+    localparam logic [3:0] ICP_LOW         = 4'h5;
+    localparam logic [3:0] ICP_HIGH        = 4'h6;
+    localparam logic [3:0] STATUS          = 4'h7;
+
+    logic [4:0]  n_int_shadow;
+    logic [23:0] fraction_shadow;
+    logic [7:0]  control;
+
+    // ------------------------------------------------------------------------
+    // Writes
+    // ------------------------------------------------------------------------
+    // The shadow pair reaches the modulator only through a commit write, so
+    // the loop never runs on a half-written ratio.
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n) begin
+            n_int_shadow    <= N_INT_RESET;
+            fraction_shadow <= FRACTION_RESET;
+            n_int           <= N_INT_RESET;
+            fraction        <= FRACTION_RESET;
+            commit          <= 1'b0;
+            control         <= CONTROL_RESET;
+            icp_table       <= ICP_RESET;
+        end else begin
+            commit <= 1'b0;
+            if (we)
+                case (addr)
+                    N_INT_SHADOW:    n_int_shadow    <= wdata[4:0];
+                    FRACTION_SHADOW: fraction_shadow <= wdata;
+                    COMMIT:
+                        if (wdata[0]) begin
+                            n_int    <= n_int_shadow;
+                            fraction <= fraction_shadow;
+                            commit   <= 1'b1;
+                        end
+                    CONTROL:         control         <= wdata[7:0];
+                    ICP_LOW:         icp_table[23:0]  <= wdata;
+                    ICP_HIGH:        icp_table[47:24] <= wdata;
+                    default: ;
+                endcase
+        end
+
+    assign run_enable      = control[0];
+    assign tracker_enable  = control[1];
+    assign override_enable = control[2];
+    assign override_band   = control[7:4];
+
+    // ------------------------------------------------------------------------
+    // Reads
+    // ------------------------------------------------------------------------
+    always_comb
+        case (addr)
+            N_INT_SHADOW:    rdata = {19'd0, n_int_shadow};
+            FRACTION_SHADOW: rdata = fraction_shadow;
+            COMMIT:          rdata = {19'd0, n_int};
+            FRACTION_ACTIVE: rdata = fraction;
+            CONTROL:         rdata = {16'd0, control};
+            ICP_LOW:         rdata = icp_table[23:0];
+            ICP_HIGH:        rdata = icp_table[47:24];
+            STATUS:          rdata = {11'd0, tries, state, band, 1'b0, cal_fail, lol, lock};
+            default:         rdata = '0;
+        endcase
+
+endmodule
