@@ -49,6 +49,8 @@ module regs #(
     logic [4:0]  n_int_shadow;
     logic [23:0] fraction_shadow;
     logic [7:0]  control;
+    logic [23:0] icp_low;
+    logic [23:0] icp_high;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -63,7 +65,8 @@ module regs #(
             fraction        <= FRACTION_RESET;
             commit          <= 1'b0;
             control         <= CONTROL_RESET;
-            icp_table       <= ICP_RESET;
+            icp_low         <= ICP_RESET[23:0];
+            icp_high        <= ICP_RESET[47:24];
         end else begin
             commit <= 1'b0;
             if (we)
@@ -77,8 +80,8 @@ module regs #(
                             commit   <= 1'b1;
                         end
                     CONTROL:         control         <= wdata[7:0];
-                    ICP_LOW:         icp_table[23:0]  <= wdata;
-                    ICP_HIGH:        icp_table[47:24] <= wdata;
+                    ICP_LOW:         icp_low         <= wdata;
+                    ICP_HIGH:        icp_high        <= wdata;
                     default: ;
                 endcase
         end
@@ -87,6 +90,7 @@ module regs #(
     assign tracker_enable  = control[1];
     assign override_enable = control[2];
     assign override_band   = control[7:4];
+    assign icp_table       = {icp_high, icp_low};
 
     // ------------------------------------------------------------------------
     // Reads
@@ -98,8 +102,8 @@ module regs #(
             COMMIT:          rdata = {19'd0, n_int};
             FRACTION_ACTIVE: rdata = fraction;
             CONTROL:         rdata = {16'd0, control};
-            ICP_LOW:         rdata = icp_table[23:0];
-            ICP_HIGH:        rdata = icp_table[47:24];
+            ICP_LOW:         rdata = icp_low;
+            ICP_HIGH:        rdata = icp_high;
             STATUS:          rdata = {11'd0, tries, state, band, 1'b0, cal_fail, lol, lock};
             default:         rdata = '0;
         endcase

@@ -71,7 +71,7 @@ module sequencer #(
 
     // With the band override set there is no search, so a try starts at loop
     // closure.
-    assign try_state = override_enable ? CLOSED : SEARCH;
+    assign try_state = state_t'(override_enable ? CLOSED : SEARCH);
 
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin

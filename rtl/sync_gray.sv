@@ -29,10 +29,8 @@ module sync_gray #(
     // ------------------------------------------------------------------------
     // Gray to binary
     // ------------------------------------------------------------------------
-    always_comb begin
-        count[WIDTH-1] = stage2[WIDTH-1];
-        for (int bit_index = WIDTH - 2; bit_index >= 0; bit_index--)
-            count[bit_index] = count[bit_index+1] ^ stage2[bit_index];
+    for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : gray_to_binary
+        assign count[bit_index] = ^stage2[WIDTH-1:bit_index];
     end
 
 endmodule

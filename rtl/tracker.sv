@@ -39,6 +39,10 @@ module tracker #(
     // after a step, because vtune overshoots while the loop settles on the
     // new code. A full filter at an end code reports end_stuck instead, after
     // the same hold-off.
+    //
+    // Loading the searched code also starts a hold-off: at loop closure the
+    // detector starts from an arbitrary phase and its first pulses throw vtune
+    // past vhi or vlo for longer than the filter.
     always_ff @(posedge clock or negedge reset_n)
         if (!reset_n) begin
             band       <= '0;
@@ -53,7 +57,7 @@ module tracker #(
                 band       <= load_code;
                 high_count <= '0;
                 low_count  <= '0;
-                hold       <= '0;
+                hold       <= HOLD_WIDTH'(HOLD_CYCLES);
             end else if (!enable || hold != '0) begin
                 high_count <= '0;
                 low_count  <= '0;

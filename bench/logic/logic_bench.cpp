@@ -1,0 +1,462 @@
+// ----------------------------------------------------------------------------
+// logic_bench.cpp: self-checking logic bench around the loop model
+// ----------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "loop_model.h"
+#include "verilated.h"
+
+namespace {
+
+// ============================================================================
+// Settings
+// ============================================================================
+constexpr double LOCK_LIMIT   = 30e-6;
+constexpr double TIE_BAND     = 10e6;
+constexpr double MEAN_LIMIT   = 0.01;
+constexpr int    WINDOW       = 64;
+constexpr int    FILTER       = 16;
+constexpr double HOLD         = 2e-6;
+constexpr int    LOCKED_RUN   = 1000;
+
+struct Ratio { const char* label; int n_int; uint32_t fraction; };
+constexpr Ratio N_26_0  = {"26.0",   26, 0};
+constexpr Ratio N_26_67 = {"26 2/3", 26, 11184811};
+constexpr Ratio N_27_33 = {"27.33",  27, 5536481};
+
+int failures = 0;
+
+// ============================================================================
+// Checks
+// ============================================================================
+class Case {
+public:
+    explicit Case(std::string name) : name(std::move(name)) {}
+
+    void check(const char* what, bool good) {
+        if (!good) {
+            failed += failed.empty() ? what : std::string(", ") + what;
+            ++failures;
+        }
+    }
+
+    void note(const char* format, double value) {
+        char text[96];
+        std::snprintf(text, sizeof text, format, value);
+        notes += notes.empty() ? text : std::string(", ") + text;
+    }
+
+    ~Case() {
+        std::printf("case %-22s %-4s %s%s%s\n", name.c_str(), failed.empty() ? "pass" : "FAIL",
+                    failed.empty() ? "" : ("[" + failed + "] ").c_str(), notes.c_str(), "");
+        std::fflush(stdout);
+    }
+
+private:
+    std::string name;
+    std::string failed;
+    std::string notes;
+};
+
+double target(const Ratio& n) { return ratio(n.n_int, n.fraction) * F_REF; }
+
+bool band_expected(const Loop& loop, int band, double frequency) {
+    const Vco& vco = loop.setup.vco;
+    int nearest = vco.nearest(frequency);
+    if (band == nearest) return true;
+    if (std::abs(band - nearest) != 1) return false;
+    double middle = 0.5 * (vco.centre[band] + vco.centre[nearest]);
+    return std::fabs(frequency - middle) < TIE_BAND;
+}
+
+// Loads a ratio while the bias starts, so the first search already uses it
+void program(Loop& loop, const Ratio& n) {
+    loop.write(N_INT_SHADOW, n.n_int);
+    loop.write(FRACTION_SHADOW, n.fraction);
+    loop.write(COMMIT, 1);
+}
+
+void shadow(Loop& loop, const Ratio& n) {
+    loop.write(N_INT_SHADOW, n.n_int);
+    loop.write(FRACTION_SHADOW, n.fraction);
+}
+
+int state(Loop& loop) { return (loop.read(STATUS) >> 8) & 7; }
+int tries(Loop& loop) { return (loop.read(STATUS) >> 11) & 3; }
+
+bool run_to_lock(Loop& loop, double limit) {
+    while (!loop.dut->lock && loop.now() < limit) loop.run_cycles(1);
+    return loop.dut->lock;
+}
+
+// Mean modulus over a stretch of locked cycles
+double locked_mean(Loop& loop, double span) {
+    loop.clear_modulus_mean();
+    loop.run_until(loop.now() + span);
+    return loop.modulus_mean();
+}
+
+// ============================================================================
+// Cold starts
+// ============================================================================
+void cold_start(const char* name, const Ratio& n) {
+    Case result(name);
+    Setup setup;
+    Loop loop(setup);
+    double start = loop.now();
+    if (n.fraction != N_26_67.fraction || n.n_int != N_26_67.n_int) program(loop, n);
+
+    bool locked = run_to_lock(loop, start + 2 * LOCK_LIMIT);
+    double lock_time = loop.first_lock - start;
+    int band = loop.dut->band;
+    double mean = locked_mean(loop, 10e-6);
+
+    result.check("lock", locked && lock_time <= LOCK_LIMIT);
+    result.check("band", band_expected(loop, band, target(n)));
+    result.check("cal_fail", loop.cal_fail_edges == 0);
+    result.check("lol", loop.lol_edges == 0);
+    result.check("held", loop.dut->lock && loop.lock_edges == 1);
+    result.check("modulus", std::fabs(mean - ratio(n.n_int, n.fraction)) < MEAN_LIMIT && loop.bad_moduli == 0);
+    result.note("lock %.2f us", locked ? lock_time * 1e6 : -1.0);
+    result.note("band %.0f", band);
+    result.note("expected %.0f", loop.setup.vco.nearest(target(n)));
+    result.note("mean modulus %.4f", mean);
+}
+
+// ============================================================================
+// Calibration that can't succeed
+// ============================================================================
+// Every band sits 200 MHz below the target: the search ends at code 0 beyond
+// the band's reach and stops at once.
+void range_miss() {
+    Case result("range_miss");
+    Setup setup;
+    setup.vco.top = target(N_26_67) - 200e6;
+    Loop loop(setup);
+
+    loop.run_until(loop.now() + 40e-6);
+    double failed_at = loop.cal_fail_time;
+    long changes = loop.output_changes;
+    loop.run_until(loop.now() + 50e-6);
+
+    result.check("cal_fail", loop.dut->cal_fail && failed_at > 0.0 && failed_at < 25e-6);
+    result.check("stopped", state(loop) == STATE_STOP && !loop.dut->pump_en && loop.dut->p == 15);
+    result.check("held", loop.output_changes == changes);
+    result.check("band", loop.dut->band == 0);
+    result.check("no lock", loop.lock_edges == 0);
+    result.note("cal_fail at %.2f us", failed_at * 1e6);
+    result.note("tries %.0f", tries(loop));
+}
+
+// The pump is wired with the wrong sign, so vtune runs to a rail and the
+// loop never locks: three tries, then cal_fail and a stop.
+void lock_impossible() {
+    Case result("lock_impossible");
+    Setup setup;
+    setup.reversed = true;
+    Loop loop(setup);
+
+    loop.run_until(loop.now() + 120e-6);
+    double failed_at = loop.cal_fail_time;
+    long changes = loop.output_changes;
+    loop.run_until(loop.now() + 30e-6);
+
+    result.check("cal_fail", loop.dut->cal_fail && failed_at > 0.0);
+    result.check("tries", tries(loop) == 3);
+    result.check("stopped", state(loop) == STATE_STOP && !loop.dut->pump_en && loop.dut->preset);
+    result.check("held", loop.output_changes == changes);
+    result.check("no lock", loop.lock_edges == 0);
+    result.note("cal_fail at %.2f us", failed_at * 1e6);
+    result.note("tries %.0f", tries(loop));
+}
+
+// ============================================================================
+// Commits
+// ============================================================================
+void commit_in_search() {
+    Case result("commit_in_search");
+    Setup setup;
+    Loop loop(setup);
+
+    loop.run_until(8e-6);
+    bool searching = state(loop) == STATE_SEARCH;
+    shadow(loop, N_26_0);
+    loop.run_until(12e-6);
+    bool unchanged = loop.read(COMMIT) == (uint32_t)N_26_67.n_int && loop.read(FRACTION_ACTIVE) == N_26_67.fraction
+                  && state(loop) == STATE_SEARCH && tries(loop) == 1;
+
+    loop.write(COMMIT, 1);
+    double commit_time = loop.now();
+    loop.run_cycles(2);
+    bool restarted = state(loop) == STATE_SEARCH && loop.dut->preset && loop.dut->band == 8;
+    bool loaded = loop.read(COMMIT) == (uint32_t)N_26_0.n_int && loop.read(FRACTION_ACTIVE) == N_26_0.fraction;
+
+    bool locked = run_to_lock(loop, commit_time + 2 * LOCK_LIMIT);
+    double lock_time = loop.first_lock - commit_time;
+    double mean = locked_mean(loop, 5e-6);
+
+    result.check("searching", searching);
+    result.check("shadow only", unchanged);
+    result.check("restart", restarted);
+    result.check("loaded", loaded);
+    result.check("lock", locked && lock_time <= LOCK_LIMIT);
+    result.check("band", band_expected(loop, loop.dut->band, target(N_26_0)));
+    result.check("modulus", std::fabs(mean - 26.0) < MEAN_LIMIT);
+    result.note("lock %.2f us after commit", locked ? lock_time * 1e6 : -1.0);
+    result.note("band %.0f", loop.dut->band);
+    result.note("mean modulus %.4f", mean);
+}
+
+void commit_in_lock() {
+    Case result("commit_in_lock");
+    Setup setup;
+    Loop loop(setup);
+
+    bool first = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_until(loop.now() + 2e-6);
+    shadow(loop, N_27_33);
+    double before = locked_mean(loop, 5e-6);
+    bool kept = loop.dut->lock && loop.lol_edges == 0 && loop.lock_edges == 1;
+
+    loop.write(COMMIT, 1);
+    double commit_time = loop.now();
+    loop.run_cycles(3);
+    bool cleared = !loop.dut->lock && !loop.dut->lol && state(loop) == STATE_SEARCH && loop.dut->p == 15
+                && !loop.dut->pump_en;
+
+    loop.first_lock = -1.0;
+    bool locked = run_to_lock(loop, commit_time + 2 * LOCK_LIMIT);
+    double lock_time = loop.first_lock - commit_time;
+    double after = locked_mean(loop, 5e-6);
+
+    result.check("first lock", first);
+    result.check("shadow only", kept && std::fabs(before - ratio(26, N_26_67.fraction)) < MEAN_LIMIT);
+    result.check("cleared", cleared);
+    result.check("lock", locked && lock_time <= LOCK_LIMIT);
+    result.check("band", band_expected(loop, loop.dut->band, target(N_27_33)));
+    result.check("modulus", std::fabs(after - ratio(27, N_27_33.fraction)) < MEAN_LIMIT);
+    result.check("lol", loop.lol_edges == 0);
+    result.note("mean before commit %.4f", before);
+    result.note("lock %.2f us after commit", locked ? lock_time * 1e6 : -1.0);
+    result.note("band %.0f", loop.dut->band);
+    result.note("mean after %.4f", after);
+}
+
+// ============================================================================
+// End-code calibration
+// ============================================================================
+// The target lies 25 MHz beyond the end band's vmid frequency, inside its
+// reach, so the search ends at the end code and the loop must close.
+void end_code(const char* name, const Ratio& n, int end) {
+    Case result(name);
+    Setup setup;
+    setup.vco.build();
+    double beyond = end == 0 ? 25e6 : -25e6;
+    setup.vco.top += target(n) - beyond - setup.vco.centre[end];
+    Loop loop(setup);
+    if (n.fraction != N_26_67.fraction || n.n_int != N_26_67.n_int) program(loop, n);
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_until(loop.now() + 5e-6);
+
+    result.check("lock", locked && loop.first_lock <= LOCK_LIMIT);
+    result.check("band", loop.dut->band == end);
+    result.check("cal_fail", loop.cal_fail_edges == 0);
+    result.check("window", loop.vtune() > VLO && loop.vtune() < VHI);
+    result.note("lock %.2f us", locked ? loop.first_lock * 1e6 : -1.0);
+    result.note("band %.0f", loop.dut->band);
+    result.note("vtune %.3f V", loop.vtune());
+}
+
+// ============================================================================
+// End-code lock detection
+// ============================================================================
+// Locked in band 1 at 4.1 GHz, the oscillator drifts down. The tracker steps
+// onto band 0 with vtune still above vhi, which must not flag a loss; when
+// band 0 runs out, exactly one loss must follow after the tracker's filter.
+void end_code_lock_detector() {
+    Case result("end_code_lockdet");
+    Setup setup;
+    setup.vco.build();
+    setup.vco.top += target(N_27_33) - 12.5e6 - setup.vco.centre[1];
+    setup.drift_start = 32e-6;
+    setup.drift = -4e6 / 1e-6;
+    Loop loop(setup);
+    program(loop, N_27_33);
+
+    long above_after_step = 0;
+    double step_time = -1.0;
+    double lol_time = -1.0;
+    long high_run = 0;
+    long high_run_at_lol = 0;
+    loop.each_cycle = [&](Loop& l) {
+        bool high = l.dut->above_hi;
+        high_run = high ? high_run + 1 : 0;
+        if (step_time < 0.0 && !l.steps.empty() && l.steps.back().to == 0) step_time = l.now();
+        if (step_time >= 0.0 && l.now() - step_time < HOLD && high) ++above_after_step;
+        if (l.dut->lol && lol_time < 0.0) {
+            lol_time = l.now();
+            high_run_at_lol = high_run;
+        }
+    };
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    int start_band = loop.dut->band;
+    loop.run_until(setup.drift_start + 30e-6);
+    while (lol_time < 0.0 && loop.now() < setup.drift_start + 60e-6) loop.run_cycles(1);
+    loop.run_until(loop.now() + 3e-6);
+
+    result.check("lock", locked && start_band == 1);
+    result.check("step onto 0", step_time > 0.0);
+    result.check("premise", above_after_step > 0);
+    result.check("no early lol", lol_time < 0.0 || lol_time - step_time > HOLD);
+    result.check("one lol", loop.lol_edges == 1);
+    result.check("filter", high_run_at_lol >= FILTER);
+    result.note("vtune above vhi for %.0f samples after the step", above_after_step);
+    result.note("lol %.2f us after the step", (lol_time - step_time) * 1e6);
+    result.note("above vhi for %.0f samples at lol", high_run_at_lol);
+}
+
+// ============================================================================
+// Handover above vhi
+// ============================================================================
+// The oscillator drops by a step at loop closure, so the band chosen at vmid
+// needs vtune 20 mV above vhi. The tracker, active from closure, must move
+// the bank and the loop lock.
+void handover_above_vhi() {
+    Case result("handover_above_vhi");
+    Setup setup;
+    setup.vco.build();
+    int chosen = setup.vco.nearest(target(N_26_67));
+    setup.closure_step = target(N_26_67) - setup.vco.frequency(chosen, VHI + 0.02);
+    Loop loop(setup);
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_until(loop.now() + 3e-6);
+
+    result.check("lock", locked && loop.first_lock <= LOCK_LIMIT);
+    result.check("step", loop.steps.size() == 1 && loop.steps[0].from == chosen && loop.steps[0].to == chosen - 1);
+    result.check("cal_fail", loop.cal_fail_edges == 0);
+    result.check("lol", loop.lol_edges == 0);
+    result.note("lock %.2f us", locked ? loop.first_lock * 1e6 : -1.0);
+    result.note("closure step %.1f MHz", setup.closure_step / 1e6);
+    result.note("band %.0f", loop.dut->band);
+}
+
+// ============================================================================
+// Overshoot after a bank step
+// ============================================================================
+// 30 % overlap, Kvco 40 % low and opposed comparator offsets of 40 mV:
+// after the step vtune swings below the offset vlo threshold for more than
+// the filter length. The tracker must not step back.
+void overshoot() {
+    Case result("overshoot");
+    Setup setup;
+    setup.vco.overlap = 0.30;
+    setup.vco.kvco = 150e6;
+    setup.vco.build();
+    setup.vco.top += target(N_26_67) - setup.vco.centre[8];
+    setup.hi_offset = -0.040;
+    setup.lo_offset = 0.040;
+    setup.drift_start = 32e-6;
+    setup.drift = -3e6 / 1e-6;
+    Loop loop(setup);
+
+    long low_run = 0;
+    long longest_low = 0;
+    double first_step = -1.0;
+    loop.each_cycle = [&](Loop& l) {
+        if (first_step < 0.0 && !l.steps.empty()) first_step = l.now();
+        low_run = l.dut->above_lo ? 0 : low_run + 1;
+        if (first_step >= 0.0 && l.now() - first_step < HOLD) longest_low = std::max(longest_low, low_run);
+    };
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_until(setup.drift_start + 20e-6);
+
+    bool monotonic = true;
+    for (const auto& step : loop.steps) monotonic = monotonic && step.to == step.from - 1;
+    result.check("lock", locked);
+    result.check("stepped", !loop.steps.empty());
+    result.check("premise", longest_low >= FILTER);
+    result.check("monotonic", monotonic);
+    result.check("lol", loop.lol_edges == 0 && loop.dut->lock);
+    result.note("below vlo for %.0f samples after the step", longest_low);
+    result.note("steps %.0f", loop.steps.size());
+}
+
+// ============================================================================
+// Locked windows and a forced slip
+// ============================================================================
+void locked_windows(double offset) {
+    char name[40];
+    std::snprintf(name, sizeof name, "locked_windows_%+.0fps", offset * 1e12);
+    Case result(name);
+    Setup setup;
+    setup.pfd_offset = offset;
+    Loop loop(setup);
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_until(loop.now() + 3e-6);
+    loop.clear_edges();
+    long lol_before = loop.lol_edges;
+    loop.run_cycles((long)LOCKED_RUN * WINDOW);
+
+    double spread = loop.edge_late - loop.edge_early;
+    result.check("lock", locked);
+    result.check("no lol", loop.lol_edges == lol_before && loop.lol_edges == 0);
+    result.check("held", loop.dut->lock && loop.lock_edges == 1);
+    result.check("premise", spread > 0.3e-9);
+    result.note("%.0f windows", LOCKED_RUN);
+    result.note("edges %+.3f", loop.edge_early * 1e9);
+    result.note("to %+.3f ns from the reference", loop.edge_late * 1e9);
+}
+
+void forced_slip() {
+    Case result("forced_slip");
+    Setup setup;
+    Loop loop(setup);
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_cycles(20 * WINDOW + WINDOW / 3);
+    loop.run_until(loop.now() + 0.4 * T_REF);
+    loop.force_slip();
+    loop.run_cycles(200 * WINDOW);
+
+    result.check("lock", locked);
+    result.check("one lol", loop.lol_edges == 1);
+    result.check("relock", loop.dut->lock && !loop.dut->lol);
+    result.note("lol edges %.0f", loop.lol_edges);
+    result.note("lock edges %.0f", loop.lock_edges);
+}
+
+}  // namespace
+
+// ============================================================================
+// Run
+// ============================================================================
+int main(int argc, char** argv) {
+    Verilated::commandArgs(argc, argv);
+
+    cold_start("cold_26.0", N_26_0);
+    cold_start("cold_26.667", N_26_67);
+    cold_start("cold_27.33", N_27_33);
+    range_miss();
+    lock_impossible();
+    commit_in_search();
+    commit_in_lock();
+    end_code("end_code_3.9GHz", N_26_0, 15);
+    end_code("end_code_4.1GHz", N_27_33, 0);
+    end_code_lock_detector();
+    handover_above_vhi();
+    overshoot();
+    for (double offset : {-200e-12, -100e-12, 0.0, 100e-12, 200e-12}) locked_windows(offset);
+    forced_slip();
+
+    std::printf("failures = %d\n", failures);
+    return 0;
+}
