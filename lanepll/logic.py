@@ -31,7 +31,8 @@ CASES = ("cold_26.0", "cold_26.667", "cold_27.33", "range_miss", "lock_impossibl
          "commit_in_search", "commit_in_lock", "end_code_3.9GHz", "end_code_4.1GHz",
          "end_code_lockdet", "handover_above_vhi", "overshoot",
          "locked_windows_-200ps", "locked_windows_-100ps", "locked_windows_+0ps",
-         "locked_windows_+100ps", "locked_windows_+200ps", "forced_slip")
+         "locked_windows_+100ps", "locked_windows_+200ps", "forced_slip", "registers",
+         "band_override")
 
 CASE_LINE = re.compile(r"^case\s+(\S+)\s+(pass|FAIL)\b(.*)$", re.M)
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.M)

@@ -3,9 +3,11 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps / 1fs
 
+// The parameters are plain integers so that Verilator's -G values, which
+// are 32 bits wide, pass -Wall without a width warning.
 module lanepll_logic_cosim #(
-    parameter logic [4:0]  N_INT_RESET    = 5'd26,
-    parameter logic [23:0] FRACTION_RESET = 24'd11184811
+    parameter int N_INT_RESET    = 26,
+    parameter int FRACTION_RESET = 11184811
 ) (
     input  logic [4:0]  port_in,
     output logic [16:0] port_out
@@ -21,8 +23,8 @@ module lanepll_logic_cosim #(
     logic       bias_en, pump_en, preset, lock, lol, cal_fail;
 
     lanepll_logic #(
-        .N_INT_RESET    (N_INT_RESET),
-        .FRACTION_RESET (FRACTION_RESET)
+        .N_INT_RESET    (5'(N_INT_RESET)),
+        .FRACTION_RESET (24'(FRACTION_RESET))
     ) logic_top (
         .ref_clk   (port_in[4]),
         .div_clk   (port_in[3]),

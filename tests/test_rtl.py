@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lanepll import cosim
+from lanepll import cosim, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "tests" / "rtl"
@@ -92,6 +92,40 @@ def test_lint():
         done = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-PINCONNECTEMPTY", "-Wno-UNUSEDSIGNAL",
                                "--top-module", top, *sources], capture_output=True, text=True, cwd=ROOT)
         assert done.returncode == 0, done.stdout + done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Logic top
+# ----------------------------------------------------------------------------
+def test_logic_synthesis(tmp_path):
+    require("yosys")
+    script = f"read_slang {' '.join(logic.RTL)}; synth -top lanepll_logic; check -assert; stat"
+    done = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=ROOT)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, output[-4000:]
+    assert "=== lanepll_logic ===" in output, output[-4000:]
+    assert not re.search(r"^ERROR", output, re.M), output[-4000:]
+
+
+# Reset ratios of the d_cosim libraries: 26.0, 26 2/3 and 27.33
+@pytest.mark.parametrize("n_int, fraction", [(26, 0), (26, 11184811), (27, 5536481)])
+def test_logic_lint(n_int, fraction):
+    require("verilator")
+    # The top takes sized values, the wrapper the plain integers of a d_cosim build.
+    for top, sources, values in (("lanepll_logic", logic.RTL, (f"5'd{n_int}", f"24'd{fraction}")),
+                                 ("lanepll_logic_cosim", logic.COSIM, (n_int, fraction))):
+        done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", top,
+                               f"-GN_INT_RESET={values[0]}", f"-GFRACTION_RESET={values[1]}", *sources],
+                              capture_output=True, text=True, cwd=ROOT)
+        assert done.returncode == 0, done.stdout + done.stderr
+        assert "%Warning" not in done.stdout + done.stderr
+
+
+def test_logic_cosim_build(tmp_path):
+    # The d_cosim wrapper at N = 27.33, built as the model builds it
+    library = cosim.build("lanepll_logic_27_33", "lanepll_logic_cosim", logic.COSIM,
+                          ["-GN_INT_RESET=27", "-GFRACTION_RESET=5536481"], tmp_path)
+    assert library.exists()
 
 
 # ----------------------------------------------------------------------------

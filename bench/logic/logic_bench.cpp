@@ -317,7 +317,7 @@ void end_code_lock_detector() {
     result.check("one lol", loop.lol_edges == 1);
     result.check("filter", high_run_at_lol >= FILTER);
     result.note("vtune above vhi for %.0f samples after the step", above_after_step);
-    result.note("lol %.2f us after the step", (lol_time - step_time) * 1e6);
+    result.note("lol %.2f us after the step", lol_time >= 0.0 ? (lol_time - step_time) * 1e6 : -1.0);
     result.note("above vhi for %.0f samples at lol", high_run_at_lol);
 }
 
@@ -434,6 +434,83 @@ void forced_slip() {
     result.note("lock edges %.0f", loop.lock_edges);
 }
 
+
+// ============================================================================
+// Registers and band override
+// ============================================================================
+uint32_t icp_field(int band) { return band < 8 ? band & 7 : (15 - band) & 7; }
+
+void registers() {
+    Case result("registers");
+    Setup setup;
+    Loop loop(setup);
+    constexpr uint32_t ALL_FOUR = 0x924924;
+
+    bool reset_values = loop.read(N_INT_SHADOW) == 26 && loop.read(FRACTION_SHADOW) == N_26_67.fraction
+                     && loop.read(COMMIT) == 26 && loop.read(FRACTION_ACTIVE) == N_26_67.fraction
+                     && loop.read(CONTROL) == 0x03 && loop.read(ICP_LOW) == ALL_FOUR
+                     && loop.read(ICP_HIGH) == ALL_FOUR && loop.dut->icp == 4;
+
+    uint32_t low = 0, high = 0;
+    for (int band = 0; band < 8; ++band) low |= icp_field(band) << (3 * band);
+    for (int band = 8; band < 16; ++band) high |= icp_field(band) << (3 * (band - 8));
+    loop.write(ICP_LOW, low);
+    loop.write(ICP_HIGH, high);
+    bool readback = loop.read(ICP_LOW) == low && loop.read(ICP_HIGH) == high;
+
+    long wrong_code = 0;
+    loop.each_cycle = [&](Loop& l) {
+        if (l.dut->icp != icp_field(l.dut->band)) ++wrong_code;
+    };
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    uint32_t status = loop.read(STATUS);
+    bool status_good = (status & 1) == 1 && ((status >> 4) & 15) == loop.dut->band
+                    && ((status >> 8) & 7) == STATE_TRACK && ((status >> 11) & 3) == 1;
+
+    loop.write(CONTROL, 0x02);
+    loop.run_cycles(2);
+    bool stopped = !loop.dut->bias_en && !loop.dut->pump_en && !loop.dut->lock && state(loop) == 0;
+    loop.write(CONTROL, 0x03);
+    double restart = loop.now();
+    loop.first_lock = -1.0;
+    bool relocked = run_to_lock(loop, restart + 2 * LOCK_LIMIT);
+
+    result.check("reset values", reset_values);
+    result.check("readback", readback);
+    result.check("icp table", wrong_code == 0);
+    result.check("lock", locked);
+    result.check("status", status_good);
+    result.check("disable", stopped);
+    result.check("enable", relocked && loop.first_lock - restart <= LOCK_LIMIT);
+    result.note("state %.0f in lock", (status >> 8) & 7);
+    result.note("relock %.2f us after enable", relocked ? (loop.first_lock - restart) * 1e6 : -1.0);
+}
+
+// The override skips the search and the tracker, so the loop closes on the
+// written band right after the bias start.
+void band_override() {
+    Case result("band_override");
+    Setup setup;
+    Loop loop(setup);
+    int band = loop.setup.vco.nearest(target(N_26_67));
+    loop.write(CONTROL, 0x07 | (band << 4));
+
+    long other_band = 0;
+    long searching = 0;
+    loop.each_cycle = [&](Loop& l) {
+        if (l.dut->bias_en && l.dut->band != band) ++other_band;
+        if (l.dut->preset && l.now() > 2e-6) ++searching;
+    };
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_until(loop.now() + 5e-6);
+
+    result.check("lock", locked && loop.first_lock < 10e-6);
+    result.check("band", other_band == 0 && loop.steps.empty());
+    result.check("no search", searching == 0);
+    result.note("lock %.2f us", locked ? loop.first_lock * 1e6 : -1.0);
+    result.note("band %.0f", loop.dut->band);
+}
+
 }  // namespace
 
 // ============================================================================
@@ -456,6 +533,8 @@ int main(int argc, char** argv) {
     overshoot();
     for (double offset : {-200e-12, -100e-12, 0.0, 100e-12, 200e-12}) locked_windows(offset);
     forced_slip();
+    registers();
+    band_override();
 
     std::printf("failures = %d\n", failures);
     return 0;
