@@ -28,7 +28,7 @@ RESET = ["bench/logic/reset_tb.sv"]
 
 # Cases the bench must report, in its order
 CASES = ("cold_26.0", "cold_26.667", "cold_27.33", "range_miss", "lock_impossible",
-         "commit_in_search", "commit_in_lock", "end_code_3.9GHz", "end_code_4.1GHz",
+         "pump_up_dead", "commit_in_search", "commit_in_lock", "end_code_3.9GHz", "end_code_4.1GHz",
          "end_code_lockdet", "handover_above_vhi", "overshoot",
          "locked_windows_-200ps", "locked_windows_-100ps", "locked_windows_+0ps",
          "locked_windows_+100ps", "locked_windows_+200ps", "forced_slip", "registers",

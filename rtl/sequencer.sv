@@ -61,6 +61,7 @@ module sequencer #(
     logic   timed_out;
     logic   first_try;
     logic   next_try;
+    logic   held;
     state_t try_state;
 
     assign timed_out = (state == SEARCH && !search_done && timer == TIMER_WIDTH'(SEARCH_TIMEOUT - 1))
@@ -68,6 +69,7 @@ module sequencer #(
     assign first_try = (commit && state != RESET && state != BIAS)
                     || (state == BIAS && timer == TIMER_WIDTH'(BIAS_CYCLES - 1));
     assign next_try  = timed_out && !last_try;
+    assign held      = timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1);
 
     // With the band override set there is no search, so a try starts at loop
     // closure.
@@ -129,11 +131,20 @@ module sequencer #(
                             lol   <= 1'b0;
                         end
 
+                    // The try's time-out keeps running in TRACK until lock
+                    // has held for LOCK_TIMEOUT cycles. A lock lost before
+                    // that returns to LOCK with the time-out still running,
+                    // so a loop that only locks now and then still ends in a
+                    // retry; a lock lost after that gets a fresh time-out
+                    // and a fresh count of tries.
                     TRACK:
                         if (detector_loss || !detector_lock) begin
                             state <= LOCK;
-                            timer <= '0;
                             lol   <= 1'b1;
+                            if (held) timer <= '0;
+                        end else if (held) begin
+                            timer <= timer;
+                            tries <= 2'd1;
                         end
 
                     default: ;

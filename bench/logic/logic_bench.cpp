@@ -148,7 +148,7 @@ void range_miss() {
     result.check("held", loop.output_changes == changes);
     result.check("band", loop.dut->band == 0);
     result.check("no lock", loop.lock_edges == 0);
-    result.note("cal_fail at %.2f us", failed_at * 1e6);
+    result.note("cal_fail at %.2f us", failed_at > 0.0 ? failed_at * 1e6 : -1.0);
     result.note("tries %.0f", tries(loop));
 }
 
@@ -170,8 +170,40 @@ void lock_impossible() {
     result.check("stopped", state(loop) == STATE_STOP && !loop.dut->pump_en && loop.dut->preset);
     result.check("held", loop.output_changes == changes);
     result.check("no lock", loop.lock_edges == 0);
-    result.note("cal_fail at %.2f us", failed_at * 1e6);
+    result.note("cal_fail at %.2f us", failed_at > 0.0 ? failed_at * 1e6 : -1.0);
     result.note("tries %.0f", tries(loop));
+}
+
+// The up path of the pump is dead. The oscillator stays near the band's vmid
+// frequency, a few tenths of a percent from the target, so the lock detector
+// can see four equal windows now and then; the try must still time out.
+void pump_up_dead() {
+    Case result("pump_up_dead");
+    Setup setup;
+    setup.up_dead = true;
+    Loop loop(setup);
+
+    double lock_start = -1.0;
+    double longest_lock = 0.0;
+    loop.each_cycle = [&](Loop& l) {
+        if (l.dut->lock && lock_start < 0.0) lock_start = l.now();
+        if (!l.dut->lock && lock_start >= 0.0) {
+            longest_lock = std::max(longest_lock, l.now() - lock_start);
+            lock_start = -1.0;
+        }
+    };
+    loop.run_until(loop.now() + 150e-6);
+    double failed_at = loop.cal_fail_time;
+    long changes = loop.output_changes;
+    loop.run_until(loop.now() + 30e-6);
+
+    result.check("cal_fail", loop.dut->cal_fail && failed_at > 0.0);
+    result.check("tries", tries(loop) == 3);
+    result.check("stopped", state(loop) == STATE_STOP && !loop.dut->pump_en && loop.dut->preset);
+    result.check("held", loop.output_changes == changes);
+    result.note("cal_fail at %.2f us", failed_at > 0.0 ? failed_at * 1e6 : -1.0);
+    result.note("lock flagged %.0f times", loop.lock_edges);
+    result.note("longest %.2f us", longest_lock * 1e6);
 }
 
 // ============================================================================
@@ -360,6 +392,7 @@ void overshoot() {
     setup.vco.kvco = 150e6;
     setup.vco.build();
     setup.vco.top += target(N_26_67) - setup.vco.centre[8];
+    setup.drawn = false;
     setup.hi_offset = -0.040;
     setup.lo_offset = 0.040;
     setup.drift_start = 32e-6;
@@ -524,6 +557,7 @@ int main(int argc, char** argv) {
     cold_start("cold_27.33", N_27_33);
     range_miss();
     lock_impossible();
+    pump_up_dead();
     commit_in_search();
     commit_in_lock();
     end_code("end_code_3.9GHz", N_26_0, 15);

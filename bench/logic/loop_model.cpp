@@ -46,6 +46,16 @@ double ratio(int n_int, uint32_t fraction) {
 // ============================================================================
 Loop::Loop(const Setup& chosen) : dut(new Vlanepll_logic), setup(chosen) {
     setup.vco.build();
+
+    // Comparator offsets from a fixed seed, a new one for each loop in the
+    // order the cases run, unless the case sets them
+    static unsigned next_seed = 1;
+    std::mt19937 generator(next_seed++);
+    std::normal_distribution<double> offset(0.0, OFFSET_SIGMA);
+    if (setup.drawn) {
+        setup.hi_offset = offset(generator);
+        setup.lo_offset = offset(generator);
+    }
     next_rise = in_force;
     next_fall = NEVER;
 
@@ -164,7 +174,7 @@ void Loop::analog(double span, double frequency) {
     double current = 0.0;
     if (dut->pump_en) {
         double unit = ICP_UNIT * dut->icp;
-        current = ((up ? unit : 0.0) - (down ? unit : 0.0)) * (setup.reversed ? -1.0 : 1.0);
+        current = ((up && !setup.up_dead ? unit : 0.0) - (down ? unit : 0.0)) * (setup.reversed ? -1.0 : 1.0);
     }
     double shared = (v_filter - v_c1) / R1;
     v_filter += (current - shared) / C2 * span;

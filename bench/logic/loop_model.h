@@ -29,6 +29,7 @@ constexpr double PRESET_TAU = 50e-9;
 constexpr double VCO_START  = 0.3e-6;
 constexpr double RAIL_LOW   = 0.05;
 constexpr double RAIL_HIGH  = 1.15;
+constexpr double OFFSET_SIGMA = 0.005;
 
 // Register map of the logic
 constexpr int N_INT_SHADOW    = 0x0;
@@ -74,7 +75,9 @@ struct Setup {
     double   pfd_offset   = 0.0;
     double   hi_offset    = 0.0;
     double   lo_offset    = 0.0;
+    bool     drawn        = true;
     bool     reversed     = false;
+    bool     up_dead      = false;
     double   drift        = 0.0;
     double   drift_start  = 0.0;
     double   closure_step = 0.0;
