@@ -7,7 +7,7 @@ export PDK     = ihp-sg13g2
 # ngspice runs at once within one bench corner (signoff runs the corners side by side)
 export LANEPLL_JOBS ?= 4
 
-.PHONY: setup cosim tables headers deck loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
+.PHONY: setup cosim tables headers deck loop vco startup logic unit signoff test svaricap slice settle-transistors bring-up plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -45,6 +45,9 @@ vco: setup
 
 startup: setup
 	signoff sim signoff/lanepll.toml startup --corner tt
+
+logic: setup
+	signoff sim signoff/lanepll.toml logic --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off

@@ -51,3 +51,65 @@ The build of the divider with another modulus latency stopped on Verilator's
 DECLFILENAME warning, because the linked top ``behav_div_latency2.v`` holds
 the module ``behav_div`` and the build runs with ``-Wall``. That warning is
 turned off in the build.
+
+Tracker stepped on the closure transient
+----------------------------------------
+
+The first logic bench run ended every cold start one band above the expected
+one in frequency (band 7 for 8 at N = 26 2/3, 5 for 6 at N = 27.33). At loop
+closure the phase detector starts from an arbitrary phase, and its first pulses
+held vtune near 1.0 V, above vhi for more than the tracker's 16 samples, so the
+tracker stepped before the loop had settled. Loading the searched code now
+starts the tracker's 2 us hold-off, as a step does.
+
+Retries never ended with a dead pump path
+-----------------------------------------
+
+With the pump's up path dead, the sequencer did not reach cal_fail within
+150 us and flagged lock 14 times. The oscillator stayed at the band's vmid
+frequency, about 0.3 % below the target, so every few microseconds four count
+windows came out equal with vtune inside the window. Each loss in TRACK
+restarted the try's time-out. The time-out now keeps running until lock has held
+for a whole lock time-out, and the case ends in cal_fail at 102.77 us. The lock
+flag still comes up in that case, which the logic note lists as a limit of the
+count rule.
+
+Window counter moved alone kept the falling-edge windows
+--------------------------------------------------------
+
+A first planted fault moved the lock detector's window counter to the rising
+edge, and the bench still passed. The count it reads comes from sync_div_count,
+which only moves on the falling edge, so the windows kept their boundaries. The
+planted fault now moves that synchroniser instead.
+
+Bench writes lost after reset
+-----------------------------
+
+The first cold starts at N = 26.0 and 27.33 ran at 26 2/3. The bench wrote the
+ratio on the first rising edge after reset, while the reset synchroniser still
+held the registers. The bench now waits four reference cycles after the release.
+
+Forced slip gave no extra edge
+------------------------------
+
+The forced-slip case first reported no loss of lock. The bench made its extra
+divider edge by raising and lowering div_clk, which is no rising edge when the
+divider output is already high. The bench now lowers the output first in that
+case.
+
+Width warning on the wrapper's parameters
+-----------------------------------------
+
+Verilator -Wall stopped on WIDTHTRUNC when N_INT_RESET was set with -G, because
+-G values are 32 bits wide and the top's parameter is 5 bits. The d_cosim
+wrapper takes both reset values as integers and sizes them where it passes them
+to the top.
+
+Icarus rejected an enum assignment
+----------------------------------
+
+Icarus stopped on the sequencer's choice between two states in a conditional
+expression, which needs an explicit cast to the state type there. It also
+warned on constant part-selects in always_comb blocks of the Gray decoder and the
+register read. The cast was added, the decoder is a generate loop of
+assignments, and the pump table is held in two 24-bit registers.
