@@ -294,7 +294,8 @@ The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
      - Result
    * - cold_26.0, cold_26.667, cold_27.33
      - lock within 30 us of reset, band nearest the target at vmid, no lol or
-       cal_fail, mean modulus within 0.01 of N
+       cal_fail, mean modulus within 0.01 of N (26.0 and 27.33 are written and
+       committed during the bias wait, 26 2/3 is the reset ratio)
      - R9
      - lock at 22.17 us in all three; bands 10, 8 and 6 as expected; mean
        moduli 25.9993, 26.6673, 27.3313

@@ -23,10 +23,10 @@ constexpr int    FILTER       = 16;
 constexpr double HOLD         = 2e-6;
 constexpr int    LOCKED_RUN   = 1000;
 
-struct Ratio { const char* label; int n_int; uint32_t fraction; };
-constexpr Ratio N_26_0  = {"26.0",   26, 0};
-constexpr Ratio N_26_67 = {"26 2/3", 26, 11184811};
-constexpr Ratio N_27_33 = {"27.33",  27, 5536481};
+struct Ratio { int n_int; uint32_t fraction; };
+constexpr Ratio N_26_0  = {26, 0};
+constexpr Ratio N_26_67 = {26, 11184811};
+constexpr Ratio N_27_33 = {27, 5536481};
 
 int failures = 0;
 
@@ -51,8 +51,8 @@ public:
     }
 
     ~Case() {
-        std::printf("case %-22s %-4s %s%s%s\n", name.c_str(), failed.empty() ? "pass" : "FAIL",
-                    failed.empty() ? "" : ("[" + failed + "] ").c_str(), notes.c_str(), "");
+        std::string verdict = failed.empty() ? "pass" : "FAIL [" + failed + "]";
+        std::printf("case %-22s %s %s\n", name.c_str(), verdict.c_str(), notes.c_str());
         std::fflush(stdout);
     }
 
