@@ -281,7 +281,7 @@ not fitted to the transistor blocks.
 ---------------------
 
 The results below are from ``signoff sim signoff/lanepll.toml logic --corner tt``
-on commit 0723fa2. Every figure is from the behavioural loop model with the RTL.
+on commit 15d2dae. Every figure is from the behavioural loop model with the RTL.
 The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
 
 .. list-table::
@@ -376,9 +376,9 @@ tracker's band) gave reset_unknowns = 246, so the test can see a missing reset.
 
 The fault logic_window_rising_edge (tests/faults) clocks sync_div_count on the
 rising reference edge, which closes the count windows on the compared edge. On a
-scratch copy of the worktree at commit 0723fa2 with the patch applied, the
-bench gave failures = 33 over 14 failed cases, among them all five
-locked_windows cases and forced_slip, so row logic_bench fails. The following
+scratch copy of commit 15d2dae with the patch applied, the bench gave
+failures = 33 over 14 failed cases, among them all five locked_windows cases
+and forced_slip, so row logic_bench fails. The following
 changes were also tried on scratch copies during development, and each failed
 at least one case:
 a tracker with its steps of the wrong sign, a tracker with no hold-off
@@ -390,9 +390,11 @@ register (commit_in_lock), and a loss in TRACK that restarts the try's time-out
 2.4 CPU time
 ------------
 
-The run of section 2.2 took 11.95 s wall and 13.39 s user CPU, 0.72 s system,
-for both Verilator builds, the Icarus build, the bench (about 3.5 s) and the reset
-test. The faulted run took 13.94 s wall.
+The run of section 2.2 took 22.64 s wall, 22.38 s user and 1.25 s system CPU
+(``/usr/bin/time`` around ``signoff sim``) on a machine shared with other jobs.
+That covers the Verilator build, the Icarus build, the bench (3.4 s when run
+alone) and the reset test. The faulted run took 18.32 s wall and 18.03 s user
+CPU.
 
 3 Limits
 ========
