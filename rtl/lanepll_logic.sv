@@ -227,7 +227,11 @@ module lanepll_logic #(
     // ------------------------------------------------------------------------
     // The select is retimed to the falling edge so that p only moves there;
     // the retime flops sample it on the divider edge, half a period later.
+    // The ratio is retimed to the falling edge as well, so the modulator's
+    // adders get a whole period from their inputs.
     logic              modulator_drives;
+    logic [4:0]        modulator_n_int;
+    logic [23:0]       modulator_fraction;
     logic [4:0]        modulus;
     logic signed [3:0] offset;
     logic              unused_modulator;
@@ -235,15 +239,22 @@ module lanepll_logic #(
     mash #(.RESET_MODULUS(N_INT_RESET)) modulator (
         .clock    (ref_clk),
         .reset_n  (reset_n),
-        .n_int    (n_int),
-        .fraction (fraction),
+        .n_int    (modulator_n_int),
+        .fraction (modulator_fraction),
         .offset   (offset),
         .modulus  (modulus)
     );
 
     always_ff @(negedge ref_clk or negedge reset_ref_n)
-        if (!reset_ref_n) modulator_drives <= 1'b0;
-        else              modulator_drives <= pump_en;
+        if (!reset_ref_n) begin
+            modulator_drives   <= 1'b0;
+            modulator_n_int    <= N_INT_RESET;
+            modulator_fraction <= FRACTION_RESET;
+        end else begin
+            modulator_drives   <= pump_en;
+            modulator_n_int    <= n_int;
+            modulator_fraction <= fraction;
+        end
 
     // Moduli 16 to 31 have bit 4 set, so p is the low nibble.
     assign p                = modulator_drives ? modulus[3:0] : 4'd15;

@@ -45,9 +45,11 @@ module sequencer #(
 
     localparam int LONGEST     = SEARCH_TIMEOUT > LOCK_TIMEOUT ? SEARCH_TIMEOUT : LOCK_TIMEOUT;
     localparam int TIMER_WIDTH = $clog2(LONGEST + 1);
+    localparam int AGE_WIDTH   = $clog2(LOCK_TIMEOUT + 1);
 
     state_t                 state;
     logic [TIMER_WIDTH-1:0] timer;
+    logic [AGE_WIDTH-1:0]   lock_age;
     logic                   last_try;
 
     assign last_try = tries == 2'(TRIES);
@@ -64,12 +66,12 @@ module sequencer #(
     logic   held;
     state_t try_state;
 
-    assign timed_out = (state == SEARCH && !search_done && timer == TIMER_WIDTH'(SEARCH_TIMEOUT - 1))
-                    || (state == LOCK && !detector_lock && timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1));
+    assign timed_out = (state == SEARCH && !search_done && timer >= TIMER_WIDTH'(SEARCH_TIMEOUT - 1))
+                    || (state == LOCK && !detector_lock && timer >= TIMER_WIDTH'(LOCK_TIMEOUT - 1));
     assign first_try = (commit && state != RESET && state != BIAS)
                     || (state == BIAS && timer == TIMER_WIDTH'(BIAS_CYCLES - 1));
     assign next_try  = timed_out && !last_try;
-    assign held      = timer == TIMER_WIDTH'(LOCK_TIMEOUT - 1);
+    assign held      = lock_age == AGE_WIDTH'(LOCK_TIMEOUT - 1);
 
     // With the band override set there is no search, so a try starts at loop
     // closure.
@@ -85,7 +87,8 @@ module sequencer #(
             cal_fail     <= 1'b0;
         end else begin
             search_start <= 1'b0;
-            timer        <= timer + 1'b1;
+            lock_age     <= '0;
+            if (timer != '1) timer <= timer + 1'b1;
 
             if (!run_enable) begin
                 state    <= RESET;
@@ -131,21 +134,22 @@ module sequencer #(
                             lol   <= 1'b0;
                         end
 
-                    // The try's time-out keeps running in TRACK until lock
-                    // has held for LOCK_TIMEOUT cycles. A lock lost before
-                    // that returns to LOCK with the time-out still running,
-                    // so a loop that only locks now and then still ends in a
-                    // retry; a lock lost after that gets a fresh time-out
-                    // and a fresh count of tries.
+                    // The try's time-out keeps running in TRACK. A lock lost
+                    // before it has held for LOCK_TIMEOUT cycles in one piece
+                    // returns to LOCK with the time-out still running, so a
+                    // loop that only locks now and then still ends in a
+                    // retry. A lock lost after that gets a fresh time-out and
+                    // a fresh count of tries.
                     TRACK:
                         if (detector_loss || !detector_lock) begin
                             state <= LOCK;
                             lol   <= 1'b1;
                             if (held) timer <= '0;
                         end else if (held) begin
-                            timer <= timer;
-                            tries <= 2'd1;
-                        end
+                            lock_age <= lock_age;
+                            tries    <= 2'd1;
+                        end else
+                            lock_age <= lock_age + 1'b1;
 
                     default: ;
                 endcase

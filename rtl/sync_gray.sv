@@ -16,6 +16,7 @@ module sync_gray #(
     // the rising edge, so the first stage samples a settled count and the
     // count windows close half a period from the compared edge.
     logic [WIDTH-1:0] stage1, stage2;
+    logic [WIDTH-1:0] decoded;
 
     always_ff @(negedge clock or negedge reset_n)
         if (!reset_n) begin
@@ -29,8 +30,14 @@ module sync_gray #(
     // ------------------------------------------------------------------------
     // Gray to binary
     // ------------------------------------------------------------------------
+    // The decode is an XOR chain as long as the count, so it is registered
+    // before the rising-edge logic reads it half a period later.
     for (genvar bit_index = 0; bit_index < WIDTH; bit_index++) begin : gray_to_binary
-        assign count[bit_index] = ^stage2[WIDTH-1:bit_index];
+        assign decoded[bit_index] = ^stage2[WIDTH-1:bit_index];
     end
+
+    always_ff @(negedge clock or negedge reset_n)
+        if (!reset_n) count <= '0;
+        else          count <= decoded;
 
 endmodule

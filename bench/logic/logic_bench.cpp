@@ -449,24 +449,34 @@ void locked_windows(double offset) {
     result.note("to %+.3f ns from the reference", loop.edge_late * 1e9);
 }
 
+// The slip comes 100 windows after lock, once lock has held longer than a lock
+// time-out, so the loop must relock without a new search.
 void forced_slip() {
     Case result("forced_slip");
     Setup setup;
     Loop loop(setup);
 
     bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
-    loop.run_cycles(20 * WINDOW + WINDOW / 3);
+    loop.run_cycles(100 * WINDOW + WINDOW / 3);
     loop.run_until(loop.now() + 0.4 * T_REF);
+    double slip = loop.now();
     loop.force_slip();
+
+    long searching = 0;
+    double relock = -1.0;
+    loop.each_cycle = [&](Loop& l) {
+        if (l.dut->preset) ++searching;
+        if (relock < 0.0 && l.lock_edges == 2) relock = l.now();
+    };
     loop.run_cycles(200 * WINDOW);
 
     result.check("lock", locked);
     result.check("one lol", loop.lol_edges == 1);
-    result.check("relock", loop.dut->lock && !loop.dut->lol);
+    result.check("relock", loop.dut->lock && !loop.dut->lol && relock > 0.0);
+    result.check("no search", searching == 0);
     result.note("lol edges %.0f", loop.lol_edges);
-    result.note("lock edges %.0f", loop.lock_edges);
+    result.note("relock %.2f us after the slip", relock > 0.0 ? (relock - slip) * 1e6 : -1.0);
 }
-
 
 // ============================================================================
 // Registers and band override
