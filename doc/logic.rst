@@ -19,8 +19,10 @@ off. It tries the four code bits MSB first over 256 reference cycles each, then
 the resulting code and its two neighbours over 512 cycles each, and keeps the
 code whose divider count is closest to 256 N / 31 (or 512 N / 31). The count
 error is formed as 31 times the count minus the window length times N, so no
-divider is needed. Each try waits 16 cycles after the code change before its
-window opens, and the first try waits 150 cycles more for the preset.
+divider is needed. That arithmetic is spread over four registered stages, and
+each try waits five cycles for them after its window closes. Each try also waits
+16 cycles after the code change before its window opens, and the first try waits
+150 cycles more for the preset.
 
 At loop closure the sequencer releases preset, enables the pump and lets the
 modulator drive p. The tracker and the lock detector act from closure. The
@@ -64,7 +66,7 @@ deep.
      - reference falling edge, inside mash
    * - sync_div_count
      - 12-bit Gray count of divider edges
-     - reference falling edge, then converted to binary
+     - reference falling edge, then decoded to binary into a third register
    * - sync_above_hi
      - above_hi
      - reference rising edge
@@ -72,8 +74,9 @@ deep.
      - above_lo
      - reference rising edge
 
-The Gray count is safe while at most one divider edge falls in a reference
-period. This holds during the search (modulus 31) and in lock. During acquisition
+The band search takes the decoded count into a rising-edge register before it
+subtracts. The Gray count is safe while at most one divider edge falls in a
+reference period. This holds during the search (modulus 31) and in lock. During acquisition
 a faster divider can give a wrong count for one window, which can only delay lock.
 
 Note that the R1 rule (windows bounded on the reference falling edge) is set by
@@ -204,10 +207,10 @@ reference cycles at 150 MHz. Every time-out is a parameter of the top.
      - none
 
 A retry starts a new band search. The third try that times out sets cal_fail and
-stops the sequencer. The time-out of a try keeps running in TRACK until lock has
-held for LOCK_TIMEOUT cycles. A lock lost before that returns to LOCK with the
-time-out still running, while a lock lost after that gets a fresh time-out and a
-fresh count of tries. lol stays set from a loss until lock is declared again, and
+stops the sequencer. The time-out of a try keeps running in TRACK. A lock lost
+before it has held for LOCK_TIMEOUT cycles in one piece returns to LOCK with the
+time-out still running, so a loop that locks only now and then still ends in a
+retry. A lock lost after that gets a fresh time-out and a fresh count of tries. lol stays set from a loss until lock is declared again, and
 a commit clears it.
 
 The search ends in STOP with cal_fail only at an end code (0 or 15) where the
@@ -215,7 +218,7 @@ count error points beyond that code and exceeds END_TOLERANCE = 4 counts of the
 512-cycle try. Four counts are 36 MHz at the oscillator, just under the half-width
 of a band from vmid at the plan's lowest Kvco (225 MHz/V over half of a 0.34 V
 window, 38 MHz). Anywhere else the loop closes, and the tracker and the time-outs handle a
-marginal choice. One search takes 2829 cycles (18.9 us).
+marginal choice. One search takes 2857 cycles (19.0 us).
 
 1.4 Lock detector
 -----------------
@@ -228,6 +231,19 @@ sample. In lock, one unequal window is a loss. A loss is also flagged when the
 tracker's filter fills at an end code, that is vtune outside the window for 16
 samples with no code left to step to. That condition passes the same 2 us
 hold-off after a step as the tracker itself.
+
+1.5 Timing estimate
+-------------------
+
+The timing below is a hand estimate, not the flow. The top was synthesised with
+Yosys (read_slang, synth) and mapped by abc onto the kit's standard cells with
+the slow Liberty (1.08 V, 125 C) and a 6.667 ns target. OpenSTA then timed it
+with ideal clocks, the divider clock at 5 ns, the two clocks asynchronous and no
+placement or buffering. The synchronised reset drives 485 loads with no buffer
+before placement, so the paths from its flop were left out. The worst setup
+slack was then +0.54 ns at the slow Liberty and +2.59 ns at the fast one
+(1.32 V, -40 C), and the worst hold slack +0.29 and +0.12 ns. The worst setup
+path is a stage of the band search's error arithmetic.
 
 2 Testbench
 ===========
@@ -281,7 +297,7 @@ not fitted to the transistor blocks.
 ---------------------
 
 The results below are from ``signoff sim signoff/lanepll.toml logic --corner tt``
-on commit 15d2dae. Every figure is from the behavioural loop model with the RTL.
+on commit db0c164. Every figure is from the behavioural loop model with the RTL.
 The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
 
 .. list-table::
@@ -297,49 +313,49 @@ The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
        cal_fail, mean modulus within 0.01 of N (26.0 and 27.33 are written and
        committed during the bias wait, 26 2/3 is the reset ratio)
      - R9
-     - lock at 22.17 us in all three; bands 10, 8 and 6 as expected; mean
-       moduli 25.9993, 26.6673, 27.3313
+     - lock at 22.60 us in all three; bands 10, 8 and 6 as expected; mean
+       moduli 25.9987, 26.6667, 27.3293
    * - range_miss
      - every band 200 MHz below the target: cal_fail after one search, STOP,
        no output change over the next 50 us
      - S3
-     - cal_fail at 16.39 us, band 0
+     - cal_fail at 16.55 us, band 0
    * - lock_impossible
      - pump of the wrong sign: cal_fail after three tries, STOP, outputs held
      - R9
-     - cal_fail at 88.94 us, tries 3
+     - cal_fail at 89.50 us, tries 3
    * - pump_up_dead
      - up path of the pump dead: cal_fail after three tries, STOP, outputs held
      - R9
-     - cal_fail at 102.77 us; lock was flagged 7 times, at most 5.55 us
+     - cal_fail at 89.74 us; lock was flagged 7 times, at most 2.13 us
        (section 3)
    * - commit_in_search
      - shadow write at 8 us leaves the active ratio and the search alone; commit
        at 12 us restarts the search (band 8, preset) with the new ratio
      - S2
-     - lock 21.74 us after the commit, band 10, mean modulus 26.0000
+     - lock 21.31 us after the commit, band 10, mean modulus 26.0000
    * - commit_in_lock
      - shadow write in lock leaves lock and the modulus mean; commit clears lock
        without lol, restarts the search at p = 15, relocks at 27.33
      - S2
-     - mean 26.6676 before the commit, lock 21.13 us after it, band 6, mean
-       27.3293
+     - mean 26.6667 before the commit, lock 21.56 us after it, band 6, mean
+       27.3302
    * - end_code_3.9GHz, end_code_4.1GHz
      - target 25 MHz beyond the vmid frequency of code 15 or 0: no cal_fail,
        lock at the end code with vtune inside the window
      - S3
-     - lock at 18.81 us in both; band 15 at 0.501 V, band 0 at 0.708 V
+     - lock at 18.81 us in both; band 15 at 0.500 V, band 0 at 0.707 V
    * - end_code_lockdet
      - 4 MHz/us drift from band 1: step onto band 0 with vtune still above vhi
        gives no lol; band 0 running out gives exactly one lol after the filter
      - S4
-     - vtune above vhi for 4 samples after the step; one lol, 13.31 us after
+     - vtune above vhi for 3 samples after the step; one lol, 13.38 us after
        the step, after 21 samples above vhi
    * - handover_above_vhi
      - oscillator drops at closure so that the searched band needs vtune 20 mV
        above vhi: one tracker step, lock within 30 us
      - R9
-     - closure step -32.1 MHz; lock at 23.93 us on band 7
+     - closure step -32.1 MHz; lock at 24.36 us on band 7
    * - overshoot
      - 30 % overlap, Kvco 150 MHz/V, comparator offsets of -40 and +40 mV,
        3 MHz/us drift: vtune below the offset vlo threshold for at least 16
@@ -353,14 +369,15 @@ The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
      - no lol in 5,000 windows; edges from -0.619 to +0.218 ns (-200 ps) up to
        -0.219 to +0.618 ns (+200 ps) from the reference edge
    * - forced_slip
-     - one extra divider edge in lock: exactly one lol, then lock again
+     - one extra divider edge 100 windows into lock: exactly one lol, then lock
+       again without a new search
      - R1
-     - one lol, lock regained
+     - one lol, lock regained 1.98 us after the slip
    * - registers
      - reset values, read-back, pump code from the table at every band, status
        word, run disable and enable
      - registers
-     - all met; relock 22.15 us after the enable
+     - all met; relock 22.58 us after the enable
    * - band_override
      - override on band 8: no search, no step, lock
      - registers
@@ -376,25 +393,26 @@ tracker's band) gave reset_unknowns = 246, so the test can see a missing reset.
 
 The fault logic_window_rising_edge (tests/faults) clocks sync_div_count on the
 rising reference edge, which closes the count windows on the compared edge. On a
-scratch copy of commit 15d2dae with the patch applied, the bench gave
-failures = 33 over 14 failed cases, among them all five locked_windows cases
+scratch copy of commit db0c164 with the patch applied, the bench gave
+failures = 41 over 17 failed cases, among them all five locked_windows cases
 and forced_slip, so row logic_bench fails. The following
 changes were also tried on scratch copies during development, and each failed
 at least one case:
 a tracker with its steps of the wrong sign, a tracker with no hold-off
 (overshoot), an end-code loss with no filter or hold-off (end_code_lockdet),
 END_TOLERANCE = 0 (both end_code cases), N_INT_SHADOW writing the active
-register (commit_in_lock), and a loss in TRACK that restarts the try's time-out
-(pump_up_dead).
+register (commit_in_lock), a loss in TRACK that always restarts the try's
+time-out (pump_up_dead), and no hold-off at loop closure (commit_in_lock,
+end_code_lockdet, overshoot).
 
 2.4 CPU time
 ------------
 
-The run of section 2.2 took 22.64 s wall, 22.38 s user and 1.25 s system CPU
+The run of section 2.2 took 13.22 s wall, 14.64 s user and 0.77 s system CPU
 (``/usr/bin/time`` around ``signoff sim``) on a machine shared with other jobs.
-That covers the Verilator build, the Icarus build, the bench (3.4 s when run
-alone) and the reset test. The faulted run took 18.32 s wall and 18.03 s user
-CPU.
+That covers the Verilator build, the Icarus build, the bench (about 3.5 s when
+run alone) and the reset test. The faulted run took 11.42 s wall and 14.76 s
+user CPU.
 
 3 Limits
 ========
@@ -402,7 +420,7 @@ CPU.
 The lock rule counts whole divider edges, so it cannot tell a loop that is
 locked from a free-running oscillator within about 0.3 % of the target with vtune
 inside the window. In pump_up_dead the lock flag came up 7 times for at most
-5.55 us before the try timed out. The sequencer's time-out rule bounds the time
+2.13 us before the try timed out. The sequencer's time-out rule bounds the time
 such a loop can spend, but the lock flag itself is not reliable in that case.
 
 The loop model is the bench's own and is not yet the phase-domain loop model of

@@ -69,10 +69,15 @@ With the pump's up path dead, the sequencer did not reach cal_fail within
 150 us and flagged lock 14 times. The oscillator stayed at the band's vmid
 frequency, about 0.3 % below the target, so every few microseconds four count
 windows came out equal with vtune inside the window. Each loss in TRACK
-restarted the try's time-out. The time-out now keeps running until lock has held
-for a whole lock time-out, and the case ends in cal_fail at 102.77 us. The lock
-flag still comes up in that case, which the logic note lists as a limit of the
-count rule.
+restarted the try's time-out. The first fix kept the time-out running until the
+try's timer had reached a whole lock time-out, and the case then ended in
+cal_fail at 102.77 us. After the band search gained its pipeline stages the case
+failed again with 14 lock flags: a false lock that happened to be up when the
+timer reached the time-out counted as a held lock and restarted the try. The
+sequencer now counts the age of the present lock on its own, so only a lock held
+in one piece for a whole lock time-out restarts the try, and the case ends in
+cal_fail at 89.74 us. The lock flag still comes up in that case, which the logic
+note lists as a limit of the count rule.
 
 Window counter moved alone kept the falling-edge windows
 --------------------------------------------------------
@@ -113,3 +118,17 @@ expression, which needs an explicit cast to the state type there. It also
 warned on constant part-selects in always_comb blocks of the Gray decoder and the
 register read. The cast was added, the decoder is a generate loop of
 assignments, and the pump table is held in two 24-bit registers.
+
+Band search arithmetic too deep for one period
+----------------------------------------------
+
+A hand timing estimate (Yosys with read_slang, abc on the kit's slow Liberty,
+OpenSTA with ideal clocks and no buffering) gave -8.5 ns of setup slack at
+6.667 ns. The worst path ran through the band search's 43-bit count error, its
+magnitude and the comparison with the best candidate in one period. The next
+worst ran from the falling-edge count synchroniser through the 12-bit Gray
+decode and a subtraction into a rising-edge register in half a period. The
+error arithmetic now has four registered stages, the decoded count is
+registered on the falling edge and taken into a rising-edge register before the
+band search subtracts, and the modulator's ratio is retimed to the falling edge.
+The same estimate then gave +0.54 ns, with the unbuffered reset net left out.
