@@ -25,8 +25,8 @@ each try waits five cycles for them after its window closes. Each try also waits
 150 cycles more for the preset.
 
 At loop closure the sequencer releases preset, enables the pump and lets the
-modulator drive p. The tracker and the lock detector act from closure. The
-tracker steps the bank one code towards higher frequency (band - 1) after
+modulator drive p. The tracker acts from closure and the lock detector 64
+cycles later. The tracker steps the bank one code towards higher frequency (band - 1) after
 16 consecutive samples of above_hi, and one code lower (band + 1) after 16
 consecutive samples with above_lo low. It ignores both comparators for 300
 cycles (2 us) after every step and after it takes over the searched code,
