@@ -107,18 +107,25 @@ xsuo  out  upbe ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ 350 uA at 0.4 V gate 
 xsud  dump upe  ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ matches xsuo
 
 * ----------------------------------------------------------------------------
-* Offset current, 20 uA
+* Offset current, 10 % of Icp
 * ----------------------------------------------------------------------------
-* In lock the up pulse outlasts the down pulse by Ioff/Icp of a period, and
-* that charge is drawn from dump. An equal source into dump returns it, so
-* the replica amplifier carries no mean current in lock. With en low the sink
-* is steered to dump as well, where the source cancels it.
-xno0  no0  nsrc vss vss sg13_lv_nmos w=10u l=1u ng=2 m=2   $ two units
-xno1  no1  ibias no0 vss sg13_lv_nmos w=5u l=0.5u ng=1 m=2  $ cascode
-xnoe  out  en   no1 vss sg13_lv_nmos w=2u l=0.13u ng=1      $ enable
-xnox  dump enb  no1 vss sg13_lv_nmos w=2u l=0.13u ng=1      $ disabled, to dump
-xpo0  po0  psrc vdd vdd sg13_lv_pmos w=10u l=0.5u  ng=2 m=2 $ two units
-xpo1  dump pcas po0 vdd sg13_lv_pmos w=10u l=0.25u ng=2 m=2 $ cascode
+* Each leg has its own offset unit on the leg's gate, so Ioff/Icp and the
+* lock offset (0.67 ns) stay the same at every code. In lock the up pulse
+* outlasts the down pulse by Ioff/Icp of a period, and that charge is drawn
+* from dump. An equal source into dump returns it, so the replica amplifier
+* carries no mean current in lock. With en low the sink is steered to dump
+* as well, where the source cancels it.
+xno0  no   gn0  vss vss sg13_lv_nmos w=5u  l=1u ng=1        $ 5 uA, half a unit
+xno1  no   gn1  vss vss sg13_lv_nmos w=10u l=1u ng=2        $ 10 uA
+xno2  no   gn2  vss vss sg13_lv_nmos w=10u l=1u ng=2 m=2    $ 20 uA
+xnoc  noc  ibias no vss sg13_lv_nmos w=5u l=0.5u ng=1 m=4   $ cascode, 35 uA at code 7
+xnoe  out  en   noc vss sg13_lv_nmos w=2u l=0.13u ng=1      $ enable
+xnox  dump enb  noc vss sg13_lv_nmos w=2u l=0.13u ng=1      $ disabled, to dump
+
+xpo0  po   gp0  vdd vdd sg13_lv_pmos w=5u  l=0.5u ng=1      $ 5 uA, half a unit
+xpo1  po   gp1  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2      $ 10 uA
+xpo2  po   gp2  vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 m=2  $ 20 uA
+xpoc  dump pcas po  vdd sg13_lv_pmos w=10u l=0.25u ng=2 m=4 $ cascode
 
 * ----------------------------------------------------------------------------
 * Replica amplifier
