@@ -1,0 +1,174 @@
+supply power of the whole IP at 4.0 GHz
+* ----------------------------------------------------------------------------
+* power.cir: supply power of the whole IP, block by block
+* ----------------------------------------------------------------------------
+.include ../build/headers/models.spice
+.include ../build/headers/cells.sp
+
+.param band    = 7
+.param vtset   = 0.68
+.param modulus = 27
+.param code    = 4
+.param tedge   = 150p
+.param tstop   = 33.33n
+
+.csparam supply = {vdd}
+.csparam tstop  = {tstop}
+.csparam vtset = {vtset}
+.csparam band  = {band}
+
+* ----------------------------------------------------------------------------
+* Supply, one ammeter a block
+* ----------------------------------------------------------------------------
+* The blocks below are the instances of lanepll.sp with each block's vdd pin
+* on its own 0 V source, so every block's share is measured in place.
+vdd       vdd  0            {vdd}
+vi_refbuf vdd  vdd_refbuf   0
+vi_bias   vdd  vdd_bias     0
+vi_qvco   vdd  vdd_qvco     0
+vi_outi   vdd  vdd_outi     0
+vi_outq   vdd  vdd_outq     0
+vi_divi   vdd  vdd_divi     0
+vi_divq   vdd  vdd_divq     0
+vi_mmd    vdd  vdd_mmd      0
+vi_pfd    vdd  vdd_pfd      0
+vi_cp     vdd  vdd_cp       0
+vi_hi     vdd  vdd_hi       0
+vi_lo     vdd  vdd_lo       0
+
+* ----------------------------------------------------------------------------
+* Reference, controls and codes
+* ----------------------------------------------------------------------------
+* The pump is disabled, so vtune stays at its preset value for the whole
+* run. Its legs are biased and steered to dump, and a current-steering pump
+* draws the same supply current as in lock.
+vref      refsrc 0  pulse(0 {vdd} 1n {tedge} {tedge} {3.333333n - tedge} 6.666667n)
+rref      refsrc ref 50
+vbias_en  bias_en 0 {vdd}
+vpump_en  pump_en 0 0
+vpreset   preset  0 0
+
+vic0      ic0  0  {vdd*(code - 2*floor(code/2))}
+vic1      ic1  0  {vdd*(floor(code/2) - 2*floor(code/4))}
+vic2      ic2  0  {vdd*floor(code/4)}
+
+vb0       b0   0  {vdd*(band - 2*floor(band/2))}
+vb1       b1   0  {vdd*(floor(band/2) - 2*floor(band/4))}
+vb2       b2   0  {vdd*(floor(band/4) - 2*floor(band/8))}
+vb3       b3   0  {vdd*floor(band/8)}
+
+vp0       p0   0  {vdd*((modulus - 16) - 2*floor((modulus - 16)/2))}
+vp1       p1   0  {vdd*(floor((modulus - 16)/2) - 2*floor((modulus - 16)/4))}
+vp2       p2   0  {vdd*(floor((modulus - 16)/4) - 2*floor((modulus - 16)/8))}
+vp3       p3   0  {vdd*floor((modulus - 16)/8)}
+
+* ----------------------------------------------------------------------------
+* Blocks as in lanepll.sp
+* ----------------------------------------------------------------------------
+xrefbuf ref clk vdd_refbuf 0 refbuf
+xbias   bias_en ibp vdd_bias vlo vmid vhi vbias vbn vdd_bias 0 bias
+
+xqvco   ip in qp qn vtune vbias b0 b1 b2 b3 vdd_qvco 0 qvco
+xouti   ip in i ib vbn vdd_outi 0 outbuf
+xoutq   qp qn q qb vbn vdd_outq 0 outbuf
+xdivi   ip in dvp dvn vbn vdd_divi 0 divbuf
+xdivq   qp qn dqp dqn vbn vdd_divq 0 divbuf
+
+xmmd    dvp dvn p0 p1 p2 p3 fdiv vbn vdd_mmd 0 mmd
+xpfd    clk fdiv up dn upb dnb vdd_pfd 0 pfd
+xcp     up dn upb dnb pump_en ic0 ic1 ic2 vcp ibp vdd_cp 0 cp
+xlpf    vcp vtune preset vmid 0 lpf
+
+xhi     vtune vhi clk above_hi vdd_hi 0 vtcomp
+xlo     vtune vlo clk above_lo vdd_lo 0 vtcomp
+
+xw01 clk   0 cparasitic c=20f
+xw02 ip    0 cparasitic c=8f
+xw03 in    0 cparasitic c=8f
+xw04 qp    0 cparasitic c=8f
+xw05 qn    0 cparasitic c=8f
+xw06 dvp   0 cparasitic c=5f
+xw07 dvn   0 cparasitic c=5f
+xw08 dqp   0 cparasitic c=50f
+xw09 dqn   0 cparasitic c=50f
+xw10 fdiv  0 cparasitic c=10f
+xw11 up    0 cparasitic c=5f
+xw12 dn    0 cparasitic c=5f
+xw13 upb   0 cparasitic c=5f
+xw14 dnb   0 cparasitic c=5f
+xw15 vcp   0 cparasitic c=30f
+xw16 vtune 0 cparasitic c=40f
+xw17 vbn   0 cparasitic c=30f
+xw18 vbias 0 cparasitic c=20f
+xw19 vlo   0 cparasitic c=10f
+xw20 vhi   0 cparasitic c=10f
+xw21 vmid  0 cparasitic c=10f
+
+* ----------------------------------------------------------------------------
+* Loads
+* ----------------------------------------------------------------------------
+cli   i   0  100f
+clib  ib  0  100f
+clq   q   0  100f
+clqb  qb  0  100f
+
+* ----------------------------------------------------------------------------
+* Start
+* ----------------------------------------------------------------------------
+* 20 mV on the I tank at the operating point starts the oscillator. The
+* divider's latches need the 10 Mohm shunt and the tail bias guess to find
+* an operating point.
+.option method=trap rshunt=1e7
+.nodeset v(vbn)=0.55
+.ic v(ip)={vdd + 0.01} v(in)={vdd - 0.01}
++ v(vcp)={vtset} v(vtune)={vtset} v(xlpf.c1)={vtset}
+.tran 5p {tstop}
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* Means over whole reference periods after the oscillator has settled: the
+* last two periods, and the two before them as a settling check.
+.control
+run
+let tmid   = tstop - 2*6.666667n
+let tearly = tstop - 4*6.666667n
+
+meas tran t_first when v(ip)=v(in) rise=1 td=$&tmid
+meas tran t_last  when v(ip)=v(in) rise=41 td=$&tmid
+let f_ghz = 40/(t_last - t_first)/1e9
+meas tran vtune_v avg v(vtune) from=$&tmid to=$&tstop
+meas tran vtune_early avg v(vtune) from=$&tearly to=$&tmid
+
+foreach block refbuf bias qvco outi outq divi divq mmd pfd cp hi lo
+  meas tran i_{$block} avg i(vi_{$block}) from=$&tmid to=$&tstop
+  meas tran e_{$block} avg i(vi_{$block}) from=$&tearly to=$&tmid
+end
+* The ammeters carry each block's current from vdd, so they read positive,
+* while the supply source reads the total as negative.
+let blocks = i_refbuf + i_bias + i_qvco + i_outi + i_outq + i_divi + i_divq + i_mmd + i_pfd + i_cp + i_hi + i_lo
+let early  = e_refbuf + e_bias + e_qvco + e_outi + e_outq + e_divi + e_divq + e_mmd + e_pfd + e_cp + e_hi + e_lo
+meas tran i_total avg i(vdd) from=$&tmid to=$&tstop
+let total_mw  = -i_total*supply*1e3
+let blocks_mw = blocks*supply*1e3
+let early_mw  = early*supply*1e3
+
+let qvco_mw    = i_qvco*supply*1e3
+let outbuf_mw  = (i_outi + i_outq)*supply*1e3
+let divbuf_mw  = (i_divi + i_divq)*supply*1e3
+let mmd_mw     = i_mmd*supply*1e3
+let refbuf_mw  = i_refbuf*supply*1e3
+let pfd_mw     = i_pfd*supply*1e3
+let cp_mw      = i_cp*supply*1e3
+let vtcomp_mw  = (i_hi + i_lo)*supply*1e3
+let bias_mw    = i_bias*supply*1e3
+
+echo "note: band $&band, vtune $&vtune_v V ($&vtune_early V in the two periods before), measured frequency $&f_ghz GHz, modulus fixed"
+echo "note: modulus bits, band code, pump code and enables from sources at 0 and vdd; the logic's power is not included"
+echo "note: mean over $&tmid to $&tstop s, blocks sum to $&blocks_mw mW, $&early_mw mW over the two periods before"
+echo "note: qvco $&qvco_mw mW, outbuf x2 $&outbuf_mw mW, divbuf x2 $&divbuf_mw mW, mmd $&mmd_mw mW"
+echo "note: refbuf $&refbuf_mw mW, pfd $&pfd_mw mW, cp $&cp_mw mW, vtcomp x2 $&vtcomp_mw mW, bias $&bias_mw mW"
+print total_mw
+.endc
+
+.end
