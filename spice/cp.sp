@@ -101,10 +101,10 @@ xidp  dne  dnbe vdd  vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ inverter
 * The switches sit above the cascodes, so only ns and ps move when the
 * current is steered, and only by the difference between out and dump. upb
 * and dnb from the detector are not needed once en is folded in here.
-xsdo  out  dne  ns  vss sg13_lv_nmos w=8u  l=0.13u ng=2  $ 350 uA at 0.4 V gate drive
-xsdd  dump dnbe ns  vss sg13_lv_nmos w=8u  l=0.13u ng=2  $ matches xsdo
-xsuo  out  upbe ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ 350 uA at 0.4 V gate drive
-xsud  dump upe  ps  vdd sg13_lv_pmos w=16u l=0.13u ng=4  $ matches xsuo
+xsdo  out  dne  ns  vss sg13_lv_nmos w=16u l=0.13u ng=4  $ code 7 at slow (430 uA) at vlo - 50 mV
+xsdd  dump dnbe ns  vss sg13_lv_nmos w=16u l=0.13u ng=4  $ matches xsdo
+xsuo  out  upbe ps  vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ code 7 at slow (430 uA) at vhi + 50 mV
+xsud  dump upe  ps  vdd sg13_lv_pmos w=32u l=0.13u ng=8  $ matches xsuo
 
 * ----------------------------------------------------------------------------
 * Offset current, 10 % of Icp

@@ -74,3 +74,42 @@ At slow the series PMOS left the up path too little gate drive at a vtune near
 cycles, so the gating moved into the gates instead. The same edit removed a
 doubled instance name (xgp0b) that had put two pass devices in parallel in one
 leg.
+
+Lock offset shrank at high codes
+--------------------------------
+
+The offset sink was a fixed 20 uA, so the lock offset was 0.89 ns at code 3
+but only 0.38 ns at code 7, inside the modulator's +-0.42 ns swing, where the
+pump's up/down mismatch folds the modulator noise. Each leg now has its own
+offset unit on the leg's gate, a tenth of the leg, and the dump-side source
+follows the code in the same way. The pump bench gives 0.74 ns at code 4 at tt.
+
+Filter lost its margin to the varactor load
+-------------------------------------------
+
+The first filter (R1 7 kohm, C1 80 pF, C2 2 pF, R3 10 kohm, C3 1 pF) was
+designed for about 1 pF of varactor load on vtune. The lpf bench measures
+1.1 pF at vhi and 3.0 pF at vlo for the two varactors, so R3 and the load made
+a pole at 5 to 8 MHz and loaded C2. With the measured load and the pump
+current of each corner, the loop-gain model gives 42 to 53 deg at tt (291
+MHz/V, code 3), 29 to 38 deg at slow (395 MHz/V, code 3) and 45 to 55 deg at
+fast (239 MHz/V, code 4). A smaller R3 moves the pole above 20 MHz, and a wider
+zero-to-pole spread (C1/C2 of 40) absorbs the crossover's spread over corner,
+code step and load.
+
+Pump bench too slow for one run a code
+--------------------------------------
+
+The first deck form of the pump bench ran 102 ns with a 5 ps step limit and
+took 411 s at tt. Measuring cycles 6 to 10 instead of 8 to 14 with a 20 ps limit
+takes 228 s and moves the currents by 0.3 % and the mismatch by 0.2 points.
+
+Mismatch over 2 % at code 7 at slow
+-----------------------------------
+
+With the codes up to 7 that the new code rule uses, the pump bench at slow and
+code 7 (about 425 uA) gave 2.96 % mismatch at vlo - 50 mV and -1.60 % at vhi +
+50 mV. A DC sweep of one pump showed that widening the leg cascodes for code 7
+moved the current but not its fall at the window's ends, while doubling the
+steering switches halved the fall. The switches were doubled (16 um NMOS, 32 um
+PMOS), and the same run gives 1.78 % at vlo - 50 mV and 1.49 % at vhi + 50 mV.
