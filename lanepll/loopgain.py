@@ -24,8 +24,11 @@ KVCO_SPAN = (200e6, 450e6)
 # Icp Kvco that the code rule aims at (250 uA at 400 MHz/V)
 DESIGN_GAIN = 250e-6 * 400e6
 
-# Icp over code times PUMP_STEP at each corner (pump bench, code 4)
-PUMP_SCALE = {"tt": 1.017, "slow": 1.246, "fast": 0.932}
+# Mean of up and down current at vmid in uA (pump bench, codes 4 to 7); other
+# codes scale from code 4
+PUMP_CURRENT = {"tt":   {4: 202.5, 5: 250.8, 6: 298.1, 7: 344.5},
+                "slow": {4: 249.5, 5: 308.9, 6: 367.2, 7: 424.2},
+                "fast": {4: 185.8, 5: 230.0, 6: 273.5, 7: 316.0}}
 
 # Both varactors at vtune, small signal with the tanks at rest, at vhi and
 # vlo (lpf bench at tt); test_loopgain holds them to that bench.
@@ -243,10 +246,13 @@ def bandwidth(icp, kvco, filt, ratio=RATIO):
 # Pump code rule
 # ----------------------------------------------------------------------------
 def pump_current(code, corner="tt"):
-    """Icp of a code at a corner, from the pump bench's scale at that corner."""
+    """Icp of a code at a corner in A, as the pump bench measured it."""
     if code not in CODES:
         raise LoopGainError(f"pump code {code} outside {CODES.start} to {CODES.stop - 1}")
-    return PUMP_STEP * code * PUMP_SCALE[corner]
+    measured = PUMP_CURRENT[corner]
+    if code in measured:
+        return measured[code] * 1e-6
+    return measured[4] * 1e-6 * code / 4
 
 
 def pump_code(kvco):

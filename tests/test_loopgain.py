@@ -106,6 +106,14 @@ def test_pump_code_rejects_bad_gain():
             loopgain.pump_code(bad)
 
 
+def test_pump_current_rises_with_code_at_every_corner():
+    for corner in ("tt", "slow", "fast"):
+        currents = [loopgain.pump_current(code, corner) for code in loopgain.CODES]
+        assert currents == sorted(currents), corner
+        assert currents[3] == pytest.approx(4 * loopgain.PUMP_STEP, rel=0.3), corner
+        assert currents[0] == pytest.approx(currents[3] / 4, rel=1e-9), corner
+
+
 def test_lock_offset_is_offset_ratio_of_a_period():
     for code in loopgain.CODES:
         assert loopgain.lock_offset(code) == pytest.approx(0.1 / 150e6, rel=1e-9)
