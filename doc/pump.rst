@@ -227,8 +227,8 @@ slow and 7 to 10 % below at fast.
 2.1 Filter
 ----------
 
-The filter (spice/lpf.sp) is third order: R1 and C1 for the zero, C2 for the
-ripple pole, and R3 into C3 with the two varactors' load on vtune. Its values
+The filter (spice/lpf.sp) is third order, with R1 and C1 for the zero, C2 for
+the ripple pole, and R3 into C3 with the two varactors' load on vtune. Its values
 below are read from the netlist's device sizes with the kit's sheet
 resistance, end resistance, temperature coefficients and MIM density of each
 corner (lanepll/loopgain.py, ``filter_values``). At tt the impedance and the
@@ -287,7 +287,7 @@ the second-order case to its closed forms (crossover, atan(wc R1 C1) and the
 peaking of the loop with a zero) and a light R3 C3 to atan(wc R3 C3) at an
 unchanged crossover.
 
-The loop bench calls three functions of lanepll/loopgain.py, listed below.
+A loop bench can call the three functions of lanepll/loopgain.py listed below.
 
 .. list-table::
    :header-rows: 1
@@ -343,19 +343,19 @@ margin table above.
      - Least margin
      - Note
    * - R1 7 kohm, C1 80 pF, C2 2 pF, R3 10 kohm, C3 1 pF; Icp Kvco at 200 uA times 250 MHz/V
-     - 29 deg (slow, 395 MHz/V, code 3, at vlo)
+     - 29.8 deg (slow, 375 MHz/V, code 3, load at vlo)
      - First loop; the varactor load of up to 3 pF was not counted
-   * - Grid of R1 2 to 10 kohm, C1 60 to 150 pF, C2 1 to 10 pF, R3 1 to 15 kohm, C3 0 to 3 pF, with the ripple transimpedance at 150 MHz no higher than the first filter's
+   * - Grid of R1 3 to 10 kohm, C1 60 to 150 pF, C2 1 to 8 pF, R3 1 to 15 kohm, C3 0 to 3 pF and Icp Kvco 3e4 to 1e5 A Hz/V, with the ripple transimpedance at 150 MHz no higher than the first filter's
      - 55.1 deg, crossover near 0.9 MHz
      - Too narrow a loop for a 2 MHz bandwidth
-   * - Same grid, C1 up to 200 pF, ripple transimpedance up to twice the first filter's
+   * - Grid of R1 2 to 5 kohm, C1 100 to 200 pF, C2 2 to 10 pF, R3 1 to 5 kohm, C3 0 to 2 pF and Icp Kvco 6e4 to 1.4e5 A Hz/V, with up to twice the first filter's ripple transimpedance
      - 57.9 deg (chosen: R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm, C3 1 pF)
      - Crossover 0.9 to 2.1 MHz over every case
 
 The chosen filter has 5.6 to 5.8 dB more transimpedance at 150 MHz than the
 first one, and the offset current at code 7 is 39 uA at tt against 20 uA
-before. Both raise the reference spur, whose row is judged by the spur bench. C1 is 200 pF of
-MIM (about 0.13 mm2).
+before. Both raise the reference spur, whose row is judged by the spur bench.
+C1 is 200 pF of MIM (about 0.13 mm2).
 
 3 Power
 =======
