@@ -404,4 +404,7 @@ of CPU time.
      - 51.05
 
 The total is within the specification's 90 mW at typical. The QVCO takes 76 %
-of it, against the 12 mW of the first budget.
+of it, against the 12 mW of the first budget. The run holds pump code 4, while
+the code rule picks 7 at the tt oscillator gain of the first loop. One pump
+draws 0.14 mA more at code 7 than at code 4 (pump bench at tt, cp_supply_ua),
+which adds about 0.17 mW.
