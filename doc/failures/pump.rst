@@ -82,7 +82,7 @@ The offset sink was a fixed 20 uA, so the lock offset was 0.89 ns at code 3
 but only 0.38 ns at code 7, inside the modulator's +-0.42 ns swing, where the
 pump's up/down mismatch folds the modulator noise. Each leg now has its own
 offset unit on the leg's gate, a tenth of the leg, and the dump-side source
-follows the code in the same way. The pump bench gives 0.74 ns at code 4 at tt.
+follows the code in the same way. The pump bench gives 0.73 ns at code 4 at tt.
 
 Filter lost its margin to the varactor load
 -------------------------------------------
