@@ -1,147 +1,218 @@
 # ----------------------------------------------------------------------------
-# vco.py: QVCO tuning, band overlap and device stress bench
+# vco.py: QVCO range, band overlap and device stress bench
 # ----------------------------------------------------------------------------
-import csv
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
 
 from lanepll import sim
 
+DECK = "vco"
 BANDS = range(16)
-WINDOW = (0.35, 0.50, 0.65)
 EDGE = 0.05
-PROCESSES = int(os.environ.get("LANEPLL_PROCESSES", 4))
-NICE = 10
-
-STEP = 4e-12
-STOP = 26e-9
-SETTLE = 16e-9
 MIN_SWING = 0.2
-
-# Kit ratings (VGS_MAX and friends in the model cards)
-RATING = {
-    "sg13_lv_nmos": {"gs": 1.6, "gd": 1.6, "gb": 1.6, "ds": 1.6, "db": 1.6, "sb": 1.6},
-    "sg13_lv_pmos": {"gs": 1.6, "gd": 1.6, "gb": 1.6, "ds": 1.6, "db": 1.6, "sb": 1.6},
-    "sg13_hv_nmos": {"gs": 3.0, "gd": 3.0, "gb": 3.0, "ds": 3.0, "db": 1.6, "sb": 1.6},
-    "sg13_hv_pmos": {"gs": 3.0, "gd": 3.0, "gb": 3.0, "ds": 3.0, "db": 1.6, "sb": 1.6},
-}
+MIN_SPAN = 0.005
+MAX_REACH = 0.08
 STRESSED = ("qvco", "outbuf", "divbuf")
+PAIRS = ("gs", "gd", "gb", "ds", "db", "sb")
+CHUNK = 40
+
+# name, weight of vlo, weight of vhi, offset (V)
+POINTS = (("lo_minus", 1, 0, -EDGE), ("lo", 1, 0, 0.0), ("hi", 0, 1, 0.0), ("hi_plus", 0, 1, EDGE))
+
+
+# ----------------------------------------------------------------------------
+# Kit ratings
+# ----------------------------------------------------------------------------
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return [line.lower() for line in lines]
+
+
+def model_folder():
+    kit = os.environ.get("PDK_ROOT", "")
+    folder = Path(kit) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not kit or not folder.is_dir():
+        raise sim.SimError(f"no kit model folder at {folder}")
+    return folder
+
+
+def ratings(folder=None):
+    """Type and terminal-pair ratings of every kit MOS subcircuit, from the SWSOA block of
+    its model cards: {"sg13_lv_nmos": {"type": 1, "gs": 1.6, ...}}."""
+    folder = Path(folder or model_folder())
+    found = {}
+    for wrapper in sorted(folder.glob("sg13g2_mos*_mod.lib")):
+        cards = {}
+        subckts = {}
+        name = None
+        for line in logical_lines(wrapper.read_text(errors="replace")):
+            words = line.split()
+            if words[0] == ".include":
+                cards.update(model_cards(wrapper.parent / words[1].strip("'\"")))
+            elif words[0] == ".subckt":
+                ports = [word for word in words[2:] if "=" not in word]
+                name = words[1] if len(ports) == 4 else None
+                if name:
+                    subckts[name] = set()
+            elif words[0] == ".ends":
+                name = None
+            elif name and words[0][0] in "nm" and len(words) > 5:
+                subckts[name].add(words[5])
+        for subckt, models in subckts.items():
+            used = [cards[model] for model in models if model in cards]
+            if not used:
+                continue
+            if len(used) != len(models):
+                missing = ", ".join(sorted(models - set(cards)))
+                raise sim.SimError(f"{wrapper}: {subckt} uses models with no card: {missing}")
+            kinds = {card["type"] for card in used}
+            if len(kinds) != 1:
+                raise sim.SimError(f"{wrapper}: {subckt} mixes device types")
+            found[subckt] = {"type": kinds.pop(), **{pair: min(card[pair] for card in used) for pair in PAIRS}}
+    if not found:
+        raise sim.SimError(f"no MOS subcircuit with rated model cards under {folder}")
+    return found
+
+
+def model_cards(path):
+    """Type and SWSOA ratings of each .model card in one file."""
+    if not path.is_file():
+        raise sim.SimError(f"model card file {path} not found")
+    cards = {}
+    for line in logical_lines(path.read_text(errors="replace")):
+        if not line.startswith(".model"):
+            continue
+        name = line.split()[1]
+        kind = re.search(r"\btype\s*=\s*([-+]?\d+)", line)
+        limits = dict(re.findall(r"\bv([gdsb]{2})_max\s*=\s*([-+0-9.e]+)", line))
+        if not kind or not limits:
+            continue
+        missing = [pair for pair in PAIRS if pair not in limits]
+        if missing:
+            raise sim.SimError(f"{path}: model {name} has no rating for {', '.join(missing)}")
+        cards[name] = {"type": 1 if int(kind.group(1)) > 0 else -1,
+                       **{pair: float(limits[pair]) for pair in PAIRS}}
+    return cards
 
 
 # ----------------------------------------------------------------------------
 # Netlist walk
 # ----------------------------------------------------------------------------
+def netlist_lines(path, seen=None):
+    """Logical lines of a netlist with its .include files expanded."""
+    path = Path(os.path.expandvars(str(path)))
+    seen = seen if seen is not None else set()
+    if path in seen:
+        return []
+    seen.add(path)
+    if not path.is_file():
+        raise sim.SimError(f"netlist {path} not found")
+    lines = []
+    for line in logical_lines(path.read_text(errors="replace")):
+        words = line.split()
+        if words[0] == ".include":
+            target = Path(os.path.expandvars(line.split(None, 1)[1].strip().strip("'\"")))
+            lines += netlist_lines(target if target.is_absolute() else path.parent / target, seen)
+        else:
+            lines.append(line)
+    return lines
 
-def subcircuits(text):
-    """Port lists and instance lines of every .subckt in a netlist."""
-    cells = {}
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    name = None
+
+def subcircuits(lines):
+    """Ports and instances of every .subckt, and the top-level instances, from logical lines."""
+    cells = {"": {"ports": [], "instances": []}}
+    name = ""
     for line in lines:
-        words = line.split("$")[0].split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        head = words[0].lower()
-        if head == ".subckt":
-            name = words[1].lower()
-            cells[name] = {"ports": [w.lower() for w in words[2:] if "=" not in w], "instances": []}
-        elif head == ".ends":
-            name = None
-        elif name and head.startswith("x"):
-            nodes = [w.lower() for w in words[1:] if "=" not in w]
-            cells[name]["instances"].append((head, nodes[:-1], nodes[-1]))
+        words = line.split()
+        if words[0] == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": [word for word in words[2:] if "=" not in word], "instances": []}
+        elif words[0] == ".ends":
+            name = ""
+        elif words[0][0] == "x":
+            nodes = [word for word in words[1:] if "=" not in word]
+            cells[name]["instances"].append((words[0], nodes[:-1], nodes[-1]))
     return cells
 
 
-def transistors(cells, cell, path, nodes):
-    """Kit MOS devices below one instance, with full node names (d, g, s, b)."""
+def transistors(cells, kit, cell, path="", nodes=()):
+    """Kit MOS devices below one cell: (name, model, (d, g, s, b), parent cell), with the
+    node names that ngspice gives them."""
     found = []
     ports = dict(zip(cells[cell]["ports"], nodes))
+    prefix = f"{path}." if path else ""
     for name, pins, model in cells[cell]["instances"]:
-        full = [ports.get(pin, f"{path}.{pin}") for pin in pins]
-        if model in RATING:
-            found.append((f"{path}.{name}", model, full))
+        full = [ports.get(pin, pin if not path or pin == "0" else f"{prefix}{pin}") for pin in pins]
+        if model in kit:
+            if len(full) != 4:
+                raise sim.SimError(f"{prefix}{name}: {len(full)} terminals on {model}")
+            found.append((f"{prefix}{name}", model, tuple(full), cell))
         elif model in cells:
-            found.extend(transistors(cells, model, f"{path}.{name}", full))
+            if len(full) != len(cells[model]["ports"]):
+                raise sim.SimError(f"{prefix}{name}: {len(full)} nodes on {model} of {len(cells[model]['ports'])} ports")
+            found += transistors(cells, kit, model, f"{prefix}{name}", full)
     return found
 
 
-# ----------------------------------------------------------------------------
-# Deck
-# ----------------------------------------------------------------------------
-# Bias block and oscillator with its loads, shared with the start-up bench:
-# both outputs into 100 fF, the divider buffer on I and its dummy on Q.
-BIAS = """xbias en ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
-xpump ibp ibp 0 0 sg13_lv_nmos w=2u l=1u
-xibn  ibn 0 cparasitic c=1f
-vibn  ibn vdd 0
-xwvb  vbias 0 cparasitic c=10f
-xwvn  vbn   0 cparasitic c=10f"""
-
-LOADS = """xvco ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
-xoi  ip in oip oin vbn vddb 0 outbuf
-xoq  qp qn oqp oqn vbn vddb 0 outbuf
-xdi  ip in dip din vbn vddb 0 divbuf
-xdq  qp qn dqp dqn vbn vddb 0 divbuf
-coip oip 0 100f
-coin oin 0 100f
-coqp oqp 0 100f
-coqn oqn 0 100f
-cdip dip 0 15f
-cdin din 0 15f
-cdqp dqp 0 15f
-cdqn dqn 0 15f
-xwdip dip 0 cparasitic c=5f
-xwdin din 0 cparasitic c=5f
-xwdqp dqp 0 cparasitic c=5f
-xwdqn dqn 0 cparasitic c=5f"""
+def stressed_devices(deck, netlist, kit):
+    """Every kit MOS inside the deck's oscillator and buffer instances."""
+    cells = subcircuits(netlist_lines(netlist))
+    # The deck's own includes are the hand-run headers, so only its top level is read
+    if not Path(deck).is_file():
+        raise sim.SimError(f"deck {deck} not found")
+    top = subcircuits(logical_lines(Path(deck).read_text()))[""]
+    for cell in STRESSED:
+        if cell not in cells:
+            raise sim.SimError(f"no subcircuit {cell} in {netlist}")
+    cells[""] = {"ports": [], "instances": [entry for entry in top["instances"] if entry[2] in STRESSED]}
+    devices = transistors(cells, kit, "")
+    if not devices:
+        raise sim.SimError("no kit MOS found under the oscillator and its buffers")
+    return devices
 
 
-def deck(header, netlist, band, vtune, vdd, probes):
-    bits = "\n".join(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):.4f}" for k in range(4))
-    saves = " ".join(f"v({node})" for node in probes)
-    return f"""* vco bench, band {band}, vtune {vtune:.4f} V
-.include {header}
-.include {netlist}
-.option method=trap xmu=0.4
+def probe_nodes(devices):
+    return sorted({node for _, _, pins, _ in devices for node in pins if node != "0"})
 
-* ---- supplies and bias ------------------------------------------------------
-vcore vdd  0 {vdd}
-vbuf  vddb 0 {vdd}
-ven   en   0 {vdd}
-{BIAS}
 
-* ---- tuning and band --------------------------------------------------------
-vtsrc vts 0 {vtune:.4f}
-rtune vts vtune 100
-{bits}
-
-* ---- oscillator and loads ---------------------------------------------------
-{LOADS}
-
-* ---- start kick -------------------------------------------------------------
-ikick ip in pulse(0 4m 50p 10p 10p 100p 1)
-
-.tran {STEP} {STOP} {SETTLE} {STEP}
-.control
-run
-wrdata tank.dat v(ip) v(in) v(qp) v(qn)
-wrdata nodes.dat {saves}
-meas tran icore avg i(vcore)
-meas tran ibuf avg i(vbuf)
-.endc
-.end
-"""
+def write_probes(path, nodes):
+    """The .save lines and wrdata records of the stress probes, in chunks of CHUNK nodes."""
+    chunks = [nodes[start:start + CHUNK] for start in range(0, len(nodes), CHUNK)]
+    lines = ["* stress probes, written by lanepll/vco.py from the netlist walk"]
+    lines += [".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
+    lines += [".control"]
+    lines += [f"wrdata stress{index}.dat " + " ".join(f"v({node})" for node in chunk)
+              for index, chunk in enumerate(chunks)]
+    lines += [".endc"]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return chunks
 
 
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
+def distinct(time, values):
+    """A record without the repeated time points that ngspice writes at breakpoints (the
+    later value is kept); time that runs backwards fails."""
+    steps = numpy.diff(time)
+    if numpy.any(steps < 0):
+        raise sim.SimError(f"time runs backwards at {time[int(numpy.argmax(steps < 0))]:.6g} s")
+    keep = numpy.r_[steps > 0, True]
+    return time[keep], values[keep]
+
 
 def frequency(time, signal):
     """Mean frequency from the rising zero crossings of a differential signal."""
@@ -154,19 +225,70 @@ def frequency(time, signal):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
-def stress(devices, probes, values):
-    """Least margin below rating over every terminal pair of every device."""
-    column = {node: k for k, node in enumerate(probes)}
+def peaks(devices, probes, values, kit):
+    """Peak |V| of every rated terminal pair of every device: {(device, pair): (peak, rating)}."""
+    column = {node: index for index, node in enumerate(probes)}
+    zero = numpy.zeros(len(values))
+    found = {}
+    for name, model, pins, _ in devices:
+        volts = {}
+        for pin, node in zip("dgsb", pins):
+            if node != "0" and node not in column:
+                raise sim.SimError(f"{name}: node {node} was not recorded")
+            volts[pin] = values[:, column[node]] if node != "0" else zero
+        for pair in PAIRS:
+            found[(name, pair)] = (float(numpy.max(numpy.abs(volts[pair[0]] - volts[pair[1]]))), kit[model][pair])
+    return found
+
+
+def stress(devices, probes, values, kit):
+    """Least margin below rating: (margin, device, pair, peak)."""
     worst = None
-    for name, model, (d, g, s, b) in devices:
-        volts = {pin: (values[:, column[node]] if node in column else 0.0)
-                 for pin, node in zip("dgsb", (d, g, s, b))}
-        for pair, limit in RATING[model].items():
-            peak = numpy.max(numpy.abs(volts[pair[0]] - volts[pair[1]]))
-            margin = limit - peak
-            if worst is None or margin < worst[0]:
-                worst = (margin, name, pair, peak)
+    for (name, pair), (peak, rating) in peaks(devices, probes, values, kit).items():
+        if worst is None or rating - peak < worst[0]:
+            worst = (rating - peak, name, pair, peak)
     return worst
+
+
+def switches(devices):
+    """Bank devices whose gate is a band bit, with the bit number."""
+    found = []
+    for name, model, pins, cell in devices:
+        bit = re.fullmatch(r"b(\d)", pins[1])
+        if cell == "bank" and bit:
+            found.append((name, model, pins, int(bit.group(1))))
+    return found
+
+
+def bank_bias(devices, probes, values, kit, band):
+    """Least junction reverse bias of the bank switches, and the largest gate drive of
+    the switches that are off in this band: ((volts, device), (volts, device))."""
+    column = {node: index for index, node in enumerate(probes)}
+    zero = numpy.zeros(len(values))
+    node = lambda name: values[:, column[name]] if name != "0" else zero
+    reverse = drive = None
+    for name, model, (d, g, s, b), bit in switches(devices):
+        sign = kit[model]["type"]
+        low = numpy.minimum(sign * node(d), sign * node(s))
+        margin = float(numpy.min(low - sign * node(b)))
+        if reverse is None or margin < reverse[0]:
+            reverse = (margin, name)
+        on = (band >> bit) & 1
+        if on == (sign < 0):
+            gate = float(numpy.max(sign * node(g) - low))
+            if drive is None or gate > drive[0]:
+                drive = (gate, name)
+    return reverse, drive
+
+
+def at_voltage(points, target):
+    """Frequency at a tuning voltage, by a straight line through two (vtune, freq) points."""
+    (v1, f1), (v2, f2) = sorted(points)
+    if v2 - v1 < MIN_SPAN:
+        raise sim.SimError(f"tuning points {v1:.4f} and {v2:.4f} V are too close to interpolate")
+    if target < v1 - MAX_REACH or target > v2 + MAX_REACH:
+        raise sim.SimError(f"{target:.4f} V lies too far outside the points {v1:.4f} to {v2:.4f} V")
+    return f1 + (f2 - f1) * (target - v1) / (v2 - v1)
 
 
 def overlap(low, high):
@@ -184,87 +306,119 @@ def overlap(low, high):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
+def read_stress(folder, chunks):
+    """Node voltages of the stress records, one column a probe, in probe order."""
+    records = [sim.wrdata(Path(folder) / f"stress{index}.dat", len(chunk)) for index, chunk in enumerate(chunks)]
+    for time, _ in records[1:]:
+        if not numpy.array_equal(time, records[0][0]):
+            raise sim.SimError(f"{folder}: stress records disagree in time")
+    return numpy.hstack([values for _, values in records])
 
-def point(header, netlist, folder, band, vtune, vdd, devices=()):
-    probes = sorted({node for _, _, pins in devices for node in pins if node != "0"})
-    name = f"vco_b{band:02d}_v{round(vtune * 1000):04d}"
-    work = Path(folder) / name
-    work.mkdir(parents=True, exist_ok=True)
-    text = sim.run(deck(header, netlist, band, vtune, vdd, probes or ["ip"]), work, name)
+
+def run(header, cells, folder, band, params, devices=(), kit=None):
+    """One run of the deck: frequency, measured tuning voltage, bias window and stress."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    probes = probe_nodes(devices) if devices else []
+    chunks = write_probes(folder / f"{DECK}.probes.sp", probes)
+    text = sim.bench(DECK, folder, {"band": band, **params}, header=header, cells=cells)
     values = sim.measures(text)
-    time, tank = sim.wrdata(work / "tank.dat", 4)
-    result = {"band": band, "vtune": vtune, "freq": frequency(time, tank[:, 0] - tank[:, 1]),
-              "icore": -values.get("icore", numpy.nan), "ibuf": -values.get("ibuf", numpy.nan)}
+    for name in ("tmeas", "vlo_v", "vhi_v", "vtune_v", "ripple_v", "icore_a", "ibuf_a"):
+        if name not in values:
+            raise sim.SimError(f"{folder}: no {name} in the log")
+    time, tank = distinct(*sim.wrdata(folder / "tank.dat", 4))
+    keep = time >= values["tmeas"]
+    result = {"band": band, "freq": frequency(time[keep], tank[keep, 0] - tank[keep, 1]),
+              **{name: values[name] for name in ("vlo_v", "vhi_v", "vtune_v", "ripple_v")},
+              "icore": -values["icore_a"], "ibuf": -values["ibuf_a"]}
     if devices:
-        _, nodes = sim.wrdata(work / "nodes.dat", len(probes))
-        result["stress"] = stress(devices, probes, nodes)
+        nodes = read_stress(folder, chunks)
+        result["stress"] = (*stress(devices, probes, nodes, kit), band, folder.name)
+        result["bank"] = bank_bias(devices, probes, nodes, kit, band)
     return result
 
 
-def tuning(header, netlist, folder, band, vtunes, processes=PROCESSES):
-    """Oscillation frequency in Hz of one band at each tuning voltage."""
-    _, vdd, _ = sim.corner()
-    runs = parallel(lambda vtune: point(header, netlist, folder, band, vtune, vdd), vtunes, processes)
-    return [run["freq"] for run in runs]
+def point(header, cells, folder, band, vtune, vdd=None):
+    """Frequency (Hz) of one band with vcp held at vtune; "vtune" is the mean that the
+    tuning node settled to behind the filter. vdd is ignored: the header sets the supply."""
+    name = f"{DECK}_b{band:02d}_v{round(vtune * 1000):04d}"
+    return run(header, cells, Path(folder) / name, band, {"lo": 0, "hi": 0, "dv": f"{vtune:.5f}"})
 
 
-def parallel(task, jobs, processes=PROCESSES):
-    """Runs in a pool; the first failure cancels the runs not yet started."""
-    pool = ThreadPoolExecutor(processes)
-    try:
-        return list(pool.map(task, jobs))
-    finally:
-        pool.shutdown(wait=True, cancel_futures=True)
+def tuning(header, cells, folder, band, vtunes, processes=None):
+    """Frequencies of one band at several tuning voltages."""
+    return [result["freq"] for result in sim.parallel(lambda vtune: point(header, cells, folder, band, vtune), vtunes)]
 
 
-def stressed_devices(*paths):
-    cells = subcircuits("\n".join(Path(path).read_text() for path in paths))
-    top = {"qvco": ("xvco", ["ip", "in", "qp", "qn", "vtune", "vbias", "b0", "b1", "b2", "b3", "vdd", "0"]),
-           "outbuf": ("xoi", ["ip", "in", "oip", "oin", "vbn", "vddb", "0"]),
-           "divbuf": ("xdi", ["ip", "in", "dip", "din", "vbn", "vddb", "0"])}
-    found = []
-    for cell in STRESSED:
-        if cell not in cells:
-            raise sim.SimError(f"no subcircuit {cell} in {', '.join(map(str, paths))}")
-        name, nodes = top[cell]
-        found.extend(transistors(cells, cell, name, nodes))
-    return found
+def parallel(task, jobs, processes=None):
+    """The project's pool; the pool size comes from LANEPLL_JOBS, not from processes."""
+    return sim.parallel(task, jobs)
 
 
 def main():
-    # The loop bench at the last corner waits for a sign-off slot and then sets
-    # the end of the whole run, so this bench, which sign-off starts beside it,
-    # yields the processor to it. The figures do not depend on it.
-    os.nice(NICE)
     header, netlist = sim.inputs()
-    corner, vdd, _ = sim.corner()
-    folder = sim.workdir("vco")
-    devices = stressed_devices(netlist, sim.ROOT / "spice" / "qvco.sp")
-    netlist = sim.with_levels(netlist, folder, ("qvco",))
-    low, mid, high = (fraction * vdd for fraction in WINDOW)
-    vtunes = [low - EDGE, low, mid, high, high + EDGE]
+    corner, _, _ = sim.corner()
+    folder = sim.workdir(DECK)
+    cells = sim.with_levels(netlist, folder, ("qvco",))
+    kit = ratings()
+    devices = stressed_devices(sim.ROOT / "bench" / f"{DECK}.cir", cells, kit)
+    if not switches(devices):
+        raise sim.SimError("no bank switch found (a bank device with its gate on a band bit)")
 
-    jobs = [(band, vtune) for band in BANDS for vtune in vtunes]
-    runs = parallel(lambda job: point(header, netlist, folder, *job, vdd, devices), jobs)
+    def task(job):
+        band, (name, lo, hi, dv) = job
+        return run(header, cells, folder / f"b{band:02d}_{name}", band, {"lo": lo, "hi": hi, "dv": dv}, devices, kit)
 
-    with open(folder / f"tuning_{corner}.csv", "w", newline="") as out:
-        out.write(f"# generated by lanepll/vco.py at corner {corner}\n")
-        table = csv.writer(out)
-        table.writerow(["band", "vtune_v", "freq_ghz", "icore_ma", "ibuf_ma"])
-        for run in runs:
-            table.writerow([run["band"], f"{run['vtune']:.4f}", f"{run['freq'] / 1e9:.5f}",
-                            f"{run['icore'] * 1e3:.3f}", f"{run['ibuf'] * 1e3:.3f}"])
+    jobs = [(band, entry) for band in BANDS for entry in POINTS]
+    results = dict(zip([(band, entry[0]) for band, entry in jobs], sim.parallel(task, jobs)))
 
-    freq = {(run["band"], round(run["vtune"], 4)): run["freq"] for run in runs}
-    band_low = [freq[(band, round(low, 4))] for band in BANDS]
-    band_high = [freq[(band, round(high, 4))] for band in BANDS]
-    worst = min(run["stress"] for run in runs)
-    print(f"worst stress: {worst[1]} {worst[2]} peak {worst[3]:.3f} V", file=sys.stderr)
+    # Window and frequency at its ends
+    vlo = numpy.mean([result["vlo_v"] for result in results.values()])
+    vhi = numpy.mean([result["vhi_v"] for result in results.values()])
+    line = lambda band, names, target: at_voltage([(results[(band, name)]["vtune_v"], results[(band, name)]["freq"])
+                                                  for name in names], target)
+    low = [line(band, ("lo_minus", "lo"), vlo) for band in BANDS]
+    high = [line(band, ("hi", "hi_plus"), vhi) for band in BANDS]
 
-    print(f"f_min_ghz = {min(band_low) / 1e9:.4f}")
-    print(f"f_max_ghz = {max(band_high) / 1e9:.4f}")
-    print(f"overlap_min_pct = {overlap(band_low, band_high):.2f}")
-    print(f"soa_margin_v = {worst[0]:.4f}")
+    with open(folder / f"tuning_{corner}.csv", "w") as out:
+        out.write(f"# generated by lanepll/vco.py at corner {corner}; vtune_v is the mean over the measured window\n")
+        out.write("band,point,vtune_v,freq_ghz,icore_ma,ibuf_ma\n")
+        for (band, name), result in sorted(results.items()):
+            out.write(f"{band},{name},{result['vtune_v']:.4f},{result['freq'] / 1e9:.5f},"
+                      f"{result['icore'] * 1e3:.3f},{result['ibuf'] * 1e3:.3f}\n")
+
+    # Notes
+    note = lambda text: print(f"note: {corner} {text}", file=sys.stderr)
+    note(f"window from the bias block: vlo {vlo:.4f} V, vhi {vhi:.4f} V")
+    offsets = [result["vtune_v"] - (result["vlo_v"] if name.startswith("lo") else result["vhi_v"])
+               - (-EDGE if name == "lo_minus" else EDGE if name == "hi_plus" else 0)
+               for (_, name), result in results.items()]
+    note(f"vtune settled {min(offsets) * 1e3:+.1f} to {max(offsets) * 1e3:+.1f} mV from vcp over the runs;"
+         f" ripple up to {max(result['ripple_v'] for result in results.values()) * 1e3:.1f} mV p-p")
+    for band in BANDS:
+        kvco_low = (low[band] - results[(band, "lo_minus")]["freq"]) / (vlo - results[(band, "lo_minus")]["vtune_v"])
+        note(f"band {band:2d}: {low[band] / 1e9:.4f} to {high[band] / 1e9:.4f} GHz over the window,"
+             f" {results[(band, 'lo_minus')]['freq'] / 1e9:.4f} GHz at vcp = vlo - 50 mV,"
+             f" {results[(band, 'hi_plus')]['freq'] / 1e9:.4f} GHz at vcp = vhi + 50 mV,"
+             f" Kvco at vlo {kvco_low / 1e6:.0f} MHz/V")
+    worst = min(result["stress"] for result in results.values())
+    margin, device, pair, peak, band, run_name = worst
+    note(f"worst stress: {device} v{pair} peaks at {peak:.3f} V (margin {margin:+.3f} V), band {band}, run {run_name}")
+    reverse = min((result["bank"][0][0], result["bank"][0][1], band) for (band, _), result in results.items())
+    drives = [(result["bank"][1][0], result["bank"][1][1], band) for (band, _), result in results.items()
+              if result["bank"][1] is not None]
+    note(f"bank: least switch junction reverse bias {reverse[0]:+.3f} V ({reverse[1]}, band {reverse[2]})")
+    if drives:
+        drive = max(drives)
+        note(f"bank: largest off-switch gate drive {drive[0]:+.3f} V ({drive[1]}, band {drive[2]})")
+    currents = [(result["icore"], result["ibuf"]) for result in results.values()]
+    note(f"supply current: core {min(c for c, _ in currents) * 1e3:.1f} to {max(c for c, _ in currents) * 1e3:.1f} mA,"
+         f" buffers {min(b for _, b in currents) * 1e3:.1f} to {max(b for _, b in currents) * 1e3:.1f} mA")
+
+    print(f"f_min_ghz = {min(low) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(high) / 1e9:.4f}")
+    print(f"overlap_min_pct = {overlap(low, high):.2f}")
+    print(f"soa_margin_v = {margin:.4f}")
 
 
 if __name__ == "__main__":

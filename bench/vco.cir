@@ -1,0 +1,120 @@
+vco.cir: QVCO at one band and tuning point, loaded as in the loop
+* ----------------------------------------------------------------------------
+* vco.cir: QVCO tuning and stress testbench
+* ----------------------------------------------------------------------------
+.include ../build/headers/models.spice
+.include ../build/headers/cells.sp
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+* vcp is set against the bias block's own window, lo*vlo + hi*vhi + dv
+* (lo = hi = 0 gives an absolute voltage dv).
+.param band  = 15
+.param lo    = 1
+.param hi    = 0
+.param dv    = 0
+.param step  = 4p
+.param thold = 3n
+.param tstop = 10n
+.param tmeas = 5n
+
+.option method=trap xmu=0.4
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+vcore  vdd   0  {vdd}
+vbuf   vddb  0  {vdd}
+ven    en    0  {vdd}
+
+xbias  en ibp vdd vlo vmid vhi vbias vbn vdd 0 bias
+xpump  ibp ibp 0 0 sg13_lv_nmos w=2u l=1u                   $ pump mirror input
+
+* ----------------------------------------------------------------------------
+* Band and tuning voltage
+* ----------------------------------------------------------------------------
+vb0    b0    0  {vdd*(band - 2*floor(band/2))}
+vb1    b1    0  {vdd*(floor(band/2) - 2*floor(band/4))}
+vb2    b2    0  {vdd*(floor(band/4) - 2*floor(band/8))}
+vb3    b3    0  {vdd*(floor(band/8) - 2*floor(band/16))}
+
+* The source takes the pump's place at vcp, so vtune sees the filter's R3 and
+* C3 and carries the varactors' ripple as it does in the loop.
+bvcp   vcp   0  v = v(vlo)*{lo} + v(vhi)*{hi} + {dv}
+xlpf   vcp vtune 0 vmid 0 lpf
+
+* The tank's start moves the varactors' mean charge, and behind R3 that step
+* would take about 30 ns to leak away. The switch holds vtune on vcp until
+* the swing has grown, so the measured window sees the loop's steady state.
+shold  vcp vtune hold 0 holdsw
+vhold  hold  0  pwl(0 1 {thold} 1 {thold + 20p} 0)
+.model holdsw sw(vt=0.5 vh=0 ron=10 roff=1e12)
+
+* ----------------------------------------------------------------------------
+* Oscillator and its loads
+* ----------------------------------------------------------------------------
+xvco   ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
+xouti  ip in oip oin vbn vddb 0 outbuf
+xoutq  qp qn oqp oqn vbn vddb 0 outbuf
+xdivi  ip in dvp dvn vbn vddb 0 divbuf
+xdivq  qp qn dqp dqn vbn vddb 0 divbuf
+
+* Divider input stage on I, held at divide-by-2 (p and modin low)
+xcell0 dvp dvn 0 0 mod0 f0p f0n vbn vddb 0 div23cml
+xwf0p  f0p   0  cparasitic c=5f
+xwf0n  f0n   0  cparasitic c=5f
+
+* Output loads of the specification
+coip   oip   0  100f
+coin   oin   0  100f
+coqp   oqp   0  100f
+coqn   oqn   0  100f
+
+* Wire loads of the top level
+xwip   ip    0  cparasitic c=8f
+xwin   in    0  cparasitic c=8f
+xwqp   qp    0  cparasitic c=8f
+xwqn   qn    0  cparasitic c=8f
+xwdvp  dvp   0  cparasitic c=5f
+xwdvn  dvn   0  cparasitic c=5f
+xwdqp  dqp   0  cparasitic c=50f                            $ dummy's divider load and wire
+xwdqn  dqn   0  cparasitic c=50f
+xwvcp  vcp   0  cparasitic c=30f
+xwvt   vtune 0  cparasitic c=40f
+xwvbn  vbn   0  cparasitic c=30f
+xwvb   vbias 0  cparasitic c=20f
+xwvlo  vlo   0  cparasitic c=10f
+xwvhi  vhi   0  cparasitic c=10f
+xwvmid vmid  0  cparasitic c=10f
+
+* ----------------------------------------------------------------------------
+* Start kick
+* ----------------------------------------------------------------------------
+ikick  ip in pulse(0 4m 50p 10p 10p 100p 1)
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+.tran {step} {tstop} 0 {step}
+.save v(ip) v(in) v(qp) v(qn) v(vtune) v(vlo) v(vhi) i(vcore) i(vbuf)
+.csparam tmeas = {tmeas}
+.csparam tstop = {tstop}
+
+.control
+run
+print tmeas
+meas tran vlo_v    avg v(vlo)    from=$&tmeas to=$&tstop
+meas tran vhi_v    avg v(vhi)    from=$&tmeas to=$&tstop
+meas tran vtune_v  avg v(vtune)  from=$&tmeas to=$&tstop
+meas tran ripple_v pp  v(vtune)  from=$&tmeas to=$&tstop
+meas tran icore_a  avg i(vcore)  from=$&tmeas to=$&tstop
+meas tran ibuf_a   avg i(vbuf)   from=$&tmeas to=$&tstop
+wrdata tank.dat v(ip) v(in) v(qp) v(qn)
+.endc
+
+* Terminal nodes of the devices under stress: the command bench writes this
+* file into its run folder from the netlist walk.
+.include vco.probes.sp
+
+.end
