@@ -16,8 +16,8 @@ vco.cir: QVCO at one band and tuning point, loaded as in the loop
 .param dv    = 0
 .param step  = 4p
 .param thold = 3n
-.param tstop = 10n
-.param tmeas = 5n
+.param tstop = 8n
+.param tmeas = 4n
 
 .option method=trap xmu=0.4
 

@@ -144,3 +144,53 @@ Into 100 fF per side the output buffer gives 0.94 V differential with 37 ps
 43 ps, over the 40 ps target, since the tail current and the pair's gm both
 drop at 125 C. A lower load resistor with a larger tail would fix the edge
 within the buffer budget.
+
+Bank switch junctions forward-biased (open)
+-------------------------------------------
+
+The vco bench now reads the bank switches of both cores in every band. At tt
+the least junction reverse bias of a switch node is −0.57 V and the largest
+gate drive of an off switch is +0.57 V (bit 0 of the Q bank, band 14), because
+the bias resistors hold every switch node at vss whether the bit is on or off.
+An off switch is then forward-biased and partly on once per cycle. Biasing the
+switch nodes from the bit's complement is the fix, and the figures are printed
+as notes of the vco bench.
+
+Transient run twice in the vco deck
+-----------------------------------
+
+The first vco deck held .meas cards and a .control section with run. In batch
+mode ngspice then ran the transient twice, and the second run started from the
+first run's end state (vtune 1.42 V against 0.53 V, core current 52 mA against
+30 mA). The measurements now sit in the .control section after run.
+
+Tuning node off its setting after the start
+-------------------------------------------
+
+With vtune behind the filter's R3 and C3, as in the loop, the start of the
+oscillator moved the varactors' mean charge and left vtune 125 mV above vcp at
+4 ns (band 15, vcp at vlo, tt). The step leaks away through R3 with a time
+constant of about 30 ns, so a 10 ns run read the frequency at the wrong tuning
+voltage. A switch across R3 now holds vtune on vcp for the first 3 ns. Up to
+32 mV of offset returns when it opens, so the range and overlap are read at the
+measured mean of vtune, on the line through two tuning points.
+
+Q-first drive too weak to set the order
+---------------------------------------
+
+The start-up bench's Q-first drive of 4 mA peak did not set the wrong order. At
+band 0 (vmid, tt) Q lagged I by 79 degrees with a spread of 120 degrees over
+3 to 6 ns, while the drive was still on, so that case was an ordinary start. At
+12 mA the tanks read −95 degrees before release, and at 30 mA −90 degrees with
+a 5 V peak-to-peak differential swing. The drive is now 12 mA, at the band's
+frequency measured at the corner, and a case that does not read between −135 and
+−45 degrees before release fails the bench.
+
+Repeated time points at breakpoints
+-----------------------------------
+
+ngspice writes a time point twice at some breakpoints (the end of the supply
+ramp, the end of the run). The zero-crossing reader rejects a record whose time
+does not increase, so the start-up bench failed on a good run. Repeated points
+are now dropped before the measurement (the later value is kept), and time that
+runs backwards still fails.

@@ -1,0 +1,195 @@
+========================================
+lanepll QVCO tuning and start-up benches
+========================================
+
+1 VCO bench
+===========
+
+The vco bench (bench/vco.cir, run by lanepll/vco.py) holds the QVCO at one band
+and one tuning point, loaded as in the loop, and gives the range, band overlap
+and device stress rows. The deck contains the bias block, the QVCO, both output
+buffers into the specification's 100 fF per side, both divider buffers, the
+divider's first 2/3 cell (div23cml, held at divide-by-2) on the I divider buffer,
+the dummy load of the Q divider buffer and the top level's wire loads. vcp is set
+against the bias block's own vlo and vhi in the same run, and vtune follows it
+through the loop filter's R3 and C3 (an lpf instance), so that vtune carries the
+varactors' ripple. A 4 mA, 100 ps current kick across the I tank starts the
+oscillator from the operating point.
+
+The start moves the mean charge of the varactors, and behind R3 that step would
+take about 30 ns to leak away (vtune stood 125 mV above vcp 4 ns after the kick
+in a first run at band 15, tt). A switch across R3 therefore holds vtune on vcp for
+the first 3 ns, while the swing grows, and opens 1 ns before the measured window.
+The tuning node still settles up to 33 mV above vcp after the switch opens (tt),
+so each figure is taken at the measured mean of vtune rather than at vcp.
+
+Each band is run at four points of vcp: vlo − 50 mV, vlo, vhi and vhi + 50 mV.
+The frequency at vlo is read on the straight line through the measured
+(mean vtune, frequency) pairs of the two lower points, and the frequency at vhi on
+that of the two upper points. The runs are 8 ns long with a 4 ps step, the
+frequency is counted edge by edge over the last 4 ns, and the parameters are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - band
+     - 15
+     - bank code
+   * - lo, hi, dv
+     - 1, 0, 0
+     - vcp = lo · vlo + hi · vhi + dv (lo = hi = 0 gives an absolute voltage dv)
+   * - thold
+     - 3 ns
+     - vtune held on vcp until then
+   * - tmeas, tstop
+     - 4 ns, 8 ns
+     - measured window
+   * - step
+     - 4 ps
+     - largest time step (about 55 steps a cycle)
+
+The figures are computed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - f_min_ghz
+     - least frequency at vtune = vlo over the 16 bands
+   * - f_max_ghz
+     - greatest frequency at vtune = vhi over the 16 bands
+   * - overlap_min_pct
+     - least overlap of bands k and k+1 inside the window, as a share of the narrower band
+   * - soa_margin_v
+     - least margin of any terminal pair below its rating, over every kit MOS in the QVCO and the four buffers, every run, from t = 0
+
+The devices are found by walking the netlist from the deck's QVCO and buffer
+instances, and their ratings (VGS_MAX to VSB_MAX) are read from the SWSOA block
+of the kit's model cards. The bench prints as notes the worst device and terminal
+pair with its run, the bank switches' least junction reverse bias and largest
+gate drive while off (every band, both banks), the frequencies at vlo − 50 mV and
+vhi + 50 mV, Kvco at vlo for each band, the settled offset and ripple of vtune,
+and the supply currents. It also writes tuning_CORNER.csv (band, point, mean
+vtune, frequency and currents) into its run folder, which `make plots` reads.
+
+A hand run (`make deck BENCH=vco`) prints the window, vtune and currents.
+bench/vco.probes.sp holds no probes, because the command bench writes its own
+copy, with every terminal node of the devices under stress, into each run folder.
+lanepll/vco.py also keeps `point(header, cells, folder, band, vtune)`, one run at
+an absolute vcp, which returns the frequency in Hz under "freq" and the settled
+mean of vtune under "vtune_v".
+
+2 Start-up bench
+================
+
+The start-up bench (bench/startup.cir, run by lanepll/startup.py) uses the same
+circuit and loads as the vco bench. I must lead Q from every start, and the
+figure q_lag_min_deg is the least lag of Q behind I at the end of the ten starts
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 10 10 35
+
+   * - Case
+     - Start
+     - Band
+     - vcp
+     - Models
+   * - ramp_b00_mid_s1
+     - supply ramp
+     - 0
+     - vmid
+     - mismatch, seed 1
+   * - ramp_b15_lo_s2
+     - supply ramp
+     - 15
+     - vlo
+     - mismatch, seed 2
+   * - ramp_b07_lo_s3
+     - supply ramp
+     - 7
+     - vlo
+     - mismatch, seed 3
+   * - ramp_b08_hi_s4
+     - supply ramp
+     - 8
+     - vhi
+     - mismatch, seed 4
+   * - qfirst_b00_lo_s5
+     - Q-first drive
+     - 0
+     - vlo
+     - mismatch, seed 5
+   * - qfirst_b00_hi_s6
+     - Q-first drive
+     - 0
+     - vhi
+     - mismatch, seed 6
+   * - qfirst_b15_lo_s7
+     - Q-first drive
+     - 15
+     - vlo
+     - mismatch, seed 7
+   * - qfirst_b15_hi_s8
+     - Q-first drive
+     - 15
+     - vhi
+     - mismatch, seed 8
+   * - qfirst_b00_mid_nom
+     - Q-first drive
+     - 0
+     - vmid
+     - nominal
+   * - qfirst_b15_mid_nom
+     - Q-first drive
+     - 15
+     - vmid
+     - nominal
+
+A supply-ramp start raises vdd from 0 in 2 ns with gaussian current noise of
+50 uA rms in 20 ps steps into each tank node until 3 ns, drawn by trrandom from
+the run's seed. A Q-first start begins at full supply with 12 mA peak currents
+across both tanks, Q ahead of I by 90 degrees, faded out around 6 ns. The drive
+frequency is the band's frequency at that tuning point, measured first in the
+same bench by one run of the vco deck at the corner. The lag of Q behind I is
+measured over the 3 ns that end 0.5 ns before the fade, and a Q-first case fails
+unless it reads between −135 and −45 degrees there. Every start must end with at
+least 0.5 V peak-to-peak differential on both tanks, not shrinking over the last
+8 ns, and a failed start fails the bench. Runs are 48 ns long.
+
+3 CPU time
+==========
+
+The CPU times below are the user time of `signoff sim signoff/lanepll.toml BENCH
+--corner CORNER` with two simulations at a time, ngspice and Python together,
+measured with /usr/bin/time on the shared 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Bench
+     - Corner
+     - Before
+     - After
+   * - vco (80 runs of 26 ns before, 64 runs of 8 ns after)
+     - tt
+     - BEFORE_VCO_TT
+     - 441 s
+   * - startup (10 runs of 60 ns before, 6 frequency runs and 10 runs of 48 ns after)
+     - tt
+     - BEFORE_SU_TT
+     - AFTER_SU_TT
+
+4 Results
+=========
+
+RESULTS
