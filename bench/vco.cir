@@ -103,7 +103,7 @@ ikick  ip in pulse(0 4m 50p 10p 10p 100p 1)
 
 .control
 run
-print tmeas
+print tmeas tstop
 meas tran vlo_v    avg v(vlo)    from=$&tmeas to=$&tstop
 meas tran vhi_v    avg v(vhi)    from=$&tmeas to=$&tstop
 meas tran vtune_v  avg v(vtune)  from=$&tmeas to=$&tstop

@@ -26,8 +26,13 @@ so each figure is taken at the measured mean of vtune rather than at vcp.
 Each band is run at four points of vcp: vlo − 50 mV, vlo, vhi and vhi + 50 mV.
 The frequency at vlo is read on the straight line through the measured
 (mean vtune, frequency) pairs of the two lower points, and the frequency at vhi on
-that of the two upper points. The runs are 8 ns long with a 4 ps step, the
-frequency is counted edge by edge over the last 4 ns, and the parameters are
+that of the two upper points. The runs are 8 ns long with a 4 ps step, and the
+frequency is counted edge by edge over the last 4 ns. Where the swing over the
+last nanosecond of that window exceeds the swing over its first nanosecond by more
+than 3 %, the oscillator is still starting (band 12 to 15 near vlo at slow), and
+the point is run again for 20 ns and then for 40 ns, each time with the window at
+the end. A point still growing at 40 ns fails the bench. The figures and the
+stress come from the last run of each point. The parameters of the deck are
 listed below.
 
 .. list-table::

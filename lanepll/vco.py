@@ -19,6 +19,9 @@ MAX_REACH = 0.08
 STRESSED = ("qvco", "outbuf", "divbuf")
 PAIRS = ("gs", "gd", "gb", "ds", "db", "sb")
 CHUNK = 40
+LENGTHS = (8e-9, 20e-9, 40e-9)   # run lengths, the next one while the swing still grows
+WINDOW = 4e-9
+MAX_GROWTH = 1.03
 
 # name, weight of vlo, weight of vhi, offset (V)
 POINTS = (("lo_minus", 1, 0, -EDGE), ("lo", 1, 0, 0.0), ("hi", 0, 1, 0.0), ("hi_plus", 0, 1, EDGE))
@@ -214,6 +217,17 @@ def distinct(time, values):
     return time[keep], values[keep]
 
 
+def growth(time, signal):
+    """Swing over the last nanosecond of a record against its first nanosecond."""
+    first, last = time <= time[0] + 1e-9, time >= time[-1] - 1e-9
+    if time[-1] - time[0] < 2e-9:
+        raise sim.SimError(f"record of {(time[-1] - time[0]) * 1e9:.2f} ns is too short for the swing growth")
+    start = numpy.ptp(signal[first])
+    if start <= 0:
+        raise sim.SimError("no swing at the start of the window")
+    return float(numpy.ptp(signal[last]) / start)
+
+
 def frequency(time, signal):
     """Mean frequency from the rising zero crossings of a differential signal."""
     if numpy.ptp(signal) < MIN_SWING:
@@ -316,38 +330,62 @@ def read_stress(folder, chunks):
 
 
 def run(header, cells, folder, band, params, devices=(), kit=None):
-    """One run of the deck: frequency, measured tuning voltage, bias window and stress."""
+    """Runs of the deck at one point, longer each time while the swing still grows in the
+    measured window: frequency, settled vtune, bias window and stress of the last run."""
+    for length in LENGTHS:
+        work = Path(folder) if length == LENGTHS[0] else Path(folder) / f"t{round(length * 1e9)}ns"
+        timing = {} if length == LENGTHS[0] else {"tstop": f"{length:.3g}", "tmeas": f"{length - WINDOW:.3g}"}
+        result = attempt(header, cells, work, band, {**params, **timing}, devices, kit)
+        if result["growth"] <= MAX_GROWTH:
+            return result
+    raise sim.SimError(f"{folder}: swing still grows by {100 * (result['growth'] - 1):.1f} % "
+                       f"over the window at {LENGTHS[-1] * 1e9:.0f} ns")
+
+
+def attempt(header, cells, folder, band, params, devices=(), kit=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     probes = probe_nodes(devices) if devices else []
     chunks = write_probes(folder / f"{DECK}.probes.sp", probes)
     text = sim.bench(DECK, folder, {"band": band, **params}, header=header, cells=cells)
     values = sim.measures(text)
-    for name in ("tmeas", "vlo_v", "vhi_v", "vtune_v", "ripple_v", "icore_a", "ibuf_a"):
+    for name in ("tmeas", "tstop", "vlo_v", "vhi_v", "vtune_v", "ripple_v", "icore_a", "ibuf_a"):
         if name not in values:
             raise sim.SimError(f"{folder}: no {name} in the log")
     time, tank = distinct(*sim.wrdata(folder / "tank.dat", 4))
     keep = time >= values["tmeas"]
-    result = {"band": band, "freq": frequency(time[keep], tank[keep, 0] - tank[keep, 1]),
-              **{name: values[name] for name in ("vlo_v", "vhi_v", "vtune_v", "ripple_v")},
+    signal = tank[keep, 0] - tank[keep, 1]
+    result = {"band": band, "freq": frequency(time[keep], signal), "growth": growth(time[keep], signal),
+              "tstop": values["tstop"], **{name: values[name] for name in ("vlo_v", "vhi_v", "vtune_v", "ripple_v")},
               "icore": -values["icore_a"], "ibuf": -values["ibuf_a"]}
     if devices:
         nodes = read_stress(folder, chunks)
-        result["stress"] = (*stress(devices, probes, nodes, kit), band, folder.name)
+        result["stress"] = (*stress(devices, probes, nodes, kit), band, str(folder.relative_to(folder.parents[1])))
         result["bank"] = bank_bias(devices, probes, nodes, kit, band)
     return result
 
 
 def point(header, cells, folder, band, vtune, vdd=None):
-    """Frequency (Hz) of one band with vcp held at vtune; "vtune" is the mean that the
-    tuning node settled to behind the filter. vdd is ignored: the header sets the supply."""
+    """Frequency (Hz, "freq") of one band with vcp held at vtune, and the mean that the
+    tuning node settled to behind the filter ("vtune_v"). vdd is ignored: the header sets
+    the supply."""
     name = f"{DECK}_b{band:02d}_v{round(vtune * 1000):04d}"
     return run(header, cells, Path(folder) / name, band, {"lo": 0, "hi": 0, "dv": f"{vtune:.5f}"})
 
 
 def tuning(header, cells, folder, band, vtunes, processes=None):
-    """Frequencies of one band at several tuning voltages."""
-    return [result["freq"] for result in sim.parallel(lambda vtune: point(header, cells, folder, band, vtune), vtunes)]
+    """Frequencies of one band at several tuning voltages (at least two). Each is read on the
+    line through the two runs whose settled vtune lies nearest, since vtune settles a few
+    tens of millivolts off vcp behind the filter."""
+    runs = sim.parallel(lambda vtune: point(header, cells, folder, band, vtune), vtunes)
+    return curve([(run["vtune_v"], run["freq"]) for run in runs], vtunes)
+
+
+def curve(measured, vtunes):
+    """Frequencies at the given tuning voltages from (settled vtune, frequency) pairs."""
+    if len(measured) < 2:
+        raise sim.SimError("a tuning curve needs at least two runs")
+    return [at_voltage(sorted(measured, key=lambda pair: abs(pair[0] - vtune))[:2], vtune) for vtune in vtunes]
 
 
 def parallel(task, jobs, processes=None):
@@ -414,6 +452,10 @@ def main():
     currents = [(result["icore"], result["ibuf"]) for result in results.values()]
     note(f"supply current: core {min(c for c, _ in currents) * 1e3:.1f} to {max(c for c, _ in currents) * 1e3:.1f} mA,"
          f" buffers {min(b for _, b in currents) * 1e3:.1f} to {max(b for _, b in currents) * 1e3:.1f} mA")
+
+    longer = sorted(f"{band}/{name} ({result['tstop'] * 1e9:.0f} ns)" for (band, name), result in results.items()
+                    if result["tstop"] > LENGTHS[0] * 1.01)
+    note(f"{len(longer)} of {len(results)} points needed a longer run for a settled swing: {', '.join(longer) or 'none'}")
 
     print(f"f_min_ghz = {min(low) / 1e9:.4f}")
     print(f"f_max_ghz = {max(high) / 1e9:.4f}")

@@ -67,6 +67,20 @@ def test_distinct_fails_on_time_running_backwards():
         vco.distinct(numpy.array([0.0, 2.0, 1.0]), numpy.zeros((3, 1)))
 
 
+def test_growth_of_a_settled_and_a_growing_swing():
+    time, signal = sine(4.0e9, cycles=16, points=50, amplitude=1.0)
+    assert vco.growth(time, signal) == pytest.approx(1.0, abs=0.01)
+    ramp = 1 + 0.1 * time / time[-1]
+    assert vco.growth(time, signal * ramp) == pytest.approx(1.1 * 1.0 / 1.0, rel=0.03)
+    assert vco.growth(time, signal / ramp) == pytest.approx(1 / 1.1, rel=0.03)
+
+
+def test_growth_of_a_short_record_fails():
+    time, signal = sine(4.0e9, cycles=6)
+    with pytest.raises(sim.SimError, match="too short"):
+        vco.growth(time, signal)
+
+
 # ----------------------------------------------------------------------------
 # Frequency at the window's ends
 # ----------------------------------------------------------------------------
@@ -88,6 +102,19 @@ def test_at_voltage_refuses_points_too_close():
 def test_at_voltage_refuses_a_target_far_away():
     with pytest.raises(sim.SimError, match="too far"):
         vco.at_voltage([(0.40, 3.60e9), (0.45, 3.62e9)], 0.60)
+
+
+def test_curve_reads_each_voltage_between_its_nearest_runs():
+    line = lambda v: 3.5e9 + 0.3e9 * v + 0.2e9 * v * v
+    settled = [0.38, 0.45, 0.62, 0.80, 0.86]
+    found = vco.curve([(v, line(v)) for v in settled], [0.36, 0.42, 0.60, 0.78, 0.84])
+    assert found[2] == pytest.approx(line(0.60), rel=2e-4)
+    assert all(numpy.diff(found) > 0)
+
+
+def test_curve_needs_two_runs():
+    with pytest.raises(sim.SimError):
+        vco.curve([(0.4, 3.6e9)], [0.4])
 
 
 # ----------------------------------------------------------------------------
