@@ -29,9 +29,9 @@ The frequency at vlo is read on the straight line through the measured
 that of the two upper points. The runs are 8 ns long with a 4 ps step, and the
 frequency is counted edge by edge over the last 4 ns. Where the swing over the
 last nanosecond of that window exceeds the swing over its first nanosecond by more
-than 3 %, the oscillator is still starting (band 12 to 15 near vlo at slow), and
-the point is run again for 20 ns and then for 40 ns, each time with the window at
-the end. A point still growing at 40 ns fails the bench. The figures and the
+than 3 %, the oscillator is still starting (bands 7 to 15 at slow), and the
+point is run again for 20 ns and, if it still grows, for 40 ns, each time with the
+window at the end. A point still growing at 40 ns fails the bench. The figures and the
 stress come from the last run of each point. The parameters of the deck are
 listed below.
 
@@ -95,7 +95,9 @@ mean of vtune under "vtune_v".
 ================
 
 The start-up bench (bench/startup.cir, run by lanepll/startup.py) uses the same
-circuit and loads as the vco bench. I must lead Q from every start, and the
+circuit and loads as the vco bench, without the switch across R3, and a hand run
+(`make deck BENCH=startup`) gives one Q-first start at band 0, vmid. I must lead
+Q from every start, and the
 figure q_lag_min_deg is the least lag of Q behind I at the end of the ten starts
 listed below.
 
@@ -170,31 +172,114 @@ unless it reads between −135 and −45 degrees there. Every start must end wit
 least 0.5 V peak-to-peak differential on both tanks, not shrinking over the last
 8 ns, and a failed start fails the bench. Runs are 48 ns long.
 
-3 CPU time
+3 Results
+=========
+
+The figures below are from the schematic, run with `signoff sim` on 2026-12-22
+(vco at commit a80b9f4, start-up at commit 8de39d2 with the vco deck of
+a80b9f4 for its drive frequencies). The figures before are those of the CI run
+at commit bd88c2f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt before
+     - tt
+     - slow before
+     - slow
+   * - f_min_ghz
+     - 3.643
+     - 3.6379
+     - 3.497
+     - 3.4920
+   * - f_max_ghz
+     - 4.506
+     - 4.4991
+     - 4.538
+     - 4.5304
+   * - overlap_min_pct
+     - 53.4
+     - 53.40
+     - 54.5
+     - 54.91
+   * - soa_margin_v
+     - −0.642
+     - −0.6442
+     - −0.095
+     - −0.0902
+   * - q_lag_min_deg
+     - 89.17
+     - 89.33
+     - 89.03
+     - 87.69
+
+The range moved down by 5 to 8 MHz at both corners. The divider's input stage on
+the I divider buffer and the ripple that vtune now carries behind R3 lower the
+frequency, while the earlier window reads higher at tt (band 0 at vtune = 0.6 V
+read 4.4224 GHz over 4 to 6 ns and 4.4184 GHz over 24 to 26 ns in a 26 ns run of
+the old deck). The window ends are the same as before, because the bias block's vlo
+and vhi came out at 0.4200 and 0.7800 V at tt and 0.3988 and 0.7406 V at slow,
+which are 0.35 and 0.65 of vdd within 0.5 mV. The stress margin is worse by
+2 mV at tt, now counted from the kick, and 5 mV better at slow, where the worst
+peak (1.690 V drain-bulk of a switching device in the I core, band 15 at
+vhi + 50 mV) was read in a 20 ns rerun rather than over 16 to 26 ns. At tt the
+worst is 2.244 V drain-bulk of a switching device in the Q core, band 15 at vhi.
+The bank's switch junctions reach −0.57 V at tt and −0.42 V at slow, and the
+same voltage appears as gate drive of an off switch, so the bank is not yet
+inside its ratings (failure notes, section "Bank switch junctions
+forward-biased").
+
+At slow, 30 of the 64 points were still starting at 8 ns and were run again for
+20 ns (bands 10 to 15 at every point, bands 7 to 9 near vlo). Their frequency
+moved by up to 17 MHz between the two runs, down at vhi and up at vlo, and the
+least overlap moved from 56.3 % to 54.9 %. The frequency of a settled point still
+drifts by a few MHz over tens of nanoseconds as the AC-coupled varactor gates
+settle (4 MHz from 4 ns to 26 ns, band 0 at 0.6 V, tt), which no run length in this
+bench removes.
+
+The start-up figure moved by −1.3 degrees at slow. The least lag is now that of
+a supply-ramp start at band 15, vlo (mismatch seed 2), whose swing was last
+under half its final value at 30 ns, and the end window (40 to 48 ns) is 12 ns
+earlier than before. Every Q-first case read between −95.1 and −90.1 degrees
+before release at tt and between −90.8 and −90.1 degrees at slow, at drive
+frequencies of 3.64 to 4.50 GHz (tt) and 3.50 to 4.53 GHz (slow). The latest
+start at slow ended at 34 ns (Q-first, band 15, vmid, nominal).
+
+4 CPU time
 ==========
 
 The CPU times below are the user time of `signoff sim signoff/lanepll.toml BENCH
 --corner CORNER` with two simulations at a time, ngspice and Python together,
-measured with /usr/bin/time on the shared 8-core machine.
+measured with /usr/bin/time on the shared 8-core machine while other work kept
+its load average near 10. Under that load a rerun of the same vco bench at tt
+took 415 s once and 327 s once, so the times below carry about 25 % of spread.
+Side by side on the same load, one run of the old vco deck (band 15, 26 ns)
+took 13.7 and 14.0 s of CPU and one run of the new deck (band 15, vlo, 8 ns)
+5.4 and 6.1 s.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 12 24 24
 
    * - Bench
      - Corner
-     - Before
+     - Before (commit 91868ad)
      - After
-   * - vco (80 runs of 26 ns before, 64 runs of 8 ns after)
+   * - vco: 80 runs of 26 ns before; 64 runs of 8 ns and reruns of 20 ns after
      - tt
-     - BEFORE_VCO_TT
-     - 441 s
-   * - startup (10 runs of 60 ns before, 6 frequency runs and 10 runs of 48 ns after)
+     - 811 s
+     - 327 s (no rerun)
+   * - vco
+     - slow
+     - BEFORE_VCO_SLOW
+     - 614 s (30 reruns)
+   * - startup: 10 runs of 60 ns before; 6 frequency runs and 10 runs of 48 ns after
      - tt
      - BEFORE_SU_TT
-     - AFTER_SU_TT
-
-4 Results
-=========
-
-RESULTS
+     - 468 s
+   * - startup
+     - slow
+     - not run
+     - 324 s
