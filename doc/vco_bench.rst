@@ -273,13 +273,23 @@ took 13.7 and 14.0 s of CPU and one run of the new deck (band 15, vlo, 8 ns)
      - 327 s (no rerun)
    * - vco
      - slow
-     - BEFORE_VCO_SLOW
+     - 732 s
      - 614 s (30 reruns)
    * - startup: 10 runs of 60 ns before; 6 frequency runs and 10 runs of 48 ns after
      - tt
-     - BEFORE_SU_TT
+     - 224 s
      - 468 s
    * - startup
      - slow
      - not run
      - 324 s
+
+At slow the vco bench saves only a sixth, because 30 of its 64 points need a
+second run of 20 ns to finish starting, which the old bench's 26 ns runs covered
+in one. A start kick sized to the band, or a start nearer the final swing, would
+remove most of those reruns.
+
+The start-up bench now takes about twice the CPU time of the earlier one. Every
+time point carries the divider's input stage and the filter, the supply-ramp runs
+keep the noise sources' breakpoints to their end (about 60 % more time points than
+a Q-first run), and six runs of the vco deck come first for the drive frequencies.
