@@ -182,51 +182,65 @@ at commit bd88c2f.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure
      - tt before
      - tt
      - slow before
      - slow
+     - fast before
+     - fast
    * - f_min_ghz
      - 3.643
      - 3.6379
      - 3.497
      - 3.4920
+     - 3.761
+     - 3.7555
    * - f_max_ghz
      - 4.506
      - 4.4991
      - 4.538
      - 4.5304
+     - 4.426
+     - 4.4230
    * - overlap_min_pct
      - 53.4
      - 53.40
      - 54.5
      - 54.91
+     - 59.7
+     - 59.76
    * - soa_margin_v
      - −0.642
      - −0.6442
      - −0.095
      - −0.0902
+     - −0.953
+     - −0.9602
    * - q_lag_min_deg
      - 89.17
      - 89.33
      - 89.03
      - 87.69
+     - 89.03
+     - 89.28
 
-The range moved down by 5 to 8 MHz at both corners. The divider's input stage on
+The range moved down by 3 to 8 MHz at every corner. The divider's input stage on
 the I divider buffer and the ripple that vtune now carries behind R3 lower the
 frequency, while the earlier window reads higher at tt (band 0 at vtune = 0.6 V
 read 4.4224 GHz over 4 to 6 ns and 4.4184 GHz over 24 to 26 ns in a 26 ns run of
 the old deck). The window ends are the same as before, because the bias block's vlo
 and vhi came out at 0.4200 and 0.7800 V at tt and 0.3988 and 0.7406 V at slow,
 which are 0.35 and 0.65 of vdd within 0.5 mV. The stress margin is worse by
-2 mV at tt, now counted from the kick, and 5 mV better at slow, where the worst
+2 mV at tt and 7 mV at fast, now counted from the kick, and 5 mV better at slow, where the worst
 peak (1.690 V drain-bulk of a switching device in the I core, band 15 at
 vhi + 50 mV) was read in a 20 ns rerun rather than over 16 to 26 ns. At tt the
 worst is 2.244 V drain-bulk of a switching device in the Q core, band 15 at vhi.
-The bank's switch junctions reach −0.57 V at tt and −0.42 V at slow, and the
+At fast the worst is 2.560 V drain-bulk in the Q core (band 15, vhi).
+The bank's switch junctions reach −0.57 V at tt, −0.42 V at slow and −0.59 V at
+fast, and the
 same voltage appears as gate drive of an off switch, so the bank is not yet
 inside its ratings (failure notes, section "Bank switch junctions
 forward-biased").
@@ -245,7 +259,11 @@ under half its final value at 30 ns, and the end window (40 to 48 ns) is 12 ns
 earlier than before. Every Q-first case read between −95.1 and −90.1 degrees
 before release at tt and between −90.8 and −90.1 degrees at slow, at drive
 frequencies of 3.64 to 4.50 GHz (tt) and 3.50 to 4.53 GHz (slow). The latest
-start at slow ended at 34 ns (Q-first, band 15, vmid, nominal).
+start at slow ended at 34 ns (Q-first, band 15, vmid, nominal). At fast the
+Q-first cases at band 15 read −90.7 to −90.2 degrees, but those at band 0 read
+−104.8 to −122.2 degrees, because the stronger cores already pull the tanks
+back towards their own order against the 12 mA drive. They pass, with 13 degrees
+left to the −135 degree bound in the worst case (vhi, mismatch seed 6).
 
 4 CPU time
 ==========
@@ -275,6 +293,10 @@ took 13.7 and 14.0 s of CPU and one run of the new deck (band 15, vlo, 8 ns)
      - slow
      - 732 s
      - 614 s (30 reruns)
+   * - vco
+     - fast
+     - not run
+     - 366 s (no rerun)
    * - startup: 10 runs of 60 ns before; 6 frequency runs and 10 runs of 48 ns after
      - tt
      - 224 s
@@ -283,6 +305,10 @@ took 13.7 and 14.0 s of CPU and one run of the new deck (band 15, vlo, 8 ns)
      - slow
      - not run
      - 324 s
+   * - startup
+     - fast
+     - not run
+     - 417 s
 
 At slow the vco bench saves only a sixth, because 30 of its 64 points need a
 second run of 20 ns to finish starting, which the old bench's 26 ns runs covered
