@@ -176,8 +176,8 @@ least 0.5 V peak-to-peak differential on both tanks, not shrinking over the last
 =========
 
 The figures below are from the schematic, run with `signoff sim` on 2026-12-22
-(vco at commit a80b9f4, start-up at commit 8de39d2 with the vco deck of
-a80b9f4 for its drive frequencies). The figures before are those of the CI run
+(the vco code of commit a80b9f4 at every corner, and the start-up code of commit
+8de39d2 with the vco deck of a80b9f4 for its drive frequencies). The figures before are those of the CI run
 at commit bd88c2f.
 
 .. list-table::
@@ -232,16 +232,16 @@ the I divider buffer and the ripple that vtune now carries behind R3 lower the
 frequency, while the earlier window reads higher at tt (band 0 at vtune = 0.6 V
 read 4.4224 GHz over 4 to 6 ns and 4.4184 GHz over 24 to 26 ns in a 26 ns run of
 the old deck). The window ends are the same as before, because the bias block's vlo
-and vhi came out at 0.4200 and 0.7800 V at tt and 0.3988 and 0.7406 V at slow,
-which are 0.35 and 0.65 of vdd within 0.5 mV. The stress margin is worse by
-2 mV at tt and 7 mV at fast, now counted from the kick, and 5 mV better at slow, where the worst
-peak (1.690 V drain-bulk of a switching device in the I core, band 15 at
-vhi + 50 mV) was read in a 20 ns rerun rather than over 16 to 26 ns. At tt the
-worst is 2.244 V drain-bulk of a switching device in the Q core, band 15 at vhi.
-At fast the worst is 2.560 V drain-bulk in the Q core (band 15, vhi).
-The bank's switch junctions reach −0.57 V at tt, −0.42 V at slow and −0.59 V at
-fast, and the
-same voltage appears as gate drive of an off switch, so the bank is not yet
+and vhi came out at 0.4200 and 0.7800 V at tt, 0.3988 and 0.7406 V at slow and
+0.4412 and 0.8194 V at fast, which are 0.35 and 0.65 of vdd within 0.5 mV.
+
+The stress margin is worse by 2 mV at tt and 7 mV at fast, now counted from the
+kick, and 5 mV better at slow, where the worst peak (1.690 V drain-bulk of a
+switching device in the I core, band 15 at vhi + 50 mV) was read in a 20 ns rerun
+rather than over 16 to 26 ns. At tt the worst is 2.244 V and at fast 2.560 V,
+both drain-bulk of a switching device in the Q core at band 15, vhi. The bank's
+switch junctions reach −0.57 V at tt, −0.42 V at slow and −0.59 V at fast, and
+the same voltage appears as gate drive of an off switch, so the bank is not yet
 inside its ratings (failure notes, section "Bank switch junctions
 forward-biased").
 
