@@ -1,50 +1,38 @@
 // ----------------------------------------------------------------------------
-// behav_div.sv: behavioural multi-modulus divider with its modulator
+// behav_div.sv: behavioural multi-modulus divider and its counter
 // ----------------------------------------------------------------------------
 `timescale 1ps / 1fs
 
-module behav_div #(
+// ----------------------------------------------------------------------------
+// Counter alone, for a d_cosim instance of its own
+// ----------------------------------------------------------------------------
+// d_cosim maps one input and one output vector, MSB first:
+// port_in = {vco, reset_n, P[3:0]}, port_out = div.
+//
+// LATENCY counts the output edges between the edge that retimes P and the
+// edge that starts the cycle using it. The default of 1 is the rule of the
+// transistor divider, where a value retimed on one output edge sets the cycle
+// that starts at the next one. It shares the file of the divider that the RTL
+// tests take, so its name does not follow the file's.
+// verilator lint_off DECLFILENAME
+module divider_counter #(
     parameter int LATENCY = 1
 ) (
-    input  logic [2:0] port_in,
-    output logic [4:0] port_out
+    input  logic [5:0] port_in,
+    output logic [0:0] port_out
 );
 
-    // d_cosim maps one input and one output vector, MSB first:
-    // port_in = {vco, ref, reset_n}, port_out = {div, P[3:0]}.
-    //
-    // LATENCY counts the output edges between the edge that retimes P and
-    // the edge that starts the cycle using it. The default of 1 gives the
-    // rule of the transistor divider, where a value retimed on one output
-    // edge sets the cycle that starts at the next one.
-
-    // The counter restarts from the modulator's reset value of N.
-    localparam logic [4:0] N_INT = 5'd26;
+    // Restart from the modulator's reset value of N
+    localparam logic [4:0] N_INT  = 5'd26;
+    localparam int         STAGES = LATENCY > 0 ? LATENCY : 1;
 
     logic       vco_clock;
-    logic       ref_clock;
     logic       reset_n;
     logic [3:0] p;
 
-    assign vco_clock = port_in[2];
-    assign ref_clock = port_in[1];
-    assign reset_n   = port_in[0];
-
-    // ------------------------------------------------------------------------
-    // Modulator, as in the loop runs
-    // ------------------------------------------------------------------------
-    loop_logic modulator (
-        .port_in  ({ref_clock, reset_n}),
-        .port_out (p)
-    );
-
-    // ------------------------------------------------------------------------
-    // Counter
-    // ------------------------------------------------------------------------
-    // The output edge is the register update on the VCO edge that completes
-    // the count, with no delay, because the bridge after it carries the
-    // delay of the divider.
-    localparam int STAGES = LATENCY > 0 ? LATENCY : 1;
+    assign vco_clock = port_in[5];
+    assign reset_n   = port_in[4];
+    assign p         = port_in[3:0];
 
     logic [3:0] retimed [STAGES];
     logic [4:0] in_force;
@@ -54,6 +42,9 @@ module behav_div #(
 
     assign next_modulus = LATENCY > 0 ? {1'b1, retimed[STAGES-1]} : {1'b1, p};
 
+    // The output edge is the register update on the VCO edge that completes
+    // the count, with no delay, because the d_cosim delay and the bridge after
+    // it carry the delay of the divider.
     always_ff @(posedge vco_clock or negedge reset_n)
         if (!reset_n) begin
             foreach (retimed[stage]) retimed[stage] <= N_INT[3:0];
@@ -72,6 +63,35 @@ module behav_div #(
             if (count + 5'd1 == {1'b0, in_force[4:1]})
                 div <= 1'b0;
         end
+
+    assign port_out = div;
+
+endmodule
+// verilator lint_on DECLFILENAME
+
+// ----------------------------------------------------------------------------
+// Counter with its modulator, for the RTL tests
+// ----------------------------------------------------------------------------
+// port_in = {vco, ref, reset_n}, port_out = {div, P[3:0]}.
+module behav_div #(
+    parameter int LATENCY = 1
+) (
+    input  logic [2:0] port_in,
+    output logic [4:0] port_out
+);
+
+    logic [3:0] p;
+    logic [0:0] div;
+
+    loop_logic modulator (
+        .port_in  (port_in[1:0]),
+        .port_out (p)
+    );
+
+    divider_counter #(.LATENCY(LATENCY)) counter (
+        .port_in  ({port_in[2], port_in[0], p}),
+        .port_out (div)
+    );
 
     assign port_out = {div, p};
 

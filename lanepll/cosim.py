@@ -87,6 +87,29 @@ def build(name, top, sources, parameters, output=OUTPUT):
     return library
 
 
+def stale(name, output=OUTPUT):
+    """True when the library is missing or older than any of its sources."""
+    library = output / f"{name}.so"
+    if not library.exists():
+        return True
+    _, sources, _ = LIBRARIES[name]
+    newest = max((ROOT / source).stat().st_mtime for source in sources)
+    return library.stat().st_mtime < newest
+
+
+def ensure(names, output=OUTPUT):
+    """Build each library that is missing or stale; returns their paths."""
+    paths = []
+    for name in names:
+        top, sources, parameters = LIBRARIES[name]
+        if stale(name, output):
+            build(name, top, sources, parameters, output)
+        if stale(name, output):
+            raise BuildError(f"{name}: the library is still older than its sources after a build")
+        paths.append(output / f"{name}.so")
+    return paths
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the d_cosim libraries into build/cosim")
     parser.add_argument("names", nargs="*", help="libraries to build (default: all)")
