@@ -101,6 +101,102 @@ def read_waveform(path, columns):
     return time, data[:, 1::2]
 
 
+EVENT_LEVELS = {"0": 0, "1": 1, "u": -1, "z": -1, "x": -1}
+EVENT_STRENGTHS = "srzu"
+
+
+def read_events(path, nodes):
+    """Read an ngspice eprint file of one or more digital nodes.
+
+    Returns the event times and an integer array with one column per node,
+    holding 0, 1, or -1 for an unknown or high-impedance state.
+    """
+    path = Path(path)
+    if nodes < 1:
+        raise MeasureError(f"nodes must be at least 1, got {nodes}")
+    if not path.exists():
+        raise MeasureError(f"{path} was not written")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise MeasureError(f"{path} is empty")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path} is truncated (last line has no newline)")
+
+    # Header: a title, "Time or Step" and one line per node name
+    lines = text.split("\n")
+    try:
+        start = next(number for number, line in enumerate(lines) if line.strip() == "Time or Step") + 1
+    except StopIteration:
+        raise MeasureError(f"{path}: no eprint header") from None
+    names = []
+    while start < len(lines) and lines[start].strip():
+        names.append(lines[start].strip())
+        start += 1
+    if len(names) != nodes:
+        raise MeasureError(f"{path}: {len(names)} nodes in the header, {nodes} expected")
+
+    # eprint closes the record with its message and statistics sections, so
+    # a file without them was cut short.
+    try:
+        end = next(number for number in range(start, len(lines)) if lines[number].startswith("****"))
+    except StopIteration:
+        raise MeasureError(f"{path} is truncated (no section after the events)") from None
+    body = [(number + 1, lines[number]) for number in range(start, end) if lines[number].strip()]
+    times, states = [], []
+    for number, line in body:
+        tokens = line.split()
+        if len(tokens) != nodes + 1:
+            raise MeasureError(f"{path} line {number}: expected {nodes + 1} fields, found {len(tokens)}")
+        try:
+            time = float(tokens[0])
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a time in {line.strip()!r}") from None
+        row = []
+        for token in tokens[1:]:
+            level = EVENT_LEVELS.get(token[0].lower())
+            if level is None or len(token) != 2 or token[1].lower() not in EVENT_STRENGTHS:
+                raise MeasureError(f"{path} line {number}: unreadable state {token!r}")
+            row.append(level)
+        times.append(time)
+        states.append(row)
+
+    if len(times) < 1:
+        raise MeasureError(f"{path} holds no events")
+    times = numpy.array(times)
+    if not numpy.all(numpy.isfinite(times)):
+        raise MeasureError(f"{path} holds NaN or infinite times")
+    if numpy.any(numpy.diff(times) < 0):
+        where = int(numpy.argmax(numpy.diff(times) < 0))
+        raise MeasureError(f"{path}: event times go back at event {where + 1}")
+    return times, numpy.array(states, dtype=int)
+
+
+def event_edges(times, levels, rising=True):
+    """Rising (or falling) transitions of one node from known 0 to 1 (or 1 to 0)."""
+    times = numpy.asarray(times, dtype=float)
+    levels = numpy.asarray(levels, dtype=int)
+    if times.shape != levels.shape or times.ndim != 1:
+        raise MeasureError("times and levels must be one-dimensional and of one length")
+    known = levels >= 0
+    times, levels = times[known], levels[known]
+    change = numpy.nonzero(levels[1:] != levels[:-1])[0] + 1
+    wanted = change[levels[change] == (1 if rising else 0)]
+    return times[wanted]
+
+
+def bus_values(times, states, instants):
+    """Value of a bus (MSB first) in force just before each instant; -1 where a bit is unknown."""
+    times = numpy.asarray(times, dtype=float)
+    states = numpy.asarray(states, dtype=int)
+    index = numpy.searchsorted(times, numpy.asarray(instants, dtype=float), side="left") - 1
+    if numpy.any(index < 0):
+        raise MeasureError("an instant lies before the first event of the bus")
+    rows = states[index]
+    weights = 1 << numpy.arange(rows.shape[1] - 1, -1, -1)
+    values = rows @ weights
+    return numpy.where(numpy.any(rows < 0, axis=1), -1, values)
+
+
 def crossings(time, value, level, rising=True):
     """Times at which a sampled waveform crosses a level, linearly interpolated."""
     time = _vector(time, "time")

@@ -25,8 +25,12 @@ HAND_CELLS = "../build/headers/cells.sp"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname|"
-                   r"Cannot open shared library", re.M)
+                   r"Cannot open shared library|"
+                   r"event is in the past|impossible delay|XSPICE time is behind|"
+                   r"mismatched XSPICE/co-simulator|failed to load simulation binary|no entry function|"
+                   r"Event queue overflow|some error occured|interrupted due to error", re.M)
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
+CPU_LINE = "ngspice cpu seconds"
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.M | re.I)
 
 
@@ -98,16 +102,26 @@ def bench(deck, folder, params=None, header=None, cells=None, name=None):
 def execute(folder, name, files):
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", *files], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", *files], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     path = Path(folder) / files[0]
-    if done.returncode != 0:
-        raise SimError(f"ngspice exited {done.returncode} on {path}")
+    if process.returncode != 0:
+        raise SimError(f"ngspice exited {process.returncode} on {path}")
     if bad := ERROR.search(text):
         raise SimError(f"{path}: {bad.group(0).strip()}")
     if failed := FAILED.search(text):
         raise SimError(f"{path}: measure {failed.group(1) or failed.group(2)} failed")
-    return text
+    return text + f"\n{CPU_LINE} {usage.ru_utime + usage.ru_stime:.2f}\n"
+
+
+def cpu_seconds(text):
+    """CPU time of the ngspice run whose log execute returned."""
+    found = re.search(rf"^{CPU_LINE} (\S+)$", text, re.M)
+    if not found:
+        raise SimError("no CPU time in the run's text")
+    return float(found.group(1))
 
 
 def parallel(task, jobs):

@@ -423,3 +423,70 @@ def test_crossings_bad_records():
         phase.crossings(time, value[:-1], 0.0)
     with pytest.raises(ValueError, match="no rising crossing"):
         phase.crossings(time, value, 2.0)
+
+
+# ----------------------------------------------------------------------------
+# Event records
+# ----------------------------------------------------------------------------
+
+EPRINT_TAIL = "\n\n\n**** Messages ****\n\n\n**** Statistics ****\n\nTransient analysis load calls:  100\n\n"
+
+
+def write_eprint(path, nodes, events):
+    """An eprint file as ngspice writes it: header, one line an event, then its message sections."""
+    lines = ["", "**** Results Data ****", "", "Time or Step", *nodes, "", ""]
+    lines += [f"{time:.9e}" + "".join(f"    {state}" for state in states) for time, states in events]
+    path.write_text("\n".join(lines) + EPRINT_TAIL)
+    return path
+
+
+BUS_EVENTS = [(0.0, ["0s", "0s", "0s", "0s"]), (3.4e-9, ["1s", "0s", "1s", "0s"]),
+              (10.1e-9, ["1s", "1s", "0s", "0s"]), (16.8e-9, ["Uu", "1s", "0s", "1s"]),
+              (23.4e-9, ["1s", "0s", "0s", "1s"])]
+
+
+def test_read_events_bus(tmp_path):
+    path = write_eprint(tmp_path / "p.txt", ["dp3", "dp2", "dp1", "dp0"], BUS_EVENTS)
+    times, states = phase.read_events(path, 4)
+    assert times == pytest.approx([0.0, 3.4e-9, 10.1e-9, 16.8e-9, 23.4e-9])
+    assert states[1].tolist() == [1, 0, 1, 0]
+    assert states[3, 0] == -1
+
+    # MSB first; the value in force just before each instant
+    values = phase.bus_values(times, states, [1e-9, 3.4e-9, 3.5e-9, 12e-9, 20e-9, 30e-9])
+    assert values.tolist() == [0, 0, 10, 12, -1, 9]
+    with pytest.raises(phase.MeasureError):
+        phase.bus_values(times, states, [0.0])
+
+
+def test_event_edges_known_answer():
+    times = numpy.array([0.0, 1e-9, 2e-9, 2.5e-9, 3e-9, 4e-9])
+    levels = numpy.array([0, 1, 0, -1, 1, 0])
+    assert phase.event_edges(times, levels) == pytest.approx([1e-9, 3e-9])
+    assert phase.event_edges(times, levels, rising=False) == pytest.approx([2e-9, 4e-9])
+
+
+def test_read_events_bad_files(tmp_path):
+    good = write_eprint(tmp_path / "good.txt", ["dp3", "dp2", "dp1", "dp0"], BUS_EVENTS).read_text()
+    body_end = good.index("\n\n\n**** Messages")
+    cases = {
+        "cut_in_line.txt": good[:body_end - 7],
+        "cut_after_line.txt": good[:body_end + 1],
+        "no_newline.txt": good.rstrip("\n"),
+        "garbled_state.txt": good.replace("1s    0s    0s    1s", "1s    0s    7q    1s"),
+        "short_line.txt": good.replace("    1s    0s    0s    1s", "    1s    0s    0s"),
+        "bad_time.txt": good.replace("2.340000000e-08", "2.34x00000e-08"),
+        "backwards.txt": good.replace("2.340000000e-08", "1.000000000e-09"),
+        "no_header.txt": good.replace("Time or Step", "Time"),
+        "empty.txt": "",
+    }
+    for name, content in cases.items():
+        (tmp_path / name).write_text(content)
+        with pytest.raises(phase.MeasureError):
+            phase.read_events(tmp_path / name, 4)
+
+    # A record of other nodes than asked for, and a missing one
+    with pytest.raises(phase.MeasureError):
+        phase.read_events(tmp_path / "good.txt", 1)
+    with pytest.raises(phase.MeasureError):
+        phase.read_events(tmp_path / "absent.txt", 4)
