@@ -7,7 +7,7 @@ export PDK     = ihp-sg13g2
 # ngspice runs at once within one bench corner (signoff runs the corners side by side)
 export LANEPLL_JOBS ?= 4
 
-.PHONY: setup cosim tables headers deck loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
+.PHONY: setup cosim tables headers deck loop vco startup unit signoff test svaricap slice settle-transistors plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -30,15 +30,23 @@ CORNER ?= tt
 headers: setup
 	$(PYTHON) -m lanepll.sim $(CORNER)
 
-deck: headers
+deck: headers cosim
 	mkdir -p build/deck/$(BENCH)
+	ln -sfn $(CURDIR)/build/cosim build/deck/$(BENCH)/cosim
 	cd build/deck/$(BENCH) && SPICE_USERINIT_DIR=$(CURDIR)/build/headers ngspice -b $(CURDIR)/bench/$(BENCH).cir
 
 # ----------------------------------------------------------------------------
 # Main job: the closed loop at the typical corner
 # ----------------------------------------------------------------------------
+# signoff sim keeps a command bench's output in its log until the bench ends,
+# so the log is followed here: each run shows as it starts and ends.
+LOOP_LOG = build/signoff/lanepll.sim.loop/spec/loop/tt/command.log
+
 loop: cosim
-	signoff sim signoff/lanepll.toml loop --corner tt
+	@rm -f $(LOOP_LOG)
+	@tail -n +1 -F $(LOOP_LOG) 2>/dev/null & follower=$$!; \
+	    signoff sim signoff/lanepll.toml loop --corner tt; status=$$?; \
+	    kill $$follower; exit $$status
 
 vco: setup
 	signoff sim signoff/lanepll.toml vco --corner tt
@@ -75,10 +83,6 @@ slice: cosim
 
 settle-transistors: cosim
 	$(PYTHON) -m lanepll.loop --whole tt
-
-# One swap of the bring-up: BLOCKS=refbuf,pfd (empty: every block a model)
-bring-up: cosim
-	$(PYTHON) -m lanepll.loop --bring-up "$(BLOCKS)" tt
 
 # Datasheet plots from the last whole run (build/signoff/lanepll)
 plots: setup

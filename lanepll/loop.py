@@ -1,57 +1,86 @@
 # ----------------------------------------------------------------------------
 # loop.py: closed-loop bench, settling and transistor runs
 # ----------------------------------------------------------------------------
-import concurrent.futures
 import os
-import re
+import resource
 import sys
-import tomllib
+import threading
+import time
 from pathlib import Path
 
 import numpy
 
-from lanepll import phase, sim, tables
+from lanepll import cosim, phase, sim
 
-F_REF = 150e6
-RATIO = 80 / 3
-T_REF = 1 / F_REF
-T_VCO = 1 / (RATIO * F_REF)
-STEP = 0.5e-9
-EDGE = 150e-12
-OFFSET_CURRENT = 20e-6
-PUMP_STEP = 50e-6
-PUMP_CODE = 4
-DESIGN_GAIN = 200e-6 * 250e6
-COSIM = Path(os.environ.get("LANEPLL_COSIM", sim.ROOT / "build" / "cosim"))
-STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+F_REF           = 150e6
+RATIO           = 80 / 3
+T_REF           = 1 / F_REF
+T_VCO           = 1 / (RATIO * F_REF)
+STEP            = 0.5e-9
+EDGE            = 150e-12
+OFFSET_CURRENT  = 20e-6
+PUMP_STEP       = 50e-6
+DESIGN_GAIN     = 200e-6 * 250e6
+STDCELLS        = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LIBRARIES       = ("loop_logic", "behav_div")
 
-# Blocks that the settling run takes as transistors; the rest are models.
-SETTLING_BLOCKS = ("refbuf", "pfd", "cp", "lpf", "bias", "varactor")
-SETTLE_CYCLES = 480
-ALIGN_CYCLES = 40
-ALIGN_ATTEMPTS = 6
+# Settling run
+SETTLE_CYCLES   = 480
+ALIGN_CYCLES    = 40
+ALIGN_ATTEMPTS  = 6
 ALIGN_TOLERANCE = 20e-12
-FIRST_EDGE = 3e-9
-GATE = 60e-9
-# Inner filter nodes preset with vcp and vtune
-LPF_INNER = "v(xlpf.c1)={0:.6f}"
-TRANSISTOR_CYCLES = 10
-SETTLE_WINDOW = 75
-BURST_PERIOD = 2e-9
-BURST_CYCLES = 9
-REF_START = 20e-9
-READY_CYCLES = 2
-# The fit stands before both runs of every corner, so each of its three passes
-# (at most six points) runs at once.
-FIT_PROCESSES = 6
+FIRST_EDGE      = 3e-9
+GATE            = 60e-9
+# Fixed divider delay of the behavioural counter, to be replaced by the div
+# bench's delay at the corner once that bench gives one. It must stay above
+# the analog step bound of the deck (two thirds of it).
+DIVIDER_DELAY   = 150e-12
 
-# Estimated wire loads between blocks
-WIRE = {"refo": 20e-15, "divo": 15e-15, "up": 5e-15, "dn": 5e-15, "upb": 5e-15,
-        "dnb": 5e-15, "vcp": 30e-15, "vtune": 40e-15, "vbias": 20e-15, "vmid": 10e-15}
+# Transistor run
+TRANSISTOR_CYCLES = 10
+BURST_PERIOD    = 2e-9
+BURST_CYCLES    = 9
+REF_START       = 20e-9
+READY_CYCLES    = 1
+LONGEST_CYCLE   = 32 * T_VCO
+STOP_MARGIN     = 1e-9
+CODE_SAMPLE     = 0.5e-9
+FILTER_CAPS     = (80e-12, 2e-12, 1e-12)
 
 
 class LoopError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Progress and CPU time
+# ----------------------------------------------------------------------------
+class Log:
+    """Start and end of every run on stderr, with the CPU time of its ngspice process."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.times = []
+        self.lock = threading.Lock()
+        self.start = time.monotonic()
+
+    def say(self, message):
+        minutes = (time.monotonic() - self.start) / 60
+        print(f"loop {self.corner} +{minutes:5.1f} min: {message}", file=sys.stderr, flush=True)
+
+    def run(self, label, function):
+        self.say(f"{label} started")
+        text = function()
+        seconds = sim.cpu_seconds(text)
+        with self.lock:
+            self.times.append((label, seconds))
+        self.say(f"{label} ended, {seconds:.0f} s CPU")
+        return text
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -75,6 +104,11 @@ def reference_pwl(edges, vdd, falls=None):
     return " ".join(f"{time:.6e} {level:g}" for time, level in points)
 
 
+def write_reference(path, edges, vdd, falls=None):
+    """The include file of the transistor deck that holds its reference source."""
+    path.write_text(f"* reference edge train, written by the loop bench\nvref refsrc 0 pwl({reference_pwl(edges, vdd, falls)})\n")
+
+
 # ----------------------------------------------------------------------------
 # Pump code
 # ----------------------------------------------------------------------------
@@ -94,107 +128,104 @@ def nominal_lag(code):
     return OFFSET_CURRENT / (PUMP_STEP * code) / F_REF
 
 
-def code_sources(code, vdd):
-    return "\n".join(f"vic{bit} ic{bit} 0 {vdd * ((code >> bit) & 1):g}" for bit in range(3))
-
-
 # ----------------------------------------------------------------------------
-# Settling run: behavioural oscillator and divider, the rest as transistors
+# Records
 # ----------------------------------------------------------------------------
-def block(name, transistors):
-    return name if name in transistors else f"{name}_model"
-
-
-def wires(nets):
-    return "\n".join(f"xw_{net} {net} 0 cparasitic c={WIRE[net]:.3g}" for net in nets)
-
-
-def settling_deck(header, netlist, fit, vdd, timing, stop, transistors, code=PUMP_CODE):
-    """Deck of the settling run; fit is (vtune points, frequencies) of the preset band."""
-    vtunes, freqs = fit
-    control = " ".join(f"{value:.6g}" for value in vtunes)
-    frequency = " ".join(f"{value:.9g}" for value in freqs)
-    vtune0 = float(numpy.interp(RATIO * F_REF, freqs, vtunes))
-    edges = reference_edges(FIRST_EDGE, int(stop / T_REF) + 2)
-    enable = f"pwl(0 0 {timing['enable']:.6e} 0 {timing['enable'] + 10e-12:.6e} {vdd})" if timing["enable"] else "0"
-    return f"""lanepll settling run
-.include "{header}"
-.include "{netlist}"
-.include "{STDCELLS}"
-.include "{sim.ROOT / 'bench' / 'models.sp'}"
-
-vdd vdd 0 {vdd}
-vref refsrc 0 pwl({reference_pwl(edges, vdd)})
-rref refsrc refin 50
-ven en 0 {enable}
-vpreset preset 0 0
-{code_sources(code, vdd)}
-vrst rst 0 pwl(0 0 1n 0 1.01n {vdd})
-vgate gate 0 pwl(0 0 {timing['gate']:.6e} 0 {timing['gate'] + 1e-12:.6e} {vdd})
-
-* reference, bias, detector, pump, filter
-xrefbuf refin refo vdd 0 {block("refbuf", transistors)}
-xbias vdd ibp ibn vlo vmid vhi vbias vbn vdd 0 {block("bias", transistors)}
-xpfd refo divo up dn upb dnb vdd 0 {block("pfd", transistors)}
-xcp up dn upb dnb en ic0 ic1 ic2 vcp ibp vdd 0 {block("cp", transistors)}
-xlpf vcp vtune preset vmid 0 {block("lpf", transistors)}
-rspare ibn vdd 1k
-{wires(["refo", "divo", "up", "dn", "upb", "dnb", "vcp", "vtune", "vbias", "vmid"])}
-
-* varactor load of both cores, tanks at their centre-tap level
-{"xvari vdd vdd vtune vbias 0 varactor" if "varactor" in transistors else "cvari vtune 0 0.5p"}
-{"xvarq vdd vdd vtune vbias 0 varactor" if "varactor" in transistors else "cvarq vtune 0 0.5p"}
-
-* behavioural oscillator and divider fitted at this corner
-avco vtune vclk vco_fit
-.model vco_fit d_osc(cntl_array=[{control}] freq_array=[{frequency}] duty_cycle=0.5
-+ init_phase={timing['phase']:.6f} rise_delay=1e-12 fall_delay=1e-12)
-abridge [refo rst gate] [dref drst dgate] logic_in
-.model logic_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)
-agated [vclk dgate] dclk gate_and
-.model gate_and d_and(rise_delay=1e-12 fall_delay=1e-12)
-adiv [dclk dref drst] [ddiv dp3 dp2 dp1 dp0] behav_div
-.model behav_div d_cosim(simulation="{COSIM / 'behav_div.so'}" delay=1e-12)
-adac [ddiv] [divo] div_out
-.model div_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:g} input_load=1e-15
-+ t_rise=30e-12 t_fall=30e-12)
-
-.ic v(vcp)={vtune0:.6f} v(vtune)={vtune0:.6f} {LPF_INNER.format(vtune0)}
-.option method=trap
-.tran 10p {stop:.6e}
-.control
-set num_threads=1
-run
-eprint vclk > vco_edges.txt
-eprint ddiv > div_edges.txt
-wrdata vtune.txt v(vtune) v(vlo) v(vhi)
-.endc
-.end
-"""
-
-
 def event_edges(path, rising=True):
     """Rising (or falling) transitions of one digital node printed by eprint."""
-    path = Path(path)
-    if not path.exists():
-        raise LoopError(f"{path} was not written")
-    times, level = [], None
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0][:1].isdigit():
-            state = words[1][:1]
-            if state in "01":
-                if level is not None and state != level and (state == "1") == rising:
-                    times.append(float(words[0]))
-                level = state
-            elif state not in "uUxXzZ":
-                raise LoopError(f"{path}: unreadable state {words[1]!r}")
-    if len(times) < 2:
+    try:
+        times, states = phase.read_events(path, 1)
+    except phase.MeasureError as failure:
+        raise LoopError(str(failure)) from None
+    edges = phase.event_edges(times, states[:, 0], rising)
+    if len(edges) < 2:
         raise LoopError(f"{path}: fewer than two edges")
-    return numpy.array(times)
+    return edges
 
 
-def window_check(folder, vdd, start):
+def modulator_stream(path):
+    """Event times and P bits (MSB first) of the modulator's d_cosim outputs."""
+    try:
+        return phase.read_events(path, 4)
+    except phase.MeasureError as failure:
+        raise LoopError(str(failure)) from None
+
+
+def lags(divider, first, last):
+    """Delay of each divider edge after the reference edge it belongs to, for divider edges first..last."""
+    lag = (divider[first:last] - FIRST_EDGE) % T_REF
+    return numpy.where(lag > T_REF / 2, lag - T_REF, lag)
+
+
+# ----------------------------------------------------------------------------
+# Settling run: fitted oscillator and behavioural divider
+# ----------------------------------------------------------------------------
+class Inputs:
+    """Header, cells and supply of one corner, and the progress log."""
+
+    def __init__(self, header, cells, vdd, log):
+        self.header, self.cells, self.vdd, self.log = header, cells, vdd, log
+
+
+def loop_cells(netlist, folder):
+    """Leaf blocks, the levels above them and the kit's standard cells, as one file."""
+    blocks = sim.with_levels(netlist, folder)
+    path = Path(folder) / "loop_cells.sp"
+    path.write_text(f'.include "{blocks}"\n.include "{os.path.expandvars(STDCELLS)}"\n')
+    return path
+
+
+def link_cosim(folder):
+    """d_cosim opens its library relative to the run folder."""
+    link = Path(folder) / "cosim"
+    if not link.exists():
+        link.symlink_to(cosim.OUTPUT)
+
+
+def settle_params(fit, code, timing, stop):
+    vtunes, freqs = fit
+    params = {f"v{k + 1}": f"{value:.6g}" for k, value in enumerate(vtunes)}
+    params |= {f"f{k + 1}": f"{value:.9g}" for k, value in enumerate(freqs)}
+    params |= {"vtune0": f"{float(numpy.interp(RATIO * F_REF, freqs, vtunes)):.6f}", "code": code,
+               "phase": f"{timing['phase']:.6f}", "gate": f"{timing['gate']:.6e}",
+               "enable": f"{timing.get('enable', 2 * stop):.6e}", "stop": f"{stop:.6e}",
+               "divider_delay": f"{DIVIDER_DELAY:.3e}"}
+    return params
+
+
+def settle_deck(inputs, fit, code, timing, stop, folder, label):
+    folder.mkdir(parents=True, exist_ok=True)
+    link_cosim(folder)
+    params = settle_params(fit, code, timing, stop)
+    inputs.log.run(label, lambda: sim.bench("settle", folder, params, header=inputs.header, cells=inputs.cells))
+    vco_edges = event_edges(folder / "vco_edges.txt")
+    divider = event_edges(folder / "div_edges.txt")
+    check_counts(vco_edges, divider, modulator_stream(folder / "moduli.txt"), label)
+    return vco_edges, divider
+
+
+def issued_moduli(divider, stream):
+    """Modulus that the modulator issued for each divider cycle from the second on.
+
+    The counter retimes P on the VCO edge that makes an output edge, and the
+    cycle after the next output edge takes it. P and the output edge leave
+    d_cosim with the same delay, so the printed P is sampled at the edge."""
+    times, states = stream
+    return 16 + phase.bus_values(times, states, divider[:-2] - 1e-13)
+
+
+def check_counts(vco_edges, divider, stream, label):
+    """Every divider cycle from the second on must hold the modulus issued for it."""
+    moduli = issued_moduli(divider, stream)
+    index, counts = phase.wrong_counts(vco_edges, divider[1:], moduli)
+    if index.size:
+        cycle = int(index[0]) + 1
+        raise LoopError(f"{label}: divider cycle {cycle} at {divider[cycle] * 1e9:.3f} ns held {counts[0]} VCO "
+                        f"cycles for a modulus of {moduli[index[0]]} ({index.size} such cycles)")
+    return len(moduli)
+
+
+def window_check(folder, start):
     """Vtune must stay inside vlo..vhi from start to the end of the run."""
     time, values = sim.wrdata(folder / "vtune.txt", 3)
     inside = time >= start
@@ -205,137 +236,109 @@ def window_check(folder, vdd, start):
     return vtune
 
 
-def lags(divider, first, last):
-    """Delay of each divider edge after the reference edge it belongs to, for divider edges first..last."""
-    lag = (divider[first:last] - FIRST_EDGE) % T_REF
-    return numpy.where(lag > T_REF / 2, lag - T_REF, lag)
-
-
-def align(header, netlist, fit, vdd, folder, transistors, code):
+def align(inputs, fit, code, folder):
     """Gate time and oscillator phase that put the divider edges the lock offset plus the step behind the reference."""
     target = nominal_lag(code) + STEP
-    timing = {"gate": GATE, "phase": 0.0, "enable": 0.0}
+    timing = {"gate": GATE, "phase": 0.0}
     tried = []
     for attempt in range(ALIGN_ATTEMPTS):
-        probe = folder / f"align{attempt}"
-        probe.mkdir(parents=True, exist_ok=True)
-        sim.run(settling_deck(header, netlist, fit, vdd, timing, ALIGN_CYCLES * T_REF, transistors, code), probe, "align")
-        divider = event_edges(probe / "div_edges.txt")
+        _, divider = settle_deck(inputs, fit, code, timing, ALIGN_CYCLES * T_REF, folder / f"align{attempt}",
+                                 f"settling run, alignment {attempt}")
         lag = float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8)))
         tried.append((abs(lag - target), lag, dict(timing, first_divider=float(divider[0]))))
         if abs(lag - target) < ALIGN_TOLERANCE / 4:
             break
+
         # Where the counting starts decides which modulator output the first
         # divider cycle takes, so a shift can move the mean by part of a cycle
-        # more than asked; the next attempt corrects from what was measured.
+        # more than asked. The next attempt corrects from what was measured.
         shift = (target - lag) % T_REF / T_VCO
         whole = int(numpy.floor(shift))
         timing["gate"] += whole * T_VCO
-        phase = (timing["phase"] / 360 - (shift - whole)) % 1
-        timing["phase"] = phase * 360
+        timing["phase"] = (timing["phase"] / 360 - (shift - whole)) % 1 * 360
     error, lag, best = min(tried, key=lambda entry: entry[0])
     if error > ALIGN_TOLERANCE:
         raise LoopError(f"the divider could not be aligned to the reference (lag {lag * 1e12:.1f} ps, target {target * 1e12:.1f} ps)")
     return best, lag
 
 
-def settle(header, netlist, fit, vdd, folder, transistors=SETTLING_BLOCKS, code=PUMP_CODE):
+def settle(inputs, fit, code, folder):
     """Preset, step and settle; returns the figures of the settling run."""
-    folder.mkdir(parents=True, exist_ok=True)
-    timing, lag = align(header, netlist, fit, vdd, folder, transistors, code)
+    timing, lag = align(inputs, fit, code, folder)
 
     # Loop closes just after the first divider edge, when the detector is idle
     timing["enable"] = timing["first_divider"] + 1e-9
     stop = FIRST_EDGE + SETTLE_CYCLES * T_REF + T_REF / 4
-    sim.run(settling_deck(header, netlist, fit, vdd, timing, stop, transistors, code), folder, "settle")
-    window_check(folder, vdd, timing["enable"])
-    vco_edges = event_edges(folder / "vco_edges.txt")
-    divider = event_edges(folder / "div_edges.txt")
+    vco_edges, divider = settle_deck(inputs, fit, code, timing, stop, folder / "settle", "settling run")
+    window_check(folder / "settle", timing["enable"])
     end = FIRST_EDGE + SETTLE_CYCLES * T_REF
     return {
         "freq_error_ppm": abs(phase.freq_error_ppm(vco_edges, F_REF, RATIO, end)),
         "phase_drift_ps": abs(phase.phase_drift_ps(vco_edges, F_REF, RATIO, end)),
-        "lock_lag_ns": float(numpy.mean(lags(divider, len(divider) - 76, len(divider) - 1))) * 1e9,
-        "start_lag_ns": lag * 1e9,
+        "lock_lag": float(numpy.mean(lags(divider, len(divider) - 76, len(divider) - 1))),
+        "start_lag": lag,
+        "cycles": len(divider) - 2,
+        "vco_edges": vco_edges,
+        "enable": timing["enable"],
+        "end": end,
     }
 
 
 # ----------------------------------------------------------------------------
-# Transistor run: every block as transistors, started in lock, ten cycles
+# Transistor run: every block as transistors, started near lock, ten cycles
 # ----------------------------------------------------------------------------
-def transistor_deck(header, netlist, vdd, band, vtune, edges, enable, stop, code=PUMP_CODE, falls=None):
-    """The whole analog deck with the modulator in d_cosim; the pump closes the loop at enable."""
-    bits = "\n".join(f"vb{k} b{k} 0 {vdd * ((band >> k) & 1):g}" for k in range(4))
-    return f"""lanepll transistor run
-.include "{header}"
-.include "{netlist}"
-.include "{STDCELLS}"
-
-vdd vdd 0 {vdd}
-vref refsrc 0 pwl({reference_pwl(edges, vdd, falls)})
-rref refsrc ref 50
-vbias_en bias_en 0 {vdd}
-vpump_en pump_en 0 pwl(0 0 {enable:.6e} 0 {enable + 10e-12:.6e} {vdd})
-vpreset preset 0 0
-{code_sources(code, vdd)}
-vrst rst 0 pwl(0 0 0.5n 0 0.51n {vdd})
-{bits}
-
-xtop ref i ib q qb clk p0 p1 p2 p3 b0 b1 b2 b3 bias_en pump_en preset ic0 ic1 ic2 above_hi above_lo
-+ vdd 0 lanepll
-cli i 0 100f
-clib ib 0 100f
-clq q 0 100f
-clqb qb 0 100f
-
-* modulator, clocked by the buffered reference
-alogic_in [clk rst] [dclk drst] logic_in
-.model logic_in adc_bridge(in_low={vdd / 2:g} in_high={vdd / 2:g} rise_delay=1e-12 fall_delay=1e-12)
-alogic [dclk drst] [dp3 dp2 dp1 dp0] loop_logic
-.model loop_logic d_cosim(simulation="{COSIM / 'loop_logic.so'}" delay=10e-12)
-alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
-.model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2:g} input_load=1e-15
-+ t_rise=50e-12 t_fall=50e-12)
-
-* The divider's latches have no easy operating point: a 10 Mohm shunt on
-* every node and the tail bias guess let it converge.
-.option method=trap xmu=0.4 rshunt=1e7
-.nodeset v(xtop.vbn)=0.55
-
-* 20 mV on the I tank at the operating point drives a few mA through the
-* coil, which starts the oscillator when it is released
-.ic v(xtop.ip)={vdd + 0.01:.4f} v(xtop.in)={vdd - 0.01:.4f}
-+ v(xtop.vcp)={vtune:.6f} v(xtop.vtune)={vtune:.6f} v(xtop.xlpf.c1)={vtune:.6f}
-.tran 5p {stop:.6e}
-.control
-set num_threads=1
-run
-wrdata output.txt v(i) v(ib)
-wrdata divider.txt v(xtop.fdiv) v(xtop.xmmd.p0) v(xtop.xmmd.p1) v(xtop.xmmd.p2) v(xtop.xmmd.p3)
-wrdata filter.txt v(xtop.xlpf.c1) v(xtop.vcp) v(xtop.vtune) v(xtop.vlo) v(xtop.vhi)
-.endc
-.end
-"""
+def transistor_deck(inputs, folder, label, band, vtune, code, rises, falls, enable, stop):
+    folder.mkdir(parents=True, exist_ok=True)
+    link_cosim(folder)
+    write_reference(folder / "reference.sp", rises, inputs.vdd, falls)
+    params = {"band": band, "code": code, "vtune0": f"{vtune:.6f}", "enable": f"{enable:.6e}", "stop": f"{stop:.6e}"}
+    return inputs.log.run(label, lambda: sim.bench("transistor", folder, params, header=inputs.header, cells=inputs.cells))
 
 
 def transistor_record(folder, vdd):
-    """VCO edges, divider edges with their moduli, and the filter voltages of one transistor run."""
+    """VCO edges, divider edges with the codes on the retime flops, the filter voltages and the modulator's stream."""
     time, values = sim.wrdata(folder / "output.txt", 2)
     vco_edges = phase.crossings(time, values[:, 0] - values[:, 1], 0.0)
     time, values = sim.wrdata(folder / "divider.txt", 5)
     divider = phase.crossings(time, values[:, 0], vdd / 2)
+
     # The code in force for the cycle that starts at edge k sits on the
     # retime outputs just before edge k.
-    codes = []
-    for edge in divider:
-        sample = numpy.searchsorted(time, edge - 0.5e-9)
-        bits = values[sample, 1:5] > vdd / 2
-        codes.append(16 + int(sum(int(bit) << position for position, bit in enumerate(bits))))
-    filter_time, filter_values = sim.wrdata(folder / "filter.txt", 5)
-    return vco_edges, divider, numpy.array(codes), (filter_time, filter_values)
+    samples = numpy.searchsorted(time, divider - CODE_SAMPLE)
+    bits = values[samples, 1:5] > vdd / 2
+    codes = 16 + bits.astype(int) @ (1 << numpy.arange(4))
+    return {"vco": vco_edges, "divider": divider, "codes": codes,
+            "filter": sim.wrdata(folder / "filter.txt", 5), "stream": modulator_stream(folder / "moduli.txt")}
 
 
-FILTER_CAPS = (80e-12, 2e-12, 1e-12)
+def cycle_errors(record, before, stop, cycles=TRANSISTOR_CYCLES):
+    """Divider cycles from the edge before the jump to the end whose VCO count differs from the retimed code,
+    or whose retimed code differs from the modulus the modulator issued for it.
+
+    The run fails unless at least the given number of cycles follow the jump and
+    the last divider edge lies within one reference period of the end."""
+    divider, codes = record["divider"], record["codes"]
+    keep = numpy.nonzero((divider > before - 0.1e-9) & (divider < stop))[0]
+    if keep.size < cycles + 1:
+        raise LoopError(f"only {max(keep.size - 1, 0)} divider cycles after the jump, at least {cycles} needed")
+    if divider[keep[-1]] < stop - T_REF:
+        raise LoopError(f"the last divider edge at {divider[keep[-1]] * 1e9:.2f} ns lies more than a reference "
+                        f"period before the end at {stop * 1e9:.2f} ns")
+    if keep[0] < 1:
+        raise LoopError("no divider edge before the one ahead of the jump")
+    window = divider[keep]
+    retimed = codes[keep[:-1]]
+    # The retime flops take P near the divider edge before the cycle. Where P
+    # changed within CODE_SAMPLE of that edge, either value is the one issued.
+    times, states = record["stream"]
+    previous = divider[keep[:-1] - 1]
+    early = 16 + phase.bus_values(times, states, previous - CODE_SAMPLE)
+    late = 16 + phase.bus_values(times, states, previous + CODE_SAMPLE)
+    counts = numpy.diff(numpy.searchsorted(record["vco"], window, side="left"))
+    if record["vco"][0] > window[0] or record["vco"][-1] < window[-1]:
+        raise LoopError("the VCO edges do not cover the divider cycles")
+    wrong = (counts != retimed) | ((retimed != early) & (retimed != late)) | (early < 16)
+    return int(numpy.count_nonzero(wrong)), len(window) - 1
 
 
 def pump_charge(filter_record, t_from, t_to):
@@ -367,52 +370,134 @@ def jumped_reference(edges, before, start, cycles):
     return numpy.concatenate([rises, train]), [*kept_falls, *reference_falls(train)]
 
 
-def transistor_runs(header, netlist, vdd, band, vtune, code, folder, cycles=TRANSISTOR_CYCLES, steps=(1,)):
-    """Pump off until the divider runs on the modulator, then a reference phase jump to the lock offset
-    plus or minus the step and ten cycles of closed loop; one run a step sign."""
-    folder.mkdir(parents=True, exist_ok=True)
-    # A burst of fast reference cycles while the oscillator starts takes the
-    # modulator through its reset pipeline, so the divider runs on its real
-    # pattern by the time the loop closes.
-    burst = 1e-9 + BURST_PERIOD * numpy.arange(BURST_CYCLES)
-    edges = numpy.concatenate([burst, reference_edges(REF_START, 40)])
+def start_figures(record, edges, before):
+    """VCO frequency over the reference train before the jump and the divider's lag at the edge before it."""
+    vco = record["vco"]
+    inside = vco[(vco >= REF_START) & (vco <= before)]
+    if inside.size < 20:
+        raise LoopError("too few VCO edges before the jump to give its frequency")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    lead = edges[edges <= before]
+    return frequency, before - (lead[-1] if lead.size else numpy.nan)
 
-    # Divider edges before the jump are the same in every run, since nothing
-    # before it differs, so one short run finds them.
-    probe = folder / "align"
-    probe.mkdir(exist_ok=True)
-    ready = REF_START + READY_CYCLES * T_REF
-    sim.run(transistor_deck(header, netlist, vdd, band, vtune, edges, ready + 3 * T_REF, ready + 2 * T_REF, code), probe, "align")
-    _, divider, _, _ = transistor_record(probe, vdd)
-    after = divider[divider > ready]
-    if len(after) < 2:
-        raise LoopError("the transistor divider gave no edges after its start-up")
-    before, first = after[0], after[1]
+
+class TransistorStart:
+    """The start of the transistor run, up to the divider edge before the jump, shared by both steps.
+
+    A burst of fast reference cycles while the oscillator starts takes the
+    modulator through its reset pipeline. Divider edges before the jump are the
+    same in every run, since nothing before it differs, so one short run finds
+    them. It stops once one divider edge follows the regular reference's first
+    cycle, and the first edge after the jump is predicted from the code in force
+    and the VCO period."""
+
+    def __init__(self, inputs, band, vtune, code, folder):
+        self.inputs, self.band, self.vtune, self.code, self.folder = inputs, band, vtune, code, folder
+        self.lock = threading.Lock()
+        self.found = None
+
+    def get(self):
+        with self.lock:
+            if self.found is None:
+                self.found = self.run()
+        return self.found
+
+    def run(self):
+        burst = 1e-9 + BURST_PERIOD * numpy.arange(BURST_CYCLES)
+        edges = numpy.concatenate([burst, reference_edges(REF_START, 40)])
+        ready = REF_START + READY_CYCLES * T_REF
+        stop = ready + LONGEST_CYCLE + 0.3e-9
+        folder = self.folder / "start"
+        transistor_deck(self.inputs, folder, "transistor run, start", self.band, self.vtune, self.code,
+                        edges, None, 2 * stop, stop)
+        record = transistor_record(folder, self.inputs.vdd)
+        divider = record["divider"]
+        after = numpy.nonzero(divider > ready)[0]
+        if after.size < 1 or after[0] < 1:
+            raise LoopError("the transistor divider gave no edge after its start-up")
+        before = float(divider[after[0]])
+        vco = record["vco"]
+        period = float(numpy.mean(numpy.diff(vco[(vco > before - 5e-9) & (vco < before)])))
+        first = before + int(record["codes"][after[0]]) * period
+        frequency, lag = start_figures(record, edges, before)
+        return {"edges": edges, "before": before, "first": first, "frequency": frequency, "lag": lag}
+
+
+def step_run(start, sign, cycles=TRANSISTOR_CYCLES):
+    """A reference phase jump to the lock offset plus or minus the step, then closed loop."""
+    found = start.get()
+    before, first = found["before"], found["first"]
+    lead = nominal_lag(start.code) + sign * STEP
     enable = before + 0.2e-9
-    stop = first + cycles * T_REF + 0.5e-9
+    stop = first + cycles * T_REF + STOP_MARGIN
+    folder = start.folder / ("plus" if sign > 0 else "minus")
+    rises, falls = jumped_reference(found["edges"], before, first - lead, cycles + 2)
+    transistor_deck(start.inputs, folder, f"transistor run, {sign * STEP * 1e9:+.1f} ns step", start.band,
+                    start.vtune, start.code, rises, falls, enable, stop)
+    record = transistor_record(folder, start.inputs.vdd)
+    errors, counted = cycle_errors(record, before, stop, cycles)
+    divider = record["divider"]
+    after = divider[divider > before + 0.1e-9]
+    return {"errors": errors, "cycles": counted, "sign": sign,
+            "charge": pump_charge(record["filter"], enable, stop - 0.6e-9),
+            "initial": float(after[0] - (first - lead)), "record": record, "stop": stop, "lead": lead,
+            "train": first - lead}
 
-    def one(sign):
-        run = folder / ("plus" if sign > 0 else "minus")
-        run.mkdir(exist_ok=True)
-        lead = nominal_lag(code) + sign * STEP
-        rises, falls = jumped_reference(edges, before, first - lead, cycles + 2)
-        sim.run(transistor_deck(header, netlist, vdd, band, vtune, rises, enable, stop, code, falls), run, "step")
-        vco_edges, divider, codes, record = transistor_record(run, vdd)
-        keep = (divider > before - 0.1e-9) & (divider < stop)
-        window = divider[keep]
-        errors = phase.count_errors(vco_edges, window, codes[keep][:-1])
-        initial = float(window[1] - (first - lead))
-        charge = pump_charge(record, enable, stop - 0.6e-9)
-        result = {"errors": errors, "charge": charge, "initial": initial, "sign": sign,
-                  "cycles": len(window) - 1}
-        if cycles > 2 * SETTLE_WINDOW:
-            end = first - lead + cycles * T_REF
-            result["freq_error_ppm"] = phase.freq_error_ppm(vco_edges, F_REF, RATIO, end)
-            result["phase_drift_ps"] = phase.phase_drift_ps(vco_edges, F_REF, RATIO, end)
-        return result
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(one, steps))
+def signs(runs, lock_lag):
+    """Runs whose net pump charge disagrees in sign with the phase error they started from
+    (the divider's lag at the first compared edge less the lock offset)."""
+    wrong = 0
+    for run in runs:
+        initial = run["initial"] - lock_lag
+        if abs(initial) < 0.2e-9:
+            raise LoopError(f"the {run['sign']:+d} step run started {initial * 1e12:.0f} ps from lock, too close to tell a sign")
+        wrong += (run["charge"] > 0) != (initial > 0)
+    return wrong
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+def normalised_response(edge_times, errors, start, cycles):
+    """Mean VCO phase error in each reference cycle after start, less its final value and divided by its first.
+
+    The final value is the mean of the last quarter of the cycles."""
+    edge_times = numpy.asarray(edge_times, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    if edge_times.shape != errors.shape or edge_times.size < 2:
+        raise phase.MeasureError("edge times and phase errors must be two equal vectors")
+    if edge_times[-1] < start + cycles * T_REF - 2 * T_VCO or edge_times[0] > start + T_VCO:
+        raise phase.MeasureError(f"the record does not cover {cycles} reference cycles after the step")
+    means = []
+    for cycle in range(cycles):
+        inside = (edge_times >= start + cycle * T_REF) & (edge_times < start + (cycle + 1) * T_REF)
+        if not numpy.any(inside):
+            raise phase.MeasureError(f"no VCO edge in reference cycle {cycle} after the step")
+        means.append(errors[inside].mean())
+    means = numpy.array(means)
+    final = means[-max(1, cycles // 4):].mean()
+    if abs(means[0] - final) < 1e-12:
+        raise phase.MeasureError("the response has no step to normalise by")
+    return (means - final) / (means[0] - final)
+
+
+def mismatch_pct(model, run):
+    """Largest difference of two normalised responses over their common cycles, in percent."""
+    model, run = numpy.asarray(model, dtype=float), numpy.asarray(run, dtype=float)
+    if model.ndim != 1 or run.ndim != 1 or min(model.size, run.size) < 2:
+        raise phase.MeasureError("two responses of at least two cycles are needed")
+    cycles = min(model.size, run.size)
+    return float(numpy.max(numpy.abs(model[:cycles] - run[:cycles])) * 100)
+
+
+def model_response():
+    """The loop model's VCO phase error after a 0.5 ns step from lock, or None where the model is not built."""
+    try:
+        from lanepll import model
+    except ImportError:
+        return None
+    return model
 
 
 # ----------------------------------------------------------------------------
@@ -428,8 +513,7 @@ def loop_fit(header, netlist, folder, vdd):
 
     def measure(bands):
         bands = [band for band in bands if band not in centres]
-        found = vco.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], bands,
-                             FIT_PROCESSES)
+        found = sim.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], bands)
         centres.update(zip(bands, found))
 
     # Frequency falls with the code: a coarse pass, then the codes around the crossing
@@ -438,7 +522,7 @@ def loop_fit(header, netlist, folder, vdd):
     measure(range(above, min(above + 6, 16)))
     band = min(centres, key=lambda code: abs(centres[code] - target))
     vtunes = [fraction * vdd for fraction in (0.30, 0.35, 0.50, 0.65, 0.70)]
-    freqs = vco.tuning(header, netlist, folder, band, vtunes, FIT_PROCESSES)
+    freqs = sim.parallel(lambda vtune: vco.point(header, netlist, folder, band, vtune, vdd)["freq"], vtunes)
     if numpy.any(numpy.diff(freqs) <= 0):
         raise LoopError(f"band {band}: tuning curve not rising ({', '.join(f'{f / 1e9:.4f}' for f in freqs)} GHz)")
     if not freqs[1] <= target <= freqs[3]:
@@ -449,42 +533,60 @@ def loop_fit(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def signs(runs, lock_lag):
-    """Runs whose net pump charge disagrees in sign with the phase error they started from
-    (the divider's lag at the first compared edge less the lock offset)."""
-    wrong = 0
-    for run in runs:
-        initial = run["initial"] - lock_lag
-        if abs(initial) < 0.2e-9:
-            raise LoopError(f"the {run['sign']:+d} step run started {initial * 1e12:.0f} ps from lock, too close to tell a sign")
-        wrong += (run["charge"] > 0) != (initial > 0)
-    return wrong
-
-
 def main():
     header, netlist = sim.inputs()
     corner, vdd, _ = sim.corner()
+    log = Log(corner)
     folder = sim.workdir("loop")
-    netlist = sim.with_levels(netlist, folder)
-    band, fit = loop_fit(header, netlist, folder / "fit", vdd)
+    try:
+        cosim.ensure(LIBRARIES)
+    except cosim.BuildError as failure:
+        raise LoopError(f"d_cosim libraries: {failure}") from None
+    inputs = Inputs(header, loop_cells(netlist, folder), vdd, log)
+
+    log.say("oscillator fit started")
+    used = children_cpu()
+    band, fit = loop_fit(header, sim.with_levels(netlist, folder), folder / "fit", vdd)
+    fit_cpu = children_cpu() - used
+    log.say(f"oscillator fit ended, {fit_cpu:.0f} s CPU in its runs")
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
     code = pump_code(kvco(fit))
 
-    # Both runs at once: the transistor run takes the nominal lock offset and
-    # its sign test is referred to the settling run's measured one.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settle, header, netlist, fit, vdd, folder / "settle", SETTLING_BLOCKS, code)
-        transistors = pool.submit(transistor_runs, header, netlist, vdd, band, vtune, code, folder / "transistors")
-        figures, runs = settling.result(), transistors.result()
+    # The settling run and the two step runs share one pool. Both step runs
+    # start from the one start run, which the first of them makes.
+    start = TransistorStart(inputs, band, vtune, code, folder / "transistors")
+    jobs = {"settle": lambda: settle(inputs, fit, code, folder),
+            "plus": lambda: step_run(start, +1), "minus": lambda: step_run(start, -1)}
+    results = dict(zip(jobs, sim.parallel(lambda name: jobs[name](), list(jobs))))
+    figures, runs = results["settle"], [results["plus"], results["minus"]]
+    found = start.get()
 
-    print(f"note: band {band}, vtune {vtune:.4f} V for 4.0 GHz, Kvco {kvco(fit) / 1e6:.0f} MHz/V, pump code {code} (fit)")
-    print(f"note: lock offset {figures['lock_lag_ns']:.3f} ns (settling run)")
+    print(f"note: band {band}, vtune {vtune:.4f} V for 4.0 GHz, Kvco {kvco(fit) / 1e6:.0f} MHz/V, "
+          f"pump code {code} (oscillator fit, {corner})")
+    print(f"note: settling run at {corner}: lock offset {figures['lock_lag'] * 1e9:.3f} ns, "
+          f"{figures['cycles']} divider cycles counted against the modulator, none missed")
+    print(f"note: transistor run at {corner}, before the jump: VCO {found['frequency'] / 1e9:.5f} GHz "
+          f"({(found['frequency'] / (RATIO * F_REF) - 1) * 1e6:+.0f} ppm), divider {found['lag'] * 1e9:.3f} ns "
+          f"behind the reference")
     for run in runs:
-        print(f"note: step {run['sign']:+d}: {run['cycles']} divider cycles, charge {run['charge'] * 1e15:.1f} fC (transistor run)")
+        print(f"note: transistor run at {corner}, {run['sign'] * STEP * 1e9:+.1f} ns step: {run['cycles']} divider "
+              f"cycles, {run['errors']} wrong, started {(run['initial'] - figures['lock_lag']) * 1e9:+.3f} ns "
+              f"from the settling run's lock offset, pump charge {run['charge'] * 1e15:+.1f} fC")
+    for label, seconds in [("oscillator fit", fit_cpu), *log.times]:
+        print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
+
+    # Settling run
     print(f"freq_error_ppm = {figures['freq_error_ppm']:.4g}")
     print(f"phase_drift_ps = {figures['phase_drift_ps']:.4g}")
+
+    # Transistor runs
     print(f"count_errors = {sum(run['errors'] for run in runs)}")
-    print(f"sign_errors = {signs(runs, figures['lock_lag_ns'] * 1e-9)}")
+    print(f"sign_errors = {signs(runs, figures['lock_lag'])}")
+
+    # Model against the settling run
+    model = model_response()
+    if model is None:
+        print("note: step_mismatch_pct is not printed because the loop model (lanepll.model) is not built yet")
     return 0
 
 
@@ -492,67 +594,43 @@ def main():
 # Runs outside signoff: timing slice and whole-transistor settling
 # ----------------------------------------------------------------------------
 def hand_inputs(corner):
-    """Header and leaf netlist for a run outside signoff, written under build/hand."""
-    folder = sim.ROOT / "build" / "hand" / corner
-    folder.mkdir(parents=True, exist_ok=True)
-    tables.write_headers(folder)
-    cells = tomllib.loads((sim.ROOT / "signoff" / "lanepll.toml").read_text())["library"]["cells"]
-    netlist = folder / "cells.sp"
-    netlist.write_text("\n".join((sim.ROOT / "spice" / f"{cell}.sp").read_text() for cell in cells))
+    """Header, cells and supply for a run outside signoff, from make headers at the corner."""
+    folder = sim.hand_headers(sim.ROOT / "build" / "headers", corner)
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
     os.environ["PDK"] = "ihp-sg13g2"
-    return folder / f"{corner}.spice", netlist, folder
+    cosim.ensure(LIBRARIES)
+    return Inputs(folder / "models.spice", folder / "cells.sp", sim.corners()[corner]["vdd"], Log(corner))
 
 
 def slice_timing(corner="slow", length=20e-9):
     """CPU time of a slice of the whole transistor deck, for the extrapolation of a settling run."""
-    header, netlist, folder = hand_inputs(corner)
-    vdd = tables.header_vdd(header)
-    netlist = sim.with_levels(netlist, folder)
+    inputs = hand_inputs(corner)
+    folder = sim.ROOT / "build" / "hand" / corner / "slice"
     edges = reference_edges(REF_START, int(length / T_REF) + 2)
-    deck = transistor_deck(header, netlist, vdd, 7, 0.5 * vdd, edges, 2 * length, length)
-    deck = deck.replace(".control\nset num_threads=1\nrun\n", ".control\nset num_threads=1\nrun\nrusage all\n")
-    text = sim.run(deck, folder, "slice")
-    for key in ("Transient timepoints", "Rejected timepoints", "Transient iterations", "Total analysis time"):
-        found = re.search(rf"{key}(?: \(seconds\))?\s*=\s*(\S+)", text)
-        print(f"{key}: {found.group(1) if found else 'not found'}")
+    text = transistor_deck(inputs, folder, "slice", 7, 0.5 * inputs.vdd, 4, edges, None, 2 * length, length)
+    print(f"slice of {length * 1e9:.0f} ns at {corner}: {sim.cpu_seconds(text):.0f} s CPU")
 
 
 def whole_settle(corner="tt"):
     """The settling run on transistors alone: hours a corner, so it is a make target."""
-    header, netlist, folder = hand_inputs(corner)
-    vdd = tables.header_vdd(header)
-    netlist = sim.with_levels(netlist, folder)
-    band, fit = loop_fit(header, netlist, folder / "fit", vdd)
+    inputs = hand_inputs(corner)
+    folder = sim.ROOT / "build" / "hand" / corner
+    band, fit = loop_fit(inputs.header, inputs.cells, folder / "fit", inputs.vdd)
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
-    run, = transistor_runs(header, netlist, vdd, band, vtune, pump_code(kvco(fit)), folder / "whole", SETTLE_CYCLES, (1,))
-    print(f"whole-transistor settle at {corner}: freq_error_ppm {run['freq_error_ppm']:.4g}, "
-          f"phase_drift_ps {run['phase_drift_ps']:.4g}, count_errors {run['errors']}")
-
-
-def bring_up(blocks="", corner="tt"):
-    """Settling run with only the named blocks as transistors and a fixed 250 MHz/V oscillator."""
-    header, netlist, folder = hand_inputs(corner)
-    vdd = tables.header_vdd(header)
-    chosen = tuple(name for name in blocks.split(",") if name)
-    unknown = [name for name in chosen if name not in SETTLING_BLOCKS]
-    if unknown:
-        raise LoopError(f"not a block of the settling run: {', '.join(unknown)}")
-    fit = ([0.3 * vdd, 0.5 * vdd, 0.7 * vdd], [RATIO * F_REF + (fraction - 0.5) * vdd * 250e6 for fraction in (0.3, 0.5, 0.7)])
-    figures = settle(header, netlist, fit, vdd, folder / ("bringup_" + ("_".join(chosen) or "models")), chosen)
-    print(f"bring-up at {corner} with {', '.join(chosen) or 'models only'}: freq_error_ppm {figures['freq_error_ppm']:.3g}, "
-          f"phase_drift_ps {figures['phase_drift_ps']:.3g}, lock offset {figures['lock_lag_ns']:.3f} ns")
+    start = TransistorStart(inputs, band, vtune, pump_code(kvco(fit)), folder / "whole")
+    run = step_run(start, +1, SETTLE_CYCLES)
+    record, end = run["record"], run["train"] + SETTLE_CYCLES * T_REF
+    print(f"whole-transistor settle at {corner}: freq_error_ppm {phase.freq_error_ppm(record['vco'], F_REF, RATIO, end):.4g}, "
+          f"phase_drift_ps {phase.phase_drift_ps(record['vco'], F_REF, RATIO, end):.4g}, count_errors {run['errors']}")
 
 
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--slice"]:
             sys.exit(slice_timing(*sys.argv[2:3]))
-        if sys.argv[1:2] == ["--bring-up"]:
-            sys.exit(bring_up(*sys.argv[2:4]))
         if sys.argv[1:2] == ["--whole"]:
             sys.exit(whole_settle(*sys.argv[2:3]))
         sys.exit(main())
-    except (sim.SimError, LoopError, phase.MeasureError) as error:
+    except (sim.SimError, LoopError, phase.MeasureError, cosim.BuildError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

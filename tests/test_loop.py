@@ -1,16 +1,21 @@
 # ----------------------------------------------------------------------------
 # test_loop.py: edge records, lags, charge and sign of the loop bench
 # ----------------------------------------------------------------------------
+import os
+import time
+
 import numpy
 import pytest
 
-from lanepll import loop, phase
+from lanepll import cosim, loop, phase, sim
+
+TAIL = "\n\n\n**** Messages ****\n\n\n**** Statistics ****\n\n"
 
 
-def eprint_file(path, events):
-    lines = ["", "**** Results Data ****", "", "Time or Step", "node", "", ""]
+def eprint_file(path, events, nodes=("node",)):
+    lines = ["", "**** Results Data ****", "", "Time or Step", *nodes, "", ""]
     lines += [f"{time:.10e}    {state}" for time, state in events]
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(lines) + TAIL)
     return path
 
 
@@ -40,6 +45,59 @@ def test_event_edges_too_short_or_missing_raises(tmp_path):
         loop.event_edges(eprint_file(tmp_path / "e.txt", [(1e-9, "1s")]))
     with pytest.raises(loop.LoopError):
         loop.event_edges(tmp_path / "missing.txt")
+
+
+def test_event_edges_truncated_raises(tmp_path):
+    events = [(0.0, "0s"), (1e-9, "1s"), (2e-9, "0s"), (3e-9, "1s")]
+    path = eprint_file(tmp_path / "e.txt", events)
+    text = path.read_text()
+    path.write_text(text[:text.index(TAIL)] + "\n")
+    with pytest.raises(loop.LoopError):
+        loop.event_edges(path)
+
+
+# ----------------------------------------------------------------------------
+# Logs that must fail a run
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("line", [
+    "Instance: adiv   Message: Warning simulated event is in the past:",
+    "Instance: alogic   Message: WARNING: output scheduled with impossible delay (-1e-12) at 2e-08/2e-08.",
+    "Instance: adiv   Message: Warning: mismatched XSPICE/co-simulator input counts: 3/4.",
+    "Cannot open shared library cosim/behav_div.so: cannot open shared object file",
+    "Instance: adiv   Message: d_cosim failed to load simulation binary.",
+    "Instance: adiv   Message: XSPICE time is behind vtime:",
+])
+def test_cosim_warnings_fail_a_run(line):
+    log = f"Circuit: lanepll settling run\nDoing analysis at TEMP = 27.000000 and TNOM = 27.000000\n{line}\n"
+    assert sim.ERROR.search(log)
+
+
+def test_clean_log_passes():
+    log = ("Circuit: lanepll settling run\nReducing trtol to 1 for xspice 'A' devices\n"
+           "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 100\n")
+    assert not sim.ERROR.search(log)
+
+
+def test_cpu_time_is_read_back():
+    assert sim.cpu_seconds(f"done\n{sim.CPU_LINE} 12.50\n") == pytest.approx(12.5)
+    with pytest.raises(sim.SimError):
+        sim.cpu_seconds("done\n")
+
+
+def test_stale_library_is_found(tmp_path, monkeypatch):
+    source = tmp_path / "top.sv"
+    source.write_text("module top; endmodule\n")
+    monkeypatch.setattr(cosim, "ROOT", tmp_path)
+    monkeypatch.setitem(cosim.LIBRARIES, "top", ("top", ["top.sv"], []))
+    assert cosim.stale("top", tmp_path)
+    library = tmp_path / "top.so"
+    library.write_text("")
+    now = time.time()
+    os.utime(source, (now - 100, now - 100))
+    os.utime(library, (now, now))
+    assert not cosim.stale("top", tmp_path)
+    os.utime(source, (now + 100, now + 100))
+    assert cosim.stale("top", tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -144,3 +202,145 @@ def test_jump_adds_an_edge_where_the_divider_led(late):
     assert falls[3] < before - 0.45e-9
     assert rises[5] == pytest.approx(before + 5e-9)
     assert monotonic(rises, falls)
+
+
+# ----------------------------------------------------------------------------
+# Divider cycles of the settling run against the modulator
+# ----------------------------------------------------------------------------
+MODULI = [26, 27, 26, 28, 23, 30, 26, 27, 27, 26]
+
+
+def settling_record(moduli, lost=None):
+    """VCO edges, divider edges after the counted VCO edge plus the divider delay, and the P stream."""
+    vco = 1e-9 + loop.T_VCO * numpy.arange(sum(moduli) + 40)
+    counted = numpy.cumsum([0, *moduli])
+    if lost is not None:
+        counted[lost:] += 1
+    divider = vco[counted] + loop.DIVIDER_DELAY
+    # P for cycle k + 1 issued at a reference falling edge between edges k - 1 and k
+    times = [0.0] + [edge - 3e-9 for edge in divider[:len(moduli) - 1]]
+    states = [[0, 0, 0, 0]] + [[int(bit) for bit in f"{modulus - 16:04b}"] for modulus in moduli[1:]]
+    return vco, divider, (numpy.array(times), numpy.array(states))
+
+
+def test_settling_counts_pass_on_the_issued_moduli():
+    vco, divider, stream = settling_record(MODULI)
+    assert loop.check_counts(vco, divider, stream, "test") == len(MODULI) - 1
+
+
+@pytest.mark.parametrize("lost", [3, 7])
+def test_settling_counts_catch_a_lost_edge(lost):
+    vco, divider, stream = settling_record(MODULI, lost)
+    with pytest.raises(loop.LoopError, match=f"cycle {lost - 1}"):
+        loop.check_counts(vco, divider, stream, "test")
+
+
+# ----------------------------------------------------------------------------
+# Divider cycles of the transistor run
+# ----------------------------------------------------------------------------
+def bits(modulus):
+    return [int(bit) for bit in f"{modulus - 16:04b}"]
+
+
+def transistor_record(moduli, stall=None):
+    """Divider edges on VCO edges, cycle k holding moduli[k], the codes on the retime flops and the
+    modulator's stream, which issues the modulus of cycle k 3.3 ns after divider edge k - 2."""
+    vco = 2e-9 + loop.T_VCO * numpy.arange(sum(moduli) + 60)
+    divider = vco[numpy.cumsum([0, *moduli])] + 0.2e-9
+    if stall is not None:
+        divider = divider[:stall]
+    times = [0.0] + [edge + 3.3e-9 for edge in divider[:len(moduli) - 2]]
+    states = [bits(moduli[1])] + [bits(modulus) for modulus in moduli[2:len(times) + 1]]
+    return {"vco": vco, "divider": divider, "codes": numpy.array(moduli[:len(divider)]),
+            "stream": (numpy.array(times), numpy.array(states))}
+
+
+CYCLE_MODULI = [26, 26, 27, 26, 28, 23, 30, 26, 27, 27, 26, 27, 26, 28, 26]
+
+
+def window(record):
+    divider = record["divider"]
+    return divider[1], divider[1] + 11 * loop.T_REF + 1e-9
+
+
+def test_transistor_cycles_pass():
+    record = transistor_record(CYCLE_MODULI)
+    before, stop = window(record)
+    errors, cycles = loop.cycle_errors(record, before, stop)
+    assert errors == 0 and cycles >= 10
+
+
+def test_stalled_divider_fails():
+    record = transistor_record(CYCLE_MODULI, stall=5)
+    before, stop = window(transistor_record(CYCLE_MODULI))
+    with pytest.raises(loop.LoopError, match="divider cycles after the jump"):
+        loop.cycle_errors(record, before, stop)
+
+
+def test_divider_stopping_before_the_end_fails():
+    full = transistor_record(CYCLE_MODULI)
+    before, _ = window(full)
+    stop = full["divider"][12] + 1.5 * loop.T_REF
+    record = transistor_record(CYCLE_MODULI, stall=13)
+    with pytest.raises(loop.LoopError, match="before the end"):
+        loop.cycle_errors(record, before, stop)
+
+
+def test_bit_order_slip_is_counted():
+    # Retime flops with P reversed, and a divider that counts what they hold
+    def reverse(modulus):
+        return 16 + int(f"{modulus - 16:04b}"[::-1], 2)
+
+    slipped = [reverse(modulus) for modulus in CYCLE_MODULI]
+    record = transistor_record(slipped)
+    issued = transistor_record(CYCLE_MODULI)
+    record["stream"] = (issued["stream"][0] - issued["divider"][0] + record["divider"][0], issued["stream"][1])
+    before, stop = window(record)
+    errors, _ = loop.cycle_errors(record, before, stop)
+    wrong = sum(reverse(modulus) != modulus for modulus in CYCLE_MODULI[1:12])
+    assert wrong > 0 and errors == wrong
+
+
+def test_count_against_retimed_code():
+    record = transistor_record(CYCLE_MODULI)
+    record["codes"] = record["codes"].copy()
+    record["codes"][4] += 1
+    before, stop = window(record)
+    assert loop.cycle_errors(record, before, stop)[0] == 1
+
+
+# ----------------------------------------------------------------------------
+# Model agreement
+# ----------------------------------------------------------------------------
+def decaying(start, scale, tau, cycles=60, step=0.5e-9):
+    edges = start + loop.T_VCO * numpy.arange(int(cycles * loop.RATIO) + 30)
+    errors = scale * step * numpy.exp(-(edges - start) / tau)
+    return edges, errors
+
+
+def test_identical_responses_agree_whatever_their_size():
+    edges, errors = decaying(10e-9, 1.0, 100e-9)
+    model = loop.normalised_response(edges, errors, 10e-9, 60)
+    run = loop.normalised_response(edges, 0.5 * errors + 0.2e-9, 10e-9, 60)
+    assert model[0] == pytest.approx(1.0)
+    assert loop.mismatch_pct(model, run) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_slower_response_known_answer():
+    edges, fast = decaying(10e-9, 1.0, 100e-9)
+    _, slow = decaying(10e-9, 1.0, 200e-9)
+    model = loop.normalised_response(edges, fast, 10e-9, 60)
+    run = loop.normalised_response(edges, slow, 10e-9, 60)
+    gap = loop.mismatch_pct(model, run)
+    assert gap == loop.mismatch_pct(run, model)
+    assert 15 < gap < 40
+
+
+def test_short_or_flat_response_raises():
+    edges, errors = decaying(10e-9, 1.0, 100e-9, cycles=20)
+    with pytest.raises(phase.MeasureError):
+        loop.normalised_response(edges, errors, 10e-9, 60)
+    with pytest.raises(phase.MeasureError):
+        loop.normalised_response(edges, numpy.zeros_like(errors), 10e-9, 10)
+    with pytest.raises(phase.MeasureError):
+        loop.mismatch_pct([1.0], [1.0, 0.5])
