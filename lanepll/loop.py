@@ -491,6 +491,15 @@ def mismatch_pct(model, run):
     return float(numpy.max(numpy.abs(model[:cycles] - run[:cycles])) * 100)
 
 
+def settling_response(figures):
+    """Normalised VCO phase-error response of the settling run, from loop closure to the end of the run."""
+    edges = figures["vco_edges"]
+    start = figures["enable"]
+    inside = edges >= start - T_VCO
+    errors = phase.phase_error(edges[inside], F_REF, RATIO)
+    return normalised_response(edges[inside], errors, start, int((figures["end"] - start) / T_REF))
+
+
 def model_response():
     """The loop model's VCO phase error after a 0.5 ns step from lock, or None where the model is not built."""
     try:

@@ -344,3 +344,16 @@ def test_short_or_flat_response_raises():
         loop.normalised_response(edges, numpy.zeros_like(errors), 10e-9, 10)
     with pytest.raises(phase.MeasureError):
         loop.mismatch_pct([1.0], [1.0, 0.5])
+
+
+def test_settling_response_of_a_known_step():
+    # Edges that lag by 0.5 ns decaying with 100 ns, closed at 20 ns
+    start, tau = 20e-9, 100e-9
+    ideal = 1e-9 + loop.T_VCO * numpy.arange(int(200 * loop.RATIO))
+    edges = ideal + 0.5e-9 * numpy.exp(-numpy.clip(ideal - start, 0, None) / tau)
+    figures = {"vco_edges": edges, "enable": start, "end": start + 150 * loop.T_REF}
+    response = loop.settling_response(figures)
+    expected = loop.normalised_response(ideal, 0.5e-9 * numpy.exp(-(ideal - start) / tau), start, 150)
+    assert response[0] == pytest.approx(1.0)
+    assert loop.mismatch_pct(response, expected) < 1.0
+    assert response[15] == pytest.approx(numpy.exp(-15 * loop.T_REF / tau), abs=0.03)

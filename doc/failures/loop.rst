@@ -82,3 +82,26 @@ reference edge leads that divider edge by less than half a period, the run now
 places one 0.3 ns ahead of it, with its falling edge between the same two
 retime samples as the dropped one, so the divider edges up to the jump are those
 that the short first run found.
+
+Settling run lost a divider edge in d_cosim
+-------------------------------------------
+
+At tt one divider cycle of the settling run held 28 oscillator cycles where the
+modulus was 27 (section 4 of "lanepll closed-loop bench"). The d_cosim code model
+of ngspice cuts the analog step when an output of the co-simulation comes more
+than its delay after the input that caused it, and then discards the inputs still
+queued for that step, although it has already recorded their new levels. With a
+1 ps delay on the divider, any output could cut the step and drop a queued edge.
+The divider's delay is now 150 ps and the settling deck bounds the step to 100 ps,
+so the output always comes within the delay and nothing is dropped, and every run
+counts each divider cycle against the modulus that the modulator issued.
+
+Two Verilator libraries crashed ngspice
+---------------------------------------
+
+The first fix for the lost edge put the modulator and the counter into two d_cosim
+instances. ngspice 45 ended with a segmentation fault at the first time point,
+after the warning "Duplicate value 1 in cm_irreversible()", both for the modulator
+and counter libraries side by side and for two instances of the modulator library
+alone. One Verilator instance a deck is therefore kept, and the step bound above
+serves instead.
