@@ -301,13 +301,14 @@ def transistor_record(folder, vdd):
     vco_edges = phase.crossings(time, values[:, 0] - values[:, 1], 0.0)
     time, values = sim.wrdata(folder / "divider.txt", 5)
     divider = phase.crossings(time, values[:, 0], vdd / 2)
+    falls = phase.crossings(time, values[:, 0], vdd / 2, rising=False)
 
     # The code in force for the cycle that starts at edge k sits on the
     # retime outputs just before edge k.
     samples = numpy.searchsorted(time, divider - CODE_SAMPLE)
     bits = values[samples, 1:5] > vdd / 2
     codes = 16 + bits.astype(int) @ (1 << numpy.arange(4))
-    return {"vco": vco_edges, "divider": divider, "codes": codes,
+    return {"vco": vco_edges, "divider": divider, "falls": falls, "codes": codes,
             "filter": sim.wrdata(folder / "filter.txt", 5), "stream": modulator_stream(folder / "moduli.txt")}
 
 
@@ -328,12 +329,17 @@ def cycle_errors(record, before, stop, cycles=TRANSISTOR_CYCLES):
         raise LoopError("no divider edge before the one ahead of the jump")
     window = divider[keep]
     retimed = codes[keep[:-1]]
-    # The retime flops take P near the divider edge before the cycle. Where P
-    # changed within CODE_SAMPLE of that edge, either value is the one issued.
+    # The retime flops take P on the falling divider edge after the edge that
+    # starts the cycle before. Where P changed within CODE_SAMPLE of that edge,
+    # either value is the one issued.
     times, states = record["stream"]
-    previous = divider[keep[:-1] - 1]
-    early = 16 + phase.bus_values(times, states, previous - CODE_SAMPLE)
-    late = 16 + phase.bus_values(times, states, previous + CODE_SAMPLE)
+    falls = record["falls"]
+    taken = numpy.searchsorted(falls, divider[keep[:-1] - 1], side="right")
+    if numpy.any(taken >= falls.size):
+        raise LoopError("a divider cycle has no falling edge")
+    sample = falls[taken]
+    early = 16 + phase.bus_values(times, states, sample - CODE_SAMPLE)
+    late = 16 + phase.bus_values(times, states, sample + CODE_SAMPLE)
     counts = numpy.diff(numpy.searchsorted(record["vco"], window, side="left"))
     if record["vco"][0] > window[0] or record["vco"][-1] < window[-1]:
         raise LoopError("the VCO edges do not cover the divider cycles")

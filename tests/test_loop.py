@@ -244,14 +244,15 @@ def bits(modulus):
 
 def transistor_record(moduli, stall=None):
     """Divider edges on VCO edges, cycle k holding moduli[k], the codes on the retime flops and the
-    modulator's stream, which issues the modulus of cycle k 3.3 ns after divider edge k - 2."""
+    modulator's stream, which issues the modulus of cycle k 1 ns after divider edge k - 1, before the
+    falling edge of that cycle retimes it."""
     vco = 2e-9 + loop.T_VCO * numpy.arange(sum(moduli) + 60)
     divider = vco[numpy.cumsum([0, *moduli])] + 0.2e-9
     if stall is not None:
         divider = divider[:stall]
-    times = [0.0] + [edge + 3.3e-9 for edge in divider[:len(moduli) - 2]]
+    times = [0.0] + [edge + 1e-9 for edge in divider[1:len(moduli) - 1]]
     states = [bits(moduli[1])] + [bits(modulus) for modulus in moduli[2:len(times) + 1]]
-    return {"vco": vco, "divider": divider, "codes": numpy.array(moduli[:len(divider)]),
+    return {"vco": vco, "divider": divider, "falls": divider + 3.2e-9, "codes": numpy.array(moduli[:len(divider)]),
             "stream": (numpy.array(times), numpy.array(states))}
 
 
