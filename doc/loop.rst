@@ -6,55 +6,103 @@ lanepll closed-loop bench
 ==============
 
 The closed loop is judged in two runs at each corner, because the whole transistor
-deck is far too slow to settle in one (section 3). Both runs are made by one command
-bench (``python3 -m lanepll.loop``), which includes the signoff header and the
-corner's netlist of every leaf block.
+deck is far too slow to settle in one (section 3). One command bench
+(``python3 -m lanepll.loop``) makes every run. It runs two plain decks,
+bench/settle.cir and bench/transistor.cir, through ``sim.bench`` with the corner's
+header and cells and a parameter file of the values it has fitted or measured.
+Each deck runs by hand after ``make headers`` with its own defaults, the transistor
+deck once its reference source (reference.sp, an edge train the bench writes into
+the run folder) is in place.
 
-1. The settling run. The reference buffer, bias, phase detector, pump, filter and
-   the two varactors are transistors. The oscillator is an XSPICE d_osc whose
-   tuning curve is fitted at the corner from the VCO bench (band preset, five
-   vtune points of that band), and the divider is a behavioural multi-modulus
-   counter with the modulator in d_cosim (bench/behav_div.sv), retiming its
-   modulus on its own output edge as the transistor divider does. The run starts
-   with the preset vtune that gives 4.0 GHz on the fit, the divider aligned 0.5 ns
-   behind the lock offset (reference leading), and runs 480 reference cycles.
-   The pump code is chosen from the fitted Kvco so that Icp times Kvco stays at
-   200 uA times 250 MHz/V, the 2 MHz design point.
-   It gives freq_error_ppm and phase_drift_ps, both taken from the oscillator's
-   edges against the ideal N f_ref edge train (lanepll/phase.py).
-2. The transistor run. Every block is transistors (spice/lanepll.sp), the modulator
-   runs in d_cosim and drives the retime flops. The oscillator starts from a small
-   initial tank current with band and vtune preset, and runs with the pump off
-   until the divider runs on the modulator's pattern. A burst of nine reference
-   cycles at 2 ns while the oscillator starts takes the modulator through its
-   reset pipeline, so that no reset moduli reach the compared cycles. A short
-   first run finds the divider edges. In the second run, identical up to that
-   point, the reference takes a phase jump that leaves it leading the divider by
-   the nominal lock offset plus 0.5 ns, and the pump is enabled 0.2 ns after the
-   divider edge before it, when the detector is idle. Where the divider led the
-   reference before the jump, one reference edge is placed 0.3 ns ahead of that
-   divider edge so that the detector is idle there too. Ten reference cycles
-   follow. count_errors counts divider cycles whose number of VCO cycles (zero
-   crossings of I minus Ib) differs from 16 + P read on the retime flops just
-   before the cycle starts. sign_errors is 1 when the net pump charge over the ten
-   cycles, taken from the filter's capacitor voltages, does not have the sign of
-   the phase error that the run started from (measured against the settling
-   run's lock offset).
+1. The settling run (bench/settle.cir). The reference buffer, bias, phase
+   detector, pump, filter and the two varactors are transistors. The oscillator is
+   an XSPICE d_osc whose tuning curve is fitted at the corner from the VCO bench
+   (band preset, five vtune points of that band), and the divider is a behavioural
+   multi-modulus counter with the modulator in d_cosim (bench/behav_div.sv),
+   retiming its modulus on its own output edge as the transistor divider does.
+   Short alignment runs of 40 reference cycles place the divider 0.5 ns behind the
+   lock offset (reference leading); the settling run then starts with the preset
+   vtune that gives 4.0 GHz on the fit and runs 480 reference cycles. The pump
+   code is chosen from the fitted Kvco so that Icp times Kvco stays at 200 uA times
+   250 MHz/V, the 2 MHz design point. The run gives freq_error_ppm and
+   phase_drift_ps, both taken from the oscillator's edges against the ideal
+   N f_ref edge train (lanepll/phase.py).
+2. The transistor run (bench/transistor.cir). Every block is transistors
+   (spice/lanepll.sp), and the modulator runs in d_cosim and drives the retime
+   flops. The oscillator starts from a small initial tank current with band and
+   vtune preset, and runs with the pump off until the divider runs on the
+   modulator's pattern. A burst of nine reference cycles at 2 ns while the
+   oscillator starts takes the modulator through its reset pipeline. A start run
+   finds the first divider edge after one regular reference cycle. Two step runs,
+   identical up to that edge, then give the reference a phase jump that leaves it
+   leading the divider by the nominal lock offset plus 0.5 ns and minus 0.5 ns,
+   and enable the pump 0.2 ns after that edge, when the detector is idle. Where
+   the divider led the reference before the jump, one reference edge is placed
+   0.3 ns ahead of that divider edge so that the detector is idle there too. Ten
+   reference cycles follow the jump, and each run ends 1 ns after the tenth.
 
-The settling run fails the bench when vtune leaves vlo..vhi from loop closure to
-the end of the run. The band code is a constant of the testbench in both runs.
+The divider cycles are checked in both runs. Every run that uses the behavioural
+divider, alignment runs included, counts the oscillator edges of every divider
+cycle against the modulus that the modulator issued for it (its d_cosim outputs,
+sampled at the divider edge before the cycle) and fails on a miss. In the step
+runs count_errors counts the divider cycles from the edge before the jump whose
+number of VCO cycles (zero crossings of I minus Ib) differs from 16 + P read on
+the retime flops just before the cycle starts, or whose P differs from the
+modulator's output at the falling divider edge where the flops took it (either
+value is accepted where P changed within 0.5 ns of that edge). A step run fails unless at least
+ten divider cycles follow the jump and the last lies within one reference period
+of the end, so a stalled divider can't pass. sign_errors counts the step runs
+whose net pump charge over the ten cycles, taken from the filter's capacitor
+voltages, does not have the sign of the phase error that the run started from
+(measured against the settling run's lock offset). Both signs are run, so a pump
+stuck on up or down fails one of them.
+
+Every eprint record is read by ``phase.read_events``, and every wrdata record by
+``phase.read_waveform``; both reject a record or line that was cut short. A run
+fails on any ngspice error and on the d_cosim and XSPICE warnings listed in
+lanepll/sim.py (an event in the past, an impossible delay, a port-count
+mismatch, a library that did not load). The bench rebuilds a d_cosim library that
+is older than its sources before its first run. The settling run fails the bench
+when vtune leaves vlo..vhi from loop closure to the end of the run. The band code
+is a constant of the testbench in both runs.
+
+The behavioural divider's delay is a fixed 150 ps until the divider bench gives
+the delay at each corner. The settling deck bounds its analog step to two thirds
+of that delay (section 4).
+
+The bench prints the figures in the table below, each from the run named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - freq_error_ppm, phase_drift_ps
+     - settling run
+   * - count_errors, sign_errors
+     - the two step runs of the transistor run
+   * - step_mismatch_pct
+     - loop model against the settling run (not printed yet, section 4)
+
+Its notes give the fitted band, Kvco and pump code, the settling run's lock offset
+and number of counted cycles, the VCO frequency and divider lag that the start run
+measured before the jump, each step run's cycles, starting error and charge, and
+the CPU time of every run. While ``make loop`` runs, the target follows the
+bench's log, so each run shows as it starts and ends.
 
 2 Bring-up
 ==========
 
-The settling run was first closed with every block as a behavioural stand-in
-(bench/models.sp), and the blocks were then swapped for their transistors one at a
+The settling run was first closed with every block as a behavioural stand-in,
+and the blocks were then swapped for their transistors one at a
 time, keeping the loop locked at each swap. The figures below are from those runs
 at tt on the schematic, with a fixed 250 MHz/V oscillator fit.
 
 Each row below is one settling run at tt (schematic, 540 reference cycles), made
-with the block set shown as transistors and every other block a stand-in, which is
-what ``make bring-up BLOCKS=...`` runs. They were made while the blocks were being
+with the block set shown as transistors and every other block a stand-in. The
+stand-ins and the ``make bring-up`` target that swapped them were removed when
+the settling run became a plain deck, so these rows can't be rerun as they stand.
+They were made while the blocks were being
 designed and were not repeated after the last changes (vbias moved to 0.83 vdd,
 pump enable turned into current steering); the loop bench's own settling run
 (section 1) is the current figure. Times are wall seconds on a shared machine.
@@ -187,27 +235,50 @@ bench ended after 43 minutes. That is under the 60-minute bar but well over the
 30 minutes that the specification aims at; the whole transistor deck's speed is
 the main lever left.
 
-4 Open points
-=============
+4 Divider edges and open points
+===============================
 
-One divider cycle of 28 where the modulator gave 27 (open)
-------------------------------------------------------------
+Lost divider edge in the settling run
+-------------------------------------
 
-In the settling run at tt of the CI run of this release, the phase error settled
-towards +240 ps, one VCO period, and about 1.3 us into the run fell back to zero
-(doc/plots/lock_tt.png). The divider's cycle counts, read from the eprinted
-oscillator and divider edges, follow the modulator's period-9 pattern for 3 or 4
-periods except one cycle of 28 where the pattern and the modulus code on the
-divider's outputs give 27. A rerun of the same deck to 1.36 us with the codes
-printed repeats it: the modulus retimed at that cycle's start edge was 27 and 28
-oscillator cycles passed before the next divider edge, so the counter missed one
-oscillator edge. A reference falling edge, which clocks the modulator in the same
-d_cosim instance, came 0.7 ps after an oscillator rising edge inside that cycle;
-at N = 26 2/3 such near-coincidences recur every third reference cycle at a fixed
-lock phase, and two others of 0.27 and 0.66 ps earlier in the run did not miss
-an edge. A reproduction with the oscillator, a reference source through the same
-bridge and the divider alone did not bring the two edges closer than 3 ps, and
-missed no edge. The cause is not found. The hit comes before the measured window,
-so the lock figures of that run stand, but the settling run can carry a
-one-period phase hit that the transistor divider would not make. The item is on
-signoff/pending (settle-divider-edge).
+In the settling run at tt of the CI run at commit bd88c2f, the phase error settled
+towards +240 ps, one VCO period, and about 1.3 us into the run fell back to zero.
+One divider cycle held 28 oscillator cycles where the modulus retimed at its start
+was 27, so the counter had missed one oscillator edge. The behavioural divider
+then had a d_cosim delay of 1 ps, and a reference falling edge, which clocks the
+modulator in the same instance, came 0.7 ps after an oscillator edge inside that
+cycle.
+
+The cause was confirmed by reading the d_cosim code model of ngspice 45. When the
+co-simulation produces an output more than its delay after the analog time point
+at which its input arrived, the model cuts the analog step to a third of the delay
+after that output and drops every input still queued for the step, while its copy
+of the input levels already holds their new values. The dropped input is never
+passed to the counter. With a 1 ps delay, any output in a step longer than 1 ps
+could drop an oscillator edge queued behind it. The failing run was not repeated
+with the old deck.
+
+Splitting the modulator and the counter into two d_cosim instances was tried
+first and crashed ngspice (two Verilator libraries in one process, "Loop
+failures"). The divider's delay is now 150 ps and bench/settle.cir bounds the
+analog step to 100 ps, so every output leaves within the delay and no input is
+dropped. Every run with the behavioural divider counts each divider cycle against
+the modulus that the modulator issued and fails on a miss (section 1).
+
+Model agreement (open)
+----------------------
+
+The row model_agreement takes the largest difference, in percent of the step, of
+the normalised VCO phase-error responses of the loop model and of the settling run
+to the same 0.5 ns step. Each response is the mean phase error in every reference
+cycle after loop closure, less its mean over the last quarter of the cycles and
+divided by its value in the first cycle (``loop.normalised_response`` and
+``loop.mismatch_pct``, with their tests). The loop model is not in this tree yet,
+so the bench prints a note in place of step_mismatch_pct, and ``signoff sim`` and
+``make loop`` end with exit status 1 on that row alone.
+
+Divider delay (open)
+--------------------
+
+The behavioural divider's delay is a fixed 150 ps in every corner. It is to come
+from the divider bench at the corner once that bench gives a delay.

@@ -28,13 +28,6 @@ class BuildError(RuntimeError):
     pass
 
 
-def behav_div_variant(latency):
-    """Library name and entry for a divider with another modulus latency."""
-    name = f"behav_div_latency{latency}"
-    top, sources, _ = LIBRARIES["behav_div"]
-    return name, (top, sources, [f"-GLATENCY={latency}"])
-
-
 def clean_environment():
     # Make reads CXXFLAGS and friends from the environment. They are dropped
     # so that no host-tuned flag (-march=native) reaches the build.
@@ -113,15 +106,10 @@ def ensure(names, output=OUTPUT):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Build the d_cosim libraries into build/cosim")
     parser.add_argument("names", nargs="*", help="libraries to build (default: all)")
-    parser.add_argument("--latency", type=int, action="append", default=[],
-                        help="also build behav_div with this modulus latency")
     parser.add_argument("--output", type=Path, default=OUTPUT)
     options = parser.parse_args(argv)
 
     libraries = dict(LIBRARIES)
-    for latency in options.latency:
-        name, entry = behav_div_variant(latency)
-        libraries[name] = entry
     names = options.names or list(libraries)
     unknown = [name for name in names if name not in libraries]
     if unknown:
