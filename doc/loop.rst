@@ -23,8 +23,9 @@ the run folder) is in place.
    Short alignment runs of 40 reference cycles place the divider 0.5 ns behind the
    lock offset (reference leading); the settling run then starts with the preset
    vtune that gives 4.0 GHz on the fit and runs 480 reference cycles. The pump
-   code is chosen from the fitted Kvco so that Icp times Kvco stays at 200 uA times
-   250 MHz/V, the 2 MHz design point. The run gives freq_error_ppm and
+   code is chosen from the fitted Kvco by the loop-gain rule (lanepll/loopgain.py),
+   and the lock offset is the offset current's share of the pump current (10 %)
+   of a reference period. The run gives freq_error_ppm and
    phase_drift_ps, both taken from the oscillator's edges against the ideal
    N f_ref edge train (lanepll/phase.py).
 2. The transistor run (bench/transistor.cir). Every block is transistors
@@ -53,7 +54,8 @@ value is accepted where P changed within 0.5 ns of that edge). A step run fails 
 ten divider cycles follow the jump and the last lies within one reference period
 of the end, so a stalled divider can't pass. sign_errors counts the step runs
 whose net pump charge over the ten cycles, taken from the filter's capacitor
-voltages, does not have the sign of the phase error that the run started from
+voltages and the filter's capacitors at the corner (read from its netlist and
+the PDK's corner cards by lanepll/loopgain.py), does not have the sign of the phase error that the run started from
 (measured against the settling run's lock offset). Both signs are run, so a pump
 stuck on up or down fails one of them.
 
@@ -84,7 +86,8 @@ The bench prints the figures in the table below, each from the run named.
    * - step_mismatch_pct
      - loop model against the settling run (not printed yet, section 4)
 
-Its notes give the fitted band, Kvco and pump code, the settling run's lock offset
+Its notes give the fitted band, Kvco and pump code, the phase margin and peaking
+of the loop-gain model at that Kvco and code, the settling run's lock offset
 and number of counted cycles, the VCO frequency and divider lag that the start run
 measured before the jump, each step run's cycles, starting error and charge, and
 the CPU time of every run. While ``make loop`` runs, the target follows the

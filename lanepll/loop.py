@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from lanepll import cosim, phase, sim
+from lanepll import cosim, loopgain, phase, sim
 
 F_REF           = 150e6
 RATIO           = 80 / 3
@@ -18,9 +18,6 @@ T_REF           = 1 / F_REF
 T_VCO           = 1 / (RATIO * F_REF)
 STEP            = 0.5e-9
 EDGE            = 150e-12
-OFFSET_CURRENT  = 20e-6
-PUMP_STEP       = 50e-6
-DESIGN_GAIN     = 200e-6 * 250e6
 STDCELLS        = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LIBRARIES       = ("loop_logic", "behav_div")
 
@@ -45,7 +42,6 @@ READY_CYCLES    = 1
 LONGEST_CYCLE   = 32 * T_VCO
 STOP_MARGIN     = 1e-9
 CODE_SAMPLE     = 0.5e-9
-FILTER_CAPS     = (80e-12, 2e-12, 1e-12)
 
 
 class LoopError(RuntimeError):
@@ -119,13 +115,13 @@ def kvco(fit):
 
 
 def pump_code(kvco):
-    """Pump code that keeps Icp times Kvco at its design value (200 uA at 250 MHz/V, a 2 MHz loop)."""
-    return int(min(7, max(1, round(DESIGN_GAIN / (PUMP_STEP * kvco)))))
+    """Pump code for the fitted gain, by the loop-gain rule."""
+    return loopgain.pump_code(kvco)
 
 
 def nominal_lag(code):
     """Divider lag behind the reference in lock, from the offset current."""
-    return OFFSET_CURRENT / (PUMP_STEP * code) / F_REF
+    return loopgain.lock_offset(code)
 
 
 # ----------------------------------------------------------------------------
@@ -347,12 +343,19 @@ def cycle_errors(record, before, stop, cycles=TRANSISTOR_CYCLES):
     return int(numpy.count_nonzero(wrong)), len(window) - 1
 
 
-def pump_charge(filter_record, t_from, t_to):
-    """Net charge into the filter, from its capacitor voltages at two instants."""
+def filter_caps(corner):
+    """C1, C2 and C3 of the filter netlist at the corner, C3 with the lighter varactor load and its wire."""
+    entry = sim.corners()[corner]
+    values = loopgain.filter_values(entry["res"], entry["cap"], entry["temp"])
+    return values.c1, values.c2, values.c3 + values.load
+
+
+def pump_charge(filter_record, t_from, t_to, caps):
+    """Net charge into the filter, from its capacitor voltages (c1, vcp, vtune) at two instants."""
     time, values = filter_record
     start = [numpy.interp(t_from, time, values[:, k]) for k in range(3)]
     end = [numpy.interp(t_to, time, values[:, k]) for k in range(3)]
-    return sum(cap * (after - before) for cap, after, before in zip(FILTER_CAPS, end, start))
+    return sum(cap * (after - before) for cap, after, before in zip(caps, end, start))
 
 
 def jumped_reference(edges, before, start, cycles):
@@ -397,8 +400,9 @@ class TransistorStart:
     cycle, and the first edge after the jump is predicted from the code in force
     and the VCO period."""
 
-    def __init__(self, inputs, band, vtune, code, folder):
+    def __init__(self, inputs, band, vtune, code, folder, caps):
         self.inputs, self.band, self.vtune, self.code, self.folder = inputs, band, vtune, code, folder
+        self.caps = caps
         self.lock = threading.Lock()
         self.found = None
 
@@ -445,7 +449,7 @@ def step_run(start, sign, cycles=TRANSISTOR_CYCLES):
     divider = record["divider"]
     after = divider[divider > before + 0.1e-9]
     return {"errors": errors, "cycles": counted, "sign": sign,
-            "charge": pump_charge(record["filter"], enable, stop - 0.6e-9),
+            "charge": pump_charge(record["filter"], enable, stop - 0.6e-9, start.caps),
             "initial": float(after[0] - (first - lead)), "record": record, "stop": stop, "lead": lead,
             "train": first - lead}
 
@@ -569,15 +573,18 @@ def main():
 
     # The settling run and the two step runs share one pool. Both step runs
     # start from the one start run, which the first of them makes.
-    start = TransistorStart(inputs, band, vtune, code, folder / "transistors")
+    start = TransistorStart(inputs, band, vtune, code, folder / "transistors", filter_caps(corner))
     jobs = {"settle": lambda: settle(inputs, fit, code, folder),
             "plus": lambda: step_run(start, +1), "minus": lambda: step_run(start, -1)}
     results = dict(zip(jobs, sim.parallel(lambda name: jobs[name](), list(jobs))))
     figures, runs = results["settle"], [results["plus"], results["minus"]]
     found = start.get()
 
+    margin, peaking = loopgain.margins(kvco(fit), code, corner)
     print(f"note: band {band}, vtune {vtune:.4f} V for 4.0 GHz, Kvco {kvco(fit) / 1e6:.0f} MHz/V, "
           f"pump code {code} (oscillator fit, {corner})")
+    print(f"note: phase margin {margin:.1f} deg, closed-loop peaking {peaking:.2f} dB "
+          f"(loop-gain model at the fitted Kvco and pump code, {corner})")
     print(f"note: settling run at {corner}: lock offset {figures['lock_lag'] * 1e9:.3f} ns, "
           f"{figures['cycles']} divider cycles counted against the modulator, none missed")
     print(f"note: transistor run at {corner}, before the jump: VCO {found['frequency'] / 1e9:.5f} GHz "
@@ -632,7 +639,7 @@ def whole_settle(corner="tt"):
     folder = sim.ROOT / "build" / "hand" / corner
     band, fit = loop_fit(inputs.header, inputs.cells, folder / "fit", inputs.vdd)
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
-    start = TransistorStart(inputs, band, vtune, pump_code(kvco(fit)), folder / "whole")
+    start = TransistorStart(inputs, band, vtune, pump_code(kvco(fit)), folder / "whole", filter_caps(corner))
     run = step_run(start, +1, SETTLE_CYCLES)
     record, end = run["record"], run["train"] + SETTLE_CYCLES * T_REF
     print(f"whole-transistor settle at {corner}: freq_error_ppm {phase.freq_error_ppm(record['vco'], F_REF, RATIO, end):.4g}, "
