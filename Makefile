@@ -7,7 +7,7 @@ export PDK     = ihp-sg13g2
 # ngspice runs at once within one bench corner (signoff runs the corners side by side)
 export LANEPLL_JOBS ?= 4
 
-.PHONY: setup cosim tables headers deck loop vco startup unit signoff test svaricap slice settle-transistors bring-up plots
+.PHONY: setup cosim tables headers deck loop vco startup model model-osdi unit signoff test svaricap slice settle-transistors bring-up plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -46,13 +46,23 @@ vco: setup
 startup: setup
 	signoff sim signoff/lanepll.toml startup --corner tt
 
+# Loop model at tt: block runs, fits, cold starts and the 2 ms ramps
+model: cosim model-osdi
+	signoff sim signoff/lanepll.toml model --corner tt
+
+model-osdi: build/model/vco_phase.osdi
+
+build/model/vco_phase.osdi: bench/vco_phase.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off
 # ----------------------------------------------------------------------------
-unit: cosim
+unit: cosim model-osdi
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim headers
+signoff: cosim model-osdi headers
 	signoff run signoff/lanepll.toml
 
 test: unit signoff

@@ -21,6 +21,28 @@ LIBRARIES = {
     "behav_div":  ("behav_div",  ["rtl/mash.sv", "rtl/loop_logic.sv", "bench/behav_div.sv"], []),
 }
 
+# The loop model takes one logic library a value of N (N_INT_RESET, FRACTION_RESET).
+# Verilator reads a -G value as a 32-bit constant, so the truncation warning
+# on the sized parameters is off for these builds.
+LOGIC_N = {"n26": (26, 0), "n26p67": (26, 11184811), "n27p33": (27, 5536481)}
+LOGIC_TOP = "lanepll_logic_cosim"
+
+
+def logic_sources(folder=ROOT / "rtl"):
+    """The modulator and every lanepll_logic source, the d_cosim wrapper last."""
+    folder = Path(folder)
+    top = folder / f"{LOGIC_TOP}.sv"
+    others = sorted(path for path in folder.glob("*.sv") if path.name not in ("loop_logic.sv", top.name))
+    return [str(path) for path in [*others, top]]
+
+
+def logic_libraries(folder=ROOT / "rtl"):
+    """Library entries of the loop model's logic, one a value of N."""
+    sources = logic_sources(folder)
+    return {f"logic_{name}": (LOGIC_TOP, sources, ["-Wno-WIDTHTRUNC", f"-GN_INT_RESET={integer}", f"-GFRACTION_RESET={fraction}"])
+            for name, (integer, fraction) in LOGIC_N.items()}
+
+
 FAILED = re.compile(r"^%Error|^\s*error:|Error \d+$|Can not find|are required", re.M)
 
 
@@ -60,6 +82,8 @@ def build(name, top, sources, parameters, output=OUTPUT):
     folder.mkdir(parents=True)
     paths = [str(ROOT / source) for source in sources[:-1]]
     (folder / f"{name}.v").symlink_to(ROOT / sources[-1])
+    if not (ROOT / sources[-1]).exists():
+        raise BuildError(f"{name}: no source {sources[-1]}")
     paths.append(f"{name}.v")
 
     library = output / f"{name}.so"
@@ -96,6 +120,8 @@ def main(argv=None):
     options = parser.parse_args(argv)
 
     libraries = dict(LIBRARIES)
+    if (ROOT / "rtl" / f"{LOGIC_TOP}.sv").exists():
+        libraries.update(logic_libraries())
     for latency in options.latency:
         name, entry = behav_div_variant(latency)
         libraries[name] = entry

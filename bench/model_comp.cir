@@ -1,0 +1,53 @@
+model_comp.cir: window comparators on a slow ramp through their thresholds
+.include ../build/headers/models.spice
+.include ../build/headers/cells.sp
+
+* ----------------------------------------------------------------------------
+* Conditions
+* ----------------------------------------------------------------------------
+* The ramp crosses each threshold 6 mV below to 6 mV above over 120
+* reference cycles, 0.1 mV a cycle.
+.param per=6.666667n tedge=150p span=6m cycles=120
+.param tramp={5*per} tstop={tramp + cycles*per + 3*per}
+
+* ----------------------------------------------------------------------------
+* Supply, bias ladder and clock
+* ----------------------------------------------------------------------------
+vdd   vdd 0 {vdd}
+xbias vdd ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+vibp  ibp 0 {vdd/2}
+vibn  ibn vdd 0
+vclk  clks 0 pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2 - tedge} {per})
+rclk  clks clk 50
+xwclk clk 0 cparasitic c=20f
+
+* ----------------------------------------------------------------------------
+* Ramps referred to the ladder taps
+* ----------------------------------------------------------------------------
+bramph inh 0 v = v(vhi) + (time < tramp ? -span : -span + 2*span*(time - tramp)/(cycles*per))
+bramp_lo inl 0 v = v(vlo) + (time < tramp ? -span : -span + 2*span*(time - tramp)/(cycles*per))
+
+* ----------------------------------------------------------------------------
+* Comparators as in the top level
+* ----------------------------------------------------------------------------
+xhi   inh vhi clk above_hi vdd 0 vtcomp
+xlo   inl vlo clk above_lo vdd 0 vtcomp
+xwh   above_hi 0 cparasitic c=5f
+xwl   above_lo 0 cparasitic c=5f
+
+.tran 10p {tstop}
+.option method=trap
+
+* First change of each output on the ramp, the outputs before and after it,
+* and the ramp itself
+.meas tran t_hi when v(above_hi)={vdd/2} cross=1 td={tramp}
+.meas tran t_lo when v(above_lo)={vdd/2} cross=1 td={tramp}
+.meas tran hi_before find v(above_hi) at={tramp}
+.meas tran lo_before find v(above_lo) at={tramp}
+.meas tran hi_after find v(above_hi) at={tstop - per}
+.meas tran lo_after find v(above_lo) at={tstop - per}
+.meas tran ramp_start param='tramp'
+.meas tran ramp_span param='span'
+.meas tran ramp_cycles param='cycles'
+
+.end

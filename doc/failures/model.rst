@@ -1,0 +1,50 @@
+==============
+Model failures
+==============
+
+Divider cycles held 30.95 VCO cycles for a modulus of 31
+---------------------------------------------------------
+
+The first oscillator took each modulus off its count with a flat 1 ns pulse from a
+dac_bridge with 5 ps edges. ngspice put no time point at the end of either ramp, and
+often stepped over the whole falling ramp, so the integrated area of the pulse was
+wrong by up to half a ramp. At a fixed 3.72 GHz with the band search's modulus of 31,
+every divider cycle held 30.952 VCO cycles at the default tolerances and 31.03 at
+reltol = 1e-6 (stand-in logic, 3 us runs). The pulse is now a triangle, and the
+oscillator bounds its own step so that a time point falls just past each corner.
+
+One-shot was 1 ps longer than its buffer delay
+----------------------------------------------
+
+With the corners placed, every cycle held 32.55 VCO cycles: the one-shot's output
+stays high for its buffer delay plus the flop's reset delay, so the pulse was
+21 ps where the oscillator assumed 20 ps. The buffer delay is now the width less
+2 ps, and the open-loop check of the bench run guards it.
+
+Trapezoidal error at the apex of the triangle
+---------------------------------------------
+
+The step that reached the apex of the triangle ended 2 fs past it, which left
+3e-4 of a cycle a divider cycle (10 ppm) at a 20 ps width. The step now ends
+1e-17 s past each corner, and the error is about 3e-8 of a cycle a divider cycle
+(31.000001 for 31 over 387 cycles).
+
+Bounding the step on each half of the triangle
+----------------------------------------------
+
+A fast dac_bridge copy of the one-shot was tried, to tell the oscillator which half
+of the triangle it was on so that each step could land just past the next corner.
+The bridge's 1 fs ramp was not honoured (ngspice took 0.7 ps over it), the run took
+150 time points a reference cycle instead of 99, and the count error rose to
+3e-4 of a cycle. It was taken out.
+
+The oscillator ignored its fitted constant
+------------------------------------------
+
+The first cold starts at tt chose band 0 for N = 26 2/3, where the QVCO gives
+4.42 GHz. The oscillator ran at 3.66 GHz in band 8 instead of 3.97 GHz, because
+ngspice dropped the first parameter of the card ``vco_phase(a0=...``, so a0 kept
+its default. A small deck confirmed it: the same card with a space before the
+bracket, or with any other parameter first, takes every value. The model cards of
+the OSDI block now have the space. The open-loop check had passed, because its
+fixed frequency of 4 GHz is exactly the default.

@@ -1,0 +1,163 @@
+===================
+lanepll loop model
+===================
+
+1 Design
+========
+
+The loop model is an ngspice deck (bench/model.cir) that runs the whole loop in the
+phase domain, so that a 2 ms temperature ramp takes minutes rather than days. The
+oscillator is a Verilog-A block (bench/vco_phase.va, compiled by OpenVAF) that
+integrates its frequency into a count of VCO cycles. The logic (rtl/, top
+``lanepll_logic_cosim``) runs in d_cosim under Verilator, one library for each of
+N = 26.0, 26 2/3 and 27.33. The detector, pump, filter and window comparators are
+behavioural, and every one of their values is measured on the block's transistors
+at the corner by the same bench run (``python3 -m lanepll.model``, bench
+``model``). Every XSPICE delay in the deck is set explicitly.
+
+The parts of the model and the block run that each one is taken from are listed
+below.
+
+==================  ==================================================  ============================================
+Part                Model                                               Taken from
+==================  ==================================================  ============================================
+Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance     vco.point (QVCO with its loads), 48 runs
+Divider             Count crossing the sum of issued moduli             Exact by construction (section 2)
+Detector            XSPICE tri-state flops, reset after 150 ps          Design value of the reset delay
+Pump                B source: up, down and offset current of each       bench/model_pump.cir, DC sweep at each code
+                    code, compliance shape against vcp
+Filter              R1, C1, C2, R3 and C3 with both varactors           bench/model_filter.cir, .op and .ac
+Preset              500 ohm to vmid on vcp, C1 and vtune                Sizing note of the preset switches
+Window              vlo, vmid, vhi                                      Bias block operating point (model_filter)
+Comparators         Threshold plus offset, sampled on the reference,    bench/model_comp.cir, 0.1 mV steps through
+                    decision delay                                      each threshold
+==================  ==================================================  ============================================
+
+2 Oscillator and divider
+========================
+
+The oscillator's frequency is fitted as
+
+.. math::
+
+   \frac{1}{f^2} = a_0 + \sum_{k=0}^{3} b_k\,\mathrm{bit}_k + c_1 \Delta v + c_2 \Delta v^2
+                   + t_1 \Delta T + t_2 \Delta T^2 + t_v \Delta T \Delta v
+
+with 1/f^2 in ns^2, Δv = vtune − vmid and ΔT = T − T_corner. Since 1/f^2 is
+4π^2 L C, the bank bits add their capacitance and the varactor adds a quadratic
+C-V, so the fit is linear least squares on few points. The points are every band at
+vlo − 50 mV and vhi + 50 mV and bands 0, 5, 10 and 15 at vmid at the corner's
+temperature, and bands 0, 7 and 15 at both edges at the other two of −40, 27 and
+125 °C, all at the corner's process and supply (48 QVCO runs). The bench prints the
+worst error of the fit over these points. Temperature enters the model only through
+the oscillator, driven by a node that the ramp run sweeps.
+
+The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
+x stays between −31 and a fraction of a cycle whatever the run length:
+
+.. math::
+
+   \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
+
+A divider edge is the first time point at which x reaches zero. The edge fires a
+one-shot whose dac_bridge output g is a triangle of rise and fall W = 20 ps, so
+its area is W to within the placement of its corners, and the modulus in force
+N_k is taken off x. Each divider cycle therefore holds exactly N_k VCO cycles
+however late the modulus arrives (design review R11). The modulus is retimed as in
+the transistor divider: the code taken at one divider edge sets the cycle that
+starts at the next.
+
+ngspice places no time point at a threshold crossing, nor at the end of a
+dac_bridge ramp, so the block bounds its own step: to the time left before x
+reaches zero plus 0.2 ps, and to the time left before the next corner of g. The
+divider edge is therefore at most 0.2 ps late, and a cycle's count is exact to
+about 1e-6 of a cycle. The open-loop check of every bench run proves it (section 4).
+
+3 Detector, pump, filter and comparators
+========================================
+
+The pump current is
+
+.. math::
+
+   i_{cp} = e_n \left( u\, I_{up}(c)\, s_{up}(v_{cp}) - d\, I_{dn}(c)\, s_{dn}(v_{cp})
+            - I_{off}(c)\, s_{dn}(v_{cp}) \right)
+
+where u and d are the detector outputs (ramps of 20 ps), c the pump code from the
+logic, e_n the pump enable, and I_up, I_dn and I_off the net currents of the held-up,
+held-down and idle pump at vmid for each code 1 to 7 (bench/model_pump.cir sweeps the
+output from 0 to vdd with each pump driven by its own bias block). The shapes s_up
+and s_dn are the currents of code 7 at 50 mV, vlo − 50 mV, vmid, vhi + 50 mV and
+vdd − 50 mV as shares of their value at vmid, so that the pump's compliance is
+kept. The measurement is static, so charge sharing at the switches is not in the
+model.
+
+The filter values come from two small-signal runs of spice/lpf.sp at vmid: one
+driven at vcp with vtune held, which gives R3 from the current through it, C1 + C2
+at 1 kHz and R1 and C2 at 20 MHz, and one driven at vtune with vcp held and both
+varactors attached, which gives C3 with the varactor load. The preset pulls vcp,
+C1 and vtune to vmid through 500 ohm each while the logic holds preset high.
+
+Each comparator sees a ramp of 0.1 mV a reference cycle through its threshold, fed
+from the bias block's ladder, with the clock through 50 ohm. Its offset is the
+ramp's value at the clock edge before its first high decision, and its decision
+delay is the time from that edge. The model compares vtune with vhi and vlo plus
+these offsets and samples the results on the rising reference edge after that
+delay.
+
+4 Runs and figures
+==================
+
+One bench run makes the block runs, the fits and then seven model runs at once, two
+at a time:
+
+- Open loop. The fit is replaced by a fixed frequency of 26 2/3 times the reference,
+  so that every divider cycle must hold exactly its modulus. The run (60 us, band
+  search and modulator included) fails the bench if any cycle's count departs from
+  its modulus by more than 0.01 cycle or the whole record drifts by more than 1 ppm.
+- Cold starts at N = 26.0, 26 2/3 and 27.33 at the corner's temperature, 50 us each
+  from reset release at 10 ns. lock_time_us is the worst time from reset release to
+  the lock flag. The mean VCO frequency from 5 us after lock to the end must lie
+  within 20 ppm of N times the reference, or the bench fails.
+- Ramps at the same three N: a cold start at −40 °C, then from 45 us a ramp to
+  125 °C over 2 ms and 20 us more at 125 °C. ramp_lol_flags counts rising edges of
+  lol and relocks from the ramp's start. ramp_slips counts the excursions of the
+  detector error (each divider edge against its reference edge, paired from the
+  ramp's start) beyond one reference period. A ramp fails the bench if the loop has
+  not locked before it starts.
+
+The bench also prints, as notes, every block figure, the fit's worst error, the band
+and pump code found by each cold start, the bank steps of each ramp, the phase
+margin, bandwidth and closed-loop peaking of the linear loop at each cold start's
+band and code (from the fitted Kvco at vmid, the measured filter and the mean of
+the measured up and down currents), and the CPU time of each run.
+
+``lanepll.model.step_response`` runs bench/model_step.cir, the same loop with the
+modulator alone (loop_logic, N = 26 2/3) and a fixed band and pump code, from
+lock: vtune starts where the fit gives 4.0 GHz, the loop settles for 3 us, and the
+reference then moves by 0.5 ns. It returns the VCO phase error at each divider edge
+after the step against the ideal N f_ref phase, for the loop bench to compare with
+its settling run.
+
+5 Results
+=========
+
+The model bench has not yet been run with the project's logic, because the logic
+top (rtl/lanepll_logic_cosim.sv) is not in the repository yet; until it is, the
+bench fails with "no logic top" and its rows stay open. The runs below were made
+with a stand-in logic of the same ports, kept outside the repository, which runs
+the bias wait, the band search, the modulator, a lock detector and a tracker after
+the rules of the architecture's logic section. They show that the model runs and
+what it costs, not the figures of the product's logic.
+
+6 Limits of the model
+=====================
+
+- Temperature moves the oscillator alone; the pump currents, filter values,
+  window and comparator offsets are those of the corner's temperature.
+- The detector's reset delay is the design value of 150 ps, not a measurement.
+- The pump figures are static; switching charge and the replica amplifier's
+  transient are not modelled.
+- Divider and retime delays are not modelled; they add a constant to the detector
+  error, which the loop takes up.
+- The comparators' offsets are systematic only (no mismatch samples).

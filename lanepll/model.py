@@ -1,0 +1,753 @@
+# ----------------------------------------------------------------------------
+# model.py: phase-domain loop model, its block fits and its runs
+# ----------------------------------------------------------------------------
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy
+
+from lanepll import cosim, sim
+
+F_REF = 150e6
+T_REF = 1 / F_REF
+FRACTION_BITS = 24
+
+# Logic library and N of each run
+RATIOS = {name: integer + fraction / 2 ** FRACTION_BITS for name, (integer, fraction) in cosim.LOGIC_N.items()}
+
+# Fit points
+TEMPERATURES = (-40.0, 27.0, 125.0)
+EDGE = 0.05
+CURVE_BANDS = (0, 5, 10, 15)
+TEMPERATURE_BANDS = (0, 7, 15)
+BANDS = range(16)
+CODES = range(1, 8)
+SHAPE_CODE = 7
+
+# Runs
+REF_START = T_REF / 2
+RESET_TIME = 10e-9
+COLD_STOP = 50e-6
+RAMP_START = 45e-6
+RAMP_LENGTH = 2e-3
+RAMP_TAIL = 20e-6
+OPEN_STOP = 60e-6
+SETTLE = 5e-6
+STEP = 0.5e-9
+STEP_SETTLE = 3e-6
+STEP_RECORD = 3e-6
+
+# Open-loop proof and closed-loop frequency
+COUNT_TOLERANCE = 0.05
+DRIFT_LIMIT_PPM = 1.0
+FREQUENCY_LIMIT_PPM = 20.0
+
+VA_SOURCE = sim.ROOT / "bench" / "vco_phase.va"
+OSDI = sim.ROOT / "build" / "model" / "vco_phase.osdi"
+COSIM = Path(os.environ.get("LANEPLL_COSIM", sim.ROOT / "build" / "cosim"))
+LOGIC_RTL = Path(os.environ.get("LANEPLL_LOGIC_RTL", sim.ROOT / "rtl"))
+
+# d_cosim reports these and carries on, so the log is searched for them.
+COSIM_FAILURE = re.compile(r"event is in the past|impossible delay|input count|cannot load|"
+                           r"d_cosim.*(error|fail)", re.I)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Event records
+# ----------------------------------------------------------------------------
+def transitions(path, width=1):
+    """(time, value) changes of an eprint record of width bits, MSB first; unknown states raise."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"{path} was not written")
+    found = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not re.match(r"^[0-9.]+(e[-+]?\d+)?$", words[0], re.I):
+            continue
+        if len(words) != width + 1:
+            raise ModelError(f"{path}: expected {width} states in {line!r}")
+        value = 0
+        for word in words[1:]:
+            state = word[:1]
+            if state not in "01":
+                raise ModelError(f"{path}: unknown state {word!r} at {words[0]}")
+            value = 2 * value + int(state)
+        found.append((float(words[0]), value))
+    if not found:
+        raise ModelError(f"{path}: no states")
+    times = numpy.array([entry[0] for entry in found])
+    if numpy.any(numpy.diff(times) < 0):
+        raise ModelError(f"{path}: times go backwards")
+    return found
+
+
+def rising(record):
+    """Times at which a one-bit record goes from 0 to 1."""
+    return numpy.array([time for (time, value), (_, before) in zip(record[1:], record[:-1])
+                        if value == 1 and before == 0])
+
+
+def value_at(record, time):
+    """Value of a record just after a time."""
+    times = numpy.array([entry[0] for entry in record])
+    index = numpy.searchsorted(times, time, side="right") - 1
+    if index < 0:
+        raise ModelError(f"no state recorded before {time:.4e} s")
+    return record[index][1]
+
+
+# ----------------------------------------------------------------------------
+# Measurements of the runs
+# ----------------------------------------------------------------------------
+def lock_time(lock, release):
+    """Time from reset release to the first lock flag, or None when the flag never rises."""
+    edges = rising(lock)
+    edges = edges[edges > release]
+    return float(edges[0] - release) if edges.size else None
+
+
+def flags(lol, lock, start, stop):
+    """Loss-of-lock flags and relocks between start and stop."""
+    lost = rising(lol)
+    relocks = rising(lock)
+    inside = lambda edges: int(numpy.count_nonzero((edges > start) & (edges <= stop)))
+    return inside(lost) + inside(relocks)
+
+
+def detector_errors(divider, start, ref_start=REF_START, period=T_REF):
+    """Divider edge minus its reference edge, from the first divider edge after start.
+
+    Divider edge k is paired with the reference edge nearest the first one and
+    then with every following reference edge in turn, so a lost or added cycle
+    shows as an error that grows by a whole period."""
+    divider = numpy.asarray(divider, float)
+    divider = divider[divider > start]
+    if divider.size < 2:
+        raise ModelError("fewer than two divider edges after the start")
+    first = round((divider[0] - ref_start) / period)
+    references = ref_start + period * (first + numpy.arange(divider.size))
+    return divider - references
+
+
+def slips(errors, period=T_REF):
+    """Excursions of the detector error beyond one reference period."""
+    errors = numpy.asarray(errors, float)
+    if errors.size == 0:
+        raise ModelError("no detector errors")
+    count, offset = 0, 0.0
+    for error in errors:
+        if abs(error - offset) > period:
+            count += 1
+            offset += period * round((error - offset) / period)
+    return count
+
+
+def cycle_counts(divider, moduli, frequency):
+    """Worst departure of each divider cycle's VCO cycles from its modulus, and the drift of the
+    whole record in ppm, for a fixed oscillator frequency."""
+    divider = numpy.asarray(divider, float)
+    if divider.size < 3:
+        raise ModelError("fewer than three divider edges")
+    counts = numpy.diff(divider) * frequency
+    issued = numpy.array([16 + value_at(moduli, edge + 10e-12) for edge in divider[:-1]])
+    worst = float(numpy.max(numpy.abs(counts - issued)))
+    drift = (float(numpy.sum(counts)) - float(numpy.sum(issued))) / float(numpy.sum(issued)) * 1e6
+    return worst, drift, issued
+
+
+def mean_frequency_ppm(divider, moduli, ratio, start, stop, f_ref=F_REF):
+    """Mean VCO frequency between the first and last divider edges inside start..stop, against
+    ratio times the reference. The cycles are the moduli issued, which the open-loop check proves."""
+    divider = numpy.asarray(divider, float)
+    inside = divider[(divider >= start) & (divider <= stop)]
+    if inside.size < 3:
+        raise ModelError("fewer than three divider edges in the frequency window")
+    cycles = sum(16 + value_at(moduli, edge + 10e-12) for edge in inside[:-1])
+    frequency = cycles / (inside[-1] - inside[0])
+    return (frequency / (ratio * f_ref) - 1) * 1e6
+
+
+def band_steps(band, start):
+    """Band changes after start."""
+    return sum(1 for time, _ in band[1:] if time > start)
+
+
+def vco_phase_error(divider, moduli, ratio, f_ref=F_REF):
+    """VCO phase error in seconds at each divider edge against the ideal ratio*f_ref phase, with
+    zero mean over the first tenth of the record (positive: the VCO lags)."""
+    divider = numpy.asarray(divider, float)
+    if divider.size < 10:
+        raise ModelError("fewer than ten divider edges")
+    cycles = numpy.concatenate([[0], numpy.cumsum([16 + value_at(moduli, edge + 10e-12) for edge in divider[:-1]])])
+    error = (divider - divider[0]) - cycles / (ratio * f_ref)
+    return divider, error - numpy.mean(error[: max(2, divider.size // 10)])
+
+
+# ----------------------------------------------------------------------------
+# Block fits
+# ----------------------------------------------------------------------------
+def vco_columns(band, vtune, temp, vref, tref):
+    dv, dt = vtune - vref, temp - tref
+    return [1.0, *(float((band >> bit) & 1) for bit in range(4)), band * band,
+            dv, dv * dv, band * dv, dt, dt * dt, dt * dv, band * dt]
+
+
+VCO_NAMES = ("a0", "bit0", "bit1", "bit2", "bit3", "bank2", "cv1", "cv2", "cvb", "ct1", "ct2", "ctv", "ctb")
+
+
+def fit_vco(points, vref, tref):
+    """Fit of 1/f^2 (ns^2), which is L times the tank capacitance: a constant, one step a bank bit and
+    a square term of the code (the steps shrink towards code 15), a quadratic varactor C-V whose
+    slope changes with the code, and temperature terms. points: (band, vtune, temp, freq in Hz).
+    Returns the parameters and the worst error in Hz over the points."""
+    if len(points) < len(VCO_NAMES) + 2:
+        raise ModelError(f"{len(points)} oscillator points are too few for the fit")
+    rows = numpy.array([vco_columns(band, vtune, temp, vref, tref) for band, vtune, temp, _ in points])
+    freqs = numpy.array([freq for *_, freq in points], float)
+    if not numpy.all(numpy.isfinite(freqs)) or numpy.any(freqs <= 0):
+        raise ModelError("an oscillator frequency is not a positive number")
+    target = 1 / (freqs / 1e9) ** 2
+    solution, *_ = numpy.linalg.lstsq(rows, target, rcond=None)
+    params = dict(zip(VCO_NAMES, (float(value) for value in solution)))
+    params.update(vref=vref, tref=tref)
+    worst = float(numpy.max(numpy.abs(vco_frequency(params, [p[0] for p in points], [p[1] for p in points],
+                                                    [p[2] for p in points]) - freqs)))
+    return params, worst
+
+
+def vco_frequency(params, band, vtune, temp):
+    """Frequency in Hz of the fit, as the Verilog-A oscillator computes it."""
+    band, vtune, temp = (numpy.atleast_1d(numpy.asarray(value, float)) for value in (band, vtune, temp))
+    rows = numpy.array([vco_columns(int(b), v, t, params["vref"], params["tref"])
+                        for b, v, t in numpy.broadcast(band, vtune, temp)])
+    inverse = rows @ numpy.array([params[name] for name in VCO_NAMES])
+    return 1e9 / numpy.sqrt(numpy.maximum(inverse, 1e-3))
+
+
+def vco_gain(params, band, vtune, temp):
+    """Kvco in Hz/V of the fit, from a 10 mV difference."""
+    return float((vco_frequency(params, band, vtune + 5e-3, temp) - vco_frequency(params, band, vtune - 5e-3, temp))[0] / 10e-3)
+
+
+def fit_filter(values, f_low, f_high):
+    """R1, C1, C2, R3 and C3 (varactor load included) from the admittances of the filter deck."""
+    needed = ("ya_low_re", "ya_low_im", "r3_low_re", "ya_high_re", "ya_high_im", "yb_high_re", "yb_high_im")
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise ModelError(f"filter deck printed no {', '.join(missing)}")
+    if values["r3_low_re"] <= 0 or values["ya_low_im"] <= 0 or values["yb_high_im"] <= 0:
+        raise ModelError("filter admittances have the wrong sign")
+    w_low, w_high = 2 * numpy.pi * f_low, 2 * numpy.pi * f_high
+    r3 = 1 / values["r3_low_re"]
+    total = values["ya_low_im"] / w_low
+    y_high = complex(values["ya_high_re"], values["ya_high_im"]) - 1 / r3
+
+    # R1 from the real part with C1 taken as the whole; C2 from what the
+    # R1-C1 branch leaves of the imaginary part; then again with that C1.
+    c1, c2, r1 = total, 0.0, float("nan")
+    for _ in range(20):
+        reactance = 1 / (w_high * c1)
+        discriminant = 1 - 4 * (y_high.real * reactance) ** 2
+        if y_high.real <= 0 or discriminant < 0:
+            raise ModelError("the filter's R1 branch does not fit its admittance")
+        r1 = (1 + numpy.sqrt(discriminant)) / (2 * y_high.real)
+        c2 = (y_high.imag - reactance / (r1 ** 2 + reactance ** 2)) / w_high
+        c1 = total - c2
+    if not (r1 > 0 and c1 > 0 and c2 > 0):
+        raise ModelError(f"filter fit gave R1 {r1:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
+    c3 = values["yb_high_im"] / w_high
+    return {"r1": r1, "c1": c1, "c2": c2, "r3": r3, "c3": c3}
+
+
+def pump_currents(voltage, up, down, idle, vmid):
+    """Up and down currents and the offset sink at vmid, from the currents of the held-up,
+    held-down and idle pumps (positive into the filter)."""
+    voltage = numpy.asarray(voltage, float)
+    if voltage.size < 3 or not voltage[0] <= vmid <= voltage[-1]:
+        raise ModelError("the pump sweep does not span vmid")
+    at = lambda values: float(numpy.interp(vmid, voltage, numpy.asarray(values, float)))
+    i_up = at(up) - at(idle)
+    i_down = at(idle) - at(down)
+    offset = -at(idle)
+    if i_up <= 0 or i_down <= 0:
+        raise ModelError(f"pump currents have the wrong sign (up {i_up:.3g} A, down {i_down:.3g} A)")
+    return i_up, i_down, offset
+
+
+def pump_shape(voltage, up, down, idle, points, vmid):
+    """Up and down currents at the given voltages as shares of their values at vmid (compliance)."""
+    voltage = numpy.asarray(voltage, float)
+    up_net = numpy.asarray(up, float) - numpy.asarray(idle, float)
+    down_net = numpy.asarray(idle, float) - numpy.asarray(down, float)
+    up_mid, down_mid = numpy.interp(vmid, voltage, up_net), numpy.interp(vmid, voltage, down_net)
+    return ([float(numpy.interp(point, voltage, up_net) / up_mid) for point in points],
+            [float(numpy.interp(point, voltage, down_net) / down_mid) for point in points])
+
+
+def comparator_offset(t_decision, tramp, span, cycles, period=T_REF, edge=150e-12):
+    """Input offset and decision delay of a comparator from its first decision on the ramp: the
+    ramp's value at the clock edge before the decision, and the time from that edge."""
+    if t_decision is None or not numpy.isfinite(t_decision) or t_decision <= tramp:
+        raise ModelError("the comparator did not decide on the ramp")
+    edges = period / 2 + edge / 2 + period * numpy.arange(int((t_decision + period) / period) + 1)
+    sample = edges[edges < t_decision][-1]
+    ramp = -span + 2 * span * (sample - tramp) / (cycles * period)
+    return float(ramp), float(t_decision - sample)
+
+
+# ----------------------------------------------------------------------------
+# Loop gains
+# ----------------------------------------------------------------------------
+def loop_response(icp, kvco, ratio, filt, frequencies):
+    """Open-loop gain of the third-order loop at the given frequencies."""
+    s = 2j * numpy.pi * numpy.asarray(frequencies, float)
+    zero = filt["r1"] + 1 / (s * filt["c1"])
+    third = filt["r3"] + 1 / (s * filt["c3"])
+    z_in = 1 / (s * filt["c2"] + 1 / zero + 1 / third)
+    transfer = z_in / (1 + s * filt["r3"] * filt["c3"])
+    return icp * kvco * transfer / (s * ratio)
+
+
+def margins(icp, kvco, ratio, filt):
+    """Phase margin in degrees, crossover in Hz and closed-loop peaking in dB."""
+    frequencies = numpy.logspace(3, 9, 6001)
+    gain = loop_response(icp, kvco, ratio, filt, frequencies)
+    magnitude = numpy.abs(gain)
+    crossing = numpy.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if crossing.size == 0:
+        raise ModelError("the loop gain never crosses unity")
+    index = crossing[0]
+    margin = 180 + float(numpy.degrees(numpy.angle(gain[index])))
+    closed = numpy.abs(gain / (1 + gain))
+    return margin, float(frequencies[index]), float(20 * numpy.log10(closed.max()))
+
+
+# ----------------------------------------------------------------------------
+# Block runs at the corner
+# ----------------------------------------------------------------------------
+def header_at(header, temp, folder):
+    """The corner's header at another temperature."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.M)
+    if count != 1:
+        raise ModelError(f"{header}: expected one .temp line, found {count}")
+    path = Path(folder) / f"header_{temp:+.0f}.spice"
+    path.write_text(text)
+    return path
+
+
+def bias_and_filter(header, cells, folder):
+    text = sim.bench("model_filter", folder / "filter", {}, header=header, cells=cells)
+    values = sim.measures(text)
+    for name in ("vlo_v", "vmid_v", "vhi_v"):
+        if name not in values:
+            raise ModelError(f"filter deck printed no {name}")
+    window = {"vlo": values["vlo_v"], "vmid": values["vmid_v"], "vhi": values["vhi_v"]}
+    return window, fit_filter(values, 1e3, 20e6)
+
+
+def pump_run(header, cells, folder, code):
+    work = folder / f"pump{code}"
+    sim.bench("model_pump", work, {"code": code}, header=header, cells=cells)
+    voltage, currents = sim.wrdata(work / "pump.txt", 3)
+    return voltage, currents
+
+
+def pump_figures(runs, window, vdd):
+    """Currents of every code at vmid, and the compliance shape of the largest code."""
+    currents = {}
+    points = [0.05, window["vlo"] - EDGE, window["vmid"], window["vhi"] + EDGE, vdd - 0.05]
+    shape = None
+    for code, (voltage, values) in runs.items():
+        currents[code] = pump_currents(voltage, values[:, 0], values[:, 1], values[:, 2], window["vmid"])
+        if code == SHAPE_CODE:
+            shape = pump_shape(voltage, values[:, 0], values[:, 1], values[:, 2], points, window["vmid"])
+    if shape is None:
+        raise ModelError(f"no pump run at code {SHAPE_CODE}")
+    return currents, points, shape
+
+
+def comparators(header, cells, folder, vdd):
+    """Offset, decision delay and polarity of each window comparator. The polarity is measured,
+    not assumed: +1 when the output rises as the input passes the threshold upwards."""
+    text = sim.bench("model_comp", folder / "comp", {}, header=header, cells=cells)
+    values = sim.measures(text)
+    try:
+        tramp, span, cycles = values["ramp_start"], values["ramp_span"], values["ramp_cycles"]
+    except KeyError as missing:
+        raise ModelError(f"comparator deck printed no {missing}") from None
+    found = {}
+    for side in ("hi", "lo"):
+        before, after = values.get(f"{side}_before"), values.get(f"{side}_after")
+        if before is None or after is None:
+            raise ModelError(f"comparator deck printed no levels of the {side} comparator")
+        polarity = comparator_polarity(before, after, vdd)
+        offset, delay = comparator_offset(values.get(f"t_{side}"), tramp, span, cycles)
+        found[side] = (offset, delay, polarity)
+    return found
+
+
+def comparator_polarity(before, after, vdd):
+    """+1 for an output that goes from low to high on a rising input, -1 the other way round."""
+    low, high = 0.2 * vdd, 0.8 * vdd
+    if before < low and after > high:
+        return 1
+    if before > high and after < low:
+        return -1
+    raise ModelError(f"the comparator did not switch cleanly on its ramp ({before:.3f} V to {after:.3f} V)")
+
+
+def oscillator_points(window, corner_temp):
+    """(band, vtune, temp) of every fit point: every band at both window edges plus 50 mV and a few
+    bands at vmid at the corner temperature, and a few bands at both edges at the other two."""
+    low, mid, high = window["vlo"] - EDGE, window["vmid"], window["vhi"] + EDGE
+    jobs = [(band, vtune, corner_temp) for band in BANDS for vtune in (low, high)]
+    jobs += [(band, mid, corner_temp) for band in CURVE_BANDS]
+    others = [temp for temp in TEMPERATURES if abs(temp - corner_temp) > 1]
+    jobs += [(band, vtune, temp) for temp in others for band in TEMPERATURE_BANDS for vtune in (low, high)]
+    return jobs
+
+
+def oscillator_run(headers, levels, folder, job, vdd):
+    from lanepll import vco
+
+    band, vtune, temp = job
+    work = folder / f"t{temp:+.0f}"
+    work.mkdir(parents=True, exist_ok=True)
+    return vco.point(headers[temp], levels, work, band, vtune, vdd)["freq"]
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+def compile_oscillator(source=VA_SOURCE, target=OSDI):
+    """The oscillator's OSDI library, compiled when missing or older than its source."""
+    if target.exists() and target.stat().st_mtime >= source.stat().st_mtime:
+        return target
+    if shutil.which("openvaf") is None:
+        raise ModelError("openvaf is not on PATH")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.exists():
+        raise ModelError(f"openvaf failed on {source}: {done.stderr.strip() or done.stdout.strip()}")
+    return target
+
+
+def logic_library(name, folder=LOGIC_RTL, output=COSIM):
+    """The logic library of one N, built when missing or older than any source."""
+    libraries = cosim.logic_libraries(folder)
+    top, sources, parameters = libraries[f"logic_{name}"]
+    if not Path(sources[-1]).exists():
+        raise ModelError(f"no logic top {sources[-1]}")
+    library = output / f"logic_{name}.so"
+    newest = max(Path(source).stat().st_mtime for source in sources)
+    if library.exists() and library.stat().st_mtime >= newest:
+        return library
+    output.mkdir(parents=True, exist_ok=True)
+    try:
+        return cosim.build(f"logic_{name}", top, sources, parameters, output)
+    except cosim.BuildError as failure:
+        raise ModelError(str(failure)) from None
+
+
+def model_params(fit, window, filt, currents, shape_points, shape, offsets, temps=None):
+    """Parameters of bench/model.cir."""
+    params = {name: f"{value:.10g}" for name, value in fit.items()}
+    params.update({name: f"{value:.6g}" for name, value in filt.items()})
+    params.update({name: f"{value:.6g}" for name, value in window.items()})
+    for code, (i_up, i_down, offset) in currents.items():
+        params[f"iup{code}"] = f"{i_up:.6g}"
+        params[f"idn{code}"] = f"{i_down:.6g}"
+        params[f"iof{code}"] = f"{offset:.6g}"
+    up, down = shape
+    for index, (point, share_up, share_down) in enumerate(zip(shape_points, up, down)):
+        params[f"cv_{index}"] = f"{point:.6g}"
+        params[f"su_{index}"] = f"{max(share_up, 0.0):.6g}"
+        params[f"sd_{index}"] = f"{max(share_down, 0.0):.6g}"
+    params["off_hi"] = f"{offsets['hi'][0]:.6g}"
+    params["off_lo"] = f"{offsets['lo'][0]:.6g}"
+    params["comp_delay"] = f"{max(offsets['hi'][1], offsets['lo'][1]):.6g}"
+    params["pol_hi"] = str(offsets["hi"][2])
+    params["pol_lo"] = str(offsets["lo"][2])
+    params["v_start"] = params["vmid"]
+    return params
+
+
+def run_model(name, folder, params, header, cells):
+    """One run of bench/model.cir with the logic of one N; returns its records and CPU time."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for link, target in (("logic.so", logic_library(name)), ("vco_phase.osdi", compile_oscillator())):
+        path = folder / link
+        path.unlink(missing_ok=True)
+        path.symlink_to(target)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    text = sim.bench("model", folder, params, header=header, cells=cells)
+    if bad := COSIM_FAILURE.search(text):
+        raise ModelError(f"{folder}: d_cosim reported '{bad.group(0)}'")
+    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", text)
+    records = {"divider": rising(transitions(folder / "div.txt")),
+               "moduli": transitions(folder / "moduli.txt", 4),
+               "lock": transitions(folder / "lock.txt"),
+               "lol": transitions(folder / "lol.txt"),
+               "cal": transitions(folder / "cal.txt"),
+               "band": transitions(folder / "band.txt", 4),
+               "icp": transitions(folder / "icp.txt", 3),
+               "cpu": float(cpu.group(1)) if cpu else numpy.nan}
+    return records
+
+
+def open_loop(folder, params, header, cells, ratio_name="n26p67"):
+    """The fit's constant alone, so the oscillator runs at a fixed frequency whatever vtune, band and
+    temperature do: every divider cycle must then hold exactly its modulus."""
+    fixed = dict(params, **{name: "0" for name in VCO_NAMES[1:]})
+    frequency = 1e9 / numpy.sqrt(float(params["a0"]))
+    fixed["tstop"] = f"{OPEN_STOP:.6g}"
+    records = run_model(ratio_name, folder, fixed, header, cells)
+    worst, drift, issued = cycle_counts(records["divider"], records["moduli"], frequency)
+    return worst, drift, len(issued), len(set(issued)), records["cpu"]
+
+
+def cold_start(name, folder, params, header, cells, temp):
+    run = dict(params, temp_start=temp, temp_stop=temp, tstop=f"{COLD_STOP:.6g}", reset_time=f"{RESET_TIME:.6g}")
+    records = run_model(name, folder, run, header, cells)
+    locked = lock_time(records["lock"], RESET_TIME)
+    result = {"lock_us": None if locked is None else locked * 1e6, "cpu": records["cpu"],
+              "band": value_at(records["band"], COLD_STOP), "icp": value_at(records["icp"], COLD_STOP),
+              "cal_fail": value_at(records["cal"], COLD_STOP)}
+    if locked is not None:
+        start = RESET_TIME + locked + SETTLE
+        result["freq_ppm"] = mean_frequency_ppm(records["divider"], records["moduli"], RATIOS[name], start, COLD_STOP)
+    return result
+
+
+def ramp(name, folder, params, header, cells, length=None):
+    length = RAMP_LENGTH if length is None else length
+    stop = RAMP_START + length + RAMP_TAIL
+    run = dict(params, temp_start=-40, temp_stop=125, ramp_start=f"{RAMP_START:.6g}",
+               ramp_stop=f"{RAMP_START + length:.6g}", tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
+    records = run_model(name, folder, run, header, cells)
+    locked = lock_time(records["lock"], RESET_TIME)
+    if locked is None or RESET_TIME + locked > RAMP_START:
+        return {"locked": False, "cpu": records["cpu"], "bands": (value_at(records["band"], RAMP_START),
+                                                                  value_at(records["band"], stop))}
+    errors = detector_errors(records["divider"], RAMP_START)
+    return {"locked": True, "lol": flags(records["lol"], records["lock"], RAMP_START, stop),
+            "slips": slips(errors), "worst_ns": float(numpy.max(numpy.abs(errors))) * 1e9,
+            "steps": band_steps(records["band"], RAMP_START), "cpu": records["cpu"],
+            "bands": (value_at(records["band"], RAMP_START), value_at(records["band"], stop))}
+
+
+def lock_voltage(fit, band, temp, ratio, f_ref=F_REF, low=0.0, high=1.5):
+    """Tuning voltage at which the fit gives ratio times the reference, by bisection."""
+    target = ratio * f_ref
+    f_low, f_high = (vco_frequency(fit, band, value, temp)[0] for value in (low, high))
+    if not min(f_low, f_high) <= target <= max(f_low, f_high):
+        raise ModelError(f"band {band} does not reach {target / 1e9:.4f} GHz between {low} and {high} V")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if (vco_frequency(fit, band, middle, temp)[0] < target) == (f_low < target):
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def modulator_library(output=COSIM):
+    """The modulator alone (loop_logic), built when missing or older than its sources."""
+    top, sources, parameters = cosim.LIBRARIES["loop_logic"]
+    library = output / "loop_logic.so"
+    newest = max((sim.ROOT / source).stat().st_mtime for source in sources)
+    if library.exists() and library.stat().st_mtime >= newest:
+        return library
+    output.mkdir(parents=True, exist_ok=True)
+    try:
+        return cosim.build("loop_logic", top, sources, parameters, output)
+    except cosim.BuildError as failure:
+        raise ModelError(str(failure)) from None
+
+
+def step_response(folder, params, fit, band, code, temp, header, cells, step=STEP):
+    """Model run from lock at a fixed band and pump code, N = 26 2/3, with the reference moved by
+    step. Returns the divider-edge times after the step (s, from the step) and the VCO phase error
+    at each (s, against the ideal N f_ref phase, zero mean over the cycles before the step)."""
+    ratio = RATIOS["n26p67"]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for link, target in (("logic.so", modulator_library()), ("vco_phase.osdi", compile_oscillator())):
+        path = folder / link
+        path.unlink(missing_ok=True)
+        path.symlink_to(target)
+
+    # The step moves the reference while both trains are low, three quarters
+    # into a period.
+    cycles = round(STEP_SETTLE / T_REF)
+    step_time = REF_START + (cycles + 0.75) * T_REF
+    stop = step_time + STEP_RECORD
+    vtune = lock_voltage(fit, band, temp, ratio)
+    run = dict(params, band=band, pump_code=code, temp_start=temp, temp_stop=temp, v_start=f"{vtune:.6f}",
+               ref_step=f"{step:.6g}", step_time=f"{step_time:.9g}", tstop=f"{stop:.9g}",
+               reset_time=f"{RESET_TIME:.6g}", x_start="-26")
+    text = sim.bench("model_step", folder, run, header=header, cells=cells)
+    if bad := COSIM_FAILURE.search(text):
+        raise ModelError(f"{folder}: d_cosim reported '{bad.group(0)}'")
+    divider = rising(transitions(folder / "div.txt"))
+    moduli = transitions(folder / "moduli.txt", 4)
+    keep = divider > step_time - 0.5e-6
+    times, error = vco_phase_error(divider[keep], moduli, ratio)
+    before = times < step_time
+    error = error - numpy.mean(error[before])
+    return times[~before] - step_time, error[~before]
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def fit_corner(header, netlist, folder, vdd, corner_temp):
+    """Block runs at the corner and the fits that the model takes. The bias and filter run comes
+    first, since the others take the window from it; the rest share one pool."""
+    cells = sim.with_levels(netlist, folder)
+    window, filt = bias_and_filter(header, cells, folder)
+
+    oscillator_folder = folder / "vco"
+    oscillator_folder.mkdir(parents=True, exist_ok=True)
+    levels = sim.with_levels(netlist, oscillator_folder, ("qvco",))
+    headers = {temp: (header if abs(temp - corner_temp) <= 1 else header_at(header, temp, oscillator_folder))
+               for temp in TEMPERATURES}
+    points = oscillator_points(window, corner_temp)
+    jobs = [("comparators", None)] + [("pump", code) for code in CODES] + [("vco", point) for point in points]
+
+    def one(job):
+        kind, what = job
+        if kind == "comparators":
+            return comparators(header, cells, folder, vdd)
+        if kind == "pump":
+            return pump_run(header, cells, folder, what)
+        return oscillator_run(headers, levels, oscillator_folder, what, vdd)
+
+    results = sim.parallel(one, jobs)
+    offsets = results[0]
+    currents, shape_points, shape = pump_figures(dict(zip(CODES, results[1:1 + len(CODES)])), window, vdd)
+    samples = [(*point, freq) for point, freq in zip(points, results[1 + len(CODES):])]
+    fit, worst = fit_vco(samples, window["vmid"], corner_temp)
+    return {"cells": cells, "window": window, "filter": filt, "offsets": offsets, "currents": currents,
+            "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples}
+
+
+def corner_params(header, netlist, folder, vdd, corner_temp):
+    """Block runs, fits and the parameters of the model decks at one corner."""
+    blocks = fit_corner(header, netlist, folder, vdd, corner_temp)
+    params = model_params(blocks["fit"], blocks["window"], blocks["filter"], blocks["currents"],
+                          blocks["points"], blocks["shape"], blocks["offsets"])
+    return blocks, params
+
+
+def main():
+    started = clock.time()
+    header, netlist = sim.inputs()
+    corner, vdd, corner_temp = sim.corner()
+    folder = sim.workdir("model")
+    blocks, params = corner_params(header, netlist, folder, vdd, corner_temp)
+    cells = blocks["cells"]
+    block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    jobs = [("ramp", name) for name in RATIOS] + [("cold", name) for name in RATIOS] + [("open", "n26p67")]
+
+    def one(job):
+        kind, name = job
+        work = folder / f"{kind}_{name}"
+        if kind == "ramp":
+            return job, ramp(name, work, params, header, cells)
+        if kind == "cold":
+            return job, cold_start(name, work, params, header, cells, corner_temp)
+        return job, open_loop(work, params, header, cells, name)
+
+    results = dict(sim.parallel(one, jobs))
+
+    # Open loop first: the other figures rest on it
+    worst, drift, cycles, moduli, cpu = results[("open", "n26p67")]
+    print(f"note: open loop at fixed frequency, {cycles} divider cycles of {moduli} moduli: worst count error "
+          f"{worst:.2e} cycles, drift {drift:+.3f} ppm (CPU {cpu:.0f} s)")
+    if worst > COUNT_TOLERANCE or abs(drift) > DRIFT_LIMIT_PPM:
+        raise ModelError("the open-loop check failed: divider cycles do not hold their moduli")
+
+    window, filt, fit = blocks["window"], blocks["filter"], blocks["fit"]
+    print(f"note: window {window['vlo']:.4f} / {window['vmid']:.4f} / {window['vhi']:.4f} V (bias block); "
+          f"filter R1 {filt['r1'] / 1e3:.3f} kohm, C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF, "
+          f"R3 {filt['r3'] / 1e3:.3f} kohm, C3 with varactors {filt['c3'] * 1e12:.3f} pF")
+    print(f"note: oscillator fit over {len(blocks['samples'])} block runs, worst error "
+          f"{blocks['fit_error'] / 1e6:.2f} MHz")
+    for side in ("hi", "lo"):
+        offset, delay, polarity = blocks["offsets"][side]
+        print(f"note: comparator {side}: offset {offset * 1e3:+.3f} mV, decision {delay * 1e9:.3f} ns"
+              + ("" if polarity > 0 else ", output inverted"))
+    for code in CODES:
+        i_up, i_down, offset = blocks["currents"][code]
+        print(f"note: pump code {code}: up {i_up * 1e6:.2f} uA, down {i_down * 1e6:.2f} uA, "
+              f"mismatch {200 * (i_up - i_down) / (i_up + i_down):+.2f} %, offset {offset * 1e6:.2f} uA")
+
+    worst_lock = None
+    for name, ratio in RATIOS.items():
+        run = results[("cold", name)]
+        code = run["icp"]
+        text = f"note: cold start N = {ratio:.4f}: "
+        if run["lock_us"] is None:
+            text += "no lock"
+        else:
+            text += f"lock {run['lock_us']:.2f} us"
+            worst_lock = run["lock_us"] if worst_lock is None else max(worst_lock, run["lock_us"])
+        text += f", band {run['band']}, pump code {code}, cal_fail {run['cal_fail']}"
+        if "freq_ppm" in run:
+            text += f", mean frequency {run['freq_ppm']:+.2f} ppm"
+        print(text + f" (CPU {run['cpu']:.0f} s)")
+        if "freq_ppm" in run and abs(run["freq_ppm"]) > FREQUENCY_LIMIT_PPM:
+            raise ModelError(f"closed-loop mean frequency {run['freq_ppm']:+.2f} ppm at N = {ratio:.4f}")
+        if code in blocks["currents"]:
+            i_up, i_down, _ = blocks["currents"][code]
+            kvco = vco_gain(fit, run["band"], window["vmid"], corner_temp)
+            margin, crossover, peaking = margins(0.5 * (i_up + i_down), kvco, ratio, filt)
+            print(f"note: loop at band {run['band']}, code {code}: Kvco {kvco / 1e6:.0f} MHz/V, "
+                  f"bandwidth {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg, peaking {peaking:.2f} dB")
+
+    lol, slip, judged = 0, 0, True
+    for name, ratio in RATIOS.items():
+        run = results[("ramp", name)]
+        if not run["locked"]:
+            print(f"note: ramp N = {ratio:.4f}: no lock before the ramp started, so it was not judged "
+                  f"(band {run['bands'][0]}, CPU {run['cpu']:.0f} s)")
+            judged = False
+            continue
+        lol += run["lol"]
+        slip += run["slips"]
+        print(f"note: ramp N = {ratio:.4f}: {run['lol']} lol flags or relocks, {run['slips']} slips, worst detector "
+              f"error {run['worst_ns']:.2f} ns, {run['steps']} band steps (band {run['bands'][0]} to {run['bands'][1]}) "
+              f"(CPU {run['cpu']:.0f} s)")
+
+    print(f"note: block runs CPU {block_cpu:.0f} s, bench wall time {clock.time() - started:.0f} s")
+    if worst_lock is not None and all(results[("cold", name)]["lock_us"] is not None for name in RATIOS):
+        print(f"lock_time_us = {worst_lock:.3f}")
+    else:
+        print("note: lock_time_us not printed, since a cold start did not lock")
+    if not judged:
+        print("note: ramp_lol_flags and ramp_slips not printed, since a ramp run never locked")
+    else:
+        print(f"ramp_lol_flags = {lol}")
+        print(f"ramp_slips = {slip}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, sim.SimError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,333 @@
+# ----------------------------------------------------------------------------
+# test_model.py: records, measurements and fits of the loop model
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy
+import pytest
+
+from lanepll import model
+
+CASES = Path(__file__).parent / "cases" / "model"
+T_REF = model.T_REF
+
+
+def eprint_file(path, events, names=("node",)):
+    lines = ["", "**** Results Data ****", "", "Time or Step", *names, "", ""]
+    lines += [f"{time:.10e}    " + "    ".join(states) for time, states in events]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def record(*pairs):
+    return [(float(time), int(value)) for time, value in pairs]
+
+
+# ----------------------------------------------------------------------------
+# Event records
+# ----------------------------------------------------------------------------
+def test_transitions_reads_bits_msb_first(tmp_path):
+    events = [(0.0, ("0s", "0s", "0s", "0s")), (1e-9, ("1s", "0s", "1s", "0s")), (2e-9, ("0s", "1s", "1s", "1s"))]
+    path = eprint_file(tmp_path / "band.txt", events, ("b3", "b2", "b1", "b0"))
+    assert model.transitions(path, 4) == [(0.0, 0), (1e-9, 10), (2e-9, 7)]
+
+
+def test_transitions_unknown_state_raises():
+    with pytest.raises(model.ModelError):
+        model.transitions(CASES / "unknown_state.txt")
+
+
+def test_transitions_wrong_width_raises():
+    with pytest.raises(model.ModelError):
+        model.transitions(CASES / "lock_record.txt", 2)
+
+
+def test_transitions_missing_or_empty_raises(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.transitions(tmp_path / "none.txt")
+    (tmp_path / "empty.txt").write_text("\n**** Results Data ****\n")
+    with pytest.raises(model.ModelError):
+        model.transitions(tmp_path / "empty.txt")
+
+
+def test_rising_and_value_at():
+    lock = model.transitions(CASES / "lock_record.txt")
+    assert model.rising(lock) == pytest.approx([21.2e-6, 40e-6])
+    assert model.value_at(lock, 30e-6) == 0
+    assert model.value_at(lock, 22e-6) == 1
+    with pytest.raises(model.ModelError):
+        model.value_at(record((1e-9, 1)), 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Lock time, flags and slips
+# ----------------------------------------------------------------------------
+def test_lock_time_from_release():
+    lock = model.transitions(CASES / "lock_record.txt")
+    assert model.lock_time(lock, 10e-9) == pytest.approx(21.19e-6)
+    assert model.lock_time(record((0, 0)), 10e-9) is None
+
+
+def test_flags_counts_loss_and_relock_in_window():
+    lock = model.transitions(CASES / "lock_record.txt")
+    lol = record((0, 0), (30e-6, 1))
+    assert model.flags(lol, lock, 25e-6, 50e-6) == 2
+    assert model.flags(lol, lock, 41e-6, 50e-6) == 0
+
+
+def test_detector_errors_known_offset():
+    divider = model.REF_START + T_REF * numpy.arange(1, 50) + 0.6e-9
+    errors = model.detector_errors(divider, 0.0)
+    assert errors == pytest.approx(numpy.full(49, 0.6e-9))
+
+
+def test_slips_counts_each_lost_cycle():
+    period = T_REF
+    divider = model.REF_START + period * numpy.arange(1, 200) + 0.5e-9
+    assert model.slips(model.detector_errors(divider, 0.0)) == 0
+    lost = numpy.delete(divider, 100)
+    assert model.slips(model.detector_errors(lost, 0.0)) == 1
+    twice = numpy.delete(lost, [50, 150])
+    assert model.slips(model.detector_errors(twice, 0.0)) == 3
+
+
+def test_slips_needs_a_whole_period():
+    errors = numpy.array([0.0, 0.6, 0.9, -0.9, 0.4]) * T_REF
+    assert model.slips(errors) == 0
+    assert model.slips(numpy.array([0.0, 1.1 * T_REF])) == 1
+    assert model.slips(numpy.array([0.0, -1.1 * T_REF])) == 1
+    with pytest.raises(model.ModelError):
+        model.slips([])
+
+
+# ----------------------------------------------------------------------------
+# Divider cycles and frequency
+# ----------------------------------------------------------------------------
+def moduli_record(values, edges):
+    """Modulus in force from each edge (codes 16 less)."""
+    return [(0.0, values[0] - 16)] + [(edge + 2e-12, value - 16) for edge, value in zip(edges, values)]
+
+
+def test_cycle_counts_exact_record():
+    frequency = 4e9
+    values = [27, 26, 27, 25, 28, 27, 26, 27, 27, 26] * 5
+    edges = numpy.concatenate([[1e-9], 1e-9 + numpy.cumsum(values) / frequency])
+    worst, drift, issued = model.cycle_counts(edges, moduli_record(values, edges), frequency)
+    assert worst < 1e-9
+    assert abs(drift) < 1e-6
+    assert list(issued) == values
+
+
+def test_cycle_counts_catches_a_lost_vco_cycle():
+    frequency = 4e9
+    values = [27, 26, 27] * 10
+    counts = list(values)
+    counts[12] += 1
+    edges = numpy.concatenate([[1e-9], 1e-9 + numpy.cumsum(counts) / frequency])
+    worst, drift, _ = model.cycle_counts(edges, moduli_record(values, edges), frequency)
+    assert worst == pytest.approx(1.0)
+    assert drift == pytest.approx(1e6 / sum(values))
+
+
+def test_mean_frequency_known_offset():
+    ratio = 80 / 3
+    values = [27, 27, 26] * 40
+    frequency = ratio * model.F_REF * (1 + 10e-6)
+    edges = numpy.concatenate([[1e-9], 1e-9 + numpy.cumsum(values) / frequency])
+    ppm = model.mean_frequency_ppm(edges, moduli_record(values, edges), ratio, 0, 1)
+    assert ppm == pytest.approx(10.0, abs=0.01)
+    slow = numpy.concatenate([[1e-9], 1e-9 + numpy.cumsum(values) / (ratio * model.F_REF * (1 - 20e-6))])
+    assert model.mean_frequency_ppm(slow, moduli_record(values, slow), ratio, 0, 1) == pytest.approx(-20.0, abs=0.01)
+
+
+def test_vco_phase_error_known_step():
+    ratio = 80 / 3
+    values = [27, 27, 26] * 100
+    frequency = ratio * model.F_REF
+    edges = 1e-9 + numpy.concatenate([[0], numpy.cumsum(values)]) / frequency
+    late = edges.copy()
+    late[150:] += 0.5e-9
+    times, error = model.vco_phase_error(late, moduli_record(values, late), ratio)
+    assert error[:150] == pytest.approx(numpy.zeros(150), abs=1e-15)
+    assert error[150:] == pytest.approx(numpy.full(len(edges) - 150, 0.5e-9), abs=1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator fit
+# ----------------------------------------------------------------------------
+KNOWN = {"a0": 0.0625, "bit0": 0.0011, "bit1": 0.0023, "bit2": 0.0045, "bit3": 0.0092, "bank2": -6e-6,
+         "cv1": -0.012, "cv2": 0.004, "cvb": 1e-4, "ct1": 2e-6, "ct2": 1e-9, "ctv": -1e-6, "ctb": 1e-7,
+         "vref": 0.6, "tref": 27.0}
+
+
+def synthetic_points(params):
+    points = []
+    for band in range(16):
+        for vtune in (0.37, 0.83):
+            points.append((band, vtune, 27.0))
+    points += [(band, 0.6, 27.0) for band in (0, 5, 10, 15)]
+    points += [(band, vtune, temp) for temp in (-40.0, 125.0) for band in (0, 7, 15) for vtune in (0.37, 0.83)]
+    return [(band, vtune, temp, float(model.vco_frequency(params, band, vtune, temp)[0]))
+            for band, vtune, temp in points]
+
+
+def test_fit_vco_recovers_known_tank():
+    params, worst = model.fit_vco(synthetic_points(KNOWN), 0.6, 27.0)
+    assert worst < 1e3
+    for name in model.VCO_NAMES:
+        assert params[name] == pytest.approx(KNOWN[name], rel=1e-4, abs=1e-12)
+
+
+def test_vco_frequency_band_order_and_gain_sign():
+    high = model.vco_frequency(KNOWN, 0, 0.6, 27.0)[0]
+    low = model.vco_frequency(KNOWN, 15, 0.6, 27.0)[0]
+    assert high > low
+    assert high == pytest.approx(4e9)
+    assert model.vco_gain(KNOWN, 7, 0.6, 27.0) > 0
+    halved = dict(KNOWN, cv1=KNOWN["cv1"] / 2, cv2=KNOWN["cv2"] / 2, cvb=KNOWN["cvb"] / 2)
+    assert model.vco_gain(halved, 7, 0.6, 27.0) == pytest.approx(model.vco_gain(KNOWN, 7, 0.6, 27.0) / 2, rel=0.02)
+
+
+def test_fit_vco_reports_a_bad_point():
+    points = synthetic_points(KNOWN)
+    band, vtune, temp, freq = points[5]
+    points[5] = (band, vtune, temp, freq + 20e6)
+    _, worst = model.fit_vco(points, 0.6, 27.0)
+    assert worst > 10e6
+
+
+def test_fit_vco_rejects_garbled_points():
+    points = synthetic_points(KNOWN)
+    with pytest.raises(model.ModelError):
+        model.fit_vco(points[:5], 0.6, 27.0)
+    points[3] = (*points[3][:3], float("nan"))
+    with pytest.raises(model.ModelError):
+        model.fit_vco(points, 0.6, 27.0)
+
+
+def test_lock_voltage_inverts_the_fit():
+    vtune = model.lock_voltage(KNOWN, 1, 27.0, 80 / 3)
+    assert 0.6 < vtune < 0.8
+    assert model.vco_frequency(KNOWN, 1, vtune, 27.0)[0] == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.lock_voltage(KNOWN, 0, 27.0, 20.0)
+
+
+# ----------------------------------------------------------------------------
+# Filter, pump and comparator
+# ----------------------------------------------------------------------------
+FILTER = {"r1": 7e3, "c1": 80e-12, "c2": 2e-12, "r3": 10e3, "c3": 2.7e-12}
+
+
+def filter_values(filt, f_low=1e3, f_high=20e6):
+    values = {}
+    for name, frequency in (("low", f_low), ("high", f_high)):
+        s = 2j * numpy.pi * frequency
+        y_a = s * filt["c2"] + 1 / (filt["r1"] + 1 / (s * filt["c1"])) + 1 / filt["r3"]
+        values[f"ya_{name}_re"], values[f"ya_{name}_im"] = y_a.real, y_a.imag
+        y_b = 1 / filt["r3"] + s * filt["c3"]
+        values[f"yb_{name}_re"], values[f"yb_{name}_im"] = y_b.real, y_b.imag
+    values["r3_low_re"] = 1 / filt["r3"]
+    return values
+
+
+def test_fit_filter_recovers_known_values():
+    found = model.fit_filter(filter_values(FILTER), 1e3, 20e6)
+    for name, value in FILTER.items():
+        assert found[name] == pytest.approx(value, rel=0.01)
+
+
+def test_fit_filter_tells_c1_from_c2():
+    swapped = dict(FILTER, c1=40e-12, c2=4e-12)
+    found = model.fit_filter(filter_values(swapped), 1e3, 20e6)
+    assert found["c1"] == pytest.approx(40e-12, rel=0.01)
+    assert found["c2"] == pytest.approx(4e-12, rel=0.02)
+
+
+def test_fit_filter_missing_or_wrong_sign_raises():
+    values = filter_values(FILTER)
+    del values["yb_high_im"]
+    with pytest.raises(model.ModelError):
+        model.fit_filter(values, 1e3, 20e6)
+    values = filter_values(FILTER)
+    values["r3_low_re"] = -values["r3_low_re"]
+    with pytest.raises(model.ModelError):
+        model.fit_filter(values, 1e3, 20e6)
+
+
+def pump_sweep(i_up, i_down, offset, vdd=1.2):
+    voltage = numpy.linspace(0, vdd, 241)
+    # compliance: the up leg fades above vdd - 0.2 V, the down leg below 0.2 V
+    up_share = numpy.clip((vdd - voltage) / 0.2, 0, 1)
+    down_share = numpy.clip(voltage / 0.2, 0, 1)
+    idle = -offset * down_share
+    return voltage, idle + i_up * up_share, idle - i_down * down_share, idle
+
+
+def test_pump_currents_known_values():
+    voltage, up, down, idle = pump_sweep(202e-6, 198e-6, 20e-6)
+    assert model.pump_currents(voltage, up, down, idle, 0.6) == pytest.approx((202e-6, 198e-6, 20e-6))
+    voltage, up, down, idle = pump_sweep(198e-6, 202e-6, 10e-6)
+    assert model.pump_currents(voltage, up, down, idle, 0.6) == pytest.approx((198e-6, 202e-6, 10e-6))
+
+
+def test_pump_shape_shows_compliance():
+    voltage, up, down, idle = pump_sweep(200e-6, 200e-6, 20e-6)
+    up_share, down_share = model.pump_shape(voltage, up, down, idle, [0.05, 0.6, 1.15], 0.6)
+    assert up_share == pytest.approx([1.0, 1.0, 0.25])
+    assert down_share == pytest.approx([0.25, 1.0, 1.0])
+
+
+def test_pump_currents_swapped_legs_raise():
+    voltage, up, down, idle = pump_sweep(200e-6, 200e-6, 20e-6)
+    with pytest.raises(model.ModelError):
+        model.pump_currents(voltage, down, up, idle, 0.6)
+    with pytest.raises(model.ModelError):
+        model.pump_currents(voltage[:100], up[:100], down[:100], idle[:100], 0.6)
+
+
+def test_comparator_offset_known_answer():
+    tramp, span, cycles = 5 * T_REF, 6e-3, 120
+    # decision 2 ns after the clock edge at which the ramp stood 1 mV above
+    sample_index = 5 + 70
+    sample = T_REF / 2 + 75e-12 + T_REF * sample_index
+    offset, delay = model.comparator_offset(sample + 2e-9, tramp, span, cycles)
+    expected = -span + 2 * span * (sample - tramp) / (cycles * T_REF)
+    assert offset == pytest.approx(expected)
+    assert delay == pytest.approx(2e-9)
+    with pytest.raises(model.ModelError):
+        model.comparator_offset(None, tramp, span, cycles)
+    with pytest.raises(model.ModelError):
+        model.comparator_offset(tramp / 2, tramp, span, cycles)
+
+
+# ----------------------------------------------------------------------------
+# Loop gains
+# ----------------------------------------------------------------------------
+def test_margins_of_a_second_order_loop():
+    # With C2 and C3 near zero the loop is Icp Kvco (R1 + 1/sC1)/(s N): its
+    # phase margin is atan(w_c R1 C1) at the crossover.
+    filt = {"r1": 7e3, "c1": 80e-12, "c2": 1e-18, "r3": 1.0, "c3": 1e-18}
+    margin, crossover, peaking = model.margins(200e-6, 250e6, 80 / 3, filt)
+    assert margin == pytest.approx(numpy.degrees(numpy.arctan(2 * numpy.pi * crossover * 7e3 * 80e-12)), abs=0.2)
+    assert crossover == pytest.approx(200e-6 * 250e6 * 7e3 / (2 * numpy.pi * 80 / 3), rel=0.05)
+    assert peaking > 0
+
+
+def test_margins_fall_with_gain():
+    filt = {"r1": 7e3, "c1": 80e-12, "c2": 2e-12, "r3": 10e3, "c3": 2e-12}
+    low = model.margins(150e-6, 200e6, 80 / 3, filt)
+    high = model.margins(300e-6, 400e6, 80 / 3, filt)
+    assert high[1] > 1.5 * low[1]
+    assert high[0] < low[0]
+    with pytest.raises(model.ModelError):
+        model.margins(1e-12, 1.0, 80 / 3, filt)
+
+
+def test_comparator_polarity_both_ways():
+    assert model.comparator_polarity(0.01, 1.19, 1.2) == 1
+    assert model.comparator_polarity(1.19, 0.01, 1.2) == -1
+    with pytest.raises(model.ModelError):
+        model.comparator_polarity(0.6, 1.19, 1.2)
+    with pytest.raises(model.ModelError):
+        model.comparator_polarity(0.01, 0.02, 1.2)
