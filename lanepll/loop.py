@@ -477,7 +477,7 @@ def normalised_response(edge_times, errors, start, cycles):
     errors = numpy.asarray(errors, dtype=float)
     if edge_times.shape != errors.shape or edge_times.size < 2:
         raise phase.MeasureError("edge times and phase errors must be two equal vectors")
-    if edge_times[-1] < start + cycles * T_REF - 2 * T_VCO or edge_times[0] > start + T_VCO:
+    if edge_times[-1] < start + (cycles - 1) * T_REF or edge_times[0] > start + T_REF:
         raise phase.MeasureError(f"the record does not cover {cycles} reference cycles after the step")
     means = []
     for cycle in range(cycles):
@@ -510,13 +510,23 @@ def settling_response(figures):
     return normalised_response(edges[inside], errors, start, int((figures["end"] - start) / T_REF))
 
 
-def model_response():
-    """The loop model's VCO phase error after a 0.5 ns step from lock, or None where the model is not built."""
+def model_step(header, netlist, folder, vdd, temp, band, code):
+    """The loop model's VCO phase error at each divider edge after a 0.5 ns step from lock, at the
+    band and pump code of the loop runs, with the model's block runs made again at this corner."""
+    from lanepll import model
+
     try:
-        from lanepll import model
-    except ImportError:
-        return None
-    return model
+        blocks, params = model.corner_params(header, netlist, folder, vdd, temp)
+        return model.step_response(folder / "step", params, blocks["fit"], band, code, temp, header, blocks["cells"])
+    except model.ModelError as failure:
+        raise LoopError(f"loop model: {failure}") from None
+
+
+def step_mismatch(model_times, model_errors, figures):
+    """Largest difference of the normalised step responses of the model and the settling run, in percent."""
+    cycles = min(int((figures["end"] - figures["enable"]) / T_REF), int(model_times[-1] / T_REF))
+    model = normalised_response(model_times, model_errors, 0.0, cycles)
+    return mismatch_pct(model, settling_response(figures))
 
 
 # ----------------------------------------------------------------------------
@@ -554,7 +564,7 @@ def loop_fit(header, netlist, folder, vdd):
 # ----------------------------------------------------------------------------
 def main():
     header, netlist = sim.inputs()
-    corner, vdd, _ = sim.corner()
+    corner, vdd, temp = sim.corner()
     log = Log(corner)
     folder = sim.workdir("loop")
     try:
@@ -570,6 +580,13 @@ def main():
     log.say(f"oscillator fit ended, {fit_cpu:.0f} s CPU in its runs")
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
     code = pump_code(kvco(fit))
+
+    # Loop model at the same band and code; its block runs share the pool
+    log.say("loop model started")
+    used = children_cpu()
+    model_times, model_errors = model_step(header, netlist, folder / "model", vdd, temp, band, code)
+    model_cpu = children_cpu() - used
+    log.say(f"loop model ended, {model_cpu:.0f} s CPU in its runs")
 
     # The settling run and the two step runs share one pool. Both step runs
     # start from the one start run, which the first of them makes.
@@ -594,7 +611,7 @@ def main():
         print(f"note: transistor run at {corner}, {run['sign'] * STEP * 1e9:+.1f} ns step: {run['cycles']} divider "
               f"cycles, {run['errors']} wrong, started {(run['initial'] - figures['lock_lag']) * 1e9:+.3f} ns "
               f"from the settling run's lock offset, pump charge {run['charge'] * 1e15:+.1f} fC")
-    for label, seconds in [("oscillator fit", fit_cpu), *log.times]:
+    for label, seconds in [("oscillator fit", fit_cpu), ("loop model", model_cpu), *log.times]:
         print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
 
     # Settling run
@@ -606,9 +623,7 @@ def main():
     print(f"sign_errors = {signs(runs, figures['lock_lag'])}")
 
     # Model against the settling run
-    model = model_response()
-    if model is None:
-        print("note: step_mismatch_pct is not printed because the loop model (lanepll.model) is not built yet")
+    print(f"step_mismatch_pct = {step_mismatch(model_times, model_errors, figures):.4g}")
     return 0
 
 

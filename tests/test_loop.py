@@ -360,3 +360,16 @@ def test_settling_response_of_a_known_step():
     assert response[0] == pytest.approx(1.0)
     assert loop.mismatch_pct(response, expected) < 1.0
     assert response[15] == pytest.approx(numpy.exp(-15 * loop.T_REF / tau), abs=0.03)
+
+
+@pytest.mark.parametrize("model_tau, low, high", [(100e-9, 0.0, 2.0), (200e-9, 15.0, 40.0)])
+def test_step_mismatch_of_model_and_settling_run(model_tau, low, high):
+    start, tau = 20e-9, 100e-9
+    ideal = 1e-9 + loop.T_VCO * numpy.arange(int(200 * loop.RATIO))
+    edges = ideal + 0.5e-9 * numpy.exp(-numpy.clip(ideal - start, 0, None) / tau)
+    figures = {"vco_edges": edges, "enable": start, "end": start + 150 * loop.T_REF}
+
+    # Model: one phase error a divider edge, 0.3 reference periods into each cycle after the step
+    times = (numpy.arange(120) + 0.3) * loop.T_REF
+    errors = -0.5e-9 * numpy.exp(-times / model_tau)
+    assert low <= loop.step_mismatch(times, errors, figures) <= high
