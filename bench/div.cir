@@ -1,37 +1,68 @@
-mmd divide ratio at 16 and 31
+divider chain from divbuf to fdiv, two modulus switches
 * ----------------------------------------------------------------------------
-* div.cir   divide ratios of the mmd at fin
+* div.cir   divbuf and mmd driven from a 50 ohm sine at fin
 * ----------------------------------------------------------------------------
+.include ../build/headers/models.spice
+.include ../build/headers/cells.sp
 
-.param fin   = 4.4e9
-.param tsw   = {6*16/fin}
-.param tmeas = {tsw+3*31/fin}
-.param tstop = {tmeas+3.5*31/fin}
+* ---------------------------------------------------------------- conditions
+* The source stands in for one tank: swing and common mode come from the
+* QVCO run at the corner, and each side has its 50 ohm.
+.param fin    = 4.4e9
+.param swing  = 1.0
+.param common = {vdd}
+.param first  = 16
+.param second = 31
+.param tsw1   = {3*first/fin}
+.param tsw2   = {tsw1+6*second/fin}
+.param tstop  = {tsw2+9*first/fin}
+.param tedge  = 50p
 
 * ---------------------------------------------------------------- supply and bias
 vdd    vdd   0   {vdd}
-vbias  vsup  0   {vdd}
-ibn    vsup  vbn 100u
-xmbn   vbn   vbn 0 0 sg13_lv_nmos w=4u l=0.5u
+vdiv   vddd  0   {vdd}
+vbuf   vddb  0   {vdd}
+ven    en    0   {vdd}
+xbias  en ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+xibp   ibp   0   0 0 sg13_lv_nmos w=2u l=1u
+vibn   ibn   vdd 0
+xwvbn  vbn   0   cparasitic c=10f
 
-* ---------------------------------------------------------------- input, divbuf levels
-* 50 ohm per side, common mode vdd - 0.25 V, 0.4 V peak-to-peak on each side
-vinp   srcp  0   sin({vdd-0.25}  0.2 {fin})
-vinn   srcn  0   sin({vdd-0.25} -0.2 {fin})
-rsp    srcp  inp 50
-rsn    srcn  inn 50
+* ---------------------------------------------------------------- input
+vinp   srcp  0   sin({common}  {swing/2} {fin})
+vinn   srcn  0   sin({common} {-swing/2} {fin})
+rsp    srcp  tkp 50
+rsn    srcn  tkn 50
+xwtp   tkp   0   cparasitic c=10f
+xwtn   tkn   0   cparasitic c=10f
 
-* ---------------------------------------------------------------- modulus, 0 then 15
-vd0    d0    0   pwl(0 0 {tsw} 0 {tsw+100p} {vdd})
-vd1    d1    0   pwl(0 0 {tsw} 0 {tsw+100p} {vdd})
-vd2    d2    0   pwl(0 0 {tsw} 0 {tsw+100p} {vdd})
-vd3    d3    0   pwl(0 0 {tsw} 0 {tsw+100p} {vdd})
+* ---------------------------------------------------------------- divider
+xbuf   tkp tkn dp dn vbn vddb 0 divbuf
+xwdp   dp    0   cparasitic c=5f
+xwdn   dn    0   cparasitic c=5f
+xdut   dp dn d0 d1 d2 d3 fdiv vbn vddd 0 mmd
 
-* ---------------------------------------------------------------- device under test
-xdut   inp inn d0 d1 d2 d3 fdiv vbn vdd 0 mmd
+* ---------------------------------------------------------------- modulus bits
+* first, second from tsw1, first again from tsw2
+.param c1 = {first-16}
+.param c2 = {second-16}
+.param b10 = {vdd*(c1-2*floor(c1/2))}
+.param b11 = {vdd*(floor(c1/2)-2*floor(c1/4))}
+.param b12 = {vdd*(floor(c1/4)-2*floor(c1/8))}
+.param b13 = {vdd*(floor(c1/8)-2*floor(c1/16))}
+.param b20 = {vdd*(c2-2*floor(c2/2))}
+.param b21 = {vdd*(floor(c2/2)-2*floor(c2/4))}
+.param b22 = {vdd*(floor(c2/4)-2*floor(c2/8))}
+.param b23 = {vdd*(floor(c2/8)-2*floor(c2/16))}
+vd0    d0    0   pwl(0 {b10} {tsw1} {b10} {tsw1+tedge} {b20} {tsw2} {b20} {tsw2+tedge} {b10})
+vd1    d1    0   pwl(0 {b11} {tsw1} {b11} {tsw1+tedge} {b21} {tsw2} {b21} {tsw2+tedge} {b11})
+vd2    d2    0   pwl(0 {b12} {tsw1} {b12} {tsw1+tedge} {b22} {tsw2} {b22} {tsw2+tedge} {b12})
+vd3    d3    0   pwl(0 {b13} {tsw1} {b13} {tsw1+tedge} {b23} {tsw2} {b23} {tsw2+tedge} {b13})
 
-* PFD clock pin (sg13g2_dfrbp_1 CLK, 3 fF) and 10 fF of wire
-cload  fdiv  0   13f
+* ---------------------------------------------------------------- fdiv load
+* PFD clock pin (a kit flop, as in pfd) and the route to the detector
+xpfd   qd qdb fdiv vdd vdd vdd 0 sg13g2_dfrbp_1
+xwfd   fdiv  0   cparasitic c=10f
 
 * The 10 Mohm shunt and the vbn nodeset are needed for the operating point,
 * which otherwise fails on the bistable latches.
@@ -39,12 +70,16 @@ cload  fdiv  0   13f
 .nodeset v(vbn)=0.6
 .tran {1/(50*fin)} {tstop}
 
-* ---------------------------------------------------------------- ratios
-.meas tran t16a    when v(fdiv)={vdd/2} rise=3
-.meas tran t16b    when v(fdiv)={vdd/2} rise=5
-.meas tran t31a    when v(fdiv)={vdd/2} rise=1 td={tmeas}
-.meas tran t31b    when v(fdiv)={vdd/2} rise=3 td={tmeas}
-.meas tran ratio16 param='fin*(t16b-t16a)/2'
-.meas tran ratio31 param='fin*(t31b-t31a)/2'
+.control
+run
+wrdata div.dat v(srcp,srcn) v(xdut.f0p,xdut.f0n) v(xdut.ck1) v(fdiv)
+.endc
+
+* ---------------------------------------------------------------- supply and window
+* Edges are counted from div.dat, because a stalled divider must give a
+* count and not a failed measure.
+.meas tran vhi     avg v(vhi)
+.meas tran idiv    avg i(vdiv)
+.meas tran ibuf    avg i(vbuf)
 
 .end

@@ -1,0 +1,271 @@
+# ----------------------------------------------------------------------------
+# div.py: divider speed bench and chain delay
+# ----------------------------------------------------------------------------
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy
+
+from lanepll import phase, sim, vco
+
+DECK = "div"
+FIRST, SECOND = 16, 31
+NOMINAL = 4.0e9                 # loop output frequency, N = 26 2/3 at 150 MHz
+
+# Modulus plan, in divider cycles of the modulus in force
+LEAD_CYCLES = 3
+SECOND_CYCLES = 6
+LAST_CYCLES = 9
+SETTLE_CYCLES = 2               # skipped after each switch (retime latency)
+CHECKED_CYCLES = 3
+
+# Search, in units of the corner's highest VCO frequency
+SEARCH = (0.8, 1.4)
+STEPS = 6
+
+BAND = 0
+TUNE_OVER = 0.05                # band 0 at vhi + 50 mV
+DELAY_CYCLES = 8                # divide-by-16 cycles of the delay run
+DELAY_SKIP = 2
+
+
+class DividerError(sim.SimError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Edges
+# ----------------------------------------------------------------------------
+
+def rising(time, value, level):
+    """Rising crossings; an empty array where the signal never rises through level."""
+    try:
+        return phase.crossings(time, value, level, rising=True)
+    except phase.MeasureError as failure:
+        if str(failure).startswith("no rising crossing"):
+            return numpy.empty(0)
+        raise sim.SimError(str(failure)) from None
+
+
+def both(time, value, level):
+    edges = []
+    for direction in (True, False):
+        try:
+            edges.append(phase.crossings(time, value, level, rising=direction))
+        except phase.MeasureError as failure:
+            raise sim.SimError(str(failure)) from None
+    return numpy.sort(numpy.concatenate(edges))
+
+
+def load(path):
+    """A run's record; a time point that ngspice wrote twice (at a source breakpoint) is kept once."""
+    time, record = sim.wrdata(path, 4)
+    steps = numpy.diff(time)
+    if numpy.any(steps < 0):
+        raise DividerError(f"{path}: time runs backwards at {time[1:][steps < 0][0]:.6g} s")
+    keep = numpy.concatenate(([True], steps > 0))
+    return time[keep], record[keep]
+
+
+# ----------------------------------------------------------------------------
+# Ratio check
+# ----------------------------------------------------------------------------
+
+def plan(fin, first=FIRST, second=SECOND):
+    """Switch times and end of a run: (time, modulus from then on) pairs and the stop time."""
+    start = LEAD_CYCLES * first / fin
+    back = start + SECOND_CYCLES * second / fin
+    stop = back + LAST_CYCLES * first / fin
+    return [(start, second), (back, first)], stop
+
+
+def wrong_cycles(input_edges, div_edges, switches, stop):
+    """Cycles that do not hold the modulus in force, counted input edge by input edge.
+
+    After each switch the first SETTLE_CYCLES divider cycles are skipped; at
+    least CHECKED_CYCLES whole cycles must follow before the next switch or the
+    end, or the segment counts as failed (a stalled divider).
+    Returns a list of (switch time, modulus, cycle counts) for failed segments.
+    """
+    input_edges = numpy.asarray(input_edges, dtype=float)
+    div_edges = numpy.asarray(div_edges, dtype=float)
+    failed = []
+    ends = [time for time, _ in switches[1:]] + [stop]
+    for (start, modulus), end in zip(switches, ends):
+        inside = div_edges[(div_edges > start) & (div_edges < end)]
+        edges = inside[SETTLE_CYCLES:]
+        if edges.size < CHECKED_CYCLES + 1:
+            failed.append((start, modulus, []))
+            continue
+        counts = numpy.diff(numpy.searchsorted(input_edges, edges, side="left"))
+        if edges[0] < input_edges[0] or edges[-1] > input_edges[-1]:
+            raise DividerError(f"input edges do not cover the divider cycles after {start:.4g} s")
+        if numpy.any(counts != modulus):
+            failed.append((start, modulus, counts.tolist()))
+    return failed
+
+
+def divides(path, fin, switches, stop, vdd):
+    """True when a run's record divides by every modulus of its plan."""
+    time, record = load(path)
+    if time[-1] < stop * 0.999:
+        raise DividerError(f"{path} ends at {time[-1]:.4g} s, before {stop:.4g} s")
+    inputs = rising(time, record[:, 0], 0.0)
+    if inputs.size < fin * stop * 0.9:
+        raise DividerError(f"{path}: {inputs.size} input edges in {stop:.4g} s at {fin / 1e9:.4f} GHz")
+    outputs = rising(time, record[:, 3], vdd / 2)
+    return not wrong_cycles(inputs, outputs, switches, stop)
+
+
+# ----------------------------------------------------------------------------
+# Delay
+# ----------------------------------------------------------------------------
+
+def chain_delay(time, record, vdd, skip=DELAY_SKIP):
+    """Input edge to fdiv rising edge, walked back one stage at a time.
+
+    Each fdiv edge is traced to the last ck1 crossing before it, that to the
+    last CML output crossing, and that to the last rising input crossing. A
+    stage delay must stay under half the period of the signal that clocks it.
+    """
+    inputs = rising(time, record[:, 0], 0.0)
+    cml = both(time, record[:, 1], 0.0)
+    converter = both(time, record[:, 2], vdd / 2)
+    outputs = rising(time, record[:, 3], vdd / 2)[skip:]
+    if outputs.size < 2:
+        raise DividerError(f"{outputs.size} fdiv edges after the first {skip}")
+
+    delays = []
+    for edge in outputs:
+        source = edge
+        for earlier in (converter, cml, inputs):
+            before = earlier[earlier < source]
+            if before.size == 0:
+                raise DividerError(f"no earlier stage edge for the fdiv edge at {edge:.4g} s")
+            source = before[-1]
+        delays.append(edge - source)
+    return numpy.array(delays)
+
+
+def blocks(netlist, folder):
+    """Leaf blocks, levels and the kit's standard cells (the PFD flop that loads fdiv)."""
+    path = sim.with_levels(netlist, folder)
+    path.write_text(path.read_text() + f'.include "{os.path.expandvars(sim.STDCELLS)}"\n')
+    return path
+
+
+def run(header, cells, folder, fin, first=FIRST, second=SECOND, stop=None, tank=None):
+    switches, end = plan(fin, first, second)
+    params = {"fin": fin, "first": first, "second": second,
+              "tsw1": switches[0][0], "tsw2": switches[1][0], "tstop": stop or end}
+    if tank:
+        params["swing"], params["common"] = tank
+    name = f"div_{fin / 1e6:.0f}"
+    work = Path(folder) / name
+    text = sim.bench(DECK, work, params, header=header, cells=cells, name=DECK)
+    return work / "div.dat", sim.measures(text), switches, stop or end
+
+
+def delay_run(header, cells, folder, fin=NOMINAL, tank=None):
+    _, vdd, _ = sim.corner()
+    path, values, _, _ = run(header, cells, Path(folder) / "delay", fin, FIRST, FIRST,
+                             stop=DELAY_CYCLES * FIRST / fin, tank=tank)
+    time, record = load(path)
+    return float(chain_delay(time, record, vdd).mean()), values
+
+
+def delay(header, cells, folder):
+    """Mean delay in seconds from the input edge to the fdiv edge it makes, dividing by 16 at 4 GHz."""
+    return delay_run(header, cells, folder)[0]
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+def search(passes, low, high, steps=STEPS):
+    """Highest passing frequency by bisection in a fixed number of steps.
+
+    Returns the highest frequency seen to pass and the lowest seen to fail (None
+    when the top passes). An end of the bracket is run only when the search never
+    left it. A bottom that fails starts one more search of as many steps on the
+    octave below it, and a failing bottom there raises.
+    """
+    found = bisect(passes, low, high, steps)
+    if found[0] == low and not passes(low):
+        found = bisect(passes, low / 2, low, steps, top_fails=True)
+        if found[0] == low / 2 and not passes(low / 2):
+            raise DividerError(f"the divider fails at {low / 2e9:.4f} GHz, the bottom of the search")
+    return found
+
+
+def bisect(passes, low, high, steps, top_fails=False):
+    top = high
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if passes(middle):
+            low = middle
+        else:
+            high = middle
+    if high == top and not top_fails and passes(top):
+        return top, None
+    return low, high
+
+
+def tank_levels(folder):
+    """Single-ended peak-to-peak swing and common mode of the I tank in the VCO run."""
+    found = sorted(Path(folder).glob("*/tank.dat"))
+    if len(found) != 1:
+        raise DividerError(f"expected one tank record under {folder}, found {len(found)}")
+    _, tank = sim.wrdata(found[0], 4)
+    swing = 0.5 * (numpy.ptp(tank[:, 0]) + numpy.ptp(tank[:, 1]))
+    common = float(numpy.mean(tank[:, :2]))
+    return float(swing), common
+
+
+def main():
+    header, netlist = sim.inputs()
+    corner, vdd, _ = sim.corner()
+    folder = sim.workdir("div")
+    cells = blocks(netlist, folder)
+
+    # highest VCO frequency and the tank levels at the corner
+    _, levels, _, _ = run(header, cells, folder / "bias", NOMINAL, FIRST, FIRST, stop=2 * FIRST / NOMINAL)
+    vtune = levels["vhi"] + TUNE_OVER
+    vco_folder = folder / "vco"
+    vco_folder.mkdir(parents=True, exist_ok=True)
+    vco_cells = sim.with_levels(netlist, vco_folder, ("qvco",))
+    f_vco = vco.point(header, vco_cells, vco_folder, BAND, vtune, vdd)["freq"]
+    tank = tank_levels(vco_folder)
+
+    # chain delay at the loop frequency
+    chain, values = delay_run(header, cells, folder, tank=tank)
+    power_mw = -values["idiv"] * vdd * 1e3
+
+    # highest frequency dividing by both moduli
+    log = []
+
+    def passes(fin):
+        path, _, switches, stop = run(header, cells, folder / "search", fin, tank=tank)
+        result = divides(path, fin, switches, stop, vdd)
+        log.append((fin, result))
+        print(f"  {fin / 1e9:.4f} GHz {'divides' if result else 'fails'}", file=sys.stderr)
+        return result
+
+    f_div, f_fail = search(passes, SEARCH[0] * f_vco, SEARCH[1] * f_vco)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"corner {corner}: vhi {vtune - TUNE_OVER:.4f} V, tank swing {tank[0]:.3f} V p-p "
+          f"at {tank[1]:.3f} V")
+    print(f"f_vco_max {f_vco / 1e9:.4f} GHz (band {BAND}, vtune {vtune:.4f} V)")
+    print(f"f_divider_max {f_div / 1e9:.4f} GHz"
+          + (f", fails at {f_fail / 1e9:.4f} GHz" if f_fail else ", top of the search"))
+    print(f"delay {chain * 1e12:.1f} ps at {NOMINAL / 1e9:.1f} GHz, mmd power {power_mw:.2f} mW")
+    print(f"cpu {cpu.ru_utime + cpu.ru_stime:.0f} s in {len(log) + 3} runs")
+    print(f"margin_pct = {100 * (f_div / f_vco - 1):.2f}")
+
+
+if __name__ == "__main__":
+    sim.entry(main)
