@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from lanepll import cosim, loopgain, phase, sim
+from lanepll import cosim, div, loopgain, phase, sim
 
 F_REF           = 150e6
 RATIO           = 80 / 3
@@ -28,10 +28,6 @@ ALIGN_ATTEMPTS  = 6
 ALIGN_TOLERANCE = 20e-12
 FIRST_EDGE      = 3e-9
 GATE            = 60e-9
-# Fixed divider delay of the behavioural counter, to be replaced by the div
-# bench's delay at the corner once that bench gives one. It must stay above
-# the analog step bound of the deck (two thirds of it).
-DIVIDER_DELAY   = 150e-12
 
 # Transistor run
 TRANSISTOR_CYCLES = 10
@@ -157,10 +153,10 @@ def lags(divider, first, last):
 # Settling run: fitted oscillator and behavioural divider
 # ----------------------------------------------------------------------------
 class Inputs:
-    """Header, cells and supply of one corner, and the progress log."""
+    """Header, cells and supply of one corner, the progress log and the divider's delay at the corner."""
 
-    def __init__(self, header, cells, vdd, log):
-        self.header, self.cells, self.vdd, self.log = header, cells, vdd, log
+    def __init__(self, header, cells, vdd, log, delay=None):
+        self.header, self.cells, self.vdd, self.log, self.delay = header, cells, vdd, log, delay
 
 
 def loop_cells(netlist, folder):
@@ -178,21 +174,21 @@ def link_cosim(folder):
         link.symlink_to(cosim.OUTPUT)
 
 
-def settle_params(fit, code, timing, stop):
+def settle_params(fit, code, timing, stop, delay):
     vtunes, freqs = fit
     params = {f"v{k + 1}": f"{value:.6g}" for k, value in enumerate(vtunes)}
     params |= {f"f{k + 1}": f"{value:.9g}" for k, value in enumerate(freqs)}
     params |= {"vtune0": f"{float(numpy.interp(RATIO * F_REF, freqs, vtunes)):.6f}", "code": code,
                "phase": f"{timing['phase']:.6f}", "gate": f"{timing['gate']:.6e}",
                "enable": f"{timing.get('enable', 2 * stop):.6e}", "stop": f"{stop:.6e}",
-               "divider_delay": f"{DIVIDER_DELAY:.3e}"}
+               "divider_delay": f"{delay:.4e}"}
     return params
 
 
 def settle_deck(inputs, fit, code, timing, stop, folder, label):
     folder.mkdir(parents=True, exist_ok=True)
     link_cosim(folder)
-    params = settle_params(fit, code, timing, stop)
+    params = settle_params(fit, code, timing, stop, inputs.delay)
     inputs.log.run(label, lambda: sim.bench("settle", folder, params, header=inputs.header, cells=inputs.cells))
     vco_edges = event_edges(folder / "vco_edges.txt")
     divider = event_edges(folder / "div_edges.txt")
@@ -581,6 +577,13 @@ def main():
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
     code = pump_code(kvco(fit))
 
+    # The behavioural divider takes the transistor divider's delay at the corner
+    log.say("divider delay run started")
+    used = children_cpu()
+    inputs.delay = div.delay(header, inputs.cells, folder / "divider")
+    delay_cpu = children_cpu() - used
+    log.say(f"divider delay run ended, {inputs.delay * 1e12:.0f} ps, {delay_cpu:.0f} s CPU")
+
     # Loop model at the same band and code; its block runs share the pool
     log.say("loop model started")
     used = children_cpu()
@@ -611,7 +614,9 @@ def main():
         print(f"note: transistor run at {corner}, {run['sign'] * STEP * 1e9:+.1f} ns step: {run['cycles']} divider "
               f"cycles, {run['errors']} wrong, started {(run['initial'] - figures['lock_lag']) * 1e9:+.3f} ns "
               f"from the settling run's lock offset, pump charge {run['charge'] * 1e15:+.1f} fC")
-    for label, seconds in [("oscillator fit", fit_cpu), ("loop model", model_cpu), *log.times]:
+    print(f"note: behavioural divider delay {inputs.delay * 1e12:.0f} ps (divider delay run, {corner})")
+    for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), ("loop model", model_cpu),
+                           *log.times]:
         print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
 
     # Settling run

@@ -218,7 +218,7 @@ def settling_record(moduli, lost=None):
     counted = numpy.cumsum([0, *moduli])
     if lost is not None:
         counted[lost:] += 1
-    divider = vco[counted] + loop.DIVIDER_DELAY
+    divider = vco[counted] + 150e-12
     # P for cycle k + 1 issued at a reference falling edge between edges k - 1 and k
     times = [0.0] + [edge - 3e-9 for edge in divider[:len(moduli) - 1]]
     states = [[0, 0, 0, 0]] + [[int(bit) for bit in f"{modulus - 16:04b}"] for modulus in moduli[1:]]
