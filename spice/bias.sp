@@ -76,7 +76,14 @@ xchi   vhi  vss cap_cmim w=36u l=36u
 * Varactor bias
 * ----------------------------------------------------------------------------
 * The tap is set by the ratio of these two lengths; keep their sum at 75.8 um.
-xrvb1  top   vbias vss rppd w=0.5u l=12.7u                  $ upper leg, less the header resistance
-xrvb2  vbias vss   vss rppd w=0.5u l=62.9u                  $ lower leg, 0.83 vdd for the varactor
+* At 0.6 vdd the varactor gates stay under the 1.6 V gate-bulk rating at the
+* top of the tank swing.
+xrvb1  top   vbt   vss rppd w=0.5u l=30.3u                  $ upper leg, less the header resistance
+xrvb2  vbt   vss   vss rppd w=0.5u l=45.5u                  $ lower leg, 0.6 vdd for the varactor
+
+* The filter corner is about 100 kHz, far under the 1 MHz phase-noise offset.
+xrvf   vbt   vbias vss rppd w=0.5u l=600u                   $ 300 kohm
+xcvf1  vbias vss   cap_cmim w=42u l=42u                     $ 2.6 pF
+xcvf2  vbias vss   cap_cmim w=42u l=42u                     $ matches xcvf1
 
 .ends bias

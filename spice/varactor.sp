@@ -5,12 +5,14 @@
 .subckt varactor a b vtune vbias vss
 
 * ---- coupling capacitors ----------------------------------------------------
-xca  a   ga  cap_cmim w=55u l=55u                  $ about 5x Cmax
-xcb  b   gb  cap_cmim w=55u l=55u                  $ matches xca
+xca  a   ga  vss  cap_rfcmim w=55u l=55u           $ passes about 0.9 of the swing
+xcb  b   gb  vss  cap_rfcmim w=55u l=55u           $ matches xca
 
 * ---- gate bias --------------------------------------------------------------
-xra  ga  vbias  vss  rppd w=0.5u l=40u              $ 20 kohm, light tank load
-xrb  gb  vbias  vss  rppd w=0.5u l=40u              $ matches xra
+* Each gate resistor's noise moves the tank through a quarter of Kvco. At
+* 1 Mohm it sits more than 10 dB under the phase-noise limit.
+xra  ga  vbias  vss  rppd w=0.5u l=2000u            $ 1 Mohm
+xrb  gb  vbias  vss  rppd w=0.5u l=2000u            $ matches xra
 
 * ---- varactors, source and drain on vtune --------------------------------------
 * The kit's RF model puts a fixed gate resistance (rgo) in each instance, so
