@@ -65,9 +65,10 @@ xw_vtune vtune 0 cparasitic c=40f
 xw_vbias vbias 0 cparasitic c=20f
 xw_vmid  vmid  0 cparasitic c=10f
 
-* Varactor load of both cores, tanks at their centre-tap level
-xvari vdd vdd vtune vbias 0 varactor
-xvarq vdd vdd vtune vbias 0 varactor
+* Varactor load of both cores, tanks at the regulated centre-tap level
+xtap  ct vdd 0 tapsupply
+xvari ct ct vtune vbias 0 varactor
+xvarq ct ct vtune vbias 0 varactor
 
 * ----------------------------------------------------------------------------
 * Fitted oscillator and behavioural divider with its modulator

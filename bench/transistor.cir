@@ -17,6 +17,9 @@ lanepll transistor run
 .param enable = 1
 .param stop   = 20n
 
+* Centre-tap level: the ratio of the tap supply's reference divider
+.param tap    = {0.478 * vdd}
+
 .param bit0 = {code - 2 * floor(code / 2)}
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
 .param bit2 = {floor(code / 4) - 2 * floor(code / 8)}
@@ -69,12 +72,12 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 * Analysis
 * ----------------------------------------------------------------------------
 * The divider's latches have no easy operating point, so a 10 Mohm shunt on
-* every node and a guess of the tail bias are given. 20 mV on the I tank at
-* the operating point drives a few mA through the coil, which starts the
-* oscillator when it is released.
+* every node and a guess of the tail bias are given. 20 mV across the I
+* tank at the operating point drives a few mA through the coil, which starts
+* the oscillator when it is released.
 .option method=trap xmu=0.4 rshunt=1e7
 .nodeset v(xtop.vbn)=0.55
-.ic v(xtop.ip)={vdd + 0.01} v(xtop.in)={vdd - 0.01}
+.ic v(xtop.ip)={tap + 0.01} v(xtop.in)={tap - 0.01}
 +   v(xtop.vcp)={vtune0} v(xtop.vtune)={vtune0} v(xtop.xlpf.c1)={vtune0}
 .tran 5p {stop}
 .control
