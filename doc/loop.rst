@@ -238,6 +238,68 @@ bench ended after 43 minutes. That is under the 60-minute bar but well over the
 30 minutes that the specification aims at; the whole transistor deck's speed is
 the main lever left.
 
+CPU time of the loop bench's runs
+---------------------------------
+
+The transistor run's start run, which re-simulates the whole deck up to the
+divider edge before the jump, was one of the longest runs of the bench. It now
+stops after 35.0 ns of simulated time instead of 46.7 ns. The regular reference
+runs for one cycle before that edge instead of two, and the run stops once one
+divider edge follows that cycle (at most 32 VCO periods later). The first divider
+edge after the jump is predicted from the code on the retime flops and the VCO
+period measured before it, where the earlier run simulated it. The step runs
+start 6.7 ns earlier for the same reason and end 1 ns after the tenth reference
+cycle, so that the tenth divider edge lies inside the run. No simulator tolerance
+was changed, so no figure rests on a looser tolerance. The cut leaves every check
+of the step runs as it was. Both step signs are now run (section 1), which adds
+one step run.
+
+The table below gives the CPU time of each ngspice run at tt. The "before" start
+run is the earlier align run (commit 91868ad, 46.7 ns), run by hand at tt on the
+circuit of that commit with the band, vtune and pump code of the tt fit below
+(band 7, 0.6527 V, code 3). The "after" figures come from the loop bench at tt at
+commit f9d4b7f (circuit before the pump, divider, model and centre-tap merges),
+which printed every lock figure of section 5. The earlier step run and fit were
+not timed at tt; the CI run at bd88c2f gave 3.6, 13.5 and 31 wall minutes for the
+fit, the align run and the one step run at fast on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Simulated
+     - CPU before (s)
+     - CPU after (s)
+   * - oscillator fit (13 VCO runs)
+     - 
+     - not timed
+     - 141
+   * - settling run, alignment (5 runs of 40 cycles)
+     - 267 ns each
+     - not timed
+     - 31 to 34 each, 161 in all
+   * - settling run
+     - 3.2 us
+     - not timed
+     - 590
+   * - transistor run, start
+     - 46.7 ns before, 35.0 ns after
+     - 352
+     - 264
+   * - transistor run, +0.5 ns step
+     - 105 ns
+     - not timed
+     - 944
+   * - transistor run, -0.5 ns step
+     - 105 ns
+     - (not run)
+     - 861
+
+With LANEPLL_JOBS at 2, the bench at tt took 36.5 minutes of wall time after the
+cosim build, on a machine shared with other runs. The step runs are now the
+longest runs, and with four jobs the settling run and both step runs run side by
+side once the start run has ended.
+
 4 Divider edges and open points
 ===============================
 
@@ -285,3 +347,47 @@ Divider delay (open)
 
 The behavioural divider's delay is a fixed 150 ps in every corner. It is to come
 from the divider bench at the corner once that bench gives a delay.
+
+5 Results
+=========
+
+The table below gives the loop bench's figures at tt, from the schematic. The
+first column is the run at commit f9d4b7f, on the circuit before the pump, divider,
+model and centre-tap branches were merged. Its ngspice runs all ended and it
+printed every lock figure, but the bench then stopped with an AttributeError
+before the model comparison, because the model branch was merged into the
+working tree while the run was going and the running bench imported the new model
+module against its old cosim module. signoff therefore judged no row of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - tt, f9d4b7f
+   * - freq_error_ppm (settling run)
+     - 0.680
+   * - phase_drift_ps (settling run)
+     - 0.043
+   * - count_errors (two step runs)
+     - 0
+   * - sign_errors (two step runs)
+     - 0
+   * - step_mismatch_pct (model against settling run)
+     - not run
+   * - band, Kvco, pump code (oscillator fit)
+     - 7, 291 MHz/V, 3
+   * - lock offset (settling run)
+     - 1.025 ns
+   * - divider cycles counted against the modulator (settling run)
+     - 468, none missed
+   * - VCO frequency and divider lag before the jump (start run)
+     - 4.00099 GHz (+249 ppm), 4.673 ns
+   * - divider cycles, start from lock, charge (+0.5 ns step run)
+     - 11, +0.366 ns, +670.8 fC
+   * - divider cycles, start from lock, charge (-0.5 ns step run)
+     - 11, -0.634 ns, -586.8 fC
+
+The divider lag before the jump is that of a free-running oscillator with the
+pump off, so it only places the jump. The frequency before the jump is within
+0.03 % of the fitted 4.0 GHz, so the step runs start near lock in frequency. No
+other corner was run with this bench revision.
