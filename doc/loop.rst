@@ -68,8 +68,9 @@ is older than its sources before its first run. The settling run fails the bench
 when vtune leaves vlo..vhi from loop closure to the end of the run. The band code
 is a constant of the testbench in both runs.
 
-The behavioural divider's delay is a fixed 150 ps until the divider bench gives
-the delay at each corner. The settling deck bounds its analog step to two thirds
+The behavioural divider's delay is the transistor divider's delay at the corner,
+from the divider bench's delay run (lanepll/div.py), which the loop bench runs
+before the settling run. The settling deck bounds its analog step to two thirds
 of that delay (section 4).
 
 The bench prints the figures in the table below, each from the run named.
@@ -325,28 +326,24 @@ with the old deck.
 
 Splitting the modulator and the counter into two d_cosim instances was tried
 first and crashed ngspice (two Verilator libraries in one process, "Loop
-failures"). The divider's delay is now 150 ps and bench/settle.cir bounds the
-analog step to 100 ps, so every output leaves within the delay and no input is
-dropped. Every run with the behavioural divider counts each divider cycle against
+failures"). The divider's delay was raised from 1 ps to 150 ps, and it now
+comes from the divider bench at the corner. bench/settle.cir bounds the analog
+step to two thirds of that delay, so every output leaves within the delay and no
+input is dropped. The tt run at f9d4b7f (150 ps, section 5) counted 468 divider
+cycles with no miss. Every run with the behavioural divider counts each divider cycle against
 the modulus that the modulator issued and fails on a miss (section 1).
 
-Model agreement (open)
-----------------------
+Model agreement
+---------------
 
 The row model_agreement takes the largest difference, in percent of the step, of
 the normalised VCO phase-error responses of the loop model and of the settling run
 to the same 0.5 ns step. Each response is the mean phase error in every reference
 cycle after loop closure, less its mean over the last quarter of the cycles and
 divided by its value in the first cycle (``loop.normalised_response`` and
-``loop.mismatch_pct``, with their tests). The loop model is not in this tree yet,
-so the bench prints a note in place of step_mismatch_pct, and ``signoff sim`` and
-``make loop`` end with exit status 1 on that row alone.
-
-Divider delay (open)
---------------------
-
-The behavioural divider's delay is a fixed 150 ps in every corner. It is to come
-from the divider bench at the corner once that bench gives a delay.
+``loop.mismatch_pct``, with their tests). The bench makes the model's block runs
+again at the corner (lanepll/model.py, ``corner_params``) and runs its step at the
+band and pump code of the loop runs (``step_response``).
 
 5 Results
 =========

@@ -92,9 +92,10 @@ of ngspice cuts the analog step when an output of the co-simulation comes more
 than its delay after the input that caused it, and then discards the inputs still
 queued for that step, although it has already recorded their new levels. With a
 1 ps delay on the divider, any output could cut the step and drop a queued edge.
-The divider's delay is now 150 ps and the settling deck bounds the step to 100 ps,
-so the output always comes within the delay and nothing is dropped, and every run
-counts each divider cycle against the modulus that the modulator issued.
+The divider's delay was raised to 150 ps (it now comes from the divider bench at
+the corner) and the settling deck bounds the step to two thirds of it, so the
+output always comes within the delay and nothing is dropped. Every run counts each
+divider cycle against the modulus that the modulator issued.
 
 Two Verilator libraries crashed ngspice
 ---------------------------------------
