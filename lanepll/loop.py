@@ -511,6 +511,7 @@ def model_step(header, netlist, folder, vdd, temp, band, code):
     band and pump code of the loop runs, with the model's block runs made again at this corner."""
     from lanepll import model
 
+    folder.mkdir(parents=True, exist_ok=True)
     try:
         blocks, params = model.corner_params(header, netlist, folder, vdd, temp)
         return model.step_response(folder / "step", params, blocks["fit"], band, code, temp, header, blocks["cells"])
