@@ -585,13 +585,6 @@ def main():
     delay_cpu = children_cpu() - used
     log.say(f"divider delay run ended, {inputs.delay * 1e12:.0f} ps, {delay_cpu:.0f} s CPU")
 
-    # Loop model at the same band and code; its block runs share the pool
-    log.say("loop model started")
-    used = children_cpu()
-    model_times, model_errors = model_step(header, netlist, folder / "model", vdd, temp, band, code)
-    model_cpu = children_cpu() - used
-    log.say(f"loop model ended, {model_cpu:.0f} s CPU in its runs")
-
     # The settling run and the two step runs share one pool. Both step runs
     # start from the one start run, which the first of them makes.
     start = TransistorStart(inputs, band, vtune, code, folder / "transistors", filter_caps(corner))
@@ -616,8 +609,7 @@ def main():
               f"cycles, {run['errors']} wrong, started {(run['initial'] - figures['lock_lag']) * 1e9:+.3f} ns "
               f"from the settling run's lock offset, pump charge {run['charge'] * 1e15:+.1f} fC")
     print(f"note: behavioural divider delay {inputs.delay * 1e12:.0f} ps (divider delay run, {corner})")
-    for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), ("loop model", model_cpu),
-                           *log.times]:
+    for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), *log.times]:
         print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
 
     # Settling run
@@ -628,7 +620,19 @@ def main():
     print(f"count_errors = {sum(run['errors'] for run in runs)}")
     print(f"sign_errors = {signs(runs, figures['lock_lag'])}")
 
-    # Model against the settling run
+    # Loop model at the same band and code, against the settling run. A model
+    # that fails leaves its row without a figure, and the lock figures stand.
+    sys.stdout.flush()
+    log.say("loop model started")
+    used = children_cpu()
+    try:
+        model_times, model_errors = model_step(header, netlist, folder / "model", vdd, temp, band, code)
+    except LoopError as failure:
+        print(f"note: step_mismatch_pct is not printed: {failure}")
+        return 0
+    finally:
+        log.say(f"loop model ended, {children_cpu() - used:.0f} s CPU in its runs")
+    print(f"note: CPU time at {corner}, loop model: {children_cpu() - used:.0f} s")
     print(f"step_mismatch_pct = {step_mismatch(model_times, model_errors, figures):.4g}")
     return 0
 
