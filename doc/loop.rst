@@ -343,7 +343,17 @@ cycle after loop closure, less its mean over the last quarter of the cycles and
 divided by its value in the first cycle (``loop.normalised_response`` and
 ``loop.mismatch_pct``, with their tests). The bench makes the model's block runs
 again at the corner (lanepll/model.py, ``corner_params``) and runs its step at the
-band and pump code of the loop runs (``step_response``).
+band and pump code of the loop runs (``step_response``), after the loop runs and
+their figures. A model that fails leaves step_mismatch_pct unprinted, with a note
+giving the reason, and the lock figures stand.
+
+In the first tt run after the merges (commit efaf68e with the model folder fix),
+the model's block runs took about 17 minutes of wall time with two jobs, and its
+step then failed: the model's oscillator fit did not reach 4.0 GHz in band 4
+anywhere between 0 and 1.5 V, while the loop bench's own fit at the same corner
+put 4.0 GHz inside band 4's tuning window. step_mismatch_pct has therefore not
+been printed yet, and the row stays open until the model's fit and the loop
+bench's fit agree on the band.
 
 5 Results
 =========
