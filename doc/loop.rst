@@ -347,7 +347,7 @@ band and pump code of the loop runs (``step_response``), after the loop runs and
 their figures. A model that fails leaves step_mismatch_pct unprinted, with a note
 giving the reason, and the lock figures stand.
 
-In the first tt run after the merges (commit efaf68e with the model folder fix),
+In the first tt run after the merges (commit b2ecc48),
 the model's block runs took about 17 minutes of wall time with two jobs, and its
 step then failed: the model's oscillator fit did not reach 4.0 GHz in band 4
 anywhere between 0 and 1.5 V, while the loop bench's own fit at the same corner
