@@ -58,14 +58,15 @@ class Log:
 
     def say(self, message):
         minutes = (time.monotonic() - self.start) / 60
-        print(f"loop {self.corner} +{minutes:5.1f} min: {message}", file=sys.stderr, flush=True)
+        with self.lock:
+            sys.stderr.write(f"loop {self.corner} +{minutes:5.1f} min: {message}\n")
+            sys.stderr.flush()
 
     def run(self, label, function):
         self.say(f"{label} started")
         text = function()
         seconds = sim.cpu_seconds(text)
-        with self.lock:
-            self.times.append((label, seconds))
+        self.times.append((label, seconds))
         self.say(f"{label} ended, {seconds:.0f} s CPU")
         return text
 
