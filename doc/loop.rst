@@ -358,8 +358,9 @@ bench's fit agree on the band.
 5 Results
 =========
 
-The table below gives the loop bench's figures at tt, from the schematic. The
-first column is the run at commit f9d4b7f, on the circuit before the pump, divider,
+The tables below give the loop bench's figures at tt, from the schematic.
+
+The first run, at commit f9d4b7f, is on the circuit before the pump, divider,
 model and centre-tap branches were merged. Its ngspice runs all ended and it
 printed every lock figure, but the bench then stopped with an AttributeError
 before the model comparison, because the model branch was merged into the
@@ -379,8 +380,6 @@ module against its old cosim module. signoff therefore judged no row of that run
      - 0
    * - sign_errors (two step runs)
      - 0
-   * - step_mismatch_pct (model against settling run)
-     - not run
    * - band, Kvco, pump code (oscillator fit)
      - 7, 291 MHz/V, 3
    * - lock offset (settling run)
@@ -395,6 +394,35 @@ module against its old cosim module. signoff therefore judged no row of that run
      - 11, -0.634 ns, -586.8 fC
 
 The divider lag before the jump is that of a free-running oscillator with the
-pump off, so it only places the jump. The frequency before the jump is within
-0.03 % of the fitted 4.0 GHz, so the step runs start near lock in frequency. No
-other corner was run with this bench revision.
+pump off, so it only places the jump.
+
+The second run, at commit 7bc9f8e, is on the merged circuit (new filter and pump
+offset, regulated centre tap) with the pump code from the loop-gain rule and the
+divider delay from the divider bench. The table below gives what it had measured
+when these notes were written. The settling figures were computed from that run's
+records with the bench's own functions (``phase.freq_error_ppm``,
+``phase.phase_drift_ps``, ``loop.check_counts``) before the bench had ended.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - tt, 7bc9f8e
+   * - freq_error_ppm (settling run)
+     - 0.913
+   * - phase_drift_ps (settling run)
+     - 0.133
+   * - band, pump code (oscillator fit)
+     - 4, 7
+   * - divider delay (divider delay run)
+     - 320 ps
+   * - lock offset (settling run)
+     - 0.829 ns
+   * - divider cycles counted against the modulator (settling run)
+     - 468, none missed
+   * - VCO frequency before the jump (start run)
+     - 4.0257 GHz (+6,400 ppm)
+
+In this run the whole transistor deck oscillates 0.64 % above the 4.0 GHz that the
+vco bench's fit gives at the preset vtune, so the step runs start well off lock in
+frequency. No other corner was run with this bench revision.
