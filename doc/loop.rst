@@ -297,7 +297,12 @@ fit, the align run and the one step run at fast on a loaded machine.
      - 861
 
 With LANEPLL_JOBS at 2, the bench at tt took 36.5 minutes of wall time after the
-cosim build, on a machine shared with other runs. The step runs are now the
+cosim build, on a machine shared with other runs. On the merged circuit (tt,
+7bc9f8e) the oscillator fit took 336 s of CPU, the divider delay run 47 s, the
+alignment runs 29 to 35 s each, the settling run 488 s and the start run 396 s.
+The loop model's block runs (48 oscillator points, seven pump codes, comparators,
+bias and filter) took about 17 minutes of wall time with two jobs in the run at
+b2ecc48, which adds them to the bench at every corner. The step runs are now the
 longest runs, and with four jobs the settling run and both step runs run side by
 side once the start run has ended.
 
