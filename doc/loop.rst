@@ -403,10 +403,10 @@ pump off, so it only places the jump.
 
 The second run, at commit 7bc9f8e, is on the merged circuit (new filter and pump
 offset, regulated centre tap) with the pump code from the loop-gain rule and the
-divider delay from the divider bench. The table below gives what it had measured
-when these notes were written. The settling figures were computed from that run's
-records with the bench's own functions (``phase.freq_error_ppm``,
-``phase.phase_drift_ps``, ``loop.check_counts``) before the bench had ended.
+divider delay from the divider bench. The bench printed every lock figure below
+after 35 minutes. Its model stage was still running when these notes were
+written, so signoff has not judged this run either, and step_mismatch_pct is not
+known for it.
 
 .. list-table::
    :header-rows: 1
@@ -417,17 +417,31 @@ records with the bench's own functions (``phase.freq_error_ppm``,
      - 0.913
    * - phase_drift_ps (settling run)
      - 0.133
-   * - band, pump code (oscillator fit)
-     - 4, 7
+   * - count_errors (two step runs)
+     - 0
+   * - sign_errors (two step runs)
+     - 0
+   * - band, Kvco, pump code (oscillator fit)
+     - 4, 274 MHz/V, 7
+   * - phase margin, peaking (loop-gain model at that Kvco and code)
+     - 62.6 deg, 1.46 dB
    * - divider delay (divider delay run)
      - 320 ps
    * - lock offset (settling run)
      - 0.829 ns
    * - divider cycles counted against the modulator (settling run)
      - 468, none missed
-   * - VCO frequency before the jump (start run)
-     - 4.0257 GHz (+6,400 ppm)
+   * - VCO frequency and divider lag before the jump (start run)
+     - 4.02575 GHz (+6,437 ppm), 4.571 ns
+   * - divider cycles, start from lock, charge (+0.5 ns step run)
+     - 11, +0.336 ns, +861.0 fC
+   * - divider cycles, start from lock, charge (-0.5 ns step run)
+     - 11, -0.664 ns, -2,751.7 fC
+   * - CPU time of the step runs (+0.5 ns, -0.5 ns)
+     - 1,239 s, 1,255 s
 
 In this run the whole transistor deck oscillates 0.64 % above the 4.0 GHz that the
 vco bench's fit gives at the preset vtune, so the step runs start well off lock in
-frequency. No other corner was run with this bench revision.
+frequency, and the -0.5 ns run's charge is about three times that of the +0.5 ns
+run. Both signs still came out right. No other corner was run with this bench
+revision.
