@@ -106,3 +106,13 @@ after the warning "Duplicate value 1 in cm_irreversible()", both for the modulat
 and counter libraries side by side and for two instances of the modulator library
 alone. One Verilator instance a deck is therefore kept, and the step bound above
 serves instead.
+
+Model step found no lock voltage in the loop's band
+---------------------------------------------------
+
+In the first tt run with the loop model wired in (commit b2ecc48, merged circuit),
+the loop bench's fit chose band 4 for 4.0 GHz, but the model's own oscillator fit
+did not reach 4.0 GHz in band 4 anywhere between 0 and 1.5 V, so the model's step
+run stopped and the bench ended without figures. The bench now runs the model
+after the loop runs and leaves only step_mismatch_pct unprinted when the model
+fails. The disagreement between the two fits is not resolved.
