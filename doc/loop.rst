@@ -403,10 +403,11 @@ pump off, so it only places the jump.
 
 The second run, at commit 7bc9f8e, is on the merged circuit (new filter and pump
 offset, regulated centre tap) with the pump code from the loop-gain rule and the
-divider delay from the divider bench. The bench printed every lock figure below
-after 35 minutes. Its model stage was still running when these notes were
-written, so signoff has not judged this run either, and step_mismatch_pct is not
-known for it.
+divider delay from the divider bench (``make loop``, LANEPLL_JOBS at 2). signoff
+judged all eight lock rows met at tt. The model's step failed as in section 4
+(1,300 s of CPU in its block runs), so model_agreement had no figure and
+``make loop`` ended with exit status 1 on that row alone. The whole bench took
+46 minutes of wall time and 5,212 s of CPU.
 
 .. list-table::
    :header-rows: 1
