@@ -6,55 +6,107 @@ lanepll closed-loop bench
 ==============
 
 The closed loop is judged in two runs at each corner, because the whole transistor
-deck is far too slow to settle in one (section 3). Both runs are made by one command
-bench (``python3 -m lanepll.loop``), which includes the signoff header and the
-corner's netlist of every leaf block.
+deck is far too slow to settle in one (section 3). One command bench
+(``python3 -m lanepll.loop``) makes every run. It runs two plain decks,
+bench/settle.cir and bench/transistor.cir, through ``sim.bench`` with the corner's
+header and cells and a parameter file of the values it has fitted or measured.
+Each deck runs by hand after ``make headers`` with its own defaults, the transistor
+deck once its reference source (reference.sp, an edge train the bench writes into
+the run folder) is in place.
 
-1. The settling run. The reference buffer, bias, phase detector, pump, filter and
-   the two varactors are transistors. The oscillator is an XSPICE d_osc whose
-   tuning curve is fitted at the corner from the VCO bench (band preset, five
-   vtune points of that band), and the divider is a behavioural multi-modulus
-   counter with the modulator in d_cosim (bench/behav_div.sv), retiming its
-   modulus on its own output edge as the transistor divider does. The run starts
-   with the preset vtune that gives 4.0 GHz on the fit, the divider aligned 0.5 ns
-   behind the lock offset (reference leading), and runs 480 reference cycles.
-   The pump code is chosen from the fitted Kvco so that Icp times Kvco stays at
-   200 uA times 250 MHz/V, the 2 MHz design point.
-   It gives freq_error_ppm and phase_drift_ps, both taken from the oscillator's
-   edges against the ideal N f_ref edge train (lanepll/phase.py).
-2. The transistor run. Every block is transistors (spice/lanepll.sp), the modulator
-   runs in d_cosim and drives the retime flops. The oscillator starts from a small
-   initial tank current with band and vtune preset, and runs with the pump off
-   until the divider runs on the modulator's pattern. A burst of nine reference
-   cycles at 2 ns while the oscillator starts takes the modulator through its
-   reset pipeline, so that no reset moduli reach the compared cycles. A short
-   first run finds the divider edges. In the second run, identical up to that
-   point, the reference takes a phase jump that leaves it leading the divider by
-   the nominal lock offset plus 0.5 ns, and the pump is enabled 0.2 ns after the
-   divider edge before it, when the detector is idle. Where the divider led the
-   reference before the jump, one reference edge is placed 0.3 ns ahead of that
-   divider edge so that the detector is idle there too. Ten reference cycles
-   follow. count_errors counts divider cycles whose number of VCO cycles (zero
-   crossings of I minus Ib) differs from 16 + P read on the retime flops just
-   before the cycle starts. sign_errors is 1 when the net pump charge over the ten
-   cycles, taken from the filter's capacitor voltages, does not have the sign of
-   the phase error that the run started from (measured against the settling
-   run's lock offset).
+1. The settling run (bench/settle.cir). The reference buffer, bias, phase
+   detector, pump, filter and the two varactors are transistors. The oscillator is
+   an XSPICE d_osc whose tuning curve is fitted at the corner from the VCO bench
+   (band preset, five vtune points of that band), and the divider is a behavioural
+   multi-modulus counter with the modulator in d_cosim (bench/behav_div.sv),
+   retiming its modulus on its own output edge as the transistor divider does.
+   Short alignment runs of 40 reference cycles place the divider 0.5 ns behind the
+   lock offset (reference leading); the settling run then starts with the preset
+   vtune that gives 4.0 GHz on the fit and runs 480 reference cycles. The pump
+   code is chosen from the fitted Kvco by the loop-gain rule (lanepll/loopgain.py),
+   and the lock offset is the offset current's share of the pump current (10 %)
+   of a reference period. The run gives freq_error_ppm and
+   phase_drift_ps, both taken from the oscillator's edges against the ideal
+   N f_ref edge train (lanepll/phase.py).
+2. The transistor run (bench/transistor.cir). Every block is transistors
+   (spice/lanepll.sp), and the modulator runs in d_cosim and drives the retime
+   flops. The oscillator starts from a small initial tank current with band and
+   vtune preset, and runs with the pump off until the divider runs on the
+   modulator's pattern. A burst of nine reference cycles at 2 ns while the
+   oscillator starts takes the modulator through its reset pipeline. A start run
+   finds the first divider edge after one regular reference cycle. Two step runs,
+   identical up to that edge, then give the reference a phase jump that leaves it
+   leading the divider by the nominal lock offset plus 0.5 ns and minus 0.5 ns,
+   and enable the pump 0.2 ns after that edge, when the detector is idle. Where
+   the divider led the reference before the jump, one reference edge is placed
+   0.3 ns ahead of that divider edge so that the detector is idle there too. Ten
+   reference cycles follow the jump, and each run ends 1 ns after the tenth.
 
-The settling run fails the bench when vtune leaves vlo..vhi from loop closure to
-the end of the run. The band code is a constant of the testbench in both runs.
+The divider cycles are checked in both runs. Every run that uses the behavioural
+divider, alignment runs included, counts the oscillator edges of every divider
+cycle against the modulus that the modulator issued for it (its d_cosim outputs,
+sampled at the divider edge before the cycle) and fails on a miss. In the step
+runs count_errors counts the divider cycles from the edge before the jump whose
+number of VCO cycles (zero crossings of I minus Ib) differs from 16 + P read on
+the retime flops just before the cycle starts, or whose P differs from the
+modulator's output at the falling divider edge where the flops took it (either
+value is accepted where P changed within 0.5 ns of that edge). A step run fails unless at least
+ten divider cycles follow the jump and the last lies within one reference period
+of the end, so a stalled divider can't pass. sign_errors counts the step runs
+whose net pump charge over the ten cycles, taken from the filter's capacitor
+voltages and the filter's capacitors at the corner (read from its netlist and
+the PDK's corner cards by lanepll/loopgain.py), does not have the sign of the phase error that the run started from
+(measured against the settling run's lock offset). Both signs are run, so a pump
+stuck on up or down fails one of them.
+
+Every eprint record is read by ``phase.read_events``, and every wrdata record by
+``phase.read_waveform``; both reject a record or line that was cut short. A run
+fails on any ngspice error and on the d_cosim and XSPICE warnings listed in
+lanepll/sim.py (an event in the past, an impossible delay, a port-count
+mismatch, a library that did not load). The bench rebuilds a d_cosim library that
+is older than its sources before its first run. The settling run fails the bench
+when vtune leaves vlo..vhi from loop closure to the end of the run. The band code
+is a constant of the testbench in both runs.
+
+The behavioural divider's delay is the transistor divider's delay at the corner,
+from the divider bench's delay run (lanepll/div.py), which the loop bench runs
+before the settling run. The settling deck bounds its analog step to two thirds
+of that delay (section 4).
+
+The bench prints the figures in the table below, each from the run named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - freq_error_ppm, phase_drift_ps
+     - settling run
+   * - count_errors, sign_errors
+     - the two step runs of the transistor run
+   * - step_mismatch_pct
+     - loop model against the settling run (not printed yet, section 4)
+
+Its notes give the fitted band, Kvco and pump code, the phase margin and peaking
+of the loop-gain model at that Kvco and code, the settling run's lock offset
+and number of counted cycles, the VCO frequency and divider lag that the start run
+measured before the jump, each step run's cycles, starting error and charge, and
+the CPU time of every run. While ``make loop`` runs, the target follows the
+bench's log, so each run shows as it starts and ends.
 
 2 Bring-up
 ==========
 
-The settling run was first closed with every block as a behavioural stand-in
-(bench/models.sp), and the blocks were then swapped for their transistors one at a
+The settling run was first closed with every block as a behavioural stand-in,
+and the blocks were then swapped for their transistors one at a
 time, keeping the loop locked at each swap. The figures below are from those runs
 at tt on the schematic, with a fixed 250 MHz/V oscillator fit.
 
 Each row below is one settling run at tt (schematic, 540 reference cycles), made
-with the block set shown as transistors and every other block a stand-in, which is
-what ``make bring-up BLOCKS=...`` runs. They were made while the blocks were being
+with the block set shown as transistors and every other block a stand-in. The
+stand-ins and the ``make bring-up`` target that swapped them were removed when
+the settling run became a plain deck, so these rows can't be rerun as they stand.
+They were made while the blocks were being
 designed and were not repeated after the last changes (vbias moved to 0.83 vdd,
 pump enable turned into current steering); the loop bench's own settling run
 (section 1) is the current figure. Times are wall seconds on a shared machine.
@@ -187,27 +239,210 @@ bench ended after 43 minutes. That is under the 60-minute bar but well over the
 30 minutes that the specification aims at; the whole transistor deck's speed is
 the main lever left.
 
-4 Open points
-=============
+CPU time of the loop bench's runs
+---------------------------------
 
-One divider cycle of 28 where the modulator gave 27 (open)
-------------------------------------------------------------
+The transistor run's start run, which re-simulates the whole deck up to the
+divider edge before the jump, was one of the longest runs of the bench. It now
+stops after 35.0 ns of simulated time instead of 46.7 ns. The regular reference
+runs for one cycle before that edge instead of two, and the run stops once one
+divider edge follows that cycle (at most 32 VCO periods later). The first divider
+edge after the jump is predicted from the code on the retime flops and the VCO
+period measured before it, where the earlier run simulated it. The step runs
+start 6.7 ns earlier for the same reason and end 1 ns after the tenth reference
+cycle, so that the tenth divider edge lies inside the run. No simulator tolerance
+was changed, so no figure rests on a looser tolerance. The cut leaves every check
+of the step runs as it was. Both step signs are now run (section 1), which adds
+one step run.
 
-In the settling run at tt of the CI run of this release, the phase error settled
-towards +240 ps, one VCO period, and about 1.3 us into the run fell back to zero
-(doc/plots/lock_tt.png). The divider's cycle counts, read from the eprinted
-oscillator and divider edges, follow the modulator's period-9 pattern for 3 or 4
-periods except one cycle of 28 where the pattern and the modulus code on the
-divider's outputs give 27. A rerun of the same deck to 1.36 us with the codes
-printed repeats it: the modulus retimed at that cycle's start edge was 27 and 28
-oscillator cycles passed before the next divider edge, so the counter missed one
-oscillator edge. A reference falling edge, which clocks the modulator in the same
-d_cosim instance, came 0.7 ps after an oscillator rising edge inside that cycle;
-at N = 26 2/3 such near-coincidences recur every third reference cycle at a fixed
-lock phase, and two others of 0.27 and 0.66 ps earlier in the run did not miss
-an edge. A reproduction with the oscillator, a reference source through the same
-bridge and the divider alone did not bring the two edges closer than 3 ps, and
-missed no edge. The cause is not found. The hit comes before the measured window,
-so the lock figures of that run stand, but the settling run can carry a
-one-period phase hit that the transistor divider would not make. The item is on
-signoff/pending (settle-divider-edge).
+The table below gives the CPU time of each ngspice run at tt. The "before" start
+run is the earlier align run (commit 91868ad, 46.7 ns), run by hand at tt on the
+circuit of that commit with the band, vtune and pump code of the tt fit below
+(band 7, 0.6527 V, code 3). The "after" figures come from the loop bench at tt at
+commit f9d4b7f (circuit before the pump, divider, model and centre-tap merges),
+which printed every lock figure of section 5. The earlier step run and fit were
+not timed at tt; the CI run at bd88c2f gave 3.6, 13.5 and 31 wall minutes for the
+fit, the align run and the one step run at fast on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Simulated
+     - CPU before (s)
+     - CPU after (s)
+   * - oscillator fit (13 VCO runs)
+     - 
+     - not timed
+     - 141
+   * - settling run, alignment (5 runs of 40 cycles)
+     - 267 ns each
+     - not timed
+     - 31 to 34 each, 161 in all
+   * - settling run
+     - 3.2 us
+     - not timed
+     - 590
+   * - transistor run, start
+     - 46.7 ns before, 35.0 ns after
+     - 352
+     - 264
+   * - transistor run, +0.5 ns step
+     - 105 ns
+     - not timed
+     - 944
+   * - transistor run, -0.5 ns step
+     - 105 ns
+     - (not run)
+     - 861
+
+With LANEPLL_JOBS at 2, the bench at tt took 36.5 minutes of wall time after the
+cosim build, on a machine shared with other runs. On the merged circuit (tt,
+7bc9f8e) the oscillator fit took 336 s of CPU, the divider delay run 47 s, the
+alignment runs 29 to 35 s each, the settling run 488 s and the start run 396 s.
+The loop model's block runs (48 oscillator points, seven pump codes, comparators,
+bias and filter) took about 17 minutes of wall time with two jobs in the run at
+b2ecc48, which adds them to the bench at every corner. The step runs are now the
+longest runs, and with four jobs the settling run and both step runs run side by
+side once the start run has ended.
+
+4 Divider edges and open points
+===============================
+
+Lost divider edge in the settling run
+-------------------------------------
+
+In the settling run at tt of the CI run at commit bd88c2f, the phase error settled
+towards +240 ps, one VCO period, and about 1.3 us into the run fell back to zero.
+One divider cycle held 28 oscillator cycles where the modulus retimed at its start
+was 27, so the counter had missed one oscillator edge. The behavioural divider
+then had a d_cosim delay of 1 ps, and a reference falling edge, which clocks the
+modulator in the same instance, came 0.7 ps after an oscillator edge inside that
+cycle.
+
+The cause was confirmed by reading the d_cosim code model of ngspice 45. When the
+co-simulation produces an output more than its delay after the analog time point
+at which its input arrived, the model cuts the analog step to a third of the delay
+after that output and drops every input still queued for the step, while its copy
+of the input levels already holds their new values. The dropped input is never
+passed to the counter. With a 1 ps delay, any output in a step longer than 1 ps
+could drop an oscillator edge queued behind it. The failing run was not repeated
+with the old deck.
+
+Splitting the modulator and the counter into two d_cosim instances was tried
+first and crashed ngspice (two Verilator libraries in one process, "Loop
+failures"). The divider's delay was raised from 1 ps to 150 ps, and it now
+comes from the divider bench at the corner. bench/settle.cir bounds the analog
+step to two thirds of that delay, so every output leaves within the delay and no
+input is dropped. The tt run at f9d4b7f (150 ps, section 5) counted 468 divider
+cycles with no miss. Every run with the behavioural divider counts each divider cycle against
+the modulus that the modulator issued and fails on a miss (section 1).
+
+Model agreement
+---------------
+
+The row model_agreement takes the largest difference, in percent of the step, of
+the normalised VCO phase-error responses of the loop model and of the settling run
+to the same 0.5 ns step. Each response is the mean phase error in every reference
+cycle after loop closure, less its mean over the last quarter of the cycles and
+divided by its value in the first cycle (``loop.normalised_response`` and
+``loop.mismatch_pct``, with their tests). The bench makes the model's block runs
+again at the corner (lanepll/model.py, ``corner_params``) and runs its step at the
+band and pump code of the loop runs (``step_response``), after the loop runs and
+their figures. A model that fails leaves step_mismatch_pct unprinted, with a note
+giving the reason, and the lock figures stand.
+
+In the first tt run after the merges (commit b2ecc48),
+the model's block runs took about 17 minutes of wall time with two jobs, and its
+step then failed: the model's oscillator fit did not reach 4.0 GHz in band 4
+anywhere between 0 and 1.5 V, while the loop bench's own fit at the same corner
+put 4.0 GHz inside band 4's tuning window. step_mismatch_pct has therefore not
+been printed yet, and the row stays open until the model's fit and the loop
+bench's fit agree on the band.
+
+5 Results
+=========
+
+The tables below give the loop bench's figures at tt, from the schematic.
+
+The first run, at commit f9d4b7f, is on the circuit before the pump, divider,
+model and centre-tap branches were merged. Its ngspice runs all ended and it
+printed every lock figure, but the bench then stopped with an AttributeError
+before the model comparison, because the model branch was merged into the
+working tree while the run was going and the running bench imported the new model
+module against its old cosim module. signoff therefore judged no row of that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - tt, f9d4b7f
+   * - freq_error_ppm (settling run)
+     - 0.680
+   * - phase_drift_ps (settling run)
+     - 0.043
+   * - count_errors (two step runs)
+     - 0
+   * - sign_errors (two step runs)
+     - 0
+   * - band, Kvco, pump code (oscillator fit)
+     - 7, 291 MHz/V, 3
+   * - lock offset (settling run)
+     - 1.025 ns
+   * - divider cycles counted against the modulator (settling run)
+     - 468, none missed
+   * - VCO frequency and divider lag before the jump (start run)
+     - 4.00099 GHz (+249 ppm), 4.673 ns
+   * - divider cycles, start from lock, charge (+0.5 ns step run)
+     - 11, +0.366 ns, +670.8 fC
+   * - divider cycles, start from lock, charge (-0.5 ns step run)
+     - 11, -0.634 ns, -586.8 fC
+
+The divider lag before the jump is that of a free-running oscillator with the
+pump off, so it only places the jump.
+
+The second run, at commit 7bc9f8e, is on the merged circuit (new filter and pump
+offset, regulated centre tap) with the pump code from the loop-gain rule and the
+divider delay from the divider bench (``make loop``, LANEPLL_JOBS at 2). signoff
+judged all eight lock rows met at tt. The model's step failed as in section 4
+(1,300 s of CPU in its block runs), so model_agreement had no figure and
+``make loop`` ended with exit status 1 on that row alone. The whole bench took
+46 minutes of wall time and 5,212 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - tt, 7bc9f8e
+   * - freq_error_ppm (settling run)
+     - 0.913
+   * - phase_drift_ps (settling run)
+     - 0.133
+   * - count_errors (two step runs)
+     - 0
+   * - sign_errors (two step runs)
+     - 0
+   * - band, Kvco, pump code (oscillator fit)
+     - 4, 274 MHz/V, 7
+   * - phase margin, peaking (loop-gain model at that Kvco and code)
+     - 62.6 deg, 1.46 dB
+   * - divider delay (divider delay run)
+     - 320 ps
+   * - lock offset (settling run)
+     - 0.829 ns
+   * - divider cycles counted against the modulator (settling run)
+     - 468, none missed
+   * - VCO frequency and divider lag before the jump (start run)
+     - 4.02575 GHz (+6,437 ppm), 4.571 ns
+   * - divider cycles, start from lock, charge (+0.5 ns step run)
+     - 11, +0.336 ns, +861.0 fC
+   * - divider cycles, start from lock, charge (-0.5 ns step run)
+     - 11, -0.664 ns, -2,751.7 fC
+   * - CPU time of the step runs (+0.5 ns, -0.5 ns)
+     - 1,239 s, 1,255 s
+
+In this run the whole transistor deck oscillates 0.64 % above the 4.0 GHz that the
+vco bench's fit gives at the preset vtune, so the step runs start well off lock in
+frequency, and the -0.5 ns run's charge is about three times that of the +0.5 ns
+run. Both signs still came out right. No other corner was run with this bench
+revision.

@@ -25,8 +25,12 @@ HAND_CELLS = "../build/headers/cells.sp"
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|"
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname|"
-                   r"Cannot open shared library", re.M)
+                   r"Cannot open shared library|"
+                   r"event is in the past|impossible delay|XSPICE time is behind|"
+                   r"mismatched XSPICE/co-simulator|failed to load simulation binary|no entry function|"
+                   r"Event queue overflow|some error occured|interrupted due to error", re.M)
 MEASURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)", re.M)
+CPU_LINE = "ngspice cpu seconds"
 FAILED = re.compile(r"^\s*(?:Error: measure\s+(\S+)|\.?meas\w*\s+\w+\s+(\S+).*failed!)", re.M | re.I)
 
 
@@ -44,9 +48,12 @@ def entry(main):
 
 
 def corner():
-    """Corner name, supply and temperature that signoff passes down (tt by hand)."""
-    return (os.environ.get("SIGNOFF_CORNER", "tt"), float(os.environ.get("SIGNOFF_VDD", 1.2)),
-            float(os.environ.get("SIGNOFF_TEMP", 27)))
+    """Corner name, supply and temperature that signoff passes down (tt, or SIGNOFF_CORNER, by hand)."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt")
+    if "SIGNOFF_VDD" in os.environ:
+        return name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    entry = corners()[name]
+    return name, float(entry["vdd"]), float(entry["temp"])
 
 
 def inputs():
@@ -98,16 +105,26 @@ def bench(deck, folder, params=None, header=None, cells=None, name=None):
 def execute(folder, name, files):
     log = Path(folder) / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", *files], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", *files], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace")
     path = Path(folder) / files[0]
-    if done.returncode != 0:
-        raise SimError(f"ngspice exited {done.returncode} on {path}")
+    if process.returncode != 0:
+        raise SimError(f"ngspice exited {process.returncode} on {path}")
     if bad := ERROR.search(text):
         raise SimError(f"{path}: {bad.group(0).strip()}")
     if failed := FAILED.search(text):
         raise SimError(f"{path}: measure {failed.group(1) or failed.group(2)} failed")
-    return text
+    return text + f"\n{CPU_LINE} {usage.ru_utime + usage.ru_stime:.2f}\n"
+
+
+def cpu_seconds(text):
+    """CPU time of the ngspice run whose log execute returned."""
+    found = re.search(rf"^{CPU_LINE} (\S+)$", text, re.M)
+    if not found:
+        raise SimError("no CPU time in the run's text")
+    return float(found.group(1))
 
 
 def parallel(task, jobs):
@@ -200,6 +217,14 @@ def hand_headers(folder, corner="tt"):
                                      + "\n".join(f'.include "{ROOT / "spice" / name}.sp"' for name in cells)
                                      + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')
     (folder / ".spiceinit").write_text("\n".join(init_lines(corners()[corner]["temp"])) + "\n")
+
+    # A command bench run by hand takes these as its header and netlist
+    (folder / "corner.spice").write_text(f"* header at {corner}, written by make headers\n"
+                                         + "\n".join(model_lines(corner))
+                                         + f"\n.option seed=1\n.temp {corners()[corner]['temp']}\n")
+    (folder / "leaf.sp").write_text("* leaf blocks, written by make headers\n"
+                                    + "\n".join(f'.include "{ROOT / "spice" / name}.sp"' for name in leaf_cells())
+                                    + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')
     return folder
 
 
