@@ -90,7 +90,11 @@ bn    n 0 v = 16 + v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3)
 * ----------------------------------------------------------------------------
 alogic [dref ddiv drst dhi dlo] [dcal dlol dlock dpreset dpump dbias di2 di1 di0
 + db3 db2 db1 db0 dp3 dp2 dp1 dp0] logic_top
-.model logic_top d_cosim(simulation="./logic.so" delay=1e-9)
+* The output delay is above the largest time step (tmax), since d_cosim cuts
+* the step to a third of its delay when an output changes after the solver
+* has run past the input, and an input edge in that gap may be lost. The
+* modulus still settles 0.33 ns before the compared reference edge.
+.model logic_top d_cosim(simulation="./logic.so" delay=3e-9)
 aband [db0 db1 db2 db3] [vb0 vb1 vb2 vb3] unit_out
 acode [di0 di1 di2 dpump dpreset] [ic0 ic1 ic2 pen pre] unit_out
 

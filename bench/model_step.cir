@@ -90,7 +90,8 @@ bn    n 0 v = 16 + v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3)
 * Modulator, fixed band and pump code
 * ----------------------------------------------------------------------------
 alogic [dref drst] [dp3 dp2 dp1 dp0] modulator
-.model modulator d_cosim(simulation="./logic.so" delay=1e-9)
+* Output delay above the largest time step, as in model.cir
+.model modulator d_cosim(simulation="./logic.so" delay=3e-9)
 vb0   vb0 0 {band - 2*floor(band/2)}
 vb1   vb1 0 {floor(band/2) - 2*floor(band/4)}
 vb2   vb2 0 {floor(band/4) - 2*floor(band/8)}

@@ -481,6 +481,8 @@ def model_params(fit, window, filt, currents, shape_points, shape, offsets, temp
     params["pol_hi"] = str(offsets["hi"][2])
     params["pol_lo"] = str(offsets["lo"][2])
     params["v_start"] = params["vmid"]
+    params["tper"] = f"{T_REF:.12g}"
+    params["ref_start"] = f"{REF_START:.12g}"
     return params
 
 
@@ -657,6 +659,12 @@ def main():
     header, netlist = sim.inputs()
     corner, vdd, corner_temp = sim.corner()
     folder = sim.workdir("model")
+
+    # The logic libraries first, so that a missing logic top fails the bench
+    # before the block runs.
+    for name in RATIOS:
+        logic_library(name)
+    compile_oscillator()
     blocks, params = corner_params(header, netlist, folder, vdd, corner_temp)
     cells = blocks["cells"]
     block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
