@@ -461,7 +461,7 @@ def logic_library(name, folder=LOGIC_RTL, output=COSIM):
         raise ModelError(str(failure)) from None
 
 
-def model_params(fit, window, filt, currents, shape_points, shape, offsets, temps=None):
+def model_params(fit, window, filt, currents, shape_points, shape, offsets):
     """Parameters of bench/model.cir."""
     params = {name: f"{value:.10g}" for name, value in fit.items()}
     params.update({name: f"{value:.6g}" for name, value in filt.items()})
@@ -493,7 +493,6 @@ def run_model(name, folder, params, header, cells):
         path = folder / link
         path.unlink(missing_ok=True)
         path.symlink_to(target)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     text = sim.bench("model", folder, params, header=header, cells=cells)
     if bad := COSIM_FAILURE.search(text):
         raise ModelError(f"{folder}: d_cosim reported '{bad.group(0)}'")
@@ -714,7 +713,8 @@ def main():
         else:
             text += f"lock {run['lock_us']:.2f} us"
             worst_lock = run["lock_us"] if worst_lock is None else max(worst_lock, run["lock_us"])
-        text += f", band {run['band']}, pump code {code}, cal_fail {run['cal_fail']}"
+        text += f", band {run['band']}{' (end code)' if run['band'] in (0, 15) else ''}, pump code {code}, "
+        text += f"cal_fail {run['cal_fail']}"
         if "freq_ppm" in run:
             text += f", mean frequency {run['freq_ppm']:+.2f} ppm"
         print(text + f" (CPU {run['cpu']:.0f} s)")

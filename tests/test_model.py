@@ -331,3 +331,29 @@ def test_comparator_polarity_both_ways():
         model.comparator_polarity(0.6, 1.19, 1.2)
     with pytest.raises(model.ModelError):
         model.comparator_polarity(0.01, 0.02, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Block run inputs
+# ----------------------------------------------------------------------------
+def test_header_at_replaces_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib models.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    hot = model.header_at(header, 125.0, tmp_path)
+    assert ".temp 125\n" in hot.read_text()
+    assert ".temp 27" not in hot.read_text()
+    header.write_text(".lib models.lib mos_tt\n.param vdd=1.2\n")
+    with pytest.raises(model.ModelError):
+        model.header_at(header, 125.0, tmp_path)
+
+
+def test_pump_figures_need_the_shape_code():
+    voltage, up, down, idle = pump_sweep(200e-6, 200e-6, 20e-6)
+    runs = {code: (voltage, numpy.column_stack([up * code / 4, down * code / 4, idle])) for code in range(1, 8)}
+    window = {"vlo": 0.42, "vmid": 0.6, "vhi": 0.78}
+    currents, points, shape = model.pump_figures(runs, window, 1.2)
+    assert currents[2][0] == pytest.approx(100e-6 + 10e-6, rel=1e-6)
+    assert len(points) == len(shape[0]) == 5
+    del runs[model.SHAPE_CODE]
+    with pytest.raises(model.ModelError):
+        model.pump_figures(runs, window, 1.2)
