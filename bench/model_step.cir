@@ -135,8 +135,11 @@ bpre3 vtune 0 i = v(pre) * (v(vtune) - {vmid}) / {rsw}
 
 .ic v(x)={x_start} v(vcp)={v_start} v(c1)={v_start} v(vtune)={v_start}
 
-.tran 1n {tstop} 0 {tmax} uic
-.option method=trap
+* Only vtune is kept, at the print step: a 2 ms run holds some 30 million
+* time points, and every vector kept at each of them ran ngspice out of memory.
+.tran 10n {tstop} 0 {tmax} uic
+.option method=trap interp
+.save v(vtune)
 
 .control
 set num_threads=1
