@@ -48,3 +48,12 @@ its default. A small deck confirmed it: the same card with a space before the
 bracket, or with any other parameter first, takes every value. The model cards of
 the OSDI block now have the space. The open-loop check had passed, because its
 fixed frequency of 4 GHz is exactly the default.
+
+The 2 ms ramps ran ngspice out of memory
+----------------------------------------
+
+The first bench run at tt with 2 ms ramps lost two ramp runs after 8 minutes: the
+kernel stopped ngspice at 15.7 GB, since it kept every node vector at each of the
+ramp's 30 million time points. The decks now keep vtune alone, interpolated at a
+10 ns print step; every figure comes from the event records (eprint). A 200 us
+run then peaked at 94 MB.
