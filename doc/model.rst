@@ -162,12 +162,75 @@ its settling run.
 =========
 
 The model bench has not yet been run with the project's logic, because the logic
-top (rtl/lanepll_logic_cosim.sv) is not in the repository yet; until it is, the
-bench fails with "no logic top" and its rows stay open. The runs below were made
-with a stand-in logic of the same ports, kept outside the repository, which runs
-the bias wait, the band search, the modulator, a lock detector and a tracker after
-the rules of the architecture's logic section. They show that the model runs and
-what it costs, not the figures of the product's logic.
+top (rtl/lanepll_logic_cosim.sv) is not in the repository yet. Until it is, the
+bench stops with "no logic top" before its block runs, and its rows stay open.
+The runs below were made with a stand-in logic of the same ports, kept outside the
+repository, which runs the bias wait, the band search, the modulator, a lock
+detector and a tracker after the rules of the architecture's logic section, with
+pump code 4 in every band. They show that the model runs, what its block figures
+are and what it costs. Their lock time, flags and slips are those of the
+stand-in, not of the product's logic.
+
+The figures of the model bench runs are given below (model, schematic blocks,
+``signoff sim signoff/lanepll.toml model`` at the commit named, two ngspice
+processes at once on a shared machine, stand-in logic).
+
+=========================  ==========================  ==========================
+Figure                     tt (2a748ec)                slow (09fb764)
+=========================  ==========================  ==========================
+lock_time_us               21.27                       not printed (see below)
+ramp_lol_flags             15 (stand-in, see below)    not printed
+ramp_slips                 0                           not printed
+Bench CPU (user + system)  2287 s + 64 s               2235 s + 62 s
+Bench wall time            26 min 45 s                 23 min 39 s
+Largest ngspice memory     0.93 GB                     not recorded
+=========================  ==========================  ==========================
+
+At slow the bench failed its own open-loop check and printed no figure: over 9555
+divider cycles of 9 moduli the worst cycle was 0.036 cycle off its modulus, within
+the 0.05 allowed, but the record drifted by −1.90 ppm against the 1 ppm allowed
+(model failure notes). Its runs had ended by then. Read from their event records
+(not bench figures), the cold starts locked 20.84, 20.84 and 21.27 us after reset release at
+N = 26.0, 26 2/3 and 27.33 in bands 8, 6 and 5 (none at an end code), and each
+2 ms ramp took 564 to 568 s of CPU.
+
+At tt each 2 ms ramp took 702 s of CPU (about 94 time points a reference cycle)
+and each 50 us cold start 14 to 18 s; the block runs took about 9 minutes of the
+wall time, most of it the 48 QVCO runs. The flags are the stand-in's own: it
+compares the difference of two 16-bit divider counts with 64 in 32-bit arithmetic,
+so the count window that spans the counter's wrap (every 65536 divider cycles,
+437 us) reads unequal, which gives a flag and a relock about every 437 us of each
+ramp. A fix of the stand-in's gray code before the slow run did not reach this
+fault, so the slow ramps carry the same flags. The bench
+misses the aim of 10 minutes a corner on two cores by a factor of about 2.7;
+section 6 says where the time goes.
+
+The block figures are listed below. Those at tt come from a development run of the
+same block decks on the day of the tt run (05:38 to 05:45), since the bench's own
+notes of the tt run were overwritten by the slow run; those at slow were read from
+the slow run's block records.
+
+======================================  ===============================  ===============================
+Figure                                  tt                               slow
+======================================  ===============================  ===============================
+vlo, vmid, vhi                          0.4200, 0.6000, 0.7800 V         0.3988, 0.5697, 0.7406 V
+R1, C1, C2                              7.013 kohm, 80.06 pF, 2.017 pF   7.865 kohm, 88.09 pF, 2.217 pF
+R3, C3 with both varactors              9.987 kohm, 2.702 pF             11.196 kohm, 2.792 pF
+Comparator offset (hi, lo)              +0.25 mV, +0.25 mV               +0.35 mV, +0.25 mV
+Comparator decision delay (hi, lo)      0.76 ns, 1.66 ns                 1.18 ns, 2.55 ns
+Pump code 4: up, down, offset           202.1, 201.6, 19.95 uA           248.3, 248.8, 24.64 uA
+Pump mismatch, codes 1 to 7             −1.32 % to +0.29 %               −4.01 % to +0.49 %
+Oscillator fit, worst error             7.07 MHz (48 QVCO runs)          16.2 MHz (48 QVCO runs)
+Kvco at vmid, bands 0, 5, 10, 15        from the fit                     554, 415, 326, 263 MHz/V
+======================================  ===============================  ===============================
+
+The comparator offsets include the ramp's lag behind its 20 ns input filters
+(about 0.1 mV). The tt loop figures of the same development run, at pump code 4,
+were a phase margin of 42.9 to 45.2 degrees, peaking of 2.36 to 2.75 dB, a
+bandwidth of 1.94 to 2.14 MHz, an open-loop worst count error of 0.032 cycle and a
+drift of −0.40 ppm over 9505 cycles, and a closed-loop mean frequency of +0.73 to
++0.99 ppm.
+
 
 6 Limits of the model
 =====================
@@ -180,3 +243,9 @@ what it costs, not the figures of the product's logic.
 - Divider and retime delays are not modelled; they add a constant to the detector
   error, which the loop takes up.
 - The comparators' offsets are systematic only (no mismatch samples).
+- The bench's CPU time is spent mostly in the ramps, at about 94 time points a
+  reference cycle: ngspice restarts its step after every event (reference corners,
+  detector and pump edges, the divider's one-shot and its triangle, the logic's
+  outputs). A reference made of digital gates (a NAND fed back through half a
+  period) took a third of the time points away in a trial, but its phase was not
+  yet where the deck asked for it, so it is not in the deck.

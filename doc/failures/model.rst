@@ -57,3 +57,15 @@ kernel stopped ngspice at 15.7 GB, since it kept every node vector at each of th
 ramp's 30 million time points. The decks now keep vtune alone, interpolated at a
 10 ns print step; every figure comes from the event records (eprint). A 200 us
 run then peaked at 94 MB.
+
+Open-loop drift of −1.9 ppm at slow
+-----------------------------------
+
+The bench run at slow (stand-in logic) stopped at its open-loop check: the worst
+divider cycle was 0.036 cycle off its modulus, inside the 0.05 allowed, but the
+9555 cycles of the 60 us record held 1.9 ppm fewer VCO cycles than the moduli
+issued, against the 1 ppm allowed; at tt the same check gave −0.40 ppm. The
+drift comes from the few cycles (about one in 300) in which another event's time
+point falls inside the injection triangle, so that the next step crosses one of its
+corners. It is open: the check keeps its 1 ppm, and the slow corner prints no model
+figure until the triangle's corners are placed in those cycles too.
