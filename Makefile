@@ -7,7 +7,7 @@ export PDK     = ihp-sg13g2
 # ngspice runs at once within one bench corner (signoff runs the corners side by side)
 export LANEPLL_JOBS ?= 4
 
-.PHONY: setup cosim tables headers deck loop vco startup model model-osdi unit signoff test svaricap slice settle-transistors bring-up plots
+.PHONY: setup cosim tables headers deck loop vco startup model model-osdi logic unit signoff test svaricap slice settle-transistors bring-up plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -55,6 +55,9 @@ model-osdi: build/model/vco_phase.osdi
 build/model/vco_phase.osdi: bench/vco_phase.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+logic: setup
+	signoff sim signoff/lanepll.toml logic --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off
