@@ -151,6 +151,15 @@ margin, bandwidth and closed-loop peaking of the linear loop at each cold start'
 band and code (from the fitted Kvco at vmid, the measured filter and the mean of
 the measured up and down currents), and the CPU time of each run.
 
+The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
+wires the window comparator's input pair to the wrong filter nodes. The
+comparator run then measures an inverted output, the model takes that polarity,
+and the logic never sees vtune inside its window, so no cold start reaches the
+lock flag and lock_time_us is not printed (row cold_start). On a scratch copy at
+tt, with the fits of the tt development run, the cold start at N = 26 2/3 did not
+lock within 50 us with the stand-in logic (band 15) nor with the project's logic
+(band 7, no cal_fail).
+
 ``lanepll.model.step_response`` runs bench/model_step.cir, the same loop with the
 modulator alone (loop_logic, N = 26 2/3) and a fixed band and pump code, from
 lock: vtune starts where the fit gives 4.0 GHz, the loop settles for 3 us, and the
