@@ -7,9 +7,10 @@ divider chain from divbuf to fdiv, two modulus switches
 
 * ---------------------------------------------------------------- conditions
 * The source stands in for one tank: swing and common mode come from the
-* QVCO run at the corner, and each side has its 50 ohm.
+* QVCO run at the corner (the defaults are those of tt), and each side has
+* its 50 ohm.
 .param fin    = 4.4e9
-.param swing  = 1.0
+.param swing  = 1.35
 .param common = {vdd}
 .param first  = 16
 .param second = 31

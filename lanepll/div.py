@@ -177,7 +177,8 @@ def delay_run(header, cells, folder, fin=NOMINAL, tank=None):
 
 
 def delay(header, cells, folder):
-    """Mean delay in seconds from the input edge to the fdiv edge it makes, dividing by 16 at 4 GHz."""
+    """Mean delay in seconds from the input edge to the fdiv edge it makes, dividing by 16 at
+    4 GHz from the deck's default source; cells as written by blocks()."""
     return delay_run(header, cells, folder)[0]
 
 

@@ -9,7 +9,7 @@
 * 1.2 V, so the clock is AC coupled and rebiased at vck (about 0.8 V).
 xcin1  inp    ckp    cap_cmim w=13u l=13u                    $ 250 fF against 40 fF of clock gates
 xcin2  inn    ckn    cap_cmim w=13u l=13u
-xrck1  vck    ckp    vss rppd w=0.5u l=40u                   $ 40 kohm, RC far above the period
+xrck1  vck    ckp    vss rppd w=0.5u l=40u                   $ 21 kohm, RC far above the period
 xrck2  vck    ckn    vss rppd w=0.5u l=40u
 xrbk   vdd    vck    vss rppd w=1u   l=30u                   $ 60 uA into the bias diode
 xmbk   vck    vck    vss vss sg13_lv_nmos w=0.6u l=0.13u     $ leaves 0.25 V on the tails

@@ -69,3 +69,50 @@ Ratio measure out of interval
 The first bench run printed ratio31 as failed, because the last measured edge
 fell after the end of the run. The stop time now leaves three and a half
 periods of the divide-by-31 cycle after the measurement starts.
+
+Ratio 31 counted as 35 at slow and 5.0 GHz
+------------------------------------------
+
+The first runs of the div bench at slow divided by 16 up to at least 5.2 GHz but
+counted 35 or 33 input periods for a modulus of 31 from 5.0 GHz on. The stage
+trace (input 135 ps, converter 150 ps, first TSPC cell 92 ps) puts the first
+cell's modulus loop at about 376 ps, close to two input periods, and the
+waveforms showed a swallow signal in the CML cell that barely crossed zero and,
+in other runs, a second swallow in the same fdiv window. The attempts to shorten
+the loop are listed in "lanepll divider", section 5. None reached 5.0 GHz at slow,
+so the cell was left as it was.
+
+Modulus moved to the last latch gave a weak swallow pulse
+---------------------------------------------------------
+
+Moving modin from latch 3 to latch 4 (and p the other way) gains half an input
+period in principle. With the 4 um modin switch against the 2 um override, the
+swallow output of latch 4 rose to only +0.05 V differential, against -0.45 V when
+off, because the override keeps part of the tail. A 16 um switch gave a full
+pulse, but the fdiv window then took a second sample and the cell swallowed
+twice.
+
+Converter timing moved after each swallow
+-----------------------------------------
+
+The converter's feedback resistor, seen from its input, is divided by the
+inverter's gain, so its input coupling settles in about 0.75 ns. The duty cycle
+of the divide-by-3 cycle shifted its bias, and the ck1 edges after a swallow
+moved by up to half an input period at slow, shortening one ck1 pulse below what
+the TSPC cell could take. A 600 fF coupling capacitor and 60 kohm feedback
+removed the shift in a trial, but the count stayed wrong (33 for 31).
+
+Lower latch loads stopped the divider
+-------------------------------------
+
+A trial with the CML latch loads cut from 1.5 to 1.2 kohm and half-width
+devices gave no fdiv edge at all at slow, and a converter with skewed inverters
+(strong pull-up in the first stage, strong pull-down in the driver) stalled the
+chain as well. Neither was kept.
+
+Repeated time points in the bench record
+----------------------------------------
+
+The first reading of div.dat failed on time that did not increase: ngspice
+writes the time point of a source breakpoint twice. The bench now keeps the
+first of two equal time points and still fails on time that runs backwards.
