@@ -91,17 +91,20 @@ def wrong_cycles(input_edges, div_edges, switches, stop):
     """
     input_edges = numpy.asarray(input_edges, dtype=float)
     div_edges = numpy.asarray(div_edges, dtype=float)
+    if input_edges.size < 2:
+        raise DividerError(f"{input_edges.size} input edges")
+
+    # A divider edge after the last input edge closes a cycle whose count is open.
     failed = []
     ends = [time for time, _ in switches[1:]] + [stop]
     for (start, modulus), end in zip(switches, ends):
-        inside = div_edges[(div_edges > start) & (div_edges < end)]
+        end = min(end, input_edges[-1])
+        inside = div_edges[(div_edges > max(start, input_edges[0])) & (div_edges < end)]
         edges = inside[SETTLE_CYCLES:]
         if edges.size < CHECKED_CYCLES + 1:
             failed.append((start, modulus, []))
             continue
         counts = numpy.diff(numpy.searchsorted(input_edges, edges, side="left"))
-        if edges[0] < input_edges[0] or edges[-1] > input_edges[-1]:
-            raise DividerError(f"input edges do not cover the divider cycles after {start:.4g} s")
         if numpy.any(counts != modulus):
             failed.append((start, modulus, counts.tolist()))
     return failed

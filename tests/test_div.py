@@ -82,6 +82,13 @@ def test_whole_segment_at_the_old_modulus_is_caught():
     assert [modulus for _, modulus, _ in failed] == [31]
 
 
+def test_divider_edge_after_the_last_input_edge_is_left_out():
+    div_edges = driven_edges(good_moduli()) / FIN
+    inputs = input_edges()
+    inputs = inputs[inputs < div_edges[-1] - 0.5 / FIN]
+    assert div.wrong_cycles(inputs, div_edges, SWITCHES, STOP) == []
+
+
 def test_stalled_divider_fails():
     div_edges = driven_edges(good_moduli())[:6] / FIN
     failed = div.wrong_cycles(input_edges(), div_edges, SWITCHES, STOP)
