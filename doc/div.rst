@@ -49,8 +49,8 @@ The speed of the chain is set by the first cell's modulus loop, not by the
 toggle rate of its latches. After the CML output changes, modin must reach the
 cell through the converter and the first TSPC cell, and it must both arrive and
 leave within about two input periods, or the cell swallows a period too often.
-Every failure of the ratio at high frequency seen so far was a count of 31 + 2
-or 31 + 4 while 16 still divided correctly.
+Every failure of the ratio at high frequency seen so far was a count of 33 to 39
+for a modulus of 31, while 16 still divided correctly.
 
 The loop was traced at slow and 5.0 GHz (hand runs of bench/div.cir on the
 schematic) stage by stage, from the rising input crossing to the CML output
@@ -135,7 +135,64 @@ seconds.
 4 Results
 =========
 
-RESULTS
+The figures below are from ``signoff sim signoff/lanepll.toml div`` at each
+corner on 2026-12-22, on the schematic, with the cells of commit 6a6156c (tt) and
+dbb3fe4 (slow, fast), which differ only in the bench's handling of a divider edge
+after the last input edge. The CPU time is the sum over the bench's ngspice runs
+(user time of the signoff process), on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - vhi (V), from the bias block
+     - 0.7612
+     - 0.7208
+     - 0.8017
+   * - Tank swing (V p-p) and common mode (V)
+     - 1.351, 1.193
+     - 1.049, 1.133
+     - 1.726, 1.255
+   * - f_vco_max, band 0 at vhi + 50 mV (GHz)
+     - 4.5221
+     - 4.5533
+     - 4.4394
+   * - f_divider_max, highest that divides (GHz)
+     - 5.5255
+     - 4.4537
+     - 5.5909
+   * - Lowest that fails (GHz)
+     - 5.5679
+     - 4.4964
+     - 5.6325
+   * - margin_pct (at least 10)
+     - 22.19
+     - -2.19
+     - 25.94
+   * - Delay, input to fdiv at 4.0 GHz (ps)
+     - 319.4
+     - 373.9
+     - 272.6
+   * - mmd power at 4.0 GHz (mW)
+     - 2.43
+     - 2.23
+     - 2.76
+   * - CPU time (s), nine ngspice runs
+     - 1193
+     - 1001
+     - 1045
+   * - Wall time (min)
+     - 25.6
+     - 19.7
+     - 20.6
+
+At slow the chain fails below the top of the QVCO's range, so a band search at
+P = 15 near band 0's top would miscount there as well. The first failure note
+for this cell gave 4.6 GHz at slow with a smaller source. With the slow tank's
+own swing the chain fails from 4.50 GHz.
 
 5 Attempts at the margin
 ========================
@@ -207,4 +264,23 @@ inverters) are in the divider failure notes.
 6 Open points
 =============
 
-OPEN
+The divider_speed row is not met at slow, and it stays on the pending list
+with its figure of -2.19 % (section 4) after the attempts of section 5. The QVCO cannot
+make up the difference alone. To give 10 % at slow, band 0 at vhi + 50 mV would
+have to stay under 4.4537 / 1.1 = 4.05 GHz at slow, which is below the 4.1 GHz
+that the range_high row asks at vhi.
+
+The change most likely to reach the margin is a second CML cell ahead of the
+converter, so that the first cell's modulus loop holds only CML latches and the
+converter and TSPC delay fall in a loop that runs at half the input frequency.
+Attempt 8 fed the first cell's modin straight from the second cell's CML modout,
+whose low level (vdd - 0.45 V) does not turn the modin switch off, and the chain
+did not divide. That modin needs a level shifter or a differential input pair.
+A second cell adds about 1.5 mA, which keeps the divider near 4.5 mW at tt,
+inside its 6 mW budget.
+
+The planted fault (tests/faults/div_converter_tenth.patch) is judged on a row
+that must pass first, so it cannot be counted while the row fails at slow.
+
+A corner takes about 20 CPU minutes, twice the 10 minutes that the plan gives a
+bench. Nine runs of the deck make up nearly all of it.
