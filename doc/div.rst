@@ -279,8 +279,16 @@ did not divide. That modin needs a level shifter or a differential input pair.
 A second cell adds about 1.5 mA, which keeps the divider near 4.5 mW at tt,
 inside its 6 mW budget.
 
-The planted fault (tests/faults/div_converter_tenth.patch) is judged on a row
-that must pass first, so it cannot be counted while the row fails at slow.
+The planted fault (tests/faults/div_converter_tenth.patch) draws the converter's
+driver at a tenth of its width. On a patched copy at tt, one run of the deck at
+4.9744 GHz (1.1 f_vco_max, the tt tank's levels) counted 24 to 41 input periods
+for moduli of 16 and 31, where the clean chain divides correctly at the same
+frequency (tt row of section 4), so the faulted chain's margin at tt is under
+10 %. A fault is judged on a row that must pass first, so it cannot be counted
+while the row fails at slow.
+
+The deck also runs by hand: ``make deck BENCH=div`` at tt took 163 s of CPU
+(4.4 GHz, 2.05 mA in the mmd).
 
 A corner takes about 20 CPU minutes, twice the 10 minutes that the plan gives a
 bench. Nine runs of the deck make up nearly all of it.
