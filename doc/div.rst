@@ -283,9 +283,11 @@ The planted fault (tests/faults/div_converter_tenth.patch) draws the converter's
 driver at a tenth of its width. On a patched copy at tt, one run of the deck at
 4.9744 GHz (1.1 f_vco_max, the tt tank's levels) counted 24 to 41 input periods
 for moduli of 16 and 31, where the clean chain divides correctly at the same
-frequency (tt row of section 4), so the faulted chain's margin at tt is under
-10 %. A fault is judged on a row that must pass first, so it cannot be counted
-while the row fails at slow.
+frequency (tt row of section 4). The whole div bench on the patched copy at tt
+then gave margin_pct = -15.31 (f_divider_max 3.8297 GHz, failing at 3.8721 GHz,
+delay 375.8 ps, 963 s of CPU), against 22.19 on the clean cells. A fault is
+judged on a row that must pass first, so it cannot be counted while the row
+fails at slow.
 
 The deck also runs by hand: ``make deck BENCH=div`` at tt took 163 s of CPU
 (4.4 GHz, 2.05 mA in the mmd).
