@@ -73,7 +73,7 @@ xwfd   fdiv  0   cparasitic c=10f
 
 .control
 run
-wrdata div.dat v(srcp,srcn) v(xdut.f0p,xdut.f0n) v(xdut.ck1) v(fdiv)
+wrdata div.dat v(srcp,srcn) v(xdut.f0p,xdut.f0n) v(xdut.f1p,xdut.f1n) v(xdut.ck2) v(fdiv)
 .endc
 
 * ---------------------------------------------------------------- supply and window

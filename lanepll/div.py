@@ -22,8 +22,8 @@ SETTLE_CYCLES = 2               # skipped after each switch (retime latency)
 CHECKED_CYCLES = 3
 
 # Search, in units of the corner's highest VCO frequency
-SEARCH = (0.8, 1.4)
-STEPS = 6
+SEARCH = (1.0, 1.4)
+STEPS = 5
 
 BAND = 0
 TUNE_OVER = 0.05                # band 0 at vhi + 50 mV
@@ -59,9 +59,9 @@ def both(time, value, level):
     return numpy.sort(numpy.concatenate(edges))
 
 
-def load(path):
+def load(path, columns=5):
     """A run's record; a time point that ngspice wrote twice (at a source breakpoint) is kept once."""
-    time, record = sim.wrdata(path, 4)
+    time, record = sim.wrdata(path, columns)
     steps = numpy.diff(time)
     if numpy.any(steps < 0):
         raise DividerError(f"{path}: time runs backwards at {time[1:][steps < 0][0]:.6g} s")
@@ -118,7 +118,7 @@ def divides(path, fin, switches, stop, vdd):
     inputs = rising(time, record[:, 0], 0.0)
     if inputs.size < fin * stop * 0.9:
         raise DividerError(f"{path}: {inputs.size} input edges in {stop:.4g} s at {fin / 1e9:.4f} GHz")
-    outputs = rising(time, record[:, 3], vdd / 2)
+    outputs = rising(time, record[:, -1], vdd / 2)
     return not wrong_cycles(inputs, outputs, switches, stop)
 
 
@@ -129,21 +129,26 @@ def divides(path, fin, switches, stop, vdd):
 def chain_delay(time, record, vdd, skip=DELAY_SKIP):
     """Input edge to fdiv rising edge, walked back one stage at a time.
 
-    Each fdiv edge is traced to the last ck1 crossing before it, that to the
-    last CML output crossing, and that to the last rising input crossing. A
-    stage delay must stay under half the period of the signal that clocks it.
+    The record holds the source, one column for each CML cell output, the
+    converter output and fdiv, in chain order. Each fdiv edge is traced to the
+    last converter crossing before it, that to the last crossing of the CML
+    cell outputs from the last cell back, and that to the last rising input
+    crossing. A stage delay must stay under half the period of the signal that
+    clocks it.
     """
+    if record.shape[1] < 4:
+        raise DividerError(f"{record.shape[1]} columns, expected the source, CML outputs, converter and fdiv")
     inputs = rising(time, record[:, 0], 0.0)
-    cml = both(time, record[:, 1], 0.0)
-    converter = both(time, record[:, 2], vdd / 2)
-    outputs = rising(time, record[:, 3], vdd / 2)[skip:]
+    cml = [both(time, record[:, column], 0.0) for column in range(1, record.shape[1] - 2)]
+    converter = both(time, record[:, -2], vdd / 2)
+    outputs = rising(time, record[:, -1], vdd / 2)[skip:]
     if outputs.size < 2:
         raise DividerError(f"{outputs.size} fdiv edges after the first {skip}")
 
     delays = []
     for edge in outputs:
         source = edge
-        for earlier in (converter, cml, inputs):
+        for earlier in [converter, *reversed(cml), inputs]:
             before = earlier[earlier < source]
             if before.size == 0:
                 raise DividerError(f"no earlier stage edge for the fdiv edge at {edge:.4g} s")

@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
-* div23cml.sp   CML 2/3 divider cell, first stage
+* div23cml.sp   CML 2/3 divider cell, first two stages
 * ----------------------------------------------------------------------------
 
-.subckt div23cml inp inn p modin modout outp outn vbn vdd vss
+.subckt div23cml inp inn p modinp modinn modoutp modoutn outp outn vck vbn vdd vss
 
 * ---------------------------------------------------------------- clock input
 * The divbuf common mode is too high for a clock pair under a data pair at
@@ -43,18 +43,19 @@ xm2h1  fp     fn     c2h vss sg13_lv_nmos w=8u  l=0.13u ng=4
 xm2h2  fn     fp     c2h vss sg13_lv_nmos w=8u  l=0.13u ng=4
 
 * ---------------------------------------------------------------- latch 3, m = f and modin
-* modout is m at CML level and has no load in the chain.
-xr3p   vdd    modout vss rppd w=1u l=5.5u
-xr3n   vdd    mn     vss rppd w=1u l=5.5u
+* modin is a pair. From a CML cell it is that cell's modout pair, and from a
+* CMOS cell modinn goes to vck, which the CMOS level clears on both sides.
+xr3p   vdd    modoutp vss rppd w=1u l=5.5u
+xr3n   vdd    modoutn vss rppd w=1u l=5.5u
 xm3t   t3     vbn    vss vss sg13_lv_nmos w=12u l=0.5u  ng=3
 xm3c1  c3t    ckn    t3  vss sg13_lv_nmos w=12u l=0.13u ng=6
 xm3c2  c3h    ckp    t3  vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm3d1  modout fn     c3s vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm3d2  mn     fp     c3s vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm3e   c3s    modin  c3t vss sg13_lv_nmos w=4u  l=0.13u ng=2 $ full-swing switch, light load on fdiv
-xm3f   modout vck    c3t vss sg13_lv_nmos w=2u  l=0.13u ng=1 $ takes the tail once modin is low
-xm3h1  modout mn     c3h vss sg13_lv_nmos w=8u  l=0.13u ng=4
-xm3h2  mn     modout c3h vss sg13_lv_nmos w=8u  l=0.13u ng=4
+xm3d1  modoutp fn    c3s vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm3d2  modoutn fp    c3s vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm3e   c3s    modinp c3t vss sg13_lv_nmos w=8u  l=0.13u ng=4 $ steers on 0.45 V
+xm3f   modoutp modinn c3t vss sg13_lv_nmos w=8u  l=0.13u ng=4 $ takes the tail while modin is low
+xm3h1  modoutp modoutn c3h vss sg13_lv_nmos w=8u l=0.13u ng=4
+xm3h2  modoutn modoutp c3h vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * ---------------------------------------------------------------- latch 4, s = m and p
 xr4p   vdd    sp     vss rppd w=1u l=5.5u
@@ -62,19 +63,21 @@ xr4n   vdd    sn     vss rppd w=1u l=5.5u
 xm4t   t4     vbn    vss vss sg13_lv_nmos w=12u l=0.5u  ng=3
 xm4c1  c4t    ckp    t4  vss sg13_lv_nmos w=12u l=0.13u ng=6
 xm4c2  c4h    ckn    t4  vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm4d1  sp     mn     c4s vss sg13_lv_nmos w=12u l=0.13u ng=6
-xm4d2  sn     modout c4s vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm4d1  sp     modoutn c4s vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm4d2  sn     modoutp c4s vss sg13_lv_nmos w=12u l=0.13u ng=6
 xm4e   c4s    p      c4t vss sg13_lv_nmos w=16u l=0.13u ng=8 $ full-swing switch
 xm4f   sp     vck    c4t vss sg13_lv_nmos w=2u  l=0.13u ng=1 $ takes the tail once p is low
 xm4h1  sp     sn     c4h vss sg13_lv_nmos w=8u  l=0.13u ng=4
 xm4h2  sn     sp     c4h vss sg13_lv_nmos w=8u  l=0.13u ng=4
 
 * ---------------------------------------------------------------- output buffer
-* Doubles the swing into the converter and keeps its load off latch 2.
-xr5p   vdd    outp   vss rppd w=1u l=7.5u                    $ 2 kohm, 0.6 V swing at 300 uA
-xr5n   vdd    outn   vss rppd w=1u l=7.5u
-xm5t   t5     vbn    vss vss sg13_lv_nmos w=12u l=0.5u  ng=3
-xm5d1  outn   fp     t5  vss sg13_lv_nmos w=8u  l=0.13u ng=4
-xm5d2  outp   fn     t5  vss sg13_lv_nmos w=8u  l=0.13u ng=4
+* Doubles the swing and keeps its load off latch 2. The next cell's clock
+* coupling is about 60 fF, so the load is 1 kohm to settle within a half
+* period at 2.5 GHz.
+xr5p   vdd    outp   vss rppd w=1u l=3.5u                    $ 1 kohm, 0.6 V swing at 600 uA
+xr5n   vdd    outn   vss rppd w=1u l=3.5u
+xm5t   t5     vbn    vss vss sg13_lv_nmos w=24u l=0.5u  ng=6 $ six tail units
+xm5d1  outn   fp     t5  vss sg13_lv_nmos w=12u l=0.13u ng=6
+xm5d2  outp   fn     t5  vss sg13_lv_nmos w=12u l=0.13u ng=6
 
 .ends div23cml

@@ -9,10 +9,13 @@
 .subckt mmd inp inn d0 d1 d2 d3 fdiv vbn vdd vss
 
 * ---------------------------------------------------------------- 2/3 chain
-xcell0 inp    inn    p0     fdiv   mod0   f0p    f0n    vbn    vdd    vss    div23cml
-xconv  f0p    f0n    ck1    vdd    vss    cml2cmos
-xcell1 ck1    p1     mod2   fdiv   ck2    vdd    vss    div23tspc
-xcell2 ck2    p2     mod3   mod2   ck3    vdd    vss    div23tspc
+* Two CML cells come first, so the modulus loop of the input cell holds only
+* CML latches, and the converter and TSPC delay fall in the loop of the
+* second cell, which runs at half the input rate.
+xcell0 inp    inn    p0     mod1p  mod1n  mod0p  mod0n  f0p    f0n    vck0   vbn    vdd    vss    div23cml
+xcell1 f0p    f0n    p1     fdiv   vck1   mod1p  mod1n  f1p    f1n    vck1   vbn    vdd    vss    div23cml
+xconv  f1p    f1n    ck2    vdd    vss    cml2cmos
+xcell2 ck2    p2     mod3   fdiv   ck3    vdd    vss    div23tspc
 xcell3 ck3    p3     vdd    mod3   ck4    vdd    vss    div23tspc
 
 * ---------------------------------------------------------------- modulus retime
@@ -26,17 +29,19 @@ xret3  d3     fdiv   p3     vdd    vss    retime
 * ---------------------------------------------------------------- wire loads
 xw1    f0p    vss    cparasitic c=5f
 xw2    f0n    vss    cparasitic c=5f
-xw3    mod0   vss    cparasitic c=2f
-xw4    ck1    vss    cparasitic c=5f
-xw5    ck2    vss    cparasitic c=3f
-xw6    ck3    vss    cparasitic c=3f
-xw7    ck4    vss    cparasitic c=2f
-xw8    mod2   vss    cparasitic c=3f
-xw9    mod3   vss    cparasitic c=3f
-xw10   fdiv   vss    cparasitic c=5f
-xw11   p0     vss    cparasitic c=5f
-xw12   p1     vss    cparasitic c=5f
-xw13   p2     vss    cparasitic c=5f
-xw14   p3     vss    cparasitic c=5f
+xw3    mod1p  vss    cparasitic c=3f
+xw4    mod1n  vss    cparasitic c=3f
+xw5    f1p    vss    cparasitic c=5f
+xw6    f1n    vss    cparasitic c=5f
+xw7    ck2    vss    cparasitic c=5f
+xw8    ck3    vss    cparasitic c=3f
+xw9    ck4    vss    cparasitic c=2f
+xw10   mod3   vss    cparasitic c=3f
+xw11   fdiv   vss    cparasitic c=5f
+xw12   p0     vss    cparasitic c=5f
+xw13   p1     vss    cparasitic c=5f
+xw14   p2     vss    cparasitic c=5f
+xw15   p3     vss    cparasitic c=5f
+xw16   mod0p  vss    cparasitic c=2f
 
 .ends mmd

@@ -27,18 +27,19 @@ def level(time, edges, high):
     return high * (numpy.searchsorted(edges, time, side="right") % 2)
 
 
-def record(moduli, delays=(40e-12, 60e-12, 80e-12), points=POINTS):
-    """Input sine, CML output, ck1 and fdiv of a modelled chain, sampled like a run."""
+def record(moduli, delays=(40e-12, 30e-12, 60e-12, 80e-12), points=POINTS):
+    """Input sine, both CML cell outputs, converter output and fdiv of a modelled chain."""
     period = 1 / FIN
     time = numpy.arange(int(STOP * FIN * points) + 2 * points) * period / points
     source = 0.5 * numpy.sin(2 * numpy.pi * FIN * time)
-    cml_edges = numpy.arange(1, time[-1] * FIN) * period + delays[0]
-    cml = level(time, cml_edges, 0.6) - 0.3
-    converter = level(time, cml_edges + delays[1], VDD)
-    rises = driven_edges(moduli) * period + delays[0] + delays[1] + delays[2]
+    first_edges = numpy.arange(1, time[-1] * FIN) * period + delays[0]
+    first = level(time, first_edges, 0.6) - 0.3
+    second = level(time, first_edges + delays[1], 0.6) - 0.3
+    converter = level(time, first_edges + delays[1] + delays[2], VDD)
+    rises = driven_edges(moduli) * period + sum(delays)
     falls = rises + 4 * period
     fdiv = level(time, numpy.sort(numpy.concatenate((rises, falls))), VDD)
-    return time, numpy.column_stack((source, cml, converter, fdiv))
+    return time, numpy.column_stack((source, first, second, converter, fdiv))
 
 
 def write(path, time, values):
@@ -115,7 +116,7 @@ def test_record_of_a_wrong_ratio_fails(tmp_path, slip):
 
 def test_record_with_a_flat_fdiv_fails(tmp_path):
     time, values = record(good_moduli())
-    values[:, 3] = 0.0
+    values[:, -1] = 0.0
     path = write(tmp_path / "div.dat", time, values)
     assert not div.divides(path, FIN, SWITCHES, STOP, VDD)
 
@@ -171,19 +172,31 @@ def test_missing_record_raises(tmp_path):
 def test_delay_known_answer():
     time, values = record([16] * 12, points=200)
     delays = div.chain_delay(time, values, VDD)
-    assert delays == pytest.approx(numpy.full(delays.size, 180e-12), abs=1.5e-12)
+    assert delays == pytest.approx(numpy.full(delays.size, 210e-12), abs=1.5e-12)
+
+
+def test_delay_with_one_cml_cell():
+    time, values = record([16] * 12, delays=(40e-12, 0.0, 60e-12, 80e-12), points=200)
+    delays = div.chain_delay(time, numpy.delete(values, 2, axis=1), VDD)
+    assert delays.mean() == pytest.approx(180e-12, abs=1.5e-12)
 
 
 def test_delay_is_not_a_period_off_or_taken_from_a_falling_input():
     # 150 ps total: a wrong input edge would give 50 or 250 ps at 5 GHz
-    time, values = record([16] * 12, delays=(30e-12, 50e-12, 70e-12), points=200)
+    time, values = record([16] * 12, delays=(30e-12, 20e-12, 40e-12, 60e-12), points=200)
     delays = div.chain_delay(time, values, VDD)
     assert delays.mean() == pytest.approx(150e-12, abs=1.5e-12)
 
 
+def test_delay_of_too_few_columns_raises():
+    time, values = record([16] * 12)
+    with pytest.raises(sim.SimError):
+        div.chain_delay(time, values[:, [0, 3, 4]], VDD)
+
+
 def test_delay_of_a_flat_output_raises():
     time, values = record([16] * 12)
-    values[:, 3] = 0.0
+    values[:, -1] = 0.0
     with pytest.raises(sim.SimError):
         div.chain_delay(time, values, VDD)
 
