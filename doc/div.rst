@@ -7,12 +7,14 @@ lanepll divider
 
 The multi-modulus divider (spice/mmd.sp) divides the I tank by 16 + P, with P from
 0 to 15, and gives fdiv to the phase detector. It is a Vaucher chain of four 2/3
-cells. The first cell (div23cml) is CML and is clocked by divbuf through an AC
-coupling that rebiases the clock at about 0.8 V. Its buffered output goes through
-the AC-coupled converter (cml2cmos) into three TSPC cells (div23tspc). The
-modulus bits are retimed by four static flops (retime) on the falling edge of
-fdiv, which is the modout of the first TSPC cell. fdiv also drives the modin of
-the CML cell, the clock pin of the detector's sg13g2_dfrbp_1 and the retime flops.
+cells. The first two cells (div23cml) are CML. The first is clocked by divbuf and
+the second by the first cell's output buffer, each through an AC coupling that
+rebiases the clock at about 0.8 V. The second cell's output goes through the
+AC-coupled converter (cml2cmos) into two TSPC cells (div23tspc). The modulus bits
+are retimed by four static flops (retime) on the falling edge of fdiv, which is
+the modout of the first TSPC cell. fdiv also drives the modin of the second CML
+cell, the clock pin of the detector's sg13g2_dfrbp_1 and the retime flops. The
+first cell takes its modin pair from the second cell's CML modout pair.
 
 The blocks of the chain are listed below.
 
@@ -26,50 +28,63 @@ The blocks of the chain are listed below.
      - inp inn outp outn vbn vdd vss
      - CML buffer from the tank into the divider, 1 mA, AC-coupled input
    * - div23cml
-     - inp inn p modin modout outp outn vbn vdd vss
-     - First 2/3 cell, four CML latches at 300 uA and an output buffer
+     - inp inn p modinp modinn modoutp modoutn outp outn vck vbn vdd vss
+     - CML 2/3 cell, two in chain, four latches at 300 uA and an output buffer at
+       600 uA into 1 kohm
    * - cml2cmos
      - inp inn out vdd vss
-     - Self-biased inverter behind 150 fF, then one driver into ck1
+     - Self-biased inverter behind 150 fF, then one driver into ck2
    * - div23tspc
      - in p modin modout out vdd vss
-     - TSPC 2/3 cell, three in chain
+     - TSPC 2/3 cell, two in chain
    * - retime
      - d clk q vdd vss
      - Static flop for one modulus bit, samples on the falling edge of fdiv
 
-A code that reaches d0 to d3 between fdiv rising edges k-1 and k, and holds until
-fdiv falls after edge k, sets the cycle from edge k+1 to edge k+2 to 16 + P input
-periods.
+The modin of a CML cell is a differential pair that steers the tail of latch 3
+between its data pair and an override. From the CML cell behind it the pair swings
+0.45 V. From fdiv, modinn is tied to the cell's own vck, which the CMOS level of
+fdiv clears on both sides.
+
+A code that is on d0 to d3 when fdiv falls after rising edge k sets the cycle
+from edge k+1 to edge k+2 to 16 + P input periods, so a code retimed on fdiv sets
+the cycle after next, as with one CML cell. fdiv is the modout of a cell one place
+further down the chain than before and stays high for about 4.5 input periods at
+tt and 4.0 GHz (5 at slow and 5.0 GHz). A code that follows rising edge k by less
+than that counts from edge k+1. In the hand runs of section 4 every switch of the
+code gave the new modulus from exactly the cycle that this rule predicts.
 
 2 Modulus loop of the first cell
 ================================
 
 The speed of the chain is set by the first cell's modulus loop, not by the
-toggle rate of its latches. After the CML output changes, modin must reach the
-cell through the converter and the first TSPC cell, and it must both arrive and
-leave within about two input periods, or the cell swallows a period too often.
-Every failure of the ratio at high frequency seen so far was a count of 33 to 39
-for a modulus of 31, while 16 still divided correctly.
+toggle rate of its latches. After the first cell's output changes, its modin must
+arrive and leave within about two input periods, or the cell swallows a period
+too often or not at all. With one CML cell that loop ran through the converter
+and the first TSPC cell, 376 ps at slow, and failed from 4.50 GHz. With two CML
+cells it runs through the first cell's output buffer and latch 3 of the second
+cell only, and the converter and TSPC delay sit in the second cell's loop, which
+has two periods of the second cell's clock (four input periods).
 
-The loop was traced at slow and 5.0 GHz (hand runs of bench/div.cir on the
-schematic) stage by stage, from the rising input crossing to the CML output
-crossing, from there to the ck1 crossing, and from there to the fdiv rising edge.
-The stage delays are given below.
+The stages were traced at slow and 5.0 GHz (hand run of bench/div.cir on the
+schematic at commit ea6a116, slow tank levels) from the rising input crossing
+through each cell output to the fdiv rising edge. The delays are given below.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Delay at slow (ps)
-   * - Input to CML output (divbuf, latch, output buffer)
-     - 135
-   * - CML output to ck1 (converter)
+   * - Input to first CML output (divbuf, latch 2, output buffer)
      - 150
-   * - ck1 to fdiv (first TSPC cell, end-of-cycle latch)
-     - 92
+   * - First to second CML output
+     - 115
+   * - Second CML output to ck2 (converter)
+     - 150
+   * - ck2 to fdiv (first TSPC cell, end-of-cycle latch)
+     - 73
    * - Input to fdiv
-     - 376
+     - 486
 
 3 Testbench
 ===========
@@ -104,7 +119,7 @@ The deck's parameters are listed below. Each can be set from a second file of
      - Switch times and end of the run (s)
 
 The deck runs by hand after ``make headers`` with ``make deck BENCH=div`` (add
-``CORNER=slow``), and writes div.dat with the source, the CML output, ck1 and fdiv.
+``CORNER=slow``), and writes div.dat with the source, both CML outputs, ck2 and fdiv.
 
 At each corner the bench does the following.
 
@@ -112,10 +127,10 @@ At each corner the bench does the following.
 2. ``lanepll.vco.point`` runs the QVCO at band 0 and vhi + 50 mV. Its frequency is
    f_vco_max, and its I tank gives the source's swing and common mode.
 3. A run at 4.0 GHz dividing by 16 gives the chain delay and the divider current.
-4. A bisection of six steps between 0.8 and 1.4 f_vco_max finds f_divider_max, the
-   highest frequency that divides correctly. An end of that bracket is run only
-   when the search never left it. If the bottom fails, the octave below is
-   searched with as many steps.
+4. A bisection of five steps between 1.0 and 1.4 f_vco_max finds f_divider_max,
+   the highest frequency that divides correctly, to 1.25 % of f_vco_max. An end
+   of that bracket is run only when the search never left it. If the bottom
+   fails, the octave below is searched with as many steps.
 
 A run divides correctly when, after each switch, the divider cycles that follow
 the first two each hold exactly the modulus in force, counting the rising source
@@ -127,19 +142,18 @@ some time points twice at source breakpoints, and these are read once.
 The bench prints ``margin_pct = 100 (f_divider_max / f_vco_max - 1)`` and notes
 with both frequencies, the delay, the divider power and the CPU time of its
 ngspice runs. The delay is taken from each fdiv rising edge back through the
-last ck1 crossing and the last CML output crossing to the last rising source
-crossing before it, so no stage can be charged a whole period. The loop bench
-can call ``lanepll.div.delay(header, cells, folder)``, which returns it in
+last ck2 crossing and the last crossing of each CML output, second cell first, to
+the last rising source crossing before it, so no stage can be charged a whole
+period. The loop bench can call ``lanepll.div.delay(header, cells, folder)``, which returns it in
 seconds.
 
 4 Results
 =========
 
 The figures below are from ``signoff sim signoff/lanepll.toml div`` at each
-corner on 2026-12-22, on the schematic, with the cells of commit 6a6156c (tt) and
-dbb3fe4 (slow, fast), which differ only in the bench's handling of a divider edge
-after the last input edge. The CPU time is the sum over the bench's ngspice runs
-(user time of the signoff process), on a shared machine.
+corner on 2026-12-22, on the schematic, with the cells and bench of commit
+ea6a116. The CPU time is the user time of the signoff process, nearly all of it
+in the bench's ngspice runs, on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -161,38 +175,74 @@ after the last input edge. The CPU time is the sum over the bench's ngspice runs
      - 4.5533
      - 4.4394
    * - f_divider_max, highest that divides (GHz)
-     - 5.5255
-     - 4.4537
-     - 5.5909
+     - 5.8788
+     - 5.1794
+     - 6.0487
    * - Lowest that fails (GHz)
-     - 5.5679
-     - 4.4964
-     - 5.6325
+     - 5.9353
+     - 5.2363
+     - 6.1042
    * - margin_pct (at least 10)
-     - 22.19
-     - -2.19
-     - 25.94
+     - 30.00
+     - 13.75
+     - 36.25
    * - Delay, input to fdiv at 4.0 GHz (ps)
-     - 319.4
-     - 373.9
-     - 272.6
+     - 433.4
+     - 496.8
+     - 379.0
    * - mmd power at 4.0 GHz (mW)
-     - 2.43
-     - 2.23
-     - 2.76
-   * - CPU time (s), nine ngspice runs
-     - 1193
-     - 1001
-     - 1045
+     - 4.41
+     - 4.26
+     - 4.73
+   * - CPU time (s), eight ngspice runs
+     - 844
+     - 844
+     - 969
    * - Wall time (min)
-     - 25.6
-     - 19.7
-     - 20.6
+     - 14.1
+     - 14.1
+     - 16.2
 
-At slow the chain fails below the top of the QVCO's range, so a band search at
-P = 15 near band 0's top would miscount there as well. The first failure note
-for this cell gave 4.6 GHz at slow with a smaller source. With the slow tank's
-own swing the chain fails from 4.50 GHz.
+With one CML cell (commits 6a6156c and dbb3fe4) the same bench gave 22.19,
+-2.19 and 25.94 % at tt, slow and fast, with delays of 319.4, 373.9 and 272.6 ps
+and 2.43, 2.23 and 2.76 mW. The second CML cell and the larger output buffers
+add 1.65 mA at tt (2.0 mW), and the divider stays inside its 6 mW budget. The
+delay from the input to fdiv grows by 114 ps at tt and 123 ps at slow, and the
+loop bench takes it from ``lanepll.div.delay``.
+
+A bench corner took 1001 to 1193 s of CPU in nine runs before, and 844 to 969 s in
+eight runs now, although each run holds the larger chain. The bisection starts at
+f_vco_max instead of 0.8 f_vco_max and takes five steps instead of six, so one run
+is saved. Its resolution is 1.25 % of f_vco_max against 0.94 % before.
+f_divider_max is always a frequency that divided, so a coarser step can only
+report the margin low. The run lengths were kept, because the ratio check needs
+two settling cycles and three checked cycles after each switch.
+
+The moduli in use were also checked by hand runs of bench/div.cir at tt and
+4.0 GHz (tt tank levels, commit ea6a116), judged by the bench's ratio check. The
+results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Moduli (first, second)
+     - Cycles counted after the switches
+     - Delay (ps)
+     - mmd current (mA)
+     - CPU time (s)
+   * - 16, 31
+     - 31 (seven cycles), then 16 (six)
+     - 430 to 436
+     - 3.67
+     - 161
+   * - 23, 27
+     - 27 (six cycles), then 23 (seven)
+     - 436 to 440
+     - 3.68
+     - 191
+
+Both runs divide correctly. At slow and 5.0 GHz a hand run with moduli 16 and
+31 divided correctly as well (attempt 10 of section 5).
 
 5 Attempts at the margin
 ========================
@@ -201,7 +251,9 @@ Each attempt below is a hand run of bench/div.cir at slow on the schematic
 (2026-12-22, cells changed in a scratch copy, source at the slow tank's 1.05 V
 swing, or 1.0 V for attempts 0 to 3), judged by the bench's ratio check. The
 count is the number of input periods in the divider cycles after the switch to
-31. None was kept, so spice/ holds the cells of the first row.
+31. Attempts 0 to 8 start from the chain with one CML cell (commit dbb3fe4), and
+none of them was kept. Attempts 9 to 11 start from attempt 8, and attempt 10 is
+the chain now in spice/ (commit ea6a116).
 
 .. list-table::
    :header-rows: 1
@@ -256,41 +308,43 @@ count is the number of input periods in the divider cycles after the switch to
      - 5.2
      - 27, 40
      - not traced
+   * - 9
+     - As 8, differential modin (second cell's modout pair into the first, fdiv
+       against vck into the second)
+     - 5.0
+     - no fdiv edge
+     - not traced
+   * - 10
+     - As 9, output buffers at 1 kohm and 600 uA
+     - 5.0, 5.3
+     - 31, 30
+     - 486, 481
+   * - 11
+     - As 10, output buffers at 750 ohm and 800 uA
+     - 5.3, 5.6
+     - 30, 30
+     - not traced
 
 Attempt 8 did not divide correctly even at 16 and was not debugged. Two trials
 that stopped the chain altogether (latch loads at 1.2 kohm, skewed converter
-inverters) are in the divider failure notes.
+inverters) are in the divider failure notes. In attempt 9 the second cell did not
+toggle behind the 2 kohm output buffer (failure notes). From attempt 10 on, the
+count of 30 means that the first cell no longer swallows its period, where the
+single cell swallowed too often. The larger buffer of attempt 11 lowered the first
+cell's output swing (0.54 against 0.57 V differential at 5.3 GHz) and was not kept.
 
 6 Open points
 =============
 
-The divider_speed row is not met at slow, and it stays on the pending list
-with its figure of -2.19 % (section 4) after the attempts of section 5. The QVCO cannot
-make up the difference alone. To give 10 % at slow, band 0 at vhi + 50 mV would
-have to stay under 4.4537 / 1.1 = 4.05 GHz at slow, which is below the 4.1 GHz
-that the range_high row asks at vhi.
+The divider_speed row is met on the schematic at every corner run (section 4).
+The first cell now fails by missing its swallow from about 5.2 GHz at slow, and
+the two-cell chain has not been traced stage by stage at that frequency.
 
-The change most likely to reach the margin is a second CML cell ahead of the
-converter, so that the first cell's modulus loop holds only CML latches and the
-converter and TSPC delay fall in a loop that runs at half the input frequency.
-Attempt 8 fed the first cell's modin straight from the second cell's CML modout,
-whose low level (vdd - 0.45 V) does not turn the modin switch off, and the chain
-did not divide. That modin needs a level shifter or a differential input pair.
-A second cell adds about 1.5 mA, which keeps the divider near 4.5 mW at tt,
-inside its 6 mW budget.
+The planted fault of the first chain (the converter's driver at a tenth of its
+width) no longer fails the row. The converter now sits in the second cell's loop,
+which has four input periods to close, and a hand run of the patched deck at tt
+and 4.9743 GHz (1.1 f_vco_max, tt tank levels) divided correctly by 16 and 31 with
+a delay of 540 to 550 ps (189 s of CPU).
 
-The planted fault (tests/faults/div_converter_tenth.patch) draws the converter's
-driver at a tenth of its width. On a patched copy at tt, one run of the deck at
-4.9744 GHz (1.1 f_vco_max, the tt tank's levels) counted 24 to 41 input periods
-for moduli of 16 and 31, where the clean chain divides correctly at the same
-frequency (tt row of section 4). The whole div bench on the patched copy at tt
-then gave margin_pct = -15.31 (f_divider_max 3.8297 GHz, failing at 3.8721 GHz,
-delay 375.8 ps, 963 s of CPU), against 22.19 on the clean cells. A fault is
-judged on a row that must pass first, so it cannot be counted while the row
-fails at slow.
-
-The deck also runs by hand: ``make deck BENCH=div`` at tt took 163 s of CPU
-(4.4 GHz, 2.05 mA in the mmd).
-
-A corner takes about 20 CPU minutes, twice the 10 minutes that the plan gives a
-bench. Nine runs of the deck make up nearly all of it.
+The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
+hand run at tt takes about 160 to 190 s of CPU (section 4).

@@ -5,8 +5,9 @@
 .subckt div23cml inp inn p modinp modinn modoutp modoutn outp outn vck vbn vdd vss
 
 * ---------------------------------------------------------------- clock input
-* The divbuf common mode is too high for a clock pair under a data pair at
-* 1.2 V, so the clock is AC coupled and rebiased at vck (about 0.8 V).
+* The input common mode (divbuf or the previous cell) is too high for a clock
+* pair under a data pair at 1.2 V, so the clock is AC coupled and rebiased
+* at vck (about 0.8 V).
 xcin1  inp    ckp    cap_cmim w=13u l=13u                    $ 250 fF against 40 fF of clock gates
 xcin2  inn    ckn    cap_cmim w=13u l=13u
 xrck1  vck    ckp    vss rppd w=0.5u l=40u                   $ 21 kohm, RC far above the period

@@ -21,7 +21,7 @@ xm3c   n4     ya     vss  vss sg13_lv_nmos w=1.5u l=0.13u
 * Open while in is low. It must hold while in is high, or modout would rise
 * half a cycle early and the previous cell would swallow twice. The second
 * stage drives the port itself, because its rise is in the modulus loop of
-* the first cell, which has two input periods to close.
+* the second CML cell, which has two periods of its clock to close.
 xm4a   n5     in     vdd  vdd sg13_lv_pmos w=2u   l=0.13u
 xm4b   xb     modin  n5   vdd sg13_lv_pmos w=2u   l=0.13u
 xm4c   xb     fo     n5   vdd sg13_lv_pmos w=2u   l=0.13u

@@ -2,9 +2,10 @@
 * mmd.sp   multi-modulus divider, moduli 16 to 31
 * ----------------------------------------------------------------------------
 
-* Modulus latency: a code that reaches d0..d3 between fdiv rising edges k-1
-* and k, and holds until fdiv falls after edge k, sets the cycle from edge
-* k+1 to edge k+2 to 16 + P input periods.
+* Modulus latency: a code that is on d0..d3 when fdiv falls after rising
+* edge k sets the cycle from edge k+1 to edge k+2 to 16 + P input periods.
+* fdiv stays high for about 4.5 input periods (5 at slow), so a code that
+* follows edge k by less than that counts from edge k+1.
 
 .subckt mmd inp inn d0 d1 d2 d3 fdiv vbn vdd vss
 

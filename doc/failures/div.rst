@@ -116,3 +116,23 @@ Repeated time points in the bench record
 The first reading of div.dat failed on time that did not increase: ngspice
 writes the time point of a source breakpoint twice. The bench now keeps the
 first of two equal time points and still fails on time that runs backwards.
+
+Second CML cell did not toggle behind a 2 kohm buffer
+-----------------------------------------------------
+
+The first chain with two CML cells kept the 2 kohm, 300 uA output buffer of the
+single cell. Its load is now the second cell's clock coupling (250 fF in series
+with about 45 fF of clock gates, plus the plate parasitics), and at slow and
+5.0 GHz the first cell's output swung only 0.48 V differential. The second cell
+did not toggle (0.08 V at its output, ck2 between 0.39 and 0.53 V), and no fdiv
+edge came. The buffer now runs 600 uA into 1 kohm, which keeps the 0.6 V swing
+and halves the time constant. The same run then divided by 16 and 31 at 5.0 GHz.
+
+A CMOS modin needs a reference on the other side
+------------------------------------------------
+
+The single-ended CML modin of the earlier two-cell trial did not turn the modin
+switch off, because its low level sits at vdd - 0.45 V against a 0.8 V override.
+The modin of div23cml is now a pair of equal switches. The first cell takes the
+second cell's modout pair, and the second cell takes fdiv against its own vck,
+so one netlist serves both positions.
