@@ -7,9 +7,10 @@ divider chain from divbuf to fdiv, two modulus switches
 
 * ---------------------------------------------------------------- conditions
 * The source stands in for one tank: swing and common mode come from the
-* QVCO run at the corner, and each side has its 50 ohm.
+* QVCO run at the corner (the defaults are those of tt), and each side has
+* its 50 ohm.
 .param fin    = 4.4e9
-.param swing  = 1.0
+.param swing  = 1.35
 .param common = {vdd}
 .param first  = 16
 .param second = 31
@@ -72,7 +73,7 @@ xwfd   fdiv  0   cparasitic c=10f
 
 .control
 run
-wrdata div.dat v(srcp,srcn) v(xdut.f0p,xdut.f0n) v(xdut.ck1) v(fdiv)
+wrdata div.dat v(srcp,srcn) v(xdut.f0p,xdut.f0n) v(xdut.f1p,xdut.f1n) v(xdut.ck2) v(fdiv)
 .endc
 
 * ---------------------------------------------------------------- supply and window
