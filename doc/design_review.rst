@@ -29,7 +29,11 @@ stands on the pending list (signoff/pending).
      - serious
      - Count windows open and close on the reference falling edge, 3.3 ns
        from the compared edge.
-     - Not built yet (lock detector, logic bench, model ramp).
+     - Logic bench (row logic_bench): 1,000 locked windows at each of five
+       static offsets from -200 to +200 ps with the real modulator pattern
+       give no loss of lock, and one forced slip gives exactly one; the
+       planted fault that closes the windows on the rising edge fails the
+       bench. The model ramp is not in the sign-off run yet.
    * - R2
      - A mean detector error over 0.25 us keeps a boundary term of the
        modulator pattern (6.7 ps rms between windows against the 5 ps
@@ -86,15 +90,18 @@ stands on the pending list (signoff/pending).
      - R1 7 kohm, C1 80 pF, C2 2 pF, third pole near 8 MHz; jitter budget
        0.8 ps for the modulator; Icp stepped with the band code if Kvco
        spreads over 25 %.
-     - Not built yet (model, phase margin printout, jitter row).
+     - The filter and code rule were redone for L17 (section 3); the loop
+       bench prints phase margin and peaking at each corner's fitted Kvco.
+       The jitter row is not built yet.
    * - R8
      - Locked at zero phase, the 0.42 ns modulator swing crosses zero, so
        5 % pump mismatch folds about 1.3 ps of quantisation noise in band.
      - moderate
      - Offset current puts the detector near 0.6 ns; match within 2 % over
        the window plus 50 mV at every corner.
-     - Offset current in the pump; the mismatch printout of the spur bench
-       is not built yet.
+     - Pump bench at codes 4 to 7 at every corner: match within 1.78 % over
+       the window plus 50 mV, offset 10.5 to 11.8 % of Icp. The spur bench
+       and the folding term of the jitter estimate are not built yet.
    * - R9
      - A count error of one at 256 cycles (18.2 MHz) picks a band whose
        window misses the target, tracking starts only at lock and cal_fail
@@ -102,8 +109,10 @@ stands on the pending list (signoff/pending).
      - serious
      - Neighbour tries over 512 cycles, tracker active from loop closure,
        time-outs and retries, cal_fail after three tries.
-     - Not built yet (sequencer, band search, logic bench, model cold
-       start).
+     - Logic bench: cold starts at N = 26.0, 26 2/3 and 27.33, a handover
+       with vtune above vhi, a dead up path and a pump of the wrong sign
+       (cal_fail after three tries, nothing waits forever). The model's
+       cold starts are not in the sign-off run yet.
    * - R10
      - At slow with 30 % overlap and low Kvco, Vtune overshoots to 21 mV
        above vlo after a bank step; with 3 sigma comparator offsets the
@@ -111,7 +120,9 @@ stands on the pending list (signoff/pending).
      - serious
      - Comparators ignored for 2 us after a step; landing rule counts
        overshoot and both offsets.
-     - Not built yet (tracker, model ramp).
+     - Logic bench, overshoot case: vtune below vlo for 38 samples after a
+       step, both steps in one direction. The model ramp at the lowest Kvco
+       with opposed offsets is not run yet.
    * - R11
      - Integrating f/N_k with N_k updated by the logic mixes two moduli in
        one divider cycle: -2,334 ppm at N = 26 2/3.
@@ -119,8 +130,10 @@ stands on the pending list (signoff/pending).
      - The divider edge comes when the VCO cycle count reaches the running
        sum of issued moduli.
      - The settling run's behavioural divider counts whole VCO cycles of a
-       retimed modulus (bench/behav_div.sv, tests/rtl); the phase-domain
-       model is not built yet.
+       retimed modulus (bench/behav_div.sv, tests/rtl). The loop model
+       tracks cycles less issued moduli and checks in every run that each
+       divider cycle holds its modulus ("lanepll loop model"); it is not in
+       the sign-off run yet.
    * - R12
      - About 350 to 400 PSP devices over 500,000 steps may take 45 to 90
        minutes a corner.
@@ -172,9 +185,8 @@ part.
      - serious
      - N_int and the fraction are buffered, one commit write loads both,
        clears lock and restarts from the band search.
-     - Not built yet (registers and sequencer); the rule stands with the
-       registers on the pending list, with logic-bench cases for a write
-       during the search and in lock.
+     - Logic bench: a commit during the search and one in lock clear lock,
+       restart the search and bring the new N in only at the commit.
    * - S3
      - At slow with a top frequency of 4.12 GHz and N = 27.33 the search
        correctly ends at the top code with the count about 2 off, sets
@@ -184,8 +196,9 @@ part.
      - At an end code, cal_fail only when the count error exceeds the
        band's half-width from vmid; otherwise the loop closes. Model cold
        starts at 3.9 and 4.1 GHz as well as 4.0 GHz.
-     - Not built yet (band search, model); the rule stands with the band
-       search on the pending list.
+     - Logic bench: end-code calibration at 3.9 and 4.1 GHz locks on band
+       15 and band 0, and a range that misses the target sets cal_fail. The
+       model cold starts at 3.9 and 4.1 GHz are still pending.
    * - S4
      - A bank step onto an end code leaves vtune above vhi for about
        100 ns while the 2 MHz loop pulls it in, which meets the lock
@@ -194,5 +207,209 @@ part.
      - The lock detector's end-code condition takes the tracker's 2 us
        wait and 16-sample filter. Temperature ramps at 3.9 and 4.1 GHz as
        well as 4.0 GHz.
-     - Not built yet (lock detector, tracker, model ramp); the rule stands
-       with the lock detector on the pending list.
+     - Logic bench, end-code lock detection: no loss of lock on the step
+       onto band 0, exactly one when vtune stays out. The model ramps at 3.9
+       and 4.1 GHz are still pending.
+
+3 Review of the first loop
+==========================
+
+The first loop (every block a first-cut transistor subcircuit, locked at every
+corner in the two-run form) was read as a design review: the netlists, the benches
+and measurement code, and the waveforms of a clean-clone CI run, with two short
+simulations (pump DC and comparator at slow and cold) and hand estimates marked as
+such. The findings are listed below with the test or run that covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Every bank switch node returns to vss through 20 kohm, on or off. In
+       band 0 at tt the switch nodes swing from -0.49 to +0.44 V, so an off
+       switch sees about 0.5 V of Vgs and its drain junction conducts every
+       cycle.
+     - serious
+     - Switch nodes at vss when a bit is on and reverse-biased when it is
+       off, from the bit's complement through the bias resistors.
+     - Not fixed in this release. The vco bench prints the bank's least
+       junction reverse bias and largest off-switch Vgs over every band
+       (tests/test_vco.py, bank bias tests): -0.57 V at tt. A bank biased
+       from the bit's complement was simulated but is not in this release
+       ("VCO failures"); listed on the pending list (qvco-repairs).
+   * - L2
+     - 20 kohm varactor gate resistors behind about 5.5 pF and an
+       unbypassed tap give about -110.5 dBc/Hz at 1 MHz at slow from their
+       noise alone (hand estimate), and vbias ripple moves the VCO at about
+       350 MHz/V.
+     - serious
+     - Gate resistors of 200 kohm or more and an RC of about 100 kHz on
+       vbias; the phase-noise estimate counts the bias network.
+     - Not fixed in this release (the repair waits with the QVCO's, see
+       L4); the pn bench that will list this source is not built yet.
+       Listed on the pending list (qvco-repairs).
+   * - L3
+     - The divider fails from 4.6 GHz at slow, where the VCO reaches
+       4.564 GHz at Vhi + 50 mV: 1.4 % margin.
+     - serious
+     - A faster first cell, or a lower top of the range where coverage
+       allows.
+     - div bench (lanepll/div.py, bench/div.cir), every corner: the chain
+       through divbuf from a 50 ohm source against band 0 at Vhi + 50 mV in
+       the same bench. A second CML 2/3 cell ahead of the converter gives
+       30.00, 13.75 and 36.25 % at tt, slow and fast (tests/test_div.py).
+   * - L4
+     - Beyond the junctions, tank devices exceed their ratings: at tt the
+       coupling device's gate reaches 1.83 V over its source, at fast
+       2.25 V, and the varactor gate-bulk 1.84 V.
+     - serious
+     - Amplitude control or a lower centre-tap supply, so that every
+       terminal pair stays inside the rating at fast, start-up included.
+     - Not met. vco bench, row device_stress, every corner, from the start
+       kick over every device of the QVCO and the four buffers. Five
+       recorded attempts ("VCO failures", section "Device stress attempts");
+       pending with the best figure.
+   * - L5
+     - cap_cmim carries a fixed 55 mohm, while the RF MIM gives 0.17 to
+       0.6 ohm a bank plate plus substrate legs, which takes bit 3's Q from
+       about 54 to 26 to 32 at slow; tank routes across a 213 um coil were
+       given 8 to 10 fF.
+     - optimistic
+     - cap_rfcmim for the bank, varactor and coupling capacitors; route
+       loads from the coil's geometry.
+     - Not fixed in this release (qvco-repairs on the pending list).
+   * - L6
+     - The offset current is a fixed 20 uA, so at pump code 6 the lock
+       offset is about 0.55 ns against the 0.42 ns modulator swing, and at
+       code 2 the up pulse lasts about 2 ns every cycle.
+     - moderate
+     - One offset unit a pump leg, switched with the code.
+     - Pump bench (bench/pump.cir) at codes 4 to 7 at every corner: offset
+       10.5 to 11.8 % of Icp, lock offset 0.69 to 0.78 ns, up/down match
+       within 1.78 % from vlo - 50 mV to vhi + 50 mV ("lanepll charge pump
+       and loop gain").
+   * - L7
+     - Comments contradict sizes (a 21 kohm resistor called 40 kohm, a
+       coupling capacitor said to be three times a gate that passes about
+       0.66 of the swing).
+     - minor
+     - Correct the comments.
+     - The divider's and the core's comments are corrected; others are
+       checked as each block is repaired.
+   * - L8
+     - A divider that gives three edges after the jump and stops shows no
+       count error, and with no divider edges the pump charge has the sign
+       a +0.5 ns step expects; the retimed codes were compared with
+       themselves.
+     - serious
+     - At least ten divider cycles after the jump, the last within one
+       reference period of the end; retimed codes against the modulator's
+       output stream.
+     - Loop bench, every corner: a step run fails unless ten divider
+       cycles follow the jump and the last lies within one reference period
+       of the end, and the retimed codes are compared with the modulator's
+       d_cosim output. Unit tests with a stalled record, an early stop and a
+       bit-order slip (tests/test_loop.py).
+   * - L9
+     - Only a +0.5 ns step is run, so a pump stuck on up or a dead down
+       path passes.
+     - serious
+     - Run +0.5 and -0.5 ns.
+     - Loop bench, every corner: both a +0.5 ns and a -0.5 ns step run,
+       and sign_errors counts both.
+   * - L10
+     - d_cosim messages (an event in the past, an impossible delay, a
+       failed library load) pass unseen, a truncated record line such as
+       6.0e-0 reads as 6.0, and the cosim libraries are not rebuilt.
+     - moderate
+     - Those messages fail the run, one tested reader for every record,
+       the bench builds or checks its libraries.
+     - Those messages fail a run (lanepll/sim.py); every eprint record goes
+       through phase.read_events and every wrdata record through
+       phase.read_waveform, both rejecting a cut line; the loop bench
+       rebuilds a cosim library older than its sources. Unit tests in
+       tests/test_loop.py and tests/test_phase.py.
+   * - L11
+     - The settling run at tt showed one divider cycle of 28 where the
+       modulus was 27, near a reference falling edge that clocks the
+       modulator in the same d_cosim instance.
+     - serious
+     - Confirm the cause, separate the modulator from the counter or set
+       the delay above the largest step; count every divider cycle against
+       its modulus.
+     - Cause found in the d_cosim source (an output later than the
+       instance's delay cuts the step and drops the queued inputs). The
+       behavioural divider's delay is now the div bench's (320 ps at tt)
+       and the settling run bounds its step to two thirds of it; the
+       settling run counts every divider cycle against the modulator and
+       fails on a miss (tests/test_loop.py). Splitting into two d_cosim
+       instances crashed ngspice ("Loop failures").
+   * - L12
+     - The start-up bench drives its Q-first cases at a fixed tt
+       frequency, which at slow or fast may not ring the tanks in the
+       Q-first mode, and such a start counts as an ordinary one.
+     - moderate
+     - Drive at the corner's measured frequency; measure about -90 degrees
+       before release and fail a case that was not Q-first.
+     - Start-up bench, every corner: the Q-first drive is at the band's
+       frequency measured at the corner, and a case that does not read
+       -135 to -45 degrees before release fails the bench
+       (tests/test_startup.py).
+   * - L13
+     - The behavioural divider's delay is a fixed 1 ps, "started in lock"
+       is assumed, and the printed figures do not name their run.
+     - moderate
+     - Divider delay from the div bench at the corner; the transistor run
+       prints its frequency and lag before the jump; each figure names its
+       run.
+     - Loop bench, every corner: divider delay from the div bench's delay
+       run at the corner; the transistor run prints its frequency and lag
+       before the jump; each note names its run ("lanepll closed-loop
+       bench", section 5).
+   * - L14
+     - soa_margin_v skips the start-up transient, checks only the I-side
+       buffers and hard-codes the ratings; range and overlap use 0.35 and
+       0.65 vdd instead of the bias block's vlo and vhi.
+     - moderate
+     - Whole transient, every device on a tank node, ratings from the
+       kit's model cards, window from the bias block.
+     - vco bench, every corner: stress from the kick over every MOS of the
+       QVCO and the four buffers, ratings read from the kit's SWSOA cards,
+       window from the bias block (tests/test_vco.py).
+   * - L15
+     - The vco bench loads divbuf with 20 fF and drives vtune through
+       100 ohm from an ideal source, while in the loop vtune sits behind
+       the filter's R3 and C3 with about 28 mV of ripple at twice the tank
+       frequency.
+     - moderate
+     - Each block loaded by its next stage; vtune through the filter's
+       output network.
+     - vco and start-up benches: divbuf drives a div23cml input stage and
+       vtune sits behind an lpf instance (R3, C3).
+   * - L16
+     - The signed-off decks are Python strings, bench/ holds decks that
+       nothing runs, and values such as wire loads, corners and ratings
+       are repeated across files.
+     - style
+     - Each bench a plain ngspice deck with .param defaults, run by hand
+       after make headers; Python writes parameters and measures only what
+       .meas can't; one source for each shared value.
+     - vco, start-up, div, loop, pump, power and model benches are decks in
+       bench/, run through lanepll/sim.py with a parameter file, runnable
+       by hand with make deck; corners come from the locked limits.
+   * - L17
+     - From the filter values and the fitted gains the phase margin is
+       54.1 degrees at tt, 49.7 at slow and 53.0 at fast, with up to 1.7 dB
+       of peaking.
+     - moderate
+     - Finer pump steps or filter values that hold 55 degrees over the
+       fitted Kvco spread.
+     - lanepll/loopgain.py (tests/test_loopgain.py) with the new filter
+       (R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm) and pump-code rule holds
+       at least 57.9 degrees over 200 to 450 MHz/V at every corner; the loop
+       bench prints phase margin and peaking at the fitted Kvco.

@@ -344,7 +344,11 @@ The planted fault of the first chain (the converter's driver at a tenth of its
 width) no longer fails the row. The converter now sits in the second cell's loop,
 which has four input periods to close, and a hand run of the patched deck at tt
 and 4.9743 GHz (1.1 f_vco_max, tt tank levels) divided correctly by 16 and 31 with
-a delay of 540 to 550 ps (189 s of CPU).
+a delay of 540 to 550 ps (189 s of CPU). That patch was removed, and the divider has no planted fault in
+this release. A slip that loads the output buffers at 2 kohm instead of 1 kohm
+divided at the slow corner's VCO top and failed at 5.0 GHz in hand runs at slow,
+but divided at 1.2 f_vco_max at tt, so it has not been shown to fail the row
+through the whole bench.
 
 The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
 hand run at tt takes about 160 to 190 s of CPU (section 4).

@@ -9,7 +9,7 @@
 * replica bias instead of at vdd. The low overdrive about doubles the negative
 * conductance per milliamp, which band 15 needs to start at the slow corner.
 * Once running, the swing is limited by the supply, not by this bias.
-xcgp outn  gp   cap_cmim w=14u l=14u                       $ 3x the switch gate
+xcgp outn  gp   cap_cmim w=14u l=14u                       $ passes about 0.66 of the swing
 xcgn outp  gn   cap_cmim w=14u l=14u                       $ matches xcgp
 xrgp gp    vg   vss  rppd w=0.5u l=20u                     $ 10 kohm, off the tank
 xrgn gn    vg   vss  rppd w=0.5u l=20u                     $ matches xrgp

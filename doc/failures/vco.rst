@@ -194,3 +194,64 @@ ramp, the end of the run). The zero-crossing reader rejects a record whose time
 does not increase, so the start-up bench failed on a good run. Repeated points
 are now dropped before the measurement (the later value is kept), and time that
 runs backwards still fails.
+
+Device stress attempts
+----------------------
+
+Row device_stress is not met in this release. The tanks swing about their
+centre taps, which sit at vdd, so the tank nodes peak near twice vdd. A repair
+was simulated on 2026-12-22 and is not in this release: the centre taps fed
+from a lower supply made of kit devices, the coupling gates AC-coupled and
+biased at 0.85 vdd, the bank's switch nodes biased from the bit's complement,
+every tank capacitor a cap_rfcmim, 1 Mohm varactor gate resistors with a
+100 kHz filter on vbias. The attempts are listed in the table below. Each
+margin is from a hand run of the vco deck from time zero over every device on
+a tank node, at fast, band 0, Vhi + 50 mV; the last column is the start of
+band 15 at slow at Vlo - 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - No.
+     - Centre-tap supply
+     - Margin, whole run (V)
+     - Margin after 16 ns (V)
+     - Band 15 at slow
+   * - 1
+     - NMOS follower, gate on vdd
+     - 0.053
+     - 0.053
+     - no start
+   * - 2
+     - Regulator at 0.58 vdd
+     - -0.353
+     - -0.223
+     - starts
+   * - 3
+     - Regulator at 0.50 vdd, vbias 0.6 vdd
+     - 0.004
+     - 0.183
+     - starts
+   * - 4
+     - Regulator at 0.48 vdd
+     - 0.071
+     - 0.248
+     - starts; start-up cases stop at their first time step
+   * - 5
+     - 1600 um NMOS follower, coupling bias 0.85 vdd
+     - 0.149
+     - 0.157
+     - starts
+
+Attempt 5 gave 0.157 V of margin at fast and 0.444 V at slow over the whole vco
+bench, but two faults kept it out of the release. First, some transients stop
+at their first time step (40 fs, "Timestep too small") on a bank switch node,
+a tank node or the tap node. cap_rfcmim holds a 1 aF capacitor from each
+terminal to its substrate port behind the model's pH feed inductance; raising
+it to 0.1 fF (cic0) cured one failing deck but not the next. Second, with
+vbias lowered to 0.6 vdd to keep the varactor's gate-bulk pair inside its
+rating at fast, the varactors sat in depletion over most of the window at
+slow, each band tuned by only 40 to 80 MHz, and the least band overlap fell to
+3.19 %. vbias at 0.7 vdd restored about 133 MHz of tuning in band 0, but that
+run stopped on the first-step fault before it finished. The best figure in CI
+remains that of the present circuit (README, section 2).
