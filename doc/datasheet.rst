@@ -63,51 +63,49 @@ digital inputs at 0 and vdd.
 ========
 
 Every block is a hand-written subcircuit in spice/, one a file, with the reasons
-for its sizes beside the devices. The supply currents below are schematic figures
-at tt. The QVCO and buffer currents are the range over the 80 points (16 bands, five
-vtune values) of the vco bench (lanepll/vco.py, its CSV of band, vtune, frequency
-and currents) in the CI run of this release (commit bd88c2f). The pump and detector currents are
-from bench/pump.cir, and the divider, reference buffer, comparator and bias
-currents from scratch testbenches that are not part of the project, all taken
-while each block was designed and not rerun after the last changes. No power row
-is built yet.
+for its sizes beside the devices. The power figures below are from the power
+bench at tt (bench/power.cir, 2026-12-22, one-cell divider), which runs the whole
+IP at 3.989 GHz with the pump disabled and the modulus fixed at 27: 51.05 mW in
+all, the logic not included. The divider's figure is the div bench's at 4.0 GHz
+for the two-cell chain.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Function
-     - Supply at tt
+     - Power at tt
    * - coil, fcoil
      - Pi models of the kit's inductor2 geometry: 1.20 nH differential, Q 17 at 4 GHz; 0.6 nH filter coil
      - (passive)
    * - core, varactor, bank (qvco)
      - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind 4.5 pF; 4-bit bank
-     - 29.7 to 33.3 mA with bias
+     - 38.87 mW
    * - outbuf, divbuf
      - CML buffers, AC-coupled from the tanks; a dummy divbuf loads the Q tank
-     - 7.0 to 7.4 mA for four
+     - 6.51 mW (two outbuf), 2.26 mW (two divbuf)
    * - div23cml, cml2cmos, div23tspc, retime (mmd)
-     - CML 2/3, converter, three TSPC 2/3 cells, four retime flops on the falling edge of fdiv
-     - 1.97 mA at 4.0 GHz
-   * - refbuf
-     - Two inverters; 93 ps delay, 31 ps edges into 20 fF
-     - 13 uA
-   * - pfd
-     - Two kit sg13g2_dfrbp_1 flops, reset delayed about 158 ps by transistor inverters
-     - 60 uA at 150 MHz
+     - Two CML 2/3 cells, converter, two TSPC 2/3 cells, four retime flops on fdiv
+     - 4.41 mW (div bench)
+   * - refbuf, pfd
+     - Two inverters; two kit sg13g2_dfrbp_1 flops with a transistor reset delay
+     - 0.02 and 0.08 mW
    * - cp
-     - Cascoded current-steering pump, 50 uA a code step, 20 uA offset sink, replica follower on the dump node, en folded into the switch gates
-     - 464 uA
+     - Cascoded current-steering pump, 50 uA a code step, an offset sink of a tenth of each leg that follows the code, replica follower on the dump node
+     - 0.60 mW
    * - lpf
-     - R1 7.01 kohm, C1 80 pF, C2 2 pF, R3 10 kohm, C3 1 pF (rppd, cap_cmim), preset switches
+     - R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm, C3 1 pF (rppd, cap_cmim), preset switches
      - (passive)
-   * - vtcomp
-     - StrongARM latch with input filters and SR latch
-     - 8 to 10 uA
-   * - bias
-     - Constant-gm reference with start-up; vbn for 100 uA units, 20 uA to the pump, ladder vlo, vmid, vhi (0.35, 0.50, 0.65 vdd) and vbias (0.83 vdd)
-     - 221 uA
+   * - vtcomp, bias
+     - StrongARM comparators; constant-gm reference, ladder vlo, vmid, vhi (0.35, 0.50, 0.65 vdd), vbias (0.83 vdd)
+     - 0.02 and 0.30 mW
+   * - logic (rtl/)
+     - Registers, sequencer, band search, MASH 1-1-1, lock detector, tracker ("lanepll logic")
+     - not simulated
+
+The loop-gain model (lanepll/loopgain.py) picks the pump code from the fitted
+Kvco and holds at least 57.9 degrees of phase margin over 200 to 450 MHz/V at
+every corner ("lanepll charge pump, loop filter and power").
 
 4 Design choices
 ================
@@ -146,7 +144,53 @@ in "lanepll closed-loop bench", section 1.
 
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
-device stress of the tail-less cores at tt and fast (tank peaks above the 1.6 V
-junction rating), the QVCO current (30 to 33 mA at tt against the 12 mW budget;
-the power row itself is not built yet), the rest of the logic, the phase-domain
-model, the bank layout and the logic's flow.
+device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
+with five recorded repair attempts in "VCO failures"), the bank and varactor bias
+repairs that go with it, the loop model's place in the sign-off run, the bank
+layout, the logic's flow, the spur, phase-noise and jitter rows.
+
+7 CPU time
+==========
+
+The CPU time of each bench corner, from the runs of 2026-12-22 on a shared machine
+(user seconds; about 25 % spread from the load), is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+   * - loop (fit, delay, settling and three transistor runs)
+     - 2,685
+     - 2,021
+     - 3,012
+   * - vco
+     - 327
+     - 614
+     - 366
+   * - startup
+     - 468
+     - 324
+     - 417
+   * - div
+     - 844
+     - 844
+     - 969
+   * - pump (code 4)
+     - 221
+     - 162
+     - 192
+   * - power
+     - 139
+     - –
+     - –
+   * - logic (no corners)
+     - 15
+     - –
+     - –
+   * - model (by hand, not in the sign-off run)
+     - 2,351
+     - 2,297
+     - not run

@@ -23,46 +23,45 @@ on the kit's devices; the modulator is SystemVerilog.
 
 ## 2 Results
 
-The table below gives the figures of `signoff run signoff/lanepll.toml` as run by
-`.ci/run` on a clean clone at commit bd88c2f, at every corner (a later commit changed only
-how the start-up bench finds zero crossings and runs its pool; its tt figure was unchanged); it ended SIGNOFF OPEN. Every figure
-is from the schematic: no block is drawn yet, so nothing is extracted, and the
-loop model is not built yet. The limits are the specification's; signoff/pending
-lists every row that is not met or not built, with its reason.
+The table below gives the figures of the schematic at every corner, each from
+`signoff sim signoff/lanepll.toml BENCH --corner C` on 2026-12-22 on the
+revision named in the bench notes (doc/). Nothing is extracted yet. The whole
+`signoff run` of this release was started on a clean clone but its result is
+not recorded here. signoff/pending lists every row that is not met or not
+built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.643 | 3.497 | 3.761 | ≤ 3.9 GHz | met |
-| range_high | f_max_ghz (vco) | 4.506 | 4.538 | 4.426 | ≥ 4.1 GHz | met |
-| band_overlap | overlap_min_pct (vco) | 53.4 | 54.5 | 59.7 | ≥ 30 % | met on the schematic bank |
-| device_stress | soa_margin_v (vco) | −0.642 | −0.095 | −0.953 | ≥ 0 V | not met (pending) |
-| iq_order | q_lag_min_deg (startup) | 89.17 | 89.03 | 89.03 | ≥ 45° | met |
-| lock_typical_frequency, lock_frequency | freq_error_ppm (loop, settling run) | 3.68 | 0.57 | 0.68 | ≤ 20 ppm | met |
-| lock_typical_phase, lock_phase | phase_drift_ps (loop, settling run) | 0.913 | 0.049 | 0.103 | ≤ 5 ps | met |
-| lock_typical_count, lock_count | count_errors (loop, transistor run) | 0 | 0 | 0 | 0 | met |
-| lock_typical_sign, lock_sign | sign_errors (loop, transistor run) | 0 | 0 | 0 | 0 | met |
-| model_agreement | step_mismatch_pct (loop) | – | – | – | ≤ 20 % | not built (pending) |
+| range_low | f_min_ghz (vco) | 3.638 | 3.492 | 3.756 | ≤ 3.9 GHz | met |
+| range_high | f_max_ghz (vco) | 4.499 | 4.530 | 4.423 | ≥ 4.1 GHz | met |
+| band_overlap | overlap_min_pct (vco) | 53.40 | 54.91 | 59.76 | ≥ 30 % | met on the schematic bank |
+| device_stress | soa_margin_v (vco) | −0.644 | −0.090 | −0.960 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 89.33 | 87.69 | 89.28 | ≥ 45° | met |
+| divider_speed | margin_pct (div) | 30.00 | 13.75 | 36.25 | ≥ 10 % | met |
+| power | total_mw (power) | 51.05 | – | – | ≤ 90 mW | met (tt only) |
+| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 1.474 | 1.617 | 0.927 | ≤ 20 ppm | met |
+| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.248 | 0.186 | 0.144 | ≤ 5 ps | met |
+| lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
+| lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
+| logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
+| logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
+| model_agreement | step_mismatch_pct (loop) | – | – | – | ≤ 20 % | not run (pending) |
+| cold_start, ramp rows | model bench | – | – | – | | not in the sign-off run (pending) |
 
-The loop figures come from the loop bench's two runs ("lanepll closed-loop bench", section 1):
-freq_error_ppm and phase_drift_ps from the settling run (behavioural oscillator
-fitted at the corner and behavioural divider, every other analog block as
-transistors), count_errors and sign_errors from ten reference cycles of the
-whole transistor deck started in lock with a 0.5 ns step. In that run the loop
-bench chose band 7, 6 and 8 and pump code 3, 3 and 4 at tt, slow and fast from
-the fitted Kvco of 291, 395 and 239 MHz/V, and the settling run's lock offset was
-1.02, 1.09 and 0.78 ns. At tt the settling run also shows one divider cycle of
-28 where the modulator's period-9 pattern gives 27, about 1.3 us into the run; the
-loop recovers the 250 ps phase hit before the measured window, and the cause is
-still open (see "lanepll closed-loop bench", section 4).
-q_lag_min_deg is the least lag of Q behind I over the ten starts of the start-up
-bench at each corner (supply ramps and tanks driven in the Q-first mode, at band
-codes 0, 7, 8 and 15, eight of them on fixed-seed mismatch samples). The other
-rows of the specification (divider speed, phase noise, quadrature, spur, power,
-the model rows, jitter, the logic bench and the flow) are not built yet.
+The loop figures come from the loop bench's two runs ("lanepll closed-loop
+bench"): freq_error_ppm and phase_drift_ps from the settling run (fitted
+behavioural oscillator, behavioural divider with the div bench's delay, the
+other analog blocks as transistors), count_errors and sign_errors from the
++0.5 ns and −0.5 ns step runs of the whole transistor deck. The loop rows above
+were run on the one-cell divider; the two-cell divider (div rows) came after
+them. The logic figures come from the logic bench's own behavioural loop
+("lanepll logic"). The power figure is from the power bench, pump disabled and
+the modulus fixed, logic not included ("lanepll charge pump, loop filter and
+power"). The vco and start-up figures are from "lanepll QVCO tuning and
+start-up benches", the divider's from "lanepll divider".
 
-The plots below were made by `make plots` (lanepll/plots.py) from that run:
-doc/plots/tuning_tt.png, tuning_slow.png and tuning_fast.png (all 16 bands of the
-vco bench) and doc/plots/lock_tt.png (the settling run at tt).
+The plots below were made by `make plots` (lanepll/plots.py) from the CI run of
+the previous release and were not regenerated.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Settling after the 0.5 ns step at tt](doc/plots/lock_tt.png)
@@ -77,11 +76,15 @@ requirements.txt, the d_cosim libraries under build/cosim).
 | `make loop` | Main job: the closed loop at the typical corner (`signoff sim signoff/lanepll.toml loop --corner tt`), printing its figures |
 | `make test` | Tests: unit tests, then `signoff run signoff/lanepll.toml` whole, then the pending list (what `.ci/run` calls) |
 
-Other targets: `make vco` (the VCO bench at tt), `make startup` (the
-start-up bench at tt), `make tables` (gm/ID and delay
-tables), `make svaricap` (the kit's accumulation varactor at 125 °C),
+Other targets: `make vco`, `make startup` and `make logic` (one bench at tt),
+`make headers CORNER=slow` and `make deck BENCH=div CORNER=slow` (a bench deck run
+by hand), `make model CORNER=tt` (the loop model by hand), `make tables` (gm/ID and
+delay tables), `make svaricap` (the kit's accumulation varactor at 125 °C),
 `make slice` (the 20 ns whole-transistor timing slice at slow) and
 `make settle-transistors` (the whole-transistor settling run, hours a corner).
+
+`make loop` still ends in an error, because the loop bench prints no
+step_mismatch_pct (row model_agreement) yet.
 
 ## 4 Tools
 
@@ -96,9 +99,9 @@ $PDK_ROOT.
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file; qvco.sp, mmd.sp and lanepll.sp are the levels above the leaf blocks |
-| rtl/ | Modulator and the logic top of the loop runs |
-| bench/ | Testbench decks, behavioural stand-ins, the behavioural divider |
-| lanepll/ | Bench scripts (vco, startup, loop), the phase measurement, the table generator, the d_cosim build |
+| rtl/ | The logic: registers, sequencer, band search, modulator, lock detector, tracker, synchronisers, its d_cosim wrapper |
+| bench/ | Bench decks (run by hand after `make headers`), the loop model's decks and Verilog-A oscillator, the behavioural divider, the logic bench |
+| lanepll/ | Bench scripts (vco, startup, div, loop, model, logic), the loop-gain model, the phase measurement, the table generator, the d_cosim build |
 | tables/ | gm/ID and delay tables (generated by lanepll/tables.py) |
 | signoff/ | Sign-off configuration, the locked limits, the pending list |
 | doc/ | Datasheet notes, design review, design failures |
