@@ -58,8 +58,9 @@ xoutq  qp qn oqp oqn vbn vddb 0 outbuf
 xdivi  ip in dvp dvn vbn vddb 0 divbuf
 xdivq  qp qn dqp dqn vbn vddb 0 divbuf
 
-* Divider input stage on I, held at divide-by-2 (p and modin low)
-xcell0 dvp dvn 0 0 mod0 f0p f0n vbn vddb 0 div23cml
+* Divider input stage on I, held at divide-by-2 (p low, modin low against
+* the cell's own vck, as the second cell drives it in the divider)
+xcell0 dvp dvn 0 0 vck0 mod0p mod0n f0p f0n vck0 vbn vddb 0 div23cml
 xwf0p  f0p   0  cparasitic c=5f
 xwf0n  f0n   0  cparasitic c=5f
 
