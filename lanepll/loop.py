@@ -245,10 +245,14 @@ def align(inputs, fit, code, folder):
         # Where the counting starts decides which modulator output the first
         # divider cycle takes, so a shift can move the mean by part of a cycle
         # more than asked. The next attempt corrects from what was measured.
+        # A phase that wraps past zero moves every VCO edge a whole cycle
+        # earlier, so the gate takes that cycle back.
         shift = (target - lag) % T_REF / T_VCO
         whole = int(numpy.floor(shift))
-        timing["gate"] += whole * T_VCO
-        timing["phase"] = (timing["phase"] / 360 - (shift - whole)) % 1 * 360
+        turns = timing["phase"] / 360 - (shift - whole)
+        wraps = int(numpy.floor(turns))
+        timing["gate"] += (whole - wraps) * T_VCO
+        timing["phase"] = (turns - wraps) * 360
     error, lag, best = min(tried, key=lambda entry: entry[0])
     if error > ALIGN_TOLERANCE:
         raise LoopError(f"the divider could not be aligned to the reference (lag {lag * 1e12:.1f} ps, target {target * 1e12:.1f} ps)")

@@ -373,3 +373,32 @@ def test_step_mismatch_of_model_and_settling_run(model_tau, low, high):
     times = (numpy.arange(120) + 0.3) * loop.T_REF
     errors = -0.5e-9 * numpy.exp(-times / model_tau)
     assert low <= loop.step_mismatch(times, errors, figures) <= high
+
+
+# ----------------------------------------------------------------------------
+# Alignment of the settling run
+# ----------------------------------------------------------------------------
+def test_alignment_survives_phase_wraps(monkeypatch, tmp_path):
+    """A stand-in for the settling deck: the gate delays the divider, a larger initial phase
+    (0 to 360 degrees) makes every VCO edge earlier, and each gate setting moves the mean lag
+    by its own part of a VCO cycle (which modulator output the first divider cycle takes).
+    The alignment that wrapped the phase without moving the gate missed 37 of these 200."""
+    def deck(inputs, fit, code, timing, stop, folder, label):
+        cycles = round((timing["gate"] - loop.GATE) / loop.T_VCO)
+        fuzz = (numpy.sin(cycles * 12.9898 + salt) * 43758.5453) % 1 * 0.5 * loop.T_VCO
+        late = (timing["gate"] - loop.GATE) - timing["phase"] / 360 * loop.T_VCO + fuzz
+        lag = (start + late) % loop.T_REF
+        return None, loop.FIRST_EDGE + lag + loop.T_REF * numpy.arange(loop.ALIGN_CYCLES)
+
+    monkeypatch.setattr(loop, "settle_deck", deck)
+    missed = 0
+    for start in numpy.linspace(0, 6.6e-9, 40):
+        for salt in range(5):
+            try:
+                timing, lag = loop.align(None, None, 4, tmp_path)
+            except loop.LoopError:
+                missed += 1
+                continue
+            assert abs(lag - (loop.nominal_lag(4) + loop.STEP)) < loop.ALIGN_TOLERANCE
+            assert 0 <= timing["phase"] < 360
+    assert missed <= 4
