@@ -116,3 +116,20 @@ did not reach 4.0 GHz in band 4 anywhere between 0 and 1.5 V, so the model's ste
 run stopped and the bench ended without figures. The bench now runs the model
 after the loop runs and leaves only step_mismatch_pct unprinted when the model
 fails. The disagreement between the two fits is not resolved.
+
+Settling run not aligned with the two-cell divider
+--------------------------------------------------
+
+The first tt run of the loop bench with the two-cell divider (behavioural divider
+delay 433 ps) stopped after its six alignment attempts, whose mean lags were
+2392.7, 1090.9, 916.7, 1416.7, 1075.8 and 916.7 ps against a target of 1166.7 ps.
+The second attempt was 76 ps short, and the correction took the oscillator's
+initial phase below zero. The phase was wrapped to 336 degrees, which moves every
+VCO edge a whole cycle earlier, so the lag fell by 174 ps. The gate moves that
+followed each shifted the mean by another part of a cycle. The alignment now
+moves the gate by the cycle that a wrap takes. The same tt run then aligned in
+four attempts (2392.7, 1590.9, 1075.8 and 1166.7 ps) and the bench met its rows
+(make loop at tt, commit 9bbf70e). A unit test drives the alignment with a
+stand-in deck whose every gate setting moves the mean by its own part of a
+cycle; the alignment before the fix missed 37 of its 200 cases, the present one
+at most 4 (tests/test_loop.py).
