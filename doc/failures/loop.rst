@@ -131,5 +131,5 @@ moves the gate by the cycle that a wrap takes. The same tt run then aligned in
 four attempts (2392.7, 1590.9, 1075.8 and 1166.7 ps) and the bench met its rows
 (make loop at tt, commit 9bbf70e). A unit test drives the alignment with a
 stand-in deck whose every gate setting moves the mean by its own part of a
-cycle; the alignment before the fix missed 37 of its 200 cases, the present one
-at most 4 (tests/test_loop.py).
+cycle. The alignment before the fix missed 37 of its 200 cases and the present one
+misses 2; the test fails above 4 (tests/test_loop.py).
