@@ -76,7 +76,11 @@ xchi   vhi  vss cap_cmim w=36u l=36u
 * Varactor bias
 * ----------------------------------------------------------------------------
 * The tap is set by the ratio of these two lengths; keep their sum at 75.8 um.
-xrvb1  top   vbias vss rppd w=0.5u l=12.7u                  $ upper leg, less the header resistance
-xrvb2  vbias vss   vss rppd w=0.5u l=62.9u                  $ lower leg, 0.83 vdd for the varactor
+xrvb1  top   vtap  vss rppd w=0.5u l=12.7u                  $ upper leg, less the header resistance
+xrvb2  vtap  vss   vss rppd w=0.5u l=62.9u                  $ lower leg, 0.83 vdd for the varactor
+
+* Supply ripple and the tap's own noise would reach every varactor gate alike.
+xrvbf  vtap  vbias vss rhigh w=0.5u l=310u                  $ 1 Mohm, pole near 100 kHz
+xcvbf  vbias vss   cap_cmim w=33u l=33u                     $ 1.6 pF
 
 .ends bias

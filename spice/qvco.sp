@@ -9,14 +9,25 @@ xcoili  ip  in  vdd  coil
 xcorei  ip  in  qp  qn  csi  vdd  vss  core
 xfcoili csi vss fcoil
 xvari   ip  in  vtune  vbias  vss  varactor
-xbanki  ip  in  b0  b1  b2  b3  vss  bank
+xbanki  ip  in  b0  b1  b2  b3  nb0  nb1  nb2  nb3  vss  bank
 
 * ---- Q core, coupling crossed -----------------------------------------------
 xcoilq  qp  qn  vdd  coil
 xcoreq  qp  qn  in  ip  csq  vdd  vss  core
 xfcoilq csq vss fcoil
 xvarq   qp  qn  vtune  vbias  vss  varactor
-xbankq  qp  qn  b0  b1  b2  b3  vss  bank
+xbankq  qp  qn  b0  b1  b2  b3  nb0  nb1  nb2  nb3  vss  bank
+
+* ---- band bit complements, bias of both banks' switch nodes -----------------
+* Static loads only (eight 20 kohm resistors each), so minimum devices.
+xnp0  nb0  b0  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xnn0  nb0  b0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnp1  nb1  b1  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xnn1  nb1  b1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnp2  nb2  b2  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xnn2  nb2  b2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnp3  nb3  b3  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
+xnn3  nb3  b3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- wire loads -------------------------------------------------------------
 xwip  ip   vss  cparasitic c=10f

@@ -9,8 +9,11 @@ xca  a   ga  cap_cmim w=55u l=55u                  $ about 5x Cmax
 xcb  b   gb  cap_cmim w=55u l=55u                  $ matches xca
 
 * ---- gate bias --------------------------------------------------------------
-xra  ga  vbias  vss  rppd w=0.5u l=40u              $ 20 kohm, light tank load
-xrb  gb  vbias  vss  rppd w=0.5u l=40u              $ matches xra
+* Each resistor's noise current flows into about 5 pF at the gate and moves
+* the frequency through Kvco. At 2 Mohm it sits more than 10 dB under the
+* phase-noise limit at 1 MHz; the gates then settle with a 10 us time constant.
+xra  ga  vbias  vss  rhigh w=0.5u l=620u            $ 2 Mohm at 27 C, 1.6 Mohm at 125 C
+xrb  gb  vbias  vss  rhigh w=0.5u l=620u            $ matches xra
 
 * ---- varactors, source and drain on vtune --------------------------------------
 * The kit's RF model puts a fixed gate resistance (rgo) in each instance, so
