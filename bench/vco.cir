@@ -19,7 +19,12 @@ vco.cir: QVCO at one band and tuning point, loaded as in the loop
 .param tstop = 8n
 .param tmeas = 4n
 
-.option method=trap xmu=0.4
+* ngspice can step a sliver short of a breakpoint (the supply ramp's end, the
+* end of the run). At such a step the RF MIMs' pH feed inductors in series
+* with pF plates leave the matrix singular and the run stops with "Timestep
+* too small". Breakpoints closer than 1 fs are merged to avoid it; runs that
+* never hit such a step are unchanged bit for bit.
+.option method=trap xmu=0.4 minbreak=1e-15
 
 * ----------------------------------------------------------------------------
 * Supplies and bias

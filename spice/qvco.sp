@@ -30,10 +30,16 @@ xnp3  nb3  b3  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
 xnn3  nb3  b3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- wire loads -------------------------------------------------------------
-xwip  ip   vss  cparasitic c=10f
-xwin  in   vss  cparasitic c=10f
-xwqp  qp   vss  cparasitic c=10f
-xwqn  qn   vss  cparasitic c=10f
+* Each tank node runs about 50 um to its own core and 213 um, the coil's outer
+* size, to the other core's coupling gates, in 4 um TopMetal1 beside its pair
+* at 2 um. The kit's extraction rules give 0.097 fF/um to substrate and
+* 0.069 fF/um to the pair.
+xwip  ip   vss  cparasitic c=26f
+xwin  in   vss  cparasitic c=26f
+xwqp  qp   vss  cparasitic c=26f
+xwqn  qn   vss  cparasitic c=26f
+xwi   ip   in   cparasitic c=18f
+xwq   qp   qn   cparasitic c=18f
 xwcsi csi  vss  cparasitic c=5f
 xwcsq csq  vss  cparasitic c=5f
 

@@ -5,8 +5,8 @@
 .subckt varactor a b vtune vbias vss
 
 * ---- coupling capacitors ----------------------------------------------------
-xca  a   ga  cap_cmim w=55u l=55u                  $ about 5x Cmax
-xcb  b   gb  cap_cmim w=55u l=55u                  $ matches xca
+xca  a   ga  vss cap_rfcmim w=55u l=55u                  $ about 5x Cmax
+xcb  b   gb  vss cap_rfcmim w=55u l=55u                  $ matches xca
 
 * ---- gate bias --------------------------------------------------------------
 * Each resistor's noise current flows into about 5 pF at the gate and moves
