@@ -237,11 +237,13 @@ such. The findings are listed below with the test or run that covers each now.
      - serious
      - Switch nodes at vss when a bit is on and reverse-biased when it is
        off, from the bit's complement through the bias resistors.
-     - Not fixed in this release. The vco bench prints the bank's least
-       junction reverse bias and largest off-switch Vgs over every band
-       (tests/test_vco.py, bank bias tests): -0.57 V at tt. A bank biased
-       from the bit's complement was simulated but is not in this release
-       ("VCO failures"); listed on the pending list (qvco-repairs).
+     - Fixed: the bias resistors return to the bit's complement. The vco
+       bench prints the bank's least junction reverse bias and largest
+       off-switch Vgs over every band (tests/test_vco.py, bank bias tests):
+       every off switch reverse-biased with its gate at least 0.48 V below
+       its source and drain, on-switch nodes down to −0.08 V with the
+       tank's common mode ("lanepll QVCO tuning and start-up benches",
+       section 3).
    * - L2
      - 20 kohm varactor gate resistors behind about 5.5 pF and an
        unbypassed tap give about -110.5 dBc/Hz at 1 MHz at slow from their
@@ -250,9 +252,11 @@ such. The findings are listed below with the test or run that covers each now.
      - serious
      - Gate resistors of 200 kohm or more and an RC of about 100 kHz on
        vbias; the phase-noise estimate counts the bias network.
-     - Not fixed in this release (the repair waits with the QVCO's, see
-       L4); the pn bench that will list this source is not built yet.
-       Listed on the pending list (qvco-repairs).
+     - Fixed: 2 Mohm rhigh gate resistors and a 1 Mohm, 1.6 pF filter on
+       vbias. Hand estimate with the measured Kvco: −128.6, −124.6 and
+       −130.0 dBc/Hz at 1 MHz at tt, slow and fast ("lanepll QVCO
+       varactor", section 3); the pn bench that will list this source is
+       not built yet.
    * - L3
      - The divider fails from 4.6 GHz at slow, where the VCO reaches
        4.564 GHz at Vhi + 50 mV: 1.4 % margin.
@@ -282,7 +286,12 @@ such. The findings are listed below with the test or run that covers each now.
      - optimistic
      - cap_rfcmim for the bank, varactor and coupling capacitors; route
        loads from the coil's geometry.
-     - Not fixed in this release (qvco-repairs on the pending list).
+     - Fixed: cap_rfcmim for the bank, varactor and coupling capacitors,
+       26 fF a tank node to substrate and 18 fF between each pair from the
+       coil's size and the kit's extraction rules, bank switches doubled.
+       vco and start-up benches at tt, slow and fast (band 15 at slow
+       starts by 40 ns); runs that stopped at a breakpoint with the RF MIM
+       are described in "VCO failures".
    * - L6
      - The offset current is a fixed 20 uA, so at pump code 6 the lock
        offset is about 0.55 ns against the 0.42 ns modulator swing, and at

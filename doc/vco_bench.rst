@@ -84,6 +84,13 @@ vhi + 50 mV, Kvco at vlo for each band, the settled offset and ripple of vtune,
 and the supply currents. It also writes tuning_CORNER.csv (band, point, mean
 vtune, frequency and currents) into its run folder, which `make plots` reads.
 
+Both QVCO decks merge breakpoints closer than 1 fs (minbreak). Without it,
+ngspice can take a sliver step just short of a breakpoint, where the RF MIMs'
+pH feed inductors leave the matrix singular and the run stops with "Timestep
+too small" (VCO failures, section "Runs with the RF MIM stopped at a
+breakpoint"). A run that never meets such a step gives the same waveform bit
+for bit with or without the option.
+
 A hand run (`make deck BENCH=vco`) prints the window, vtune and currents.
 bench/vco.probes.sp holds no probes, because the command bench writes its own
 copy, with every terminal node of the devices under stress, into each run folder.
@@ -176,9 +183,10 @@ least 0.5 V peak-to-peak differential on both tanks, not shrinking over the last
 =========
 
 The figures below are from the schematic, run with `signoff sim` on 2026-12-22
-(the vco code of commit a80b9f4 at every corner, and the start-up code of commit
-8de39d2 with the vco deck of a80b9f4 for its drive frequencies). The figures before are those of the CI run
-at commit bd88c2f.
+at commit 955d9f3 (bank biased from the bit's complement with doubled switches,
+2 Mohm varactor gate resistors and the vbias filter, RF MIMs, tank route loads
+from the coil's geometry, replica resistor 1.2 kohm). The figures before are
+those of commit a80b9f4 (vco) and 8de39d2 (start-up).
 
 .. list-table::
    :header-rows: 1
@@ -192,90 +200,86 @@ at commit bd88c2f.
      - fast before
      - fast
    * - f_min_ghz
-     - 3.643
      - 3.6379
-     - 3.497
+     - 3.5785
      - 3.4920
-     - 3.761
+     - 3.4340
      - 3.7555
+     - 3.6939
    * - f_max_ghz
-     - 4.506
      - 4.4991
-     - 4.538
+     - 4.3587
      - 4.5304
-     - 4.426
+     - 4.2796
      - 4.4230
+     - 4.4313
    * - overlap_min_pct
-     - 53.4
      - 53.40
-     - 54.5
+     - 43.00
      - 54.91
-     - 59.7
+     - 51.18
      - 59.76
+     - 46.39
    * - soa_margin_v
-     - −0.642
      - −0.6442
-     - −0.095
+     - −0.6322
      - −0.0902
-     - −0.953
+     - −0.2429
      - −0.9602
+     - −0.9212
    * - q_lag_min_deg
-     - 89.17
      - 89.33
-     - 89.03
+     - 90.00
      - 87.69
-     - 89.03
+     - 89.73
      - 89.28
+     - 90.01
 
-The range moved down by 3 to 8 MHz at every corner. The divider's input stage on
-the I divider buffer and the ripple that vtune now carries behind R3 lower the
-frequency, while the earlier window reads higher at tt (band 0 at vtune = 0.6 V
-read 4.4224 GHz over 4 to 6 ns and 4.4184 GHz over 24 to 26 ns in a 26 ns run of
-the old deck). The window ends are the same as before, because the bias block's vlo
-and vhi came out at 0.4200 and 0.7800 V at tt, 0.3988 and 0.7406 V at slow and
-0.4412 and 0.8194 V at fast, which are 0.35 and 0.65 of vdd within 0.5 mV.
+The range moved down by 60 MHz at the bottom and by 140 to 250 MHz at the top
+at tt and slow, while the top at fast rose by 8 MHz. The doubled switches add
+off-state capacitance in the upper bands and the routes add about 26 fF a tank
+node. The top of the range at slow (4.280 GHz) is now the least margin of the
+range rows, 4.4 % over 4.1 GHz. Band 0 at vhi + 50 mV now reaches 4.300 GHz at
+slow, against 4.564 GHz before, which the div bench compares with the
+divider's limit (the div bench was not run at this commit).
 
-The stress margin is worse by 2 mV at tt and 7 mV at fast, now counted from the
-kick, and 5 mV better at slow, where the worst peak (1.690 V drain-bulk of a
-switching device in the I core, band 15 at vhi + 50 mV) was read in a 20 ns rerun
-rather than over 16 to 26 ns. At tt the worst is 2.244 V and at fast 2.560 V,
-both drain-bulk of a switching device in the Q core at band 15, vhi. The bank's
-switch junctions reach −0.57 V at tt, −0.42 V at slow and −0.59 V at fast, and
-the same voltage appears as gate drive of an off switch, so the bank is not yet
-inside its ratings (failure notes, section "Bank switch junctions
-forward-biased").
+With the bank biased from the bit's complement, the off switches stay reverse
+biased over the whole swing, and their gate stays at least 0.51 V (tt),
+0.63 V (slow) and 0.48 V (fast) below their source and drain in every band. A
+switch that is on has its nodes at vss, and they follow the tank's common mode
+down to −0.071 V (tt), −0.047 V (slow) and −0.080 V (fast), which is the least
+reverse bias that the bench prints. That forward bias is far below conduction.
+The fast records, read again split by switch state, give at least 0.48 V of
+reverse bias on every off switch (xbankq.xs3, band 0, vhi + 50 mV).
 
-At slow, 30 of the 64 points were still starting at 8 ns and were run again for
-20 ns (bands 10 to 15 at every point, bands 7 to 9 near vlo). Their frequency
-moved by up to 17 MHz between the two runs, down at vhi and up at vlo, and the
-least overlap moved from 56.3 % to 54.9 %. The frequency of a settled point still
-drifts by a few MHz over tens of nanoseconds as the AC-coupled varactor gates
-settle (4 MHz from 4 ns to 26 ns, band 0 at 0.6 V, tt), which no run length in this
-bench removes.
+The stress margin is 12 mV better at tt and 39 mV better at fast, and 153 mV
+worse at slow, likely because the larger replica current and the lower bank
+loss raise the swing there. At every corner the worst pair is still the drain-bulk junction of a
+switching device (1.843 V at slow, 2.232 V at tt, 2.521 V at fast).
 
-The start-up figure moved by −1.3 degrees at slow. The least lag is now that of
-a supply-ramp start at band 15, vlo (mismatch seed 2), whose swing was last
-under half its final value at 30 ns, and the end window (40 to 48 ns) is 12 ns
-earlier than before. Every Q-first case read between −95.1 and −90.1 degrees
-before release at tt and between −90.8 and −90.1 degrees at slow, at drive
-frequencies of 3.64 to 4.50 GHz (tt) and 3.50 to 4.53 GHz (slow). The latest
-start at slow ended at 34 ns (Q-first, band 15, vmid, nominal). At fast the
-Q-first cases at band 15 read −90.7 to −90.2 degrees, but those at band 0 read
-−104.8 to −122.2 degrees, because the stronger cores already pull the tanks
-back towards their own order against the 12 mA drive. They pass, with 13 degrees
-left to the −135 degree bound in the worst case (vhi, mismatch seed 6).
+At slow, 55 of the 64 points were still starting at 8 ns and were run again for
+20 ns (bands 2 to 15), against 30 before, likely because the RF MIMs' loss and
+the route loads slow the growth of the swing. The frequency of a settled
+point still drifts by a few MHz over tens of nanoseconds as the AC-coupled
+varactor gates settle, which no run length in this bench removes.
+
+The latest start at slow is the supply-ramp start at band 15, vlo, mismatch
+seed 2, whose swing was last under half its final value at 40 ns (VCO
+failures, section "Start at slow lost in band 15"), and ramp_b08_hi_s4 follows
+at 35 ns. Every Q-first case read between −90.4 and −90.0 degrees before
+release at tt and between −90.3 and −90.0 degrees at slow. At fast the Q-first
+cases at band 0 now read −90.2 to −90.0 degrees before release, against −104.8
+to −122.2 degrees before, and every case at fast reads between −90.4 and
+−90.0 degrees.
 
 4 CPU time
 ==========
 
-The CPU times below are the user time of `signoff sim signoff/lanepll.toml BENCH
---corner CORNER` with two simulations at a time, ngspice and Python together,
-measured with /usr/bin/time on the shared 8-core machine while other work kept
-its load average near 10. Under that load a rerun of the same vco bench at tt
-took 415 s once and 327 s once, so the times below carry about 25 % of spread.
-Side by side on the same load, one run of the old vco deck (band 15, 26 ns)
-took 13.7 and 14.0 s of CPU and one run of the new deck (band 15, vlo, 8 ns)
-5.4 and 6.1 s.
+The CPU times below are user plus system time of `signoff sim
+signoff/lanepll.toml BENCH --corner CORNER` with two simulations at a time,
+ngspice and Python together, measured with /usr/bin/time on the shared 8-core
+machine, one bench at a time, at commit 955d9f3. Other work kept the machine
+loaded, so the times carry about 25 % of spread.
 
 .. list-table::
    :header-rows: 1
@@ -283,39 +287,34 @@ took 13.7 and 14.0 s of CPU and one run of the new deck (band 15, vlo, 8 ns)
 
    * - Bench
      - Corner
-     - Before (commit 91868ad)
-     - After
-   * - vco: 80 runs of 26 ns before; 64 runs of 8 ns and reruns of 20 ns after
+     - Before (a80b9f4, 8de39d2, user time)
+     - 955d9f3
+   * - vco
      - tt
-     - 811 s
      - 327 s (no rerun)
+     - 464 s (no rerun)
    * - vco
      - slow
-     - 732 s
      - 614 s (30 reruns)
+     - 1182 s (55 reruns)
    * - vco
      - fast
-     - not run
      - 366 s (no rerun)
-   * - startup: 10 runs of 60 ns before; 6 frequency runs and 10 runs of 48 ns after
+     - 456 s (no rerun)
+   * - startup
      - tt
-     - 224 s
      - 468 s
+     - 458 s
    * - startup
      - slow
-     - not run
      - 324 s
+     - 420 s
    * - startup
      - fast
-     - not run
      - 417 s
+     - 512 s
 
-At slow the vco bench saves only a sixth, because 30 of its 64 points need a
-second run of 20 ns to finish starting, which the old bench's 26 ns runs covered
-in one. A start kick sized to the band, or a start nearer the final swing, would
-remove most of those reruns.
-
-The start-up bench now takes about twice the CPU time of the earlier one. Every
-time point carries the divider's input stage and the filter, the supply-ramp runs
-keep the noise sources' breakpoints to their end (about 60 % more time points than
-a Q-first run), and six runs of the vco deck come first for the drive frequencies.
+The vco bench at slow takes about twice its earlier time, because 55 of its
+64 points need a second run of 20 ns. At tt and fast it took 25 to 40 % more,
+from the RF MIMs' extra nodes and the doubled switches, though the earlier
+figures are user time alone under a different load.

@@ -145,16 +145,61 @@ Into 100 fF per side the output buffer gives 0.94 V differential with 37 ps
 drop at 125 C. A lower load resistor with a larger tail would fix the edge
 within the buffer budget.
 
-Bank switch junctions forward-biased (open)
--------------------------------------------
+Bank switch junctions forward-biased
+------------------------------------
 
-The vco bench now reads the bank switches of both cores in every band. At tt
-the least junction reverse bias of a switch node is −0.57 V and the largest
-gate drive of an off switch is +0.57 V (bit 0 of the Q bank, band 14), because
-the bias resistors hold every switch node at vss whether the bit is on or off.
-An off switch is then forward-biased and partly on once per cycle. Biasing the
-switch nodes from the bit's complement is the fix, and the figures are printed
-as notes of the vco bench.
+The vco bench reads the bank switches of both cores in every band. At tt
+the least junction reverse bias of a switch node was −0.57 V and the largest
+gate drive of an off switch +0.57 V (bit 0 of the Q bank, band 14), because
+the bias resistors held every switch node at vss whether the bit was on or
+off. An off switch was then forward-biased and partly on once per cycle.
+The resistors now return to the bit's complement, made by one inverter a bit
+in the QVCO, so an off switch's nodes sit at vdd. In the vco bench at commit 955d9f3 the
+gate of every off switch stays at least 0.48 V below its source and drain
+(fast), and the nodes of an on switch follow the tank's common mode down to
+−0.08 V at worst, far below conduction.
+
+Bank steps too large once the switches were off
+-----------------------------------------------
+
+With the off switches reverse-biased, their junction capacitance fell and
+each bank step grew. The range widened to 3.63 to 4.65 GHz at tt and the least
+band overlap fell from 53.4 % to 30.7 % (vco bench at tt, commit 15e852e). The
+switch widths were doubled, which raises the off-state capacitance, lowers
+each step, and lowers the on-state resistance against the RF MIM's plate loss.
+
+Runs with the RF MIM stopped at a breakpoint
+--------------------------------------------
+
+With cap_rfcmim in the bank, every supply-ramp start at slow stopped at 2 ns,
+the end of the ramp, with "Timestep too small" on a feed inductor or an inner
+node of a bit 3 MIM. The stop did not depend on the integration method (gear
+failed as well), on the iteration limit (itl4 of 100) or on trtol (1000), so
+it was not a truncation-error limit. Three time points were written within
+1e-19 s of the breakpoint: ngspice had stepped a sliver short of it. At such
+a step the MIM's pH inductors in series with its pF plate leave the matrix
+numerically singular, Newton fails, and every smaller step fails again.
+Raising the model's 1 aF start-up capacitors (cic0) to 0.1 fF did not help,
+and a smooth ramp moved the stop to the end of the run, the next breakpoint.
+The bank's bit 3 back on cap_cmim ran through. The QVCO decks now merge
+breakpoints closer than 1 fs (minbreak), 1/4000 of the largest step. On a
+deck that ran under the default (fast, band 0, vcp at vhi + 50 mV, RF MIMs)
+the tank waveform with the option is identical bit for bit.
+
+Start at slow lost in band 15
+-----------------------------
+
+After the bank and varactor repairs, the supply-ramp start at slow, band 15,
+vcp at vlo, mismatch seed 2 ended with 0.24 V on the I tank, under the 0.5 V
+floor. The tanks swing to about 1.4 V by 5 ns, fall to about 0.02 V by 30 ns
+and grow again afterwards, so the start is decided by how deep that dip goes.
+Restoring the 20 kohm varactor gate resistors and the unfiltered vbias did not
+change the dip (0.41 V at 46 ns, hand runs with the RF MIMs), so the cause is
+the small excess gain of band 15 at slow that was already recorded. The added
+devices likely changed the mismatch sample that seed 2 draws as well. The replica resistor went
+from 1.35 to 1.2 kohm, and in hand runs the same start reached 1.2 V by
+40 ns and 1.9 V by 46 ns. In the start-up bench at slow (commit 955d9f3)
+every start settles, this one last, under half its final value until 40 ns.
 
 Transient run twice in the vco deck
 -----------------------------------
@@ -248,7 +293,10 @@ bench, but two faults kept it out of the release. First, some transients stop
 at their first time step (40 fs, "Timestep too small") on a bank switch node,
 a tank node or the tap node. cap_rfcmim holds a 1 aF capacitor from each
 terminal to its substrate port behind the model's pH feed inductance; raising
-it to 0.1 fF (cic0) cured one failing deck but not the next. Second, with
+it to 0.1 fF (cic0) cured one failing deck but not the next. The stops at
+breakpoints found later with the RF MIM (section "Runs with the RF MIM
+stopped at a breakpoint") are likely the same fault, but the attempt decks
+were not rerun with merged breakpoints. Second, with
 vbias lowered to 0.6 vdd to keep the varactor's gate-bulk pair inside its
 rating at fast, the varactors sat in depletion over most of the window at
 slow, each band tuned by only 40 to 80 MHz, and the least band overlap fell to
