@@ -249,7 +249,9 @@ was simulated on 2026-12-22 and is not in this release: the centre taps fed
 from a lower supply made of kit devices, the coupling gates AC-coupled and
 biased at 0.85 vdd, the bank's switch nodes biased from the bit's complement,
 every tank capacitor a cap_rfcmim, 1 Mohm varactor gate resistors with a
-100 kHz filter on vbias. The attempts are listed in the table below. Each
+100 kHz filter on vbias. The bank bias, the varactor gate bias (with 2 Mohm)
+and the RF MIMs are now in the circuit, and the centre-tap supply is not. The
+attempts are listed in the table below. Each
 margin is from a hand run of the vco deck from time zero over every device on
 a tank node, at fast, band 0, Vhi + 50 mV; the last column is the start of
 band 15 at slow at Vlo - 50 mV.
@@ -287,6 +289,11 @@ band 15 at slow at Vlo - 50 mV.
      - 0.149
      - 0.157
      - starts
+   * - 6
+     - 1600 um NMOS follower, coupling bias 0.8 vdd, vbias 0.74 vdd
+     - 0.025
+     - not run
+     - starts in the vco deck, 5 of 10 start-up cases fail
 
 Attempt 5 gave 0.157 V of margin at fast and 0.444 V at slow over the whole vco
 bench, but two faults kept it out of the release. First, some transients stop
@@ -301,5 +308,30 @@ vbias lowered to 0.6 vdd to keep the varactor's gate-bulk pair inside its
 rating at fast, the varactors sat in depletion over most of the window at
 slow, each band tuned by only 40 to 80 MHz, and the least band overlap fell to
 3.19 %. vbias at 0.7 vdd restored about 133 MHz of tuning in band 0, but that
-run stopped on the first-step fault before it finished. The best figure in CI
+run stopped on the first-step fault before it finished.
+
+Attempt 6 was built on the bank, varactor-bias and RF MIM repairs (commit
+955d9f3), with merged breakpoints, and simulated on 2026-12-22. The centre taps
+came from a 1600 um NMOS follower with its gate on vdd. The bank's complement
+inverters ran from the centre tap, so that off-switch nodes sat at the tank's
+level, the coupling gates were AC-coupled through 35 um RF MIMs and biased at
+0.8 vdd, and vbias went to 0.74 vdd. At fast the margin was 0.025, 0.029 and
+0.026 V at bands 0, 8 and 15 at vhi + 50 mV (hand runs of 8 ns from time zero),
+limited by the varactor's and the coupling device's gate-bulk pairs. The
+whole vco bench at fast, run with `signoff sim` on a copy of the attempt, met
+the row with soa_margin_v = 0.0216 V (varactor gate-bulk, band 1, vhi + 50 mV),
+with f_min_ghz = 3.6929, f_max_ghz = 4.4494 and overlap_min_pct = 68.9, at
+19.1 to 19.7 mA of core current and 523 s of CPU time.
+At slow, band 0 tuned from 4.118 to 4.330 GHz and band 15 from 3.437 to
+3.573 GHz between vlo − 50 mV and vhi + 50 mV, so the lower vbias cost no
+tuning, and band 15 started in the vco deck. The start-up bench at slow failed
+5 of its 10 cases, however: the supply-ramp starts at bands 7, 8 and 15 ended
+with no swing, and the Q-first starts at band 15 (vlo and vmid) died after the
+drive. With the tanks a threshold under vdd the cores drew 14 to 15 mA at slow
+against 22 to 25 mA, which leaves band 15 without excess gain. A replica
+resistor of 1.03 kohm did not rescue band 15 in hand runs of the two failing
+cases at vlo: the supply-ramp start still showed no swing at 48 ns, and the
+Q-first start fell to 0.05 V and had grown back only to 0.40 V. A centre-tap
+supply that keeps the start-up current, such as an amplitude control that
+lowers it once the swing is up, remains the open fix. The best figure in CI
 remains that of the present circuit (README, section 2).
