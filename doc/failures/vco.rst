@@ -148,16 +148,16 @@ within the buffer budget.
 Bank switch junctions forward-biased
 ------------------------------------
 
-The vco bench reads the bank switches of both cores in every band. At tt
-the least junction reverse bias of a switch node was −0.57 V and the largest
-gate drive of an off switch +0.57 V (bit 0 of the Q bank, band 14), because
-the bias resistors held every switch node at vss whether the bit was on or
-off. An off switch was then forward-biased and partly on once per cycle.
-The resistors now return to the bit's complement, made by one inverter a bit
-in the QVCO, so an off switch's nodes sit at vdd. In the vco bench at commit 955d9f3 the
-gate of every off switch stays at least 0.48 V below its source and drain
-(fast), and the nodes of an on switch follow the tank's common mode down to
-−0.08 V at worst, far below conduction.
+The vco bench reads the bank switches of both cores in every band. At tt the
+least junction reverse bias of a switch node was −0.57 V and the largest gate
+drive of an off switch +0.57 V (bit 0 of the Q bank, band 14), because the
+bias resistors held every switch node at vss whether the bit was on or off. An
+off switch was then forward-biased and partly on once per cycle. The resistors
+now return to the bit's complement, made by one inverter a bit in the QVCO, so
+an off switch's nodes sit at vdd. In the vco bench at commit 955d9f3 the gate
+of every off switch stays at least 0.48 V below its source and drain (fast),
+and the nodes of an on switch follow the tank's common mode down to −0.08 V at
+worst, far below conduction.
 
 Bank steps too large once the switches were off
 -----------------------------------------------
@@ -196,10 +196,11 @@ and grow again afterwards, so the start is decided by how deep that dip goes.
 Restoring the 20 kohm varactor gate resistors and the unfiltered vbias did not
 change the dip (0.41 V at 46 ns, hand runs with the RF MIMs), so the cause is
 the small excess gain of band 15 at slow that was already recorded. The added
-devices likely changed the mismatch sample that seed 2 draws as well. The replica resistor went
-from 1.35 to 1.2 kohm, and in hand runs the same start reached 1.2 V by
-40 ns and 1.9 V by 46 ns. In the start-up bench at slow (commit 955d9f3)
-every start settles, this one last, under half its final value until 40 ns.
+devices likely changed the mismatch sample that seed 2 draws as well. The
+replica resistor went from 1.35 to 1.2 kohm, and in hand runs the same start
+reached 1.2 V by 40 ns and 1.9 V by 46 ns. In the start-up bench at slow
+(commit 955d9f3) every start settles, this one last, under half its final
+value until 40 ns.
 
 Transient run twice in the vco deck
 -----------------------------------
@@ -295,20 +296,20 @@ band 15 at slow at Vlo - 50 mV.
      - not run
      - starts in the vco deck, 5 of 10 start-up cases fail
 
-Attempt 5 gave 0.157 V of margin at fast and 0.444 V at slow over the whole vco
-bench, but two faults kept it out of the release. First, some transients stop
-at their first time step (40 fs, "Timestep too small") on a bank switch node,
-a tank node or the tap node. cap_rfcmim holds a 1 aF capacitor from each
+Attempt 5 gave 0.157 V of margin at fast and 0.444 V at slow over the whole
+vco bench, but two faults kept it out of the release. First, some transients
+stop at their first time step (40 fs, "Timestep too small") on a bank switch
+node, a tank node or the tap node. cap_rfcmim holds a 1 aF capacitor from each
 terminal to its substrate port behind the model's pH feed inductance; raising
 it to 0.1 fF (cic0) cured one failing deck but not the next. The stops at
-breakpoints found later with the RF MIM (section "Runs with the RF MIM
-stopped at a breakpoint") are likely the same fault, but the attempt decks
-were not rerun with merged breakpoints. Second, with
-vbias lowered to 0.6 vdd to keep the varactor's gate-bulk pair inside its
-rating at fast, the varactors sat in depletion over most of the window at
-slow, each band tuned by only 40 to 80 MHz, and the least band overlap fell to
-3.19 %. vbias at 0.7 vdd restored about 133 MHz of tuning in band 0, but that
-run stopped on the first-step fault before it finished.
+breakpoints found later with the RF MIM (section "Runs with the RF MIM stopped
+at a breakpoint") are likely the same fault, but the attempt decks were not
+rerun with merged breakpoints. Second, with vbias lowered to 0.6 vdd to keep
+the varactor's gate-bulk pair inside its rating at fast, the varactors sat in
+depletion over most of the window at slow, each band tuned by only 40 to 80
+MHz, and the least band overlap fell to 3.19 %. vbias at 0.7 vdd restored
+about 133 MHz of tuning in band 0, but that run stopped on the first-step
+fault before it finished.
 
 Attempt 6 was built on the bank, varactor-bias and RF MIM repairs (commit
 955d9f3), with merged breakpoints, and simulated on 2026-12-22. The centre taps
