@@ -145,16 +145,62 @@ Into 100 fF per side the output buffer gives 0.94 V differential with 37 ps
 drop at 125 C. A lower load resistor with a larger tail would fix the edge
 within the buffer budget.
 
-Bank switch junctions forward-biased (open)
--------------------------------------------
+Bank switch junctions forward-biased
+------------------------------------
 
-The vco bench now reads the bank switches of both cores in every band. At tt
-the least junction reverse bias of a switch node is −0.57 V and the largest
-gate drive of an off switch is +0.57 V (bit 0 of the Q bank, band 14), because
-the bias resistors hold every switch node at vss whether the bit is on or off.
-An off switch is then forward-biased and partly on once per cycle. Biasing the
-switch nodes from the bit's complement is the fix, and the figures are printed
-as notes of the vco bench.
+The vco bench reads the bank switches of both cores in every band. At tt the
+least junction reverse bias of a switch node was −0.57 V and the largest gate
+drive of an off switch +0.57 V (bit 0 of the Q bank, band 14), because the
+bias resistors held every switch node at vss whether the bit was on or off. An
+off switch was then forward-biased and partly on once per cycle. The resistors
+now return to the bit's complement, made by one inverter a bit in the QVCO, so
+an off switch's nodes sit at vdd. In the vco bench at commit 955d9f3 the gate
+of every off switch stays at least 0.48 V below its source and drain (fast),
+and the nodes of an on switch follow the tank's common mode down to −0.08 V at
+worst, far below conduction.
+
+Bank steps too large once the switches were off
+-----------------------------------------------
+
+With the off switches reverse-biased, their junction capacitance fell and
+each bank step grew. The range widened to 3.63 to 4.65 GHz at tt and the least
+band overlap fell from 53.4 % to 30.7 % (vco bench at tt, commit 15e852e). The
+switch widths were doubled, which raises the off-state capacitance, lowers
+each step, and lowers the on-state resistance against the RF MIM's plate loss.
+
+Runs with the RF MIM stopped at a breakpoint
+--------------------------------------------
+
+With cap_rfcmim in the bank, every supply-ramp start at slow stopped at 2 ns,
+the end of the ramp, with "Timestep too small" on a feed inductor or an inner
+node of a bit 3 MIM. The stop did not depend on the integration method (gear
+failed as well), on the iteration limit (itl4 of 100) or on trtol (1000), so
+it was not a truncation-error limit. Three time points were written within
+1e-19 s of the breakpoint: ngspice had stepped a sliver short of it. At such
+a step the MIM's pH inductors in series with its pF plate leave the matrix
+numerically singular, Newton fails, and every smaller step fails again.
+Raising the model's 1 aF start-up capacitors (cic0) to 0.1 fF did not help,
+and a smooth ramp moved the stop to the end of the run, the next breakpoint.
+The bank's bit 3 back on cap_cmim ran through. The QVCO decks now merge
+breakpoints closer than 1 fs (minbreak), 1/4000 of the largest step. On a
+deck that ran under the default (fast, band 0, vcp at vhi + 50 mV, RF MIMs)
+the tank waveform with the option is identical bit for bit.
+
+Start at slow lost in band 15
+-----------------------------
+
+After the bank and varactor repairs, the supply-ramp start at slow, band 15,
+vcp at vlo, mismatch seed 2 ended with 0.24 V on the I tank, under the 0.5 V
+floor. The tanks swing to about 1.4 V by 5 ns, fall to about 0.02 V by 30 ns
+and grow again afterwards, so the start is decided by how deep that dip goes.
+Restoring the 20 kohm varactor gate resistors and the unfiltered vbias did not
+change the dip (0.41 V at 46 ns, hand runs with the RF MIMs), so the cause is
+the small excess gain of band 15 at slow that was already recorded. The added
+devices likely changed the mismatch sample that seed 2 draws as well. The
+replica resistor went from 1.35 to 1.2 kohm, and in hand runs the same start
+reached 1.2 V by 40 ns and 1.9 V by 46 ns. In the start-up bench at slow
+(commit 955d9f3) every start settles, this one last, under half its final
+value until 40 ns.
 
 Transient run twice in the vco deck
 -----------------------------------
@@ -204,7 +250,9 @@ was simulated on 2026-12-22 and is not in this release: the centre taps fed
 from a lower supply made of kit devices, the coupling gates AC-coupled and
 biased at 0.85 vdd, the bank's switch nodes biased from the bit's complement,
 every tank capacitor a cap_rfcmim, 1 Mohm varactor gate resistors with a
-100 kHz filter on vbias. The attempts are listed in the table below. Each
+100 kHz filter on vbias. The bank bias, the varactor gate bias (with 2 Mohm)
+and the RF MIMs are now in the circuit, and the centre-tap supply is not. The
+attempts are listed in the table below. Each
 margin is from a hand run of the vco deck from time zero over every device on
 a tank node, at fast, band 0, Vhi + 50 mV; the last column is the start of
 band 15 at slow at Vlo - 50 mV.
@@ -242,16 +290,49 @@ band 15 at slow at Vlo - 50 mV.
      - 0.149
      - 0.157
      - starts
+   * - 6
+     - 1600 um NMOS follower, coupling bias 0.8 vdd, vbias 0.74 vdd
+     - 0.025
+     - not run
+     - starts in the vco deck, 5 of 10 start-up cases fail
 
-Attempt 5 gave 0.157 V of margin at fast and 0.444 V at slow over the whole vco
-bench, but two faults kept it out of the release. First, some transients stop
-at their first time step (40 fs, "Timestep too small") on a bank switch node,
-a tank node or the tap node. cap_rfcmim holds a 1 aF capacitor from each
+Attempt 5 gave 0.157 V of margin at fast and 0.444 V at slow over the whole
+vco bench, but two faults kept it out of the release. First, some transients
+stop at their first time step (40 fs, "Timestep too small") on a bank switch
+node, a tank node or the tap node. cap_rfcmim holds a 1 aF capacitor from each
 terminal to its substrate port behind the model's pH feed inductance; raising
-it to 0.1 fF (cic0) cured one failing deck but not the next. Second, with
-vbias lowered to 0.6 vdd to keep the varactor's gate-bulk pair inside its
-rating at fast, the varactors sat in depletion over most of the window at
-slow, each band tuned by only 40 to 80 MHz, and the least band overlap fell to
-3.19 %. vbias at 0.7 vdd restored about 133 MHz of tuning in band 0, but that
-run stopped on the first-step fault before it finished. The best figure in CI
+it to 0.1 fF (cic0) cured one failing deck but not the next. The stops at
+breakpoints found later with the RF MIM (section "Runs with the RF MIM stopped
+at a breakpoint") are likely the same fault, but the attempt decks were not
+rerun with merged breakpoints. Second, with vbias lowered to 0.6 vdd to keep
+the varactor's gate-bulk pair inside its rating at fast, the varactors sat in
+depletion over most of the window at slow, each band tuned by only 40 to 80
+MHz, and the least band overlap fell to 3.19 %. vbias at 0.7 vdd restored
+about 133 MHz of tuning in band 0, but that run stopped on the first-step
+fault before it finished.
+
+Attempt 6 was built on the bank, varactor-bias and RF MIM repairs (commit
+955d9f3), with merged breakpoints, and simulated on 2026-12-22. The centre taps
+came from a 1600 um NMOS follower with its gate on vdd. The bank's complement
+inverters ran from the centre tap, so that off-switch nodes sat at the tank's
+level, the coupling gates were AC-coupled through 35 um RF MIMs and biased at
+0.8 vdd, and vbias went to 0.74 vdd. At fast the margin was 0.025, 0.029 and
+0.026 V at bands 0, 8 and 15 at vhi + 50 mV (hand runs of 8 ns from time zero),
+limited by the varactor's and the coupling device's gate-bulk pairs. The
+whole vco bench at fast, run with `signoff sim` on a copy of the attempt, met
+the row with soa_margin_v = 0.0216 V (varactor gate-bulk, band 1, vhi + 50 mV),
+with f_min_ghz = 3.6929, f_max_ghz = 4.4494 and overlap_min_pct = 68.9, at
+19.1 to 19.7 mA of core current and 523 s of CPU time.
+At slow, band 0 tuned from 4.118 to 4.330 GHz and band 15 from 3.437 to
+3.573 GHz between vlo − 50 mV and vhi + 50 mV, so the lower vbias cost no
+tuning, and band 15 started in the vco deck. The start-up bench at slow failed
+5 of its 10 cases, however: the supply-ramp starts at bands 7, 8 and 15 ended
+with no swing, and the Q-first starts at band 15 (vlo and vmid) died after the
+drive. With the tanks a threshold under vdd the cores drew 14 to 15 mA at slow
+against 22 to 25 mA, which leaves band 15 without excess gain. A replica
+resistor of 1.03 kohm did not rescue band 15 in hand runs of the two failing
+cases at vlo: the supply-ramp start still showed no swing at 48 ns, and the
+Q-first start fell to 0.05 V and had grown back only to 0.40 V. A centre-tap
+supply that keeps the start-up current, such as an amplitude control that
+lowers it once the swing is up, remains the open fix. The best figure in CI
 remains that of the present circuit (README, section 2).
