@@ -64,9 +64,9 @@ model: cosim model-osdi headers
 	    SIGNOFF_NETLIST=$(CURDIR)/build/headers/leaf.sp SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER) \
 	    SPICE_USERINIT_DIR=$(CURDIR)/build/headers $(PYTHON) -m lanepll.model
 
-model-osdi: build/model/vco_phase.osdi
+model-osdi: build/model/vco_phase.osdi build/model/vco_count.osdi
 
-build/model/vco_phase.osdi: bench/vco_phase.va
+build/model/%.osdi: bench/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 

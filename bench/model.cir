@@ -3,7 +3,7 @@ model.cir: phase-domain loop model with the logic in d_cosim
 .include ../build/headers/cells.sp
 
 .control
-pre_osdi vco_phase.osdi
+pre_osdi vco_count.osdi
 .endc
 
 * ----------------------------------------------------------------------------
@@ -26,51 +26,62 @@ pre_osdi vco_phase.osdi
 * bias ladder and comparators
 .param vlo=0.42 vmid=0.6 vhi=0.78 off_hi=0 off_lo=0 comp_delay=2n pol_hi=1 pol_lo=1
 * detector reset delay, divider pulse, reference
-.param pfd_delay=150p pulse_width=20p inject_delay=20p
-.param tper=6.666667n ref_start=3.333333n ref_step=0 step_time=1
+.param pfd_delay=150p pulse_width=20p pulse_ramp=1p inject_delay=20p
+.param tper=6.666667n ref_start=3.333333n
 * run
 .param reset_time=10n v_start=0.6 x_start=-31 tstop=30u tmax=2n
 
 * ----------------------------------------------------------------------------
 * Reference and reset
 * ----------------------------------------------------------------------------
-* The step moves the reference while both trains are low.
-vrefa refa 0 pulse(0 1 {ref_start} 1p 1p {tper/2 - 1p} {tper})
-vrefb refb 0 pulse(0 1 {ref_start + ref_step} 1p 1p {tper/2 - 1p} {tper})
-bref  refs 0 v = time < step_time ? v(refa) : v(refb)
+* The reference is a NAND ring of half a period each way, so its edges are
+* digital events at exact times and no analog breakpoint is placed. The ring
+* starts when its enable rises, one bridge delay after the enable's ramp
+* ends, so the first falling edge comes half a period after ref_start.
+ven   ena 0 pwl(0 0 {ref_start - 2p} 0 {ref_start - 1p} 1)
+aen   [ena] [den] level_in
+aref  [den dref] dref ref_ring
+.model ref_ring d_nand(rise_delay={tper/2} fall_delay={tper/2})
 vrst  rstn 0 pwl(0 0 {reset_time} 0 {reset_time + 1p} 1)
 vtemp temp 0 pwl(0 {temp_start} {ramp_start} {temp_start} {ramp_stop} {temp_stop})
 
 aconst [one_a zero_a] [one zero] level_in
 vone  one_a  0 1
 vzero zero_a 0 0
-ain   [refs rstn] [dref drst] level_in
+ain   [rstn] [drst] level_in
 .model level_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 
 * ----------------------------------------------------------------------------
 * Oscillator and divider
 * ----------------------------------------------------------------------------
 * x is the count of VCO cycles less the moduli issued. A divider edge is the
-* time point where x reaches zero; its one-shot then draws a triangle g whose
-* area, set by digital delays alone, takes the new modulus off x exactly.
-nvco  x vtune vb0 vb1 vb2 vb3 temp n g vco_fit
+* time point where x reaches zero; its one-shot then draws a pulse g = g1 - g2
+* whose area, set by digital delays alone, takes the new modulus off x exactly.
+nvco  x vtune vb0 vb1 vb2 vb3 temp n g1 g2 vco_fit
 * The space before the bracket matters: without it ngspice drops the first
 * parameter of an OSDI model card.
-.model vco_fit vco_phase (a0={a0} bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bank2={bank2}
+.model vco_fit vco_count (a0={a0} bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bank2={bank2}
 + cv1={cv1} cv2={cv2} cvb={cvb} ct1={ct1} ct2={ct2} ctv={ctv} ctb={ctb} vref={vref} tref={tref} level=0.5
-+ width={pulse_width})
++ width={pulse_width} ramp={pulse_ramp})
 
 across [x] [dcross] cross_in
 .model cross_in adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
 adiv  one dcross zero dwide ddiv ddivn shot
 awide ddiv dwide pulse_delay
 ainj  ddiv dinj inject
-adacg [dinj] [g] triangle
+* Both bridges start on the same event with the same slope, so g only bends
+* at ramp ends, where the oscillator places its time points. A bridge event
+* restarts the step with one backward-Euler step, which is exact while g is
+* flat.
+adacg1 [dinj] [g1] ramp_double
+adacg2 [dinj] [g2] ramp_single
 .model shot d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
 .model pulse_delay d_buffer(rise_delay={pulse_width - 2e-12} fall_delay={pulse_width - 2e-12})
 .model inject d_buffer(rise_delay={inject_delay} fall_delay={inject_delay})
-.model triangle dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={pulse_width}
-+ t_fall={pulse_width})
+.model ramp_double dac_bridge(out_low=0 out_high=2 out_undef=1 input_load=1e-15 t_rise={2*pulse_ramp}
++ t_fall={2*pulse_ramp})
+.model ramp_single dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={pulse_ramp}
++ t_fall={pulse_ramp})
 .model unit_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=5e-12 t_fall=5e-12)
 
 * Retime: the code taken at one divider edge sets the cycle after the next

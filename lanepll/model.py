@@ -50,6 +50,8 @@ FREQUENCY_LIMIT_PPM = 20.0
 
 VA_SOURCE = sim.ROOT / "bench" / "vco_phase.va"
 OSDI = sim.ROOT / "build" / "model" / "vco_phase.osdi"
+COUNT_SOURCE = sim.ROOT / "bench" / "vco_count.va"
+COUNT_OSDI = sim.ROOT / "build" / "model" / "vco_count.osdi"
 COSIM = Path(os.environ.get("LANEPLL_COSIM", sim.ROOT / "build" / "cosim"))
 LOGIC_RTL = Path(os.environ.get("LANEPLL_LOGIC_RTL", sim.ROOT / "rtl"))
 
@@ -489,7 +491,8 @@ def model_params(fit, window, filt, currents, shape_points, shape, offsets):
 def run_model(name, folder, params, header, cells):
     """One run of bench/model.cir with the logic of one N; returns its records and CPU time."""
     folder.mkdir(parents=True, exist_ok=True)
-    for link, target in (("logic.so", logic_library(name)), ("vco_phase.osdi", compile_oscillator())):
+    for link, target in (("logic.so", logic_library(name)),
+                         ("vco_count.osdi", compile_oscillator(COUNT_SOURCE, COUNT_OSDI))):
         path = folder / link
         path.unlink(missing_ok=True)
         path.symlink_to(target)
@@ -664,6 +667,7 @@ def main():
     for name in RATIOS:
         logic_library(name)
     compile_oscillator()
+    compile_oscillator(COUNT_SOURCE, COUNT_OSDI)
     blocks, params = corner_params(header, netlist, folder, vdd, corner_temp)
     cells = blocks["cells"]
     block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
