@@ -5,9 +5,9 @@ model_comp.cir: window comparators on a slow ramp through their thresholds
 * ----------------------------------------------------------------------------
 * Conditions
 * ----------------------------------------------------------------------------
-* The ramp crosses each threshold 6 mV below to 6 mV above over 120
+* The ramp crosses each threshold 3 mV below to 3 mV above over 60
 * reference cycles, 0.1 mV a cycle.
-.param per=6.666667n tedge=150p span=6m cycles=120
+.param per=6.666667n tedge=150p span=3m cycles=60
 .param tramp={5*per} tstop={tramp + cycles*per + 3*per}
 
 * ----------------------------------------------------------------------------

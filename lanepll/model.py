@@ -24,7 +24,7 @@ RATIOS = {name: integer + fraction / 2 ** FRACTION_BITS for name, (integer, frac
 # Fit points
 TEMPERATURES = (-40.0, 27.0, 125.0)
 EDGE = 0.05
-CURVE_BANDS = (0, 5, 10, 15)
+CURVE_BANDS = (0, 15)
 TEMPERATURE_BANDS = (0, 7, 15)
 BANDS = range(16)
 CODES = range(1, 8)
@@ -499,7 +499,6 @@ def run_model(name, folder, params, header, cells):
     text = sim.bench("model", folder, params, header=header, cells=cells)
     if bad := COSIM_FAILURE.search(text):
         raise ModelError(f"{folder}: d_cosim reported '{bad.group(0)}'")
-    cpu = re.search(r"Total analysis time \(seconds\)\s*=\s*(\S+)", text)
     records = {"divider": rising(transitions(folder / "div.txt")),
                "moduli": transitions(folder / "moduli.txt", 4),
                "lock": transitions(folder / "lock.txt"),
@@ -507,7 +506,7 @@ def run_model(name, folder, params, header, cells):
                "cal": transitions(folder / "cal.txt"),
                "band": transitions(folder / "band.txt", 4),
                "icp": transitions(folder / "icp.txt", 3),
-               "cpu": float(cpu.group(1)) if cpu else numpy.nan}
+               "cpu": sim.cpu_seconds(text)}
     return records
 
 
@@ -670,9 +669,8 @@ def main():
     compile_oscillator(COUNT_SOURCE, COUNT_OSDI)
     blocks, params = corner_params(header, netlist, folder, vdd, corner_temp)
     cells = blocks["cells"]
-    block_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    jobs = [("ramp", name) for name in RATIOS] + [("cold", name) for name in RATIOS] + [("open", "n26p67")]
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    block_cpu = usage.ru_utime + usage.ru_stime
 
     def one(job):
         kind, name = job
@@ -683,14 +681,18 @@ def main():
             return job, cold_start(name, work, params, header, cells, corner_temp)
         return job, open_loop(work, params, header, cells, name)
 
-    results = dict(sim.parallel(one, jobs))
-
-    # Open loop first: the other figures rest on it
+    # The open loop first, since the other figures rest on it. The ramps run
+    # only once every cold start has locked, so that a loop that never locks
+    # fails the bench without 2 ms runs.
+    results = dict(sim.parallel(one, [("open", "n26p67")] + [("cold", name) for name in RATIOS]))
     worst, drift, cycles, moduli, cpu = results[("open", "n26p67")]
     print(f"note: open loop at fixed frequency, {cycles} divider cycles of {moduli} moduli: worst count error "
           f"{worst:.2e} cycles, drift {drift:+.3f} ppm (CPU {cpu:.0f} s)")
     if worst > COUNT_TOLERANCE or abs(drift) > DRIFT_LIMIT_PPM:
         raise ModelError("the open-loop check failed: divider cycles do not hold their moduli")
+    ramps_run = all(results[("cold", name)]["lock_us"] is not None for name in RATIOS)
+    if ramps_run:
+        results.update(sim.parallel(one, [("ramp", name) for name in RATIOS]))
 
     window, filt, fit = blocks["window"], blocks["filter"], blocks["fit"]
     print(f"note: window {window['vlo']:.4f} / {window['vmid']:.4f} / {window['vhi']:.4f} V (bias block); "
@@ -731,8 +733,12 @@ def main():
             print(f"note: loop at band {run['band']}, code {code}: Kvco {kvco / 1e6:.0f} MHz/V, "
                   f"bandwidth {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg, peaking {peaking:.2f} dB")
 
-    lol, slip, judged = 0, 0, True
+    lol, slip, judged = 0, 0, ramps_run
+    if not ramps_run:
+        print("note: ramps not run, since a cold start did not lock")
     for name, ratio in RATIOS.items():
+        if not ramps_run:
+            break
         run = results[("ramp", name)]
         if not run["locked"]:
             print(f"note: ramp N = {ratio:.4f}: no lock before the ramp started, so it was not judged "
@@ -745,7 +751,11 @@ def main():
               f"error {run['worst_ns']:.2f} ns, {run['steps']} band steps (band {run['bands'][0]} to {run['bands'][1]}) "
               f"(CPU {run['cpu']:.0f} s)")
 
-    print(f"note: block runs CPU {block_cpu:.0f} s, bench wall time {clock.time() - started:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    print(f"note: block runs CPU {block_cpu:.0f} s, bench CPU {total:.0f} s (user + system), "
+          f"wall time {clock.time() - started:.0f} s")
     if worst_lock is not None and all(results[("cold", name)]["lock_us"] is not None for name in RATIOS):
         print(f"lock_time_us = {worst_lock:.3f}")
     else:

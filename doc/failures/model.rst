@@ -64,8 +64,23 @@ Open-loop drift of −1.9 ppm at slow
 The bench run at slow (stand-in logic) stopped at its open-loop check: the worst
 divider cycle was 0.036 cycle off its modulus, inside the 0.05 allowed, but the
 9555 cycles of the 60 us record held 1.9 ppm fewer VCO cycles than the moduli
-issued, against the 1 ppm allowed; at tt the same check gave −0.40 ppm. The
-drift comes from the few cycles (about one in 300) in which another event's time
-point falls inside the injection triangle, so that the next step crosses one of its
-corners. It is open: the check keeps its 1 ppm, and the slow corner prints no model
-figure until the triangle's corners are placed in those cycles too.
+issued, against the 1 ppm allowed; at tt the same check gave −0.40 ppm.
+
+The cause is the first step after a breakpoint, which ngspice takes with backward
+Euler instead of the trapezoidal rule. Every bridge event is a breakpoint, so the
+steps that start at the triangle's foot and at its apex, and any step that starts
+at another event (a pump edge) inside the triangle, integrate g with an error of
+half the step squared times its slope. At the apex this was about 1.5e-5 of a
+cycle a divider cycle with 20 fs steps, and 0.006 of a cycle once the steps near
+the corners were made longer (a trial at tt with the corners placed by the sign of
+x). Placing the corners alone does not fix it.
+
+The pulse is now g = g1 − g2 from two bridges that start on the same event with
+the same slope (g1 to 2 over 2 ps, g2 to 1 over 1 ps), so g stays flat across each
+of its own bridge events and bends only where a ramp ends, which is no
+breakpoint; the oscillator places a time point on each of those four corners from
+the two levels. A foreign event inside a 1 ps ramp still costs a backward-Euler
+step, which the short ramps keep to a few thousandths of a cycle in the rare
+cycle where it happens. At tt the open loop then gave a worst cycle of 0.0065
+cycle and a drift of +0.13 ppm over 8791 cycles (hand run of the bench's open-loop
+case with the fits of a tt block run).
