@@ -7,8 +7,10 @@ lanepll loop model
 
 The loop model is an ngspice deck (bench/model.cir) that runs the whole loop in the
 phase domain, so that a 2 ms temperature ramp takes minutes rather than days. The
-oscillator is a Verilog-A block (bench/vco_phase.va, compiled by OpenVAF) that
-integrates its frequency into a count of VCO cycles. The logic (rtl/, top
+oscillator is a Verilog-A block (bench/vco_count.va, compiled by OpenVAF) that
+integrates its frequency into a count of VCO cycles. The reference is a ring of one
+XSPICE NAND gate with half a period of delay each way, so its edges are digital
+events at exact times and place no analog breakpoint. The logic (rtl/, top
 ``lanepll_logic_cosim``) runs in d_cosim under Verilator, one library for each of
 N = 26.0, 26 2/3 and 27.33. The detector, pump, filter and window comparators are
 behavioural, and every one of their values is measured on the block's transistors
@@ -21,7 +23,7 @@ below.
 ==================  ==================================================  ============================================
 Part                Model                                               Taken from
 ==================  ==================================================  ============================================
-Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance     vco.point (QVCO with its loads), 48 runs
+Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance     vco.point (QVCO with its loads), 46 runs
 Divider             Count crossing the sum of issued moduli             Exact by construction (section 2)
 Detector            XSPICE tri-state flops, reset after 150 ps          Design value of the reset delay
 Pump                B source: up, down and offset current of each       bench/model_pump.cir, DC sweep at each code
@@ -51,11 +53,15 @@ of the code and the code's share of the varactor and temperature terms were adde
 after the first fit at tt: the QVCO's bank steps shrink from code 0 to 15 (in 1/f^2,
 0.00172 to 0.00116 ns^2 a code at vlo − 50 mV) and the varactor's swing falls from
 0.0049 to 0.0035 ns^2, which left a worst error of 55 MHz without them and 7 MHz
-with them. The points are every band at vlo − 50 mV and vhi + 50 mV and bands 0,
-5, 10 and 15 at vmid at the corner's temperature, and bands 0, 7 and 15 at both
-edges at the other two of −40, 27 and 125 °C, all at the corner's process and supply
-(48 QVCO runs of vco.point). The bench prints the worst error of the fit over these
-points. Temperature enters the model only through the oscillator, driven by a node
+with them. The points are every band at vlo − 50 mV and vhi + 50 mV and bands 0
+and 15 at vmid at the corner's temperature, and bands 0, 7 and 15 at both edges at
+the other two of −40, 27 and 125 °C, all at the corner's process and supply (46
+QVCO runs of vco.point). The bench prints the worst error of the fit over these
+points. Bands 5 and 10 at vmid were fitted too until this release. With the 48
+runs of a tt block run at commit f902192 the worst error was 9.69 MHz, and a fit
+without those two points gave 9.66 MHz over all 48 (worked from that run's
+records), so they were dropped. A fit without band 7 at the other temperatures
+would give 18.4 MHz over all 48 points, so band 7 stays. Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
 The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
@@ -66,21 +72,29 @@ x stays between −31 and a fraction of a cycle whatever the run length:
    \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
 
 A divider edge is the first time point at which x reaches zero. The edge fires a
-one-shot whose dac_bridge output g is a triangle of rise and fall W = 20 ps, so
-its area is W to within the placement of its corners, and the modulus in force
-N_k is taken off x. Each divider cycle therefore holds exactly N_k VCO cycles
-however late the modulus arrives (design review R11). The modulus is retimed as in
-the transistor divider: the code taken at one divider edge sets the cycle that
-starts at the next.
+one-shot of width W = 20 ps, and the modulus in force N_k is taken off x by a pulse
+g of area W. Each divider cycle therefore holds exactly N_k VCO cycles however late
+the modulus arrives (design review R11). The modulus is retimed as in the
+transistor divider: the code taken at one divider edge sets the cycle that starts
+at the next.
 
-ngspice places no time point at a threshold crossing, nor at the end of a
-dac_bridge ramp, so the block bounds its own step: to the time left before x
-reaches zero plus 0.2 ps, and to the time left before the next corner of g. The
-divider edge is therefore at most 0.2 ps late. Most cycles hold their modulus to
-about 1e-6 of a cycle. About one cycle in 300 is off by up to 0.035 of a cycle,
-where another event's time point falls inside the triangle, and the drift of a
-60 us record stays under 1 ppm. The open-loop check of every bench run holds both
-(section 4).
+The pulse is g = g1 − g2, drawn by two dac_bridge outputs of the one-shot: g1 goes
+to 2 over 2 ps and g2 to 1 over 1 ps, so both start on the same event with the
+same slope. g then stays flat for 1 ps after each edge of the one-shot, rises or
+falls over the next 1 ps, and its area is W. Two facts of ngspice set this shape.
+It places no time point where a bridge's ramp ends, and it takes the first step
+after every breakpoint (each bridge event is one) with backward Euler, which
+integrates a sloped g wrongly by half the step squared times the slope. g is flat
+across its own bridge events, and the oscillator bounds its step so that a time
+point falls 1e-17 s past each of the four ramp ends, which it tells apart by the
+levels of g1 and g2. While no ramp is seen yet (past the crossing, and on the flat
+top) the step stays below 5 ps. The step is also bounded to the time left before x
+reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
+
+A bridge event of another part (a pump edge) that falls inside a 1 ps ramp of g
+still costs one backward-Euler step there. The error is at most a few thousandths
+of a cycle, in the rare cycle where it happens. The open-loop check of every bench
+run holds the count of each cycle and the drift of the record (section 4).
 
 The logic's d_cosim instance has an output delay of 3 ns, above the largest time
 step of 2 ns. d_cosim cuts the step to a third of its delay when an output changes
@@ -114,7 +128,8 @@ at 1 kHz and R1 and C2 at 20 MHz, and one driven at vtune with vcp held and both
 varactors attached, which gives C3 with the varactor load. The preset pulls vcp,
 C1 and vtune to vmid through 500 ohm each while the logic holds preset high.
 
-Each comparator sees a ramp of 0.1 mV a reference cycle through its threshold, fed
+Each comparator sees a ramp of 0.1 mV a reference cycle from 3 mV below to 3 mV
+above its threshold, fed
 from the bias block's ladder, with the clock through 50 ohm. Its offset is the
 ramp's value at the clock edge before its first high decision, and its decision
 delay is the time from that edge. The model compares vtune with vhi and vlo plus
@@ -124,8 +139,10 @@ delay.
 4 Runs and figures
 ==================
 
-One bench run makes the block runs, the fits and then seven model runs at once, two
-at a time:
+One bench run makes the block runs and the fits, then the open loop and the three
+cold starts, and then the three ramps, two runs at a time. The ramps run only when
+every cold start has locked, since a loop that never locks fails row cold_start
+anyway and 2 ms runs would add nothing to that.
 
 - Open loop. The fit keeps its constant a0 alone, so the oscillator runs at a fixed
   frequency whatever vtune, band and temperature do, and every divider cycle must
@@ -155,12 +172,15 @@ The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
 wires the window comparator's input pair to the wrong filter nodes. The
 comparator run then measures an inverted output, the model takes that polarity,
 and the logic never sees vtune inside its window, so no cold start reaches the
-lock flag and lock_time_us is not printed (row cold_start). On a scratch copy at
+lock flag, lock_time_us is not printed (row cold_start) and the ramps are not run.
+On a scratch copy at
 tt, with the fits of the tt development run, the cold start at N = 26 2/3 did not
 lock within 50 us with the stand-in logic (band 15) nor with the project's logic
 (band 7, no cal_fail).
 
-``lanepll.model.step_response`` runs bench/model_step.cir, the same loop with the
+``lanepll.model.step_response`` runs bench/model_step.cir, which keeps the earlier
+oscillator (bench/vco_phase.va, a triangle of 20 ps rise and fall) and the
+reference from pulse sources. It is the same loop with the
 modulator alone (loop_logic, N = 26 2/3) and a fixed band and pump code, from
 lock: vtune starts where the fit gives 4.0 GHz, the loop settles for 3 us, and the
 reference then moves by 0.5 ns. It returns the VCO phase error at each divider edge
@@ -255,9 +275,19 @@ drift of −0.40 ppm over 9505 cycles, and a closed-loop mean frequency of +0.73
 - Divider and retime delays are not modelled; they add a constant to the detector
   error, which the loop takes up.
 - The comparators' offsets are systematic only (no mismatch samples).
-- The bench's CPU time is spent mostly in the ramps, at about 94 time points a
-  reference cycle: ngspice restarts its step after every event (reference corners,
-  detector and pump edges, the divider's one-shot and its triangle, the logic's
-  outputs). A reference made of digital gates (a NAND fed back through half a
-  period) took a third of the time points away in a trial, but its phase was not
-  yet where the deck asked for it, so it is not in the deck.
+- The reference edges fall 1.7 ps after their nominal times, the delay of the
+  ring's enable through its bridge. This is a constant that the loop takes up.
+- The pump's up and down currents follow bridge ramps of 20 ps, and ngspice places
+  no time point at a ramp's end. A step that runs over a pump edge integrates the
+  edge by the trapezoidal rule from the event's time point, which moves the charge
+  of that edge by up to half the step. In lock this is the same every cycle and
+  moved the detector error in lock from 0.758 to 0.747 ns at tt (hand runs of
+  the cold start at N = 26 2/3 before and after the reference ring).
+- The bench's CPU time is spent mostly in the three 2 ms ramps, at about 48 time
+  points a reference cycle and about 28 us of CPU a time point. ngspice caps each
+  step at twice the one before, and every bridge event restarts it at a tenth of
+  the last, so each cluster of events (divider edge and modulus pulse, pump reset,
+  reference edge) is followed by some ten steps that double back to the 2 ns
+  limit. The reference ring and the modulus pulse of section 2 took the count
+  from 94 to 48. A pulse of 6 ps with 0.5 ps ramps was tried and took more time
+  points, with every cycle 0.09 cycle short, so it is not in the deck.

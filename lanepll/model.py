@@ -760,7 +760,9 @@ def main():
         print(f"lock_time_us = {worst_lock:.3f}")
     else:
         print("note: lock_time_us not printed, since a cold start did not lock")
-    if not judged:
+    if not ramps_run:
+        print("note: ramp_lol_flags and ramp_slips not printed, since the ramps were not run")
+    elif not judged:
         print("note: ramp_lol_flags and ramp_slips not printed, since a ramp run never locked")
     else:
         print(f"ramp_lol_flags = {lol}")
