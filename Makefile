@@ -58,7 +58,7 @@ logic: setup
 	signoff sim signoff/lanepll.toml logic --corner tt
 
 # Loop model by hand at one corner (make model CORNER=slow): block runs, fits,
-# cold starts and the 2 ms ramps. It is not in the sign-off run yet.
+# cold starts and the 2 ms ramps, as the sign-off run makes them (bench model).
 model: cosim model-osdi headers
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_HEADER=$(CURDIR)/build/headers/corner.spice \
 	    SIGNOFF_NETLIST=$(CURDIR)/build/headers/leaf.sp SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER) \

@@ -146,8 +146,9 @@ Every row that is not met and every part not built yet is listed with its reason
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
 with five recorded repair attempts in "VCO failures"), the bank and varactor bias
-repairs that go with it, the loop model's place in the sign-off run, the bank
-layout, the logic's flow, the spur, phase-noise and jitter rows.
+repairs that go with it, the bank layout, the logic's flow, the spur,
+phase-noise and jitter rows. The loop model bench meets its three rows at every
+corner but costs 27 to 30 CPU minutes a corner ("lanepll loop model", section 5).
 
 7 CPU time
 ==========
@@ -190,7 +191,7 @@ The CPU time of each bench corner, from the runs of 2026-12-22 on a shared machi
      - 15
      - –
      - –
-   * - model (by hand, not in the sign-off run)
-     - 2,351
-     - 2,297
-     - not run
+   * - model (block runs, open loop, three cold starts, three 2 ms ramps)
+     - 1,539
+     - 1,715
+     - 1,523

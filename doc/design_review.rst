@@ -33,7 +33,8 @@ stands on the pending list (signoff/pending).
        static offsets from -200 to +200 ps with the real modulator pattern
        give no loss of lock, and one forced slip gives exactly one; the
        planted fault that closes the windows on the rising edge fails the
-       bench. The model ramp is not in the sign-off run yet.
+       bench. The model ramps run in the sign-off run (rows
+       ramp_loss_of_lock and ramp_cycle_slips).
    * - R2
      - A mean detector error over 0.25 us keeps a boundary term of the
        modulator pattern (6.7 ps rms between windows against the 5 ps

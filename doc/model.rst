@@ -190,79 +190,72 @@ its settling run.
 5 Results
 =========
 
-The model bench has not yet been run whole with the project's logic, which
-reached this branch only after the runs below. Three cold starts with it were
-made by hand at tt (development run, the block fits of the tt development run
-below): each locked 22.63 us after reset release, at N = 26.0, 26 2/3 and 27.33 in
-bands 9, 7 and 5 with pump code 4 and no cal_fail, with a mean frequency after lock
-of −2.89, −2.15 and −2.15 ppm, in 15 to 16 s of CPU each. The bench runs below were
-made with a stand-in logic of the same ports, kept outside the
-repository, which runs the bias wait, the band search, the modulator, a lock
-detector and a tracker after the rules of the architecture's logic section, with
-pump code 4 in every band. They show that the model runs, what its block figures
-are and what it costs. Their lock time, flags and slips are those of the
-stand-in, not of the product's logic.
+The model bench was run at each corner with the project's logic (rtl/, top
+``lanepll_logic_cosim``), one corner at a time with two ngspice processes on a
+shared machine (model, schematic blocks, ``LANEPLL_JOBS=2 signoff sim
+signoff/lanepll.toml model --corner CORNER`` at the commit named). Its figures
+are listed below. Commit da0a9d4 differs from 0bac15c only in the wording of a
+note that the bench prints. The CPU time is that of the whole signoff sim
+command (user + system, from ``time -v``).
 
-The figures of the model bench runs are given below (model, schematic blocks,
-``signoff sim signoff/lanepll.toml model`` at the commit named, two ngspice
-processes at once on a shared machine, stand-in logic).
+=============================  ===================  ===================  ===================
+Figure                         tt (0bac15c)        slow (da0a9d4)       fast (0bac15c)
+=============================  ===================  ===================  ===================
+lock_time_us                   22.636               22.636               22.636
+ramp_lol_flags                 0                    0                    0
+ramp_slips                     0                    0                    0
+Open loop, worst cycle         8.45e-4 cycle        6.79e-4 cycle        5.60e-4 cycle
+Open loop, drift               +0.150 ppm           +0.151 ppm           +0.153 ppm
+Oscillator fit, worst error    9.66 MHz             18.29 MHz            23.94 MHz
+CPU of the block runs          299 s                423 s                300 s
+CPU of each 2 ms ramp          408 to 453 s         436 to 449 s         408 to 426 s
+Bench CPU (user + system)      1539 s + 91 s        1715 s + 96 s        1523 s + 87 s
+Bench wall time                17 min 22 s          19 min 00 s          16 min 55 s
+Largest process memory         0.93 GB              0.93 GB              0.93 GB
+=============================  ===================  ===================  ===================
 
-=========================  ==========================  ==========================
-Figure                     tt (2a748ec)                slow (09fb764)
-=========================  ==========================  ==========================
-lock_time_us               21.27                       not printed (see below)
-ramp_lol_flags             15 (stand-in, see below)    not printed
-ramp_slips                 0                           not printed
-Bench CPU (user + system)  2287 s + 64 s               2235 s + 62 s
-Bench wall time            26 min 45 s                 23 min 39 s
-Largest ngspice memory     0.93 GB                     not recorded
-=========================  ==========================  ==========================
+Every cold start locked 22.64 us after reset release with pump code 4 and no
+cal_fail, with a mean frequency after lock within +0.02 ppm. The bands found at
+N = 26.0, 26 2/3 and 27.33 were 9, 7 and 5 at tt, 8, 6 and 5 at slow and 11, 7
+and 5 at fast, none at an end code. No ramp stepped the bank: the tracker held
+each band from −40 to 125 °C, and the worst detector error over a ramp was
+0.92 to 1.17 ns. Each 50 us cold start took 10 to 12 s of CPU and the 60 us open
+loop 12 to 13 s. The open-loop records held 8552 to 9080 divider cycles. At slow
+and fast they held 9 moduli. At tt the fit's constant gives a fixed 4.42 GHz, at
+which the band search never ended, so every cycle but the first had modulus 31.
 
-At slow the bench failed its own open-loop check and printed no figure: over 9555
-divider cycles of 9 moduli the worst cycle was 0.036 cycle off its modulus, within
-the 0.05 allowed, but the record drifted by −1.90 ppm against the 1 ppm allowed
-(model failure notes). Its runs had ended by then. Read from their event records
-(not bench figures), the cold starts locked 20.84, 20.84 and 21.27 us after reset release at
-N = 26.0, 26 2/3 and 27.33 in bands 8, 6 and 5 (none at an end code), and each
-2 ms ramp took 564 to 568 s of CPU.
+The linear loop at each cold start's band and code 4 (fitted Kvco at vmid,
+measured filter, mean of the up and down currents) had a phase margin of 61.7 to
+63.5 degrees at tt, 64.7 to 65.2 at slow and 51.8 to 55.9 at fast, with
+bandwidths of 0.82 to 0.97, 1.46 to 1.60 and 0.60 to 0.73 MHz and peaking of 1.82
+to 2.07, 1.08 to 1.16 and 2.72 to 3.19 dB.
 
-At tt each 2 ms ramp took 702 s of CPU (about 94 time points a reference cycle)
-and each 50 us cold start 14 to 18 s; the block runs took about 9 minutes of the
-wall time, most of it the 48 QVCO runs. The flags are the stand-in's own: it
-compares the difference of two 16-bit divider counts with 64 in 32-bit arithmetic,
-so the count window that spans the counter's wrap (every 65536 divider cycles,
-437 us) reads unequal, which gives a flag and a relock about every 437 us of each
-ramp. A fix of the stand-in's gray code before the slow run did not reach this
-fault, so the slow ramps carry the same flags. The bench
-misses the aim of 10 minutes a corner on two cores by a factor of about 2.7;
-section 6 says where the time goes.
+The bench costs 27 to 30 CPU minutes a corner, against an aim of 10. The ramps
+take 1,240 to 1,330 s of it and the block runs 300 to 420 s (section 6). Before
+the changes of this release (triangle pulse, pulse-source reference) the
+same bench took 2,351 s at tt and 2,297 s at slow, with 560 to 700 s a ramp at
+about 94 time points a reference cycle; the ramps now take about 48. With the
+comparator inputs swapped (tests/faults/comparator_inputs_swapped.patch, a
+patched copy at commit da0a9d4, tt, one ngspice process, ``python3 -m
+lanepll.model``) no cold start locked, lock_time_us was not printed, the ramps
+were not run and the bench took 363 s of CPU.
 
-The block figures are listed below. Those at tt come from a development run of the
-same block decks on the day of the tt run (05:38 to 05:45), since the bench's own
-notes of the tt run were overwritten by the slow run; those at slow were read from
-the slow run's block records.
+The block figures of the same runs are listed below.
 
-======================================  ===============================  ===============================
-Figure                                  tt                               slow
-======================================  ===============================  ===============================
-vlo, vmid, vhi                          0.4200, 0.6000, 0.7800 V         0.3988, 0.5697, 0.7406 V
-R1, C1, C2                              7.013 kohm, 80.06 pF, 2.017 pF   7.865 kohm, 88.09 pF, 2.217 pF
-R3, C3 with both varactors              9.987 kohm, 2.702 pF             11.196 kohm, 2.792 pF
-Comparator offset (hi, lo)              +0.25 mV, +0.25 mV               +0.35 mV, +0.25 mV
-Comparator decision delay (hi, lo)      0.76 ns, 1.66 ns                 1.18 ns, 2.55 ns
-Pump code 4: up, down, offset           202.1, 201.6, 19.95 uA           248.3, 248.8, 24.64 uA
-Pump mismatch, codes 1 to 7             −1.32 % to +0.29 %               −4.01 % to +0.49 %
-Oscillator fit, worst error             7.07 MHz (48 QVCO runs)          16.2 MHz (48 QVCO runs)
-Kvco at vmid, bands 0, 5, 10, 15        from the fit                     554, 415, 326, 263 MHz/V
-======================================  ===============================  ===============================
+======================================  ===========================  ===========================  ===========================
+Figure                                  tt                           slow                         fast
+======================================  ===========================  ===========================  ===========================
+vlo, vmid, vhi                          0.4200, 0.6000, 0.7800 V     0.3988, 0.5697, 0.7406 V     0.4412, 0.6303, 0.8194 V
+R1, C1, C2                              2.490 kohm, 200.0, 5.009 pF  2.788 kohm, 220.1, 5.511 pF  2.226 kohm, 180.0, 4.509 pF
+R3, C3 with both varactors              1.989 kohm, 2.700 pF         2.218 kohm, 2.790 pF         1.785 kohm, 2.972 pF
+Comparator offset (hi, lo)              +0.25 mV, +0.25 mV           +0.35 mV, +0.25 mV           +0.15 mV, +0.15 mV
+Comparator decision delay (hi, lo)      0.76 ns, 1.66 ns             1.18 ns, 2.55 ns             0.54 ns, 1.29 ns
+Pump code 4: up, down, offset           202.3, 201.8, 20.49 uA       248.7, 249.3, 25.40 uA       186.0, 185.0, 18.69 uA
+Pump mismatch, codes 1 to 7             −1.36 % to +0.25 %           −4.08 % to +0.63 %           −0.56 % to +0.63 %
+======================================  ===========================  ===========================  ===========================
 
 The comparator offsets include the ramp's lag behind its 20 ns input filters
-(about 0.1 mV). The tt loop figures of the same development run, at pump code 4,
-were a phase margin of 42.9 to 45.2 degrees, peaking of 2.36 to 2.75 dB, a
-bandwidth of 1.94 to 2.14 MHz, an open-loop worst count error of 0.032 cycle and a
-drift of −0.40 ppm over 9505 cycles, and a closed-loop mean frequency of +0.73 to
-+0.99 ppm.
-
+(about 0.1 mV).
 
 6 Limits of the model
 =====================

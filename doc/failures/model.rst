@@ -70,7 +70,7 @@ The cause is the first step after a breakpoint, which ngspice takes with backwar
 Euler instead of the trapezoidal rule. Every bridge event is a breakpoint, so the
 steps that start at the triangle's foot and at its apex, and any step that starts
 at another event (a pump edge) inside the triangle, integrate g with an error of
-half the step squared times its slope. At the apex this was about 1.5e-5 of a
+half the step squared times its slope. At the apex this came to an estimated 1.5e-5 of a
 cycle a divider cycle with 20 fs steps, and 0.006 of a cycle once the steps near
 the corners were made longer (a trial at tt with the corners placed by the sign of
 x). Placing the corners alone does not fix it.
@@ -78,9 +78,20 @@ x). Placing the corners alone does not fix it.
 The pulse is now g = g1 − g2 from two bridges that start on the same event with
 the same slope (g1 to 2 over 2 ps, g2 to 1 over 1 ps), so g stays flat across each
 of its own bridge events and bends only where a ramp ends, which is no
-breakpoint; the oscillator places a time point on each of those four corners from
+breakpoint. The oscillator places a time point on each of those four corners from
 the two levels. A foreign event inside a 1 ps ramp still costs a backward-Euler
 step, which the short ramps keep to a few thousandths of a cycle in the rare
-cycle where it happens. At tt the open loop then gave a worst cycle of 0.0065
-cycle and a drift of +0.13 ppm over 8791 cycles (hand run of the bench's open-loop
-case with the fits of a tt block run).
+cycle where it happens. The bench's open-loop check then gave a worst cycle of
+6.5e-3 cycle and a drift of +0.128 ppm at tt (commit f902192), 6.8e-4 cycle and
++0.151 ppm at slow (da0a9d4) and 5.6e-4 cycle and +0.153 ppm at fast (0bac15c),
+over 8791 to 9080 divider cycles.
+
+Shorter modulus pulse lost 0.09 cycle a divider cycle
+------------------------------------------------------
+
+To save time points, a pulse of 6 ps with 0.5 ps ramps, an injection delay of 8 ps
+and a blind step of 2 ps was tried at tt (hand runs with the fits of a tt block
+run). Every open-loop cycle of modulus 31 held 30.909 VCO cycles, a drift of
+−2,900 ppm, and the runs took more time points than with the 20 ps pulse. The
+cause is not known, so the deck keeps W = 20 ps and 1 ps
+ramps.

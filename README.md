@@ -46,7 +46,9 @@ built, with its reason.
 | logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
 | logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
 | model_agreement | step_mismatch_pct (loop) | – | – | – | ≤ 20 % | not run (pending) |
-| cold_start, ramp rows | model bench | – | – | – | | not in the sign-off run (pending) |
+| cold_start | lock_time_us (model) | 22.636 | 22.636 | 22.636 | ≤ 30 us | met (model) |
+| ramp_loss_of_lock | ramp_lol_flags (model) | 0 | 0 | 0 | 0 | met (model) |
+| ramp_cycle_slips | ramp_slips (model) | 0 | 0 | 0 | 0 | met (model) |
 
 The loop figures come from the loop bench's two runs ("lanepll closed-loop
 bench"): freq_error_ppm and phase_drift_ps from the settling run (fitted
@@ -58,7 +60,10 @@ them. The logic figures come from the logic bench's own behavioural loop
 ("lanepll logic"). The power figure is from the power bench, pump disabled and
 the modulus fixed, logic not included ("lanepll charge pump, loop filter and
 power"). The vco and start-up figures are from "lanepll QVCO tuning and
-start-up benches", the divider's from "lanepll divider".
+start-up benches", the divider's from "lanepll divider". The cold_start and ramp
+figures come from the loop model bench (phase-domain model with the project's
+logic in d_cosim and block values measured at the corner, "lanepll loop model",
+section 5).
 
 The plots below were made by `make plots` (lanepll/plots.py) from the CI run of
 the previous release and were not regenerated.
