@@ -61,7 +61,9 @@ points. Bands 5 and 10 at vmid were fitted too until this release. With the 48
 runs of a tt block run at commit f902192 the worst error was 9.69 MHz, and a fit
 without those two points gave 9.66 MHz over all 48 (worked from that run's
 records), so they were dropped. A fit without band 7 at the other temperatures
-would give 18.4 MHz over all 48 points, so band 7 stays. Temperature enters the model only through the oscillator, driven by a node
+would give 18.4 MHz over all 48 points, so band 7 stays.
+
+Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
 The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
@@ -173,10 +175,8 @@ wires the window comparator's input pair to the wrong filter nodes. The
 comparator run then measures an inverted output, the model takes that polarity,
 and the logic never sees vtune inside its window, so no cold start reaches the
 lock flag, lock_time_us is not printed (row cold_start) and the ramps are not run.
-On a scratch copy at
-tt, with the fits of the tt development run, the cold start at N = 26 2/3 did not
-lock within 50 us with the stand-in logic (band 15) nor with the project's logic
-(band 7, no cal_fail).
+The bench run on a patched copy at tt is given in section 5. The fault's rerun
+through signoff at every corner has not been made.
 
 ``lanepll.model.step_response`` runs bench/model_step.cir, which keeps the earlier
 oscillator (bench/vco_phase.va, a triangle of 20 ps rise and fall) and the
@@ -232,7 +232,7 @@ to 2.07, 1.08 to 1.16 and 2.72 to 3.19 dB.
 
 The bench costs 27 to 30 CPU minutes a corner, against an aim of 10. The ramps
 take 1,240 to 1,330 s of it and the block runs 300 to 420 s (section 6). Before
-the changes of this release (triangle pulse, pulse-source reference) the
+the changes of this release (a triangle pulse and a reference from pulse sources) the
 same bench took 2,351 s at tt and 2,297 s at slow, with 560 to 700 s a ramp at
 about 94 time points a reference cycle; the ramps now take about 48. With the
 comparator inputs swapped (tests/faults/comparator_inputs_swapped.patch, a
