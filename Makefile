@@ -58,15 +58,15 @@ logic: setup
 	signoff sim signoff/lanepll.toml logic --corner tt
 
 # Loop model by hand at one corner (make model CORNER=slow): block runs, fits,
-# cold starts and the 2 ms ramps. It is not in the sign-off run yet.
+# cold starts and the 2 ms ramps, as the sign-off run makes them (bench model).
 model: cosim model-osdi headers
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_HEADER=$(CURDIR)/build/headers/corner.spice \
 	    SIGNOFF_NETLIST=$(CURDIR)/build/headers/leaf.sp SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER) \
 	    SPICE_USERINIT_DIR=$(CURDIR)/build/headers $(PYTHON) -m lanepll.model
 
-model-osdi: build/model/vco_phase.osdi
+model-osdi: build/model/vco_phase.osdi build/model/vco_count.osdi
 
-build/model/vco_phase.osdi: bench/vco_phase.va
+build/model/%.osdi: bench/%.va
 	mkdir -p build/model
 	openvaf $< -o $@
 

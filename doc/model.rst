@@ -7,8 +7,10 @@ lanepll loop model
 
 The loop model is an ngspice deck (bench/model.cir) that runs the whole loop in the
 phase domain, so that a 2 ms temperature ramp takes minutes rather than days. The
-oscillator is a Verilog-A block (bench/vco_phase.va, compiled by OpenVAF) that
-integrates its frequency into a count of VCO cycles. The logic (rtl/, top
+oscillator is a Verilog-A block (bench/vco_count.va, compiled by OpenVAF) that
+integrates its frequency into a count of VCO cycles. The reference is a ring of one
+XSPICE NAND gate with half a period of delay each way, so its edges are digital
+events at exact times and place no analog breakpoint. The logic (rtl/, top
 ``lanepll_logic_cosim``) runs in d_cosim under Verilator, one library for each of
 N = 26.0, 26 2/3 and 27.33. The detector, pump, filter and window comparators are
 behavioural, and every one of their values is measured on the block's transistors
@@ -21,7 +23,7 @@ below.
 ==================  ==================================================  ============================================
 Part                Model                                               Taken from
 ==================  ==================================================  ============================================
-Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance     vco.point (QVCO with its loads), 48 runs
+Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance     vco.point (QVCO with its loads), 46 runs
 Divider             Count crossing the sum of issued moduli             Exact by construction (section 2)
 Detector            XSPICE tri-state flops, reset after 150 ps          Design value of the reset delay
 Pump                B source: up, down and offset current of each       bench/model_pump.cir, DC sweep at each code
@@ -51,11 +53,17 @@ of the code and the code's share of the varactor and temperature terms were adde
 after the first fit at tt: the QVCO's bank steps shrink from code 0 to 15 (in 1/f^2,
 0.00172 to 0.00116 ns^2 a code at vlo − 50 mV) and the varactor's swing falls from
 0.0049 to 0.0035 ns^2, which left a worst error of 55 MHz without them and 7 MHz
-with them. The points are every band at vlo − 50 mV and vhi + 50 mV and bands 0,
-5, 10 and 15 at vmid at the corner's temperature, and bands 0, 7 and 15 at both
-edges at the other two of −40, 27 and 125 °C, all at the corner's process and supply
-(48 QVCO runs of vco.point). The bench prints the worst error of the fit over these
-points. Temperature enters the model only through the oscillator, driven by a node
+with them. The points are every band at vlo − 50 mV and vhi + 50 mV and bands 0
+and 15 at vmid at the corner's temperature, and bands 0, 7 and 15 at both edges at
+the other two of −40, 27 and 125 °C, all at the corner's process and supply (46
+QVCO runs of vco.point). The bench prints the worst error of the fit over these
+points. Bands 5 and 10 at vmid were fitted too until this release. With the 48
+runs of a tt block run at commit f902192 the worst error was 9.69 MHz, and a fit
+without those two points gave 9.66 MHz over all 48 (worked from that run's
+records), so they were dropped. A fit without band 7 at the other temperatures
+would give 18.4 MHz over all 48 points, so band 7 stays.
+
+Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
 The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
@@ -66,21 +74,29 @@ x stays between −31 and a fraction of a cycle whatever the run length:
    \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
 
 A divider edge is the first time point at which x reaches zero. The edge fires a
-one-shot whose dac_bridge output g is a triangle of rise and fall W = 20 ps, so
-its area is W to within the placement of its corners, and the modulus in force
-N_k is taken off x. Each divider cycle therefore holds exactly N_k VCO cycles
-however late the modulus arrives (design review R11). The modulus is retimed as in
-the transistor divider: the code taken at one divider edge sets the cycle that
-starts at the next.
+one-shot of width W = 20 ps, and the modulus in force N_k is taken off x by a pulse
+g of area W. Each divider cycle therefore holds exactly N_k VCO cycles however late
+the modulus arrives (design review R11). The modulus is retimed as in the
+transistor divider: the code taken at one divider edge sets the cycle that starts
+at the next.
 
-ngspice places no time point at a threshold crossing, nor at the end of a
-dac_bridge ramp, so the block bounds its own step: to the time left before x
-reaches zero plus 0.2 ps, and to the time left before the next corner of g. The
-divider edge is therefore at most 0.2 ps late. Most cycles hold their modulus to
-about 1e-6 of a cycle. About one cycle in 300 is off by up to 0.035 of a cycle,
-where another event's time point falls inside the triangle, and the drift of a
-60 us record stays under 1 ppm. The open-loop check of every bench run holds both
-(section 4).
+The pulse is g = g1 − g2, drawn by two dac_bridge outputs of the one-shot: g1 goes
+to 2 over 2 ps and g2 to 1 over 1 ps, so both start on the same event with the
+same slope. g then stays flat for 1 ps after each edge of the one-shot, rises or
+falls over the next 1 ps, and its area is W. Two facts of ngspice set this shape.
+It places no time point where a bridge's ramp ends, and it takes the first step
+after every breakpoint (each bridge event is one) with backward Euler, which
+integrates a sloped g wrongly by half the step squared times the slope. g is flat
+across its own bridge events, and the oscillator bounds its step so that a time
+point falls 1e-17 s past each of the four ramp ends, which it tells apart by the
+levels of g1 and g2. While no ramp is seen yet (past the crossing, and on the flat
+top) the step stays below 5 ps. The step is also bounded to the time left before x
+reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
+
+A bridge event of another part (a pump edge) that falls inside a 1 ps ramp of g
+still costs one backward-Euler step there. The error is at most a few thousandths
+of a cycle, in the rare cycle where it happens. The open-loop check of every bench
+run holds the count of each cycle and the drift of the record (section 4).
 
 The logic's d_cosim instance has an output delay of 3 ns, above the largest time
 step of 2 ns. d_cosim cuts the step to a third of its delay when an output changes
@@ -114,7 +130,8 @@ at 1 kHz and R1 and C2 at 20 MHz, and one driven at vtune with vcp held and both
 varactors attached, which gives C3 with the varactor load. The preset pulls vcp,
 C1 and vtune to vmid through 500 ohm each while the logic holds preset high.
 
-Each comparator sees a ramp of 0.1 mV a reference cycle through its threshold, fed
+Each comparator sees a ramp of 0.1 mV a reference cycle from 3 mV below to 3 mV
+above its threshold, fed
 from the bias block's ladder, with the clock through 50 ohm. Its offset is the
 ramp's value at the clock edge before its first high decision, and its decision
 delay is the time from that edge. The model compares vtune with vhi and vlo plus
@@ -124,8 +141,10 @@ delay.
 4 Runs and figures
 ==================
 
-One bench run makes the block runs, the fits and then seven model runs at once, two
-at a time:
+One bench run makes the block runs and the fits, then the open loop and the three
+cold starts, and then the three ramps, two runs at a time. The ramps run only when
+every cold start has locked, since a loop that never locks fails row cold_start
+anyway and 2 ms runs would add nothing to that.
 
 - Open loop. The fit keeps its constant a0 alone, so the oscillator runs at a fixed
   frequency whatever vtune, band and temperature do, and every divider cycle must
@@ -155,12 +174,13 @@ The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
 wires the window comparator's input pair to the wrong filter nodes. The
 comparator run then measures an inverted output, the model takes that polarity,
 and the logic never sees vtune inside its window, so no cold start reaches the
-lock flag and lock_time_us is not printed (row cold_start). On a scratch copy at
-tt, with the fits of the tt development run, the cold start at N = 26 2/3 did not
-lock within 50 us with the stand-in logic (band 15) nor with the project's logic
-(band 7, no cal_fail).
+lock flag, lock_time_us is not printed (row cold_start) and the ramps are not run.
+The bench run on a patched copy at tt is given in section 5. The fault's rerun
+through signoff at every corner has not been made.
 
-``lanepll.model.step_response`` runs bench/model_step.cir, the same loop with the
+``lanepll.model.step_response`` runs bench/model_step.cir, which keeps the earlier
+oscillator (bench/vco_phase.va, a triangle of 20 ps rise and fall) and the
+reference from pulse sources. It is the same loop with the
 modulator alone (loop_logic, N = 26 2/3) and a fixed band and pump code, from
 lock: vtune starts where the fit gives 4.0 GHz, the loop settles for 3 us, and the
 reference then moves by 0.5 ns. It returns the VCO phase error at each divider edge
@@ -170,79 +190,72 @@ its settling run.
 5 Results
 =========
 
-The model bench has not yet been run whole with the project's logic, which
-reached this branch only after the runs below. Three cold starts with it were
-made by hand at tt (development run, the block fits of the tt development run
-below): each locked 22.63 us after reset release, at N = 26.0, 26 2/3 and 27.33 in
-bands 9, 7 and 5 with pump code 4 and no cal_fail, with a mean frequency after lock
-of −2.89, −2.15 and −2.15 ppm, in 15 to 16 s of CPU each. The bench runs below were
-made with a stand-in logic of the same ports, kept outside the
-repository, which runs the bias wait, the band search, the modulator, a lock
-detector and a tracker after the rules of the architecture's logic section, with
-pump code 4 in every band. They show that the model runs, what its block figures
-are and what it costs. Their lock time, flags and slips are those of the
-stand-in, not of the product's logic.
+The model bench was run at each corner with the project's logic (rtl/, top
+``lanepll_logic_cosim``), one corner at a time with two ngspice processes on a
+shared machine (model, schematic blocks, ``LANEPLL_JOBS=2 signoff sim
+signoff/lanepll.toml model --corner CORNER`` at the commit named). Its figures
+are listed below. Commit da0a9d4 differs from 0bac15c only in the wording of a
+note that the bench prints. The CPU time is that of the whole signoff sim
+command (user + system, from ``time -v``).
 
-The figures of the model bench runs are given below (model, schematic blocks,
-``signoff sim signoff/lanepll.toml model`` at the commit named, two ngspice
-processes at once on a shared machine, stand-in logic).
+=============================  ===================  ===================  ===================
+Figure                         tt (0bac15c)        slow (da0a9d4)       fast (0bac15c)
+=============================  ===================  ===================  ===================
+lock_time_us                   22.636               22.636               22.636
+ramp_lol_flags                 0                    0                    0
+ramp_slips                     0                    0                    0
+Open loop, worst cycle         8.45e-4 cycle        6.79e-4 cycle        5.60e-4 cycle
+Open loop, drift               +0.150 ppm           +0.151 ppm           +0.153 ppm
+Oscillator fit, worst error    9.66 MHz             18.29 MHz            23.94 MHz
+CPU of the block runs          299 s                423 s                300 s
+CPU of each 2 ms ramp          408 to 453 s         436 to 449 s         408 to 426 s
+Bench CPU (user + system)      1539 s + 91 s        1715 s + 96 s        1523 s + 87 s
+Bench wall time                17 min 22 s          19 min 00 s          16 min 55 s
+Largest process memory         0.93 GB              0.93 GB              0.93 GB
+=============================  ===================  ===================  ===================
 
-=========================  ==========================  ==========================
-Figure                     tt (2a748ec)                slow (09fb764)
-=========================  ==========================  ==========================
-lock_time_us               21.27                       not printed (see below)
-ramp_lol_flags             15 (stand-in, see below)    not printed
-ramp_slips                 0                           not printed
-Bench CPU (user + system)  2287 s + 64 s               2235 s + 62 s
-Bench wall time            26 min 45 s                 23 min 39 s
-Largest ngspice memory     0.93 GB                     not recorded
-=========================  ==========================  ==========================
+Every cold start locked 22.64 us after reset release with pump code 4 and no
+cal_fail, with a mean frequency after lock within +0.02 ppm. The bands found at
+N = 26.0, 26 2/3 and 27.33 were 9, 7 and 5 at tt, 8, 6 and 5 at slow and 11, 7
+and 5 at fast, none at an end code. No ramp stepped the bank: the tracker held
+each band from −40 to 125 °C, and the worst detector error over a ramp was
+0.92 to 1.17 ns. Each 50 us cold start took 10 to 12 s of CPU and the 60 us open
+loop 12 to 13 s. The open-loop records held 8552 to 9080 divider cycles. At slow
+and fast they held 9 moduli. At tt the fit's constant gives a fixed 4.42 GHz, at
+which the band search never ended, so every cycle but the first had modulus 31.
 
-At slow the bench failed its own open-loop check and printed no figure: over 9555
-divider cycles of 9 moduli the worst cycle was 0.036 cycle off its modulus, within
-the 0.05 allowed, but the record drifted by −1.90 ppm against the 1 ppm allowed
-(model failure notes). Its runs had ended by then. Read from their event records
-(not bench figures), the cold starts locked 20.84, 20.84 and 21.27 us after reset release at
-N = 26.0, 26 2/3 and 27.33 in bands 8, 6 and 5 (none at an end code), and each
-2 ms ramp took 564 to 568 s of CPU.
+The linear loop at each cold start's band and code 4 (fitted Kvco at vmid,
+measured filter, mean of the up and down currents) had a phase margin of 61.7 to
+63.5 degrees at tt, 64.7 to 65.2 at slow and 51.8 to 55.9 at fast, with
+bandwidths of 0.82 to 0.97, 1.46 to 1.60 and 0.60 to 0.73 MHz and peaking of 1.82
+to 2.07, 1.08 to 1.16 and 2.72 to 3.19 dB.
 
-At tt each 2 ms ramp took 702 s of CPU (about 94 time points a reference cycle)
-and each 50 us cold start 14 to 18 s; the block runs took about 9 minutes of the
-wall time, most of it the 48 QVCO runs. The flags are the stand-in's own: it
-compares the difference of two 16-bit divider counts with 64 in 32-bit arithmetic,
-so the count window that spans the counter's wrap (every 65536 divider cycles,
-437 us) reads unequal, which gives a flag and a relock about every 437 us of each
-ramp. A fix of the stand-in's gray code before the slow run did not reach this
-fault, so the slow ramps carry the same flags. The bench
-misses the aim of 10 minutes a corner on two cores by a factor of about 2.7;
-section 6 says where the time goes.
+The bench costs 27 to 30 CPU minutes a corner, against an aim of 10. The ramps
+take 1,240 to 1,330 s of it and the block runs 300 to 420 s (section 6). Before
+the changes of this release (a triangle pulse and a reference from pulse sources) the
+same bench took 2,351 s at tt and 2,297 s at slow, with 560 to 700 s a ramp at
+about 94 time points a reference cycle; the ramps now take about 48. With the
+comparator inputs swapped (tests/faults/comparator_inputs_swapped.patch, a
+patched copy at commit da0a9d4, tt, one ngspice process, ``python3 -m
+lanepll.model``) no cold start locked, lock_time_us was not printed, the ramps
+were not run and the bench took 363 s of CPU.
 
-The block figures are listed below. Those at tt come from a development run of the
-same block decks on the day of the tt run (05:38 to 05:45), since the bench's own
-notes of the tt run were overwritten by the slow run; those at slow were read from
-the slow run's block records.
+The block figures of the same runs are listed below.
 
-======================================  ===============================  ===============================
-Figure                                  tt                               slow
-======================================  ===============================  ===============================
-vlo, vmid, vhi                          0.4200, 0.6000, 0.7800 V         0.3988, 0.5697, 0.7406 V
-R1, C1, C2                              7.013 kohm, 80.06 pF, 2.017 pF   7.865 kohm, 88.09 pF, 2.217 pF
-R3, C3 with both varactors              9.987 kohm, 2.702 pF             11.196 kohm, 2.792 pF
-Comparator offset (hi, lo)              +0.25 mV, +0.25 mV               +0.35 mV, +0.25 mV
-Comparator decision delay (hi, lo)      0.76 ns, 1.66 ns                 1.18 ns, 2.55 ns
-Pump code 4: up, down, offset           202.1, 201.6, 19.95 uA           248.3, 248.8, 24.64 uA
-Pump mismatch, codes 1 to 7             −1.32 % to +0.29 %               −4.01 % to +0.49 %
-Oscillator fit, worst error             7.07 MHz (48 QVCO runs)          16.2 MHz (48 QVCO runs)
-Kvco at vmid, bands 0, 5, 10, 15        from the fit                     554, 415, 326, 263 MHz/V
-======================================  ===============================  ===============================
+======================================  ===========================  ===========================  ===========================
+Figure                                  tt                           slow                         fast
+======================================  ===========================  ===========================  ===========================
+vlo, vmid, vhi                          0.4200, 0.6000, 0.7800 V     0.3988, 0.5697, 0.7406 V     0.4412, 0.6303, 0.8194 V
+R1, C1, C2                              2.490 kohm, 200.0, 5.009 pF  2.788 kohm, 220.1, 5.511 pF  2.226 kohm, 180.0, 4.509 pF
+R3, C3 with both varactors              1.989 kohm, 2.700 pF         2.218 kohm, 2.790 pF         1.785 kohm, 2.972 pF
+Comparator offset (hi, lo)              +0.25 mV, +0.25 mV           +0.35 mV, +0.25 mV           +0.15 mV, +0.15 mV
+Comparator decision delay (hi, lo)      0.76 ns, 1.66 ns             1.18 ns, 2.55 ns             0.54 ns, 1.29 ns
+Pump code 4: up, down, offset           202.3, 201.8, 20.49 uA       248.7, 249.3, 25.40 uA       186.0, 185.0, 18.69 uA
+Pump mismatch, codes 1 to 7             −1.36 % to +0.25 %           −4.08 % to +0.63 %           −0.56 % to +0.63 %
+======================================  ===========================  ===========================  ===========================
 
 The comparator offsets include the ramp's lag behind its 20 ns input filters
-(about 0.1 mV). The tt loop figures of the same development run, at pump code 4,
-were a phase margin of 42.9 to 45.2 degrees, peaking of 2.36 to 2.75 dB, a
-bandwidth of 1.94 to 2.14 MHz, an open-loop worst count error of 0.032 cycle and a
-drift of −0.40 ppm over 9505 cycles, and a closed-loop mean frequency of +0.73 to
-+0.99 ppm.
-
+(about 0.1 mV).
 
 6 Limits of the model
 =====================
@@ -255,9 +268,19 @@ drift of −0.40 ppm over 9505 cycles, and a closed-loop mean frequency of +0.73
 - Divider and retime delays are not modelled; they add a constant to the detector
   error, which the loop takes up.
 - The comparators' offsets are systematic only (no mismatch samples).
-- The bench's CPU time is spent mostly in the ramps, at about 94 time points a
-  reference cycle: ngspice restarts its step after every event (reference corners,
-  detector and pump edges, the divider's one-shot and its triangle, the logic's
-  outputs). A reference made of digital gates (a NAND fed back through half a
-  period) took a third of the time points away in a trial, but its phase was not
-  yet where the deck asked for it, so it is not in the deck.
+- The reference edges fall 1.7 ps after their nominal times, the delay of the
+  ring's enable through its bridge. This is a constant that the loop takes up.
+- The pump's up and down currents follow bridge ramps of 20 ps, and ngspice places
+  no time point at a ramp's end. A step that runs over a pump edge integrates the
+  edge by the trapezoidal rule from the event's time point, which moves the charge
+  of that edge by up to half the step. In lock this is the same every cycle and
+  moved the detector error in lock from 0.758 to 0.747 ns at tt (hand runs of
+  the cold start at N = 26 2/3 before and after the reference ring).
+- The bench's CPU time is spent mostly in the three 2 ms ramps, at about 48 time
+  points a reference cycle and about 28 us of CPU a time point. ngspice caps each
+  step at twice the one before, and every bridge event restarts it at a tenth of
+  the last, so each cluster of events (divider edge and modulus pulse, pump reset,
+  reference edge) is followed by some ten steps that double back to the 2 ns
+  limit. The reference ring and the modulus pulse of section 2 took the count
+  from 94 to 48. A pulse of 6 ps with 0.5 ps ramps was tried and took more time
+  points, with every cycle 0.09 cycle short, so it is not in the deck.
