@@ -515,6 +515,71 @@ def step_mismatch(model_times, model_errors, figures):
 
 
 # ----------------------------------------------------------------------------
+# Loop model step in the fitted band
+# ----------------------------------------------------------------------------
+def model_oscillator(fit, vref, temp):
+    """The model's oscillator from this bench's five-point fit of one band at the corner temperature.
+
+    1/f^2 (ns^2) is fitted as a quadratic of vtune about vref. Every bank and
+    temperature term is zero, so the model runs on this band's curve whatever
+    band code it is given. Returns the parameters and the worst error in Hz at
+    the five points."""
+    from lanepll import model
+
+    vtunes, freqs = (numpy.asarray(values, dtype=float) for values in fit)
+    if vtunes.size < 4 or numpy.any(numpy.diff(freqs) <= 0):
+        raise LoopError("the oscillator fit must rise over at least four points")
+    offsets = vtunes - vref
+    cv2, cv1, a0 = numpy.polyfit(offsets, 1 / (freqs / 1e9) ** 2, 2)
+    params = {name: 0.0 for name in model.VCO_NAMES}
+    params.update(a0=float(a0), cv1=float(cv1), cv2=float(cv2), vref=float(vref), tref=float(temp))
+
+    # The model must rise with vtune over the fitted span, or its lock voltage is ambiguous
+    slopes = cv1 + 2 * cv2 * (offsets[[0, -1]])
+    if numpy.any(slopes >= 0):
+        raise LoopError("the quadratic of the oscillator fit does not rise over its span")
+    worst = float(numpy.max(numpy.abs(model.vco_frequency(params, 0, vtunes, temp) - freqs)))
+    return params, worst
+
+
+def model_step_params(oscillator, window, filt, code, currents, shape_points, shape):
+    """Parameters of bench/model_step.cir at one pump code; the other codes keep the deck's defaults."""
+    i_up, i_down, offset = currents[code]
+    params = {name: f"{value:.10g}" for name, value in oscillator.items()}
+    params |= {name: f"{value:.6g}" for name, value in (filt | window).items()}
+    params |= {f"iup{code}": f"{i_up:.6g}", f"idn{code}": f"{i_down:.6g}", f"iof{code}": f"{offset:.6g}"}
+    for index, (point, share_up, share_down) in enumerate(zip(shape_points, *shape)):
+        params[f"cv_{index}"] = f"{point:.6g}"
+        params[f"su_{index}"] = f"{max(share_up, 0.0):.6g}"
+        params[f"sd_{index}"] = f"{max(share_down, 0.0):.6g}"
+    params["tper"] = f"{T_REF:.12g}"
+    return params
+
+
+def model_step(inputs, fit, band, code, temp, folder):
+    """The loop model's 0.5 ns step in the band and at the pump code of the loop runs.
+
+    The oscillator comes from this bench's fit, the window, filter and pump
+    currents from the model's own block runs (bias and filter, and the pump at
+    the chosen code and at the code the model takes its compliance shape from)."""
+    from lanepll import model
+
+    try:
+        window, filt = model.bias_and_filter(inputs.header, inputs.cells, folder)
+        codes = sorted({code, model.SHAPE_CODE})
+        runs = {value: model.pump_run(inputs.header, inputs.cells, folder, value) for value in codes}
+        currents, shape_points, shape = model.pump_figures(runs, window, inputs.vdd)
+        oscillator, worst = model_oscillator(fit, window["vmid"], temp)
+        params = model_step_params(oscillator, window, filt, code, currents, shape_points, shape)
+        times, errors = model.step_response(folder / "step", params, oscillator, band, code, temp,
+                                            inputs.header, inputs.cells, span=(fit[0][0], fit[0][-1]))
+    except model.ModelError as failure:
+        raise LoopError(f"loop model: {failure}") from None
+    return {"times": times, "errors": errors, "fit_error": worst, "window": window, "filter": filt,
+            "currents": currents[code]}
+
+
+# ----------------------------------------------------------------------------
 # Oscillator fit at the corner
 # ----------------------------------------------------------------------------
 def loop_fit(header, netlist, folder, vdd):
@@ -573,6 +638,16 @@ def main():
     delay_cpu = children_cpu() - used
     log.say(f"divider delay run ended, {inputs.delay * 1e12:.0f} ps, {delay_cpu:.0f} s CPU")
 
+    # Loop model in the fitted band, before the loop runs so that its CPU time is its own
+    log.say("loop model started")
+    used = children_cpu()
+    try:
+        modelled, failed = model_step(inputs, fit, band, code, temp, folder / "model"), None
+    except (LoopError, sim.SimError) as failure:
+        modelled, failed = None, failure
+    model_cpu = children_cpu() - used
+    log.say(f"loop model {'failed' if failed else 'ended'}, {model_cpu:.0f} s CPU in its runs")
+
     # The settling run and the two step runs share one pool. Both step runs
     # start from the one start run, which the first of them makes.
     start = TransistorStart(inputs, band, vtune, code, folder / "transistors", filter_caps(corner))
@@ -597,7 +672,17 @@ def main():
               f"cycles, {run['errors']} wrong, started {(run['initial'] - figures['lock_lag']) * 1e9:+.3f} ns "
               f"from the settling run's lock offset, pump charge {run['charge'] * 1e15:+.1f} fC")
     print(f"note: behavioural divider delay {inputs.delay * 1e12:.0f} ps (divider delay run, {corner})")
-    for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), *log.times]:
+    if modelled:
+        filt, (i_up, i_down, offset) = modelled["filter"], modelled["currents"]
+        print(f"note: loop model at {corner}: oscillator from this bench's fit of band {band} (worst error "
+          f"{modelled['fit_error'] / 1e3:.0f} kHz at its five points), pump code {code} up {i_up * 1e6:.2f} uA, "
+              f"down {i_down * 1e6:.2f} uA, offset {offset * 1e6:.2f} uA, filter R1 {filt['r1'] / 1e3:.3f} kohm, "
+              f"C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF, R3 {filt['r3'] / 1e3:.3f} kohm, "
+              f"C3 {filt['c3'] * 1e12:.3f} pF (model block runs, {corner})")
+        print(f"note: step_mismatch_pct compares the loop model's step run (bench/model_step.cir, {corner}) with "
+              f"the settling run (bench/settle.cir, {corner})")
+    for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), ("loop model", model_cpu),
+                           *log.times]:
         print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
 
     # Settling run
@@ -608,10 +693,13 @@ def main():
     print(f"count_errors = {sum(run['errors'] for run in runs)}")
     print(f"sign_errors = {signs(runs, figures['lock_lag'])}")
 
-    # The loop model's step is not run here yet: its own oscillator fit does not
-    # reach 4.0 GHz in the band that this bench's fit chooses, and its block runs
-    # would add about 1,300 s of CPU at every corner.
-    print("note: step_mismatch_pct is not printed: the loop model's step run is not wired into this bench")
+    # Loop model against the settling run. A model that failed leaves its row
+    # without a figure, and the lock figures above stand.
+    if failed:
+        sys.stdout.flush()
+        print(f"loop bench failed: {failed}", file=sys.stderr)
+        return 1
+    print(f"step_mismatch_pct = {step_mismatch(modelled['times'], modelled['errors'], figures):.4g}")
     return 0
 
 

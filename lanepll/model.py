@@ -578,10 +578,11 @@ def modulator_library(output=COSIM):
         raise ModelError(str(failure)) from None
 
 
-def step_response(folder, params, fit, band, code, temp, header, cells, step=STEP):
+def step_response(folder, params, fit, band, code, temp, header, cells, step=STEP, span=(0.0, 1.5)):
     """Model run from lock at a fixed band and pump code, N = 26 2/3, with the reference moved by
-    step. Returns the divider-edge times after the step (s, from the step) and the VCO phase error
-    at each (s, against the ideal N f_ref phase, zero mean over the cycles before the step)."""
+    step. The lock voltage is sought inside span. Returns the divider-edge times after the step
+    (s, from the step) and the VCO phase error at each (s, against the ideal N f_ref phase, zero
+    mean over the cycles before the step)."""
     ratio = RATIOS["n26p67"]
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -595,7 +596,7 @@ def step_response(folder, params, fit, band, code, temp, header, cells, step=STE
     cycles = round(STEP_SETTLE / T_REF)
     step_time = REF_START + (cycles + 0.75) * T_REF
     stop = step_time + STEP_RECORD
-    vtune = lock_voltage(fit, band, temp, ratio)
+    vtune = lock_voltage(fit, band, temp, ratio, low=span[0], high=span[1])
     run = dict(params, band=band, pump_code=code, temp_start=temp, temp_stop=temp, v_start=f"{vtune:.6f}",
                ref_step=f"{step:.6g}", step_time=f"{step_time:.9g}", tstop=f"{stop:.9g}",
                reset_time=f"{RESET_TIME:.6g}", x_start="-26")
