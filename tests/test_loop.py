@@ -373,3 +373,54 @@ def test_step_mismatch_of_model_and_settling_run(model_tau, low, high):
     times = (numpy.arange(120) + 0.3) * loop.T_REF
     errors = -0.5e-9 * numpy.exp(-times / model_tau)
     assert low <= loop.step_mismatch(times, errors, figures) <= high
+
+
+# ----------------------------------------------------------------------------
+# Loop model in the fitted band
+# ----------------------------------------------------------------------------
+def tank_fit(a0=0.0628, cv1=-0.0035, cv2=0.0008, vref=0.6):
+    vtunes = [0.36, 0.42, 0.60, 0.78, 0.84]
+    freqs = [1e9 / numpy.sqrt(a0 + cv1 * (v - vref) + cv2 * (v - vref) ** 2) for v in vtunes]
+    return vtunes, freqs
+
+
+def test_model_oscillator_follows_the_fitted_band():
+    from lanepll import model
+
+    fit = tank_fit()
+    params, worst = loop.model_oscillator(fit, 0.6, 27.0)
+    assert worst < 1e3
+    assert params["cv1"] == pytest.approx(-0.0035, rel=1e-6)
+    assert params["cv2"] == pytest.approx(0.0008, rel=1e-4)
+    assert all(params[name] == 0 for name in ("bit0", "bit1", "bit2", "bit3", "bank2", "cvb", "ct1", "ctb"))
+
+    # Any band code and the bench's own lock voltage give 4.0 GHz
+    vtune = float(numpy.interp(loop.RATIO * loop.F_REF, fit[1], fit[0]))
+    for band in (0, 9, 15):
+        found = model.lock_voltage(params, band, 27.0, loop.RATIO, low=fit[0][0], high=fit[0][-1])
+        assert found == pytest.approx(vtune, abs=2e-3)
+
+
+def test_model_oscillator_rejects_a_falling_or_bent_curve():
+    vtunes, freqs = tank_fit()
+    with pytest.raises(loop.LoopError):
+        loop.model_oscillator((vtunes, freqs[::-1]), 0.6, 27.0)
+
+    # Rises at the points but its quadratic turns over inside the span
+    with pytest.raises(loop.LoopError):
+        loop.model_oscillator(tank_fit(cv1=-0.0044, cv2=0.01), 0.6, 27.0)
+
+
+def test_model_step_params_at_one_code():
+    oscillator, _ = loop.model_oscillator(tank_fit(), 0.6, 27.0)
+    window = {"vlo": 0.42, "vmid": 0.6, "vhi": 0.78}
+    filt = {"r1": 2.49e3, "c1": 200e-12, "c2": 5e-12, "r3": 2e3, "c3": 2.7e-12}
+    currents = {3: (150e-6, 149e-6, 15e-6), 7: (343e-6, 343e-6, 35e-6)}
+    points = [0.05, 0.37, 0.6, 0.83, 1.15]
+    shape = ([1.0, 1.0, 1.0, 0.9, -0.02], [-0.01, 0.95, 1.0, 1.0, 1.0])
+    params = loop.model_step_params(oscillator, window, filt, 3, currents, points, shape)
+    assert (params["iup3"], params["idn3"], params["iof3"]) == ("0.00015", "0.000149", "1.5e-05")
+    assert not any(name in params for name in ("iup7", "idn7", "iof7"))
+    assert params["su_4"] == "0" and params["sd_0"] == "0" and params["su_3"] == "0.9"
+    assert params["cv_1"] == "0.37" and params["vmid"] == "0.6" and params["r1"] == "2490"
+    assert float(params["a0"]) == pytest.approx(oscillator["a0"]) and params["tref"] == "27"
