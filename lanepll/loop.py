@@ -230,8 +230,14 @@ def window_check(folder, start):
 
 
 def align(inputs, fit, code, folder):
-    """Gate time and oscillator phase that put the divider edges the lock offset plus the step behind the reference."""
-    target = nominal_lag(code) + STEP
+    """Gate time and oscillator phase that put the divider edges the step ahead of the lock offset.
+
+    The reference then lags the divider as after the loop model's reference
+    step. The first divider edge comes about 4 ns before the regular ones, and
+    for a divider behind the lock offset it met the modulator's update on the
+    falling reference edge, where its retimed modulus, and so the lag of every
+    later edge, jumps by one VCO period."""
+    target = nominal_lag(code) - STEP
     timing = {"gate": GATE, "phase": 0.0}
     tried = []
     for attempt in range(ALIGN_ATTEMPTS):
