@@ -165,7 +165,9 @@ modulator alone (loop_logic, N = 26 2/3) and a fixed band and pump code, from
 lock: vtune starts where the fit gives 4.0 GHz, the loop settles for 3 us, and the
 reference then moves by 0.5 ns. It returns the VCO phase error at each divider edge
 after the step against the ideal N f_ref phase, for the loop bench to compare with
-its settling run.
+its settling run. The loop bench gives it an oscillator built from its own fit of
+the chosen band (1/f^2 as a quadratic of vtune, every bank and temperature term
+zero) and seeks the lock voltage within that fit's span.
 
 5 Results
 =========

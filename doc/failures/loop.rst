@@ -113,6 +113,27 @@ Model step found no lock voltage in the loop's band
 In the first tt run with the loop model wired in (commit b2ecc48, merged circuit),
 the loop bench's fit chose band 4 for 4.0 GHz, but the model's own oscillator fit
 did not reach 4.0 GHz in band 4 anywhere between 0 and 1.5 V, so the model's step
-run stopped and the bench ended without figures. The bench now runs the model
-after the loop runs and leaves only step_mismatch_pct unprinted when the model
-fails. The disagreement between the two fits is not resolved.
+run stopped and the bench ended without figures. The model's step now takes its
+oscillator from the loop bench's own fit (the chosen band, its five tuning points
+at the corner temperature), so it runs in the band that the transistors run in.
+The window, filter and pump currents still come from the model's own block runs.
+The model bench's fit over all bands and temperatures was not changed, and why it
+misses 4.0 GHz in that band was not sought.
+
+Alignment could not reach the lock offset plus the step
+-------------------------------------------------------
+
+At tt, with the two-cell divider (divider delay 433 ps, pump code 7), all six
+alignment runs missed the target of the lock offset plus 0.5 ns (1.167 ns) by
+76 to 250 ps, and the settling run never started. A scan of the oscillator's start
+phase at one gate time gave mean lags from 0.925 to 1.150 ns and then 1.381 to
+1.400 ns, but nothing in between, and one start in the jump failed its cycle count
+(27 VCO cycles in a cycle whose issued modulus was 26). The first divider edge
+comes about 4 ns before the regular ones, and for that target it met the
+modulator's update on the falling reference edge. The modulus retimed on it then
+flips between two values, which moves every later edge by one VCO period, so no
+start gives a mean lag inside that period. The settling run now starts with the
+divider 0.5 ns ahead of the lock offset, which is also the sign of the loop
+model's reference step. Its first divider edge then lies about 1 ns clear of the
+update, and the alignment at tt reached 0.1667 ns against a target of 0.1667 ns in
+four runs (run by hand at the tt fit of that run).

@@ -45,7 +45,7 @@ built, with its reason.
 | lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
 | logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
 | logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
-| model_agreement | step_mismatch_pct (loop) | – | – | – | ≤ 20 % | not run (pending) |
+| model_agreement | step_mismatch_pct (loop) | 4.12 | 4.606 | 4.202 | ≤ 20 % | met (model against the settling run, 0ad2c36) |
 | cold_start, ramp rows | model bench | – | – | – | | not in the sign-off run (pending) |
 
 The loop figures come from the loop bench's two runs ("lanepll closed-loop
@@ -82,9 +82,6 @@ by hand), `make model CORNER=tt` (the loop model by hand), `make tables` (gm/ID 
 delay tables), `make svaricap` (the kit's accumulation varactor at 125 °C),
 `make slice` (the 20 ns whole-transistor timing slice at slow) and
 `make settle-transistors` (the whole-transistor settling run, hours a corner).
-
-`make loop` still ends in an error, because the loop bench prints no
-step_mismatch_pct (row model_agreement) yet.
 
 ## 4 Tools
 
