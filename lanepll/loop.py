@@ -681,7 +681,7 @@ def main():
     if modelled:
         filt, (i_up, i_down, offset) = modelled["filter"], modelled["currents"]
         print(f"note: loop model at {corner}: oscillator from this bench's fit of band {band} (worst error "
-          f"{modelled['fit_error'] / 1e3:.0f} kHz at its five points), pump code {code} up {i_up * 1e6:.2f} uA, "
+              f"{modelled['fit_error'] / 1e3:.0f} kHz at its five points), pump code {code} up {i_up * 1e6:.2f} uA, "
               f"down {i_down * 1e6:.2f} uA, offset {offset * 1e6:.2f} uA, filter R1 {filt['r1'] / 1e3:.3f} kohm, "
               f"C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF, R3 {filt['r3'] / 1e3:.3f} kohm, "
               f"C3 {filt['c3'] * 1e12:.3f} pF (model block runs, {corner})")
