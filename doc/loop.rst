@@ -356,9 +356,9 @@ its divider, so both responses have the same sign.
 The model's step (bench/model_step.cir through ``model.step_response``) runs in the
 band and at the pump code of the loop runs. Its inputs come from one source each,
 as the table below shows. The bench runs the model after the divider delay run and
-before the pool of loop runs, so that its CPU time is measured alone. A model that
-fails leaves step_mismatch_pct unprinted, prints the lock figures and ends the
-bench with exit status 1.
+before the pool of loop runs, so that its CPU time is measured alone. When the
+model fails, the bench still prints the lock figures, leaves step_mismatch_pct
+unprinted and ends with exit status 1.
 
 .. list-table::
    :header-rows: 1
@@ -379,8 +379,8 @@ bench with exit status 1.
 The model's own oscillator fit over 48 QVCO runs is not used here. It missed
 4.0 GHz in the band that the loop bench chose ("Loop failures"), and those runs
 cost about 1,300 s of CPU a corner. The model's block runs that the step takes
-(one filter run and one or two pump sweeps) and its step run took 4 s of CPU
-together at tt.
+(one filter run and one or two pump sweeps) and its step run took 4 to 7 s of CPU
+together a corner (section 5).
 
 5 Results
 =========
