@@ -476,9 +476,10 @@ started 0.5 ns behind it ("Loop failures"). Each corner was
 run alone with ``signoff sim signoff/lanepll.toml loop --corner CORNER`` and
 LANEPLL_JOBS at 2 (``make loop`` at tt), on a machine shared with other runs.
 signoff judged all nine rows met at each corner run, model_agreement included,
-and the bench ended with exit status 0. The notes of the tt run were lost when
-the slow run cleared the run folder, so its band, code and CPU times are taken
-from its progress log and parameter files.
+and the bench ended with exit status 0. The notes of the first tt run were lost
+when the slow run cleared the run folder, so tt was run a second time at the same
+commit. It printed the same five figures, and its notes give the tt column below
+except the first run's CPU and wall times, which are given in parentheses.
 
 .. list-table::
    :header-rows: 1
@@ -516,31 +517,31 @@ from its progress log and parameter files.
      - 497 ps
      - 379 ps
    * - lock offset (settling run)
-     - not recorded
+     - 0.829 ns
      - 0.883 ns
      - 0.791 ns
    * - worst error of the model's oscillator at the five fit points
-     - 304 kHz (recomputed by hand from the run's fit)
+     - 304 kHz
      - 1,231 kHz
      - 282 kHz
    * - CPU time of the loop model (filter run, pump runs, step run)
-     - 4 s
+     - 6 s (4 s)
      - 7 s
      - 5 s
    * - CPU time of the whole bench (user + system, /usr/bin/time)
-     - 2,216 s
+     - 2,348 s (2,216 s)
      - 1,847 s
      - 2,532 s
    * - wall time of the whole bench
-     - 22.0 min
+     - 22.6 min (22.0 min)
      - 18.8 min
      - 24.5 min
 
 The loop model adds 4 to 7 s of CPU a corner, against about 1,300 s for the
-model's whole block fit. In the tt run the other runs took 59 s (oscillator fit),
-49 s (divider delay run), 22 to 26 s for each of four alignment runs, 437 s
-(settling run), 216 s (start run) and 670 s (+0.5 ns step run). The -0.5 ns step
-run's time was in the lost notes. The slow run took 84, 49, 25 to 28 (three
+model's whole block fit. In the second tt run the other runs took 63 s (oscillator
+fit), 52 s (divider delay run), 22 to 28 s for each of four alignment runs, 458 s
+(settling run), 214 s (start run), 748 s (+0.5 ns step run) and 664 s (−0.5 ns
+step run). The slow run took 84, 49, 25 to 28 (three
 alignment runs), 442, 168, 523 and 492 s for the same runs, and the fast run 69, 52,
 23 to 29 (five alignment runs), 458, 256, 773 and 789 s.
 
