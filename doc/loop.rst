@@ -91,8 +91,9 @@ The bench prints the figures in the table below, each from the run named.
 Its notes give the fitted band, Kvco and pump code, the phase margin and peaking
 of the loop-gain model at that Kvco and code, the settling run's lock offset
 and number of counted cycles, the VCO frequency and divider lag that the start run
-measured before the jump, each step run's cycles, starting error and charge, and
-the CPU time of every run. While ``make loop`` runs, the target follows the
+measured before the jump, each step run's cycles, starting error and charge, the
+loop model's pump currents and filter values with the error of its oscillator at
+the fit points, and the CPU time of every run. While ``make loop`` runs, the target follows the
 bench's log, so each run shows as it starts and ends.
 
 2 Bring-up
