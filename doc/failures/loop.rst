@@ -113,23 +113,40 @@ Model step found no lock voltage in the loop's band
 In the first tt run with the loop model wired in (commit b2ecc48, merged circuit),
 the loop bench's fit chose band 4 for 4.0 GHz, but the model's own oscillator fit
 did not reach 4.0 GHz in band 4 anywhere between 0 and 1.5 V, so the model's step
-run stopped and the bench ended without figures. The bench now runs the model
-after the loop runs and leaves only step_mismatch_pct unprinted when the model
-fails. The disagreement between the two fits is not resolved.
+run stopped and the bench ended without figures. The model's step now takes its
+oscillator from the loop bench's own fit (the chosen band, its five tuning points
+at the corner temperature), so it runs in the band that the transistors run in.
+The window, filter and pump currents still come from the model's own block runs.
+The model bench's fit over all bands and temperatures was not changed, and why it
+misses 4.0 GHz in that band was not sought.
 
 Settling run not aligned with the two-cell divider
 --------------------------------------------------
 
-The first tt run of the loop bench with the two-cell divider (behavioural divider
-delay 433 ps) stopped after its six alignment attempts, whose mean lags were
-2392.7, 1090.9, 916.7, 1416.7, 1075.8 and 916.7 ps against a target of 1166.7 ps.
-The second attempt was 76 ps short, and the correction took the oscillator's
-initial phase below zero. The phase was wrapped to 336 degrees, which moves every
-VCO edge a whole cycle earlier, so the lag fell by 174 ps. The gate moves that
-followed each shifted the mean by another part of a cycle. The alignment now
-moves the gate by the cycle that a wrap takes. The same tt run then aligned in
-four attempts (2392.7, 1590.9, 1075.8 and 1166.7 ps) and the bench met its rows
-(make loop at tt, commit 9bbf70e). A unit test drives the alignment with a
-stand-in deck whose every gate setting moves the mean by its own part of a
-cycle. The alignment before the fix missed 37 of its 200 cases and the present one
-misses 2; the test fails above 4 (tests/test_loop.py).
+At tt, with the two-cell divider (divider delay 433 ps, pump code 7), the six
+alignment runs of the loop bench gave mean lags of 2392.7, 1090.9, 916.7, 1416.7,
+1075.8 and 916.7 ps against the target of the lock offset plus 0.5 ns (1166.7 ps),
+and the settling run never started. Two faults were found.
+
+The second run was 76 ps short, and the correction took the oscillator's initial
+phase below zero. The phase was wrapped to 336 degrees, which moves every VCO
+edge a whole cycle earlier, so the lag fell by 174 ps instead of rising. The
+alignment now moves the gate by the cycle that a wrap takes. With that fix alone
+the same tt bench aligned in four runs (2392.7, 1590.9, 1075.8 and 1166.7 ps) and
+met its rows (make loop at tt, commit 9bbf70e).
+
+A scan of the oscillator's start phase at one gate time gave mean lags from 0.925
+to 1.150 ns and then 1.381 to 1.400 ns, nothing in between, and one start in the
+jump failed its cycle count (27 VCO cycles in a cycle whose issued modulus was
+26). The first divider edge comes about 4 ns before the regular ones, and for
+that target it met the modulator's update on the falling reference edge. The
+modulus retimed on it then flips between two values, which moves every later edge
+by one VCO period. The settling run now starts with the divider 0.5 ns ahead of
+the lock offset, which is also the sign of the loop model's reference step. Its
+first divider edge then lies about 1 ns clear of the update, and the alignment at
+tt reached 0.1667 ns against a target of 0.1667 ns in four runs (by hand, at the
+tt fit of that run, without the wrap fix).
+
+Both changes are in the bench. A unit test drives the alignment with a stand-in
+deck whose every gate setting moves the mean by its own part of a cycle
+(tests/test_loop.py); it fails when more than 4 of its 200 cases miss.
