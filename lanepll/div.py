@@ -181,6 +181,13 @@ def delay_run(header, cells, folder, fin=NOMINAL, tank=None):
     path, values, _, _ = run(header, cells, Path(folder) / "delay", fin, FIRST, FIRST,
                              stop=DELAY_CYCLES * FIRST / fin, tank=tank)
     time, record = load(path)
+
+    # every cycle after the settling ones must hold the modulus, or the delay means nothing
+    stop = DELAY_CYCLES * FIRST / fin
+    inputs = rising(time, record[:, 0], 0.0)
+    if wrong := wrong_cycles(inputs, rising(time, record[:, -1], vdd / 2), [(0.0, FIRST)], stop):
+        raise DividerError(f"{path}: the delay run does not divide by {FIRST} at {fin / 1e9:.4f} GHz "
+                           f"(cycles {wrong[0][2]})")
     return float(chain_delay(time, record, vdd).mean()), values
 
 
