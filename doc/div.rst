@@ -1,6 +1,6 @@
-==================
-lanepll divider
-==================
+===============================
+lanepll multi-modulus divider
+===============================
 
 1 Design
 ========
@@ -127,10 +127,13 @@ At each corner the bench does the following.
 2. ``lanepll.vco.point`` runs the QVCO at band 0 and vhi + 50 mV. Its frequency is
    f_vco_max, and its I tank gives the source's swing and common mode.
 3. A run at 4.0 GHz dividing by 16 gives the chain delay and the divider current.
+   Its cycles after the first two must each hold 16 input periods, or the bench
+   fails.
 4. A bisection of five steps between 1.0 and 1.4 f_vco_max finds f_divider_max,
    the highest frequency that divides correctly, to 1.25 % of f_vco_max. An end
    of that bracket is run only when the search never left it. If the bottom
-   fails, the octave below is searched with as many steps.
+   fails, the octave below is searched with as many steps, and a chain that fails
+   at the bottom of that octave as well fails the bench with no margin printed.
 
 A run divides correctly when, after each switch, the divider cycles that follow
 the first two each hold exactly the modulus in force, counting the rising source
@@ -333,22 +336,124 @@ count of 30 means that the first cell no longer swallows its period, where the
 single cell swallowed too often. The larger buffer of attempt 11 lowered the first
 cell's output swing (0.54 against 0.57 V differential at 5.3 GHz) and was not kept.
 
-6 Open points
+6 Planted fault
+===============
+
+The fault divider_latch3_load_width (tests/faults/latch3_load_width.patch, row
+divider_speed) draws the latch 3 loads of div23cml at 0.5 um, the width of the
+cell's clock bias resistors, so they are 3 kohm instead of 1.5 kohm. The modulus
+pair of each cell then swings 0.9 V and settles twice as slowly. The chain still
+divides at lower frequencies, but the first cell misses its swallow below
+1.1 f_vco_max, so the bench prints a margin under the limit at every corner.
+
+The faulted copy was run by ``LANEPLL_JOBS=1 signoff run signoff/lanepll.toml
+--only faults -j 1`` at commit 510f5f8 (2026-12-22, schematic). Its div bench
+figures at each corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f_vco_max (GHz)
+     - 4.5158
+     - 4.5461
+     - 4.4379
+   * - f_divider_max (GHz)
+     - 4.5723
+     - 4.0488
+     - 4.8262
+   * - Lowest that fails (GHz)
+     - 4.6287
+     - 4.1199
+     - 4.8817
+   * - margin_pct (at least 10)
+     - 1.25
+     - -10.94
+     - 8.75
+   * - Delay, input to fdiv at 4.0 GHz (ps)
+     - 437.0
+     - 503.3
+     - 381.2
+   * - CPU time of the ngspice runs (s)
+     - 781 (8 runs)
+     - 1734 (14 runs)
+     - 832 (8 runs)
+
+The row failed at all three corners on its printed figure, in 3352 s of wall
+time for the three corners. The margin at fast is only 1.25 % under the limit,
+because 1.1 f_vco_max was the first frequency of the search that failed there, so
+a shift of the VCO's top at fast can let the faulted copy pass. At slow the
+faulted chain fails at f_vco_max, and the octave search adds six runs.
+
+The faults check then started an unpatched run of the spec rows, beginning with
+the QVCO bench, to show that the items pass without the fault. That run was
+stopped after about 8 minutes, so the check gave no verdict. The signoff process took 3363 s user and 14 s system CPU
+in all, which holds the three faulted div corners, the logic fault (11 s) and the
+part of the unpatched run.
+
+Hand runs of bench/div.cir on scratch copies of commit da21dfa (corner tank
+levels of section 4) chose the slip. They are listed below, judged by the
+bench's ratio check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Corner, input (GHz)
+     - Count for 31
+     - CPU (s)
+   * - Latch 3 loads at 0.5 um (the fault)
+     - fast, 4.883
+     - 30, 30, 29, 30, 35, 31, 32
+     - 141
+   * - Latch 3 loads at 0.5 um (the fault)
+     - tt, 4.974
+     - 30 (seven cycles)
+     - 140
+   * - Latch 3 loads at 0.5 um (the fault)
+     - slow, 4.0
+     - 31 (seven cycles)
+     - 144
+   * - Clock pair of the second cell crossed
+     - tt, 4.0
+     - 30 (seven cycles)
+     - 140
+   * - Modulus pair route load at 30 fF instead of 3 fF
+     - fast, 4.883
+     - 31 (seven cycles)
+     - 147
+   * - Latch 3 loads at 55 um length (15 kohm)
+     - fast, 4.883 and 3.0
+     - 28 at both
+     - 141, 149
+
+A crossed clock pair into the second cell and the 15 kohm loads stop the first
+cell's swallow at every frequency tried, so the bench would stop with no margin
+rather than fail the row on its figure. The 30 fF route load divided at
+1.1 f_vco_max at fast and does not fail the row.
+
+The first planted fault of the one-cell chain (the converter's driver at a tenth
+of its width) no longer fails the row, because the converter now sits in the
+second cell's loop, which has four input periods to close. A hand run of that
+patch at tt and 4.9743 GHz divided correctly by 16 and 31 with a delay of 540 to
+550 ps (189 s of CPU). A slip that loads the output buffers at 2 kohm instead of
+1 kohm failed at 5.0 GHz at slow but divided at 1.2 f_vco_max at tt.
+
+7 Open points
 =============
 
 The divider_speed row is met on the schematic at every corner run (section 4).
 The first cell now fails by missing its swallow from about 5.2 GHz at slow, and
 the two-cell chain has not been traced stage by stage at that frequency.
 
-The planted fault of the first chain (the converter's driver at a tenth of its
-width) no longer fails the row. The converter now sits in the second cell's loop,
-which has four input periods to close, and a hand run of the patched deck at tt
-and 4.9743 GHz (1.1 f_vco_max, tt tank levels) divided correctly by 16 and 31 with
-a delay of 540 to 550 ps (189 s of CPU). That patch was removed, and the divider has no planted fault in
-this release. A slip that loads the output buffers at 2 kohm instead of 1 kohm
-divided at the slow corner's VCO top and failed at 5.0 GHz in hand runs at slow,
-but divided at 1.2 f_vco_max at tt, so it has not been shown to fail the row
-through the whole bench.
+The bench's run time was not cut in this release. A clean bench corner takes 844
+to 969 s of CPU (section 4), and a faulted one 781 to 1734 s (section 6). The
+figures of section 4 were not run again after the ratio check was added to the
+delay run. That check was tried on the record of an earlier 4.0 GHz delay run at
+tt (seven cycles of 16, none flagged) and ran in the three faulted corners.
 
 The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
-hand run at tt takes about 160 to 190 s of CPU (section 4).
+hand run at tt takes about 140 to 190 s of CPU (sections 4 and 6).
