@@ -449,11 +449,37 @@ The divider_speed row is met on the schematic at every corner run (section 4).
 The first cell now fails by missing its swallow from about 5.2 GHz at slow, and
 the two-cell chain has not been traced stage by stage at that frequency.
 
-The bench's run time was not cut in this release. A clean bench corner takes 844
-to 969 s of CPU (section 4), and a faulted one 781 to 1734 s (section 6). The
-figures of section 4 were not run again after the ratio check was added to the
-delay run. That check was tried on the record of an earlier 4.0 GHz delay run at
-tt (seven cycles of 16, none flagged) and ran in the three faulted corners.
+The bench's run time was not cut in this release. A clean bench corner takes 824
+to 969 s of CPU (section 4 and below), and a faulted one 781 to 1734 s
+(section 6). The ratio check of the delay run was tried on the record of an
+earlier 4.0 GHz delay run at tt (seven cycles of 16, none flagged), and it ran in
+the three faulted corners and in the clean runs below.
+
+The unpatched bench was run again with that check by ``LANEPLL_JOBS=1 signoff
+sim signoff/lanepll.toml div`` at commit 7226468 (2026-12-22, schematic), at the
+corners listed below. tt was not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+   * - f_vco_max (GHz)
+     - 4.5461
+   * - f_divider_max (GHz)
+     - 5.1711
+   * - Lowest that fails (GHz)
+     - 5.2280
+   * - margin_pct (at least 10)
+     - 13.75
+   * - Delay, input to fdiv at 4.0 GHz (ps)
+     - 496.8
+   * - mmd power at 4.0 GHz (mW)
+     - 4.26
+   * - CPU time (s), user and system of signoff
+     - 823 and 3 (eight runs)
+   * - Wall time (min)
+     - 13.7
 
 The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
 hand run at tt takes about 140 to 190 s of CPU (sections 4 and 6).
