@@ -456,30 +456,40 @@ earlier 4.0 GHz delay run at tt (seven cycles of 16, none flagged), and it ran i
 the three faulted corners and in the clean runs below.
 
 The unpatched bench was run again with that check by ``LANEPLL_JOBS=1 signoff
-sim signoff/lanepll.toml div`` at commit 7226468 (2026-12-22, schematic), at the
-corners listed below. tt was not run again.
+sim signoff/lanepll.toml div`` at commit 7226468 (slow) and da27b62 (fast, which
+changed only these notes), on 2026-12-22 on the schematic. The figures are listed below. tt was not run
+again.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - slow
+     - fast
    * - f_vco_max (GHz)
      - 4.5461
+     - 4.4379
    * - f_divider_max (GHz)
      - 5.1711
+     - 6.0466
    * - Lowest that fails (GHz)
      - 5.2280
+     - 6.1021
    * - margin_pct (at least 10)
      - 13.75
+     - 36.25
    * - Delay, input to fdiv at 4.0 GHz (ps)
      - 496.8
+     - 379.0
    * - mmd power at 4.0 GHz (mW)
      - 4.26
+     - 4.73
    * - CPU time (s), user and system of signoff
      - 823 and 3 (eight runs)
+     - 841 and 3 (eight runs)
    * - Wall time (min)
      - 13.7
+     - 14.0
 
 The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
 hand run at tt takes about 140 to 190 s of CPU (sections 4 and 6).
