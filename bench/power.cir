@@ -115,13 +115,13 @@ clqb  qb  0  100f
 * ----------------------------------------------------------------------------
 * Start
 * ----------------------------------------------------------------------------
-* 20 mV on the I tank at the operating point starts the oscillator. The
-* divider's latches need the 10 Mohm shunt and the tail bias guess to find
-* an operating point.
+* 20 mV on the I tank at the operating point starts the oscillator. A guess
+* of the tail bias helps the divider's latches to an operating point; a
+* shunt on every node would pull the 2 Mohm varactor gates and vbias down.
 * Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
 * run with the RF MIMs' feed inductors ("lanepll QVCO tuning and start-up
 * benches", section 1).
-.option method=trap rshunt=1e7 minbreak=1e-15
+.option method=trap minbreak=1e-15
 .nodeset v(vbn)=0.55
 .ic v(ip)={vdd + 0.01} v(in)={vdd - 0.01}
 + v(vcp)={vtset} v(vtune)={vtset} v(xlpf.c1)={vtset}

@@ -68,14 +68,15 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* The divider's latches have no easy operating point, so a 10 Mohm shunt on
-* every node and a guess of the tail bias are given. 20 mV across the I
+* A guess of the tail bias helps the divider's latches to an operating point.
+* No rshunt: a 10 Mohm shunt on every node pulled the 2 Mohm varactor gates
+* and the filtered vbias down and moved the VCO by +3 %. 20 mV across the I
 * tank at the operating point drives a few mA through the coil, which starts
 * the oscillator when it is released.
 * Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
 * run with the RF MIMs' feed inductors ("lanepll QVCO tuning and start-up
 * benches", section 1).
-.option method=trap xmu=0.4 rshunt=1e7 minbreak=1e-15
+.option method=trap xmu=0.4 minbreak=1e-15
 .nodeset v(xtop.vbn)=0.55
 .ic v(xtop.ip)={vdd + 0.01} v(xtop.in)={vdd - 0.01}
 +   v(xtop.vcp)={vtune0} v(xtop.vtune)={vtune0} v(xtop.xlpf.c1)={vtune0}
