@@ -58,14 +58,10 @@ def _finite(value, name):
 # Waveforms
 # ----------------------------------------------------------------------------
 
-def read_waveform(path, columns):
-    """Read an ngspice wrdata file of time and value pairs.
-
-    Returns the time vector and an array of values with one column per vector.
-    """
-    path = Path(path)
-    if columns < 1:
-        raise MeasureError(f"columns must be at least 1, got {columns}")
+def record_text(path, count, what):
+    """Text of a whole ngspice record; a missing, empty or cut file raises."""
+    if count < 1:
+        raise MeasureError(f"{what} must be at least 1, got {count}")
     if not path.exists():
         raise MeasureError(f"{path} was not written")
     text = path.read_text(errors="replace")
@@ -76,7 +72,16 @@ def read_waveform(path, columns):
     # line can still parse when the cut falls inside an exponent.
     if not text.endswith("\n"):
         raise MeasureError(f"{path} is truncated (last line has no newline)")
+    return text
 
+
+def read_waveform(path, columns):
+    """Read an ngspice wrdata file of time and value pairs.
+
+    Returns the time vector and an array of values with one column per vector.
+    """
+    path = Path(path)
+    text = record_text(path, columns, "columns")
     lines = text.rstrip().split("\n")
     width = 2 * columns
     rows = []
@@ -112,15 +117,7 @@ def read_events(path, nodes):
     holding 0, 1, or -1 for an unknown or high-impedance state.
     """
     path = Path(path)
-    if nodes < 1:
-        raise MeasureError(f"nodes must be at least 1, got {nodes}")
-    if not path.exists():
-        raise MeasureError(f"{path} was not written")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise MeasureError(f"{path} is empty")
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path} is truncated (last line has no newline)")
+    text = record_text(path, nodes, "nodes")
 
     # Header: a title, "Time or Step" and one line per node name
     lines = text.split("\n")
