@@ -238,13 +238,15 @@ such. The findings are listed below with the test or run that covers each now.
      - serious
      - Switch nodes at vss when a bit is on and reverse-biased when it is
        off, from the bit's complement through the bias resistors.
-     - Fixed: the bias resistors return to the bit's complement. The vco
-       bench prints the bank's least junction reverse bias and largest
-       off-switch Vgs over every band (tests/test_vco.py, bank bias tests):
-       every off switch reverse-biased with its gate at least 0.48 V below
-       its source and drain, on-switch nodes down to −0.08 V with the
-       tank's common mode ("lanepll QVCO tuning and start-up benches",
-       section 3).
+     - Fixed for the off switches: the bias resistors return to the bit's
+       complement. The vco bench prints the bank's least junction reverse
+       bias and largest off-switch Vgs over every band (tests/test_vco.py,
+       bank bias tests): every off switch reverse-biased with its gate at
+       least 0.48 V below its source and drain ("lanepll QVCO tuning and
+       start-up benches", section 3). The nodes of an on switch follow the
+       tank's common mode down to −0.05 to −0.08 V, a forward bias far
+       below conduction but not none, so that part stays on the pending
+       list (bank-on-switch-bias).
    * - L2
      - 20 kohm varactor gate resistors behind about 5.5 pF and an
        unbypassed tap give about -110.5 dBc/Hz at 1 MHz at slow from their
@@ -276,7 +278,7 @@ such. The findings are listed below with the test or run that covers each now.
      - Amplitude control or a lower centre-tap supply, so that every
        terminal pair stays inside the rating at fast, start-up included.
      - Not met. vco bench, row device_stress, every corner, from the start
-       kick over every device of the QVCO and the four buffers. Five
+       kick over every device of the QVCO and the four buffers. Six
        recorded attempts ("VCO failures", section "Device stress attempts");
        pending with the best figure.
    * - L5
@@ -354,7 +356,7 @@ such. The findings are listed below with the test or run that covers each now.
        its modulus.
      - Cause found in the d_cosim source (an output later than the
        instance's delay cuts the step and drops the queued inputs). The
-       behavioural divider's delay is now the div bench's (320 ps at tt)
+       behavioural divider's delay is now the div bench's (433 ps at tt)
        and the settling run bounds its step to two thirds of it; the
        settling run counts every divider cycle against the modulator and
        fails on a miss (tests/test_loop.py). Splitting into two d_cosim
