@@ -93,7 +93,7 @@ delay tables), `make svaricap` (the kit's accumulation varactor at 125 °C),
 The project needs, on PATH: `signoff` (the sign-off command; only a last line of
 SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed is
 on signoff/pending), ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog,
-Python 3 with the packages of requirements.txt, and the IHP SG13G2 kit under
+OpenVAF (the loop model's oscillators), Python 3 with the packages of requirements.txt, and the IHP SG13G2 kit under
 $PDK_ROOT.
 
 ## 5 Layout of the repository
