@@ -64,10 +64,11 @@ digital inputs at 0 and vdd.
 
 Every block is a hand-written subcircuit in spice/, one a file, with the reasons
 for its sizes beside the devices. The power figures below are from the power
-bench at tt (bench/power.cir, 2026-12-22, one-cell divider), which runs the whole
-IP at 3.989 GHz with the pump disabled and the modulus fixed at 27: 51.05 mW in
-all, the logic not included. The divider's figure is the div bench's at 4.0 GHz
-for the two-cell chain.
+bench at tt in the CI run of commit edc92c8 (bench/power.cir, schematic), which
+runs the whole IP in band 7 with the pump disabled and the modulus fixed at 27.
+The oscillator ran at 3.953 GHz there, as band 7 of the repaired QVCO sits
+below 4.0 GHz at that vtune. The blocks draw 47.84 mW in all, the logic not
+included.
 
 .. list-table::
    :header-rows: 1
@@ -79,17 +80,17 @@ for the two-cell chain.
      - Pi models of the kit's inductor2 geometry: 1.20 nH differential, Q 17 at 4 GHz; 0.6 nH filter coil
      - (passive)
    * - core, varactor, bank (qvco)
-     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind 4.5 pF; 4-bit bank
-     - 38.87 mW
+     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors; 4-bit bank biased from the bit complements
+     - 33.52 mW
    * - outbuf, divbuf
      - CML buffers, AC-coupled from the tanks; a dummy divbuf loads the Q tank
-     - 6.51 mW (two outbuf), 2.26 mW (two divbuf)
+     - 6.66 mW (two outbuf), 2.30 mW (two divbuf)
    * - div23cml, cml2cmos, div23tspc, retime (mmd)
      - Two CML 2/3 cells, converter, two TSPC 2/3 cells, four retime flops on fdiv
-     - 4.41 mW (div bench)
+     - 4.37 mW
    * - refbuf, pfd
      - Two inverters; two kit sg13g2_dfrbp_1 flops with a transistor reset delay
-     - 0.02 and 0.08 mW
+     - 0.02 and 0.06 mW
    * - cp
      - Cascoded current-steering pump, 50 uA a code step, an offset sink of a tenth of each leg that follows the code, replica follower on the dump node
      - 0.60 mW
@@ -98,7 +99,7 @@ for the two-cell chain.
      - (passive)
    * - vtcomp, bias
      - StrongARM comparators; constant-gm reference, ladder vlo, vmid, vhi (0.35, 0.50, 0.65 vdd), vbias (0.83 vdd)
-     - 0.02 and 0.30 mW
+     - 0.02 and 0.29 mW
    * - logic (rtl/)
      - Registers, sequencer, band search, MASH 1-1-1, lock detector, tracker ("lanepll logic")
      - not simulated
@@ -145,16 +146,18 @@ in "lanepll closed-loop bench", section 1.
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
-with five recorded repair attempts in "VCO failures"), the bank and varactor bias
-repairs that go with it, the bank layout, the logic's flow, the spur,
-phase-noise and jitter rows. The loop model bench meets its three rows at every
-corner but costs 27 to 30 CPU minutes a corner ("lanepll loop model", section 5).
+with six recorded repair attempts in "VCO failures"), the on-switch bias of the
+bank, the bank layout, the logic's flow, the spur, phase-noise and jitter rows,
+and the CI wall time (section 7).
 
 7 CPU time
 ==========
 
-The CPU time of each bench corner, from the runs of 2026-12-22 on a shared machine
-(user seconds; about 25 % spread from the load), is given below.
+The CPU time (user and system seconds) of each bench corner is given below.
+The loop, model and div figures are those the benches printed in the CI run of
+commit edc92c8 on a clean clone. The vco and start-up benches print no CPU time,
+so theirs come from the runs of commit 955d9f3 with two ngspice processes at
+once, and the power figure from a run at tt on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -163,35 +166,39 @@ The CPU time of each bench corner, from the runs of 2026-12-22 on a shared machi
      - tt
      - slow
      - fast
-   * - loop (fit, delay, settling and three transistor runs)
-     - 2,685
-     - 2,021
-     - 3,012
-   * - vco
-     - 327
-     - 614
-     - 366
-   * - startup
-     - 468
-     - 324
-     - 417
+   * - loop (fit, delay, settling, model step and three transistor runs)
+     - 3,534
+     - 2,787
+     - 4,000
+   * - model (block runs, open loop, cold starts, three 2 ms ramps)
+     - 1,942
+     - 2,426
+     - 2,131
    * - div
-     - 844
-     - 844
-     - 969
-   * - pump (code 4)
-     - 221
-     - 162
-     - 192
+     - 1,015
+     - 1,000
+     - 1,083
+   * - vco
+     - 464
+     - 1,182
+     - 456
+   * - startup
+     - 458
+     - 420
+     - 512
    * - power
-     - 139
+     - 175
      - –
      - –
    * - logic (no corners)
      - 15
      - –
      - –
-   * - model (block runs, open loop, three cold starts, three 2 ms ramps)
-     - 1,539
-     - 1,715
-     - 1,523
+
+The two transistor step runs of the loop bench are the longest pole: 1,144 and
+1,164 s at tt, 1,338 and 1,348 s at fast, about 1.7 times their cost before the
+QVCO's RF MIMs and route loads. The spec check of that CI run took 3,335 s of
+wall time with every bench and corner side by side, the three faults 2,169 s
+more, and the whole CI run 92 min 51 s of wall time (500 CPU minutes of user
+time) on 8 cores. That misses the 60-minute aim for CI, and the cut is open
+(signoff/pending, ci-wall-time).

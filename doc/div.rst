@@ -343,8 +343,8 @@ The fault divider_latch3_load_width (tests/faults/latch3_load_width.patch, row
 divider_speed) draws the latch 3 loads of div23cml at 0.5 um, the width of the
 cell's clock bias resistors, so they are 3 kohm instead of 1.5 kohm. The modulus
 pair of each cell then swings 0.9 V and settles twice as slowly. The chain still
-divides at lower frequencies, but the first cell misses its swallow below
-1.1 f_vco_max, so the bench prints a margin under the limit at every corner.
+divides at lower frequencies, but the first cell misses its swallow near
+1.1 f_vco_max.
 
 The faulted copy was run by ``LANEPLL_JOBS=1 signoff run signoff/lanepll.toml
 --only faults -j 1`` at commit 510f5f8 (2026-12-22, schematic). Its div bench
@@ -388,11 +388,12 @@ because 1.1 f_vco_max was the first frequency of the search that failed there, s
 a shift of the VCO's top at fast can let the faulted copy pass. At slow the
 faulted chain fails at f_vco_max, and the octave search adds six runs.
 
-The faults check then started an unpatched run of the spec rows, beginning with
-the QVCO bench, to show that the items pass without the fault. That run was
-stopped after about 8 minutes, so the check gave no verdict. The signoff process took 3363 s user and 14 s system CPU
-in all, which holds the three faulted div corners, the logic fault (11 s) and the
-part of the unpatched run.
+That run was stopped before the faults check gave its verdict. The CI run of
+commit edc92c8 (clean clone, repaired QVCO) ran the whole faults check, which
+passed: the faulted copy printed margin_pct of 7.50 % at tt and −3.12 % at
+slow, so the row failed, but 10.00 % at fast, where the faulted chain divided at
+exactly 1.1 f_vco_max. The fault is therefore caught at tt and slow only, and a
+slip that fails the row at fast as well is still wanted.
 
 Hand runs of bench/div.cir on scratch copies of commit da21dfa (corner tank
 levels of section 4) chose the slip. They are listed below, judged by the

@@ -259,6 +259,27 @@ Pump mismatch, codes 1 to 7             −1.36 % to +0.25 %           −4.08 %
 The comparator offsets include the ramp's lag behind its 20 ns input filters
 (about 0.1 mV).
 
+The CI run of commit edc92c8 (clean clone, repaired QVCO, every bench and
+corner side by side) gave the figures below from the same bench.
+
+=========================  ===============  ===============  ===============
+Figure                     tt               slow             fast
+=========================  ===============  ===============  ===============
+lock_time_us               22.636           22.636           22.636
+ramp_lol_flags             0                0                0
+ramp_slips                 0                0                0
+Open-loop drift            +0.146 ppm       +0.097 ppm       +0.128 ppm
+Fit worst error            6.13 MHz         10.56 MHz        1.60 MHz
+Bench CPU (user + system)  1942 s           2426 s           2131 s
+Bench wall time            1332 s           1609 s           868 s
+=========================  ===============  ===============  ===============
+
+Every cold start there used pump code 4, the reset value of the registers'
+pump-code table, which gives a loop bandwidth of 0.72 to 0.78 MHz at tt against
+the 2 MHz of the plan, while the loop bench's code rule picks codes 6 and 7 for
+the same gains. The model writes no table from the loop-gain rule yet, so its
+cold starts and ramps run a slower loop than the product would be set to.
+
 6 Limits of the model
 =====================
 

@@ -23,50 +23,50 @@ on the kit's devices; the modulator is SystemVerilog.
 
 ## 2 Results
 
-The table below gives the figures of the schematic at every corner, each from
-`signoff sim signoff/lanepll.toml BENCH --corner C` on 2026-12-22 on the
-revision named in the bench notes (doc/). Nothing is extracted yet. The whole
-`signoff run` of this release was started on a clean clone but its result is
-not recorded here. signoff/pending lists every row that is not met or not
-built, with its reason.
+The table below gives the figures of the schematic at every corner from the
+whole sign-off run of CI on a clean clone (`make test`, commit edc92c8,
+2026-12-22), which ended SIGNOFF OPEN. Nothing is extracted yet. signoff/pending
+lists every row that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.638 | 3.492 | 3.756 | ≤ 3.9 GHz | met |
-| range_high | f_max_ghz (vco) | 4.499 | 4.530 | 4.423 | ≥ 4.1 GHz | met |
-| band_overlap | overlap_min_pct (vco) | 53.40 | 54.91 | 59.76 | ≥ 30 % | met on the schematic bank |
-| device_stress | soa_margin_v (vco) | −0.644 | −0.090 | −0.960 | ≥ 0 V | not met (pending) |
-| iq_order | q_lag_min_deg (startup) | 89.33 | 87.69 | 89.28 | ≥ 45° | met |
-| divider_speed | margin_pct (div) | 30.00 | 13.75 | 36.25 | ≥ 10 % | met |
-| power | total_mw (power) | 51.05 | – | – | ≤ 90 mW | met (tt only) |
-| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 1.474 | 1.617 | 0.927 | ≤ 20 ppm | met |
-| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.248 | 0.186 | 0.144 | ≤ 5 ps | met |
+| range_low | f_min_ghz (vco) | 3.5785 | 3.4340 | 3.6939 | ≤ 3.9 GHz | met |
+| range_high | f_max_ghz (vco) | 4.3587 | 4.2796 | 4.4313 | ≥ 4.1 GHz | met |
+| band_overlap | overlap_min_pct (vco) | 43.00 | 51.18 | 46.39 | ≥ 30 % | met on the schematic bank |
+| device_stress | soa_margin_v (vco) | −0.6322 | −0.2429 | −0.9212 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 90.00 | 89.73 | 90.01 | ≥ 45° | met |
+| divider_speed | margin_pct (div) | 36.25 | 22.50 | 36.25 | ≥ 10 % | met |
+| power | total_mw (power) | 47.84 | – | – | ≤ 90 mW | met (tt only) |
+| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 0.4938 | 3.735 | 0.7075 | ≤ 20 ppm | met |
+| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.02616 | 0.8063 | 0.1328 | ≤ 5 ps | met |
 | lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
 | lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
-| logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
-| logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
-| model_agreement | step_mismatch_pct (loop) | 4.12 | 4.606 | 4.202 | ≤ 20 % | met (model against the settling run, 0ad2c36) |
+| model_agreement | step_mismatch_pct (loop, model against settling run) | 4.569 | 4.475 | 4.503 | ≤ 20 % | met |
 | cold_start | lock_time_us (model) | 22.636 | 22.636 | 22.636 | ≤ 30 us | met (model) |
 | ramp_loss_of_lock | ramp_lol_flags (model) | 0 | 0 | 0 | 0 | met (model) |
 | ramp_cycle_slips | ramp_slips (model) | 0 | 0 | 0 | 0 | met (model) |
+| logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
+| logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
 
-The loop figures come from the loop bench's two runs ("lanepll closed-loop
-bench"): freq_error_ppm and phase_drift_ps from the settling run (fitted
-behavioural oscillator, behavioural divider with the div bench's delay, the
-other analog blocks as transistors), count_errors and sign_errors from the
-+0.5 ns and −0.5 ns step runs of the whole transistor deck. The loop rows above
-were run on the one-cell divider; the two-cell divider (div rows) came after
-them. The logic figures come from the logic bench's own behavioural loop
-("lanepll logic"). The power figure is from the power bench, pump disabled and
-the modulus fixed, logic not included ("lanepll charge pump, loop filter and
+The loop figures come from the loop bench's runs ("lanepll closed-loop bench"):
+freq_error_ppm and phase_drift_ps from the settling run (fitted behavioural
+oscillator, behavioural divider with the div bench's delay, the other analog
+blocks as transistors), count_errors and sign_errors from the +0.5 ns and
+−0.5 ns step runs of the whole transistor deck, and step_mismatch_pct from the
+loop model's step run in the same fitted band against the settling run. The
+logic figures come from the logic bench's own behavioural loop ("lanepll
+logic"). The power figure is from the power bench, pump disabled and the
+modulus fixed, logic not included ("lanepll charge pump, loop filter and
 power"). The vco and start-up figures are from "lanepll QVCO tuning and
-start-up benches", the divider's from "lanepll divider". The cold_start and ramp
-figures come from the loop model bench (phase-domain model with the project's
-logic in d_cosim and block values measured at the corner, "lanepll loop model",
-section 5).
+start-up benches", the divider's from "lanepll multi-modulus divider". The
+cold_start and ramp figures come from the loop model bench (phase-domain model
+with the project's logic in d_cosim and block values measured at the corner,
+"lanepll loop model", section 5). The three planted faults of the sign-off
+configuration (logic window on the rising edge, comparator inputs swapped,
+divider latch loads drawn narrow) are run by the same CI run.
 
-The plots below were made by `make plots` (lanepll/plots.py) from the CI run of
-the previous release and were not regenerated.
+The plots below were made by lanepll/plots.py (`make plots`) from the CI run of
+commit edc92c8 (schematic).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Settling after the 0.5 ns step at tt](doc/plots/lock_tt.png)
