@@ -386,7 +386,24 @@ together a corner (section 5).
 5 Results
 =========
 
-The tables below give the loop bench's figures at tt, from the schematic.
+The CI run of commit edc92c8 (clean clone, two-cell divider, repaired QVCO,
+schematic, every bench and corner side by side) gave the figures below. Every
+loop row was met at every corner.
+
+==========================  ==========  ==========  ==========
+Figure                      tt          slow        fast
+==========================  ==========  ==========  ==========
+freq_error_ppm              0.4938      3.735       0.7075
+phase_drift_ps              0.02616     0.8063      0.1328
+count_errors                0           0           0
+sign_errors                 0           0           0
+step_mismatch_pct           4.569       4.475       4.503
+Band, pump code             6, 7        4, 6        8, 7
+Phase margin (loop-gain)    62.5 deg    59.6 deg    58.5 deg
+Bench CPU (sum of runs)     3534 s      2787 s      4000 s
+==========================  ==========  ==========  ==========
+
+The tables that follow give earlier runs at tt, from the schematic.
 
 The first run, at commit f9d4b7f, is on the circuit before the pump, divider,
 model and centre-tap branches were merged. Its ngspice runs all ended and it
