@@ -2,7 +2,6 @@
 # loop.py: closed-loop bench, settling and transistor runs
 # ----------------------------------------------------------------------------
 import os
-import resource
 import sys
 import threading
 import time
@@ -69,11 +68,6 @@ class Log:
         self.times.append((label, seconds))
         self.say(f"{label} ended, {seconds:.0f} s CPU")
         return text
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -554,16 +548,9 @@ def model_oscillator(fit, vref, temp):
 
 def model_step_params(oscillator, window, filt, code, currents, shape_points, shape):
     """Parameters of bench/model_step.cir at one pump code; the other codes keep the deck's defaults."""
-    i_up, i_down, offset = currents[code]
-    params = {name: f"{value:.10g}" for name, value in oscillator.items()}
-    params |= {name: f"{value:.6g}" for name, value in (filt | window).items()}
-    params |= {f"iup{code}": f"{i_up:.6g}", f"idn{code}": f"{i_down:.6g}", f"iof{code}": f"{offset:.6g}"}
-    for index, (point, share_up, share_down) in enumerate(zip(shape_points, *shape)):
-        params[f"cv_{index}"] = f"{point:.6g}"
-        params[f"su_{index}"] = f"{max(share_up, 0.0):.6g}"
-        params[f"sd_{index}"] = f"{max(share_down, 0.0):.6g}"
-    params["tper"] = f"{T_REF:.12g}"
-    return params
+    from lanepll import model
+
+    return model.block_params(oscillator, window, filt, {code: currents[code]}, shape_points, shape)
 
 
 def model_step(inputs, fit, band, code, temp, folder):
@@ -634,28 +621,28 @@ def main():
     inputs = Inputs(header, loop_cells(netlist, folder), vdd, log)
 
     log.say("oscillator fit started")
-    used = children_cpu()
+    used = sim.children_cpu()
     band, fit = loop_fit(header, sim.with_levels(netlist, folder), folder / "fit", vdd)
-    fit_cpu = children_cpu() - used
+    fit_cpu = sim.children_cpu() - used
     log.say(f"oscillator fit ended, {fit_cpu:.0f} s CPU in its runs")
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
     code = pump_code(kvco(fit))
 
     # The behavioural divider takes the transistor divider's delay at the corner
     log.say("divider delay run started")
-    used = children_cpu()
+    used = sim.children_cpu()
     inputs.delay = div.delay(header, inputs.cells, folder / "divider")
-    delay_cpu = children_cpu() - used
+    delay_cpu = sim.children_cpu() - used
     log.say(f"divider delay run ended, {inputs.delay * 1e12:.0f} ps, {delay_cpu:.0f} s CPU")
 
     # Loop model in the fitted band, before the loop runs so that its CPU time is its own
     log.say("loop model started")
-    used = children_cpu()
+    used = sim.children_cpu()
     try:
         modelled, failed = model_step(inputs, fit, band, code, temp, folder / "model"), None
     except (LoopError, sim.SimError) as failure:
         modelled, failed = None, failure
-    model_cpu = children_cpu() - used
+    model_cpu = sim.children_cpu() - used
     log.say(f"loop model {'failed' if failed else 'ended'}, {model_cpu:.0f} s CPU in its runs")
 
     # The settling run and the two step runs share one pool. Both step runs

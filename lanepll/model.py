@@ -463,8 +463,9 @@ def logic_library(name, folder=LOGIC_RTL, output=COSIM):
         raise ModelError(str(failure)) from None
 
 
-def model_params(fit, window, filt, currents, shape_points, shape, offsets):
-    """Parameters of bench/model.cir."""
+def block_params(fit, window, filt, currents, shape_points, shape):
+    """Oscillator, window, filter, pump currents of the given codes and the pump's compliance
+    shape, as parameters of the model decks."""
     params = {name: f"{value:.10g}" for name, value in fit.items()}
     params.update({name: f"{value:.6g}" for name, value in filt.items()})
     params.update({name: f"{value:.6g}" for name, value in window.items()})
@@ -477,13 +478,19 @@ def model_params(fit, window, filt, currents, shape_points, shape, offsets):
         params[f"cv_{index}"] = f"{point:.6g}"
         params[f"su_{index}"] = f"{max(share_up, 0.0):.6g}"
         params[f"sd_{index}"] = f"{max(share_down, 0.0):.6g}"
+    params["tper"] = f"{T_REF:.12g}"
+    return params
+
+
+def model_params(fit, window, filt, currents, shape_points, shape, offsets):
+    """Parameters of bench/model.cir."""
+    params = block_params(fit, window, filt, currents, shape_points, shape)
     params["off_hi"] = f"{offsets['hi'][0]:.6g}"
     params["off_lo"] = f"{offsets['lo'][0]:.6g}"
     params["comp_delay"] = f"{max(offsets['hi'][1], offsets['lo'][1]):.6g}"
     params["pol_hi"] = str(offsets["hi"][2])
     params["pol_lo"] = str(offsets["lo"][2])
     params["v_start"] = params["vmid"]
-    params["tper"] = f"{T_REF:.12g}"
     params["ref_start"] = f"{REF_START:.12g}"
     return params
 
@@ -670,8 +677,7 @@ def main():
     compile_oscillator(COUNT_SOURCE, COUNT_OSDI)
     blocks, params = corner_params(header, netlist, folder, vdd, corner_temp)
     cells = blocks["cells"]
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    block_cpu = usage.ru_utime + usage.ru_stime
+    block_cpu = sim.children_cpu()
 
     def one(job):
         kind, name = job
@@ -757,7 +763,7 @@ def main():
     total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"note: block runs CPU {block_cpu:.0f} s, bench CPU {total:.0f} s (user + system), "
           f"wall time {clock.time() - started:.0f} s")
-    if worst_lock is not None and all(results[("cold", name)]["lock_us"] is not None for name in RATIOS):
+    if worst_lock is not None and ramps_run:
         print(f"lock_time_us = {worst_lock:.3f}")
     else:
         print("note: lock_time_us not printed, since a cold start did not lock")

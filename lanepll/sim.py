@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -125,6 +126,12 @@ def cpu_seconds(text):
     if not found:
         raise SimError("no CPU time in the run's text")
     return float(found.group(1))
+
+
+def children_cpu():
+    """User and system CPU seconds of the finished child processes (ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def parallel(task, jobs):
