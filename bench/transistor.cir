@@ -81,8 +81,13 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 .ic v(xtop.ip)={vdd + 0.01} v(xtop.in)={vdd - 0.01}
 +   v(xtop.vcp)={vtune0} v(xtop.vtune)={vtune0} v(xtop.xlpf.c1)={vtune0}
 .tran 5p {stop}
+* The XSPICE devices cut trtol from 7 to 1 for the whole deck. At trtol 3 the
+* runs take half the CPU time and, on the same decks at every corner, gave the
+* counts and pump-charge signs of trtol 1, with the VCO within 520 ppm and the
+* divider edges within 35 ps ("lanepll closed-loop bench", section 3).
 .control
 set num_threads=1
+set xtrtol=3
 run
 wrdata output.txt v(i) v(ib)
 wrdata divider.txt v(xtop.fdiv) v(xtop.xmmd.p0) v(xtop.xmmd.p1) v(xtop.xmmd.p2) v(xtop.xmmd.p3)

@@ -232,9 +232,9 @@ run 13.5, step run 31) set the end. A third run, with the start-up bench's ten
 starts at once and the loop bench's fit passes at once (six simulations), was
 stopped after 30 minutes: the loop bench at fast started after 5.4 minutes, but
 its first run, beside thirty start-up and twelve vco simulations, was still going
-at 29 minutes. The vco bench now runs at a lower scheduling priority (nice 10),
-with its time-out raised from 40 to 60 minutes, so that the loop bench keeps its
-cores. In the CI run of this release (commit bd88c2f, clean clone, 8 cores) the
+at 29 minutes. The vco bench then ran at a lower scheduling priority (nice 10),
+with its time-out raised from 40 to 60 minutes, so that the loop bench kept its
+cores. That priority has since been taken out of the bench code. In the CI run of this release (commit bd88c2f, clean clone, 8 cores) the
 spec check took 3,056 s and the whole run 51 minutes 40 seconds: the loop bench
 at fast started after 3.8 minutes and ended last, after 47 minutes, and the vco
 bench ended after 43 minutes. That is under the 60-minute bar but well over the
@@ -309,6 +309,61 @@ the model's step needs, and the model's oscillator from its own fit, which costs
 4 to 7 s of CPU a corner (section 5). The step runs are now the
 longest runs, and with four jobs the settling run and both step runs run side by
 side once the start run has ended.
+
+Truncation tolerance of the transistor runs
+-------------------------------------------
+
+Any XSPICE device makes ngspice cut trtol from 7 to 1 for the whole circuit, so
+the transistor deck took about 187 time points a VCO cycle (750 a nanosecond), where
+the vco and div benches, which hold no XSPICE device, take about 50. The deck now
+sets xtrtol to 3. Each step run of the CI run of commit edc92c8 (trtol 1) was run
+again from its own folder with xtrtol 3 and then 7, one ngspice process each, and
+compared with the loop bench's own record readers (count check, pump charge,
+divider edges after the first 4 ns). The table below gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wrong cycles (trtol 1 / 3)
+     - Pump charge, trtol 1 / 3 (fC)
+     - VCO before the jump, trtol 3 against 1
+     - Largest divider edge shift
+     - CPU, trtol 1 / 3 (s)
+   * - tt, +0.5 ns
+     - 0 of 11 / 0 of 11
+     - +1367 / +1261
+     - +229 ppm
+     - 22 ps
+     - 1144 / 588
+   * - slow, +0.5 ns
+     - 0 of 11 / 0 of 11
+     - +1049 / +1163
+     - −522 ppm
+     - 35 ps
+     - 807 / 450
+   * - fast, +0.5 ns
+     - 0 of 11 / 0 of 11
+     - +1391 / +1200
+     - +380 ppm
+     - 35 ps
+     - 1338 / 645
+   * - fast, −0.5 ns
+     - 0 of 11 / 0 of 11
+     - −1547 / −1535
+     - +380 ppm
+     - 31 ps
+     - 1348 / 664
+
+At trtol 7 the runs took 303 to 357 s at tt and slow, but moved the VCO by +492
+ppm at tt and −1336 ppm at slow, shifted the divider edges by up to 122 ps, and
+both fast runs stopped after 2.3 ns on "Timestep too small" at node vmid, so 7 is
+not used. At trtol 3 the slow run also gave one divider edge at 2.38 ns, during
+the oscillator's start and before the modulator's reset burst, which trtol 1 did
+not; no figure uses edges before the regular reference. The sign check needs at
+least 200 ps between the first compared edge and the lock offset, and the smallest
+seen in that CI run is 283 ps (slow, +0.5 ns), against edge shifts of at most 35 ps. The tt runs with the CPU
+times in the table were made side by side with up to five other ngspice processes.
 
 4 Divider edges and open points
 ===============================

@@ -2,7 +2,6 @@
 # div.py: divider speed bench and chain delay
 # ----------------------------------------------------------------------------
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -201,33 +200,62 @@ def delay(header, cells, folder):
 # Search
 # ----------------------------------------------------------------------------
 
-def search(passes, low, high, steps=STEPS):
-    """Highest passing frequency by bisection in a fixed number of steps.
+class Search:
+    """Highest passing frequency by bisection in a fixed number of steps, two steps a round.
 
-    Returns the highest frequency seen to pass and the lowest seen to fail (None
-    when the top passes). An end of the bracket is run only when the search never
-    left it. A bottom that fails starts one more search of as many steps on the
-    octave below it, and a failing bottom there raises.
+    check runs a list of input frequencies side by side and returns whether each
+    divides. A round runs the middle and both quarter points, the two points
+    that the next two steps can ask for, so the answer equals that of a plain
+    bisection in half the rounds. An end of the bracket is run, in the last
+    round, only when the search has not left it. A bottom that fails starts one
+    more search of as many steps on the octave below it, and a failing bottom
+    there raises.
     """
-    found = bisect(passes, low, high, steps)
-    if found[0] == low and not passes(low):
-        found = bisect(passes, low / 2, low, steps, top_fails=True)
-        if found[0] == low / 2 and not passes(low / 2):
-            raise DividerError(f"the divider fails at {low / 2e9:.4f} GHz, the bottom of the search")
-    return found
 
+    def __init__(self, check):
+        self.check = check
+        self.seen = {}
+        self.rounds = 0
 
-def bisect(passes, low, high, steps, top_fails=False):
-    top = high
-    for _ in range(steps):
+    def passes(self, *frequencies):
+        new = [fin for fin in dict.fromkeys(frequencies) if fin not in self.seen]
+        if new:
+            self.seen.update(zip(new, self.check(new)))
+            self.rounds += 1
+        return [self.seen[fin] for fin in frequencies]
+
+    @staticmethod
+    def first_round(low, high):
         middle = 0.5 * (low + high)
-        if passes(middle):
-            low = middle
-        else:
-            high = middle
-    if high == top and not top_fails and passes(top):
-        return top, None
-    return low, high
+        return [middle, 0.5 * (low + middle), 0.5 * (middle + high)]
+
+    def bisect(self, low, high, steps, top_fails=False):
+        bottom, top = low, high
+        for step in range(steps):
+            if step % 2 == 0:
+                batch = self.first_round(low, high) if step + 1 < steps else [0.5 * (low + high)]
+
+                # the last round also runs an end of the bracket that no point has left
+                if step + 2 >= steps:
+                    batch += [bottom] if low == bottom else []
+                    batch += [top] if high == top and not top_fails else []
+                self.passes(*batch)
+            middle = 0.5 * (low + high)
+            if self.passes(middle)[0]:
+                low = middle
+            else:
+                high = middle
+        if high == top and not top_fails and self.passes(top)[0]:
+            return top, None
+        return low, high
+
+    def search(self, low, high, steps=STEPS):
+        found = self.bisect(low, high, steps)
+        if found[0] == low and not self.passes(low)[0]:
+            found = self.bisect(low / 2, low, steps, top_fails=True)
+            if found[0] == low / 2 and not self.passes(low / 2)[0]:
+                raise DividerError(f"the divider fails at {low / 2e9:.4f} GHz, the bottom of the search")
+        return found
 
 
 def tank_levels(folder):
@@ -256,22 +284,33 @@ def main():
     f_vco = vco.point(header, vco_cells, vco_folder, BAND, vtune, vdd)["freq"]
     tank = tank_levels(vco_folder)
 
-    # chain delay at the loop frequency
-    chain, values = delay_run(header, cells, folder, tank=tank)
-    power_mw = -values["idiv"] * vdd * 1e3
+    # highest frequency dividing by both moduli, with the chain delay at the
+    # loop frequency run beside the first round
+    delay_found = []
 
-    # highest frequency dividing by both moduli
-    log = []
-
-    def passes(fin):
+    def one(job):
+        kind, fin = job
+        if kind == "delay":
+            return delay_run(header, cells, folder, tank=tank)
         path, _, switches, stop = run(header, cells, folder / "search", fin, tank=tank)
-        result = divides(path, fin, switches, stop, vdd)
-        log.append((fin, result))
-        print(f"  {fin / 1e9:.4f} GHz {'divides' if result else 'fails'}", file=sys.stderr)
-        return result
+        return divides(path, fin, switches, stop, vdd)
 
-    f_div, f_fail = search(passes, SEARCH[0] * f_vco, SEARCH[1] * f_vco)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    def check(frequencies):
+        jobs = [("search", fin) for fin in frequencies]
+        if not delay_found:
+            jobs.insert(0, ("delay", NOMINAL))
+        results = sim.parallel(one, jobs)
+        if jobs[0][0] == "delay":
+            delay_found.append(results.pop(0))
+        for fin, result in zip(frequencies, results):
+            print(f"  {fin / 1e9:.4f} GHz {'divides' if result else 'fails'}", file=sys.stderr)
+        return results
+
+    search = Search(check)
+    f_div, f_fail = search.search(SEARCH[0] * f_vco, SEARCH[1] * f_vco)
+    chain, values = delay_found[0]
+    power_mw = -values["idiv"] * vdd * 1e3
+    cpu = sim.children_cpu()
 
     print(f"corner {corner}: vhi {vtune - TUNE_OVER:.4f} V, tank swing {tank[0]:.3f} V p-p "
           f"at {tank[1]:.3f} V")
@@ -279,7 +318,8 @@ def main():
     print(f"f_divider_max {f_div / 1e9:.4f} GHz"
           + (f", fails at {f_fail / 1e9:.4f} GHz" if f_fail else ", top of the search"))
     print(f"delay {chain * 1e12:.1f} ps at {NOMINAL / 1e9:.1f} GHz, mmd power {power_mw:.2f} mW")
-    print(f"cpu {cpu.ru_utime + cpu.ru_stime:.0f} s in {len(log) + 3} runs")
+    print(f"cpu {cpu:.0f} s in {len(search.seen) + 3} runs, "
+          f"{search.rounds} rounds of the search")
     print(f"margin_pct = {100 * (f_div / f_vco - 1):.2f}")
 
 

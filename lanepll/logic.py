@@ -2,7 +2,6 @@
 # logic.py: logic bench around the loop model and reset test
 # ----------------------------------------------------------------------------
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -136,8 +135,7 @@ def main():
     for name, verdict, detail in cases:
         print(f"case {name:<22} {verdict:<4} {detail}")
     print(f"reset test: {checks} output checks")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu time: {used.ru_utime + used.ru_stime:.1f} s (builds and runs)")
+    print(f"cpu time: {sim.children_cpu():.1f} s (builds and runs)")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {unknowns}")
     sys.stdout.flush()

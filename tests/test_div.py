@@ -206,50 +206,83 @@ def test_delay_of_a_flat_output_raises():
 # ----------------------------------------------------------------------------
 class Divider:
     def __init__(self, limit):
-        self.limit, self.runs = limit, []
+        self.limit, self.runs, self.rounds = limit, [], []
 
-    def __call__(self, fin):
-        self.runs.append(fin)
-        return fin <= self.limit
+    def __call__(self, frequencies):
+        self.runs.extend(frequencies)
+        self.rounds.append(list(frequencies))
+        return [fin <= self.limit for fin in frequencies]
+
+
+def search(limit, steps=6):
+    divider = Divider(limit)
+    return div.Search(divider).search(4.0e9, 6.0e9, steps=steps), divider
+
+
+def plain_bisection(limit, low, high, steps):
+    top = high
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if middle <= limit:
+            low = middle
+        else:
+            high = middle
+    return (top, None) if high == top and top <= limit else (low, high)
 
 
 @pytest.mark.parametrize("limit", [4.63e9, 5.37e9])
 def test_search_known_answer(limit):
-    divider = Divider(limit)
-    low, high = div.search(divider, 4.0e9, 6.0e9, steps=6)
+    (low, high), divider = search(limit)
     assert low <= limit < high
     assert high - low == pytest.approx(2.0e9 / 64)
-    assert len(divider.runs) == 6
+    assert len(divider.rounds) == 3
+    assert len(divider.runs) == 9
+
+
+@pytest.mark.parametrize("steps", [1, 2, 5, 6])
+def test_search_equals_a_plain_bisection(steps):
+    for limit in numpy.linspace(4.01e9, 5.99e9, 37):
+        (found, _) = search(limit, steps)
+        assert found == plain_bisection(limit, 4.0e9, 6.0e9, steps)
+
+
+def test_search_rounds_run_side_by_side():
+    (_, _), divider = search(5.37e9, steps=5)
+    assert [len(batch) for batch in divider.rounds] == [3, 3, 1]
+
+
+def test_search_at_the_bottom_runs_it_in_the_last_round():
+    (_, _), divider = search(3.99e9, steps=5)
+    assert [len(batch) for batch in divider.rounds[:3]] == [3, 3, 2]
+    assert 4.0e9 in divider.rounds[2]
 
 
 def test_search_below_the_bracket_takes_the_octave_below():
-    divider = Divider(3.1e9)
-    low, high = div.search(divider, 4.0e9, 6.0e9, steps=6)
+    (low, high), divider = search(3.1e9)
     assert low <= 3.1e9 < high
     assert high - low == pytest.approx(2.0e9 / 64)
-    assert len(divider.runs) == 13
+    assert len(divider.rounds) == 6
 
 
 def test_search_just_below_the_bracket_does_not_rerun_its_bottom():
-    divider = Divider(3.99e9)
-    low, high = div.search(divider, 4.0e9, 6.0e9, steps=6)
+    (low, high), divider = search(3.99e9)
     assert (low, high) == (pytest.approx(4.0e9 - 2.0e9 / 64), 4.0e9)
     assert divider.runs.count(4.0e9) == 1
 
 
 def test_search_that_fails_an_octave_down_raises():
     with pytest.raises(div.DividerError):
-        div.search(Divider(1.5e9), 4.0e9, 6.0e9, steps=6)
+        search(1.5e9)
 
 
 def test_search_top_that_passes_returns_top():
-    divider = Divider(7.0e9)
-    assert div.search(divider, 4.0e9, 6.0e9, steps=6) == (6.0e9, None)
-    assert len(divider.runs) == 7
+    (found, divider) = search(7.0e9)
+    assert found == (6.0e9, None)
+    assert 6.0e9 in divider.rounds[-1]
+    assert len(divider.rounds) == 3
 
 
 def test_search_near_bottom_checks_the_bottom_once():
-    divider = Divider(4.01e9)
-    low, high = div.search(divider, 4.0e9, 6.0e9, steps=6)
+    (low, high), divider = search(4.01e9)
     assert (low, high) == (4.0e9, pytest.approx(4.0e9 + 2.0e9 / 64))
-    assert len(divider.runs) == 7
+    assert divider.runs.count(4.0e9) == 1
