@@ -26,11 +26,9 @@ startup.cir: QVCO start from a supply ramp or from a Q-first drive
 .param step   = 4p
 .param tstop  = 48n
 
-* ngspice can step a sliver short of a breakpoint (the supply ramp's end, the
-* end of the run). At such a step the RF MIMs' pH feed inductors in series
-* with pF plates leave the matrix singular and the run stops with "Timestep
-* too small". Breakpoints closer than 1 fs are merged to avoid it; runs that
-* never hit such a step are unchanged bit for bit.
+* Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
+* run with the RF MIMs' feed inductors ("lanepll QVCO tuning and start-up
+* benches", section 1).
 .option method=trap xmu=0.4 minbreak=1e-15
 
 * ----------------------------------------------------------------------------

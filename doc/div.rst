@@ -128,12 +128,15 @@ At each corner the bench does the following.
    f_vco_max, and its I tank gives the source's swing and common mode.
 3. A run at 4.0 GHz dividing by 16 gives the chain delay and the divider current.
    Its cycles after the first two must each hold 16 input periods, or the bench
-   fails.
-4. A bisection of five steps between 1.0 and 1.4 f_vco_max finds f_divider_max,
-   the highest frequency that divides correctly, to 1.25 % of f_vco_max. An end
-   of that bracket is run only when the search never left it. If the bottom
-   fails, the octave below is searched with as many steps, and a chain that fails
-   at the bottom of that octave as well fails the bench with no margin printed.
+   fails. It runs beside the first round of the search.
+4. A bisection of four steps between 1.0 and 1.4 f_vco_max finds f_divider_max,
+   the highest frequency that divides correctly, to 2.5 % of f_vco_max. Each
+   round runs the middle of the bracket and both quarter points side by side,
+   which are the points that the next two steps can ask for, so the search gives
+   the answer of a plain bisection in two rounds of three runs. An end of the bracket is run, in the last round, only when the search
+   has not left it. If the bottom fails, the octave below is searched with as
+   many steps, and a chain that fails at the bottom of that octave as well fails
+   the bench with no margin printed.
 
 A run divides correctly when, after each switch, the divider cycles that follow
 the first two each hold exactly the modulus in force, counting the rising source

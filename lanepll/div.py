@@ -22,7 +22,7 @@ CHECKED_CYCLES = 3
 
 # Search, in units of the corner's highest VCO frequency
 SEARCH = (1.0, 1.4)
-STEPS = 5
+STEPS = 4
 
 BAND = 0
 TUNE_OVER = 0.05                # band 0 at vhi + 50 mV

@@ -11,34 +11,34 @@
 * substrate legs, face the switch nodes.
 
 * ---- fixed part --------------------------------------------------------------
-xcfix a    b   vss cap_rfcmim w=16.5u l=16.5u                  $ sets the top of band 0
+xcfix a    b    vss       cap_rfcmim   w=16.5u l=16.5u            $ sets the top of band 0
 
 * ---- bit 0 ------------------------------------------------------------------
-xca0  a    x0  vss cap_rfcmim w=7.9u l=7.9u                    $ unit step
-xcb0  b   y0   vss cap_rfcmim w=7.9u l=7.9u                    $ unit step
-xs0   x0   b0  y0  vss  sg13_lv_nmos w=88u l=0.13u ng=44 $ Q_on with the RF MIM's plate loss
-xrx0  x0   nb0 vss rppd w=0.5u l=40u                     $ 20 kohm, settles in tens of ns
-xry0  y0   nb0 vss rppd w=0.5u l=40u                     $ matches xrx0
+xca0  a    x0   vss       cap_rfcmim   w=7.9u l=7.9u              $ unit step
+xcb0  b    y0   vss       cap_rfcmim   w=7.9u l=7.9u              $ unit step
+xs0   x0   b0   y0   vss  sg13_lv_nmos w=88u l=0.13u ng=44        $ Q_on with the RF MIM's plate loss
+xrx0  x0   nb0  vss       rppd         w=0.5u l=40u               $ 20 kohm, settles in tens of ns
+xry0  y0   nb0  vss       rppd         w=0.5u l=40u               $ matches xrx0
 
 * ---- bit 1 ------------------------------------------------------------------
-xca1  a    x1  vss cap_rfcmim w=11.2u l=11.2u                  $ 2 units
-xcb1  b   y1   vss cap_rfcmim w=11.2u l=11.2u                  $ 2 units
-xs1   x1   b1  y1  vss  sg13_lv_nmos w=176u l=0.13u ng=88 $ 2 units
-xrx1  x1   nb1 vss rppd w=0.5u l=40u                     $ 20 kohm, settles in tens of ns
-xry1  y1   nb1 vss rppd w=0.5u l=40u                     $ matches xrx1
+xca1  a    x1   vss       cap_rfcmim   w=11.2u l=11.2u            $ 2 units
+xcb1  b    y1   vss       cap_rfcmim   w=11.2u l=11.2u            $ 2 units
+xs1   x1   b1   y1   vss  sg13_lv_nmos w=176u l=0.13u ng=88       $ 2 units
+xrx1  x1   nb1  vss       rppd         w=0.5u l=40u               $ 20 kohm, settles in tens of ns
+xry1  y1   nb1  vss       rppd         w=0.5u l=40u               $ matches xrx1
 
 * ---- bit 2 ------------------------------------------------------------------
-xca2  a    x2  vss cap_rfcmim w=15.8u l=15.8u                  $ 4 units
-xcb2  b   y2   vss cap_rfcmim w=15.8u l=15.8u                  $ 4 units
-xs2   x2   b2  y2  vss  sg13_lv_nmos w=352u l=0.13u ng=176 $ 4 units
-xrx2  x2   nb2 vss rppd w=0.5u l=40u                     $ 20 kohm, settles in tens of ns
-xry2  y2   nb2 vss rppd w=0.5u l=40u                     $ matches xrx2
+xca2  a    x2   vss       cap_rfcmim   w=15.8u l=15.8u            $ 4 units
+xcb2  b    y2   vss       cap_rfcmim   w=15.8u l=15.8u            $ 4 units
+xs2   x2   b2   y2   vss  sg13_lv_nmos w=352u l=0.13u ng=176      $ 4 units
+xrx2  x2   nb2  vss       rppd         w=0.5u l=40u               $ 20 kohm, settles in tens of ns
+xry2  y2   nb2  vss       rppd         w=0.5u l=40u               $ matches xrx2
 
 * ---- bit 3 ------------------------------------------------------------------
-xca3  a    x3  vss cap_rfcmim w=22.3u l=22.3u                  $ 8 units
-xcb3  b   y3   vss cap_rfcmim w=22.3u l=22.3u                  $ 8 units
-xs3   x3   b3  y3  vss  sg13_lv_nmos w=704u l=0.13u ng=352 $ 8 units
-xrx3  x3   nb3 vss rppd w=0.5u l=40u                     $ 20 kohm, settles in tens of ns
-xry3  y3   nb3 vss rppd w=0.5u l=40u                     $ matches xrx3
+xca3  a    x3   vss       cap_rfcmim   w=22.3u l=22.3u            $ 8 units
+xcb3  b    y3   vss       cap_rfcmim   w=22.3u l=22.3u            $ 8 units
+xs3   x3   b3   y3   vss  sg13_lv_nmos w=704u l=0.13u ng=352      $ 8 units
+xrx3  x3   nb3  vss       rppd         w=0.5u l=40u               $ 20 kohm, settles in tens of ns
+xry3  y3   nb3  vss       rppd         w=0.5u l=40u               $ matches xrx3
 
 .ends bank
