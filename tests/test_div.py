@@ -239,7 +239,7 @@ def test_search_known_answer(limit):
     assert len(divider.runs) == 9
 
 
-@pytest.mark.parametrize("steps", [1, 2, 5, 6])
+@pytest.mark.parametrize("steps", [1, 2, 3, 4, 5, 6])
 def test_search_equals_a_plain_bisection(steps):
     for limit in numpy.linspace(4.01e9, 5.99e9, 37):
         (found, _) = search(limit, steps)
