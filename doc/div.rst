@@ -497,3 +497,39 @@ again.
 
 The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
 hand run at tt takes about 140 to 190 s of CPU (sections 4 and 6).
+
+8 Search in rounds
+==================
+
+In the CI run of commit edc92c8 the faulted copy of section 6 took 2,147 s of
+wall time at slow, where its fourteen runs followed one another, and that one
+bench corner set the length of the whole faults check. The search now runs its
+points in rounds (section 3), and the delay run goes beside the first round.
+Two hand runs of ``LANEPLL_JOBS=4 signoff sim signoff/lanepll.toml div`` at
+commit 40534bd, which searched in five steps and three rounds, are listed below.
+Both ran beside other ngspice processes on the same machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, clean
+     - slow, faulted copy
+   * - margin_pct
+     - 36.25
+     - −3.12
+   * - Runs (search rounds)
+     - 10 (3)
+     - 18 (6)
+   * - CPU time (s), user of signoff
+     - 1,243
+     - 2,487
+   * - Wall time (s)
+     - 514
+     - 1,004
+
+Both margins equal those of the CI run of edc92c8, as a search that runs every
+point that a plain bisection asks for must. The search then went to four steps
+(commit d6a43c4), which gives f_divider_max to 2.5 % of f_vco_max in two rounds
+and one run fewer. That form was not run by hand; its figures are those of the
+CI run named in the datasheet.
