@@ -128,7 +128,7 @@ The choices that the requirement names are listed with the run that supports eac
        penalty of an inductor switch buys nothing
      - vco bench, f_min_ghz and f_max_ghz at tt, slow and fast
    * - Four-bit bank
-     - Corners shift the range by about 5 %; sixteen bands keep at least 55 %
+     - Corners shift the range by about 5 %; sixteen bands keep at least 43 %
        overlap with the range covered at every corner
      - vco bench, overlap_min_pct at tt, slow and fast
 
@@ -155,9 +155,12 @@ and the CI wall time (section 7).
 
 The CPU time (user and system seconds) of each bench corner is given below.
 The loop, model and div figures are those the benches printed in the CI run of
-commit edc92c8 on a clean clone. The vco and start-up benches print no CPU time,
-so theirs come from the runs of commit 955d9f3 with two ngspice processes at
-once, and the power figure from a run at tt on the same day.
+commit 758404c on a clean clone, with every bench corner of the spec check side
+by side. The vco and start-up benches print no CPU time, so theirs come from the
+runs of commit 955d9f3 with two ngspice processes at once, and the power figure
+from a run at tt on the same day. The same ngspice run costs more CPU time in CI
+than alone (the settling run at tt took 659 s there and 494 s in ``make loop``
+at commit d6a43c4), so CI figures and hand figures should not be mixed.
 
 .. list-table::
    :header-rows: 1
@@ -167,17 +170,17 @@ once, and the power figure from a run at tt on the same day.
      - slow
      - fast
    * - loop (fit, delay, settling, model step and three transistor runs)
-     - 3,534
-     - 2,787
-     - 4,000
+     - 2,849
+     - 2,527
+     - 2,946
    * - model (block runs, open loop, cold starts, three 2 ms ramps)
-     - 1,942
-     - 2,426
-     - 2,131
-   * - div
-     - 1,015
-     - 1,000
-     - 1,083
+     - 2,209
+     - 2,615
+     - 2,168
+   * - div (bias, QVCO, delay and six or seven search runs)
+     - 1,743
+     - 1,441
+     - 1,876
    * - vco
      - 464
      - 1,182
@@ -191,14 +194,21 @@ once, and the power figure from a run at tt on the same day.
      - –
      - –
    * - logic (no corners)
-     - 15
+     - 20
      - –
      - –
 
-The two transistor step runs of the loop bench are the longest pole: 1,144 and
-1,164 s at tt, 1,338 and 1,348 s at fast, about 1.7 times their cost before the
-QVCO's RF MIMs and route loads. The spec check of that CI run took 3,335 s of
-wall time with every bench and corner side by side, the three faults 2,169 s
-more, and the whole CI run 92 min 51 s of wall time (500 CPU minutes of user
-time) on 8 cores. That misses the 60-minute aim for CI, and the cut is open
-(signoff/pending, ci-wall-time).
+The whole CI run of commit 758404c took 71 min 45 s of wall time on 8 cores
+(523 CPU minutes of user time), against 92 min 51 s for commit edc92c8. The
+transistor runs of the loop bench now run at trtol 3 ("lanepll closed-loop
+bench", section 3), which halved their CPU time alone (1,144 to 588 s for the
++0.5 ns step at tt), and the divider search runs in rounds ("lanepll
+multi-modulus divider", section 8), which cut the faults check from 2,169 to
+932 s. The spec check still took 3,305 s, against 3,335 s before. Its end was
+set by the loop bench's serial chain (fit, delay run, five alignment runs, then
+the settling run) at fast, which started after 11 minutes, when the start-up
+bench at fast ended, and ran 44 minutes beside some twenty other ngspice
+processes. The model benches started after 20 to 24 minutes and ended after 49
+to 52. The faults check's pole was the faulted divider at slow (16 runs in four
+rounds, 2,246 s of CPU). The run misses the 60-minute aim for CI (pending,
+ci-wall-time).

@@ -531,5 +531,50 @@ Both ran beside other ngspice processes on the same machine.
 Both margins equal those of the CI run of edc92c8, as a search that runs every
 point that a plain bisection asks for must. The search then went to four steps
 (commit d6a43c4), which gives f_divider_max to 2.5 % of f_vco_max in two rounds
-and one run fewer. That form was not run by hand; its figures are those of the
-CI run named in the datasheet.
+and one run fewer. That form was not run by hand. The CI run of commit 758404c
+(clean clone, schematic) gave the figures below, the clean bench in the spec
+check and the faulted copy of section 6 in the faults check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f_vco_max (GHz)
+     - 4.3681
+     - 4.2943
+     - 4.4399
+   * - f_divider_max, lowest that fails (GHz)
+     - 5.8969, 6.0061
+     - 5.2605, 5.3678
+     - 5.9938, 6.1048
+   * - margin_pct (at least 10)
+     - 35.00
+     - 22.50
+     - 35.00
+   * - Delay at 4.0 GHz (ps), mmd power (mW)
+     - 432.5, 4.41
+     - 496.9, 4.27
+     - 378.5, 4.73
+   * - CPU time (s), runs
+     - 1,743, 10
+     - 1,441, 9
+     - 1,876, 10
+   * - Faulted copy: margin_pct
+     - 7.50
+     - −3.12
+     - 10.00
+   * - Faulted copy: CPU time (s), runs, rounds
+     - 1,292, 10, 2
+     - 2,246, 16, 4
+     - 1,116, 9, 2
+
+The margins at tt and fast fell from 36.25 to 35.00 % with the coarser step,
+since f_divider_max is the highest point that divided. The faulted copy still
+meets the row at fast, where it divides at exactly 1.1 f_vco_max. Its slow corner
+set the length of the faults check, 932 s against 2,169 s before. In the spec
+check the bench took 1,441 to 1,876 s of CPU a corner against 1,000 to 1,083 s
+before, since a round runs more points than a plain bisection and every run
+costs more CPU beside twenty others than alone.

@@ -458,6 +458,30 @@ Phase margin (loop-gain)    62.5 deg    59.6 deg    58.5 deg
 Bench CPU (sum of runs)     3534 s      2787 s      4000 s
 ==========================  ==========  ==========  ==========
 
+The CI run of commit 758404c (clean clone, transistor runs at trtol 3) printed
+the same five figures at every corner. Its transistor runs gave the notes below.
+
+==========================================  ===============  ===============  ===============
+Transistor run figure                       tt               slow             fast
+==========================================  ===============  ===============  ===============
+VCO before the jump                         +1076 ppm        +1275 ppm        +1250 ppm
+Divider lag before the jump                 5.568 ns         5.622 ns         5.496 ns
++0.5 ns step: start from the lock offset    +0.339 ns        +0.283 ns        +0.379 ns
++0.5 ns step: pump charge                   +1300.8 fC       +1095.2 fC       +1310.6 fC
+−0.5 ns step: start from the lock offset    −0.661 ns        −0.717 ns        −0.621 ns
+−0.5 ns step: pump charge                   −1735.7 fC       −1977.0 fC       −1490.0 fC
+CPU of the start, +0.5 ns and −0.5 ns runs  303, 734, 734 s  214, 574, 574 s  322, 747, 783 s
+Bench CPU (sum of runs)                     2849 s           2527 s           2946 s
+==========================================  ===============  ===============  ===============
+
+Each step run held 11 divider cycles with no wrong count. The VCO before the
+jump ran 1,076 to 1,275 ppm above 4.0 GHz, against 846 ppm at tt at trtol 1, so
+the runs start a little further from lock, which the loop takes up within the ten
+cycles. ``make loop`` at commit d6a43c4 (tt, four ngspice processes at once)
+printed the same tt figures and exited 0 after 15 min 48 s, against 22 min 30 s
+at commit cfd3122; its step runs took 589 and 600 s of CPU and the settling run
+494 s.
+
 The tables that follow give earlier runs at tt, from the schematic.
 
 The first run, at commit f9d4b7f, is on the circuit before the pump, divider,

@@ -274,6 +274,12 @@ Bench CPU (user + system)  1942 s           2426 s           2131 s
 Bench wall time            1332 s           1609 s           868 s
 =========================  ===============  ===============  ===============
 
+The CI run of commit 758404c, whose changes left the model untouched, printed the
+same three figures at every corner, with a bench CPU of 2,209 s at tt, 2,615 s at
+slow and 2,168 s at fast and 1,609 to 1,812 s of wall time. Its 2 ms ramps took
+479 to 528 s of CPU each, close to the loop bench's transistor step runs at
+trtol 3 (574 to 783 s) and its settling runs (584 to 659 s) in the same CI run.
+
 Every cold start there used pump code 4, the reset value of the registers'
 pump-code table, which gives a loop bandwidth of 0.72 to 0.78 MHz at tt against
 the 2 MHz of the plan, while the loop bench's code rule picks codes 6 and 7 for

@@ -24,7 +24,7 @@ on the kit's devices; the modulator is SystemVerilog.
 ## 2 Results
 
 The table below gives the figures of the schematic at every corner from the
-whole sign-off run of CI on a clean clone (`make test`, commit edc92c8,
+whole sign-off run of CI on a clean clone (`make test`, commit 758404c,
 2026-12-22), which ended SIGNOFF OPEN. Nothing is extracted yet. signoff/pending
 lists every row that is not met or not built, with its reason.
 
@@ -35,7 +35,7 @@ lists every row that is not met or not built, with its reason.
 | band_overlap | overlap_min_pct (vco) | 43.00 | 51.18 | 46.39 | ≥ 30 % | met on the schematic bank |
 | device_stress | soa_margin_v (vco) | −0.6322 | −0.2429 | −0.9212 | ≥ 0 V | not met (pending) |
 | iq_order | q_lag_min_deg (startup) | 90.00 | 89.73 | 90.01 | ≥ 45° | met |
-| divider_speed | margin_pct (div) | 36.25 | 22.50 | 36.25 | ≥ 10 % | met |
+| divider_speed | margin_pct (div, to 2.5 %) | 35.00 | 22.50 | 35.00 | ≥ 10 % | met |
 | power | total_mw (power) | 47.84 | – | – | ≤ 90 mW | met (tt only) |
 | lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 0.4938 | 3.735 | 0.7075 | ≤ 20 ppm | met |
 | lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.02616 | 0.8063 | 0.1328 | ≤ 5 ps | met |
@@ -63,7 +63,8 @@ cold_start and ramp figures come from the loop model bench (phase-domain model
 with the project's logic in d_cosim and block values measured at the corner,
 "lanepll loop model", section 5). The three planted faults of the sign-off
 configuration (logic window on the rising edge, comparator inputs swapped,
-divider latch loads drawn narrow) are run by the same CI run.
+divider latch loads drawn narrow) are run by the same CI run, which took 71
+minutes 45 seconds of wall time on 8 cores (datasheet, section 7).
 
 The plots below were made by lanepll/plots.py (`make plots`) from the CI run of
 commit edc92c8 (schematic).
