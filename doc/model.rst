@@ -313,3 +313,13 @@ cold starts and ramps run a slower loop than the product would be set to.
   limit. The reference ring and the modulus pulse of section 2 took the count
   from 94 to 48. A pulse of 6 ps with 0.5 ps ramps was tried and took more time
   points, with every cycle 0.09 cycle short, so it is not in the deck.
+- A hand run of the ramp deck at N = 26 2/3 (tt, block values of the CI run of
+  commit edc92c8, 30 us, every time point kept) held 49 time points a reference
+  cycle after lock: 14 steps under 1.1 ps, 8 of 1.1 to 4.9 ps, 6 at the 5 ps
+  blind bound of the oscillator, 7.5 of 5 to 50 ps, 9 of 50 to 500 ps and 4.4
+  longer. Most of them fall within 1.2 ns of the reference edge, where the pump
+  pulses, the divider edge and the modulus pulse cluster. Shortened ramps on the
+  same deck took more CPU at a step limit of 1 ns (34.5 s) or 5 ns (43 s) than at
+  2 ns (32 s, 150 us runs), and at trtol 7 (37 s). With the logic's output delay
+  at half a reference period a 60 us run took 11.6 s against 10.9 s, and with the
+  pump's table sources held constant 10.5 s, so no change was made.
