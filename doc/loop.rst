@@ -361,9 +361,15 @@ both fast runs stopped after 2.3 ns on "Timestep too small" at node vmid, so 7 i
 not used. At trtol 3 the slow run also gave one divider edge at 2.38 ns, during
 the oscillator's start and before the modulator's reset burst, which trtol 1 did
 not; no figure uses edges before the regular reference. The sign check needs at
-least 200 ps between the first compared edge and the lock offset, and the smallest
-seen in that CI run is 283 ps (slow, +0.5 ns), against edge shifts of at most 35 ps. The tt runs with the CPU
-times in the table were made side by side with up to five other ngspice processes.
+least 200 ps between the first compared edge and the lock offset, and the
+smallest seen in that CI run is 283 ps (slow, +0.5 ns), against edge shifts of at
+most 35 ps.
+
+The trtol 1 CPU times of the table are those of the CI run, beside some twenty
+other ngspice processes, and the trtol 3 ones are from the hand runs, beside up to
+five others, so the table overstates the saving. In the CI run of commit 758404c,
+under the same load as before, the step runs at trtol 3 took 734 s at tt, 574 s
+at slow and 747 to 783 s at fast, against 807 to 1,348 s at trtol 1.
 
 4 Divider edges and open points
 ===============================
