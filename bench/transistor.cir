@@ -82,9 +82,9 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 +   v(xtop.vcp)={vtune0} v(xtop.vtune)={vtune0} v(xtop.xlpf.c1)={vtune0}
 .tran 5p {stop}
 * The XSPICE devices cut trtol from 7 to 1 for the whole deck. At trtol 3 the
-* runs take half the CPU time and, on the same decks at every corner, gave the
-* counts and pump-charge signs of trtol 1, with the VCO within 520 ppm and the
-* divider edges within 35 ps ("lanepll closed-loop bench", section 3).
+* runs take 30 to 50 % less CPU time and, on the same decks at every corner,
+* gave the counts and pump-charge signs of trtol 1, with the VCO within 520 ppm
+* and the divider edges within 35 ps ("lanepll closed-loop bench", section 3).
 .control
 set num_threads=1
 set xtrtol=3
