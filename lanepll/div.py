@@ -225,7 +225,7 @@ class Search:
         return [self.seen[fin] for fin in frequencies]
 
     @staticmethod
-    def first_round(low, high):
+    def quarter_points(low, high):
         middle = 0.5 * (low + high)
         return [middle, 0.5 * (low + middle), 0.5 * (middle + high)]
 
@@ -233,7 +233,7 @@ class Search:
         bottom, top = low, high
         for step in range(steps):
             if step % 2 == 0:
-                batch = self.first_round(low, high) if step + 1 < steps else [0.5 * (low + high)]
+                batch = self.quarter_points(low, high) if step + 1 < steps else [0.5 * (low + high)]
 
                 # the last round also runs an end of the bracket that no point has left
                 if step + 2 >= steps:

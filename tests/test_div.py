@@ -286,3 +286,4 @@ def test_search_near_bottom_checks_the_bottom_once():
     (low, high), divider = search(4.01e9)
     assert (low, high) == (4.0e9, pytest.approx(4.0e9 + 2.0e9 / 64))
     assert divider.runs.count(4.0e9) == 1
+    assert len(divider.runs) == 10
