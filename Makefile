@@ -4,8 +4,15 @@
 PYTHON        ?= python3
 export PDK_ROOT ?= /opt/pdk
 export PDK     = ihp-sg13g2
-# ngspice runs at once within one bench corner (signoff runs the corners side by side)
+# ngspice runs asked for at once within one bench corner (signoff runs the
+# corners side by side), and ngspice runs at once on the whole machine, over
+# every bench, corner and fault copy: one a core (lanepll/sim.py, slot). Runs
+# of the decks in LANEPLL_FIRST take a free slot first: the loop bench's
+# settling and transistor runs and the model's runs, which signoff starts last.
 export LANEPLL_JOBS ?= 4
+export LANEPLL_SLOTS ?= $(shell nproc)
+export LANEPLL_SLOT_DIR ?= $(CURDIR)/build/slots
+export LANEPLL_FIRST ?= settle transistor model
 
 .PHONY: setup cosim tables headers deck loop vco startup logic model model-osdi unit signoff test svaricap slice settle-transistors plots
 

@@ -18,6 +18,11 @@ divider chain from divbuf to fdiv, two modulus switches
 .param tsw2   = {tsw1+6*second/fin}
 .param tstop  = {tsw2+9*first/fin}
 .param tedge  = 50p
+* Time points an input period: the step is held at 1/(points fin). At 25
+* the pass or fail of both points round f_divider_max at every corner, of
+* the clean chain and of the faulted copy of the divider notes, equals that
+* at 50, and the delay moves by 0.8 ps, at half the CPU time.
+.param points = 25
 
 * ---------------------------------------------------------------- supply and bias
 vdd    vdd   0   {vdd}
@@ -69,7 +74,7 @@ xwfd   fdiv  0   cparasitic c=10f
 * which otherwise fails on the bistable latches.
 .option method=trap rshunt=1e7
 .nodeset v(vbn)=0.6
-.tran {1/(50*fin)} {tstop}
+.tran {1/(points*fin)} {tstop}
 
 .control
 run

@@ -117,6 +117,9 @@ The deck's parameters are listed below. Each can be set from a second file of
    * - tsw1, tsw2, tstop
      - 3, 6 and 9 divider cycles
      - Switch times and end of the run (s)
+   * - points
+     - 25
+     - Time points an input period: the step is held at 1/(points fin) (section 9)
 
 The deck runs by hand after ``make headers`` with ``make deck BENCH=div`` (add
 ``CORNER=slow``), and writes div.dat with the source, both CML outputs, ck2 and fdiv.
@@ -496,7 +499,8 @@ again.
      - 14.0
 
 The deck also runs by hand after ``make headers`` with ``make deck BENCH=div``. A
-hand run at tt takes about 140 to 190 s of CPU (sections 4 and 6).
+hand run at tt took about 140 to 190 s of CPU at 50 points an input period
+(sections 4 and 6), and takes 80 to 105 s at 25 (section 9).
 
 8 Search in rounds
 ==================
@@ -578,3 +582,57 @@ set the length of the faults check, 932 s against 2,169 s before. In the spec
 check the bench took 1,441 to 1,876 s of CPU a corner against 1,000 to 1,083 s
 before, since a round runs more points than a plain bisection and every run
 costs more CPU beside twenty others than alone.
+
+9 Time step
+===========
+
+The deck held its step at a fiftieth of the input period, and every run wrote
+one time point per step (18,920 rows in the search runs of the CI run of commit
+758404c), so that bound, not the truncation error, set the run's length. The
+CI records of that run were run again at 25 points an input period
+(``.tran {1/(25*fin)}``, 9,470 rows) from copies of their own folders, alone
+on the machine, and judged with the bench's own reader (``lanepll.div.divides``).
+The faulted copies were run from the patch of section 6 applied to a clone of
+the same commit. Both points round f_divider_max were run at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Highest that divided, lowest that failed (GHz), 50 points
+     - Same runs at 25 points
+     - CPU time a run at 25 points (s)
+   * - Clean, tt
+     - 5.8969, 6.0061
+     - divides, fails
+     - 96, 93
+   * - Clean, slow
+     - 5.2605, 5.3678
+     - divides, fails
+     - 78, 82
+   * - Clean, fast
+     - 5.9938, 6.1048
+     - divides, fails
+     - 105, 104
+   * - Faulted, tt
+     - 4.6957, 4.8049
+     - divides, fails
+     - 85, 85
+   * - Faulted, fast
+     - 4.8838, 4.9948
+     - divides, fails
+     - 87, 87
+
+The delay run at tt gave 433.2 ps at 25 points against 432.5 ps at 50 (3,214
+and 6,414 rows, 37 s of CPU at 25 points). At 35 points the fast pair gave the
+same answers in 134 s a run. The fast pair at 50 points took 188 s of CPU a run
+in that CI run, beside some twenty other ngspice processes, so the two CPU
+figures do not compare one to one; the number of time points halves.
+
+The deck now holds 25 points (.param points). ``signoff sim signoff/lanepll.toml
+div --corner tt`` at the working tree after that change (schematic, 2026-12-22,
+four ngspice at once, and for a minute one short model run beside them) printed
+the same seven search results as the CI run, f_divider_max 5.8969 GHz, a delay
+of 433.2 ps and margin_pct 35.00, in 743 s of CPU (1,743 s in the CI run) and
+217 s of wall time. slow and fast were not run by hand at 25 points; their
+figures come from the CI run that lands with this change.

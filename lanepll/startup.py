@@ -181,6 +181,8 @@ def main():
         before = f", {driven[0]:.1f} deg while driven at {driven[2] / 1e9:.4f} GHz" if driven else ""
         print(f"note: {corner} {name}: Q lags I by {lag_deg:.1f} deg (spread {spread:.1f}) at {freq / 1e9:.4f} GHz"
               f"{before}, swing last under half its final value at {began * 1e9:.0f} ns", file=sys.stderr)
+    print(f"note: {corner} CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system)",
+          file=sys.stderr)
     if failed:
         raise sim.SimError(f"{len(failed)} of {len(cases)} starts failed")
     print(f"q_lag_min_deg = {min(result[1][0] for result in results):.2f}")

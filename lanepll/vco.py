@@ -456,6 +456,7 @@ def main():
     longer = sorted(f"{band}/{name} ({result['tstop'] * 1e9:.0f} ns)" for (band, name), result in results.items()
                     if result["tstop"] > LENGTHS[0] * 1.01)
     note(f"{len(longer)} of {len(results)} points needed a longer run for a settled swing: {', '.join(longer) or 'none'}")
+    note(f"CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system)")
 
     print(f"f_min_ghz = {min(low) / 1e9:.4f}")
     print(f"f_max_ghz = {max(high) / 1e9:.4f}")
