@@ -198,8 +198,10 @@ part.
        band's half-width from vmid; otherwise the loop closes. Model cold
        starts at 3.9 and 4.1 GHz as well as 4.0 GHz.
      - Logic bench: end-code calibration at 3.9 and 4.1 GHz locks on band
-       15 and band 0, and a range that misses the target sets cal_fail. The
-       model cold starts at 3.9 and 4.1 GHz are still pending.
+       15 and band 0, and a range that misses the target sets cal_fail. Model
+       bench: cold starts at 3.9, 4.0 and 4.1 GHz, and the two end-code starts
+       (band 15 at 3.9 GHz, band 0 at 4.1 GHz) that must lock on the end band
+       without cal_fail ("lanepll loop model", sections 4 and 5).
    * - S4
      - A bank step onto an end code leaves vtune above vhi for about
        100 ns while the 2 MHz loop pulls it in, which meets the lock
@@ -209,8 +211,10 @@ part.
        wait and 16-sample filter. Temperature ramps at 3.9 and 4.1 GHz as
        well as 4.0 GHz.
      - Logic bench, end-code lock detection: no loss of lock on the step
-       onto band 0, exactly one when vtune stays out. The model ramps at 3.9
-       and 4.1 GHz are still pending.
+       onto band 0, exactly one when vtune stays out. Model bench: ramps at
+       3.9, 4.0 and 4.1 GHz, and the end-code drift run with the same two
+       conditions, which flags the fault when the end-code condition has no
+       filter or hold-off ("lanepll loop model", sections 4 and 5).
 
 3 Review of the first loop
 ==========================
@@ -243,10 +247,11 @@ such. The findings are listed below with the test or run that covers each now.
        bias and largest off-switch Vgs over every band (tests/test_vco.py,
        bank bias tests): every off switch reverse-biased with its gate at
        least 0.48 V below its source and drain ("lanepll QVCO tuning and
-       start-up benches", section 3). The nodes of an on switch follow the
-       tank's common mode down to −0.05 to −0.08 V, a forward bias far
-       below conduction but not none, so that part stays on the pending
-       list (bank-on-switch-bias).
+       start-up benches", section 3). The nodes of an on switch followed
+       the tank's common mode down to −0.05 to −0.08 V; the complements'
+       low side now returns to vsw (an eighth of vdd), and the least
+       reverse bias of any switch junction is +0.077 V (fast), +0.078 V
+       (tt) and +0.094 V (slow) in the vco bench runs of that section.
    * - L2
      - 20 kohm varactor gate resistors behind about 5.5 pF and an
        unbypassed tap give about -110.5 dBc/Hz at 1 MHz at slow from their

@@ -141,10 +141,11 @@ delay.
 4 Runs and figures
 ==================
 
-One bench run makes the block runs and the fits, then the open loop and the three
-cold starts, and then the three ramps, two runs at a time. The ramps run only when
-every cold start has locked, since a loop that never locks fails row cold_start
-anyway and 2 ms runs would add nothing to that.
+One bench run makes the block runs and the fits, then the open loop, the three
+cold starts and the two end-code starts, and then the three ramps, up to four runs
+at a time. The ramps run only when the three cold starts have locked, since a loop
+that never locks fails row cold_start anyway and 2 ms runs would add nothing to
+that.
 
 - Open loop. The fit keeps its constant a0 alone, so the oscillator runs at a fixed
   frequency whatever vtune, band and temperature do, and every divider cycle must
@@ -153,16 +154,48 @@ anyway and 2 ms runs would add nothing to that.
   search and modulator included) fails the bench if any cycle's count departs from
   its modulus by more than 0.05 cycle (a lost or added VCO cycle is a whole one) or
   the whole record drifts by more than 1 ppm.
+- Pump-code table. After the block runs, the bench applies the loop bench's
+  loop-gain rule (``lanepll.loopgain.pump_code``) to each band's Kvco, taken from
+  the fit across the window (vlo to vhi) at the corner's temperature, and builds
+  the sixteen codes into the logic in place of the registers' reset table (code
+  4 in every band), one library a value of N in the corner's run folder
+  (parameters ICP_LOW_RESET and ICP_HIGH_RESET of the d_cosim wrapper). The
+  product's registers take such a table by a bus write; the model has no bus.
+  A cold start whose logic drove another code than the table's for its band
+  fails the bench.
 - Cold starts at N = 26.0, 26 2/3 and 27.33 at the corner's temperature, 50 us each
   from reset release at 10 ns. lock_time_us is the worst time from reset release to
   the lock flag. The mean VCO frequency from 5 us after lock to the end must lie
   within 20 ppm of N times the reference, or the bench fails.
+- End-code starts (finding S3 of the design review): the cold start at N = 26.0
+  with the fit's constant a0 moved so that band 15's vmid frequency lies 25 MHz
+  above 3.9 GHz, and the one at N = 27.33 with band 0's vmid frequency 25 MHz
+  below 4.1 GHz; every band moves with it. The search then ends at the end code
+  with the count about 2.75 counts off, inside the logic's end tolerance of 4
+  counts (36 MHz) and inside the band's reach from vmid, so the loop must close
+  and lock on the end band without cal_fail, as in the logic bench's end-code
+  cases. Such a start counts in lock_time_us (the worst of all five); one that
+  ends elsewhere, sets cal_fail, never locks or misses 20 ppm leaves
+  lock_time_us unprinted, which fails row cold_start.
 - Ramps at the same three N: a cold start at −40 °C, then from 45 us a ramp to
   125 °C over 2 ms and 20 us more at 125 °C. ramp_lol_flags counts rising edges of
   lol and relocks from the ramp's start. ramp_slips counts the excursions of the
   detector error (each divider edge against its reference edge, paired from the
   ramp's start) beyond one reference period. A ramp fails the bench if the loop has
   not locked before it starts.
+- End-code lock detection (finding S4 of the design review), run beside the
+  ramps: at N = 27.33 the fit's constant is moved so that band 1's vmid frequency
+  lies 12.5 MHz under 4.1 GHz, and its four temperature terms are replaced by one
+  linear term that takes every band 150 MHz lower over a ramp of 150 us from
+  30 us. The model's temperature input reaches only the oscillator, so the ramp
+  is an oscillator drift of 1 MHz/us and nothing else. The loop must lock before
+  the drift, the tracker must step once, from band 1 onto band 0, with no loss
+  of lock on that step although vtune stays above vhi while the loop pulls it in,
+  and exactly one loss must follow, more than the tracker's 2 us hold-off after
+  the step, when band 0 runs out, with no relock. The sequencer's retry after
+  that loss searches the bands again, so band steps after the loss are not
+  judged. A run that breaks any of these leaves ramp_lol_flags unprinted, which
+  fails row ramp_loss_of_lock; ramp_slips is still printed.
 
 The bench also prints, as notes, every block figure, the fit's worst error, the band
 and pump code found by each cold start, the bank steps of each ramp, the phase
@@ -283,8 +316,56 @@ trtol 3 (574 to 783 s) and its settling runs (584 to 659 s) in the same CI run.
 Every cold start there used pump code 4, the reset value of the registers'
 pump-code table, which gives a loop bandwidth of 0.72 to 0.78 MHz at tt against
 the 2 MHz of the plan, while the loop bench's code rule picks codes 6 and 7 for
-the same gains. The model writes no table from the loop-gain rule yet, so its
-cold starts and ramps run a slower loop than the product would be set to.
+the same gains. The model now builds the table of the loop-gain rule into its
+logic (section 4 and below).
+
+End-code cases and the pump-code table
+--------------------------------------
+
+``signoff sim signoff/lanepll.toml model --corner tt`` on the working tree
+with the two end-code starts, before the drift run and the pump-code table
+were added (schematic,
+2026-12-23, four ngspice at once, one or two short hand runs beside it) printed
+lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0, the three cold starts
+as in CI (bands 8, 6 and 4) and these notes:
+
+- end-code start at N = 26.0, band 15's vmid frequency moved to 3.9250 GHz:
+  lock 18.80 us, band 15, pump code 4, cal_fail 0, mean frequency +0.03 ppm,
+  12 s of CPU;
+- end-code start at N = 27.33, band 0's vmid frequency moved to 4.0745 GHz:
+  lock 18.80 us, band 0, pump code 4, cal_fail 0, mean frequency −0.03 ppm,
+  12 s of CPU.
+
+The bench took 1,804 s of CPU (block runs 377 s, ramps 445 to 448 s each) and
+582 s of wall time, against 2,209 s of CPU in the CI run of 758404c, where some
+twenty ngspice processes shared the eight cores.
+
+The drift run was first made by hand, with ``lanepll.model.end_code_drift`` and
+the parameters of that bench run's ramp at N = 27.33 (tt): lock 18.80 us, one
+step, onto band 0 at 59.62 us, one loss of lock at 107.98 us, no relock, 42 s of
+CPU. The same run with the tracker changed to raise end_stuck at an end code
+whenever vtune is outside the window, with no filter and no hold-off (the fault
+of finding S4, in a copy of rtl/ built into its own library), flagged a loss
+20 ns after the step onto band 0, relocked, and lost lock again at 106.89 us:
+the run reports two losses and one relock, so the case catches that fault.
+
+The same command on the working tree with the drift run and the pump-code
+table (schematic, 2026-12-23, with one start-up bench run of a patched copy
+beside it for part of the time) printed lock_time_us 23.063, ramp_lol_flags 0
+and ramp_slips 0. The table of the loop-gain rule was code 7 in all sixteen
+bands (Kvco of the fit from vlo to vhi), the top code, and the logic drove
+code 7 in every run. The linear loop at the cold starts' bands 8, 6 and 4 had
+bandwidths of 1.16 to 1.25 MHz, phase margins of 64.8 to 65.1 degrees and
+peaking of 1.51 to 1.60 dB, against 0.72 to 0.78 MHz at code 4. The cold
+starts locked in 22.64, 23.06 and 22.64 us, the end-code starts in 18.80 us on
+bands 15 and 0 without cal_fail, and the ramps kept their bands with worst
+detector errors of 0.93 to 1.17 ns. The drift run stepped onto band 0 at
+60.03 us and lost lock once, at 108.49 us, with no relock (38 s of CPU). The
+bench took 1,739 s of user time and 589 s of wall time. slow and fast have not
+been run by hand with these changes; their figures come from the CI run that
+lands with them. The rule's top code still gives about 1.2 MHz at tt, under the
+2 MHz of the plan: the pump's largest current, not the table, now sets the
+model's bandwidth.
 
 6 Limits of the model
 =====================

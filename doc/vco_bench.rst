@@ -252,6 +252,52 @@ reverse bias that the bench prints. That forward bias is far below conduction.
 The fast records, read again split by switch state, give at least 0.48 V of
 reverse bias on every off switch (xbankq.xs3, band 0, vhi + 50 mV).
 
+The inverters that make the bit complements now return their low side to vsw,
+an eighth of vdd from a 70 and 10 kohm divider (15 uA) with a 150 fF bypass,
+instead of to vss, so that an on switch's nodes sit at about 0.15 V. ``signoff
+sim signoff/lanepll.toml vco --corner CORNER`` on a copy of the working tree
+with that change (schematic, 2026-12-23, one bench at a time, four ngspice at
+once) printed the figures below; the start-up bench ran on the same copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Least switch junction reverse bias (V), on nodes at vss before
+     - +0.078 (−0.071)
+     - +0.094 (−0.047)
+     - +0.077 (−0.080)
+   * - Largest off-switch gate drive (V)
+     - −0.509
+     - −0.634
+     - −0.480
+   * - f_min_ghz, f_max_ghz
+     - 3.5785, 4.3587
+     - 3.4333, 4.2796
+     - 3.6940, 4.4313
+   * - overlap_min_pct
+     - 43.15
+     - 51.34
+     - 46.47
+   * - soa_margin_v
+     - −0.6312
+     - −0.2429
+     - −0.919
+   * - CPU time of the ngspice runs (s)
+     - 505
+     - 1,177
+     - 530
+
+No junction of a bank switch is forward-biased in any band at any corner, and
+every other figure moved by under 1 MHz, 0.2 points of overlap or 2 mV of
+stress margin. The start-up bench on the same copy printed q_lag_min_deg 90.00
+at tt, 89.77 at slow and 90.01 at fast, every case Q-first before release (479 s
+of CPU in the ngspice runs at slow and 590 s at fast, 561 s of user time for the
+whole command at tt).
+
 The stress margin is 12 mV better at tt and 39 mV better at fast, and 153 mV
 worse at slow, likely because the larger replica current and the lower bank
 loss raise the swing there. At every corner the worst pair is still the drain-bulk junction of a
@@ -318,3 +364,24 @@ The vco bench at slow takes about twice its earlier time, because 55 of its
 64 points need a second run of 20 ns. At tt and fast it took 25 to 40 % more,
 from the RF MIMs' extra nodes and the doubled switches, though the earlier
 figures are user time alone under a different load.
+
+Both benches now print, as a note, the CPU time of their ngspice runs (user and
+system time of the finished child processes), so the CI run gives theirs as
+well.
+
+5 Planted fault of the start-up bench
+=====================================
+
+The fault qvco_coupling_uncrossed (tests/faults/qvco_coupling_uncrossed.patch,
+row iq_order) connects the Q core's coupling devices to the I tank in the same
+order as the I core's take the Q tank, so the coupling is not crossed: a slip of
+one pair of node names in spice/qvco.sp. The cores then settle in phase or in
+antiphase. ``signoff sim signoff/lanepll.toml startup --corner fast`` on a
+patched copy of the working tree (schematic, 2026-12-23) gave, for the ten
+cases, Q lags of about −180 or +180 degrees (−68 degrees with a spread of 166
+in one ramp case), one case whose ngspice run stopped with exit status 1, and
+"1 of 10 starts failed", so iq_order printed no figure and failed. It took
+446 s of CPU. The fault is aimed at every corner, where the divider's fault
+("lanepll multi-modulus divider", section 6) still meets divider_speed at fast; tt and
+slow were not run by hand, and their result comes from the faults check of the
+CI run that lands with the fault.

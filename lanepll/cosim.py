@@ -36,10 +36,30 @@ def logic_sources(folder=ROOT / "rtl"):
     return [str(path) for path in [*others, top]]
 
 
-def logic_libraries(folder=ROOT / "rtl"):
-    """Library entries of the loop model's logic, one a value of N."""
+def table_halves(table):
+    """The two 24-bit halves of a pump-code table of 16 codes (band 0 in the lowest bits)."""
+    if len(table) != 16 or any(not 0 <= int(code) <= 7 for code in table):
+        raise BuildError(f"a pump-code table holds 16 codes of 0 to 7, not {list(table)}")
+    packed = sum(int(code) << (3 * band) for band, code in enumerate(table))
+    return packed & 0xFFFFFF, packed >> 24
+
+
+def table_tag(table):
+    """Library name suffix of a pump-code table: its codes, band 0 first."""
+    table_halves(table)
+    return "t" + "".join(str(int(code)) for code in table)
+
+
+def logic_libraries(folder=ROOT / "rtl", table=None):
+    """Library entries of the loop model's logic, one a value of N; a pump-code table (16 codes, band 0
+    first) replaces the registers' reset table, and its codes join the library's name."""
     sources = logic_sources(folder)
-    return {f"logic_{name}": (LOGIC_TOP, sources, ["-Wno-WIDTHTRUNC", f"-GN_INT_RESET={integer}", f"-GFRACTION_RESET={fraction}"])
+    extra, suffix = [], ""
+    if table is not None:
+        low, high = table_halves(table)
+        extra, suffix = [f"-GICP_LOW_RESET={low}", f"-GICP_HIGH_RESET={high}"], f"_{table_tag(table)}"
+    return {f"logic_{name}{suffix}": (LOGIC_TOP, sources, ["-Wno-WIDTHTRUNC", f"-GN_INT_RESET={integer}",
+                                                           f"-GFRACTION_RESET={fraction}", *extra])
             for name, (integer, fraction) in LOGIC_N.items()}
 
 

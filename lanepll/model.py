@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from lanepll import cosim, sim
+from lanepll import cosim, loopgain, sim
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -42,6 +42,27 @@ SETTLE = 5e-6
 STEP = 0.5e-9
 STEP_SETTLE = 3e-6
 STEP_RECORD = 3e-6
+
+# End-code cold starts: the oscillator's constant moved so that the end band's
+# vmid frequency lies END_BEYOND past the target, inside the band's reach and
+# inside the search's end tolerance (4 counts of 512 cycles at modulus 31,
+# 36 MHz), as in the logic bench's end-code cases
+END_CASES = {"end15_n26": ("n26", 15), "end0_n27p33": ("n27p33", 0)}
+END_BEYOND = 25e6
+
+# End-code lock detection: locked in band 1 at 4.1 GHz, the oscillator drifts
+# down through the tracker's step onto band 0 and on past band 0's reach, as in
+# the logic bench's case. The model's temperature input reaches only the
+# oscillator, so one linear temperature term makes the drift.
+DRIFT_RATIO = "n27p33"
+DRIFT_BAND = 1
+DRIFT_BELOW = 12.5e6            # band 1's vmid frequency under the target at the start
+DRIFT_DROP = 150e6              # fall of every band's frequency over the drift
+DRIFT_START = 30e-6
+DRIFT_LENGTH = 150e-6
+DRIFT_TAIL = 5e-6
+DRIFT_SPAN = 150.0              # temperature units of the drift's ramp
+HOLD = 2e-6                     # tracker's hold-off after a step (300 reference cycles)
 
 # Open-loop proof and closed-loop frequency
 COUNT_TOLERANCE = 0.05
@@ -240,6 +261,17 @@ def vco_frequency(params, band, vtune, temp):
 def vco_gain(params, band, vtune, temp):
     """Kvco in Hz/V of the fit, from a 10 mV difference."""
     return float((vco_frequency(params, band, vtune + 5e-3, temp) - vco_frequency(params, band, vtune - 5e-3, temp))[0] / 10e-3)
+
+
+def pump_table(fit, window, temp):
+    """Pump-code table a product would write at the corner: for each band, the loop-gain rule's code
+    for the fit's Kvco across the window (vlo to vhi), as the loop bench takes it."""
+    vlo, vhi = window["vlo"], window["vhi"]
+    table = []
+    for band in BANDS:
+        low, high = vco_frequency(fit, [band, band], [vlo, vhi], [temp, temp])
+        table.append(loopgain.pump_code((high - low) / (vhi - vlo)))
+    return table
 
 
 def fit_filter(values, f_low, f_high):
@@ -446,19 +478,21 @@ def compile_oscillator(source=VA_SOURCE, target=OSDI):
     return target
 
 
-def logic_library(name, folder=LOGIC_RTL, output=COSIM):
-    """The logic library of one N, built when missing or older than any source."""
-    libraries = cosim.logic_libraries(folder)
-    top, sources, parameters = libraries[f"logic_{name}"]
+def logic_library(name, folder=LOGIC_RTL, output=COSIM, table=None):
+    """The logic library of one N and pump-code table (None: the registers' reset table), built when
+    missing or older than any source."""
+    libraries = cosim.logic_libraries(folder, table)
+    key = f"logic_{name}" + ("" if table is None else f"_{cosim.table_tag(table)}")
+    top, sources, parameters = libraries[key]
     if not Path(sources[-1]).exists():
         raise ModelError(f"no logic top {sources[-1]}")
-    library = output / f"logic_{name}.so"
+    library = output / f"{key}.so"
     newest = max(Path(source).stat().st_mtime for source in sources)
     if library.exists() and library.stat().st_mtime >= newest:
         return library
     output.mkdir(parents=True, exist_ok=True)
     try:
-        return cosim.build(f"logic_{name}", top, sources, parameters, output)
+        return cosim.build(key, top, sources, parameters, output)
     except cosim.BuildError as failure:
         raise ModelError(str(failure)) from None
 
@@ -495,10 +529,10 @@ def model_params(fit, window, filt, currents, shape_points, shape, offsets):
     return params
 
 
-def run_model(name, folder, params, header, cells):
+def run_model(name, folder, params, header, cells, library=None):
     """One run of bench/model.cir with the logic of one N; returns its records and CPU time."""
     folder.mkdir(parents=True, exist_ok=True)
-    for link, target in (("logic.so", logic_library(name)),
+    for link, target in (("logic.so", library or logic_library(name)),
                          ("vco_count.osdi", compile_oscillator(COUNT_SOURCE, COUNT_OSDI))):
         path = folder / link
         path.unlink(missing_ok=True)
@@ -517,20 +551,20 @@ def run_model(name, folder, params, header, cells):
     return records
 
 
-def open_loop(folder, params, header, cells, ratio_name="n26p67"):
+def open_loop(folder, params, header, cells, ratio_name="n26p67", library=None):
     """The fit's constant alone, so the oscillator runs at a fixed frequency whatever vtune, band and
     temperature do: every divider cycle must then hold exactly its modulus."""
     fixed = dict(params, **{name: "0" for name in VCO_NAMES[1:]})
     frequency = 1e9 / numpy.sqrt(float(params["a0"]))
     fixed["tstop"] = f"{OPEN_STOP:.6g}"
-    records = run_model(ratio_name, folder, fixed, header, cells)
+    records = run_model(ratio_name, folder, fixed, header, cells, library)
     worst, drift, issued = cycle_counts(records["divider"], records["moduli"], frequency)
     return worst, drift, len(issued), len(set(issued)), records["cpu"]
 
 
-def cold_start(name, folder, params, header, cells, temp):
+def cold_start(name, folder, params, header, cells, temp, library=None):
     run = dict(params, temp_start=temp, temp_stop=temp, tstop=f"{COLD_STOP:.6g}", reset_time=f"{RESET_TIME:.6g}")
-    records = run_model(name, folder, run, header, cells)
+    records = run_model(name, folder, run, header, cells, library)
     locked = lock_time(records["lock"], RESET_TIME)
     result = {"lock_us": None if locked is None else locked * 1e6, "cpu": records["cpu"],
               "band": value_at(records["band"], COLD_STOP), "icp": value_at(records["icp"], COLD_STOP),
@@ -541,12 +575,79 @@ def cold_start(name, folder, params, header, cells, temp):
     return result
 
 
-def ramp(name, folder, params, header, cells, length=None):
+def end_code_params(params, fit, band, ratio, vmid, temp):
+    """params with the oscillator's constant moved so that the band's vmid frequency lies END_BEYOND
+    past the target (below it for band 0, above it for band 15), every band moving with it."""
+    target = ratio * F_REF
+    wanted = target - END_BEYOND if band == 0 else target + END_BEYOND
+    now = float(vco_frequency(fit, band, vmid, temp)[0])
+    a0 = fit["a0"] + (1e9 / wanted) ** 2 - (1e9 / now) ** 2
+    return dict(params, a0=f"{a0:.10g}"), wanted
+
+
+def drift_params(params, fit, ratio, vmid):
+    """Parameters of the end-code lock-detection run: band 1's vmid frequency DRIFT_BELOW under the
+    target at the start, and one linear temperature term in place of the fit's four, which takes it
+    DRIFT_DROP lower at the end of the ramp; every band moves with it."""
+    tref = fit["tref"]
+    flat = dict(fit, ct1=0.0, ct2=0.0, ctv=0.0, ctb=0.0)
+    start = ratio * F_REF - DRIFT_BELOW
+    now = float(vco_frequency(flat, DRIFT_BAND, vmid, tref)[0])
+    a0 = fit["a0"] + (1e9 / start) ** 2 - (1e9 / now) ** 2
+    ct1 = ((1e9 / (start - DRIFT_DROP)) ** 2 - (1e9 / start) ** 2) / DRIFT_SPAN
+    stop = DRIFT_START + DRIFT_LENGTH + DRIFT_TAIL
+    return dict(params, a0=f"{a0:.10g}", ct1=f"{ct1:.10g}", ct2="0", ctv="0", ctb="0",
+                temp_start=f"{tref:.6g}", temp_stop=f"{tref + DRIFT_SPAN:.6g}",
+                ramp_start=f"{DRIFT_START:.6g}", ramp_stop=f"{DRIFT_START + DRIFT_LENGTH:.6g}",
+                tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
+
+
+def drift_judge(records):
+    """Faults of the end-code lock-detection run: it must lock before the drift, step once, from
+    band 1 onto band 0, with no loss of lock then, and flag exactly one loss more than the tracker's
+    hold-off after that step (band 0 run out), with no relock. The sequencer's retry after the loss
+    searches the bands again, so only the steps before the loss are judged. Returns the list of
+    faults and a summary."""
+    stop = DRIFT_START + DRIFT_LENGTH + DRIFT_TAIL
+    faults = []
+    locked = lock_time(records["lock"], RESET_TIME)
+    if locked is None or RESET_TIME + locked > DRIFT_START:
+        return ["no lock before the drift"], {}
+    lost = rising(records["lol"])
+    lost = lost[(lost > DRIFT_START) & (lost <= stop)]
+    until = lost[0] if lost.size else stop
+    steps = [(time, band) for time, band in records["band"][1:] if DRIFT_START < time <= until]
+    start_band = value_at(records["band"], DRIFT_START)
+    relocks = rising(records["lock"])
+    relocks = relocks[(relocks > DRIFT_START) & (relocks <= stop)]
+    if start_band != DRIFT_BAND:
+        faults.append(f"band {start_band} at the drift's start, not {DRIFT_BAND}")
+    if [band for _, band in steps] != [0]:
+        faults.append(f"band steps {[band for _, band in steps]} before the loss, not one step onto band 0")
+    if lost.size != 1:
+        faults.append(f"{lost.size} losses of lock, not one")
+    elif steps and lost[0] < steps[0][0] + HOLD:
+        faults.append(f"the loss came {(lost[0] - steps[0][0]) * 1e6:.2f} us after the step onto band 0, "
+                      f"inside the tracker's hold-off")
+    if relocks.size:
+        faults.append(f"{relocks.size} relocks")
+    summary = {"lock_us": locked * 1e6, "steps": steps, "lost": lost.tolist(), "relocks": relocks.size}
+    return faults, summary
+
+
+def end_code_drift(folder, params, fit, vmid, header, cells, library=None):
+    run = drift_params(params, fit, RATIOS[DRIFT_RATIO], vmid)
+    records = run_model(DRIFT_RATIO, folder, run, header, cells, library)
+    faults, summary = drift_judge(records)
+    return {"faults": faults, "cpu": records["cpu"], **summary}
+
+
+def ramp(name, folder, params, header, cells, length=None, library=None):
     length = RAMP_LENGTH if length is None else length
     stop = RAMP_START + length + RAMP_TAIL
     run = dict(params, temp_start=-40, temp_stop=125, ramp_start=f"{RAMP_START:.6g}",
                ramp_stop=f"{RAMP_START + length:.6g}", tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
-    records = run_model(name, folder, run, header, cells)
+    records = run_model(name, folder, run, header, cells, library)
     locked = lock_time(records["lock"], RESET_TIME)
     if locked is None or RESET_TIME + locked > RAMP_START:
         return {"locked": False, "cpu": records["cpu"], "bands": (value_at(records["band"], RAMP_START),
@@ -679,19 +780,36 @@ def main():
     cells = blocks["cells"]
     block_cpu = sim.children_cpu()
 
+    # The pump-code table from the loop-gain rule at the corner, built into
+    # the logic in place of the registers' reset table, in the corner's own
+    # folder (two corners may find the same table)
+    table = pump_table(blocks["fit"], blocks["window"], corner_temp)
+    libraries = dict(zip(RATIOS, sim.parallel(lambda name: logic_library(name, output=folder / "logic", table=table),
+                                              list(RATIOS))))
+
     def one(job):
         kind, name = job
         work = folder / f"{kind}_{name}"
         if kind == "ramp":
-            return job, ramp(name, work, params, header, cells)
+            return job, ramp(name, work, params, header, cells, library=libraries[name])
+        if kind == "drift":
+            return job, end_code_drift(work, params, blocks["fit"], blocks["window"]["vmid"], header, cells,
+                                       libraries[DRIFT_RATIO])
         if kind == "cold":
-            return job, cold_start(name, work, params, header, cells, corner_temp)
-        return job, open_loop(work, params, header, cells, name)
+            return job, cold_start(name, work, params, header, cells, corner_temp, libraries[name])
+        if kind == "end":
+            ratio_name, band = END_CASES[name]
+            moved, _ = end_code_params(params, blocks["fit"], band, RATIOS[ratio_name], blocks["window"]["vmid"],
+                                       corner_temp)
+            return job, cold_start(ratio_name, work, moved, header, cells, corner_temp, libraries[ratio_name])
+        return job, open_loop(work, params, header, cells, name, libraries[name])
 
-    # The open loop first, since the other figures rest on it. The ramps run
-    # only once every cold start has locked, so that a loop that never locks
-    # fails the bench without 2 ms runs.
-    results = dict(sim.parallel(one, [("open", "n26p67")] + [("cold", name) for name in RATIOS]))
+    # The open loop first, since the other figures rest on it, beside the cold
+    # starts and the two end-code starts. The ramps run only once the three
+    # cold starts have locked, so that a loop that never locks fails the bench
+    # without 2 ms runs.
+    results = dict(sim.parallel(one, [("open", "n26p67")] + [("cold", name) for name in RATIOS]
+                                + [("end", name) for name in END_CASES]))
     worst, drift, cycles, moduli, cpu = results[("open", "n26p67")]
     print(f"note: open loop at fixed frequency, {cycles} divider cycles of {moduli} moduli: worst count error "
           f"{worst:.2e} cycles, drift {drift:+.3f} ppm (CPU {cpu:.0f} s)")
@@ -699,7 +817,7 @@ def main():
         raise ModelError("the open-loop check failed: divider cycles do not hold their moduli")
     ramps_run = all(results[("cold", name)]["lock_us"] is not None for name in RATIOS)
     if ramps_run:
-        results.update(sim.parallel(one, [("ramp", name) for name in RATIOS]))
+        results.update(sim.parallel(one, [("ramp", name) for name in RATIOS] + [("drift", "end0")]))
 
     window, filt, fit = blocks["window"], blocks["filter"], blocks["fit"]
     print(f"note: window {window['vlo']:.4f} / {window['vmid']:.4f} / {window['vhi']:.4f} V (bias block); "
@@ -711,6 +829,8 @@ def main():
         offset, delay, polarity = blocks["offsets"][side]
         print(f"note: comparator {side}: offset {offset * 1e3:+.3f} mV, decision {delay * 1e9:.3f} ns"
               + ("" if polarity > 0 else ", output inverted"))
+    print(f"note: pump-code table from the loop-gain rule (Kvco of the fit from vlo to vhi), bands 0 to 15: "
+          f"{' '.join(str(code) for code in table)}")
     for code in CODES:
         i_up, i_down, offset = blocks["currents"][code]
         print(f"note: pump code {code}: up {i_up * 1e6:.2f} uA, down {i_down * 1e6:.2f} uA, "
@@ -733,12 +853,33 @@ def main():
         print(text + f" (CPU {run['cpu']:.0f} s)")
         if "freq_ppm" in run and abs(run["freq_ppm"]) > FREQUENCY_LIMIT_PPM:
             raise ModelError(f"closed-loop mean frequency {run['freq_ppm']:+.2f} ppm at N = {ratio:.4f}")
+        if code != table[run["band"]]:
+            raise ModelError(f"the logic drove pump code {code} in band {run['band']}, where the table built "
+                             f"into it holds {table[run['band']]}")
         if code in blocks["currents"]:
             i_up, i_down, _ = blocks["currents"][code]
             kvco = vco_gain(fit, run["band"], window["vmid"], corner_temp)
             margin, crossover, peaking = margins(0.5 * (i_up + i_down), kvco, ratio, filt)
             print(f"note: loop at band {run['band']}, code {code}: Kvco {kvco / 1e6:.0f} MHz/V, "
                   f"bandwidth {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg, peaking {peaking:.2f} dB")
+
+    # An end-code start counts as locked only on its end band and without cal_fail
+    ends_locked = True
+    for name, (ratio_name, band) in END_CASES.items():
+        run, ratio = results[("end", name)], RATIOS[ratio_name]
+        _, wanted = end_code_params(params, fit, band, ratio, window["vmid"], corner_temp)
+        text = (f"note: end-code cold start N = {ratio:.4f}, band {band}'s vmid frequency moved to "
+                f"{wanted / 1e9:.4f} GHz: ")
+        good = run["lock_us"] is not None and run["band"] == band and run["cal_fail"] == 0
+        text += f"lock {run['lock_us']:.2f} us" if run["lock_us"] is not None else "no lock"
+        text += f", band {run['band']}, pump code {run['icp']}, cal_fail {run['cal_fail']}"
+        if "freq_ppm" in run:
+            text += f", mean frequency {run['freq_ppm']:+.2f} ppm"
+            good = good and abs(run["freq_ppm"]) <= FREQUENCY_LIMIT_PPM
+        print(text + f" (CPU {run['cpu']:.0f} s)" + ("" if good else f", not locked on band {band}"))
+        ends_locked = ends_locked and good
+        if good and worst_lock is not None:
+            worst_lock = max(worst_lock, run["lock_us"])
 
     lol, slip, judged = 0, 0, ramps_run
     if not ramps_run:
@@ -758,21 +899,37 @@ def main():
               f"error {run['worst_ns']:.2f} ns, {run['steps']} band steps (band {run['bands'][0]} to {run['bands'][1]}) "
               f"(CPU {run['cpu']:.0f} s)")
 
+    drift_good = False
+    if ramps_run:
+        drift = results[("drift", "end0")]
+        text = f"note: end-code lock detection at N = {RATIOS[DRIFT_RATIO]:.4f}: "
+        if drift.get("steps") is not None:
+            text += (f"lock {drift['lock_us']:.2f} us, band steps "
+                     + (", ".join(f"to {band} at {time * 1e6:.2f} us" for time, band in drift["steps"]) or "none")
+                     + ", losses of lock at " + (", ".join(f"{time * 1e6:.2f}" for time in drift["lost"]) or "none")
+                     + f" us, {drift['relocks']} relocks")
+        drift_good = not drift["faults"]
+        print(text + (f"; {'; '.join(drift['faults'])}" if drift["faults"] else "") + f" (CPU {drift['cpu']:.0f} s)")
+
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)
     total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"note: block runs CPU {block_cpu:.0f} s, bench CPU {total:.0f} s (user + system), "
           f"wall time {clock.time() - started:.0f} s")
-    if worst_lock is not None and ramps_run:
+    if worst_lock is not None and ramps_run and ends_locked:
         print(f"lock_time_us = {worst_lock:.3f}")
     else:
-        print("note: lock_time_us not printed, since a cold start did not lock")
+        print("note: lock_time_us not printed, since a cold start did not lock (or an end-code start did not "
+              "lock on its end band)")
     if not ramps_run:
         print("note: ramp_lol_flags and ramp_slips not printed, since the ramps were not run")
     elif not judged:
         print("note: ramp_lol_flags and ramp_slips not printed, since a ramp run never locked")
     else:
-        print(f"ramp_lol_flags = {lol}")
+        if drift_good:
+            print(f"ramp_lol_flags = {lol}")
+        else:
+            print("note: ramp_lol_flags not printed, since the end-code lock-detection run failed")
         print(f"ramp_slips = {slip}")
 
 

@@ -5,9 +5,13 @@
 
 // The parameters are plain integers so that Verilator's -G values, which
 // are 32 bits wide, pass -Wall without a width warning.
+// The pump-code table (three bits a band, band 0 in the lowest bits) comes
+// in two halves of eight bands, each within 32 bits.
 module lanepll_logic_cosim #(
     parameter int N_INT_RESET    = 26,
-    parameter int FRACTION_RESET = 11184811
+    parameter int FRACTION_RESET = 11184811,
+    parameter int ICP_LOW_RESET  = 'o44444444,
+    parameter int ICP_HIGH_RESET = 'o44444444
 ) (
     input  logic [4:0]  port_in,
     output logic [16:0] port_out
@@ -24,7 +28,8 @@ module lanepll_logic_cosim #(
 
     lanepll_logic #(
         .N_INT_RESET    (5'(N_INT_RESET)),
-        .FRACTION_RESET (24'(FRACTION_RESET))
+        .FRACTION_RESET (24'(FRACTION_RESET)),
+        .ICP_RESET      ({24'(ICP_HIGH_RESET), 24'(ICP_LOW_RESET)})
     ) logic_top (
         .ref_clk   (port_in[4]),
         .div_clk   (port_in[3]),

@@ -4,11 +4,13 @@
 
 .subckt bank a b b0 b1 b2 b3 nb0 nb1 nb2 nb3 vss
 
-* The switch nodes are biased from the bit's complement: at vss when the bit
-* is on, at vdd when it is off. The off switch then keeps its junctions
-* reverse-biased and its gate below its source and drain over the whole
-* swing. The MIMs' bottom plates, which carry the feed inductance and the
-* substrate legs, face the switch nodes.
+* The switch nodes are biased from the bit's complement: at vsw (an eighth
+* of vdd, from the qvco level) when the bit is on, at vdd when it is off.
+* The off switch then keeps its junctions reverse-biased and its gate below
+* its source and drain over the whole swing, and the on switch's nodes stay
+* above vss while they follow the tank's common mode. The MIMs' bottom
+* plates, which carry the feed inductance and the substrate legs, face the
+* switch nodes.
 
 * ---- fixed part --------------------------------------------------------------
 xcfix a    b    vss       cap_rfcmim   w=16.5u l=16.5u            $ sets the top of band 0

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from lanepll import model
+from lanepll import loopgain, model
 
 CASES = Path(__file__).parent / "cases" / "model"
 T_REF = model.T_REF
@@ -205,6 +205,20 @@ def test_fit_vco_rejects_garbled_points():
         model.fit_vco(points, 0.6, 27.0)
 
 
+@pytest.mark.parametrize("band, ratio, side", [(15, 26.0, +1), (0, 27.33, -1), (0, 80 / 3, -1)])
+def test_end_code_params_put_the_band_past_the_target(band, ratio, side):
+    """The end band's vmid frequency lands 25 MHz past the target, on the side the search cannot leave."""
+    params = {"a0": f"{KNOWN['a0']:.10g}", "tstop": "50e-6"}
+    moved, wanted = model.end_code_params(params, KNOWN, band, ratio, 0.6, 27.0)
+    assert moved["tstop"] == "50e-6"
+    assert wanted == pytest.approx(ratio * model.F_REF + side * model.END_BEYOND)
+    shifted = dict(KNOWN, a0=float(moved["a0"]))
+    assert model.vco_frequency(shifted, band, 0.6, 27.0)[0] == pytest.approx(wanted, rel=1e-9)
+    # every other band moves the same way
+    assert (model.vco_frequency(shifted, 7, 0.6, 27.0)[0] > model.vco_frequency(KNOWN, 7, 0.6, 27.0)[0]) == \
+        (wanted > model.vco_frequency(KNOWN, band, 0.6, 27.0)[0])
+
+
 def test_lock_voltage_inverts_the_fit():
     vtune = model.lock_voltage(KNOWN, 1, 27.0, 80 / 3)
     assert 0.6 < vtune < 0.8
@@ -357,3 +371,85 @@ def test_pump_figures_need_the_shape_code():
     del runs[model.SHAPE_CODE]
     with pytest.raises(model.ModelError):
         model.pump_figures(runs, window, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# End-code lock detection
+# ----------------------------------------------------------------------------
+def drift_records(bands, lost, locks):
+    return {"band": bands, "lol": lost, "lock": locks}
+
+
+GOOD_DRIFT = drift_records([(0.0, 0), (1e-6, 7), (15e-6, 1), (60e-6, 0)],
+                           [(0.0, 0), (120e-6, 1)],
+                           [(0.0, 0), (20e-6, 1), (120e-6, 0)])
+
+
+def test_drift_judge_passes_one_step_and_one_late_loss():
+    faults, summary = model.drift_judge(GOOD_DRIFT)
+    assert faults == []
+    assert summary["steps"] == [(60e-6, 0)]
+    assert summary["lost"] == [120e-6]
+
+
+def test_drift_judge_leaves_the_retry_search_after_the_loss_alone():
+    retry = dict(GOOD_DRIFT, band=GOOD_DRIFT["band"] + [(130e-6, 8), (131e-6, 4), (132e-6, 0)])
+    assert model.drift_judge(retry)[0] == []
+
+
+def test_drift_judge_catches_a_loss_at_the_step():
+    # the fault of finding S4: a loss on the step onto band 0, then a relock
+    records = dict(GOOD_DRIFT, lol=[(0.0, 0), (60.5e-6, 1), (70e-6, 0), (120e-6, 1)],
+                   lock=[(0.0, 0), (20e-6, 1), (60.5e-6, 0), (70e-6, 1), (120e-6, 0)])
+    faults, _ = model.drift_judge(records)
+    assert any("2 losses" in fault for fault in faults)
+    assert any("relock" in fault for fault in faults)
+
+
+def test_drift_judge_catches_a_lone_loss_inside_the_hold_off():
+    records = dict(GOOD_DRIFT, lol=[(0.0, 0), (61e-6, 1)], lock=[(0.0, 0), (20e-6, 1), (61e-6, 0)])
+    faults, _ = model.drift_judge(records)
+    assert any("hold-off" in fault for fault in faults)
+
+
+def test_drift_judge_needs_the_step_onto_band_0_and_the_loss():
+    no_step = dict(GOOD_DRIFT, band=[(0.0, 0), (1e-6, 7), (15e-6, 1)])
+    assert any("band steps" in fault for fault in model.drift_judge(no_step)[0])
+    two_steps = dict(GOOD_DRIFT, band=[(0.0, 0), (1e-6, 7), (15e-6, 1), (60e-6, 0), (90e-6, 1)])
+    assert any("band steps [0, 1]" in fault for fault in model.drift_judge(two_steps)[0])
+    no_loss = dict(GOOD_DRIFT, lol=[(0.0, 0)], lock=[(0.0, 0), (20e-6, 1)])
+    assert any("0 losses" in fault for fault in model.drift_judge(no_loss)[0])
+    wrong_band = dict(GOOD_DRIFT, band=[(0.0, 0), (1e-6, 7), (15e-6, 2), (60e-6, 1)])
+    faults = model.drift_judge(wrong_band)[0]
+    assert any("band 2 at the drift's start" in fault for fault in faults)
+
+
+def test_drift_judge_needs_lock_before_the_drift():
+    late = dict(GOOD_DRIFT, lock=[(0.0, 0), (40e-6, 1)])
+    assert model.drift_judge(late)[0] == ["no lock before the drift"]
+
+
+def test_drift_params_start_and_end_frequencies():
+    params = {"a0": f"{KNOWN['a0']:.10g}"}
+    moved = model.drift_params(params, KNOWN, 27.33, 0.6)
+    fit = dict(KNOWN, **{name: float(moved[name]) for name in ("a0", "ct1", "ct2", "ctv", "ctb")})
+    start = 27.33 * model.F_REF - model.DRIFT_BELOW
+    assert model.vco_frequency(fit, model.DRIFT_BAND, 0.6, KNOWN["tref"])[0] == pytest.approx(start, rel=1e-9)
+    end = model.vco_frequency(fit, model.DRIFT_BAND, 0.6, KNOWN["tref"] + model.DRIFT_SPAN)[0]
+    assert end == pytest.approx(start - model.DRIFT_DROP, rel=1e-9)
+    assert float(moved["ramp_stop"]) - float(moved["ramp_start"]) == pytest.approx(model.DRIFT_LENGTH)
+
+
+# ----------------------------------------------------------------------------
+# Pump-code table
+# ----------------------------------------------------------------------------
+def test_pump_table_follows_the_rule_band_by_band():
+    window = {"vlo": 0.42, "vmid": 0.6, "vhi": 0.78}
+    table = model.pump_table(KNOWN, window, 27.0)
+    assert len(table) == 16
+    for band in (0, 7, 15):
+        low, high = model.vco_frequency(KNOWN, [band, band], [0.42, 0.78], [27.0, 27.0])
+        assert table[band] == loopgain.pump_code((high - low) / 0.36)
+    # a steeper varactor asks for a smaller code, never a larger one
+    steep = dict(KNOWN, cv1=2 * KNOWN["cv1"], cv2=2 * KNOWN["cv2"], cvb=2 * KNOWN["cvb"])
+    assert all(a <= b for a, b in zip(model.pump_table(steep, window, 27.0), table))

@@ -121,6 +121,32 @@ def test_logic_lint(n_int, fraction):
         assert "%Warning" not in done.stdout + done.stderr
 
 
+def test_logic_lint_with_a_pump_table():
+    require("verilator")
+    low, high = cosim.table_halves([7, 6, 5, 4, 3, 2, 1, 0, 1, 2, 3, 4, 5, 6, 7, 7])
+    done = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "lanepll_logic_cosim",
+                           "-GN_INT_RESET=27", "-GFRACTION_RESET=5536481", f"-GICP_LOW_RESET={low}",
+                           f"-GICP_HIGH_RESET={high}", *logic.COSIM], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "%Warning" not in done.stdout + done.stderr
+
+
+def test_pump_table_halves_and_names():
+    table = [4] * 16
+    assert cosim.table_halves(table) == (0o44444444, 0o44444444)
+    table = [1] + [0] * 15
+    assert cosim.table_halves(table) == (1, 0)
+    table = [0] * 8 + [7] + [0] * 7
+    assert cosim.table_halves(table) == (0, 7)
+    assert cosim.table_tag([4] * 15 + [7]) == "t" + "4" * 15 + "7"
+    names = cosim.logic_libraries(table=[5] * 16)
+    assert sorted(names) == sorted(f"logic_{name}_t{'5' * 16}" for name in cosim.LOGIC_N)
+    assert "-GICP_LOW_RESET=11983725" in names[f"logic_n26_t{'5' * 16}"][2]
+    for bad in ([4] * 15, [4] * 15 + [8], [4] * 15 + [-1]):
+        with pytest.raises(cosim.BuildError):
+            cosim.table_halves(bad)
+
+
 def test_logic_cosim_build(tmp_path):
     # The d_cosim wrapper at N = 27.33, built as the model builds it
     library = cosim.build("lanepll_logic_27_33", "lanepll_logic_cosim", logic.COSIM,
