@@ -44,7 +44,14 @@ module divider_counter #(
 
     // The output edge is the register update on the VCO edge that completes
     // the count, with no delay, because the d_cosim delay and the bridge after
-    // it carry the delay of the divider.
+    // it carry the delay of the divider. The output falls two VCO periods
+    // later, and only its rising edge is used. d_cosim replays an analog
+    // step's inputs once the step is accepted; when two of them each change
+    // outputs, the second output call marks the outputs that the first one
+    // changed as unchanged, and that change never reaches its node. A fall at
+    // half the cycle lands near lock within a few picoseconds of the
+    // reference's falling edge, and so hid the modulator's update of P in the
+    // same step from the record (the count itself was right).
     always_ff @(posedge vco_clock or negedge reset_n)
         if (!reset_n) begin
             foreach (retimed[stage]) retimed[stage] <= N_INT[3:0];
@@ -60,7 +67,7 @@ module divider_counter #(
             div      <= 1'b1;
         end else begin
             count <= count + 5'd1;
-            if (count + 5'd1 == {1'b0, in_force[4:1]})
+            if (count == 5'd1)
                 div <= 1'b0;
         end
 

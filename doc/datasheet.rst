@@ -80,7 +80,7 @@ included.
      - Pi models of the kit's inductor2 geometry: 1.20 nH differential, Q 17 at 4 GHz; 0.6 nH filter coil
      - (passive)
    * - core, varactor, bank (qvco)
-     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors; 4-bit bank biased from the bit complements
+     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors; 4-bit bank biased from the bit complements (an on switch's nodes at an eighth of vdd)
      - 33.52 mW
    * - outbuf, divbuf
      - CML buffers, AC-coupled from the tanks; a dummy divbuf loads the Q tank

@@ -630,9 +630,14 @@ in that CI run, beside some twenty other ngspice processes, so the two CPU
 figures do not compare one to one; the number of time points halves.
 
 The deck now holds 25 points (.param points). ``signoff sim signoff/lanepll.toml
-div --corner tt`` at the working tree after that change (schematic, 2026-12-22,
+div --corner tt`` at the working tree after that change (schematic, 2026-12-23,
 four ngspice at once, and for a minute one short model run beside them) printed
 the same seven search results as the CI run, f_divider_max 5.8969 GHz, a delay
 of 433.2 ps and margin_pct 35.00, in 743 s of CPU (1,743 s in the CI run) and
-217 s of wall time. slow and fast were not run by hand at 25 points; their
-figures come from the CI run that lands with this change.
+217 s of wall time. The same command at slow, on commit 018b52e (which adds the
+bank's on-switch bias of an eighth of vdd, "lanepll QVCO tuning and start-up
+benches", section 3), with a loop bench run beside it, printed the same six
+search results as the CI run, f_vco_max 4.2943 GHz, f_divider_max 5.2605 GHz, a
+delay of 497.5 ps (496.9 ps before) and margin_pct 22.50, in 598 s of CPU (1,441
+s in the CI run) and 207 s of wall time. fast was not run by hand at 25 points;
+its figures come from the CI run that lands with this change.

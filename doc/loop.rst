@@ -655,3 +655,25 @@ fifty-fifth cycle, and decay. The largest difference, 0.041 at the fifty-sixth
 cycle, lies in that undershoot. These values come from the same comparison made
 again by hand on the run's settling record, with the model's step run again by
 hand at tt, which gave 4.13 %.
+
+6 Runs after the divider deck's coarser step
+============================================
+
+The div bench's deck now holds 25 time points an input period instead of 50
+("lanepll multi-modulus divider", section 9), and the behavioural divider of
+the settling run takes its delay from that deck: 433.2 ps at tt against
+432.5 ps. ``make loop`` at commit 3184e6f (tt, schematic, 2026-12-23, nothing
+else simulating; the ngspice slots of the Makefile in force) printed
+freq_error_ppm 0.9799, phase_drift_ps 0.1604, count_errors 0, sign_errors 0 and
+step_mismatch_pct 4.578, against 0.4938, 0.02616, 0, 0 and 4.569 in the CI run
+of 758404c, and exited 0 after 15 min 21 s of wall time and 37 min 18 s of user
+time. Its runs took 80 s (oscillator fit), 24 to 29 s for each of five alignment
+runs, 194 s (start run), 514 s (settling run) and 625 and 626 s (step runs) of
+CPU.
+
+The settling figures are residuals at the end of 480 reference cycles and moved
+by a factor of two to six with a 0.7 ps change of the divider delay, as they did
+with the settling run's trtol (section 3); both stay far inside their limits of
+20 ppm and 5 ps. The same runs in the CI run of 758404c had cost 303 s (start),
+659 s (settling) and 734 s (each step) of CPU beside some twenty other ngspice
+processes, 25 to 56 % more than here.

@@ -150,3 +150,30 @@ tt fit of that run, without the wrap fix).
 Both changes are in the bench. A unit test drives the alignment with a stand-in
 deck whose every gate setting moves the mean by its own part of a cycle
 (tests/test_loop.py); it fails when more than 4 of its 200 cases miss.
+
+Modulator updates missing from the settling run's record
+--------------------------------------------------------
+
+The loop bench at slow on commit 018b52e (``signoff sim signoff/lanepll.toml
+loop --corner slow``) failed its settling run: divider cycles 18 and 19 held 27
+VCO cycles where the record of P gave a modulus of 26. The run repeated the
+failure from its own folder, also with the analog step bounded to 100 ps. The
+divider's internal edges fell within 6 and 22 ps of two falling reference
+edges, and the record of P lacked exactly the two updates of those edges
+(26 to 27 and back), while the counts matched the updates that the modulator
+makes. The cause, read in the d_cosim code model of ngspice 45: the model
+replays an analog step's queued inputs once the step is accepted, and when two
+of them each change outputs, its second output call marks the outputs that the
+first call changed as unchanged, so that change never reaches its node. The
+behavioural divider fell at half its cycle, which near lock lies within a few
+picoseconds of the reference's falling edge, where the modulator in the same
+instance updates P; the record then lost the update, while the counter, inside
+the co-simulation, used it. The counter was right and the record was wrong.
+
+The divider's output now falls two VCO periods after it rises (only the rising
+edge is used), which keeps its fall about 2 ns from the reference's falling
+edge in and near lock. The RTL test of the divider checks the pulse width. The
+start in the jump that failed its count in the alignment work above (27 cycles
+for a modulus of 26, its first edge at the modulator's update) fits the same
+cause. A divider edge that meets the update still hides it; the settling run's
+count then fails the run rather than passing a wrong one.

@@ -157,7 +157,11 @@ now return to the bit's complement, made by one inverter a bit in the QVCO, so
 an off switch's nodes sit at vdd. In the vco bench at commit 955d9f3 the gate
 of every off switch stays at least 0.48 V below its source and drain (fast),
 and the nodes of an on switch follow the tank's common mode down to −0.08 V at
-worst, far below conduction.
+worst, far below conduction. The inverters' low side now returns to vsw, an
+eighth of vdd, so an on switch's nodes sit near 0.15 V and its junctions keep
+at least +0.077 V of reverse bias (fast) in the vco bench runs of the circuit
+of commit 018b52e ("lanepll QVCO tuning and start-up benches", section 3), for
+about a fifth of the on switch's overdrive.
 
 Bank steps too large once the switches were off
 -----------------------------------------------

@@ -76,6 +76,17 @@ module behav_div_tb #(
         div_per_ref++;
     end
 
+    // The output falls two VCO periods after it rises, away from the
+    // reference's falling edge near lock.
+    realtime div_rise;
+    always @(posedge div) div_rise = $realtime;
+    always @(negedge div) if (running && div_edges > 0) begin
+        if ($realtime - div_rise != 4 * VCO_HALF) begin
+            $display("FAIL div high for %.3f ps after edge %0d", $realtime - div_rise, div_edges);
+            failures++;
+        end
+    end
+
     // Exactly one divider edge between falling reference edges, so no
     // modulator output is skipped or used twice.
     always @(negedge ref_clock) if (running) begin
