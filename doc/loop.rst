@@ -403,6 +403,19 @@ input is dropped. The tt run at f9d4b7f (150 ps, section 5) counted 468 divider
 cycles with no miss. Every run with the behavioural divider counts each divider cycle against
 the modulus that the modulator issued and fails on a miss (section 1).
 
+Modulator update missing from the record
+----------------------------------------
+
+The settling run at slow on commit 018b52e failed its count: two divider cycles
+held 27 VCO cycles where the record of P gave 26. The counter was right; the
+record had lost two updates of P, each made in the same analog step as a fall of
+the behavioural divider's output, which d_cosim then did not pass on ("Loop
+failures", "Modulator updates missing from the settling run's record"). The
+divider's output now falls two VCO periods after it rises, about 2 ns from the
+reference's falling edge in and near lock. The failed run, repeated from its own
+folder with the new divider library (commit 0e3a078), counted all 467 divider
+cycles against their moduli with no miss (419 s of CPU).
+
 Model agreement
 ---------------
 
@@ -677,3 +690,16 @@ with the settling run's trtol (section 3); both stay far inside their limits of
 20 ppm and 5 ps. The same runs in the CI run of 758404c had cost 303 s (start),
 659 s (settling) and 734 s (each step) of CPU beside some twenty other ngspice
 processes, 25 to 56 % more than here.
+
+``signoff sim signoff/lanepll.toml loop --corner slow`` on commit 0e3a078 (the
+bank's on-switch bias, the model's table and the divider's short output pulse
+in; schematic, 2026-12-23, nothing else simulating) printed freq_error_ppm
+2.231, phase_drift_ps 0.3426, count_errors 0, sign_errors 0 and
+step_mismatch_pct 4.523, against 3.735, 0.8063, 0, 0 and 4.475 in the CI run of
+758404c. The settling run counted 467 divider cycles against the modulator with
+none missed; the step runs held 11 divider cycles each with none wrong, and the
+VCO ran at +1,262 ppm before the jump. The bench took 12 min 37 s of wall time
+and 1,923 s of user time; its runs took 288 s (oscillator fit), 36 s (delay
+run), 160 s (start run), 410 s (settling run) and 448 and 451 s (step runs) of
+CPU. The same bench on commit 018b52e, before the divider's pulse was shortened,
+had failed its settling run (section 4).

@@ -82,6 +82,11 @@ requirements.txt, the d_cosim libraries under build/cosim).
 | `make loop` | Main job: the closed loop at the typical corner (`signoff sim signoff/lanepll.toml loop --corner tt`), printing its figures |
 | `make test` | Tests: unit tests, then `signoff run signoff/lanepll.toml` whole, then the pending list (what `.ci/run` calls) |
 
+The Makefile limits the ngspice runs on the machine to one a core
+(LANEPLL_SLOTS, from `nproc`), over every bench, corner and fault copy that
+signoff runs side by side, and lets the loop bench's settling and transistor
+runs and the model's runs take a free core first (LANEPLL_FIRST).
+
 Other targets: `make vco`, `make startup` and `make logic` (one bench at tt),
 `make headers CORNER=slow` and `make deck BENCH=div CORNER=slow` (a bench deck run
 by hand), `make model CORNER=tt` (the loop model by hand), `make tables` (gm/ID and
