@@ -68,7 +68,9 @@ bench at tt in the CI run of commit edc92c8 (bench/power.cir, schematic), which
 runs the whole IP in band 7 with the pump disabled and the modulus fixed at 27.
 The oscillator ran at 3.953 GHz there, as band 7 of the repaired QVCO sits
 below 4.0 GHz at that vtune. The blocks draw 47.84 mW in all, the logic not
-included.
+included. The CI run of commit 0046b0d, with the bank's on-switch bias from an
+eighth of vdd, gave 47.95 mW in all (qvco 33.63 mW); the other figures below are
+those of edc92c8.
 
 .. list-table::
    :header-rows: 1
@@ -147,19 +149,19 @@ Every row that is not met and every part not built yet is listed with its reason
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
 with six recorded repair attempts in "VCO failures"), the bank layout, the logic's flow, the spur, phase-noise and jitter rows,
-and the CI wall time (section 7).
+and the CI wall time, under 60 minutes but over the specification's aim of
+30 (section 7).
 
 7 CPU time
 ==========
 
-The CPU time (user and system seconds) of each bench corner is given below.
-The loop, model and div figures are those the benches printed in the CI run of
-commit 758404c on a clean clone, with every bench corner of the spec check side
-by side. The vco and start-up benches print no CPU time, so theirs come from the
-runs of commit 955d9f3 with two ngspice processes at once, and the power figure
-from a run at tt on the same day. The same ngspice run costs more CPU time in CI
-than alone (the settling run at tt took 659 s there and 494 s in ``make loop``
-at commit d6a43c4), so CI figures and hand figures should not be mixed.
+The CPU time (user and system seconds of the ngspice runs) of each bench corner
+is given below, as the benches printed it in the CI run of commit 0046b0d on a
+clean clone (every bench corner of the spec check side by side): for loop the
+sum of its runs' notes, for model its whole bench, for div, vco and start-up the
+note of their ngspice runs. The power deck prints no CPU time; signoff runs it
+itself. Earlier figures are those of the CI run of commit 758404c, where some
+twenty ngspice processes shared the eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -168,46 +170,60 @@ at commit d6a43c4), so CI figures and hand figures should not be mixed.
      - tt
      - slow
      - fast
+     - 758404c (tt, slow, fast)
    * - loop (fit, delay, settling, model step and three transistor runs)
-     - 2,849
-     - 2,527
-     - 2,946
-   * - model (block runs, open loop, cold starts, three 2 ms ramps)
-     - 2,209
-     - 2,615
-     - 2,168
+     - 2,125
+     - 1,793
+     - 2,185
+     - 2,849, 2,527, 2,946
+   * - model (block runs, open loop, five cold starts, three 2 ms ramps,
+       end-code drift)
+     - 1,821
+     - 2,180
+     - 1,834
+     - 2,209, 2,615, 2,168
    * - div (bias, QVCO, delay and six or seven search runs)
-     - 1,743
-     - 1,441
-     - 1,876
+     - 693
+     - 547
+     - 688
+     - 1,743, 1,441, 1,876
    * - vco
-     - 464
-     - 1,182
-     - 456
+     - 482
+     - 1,165
+     - 548
+     - not printed
    * - startup
-     - 458
-     - 420
-     - 512
-   * - power
-     - 175
+     - 509
+     - 451
+     - 588
+     - not printed
+   * - logic (no corners, builds and runs)
+     - 16
      - –
      - –
-   * - logic (no corners)
      - 20
-     - –
-     - –
 
-The whole CI run of commit 758404c took 71 min 45 s of wall time on 8 cores
-(523 CPU minutes of user time), against 92 min 51 s for commit edc92c8. The
-transistor runs of the loop bench now run at trtol 3 ("lanepll closed-loop
-bench", section 3), which halved their CPU time alone (1,144 to 588 s for the
-+0.5 ns step at tt), and the divider search runs in rounds ("lanepll
-multi-modulus divider", section 8), which cut the faults check from 2,169 to
-932 s. The spec check still took 3,305 s, against 3,335 s before. Its end was
-set by the loop bench's serial chain (fit, delay run, five alignment runs, then
-the settling run) at fast, which started after 11 minutes, when the start-up
-bench at fast ended, and ran 44 minutes beside some twenty other ngspice
-processes. The model benches started after 20 to 24 minutes and ended after 49
-to 52. The faults check's pole was the faulted divider at slow (16 runs in four
-rounds, 2,246 s of CPU). The run misses the 60-minute aim for CI (pending,
-ci-wall-time).
+The whole CI run of commit 0046b0d took 56 min 11 s of wall time on 8 cores
+(391 CPU minutes of user time), against 71 min 45 s and 523 CPU minutes for
+commit 758404c: the spec check took 2,500 s (3,305 s before) and the faults
+check, now with four faults, 799 s (932 s). Three changes made the difference.
+The div deck runs at 25 time points an input period instead of 50 ("lanepll
+multi-modulus divider", section 9), which halved its runs. The Makefile now
+limits the ngspice runs on the machine to one a core (LANEPLL_SLOTS), over all
+bench corners and fault copies that signoff runs side by side: the same runs
+cost 25 to 56 % more CPU time beside some twenty other processes than alone
+("lanepll closed-loop bench", section 6), and eight cores shared by sixteen
+copies of one divider run spent 17 % more CPU time a run than eight copies. The
+runs of the loop's settling and transistor decks and of the model deck take a
+free core first (LANEPLL_FIRST), since signoff starts those benches last.
+
+In that run the loop benches started after 7 minutes and ended after 25 to 28,
+and the model benches started after 10 to 13 minutes and ended after 35 to 42;
+the model at slow ended the spec check. The vco bench at slow (64 points and 55
+longer runs) waited for cores behind the loop's and model's runs and ended after
+29 min 21 s, 39 s inside its 30-minute time-out; the time-out is now 45 minutes
+(signoff/lanepll.toml), a change made after that run. The faults check's pole
+was the model bench on the copy with the comparator inputs swapped (798 s),
+which measures every block before its cold starts fail. CI now runs in under
+60 minutes on 8 cores; the specification's aim of 30 minutes is not met
+(pending, ci-wall-time).

@@ -365,7 +365,13 @@ such. The findings are listed below with the test or run that covers each now.
        and the settling run bounds its step to two thirds of it; the
        settling run counts every divider cycle against the modulator and
        fails on a miss (tests/test_loop.py). Splitting into two d_cosim
-       instances crashed ngspice ("Loop failures").
+       instances crashed ngspice ("Loop failures"). A second cause came to
+       light at slow: when two replayed inputs of one step each change
+       outputs, d_cosim passes on only the second call's changes, and the
+       divider's fall at half its cycle hid the modulator's update from the
+       record; the divider's output now falls two VCO periods after it
+       rises (bench/behav_div.sv, its RTL test checks the width), and the
+       CI run of commit 0046b0d counted every settling cycle with no miss.
    * - L12
      - The start-up bench drives its Q-first cases at a fixed tt
        frequency, which at slow or fast may not ring the tanks in the

@@ -639,5 +639,13 @@ bank's on-switch bias of an eighth of vdd, "lanepll QVCO tuning and start-up
 benches", section 3), with a loop bench run beside it, printed the same six
 search results as the CI run, f_vco_max 4.2943 GHz, f_divider_max 5.2605 GHz, a
 delay of 497.5 ps (496.9 ps before) and margin_pct 22.50, in 598 s of CPU (1,441
-s in the CI run) and 207 s of wall time. fast was not run by hand at 25 points;
-its figures come from the CI run that lands with this change.
+s in the CI run) and 207 s of wall time. fast was not run by hand at 25 points.
+
+The CI run of commit 0046b0d (clean clone, schematic, every bench corner side by
+side under the Makefile's ngspice slots) gave margin_pct 35.00, 22.50 and 35.00
+at tt, slow and fast, with the same f_divider_max as before (5.8969, 5.2605 and
+5.9938 GHz), delays of 433.2, 497.5 and 379.4 ps and 693, 547 and 688 s of CPU a
+corner (1,743, 1,441 and 1,876 s in the CI run of 758404c). Its faulted copy
+gave 7.50, −3.13 and 10.00 % in 718, 1,157 and 610 s of CPU (10, 16 and 9 runs):
+the fault still meets the row at fast, a miss of that planted case that
+signoff/pending lists (fault-circuit-transistor-fast).

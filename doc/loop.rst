@@ -703,3 +703,13 @@ and 1,923 s of user time; its runs took 288 s (oscillator fit), 36 s (delay
 run), 160 s (start run), 410 s (settling run) and 448 and 451 s (step runs) of
 CPU. The same bench on commit 018b52e, before the divider's pulse was shortened,
 had failed its settling run (section 4).
+
+The CI run of commit 0046b0d (clean clone, schematic, every bench side by side
+under the Makefile's ngspice slots) printed freq_error_ppm 0.548, 2.231 and
+0.4477, phase_drift_ps 0.2222, 0.3426 and 0.08223, count_errors and sign_errors
+0, and step_mismatch_pct 4.379, 4.523 and 4.486 at tt, slow and fast. Its runs at
+tt took 89 s (oscillator fit), 31 s (delay run), 24 to 28 s (each of five
+alignment runs), 211 s (start run), 443 s (settling run) and 608 and 610 s (step
+runs) of CPU, 2,125 s in all (2,849 s in the CI run of 758404c); slow took 1,793
+s and fast 2,185 s. The loop benches started 7 minutes into the spec check and
+ended after 25 to 28 minutes.

@@ -234,7 +234,7 @@ note that the bench prints. The CPU time is that of the whole signoff sim
 command (user + system, from ``time -v``).
 
 =============================  ===================  ===================  ===================
-Figure                         tt (0bac15c)        slow (da0a9d4)       fast (0bac15c)
+Figure                         tt (0bac15c)         slow (da0a9d4)       fast (0bac15c)
 =============================  ===================  ===================  ===================
 lock_time_us                   22.636               22.636               22.636
 ramp_lol_flags                 0                    0                    0
@@ -361,11 +361,35 @@ starts locked in 22.64, 23.06 and 22.64 us, the end-code starts in 18.80 us on
 bands 15 and 0 without cal_fail, and the ramps kept their bands with worst
 detector errors of 0.93 to 1.17 ns. The drift run stepped onto band 0 at
 60.03 us and lost lock once, at 108.49 us, with no relock (38 s of CPU). The
-bench took 1,739 s of user time and 589 s of wall time. slow and fast have not
-been run by hand with these changes; their figures come from the CI run that
-lands with them. The rule's top code still gives about 1.2 MHz at tt, under the
-2 MHz of the plan: the pump's largest current, not the table, now sets the
-model's bandwidth.
+bench took 1,739 s of user time and 589 s of wall time. ``signoff sim
+signoff/lanepll.toml model --corner fast`` on commit 018b52e (schematic,
+2026-12-23) printed lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0 with
+code 7 in every band, and its drift run stepped onto band 0 at 59.21 us and lost
+lock once, at 101.47 us. slow was not run by hand.
+
+The CI run of commit 0046b0d (clean clone, schematic, every bench side by side)
+printed lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0 at every corner.
+Its tables and linear loops were:
+
+=========================  ==========================  ==========================  ==========================
+Figure                     tt                          slow                        fast
+=========================  ==========================  ==========================  ==========================
+Table, bands 0 to 15       7 in every band             5 5 6 6 6 6 6 7 7 7 7 7 7   7 in every band
+                                                       7 7 7
+Cold-start bands           8, 6, 4                     6, 4, 2                     10, 8, 6
+Bandwidth, margin          1.16 to 1.25 MHz,           1.85 to 2.00 MHz,           0.89 to 0.94 MHz,
+                           64.8 to 65.1 deg            62.8 to 63.6 deg            59.2 to 60.1 deg
+End-code starts            18.80 us on bands 15 and 0  18.80 us on bands 15 and 0  19.65 and 18.80 us on
+                                                                                   bands 15 and 0
+Drift run: step, loss      60.03 us, 108.36 us         72.03 us, 126.90 us         59.21 us, 101.47 us
+Bench CPU, wall time       1,821 s, 1,510 s            2,180 s, 1,814 s            1,834 s, 1,421 s
+=========================  ==========================  ==========================  ==========================
+
+No cold start set cal_fail, and no drift run relocked. At tt and fast the rule's
+top code still gives about 0.9 to 1.25 MHz, under the 2 MHz of the plan: the
+pump's largest current, not the table, now sets the model's bandwidth there.
+The faulted copy with the comparator inputs swapped failed cold_start at every
+corner in 798 s, the pole of that CI run's faults check.
 
 6 Limits of the model
 =====================

@@ -382,6 +382,8 @@ cases, Q lags of about −180 or +180 degrees (−68 degrees with a spread of 16
 in one ramp case), one case whose ngspice run stopped with exit status 1, and
 "1 of 10 starts failed", so iq_order printed no figure and failed. It took
 446 s of CPU. The fault is aimed at every corner, where the divider's fault
-("lanepll multi-modulus divider", section 6) still meets divider_speed at fast; tt and
-slow were not run by hand, and their result comes from the faults check of the
-CI run that lands with the fault.
+("lanepll multi-modulus divider", section 6) still meets divider_speed at fast.
+In the faults check of the CI run of commit 0046b0d (every corner, with the
+bank's on-switch bias of section 3) the patched copy printed q_lag_min_deg
+−179.95 at tt and −179.94 at slow and fast, with no failed start, and failed
+iq_order at every corner (482, 501 and 510 s of CPU).

@@ -24,24 +24,24 @@ on the kit's devices; the modulator is SystemVerilog.
 ## 2 Results
 
 The table below gives the figures of the schematic at every corner from the
-whole sign-off run of CI on a clean clone (`make test`, commit 758404c,
-2026-12-22), which ended SIGNOFF OPEN. Nothing is extracted yet. signoff/pending
+whole sign-off run of CI on a clean clone (`make test`, commit 0046b0d,
+2026-12-23), which ended SIGNOFF OPEN. Nothing is extracted yet. signoff/pending
 lists every row that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.5785 | 3.4340 | 3.6939 | ≤ 3.9 GHz | met |
+| range_low | f_min_ghz (vco) | 3.5785 | 3.4333 | 3.6940 | ≤ 3.9 GHz | met |
 | range_high | f_max_ghz (vco) | 4.3587 | 4.2796 | 4.4313 | ≥ 4.1 GHz | met |
-| band_overlap | overlap_min_pct (vco) | 43.00 | 51.18 | 46.39 | ≥ 30 % | met on the schematic bank |
-| device_stress | soa_margin_v (vco) | −0.6322 | −0.2429 | −0.9212 | ≥ 0 V | not met (pending) |
-| iq_order | q_lag_min_deg (startup) | 90.00 | 89.73 | 90.01 | ≥ 45° | met |
+| band_overlap | overlap_min_pct (vco) | 43.15 | 51.34 | 46.47 | ≥ 30 % | met on the schematic bank |
+| device_stress | soa_margin_v (vco) | −0.6312 | −0.2429 | −0.9190 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 90.00 | 89.77 | 90.01 | ≥ 45° | met |
 | divider_speed | margin_pct (div, to 2.5 %) | 35.00 | 22.50 | 35.00 | ≥ 10 % | met |
-| power | total_mw (power) | 47.84 | – | – | ≤ 90 mW | met (tt only) |
-| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 0.4938 | 3.735 | 0.7075 | ≤ 20 ppm | met |
-| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.02616 | 0.8063 | 0.1328 | ≤ 5 ps | met |
+| power | total_mw (power) | 47.95 | – | – | ≤ 90 mW | met (tt only) |
+| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 0.548 | 2.231 | 0.4477 | ≤ 20 ppm | met |
+| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.2222 | 0.3426 | 0.08223 | ≤ 5 ps | met |
 | lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
 | lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
-| model_agreement | step_mismatch_pct (loop, model against settling run) | 4.569 | 4.475 | 4.503 | ≤ 20 % | met |
+| model_agreement | step_mismatch_pct (loop, model against settling run) | 4.379 | 4.523 | 4.486 | ≤ 20 % | met |
 | cold_start | lock_time_us (model) | 22.636 | 22.636 | 22.636 | ≤ 30 us | met (model) |
 | ramp_loss_of_lock | ramp_lol_flags (model) | 0 | 0 | 0 | 0 | met (model) |
 | ramp_cycle_slips | ramp_slips (model) | 0 | 0 | 0 | 0 | met (model) |
@@ -60,11 +60,14 @@ modulus fixed, logic not included ("lanepll charge pump, loop filter and
 power"). The vco and start-up figures are from "lanepll QVCO tuning and
 start-up benches", the divider's from "lanepll multi-modulus divider". The
 cold_start and ramp figures come from the loop model bench (phase-domain model
-with the project's logic in d_cosim and block values measured at the corner,
-"lanepll loop model", section 5). The three planted faults of the sign-off
-configuration (logic window on the rising edge, comparator inputs swapped,
-divider latch loads drawn narrow) are run by the same CI run, which took 71
-minutes 45 seconds of wall time on 8 cores (datasheet, section 7).
+with the project's logic in d_cosim, the pump-code table of the loop-gain rule
+and block values measured at the corner, "lanepll loop model", sections 4 and
+5); lock_time_us is the worst of three cold starts and two end-code starts, and
+ramp_lol_flags also needs the end-code lock-detection run to pass. The four
+planted faults of the sign-off configuration (logic window on the rising edge,
+comparator inputs swapped, divider latch loads drawn narrow, the Q core's
+coupling not crossed) are run by the same CI run, and all four were caught. It
+took 56 minutes 11 seconds of wall time on 8 cores (datasheet, section 7).
 
 The plots below were made by lanepll/plots.py (`make plots`) from the CI run of
 commit edc92c8 (schematic).
