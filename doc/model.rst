@@ -323,11 +323,10 @@ End-code cases and the pump-code table
 --------------------------------------
 
 ``signoff sim signoff/lanepll.toml model --corner tt`` on the working tree
-with the two end-code starts, before the drift run and the pump-code table
-were added (schematic,
-2026-12-23, four ngspice at once, one or two short hand runs beside it) printed
-lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0, the three cold starts
-as in CI (bands 8, 6 and 4) and these notes:
+with the two end-code starts, before the drift run and the pump-code table were
+added (schematic, 2026-12-23, four ngspice at once, one or two short hand runs
+beside it) printed lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0, the
+three cold starts as in CI (bands 8, 6 and 4) and these notes:
 
 - end-code start at N = 26.0, band 15's vmid frequency moved to 3.9250 GHz:
   lock 18.80 us, band 15, pump code 4, cal_fail 0, mean frequency +0.03 ppm,

@@ -292,9 +292,9 @@ once) printed the figures below; the start-up bench ran on the same copy.
      - 530
 
 No junction of a bank switch is forward-biased in any band at any corner, and
-every other figure moved by under 1 MHz, 0.2 points of overlap or 2 mV of
+every other figure moved by under 1 MHz, 0.2 points of overlap or 3 mV of
 stress margin. The start-up bench on the same copy printed q_lag_min_deg 90.00
-at tt, 89.77 at slow and 90.01 at fast, every case Q-first before release (479 s
+at tt, 89.77 at slow and 90.01 at fast, with no failed start (479 s
 of CPU in the ngspice runs at slow and 590 s at fast, 561 s of user time for the
 whole command at tt).
 
