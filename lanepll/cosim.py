@@ -50,16 +50,21 @@ def table_tag(table):
     return "t" + "".join(str(int(code)) for code in table)
 
 
+def logic_name(name, table=None):
+    """Library name of the loop model's logic for one N (a key of LOGIC_N) and pump-code table."""
+    return f"logic_{name}" + ("" if table is None else f"_{table_tag(table)}")
+
+
 def logic_libraries(folder=ROOT / "rtl", table=None):
     """Library entries of the loop model's logic, one a value of N; a pump-code table (16 codes, band 0
     first) replaces the registers' reset table, and its codes join the library's name."""
     sources = logic_sources(folder)
-    extra, suffix = [], ""
+    extra = []
     if table is not None:
         low, high = table_halves(table)
-        extra, suffix = [f"-GICP_LOW_RESET={low}", f"-GICP_HIGH_RESET={high}"], f"_{table_tag(table)}"
-    return {f"logic_{name}{suffix}": (LOGIC_TOP, sources, ["-Wno-WIDTHTRUNC", f"-GN_INT_RESET={integer}",
-                                                           f"-GFRACTION_RESET={fraction}", *extra])
+        extra = [f"-GICP_LOW_RESET={low}", f"-GICP_HIGH_RESET={high}"]
+    return {logic_name(name, table): (LOGIC_TOP, sources, ["-Wno-WIDTHTRUNC", f"-GN_INT_RESET={integer}",
+                                                          f"-GFRACTION_RESET={fraction}", *extra])
             for name, (integer, fraction) in LOGIC_N.items()}
 
 

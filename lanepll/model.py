@@ -482,7 +482,7 @@ def logic_library(name, folder=LOGIC_RTL, output=COSIM, table=None):
     """The logic library of one N and pump-code table (None: the registers' reset table), built when
     missing or older than any source."""
     libraries = cosim.logic_libraries(folder, table)
-    key = f"logic_{name}" + ("" if table is None else f"_{cosim.table_tag(table)}")
+    key = cosim.logic_name(name, table)
     top, sources, parameters = libraries[key]
     if not Path(sources[-1]).exists():
         raise ModelError(f"no logic top {sources[-1]}")
