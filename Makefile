@@ -83,12 +83,20 @@ build/model/%.osdi: bench/%.va
 unit: cosim model-osdi
 	$(PYTHON) -m pytest -q tests
 
+# The shell's times builtin gives the CPU of signoff and of every bench run it
+# waited for, summed: the figure that the CI budget counts.
 signoff: cosim model-osdi headers
-	signoff run signoff/lanepll.toml
+	@status=0; signoff run signoff/lanepll.toml || status=$$?; \
+	    times > build/signoff.times; \
+	    awk 'NR == 2 { for (i = 1; i <= NF; i++) { split($$i, part, "m"); cpu += 60 * part[1] + part[2] } } \
+	         END { if (NR != 2) exit 1; printf "CPU of the sign-off run: %.1f minutes (user and system of signoff and every bench run)\n", cpu / 60 }' \
+	        build/signoff.times > build/signoff.cpu || { echo "no CPU time of the sign-off run"; status=1; }; \
+	    exit $$status
 
 test: unit signoff
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+	@cat build/signoff.cpu
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI
