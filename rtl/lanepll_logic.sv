@@ -89,6 +89,7 @@ module lanepll_logic #(
     logic [47:0] icp_table;
     logic [2:0]  state_code;
     logic [1:0]  tries;
+    logic        loss;
 
     regs #(
         .N_INT_RESET    (N_INT_RESET),
@@ -111,6 +112,7 @@ module lanepll_logic #(
         .icp_table       (icp_table),
         .lock            (lock),
         .lol             (lol),
+        .loss            (loss),
         .cal_fail        (cal_fail),
         .band            (band),
         .state           (state_code),
@@ -149,6 +151,7 @@ module lanepll_logic #(
         .detector_enable (detector_enable),
         .lock            (lock),
         .lol             (lol),
+        .loss            (loss),
         .cal_fail        (cal_fail),
         .state_code      (state_code),
         .tries           (tries)

@@ -28,6 +28,7 @@ module regs #(
 
     input  logic        lock,
     input  logic        lol,
+    input  logic        loss,
     input  logic        cal_fail,
     input  logic [3:0]  band,
     input  logic [2:0]  state,
@@ -51,6 +52,7 @@ module regs #(
     logic [7:0]  control;
     logic [23:0] icp_low;
     logic [23:0] icp_high;
+    logic        lol_sticky;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -86,6 +88,19 @@ module regs #(
                 endcase
         end
 
+    // ------------------------------------------------------------------------
+    // Sticky loss of lock
+    // ------------------------------------------------------------------------
+    // Set by every loss and cleared by writing 1 to STATUS[3]. A loss in the
+    // cycle of the clearing write keeps the bit set, so no loss goes unseen.
+    always_ff @(posedge clock or negedge reset_n)
+        if (!reset_n)
+            lol_sticky <= 1'b0;
+        else if (loss)
+            lol_sticky <= 1'b1;
+        else if (we && addr == STATUS && wdata[3])
+            lol_sticky <= 1'b0;
+
     assign run_enable      = control[0];
     assign tracker_enable  = control[1];
     assign override_enable = control[2];
@@ -104,7 +119,7 @@ module regs #(
             CONTROL:         rdata = {16'd0, control};
             ICP_LOW:         rdata = icp_low;
             ICP_HIGH:        rdata = icp_high;
-            STATUS:          rdata = {11'd0, tries, state, band, 1'b0, cal_fail, lol, lock};
+            STATUS:          rdata = {11'd0, tries, state, band, lol_sticky, cal_fail, lol, lock};
             default:         rdata = '0;
         endcase
 

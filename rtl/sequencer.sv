@@ -28,6 +28,7 @@ module sequencer #(
     output logic       detector_enable,
     output logic       lock,
     output logic       lol,
+    output logic       loss,
     output logic       cal_fail,
     output logic [2:0] state_code,
     output logic [1:0] tries
@@ -60,17 +61,23 @@ module sequencer #(
     // A commit restarts from the search with a fresh count of tries, from any
     // state after the bias start. Only TRACK and STOP have no time-out: TRACK
     // leaves on a loss of lock, STOP on a commit, a disable or a reset.
+    // A failed search ends its try as a time-out does, because a count taken
+    // while the oscillator still moves can fail once and pass on the next try.
     logic   timed_out;
+    logic   search_failed;
+    logic   try_over;
     logic   first_try;
     logic   next_try;
     logic   held;
     state_t try_state;
 
-    assign timed_out = (state == SEARCH && !search_done && timer >= TIMER_WIDTH'(SEARCH_TIMEOUT - 1))
-                    || (state == LOCK && !detector_lock && timer >= TIMER_WIDTH'(LOCK_TIMEOUT - 1));
-    assign first_try = (commit && state != RESET && state != BIAS)
-                    || (state == BIAS && timer == TIMER_WIDTH'(BIAS_CYCLES - 1));
-    assign next_try  = timed_out && !last_try;
+    assign timed_out     = (state == SEARCH && !search_done && timer >= TIMER_WIDTH'(SEARCH_TIMEOUT - 1))
+                        || (state == LOCK && !detector_lock && timer >= TIMER_WIDTH'(LOCK_TIMEOUT - 1));
+    assign search_failed = state == SEARCH && search_done && search_fail;
+    assign try_over      = timed_out || search_failed;
+    assign first_try     = (commit && state != RESET && state != BIAS)
+                        || (state == BIAS && timer == TIMER_WIDTH'(BIAS_CYCLES - 1));
+    assign next_try      = try_over && !last_try;
     assign held      = lock_age == AGE_WIDTH'(LOCK_TIMEOUT - 1);
 
     // With the band override set there is no search, so a try starts at loop
@@ -84,9 +91,11 @@ module sequencer #(
             tries        <= '0;
             search_start <= 1'b0;
             lol          <= 1'b0;
+            loss         <= 1'b0;
             cal_fail     <= 1'b0;
         end else begin
             search_start <= 1'b0;
+            loss         <= 1'b0;
             lock_age     <= '0;
             if (timer != '1) timer <= timer + 1'b1;
 
@@ -103,7 +112,7 @@ module sequencer #(
                 search_start <= !override_enable;
                 cal_fail     <= 1'b0;
                 if (first_try) lol <= 1'b0;
-            end else if (timed_out) begin
+            end else if (try_over) begin
                 state    <= STOP;
                 cal_fail <= 1'b1;
             end else
@@ -114,10 +123,7 @@ module sequencer #(
                     end
 
                     SEARCH:
-                        if (search_done && search_fail) begin
-                            state    <= STOP;
-                            cal_fail <= 1'b1;
-                        end else if (search_done) begin
+                        if (search_done) begin
                             state <= CLOSED;
                             timer <= '0;
                         end
@@ -144,6 +150,7 @@ module sequencer #(
                         if (detector_loss || !detector_lock) begin
                             state <= LOCK;
                             lol   <= 1'b1;
+                            loss  <= 1'b1;
                             if (held) timer <= '0;
                         end else if (held) begin
                             lock_age <= lock_age;

@@ -107,6 +107,12 @@ def test_logic_synthesis(tmp_path):
     assert not re.search(r"^ERROR", output, re.M), output[-4000:]
 
 
+def test_search_retries_and_sticky_loss(tmp_path):
+    # Failed searches use every try before cal_fail; STATUS[3] holds a loss
+    # until a write of 1 clears it, and a loss in the clearing cycle wins.
+    icarus(tmp_path, "status_tb", [ROOT / "rtl/regs.sv", ROOT / "rtl/sequencer.sv", RTL / "status_tb.sv"])
+
+
 # Reset ratios of the d_cosim libraries: 26.0, 26 2/3 and 27.33
 @pytest.mark.parametrize("n_int, fraction", [(26, 0), (26, 11184811), (27, 5536481)])
 def test_logic_lint(n_int, fraction):
