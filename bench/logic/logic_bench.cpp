@@ -22,6 +22,13 @@ constexpr int    WINDOW       = 64;
 constexpr int    FILTER       = 16;
 constexpr double HOLD         = 2e-6;
 constexpr int    LOCKED_RUN   = 1000;
+constexpr uint32_t LOL_STICKY = 1u << 3;
+
+// A slip this many cycles short of a whole number of windows after lock puts
+// the extra edge about 3.5 cycles before a count window closes. The design's
+// loop wins the extra cycle back within a few tens of cycles, so a slip early
+// in a window is undone before the window closes and no count sees it.
+constexpr int    SLIP_LEAD    = 7;
 
 struct Ratio { int n_int; uint32_t fraction; };
 constexpr Ratio N_26_0  = {26, 0};
@@ -87,6 +94,7 @@ void shadow(Loop& loop, const Ratio& n) {
 
 int state(Loop& loop) { return (loop.read(STATUS) >> 8) & 7; }
 int tries(Loop& loop) { return (loop.read(STATUS) >> 11) & 3; }
+bool sticky(Loop& loop) { return loop.read(STATUS) & LOL_STICKY; }
 
 bool run_to_lock(Loop& loop, double limit) {
     while (!loop.dut->lock && loop.now() < limit) loop.run_cycles(1);
@@ -121,35 +129,78 @@ void cold_start(const char* name, const Ratio& n) {
     result.check("lol", loop.lol_edges == 0);
     result.check("held", loop.dut->lock && loop.lock_edges == 1);
     result.check("modulus", std::fabs(mean - ratio(n.n_int, n.fraction)) < MEAN_LIMIT && loop.bad_moduli == 0);
+    result.check("pump code", loop.unpowered == 0);
+    result.check("sticky", !sticky(loop));
     result.note("lock %.2f us", locked ? lock_time * 1e6 : -1.0);
     result.note("band %.0f", band);
     result.note("expected %.0f", loop.setup.vco.nearest(target(n)));
     result.note("mean modulus %.4f", mean);
+    result.note(loop.last_outside >= 0.0 ? "vtune last outside the window %.2f us after closure"
+                                          : "vtune inside the window from closure",
+                (loop.last_outside - loop.closure_time) * 1e6);
+    result.note("lock %.2f us after closure", locked ? (loop.first_lock - loop.closure_time) * 1e6 : -1.0);
 }
 
 // ============================================================================
 // Calibration that can't succeed
 // ============================================================================
-// Every band sits 200 MHz below the target: the search ends at code 0 beyond
-// the band's reach and stops at once.
+// Every band sits 200 MHz below the target: each search ends at code 0
+// beyond the band's reach, and the third failed search stops the sequencer.
 void range_miss() {
     Case result("range_miss");
     Setup setup;
     setup.vco.top = target(N_26_67) - 200e6;
     Loop loop(setup);
 
-    loop.run_until(loop.now() + 40e-6);
+    loop.run_until(loop.now() + 70e-6);
     double failed_at = loop.cal_fail_time;
     long changes = loop.output_changes;
     loop.run_until(loop.now() + 50e-6);
 
-    result.check("cal_fail", loop.dut->cal_fail && failed_at > 0.0 && failed_at < 25e-6);
+    result.check("cal_fail", loop.dut->cal_fail && failed_at > 0.0 && failed_at < 65e-6);
+    result.check("tries", tries(loop) == 3 && loop.cal_fail_edges == 1);
     result.check("stopped", state(loop) == STATE_STOP && !loop.dut->pump_en && loop.dut->p == 15);
     result.check("held", loop.output_changes == changes);
     result.check("band", loop.dut->band == 0);
-    result.check("no lock", loop.lock_edges == 0);
+    result.check("no lock", loop.lock_edges == 0 && loop.closure_time < 0.0);
     result.note("cal_fail at %.2f us", failed_at > 0.0 ? failed_at * 1e6 : -1.0);
     result.note("tries %.0f", tries(loop));
+}
+
+// The oscillator starts 300 MHz high and settles with a 6 us time constant, as
+// a varactor bias that is still charging would make it. The target lies 25 MHz
+// under band 15's settled vmid frequency, so the first search counts band 15
+// beyond its end tolerance and fails, and the second one, settled, succeeds.
+void search_retry() {
+    Case result("search_retry");
+    Setup setup;
+    setup.vco.build();
+    setup.vco.top += target(N_26_0) + 25e6 - setup.vco.centre[15];
+    setup.settle_shift = 300e6;
+    setup.settle_tau = 6e-6;
+    Loop loop(setup);
+    program(loop, N_26_0);
+
+    double retry = -1.0;
+    loop.each_cycle = [&](Loop& l) {
+        if (retry < 0.0 && tries(l) == 2) retry = l.now();
+    };
+    bool locked = run_to_lock(loop, 3 * LOCK_LIMIT);
+    loop.each_cycle = nullptr;
+    int tried = tries(loop);
+    loop.run_until(loop.now() + 5e-6);
+
+    result.check("retry", retry > 0.0 && retry < 20e-6 && tried == 2);
+    result.check("lock", locked && loop.first_lock < 2 * LOCK_LIMIT);
+    result.check("band", loop.dut->band == 15);
+    result.check("cal_fail", loop.cal_fail_edges == 0);
+    result.check("lol", loop.lol_edges == 0 && loop.lock_edges == 1);
+    result.check("pump code", loop.unpowered == 0);
+    result.note("second search at %.2f us", retry > 0.0 ? retry * 1e6 : -1.0);
+    result.note("shift then %.1f MHz", retry > 0.0 ? setup.settle_shift * std::exp(-retry / setup.settle_tau) / 1e6 : -1.0);
+    result.note("lock %.2f us", locked ? loop.first_lock * 1e6 : -1.0);
+    result.note("band %.0f", loop.dut->band);
+    result.note("tries %.0f", tried);
 }
 
 // The pump is wired with the wrong sign, so vtune runs to a rail and the
@@ -174,13 +225,18 @@ void lock_impossible() {
     result.note("tries %.0f", tries(loop));
 }
 
-// The up path of the pump is dead. The oscillator stays near the band's vmid
-// frequency, a few tenths of a percent from the target, so the lock detector
-// can see four equal windows now and then; the try must still time out.
-void pump_up_dead() {
-    Case result("pump_up_dead");
+// The up path of the pump is dead, so the down path's offset sink takes vtune
+// to the low rail and every try times out.
+//
+// With the pump's output open, vtune stays where the preset left it and the
+// oscillator near the band's vmid frequency, a few tenths of a percent from
+// the target. The lock detector then sees four equal windows now and then, and
+// the try must still time out.
+void dead_pump(const char* name, bool open) {
+    Case result(name);
     Setup setup;
-    setup.up_dead = true;
+    setup.up_dead = !open;
+    setup.pump_open = open;
     Loop loop(setup);
 
     double lock_start = -1.0;
@@ -201,9 +257,10 @@ void pump_up_dead() {
     result.check("tries", tries(loop) == 3);
     result.check("stopped", state(loop) == STATE_STOP && !loop.dut->pump_en && loop.dut->preset);
     result.check("held", loop.output_changes == changes);
+    if (open) result.check("premise", loop.lock_edges > 0);
     result.note("cal_fail at %.2f us", failed_at > 0.0 ? failed_at * 1e6 : -1.0);
     result.note("lock flagged %.0f times", loop.lock_edges);
-    result.note("longest %.2f us", longest_lock * 1e6);
+    if (loop.lock_edges > 0) result.note("longest %.2f us", longest_lock * 1e6);
 }
 
 // ============================================================================
@@ -389,7 +446,7 @@ void overshoot() {
     Case result("overshoot");
     Setup setup;
     setup.vco.overlap = 0.30;
-    setup.vco.kvco = 150e6;
+    setup.vco.kvco = 0.6 * KVCO;
     setup.vco.build();
     setup.vco.top += target(N_26_67) - setup.vco.centre[8];
     setup.drawn = false;
@@ -457,7 +514,7 @@ void forced_slip() {
     Loop loop(setup);
 
     bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
-    loop.run_cycles(100 * WINDOW + WINDOW / 3);
+    loop.run_cycles(101 * WINDOW - SLIP_LEAD);
     loop.run_until(loop.now() + 0.4 * T_REF);
     double slip = loop.now();
     loop.force_slip();
@@ -476,6 +533,54 @@ void forced_slip() {
     result.check("no search", searching == 0);
     result.note("lol edges %.0f", loop.lol_edges);
     result.note("relock %.2f us after the slip", relock > 0.0 ? (relock - slip) * 1e6 : -1.0);
+    result.note("bank steps %.0f", loop.steps.size());
+}
+
+// The sticky bit must hold a loss through the relock, ignore a write of 0,
+// clear on a write of 1 to STATUS[3] and stay clear through later writes in
+// lock.
+void lol_sticky() {
+    Case result("lol_sticky");
+    Setup setup;
+    Loop loop(setup);
+
+    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.run_cycles(101 * WINDOW - SLIP_LEAD);
+    bool clear_in_lock = !sticky(loop);
+    loop.run_until(loop.now() + 0.4 * T_REF);
+    loop.force_slip();
+
+    // STATUS[3] is registered from the sequencer's loss, one cycle after lol.
+    double slip = loop.now();
+    while (loop.lol_edges == 0 && loop.now() < slip + 5e-6) loop.run_cycles(1);
+    loop.run_cycles(1);
+    bool set_on_loss = sticky(loop);
+    while (loop.lock_edges < 2 && loop.now() < slip + 20e-6) loop.run_cycles(1);
+    double relock = loop.now() - slip;
+    loop.run_cycles(10 * WINDOW);
+    bool kept = loop.dut->lock && !loop.dut->lol && sticky(loop);
+
+    loop.write(STATUS, ~LOL_STICKY & 0xffffff);
+    bool ignored = sticky(loop);
+    loop.write(STATUS, LOL_STICKY);
+    bool cleared = !sticky(loop);
+
+    long losses = loop.lol_edges;
+    loop.write(STATUS, LOL_STICKY);
+    loop.write(CONTROL, 0x03);
+    loop.write(N_INT_SHADOW, 26);
+    loop.run_cycles(50 * WINDOW);
+    bool stays = !sticky(loop) && loop.lol_edges == losses && loop.dut->lock;
+
+    result.check("lock", locked);
+    result.check("clear in lock", clear_in_lock);
+    result.check("set on loss", set_on_loss);
+    result.check("kept after relock", kept);
+    result.check("write of 0", ignored);
+    result.check("cleared", cleared);
+    result.check("stays clear", stays);
+    result.note("lol edges %.0f", loop.lol_edges);
+    result.note("relock %.2f us after the slip", relock * 1e6);
 }
 
 // ============================================================================
@@ -486,29 +591,47 @@ uint32_t icp_field(int band) { return band < 8 ? band & 7 : (15 - band) & 7; }
 void registers() {
     Case result("registers");
     Setup setup;
+    setup.pump_table = false;
     Loop loop(setup);
     constexpr uint32_t ALL_FOUR = 0x924924;
 
     bool reset_values = loop.read(N_INT_SHADOW) == 26 && loop.read(FRACTION_SHADOW) == N_26_67.fraction
                      && loop.read(COMMIT) == 26 && loop.read(FRACTION_ACTIVE) == N_26_67.fraction
                      && loop.read(CONTROL) == 0x03 && loop.read(ICP_LOW) == ALL_FOUR
-                     && loop.read(ICP_HIGH) == ALL_FOUR && loop.dut->icp == 4;
+                     && loop.read(ICP_HIGH) == ALL_FOUR && loop.dut->icp == 4 && !sticky(loop);
 
+    // Band mapping of the pump table, with the sequencer held in reset and
+    // each band put out by the override
     uint32_t low = 0, high = 0;
     for (int band = 0; band < 8; ++band) low |= icp_field(band) << (3 * band);
     for (int band = 8; band < 16; ++band) high |= icp_field(band) << (3 * (band - 8));
     loop.write(ICP_LOW, low);
     loop.write(ICP_HIGH, high);
     bool readback = loop.read(ICP_LOW) == low && loop.read(ICP_HIGH) == high;
+    long wrong_mapping = 0;
+    for (int band = 0; band < 16; ++band) {
+        loop.write(CONTROL, 0x04 | (band << 4));
+        if (loop.dut->band != band || loop.dut->icp != icp_field(band)) ++wrong_mapping;
+    }
 
+    // The rule's table, as a product writes it, then a start
+    uint32_t rule_low, rule_high;
+    rule_table(loop.setup.vco, rule_low, rule_high);
+    loop.write(ICP_LOW, rule_low);
+    loop.write(ICP_HIGH, rule_high);
     long wrong_code = 0;
     loop.each_cycle = [&](Loop& l) {
-        if (l.dut->icp != icp_field(l.dut->band)) ++wrong_code;
+        int band = l.dut->band;
+        uint32_t field = ((band < 8 ? rule_low : rule_high) >> (3 * (band & 7))) & 7;
+        if (l.dut->icp != field || (int)field != rule_code(l.setup.vco.gain(band))) ++wrong_code;
     };
-    bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
+    loop.write(CONTROL, 0x03);
+    double start = loop.now();
+    loop.first_lock = -1.0;
+    bool locked = run_to_lock(loop, start + 2 * LOCK_LIMIT);
     uint32_t status = loop.read(STATUS);
-    bool status_good = (status & 1) == 1 && ((status >> 4) & 15) == loop.dut->band
-                    && ((status >> 8) & 7) == STATE_TRACK && ((status >> 11) & 3) == 1;
+    bool status_good = (status & 15) == 1 && ((status >> 4) & 15) == loop.dut->band
+                    && ((status >> 8) & 7) == STATE_TRACK && ((status >> 11) & 3) == 1 && (status >> 13) == 0;
 
     loop.write(CONTROL, 0x02);
     loop.run_cycles(2);
@@ -520,12 +643,14 @@ void registers() {
 
     result.check("reset values", reset_values);
     result.check("readback", readback);
+    result.check("icp mapping", wrong_mapping == 0);
     result.check("icp table", wrong_code == 0);
-    result.check("lock", locked);
+    result.check("lock", locked && loop.unpowered == 0);
     result.check("status", status_good);
     result.check("disable", stopped);
     result.check("enable", relocked && loop.first_lock - restart <= LOCK_LIMIT);
     result.note("state %.0f in lock", (status >> 8) & 7);
+    result.note("pump code %.0f", loop.dut->icp);
     result.note("relock %.2f us after enable", relocked ? (loop.first_lock - restart) * 1e6 : -1.0);
 }
 
@@ -566,8 +691,10 @@ int main(int argc, char** argv) {
     cold_start("cold_26.667", N_26_67);
     cold_start("cold_27.33", N_27_33);
     range_miss();
+    search_retry();
     lock_impossible();
-    pump_up_dead();
+    dead_pump("pump_up_dead", false);
+    dead_pump("pump_open", true);
     commit_in_search();
     commit_in_lock();
     end_code("end_code_3.9GHz", N_26_0, 15);
@@ -577,6 +704,7 @@ int main(int argc, char** argv) {
     overshoot();
     for (double offset : {-200e-12, -100e-12, 0.0, 100e-12, 200e-12}) locked_windows(offset);
     forced_slip();
+    lol_sticky();
     registers();
     band_override();
 

@@ -30,11 +30,31 @@ double Vco::frequency(int band, double vtune) const {
     return centre[band] + kvco * offset + curvature * offset * offset;
 }
 
+// Chord from vlo to vhi, as the model's pump table takes it
+double Vco::gain(int band) const {
+    return (frequency(band, VHI) - frequency(band, VLO)) / (VHI - VLO);
+}
+
 int Vco::nearest(double target) const {
     int best = 0;
     for (int band = 1; band < 16; ++band)
         if (std::fabs(centre[band] - target) < std::fabs(centre[best] - target)) best = band;
     return best;
+}
+
+int rule_code(double kvco) {
+    int index = 0;
+    while (index < RULE_BOUNDS && kvco > RULE_KVCO[index]) ++index;
+    return RULE_CODE[index];
+}
+
+void rule_table(const Vco& vco, uint32_t& low, uint32_t& high) {
+    low = high = 0;
+    for (int band = 0; band < 16; ++band) {
+        uint32_t code = rule_code(vco.gain(band));
+        if (band < 8) low |= code << (3 * band);
+        else high |= code << (3 * (band - 8));
+    }
 }
 
 double ratio(int n_int, uint32_t fraction) {
@@ -75,6 +95,13 @@ Loop::Loop(const Setup& chosen) : dut(new Vlanepll_logic), setup(chosen) {
     dut->reset_n = 1;
     dut->eval();
     run_cycles(4);
+
+    if (setup.pump_table) {
+        uint32_t low, high;
+        rule_table(setup.vco, low, high);
+        write(ICP_LOW, low);
+        write(ICP_HIGH, high);
+    }
 }
 
 Loop::~Loop() { dut->final(); }
@@ -149,6 +176,7 @@ void Loop::advance(double until) {
         if (bias_time >= 0.0 && t >= bias_time + VCO_START) {
             frequency = setup.vco.frequency(dut->band, v_tune) + shift;
             if (setup.drift != 0.0 && t > setup.drift_start) frequency += setup.drift * (t - setup.drift_start);
+            if (setup.settle_shift != 0.0) frequency += setup.settle_shift * std::exp(-(t - bias_time) / setup.settle_tau);
             frequency = std::max(frequency, 1e9);
         }
 
@@ -171,23 +199,29 @@ void Loop::advance(double until) {
 void Loop::analog(double span, double frequency) {
     phase += frequency * span;
 
+    // The offset sink follows the code and draws while the pump is on.
     double current = 0.0;
-    if (dut->pump_en) {
-        double unit = ICP_UNIT * dut->icp;
-        current = ((up && !setup.up_dead ? unit : 0.0) - (down ? unit : 0.0)) * (setup.reversed ? -1.0 : 1.0);
+    if (dut->pump_en && !setup.pump_open) {
+        double icp = PUMP_CURRENT[dut->icp];
+        current = (up && !setup.up_dead ? icp : 0.0) - (down ? icp : 0.0) - OFFSET_RATIO * icp;
+        if (setup.reversed) current = -current;
     }
-    double shared = (v_filter - v_c1) / R1;
-    v_filter += (current - shared) / C2 * span;
-    v_c1     += shared / C1 * span;
+
+    // Third-order filter: vcp on C2, R1 into C1, R3 into C3 and its load on vtune
+    double zero  = (v_filter - v_c1) / R1;
+    double third = (v_filter - v_tune) / R3;
+    v_filter += (current - zero - third) / C2 * span;
+    v_c1     += zero / C1 * span;
+    v_tune   += third / C3 * span;
 
     if (dut->preset) {
         double pull = std::min(1.0, span / PRESET_TAU);
         v_filter += (VMID - v_filter) * pull;
         v_c1     += (VMID - v_c1) * pull;
+        v_tune   += (VMID - v_tune) * pull;
     }
     v_filter = std::clamp(v_filter, RAIL_LOW, RAIL_HIGH);
     v_c1     = std::clamp(v_c1, RAIL_LOW, RAIL_HIGH);
-    v_tune  += (v_filter - v_tune) * std::min(1.0, span / POLE3_TAU);
     t += span;
 }
 
@@ -277,6 +311,8 @@ void Loop::record() {
         cal_fail_time = time;
     }
     if (dut->pump_en && dut->band != last_band) steps.push_back({time, last_band, dut->band, v_tune});
+    if (dut->pump_en && PUMP_CURRENT[dut->icp] <= 0.0) ++unpowered;
+    if (dut->pump_en && first_lock < 0.0 && (dut->above_hi || !dut->above_lo)) last_outside = time;
 
     uint32_t word = outputs();
     if (word != last_outputs) ++output_changes;

@@ -3,6 +3,7 @@
 // ----------------------------------------------------------------------------
 #pragma once
 
+#include <cmath>
 #include <cstdint>
 #include <functional>
 #include <memory>
@@ -10,25 +11,20 @@
 #include <vector>
 
 #include "Vlanepll_logic.h"
+#include "loop_values.h"
 
 // ============================================================================
 // Loop constants
 // ============================================================================
-constexpr double F_REF      = 150e6;
-constexpr double T_REF      = 1.0 / F_REF;
-constexpr double SUBSTEP    = 20e-12;
-constexpr double VLO        = 0.43;
-constexpr double VMID       = 0.60;
-constexpr double VHI        = 0.77;
-constexpr double R1         = 7e3;
-constexpr double C1         = 80e-12;
-constexpr double C2         = 2e-12;
-constexpr double ICP_UNIT   = 50e-6;
-constexpr double POLE3_TAU  = 20e-9;
-constexpr double PRESET_TAU = 50e-9;
-constexpr double VCO_START  = 0.3e-6;
-constexpr double RAIL_LOW   = 0.05;
-constexpr double RAIL_HIGH  = 1.15;
+// Window, filter, pump, pump-code rule and band plan come from loop_values.h,
+// which the bench's build writes from the design's sources.
+constexpr double F_REF        = 150e6;
+constexpr double T_REF        = 1.0 / F_REF;
+constexpr double SUBSTEP      = 20e-12;
+constexpr double PRESET_TAU   = 50e-9;
+constexpr double VCO_START    = 0.3e-6;
+constexpr double RAIL_LOW     = 0.05;
+constexpr double RAIL_HIGH    = VDD - 0.05;
 constexpr double OFFSET_SIGMA = 0.005;
 
 // Register map of the logic
@@ -51,10 +47,10 @@ constexpr int STATE_STOP   = 6;
 // Bands step down from the top by (1 - overlap) of the span that vtune covers
 // from vlo to vhi, each step spread by a fixed-seed random factor.
 struct Vco {
-    double   top       = 4.40e9;
-    double   kvco      = 250e6;
+    double   top       = BAND_TOP;
+    double   kvco      = KVCO;
     double   curvature = -100e6;
-    double   overlap   = 0.40;
+    double   overlap   = OVERLAP;
     double   spread    = 0.05;
     unsigned seed      = 1;
 
@@ -62,8 +58,14 @@ struct Vco {
 
     void build();
     double frequency(int band, double vtune) const;
+    double gain(int band) const;
     int nearest(double target) const;
 };
+
+// Pump code of the design's rule for a Kvco, and the table a product would
+// write for an oscillator (band 0 in the lowest bits of ICP_LOW)
+int rule_code(double kvco);
+void rule_table(const Vco& vco, uint32_t& low, uint32_t& high);
 
 // ============================================================================
 // Case settings
@@ -78,9 +80,13 @@ struct Setup {
     bool     drawn        = true;
     bool     reversed     = false;
     bool     up_dead      = false;
+    bool     pump_open    = false;
     double   drift        = 0.0;
     double   drift_start  = 0.0;
     double   closure_step = 0.0;
+    double   settle_shift = 0.0;
+    double   settle_tau   = 1e-6;
+    bool     pump_table   = true;
 };
 
 double ratio(int n_int, uint32_t fraction);
@@ -119,16 +125,18 @@ public:
     long   issued         = 0;
     double modulus_sum    = 0.0;
     long   modulus_count  = 0;
-    double edge_early     = 0.0;
-    double edge_late      = 0.0;
+    double edge_early     = INFINITY;
+    double edge_late      = -INFINITY;
     long   output_changes = 0;
+    long   unpowered      = 0;
     double closure_time   = -1.0;
+    double last_outside   = -1.0;
     struct Step { double time; int from; int to; double vtune; };
     std::vector<Step> steps;
 
     void clear_modulus_mean() { modulus_sum = 0.0; modulus_count = 0; }
     double modulus_mean() const { return modulus_count ? modulus_sum / modulus_count : 0.0; }
-    void clear_edges() { edge_early = 0.0; edge_late = 0.0; }
+    void clear_edges() { edge_early = INFINITY; edge_late = -INFINITY; }
 
 private:
     void advance(double until);
@@ -141,8 +149,8 @@ private:
     uint32_t outputs() const;
 
     double v_filter = VMID;
-    double v_tune   = VMID;
     double v_c1     = VMID;
+    double v_tune   = VMID;
     double t      = 0.0;
     double phase  = 0.0;
     double next_rise;
