@@ -44,7 +44,7 @@ RESET = ["bench/logic/reset_tb.sv"]
 CASES = ("cold_26.0", "cold_26.667", "cold_27.33", "range_miss", "search_retry", "lock_impossible",
          "pump_up_dead", "pump_open", "commit_in_search", "commit_in_lock", "end_code_3.9GHz", "end_code_4.1GHz",
          "end_code_lockdet", "handover_above_vhi", "overshoot",
-         "locked_windows_-200ps", "locked_windows_-100ps", "locked_windows_+0ps",
+         "locked_windows_-700ps", "locked_windows_-200ps", "locked_windows_-100ps", "locked_windows_+0ps",
          "locked_windows_+100ps", "locked_windows_+200ps", "forced_slip", "lol_sticky", "registers",
          "band_override")
 

@@ -482,6 +482,10 @@ void overshoot() {
 // ============================================================================
 // Locked windows and a forced slip
 // ============================================================================
+// The pump's offset sink holds the divider edges about 0.7 ns behind the
+// compared reference edge. A detector offset of -700 ps cancels that lag, so
+// the edges straddle the compared edge, where a window bounded on it would
+// miscount.
 void locked_windows(double offset) {
     char name[40];
     std::snprintf(name, sizeof name, "locked_windows_%+.0fps", offset * 1e12);
@@ -502,8 +506,10 @@ void locked_windows(double offset) {
     result.check("held", loop.dut->lock && loop.lock_edges == 1);
     result.check("premise", spread > 0.3e-9);
     result.note("%.0f windows", LOCKED_RUN);
-    result.note("edges %+.3f", loop.edge_early * 1e9);
-    result.note("to %+.3f ns from the reference", loop.edge_late * 1e9);
+    if (std::isfinite(spread)) {
+        result.note("edges %+.3f", loop.edge_early * 1e9);
+        result.note("to %+.3f ns from the reference", loop.edge_late * 1e9);
+    }
 }
 
 // The slip comes 100 windows after lock, once lock has held longer than a lock
@@ -702,7 +708,7 @@ int main(int argc, char** argv) {
     end_code_lock_detector();
     handover_above_vhi();
     overshoot();
-    for (double offset : {-200e-12, -100e-12, 0.0, 100e-12, 200e-12}) locked_windows(offset);
+    for (double offset : {-700e-12, -200e-12, -100e-12, 0.0, 100e-12, 200e-12}) locked_windows(offset);
     forced_slip();
     lol_sticky();
     registers();
