@@ -406,7 +406,7 @@ void end_code_lock_detector() {
     result.check("one lol", loop.lol_edges == 1);
     result.check("filter", high_run_at_lol >= FILTER);
     result.note("vtune above vhi for %.0f samples after the step", above_after_step);
-    result.note("lol %.2f us after the step", lol_time >= 0.0 ? (lol_time - step_time) * 1e6 : -1.0);
+    result.note("lol %.2f us after the step", lol_time >= 0.0 && step_time >= 0.0 ? (lol_time - step_time) * 1e6 : -1.0);
     result.note("above vhi for %.0f samples at lol", high_run_at_lol);
 }
 
