@@ -155,13 +155,21 @@ runs on a half-written ratio. The map is given below.
      - Pump codes of bands 8 to 15, band b in bits 3(b-8)+2 to 3(b-8)
    * - 0x7
      - STATUS
-     - [12:0] read
+     - [12:0] read, [3] write
      - 0
-     - [0] lock, [1] lol, [2] cal_fail, [7:4] band, [10:8] state, [12:11] tries
+     - [0] lock, [1] lol, [2] cal_fail, [3] lol_sticky, [7:4] band, [10:8] state,
+       [12:11] tries; write 1 to [3] to clear lol_sticky
 
 The reset pump codes come from the top's parameter ICP_RESET (all 4) until the
-loop analysis sets them. With N_INT_RESET and FRACTION_RESET at their defaults,
-reset gives N = 26 2/3.
+product writes its table. With N_INT_RESET and FRACTION_RESET at their
+defaults, reset gives N = 26 2/3.
+
+lol_sticky keeps a loss of lock that lol no longer shows. Every loss sets it,
+one cycle after lol rises, and it stays set through the relock, a commit and a
+run disable. A write to STATUS with bit 3 set clears it, the other bits of that
+write are ignored, and a write with bit 3 low leaves it alone. A loss in the
+cycle of the clearing write keeps the bit set, so that no loss is lost. Only
+reset clears it otherwise.
 
 1.3 Sequencer
 -------------
@@ -187,7 +195,7 @@ reference cycles at 150 MHz. Every time-out is a parameter of the top.
      - BIAS_CYCLES = 150 (1 us)
    * - SEARCH (2)
      - bias_en, preset, p = 15, band from the search
-     - search done: CLOSED, or STOP at an end code beyond reach
+     - search done: CLOSED, or a retry when the search fails
      - SEARCH_TIMEOUT = 4000 (26.7 us), then a retry
    * - CLOSED (3)
      - pump_en, p from the modulator, tracker active
@@ -206,19 +214,25 @@ reference cycles at 150 MHz. Every time-out is a parameter of the top.
      - commit, run disable or reset
      - none
 
-A retry starts a new band search. The third try that times out sets cal_fail and
-stops the sequencer. The time-out of a try keeps running in TRACK. A lock lost
+A retry starts a new band search. A try ends in a retry when it times out or
+when its search fails, and the third try that ends so sets cal_fail and stops the
+sequencer. The time-out of a try keeps running in TRACK. A lock lost
 before it has held for LOCK_TIMEOUT cycles in one piece returns to LOCK with the
 time-out still running, so a loop that locks only now and then still ends in a
-retry. A lock lost after that gets a fresh time-out and a fresh count of tries. lol stays set from a loss until lock is declared again, and
-a commit clears it.
+retry. A lock lost after that gets a fresh time-out and a fresh count of tries.
+lol stays set from a loss until lock is declared again, and a commit clears it.
+lol_sticky (section 1.2) keeps the loss after that.
 
-The search ends in STOP with cal_fail only at an end code (0 or 15) where the
-count error points beyond that code and exceeds END_TOLERANCE = 4 counts of the
-512-cycle try. Four counts are 36 MHz at the oscillator, just under the half-width
-of a band from vmid at the plan's lowest Kvco (225 MHz/V over half of a 0.34 V
-window, 38 MHz). Anywhere else the loop closes, and the tracker and the time-outs handle a
-marginal choice. One search takes 2857 cycles (19.0 us).
+A search fails only at an end code (0 or 15) where the count error points
+beyond that code and exceeds END_TOLERANCE = 4 counts of the 512-cycle try.
+Four counts are 36 MHz at the oscillator, under the half-width of a band from
+vmid at the plan's lowest Kvco (225 MHz/V over half of the 0.36 V window,
+40.5 MHz). A failed search is retried like a time-out, because a count taken
+while the oscillator still moves (a varactor bias that is still settling, for
+example) can fail once and pass on the next try. Anywhere else the loop closes,
+and the tracker and the time-outs handle a marginal choice. One search takes
+2857 cycles (19.0 us), so a target beyond the bank's reach ends in cal_fail
+after three searches (47.6 us from reset in range_miss).
 
 1.4 Lock detector
 -----------------
@@ -251,7 +265,8 @@ path is a stage of the band search's error arithmetic.
 The logic bench (``python3 -m lanepll.logic``, bench logic of the sign-off
 configuration, ``make logic``) builds the top from source with Verilator into
 build/logic every run and closes its loops around a behavioural loop written in
-C++ (bench/logic/). The same command then runs the reset test in Icarus
+C++ (bench/logic/). Before the build it writes the loop's design values into
+build/logic/bench/loop_values.h (section 2.1). The same command then runs the reset test in Icarus
 (bench/logic/reset_tb.sv). It prints one line a case, then failures (failed
 checks of the Verilator bench) and reset_unknowns (unknown or high-impedance
 outputs after reset). A missing tool, a failed build, a crash or a missing case
@@ -260,45 +275,80 @@ line ends it with exit status 1 and no figure.
 2.1 Loop model
 --------------
 
-The loop model is a phase-domain oscillator and a continuous-time filter stepped
-at 20 ps. The divider counts oscillator cycles against the moduli the logic
-issues, each modulus retimed on one divider edge and used from the next, as in
-the transistor divider. The phase detector is a tri-state detector with no
-dead zone, and an optional static offset delays the reference edge that it sees.
-The comparators sample vtune after each rising reference edge. Its values, listed
-below, are the bench's own choices near the design values of the plan. They are
-not fitted to the transistor blocks.
+The loop model is a phase-domain oscillator and the design's third-order
+filter, stepped at 20 ps. The divider counts oscillator cycles against the
+moduli the logic issues, each modulus retimed on one divider edge and used from
+the next, as in the transistor divider. The phase detector is a tri-state
+detector with no dead zone, and an optional static offset delays the reference
+edge that it sees. The comparators sample vtune after each rising reference edge.
+
+lanepll/logic.py writes the window, the filter, the pump, the pump-code rule and
+the band plan into loop_values.h from the sources listed below, at tt because a
+logic run has no corner of its own. The header says that it is generated, and
+every run writes it again, so a change of the pump, the filter or the code rule
+in lanepll/loopgain.py or the netlists reaches the bench at its next run. The
+other values are the bench's own.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 22 40 38
 
    * - Quantity
-     - Value
+     - Value at tt
+     - Source
    * - vlo, vmid, vhi
-     - 0.43, 0.60, 0.77 V
-   * - Kvco, curvature
-     - 250 MHz/V, -100 MHz/V^2
-   * - Bands
-     - 4.40 GHz at code 0 and vmid, steps of 60 % of a band's span (40 %
-       overlap), each step spread by up to ±5 % from a fixed seed
+     - 0.42, 0.60, 0.78 V
+     - ladder of spice/bias.sp (7, 10 and 13 of its 20 units above vss), times
+       vdd of the corner
    * - Filter
-     - R1 7 kohm, C1 80 pF, C2 2 pF, third pole 20 ns
+     - R1 2.498 kohm, C1 199.8 pF, C2 4.99 pF, R3 2.001 kohm, C3 2.16 pF
+       (1.00 pF, the lighter varactor load and the vtune wire)
+     - loopgain.filter_values: spice/lpf.sp with the kit's rppd and cap_cmim
+       values at the corner
    * - Pump
-     - 50 uA a code step (code 4 gives 200 uA), rails at 0.05 and 1.15 V
+     - codes 1 to 7 give 50.6 to 344.5 uA, up and down alike; an offset sink of
+       a tenth of Icp while the pump is on; rails at 0.05 V and vdd - 0.05 V
+     - loopgain.pump_current and OFFSET_RATIO (pump bench at the corner)
+   * - Pump-code table
+     - the rule's code for each band's Kvco from vlo to vhi, written to ICP_LOW
+       and ICP_HIGH after reset; code 7 in every band at tt
+     - loopgain.pump_code, tabulated as the Kvco bounds where its code changes
+   * - Kvco
+     - 227.5 MHz/V
+     - sixteen alike bands that span the vco bench's range at tt (3.5785 to
+       4.3587 GHz) with its least overlap (43.15 %), VCO_TYPICAL in
+       lanepll/logic.py
+   * - Bands
+     - band 0 at 4.3178 GHz at vmid, steps of 56.85 % of a band's span, each
+       spread by up to ±5 % from a fixed seed
+     - as Kvco; the spread is the bench's own
+   * - Curvature
+     - -100 MHz/V^2 about vmid
+     - the bench's own
    * - Preset
-     - 50 ns towards vmid on both capacitors
+     - 50 ns towards vmid on all three capacitors
+     - the bench's own
    * - Comparator offsets
      - normal, sigma 5 mV, a fixed seed per case, unless the case sets them
+     - the bench's own
    * - Oscillator start
      - 0.3 us after bias_en
+     - the bench's own
+
+The table of pump codes is checked against loopgain.pump_code over 1 MHz/V to
+100 GHz/V before it is written, and a code range that no longer fits the
+registers' three bits stops the run. A cycle with the pump on at a code that
+has no current fails the cold starts, search_retry and registers. The curvature
+does not change the chord from vlo to vhi, so Kvco and the band plan hold as
+listed.
 
 2.2 Cases and results
 ---------------------
 
 The results below are from ``signoff sim signoff/lanepll.toml logic --corner tt``
-on commit db0c164. Every figure is from the behavioural loop model with the RTL.
-The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
+on commit 10a4618 (2026-12-23). Every figure is from the behavioural loop model
+with the RTL. The run gave failures = 0 and reset_unknowns = 0 (820 output
+checks).
 
 .. list-table::
    :header-rows: 1
@@ -310,16 +360,24 @@ The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
      - Result
    * - cold_26.0, cold_26.667, cold_27.33
      - lock within 30 us of reset, band nearest the target at vmid, no lol or
-       cal_fail, mean modulus within 0.01 of N (26.0 and 27.33 are written and
-       committed during the bias wait, 26 2/3 is the reset ratio)
+       cal_fail, mean modulus within 0.01 of N, pump codes with current,
+       lol_sticky clear (26.0 and 27.33 are written and committed during the
+       bias wait, 26 2/3 is the reset ratio)
      - R9
-     - lock at 22.60 us in all three; bands 10, 8 and 6 as expected; mean
-       moduli 25.9987, 26.6667, 27.3293
+     - lock at 22.59 us in all three, 2.55 us after closure; bands 9, 7 and 5
+       as expected; mean moduli 26.0000, 26.6667, 27.3307
    * - range_miss
-     - every band 200 MHz below the target: cal_fail after one search, STOP,
-       no output change over the next 50 us
-     - S3
-     - cal_fail at 16.55 us, band 0
+     - every band 200 MHz below the target: cal_fail after three failed
+       searches, STOP, no output change over the next 50 us
+     - S3, M6
+     - cal_fail at 47.56 us, tries 3, band 0
+   * - search_retry
+     - oscillator 300 MHz high at bias_en, settling with a 6 us time constant;
+       target 25 MHz under band 15's settled vmid frequency: the first search
+       fails, the second one passes, lock on band 15 with no cal_fail or lol
+     - M6
+     - second search at 16.55 us (shift then 19.0 MHz), lock at 34.60 us on
+       band 15, tries 2
    * - lock_impossible
      - pump of the wrong sign: cal_fail after three tries, STOP, outputs held
      - R9
@@ -327,102 +385,196 @@ The run gave failures = 0 and reset_unknowns = 0 (820 output checks).
    * - pump_up_dead
      - up path of the pump dead: cal_fail after three tries, STOP, outputs held
      - R9
-     - cal_fail at 89.74 us; lock was flagged 7 times, at most 2.13 us
+     - cal_fail at 89.50 us; the offset sink takes vtune to the low rail, and
+       lock never came up
+   * - pump_open
+     - pump output open, so vtune stays at vmid: lock flagged at least once,
+       and still cal_fail after three tries, STOP, outputs held
+     - R9
+     - cal_fail at 90.50 us; lock was flagged 10 times, at most 2.99 us
        (section 3)
    * - commit_in_search
      - shadow write at 8 us leaves the active ratio and the search alone; commit
        at 12 us restarts the search (band 8, preset) with the new ratio
      - S2
-     - lock 21.31 us after the commit, band 10, mean modulus 26.0000
+     - lock 21.31 us after the commit, band 9, mean modulus 26.0000
    * - commit_in_lock
      - shadow write in lock leaves lock and the modulus mean; commit clears lock
        without lol, restarts the search at p = 15, relocks at 27.33
      - S2
-     - mean 26.6667 before the commit, lock 21.56 us after it, band 6, mean
-       27.3302
+     - mean 26.6653 before the commit, lock 21.56 us after it, band 5, mean
+       27.3293
    * - end_code_3.9GHz, end_code_4.1GHz
      - target 25 MHz beyond the vmid frequency of code 15 or 0: no cal_fail,
        lock at the end code with vtune inside the window
      - S3
-     - lock at 18.81 us in both; band 15 at 0.500 V, band 0 at 0.707 V
+     - lock at 18.81 us in both; band 15 at 0.489 V, band 0 at 0.715 V
    * - end_code_lockdet
      - 4 MHz/us drift from band 1: step onto band 0 with vtune still above vhi
        gives no lol; band 0 running out gives exactly one lol after the filter
      - S4
-     - vtune above vhi for 3 samples after the step; one lol, 13.38 us after
+     - vtune above vhi for 3 samples after the step; one lol, 12.33 us after
        the step, after 21 samples above vhi
    * - handover_above_vhi
      - oscillator drops at closure so that the searched band needs vtune 20 mV
        above vhi: one tracker step, lock within 30 us
      - R9
-     - closure step -32.1 MHz; lock at 24.36 us on band 7
+     - closure step -30.7 MHz; lock at 24.36 us on band 6
    * - overshoot
-     - 30 % overlap, Kvco 150 MHz/V, comparator offsets of -40 and +40 mV,
-       3 MHz/us drift: vtune below the offset vlo threshold for at least 16
-       samples after a step, and every step in one direction
+     - 30 % overlap, Kvco 40 % under the bench's, comparator offsets of -40
+       and +40 mV, 3 MHz/us drift: vtune below the offset vlo threshold for at
+       least 16 samples after a step, and every step in one direction
      - R10
-     - below for 38 samples; 2 steps, both towards higher frequency; no lol
-   * - locked_windows (-200, -100, 0, +100, +200 ps)
+     - below for 37 samples; 2 steps, both towards higher frequency; no lol
+   * - locked_windows (-700, -200, -100, 0, +100, +200 ps)
      - 1,000 windows in lock at N = 26 2/3 at each detector offset: no lol,
        lock held, divider edges spread over more than 0.3 ns
      - R1
-     - no lol in 5,000 windows; edges from -0.619 to +0.218 ns (-200 ps) up to
-       -0.219 to +0.618 ns (+200 ps) from the reference edge
+     - no lol in 6,000 windows; edges from -0.453 to +0.385 ns (-700 ps) and
+       from +0.047 to +0.885 ns (-200 ps) up to +0.447 to +1.285 ns (+200 ps)
+       after the reference edge
    * - forced_slip
-     - one extra divider edge 100 windows into lock: exactly one lol, then lock
-       again without a new search
+     - one extra divider edge 100 windows into lock, 3.5 cycles before a
+       count window closes: exactly one lol, then lock again without a new
+       search
      - R1
-     - one lol, lock regained 1.98 us after the slip
+     - one lol, lock regained 4.30 us after the slip, two bank steps (section 3)
+   * - lol_sticky
+     - the same slip: lol_sticky clear before it, set after it and still set
+       after the relock, kept by a write of 0 to STATUS[3], cleared by a write
+       of 1, clear after three more writes and 50 windows in lock
+     - M7
+     - all met; relock 4.31 us after the slip
    * - registers
-     - reset values, read-back, pump code from the table at every band, status
+     - reset values, read-back, pump code of every band through the override
+       with the sequencer in reset, the rule's table during a start, status
        word, run disable and enable
      - registers
-     - all met; relock 22.58 us after the enable
+     - all met; code 7 in lock; relock 22.58 us after the enable
    * - band_override
-     - override on band 8: no search, no step, lock
+     - override on band 7: no search, no step, lock
      - registers
-     - lock at 3.45 us on band 8
+     - lock at 3.45 us on band 7
+
+The pump's offset sink holds the divider edges 0.05 to 1.3 ns behind the
+compared reference edge at detector offsets of -200 to +200 ps. A detector
+offset of -700 ps cancels that lag, so ``locked_windows_-700ps`` is the case whose
+edges straddle the compared edge.
 
 The reset test runs the whole logic in Icarus with both clocks running. It
 checks every output for X or Z twice in reset and then on both reference edges
 for 40 cycles after release. A copy with one flop's reset removed (the
-tracker's band) gave reset_unknowns = 246, so the test can see a missing reset.
+tracker's band) gave reset_unknowns = 246 on commit db0c164, so the test can see
+a missing reset.
 
-2.3 Fault
+tests/test_rtl.py also runs tests/rtl/status_tb.sv in Icarus on the sequencer
+and the register block alone. It checks that two failed searches and a good
+third one close the loop, that three failed searches stop with cal_fail, and
+the set, hold and clear rules of lol_sticky, with a loss placed in the cycle of
+the clearing write.
+
+2.3 Timing margins
+------------------
+
+The hold-offs and time-outs were set on the bench's earlier loop (R1 7 kohm,
+C1 80 pF, C2 2 pF, 50 uA a code step at code 4, crossover near 2.0 MHz), and
+were checked again on the design's loop (crossover 1.16 MHz at 227.5 MHz/V and
+code 7 by loopgain). The figures below compare the two benches' runs at tt, the
+earlier one on commit 10772e0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Margin
+     - Setting
+     - Earlier loop
+     - Design's loop
+   * - vtune last outside the window after closure (cold starts)
+     - hold-off 300 cycles (2 us)
+     - 0.05 to 0.39 us
+     - at most 0.38 us (inside throughout at 26.0)
+   * - lock after closure
+     - CLOSE_CYCLES + LOCK_TIMEOUT, 1564 cycles (10.4 us)
+     - 2.55 us
+     - 2.55 us
+   * - one band search
+     - SEARCH_TIMEOUT 4000 cycles (26.7 us)
+     - 19.0 us
+     - 19.0 us
+   * - vtune below vlo after a step (overshoot)
+     - filter 16 samples within the 2 us hold-off
+     - 38 samples
+     - 37 samples
+   * - loss after band 0 runs out (end_code_lockdet)
+     - filter 16 samples after the hold-off
+     - 13.38 us
+     - 12.33 us
+   * - relock after a slip
+     - none
+     - 1.98 us, no bank step
+     - 4.30 us, two bank steps
+
+Lock after closure is the detector's shortest (64 cycles of closure, one window
+that arms it and four equal windows), so neither loop is limited by its
+settling. No hold-off or time-out needed a change. The slip is the one case that
+moved in kind (section 3).
+
+2.4 Fault
 ---------
 
 The fault logic_window_rising_edge (tests/faults) clocks sync_div_count on the
 rising reference edge, which closes the count windows on the compared edge. On a
-scratch copy of commit db0c164 with the patch applied, the bench gave
-failures = 41 over 17 failed cases, among them all five locked_windows cases
-and forced_slip, so row logic_bench fails. The following
-changes were also tried on scratch copies during development, and each failed
-at least one case:
-a tracker with its steps of the wrong sign, a tracker with no hold-off
-(overshoot), an end-code loss with no filter or hold-off (end_code_lockdet),
-END_TOLERANCE = 0 (both end_code cases), N_INT_SHADOW writing the active
-register (commit_in_lock), a loss in TRACK that always restarts the try's
-time-out (pump_up_dead), and no hold-off at loop closure (commit_in_lock,
-end_code_lockdet, overshoot).
+scratch copy of commit 10a4618 with the patch applied, the bench gave
+failures = 7 over 3 failed cases (``locked_windows_-700ps``, end_code_lockdet and
+overshoot), so row logic_bench fails. On the earlier loop, with no offset sink
+in the pump, the same fault failed 17 cases.
 
-2.4 CPU time
+The following changes were tried on scratch copies of commit 10a4618, and each
+failed the cases named:
+the old stop on the first failed search (range_miss, search_retry),
+lol_sticky never set, never cleared, or cleared by any write (lol_sticky),
+a tracker with its steps of the wrong sign (end_code_lockdet, handover_above_vhi,
+overshoot), a tracker with no hold-off after a step (overshoot), no hold-off at
+loop closure (cold_26.667), END_TOLERANCE = 0 (search_retry and both end_code
+cases), N_INT_SHADOW writing the active register (cold_27.33, commit_in_lock,
+end_code_4.1GHz, end_code_lockdet) and a loss in TRACK that always restarts the
+try's time-out (pump_open).
+
+2.5 CPU time
 ------------
 
-The run of section 2.2 took 13.22 s wall, 14.64 s user and 0.77 s system CPU
+The run of section 2.2 took 14.77 s wall, 17.26 s user and 1.40 s system CPU
 (``/usr/bin/time`` around ``signoff sim``) on a machine shared with other jobs.
-That covers the Verilator build, the Icarus build, the bench (about 3.5 s when
-run alone) and the reset test. The faulted run took 11.42 s wall and 14.76 s
-user CPU.
+That covers the Verilator build, the Icarus build, the bench and the reset test.
+The earlier bench, with three cases and one locked_windows offset fewer, took
+13.22 s wall and 14.64 s user CPU on commit db0c164. The faulted run took
+13.21 s wall and 16.05 s user CPU.
 
 3 Limits
 ========
 
 The lock rule counts whole divider edges, so it cannot tell a loop that is
 locked from a free-running oscillator within about 0.3 % of the target with vtune
-inside the window. In pump_up_dead the lock flag came up 7 times for at most
-2.13 us before the try timed out. The sequencer's time-out rule bounds the time
+inside the window. In pump_open the lock flag came up 10 times for at most
+2.99 us before the try timed out. The sequencer's time-out rule bounds the time
 such a loop can spend, but the lock flag itself is not reliable in that case.
 
-The loop model is the bench's own and is not yet the phase-domain loop model of
-the sign-off configuration, so the cold-start times above do not stand for the
-specification's cold-start row.
+A slip on the design's loop throws vtune out of the window within a few cycles
+(down to 0.08 V), for longer than the tracker's 16-sample filter, so the tracker
+steps the bank one band away and back after its hold-off before the loop
+relocks. A slip early in a count window is won back by the loop before the
+window closes, and no count sees it, so forced_slip and lol_sticky place the
+extra edge 3.5 cycles before a window closes. A tracker hold-off started by a
+loss of lock would avoid the two steps. It is not built.
+
+A cold start whose first search fails locks only after a second search, at
+34.60 us in search_retry, which is beyond the specification's 30 us for a cold
+start. The retry trades that time for not stopping on one count of an
+oscillator that is still moving.
+
+The bench's oscillator has one Kvco in every band, so its pump-code table is
+uniform (code 7 at tt). The loop model of the sign-off configuration takes its
+table from the fitted oscillator at each corner. The logic bench's loop is not
+that model, so its cold-start times do not stand for the specification's
+cold-start row.

@@ -132,3 +132,54 @@ error arithmetic now has four registered stages, the decoded count is
 registered on the falling edge and taken into a rising-edge register before the
 band search subtracts, and the modulator's ratio is retimed to the falling edge.
 The same estimate then gave +0.54 ns, with the unbuffered reset net left out.
+
+Failed band search stopped on its first try
+-------------------------------------------
+
+The sequencer went from SEARCH to STOP with cal_fail on the first search that
+reported a failure, while a try that timed out was retried up to three times
+(the design review, finding M6). One count taken while the oscillator still
+moves, as it does while the varactor bias settles, then ended the calibration
+for good. With that rule the search_retry case, whose oscillator starts 300 MHz
+high and settles with a 6 us time constant, stopped with cal_fail after its
+first search, and range_miss stopped at 16.55 us after one search. A failed
+search now ends its try as a time-out does,
+so the third failed try sets cal_fail. search_retry then locked on its second
+search, and range_miss reaches cal_fail after three searches.
+
+Forced slip undone inside one count window
+------------------------------------------
+
+On the design's loop, forced_slip first gave no loss of lock. The extra divider
+edge came a third of the way into a count window, and the loop won the cycle
+back before the window closed: vtune fell to 0.12 V within 16 cycles, the
+tracker stepped the bank, and the window still counted 64 edges. The extra
+edge is now placed 3.5 cycles before a window closes, so the window that holds
+it counts 65 whatever the loop does next. The bank step during a slip is listed
+as a limit in the logic note.
+
+Dead up path no longer gave a false lock
+----------------------------------------
+
+With the pump's offset sink in the bench, pump_up_dead takes vtune to the low
+rail, and the lock flag never came up. The case still ends in cal_fail, but it
+no longer checks that a lock which comes and goes ends in a retry. The case
+pump_open was added for that rule. Its pump output is open, so vtune stays at
+vmid, and lock was flagged 10 times before cal_fail.
+
+Retry case set its target on the wrong side
+-------------------------------------------
+
+The first search_retry run locked after one search, because its target had been
+put 25 MHz above band 15's settled vmid frequency instead of below it. The
+oscillator's early shift then moved band 15 towards the target. The target is
+now 25 MHz under that frequency, so the shift carries band 15 beyond the end
+tolerance during the first search only.
+
+Sticky bit read in the cycle of the loss
+----------------------------------------
+
+lol_sticky first failed its check right after the slip. The bench read STATUS
+in the cycle in which lol rose, while lol_sticky is registered from the
+sequencer's loss pulse and follows one cycle later. The bench now reads it one
+cycle after lol, and the register note gives that latency.
