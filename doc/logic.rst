@@ -259,6 +259,14 @@ slack was then +0.54 ns at the slow Liberty and +2.59 ns at the fast one
 (1.32 V, -40 C), and the worst hold slack +0.29 and +0.12 ns. The worst setup
 path is a stage of the band search's error arithmetic.
 
+The estimate was made again on commit 137f62b, after the retry of a failed
+search and lol_sticky were added, with a script written afresh for the same
+steps (both reset synchroniser flops, the inputs and the outputs left out).
+It gave +0.46 ns of setup slack at slow and +2.53 ns at fast, and +0.29 and
++0.12 ns of hold slack. The worst setup path is still in the band search, from
+scaled_target into error, so the 0.08 ns change at slow comes from the mapping
+and not from the new logic.
+
 2 Testbench
 ===========
 
