@@ -264,8 +264,7 @@ search and lol_sticky were added, with a script written afresh for the same
 steps (both reset synchroniser flops, the inputs and the outputs left out).
 It gave +0.46 ns of setup slack at slow and +2.53 ns at fast, and +0.29 and
 +0.12 ns of hold slack. The worst setup path is still in the band search, from
-scaled_target into error, so the 0.08 ns change at slow comes from the mapping
-and not from the new logic.
+scaled_target into error, which the change did not touch.
 
 2 Testbench
 ===========
