@@ -197,7 +197,8 @@ void search_retry() {
     result.check("lol", loop.lol_edges == 0 && loop.lock_edges == 1);
     result.check("pump code", loop.unpowered == 0);
     result.note("second search at %.2f us", retry > 0.0 ? retry * 1e6 : -1.0);
-    result.note("shift then %.1f MHz", retry > 0.0 ? setup.settle_shift * std::exp(-retry / setup.settle_tau) / 1e6 : -1.0);
+    double since = retry - loop.bias_start();
+    result.note("shift then %.1f MHz", retry > 0.0 ? setup.settle_shift * std::exp(-since / setup.settle_tau) / 1e6 : -1.0);
     result.note("lock %.2f us", locked ? loop.first_lock * 1e6 : -1.0);
     result.note("band %.0f", loop.dut->band);
     result.note("tries %.0f", tried);

@@ -107,6 +107,7 @@ public:
 
     double now() const { return cycle * T_REF; }
     double vtune() const { return v_tune; }
+    double bias_start() const { return bias_time; }
 
     // Per-cycle hook, called after every rising reference edge
     std::function<void(Loop&)> each_cycle;
