@@ -353,7 +353,7 @@ listed.
 ---------------------
 
 The results below are from ``signoff sim signoff/lanepll.toml logic --corner tt``
-on commit 10a4618 (2026-12-23). Every figure is from the behavioural loop model
+on commit c59e6a8 (2026-12-23). Every figure is from the behavioural loop model
 with the RTL. The run gave failures = 0 and reset_unknowns = 0 (820 output
 checks).
 
@@ -383,7 +383,7 @@ checks).
        target 25 MHz under band 15's settled vmid frequency: the first search
        fails, the second one passes, lock on band 15 with no cal_fail or lol
      - M6
-     - second search at 16.55 us (shift then 19.0 MHz), lock at 34.60 us on
+     - second search at 16.55 us (shift then 19.2 MHz), lock at 34.60 us on
        band 15, tries 2
    * - lock_impossible
      - pump of the wrong sign: cal_fail after three tries, STOP, outputs held
@@ -537,7 +537,7 @@ failures = 7 over 3 failed cases (``locked_windows_-700ps``, end_code_lockdet an
 overshoot), so row logic_bench fails. On the earlier loop, with no offset sink
 in the pump, the same fault failed 17 cases.
 
-The following changes were tried on scratch copies of commit 10a4618, and each
+The following changes were tried on scratch copies of commit 7a9cbdf, and each
 failed the cases named:
 the old stop on the first failed search (range_miss, search_retry),
 lol_sticky never set, never cleared, or cleared by any write (lol_sticky),
@@ -551,7 +551,7 @@ try's time-out (pump_open).
 2.5 CPU time
 ------------
 
-The run of section 2.2 took 14.77 s wall, 17.26 s user and 1.40 s system CPU
+The run of section 2.2 took 14.18 s wall, 17.28 s user and 1.39 s system CPU
 (``/usr/bin/time`` around ``signoff sim``) on a machine shared with other jobs.
 That covers the Verilator build, the Icarus build, the bench and the reset test.
 The earlier bench, with three cases and one locked_windows offset fewer, took
