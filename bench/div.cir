@@ -29,7 +29,7 @@ vdd    vdd   0   {vdd}
 vdiv   vddd  0   {vdd}
 vbuf   vddb  0   {vdd}
 ven    en    0   {vdd}
-xbias  en ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+xbias  en 0 ibp ibn vlo vmid vhi vbias presetb vbn vdd 0 bias
 xibp   ibp   0   0 0 sg13_lv_nmos w=2u l=1u
 vibn   ibn   vdd 0
 xwvbn  vbn   0   cparasitic c=10f

@@ -34,7 +34,7 @@ vb0     b0     0  {vdd*(band - 2*floor(band/2))}
 vb1     b1     0  {vdd*(floor(band/2) - 2*floor(band/4))}
 vb2     b2     0  {vdd*(floor(band/4) - 2*floor(band/8))}
 vb3     b3     0  {vdd*floor(band/8)}
-xvco    ip in qp qn vtq vbq b0 b1 b2 b3 vdd 0 qvco
+xvco    ip in qp qn vtq vbq vdd b0 b1 b2 b3 vdd 0 qvco
 
 .ac dec 20 10k 1g
 

@@ -14,7 +14,7 @@ model_comp.cir: window comparators on a slow ramp through their thresholds
 * Supply, bias ladder and clock
 * ----------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
-xbias vdd ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+xbias vdd 0 ibp ibn vlo vmid vhi vbias presetb vbn vdd 0 bias
 vibp  ibp 0 {vdd/2}
 vibn  ibn vdd 0
 vclk  clks 0 pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2 - tedge} {per})

@@ -13,7 +13,7 @@ model_filter.cir: loop filter, varactor load and bias ladder at the corner
 * Bias block, loaded as in the top level
 * ----------------------------------------------------------------------------
 vdd   vdd 0 {vdd}
-xbias vdd ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+xbias vdd 0 ibp ibn vlo vmid vhi vbias presetb vbn vdd 0 bias
 vibp  ibp 0 {vdd/2}
 vibn  ibn vdd 0
 xwvb  vbias 0 cparasitic c=20f
@@ -32,8 +32,8 @@ xlpfa cpa tua 0 vmid 0 lpf
 vcpb  cpb 0 dc {vdd/2}
 vtub  tub 0 dc {vdd/2} ac 1
 xlpfb cpb tub 0 vmid 0 lpf
-xvari vdd vdd tub vbias 0 varactor
-xvarq vdd vdd tub vbias 0 varactor
+xvari vdd vdd tub vbias presetb vdd 0 varactor
+xvarq vdd vdd tub vbias presetb vdd 0 varactor
 xwtub tub 0 cparasitic c=40f
 
 .control

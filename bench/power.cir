@@ -66,9 +66,9 @@ vp3       p3   0  {vdd*floor((modulus - 16)/8)}
 * Blocks as in lanepll.sp
 * ----------------------------------------------------------------------------
 xrefbuf ref clk vdd_refbuf 0 refbuf
-xbias   bias_en ibp vdd_bias vlo vmid vhi vbias vbn vdd_bias 0 bias
+xbias   bias_en preset ibp vdd_bias vlo vmid vhi vbias presetb vbn vdd_bias 0 bias
 
-xqvco   ip in qp qn vtune vbias b0 b1 b2 b3 vdd_qvco 0 qvco
+xqvco   ip in qp qn vtune vbias presetb b0 b1 b2 b3 vdd_qvco 0 qvco
 xouti   ip in i ib vbn vdd_outi 0 outbuf
 xoutq   qp qn q qb vbn vdd_outq 0 outbuf
 xdivi   ip in dvp dvn vbn vdd_divi 0 divbuf
@@ -103,6 +103,7 @@ xw18 vbias 0 cparasitic c=20f
 xw19 vlo   0 cparasitic c=10f
 xw20 vhi   0 cparasitic c=10f
 xw21 vmid  0 cparasitic c=10f
+xw22 presetb 0 cparasitic c=20f
 
 * ----------------------------------------------------------------------------
 * Loads

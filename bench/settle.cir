@@ -47,7 +47,7 @@ vgate   gate    0  pwl(0 0 {gate} 0 {gate + 1p} {vdd})
 * Reference, bias, detector, pump and filter
 * ----------------------------------------------------------------------------
 xrefbuf refin refo vdd 0 refbuf
-xbias   vdd ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
+xbias   vdd preset ibp ibn vlo vmid vhi vbias presetb vbn vdd 0 bias
 xpfd    refo divo up dn upb dnb vdd 0 pfd
 xcp     up dn upb dnb en ic0 ic1 ic2 vcp ibp vdd 0 cp
 xlpf    vcp vtune preset vmid 0 lpf
@@ -66,8 +66,8 @@ xw_vbias vbias 0 cparasitic c=20f
 xw_vmid  vmid  0 cparasitic c=10f
 
 * Varactor load of both cores, tanks at their centre-tap level (vdd)
-xvari vdd vdd vtune vbias 0 varactor
-xvarq vdd vdd vtune vbias 0 varactor
+xvari vdd vdd vtune vbias presetb vdd 0 varactor
+xvarq vdd vdd vtune vbias presetb vdd 0 varactor
 
 * ----------------------------------------------------------------------------
 * Fitted oscillator and behavioural divider with its modulator

@@ -33,7 +33,7 @@ vcore  vdd   0  {vdd}
 vbuf   vddb  0  {vdd}
 ven    en    0  {vdd}
 
-xbias  en ibp vdd vlo vmid vhi vbias vbn vdd 0 bias
+xbias  en 0 ibp vdd vlo vmid vhi vbias presetb vbn vdd 0 bias
 xpump  ibp ibp 0 0 sg13_lv_nmos w=2u l=1u                   $ pump mirror input
 
 * ----------------------------------------------------------------------------
@@ -59,7 +59,7 @@ vhold  hold  0  pwl(0 1 {thold} 1 {thold + 20p} 0)
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
-xvco   ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
+xvco   ip in qp qn vtune vbias presetb b0 b1 b2 b3 vdd 0 qvco
 xouti  ip in oip oin vbn vddb 0 outbuf
 xoutq  qp qn oqp oqn vbn vddb 0 outbuf
 xdivi  ip in dvp dvn vbn vddb 0 divbuf
@@ -93,6 +93,7 @@ xwvb   vbias 0  cparasitic c=20f
 xwvlo  vlo   0  cparasitic c=10f
 xwvhi  vhi   0  cparasitic c=10f
 xwvmid vmid  0  cparasitic c=10f
+xwpb   presetb 0 cparasitic c=20f
 
 * ----------------------------------------------------------------------------
 * Start kick

@@ -2,7 +2,7 @@
 * bias.sp: constant-gm bias, start-up and reference ladder
 * ----------------------------------------------------------------------------
 
-.subckt bias en ibp ibn vlo vmid vhi vbias vbn vdd vss
+.subckt bias en preset ibp ibn vlo vmid vhi vbias presetb vbn vdd vss
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -13,6 +13,9 @@ xinvn  enb en   vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ logic inverter
 xoffp  pg  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ mirrors off
 xoffn  ng  enb  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ mirrors off
 xoffb  vbn enb  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1  $ tail bias off
+
+xpinvp presetb preset vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives the hold switches
+xpinvn presetb preset vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ of this block and the varactors
 
 * ----------------------------------------------------------------------------
 * Beta multiplier, K = 4
@@ -68,6 +71,18 @@ xr18   t3   t2  vss rppd w=1u l=7.5u
 xr19   t2   t1  vss rppd w=1u l=7.5u
 xr20   t1   vss vss rppd w=1u l=7.5u
 
+* ----------------------------------------------------------------------------
+* Preset divider
+* ----------------------------------------------------------------------------
+* The filter's preset charges C1 (200 pF) from vmid, and behind the ladder's
+* 10 kohm tap vtune would take about 12 us to come within 2 mV of vmid. This
+* divider holds vmid from about 800 ohm while preset is high, and is off
+* otherwise.
+xpreh  ptop presetb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8  $ header
+xrpre1 ptop vmid    vss rppd w=2u l=11.85u                   $ 1.6 kohm less the header
+xrpre2 vmid pbot    vss rppd w=2u l=12u                      $ 1.6 kohm
+xpref  pbot preset  vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ footer
+
 xclo   vlo  vss cap_cmim w=36u l=36u                        $ 2 pF against comparator kickback
 xcmid  vmid vss cap_cmim w=18u l=18u                        $ 0.5 pF
 xchi   vhi  vss cap_cmim w=36u l=36u
@@ -82,5 +97,11 @@ xrvb2  vtap  vss   vss rppd w=0.5u l=62.9u                  $ lower leg, 0.83 vd
 * Supply ripple and the tap's own noise would reach every varactor gate alike.
 xrvbf  vtap  vbias vss rhigh w=0.5u l=310u                  $ 1 Mohm, pole near 100 kHz
 xcvbf  vbias vss   cap_cmim w=33u l=33u                     $ 1.6 pF
+
+* The filter and the varactor gate resistors hold the gates about 190 us
+* from their final value after an enable. While preset is high this switch
+* shorts the filter and the varactors' own switches bypass their gate
+* resistors, so the band search counts a settled oscillator.
+xvbsw  vtap  presetb vbias vdd sg13_lv_pmos w=4u l=0.13u ng=1  $ about 1 kohm against the 5.6 kohm tap
 
 .ends bias

@@ -12,12 +12,12 @@
 * ----------------------------------------------------------------------------
 * The spare 20 uA sink of the bias block returns to vdd.
 xrefbuf ref clk vdd vss refbuf
-xbias   bias_en ibp vdd vlo vmid vhi vbias vbn vdd vss bias
+xbias   bias_en preset ibp vdd vlo vmid vhi vbias presetb vbn vdd vss bias
 
 * ----------------------------------------------------------------------------
 * Oscillator and buffers
 * ----------------------------------------------------------------------------
-xqvco   ip in qp qn vtune vbias b0 b1 b2 b3 vdd vss qvco
+xqvco   ip in qp qn vtune vbias presetb b0 b1 b2 b3 vdd vss qvco
 xouti   ip in i ib vbn vdd vss outbuf
 xoutq   qp qn q qb vbn vdd vss outbuf
 xdivi   ip in dvp dvn vbn vdd vss divbuf
@@ -63,5 +63,6 @@ xw18 vbias vss cparasitic c=20f
 xw19 vlo   vss cparasitic c=10f
 xw20 vhi   vss cparasitic c=10f
 xw21 vmid  vss cparasitic c=10f
+xw22 presetb vss cparasitic c=20f
 
 .ends lanepll

@@ -2,20 +2,20 @@
 * qvco.sp: series-coupled quadrature VCO, two cores
 * ----------------------------------------------------------------------------
 
-.subckt qvco ip in qp qn vtune vbias b0 b1 b2 b3 vdd vss
+.subckt qvco ip in qp qn vtune vbias presetb b0 b1 b2 b3 vdd vss
 
 * ---- I core -----------------------------------------------------------------
 xcoili  ip  in  vdd  coil
 xcorei  ip  in  qp  qn  csi  vdd  vss  core
 xfcoili csi vss fcoil
-xvari   ip  in  vtune  vbias  vss  varactor
+xvari   ip  in  vtune  vbias  presetb  vdd  vss  varactor
 xbanki  ip  in  b0  b1  b2  b3  nb0  nb1  nb2  nb3  vss  bank
 
 * ---- Q core, coupling crossed -----------------------------------------------
 xcoilq  qp  qn  vdd  coil
 xcoreq  qp  qn  in  ip  csq  vdd  vss  core
 xfcoilq csq vss fcoil
-xvarq   qp  qn  vtune  vbias  vss  varactor
+xvarq   qp  qn  vtune  vbias  presetb  vdd  vss  varactor
 xbankq  qp  qn  b0  b1  b2  b3  nb0  nb1  nb2  nb3  vss  bank
 
 * ---- band bit complements, bias of both banks' switch nodes -----------------
