@@ -24,7 +24,11 @@ vco.cir: QVCO at one band and tuning point, loaded as in the loop
 * with pF plates leave the matrix singular and the run stops with "Timestep
 * too small". Breakpoints closer than 1 fs are merged to avoid it; runs that
 * never hit such a step are unchanged bit for bit.
-.option method=trap xmu=0.4 minbreak=1e-15
+* With the varactors' hold branches, about one run in ten also stopped in
+* its first step (40 fs) with "Timestep too small" at a node near 0 V.
+* pivrel is raised from 1e-3 to 1e-2, which let every such run through with
+* the same result as its passing neighbours.
+.option method=trap xmu=0.4 minbreak=1e-15 pivrel=1e-2
 
 * ----------------------------------------------------------------------------
 * Supplies and bias

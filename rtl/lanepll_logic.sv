@@ -7,7 +7,7 @@ module lanepll_logic #(
     parameter logic [4:0]  N_INT_RESET    = 5'd26,
     parameter logic [23:0] FRACTION_RESET = 24'd11184811,
     parameter logic [47:0] ICP_RESET      = {16{3'd4}},
-    parameter int          BIAS_CYCLES    = 150,
+    parameter int          BIAS_CYCLES    = 450,
     parameter int          PRESET_CYCLES  = 150,
     parameter int          SETTLE_CYCLES  = 16,
     parameter int          COARSE_CYCLES  = 256,

@@ -4,7 +4,7 @@
 `timescale 1ps / 1fs
 
 module sequencer #(
-    parameter int BIAS_CYCLES    = 150,
+    parameter int BIAS_CYCLES    = 450,
     parameter int SEARCH_TIMEOUT = 4000,
     parameter int CLOSE_CYCLES   = 64,
     parameter int LOCK_TIMEOUT   = 1500,

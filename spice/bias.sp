@@ -98,9 +98,9 @@ xrvb2  vtap  vss   vss rppd w=0.5u l=62.9u                  $ lower leg, 0.83 vd
 xrvbf  vtap  vbias vss rhigh w=0.5u l=310u                  $ 1 Mohm, pole near 100 kHz
 xcvbf  vbias vss   cap_cmim w=33u l=33u                     $ 1.6 pF
 
-* The filter and the varactor gate resistors hold the gates about 190 us
-* from their final value after an enable. While preset is high this switch
-* shorts the filter and the varactors' own switches bypass their gate
+* Behind the filter and the varactors' 2 Mohm gate resistors the gates need
+* about 190 us to settle after an enable. While preset is high this switch
+* shorts the filter and the varactors' hold branches bypass their gate
 * resistors, so the band search counts a settled oscillator.
 xvbsw  vtap  presetb vbias vdd sg13_lv_pmos w=4u l=0.13u ng=1  $ about 1 kohm against the 5.6 kohm tap
 

@@ -15,13 +15,13 @@ xcb  b   gb  vss cap_rfcmim w=55u l=55u                  $ matches xca
 xra  ga  vbias  vss  rhigh w=0.5u l=620u            $ 2 Mohm at 27 C, 1.6 Mohm at 125 C
 xrb  gb  vbias  vss  rhigh w=0.5u l=620u            $ matches xra
 
-* ---- start-up hold ------------------------------------------------------------
+* ---- start-up hold ----------------------------------------------------------
 * A switch at the gate would see the tank's swing, whose peaks exceed vdd, so
-* each switch sits behind a 20 kohm branch on a node bypassed to vss. Off,
-* the branch loads the tank with about 20 kohm a side and its noise reaches
-* the gate through the 150 fF; on, it settles the gate with about 0.1 us.
-xrha ga  ha     vss  rhigh w=0.5u l=6.7u            $ 20 kohm
-xrhb gb  hb     vss  rhigh w=0.5u l=6.7u            $ matches xrha
+* each switch sits behind a 20 kohm branch on a node bypassed to vss. The
+* branch loads the tank with about 20 kohm a side whether the switch is on
+* or off, and it settles the gate with about 0.1 us while preset is high.
+xrha ga  ha     vss  rhigh w=0.5u l=6.8u            $ 20 kohm
+xrhb gb  hb     vss  rhigh w=0.5u l=6.8u            $ matches xrha
 xcha ha  vss    cap_cmim w=10u l=10u                $ 150 fF, about 10 mV of RF left at ha
 xchb hb  vss    cap_cmim w=10u l=10u                $ matches xcha
 xsha ha  presetb vbias vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ about 2 kohm on
