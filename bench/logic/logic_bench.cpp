@@ -542,7 +542,7 @@ void band_override() {
     long searching = 0;
     loop.each_cycle = [&](Loop& l) {
         if (l.dut->bias_en && l.dut->band != band) ++other_band;
-        if (l.dut->preset && l.now() > 2e-6) ++searching;
+        if (state(l) == STATE_SEARCH) ++searching;
     };
     bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
     loop.run_until(loop.now() + 5e-6);
