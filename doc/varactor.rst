@@ -19,6 +19,35 @@ tank with about 200 ohm at Vlo. The varactor is therefore built as 45 parallel
 devices of w=4u, l=0.25u, ng=2 (m=45), which raises the parallel resistance of
 the tank with varactor and bank from 210 ohm to about 2 kohm at Vlo.
 
+A hold branch beside each gate resistor brings the gate to vbias within
+about 0.1 us while the logic holds preset high (section 2.1). Its switch
+cannot sit at the gate itself. The gate carries about 0.8 V of RF around
+1 V with peaks above vdd, so a PMOS there would conduct on the peaks and an
+NMOS cannot pass 1 V. The branch therefore runs through 20 kohm to a node
+bypassed to vss by 150 fF, which keeps about 10 mV of RF, and the PMOS
+switch connects that node to vbias.
+
+The ports of the varactor are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - a, b
+     - Tank nodes
+   * - vtune
+     - Tuning voltage, on source and drain of every device
+   * - vbias
+     - Gate bias from the bias block
+   * - presetb
+     - Hold switch drive from the bias block, low while preset is high
+   * - vdd
+     - N-well of the hold switches
+   * - vss
+     - Body of the varactors, substrate of the passives
+
 The cells of the varactor are listed below.
 
 .. list-table::
@@ -37,6 +66,15 @@ The cells of the varactor are listed below.
    * - xmva, xmvb
      - sg13_lv_nmos w=4u l=0.25u ng=2 m=45, rfmode=1
      - tuning capacitance, many instances for Q
+   * - xrha, xrhb
+     - rhigh w=0.5u l=6.8u (20 kohm)
+     - hold branch, settles the gate with about 0.1 us
+   * - xcha, xchb
+     - cap_cmim 10 um x 10 um (150 fF)
+     - keeps the gate's RF off the hold switch
+   * - xsha, xshb
+     - sg13_lv_pmos w=2u l=0.13u, n-well on vdd
+     - hold switch, about 2 kohm on
 
 2 Bias
 ======
@@ -50,8 +88,155 @@ vdd and the device threshold moves by less than the window width.
 The tap of the ladder reaches vbias through a 1 Mohm rhigh with 1.6 pF of
 MIM to vss, a pole near 100 kHz. Supply ripple and the tap's own noise would
 otherwise reach all four varactor gates alike, at the full Kvco. Each gate's
-2 Mohm resistor with its 5 pF adds a second pole near 16 kHz. The gates then
-settle with a time constant of about 10 us after power-up.
+2 Mohm resistor with its 5 pF adds a second pole near 16 kHz.
+
+2.1 Start
+---------
+
+The ladder is off while the logic is in reset, so the gates, vbias and the
+loop filter start from vss when bias_en rises. Through the two filters alone
+the gates need about 190 us to come within 2 mV of their final value (the
+design review, finding M1), while the band search starts after the bias wait
+and counts the oscillator at once. The bias block therefore holds every
+bias of the varactors at its final value while the logic holds preset high
+(the BIAS, SEARCH and STOP states). It inverts preset into presetb, which
+drives three sets of switches:
+
+- a PMOS across the 1 Mohm vbias filter (xvbsw, w=4u), which leaves the
+  ladder tap's 5.6 kohm to charge vbias and the four gate branches,
+- the hold branch of every varactor gate (section 1),
+- a divider of two 1.6 kohm rppd resistors on vmid, with a PMOS header and
+  an NMOS footer, which the filter's preset switches need. Behind the
+  ladder's own 10 kohm tap, the 200 pF of C1 brings vtune within 2 mV of
+  vmid only 12 us after the enable. The divider draws 0.37 mA (tt) while
+  preset is high and nothing otherwise, and it holds vmid within 0.5 mV of
+  the ladder's value at tt and slow and 1.3 mV above it at fast.
+
+The bias wait of the sequencer (BIAS_CYCLES in rtl/lanepll_logic.sv, equal
+to the default in rtl/sequencer.sv) is sized from the biasstart bench
+(bench/biasstart.cir, lanepll/biasstart.py). The bench holds the bias block,
+the loop filter and both varactor pairs, with the tank nodes at vdd as the
+coils' centre taps hold them and vtune held at vmid through the filter's
+preset, as in the top level. It starts from the operating point with the
+enable low, which is the discharged state after a long reset, and raises
+bias_en and preset together through 1 kohm with a 100 ps edge. A node has
+settled once it stays within 2 mV of its value at the end of the 40 us run.
+That end counts as final only if no node moves by 0.2 mV or more over the
+last quarter of the run, which every corner met with under 0.002 mV. The
+bench writes the four gates and vbias to gates.txt, with time zero at the
+edge of bias_en, in the column order v(xvari.ga), v(xvari.gb), v(xvarq.ga),
+v(xvarq.gb), v(vbias).
+
+A second run of the same deck releases preset 5 us after the enable and
+goes on for 300 us. The release step is the largest change of any gate
+1 us after preset falls, from the switches' charge, and the release drift
+is its change at the end of the run. The drift comes from the varactors'
+own gate current, about 1 nA a gate, which flows through 20 kohm while the
+switches are on and through the 2 Mohm resistor and the shared 1 Mohm once
+they are off, so the gates end some 6 mV below their value in the search.
+At 350 MHz/V that is about 2 MHz, which the loop takes up within the tuning
+window.
+
+The results are listed below (`signoff sim signoff/lanepll.toml biasstart
+--corner C`, working tree of 2026-12-23, schematic, BIAS_CYCLES = 450).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Gates and vbias settled (us)
+     - vtune settled (us)
+     - Bias wait (us)
+     - Margin (us)
+     - Release step (mV)
+     - Release drift (mV)
+   * - tt
+     - 1.601
+     - 1.204
+     - 3.000
+     - 1.399
+     - +0.33
+     - −6.03
+   * - slow
+     - 1.926
+     - 1.635
+     - 3.000
+     - 1.074
+     - +0.27
+     - −5.13
+   * - fast
+     - 1.264
+     - 0.889
+     - 3.000
+     - 1.736
+     - +0.42
+     - −5.80
+
+The gates settle last at every corner. BIAS_CYCLES is 450 (3 us), which is
+the slow corner's settling time with half of it again as margin, rounded up
+to a whole microsecond. Each corner took about 11 s of CPU time for both
+runs. The row bias_wait of the sign-off configuration takes the margin
+column, with a minimum of 0 us.
+
+2.2 Other benches
+-----------------
+
+Decks that model no logic hold preset low, so the hold switches are off
+and the preset divider draws nothing. The table below compares the tt
+figures of the vco, startup and power benches with the hold switches in
+place (working tree of 2026-12-23, schematic) against the CI run of commit
+0046b0d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (bench)
+     - Before
+     - With hold switches
+     - Change
+   * - f_min_ghz (vco)
+     - 3.5785
+     - 3.5783
+     - −0.2 MHz
+   * - f_max_ghz (vco)
+     - 4.3587
+     - 4.3586
+     - −0.1 MHz
+   * - overlap_min_pct (vco)
+     - 43.15
+     - 43.27
+     - +0.12
+   * - soa_margin_v (vco)
+     - −0.6312
+     - −0.6289
+     - +2.3 mV
+   * - q_lag_min_deg (startup)
+     - 90.00
+     - 89.19
+     - −0.81 degrees
+   * - total_mw (power)
+     - 47.95
+     - 48.03
+     - +0.08 mW
+
+The start-up bench's eight mismatch cases draw other samples, because the
+netlist now holds more devices ahead of the bank and the cores. Its two
+nominal cases still read 90.0 degrees. The Q-first case at band 0, vhi and
+seed 6, run alone, gives 90.18 degrees on the netlist before the change,
+89.19 degrees after it and 89.98 degrees after it with nominal models.
+
+The vco bench's stress walk covers the hold switches with their switch off.
+Their worst pair is drain-bulk at 0.244 V (1.356 V of margin at tt), while
+the row's worst pair is the drain-bulk junction of a core device at 2.229 V.
+During the band search the switch is on, with its gate at 0 V and its
+n-well at vdd. Its gate-bulk voltage is then vdd (1.26 V at fast) and its
+gate-source and gate-drain voltages are vbias with about 15 mV of ripple,
+under 1.06 V, all within the 1.6 V rating. The bias block's switches and
+the preset divider see DC voltages no larger than vdd. The hold switches
+therefore add nothing to the device_stress row, which stays unmet because
+of the tank peaks.
 
 3 Bias noise
 ============
@@ -101,7 +286,52 @@ the corner's sheet resistance and temperature.
 
 Every corner is at least 10 dB under the −112 dBc/Hz limit, with 2.6 dB to
 spare at slow. The same estimate gives −111.6 dBc/Hz at slow for the earlier
-20 kohm resistors. Supply ripple reaches the gates at 0.83 of its value through
+20 kohm resistors.
+
+The hold branches add to the table above by the same method. With its
+switch off, a branch is its 20 kohm in series with 150 fF, whose impedance
+at 1 MHz is about 1 Mohm. The resistor's noise voltage therefore drives a
+noise current of about 17 fA/rtHz into the gate (tt), while the 150 fF
+adds to the gate node and lowers the 2 Mohm's share by about 4 %. The off
+switch sits with both ends at the gate's bias, so its channel carries no
+current. Its drain junction to the n-well leaks 36 fA at tt and 82 pA at
+slow (an operating point of one varactor pair at each corner), which raises
+the gate by 0.16 mV at slow through the 2 Mohm and adds a shot noise of
+5 fA/rtHz. The varactors' own gate current (1 nA a gate) is of the same
+order as the branch's noise current and is not counted here, as before.
+The totals are listed below, with the branch's 20 kohm and 150 fF taken at
+the corner's sheet resistance and cap corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Branch at a gate (nV/rtHz)
+     - Switch leakage at a gate (nV/rtHz)
+     - Total at a gate (nV/rtHz)
+     - L at 1 MHz (dBc/Hz)
+   * - tt
+     - 0.64
+     - under 0.01
+     - 3.47
+     - −128.7
+   * - slow
+     - 0.81
+     - 0.19
+     - 4.02
+     - −124.8
+   * - fast
+     - 0.48
+     - under 0.01
+     - 3.23
+     - −130.2
+
+The hold branches move every corner by less than 0.2 dB, and the estimate
+falls slightly because the branch's 150 fF lowers the 2 Mohm's share by
+more than the branch adds. With the switch on, during the band search, the
+gates see the ladder tap's noise through 20 kohm, which the search's count
+averages. Supply ripple reaches the gates at 0.83 of its value through
 both poles, which leaves about 0.7 MHz/V at 1 MHz at slow against about
 340 MHz/V without them.
 

@@ -45,3 +45,42 @@ was weakened and the latch devices were made 2 um by 0.2 um, which gave
 6.4 mV at 0.78 V. A still weaker tail (0.5 um by 1 um) reached 5.1 mV but
 missed 5 mV decisions at 0.35 V at the slow corner, because the latch no
 longer resolved within the clock high time, so it was not kept.
+
+Varactor bias still settling in the band search
+-----------------------------------------------
+
+The ladder is off in reset, and vbias came through its 1 Mohm filter and
+each varactor gate through its own 2 Mohm resistor. After bias_en rose, the
+gates stood at 0.017 V when the band search started 1 us later and came
+within 2 mV of their final 0.987 V only about 190 us after the enable (tt,
+the design review, finding M1), so the search counted an oscillator whose
+frequency was still moving by more than a band step. The resistors stay,
+because their noise sets the varactors' share of the phase noise. The bias
+block now inverts preset into presetb, which closes a PMOS across the vbias
+filter and a 20 kohm hold branch at every varactor gate while preset is
+high. The biasstart bench then gives 1.26 to 1.93 us for every gate and
+vbias to settle over the three corners, and the bias wait was raised from
+150 to 450 reference cycles (3 us).
+
+vtune preset behind the ladder's tap
+------------------------------------
+
+The first biasstart run with the hold switches showed vtune still 0.14 V
+below vmid 3 us after the enable (tt), and within 2 mV only after 12 us.
+The filter's preset charges C1 (200 pF) from vmid, whose ladder tap has
+10 kohm behind it. The gates followed vtune's slow rise through the
+varactors' capacitance and settled only after 3.0 us. A divider of two
+1.6 kohm resistors, switched on by preset, now holds vmid during the
+preset, and vtune settles in 0.89 to 1.64 us.
+
+VCO bench stopped at its first step
+-----------------------------------
+
+With the hold branches in the varactors, one vco bench run in ten or so
+(b01_lo, then b03_lo_minus at tt) stopped at its first 40 fs step with
+"Timestep too small", at xbias.enb or a bank node, both near 0 V. Runs that
+differed only by a few percent in one device passed or failed at random,
+and more Newton iterations (itl4 = 40) or a larger vntol did not help.
+Raising the sparse solver's relative pivot threshold (pivrel) from 1e-3 to
+1e-2 in bench/vco.cir let all four failing variants through, with the core
+current equal to seven digits to that of a passing variant.
