@@ -24,7 +24,11 @@ vco.cir: QVCO at one band and tuning point, loaded as in the loop
 * with pF plates leave the matrix singular and the run stops with "Timestep
 * too small". Breakpoints closer than 1 fs are merged to avoid it; runs that
 * never hit such a step are unchanged bit for bit.
-.option method=trap xmu=0.4 minbreak=1e-15
+* With the varactors' hold branches, about one run in ten also stopped in
+* its first step (40 fs) with "Timestep too small" at a node near 0 V.
+* pivrel is raised from 1e-3 to 1e-2, which let every such run through with
+* the same result as its passing neighbours.
+.option method=trap xmu=0.4 minbreak=1e-15 pivrel=1e-2
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -33,7 +37,7 @@ vcore  vdd   0  {vdd}
 vbuf   vddb  0  {vdd}
 ven    en    0  {vdd}
 
-xbias  en ibp vdd vlo vmid vhi vbias vbn vdd 0 bias
+xbias  en 0 ibp vdd vlo vmid vhi vbias presetb vbn vdd 0 bias
 xpump  ibp ibp 0 0 sg13_lv_nmos w=2u l=1u                   $ pump mirror input
 
 * ----------------------------------------------------------------------------
@@ -59,7 +63,7 @@ vhold  hold  0  pwl(0 1 {thold} 1 {thold + 20p} 0)
 * ----------------------------------------------------------------------------
 * Oscillator and its loads
 * ----------------------------------------------------------------------------
-xvco   ip in qp qn vtune vbias b0 b1 b2 b3 vdd 0 qvco
+xvco   ip in qp qn vtune vbias presetb b0 b1 b2 b3 vdd 0 qvco
 xouti  ip in oip oin vbn vddb 0 outbuf
 xoutq  qp qn oqp oqn vbn vddb 0 outbuf
 xdivi  ip in dvp dvn vbn vddb 0 divbuf
@@ -93,6 +97,7 @@ xwvb   vbias 0  cparasitic c=20f
 xwvlo  vlo   0  cparasitic c=10f
 xwvhi  vhi   0  cparasitic c=10f
 xwvmid vmid  0  cparasitic c=10f
+xwpb   presetb 0 cparasitic c=20f
 
 * ----------------------------------------------------------------------------
 * Start kick
