@@ -80,7 +80,9 @@ def subcircuit_devices(netlist, name):
 def ladder_taps(netlist=BIAS_NETLIST):
     """vlo, vmid and vhi as shares of vdd: the rppd units below each tap over the units of the whole
     ladder. The ladder is the chain of rppd through the taps, up to the first node that another
-    device or a third resistor joins. Its units must be alike, within 10 % in length."""
+    device or a third resistor joins; at a tap, where other resistors may join (the preset
+    divider on vmid), it goes on through the one resistor as wide as the last. Its units must be
+    alike, within 10 % in length."""
     resistors = {}
     joined = {}
     for instance, nodes, model in subcircuit_devices(netlist, "bias"):
@@ -95,10 +97,19 @@ def ladder_taps(netlist=BIAS_NETLIST):
     def inner(node):
         return node in TAPS or (len(joined.get(node, [])) == 2 and None not in joined[node])
 
+    widths = {}
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0] in resistors:
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            widths[words[0]] = loopgain.spice_number(params["w"])
+
     def walk(node, came):
         units = []
         while True:
             ahead = [instance for instance in joined[node] if instance and instance != came]
+            if node in TAPS and came:
+                ahead = [instance for instance in ahead if widths[instance] == widths[came]]
             if units and not inner(node) or len(ahead) != 1:
                 return units, node
             came = ahead[0]
@@ -106,7 +117,7 @@ def ladder_taps(netlist=BIAS_NETLIST):
             a, b = resistors[came]
             node = b if a == node else a
 
-    if any(len([i for i in joined.get(tap, []) if i]) != 2 for tap in TAPS):
+    if any(len([i for i in joined.get(tap, []) if i]) < 2 for tap in TAPS):
         raise LogicError(f"{netlist}: each of {', '.join(TAPS)} must sit between two ladder resistors")
     first, second = [instance for instance in joined["vlo"] if instance]
     down, low_end = walk("vlo", second)
@@ -129,7 +140,10 @@ def ladder_taps(netlist=BIAS_NETLIST):
     # The chain runs up from vss, so a tap's first resistor is the last unit below it.
     shares = {}
     for tap in TAPS:
-        below = next(index for index, instance in enumerate(chain) if tap in resistors[instance]) + 1
+        below = next((index for index, instance in enumerate(chain) if tap in resistors[instance]), None)
+        if below is None:
+            raise LogicError(f"{netlist}: {tap} is not on the ladder's chain")
+        below += 1
         shares[tap] = below / len(chain)
     if not shares["vlo"] < shares["vmid"] < shares["vhi"]:
         raise LogicError(f"{netlist}: the taps are out of order: {shares}")

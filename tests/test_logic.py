@@ -124,6 +124,17 @@ def test_ladder_one_unit_less_below_vlo(tmp_path):
     assert taps == pytest.approx({"vlo": 6 / 19, "vmid": 9 / 19, "vhi": 12 / 19})
 
 
+def test_ladder_divider_on_a_tap(tmp_path):
+    # The preset divider joins vmid with 2 um units; a divider as wide as the ladder's units would
+    # leave the chain ambiguous there
+    assert "xrpre1 ptop vmid" in LADDER
+    assert logic.ladder_taps(ladder(tmp_path, LADDER)) == {"vlo": 0.35, "vmid": 0.5, "vhi": 0.65}
+    same = LADDER.replace("xrpre1 ptop vmid    vss rppd w=2u", "xrpre1 ptop vmid    vss rppd w=1u", 1)
+    assert same != LADDER
+    with pytest.raises(logic.LogicError):
+        logic.ladder_taps(ladder(tmp_path, same))
+
+
 @pytest.mark.parametrize("change", [("xr10   t11  vmid", "xr10   t11  vmix"),
                                     ("l=7.5u", "l=15u"),
                                     ("xr20   t1   vss", "xr20   t1   t0"),
