@@ -30,6 +30,17 @@ pre_osdi vco_count.osdi
 .param tper=6.666667n ref_start=3.333333n
 * run
 .param reset_time=10n v_start=0.6 x_start=-31 tstop=30u tmax=2n
+* varactor gate error from bias_en rising (gate minus its settled value), as
+* times and values, and the tuning span of the fit
+.param gt_0=0u gt_1=1u gt_2=2u gt_3=3u gt_4=4u gt_5=5u gt_6=6u gt_7=7u
+.param gt_8=8u gt_9=9u gt_10=10u gt_11=11u gt_12=12u gt_13=13u gt_14=14u gt_15=15u
+.param gt_16=16u gt_17=17u gt_18=18u gt_19=19u gt_20=20u gt_21=21u gt_22=22u gt_23=23u
+.param gt_24=24u gt_25=25u gt_26=26u gt_27=27u gt_28=28u gt_29=29u gt_30=30u gt_31=31u
+.param ge_0=0 ge_1=0 ge_2=0 ge_3=0 ge_4=0 ge_5=0 ge_6=0 ge_7=0
+.param ge_8=0 ge_9=0 ge_10=0 ge_11=0 ge_12=0 ge_13=0 ge_14=0 ge_15=0
+.param ge_16=0 ge_17=0 ge_18=0 ge_19=0 ge_20=0 ge_21=0 ge_22=0 ge_23=0
+.param ge_24=0 ge_25=0 ge_26=0 ge_27=0 ge_28=0 ge_29=0 ge_30=0 ge_31=0
+.param vlow=-10 vhigh=10
 
 * ----------------------------------------------------------------------------
 * Reference and reset
@@ -57,12 +68,23 @@ ain   [rstn] [drst] level_in
 * x is the count of VCO cycles less the moduli issued. A divider edge is the
 * time point where x reaches zero; its one-shot then draws a pulse g = g1 - g2
 * whose area, set by digital delays alone, takes the new modulus off x exactly.
-nvco  x vtune vb0 vb1 vb2 vb3 temp n g1 g2 vco_fit
+nvco  x vtune gerr vb0 vb1 vb2 vb3 temp n g1 g2 vco_fit
 * The space before the bracket matters: without it ngspice drops the first
 * parameter of an OSDI model card.
 .model vco_fit vco_count (a0={a0} bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bank2={bank2}
 + cv1={cv1} cv2={cv2} cvb={cvb} ct1={ct1} ct2={ct2} ctv={ctv} ctb={ctb} vref={vref} tref={tref} level=0.5
-+ width={pulse_width} ramp={pulse_ramp})
++ vlow={vlow} vhigh={vhigh} width={pulse_width} ramp={pulse_ramp})
+
+* Gate error of the varactors, held at its first value until bias_en rises and
+* at its last after the record ends. pwl() carries its end segments on, so
+* an extra point at each end holds the value flat.
+bgerr gerr 0 v = pwl(time, -1, {ge_0},
++ {gt_0}, {ge_0}, {gt_1}, {ge_1}, {gt_2}, {ge_2}, {gt_3}, {ge_3}, {gt_4}, {ge_4}, {gt_5}, {ge_5},
++ {gt_6}, {ge_6}, {gt_7}, {ge_7}, {gt_8}, {ge_8}, {gt_9}, {ge_9}, {gt_10}, {ge_10}, {gt_11}, {ge_11},
++ {gt_12}, {ge_12}, {gt_13}, {ge_13}, {gt_14}, {ge_14}, {gt_15}, {ge_15}, {gt_16}, {ge_16}, {gt_17}, {ge_17},
++ {gt_18}, {ge_18}, {gt_19}, {ge_19}, {gt_20}, {ge_20}, {gt_21}, {ge_21}, {gt_22}, {ge_22}, {gt_23}, {ge_23},
++ {gt_24}, {ge_24}, {gt_25}, {ge_25}, {gt_26}, {ge_26}, {gt_27}, {ge_27}, {gt_28}, {ge_28}, {gt_29}, {ge_29},
++ {gt_30}, {ge_30}, {gt_31}, {ge_31}, {gt_31 + 1}, {ge_31})
 
 across [x] [dcross] cross_in
 .model cross_in adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
@@ -166,6 +188,7 @@ eprint ddiv > div.txt
 eprint dlock > lock.txt
 eprint dlol > lol.txt
 eprint dcal > cal.txt
+eprint dbias > bias.txt
 eprint db3 db2 db1 db0 > band.txt
 eprint du3 du2 du1 du0 > moduli.txt
 eprint di2 di1 di0 > icp.txt

@@ -42,7 +42,8 @@ let vlo_v   = v(vlo)
 let vmid_v  = v(vmid)
 let vhi_v   = v(vhi)
 let vbias_v = v(vbias)
-print vlo_v vmid_v vhi_v vbias_v
+let gate_v  = (v(xvari.ga) + v(xvari.gb) + v(xvarq.ga) + v(xvarq.gb)) / 4
+print vlo_v vmid_v vhi_v vbias_v gate_v
 
 ac lin 1 $&f_low $&f_low
 let ya_low_re = real(-i(vcpa))

@@ -3,9 +3,9 @@
 // ----------------------------------------------------------------------------
 `include "disciplines.vams"
 
-module vco_count(x, vtune, b0, b1, b2, b3, temp, n, g1, g2);
-    inout x, vtune, b0, b1, b2, b3, temp, n, g1, g2;
-    electrical x, vtune, b0, b1, b2, b3, temp, n, g1, g2;
+module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2);
+    inout x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2;
+    electrical x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2;
 
     // Fit of 1/f^2 in ns^2 (tank L times C)
     parameter real a0    = 0.0625;
@@ -25,6 +25,10 @@ module vco_count(x, vtune, b0, b1, b2, b3, temp, n, g1, g2);
     parameter real tref  = 27.0;
     parameter real level = 0.5;
 
+    // Tuning span of the fit, which bounds the push of a gate error
+    parameter real vlow  = -10.0;
+    parameter real vhigh = 10.0;
+
     // Modulus pulse: g = g1 - g2 has ramps of this length and the area of
     // the one-shot's width; past is the step margin beyond a crossing
     parameter real width  = 20e-12;
@@ -33,10 +37,17 @@ module vco_count(x, vtune, b0, b1, b2, b3, temp, n, g1, g2);
     parameter real past   = 0.2e-12;
     parameter real corner = 1e-17;
 
-    real dv, dt, code, inverse, freq, g, bound;
+    real tune, dv, dt, code, inverse, freq, g, bound;
 
     analog begin
-        dv = V(vtune) - vref;
+        // The varactor sees its gate less vtune, so a gate error acts as a
+        // vtune shift of the opposite sign. The fit is not trusted outside
+        // its span, so the shift stops at the span's edge. vtune's own
+        // excursions are not limited.
+        tune = V(vtune) - V(gerr);
+        if (V(gerr) < 0) tune = min(tune, max(V(vtune), vhigh));
+        if (V(gerr) > 0) tune = max(tune, min(V(vtune), vlow));
+        dv = tune - vref;
         dt = V(temp) - tref;
         code = 0;
         inverse = a0;

@@ -23,7 +23,10 @@ below.
 ==================  ==================================================  ============================================
 Part                Model                                               Taken from
 ==================  ==================================================  ============================================
-Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance     vco.point (QVCO with its loads), 46 runs
+Oscillator          Verilog-A, 1/f^2 linear in the tank capacitance,    vco.point (QVCO with its loads), 46 runs,
+                    against the settled vtune                           each filed at its settled vtune
+Varactor gates      Gate error as a vtune shift of opposite sign,       bench/biasstart.cir, transient of the bias
+                    bounded to the fit's span                           block and both varactor pairs from bias_en
 Divider             Count crossing the sum of issued moduli             Exact by construction (section 2)
 Detector            XSPICE tri-state flops, reset after 150 ps          Design value of the reset delay
 Pump                B source: up, down and offset current of each       bench/model_pump.cir, DC sweep at each code

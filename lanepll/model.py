@@ -64,8 +64,27 @@ DRIFT_TAIL = 5e-6
 DRIFT_SPAN = 150.0              # temperature units of the drift's ramp
 HOLD = 2e-6                     # tracker's hold-off after a step (300 reference cycles)
 
-# Open-loop proof and closed-loop frequency
+# Varactor gate bias from bias_en rising (bench/biasstart.cir): points of the
+# deck's gate error, the start it must hold, the settling band, the worst
+# departure of the points from the record, and the slack on the time of the
+# model's bias_en
+GATE_POINTS = 32
+GATE_DISCHARGED = 0.05
+GATE_SETTLED = 2e-3
+GATE_FIT = 2e-3
+BIAS_SLACK = 1e-12
+BIAS_EDGES = 3                  # reference edges from reset release: two synchroniser stages and RESET to BIAS
+LOGIC_DELAY = 3e-9              # d_cosim output delay of bench/model.cir
+
+# Open-loop proof and closed-loop frequency. A MASH 1-1-1 issues the integer
+# part of N plus -3 to +4 and one of second order only -1 to +2, so five
+# distinct moduli in that range show that all three stages acted. At
+# N = 26 2/3, where the open loop runs, the search's 31 and the retime's
+# reset value 16 lie outside it.
 COUNT_TOLERANCE = 0.05
+OPEN_MODULI = 5
+MASH_RANGE = (-3, 4)
+OPEN_OFFSET = 10e6              # 1.3 counts of the fine search, inside its end tolerance of 4
 DRIFT_LIMIT_PPM = 1.0
 FREQUENCY_LIMIT_PPM = 20.0
 
@@ -138,6 +157,17 @@ def lock_time(lock, release):
     edges = rising(lock)
     edges = edges[edges > release]
     return float(edges[0] - release) if edges.size else None
+
+
+def lock_drops(lock, lol, release):
+    """Times after the first lock flag at which lock fell or lol rose."""
+    first = lock_time(lock, release)
+    if first is None:
+        return []
+    start = release + first
+    falls = [time for (time, value), (_, before) in zip(lock[1:], lock[:-1]) if value == 0 and before == 1]
+    drops = [time for time in falls if time > start] + [time for time in rising(lol) if time > start]
+    return sorted(drops)
 
 
 def flags(lol, lock, start, stop):
@@ -218,6 +248,88 @@ def vco_phase_error(divider, moduli, ratio, f_ref=F_REF):
 
 
 # ----------------------------------------------------------------------------
+# Varactor gate bias
+# ----------------------------------------------------------------------------
+def gate_record(path):
+    """Time, mean of the four varactor gates and vbias of the bias-start deck's wrdata record
+    (gate I a, I b, Q a, Q b, vbias), with time zero at bias_en rising and every gate discharged."""
+    try:
+        time, values = sim.wrdata(path, 5)
+    except sim.SimError as failure:
+        raise ModelError(str(failure)) from None
+    if abs(time[0]) > 1e-15:
+        raise ModelError(f"{path}: the record starts at {time[0]:.4g} s, not at bias_en rising")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise ModelError(f"{path}: times do not rise")
+    gates = values[:, :4]
+    if numpy.max(numpy.abs(gates[0])) > GATE_DISCHARGED:
+        raise ModelError(f"{path}: a gate starts at {numpy.max(numpy.abs(gates[0])):.3f} V, not discharged")
+    return time, numpy.mean(gates, axis=1), values[:, 4]
+
+
+def gate_error(time, gate, settled, band=GATE_SETTLED):
+    """Gate minus its settled value, and the time from which it stays within band. A record that
+    ends outside the band has not settled, which fails."""
+    error = numpy.asarray(gate, float) - settled
+    outside = numpy.flatnonzero(numpy.abs(error) > band)
+    if outside.size and outside[-1] == error.size - 1:
+        raise ModelError(f"the gate record ends {error[-1] * 1e3:+.1f} mV from the settled gate bias "
+                         f"{settled:.4f} V, outside {band * 1e3:.0f} mV")
+    settle = float(time[outside[-1] + 1]) if outside.size else float(time[0])
+    return error, settle
+
+
+def gate_points(time, error, count=GATE_POINTS):
+    """count points of the record whose straight lines follow it closest, found by splitting the
+    worst line in turn, and the worst departure of the lines from the record."""
+    time, error = numpy.asarray(time, float), numpy.asarray(error, float)
+    if time.size < 2:
+        raise ModelError("the gate record holds fewer than two points")
+    chosen = [0, time.size - 1]
+    while len(chosen) < min(count, time.size):
+        line = numpy.interp(time, time[chosen], error[chosen])
+        worst = int(numpy.argmax(numpy.abs(line - error)))
+        if worst in chosen:
+            break
+        chosen = sorted(chosen + [worst])
+    # Fill up with points at the end, each a little later, so the deck's
+    # source always gets count rising times.
+    times, values = list(time[chosen]), list(error[chosen])
+    while len(times) < count:
+        times.append(times[-1] + (time[-1] - time[0]) / count)
+        values.append(values[-1])
+    departure = float(numpy.max(numpy.abs(numpy.interp(time, times, values) - error)))
+    return numpy.array(times), numpy.array(values), departure
+
+
+def bias_enable_time(reset_time=RESET_TIME, ref_start=REF_START, period=T_REF):
+    """Time at which the model's logic raises bias_en: the BIAS_EDGES-th rising reference edge after
+    reset release, and the logic's output delay. The release reaches the logic 2 ps after
+    reset_time, after the reference edge that falls with it."""
+    first = numpy.floor((reset_time + 2e-12 - ref_start) / period) + 1
+    return ref_start + (first + BIAS_EDGES - 1) * period + LOGIC_DELAY
+
+
+def gate_params(times, values, origin, low, high):
+    """Parameters of the gate error source of bench/model.cir, with time zero of the record at
+    origin, and the tuning span that bounds its push."""
+    params = {f"gt_{index}": f"{origin + time:.12g}" for index, time in enumerate(times)}
+    params.update({f"ge_{index}": f"{value:.6g}" for index, value in enumerate(values)})
+    params.update(vlow=f"{low:.6g}", vhigh=f"{high:.6g}")
+    return params
+
+
+def check_bias_alignment(bias, origin, slack=BIAS_SLACK):
+    """The model's bias_en must rise once, at origin (time zero of the gate record), and stay high."""
+    edges = rising(bias)
+    if edges.size != 1 or abs(edges[0] - origin) > slack:
+        found = ", ".join(f"{edge * 1e9:.4f}" for edge in edges) or "none"
+        raise ModelError(f"bias_en rose at {found} ns, where the gate record starts at {origin * 1e9:.4f} ns")
+    if any(value == 0 for time, value in bias if time > edges[0]):
+        raise ModelError("bias_en fell after it rose, where the gate record holds it high")
+
+
+# ----------------------------------------------------------------------------
 # Block fits
 # ----------------------------------------------------------------------------
 def vco_columns(band, vtune, temp, vref, tref):
@@ -258,20 +370,10 @@ def vco_frequency(params, band, vtune, temp):
     return 1e9 / numpy.sqrt(numpy.maximum(inverse, 1e-3))
 
 
-def vco_gain(params, band, vtune, temp):
-    """Kvco in Hz/V of the fit, from a 10 mV difference."""
-    return float((vco_frequency(params, band, vtune + 5e-3, temp) - vco_frequency(params, band, vtune - 5e-3, temp))[0] / 10e-3)
-
-
 def pump_table(fit, window, temp):
     """Pump-code table a product would write at the corner: for each band, the loop-gain rule's code
     for the fit's Kvco across the window (vlo to vhi), as the loop bench takes it."""
-    vlo, vhi = window["vlo"], window["vhi"]
-    table = []
-    for band in BANDS:
-        low, high = vco_frequency(fit, [band, band], [vlo, vhi], [temp, temp])
-        table.append(loopgain.pump_code((high - low) / (vhi - vlo)))
-    return table
+    return [loopgain.pump_code(band_gain(fit, band, window, temp)) for band in BANDS]
 
 
 def fit_filter(values, f_low, f_high):
@@ -343,28 +445,51 @@ def comparator_offset(t_decision, tramp, span, cycles, period=T_REF, edge=150e-1
 # ----------------------------------------------------------------------------
 # Loop gains
 # ----------------------------------------------------------------------------
-def loop_response(icp, kvco, ratio, filt, frequencies):
-    """Open-loop gain of the third-order loop at the given frequencies."""
-    s = 2j * numpy.pi * numpy.asarray(frequencies, float)
-    zero = filt["r1"] + 1 / (s * filt["c1"])
-    third = filt["r3"] + 1 / (s * filt["c3"])
-    z_in = 1 / (s * filt["c2"] + 1 / zero + 1 / third)
-    transfer = z_in / (1 + s * filt["r3"] * filt["c3"])
-    return icp * kvco * transfer / (s * ratio)
+def loop_figures(icp, kvco, ratio, filt):
+    """Open-loop unity-gain frequency, closed-loop -3 dB bandwidth (Hz), phase margin (deg) and
+    peaking (dB) of the linear loop with the measured filter (varactor load in C3)."""
+    values = loopgain.Filter(filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"])
+    try:
+        margin, unity = loopgain.phase_margin(icp, kvco, values, ratio)
+        return {"unity": unity, "bandwidth": loopgain.bandwidth(icp, kvco, values, ratio), "margin": margin,
+                "peaking": loopgain.peaking(icp, kvco, values, ratio)}
+    except loopgain.LoopGainError as failure:
+        raise ModelError(f"loop gain: {failure}") from None
 
 
-def margins(icp, kvco, ratio, filt):
-    """Phase margin in degrees, crossover in Hz and closed-loop peaking in dB."""
-    frequencies = numpy.logspace(3, 9, 6001)
-    gain = loop_response(icp, kvco, ratio, filt, frequencies)
-    magnitude = numpy.abs(gain)
-    crossing = numpy.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
-    if crossing.size == 0:
-        raise ModelError("the loop gain never crosses unity")
-    index = crossing[0]
-    margin = 180 + float(numpy.degrees(numpy.angle(gain[index])))
-    closed = numpy.abs(gain / (1 + gain))
-    return margin, float(frequencies[index]), float(20 * numpy.log10(closed.max()))
+def band_gain(fit, band, window, temp):
+    """Kvco in Hz/V of one band across the window (vlo to vhi), as the pump-code table takes it."""
+    low, high = vco_frequency(fit, [band, band], [window["vlo"], window["vhi"]], [temp, temp])
+    return float((high - low) / (window["vhi"] - window["vlo"]))
+
+
+def band_loops(fit, window, temp, table, currents, filt, ratio):
+    """Linear loop of every band with the code the table gives it and that code's measured
+    current (mean of up and down)."""
+    loops = {}
+    for band in BANDS:
+        code = table[band]
+        if code not in currents:
+            raise ModelError(f"no measured pump current for code {code} of band {band}")
+        i_up, i_down, _ = currents[code]
+        kvco = band_gain(fit, band, window, temp)
+        loops[band] = {"code": code, "kvco": kvco, **loop_figures(0.5 * (i_up + i_down), kvco, ratio, filt)}
+    return loops
+
+
+def worst_loops(loops):
+    """Over the bands: the lowest and highest unity-gain frequency and bandwidth, the least
+    margin and the most peaking, each with its band."""
+    if not loops:
+        raise ModelError("no band loops")
+    pick = lambda key, choose: choose(loops.items(), key=lambda item: item[1][key])
+    found = {}
+    for key in ("unity", "bandwidth"):
+        found[f"{key}_low"] = pick(key, min)
+        found[f"{key}_high"] = pick(key, max)
+    found["margin"] = pick("margin", min)
+    found["peaking"] = pick("peaking", max)
+    return {name: (band, loop) for name, (band, loop) in found.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -381,14 +506,29 @@ def header_at(header, temp, folder):
     return path
 
 
-def bias_and_filter(header, cells, folder):
+def filter_run(header, cells, folder):
     text = sim.bench("model_filter", folder / "filter", {}, header=header, cells=cells)
     values = sim.measures(text)
-    for name in ("vlo_v", "vmid_v", "vhi_v"):
+    for name in ("vlo_v", "vmid_v", "vhi_v", "gate_v"):
         if name not in values:
             raise ModelError(f"filter deck printed no {name}")
+    return values
+
+
+def bias_and_filter(header, cells, folder, values=None):
+    values = values or filter_run(header, cells, folder)
     window = {"vlo": values["vlo_v"], "vmid": values["vmid_v"], "vhi": values["vhi_v"]}
     return window, fit_filter(values, 1e3, 20e6)
+
+
+def bias_start(header, cells, folder, settled):
+    """Gate error of the varactors after bias_en rises (bench/biasstart.cir), against the gates'
+    operating point with the bias on, as the oscillator fit saw it."""
+    work = folder / "biasstart"
+    text = sim.bench("biasstart", work, {}, header=header, cells=cells)
+    time, gate, _ = gate_record(work / "gates.txt")
+    error, settle = gate_error(time, gate, settled)
+    return {"time": time, "error": error, "settle": settle, "cpu": sim.cpu_seconds(text)}
 
 
 def pump_run(header, cells, folder, code):
@@ -443,7 +583,7 @@ def comparator_polarity(before, after, vdd):
 
 
 def oscillator_points(window, corner_temp):
-    """(band, vtune, temp) of every fit point: every band at both window edges plus 50 mV and a few
+    """(band, vcp, temp) of every fit point: every band at both window edges plus 50 mV and a few
     bands at vmid at the corner temperature, and a few bands at both edges at the other two."""
     low, mid, high = window["vlo"] - EDGE, window["vmid"], window["vhi"] + EDGE
     jobs = [(band, vtune, corner_temp) for band in BANDS for vtune in (low, high)]
@@ -459,7 +599,23 @@ def oscillator_run(headers, levels, folder, job, vdd):
     band, vtune, temp = job
     work = folder / f"t{temp:+.0f}"
     work.mkdir(parents=True, exist_ok=True)
-    return vco.point(headers[temp], levels, work, band, vtune, vdd)["freq"]
+    return vco.point(headers[temp], levels, work, band, vtune, vdd)
+
+
+def fit_span(samples, temp):
+    """Lowest and highest settled vtune of the fit's points at one temperature."""
+    tunes = [vtune for _, vtune, point_temp, _ in samples if abs(point_temp - temp) <= 1]
+    if not tunes:
+        raise ModelError(f"no oscillator point at {temp:g} C")
+    return min(tunes), max(tunes)
+
+
+def worst_offset(offsets):
+    """The offset of largest size, sign kept."""
+    offsets = numpy.asarray(offsets, float)
+    if offsets.size == 0 or not numpy.all(numpy.isfinite(offsets)):
+        raise ModelError("no settled vtune to compare with its vcp")
+    return float(offsets[numpy.argmax(numpy.abs(offsets))])
 
 
 # ----------------------------------------------------------------------------
@@ -547,19 +703,46 @@ def run_model(name, folder, params, header, cells, library=None):
                "cal": transitions(folder / "cal.txt"),
                "band": transitions(folder / "band.txt", 4),
                "icp": transitions(folder / "icp.txt", 3),
+               "bias": transitions(folder / "bias.txt"),
                "cpu": sim.cpu_seconds(text)}
+    if "gt_0" in params:
+        check_bias_alignment(records["bias"], float(params["gt_0"]))
     return records
 
 
 def open_loop(folder, params, header, cells, ratio_name="n26p67", library=None):
     """The fit's constant alone, so the oscillator runs at a fixed frequency whatever vtune, band and
-    temperature do: every divider cycle must then hold exactly its modulus."""
-    fixed = dict(params, **{name: "0" for name in VCO_NAMES[1:]})
-    frequency = 1e9 / numpy.sqrt(float(params["a0"]))
+    temperature do: every divider cycle must then hold exactly its modulus. The constant is set
+    OPEN_OFFSET above the run's own target, inside the band search's end tolerance, so that the
+    search ends and the modulator issues its moduli. The offset also keeps the frequency off the
+    deck's default of 4 GHz, so a constant that never reached the oscillator fails the counts."""
+    frequency = RATIOS[ratio_name] * F_REF + OPEN_OFFSET
+    fixed = dict(params, **{name: "0" for name in VCO_NAMES[1:]}, a0=f"{(1e9 / frequency) ** 2:.12g}")
     fixed["tstop"] = f"{OPEN_STOP:.6g}"
     records = run_model(ratio_name, folder, fixed, header, cells, library)
     worst, drift, issued = cycle_counts(records["divider"], records["moduli"], frequency)
-    return worst, drift, len(issued), len(set(issued)), records["cpu"]
+    return {"worst": worst, "drift": drift, "cycles": len(issued), "moduli": sorted(set(issued.tolist())),
+            "frequency": frequency, "cpu": records["cpu"]}
+
+
+def modulator_moduli(moduli, ratio):
+    """The distinct moduli that a MASH 1-1-1 can issue at ratio."""
+    low, high = (int(numpy.floor(ratio)) + step for step in MASH_RANGE)
+    return sorted({value for value in moduli if low <= value <= high})
+
+
+def open_loop_faults(result, ratio, tolerance=COUNT_TOLERANCE, drift_limit=DRIFT_LIMIT_PPM, moduli=OPEN_MODULI):
+    """Faults of the open-loop run: a cycle off its modulus, a drifting record, or too few distinct
+    moduli to show that the modulator acted."""
+    faults = []
+    issued = modulator_moduli(result["moduli"], ratio)
+    if result["worst"] > tolerance:
+        faults.append(f"a divider cycle departs {result['worst']:.3g} cycles from its modulus")
+    if abs(result["drift"]) > drift_limit:
+        faults.append(f"the record drifts {result['drift']:+.3f} ppm")
+    if len(issued) < moduli:
+        faults.append(f"{len(issued)} distinct moduli of the modulator, fewer than {moduli}")
+    return faults
 
 
 def cold_start(name, folder, params, header, cells, temp, library=None):
@@ -568,7 +751,9 @@ def cold_start(name, folder, params, header, cells, temp, library=None):
     locked = lock_time(records["lock"], RESET_TIME)
     result = {"lock_us": None if locked is None else locked * 1e6, "cpu": records["cpu"],
               "band": value_at(records["band"], COLD_STOP), "icp": value_at(records["icp"], COLD_STOP),
-              "cal_fail": value_at(records["cal"], COLD_STOP)}
+              "cal_fail": value_at(records["cal"], COLD_STOP),
+              "drops": lock_drops(records["lock"], records["lol"], RESET_TIME),
+              "first_band": None if locked is None else value_at(records["band"], RESET_TIME + locked)}
     if locked is not None:
         start = RESET_TIME + locked + SETTLE
         result["freq_ppm"] = mean_frequency_ppm(records["divider"], records["moduli"], RATIOS[name], start, COLD_STOP)
@@ -727,9 +912,11 @@ def step_response(folder, params, fit, band, code, temp, header, cells, step=STE
 # ----------------------------------------------------------------------------
 def fit_corner(header, netlist, folder, vdd, corner_temp):
     """Block runs at the corner and the fits that the model takes. The bias and filter run comes
-    first, since the others take the window from it; the rest share one pool."""
+    first, since the others take the window from it; the rest share one pool. Each oscillator
+    frequency is filed against the vtune that its run settled to, not the vcp it asked for."""
     cells = sim.with_levels(netlist, folder)
-    window, filt = bias_and_filter(header, cells, folder)
+    values = filter_run(header, cells, folder)
+    window, filt = bias_and_filter(header, cells, folder, values)
 
     oscillator_folder = folder / "vco"
     oscillator_folder.mkdir(parents=True, exist_ok=True)
@@ -737,10 +924,13 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
     headers = {temp: (header if abs(temp - corner_temp) <= 1 else header_at(header, temp, oscillator_folder))
                for temp in TEMPERATURES}
     points = oscillator_points(window, corner_temp)
-    jobs = [("comparators", None)] + [("pump", code) for code in CODES] + [("vco", point) for point in points]
+    jobs = ([("bias", None), ("comparators", None)] + [("pump", code) for code in CODES]
+            + [("vco", point) for point in points])
 
     def one(job):
         kind, what = job
+        if kind == "bias":
+            return bias_start(header, cells, folder, values["gate_v"])
         if kind == "comparators":
             return comparators(header, cells, folder, vdd)
         if kind == "pump":
@@ -748,19 +938,30 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
         return oscillator_run(headers, levels, oscillator_folder, what, vdd)
 
     results = sim.parallel(one, jobs)
-    offsets = results[0]
-    currents, shape_points, shape = pump_figures(dict(zip(CODES, results[1:1 + len(CODES)])), window, vdd)
-    samples = [(*point, freq) for point, freq in zip(points, results[1 + len(CODES):])]
+    gates, offsets = results[:2]
+    currents, shape_points, shape = pump_figures(dict(zip(CODES, results[2:2 + len(CODES)])), window, vdd)
+    runs = results[2 + len(CODES):]
+    samples = [(band, run["vtune_v"], temp, run["freq"]) for (band, _, temp), run in zip(points, runs)]
+    offsets_tune = [run["vtune_v"] - vcp for (_, vcp, _), run in zip(points, runs)]
     fit, worst = fit_vco(samples, window["vmid"], corner_temp)
     return {"cells": cells, "window": window, "filter": filt, "offsets": offsets, "currents": currents,
-            "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples}
+            "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples,
+            "tune_offset": worst_offset(offsets_tune), "gates": gates, "gate_bias": values["gate_v"]}
 
 
 def corner_params(header, netlist, folder, vdd, corner_temp):
-    """Block runs, fits and the parameters of the model decks at one corner."""
+    """Block runs, fits and the parameters of the model decks at one corner. Every model run
+    carries the gate error of the bias start, aligned to its own bias_en."""
     blocks = fit_corner(header, netlist, folder, vdd, corner_temp)
     params = model_params(blocks["fit"], blocks["window"], blocks["filter"], blocks["currents"],
                           blocks["points"], blocks["shape"], blocks["offsets"])
+    gates = blocks["gates"]
+    times, values, departure = gate_points(gates["time"], gates["error"])
+    if departure > GATE_FIT:
+        raise ModelError(f"the {GATE_POINTS} points of the gate error depart {departure * 1e3:.2f} mV from its "
+                         f"record, over {GATE_FIT * 1e3:.0f} mV")
+    gates["departure"] = departure
+    params.update(gate_params(times, values, bias_enable_time(), *fit_span(blocks["samples"], corner_temp)))
     return blocks, params
 
 
@@ -810,21 +1011,30 @@ def main():
     # without 2 ms runs.
     results = dict(sim.parallel(one, [("open", "n26p67")] + [("cold", name) for name in RATIOS]
                                 + [("end", name) for name in END_CASES]))
-    worst, drift, cycles, moduli, cpu = results[("open", "n26p67")]
-    print(f"note: open loop at fixed frequency, {cycles} divider cycles of {moduli} moduli: worst count error "
-          f"{worst:.2e} cycles, drift {drift:+.3f} ppm (CPU {cpu:.0f} s)")
-    if worst > COUNT_TOLERANCE or abs(drift) > DRIFT_LIMIT_PPM:
-        raise ModelError("the open-loop check failed: divider cycles do not hold their moduli")
+    opened = results[("open", "n26p67")]
+    print(f"note: open loop at a fixed {opened['frequency'] / 1e9:.4f} GHz, {opened['cycles']} divider cycles of "
+          f"{len(opened['moduli'])} moduli ({' '.join(str(value) for value in opened['moduli'])}): worst count error "
+          f"{opened['worst']:.2e} cycles, drift {opened['drift']:+.3f} ppm, "
+          f"{len(modulator_moduli(opened['moduli'], RATIOS['n26p67']))} moduli of the modulator's range "
+          f"(CPU {opened['cpu']:.0f} s)")
+    if faults := open_loop_faults(opened, RATIOS["n26p67"]):
+        raise ModelError(f"the open-loop check failed: {'; '.join(faults)}")
     ramps_run = all(results[("cold", name)]["lock_us"] is not None for name in RATIOS)
     if ramps_run:
         results.update(sim.parallel(one, [("ramp", name) for name in RATIOS] + [("drift", "end0")]))
 
-    window, filt, fit = blocks["window"], blocks["filter"], blocks["fit"]
+    window, filt, fit, gates = blocks["window"], blocks["filter"], blocks["fit"], blocks["gates"]
     print(f"note: window {window['vlo']:.4f} / {window['vmid']:.4f} / {window['vhi']:.4f} V (bias block); "
           f"filter R1 {filt['r1'] / 1e3:.3f} kohm, C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF, "
           f"R3 {filt['r3'] / 1e3:.3f} kohm, C3 with varactors {filt['c3'] * 1e12:.3f} pF")
-    print(f"note: oscillator fit over {len(blocks['samples'])} block runs, worst error "
-          f"{blocks['fit_error'] / 1e6:.2f} MHz")
+    print(f"note: oscillator fit over {len(blocks['samples'])} block runs on their settled vtune, worst error "
+          f"{blocks['fit_error'] / 1e6:.2f} MHz; worst settled vtune - vcp {blocks['tune_offset'] * 1e3:+.1f} mV")
+    span = fit_span(blocks["samples"], corner_temp)
+    print(f"note: bias start: varactor gates {gates['error'][0] * 1e3:+.0f} mV from their operating point "
+          f"{blocks['gate_bias']:.4f} V at bias_en, within {GATE_SETTLED * 1e3:.0f} mV from {gates['settle'] * 1e6:.2f} us; "
+          f"{GATE_POINTS} points within {gates['departure'] * 1e3:.2f} mV of the record, from bias_en at "
+          f"{bias_enable_time() * 1e9:.3f} ns; push bounded to vtune {span[0]:.3f} to {span[1]:.3f} V "
+          f"(CPU {gates['cpu']:.0f} s)")
     for side in ("hi", "lo"):
         offset, delay, polarity = blocks["offsets"][side]
         print(f"note: comparator {side}: offset {offset * 1e3:+.3f} mV, decision {delay * 1e9:.3f} ns"
@@ -836,32 +1046,49 @@ def main():
         print(f"note: pump code {code}: up {i_up * 1e6:.2f} uA, down {i_down * 1e6:.2f} uA, "
               f"mismatch {200 * (i_up - i_down) / (i_up + i_down):+.2f} %, offset {offset * 1e6:.2f} uA")
 
-    worst_lock = None
+    loops = band_loops(fit, window, corner_temp, table, blocks["currents"], filt, RATIOS["n26p67"])
+    loop_text = lambda loop: (f"Kvco {loop['kvco'] / 1e6:.0f} MHz/V, code {loop['code']}: unity gain "
+                              f"{loop['unity'] / 1e6:.2f} MHz, -3 dB bandwidth {loop['bandwidth'] / 1e6:.2f} MHz, "
+                              f"phase margin {loop['margin']:.1f} deg, peaking {loop['peaking']:.2f} dB")
+    for band, loop in loops.items():
+        print(f"note: loop of band {band} at N = {RATIOS['n26p67']:.4f}: {loop_text(loop)}")
+    worst = worst_loops(loops)
+    print("note: loop over the 16 bands: unity gain {:.2f} MHz (band {}) to {:.2f} MHz (band {}), -3 dB bandwidth "
+          "{:.2f} MHz (band {}) to {:.2f} MHz (band {}), least phase margin {:.1f} deg (band {}), most peaking "
+          "{:.2f} dB (band {})".format(
+              worst["unity_low"][1]["unity"] / 1e6, worst["unity_low"][0],
+              worst["unity_high"][1]["unity"] / 1e6, worst["unity_high"][0],
+              worst["bandwidth_low"][1]["bandwidth"] / 1e6, worst["bandwidth_low"][0],
+              worst["bandwidth_high"][1]["bandwidth"] / 1e6, worst["bandwidth_high"][0],
+              worst["margin"][1]["margin"], worst["margin"][0], worst["peaking"][1]["peaking"], worst["peaking"][0]))
+
+    # A start counts only if it locked and kept its lock to the end of the run
+    worst_lock, starts_good = None, True
     for name, ratio in RATIOS.items():
         run = results[("cold", name)]
         code = run["icp"]
         text = f"note: cold start N = {ratio:.4f}: "
         if run["lock_us"] is None:
             text += "no lock"
+            starts_good = False
         else:
-            text += f"lock {run['lock_us']:.2f} us"
+            text += f"lock {run['lock_us']:.2f} us from power-up in band {run['first_band']}"
             worst_lock = run["lock_us"] if worst_lock is None else max(worst_lock, run["lock_us"])
-        text += f", band {run['band']}{' (end code)' if run['band'] in (0, 15) else ''}, pump code {code}, "
+        text += f", band {run['band']}{' (end code)' if run['band'] in (0, 15) else ''} at the end, pump code {code}, "
         text += f"cal_fail {run['cal_fail']}"
         if "freq_ppm" in run:
             text += f", mean frequency {run['freq_ppm']:+.2f} ppm"
+        if run["drops"]:
+            text += ", lock dropped at " + ", ".join(f"{time * 1e6:.2f}" for time in run["drops"]) + " us"
+            starts_good = False
         print(text + f" (CPU {run['cpu']:.0f} s)")
         if "freq_ppm" in run and abs(run["freq_ppm"]) > FREQUENCY_LIMIT_PPM:
             raise ModelError(f"closed-loop mean frequency {run['freq_ppm']:+.2f} ppm at N = {ratio:.4f}")
         if code != table[run["band"]]:
             raise ModelError(f"the logic drove pump code {code} in band {run['band']}, where the table built "
                              f"into it holds {table[run['band']]}")
-        if code in blocks["currents"]:
-            i_up, i_down, _ = blocks["currents"][code]
-            kvco = vco_gain(fit, run["band"], window["vmid"], corner_temp)
-            margin, crossover, peaking = margins(0.5 * (i_up + i_down), kvco, ratio, filt)
-            print(f"note: loop at band {run['band']}, code {code}: Kvco {kvco / 1e6:.0f} MHz/V, "
-                  f"bandwidth {crossover / 1e6:.2f} MHz, phase margin {margin:.1f} deg, peaking {peaking:.2f} dB")
+        loop = band_loops(fit, window, corner_temp, table, blocks["currents"], filt, ratio)[run["band"]]
+        print(f"note: loop of cold start N = {ratio:.4f}, band {run['band']}: {loop_text(loop)}")
 
     # An end-code start counts as locked only on its end band and without cal_fail
     ends_locked = True
@@ -870,13 +1097,15 @@ def main():
         _, wanted = end_code_params(params, fit, band, ratio, window["vmid"], corner_temp)
         text = (f"note: end-code cold start N = {ratio:.4f}, band {band}'s vmid frequency moved to "
                 f"{wanted / 1e9:.4f} GHz: ")
-        good = run["lock_us"] is not None and run["band"] == band and run["cal_fail"] == 0
+        good = run["lock_us"] is not None and run["band"] == band and run["cal_fail"] == 0 and not run["drops"]
         text += f"lock {run['lock_us']:.2f} us" if run["lock_us"] is not None else "no lock"
         text += f", band {run['band']}, pump code {run['icp']}, cal_fail {run['cal_fail']}"
         if "freq_ppm" in run:
             text += f", mean frequency {run['freq_ppm']:+.2f} ppm"
             good = good and abs(run["freq_ppm"]) <= FREQUENCY_LIMIT_PPM
-        print(text + f" (CPU {run['cpu']:.0f} s)" + ("" if good else f", not locked on band {band}"))
+        if run["drops"]:
+            text += ", lock dropped at " + ", ".join(f"{time * 1e6:.2f}" for time in run["drops"]) + " us"
+        print(text + f" (CPU {run['cpu']:.0f} s)" + ("" if good else f", not locked on band {band} to the end"))
         ends_locked = ends_locked and good
         if good and worst_lock is not None:
             worst_lock = max(worst_lock, run["lock_us"])
@@ -916,11 +1145,11 @@ def main():
     total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"note: block runs CPU {block_cpu:.0f} s, bench CPU {total:.0f} s (user + system), "
           f"wall time {clock.time() - started:.0f} s")
-    if worst_lock is not None and ramps_run and ends_locked:
+    if worst_lock is not None and ramps_run and starts_good and ends_locked:
         print(f"lock_time_us = {worst_lock:.3f}")
     else:
-        print("note: lock_time_us not printed, since a cold start did not lock (or an end-code start did not "
-              "lock on its end band)")
+        print("note: lock_time_us not printed, since a cold start did not lock or lost its lock (or an end-code "
+              "start did not lock on its end band and keep it)")
     if not ramps_run:
         print("note: ramp_lol_flags and ramp_slips not printed, since the ramps were not run")
     elif not judged:

@@ -183,9 +183,11 @@ def test_vco_frequency_band_order_and_gain_sign():
     low = model.vco_frequency(KNOWN, 15, 0.6, 27.0)[0]
     assert high > low
     assert high == pytest.approx(4e9)
-    assert model.vco_gain(KNOWN, 7, 0.6, 27.0) > 0
+    window = {"vlo": 0.42, "vmid": 0.6, "vhi": 0.78}
+    assert model.band_gain(KNOWN, 7, window, 27.0) > 0
     halved = dict(KNOWN, cv1=KNOWN["cv1"] / 2, cv2=KNOWN["cv2"] / 2, cvb=KNOWN["cvb"] / 2)
-    assert model.vco_gain(halved, 7, 0.6, 27.0) == pytest.approx(model.vco_gain(KNOWN, 7, 0.6, 27.0) / 2, rel=0.02)
+    assert model.band_gain(halved, 7, window, 27.0) == pytest.approx(model.band_gain(KNOWN, 7, window, 27.0) / 2,
+                                                                     rel=0.02)
 
 
 def test_fit_vco_reports_a_bad_point():
@@ -318,24 +320,52 @@ def test_comparator_offset_known_answer():
 # ----------------------------------------------------------------------------
 # Loop gains
 # ----------------------------------------------------------------------------
-def test_margins_of_a_second_order_loop():
+def test_loop_figures_of_a_second_order_loop():
     # With C2 and C3 near zero the loop is Icp Kvco (R1 + 1/sC1)/(s N): its
     # phase margin is atan(w_c R1 C1) at the crossover.
     filt = {"r1": 7e3, "c1": 80e-12, "c2": 1e-18, "r3": 1.0, "c3": 1e-18}
-    margin, crossover, peaking = model.margins(200e-6, 250e6, 80 / 3, filt)
-    assert margin == pytest.approx(numpy.degrees(numpy.arctan(2 * numpy.pi * crossover * 7e3 * 80e-12)), abs=0.2)
-    assert crossover == pytest.approx(200e-6 * 250e6 * 7e3 / (2 * numpy.pi * 80 / 3), rel=0.05)
-    assert peaking > 0
+    loop = model.loop_figures(200e-6, 250e6, 80 / 3, filt)
+    unity = loop["unity"]
+    assert loop["margin"] == pytest.approx(numpy.degrees(numpy.arctan(2 * numpy.pi * unity * 7e3 * 80e-12)), abs=0.2)
+    assert unity == pytest.approx(200e-6 * 250e6 * 7e3 / (2 * numpy.pi * 80 / 3), rel=0.05)
+    assert loop["bandwidth"] > unity
+    assert loop["peaking"] > 0
 
 
-def test_margins_fall_with_gain():
+def test_loop_figures_follow_the_gain():
     filt = {"r1": 7e3, "c1": 80e-12, "c2": 2e-12, "r3": 10e3, "c3": 2e-12}
-    low = model.margins(150e-6, 200e6, 80 / 3, filt)
-    high = model.margins(300e-6, 400e6, 80 / 3, filt)
-    assert high[1] > 1.5 * low[1]
-    assert high[0] < low[0]
+    low = model.loop_figures(150e-6, 200e6, 80 / 3, filt)
+    high = model.loop_figures(300e-6, 400e6, 80 / 3, filt)
+    assert high["unity"] > 1.5 * low["unity"]
+    assert high["bandwidth"] > 1.5 * low["bandwidth"]
+    assert high["margin"] < low["margin"]
     with pytest.raises(model.ModelError):
-        model.margins(1e-12, 1.0, 80 / 3, filt)
+        model.loop_figures(1e-12, 1.0, 80 / 3, filt)
+
+
+def test_band_loops_take_the_table_code_current():
+    window = {"vlo": 0.42, "vmid": 0.6, "vhi": 0.78}
+    filt = {"r1": 2.5e3, "c1": 200e-12, "c2": 5e-12, "r3": 2e3, "c3": 2.7e-12}
+    currents = {code: (code * 50e-6, code * 50e-6, 5e-6) for code in range(1, 8)}
+    table = [7] * 8 + [3] * 8
+    loops = model.band_loops(KNOWN, window, 27.0, table, currents, filt, 80 / 3)
+    assert [loops[band]["code"] for band in model.BANDS] == table
+    kvco = model.band_gain(KNOWN, 12, window, 27.0)
+    assert loops[12]["unity"] == pytest.approx(model.loop_figures(150e-6, kvco, 80 / 3, filt)["unity"])
+    with pytest.raises(model.ModelError):
+        model.band_loops(KNOWN, window, 27.0, [8] * 16, currents, filt, 80 / 3)
+
+
+def test_worst_loops_pick_each_extreme_in_either_order():
+    loops = {3: {"unity": 1.5e6, "bandwidth": 2.4e6, "margin": 62.0, "peaking": 1.6},
+             9: {"unity": 2.2e6, "bandwidth": 3.1e6, "margin": 55.0, "peaking": 2.4}}
+    for order in (loops, dict(reversed(list(loops.items())))):
+        worst = model.worst_loops(order)
+        assert worst["unity_low"][0] == 3 and worst["unity_high"][0] == 9
+        assert worst["bandwidth_low"][0] == 3 and worst["bandwidth_high"][0] == 9
+        assert worst["margin"] == (9, loops[9]) and worst["peaking"][0] == 9
+    with pytest.raises(model.ModelError):
+        model.worst_loops({})
 
 
 def test_comparator_polarity_both_ways():
@@ -453,3 +483,150 @@ def test_pump_table_follows_the_rule_band_by_band():
     # a steeper varactor asks for a smaller code, never a larger one
     steep = dict(KNOWN, cv1=2 * KNOWN["cv1"], cv2=2 * KNOWN["cv2"], cvb=2 * KNOWN["cvb"])
     assert all(a <= b for a, b in zip(model.pump_table(steep, window, 27.0), table))
+
+
+# ----------------------------------------------------------------------------
+# Varactor gate bias
+# ----------------------------------------------------------------------------
+SETTLED = 0.987
+
+
+def gate_file(path, time, gates, vbias=None, rows=None):
+    gates = numpy.asarray(gates, float)
+    vbias = gates[:, 0] if vbias is None else vbias
+    lines = []
+    for row, moment in enumerate(time):
+        values = [*gates[row], vbias[row]]
+        lines.append(" ".join(f"{moment:.9e} {value:.9e}" for value in values))
+    path.write_text("\n".join(lines[:rows]) + "\n")
+    return path
+
+
+def charging(time, tau=10e-6):
+    gate = SETTLED * (1 - numpy.exp(-time / tau))
+    return numpy.column_stack([gate, gate, gate + 1e-3, gate - 1e-3])
+
+
+def test_gate_record_reads_the_mean_of_four_gates(tmp_path):
+    time = numpy.linspace(0, 200e-6, 401)
+    path = gate_file(tmp_path / "gates.txt", time, charging(time))
+    read, gate, vbias = model.gate_record(path)
+    assert read == pytest.approx(time)
+    assert gate[200] == pytest.approx(SETTLED * (1 - numpy.exp(-10)), abs=1e-7)
+    assert vbias.shape == time.shape
+
+
+def test_gate_record_garbled_truncated_or_not_discharged_fails(tmp_path):
+    time = numpy.linspace(0, 200e-6, 401)
+    good = gate_file(tmp_path / "gates.txt", time, charging(time))
+    lines = good.read_text().splitlines()
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines[:10] + [lines[10].replace("e-", "x-", 1)] + lines[11:]) + "\n")
+    short = tmp_path / "short.txt"
+    short.write_text("\n".join(lines[:10] + [" ".join(lines[10].split()[:7])]) + "\n")
+    late = gate_file(tmp_path / "late.txt", time + 1e-6, charging(time))
+    charged = gate_file(tmp_path / "charged.txt", time, charging(time) + 0.3)
+    for path in (garbled, short, late, charged, tmp_path / "none.txt"):
+        with pytest.raises(model.ModelError):
+            model.gate_record(path)
+
+
+def test_gate_error_settling_time_and_an_unsettled_end():
+    time = numpy.linspace(0, 200e-6, 2001)
+    gate = SETTLED * (1 - numpy.exp(-time / 10e-6))
+    error, settle = model.gate_error(time, gate, SETTLED)
+    assert error[0] == pytest.approx(-SETTLED)
+    # within 2 mV once exp(-t/tau) < 2e-3/0.987
+    assert settle == pytest.approx(10e-6 * numpy.log(SETTLED / 2e-3), abs=0.2e-6)
+    with pytest.raises(model.ModelError):
+        model.gate_error(time[:300], gate[:300], SETTLED)
+
+
+def test_gate_points_follow_the_record():
+    time = numpy.linspace(0, 200e-6, 4001)
+    error = -SETTLED * numpy.exp(-time / 10e-6)
+    times, values, departure = model.gate_points(time, error)
+    assert len(times) == len(values) == model.GATE_POINTS
+    assert times[0] == 0 and values[0] == pytest.approx(-SETTLED)
+    assert numpy.all(numpy.diff(times) > 0)
+    assert departure < model.GATE_FIT
+    assert departure == pytest.approx(numpy.max(numpy.abs(numpy.interp(time, times, values) - error)))
+    # a step the points cannot follow shows in the departure
+    _, _, coarse = model.gate_points(time, error, count=3)
+    assert coarse > 10 * departure
+
+
+def test_gate_points_of_a_short_record_are_filled_up():
+    times, values, departure = model.gate_points([0.0, 1e-6, 2e-6], [-0.9, -0.1, 0.0])
+    assert len(times) == model.GATE_POINTS and numpy.all(numpy.diff(times) > 0)
+    assert list(values[:3]) == [-0.9, -0.1, 0.0] and set(values[3:]) == {0.0}
+    assert departure == 0
+
+
+def test_gate_params_shift_the_record_to_bias_en():
+    params = model.gate_params([0.0, 1e-6], [-0.9, 0.0], 33e-9, 0.37, 0.83)
+    assert float(params["gt_0"]) == pytest.approx(33e-9)
+    assert float(params["gt_1"]) == pytest.approx(1.033e-6)
+    assert float(params["ge_0"]) == -0.9
+    assert (params["vlow"], params["vhigh"]) == ("0.37", "0.83")
+
+
+def test_bias_enable_time_counts_three_reference_edges():
+    # release at 10 ns, just after the edge at 10 ns: edges at 16.67, 23.33
+    # and 30 ns, then the logic's 3 ns
+    assert model.bias_enable_time() == pytest.approx(33e-9, abs=1e-12)
+    assert model.bias_enable_time(reset_time=12e-9) == pytest.approx(33e-9, abs=1e-12)
+    assert model.bias_enable_time(reset_time=17e-9) == pytest.approx(33e-9 + T_REF, abs=1e-12)
+
+
+def test_bias_alignment_holds_or_fails():
+    model.check_bias_alignment(record((0, 0), (32.9997e-9, 1)), 33e-9)
+    for bias in (record((0, 0), (39.67e-9, 1)), record((0, 0)), record((0, 0), (33e-9, 1), (5e-6, 0)),
+                 record((0, 0), (33e-9, 1), (5e-6, 0), (6e-6, 1))):
+        with pytest.raises(model.ModelError):
+            model.check_bias_alignment(bias, 33e-9)
+
+
+# ----------------------------------------------------------------------------
+# Cold starts and the open loop
+# ----------------------------------------------------------------------------
+def test_lock_drops_after_the_first_lock():
+    lock = record((0, 0), (21e-6, 1), (30e-6, 0), (32e-6, 1))
+    lol = record((0, 0), (30e-6, 1))
+    assert model.lock_drops(lock, lol, 10e-9) == pytest.approx([30e-6, 30e-6])
+    assert model.lock_drops(record((0, 0), (21e-6, 1)), record((0, 0)), 10e-9) == []
+    assert model.lock_drops(record((0, 0)), record((0, 0)), 10e-9) == []
+    # lol alone, with lock still high, counts as well
+    assert model.lock_drops(record((0, 0), (21e-6, 1)), record((0, 0), (40e-6, 1)), 10e-9) == [40e-6]
+
+
+def test_modulator_moduli_keep_the_mash_range():
+    assert model.modulator_moduli([16, 22, 23, 26, 30, 31], 80 / 3) == [23, 26, 30]
+    assert model.modulator_moduli([16, 24, 25, 28, 31], 27.33) == [24, 25, 28, 31]
+
+
+def test_open_loop_faults():
+    ratio = 80 / 3
+    good = {"worst": 1e-3, "drift": 0.15, "moduli": [16, 24, 25, 26, 27, 28, 29, 30, 31]}
+    assert model.open_loop_faults(good, ratio) == []
+    assert len(model.open_loop_faults(dict(good, moduli=[16, 31]), ratio)) == 1
+    # a second-order modulator's four values, with the search's and the reset's
+    assert len(model.open_loop_faults(dict(good, moduli=[16, 25, 26, 27, 28, 31]), ratio)) == 1
+    assert model.open_loop_faults(dict(good, moduli=[24, 25, 26, 27, 28]), ratio) == []
+    assert len(model.open_loop_faults(dict(good, worst=1.0, drift=-2.0), ratio)) == 2
+
+
+def test_worst_offset_keeps_the_sign_in_either_order():
+    assert model.worst_offset([0.012, -0.033, 0.02]) == pytest.approx(-0.033)
+    assert model.worst_offset([0.02, 0.033, -0.012]) == pytest.approx(0.033)
+    with pytest.raises(model.ModelError):
+        model.worst_offset([])
+    with pytest.raises(model.ModelError):
+        model.worst_offset([0.01, float("nan")])
+
+
+def test_fit_span_of_the_settled_points():
+    samples = [(0, 0.40, 27.0, 4e9), (0, 0.85, 27.0, 4e9), (7, 0.30, -40.0, 4e9), (15, 0.62, 27.0, 4e9)]
+    assert model.fit_span(samples, 27.0) == (0.40, 0.85)
+    with pytest.raises(model.ModelError):
+        model.fit_span(samples, 125.0)
