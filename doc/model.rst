@@ -56,11 +56,16 @@ of the code and the code's share of the varactor and temperature terms were adde
 after the first fit at tt: the QVCO's bank steps shrink from code 0 to 15 (in 1/f^2,
 0.00172 to 0.00116 ns^2 a code at vlo − 50 mV) and the varactor's swing falls from
 0.0049 to 0.0035 ns^2, which left a worst error of 55 MHz without them and 7 MHz
-with them. The points are every band at vlo − 50 mV and vhi + 50 mV and bands 0
-and 15 at vmid at the corner's temperature, and bands 0, 7 and 15 at both edges at
-the other two of −40, 27 and 125 °C, all at the corner's process and supply (46
-QVCO runs of vco.point). The bench prints the worst error of the fit over these
-points. Bands 5 and 10 at vmid were fitted too until this release. With the 48
+with them. The points are every band with vcp at vlo − 50 mV and vhi + 50 mV and
+bands 0 and 15 at vmid at the corner's temperature, and bands 0, 7 and 15 at both
+edges at the other two of −40, 27 and 125 °C, all at the corner's process and
+supply (46 QVCO runs of vco.point). Behind the filter, vtune settles above the vcp
+that a run holds, by up to 33 mV (design review, finding M3), so each frequency is
+filed at the mean vtune of its run's measured window. The bench prints the worst
+error of the fit over these points and the worst vtune − vcp of the corner. On the
+block runs of one tt bench run (working tree, 2026-12-23) the worst vtune − vcp was
++23.0 mV, and the fit's worst error was 5.39 MHz on the settled vtune against
+6.27 MHz on vcp. Bands 5 and 10 at vmid were fitted too until this release. With the 48
 runs of a tt block run at commit f902192 the worst error was 9.69 MHz, and a fit
 without those two points gave 9.66 MHz over all 48 (worked from that run's
 records), so they were dropped. A fit without band 7 at the other temperatures
@@ -68,6 +73,81 @@ would give 18.4 MHz over all 48 points, so band 7 stays.
 
 Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
+
+Varactor gate bias
+------------------
+
+Each varactor gate is biased from vbias through 2 Mohm, and the bias block is off
+in reset, so at power-up every gate starts from 0 V and charges for tens of
+microseconds (design review, finding M1). The oscillator has a gate input, gerr,
+which carries the mean of the four gates less their operating point with the bias
+on, the state that the fit's QVCO runs saw. The varactor sees its gate less vtune,
+so the block takes a gate error as a vtune shift of the opposite sign. The shifted
+voltage is bounded to the span of the settled vtunes of the fit's points at the
+corner's temperature, because the fit is not trusted outside it. vtune's own
+excursions are not bounded. The ports of the block are listed below.
+
+=========  =====================================================================
+Port       Meaning
+=========  =====================================================================
+x          Count of VCO cycles less the moduli issued (section 2)
+vtune      Tuning voltage, V
+gerr       Mean varactor gate less its operating point, V
+b0 to b3   Band bits, high above 0.5 V
+temp       Temperature, in °C as a voltage
+n          Modulus in force
+g1, g2     Ramps of the modulus pulse
+=========  =====================================================================
+
+The gate error comes from a transistor run of the bias block and both varactor
+pairs (bench/biasstart.cir), which the bench makes at the corner with its other
+block runs. The deck writes its record with wrdata to gates.txt in the columns
+below, with time zero at bias_en rising and every node discharged at the start.
+
+=======  ==============  ================================================
+Column   Vector          Use
+=======  ==============  ================================================
+1, 2     v(xvari.ga)     Gate of the I core's varactor pair, side a
+3, 4     v(xvari.gb)     Gate of the I core's varactor pair, side b
+5, 6     v(xvarq.ga)     Gate of the Q core's varactor pair, side a
+7, 8     v(xvarq.gb)     Gate of the Q core's varactor pair, side b
+9, 10    v(vbias)        Bias block's varactor bias (read, not used)
+=======  ==============  ================================================
+
+Each vector takes a time column and a value column. A record that cannot be read,
+whose times do not start at zero and rise, whose gates start more than 50 mV from
+0 V, or whose mean gate ends more than 2 mV from the operating point fails the
+bench. The mean gate error is reduced to 32 points, each placed where the lines
+through the points chosen so far depart most from the record, and the bench fails
+if the lines depart from the record by more than 2 mV anywhere. The points drive a
+pwl() source of the model deck (parameters gt_0 to gt_31 in seconds and ge_0 to
+ge_31 in volts, and the span as vlow and vhigh). They are placed from the model's
+own bias_en, which rises 33.0 ns after power-up: the third rising reference edge
+after reset release (two synchroniser stages and the sequencer's step out of
+RESET) and the logic's output delay of 3 ns. Every run of bench/model.cir records
+bias_en and fails unless it rose once, within 1 ps of that time, and stayed high.
+The source is part of the model's shared run parameters, so every run that starts
+from reset sees it: the cold starts, the end-code starts, the ramps and the drift
+run. The open loop keeps the fit's constant alone, so the gate error does not move
+its oscillator.
+
+The mapping was checked with hand runs of a copy of bench/vco.cir in which the
+QVCO's vbias pin sits on the bias block's vbias plus an offset (tt, band 7,
+schematic, working tree, 2026-12-23, five runs of 8 to 9 s of CPU each). With the
+gates 100 mV low and vcp at vmid the QVCO ran at 3.95763 GHz with vtune at
+0.6091 V, 20.3 MHz above the run with settled gates once the 4.8 mV between the
+two vtunes is taken out at the measured 229 MHz/V. A 100 mV rise of vtune gives
+22.9 MHz there, so a gate error acts as 0.89 of a vtune shift of the opposite
+sign and the model overstates a small one by about a tenth. With the gates 400 mV
+low the QVCO ran at 4.0136 GHz, where the bound holds the model at the fit's
+3.9921 GHz at the span's top (0.844 V). The bound therefore understates a large
+gate error, and a cold start in the model sees a smaller frequency error early
+in the gates' charge than the QVCO would.
+
+A cold start begins at power-up, which the model places at reset release, 10 ns
+into the run. The supply and the run enable are taken to come up at that moment,
+and lock times count from it. The bias-start deck takes its operating point with
+bias_en low, the state in reset, in which vbias and every gate sit at 0 V.
 
 The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
 x stays between −31 and a fraction of a cycle whatever the run length:
@@ -144,19 +224,26 @@ delay.
 4 Runs and figures
 ==================
 
-One bench run makes the block runs and the fits, then the open loop, the three
-cold starts and the two end-code starts, and then the three ramps, up to four runs
-at a time. The ramps run only when the three cold starts have locked, since a loop
+One bench run makes the block runs (the bias start among them) and the fits, then
+the open loop, the three cold starts and the two end-code starts, and then the
+three ramps and the drift run, up to four runs at a time. The ramps run only when the three cold starts have locked, since a loop
 that never locks fails row cold_start anyway and 2 ms runs would add nothing to
 that.
 
 - Open loop. The fit keeps its constant a0 alone, so the oscillator runs at a fixed
   frequency whatever vtune, band and temperature do, and every divider cycle must
-  hold exactly its modulus. Since the fixed frequency is the fit's own, the run also
-  shows that the model card reached the oscillator. The run (60 us, band
-  search and modulator included) fails the bench if any cycle's count departs from
-  its modulus by more than 0.05 cycle (a lost or added VCO cycle is a whole one) or
-  the whole record drifts by more than 1 ppm.
+  hold exactly its modulus. a0 is set so that the fixed frequency lies 10 MHz above
+  the target of N = 26 2/3 (4.0100 GHz). That is 1.3 counts of the fine search,
+  inside its end tolerance of 4, so the search ends, the loop closes and the
+  modulator issues its moduli, and the frequency differs from the deck's default
+  of 4 GHz, so a constant that never reached the oscillator fails the counts. The
+  run (60 us, band search and modulator included) fails the bench if any cycle's
+  count departs from its modulus by more than 0.05 cycle (a lost or added VCO
+  cycle is a whole one), if the whole record drifts by more than 1 ppm, or if it
+  holds fewer than five distinct moduli within the MASH 1-1-1's range (the integer
+  part of N less 3 to plus 4, 23 to 30). A modulator of second order issues only
+  four values there, so five show that all three stages acted. The search's
+  modulus 31 and the retime's reset value 16 lie outside that range.
 - Pump-code table. After the block runs, the bench applies the loop bench's
   loop-gain rule (``lanepll.loopgain.pump_code``) to each band's Kvco, taken from
   the fit across the window (vlo to vhi) at the corner's temperature, and builds
@@ -167,9 +254,12 @@ that.
   A cold start whose logic drove another code than the table's for its band
   fails the bench.
 - Cold starts at N = 26.0, 26 2/3 and 27.33 at the corner's temperature, 50 us each
-  from reset release at 10 ns. lock_time_us is the worst time from reset release to
-  the lock flag. The mean VCO frequency from 5 us after lock to the end must lie
-  within 20 ppm of N times the reference, or the bench fails.
+  from power-up (reset release at 10 ns), with the varactor gates charging from
+  0 V as the bias-start run gives them. lock_time_us is the worst time from
+  power-up to the lock flag. A start fails if lock falls or lol rises at any time
+  after its first lock flag within the run, and the mean VCO frequency from 5 us
+  after lock to the end must lie within 20 ppm of N times the reference, or the
+  bench fails.
 - End-code starts (finding S3 of the design review): the cold start at N = 26.0
   with the fit's constant a0 moved so that band 15's vmid frequency lies 25 MHz
   above 3.9 GHz, and the one at N = 27.33 with band 0's vmid frequency 25 MHz
@@ -178,8 +268,8 @@ that.
   counts (36 MHz) and inside the band's reach from vmid, so the loop must close
   and lock on the end band without cal_fail, as in the logic bench's end-code
   cases. Such a start counts in lock_time_us (the worst of all five); one that
-  ends elsewhere, sets cal_fail, never locks or misses 20 ppm leaves
-  lock_time_us unprinted, which fails row cold_start.
+  ends elsewhere, sets cal_fail, never locks, loses its lock or misses 20 ppm
+  leaves lock_time_us unprinted, which fails row cold_start.
 - Ramps at the same three N: a cold start at −40 °C, then from 45 us a ramp to
   125 °C over 2 ms and 20 us more at 125 °C. ramp_lol_flags counts rising edges of
   lol and relocks from the ramp's start. ramp_slips counts the excursions of the
@@ -200,11 +290,18 @@ that.
   judged. A run that breaks any of these leaves ramp_lol_flags unprinted, which
   fails row ramp_loss_of_lock; ramp_slips is still printed.
 
-The bench also prints, as notes, every block figure, the fit's worst error, the band
-and pump code found by each cold start, the bank steps of each ramp, the phase
-margin, bandwidth and closed-loop peaking of the linear loop at each cold start's
-band and code (from the fitted Kvco at vmid, the measured filter and the mean of
-the measured up and down currents), and the CPU time of each run.
+The bench also prints, as notes, every block figure, the fit's worst error and
+worst vtune − vcp, the gate bias start (the gates' settling time within 2 mV and
+the departure of the 32 points), the band and pump code found by each cold start,
+the bank steps of each ramp and the CPU time of each run. It prints the linear
+loop of every band and of each cold start's band, and the extremes over the
+sixteen bands, with the bands where they fall. Each loop takes the band's Kvco
+across the window (vlo to vhi) from the corner's fit, the measured filter, and
+the mean of the measured up and down currents of the code that the model's
+pump-code table gives the band. Its figures are the open-loop unity-gain
+frequency, the closed-loop −3 dB bandwidth, the phase margin and the closed-loop
+peaking, computed by lanepll/loopgain.py (phase_margin, bandwidth, peaking) at
+N = 26 2/3 for the bands and at the start's own N for a cold start.
 
 The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
 wires the window comparator's input pair to the wrong filter nodes. The
@@ -393,11 +490,88 @@ pump's largest current, not the table, now sets the model's bandwidth there.
 The faulted copy with the comparator inputs swapped failed cold_start at every
 corner in 798 s, the pole of that CI run's faults check.
 
+Cold starts from power-up
+-------------------------
+
+``signoff sim signoff/lanepll.toml model --corner tt`` on commit 79c39c8
+(schematic, 2026-12-23, with other benches sharing the machine) ran the cold
+starts from power-up with the gate error of bench/biasstart.cir, the deck that
+stands for today's bias block and both varactor pairs (tank nodes at vdd, vtune
+held at vmid by the preset). It printed no lock_time_us, so row cold_start
+failed, and it did not run the ramps, so ramp_lol_flags and ramp_slips were not
+printed either. The case is written down in doc/failures/model.rst. Its figures
+are listed below.
+
+==================================  ==================================================
+Figure                              tt (79c39c8)
+==================================  ==================================================
+Gate error at bias_en               −987 mV from the operating point of 0.9869 V
+Gates within 2 mV                   99.08 us after bias_en (32 points within 0.90 mV)
+bias_en in the model                33.000 ns after power-up, as predicted
+Worst vtune − vcp of the fit        +23.0 mV
+Fit worst error                     5.39 MHz (46 points on their settled vtune)
+Cold starts, N = 26.0, 26 2/3,      No lock in 50 us (band 8 at the end), 29.89 us
+27.33                               (band 6), 29.89 us (band 4)
+End-code starts, N = 26.0, 27.33    cal_fail on band 15, 44.82 us on band 0
+Open loop                           4.0100 GHz, 8219 cycles, moduli 16 and 24 to 31
+                                    (7 of the modulator's range), worst cycle
+                                    7.55e-4 cycle, drift +0.148 ppm
+CPU of the bias-start run           4 s
+CPU of each start, of the open      9 to 11 s, 14 s
+loop
+Block runs CPU                      453 s
+Bench CPU, wall time                549 s (540 s user, 10 s system), 285 s
+==================================  ==================================================
+
+No start dropped its lock after locking. The mean frequency after lock was +1.42
+and +1.50 ppm at N = 26 2/3 and 27.33 and −4.16 ppm on the end-code start at
+N = 27.33, against +0.01 to +0.05 ppm with settled gates, because vtune still
+follows the gates there. The pump-code table was code 7 in every band. The linear
+loop of every band at N = 26 2/3 (Kvco across the window from the fit, the
+measured filter and code 7's measured 343.1 uA) is listed below.
+
+=====  ==========  ==========  ===========  ==========  ========
+Band   Kvco        Unity gain  −3 dB        Phase       Peaking
+       (MHz/V)     (MHz)       (MHz)        margin      (dB)
+                                            (deg)
+=====  ==========  ==========  ===========  ==========  ========
+0      298         1.47        2.19         65.4        1.34
+1      287         1.42        2.10         65.4        1.38
+2      276         1.37        2.02         65.4        1.41
+3      266         1.33        1.95         65.3        1.45
+4      257         1.28        1.88         65.2        1.48
+5      249         1.24        1.82         65.1        1.52
+6      240         1.21        1.76         65.0        1.55
+7      233         1.17        1.71         64.9        1.59
+8      225         1.14        1.65         64.7        1.62
+9      219         1.11        1.61         64.6        1.66
+10     212         1.08        1.56         64.4        1.69
+11     206         1.05        1.52         64.2        1.73
+12     200         1.02        1.48         64.0        1.76
+13     194         0.99        1.44         63.8        1.79
+14     189         0.97        1.40         63.6        1.83
+15     184         0.95        1.37         63.4        1.86
+=====  ==========  ==========  ===========  ==========  ========
+
+Over the sixteen bands the unity-gain frequency runs from 0.95 MHz (band 15) to
+1.47 MHz (band 0), so no band reaches the 2 MHz within ±25 % of the design review's
+finding M5, whose case this is. The cold starts' own loops, at their N, were
+1.16 MHz (band 8, N = 26.0), 1.21 MHz (band 6) and 1.26 MHz (band 4) with −3 dB
+bandwidths of 1.69, 1.76 and 1.84 MHz and margins of 64.8 to 65.2 degrees.
+The bandwidths given for earlier runs in this section are the unity-gain
+frequency.
+
 6 Limits of the model
 =====================
 
 - Temperature moves the oscillator alone; the pump currents, filter values,
   window and comparator offsets are those of the corner's temperature.
+- The gate error is that of the corner's temperature, also in the ramps, which
+  start at −40 °C. The bias-start deck takes the supply as already up, so a
+  supply that rises with the enable, which would couple the tanks' rise onto the
+  gates through the coupling capacitors, is not covered.
+- The gates' push on the oscillator stops at the edge of the fit's span, which
+  understates a large gate error (section 2).
 - The detector's reset delay is the design value of 150 ps, not a measurement.
 - The pump figures are static; switching charge and the replica amplifier's
   transient are not modelled.

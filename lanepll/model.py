@@ -64,15 +64,12 @@ DRIFT_TAIL = 5e-6
 DRIFT_SPAN = 150.0              # temperature units of the drift's ramp
 HOLD = 2e-6                     # tracker's hold-off after a step (300 reference cycles)
 
-# Varactor gate bias from bias_en rising (bench/biasstart.cir): points of the
-# deck's gate error, the start it must hold, the settling band, the worst
-# departure of the points from the record, and the slack on the time of the
-# model's bias_en
-GATE_POINTS = 32
-GATE_DISCHARGED = 0.05
-GATE_SETTLED = 2e-3
-GATE_FIT = 2e-3
-BIAS_SLACK = 1e-12
+# Varactor gate bias from bias_en rising (bench/biasstart.cir)
+GATE_POINTS = 32                # points of the deck's gate error source
+GATE_DISCHARGED = 0.05          # largest gate voltage at the record's start
+GATE_SETTLED = 2e-3             # settling band around the operating point
+GATE_FIT = 2e-3                 # largest departure of the points from the record
+BIAS_SLACK = 1e-12              # on the time of the model's bias_en
 BIAS_EDGES = 3                  # reference edges from reset release: two synchroniser stages and RESET to BIAS
 LOGIC_DELAY = 3e-9              # d_cosim output delay of bench/model.cir
 
@@ -586,20 +583,20 @@ def oscillator_points(window, corner_temp):
     """(band, vcp, temp) of every fit point: every band at both window edges plus 50 mV and a few
     bands at vmid at the corner temperature, and a few bands at both edges at the other two."""
     low, mid, high = window["vlo"] - EDGE, window["vmid"], window["vhi"] + EDGE
-    jobs = [(band, vtune, corner_temp) for band in BANDS for vtune in (low, high)]
+    jobs = [(band, vcp, corner_temp) for band in BANDS for vcp in (low, high)]
     jobs += [(band, mid, corner_temp) for band in CURVE_BANDS]
     others = [temp for temp in TEMPERATURES if abs(temp - corner_temp) > 1]
-    jobs += [(band, vtune, temp) for temp in others for band in TEMPERATURE_BANDS for vtune in (low, high)]
+    jobs += [(band, vcp, temp) for temp in others for band in TEMPERATURE_BANDS for vcp in (low, high)]
     return jobs
 
 
 def oscillator_run(headers, levels, folder, job, vdd):
     from lanepll import vco
 
-    band, vtune, temp = job
+    band, vcp, temp = job
     work = folder / f"t{temp:+.0f}"
     work.mkdir(parents=True, exist_ok=True)
-    return vco.point(headers[temp], levels, work, band, vtune, vdd)
+    return vco.point(headers[temp], levels, work, band, vcp, vdd)
 
 
 def fit_span(samples, temp):

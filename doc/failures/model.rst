@@ -95,3 +95,44 @@ run). Every open-loop cycle of modulus 31 held 30.909 VCO cycles, a drift of
 −2,900 ppm, and the runs took more time points than with the 20 ps pulse. The
 cause is not known, so the deck keeps W = 20 ps and 1 ps
 ramps.
+
+Cold starts failed on the charging varactor gates at tt
+-------------------------------------------------------
+
+Until this release every model run started with the varactor gates settled. With
+the gate error of a transistor run of today's bias block and both varactor pairs
+from bias_en rising (bench/biasstart.cir at tt), ``signoff sim
+signoff/lanepll.toml model --corner tt`` on commit 79c39c8 (schematic,
+2026-12-23) printed no lock_time_us, so row cold_start failed and the ramps were
+not run. The gates start 987 mV below their operating point and come within 2 mV
+of it only 99 us after the enable. They are still 960 mV low when the band search
+starts about 1 us after power-up, and 210 mV low at 30 us, so the search counts an
+oscillator far above its settled frequency (in the model, at the top of the fit's
+span for the first 27 us). The starts gave the results below, against those of
+the same block values with the gates settled.
+
+=============================  =============================  ========================
+Start                          Charging gates                 Gates settled
+=============================  =============================  ========================
+Cold start, N = 26.0           No lock in 50 us, band 8       Lock 22.64 us, band 8
+Cold start, N = 26 2/3         Lock 29.89 us, band 6          Lock 22.64 us, band 6
+Cold start, N = 27.33          Lock 29.89 us, band 4          Lock 22.64 us, band 4
+End-code start, N = 26.0       cal_fail, band 15              Lock 18.80 us, band 15
+End-code start, N = 27.33      Lock 44.82 us, band 0          Lock 18.80 us, band 0
+=============================  =============================  ========================
+
+At N = 26.0 the search ended on band 9 at 20.1 us, after which the tracker
+stepped between bands 8 and 9 three times as the gates rose, and the lock
+time-out ended the try at 30.5 us. The retry's search, on gates still 200 mV low,
+had not ended at 50 us. The end-code start at N = 26.0 stopped with cal_fail, the
+case that the design review's finding M1 predicts. The runs with settled gates
+were hand runs of ``lanepll.model.cold_start`` on the block values of a tt block
+run of the same code. The model bounds the gates' push to the fit's span, and a
+QVCO run with the gates 400 mV low ran 21 MHz above that bound (doc/model.rst,
+section 2), so the QVCO would see a larger error than the model.
+
+The fix belongs to the bias block: the ladder and the varactor gates must sit at
+their final value whenever the supply is up, or switches must short the slow bias
+paths while preset is high. The transistor run of that repair takes the place of
+bench/biasstart.cir, and the same bench run then shows whether the cold starts
+meet 30 us.
