@@ -74,6 +74,45 @@ would give 18.4 MHz over all 48 points, so band 7 stays.
 Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
+The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
+x stays between −31 and a fraction of a cycle whatever the run length:
+
+.. math::
+
+   \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
+
+A divider edge is the first time point at which x reaches zero. The edge fires a
+one-shot of width W = 20 ps, and the modulus in force N_k is taken off x by a pulse
+g of area W. Each divider cycle therefore holds exactly N_k VCO cycles however late
+the modulus arrives (design review R11). The modulus is retimed as in the
+transistor divider: the code taken at one divider edge sets the cycle that starts
+at the next.
+
+The pulse is g = g1 − g2, drawn by two dac_bridge outputs of the one-shot: g1 goes
+to 2 over 2 ps and g2 to 1 over 1 ps, so both start on the same event with the
+same slope. g then stays flat for 1 ps after each edge of the one-shot, rises or
+falls over the next 1 ps, and its area is W. Two facts of ngspice set this shape.
+It places no time point where a bridge's ramp ends, and it takes the first step
+after every breakpoint (each bridge event is one) with backward Euler, which
+integrates a sloped g wrongly by half the step squared times the slope. g is flat
+across its own bridge events, and the oscillator bounds its step so that a time
+point falls 1e-17 s past each of the four ramp ends, which it tells apart by the
+levels of g1 and g2. While no ramp is seen yet (past the crossing, and on the flat
+top) the step stays below 5 ps. The step is also bounded to the time left before x
+reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
+
+A bridge event of another part (a pump edge) that falls inside a 1 ps ramp of g
+still costs one backward-Euler step there. The error is at most a few thousandths
+of a cycle, in the rare cycle where it happens. The open-loop check of every bench
+run holds the count of each cycle and the drift of the record (section 4).
+
+The logic's d_cosim instance has an output delay of 3 ns, above the largest time
+step of 2 ns. d_cosim cuts the step to a third of its delay when an output changes
+after the solver has run past the input, and an input edge in that gap may be lost
+(a settling run of the loop bench lost a divider edge that way). With 3 ns the
+modulus, which changes on the falling reference edge, still settles 0.33 ns before
+the compared edge.
+
 Varactor gate bias
 ------------------
 
@@ -148,45 +187,6 @@ A cold start begins at power-up, which the model places at reset release, 10 ns
 into the run. The supply and the run enable are taken to come up at that moment,
 and lock times count from it. The bias-start deck takes its operating point with
 bias_en low, the state in reset, in which vbias and every gate sit at 0 V.
-
-The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
-x stays between −31 and a fraction of a cycle whatever the run length:
-
-.. math::
-
-   \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
-
-A divider edge is the first time point at which x reaches zero. The edge fires a
-one-shot of width W = 20 ps, and the modulus in force N_k is taken off x by a pulse
-g of area W. Each divider cycle therefore holds exactly N_k VCO cycles however late
-the modulus arrives (design review R11). The modulus is retimed as in the
-transistor divider: the code taken at one divider edge sets the cycle that starts
-at the next.
-
-The pulse is g = g1 − g2, drawn by two dac_bridge outputs of the one-shot: g1 goes
-to 2 over 2 ps and g2 to 1 over 1 ps, so both start on the same event with the
-same slope. g then stays flat for 1 ps after each edge of the one-shot, rises or
-falls over the next 1 ps, and its area is W. Two facts of ngspice set this shape.
-It places no time point where a bridge's ramp ends, and it takes the first step
-after every breakpoint (each bridge event is one) with backward Euler, which
-integrates a sloped g wrongly by half the step squared times the slope. g is flat
-across its own bridge events, and the oscillator bounds its step so that a time
-point falls 1e-17 s past each of the four ramp ends, which it tells apart by the
-levels of g1 and g2. While no ramp is seen yet (past the crossing, and on the flat
-top) the step stays below 5 ps. The step is also bounded to the time left before x
-reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
-
-A bridge event of another part (a pump edge) that falls inside a 1 ps ramp of g
-still costs one backward-Euler step there. The error is at most a few thousandths
-of a cycle, in the rare cycle where it happens. The open-loop check of every bench
-run holds the count of each cycle and the drift of the record (section 4).
-
-The logic's d_cosim instance has an output delay of 3 ns, above the largest time
-step of 2 ns. d_cosim cuts the step to a third of its delay when an output changes
-after the solver has run past the input, and an input edge in that gap may be lost
-(a settling run of the loop bench lost a divider edge that way). With 3 ns the
-modulus, which changes on the falling reference edge, still settles 0.33 ns before
-the compared edge.
 
 3 Detector, pump, filter and comparators
 ========================================
@@ -560,6 +560,17 @@ finding M5, whose case this is. The cold starts' own loops, at their N, were
 bandwidths of 1.69, 1.76 and 1.84 MHz and margins of 64.8 to 65.2 degrees.
 The bandwidths given for earlier runs in this section are the unity-gain
 frequency.
+
+Hand runs of the ``lanepll.model`` functions on the block values of a tt block run
+of the same code (schematic, working tree, 2026-12-23) covered what that bench run
+left out. A 100 us ramp from −40 °C at N = 26 2/3 with today's gate charge locked
+before its start and gave no flags or slips (42 s of CPU). The end-code
+lock-detection run did not lock before its drift starts at 30 us, so with today's
+gate charge it fails row ramp_loss_of_lock as well. With the gate record's time
+axis compressed a hundredfold, so that the gates settle within about 1 us, the
+cold start at N = 26.0 locked in 22.64 us on band 8, the end-code start at
+N = 26.0 in 18.80 us on band 15, and the drift run passed (one step onto band 0
+at 61.80 us, one loss at 110.35 us and no relock), as with settled gates.
 
 6 Limits of the model
 =====================
