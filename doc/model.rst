@@ -161,8 +161,8 @@ through the points chosen so far depart most from the record, and the bench fail
 if the lines depart from the record by more than 2 mV anywhere. The points drive a
 pwl() source of the model deck (parameters gt_0 to gt_31 in seconds and ge_0 to
 ge_31 in volts, and the span as vlow and vhigh). They are placed from the model's
-own bias_en, which rises 33.0 ns after power-up: the third rising reference edge
-after reset release (two synchroniser stages and the sequencer's step out of
+own bias_en, which rises 33.0 ns into the run, 23 ns after reset release: the
+third rising reference edge after the release (two synchroniser stages and the sequencer's step out of
 RESET) and the logic's output delay of 3 ns. Every run of bench/model.cir records
 bias_en and fails unless it rose once, within 1 ps of that time, and stayed high.
 The source is part of the model's shared run parameters, so every run that starts
@@ -493,21 +493,22 @@ corner in 798 s, the pole of that CI run's faults check.
 Cold starts from power-up
 -------------------------
 
-``signoff sim signoff/lanepll.toml model --corner tt`` on commit 79c39c8
-(schematic, 2026-12-23, with other benches sharing the machine) ran the cold
-starts from power-up with the gate error of bench/biasstart.cir, the deck that
+``signoff sim signoff/lanepll.toml model --corner tt`` on commits 79c39c8 and
+97c42e0 (schematic, 2026-12-23, with other benches sharing the machine, the
+second commit differing in names and notes only) ran the cold starts from
+power-up with the gate error of bench/biasstart.cir, the deck that
 stands for today's bias block and both varactor pairs (tank nodes at vdd, vtune
 held at vmid by the preset). It printed no lock_time_us, so row cold_start
 failed, and it did not run the ramps, so ramp_lol_flags and ramp_slips were not
-printed either. The case is written down in doc/failures/model.rst. Its figures
-are listed below.
+printed either. The case is written down in doc/failures/model.rst. Both runs
+printed the figures listed below, apart from the CPU and wall times.
 
 ==================================  ==================================================
-Figure                              tt (79c39c8)
+Figure                              tt (79c39c8, 97c42e0)
 ==================================  ==================================================
 Gate error at bias_en               −987 mV from the operating point of 0.9869 V
 Gates within 2 mV                   99.08 us after bias_en (32 points within 0.90 mV)
-bias_en in the model                33.000 ns after power-up, as predicted
+bias_en in the model                33.000 ns into the run, 23 ns after power-up
 Worst vtune − vcp of the fit        +23.0 mV
 Fit worst error                     5.39 MHz (46 points on their settled vtune)
 Cold starts, N = 26.0, 26 2/3,      No lock in 50 us (band 8 at the end), 29.89 us
@@ -517,10 +518,11 @@ Open loop                           4.0100 GHz, 8219 cycles, moduli 16 and 24 to
                                     (7 of the modulator's range), worst cycle
                                     7.55e-4 cycle, drift +0.148 ppm
 CPU of the bias-start run           4 s
-CPU of each start, of the open      9 to 11 s, 14 s
+CPU of each start, of the open      9 to 12 s, 12 to 14 s
 loop
-Block runs CPU                      453 s
-Bench CPU, wall time                549 s (540 s user, 10 s system), 285 s
+Block runs CPU                      453 s, 441 s
+Bench CPU (user + system)           540 s + 10 s, 528 s + 10 s
+Bench wall time                     4 min 45 s, 6 min 53 s
 ==================================  ==================================================
 
 No start dropped its lock after locking. The mean frequency after lock was +1.42
