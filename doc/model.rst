@@ -163,8 +163,10 @@ pwl() source of the model deck (parameters gt_0 to gt_31 in seconds and ge_0 to
 ge_31 in volts, and the span as vlow and vhigh). They are placed from the model's
 own bias_en, which rises 33.0 ns into the run, 23 ns after reset release: the
 third rising reference edge after the release (two synchroniser stages and the sequencer's step out of
-RESET) and the logic's output delay of 3 ns. Every run of bench/model.cir records
-bias_en and fails unless it rose once, within 1 ps of that time, and stayed high.
+RESET) and the logic's output delay of 3 ns. A run that moves its reset release
+or reference start gets the points moved with them. Every run of bench/model.cir
+records bias_en and fails unless it rose once, within 1 ps of the points' time
+zero, and stayed high.
 The source is part of the model's shared run parameters, so every run that starts
 from reset sees it: the cold starts, the end-code starts, the ramps and the drift
 run. The open loop keeps the fit's constant alone, so the gate error does not move

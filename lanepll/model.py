@@ -316,6 +316,19 @@ def gate_params(times, values, origin, low, high):
     return params
 
 
+def placed_gates(params):
+    """params with the gate error's times moved so that time zero of its record falls on the bias_en
+    of the run's own reset release."""
+    if "gt_0" not in params:
+        return params
+    number = lambda name, default: loopgain.spice_number(str(params[name])) if name in params else default
+    origin = bias_enable_time(number("reset_time", RESET_TIME), number("ref_start", REF_START))
+    shift = origin - float(params["gt_0"])
+    if abs(shift) <= BIAS_SLACK:
+        return params
+    return dict(params, **{f"gt_{index}": f"{float(params[f'gt_{index}']) + shift:.12g}" for index in range(GATE_POINTS)})
+
+
 def check_bias_alignment(bias, origin, slack=BIAS_SLACK):
     """The model's bias_en must rise once, at origin (time zero of the gate record), and stay high."""
     edges = rising(bias)
@@ -690,6 +703,7 @@ def run_model(name, folder, params, header, cells, library=None):
         path = folder / link
         path.unlink(missing_ok=True)
         path.symlink_to(target)
+    params = placed_gates(params)
     text = sim.bench("model", folder, params, header=header, cells=cells)
     if bad := COSIM_FAILURE.search(text):
         raise ModelError(f"{folder}: d_cosim reported '{bad.group(0)}'")

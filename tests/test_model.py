@@ -579,6 +579,15 @@ def test_bias_enable_time_counts_three_reference_edges():
     assert model.bias_enable_time(reset_time=17e-9) == pytest.approx(33e-9 + T_REF, abs=1e-12)
 
 
+def test_placed_gates_follow_the_reset_release_of_the_run():
+    full = model.gate_params(numpy.arange(model.GATE_POINTS) * 1e-6, numpy.zeros(model.GATE_POINTS), 33e-9, 0.37, 0.83)
+    assert model.placed_gates(dict(full, reset_time="1e-08")) == dict(full, reset_time="1e-08")
+    moved = model.placed_gates(dict(full, reset_time="17n"))
+    assert float(moved["gt_0"]) == pytest.approx(33e-9 + T_REF, abs=1e-15)
+    assert float(moved["gt_5"]) == pytest.approx(5e-6 + 33e-9 + T_REF, abs=1e-15)
+    assert model.placed_gates({"tstop": "1e-6"}) == {"tstop": "1e-6"}
+
+
 def test_bias_alignment_holds_or_fails():
     model.check_bias_alignment(record((0, 0), (32.9997e-9, 1)), 33e-9)
     for bias in (record((0, 0), (39.67e-9, 1)), record((0, 0)), record((0, 0), (33e-9, 1), (5e-6, 0)),
