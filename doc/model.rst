@@ -495,18 +495,19 @@ corner in 798 s, the pole of that CI run's faults check.
 Cold starts from power-up
 -------------------------
 
-``signoff sim signoff/lanepll.toml model --corner tt`` on commits 79c39c8 and
-97c42e0 (schematic, 2026-12-23, with other benches sharing the machine, the
-second commit differing in names and notes only) ran the cold starts from
+``signoff sim signoff/lanepll.toml model --corner tt`` on commits 79c39c8,
+97c42e0 and 94c2746 (schematic, 2026-12-23, with other benches sharing the
+machine, the later commits differing in names, notes and the placing of the gate
+points for a moved reset, which these runs do not use) ran the cold starts from
 power-up with the gate error of bench/biasstart.cir, the deck that
 stands for today's bias block and both varactor pairs (tank nodes at vdd, vtune
 held at vmid by the preset). It printed no lock_time_us, so row cold_start
 failed, and it did not run the ramps, so ramp_lol_flags and ramp_slips were not
-printed either. The case is written down in doc/failures/model.rst. Both runs
-printed the figures listed below, apart from the CPU and wall times.
+printed either. The case is written down in doc/failures/model.rst. The three
+runs printed the figures listed below, apart from the CPU and wall times.
 
 ==================================  ==================================================
-Figure                              tt (79c39c8, 97c42e0)
+Figure                              tt (79c39c8, 97c42e0, 94c2746)
 ==================================  ==================================================
 Gate error at bias_en               −987 mV from the operating point of 0.9869 V
 Gates within 2 mV                   99.08 us after bias_en (32 points within 0.90 mV)
@@ -520,11 +521,11 @@ Open loop                           4.0100 GHz, 8219 cycles, moduli 16 and 24 to
                                     (7 of the modulator's range), worst cycle
                                     7.55e-4 cycle, drift +0.148 ppm
 CPU of the bias-start run           4 s
-CPU of each start, of the open      9 to 12 s, 12 to 14 s
+CPU of each start, of the open      9 to 12 s, 11 to 14 s
 loop
-Block runs CPU                      453 s, 441 s
-Bench CPU (user + system)           540 s + 10 s, 528 s + 10 s
-Bench wall time                     4 min 45 s, 6 min 53 s
+Block runs CPU                      453 s, 441 s, 401 s
+Bench CPU (user + system)           540 + 10 s, 528 + 10 s, 479 + 9 s
+Bench wall time                     4 min 45 s, 6 min 53 s, 9 min 50 s
 ==================================  ==================================================
 
 No start dropped its lock after locking. The mean frequency after lock was +1.42

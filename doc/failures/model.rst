@@ -102,8 +102,8 @@ Cold starts failed on the charging varactor gates at tt
 Until this release every model run started with the varactor gates settled. With
 the gate error of a transistor run of today's bias block and both varactor pairs
 from bias_en rising (bench/biasstart.cir at tt), ``signoff sim
-signoff/lanepll.toml model --corner tt`` on commits 79c39c8 and 97c42e0
-(schematic, 2026-12-23) printed no lock_time_us, so row cold_start failed and the ramps were
+signoff/lanepll.toml model --corner tt`` on commits 79c39c8, 97c42e0 and
+94c2746 (schematic, 2026-12-23) printed no lock_time_us, so row cold_start failed and the ramps were
 not run. The gates start 987 mV below their operating point and come within 2 mV
 of it only 99 us after the enable. They are still 960 mV low when the band search
 starts about 1 us after power-up, and 210 mV low at 30 us, so the search counts an
