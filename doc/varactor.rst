@@ -21,11 +21,12 @@ the tank with varactor and bank from 210 ohm to about 2 kohm at Vlo.
 
 A hold branch beside each gate resistor brings the gate to vbias within
 about 0.1 us while the logic holds preset high (section 2.1). Its switch
-cannot sit at the gate itself. The gate carries about 0.8 V of RF around
-1 V with peaks above vdd, so a PMOS there would conduct on the peaks and an
-NMOS cannot pass 1 V. The branch therefore runs through 20 kohm to a node
-bypassed to vss by 150 fF, which keeps about 10 mV of RF, and the PMOS
-switch connects that node to vbias.
+cannot sit at the gate itself. In the vco bench the gate swings by 0.36 to
+0.67 V around vbias at slow and by 1.05 to 1.09 V at fast, with peaks up
+to 2.12 V, so a PMOS there would conduct on the peaks and an NMOS cannot
+pass 1 V. The branch therefore runs through 20 kohm to a node bypassed to
+vss by 150 fF, which keeps 4 to 9 mV of the swing at slow and 24 to 26 mV
+at fast, and the PMOS switch connects that node to vbias.
 
 The ports of the varactor are listed below.
 
@@ -107,8 +108,8 @@ drives three sets of switches:
 - the hold branch of every varactor gate (section 1),
 - a divider of two 1.6 kohm rppd resistors on vmid, with a PMOS header and
   an NMOS footer, which the filter's preset switches need. Behind the
-  ladder's own 10 kohm tap, the 200 pF of C1 brings vtune within 2 mV of
-  vmid only 12 us after the enable. The divider draws 0.37 mA (tt) while
+  ladder's own 10 kohm tap, the 200 pF of C1 would bring vtune within 2 mV
+  of vmid only 12 us after the enable. The divider draws 0.37 mA (tt) while
   preset is high and nothing otherwise, and it holds vmid within 0.5 mV of
   the ladder's value at tt and slow and 1.3 mV above it at fast.
 
@@ -133,7 +134,7 @@ goes on for 300 us. The release step is the largest change of any gate
 is its change at the end of the run. The drift comes from the varactors'
 own gate current, about 1 nA a gate, which flows through 20 kohm while the
 switches are on and through the 2 Mohm resistor and the shared 1 Mohm once
-they are off, so the gates end some 6 mV below their value in the search.
+they are off, so the gates end 5 to 6 mV below their value in the search.
 At 350 MHz/V that is about 2 MHz, which the loop takes up within the tuning
 window.
 
@@ -183,60 +184,65 @@ column, with a minimum of 0 us.
 -----------------
 
 Decks that model no logic hold preset low, so the hold switches are off
-and the preset divider draws nothing. The table below compares the tt
-figures of the vco, startup and power benches with the hold switches in
-place (working tree of 2026-12-23, schematic) against the CI run of commit
-0046b0d.
+and the preset divider draws nothing. The table below compares the figures
+of the vco, startup and power benches with the hold switches in place
+(`signoff sim signoff/lanepll.toml BENCH --corner C`, working tree of
+2026-12-23, schematic) against the CI run of commit 0046b0d, given in
+brackets. The power bench was run at tt only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 28 24 24 24
 
    * - Figure (bench)
-     - Before
-     - With hold switches
-     - Change
+     - tt
+     - slow
+     - fast
    * - f_min_ghz (vco)
-     - 3.5785
-     - 3.5783
-     - −0.2 MHz
+     - 3.5783 (3.5785)
+     - 3.4327 (3.4333)
+     - 3.6939 (3.6940)
    * - f_max_ghz (vco)
-     - 4.3587
-     - 4.3586
-     - −0.1 MHz
+     - 4.3586 (4.3587)
+     - 4.2793 (4.2796)
+     - 4.4312 (4.4313)
    * - overlap_min_pct (vco)
-     - 43.15
-     - 43.27
-     - +0.12
+     - 43.27 (43.15)
+     - 51.57 (51.34)
+     - 46.57 (46.47)
    * - soa_margin_v (vco)
-     - −0.6312
-     - −0.6289
-     - +2.3 mV
+     - −0.6289 (−0.6312)
+     - −0.2391 (−0.2429)
+     - −0.9165 (−0.9190)
    * - q_lag_min_deg (startup)
-     - 90.00
-     - 89.19
-     - −0.81 degrees
+     - 89.19 (90.00)
+     - 89.17 (89.77)
+     - 89.28 (90.01)
    * - total_mw (power)
-     - 47.95
-     - 48.03
-     - +0.08 mW
+     - 48.03 (47.95)
+     - –
+     - –
 
-The start-up bench's eight mismatch cases draw other samples, because the
-netlist now holds more devices ahead of the bank and the cores. Its two
-nominal cases still read 90.0 degrees. The Q-first case at band 0, vhi and
-seed 6, run alone, gives 90.18 degrees on the netlist before the change,
-89.19 degrees after it and 89.98 degrees after it with nominal models.
+The range moved by under 1 MHz and the stress margin by under 4 mV at every
+corner. The start-up bench's eight mismatch cases draw other samples,
+because the netlist now holds more devices ahead of the bank and the cores.
+Its two nominal cases still read 90.0 degrees at tt. The Q-first case at
+band 0, vhi and seed 6, run alone at tt, gives 90.18 degrees on the netlist
+before the change, 89.19 degrees after it and 89.98 degrees after it with
+nominal models. The CPU time of the ngspice runs was 544 s (tt), 1,224 s
+(slow) and 541 s (fast) for the vco bench and 596 s (tt) and 608 s (fast)
+for the startup bench.
 
 The vco bench's stress walk covers the hold switches with their switch off.
-Their worst pair is drain-bulk at 0.244 V (1.356 V of margin at tt), while
-the row's worst pair is the drain-bulk junction of a core device at 2.229 V.
-During the band search the switch is on, with its gate at 0 V and its
-n-well at vdd. Its gate-bulk voltage is then vdd (1.26 V at fast) and its
-gate-source and gate-drain voltages are vbias with about 15 mV of ripple,
-under 1.06 V, all within the 1.6 V rating. The bias block's switches and
-the preset divider see DC voltages no larger than vdd. The hold switches
-therefore add nothing to the device_stress row, which stays unmet because
-of the tank peaks.
+Their worst pair is drain-bulk at 0.244 V (tt), 0.216 V (slow) and 0.271 V
+(fast), which leaves at least 1.33 V of margin, while the row's worst pair
+is the drain-bulk junction of a core device. During the band search the
+switch is on, with its gate at 0 V and its n-well at vdd. Its gate-bulk
+voltage is then vdd (1.26 V at fast) and its gate-source and gate-drain
+voltages are vbias with at most 26 mV of ripple, under 1.07 V, all within
+the 1.6 V rating. The bias block's switches and the preset divider see DC
+voltages no larger than vdd. The hold switches therefore add nothing to
+the device_stress row, which stays unmet because of the tank peaks.
 
 3 Bias noise
 ============

@@ -22,7 +22,7 @@ xrb  gb  vbias  vss  rhigh w=0.5u l=620u            $ matches xra
 * or off, and it settles the gate with about 0.1 us while preset is high.
 xrha ga  ha     vss  rhigh w=0.5u l=6.8u            $ 20 kohm
 xrhb gb  hb     vss  rhigh w=0.5u l=6.8u            $ matches xrha
-xcha ha  vss    cap_cmim w=10u l=10u                $ 150 fF, about 10 mV of RF left at ha
+xcha ha  vss    cap_cmim w=10u l=10u                $ 150 fF, at most 26 mV of RF left at ha
 xchb hb  vss    cap_cmim w=10u l=10u                $ matches xcha
 xsha ha  presetb vbias vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ about 2 kohm on
 xshb hb  presetb vbias vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ matches xsha
