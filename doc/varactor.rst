@@ -178,7 +178,11 @@ The gates settle last at every corner. BIAS_CYCLES is 450 (3 us), which is
 the slow corner's settling time with half of it again as margin, rounded up
 to a whole microsecond. Each corner took about 11 s of CPU time for both
 runs. The row bias_wait of the sign-off configuration takes the margin
-column, with a minimum of 0 us.
+column, with a minimum of 0 us. Its planted case
+(tests/faults/bias_hold_switch_narrow.patch) draws the vbias switch 0.5 um
+by 1 um. The biasstart deck run by hand on a patched copy gave margins of
+−3.87 us (tt), −7.07 us (slow) and −1.73 us (fast), and the sign-off run of
+that fault was not made here.
 
 2.2 Other benches
 -----------------
