@@ -228,7 +228,9 @@ brackets. The power bench was run at tt only.
      - –
 
 The range moved by under 1 MHz and the stress margin by under 4 mV at every
-corner. The start-up bench's eight mismatch cases draw other samples,
+corner. The div bench at tt gave margin_pct 35.00 (35.00), and the pump
+bench at tt ran to its end. The loop and model benches were not run with
+the hold switches. The start-up bench's eight mismatch cases draw other samples,
 because the netlist now holds more devices ahead of the bank and the cores.
 Its two nominal cases still read 90.0 degrees at tt. The Q-first case at
 band 0, vhi and seed 6, run alone at tt, gives 90.18 degrees on the netlist
