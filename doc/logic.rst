@@ -192,7 +192,7 @@ reference cycles at 150 MHz. Every time-out is a parameter of the top.
    * - BIAS (1)
      - bias_en, preset
      - end of bias wait
-     - BIAS_CYCLES = 150 (1 us)
+     - BIAS_CYCLES = 450 (3 us), set from the bias start of "lanepll QVCO varactor"
    * - SEARCH (2)
      - bias_en, preset, p = 15, band from the search
      - search done: CLOSED, or a retry when the search fails
