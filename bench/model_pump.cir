@@ -20,17 +20,17 @@ vout  out 0 {vdd/2}
 * ----------------------------------------------------------------------------
 * Each pump has its own bias block, as in the top level.
 xbu   vdd ibu nu1 lou midu hiu vbu vnu vdd 0 bias
-xcpu  vdd 0 0 vdd vdd ic0 ic1 ic2 ou ibu vdd 0 cp
+xcpu  vdd 0 0 vdd vdd ic0 ic1 ic2 ou ibu lou vdd 0 cp
 vmu   ou out 0
 vnu1  nu1 vdd 0
 
 xbd   vdd ibd nd1 lod midd hid vbd vnd vdd 0 bias
-xcpd  0 vdd vdd 0 vdd ic0 ic1 ic2 od ibd vdd 0 cp
+xcpd  0 vdd vdd 0 vdd ic0 ic1 ic2 od ibd lod vdd 0 cp
 vmd   od out 0
 vnd1  nd1 vdd 0
 
 xbz   vdd ibz nz1 loz midz hiz vbz vnz vdd 0 bias
-xcpz  0 0 vdd vdd vdd ic0 ic1 ic2 oz ibz vdd 0 cp
+xcpz  0 0 vdd vdd vdd ic0 ic1 ic2 oz ibz loz vdd 0 cp
 vmz   oz out 0
 vnz1  nz1 vdd 0
 

@@ -15,9 +15,9 @@ pre_osdi vco_phase.osdi
 * temperature ramp
 .param temp_start=27 temp_stop=27 ramp_start=1 ramp_stop=2
 * pump currents a code (up, down, offset sink) and compliance shape
-.param iup1=50u iup2=100u iup3=150u iup4=200u iup5=250u iup6=300u iup7=350u
-.param idn1=50u idn2=100u idn3=150u idn4=200u idn5=250u idn6=300u idn7=350u
-.param iof1=5u iof2=10u iof3=15u iof4=20u iof5=25u iof6=30u iof7=35u
+.param iup0=300u iup1=375u iup2=450u iup3=525u iup4=600u iup5=675u iup6=750u iup7=825u
+.param idn0=300u idn1=375u idn2=450u idn3=525u idn4=600u idn5=675u idn6=750u idn7=825u
+.param iof0=30u iof1=37.5u iof2=45u iof3=52.5u iof4=60u iof5=67.5u iof6=75u iof7=82.5u
 .param cv_0=0 cv_1=0.3 cv_2=0.6 cv_3=0.9 cv_4=1.2
 .param su_0=1 su_1=1 su_2=1 su_3=1 su_4=0
 .param sd_0=0 sd_1=1 sd_2=1 sd_3=1 sd_4=1
@@ -114,9 +114,9 @@ apump [dup ddn] [up dn] pump_out
 .model pump_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 
 bcode code 0 v = v(ic0) + 2*v(ic1) + 4*v(ic2)
-biup  iup  0 v = pwl(v(code), 0, 0, 1, {iup1}, 2, {iup2}, 3, {iup3}, 4, {iup4}, 5, {iup5}, 6, {iup6}, 7, {iup7})
-bidn  idn  0 v = pwl(v(code), 0, 0, 1, {idn1}, 2, {idn2}, 3, {idn3}, 4, {idn4}, 5, {idn5}, 6, {idn6}, 7, {idn7})
-biof  iof  0 v = pwl(v(code), 0, 0, 1, {iof1}, 2, {iof2}, 3, {iof3}, 4, {iof4}, 5, {iof5}, 6, {iof6}, 7, {iof7})
+biup  iup  0 v = pwl(v(code), 0, {iup0}, 1, {iup1}, 2, {iup2}, 3, {iup3}, 4, {iup4}, 5, {iup5}, 6, {iup6}, 7, {iup7})
+bidn  idn  0 v = pwl(v(code), 0, {idn0}, 1, {idn1}, 2, {idn2}, 3, {idn3}, 4, {idn4}, 5, {idn5}, 6, {idn6}, 7, {idn7})
+biof  iof  0 v = pwl(v(code), 0, {iof0}, 1, {iof1}, 2, {iof2}, 3, {iof3}, 4, {iof4}, 5, {iof5}, 6, {iof6}, 7, {iof7})
 bsup  sup  0 v = pwl(v(vcp), {cv_0}, {su_0}, {cv_1}, {su_1}, {cv_2}, {su_2}, {cv_3}, {su_3}, {cv_4}, {su_4})
 bsdn  sdn  0 v = pwl(v(vcp), {cv_0}, {sd_0}, {cv_1}, {sd_1}, {cv_2}, {sd_2}, {cv_3}, {sd_3}, {cv_4}, {sd_4})
 bcp   0 vcp i = v(pen) * (v(up)*v(iup)*v(sup) - v(dn)*v(idn)*v(sdn) - v(iof)*v(sdn))

@@ -76,7 +76,7 @@ xdivq   qp qn dqp dqn vbn vdd_divq 0 divbuf
 
 xmmd    dvp dvn p0 p1 p2 p3 fdiv vbn vdd_mmd 0 mmd
 xpfd    clk fdiv up dn upb dnb vdd_pfd 0 pfd
-xcp     up dn upb dnb pump_en ic0 ic1 ic2 vcp ibp vdd_cp 0 cp
+xcp     up dn upb dnb pump_en ic0 ic1 ic2 vcp ibp vlo vdd_cp 0 cp
 xlpf    vcp vtune preset vmid 0 lpf
 
 xhi     vtune vhi clk above_hi vdd_hi 0 vtcomp

@@ -26,7 +26,7 @@ pump currents, up/down match and offset at one pump code
 rref   rs    ref   50
 rdiv   div   divi  50
 xpfd   ref   divi  up dn upb dnb vddp 0 pfd
-xcp    up dn upb dnb vdd ic0 ic1 ic2 out ib vddc 0 cp
+xcp    up dn upb dnb vdd ic0 ic1 ic2 out ib lo vddc 0 cp
 xbias  vdd   ib vdd lo mid hi vb vbn vdd 0 bias
 xlpf   vcp   vt 0 vset 0 lpf
 chold  vcp   0  10n

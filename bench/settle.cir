@@ -49,7 +49,7 @@ vgate   gate    0  pwl(0 0 {gate} 0 {gate + 1p} {vdd})
 xrefbuf refin refo vdd 0 refbuf
 xbias   vdd ibp ibn vlo vmid vhi vbias vbn vdd 0 bias
 xpfd    refo divo up dn upb dnb vdd 0 pfd
-xcp     up dn upb dnb en ic0 ic1 ic2 vcp ibp vdd 0 cp
+xcp     up dn upb dnb en ic0 ic1 ic2 vcp ibp vlo vdd 0 cp
 xlpf    vcp vtune preset vmid 0 lpf
 rspare  ibn vdd 1k
 

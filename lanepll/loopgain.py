@@ -16,19 +16,33 @@ TABLE = ROOT / "doc" / "tables" / "loop_margins.csv"
 
 F_REF = 150e6
 RATIO = 80 / 3
-PUMP_STEP = 50e-6
 OFFSET_RATIO = 0.1
-CODES = range(1, 8)
-KVCO_SPAN = (200e6, 450e6)
+CODES = range(0, 8)
+KVCO_SPAN = (150e6, 450e6)
 
-# Icp Kvco that the code rule aims at (250 uA at 400 MHz/V)
-DESIGN_GAIN = 250e-6 * 400e6
+# Code k sets BASE_STEPS + k steps of PUMP_STEP (nominal, tt)
+PUMP_STEP = 75e-6
+BASE_STEPS = 4
 
-# Mean of up and down current at vmid in uA (pump bench, codes 4 to 7); other
-# codes scale from code 4
-PUMP_CURRENT = {"tt":   {4: 202.5, 5: 250.8, 6: 298.1, 7: 344.5},
-                "slow": {4: 249.5, 5: 308.9, 6: 367.2, 7: 424.2},
-                "fast": {4: 185.8, 5: 230.0, 6: 273.5, 7: 316.0}}
+# Icp Kvco that the code rule aims at (600 uA at 237 MHz/V), for a 2 MHz
+# crossover at tt
+DESIGN_GAIN = 1.42e5
+
+# Loop window of the code rule: crossover (Hz) and least phase margin (deg)
+CROSSOVER_SPAN = (1.5e6, 2.5e6)
+MARGIN_LEAST = 55.0
+
+# Mean of up and down current at vmid in uA (pump bench); other codes are
+# interpolated in steps between the nearest two measured codes
+PUMP_CURRENT = {"tt":   {0: 300.0, 7: 824.0},
+                "slow": {0: 255.0, 7: 698.0},
+                "fast": {0: 356.0, 7: 978.0}}
+
+# Kvco of bands 0 to 15 in MHz/V across the window, vlo to vhi on the
+# measured vtune (vco bench, tuning_CORNER.csv)
+KVCO_BANDS = {"tt":   (298, 287, 276, 265, 256, 247, 239, 230, 225, 218, 211, 204, 198, 192, 187, 182),
+              "slow": (396, 384, 357, 345, 337, 327, 318, 309, 307, 299, 292, 286, 281, 275, 270, 265),
+              "fast": (279, 268, 258, 249, 240, 232, 224, 217, 211, 205, 198, 193, 187, 182, 176, 171)}
 
 # Both varactors at vtune, small signal with the tanks at rest, at vhi and
 # vlo (lpf bench at tt); test_loopgain holds them to that bench.
@@ -252,14 +266,22 @@ def pump_current(code, corner="tt"):
     measured = PUMP_CURRENT[corner]
     if code in measured:
         return measured[code] * 1e-6
-    return measured[4] * 1e-6 * code / 4
+    below = max(known for known in measured if known < code)
+    above = min(known for known in measured if known > code)
+    share = (code - below) / (above - below)
+    return (measured[below] + share * (measured[above] - measured[below])) * 1e-6
+
+
+def nominal_current(code):
+    """Icp of a code at tt by design, the current the code rule counts on."""
+    return (BASE_STEPS + code) * PUMP_STEP
 
 
 def pump_code(kvco):
-    """Code whose Icp Kvco lies nearest DESIGN_GAIN on a log scale."""
+    """Code whose nominal Icp Kvco lies nearest DESIGN_GAIN on a log scale."""
     if not kvco > 0:
         raise LoopGainError(f"oscillator gain {kvco} Hz/V is not positive")
-    return min(CODES, key=lambda code: abs(math.log(PUMP_STEP * code * kvco / DESIGN_GAIN)))
+    return min(CODES, key=lambda code: abs(math.log(nominal_current(code) * kvco / DESIGN_GAIN)))
 
 
 def lock_offset(code):
@@ -270,43 +292,71 @@ def lock_offset(code):
 
 def margins(kvco, code, corner="tt", icp=None):
     """Phase margin in degrees and closed-loop peaking in dB at one oscillator gain and code,
-    the worse of the two varactor loads; icp (A) replaces the code's nominal current."""
+    the worse of the two varactor loads; icp (A) replaces the code's measured current."""
+    figures = loop_figures(kvco, code, corner, icp)
+    return figures["margin"], figures["peaking"]
+
+
+def loop_figures(kvco, code, corner="tt", icp=None):
+    """Crossover and -3 dB bandwidth (lowest and highest, Hz), least phase margin (deg) and largest
+    peaking (dB) over the two varactor loads, at one oscillator gain and code."""
     icp = icp or pump_current(code, corner)
-    filters = corner_filters(corner)
-    return (min(phase_margin(icp, kvco, filt)[0] for filt in filters),
-            max(peaking(icp, kvco, filt) for filt in filters))
+    crossings, widths, margins_deg, peaks = [], [], [], []
+    for filt in corner_filters(corner):
+        margin, fc = phase_margin(icp, kvco, filt)
+        crossings.append(fc)
+        margins_deg.append(margin)
+        widths.append(bandwidth(icp, kvco, filt))
+        peaks.append(peaking(icp, kvco, filt))
+    return {"code": code, "icp": icp, "crossover": (min(crossings), max(crossings)),
+            "bandwidth": (min(widths), max(widths)), "margin": min(margins_deg), "peaking": max(peaks)}
+
+
+def window_misses(rows):
+    """Rows whose crossover leaves CROSSOVER_SPAN or whose margin is under MARGIN_LEAST."""
+    low, high = CROSSOVER_SPAN
+    return [row for row in rows
+            if row["crossover"][0] < low or row["crossover"][1] > high or row["margin"] < MARGIN_LEAST]
 
 
 # ----------------------------------------------------------------------------
 # Margin table
 # ----------------------------------------------------------------------------
-def margin_table(kvcos=numpy.linspace(*KVCO_SPAN, 11)):
-    """Rows of corner, Kvco, code, Icp, crossover range, -3 dB bandwidth range, margin and peaking."""
+def band_table(kvcos=KVCO_BANDS):
+    """Loop figures of every band at every corner, with the code the rule picks for the band's Kvco."""
     from lanepll import sim
     rows = []
     for corner in sim.corners():
-        filters = corner_filters(corner)
-        for kvco in kvcos:
-            code = pump_code(kvco)
-            icp = pump_current(code, corner)
-            margin, peak = margins(kvco, code, corner)
-            crossings = [phase_margin(icp, kvco, filt)[1] for filt in filters]
-            widths = [bandwidth(icp, kvco, filt) for filt in filters]
-            rows.append((corner, kvco, code, icp, min(crossings), max(crossings), min(widths), max(widths), margin, peak))
+        for band, kvco in enumerate(kvcos[corner]):
+            kvco = kvco * 1e6
+            figures = loop_figures(kvco, pump_code(kvco), corner)
+            rows.append(dict(figures, corner=corner, band=band, kvco=kvco))
     return rows
 
 
 def main():
-    rows = margin_table()
+    rows = band_table()
     TABLE.parent.mkdir(parents=True, exist_ok=True)
-    lines = ["Corner,Kvco (MHz/V),Code,Icp (uA),Crossover (MHz),-3 dB bandwidth (MHz),Phase margin (deg),Peaking (dB)"]
-    for corner, kvco, code, icp, fc_low, fc_high, bw_low, bw_high, margin, peak in rows:
-        lines.append(f"{corner},{kvco / 1e6:.0f},{code},{icp * 1e6:.0f},{fc_low / 1e6:.2f} to {fc_high / 1e6:.2f},"
-                     f"{bw_low / 1e6:.2f} to {bw_high / 1e6:.2f},{margin:.1f},{peak:.2f}")
+    lines = ["Corner,Band,Kvco (MHz/V),Code,Icp (uA),Crossover (MHz),-3 dB bandwidth (MHz),Phase margin (deg),Peaking (dB)"]
+    for row in rows:
+        lines.append(f"{row['corner']},{row['band']},{row['kvco'] / 1e6:.0f},{row['code']},{row['icp'] * 1e6:.0f},"
+                     f"{row['crossover'][0] / 1e6:.2f} to {row['crossover'][1] / 1e6:.2f},"
+                     f"{row['bandwidth'][0] / 1e6:.2f} to {row['bandwidth'][1] / 1e6:.2f},"
+                     f"{row['margin']:.1f},{row['peaking']:.2f}")
     TABLE.write_text("\n".join(lines) + "\n")
-    worst = min(rows, key=lambda row: row[8])
-    print(f"{TABLE}: {len(rows)} rows, least margin {worst[8]:.1f} deg at {worst[0]}, {worst[1] / 1e6:.0f} MHz/V, code {worst[2]}")
+    low = min(rows, key=lambda row: row["crossover"][0])
+    high = max(rows, key=lambda row: row["crossover"][1])
+    worst = min(rows, key=lambda row: row["margin"])
+    print(f"{TABLE}: {len(rows)} rows, crossover {low['crossover'][0] / 1e6:.2f} MHz ({low['corner']}, band {low['band']}) "
+          f"to {high['crossover'][1] / 1e6:.2f} MHz ({high['corner']}, band {high['band']}), least margin "
+          f"{worst['margin']:.1f} deg ({worst['corner']}, band {worst['band']}, code {worst['code']})")
+    misses = window_misses(rows)
+    if misses:
+        print(f"{len(misses)} rows outside {CROSSOVER_SPAN[0] / 1e6:g} to {CROSSOVER_SPAN[1] / 1e6:g} MHz "
+              f"or under {MARGIN_LEAST:g} deg")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    raise SystemExit(main())

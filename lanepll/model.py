@@ -27,7 +27,7 @@ EDGE = 0.05
 CURVE_BANDS = (0, 15)
 TEMPERATURE_BANDS = (0, 7, 15)
 BANDS = range(16)
-CODES = range(1, 8)
+CODES = range(0, 8)
 SHAPE_CODE = 7
 
 # Runs

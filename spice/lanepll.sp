@@ -28,7 +28,7 @@ xdivq   qp qn dqp dqn vbn vdd vss divbuf
 * ----------------------------------------------------------------------------
 xmmd    dvp dvn p0 p1 p2 p3 fdiv vbn vdd vss mmd
 xpfd    clk fdiv up dn upb dnb vdd vss pfd
-xcp     up dn upb dnb pump_en ic0 ic1 ic2 vcp ibp vdd vss cp
+xcp     up dn upb dnb pump_en ic0 ic1 ic2 vcp ibp vlo vdd vss cp
 xlpf    vcp vtune preset vmid vss lpf
 
 * ----------------------------------------------------------------------------

@@ -83,20 +83,29 @@ def test_vtune_transfer_rolls_off_above_third_pole():
 # Code rule and lock offset
 # ----------------------------------------------------------------------------
 def test_pump_code_falls_as_gain_rises():
-    codes = [loopgain.pump_code(kvco) for kvco in numpy.linspace(200e6, 450e6, 26)]
+    codes = [loopgain.pump_code(kvco) for kvco in numpy.linspace(150e6, 450e6, 31)]
     assert codes == sorted(codes, reverse=True)
-    assert codes[0] > codes[-1]
+    assert codes[0] == 7 and codes[-1] == 0
 
 
-@pytest.mark.parametrize("kvco, code", [(450e6, 4), (400e6, 5), (333e6, 6), (250e6, 7), (100e6, 7), (2e9, 1)])
+# DESIGN_GAIN over 75 uA is 1893 MHz/V a step: 4.2 steps at 450, 6.3 at 300,
+# 8.0 at 237 and 12.6 at 150 MHz/V
+@pytest.mark.parametrize("kvco, code", [(450e6, 0), (300e6, 2), (237e6, 4), (150e6, 7), (1e9, 0), (100e6, 7)])
 def test_pump_code_known_answers(kvco, code):
     assert loopgain.pump_code(kvco) == code
 
 
+def test_nominal_current_has_a_base_of_four_steps():
+    assert loopgain.nominal_current(0) == pytest.approx(4 * loopgain.PUMP_STEP)
+    assert loopgain.nominal_current(7) == pytest.approx(11 * loopgain.PUMP_STEP)
+
+
 def test_pump_code_keeps_gain_product_within_half_a_step():
-    # Where code 7 is still enough, the product stays within half of the 4-to-5 step (1.25)
-    for kvco in numpy.linspace(loopgain.DESIGN_GAIN / (7 * loopgain.PUMP_STEP), 450e6, 51):
-        product = loopgain.PUMP_STEP * loopgain.pump_code(kvco) * kvco
+    # Between the end codes' own gains the product stays within half of the largest step (5/4)
+    steps = loopgain.BASE_STEPS + numpy.array([0, 7])
+    kvcos = loopgain.DESIGN_GAIN / (steps * loopgain.PUMP_STEP)
+    for kvco in numpy.linspace(kvcos[1], kvcos[0], 61):
+        product = loopgain.nominal_current(loopgain.pump_code(kvco)) * kvco
         assert abs(math.log(product / loopgain.DESIGN_GAIN)) <= 0.5 * math.log(1.25) + 1e-9
 
 
@@ -110,15 +119,23 @@ def test_pump_current_rises_with_code_at_every_corner():
     for corner in ("tt", "slow", "fast"):
         currents = [loopgain.pump_current(code, corner) for code in loopgain.CODES]
         assert currents == sorted(currents), corner
-        assert currents[3] == pytest.approx(4 * loopgain.PUMP_STEP, rel=0.3), corner
-        assert currents[0] == pytest.approx(currents[3] / 4, rel=1e-9), corner
+        assert currents[4] == pytest.approx(loopgain.nominal_current(4), rel=0.3), corner
+
+
+def test_pump_current_interpolates_between_measured_codes(monkeypatch):
+    monkeypatch.setitem(loopgain.PUMP_CURRENT, "tt", {0: 300.0, 4: 600.0, 7: 810.0})
+    assert loopgain.pump_current(2) == pytest.approx(450e-6, rel=1e-9)
+    assert loopgain.pump_current(6) == pytest.approx(740e-6, rel=1e-9)
+    assert loopgain.pump_current(7) == pytest.approx(810e-6, rel=1e-9)
+    with pytest.raises(loopgain.LoopGainError):
+        loopgain.pump_current(8)
 
 
 def test_lock_offset_is_offset_ratio_of_a_period():
     for code in loopgain.CODES:
         assert loopgain.lock_offset(code) == pytest.approx(0.1 / 150e6, rel=1e-9)
     with pytest.raises(loopgain.LoopGainError):
-        loopgain.lock_offset(0)
+        loopgain.lock_offset(-1)
     with pytest.raises(loopgain.LoopGainError):
         loopgain.lock_offset(8)
 
@@ -133,6 +150,43 @@ def test_margins_take_the_worse_varactor_load():
     assert margin == pytest.approx(min(loopgain.phase_margin(icp, KVCO, light)[0],
                                        loopgain.phase_margin(icp, KVCO, heavy)[0]), abs=1e-9)
     assert peak == pytest.approx(max(loopgain.peaking(icp, KVCO, light), loopgain.peaking(icp, KVCO, heavy)), abs=1e-9)
+
+
+def test_loop_figures_span_both_loads():
+    figures = loopgain.loop_figures(KVCO, 2)
+    assert figures["crossover"][0] < figures["crossover"][1] < figures["bandwidth"][0] < figures["bandwidth"][1]
+    margin, peak = loopgain.margins(KVCO, 2)
+    assert (figures["margin"], figures["peaking"]) == (margin, peak)
+    doubled = loopgain.loop_figures(KVCO, 2, icp=2 * figures["icp"])
+    assert doubled["crossover"][0] / figures["crossover"][0] == pytest.approx(2, rel=0.25)
+
+
+def test_window_misses_known_rows():
+    row = lambda low, high, margin: {"crossover": (low, high), "margin": margin}
+    rows = [row(1.6e6, 2.4e6, 58), row(1.4e6, 1.6e6, 60), row(2.0e6, 2.6e6, 60), row(1.8e6, 2.0e6, 54.9)]
+    assert loopgain.window_misses(rows) == rows[1:]
+    assert loopgain.window_misses(rows[:1]) == []
+
+
+def test_band_table_holds_the_window_at_every_corner():
+    rows = loopgain.band_table()
+    assert len(rows) == 48
+    assert loopgain.window_misses(rows) == []
+    for corner in ("tt", "slow", "fast"):
+        codes = [row["code"] for row in rows if row["corner"] == corner]
+        assert codes == sorted(codes), corner
+
+
+def test_band_table_misses_with_the_old_pump(monkeypatch):
+    # The pump of three binary legs at its bias block's current: the top code in most bands
+    monkeypatch.setattr(loopgain, "BASE_STEPS", 0)
+    monkeypatch.setattr(loopgain, "CODES", range(1, 8))
+    monkeypatch.setattr(loopgain, "PUMP_STEP", 50e-6)
+    monkeypatch.setattr(loopgain, "DESIGN_GAIN", 1e5)
+    monkeypatch.setattr(loopgain, "PUMP_CURRENT", {"tt": {1: 50.6, 7: 344.5}, "slow": {1: 62.4, 7: 424.2},
+                                                   "fast": {1: 46.5, 7: 316.0}})
+    misses = loopgain.window_misses(loopgain.band_table())
+    assert {row["corner"] for row in misses} == {"tt", "fast"}
 
 
 # ----------------------------------------------------------------------------
