@@ -117,7 +117,7 @@ The pump current is
 
 where u and d are the detector outputs (ramps of 20 ps), c the pump code from the
 logic, e_n the pump enable, and I_up, I_dn and I_off the net currents of the held-up,
-held-down and idle pump at vmid for each code 1 to 7 (bench/model_pump.cir sweeps the
+held-down and idle pump at vmid for each code 0 to 7 (bench/model_pump.cir sweeps the
 output from 0 to vdd with each pump driven by its own bias block). The shapes s_up
 and s_dn are the currents of code 7 at 50 mV, vlo − 50 mV, vmid, vhi + 50 mV and
 vdd − 50 mV as shares of their value at vmid, so that the pump's compliance is

@@ -8,16 +8,55 @@ lanepll charge pump, loop filter and power
 1.1 Design
 ----------
 
-The pump (spice/cp.sp) is a cascoded current-steering pump with three binary
-legs of 50, 100 and 200 uA, so a code of 1 to 7 gives 50 to 350 uA. The legs
-take their bias from the bias block's 20 uA through one reference, the
-steering switches sit above the cascodes, and a replica follower holds the
-dump node at the output voltage. With en low every current is steered to dump
-and the output is high impedance.
+The pump (spice/cp.sp) is a cascoded current-steering pump whose current is
+set by a voltage across a resistor. A PMOS-input amplifier, with the bias
+block's 20 uA as its tail, holds vref (the ladder's vlo, 0.35 vdd) across
+eight rppd units of the same width and length as the filter's R1, and a copy
+of that current (21 uA at tt) feeds the NMOS and PMOS references of the legs.
+Icp is then a fixed multiple of vlo/R1, so the product Icp R1, which sets the
+loop's crossover, follows only vdd over the corners. The sheet resistance,
+its temperature coefficient and the MOS corner cancel.
 
-Each leg has an offset sink of a tenth of its own size on the leg's gate, so
-the offset current is 10 % of Icp at every code and the locked detector sits
-at Ioff/Icp of a reference period, 0.67 ns nominal. That is beyond the
+The legs are a base of four steps, which is always on, and three binary legs
+of one, two and four steps, with seven units of 10.5 uA (tt) to a step. Code k
+gives 4 + k steps, so that no code step exceeds 5/4 and the 3-bit code, the
+registers and the logic stay as they were. The table below lists the legs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Units
+     - Nominal current at tt (uA)
+     - Switched by
+   * - Base
+     - 28
+     - 294
+     - always on
+   * - One step
+     - 7
+     - 73.5
+     - ic0
+   * - Two steps
+     - 14
+     - 147
+     - ic1
+   * - Four steps
+     - 28
+     - 294
+     - ic2
+
+Each leg has its own cascode at the reference's current density, so the
+legs' drain voltage and ratio do not move with the code. The steering
+switches sit above the cascodes and are sized for code 7 at fast (about
+1 mA) at the window's ends. A replica follower holds the dump node at the
+output voltage, and 50 pF on dump keeps its step during a 1 ns pulse at 1 mA
+near 20 mV. With en low every current is steered to dump and the output is
+high impedance.
+
+Each leg has an offset sink of a tenth of its own current on the leg's gate,
+so the offset current is 10 % of Icp at every code and the locked detector
+sits at Ioff/Icp of a reference period, 0.67 ns nominal. That is beyond the
 modulator's swing of +-0.42 ns, so the detector never crosses zero phase and
 the up/down mismatch does not fold the modulator's noise into the band. A
 source of the same size on each leg returns the offset charge to dump, so the
@@ -61,10 +100,11 @@ code it needs. The figures it prints are listed below.
 -----------
 
 The table below gives the pump bench's figures on the schematic, from
-``signoff sim signoff/lanepll.toml pump --corner C --at code=N`` on
-2026-12-22, with the netlists of commit 1cfc94a. The held window is
-vlo - 50 mV to vhi + 50 mV of the corner's supply. CPU time is the user time of
-the signoff command, which is almost all ngspice.
+``signoff sim signoff/lanepll.toml pump --corner C --at code=N,...`` on
+2026-12-23 with the netlists of commit a9fd778. All eight codes were run at tt.
+At slow and fast the codes that the rule picks there (1 to 3 and 3 to 7) were
+run together with codes 0 and 7, and the other codes are interpolated (section
+2.2). The held window is vlo - 50 mV to vhi + 50 mV of the corner's supply.
 
 .. list-table::
    :header-rows: 1
@@ -79,147 +119,211 @@ the signoff command, which is almost all ngspice.
      - Offset (uA)
      - Offset share (%)
      - Lock offset (ns)
-     - CPU (s)
    * - tt
-     - 4
-     - 203.0
-     - 202.0
-     - 0.59
-     - 0.48
-     - 1.21
-     - 22.1
-     - 10.9
-     - 0.726
-     - 221
+     - 0
+     - 300.1
+     - 299.8
+     - 0.55
+     - 0.10
+     - 0.32
+     - 33.8
+     - 11.3
+     - 0.750
    * - tt
-     - 5
-     - 251.9
-     - 249.7
-     - 0.73
-     - 0.84
-     - 1.27
-     - 27.7
-     - 11.1
-     - 0.734
-     - 194
-   * - tt
-     - 6
-     - 299.3
-     - 296.9
-     - 0.78
-     - 0.79
-     - 1.13
-     - 33.2
-     - 11.1
-     - 0.739
-     - 197
-   * - tt
-     - 7
-     - 345.7
-     - 343.3
-     - 0.76
-     - 0.71
-     - 0.88
-     - 38.6
-     - 11.2
-     - 0.745
-     - 226
-   * - slow
-     - 4
-     - 249.7
-     - 249.2
-     - -0.52
-     - 0.20
-     - 1.04
-     - 29.0
-     - 11.6
-     - 0.775
-     - 162
-   * - slow
-     - 5
-     - 309.9
-     - 307.9
+     - 1
+     - 375.1
+     - 374.3
+     - 0.60
+     - 0.21
      - 0.30
-     - 0.67
-     - 1.34
-     - 36.1
-     - 11.7
-     - 0.777
-     - 161
-   * - slow
+     - 42.5
+     - 11.3
+     - 0.755
+   * - tt
+     - 2
+     - 450.3
+     - 448.9
+     - 0.43
+     - 0.31
+     - 0.40
+     - 51.1
+     - 11.4
+     - 0.757
+   * - tt
+     - 3
+     - 524.9
+     - 523.7
+     - 0.49
+     - 0.24
+     - 0.46
+     - 59.6
+     - 11.4
+     - 0.757
+   * - tt
+     - 4
+     - 600.0
+     - 597.6
+     - 0.59
+     - 0.40
+     - 0.50
+     - 68.2
+     - 11.4
+     - 0.758
+   * - tt
+     - 5
+     - 674.9
+     - 671.9
+     - 0.63
+     - 0.45
+     - 0.55
+     - 76.7
+     - 11.4
+     - 0.757
+   * - tt
      - 6
-     - 369.0
-     - 365.4
-     - 1.03
-     - 0.99
-     - 1.41
-     - 43.1
-     - 11.7
-     - 0.778
-     - 167
+     - 749.8
+     - 746.1
+     - 0.68
+     - 0.50
+     - 0.60
+     - 85.1
+     - 11.4
+     - 0.756
+   * - tt
+     - 7
+     - 824.7
+     - 820.2
+     - 0.74
+     - 0.55
+     - 0.64
+     - 93.5
+     - 11.4
+     - 0.755
+   * - slow
+     - 0
+     - 253.9
+     - 254.1
+     - 0.17
+     - -0.08
+     - -0.26
+     - 31.0
+     - 12.2
+     - 0.814
+   * - slow
+     - 1
+     - 317.2
+     - 316.7
+     - 0.36
+     - 0.16
+     - 0.03
+     - 38.8
+     - 12.2
+     - 0.816
+   * - slow
+     - 2
+     - 380.5
+     - 379.3
+     - 0.50
+     - 0.33
+     - 0.24
+     - 46.6
+     - 12.3
+     - 0.816
+   * - slow
+     - 3
+     - 443.7
+     - 441.8
+     - 0.60
+     - 0.45
+     - 0.40
+     - 54.2
+     - 12.2
+     - 0.815
    * - slow
      - 7
-     - 427.1
-     - 421.4
-     - 1.78
-     - 1.34
-     - 1.49
-     - 49.9
-     - 11.8
-     - 0.780
-     - 201
+     - 697.1
+     - 691.5
+     - 0.91
+     - 0.81
+     - 0.81
+     - 84.3
+     - 12.1
+     - 0.806
+   * - fast
+     - 0
+     - 356.8
+     - 355.6
+     - 0.96
+     - 0.35
+     - 0.88
+     - 38.2
+     - 10.7
+     - 0.714
+   * - fast
+     - 3
+     - 624.6
+     - 621.1
+     - 0.79
+     - 0.57
+     - 0.83
+     - 67.8
+     - 10.9
+     - 0.723
    * - fast
      - 4
-     - 187.4
-     - 184.1
-     - 0.27
-     - 1.77
-     - 1.57
-     - 19.5
-     - 10.5
-     - 0.693
-     - 192
+     - 713.4
+     - 710.0
+     - 1.04
+     - 0.47
+     - 1.00
+     - 77.4
+     - 10.9
+     - 0.723
    * - fast
      - 5
-     - 231.8
-     - 228.3
-     - 0.27
-     - 1.53
-     - 1.32
-     - 24.4
-     - 10.6
-     - 0.703
-     - 191
+     - 802.4
+     - 798.4
+     - 1.11
+     - 0.51
+     - 1.03
+     - 87.0
+     - 10.9
+     - 0.723
    * - fast
      - 6
-     - 275.2
-     - 271.7
-     - 0.22
-     - 1.27
-     - 1.17
-     - 29.3
-     - 10.7
-     - 0.711
-     - 191
+     - 891.7
+     - 886.6
+     - 1.13
+     - 0.57
+     - 1.01
+     - 96.7
+     - 10.9
+     - 0.723
    * - fast
      - 7
-     - 317.1
-     - 314.9
-     - 0.09
-     - 0.69
-     - 0.89
-     - 34.2
-     - 10.8
-     - 0.718
-     - 216
+     - 981.4
+     - 974.3
+     - 1.13
+     - 0.72
+     - 0.95
+     - 106.4
+     - 10.9
+     - 0.723
 
 Up/down match is within the 2 % budget from vlo - 50 mV to vhi + 50 mV at
-every corner for codes 4 to 7, the codes that the rule of section 2.2 picks
-over 200 to 450 MHz/V. The worst case is 1.78 % (slow, code 7, vlo - 50 mV).
-Codes 1 to 3 were not run. The offset is 10.5 to 11.8 % of Icp, a little above
-the tenth set by the device sizes, so the lock offset is 0.69 to 0.78 ns. Icp
-follows the bias block's current over the corners, about 23 % above nominal at
-slow and 7 to 10 % below at fast.
+every corner and every code that was run. The worst case is 1.13 % (fast, codes 6 and 7, vlo - 50 mV). The
+offset is 10.7 to 12.3 % of Icp, a little above the tenth set by the device
+sizes, so the lock offset is 0.71 to 0.82 ns, beyond the modulator's swing at
+every code. Each step adds 74.6 to 74.9 uA at tt.
+
+Icp now follows vlo/R1 over the corners. Code 0 gives 300.0 uA at tt, 254.0
+uA at slow and 356.2 uA at fast, so Icp R1 (R1 of section 2.1) is 0.749,
+0.711 and 0.794 V, a spread of 1.12 from slow to fast against 1.67 for the
+earlier pump. Of that, 1.105 is vdd. The detector's minimum pulse
+(pfd_min_pulse_ps) is 519 ps at tt, 735 ps at slow and 377 ps at fast. The
+three commands took 1936 s (tt, eight codes), 1116 s (slow, five codes) and
+1375 s (fast, six codes) of CPU, user and system time from ``time -v``,
+which is almost all ngspice.
 
 2 Loop filter and loop gain
 ===========================
@@ -287,7 +391,7 @@ the second-order case to its closed forms (crossover, atan(wc R1 C1) and the
 peaking of the loop with a zero) and a light R3 C3 to atan(wc R3 C3) at an
 unchanged crossover.
 
-A loop bench can call the three functions of lanepll/loopgain.py listed below.
+A loop bench can call the functions of lanepll/loopgain.py listed below.
 
 .. list-table::
    :header-rows: 1
@@ -295,52 +399,98 @@ A loop bench can call the three functions of lanepll/loopgain.py listed below.
    * - Function
      - Returns
    * - pump_code(kvco)
-     - Code 1 to 7 whose Icp Kvco lies nearest 1e5 A Hz/V (250 uA at 400 MHz/V) on a log scale
+     - Code 0 to 7 whose nominal Icp Kvco lies nearest 1.42e5 A Hz/V (600 uA at 237 MHz/V) on a log scale
+   * - nominal_current(code)
+     - (4 + code) times 75 uA, the current at tt by design that the rule counts on
    * - lock_offset(code)
      - Nominal lock offset in seconds, 0.1 of a reference period at every code
+   * - loop_figures(kvco, code, corner, icp)
+     - Unity-gain crossover and -3 dB bandwidth over the two varactor loads, the least phase margin (deg) and the largest peaking (dB), at the corner's filter values; icp defaults to the code's current at the corner
    * - margins(kvco, code, corner, icp)
-     - Phase margin (deg) and peaking (dB) at the corner's filter values, the worse of the two varactor loads; icp defaults to the code's current at the corner
+     - Phase margin and peaking of loop_figures
 
-The code's current at a corner is the mean of the up and down currents that the
-pump bench measured at that corner and code (section 1.3). Codes 1 to 3, which
-the rule does not pick over 200 to 450 MHz/V, scale from code 4. A measured Icp
-can be passed instead.
+The rule takes only the fitted Kvco. The code's current at a corner is the mean
+of the up and down currents that the pump bench measured at that corner and
+code (section 1.3), and a code that was not run at a corner is interpolated
+between the nearest two that were. A measured Icp can be passed instead. The
+window that the rule must hold is a crossover of 1.5 to 2.5 MHz (2 MHz within
+25 %) with at least 55 deg of margin, in every band at every corner.
 
-2.3 Margin over the oscillator gain
------------------------------------
+2.3 Loop figures in every band
+------------------------------
+
+The oscillator gains are those of the vco bench (``signoff sim
+signoff/lanepll.toml vco --corner C``, schematic, working tree at commit
+10772e0, 2026-12-23), each band's frequency change from the vlo point to the
+vhi point over the measured vtune. They span 182 to 298 MHz/V at tt, 265 to
+396 MHz/V at slow and 171 to 279 MHz/V at fast, falling from band 0 to band 15.
+The vco runs took 533, 1310 and 594 s of CPU (user and system) at tt, slow and
+fast.
+
+The table below sums up the loop at each corner over the sixteen bands, with
+the code the rule picks for each band's gain, the corner's measured pump
+current and filter values and both varactor loads (model, schematic values).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - Crossover (MHz)
+     - -3 dB bandwidth (MHz)
+     - Phase margin (deg)
+     - Peaking (dB)
+   * - tt
+     - 2 to 6
+     - 1.86 to 2.12
+     - 2.88 to 3.39
+     - 60.1 to 61.1
+     - 1.13 to 1.20
+   * - slow
+     - 1 to 3
+     - 1.74 to 2.05
+     - 2.76 to 3.32
+     - 58.8 to 60.4
+     - 1.01 to 1.08
+   * - fast
+     - 3 to 7
+     - 1.99 to 2.26
+     - 3.04 to 3.56
+     - 60.7 to 61.4
+     - 1.26 to 1.34
+
+Every band at every corner lies within the 1.5 to 2.5 MHz window with at
+least 55 deg of margin. The crossover spreads by 1.30 from its lowest to its
+highest value over all 48 cases, from the code steps (at most 5/4) and from
+vdd, which moves Icp R1 by 1.10 from slow to fast. The closed-loop -3 dB
+bandwidth is about 1.6 times the crossover. With the measured pump currents the rule holds the window at all
+three corners for any Kvco from 140 to 555 MHz/V, well beyond the
+measured spread of the gains.
 
 The table below is generated by ``python3 -m lanepll.loopgain`` into
-doc/tables/loop_margins.csv (model, from the schematic's filter values). It
-covers 200 to 450 MHz/V at each corner with the code rule. The crossover and
-bandwidth columns span the two varactor loads.
+doc/tables/loop_margins.csv, which exits non-zero if any row leaves the
+window. The crossover and bandwidth columns span the two varactor loads.
 
 .. csv-table::
    :file: tables/loop_margins.csv
    :header-rows: 1
 
-The least margin is 57.9 deg (fast, 200 MHz/V, code 7), against the 55 deg
-budget. The closed-loop -3 dB bandwidth is 1.5 to 2.4 MHz at tt, 2.0 to 3.3
-MHz at slow and 1.3 to 1.9 MHz at fast. The largest peaking is 2.4 dB (fast,
-200 MHz/V). At the first loop's fitted gains (291, 395 and 239 MHz/V at tt,
-slow and fast) the rule gives codes 7, 5 and 7 and margins of 62.6, 59.6 and
-59.7 deg.
-
 2.4 Attempts
 ------------
 
-Each attempt below was checked over 200 to 450 MHz/V, the three corners' R
-and C and both varactor loads. The two grid searches were scratch scripts that
-are not kept in the project. They ran the same equations on a fixed grid of
-3000 frequencies, the first with the nominal code current at every corner and
-the second with the pump bench's code-4 current at tt and slow and 0.85 times
-nominal at fast (before its pump run). The chosen filter's figure is from the
-margin table above.
+The first attempts below were checked over 200 to 450 MHz/V, the three
+corners' R and C and both varactor loads. The two grid searches were scratch
+scripts that are not kept in the project. They ran the same equations on a
+fixed grid of 3000 frequencies, the first with the nominal code current at
+every corner and the second with the pump bench's code-4 current at tt and slow
+and 0.85 times nominal at fast (before its pump run). The last two rows are
+checked over the measured gains of every band.
 
 .. list-table::
    :header-rows: 1
 
    * - Filter and rule
-     - Least margin
+     - Result
      - Note
    * - R1 7 kohm, C1 80 pF, C2 2 pF, R3 10 kohm, C3 1 pF; Icp Kvco at 200 uA times 250 MHz/V
      - 29.8 deg (slow, 375 MHz/V, code 3, load at vlo)
@@ -351,11 +501,64 @@ margin table above.
    * - Grid of R1 2 to 5 kohm, C1 100 to 200 pF, C2 2 to 10 pF, R3 1 to 5 kohm, C3 0 to 2 pF and Icp Kvco 6e4 to 1.4e5 A Hz/V, with up to twice the first filter's ripple transimpedance
      - 57.9 deg (chosen: R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm, C3 1 pF)
      - Crossover 0.9 to 2.1 MHz over every case
+   * - That filter; codes 1 to 7 of 50 uA steps from the bias block's current, rule at 1e5 A Hz/V
+     - Code 7 in every band at tt and fast; crossover 1.16 to 1.25 MHz at tt, 0.89 to 0.94 MHz at fast, 1.85 to 2.00 MHz at slow (model bench, CI run of commit 0046b0d)
+     - Icp R1 spread by 1.67 from slow to fast, and 350 uA was too little for the gains at tt and fast (design review, finding M5)
+   * - That filter; the pump of section 1.1 (4 to 11 steps of 75 uA, Icp R1 set by vlo), rule at 1.42e5 A Hz/V
+     - Crossover 1.74 to 2.26 MHz, least margin 58.8 deg (slow, band 3, code 2) over every band and corner
+     - Chosen
 
-The chosen filter has 5.6 to 5.8 dB more transimpedance at 150 MHz than the
-first one, and the offset current at code 7 is 39 uA at tt against 20 uA
-before. Both raise the reference spur, whose row is judged by the spur bench.
-C1 is 200 pF of MIM (about 0.13 mm2).
+The filter is unchanged, so its ripple transimpedance at 150 MHz is the same
+(204 to 206 ohm at tt, 188 to 189 ohm at slow, 223 to 226 ohm at fast, both
+varactor loads). The ripple that the offset current makes grows with the
+offset current at the chosen codes. At tt that is 51 to 85 uA at codes 2 to 6
+against 39 uA at code 7 before (up to 6.9 dB), at fast 68 to 106 uA at codes 3
+to 7 against 34 uA (up to 9.9 dB), and at slow 39 to 54 uA at codes 1 to 3
+against 36 to 50 uA at codes 5 to 7. The reference spur, which this raises, is
+judged by the spur bench, which is not built yet.
+
+2.5 Closed loop at tt
+---------------------
+
+The loop bench was run at tt with the new pump (``signoff sim
+signoff/lanepll.toml loop --corner tt``, schematic, commit a9fd778,
+2026-12-23). Its oscillator fit chose band 6 at 236 MHz/V, for which the rule
+picks code 4 (600 uA), and the loop-gain model gives 60.7 deg of margin and
+1.17 dB of peaking there. The settling run locked 0.899 ns behind the
+reference. The table below gives its rows beside those of the CI run of commit
+0046b0d, whose rule picked code 7 (344 uA) at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - This pump
+     - CI run of 0046b0d
+     - Limit
+   * - freq_error_ppm
+     - 2.741
+     - 0.548
+     - 20
+   * - phase_drift_ps
+     - 0.6642
+     - 0.2222
+     - 5
+   * - count_errors
+     - 0
+     - 0
+     - 0
+   * - sign_errors
+     - 0
+     - 0
+     - 0
+   * - step_mismatch_pct
+     - 8.753
+     - 4.379
+     - 20
+
+Every row is met. The run took 43 min 32 s of wall time and 2696 s of CPU
+(user and system), of which the two transistor step runs took 762 and 752 s
+and the settling run 547 s. The loop bench was not run at slow or fast.
 
 3 Power
 =======
@@ -373,9 +576,9 @@ run lasts five reference periods (33.3 ns), and the figures are means over the
 last two, with the two before them printed as a settling check.
 
 The table below gives the run of ``signoff sim signoff/lanepll.toml power
---corner tt`` on 2026-12-22 with the netlists of commit 1cfc94a (schematic). The oscillator ran at 3.989 GHz with
-vtune at 0.694 V. The two periods before gave 51.06 mW. The command took 139 s
-of CPU time.
+--corner tt`` on 2026-12-23 with the netlists of commit a9fd778 (schematic).
+The oscillator ran at 3.9528 GHz with vtune at 0.703 V. The two periods before
+gave 48.95 mW. The command took 225 s of CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -383,28 +586,29 @@ of CPU time.
    * - Block
      - Power (mW)
    * - qvco
-     - 38.87
+     - 33.63
    * - outbuf, two
-     - 6.51
+     - 6.65
    * - mmd
-     - 2.39
+     - 4.37
    * - divbuf, two
-     - 2.26
+     - 2.30
    * - cp
-     - 0.60
+     - 1.47
    * - bias
-     - 0.30
+     - 0.29
    * - pfd
-     - 0.08
+     - 0.07
    * - vtcomp, two
      - 0.02
    * - refbuf
      - 0.02
    * - Total (total_mw)
-     - 51.05
+     - 48.82
 
-The total is within the specification's 90 mW at typical. The QVCO takes 76 %
-of it, against the 12 mW of the first budget. The run holds pump code 4, while
-the code rule picks 7 at the tt oscillator gain of the first loop. One pump
-draws 0.14 mA more at code 7 than at code 4 (pump bench at tt, cp_supply_ua),
-which adds about 0.17 mW.
+The total is within the specification's 90 mW at typical. The run holds pump
+code 4 (600 uA at tt), the code that the rule picks for bands 5 to 8 at tt.
+The pump draws 0.87 mW more than the earlier pump at code 4 (0.60 mW), which
+moves the total from the 47.95 mW of the CI run of commit 0046b0d to 48.82 mW.
+In the pump bench at tt one pump draws 0.89 mA at code 0 and 1.40 mA at
+code 7 (cp_supply_ua), 74 uA more a code step.

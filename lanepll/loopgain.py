@@ -32,14 +32,14 @@ DESIGN_GAIN = 1.42e5
 CROSSOVER_SPAN = (1.5e6, 2.5e6)
 MARGIN_LEAST = 55.0
 
-# Mean of up and down current at vmid in uA (pump bench); other codes are
-# interpolated in steps between the nearest two measured codes
-PUMP_CURRENT = {"tt":   {0: 300.0, 7: 824.0},
-                "slow": {0: 255.0, 7: 698.0},
-                "fast": {0: 356.0, 7: 978.0}}
+# Mean of up and down current at vmid in uA (pump bench, commit a9fd778);
+# other codes are interpolated between the nearest two measured codes
+PUMP_CURRENT = {"tt":   {0: 300.0, 1: 374.7, 2: 449.6, 3: 524.3, 4: 598.8, 5: 673.4, 6: 747.9, 7: 822.4},
+                "slow": {0: 254.0, 1: 317.0, 2: 379.9, 3: 442.8, 7: 694.3},
+                "fast": {0: 356.2, 3: 622.9, 4: 711.7, 5: 800.4, 6: 889.1, 7: 977.8}}
 
 # Kvco of bands 0 to 15 in MHz/V across the window, vlo to vhi on the
-# measured vtune (vco bench, tuning_CORNER.csv)
+# measured vtune (vco bench, tuning_CORNER.csv, commit 10772e0)
 KVCO_BANDS = {"tt":   (298, 287, 276, 265, 256, 247, 239, 230, 225, 218, 211, 204, 198, 192, 187, 182),
               "slow": (396, 384, 357, 345, 337, 327, 318, 309, 307, 299, 292, 286, 281, 275, 270, 265),
               "fast": (279, 268, 258, 249, 240, 232, 224, 217, 211, 205, 198, 193, 187, 182, 176, 171)}

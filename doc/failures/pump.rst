@@ -113,3 +113,31 @@ code 7 (about 425 uA) gave 2.96 % mismatch at vlo - 50 mV and -1.60 % at vhi +
 moved the current but not its fall at the window's ends, while doubling the
 steering switches halved the fall. The switches were doubled (16 um NMOS, 32 um
 PMOS), and the same run gives 1.78 % at vlo - 50 mV and 1.49 % at vhi + 50 mV.
+
+Loop under its bandwidth at tt and fast
+---------------------------------------
+
+The design review (finding M5) found the code rule at its top code in every
+band at tt and fast, with a crossover of 1.16 to 1.25 MHz at tt and 0.89 to
+0.94 MHz at fast against 1.85 to 2.00 MHz at slow. Two causes added up. The
+pump's current followed the constant-gm bias, 23 % above nominal at slow and
+7 to 10 % below at fast, and R1 moves the same way with the rppd corner, so
+Icp R1 spread by 1.67 from slow to fast while the rule saw only Kvco. The
+codes also reached only 350 uA at tt, too little for the measured Kvco of 171
+to 298 MHz/V at tt and fast. The pump's reference is now vlo across eight
+rppd units of R1's own width and length, so Icp R1 follows only vdd, and the
+codes give 4 to 11 steps of 75 uA. The loop-gain model then holds every band
+at every corner within 1.5 to 2.5 MHz (section 2.3 of "lanepll charge pump,
+loop filter and power").
+
+Mismatch at 1 mA from the dump step
+-----------------------------------
+
+With the wider pump and the earlier 10 pF on dump, a scratch run of the pump
+bench deck at fast and code 7 (980 uA) gave an up/down mismatch of 4.55 % at
+vhi + 50 mV, against 0.14 % from a DC sweep of the same pump. In the copies
+whose divider is 1 ns off, the steered current moved dump by 80 mV, and ps or
+ns carried that difference onto out when the next pulse started. 25 pF gave
+1.99 %, and a single shared cascode for the legs at 25 pF gave 2.19 %. The
+dump capacitor is now 50 pF with a cascode a leg, which gave 1.13 %, 0.72 %
+and 0.95 % at vlo - 50 mV, vmid and vhi + 50 mV in the same run.
