@@ -94,8 +94,8 @@ those of edc92c8.
      - Two inverters; two kit sg13g2_dfrbp_1 flops with a transistor reset delay
      - 0.02 and 0.06 mW
    * - cp
-     - Cascoded current-steering pump, 50 uA a code step, an offset sink of a tenth of each leg that follows the code, replica follower on the dump node
-     - 0.60 mW
+     - Cascoded current-steering pump set by vlo across eight R1 units, a base of four 75 uA steps and three binary legs (300 to 825 uA at tt), an offset sink of a tenth of each leg that follows the code, replica follower on the dump node
+     - 1.47 mW (power bench at tt, commit a9fd778)
    * - lpf
      - R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm, C3 1 pF (rppd, cap_cmim), preset switches
      - (passive)
@@ -107,8 +107,9 @@ those of edc92c8.
      - not simulated
 
 The loop-gain model (lanepll/loopgain.py) picks the pump code from the fitted
-Kvco and holds at least 57.9 degrees of phase margin over 200 to 450 MHz/V at
-every corner ("lanepll charge pump, loop filter and power").
+Kvco and holds the unity-gain crossover at 1.74 to 2.26 MHz with at least 58.8
+degrees of phase margin in every band at every corner ("lanepll charge pump,
+loop filter and power", section 2.3).
 
 4 Design choices
 ================
