@@ -560,6 +560,43 @@ Every row is met. The run took 43 min 32 s of wall time and 2696 s of CPU
 (user and system), of which the two transistor step runs took 762 and 752 s
 and the settling run 547 s. The loop bench was not run at slow or fast.
 
+2.6 Loop model at fast
+----------------------
+
+The model bench was run at fast with the new pump (``signoff sim
+signoff/lanepll.toml model --corner fast``, model with the schematic's block
+runs, commit a9fd778, 2026-12-23). It built the pump-code table 3 3 3 4 4 4 5
+5 5 5 6 6 6 6 7 7 over bands 0 to 15 from its own fit, the same codes as the
+table of section 2.3 at fast within one band of each change. The table below
+lists its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - lock_time_us (row cold_start)
+     - 22.636
+   * - ramp_lol_flags (row ramp_loss_of_lock)
+     - 0
+   * - ramp_slips (row ramp_cycle_slips)
+     - 0
+   * - Cold starts at N = 26.0, 26 2/3 and 27.33
+     - bands 10, 8 and 6, codes 6, 5 and 5
+   * - Loop at those cold starts (the model's own figures)
+     - crossover 2.11 to 2.25 MHz, margin 63.3 to 63.7 deg, peaking 1.18 to 1.24 dB
+   * - End-code starts
+     - band 15 at code 7 and band 0 at code 3, both locked at 18.80 us
+   * - Worst detector error over a ramp
+     - 0.93 to 1.17 ns
+
+The three rows are met. The jitter rows printed no value, because the jitter
+estimate is not built. The model's loop figures take the filter's C3 with the
+varactors at vmid alone, so its margins are higher than the worse of the two
+loads in section 2.3. The run took 34 min 40 s of wall time and 1994 s of CPU
+(user and system), of which the three 2 ms ramps took 460 s each. The model
+bench was not run at tt or slow.
+
 3 Power
 =======
 
