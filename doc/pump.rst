@@ -566,9 +566,9 @@ and the settling run 547 s. The loop bench was not run at slow or fast.
 The model bench was run at fast with the new pump (``signoff sim
 signoff/lanepll.toml model --corner fast``, model with the schematic's block
 runs, commit a9fd778, 2026-12-23). It built the pump-code table 3 3 3 4 4 4 5
-5 5 5 6 6 6 6 7 7 over bands 0 to 15 from its own fit, the same codes as the
-table of section 2.3 at fast within one band of each change. The table below
-lists its figures.
+5 5 5 6 6 6 6 7 7 over bands 0 to 15 from its own fit, the codes of section
+2.3 at fast except in band 6 (5 against 4). The table below lists its
+figures.
 
 .. list-table::
    :header-rows: 1
