@@ -18,7 +18,6 @@ F_REF = 150e6
 RATIO = 80 / 3
 OFFSET_RATIO = 0.1
 CODES = range(0, 8)
-KVCO_SPAN = (150e6, 450e6)
 
 # Code k sets BASE_STEPS + k steps of PUMP_STEP (nominal, tt)
 PUMP_STEP = 75e-6
@@ -266,8 +265,10 @@ def pump_current(code, corner="tt"):
     measured = PUMP_CURRENT[corner]
     if code in measured:
         return measured[code] * 1e-6
-    below = max(known for known in measured if known < code)
-    above = min(known for known in measured if known > code)
+    below = max((known for known in measured if known < code), default=None)
+    above = min((known for known in measured if known > code), default=None)
+    if below is None or above is None:
+        raise LoopGainError(f"pump code {code} at {corner} lies outside the measured codes")
     share = (code - below) / (above - below)
     return (measured[below] + share * (measured[above] - measured[below])) * 1e-6
 

@@ -129,6 +129,9 @@ def test_pump_current_interpolates_between_measured_codes(monkeypatch):
     assert loopgain.pump_current(7) == pytest.approx(810e-6, rel=1e-9)
     with pytest.raises(loopgain.LoopGainError):
         loopgain.pump_current(8)
+    monkeypatch.setitem(loopgain.PUMP_CURRENT, "tt", {2: 450.0, 7: 810.0})
+    with pytest.raises(loopgain.LoopGainError):
+        loopgain.pump_current(1)
 
 
 def test_lock_offset_is_offset_ratio_of_a_period():
