@@ -15,7 +15,9 @@ eight rppd units of the same width and length as the filter's R1, and a copy
 of that current (21 uA at tt) feeds the NMOS and PMOS references of the legs.
 Icp is then a fixed multiple of vlo/R1, so the product Icp R1, which sets the
 loop's crossover, follows only vdd over the corners. The sheet resistance,
-its temperature coefficient and the MOS corner cancel.
+its temperature coefficient and the MOS corner cancel. vref is a port of the
+pump after ibias, wired to the bias block's vlo in spice/lanepll.sp and in
+every bench that instantiates the pump.
 
 The legs are a base of four steps, which is always on, and three binary legs
 of one, two and four steps, with seven units of 10.5 uA (tt) to a step. Code k
