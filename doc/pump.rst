@@ -519,48 +519,85 @@ to 7 against 34 uA (up to 9.9 dB), and at slow 39 to 54 uA at codes 1 to 3
 against 36 to 50 uA at codes 5 to 7. The reference spur, which this raises, is
 judged by the spur bench, which is not built yet.
 
-2.5 Closed loop at tt
----------------------
+2.5 Closed loop
+---------------
 
-The loop bench was run at tt with the new pump (``signoff sim
-signoff/lanepll.toml loop --corner tt``, schematic, commit a9fd778,
-2026-12-23). Its oscillator fit chose band 6 at 236 MHz/V, for which the rule
-picks code 4 (600 uA), and the loop-gain model gives 60.7 deg of margin and
-1.17 dB of peaking there. The settling run locked 0.899 ns behind the
-reference. The table below gives its rows beside those of the CI run of commit
-0046b0d, whose rule picked code 7 (344 uA) at tt.
+The loop bench was run at each corner with the new pump (``signoff sim
+signoff/lanepll.toml loop --corner C``, schematic, commit a9fd778,
+2026-12-23). The table below gives its fitted band and code, the loop-gain
+model's figures at that gain and code, and its rows beside those of the CI run
+of commit 0046b0d, whose rule picked codes 7, 5 and 7 (344, 309 and 316 uA) at
+tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - This pump
-     - CI run of 0046b0d
+     - tt
+     - slow
+     - fast
      - Limit
+   * - Band, Kvco of the fit, code
+     - 6, 236 MHz/V, 4
+     - 4, 333 MHz/V, 2
+     - 8, 212 MHz/V, 5
+     -
+   * - Crossover, loop-gain model (MHz)
+     - 1.95 to 2.00
+     - 1.92 to 1.98
+     - 2.11 to 2.17
+     - 1.5 to 2.5
+   * - Phase margin, peaking (loop-gain model)
+     - 60.7 deg, 1.17 dB
+     - 59.2 deg, 1.03 dB
+     - 61.0 deg, 1.29 dB
+     - 55 deg
+   * - Lock offset of the settling run (ns)
+     - 0.899
+     - 0.944
+     - 0.825
+     -
    * - freq_error_ppm
-     - 2.741
-     - 0.548
+     - 2.741 (0.548)
+     - 2.367 (2.231)
+     - 2.04 (0.4477)
      - 20
    * - phase_drift_ps
-     - 0.6642
-     - 0.2222
+     - 0.6642 (0.2222)
+     - 0.442 (0.3426)
+     - 0.3488 (0.08223)
      - 5
    * - count_errors
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
      - 0
    * - sign_errors
-     - 0
-     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
      - 0
    * - step_mismatch_pct
-     - 8.753
-     - 4.379
+     - 8.753 (4.379)
+     - 7.937 (4.523)
+     - 9.691 (4.486)
      - 20
+   * - CPU, user and system (s)
+     - 2696
+     - 1895
+     - 2426
+     -
+   * - Wall time
+     - 43 min 32 s
+     - 12 min 51 s
+     - 17 min 50 s
+     -
 
-Every row is met. The run took 43 min 32 s of wall time and 2696 s of CPU
-(user and system), of which the two transistor step runs took 762 and 752 s
-and the settling run 547 s. The loop bench was not run at slow or fast.
+The figures in parentheses are those of the CI run of commit 0046b0d. Every
+row is met at every corner. The step runs of the whole transistor deck took 752
+to 762 s of CPU each at tt, 445 to 453 s at slow and 682 to 705 s at fast. The
+tt run shared the machine with the pump bench runs, which is most of its longer
+wall time.
 
 2.6 Loop model at fast
 ----------------------
