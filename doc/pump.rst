@@ -526,8 +526,8 @@ The loop bench was run at each corner with the new pump (``signoff sim
 signoff/lanepll.toml loop --corner C``, schematic, commit a9fd778,
 2026-12-23). The table below gives its fitted band and code, the loop-gain
 model's figures at that gain and code, and its rows beside those of the CI run
-of commit 0046b0d, whose rule picked codes 7, 5 and 7 (344, 309 and 316 uA) at
-tt, slow and fast.
+of commit 0046b0d, where the earlier rule picked codes 7, 6 and 7 (344, 367
+and 316 uA) for the same fitted gains at tt, slow and fast.
 
 .. list-table::
    :header-rows: 1
