@@ -599,42 +599,77 @@ to 762 s of CPU each at tt, 445 to 453 s at slow and 682 to 705 s at fast. The
 tt run shared the machine with the pump bench runs, which is most of its longer
 wall time.
 
-2.6 Loop model at fast
-----------------------
+2.6 Loop model
+--------------
 
-The model bench was run at fast with the new pump (``signoff sim
-signoff/lanepll.toml model --corner fast``, model with the schematic's block
-runs, commit a9fd778, 2026-12-23). It built the pump-code table 3 3 3 4 4 4 5
-5 5 5 6 6 6 6 7 7 over bands 0 to 15 from its own fit, the codes of section
-2.3 at fast except in band 6 (5 against 4). The table below lists its
-figures.
+The model bench was run at each corner with the new pump (``signoff sim
+signoff/lanepll.toml model --corner C``, model with the schematic's block
+runs, commit a9fd778, 2026-12-23). It builds the pump-code table from its own
+fit of each band's Kvco across the window, so a band near a code boundary can
+take the next code. The table below lists its figures. The loop figures are
+the model's own at each cold start's band and code.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - tt
+     - slow
+     - fast
+   * - Pump-code table, bands 0 to 15
+     - 2 3 3 3 3 4 4 4 4 5 5 5 6 6 6 6
+     - 1 1 1 1 2 2 2 2 2 3 3 3 3 3 3 4
+     - 3 3 3 4 4 4 5 5 5 5 6 6 6 6 7 7
+   * - Bands and codes of the cold starts at N = 26.0, 26 2/3, 27.33
+     - 8, 6, 4; codes 4, 4, 3
+     - 6, 4, 2; codes 2, 2, 1
+     - 10, 8, 6; codes 6, 5, 5
+   * - Crossover at the cold starts (MHz)
+     - 1.86 to 2.01
+     - 1.76 to 2.00
+     - 2.11 to 2.25
+   * - Phase margin at the cold starts (deg)
+     - 64.2 to 64.7
+     - 62.8 to 64.1
+     - 63.3 to 63.7
+   * - Peaking at the cold starts (dB)
+     - 1.07 to 1.13
+     - 0.93 to 1.01
+     - 1.18 to 1.24
    * - lock_time_us (row cold_start)
+     - 22.636
+     - 22.636
      - 22.636
    * - ramp_lol_flags (row ramp_loss_of_lock)
      - 0
+     - 0
+     - 0
    * - ramp_slips (row ramp_cycle_slips)
      - 0
-   * - Cold starts at N = 26.0, 26 2/3 and 27.33
-     - bands 10, 8 and 6, codes 6, 5 and 5
-   * - Loop at those cold starts (the model's own figures)
-     - crossover 2.11 to 2.25 MHz, margin 63.3 to 63.7 deg, peaking 1.18 to 1.24 dB
-   * - End-code starts
-     - band 15 at code 7 and band 0 at code 3, both locked at 18.80 us
-   * - Worst detector error over a ramp
-     - 0.93 to 1.17 ns
+     - 0
+     - 0
+   * - Worst detector error over a ramp (ns)
+     - 0.93 to 1.17
+     - 0.96 to 1.20
+     - 0.93 to 1.17
+   * - Bench CPU, user and system (s)
+     - 1817
+     - 2142
+     - 1994
+   * - Wall time
+     - 13 min 59 s
+     - 15 min 45 s
+     - 34 min 40 s
 
-The three rows are met. The jitter rows printed no value, because the jitter
-estimate is not built. The model's loop figures take the filter's C3 with the
-varactors at vmid alone, so its margins are higher than the worse of the two
-loads in section 2.3. The run took 34 min 40 s of wall time and 1994 s of CPU
-(user and system), of which the three 2 ms ramps took 460 s each. The model
-bench was not run at tt or slow.
+The three rows are met at every corner. Both end-code starts locked at 18.80
+us at each corner, and the end-code lock detection passed. The ramp at N =
+27.33 at slow stepped the bank once (band 3 to 2) without a loss of lock. The
+jitter rows printed no value, because the jitter estimate is not built. The
+model's crossovers agree with those of the loop-gain model at the same gain
+and code within 0.05 MHz. Its margins take the filter's C3 with the varactors
+at vmid alone, so they are higher than the worse of the two loads in section
+2.3. The fast run shared the machine with the pump bench runs, which is most
+of its longer wall time.
 
 3 Power
 =======
