@@ -541,7 +541,7 @@ and 316 uA) for the same fitted gains at tt, slow and fast.
      - 6, 236 MHz/V, 4
      - 4, 333 MHz/V, 2
      - 8, 212 MHz/V, 5
-     -
+     - –
    * - Crossover, loop-gain model (MHz)
      - 1.95 to 2.00
      - 1.92 to 1.98
@@ -556,7 +556,7 @@ and 316 uA) for the same fitted gains at tt, slow and fast.
      - 0.899
      - 0.944
      - 0.825
-     -
+     - –
    * - freq_error_ppm
      - 2.741 (0.548)
      - 2.367 (2.231)
@@ -586,12 +586,12 @@ and 316 uA) for the same fitted gains at tt, slow and fast.
      - 2696
      - 1895
      - 2426
-     -
+     - –
    * - Wall time
      - 43 min 32 s
      - 12 min 51 s
      - 17 min 50 s
-     -
+     - –
 
 The figures in parentheses are those of the CI run of commit 0046b0d. Every
 row is met at every corner. The step runs of the whole transistor deck took 752
