@@ -523,7 +523,7 @@ judged by the spur bench, which is not built yet.
 ---------------
 
 The loop bench was run at each corner with the new pump (``signoff sim
-signoff/lanepll.toml loop --corner C``, schematic, commit a9fd778,
+signoff/lanepll.toml loop --corner C``, schematic, netlists of commit a9fd778,
 2026-12-23). The table below gives its fitted band and code, the loop-gain
 model's figures at that gain and code, and its rows beside those of the CI run
 of commit 0046b0d, where the earlier rule picked codes 7, 6 and 7 (344, 367
@@ -604,7 +604,7 @@ wall time.
 
 The model bench was run at each corner with the new pump (``signoff sim
 signoff/lanepll.toml model --corner C``, model with the schematic's block
-runs, commit a9fd778, 2026-12-23). It builds the pump-code table from its own
+runs, netlists of commit a9fd778, 2026-12-23). It builds the pump-code table from its own
 fit of each band's Kvco across the window, so a band near a code boundary can
 take the next code. The table below lists its figures. The loop figures are
 the model's own at each cold start's band and code.
