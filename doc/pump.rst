@@ -604,10 +604,10 @@ wall time.
 
 The model bench was run at each corner with the new pump (``signoff sim
 signoff/lanepll.toml model --corner C``, model with the schematic's block
-runs, netlists of commit a9fd778, 2026-12-23). It builds the pump-code table from its own
-fit of each band's Kvco across the window, so a band near a code boundary can
-take the next code. The table below lists its figures. The loop figures are
-the model's own at each cold start's band and code.
+runs, netlists of commit a9fd778, 2026-12-23). It builds the pump-code table
+from its own fit of each band's Kvco across the window, so a band near a code
+boundary can take the next code. The table below lists its figures. The loop
+figures are the model's own at each cold start's band and code.
 
 .. list-table::
    :header-rows: 1
