@@ -121,9 +121,9 @@ stands on the pending list (signoff/pending).
      - serious
      - Comparators ignored for 2 us after a step; landing rule counts
        overshoot and both offsets.
-     - Logic bench, overshoot case: vtune below vlo for 38 samples after a
-       step, both steps in one direction. The model ramp at the lowest Kvco
-       with opposed offsets is not run yet.
+     - Logic bench, overshoot case. The model bench's ramps that must step
+       the bank run with opposed 3 sigma comparator offsets from a mismatch
+       run at every corner, and a ramp that steps back fails (finding M4).
    * - R11
      - Integrating f/N_k with N_k updated by the logic mixes two moduli in
        one divider cycle: -2,334 ppm at N = 26 2/3.
@@ -436,3 +436,105 @@ such. The findings are listed below with the test or run that covers each now.
        (R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm) and pump-code rule holds
        at least 57.9 degrees over 200 to 450 MHz/V at every corner; the loop
        bench prints phase margin and peaking at the fitted Kvco.
+
+4 Review of the self-calibrating loop
+=====================================
+
+The landing that added the logic, the loop model, the repaired QVCO and the divider,
+pump and power benches was read as a design review: the logic, the model and its
+decks, the signed-off benches, the bias, varactor, core, bank and filter netlists,
+and the records of a clean-clone CI run, with one short transient of the bias start
+and a hand analysis of the third-order loop. The findings are listed below with the
+repair and the test or run that covers each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The band search counted an oscillator whose varactor bias was still
+       settling: vbias behind 1 Mohm and each gate behind 2 Mohm came within
+       2 mV of their final 0.987 V about 190 us after bias_en, against a
+       bias wait of 1 us. With that trajectory on its oscillator the model
+       at tt did not lock at N = 26.0 in 50 us and set cal_fail on its
+       end-code start ("lanepll loop model", failure notes).
+     - serious
+     - While preset is high (bias wait, search, stop) a PMOS shorts the
+       vbias filter and each gate is held from vbias through 20 kohm, a
+       150 fF bypass and a PMOS; a switched divider holds vmid, which
+       presets vtune. BIAS_CYCLES 450 (3 us) from the slowest corner's
+       1.93 us with half again as margin. Model cold starts begin at power-up.
+     - biasstart bench at every corner, row bias_wait of the project's
+       configuration (settling of the gates, vbias and vtune against the
+       bias wait), with the planted case bias_hold_switch_narrow; the model
+       bench runs the same deck and drives its oscillator with the gate
+       trajectory, counting lock_time_us from power-up (row cold_start).
+   * - M2
+     - No signed-off figure saw the gain of the assembled transistor loop:
+       the model was compared only with the settling run, whose oscillator
+       comes from the same fit.
+     - serious
+     - step_mismatch_pct also compares the model, started from each
+       transistor step run's state at the jump, with the VCO phase error of
+       the +0.5 ns and -0.5 ns runs; the row takes the worst comparison.
+     - Loop bench, every corner (row model_agreement); hand runs with the
+       model's pump current or Kvco halved ("lanepll closed-loop bench").
+   * - M3
+     - The oscillator fits filed each frequency against the requested vcp,
+       up to 33 mV under the settled vtune.
+     - moderate
+     - Fits on the measured vtune in the model and loop benches.
+     - Model and loop benches print the worst vtune - vcp at each corner.
+   * - M4
+     - No ramp ever stepped the bank, so "bank steps included" was never
+       exercised.
+     - serious
+     - Ramps at N = 26.0 and 27.33 start from a lock near the window edge
+       that their drift moves towards, one -40 to 125 C and one 125 to
+       -40 C; the comparators carry opposed 3 sigma offsets from a
+       fixed-seed mismatch run of the comparator deck; a ramp that does not
+       step, or steps back, fails the bench; slips are counted in the
+       end-code drift run too.
+     - Model bench, every corner (rows ramp_loss_of_lock and
+       ramp_cycle_slips), with each ramp's bands and steps in its notes.
+   * - M5
+     - The pump-code rule reached its top code in every band at tt and
+       fast: 1.16 to 1.25 MHz at tt and 0.89 to 0.94 MHz at fast against the
+       2 MHz loop, while Icp R1 spread by 1.67 from slow to fast.
+     - serious
+     - Pump reference current set by vlo across rppd units of R1's own
+       size, so Icp R1 follows only vdd; a base of four steps and three
+       binary legs (code k gives 4 + k steps); the rule still takes only
+       the fitted Kvco.
+     - lanepll/loopgain.py over the measured Kvco of every band at every
+       corner (doc/tables/loop_margins.csv, "lanepll charge pump and loop
+       gain"); the model bench prints crossover, -3 dB bandwidth, margin and
+       peaking at each cold start and the worst over the bands.
+   * - M6
+     - A failed band search stopped the sequencer with cal_fail on its first
+       try.
+     - moderate
+     - A failed search uses the remaining tries before cal_fail.
+     - Logic bench, case search_retry (a first search on a settling
+       oscillator fails, the second succeeds) and range_miss.
+   * - M7
+     - The logic bench closed its loop on the plan's first-cut filter and
+       window, and loss of lock left no lasting status.
+     - minor
+     - Loop values written into the bench from the netlists and
+       lanepll/loopgain.py at build time; sticky loss-of-lock bit in STATUS,
+       cleared by a register write.
+     - Logic bench (row logic_bench), cases lol_sticky and registers; the
+       Icarus status test.
+   * - M8
+     - CI cost about 390 CPU minutes, over the 240 that a two-core machine
+       allows within CI's limit.
+     - moderate
+     - make test prints the CPU of the whole sign-off run; the cuts made
+       and the poles that remain are given in the datasheet, section 7.
+     - The CI run itself; the poles over budget stand on the pending list.
