@@ -365,20 +365,25 @@ void end_code(const char* name, const Ratio& n, int end) {
 // ============================================================================
 // End-code lock detection
 // ============================================================================
-// Locked in band 1 at 4.1 GHz, the oscillator drifts down. The tracker steps
-// onto band 0 with vtune still above vhi, which must not flag a loss; when
-// band 0 runs out, exactly one loss must follow after the tracker's filter.
+// Locked in band 1 at 4.1 GHz, the oscillator drifts down at 30 MHz/us, so
+// band 0 runs out about 1.6 us after the tracker steps onto it. vtune is then
+// above vhi for longer than the filter inside the hold-off, which must not
+// flag a loss. Exactly one loss must follow once the hold-off and the filter
+// have passed. A slower drift lets the loop pull vtune inside within 3 samples
+// of the step, which leaves the end-code filter untested.
 void end_code_lock_detector() {
     Case result("end_code_lockdet");
     Setup setup;
     setup.vco.build();
     setup.vco.top += target(N_27_33) - 12.5e6 - setup.vco.centre[1];
     setup.drift_start = 32e-6;
-    setup.drift = -4e6 / 1e-6;
+    setup.drift = -30e6 / 1e-6;
     Loop loop(setup);
     program(loop, N_27_33);
 
     long above_after_step = 0;
+    long step_run = 0;
+    long longest_step_run = 0;
     double step_time = -1.0;
     double lol_time = -1.0;
     long high_run = 0;
@@ -387,7 +392,11 @@ void end_code_lock_detector() {
         bool high = l.dut->above_hi;
         high_run = high ? high_run + 1 : 0;
         if (step_time < 0.0 && !l.steps.empty() && l.steps.back().to == 0) step_time = l.now();
-        if (step_time >= 0.0 && l.now() - step_time < HOLD && high) ++above_after_step;
+        if (step_time >= 0.0 && l.now() - step_time < HOLD) {
+            step_run = high ? step_run + 1 : 0;
+            longest_step_run = std::max(longest_step_run, step_run);
+            if (high) ++above_after_step;
+        }
         if (l.dut->lol && lol_time < 0.0) {
             lol_time = l.now();
             high_run_at_lol = high_run;
@@ -407,6 +416,7 @@ void end_code_lock_detector() {
     result.check("one lol", loop.lol_edges == 1);
     result.check("filter", high_run_at_lol >= FILTER);
     result.note("vtune above vhi for %.0f samples after the step", above_after_step);
+    result.note("longest run %.0f", longest_step_run);
     result.note("lol %.2f us after the step", lol_time >= 0.0 && step_time >= 0.0 ? (lol_time - step_time) * 1e6 : -1.0);
     result.note("above vhi for %.0f samples at lol", high_run_at_lol);
 }
@@ -440,9 +450,13 @@ void handover_above_vhi() {
 // ============================================================================
 // Overshoot after a bank step
 // ============================================================================
-// 30 % overlap, Kvco 40 % low and opposed comparator offsets of 40 mV:
-// after the step vtune swings below the offset vlo threshold for more than
-// the filter length. The tracker must not step back.
+// The design review's case of 30 % overlap and Kvco 40 % low, with opposed
+// comparator offsets of 3 sigma (6.4 mV at vhi, 4.7 mV at vlo). The tracker
+// steps towards higher frequency and vtune overshoots towards vlo, and the
+// tracker must not step back. The premise needs vtune below the offset vlo
+// threshold for the filter's length inside the hold-off. On the design's loop
+// the overshoot stops at least 20 mV short of it at every drift tried, so the
+// case fails on its premise and stays in as a listed miss.
 void overshoot() {
     Case result("overshoot");
     Setup setup;
@@ -451,19 +465,23 @@ void overshoot() {
     setup.vco.build();
     setup.vco.top += target(N_26_67) - setup.vco.centre[8];
     setup.drawn = false;
-    setup.hi_offset = -0.040;
-    setup.lo_offset = 0.040;
+    setup.hi_offset = -3 * 0.0064;
+    setup.lo_offset = 3 * 0.0047;
     setup.drift_start = 32e-6;
-    setup.drift = -3e6 / 1e-6;
+    setup.drift = -1.5e6 / 1e-6;
     Loop loop(setup);
 
     long low_run = 0;
     long longest_low = 0;
+    double lowest = INFINITY;
     double first_step = -1.0;
     loop.each_cycle = [&](Loop& l) {
         if (first_step < 0.0 && !l.steps.empty()) first_step = l.now();
         low_run = l.dut->above_lo ? 0 : low_run + 1;
-        if (first_step >= 0.0 && l.now() - first_step < HOLD) longest_low = std::max(longest_low, low_run);
+        if (first_step >= 0.0 && l.now() - first_step < HOLD) {
+            longest_low = std::max(longest_low, low_run);
+            lowest = std::min(lowest, l.vtune());
+        }
     };
 
     bool locked = run_to_lock(loop, 2 * LOCK_LIMIT);
@@ -477,6 +495,8 @@ void overshoot() {
     result.check("monotonic", monotonic);
     result.check("lol", loop.lol_edges == 0 && loop.dut->lock);
     result.note("below vlo for %.0f samples after the step", longest_low);
+    if (std::isfinite(lowest)) result.note("lowest vtune %.3f V", lowest);
+    result.note("threshold %.3f V", VLO + setup.lo_offset);
     result.note("steps %.0f", loop.steps.size());
 }
 
