@@ -353,9 +353,14 @@ listed.
 ---------------------
 
 The results below are from ``signoff sim signoff/lanepll.toml logic --corner tt``
-on commit c59e6a8 (2026-12-23). Every figure is from the behavioural loop model
-with the RTL. The run gave failures = 0 and reset_unknowns = 0 (820 output
-checks).
+on commit c59e6a8 (2026-12-23), except the rows of end_code_lockdet and
+overshoot. Those two come from the same command on commit 5bb7a0f (2026-12-23),
+after the pump was redesigned for the specified 2 MHz bandwidth, and their
+scenarios were rebuilt for that loop (section 2.3). Every figure is from the
+behavioural loop model with the RTL. The run of commit c59e6a8 gave
+failures = 0 and reset_unknowns = 0 (820 output checks). The run of commit
+5bb7a0f gave failures = 1 (the premise of overshoot, a listed miss) and
+reset_unknowns = 0 (820 output checks).
 
 .. list-table::
    :header-rows: 1
@@ -417,22 +422,26 @@ checks).
      - S3
      - lock at 18.81 us in both; band 15 at 0.489 V, band 0 at 0.715 V
    * - end_code_lockdet
-     - 4 MHz/us drift from band 1: step onto band 0 with vtune still above vhi
-       gives no lol; band 0 running out gives exactly one lol after the filter
+     - 30 MHz/us drift from band 1, so that band 0 runs out inside the 2 us
+       hold-off after the step onto it: vtune above vhi inside the hold-off
+       (premise), no lol inside the hold-off, exactly one lol, with vtune above
+       vhi for at least 16 samples when it comes
      - S4
-     - vtune above vhi for 3 samples after the step; one lol, 12.33 us after
-       the step, after 21 samples above vhi
+     - vtune above vhi for 84 samples of the hold-off, 66 of them in a row;
+       one lol, 2.12 us after the step, after 85 samples above vhi
    * - handover_above_vhi
      - oscillator drops at closure so that the searched band needs vtune 20 mV
        above vhi: one tracker step, lock within 30 us
      - R9
      - closure step -30.7 MHz; lock at 24.36 us on band 6
    * - overshoot
-     - 30 % overlap, Kvco 40 % under the bench's, comparator offsets of -40
-       and +40 mV, 3 MHz/us drift: vtune below the offset vlo threshold for at
-       least 16 samples after a step, and every step in one direction
+     - 30 % overlap, Kvco 40 % under the bench's, comparator offsets of
+       -19.2 mV at vhi and +14.1 mV at vlo (3 sigma), 1.5 MHz/us drift: vtune
+       below the offset vlo threshold for at least 16 samples inside the
+       hold-off after a step (premise), every step in one direction, no lol
      - R10
-     - below for 37 samples; 2 steps, both towards higher frequency; no lol
+     - listed miss on its premise: vtune down to 0.455 V against a threshold
+       of 0.434 V, no sample below; one step, towards higher frequency; no lol
    * - locked_windows (-700, -200, -100, 0, +100, +200 ps)
      - 1,000 windows in lock at N = 26 2/3 at each detector offset: no lol,
        lock held, divider edges spread over more than 0.3 ns
@@ -527,6 +536,96 @@ that arms it and four equal windows), so neither loop is limited by its
 settling. No hold-off or time-out needed a change. The slip is the one case that
 moved in kind (section 3).
 
+The pump was then redesigned to hold the specified 2 MHz bandwidth, which
+makes the bench's loop about 1.7 times faster than the design's loop above.
+The loop then pulls vtune back inside the window before the 16-sample filter
+comes into play, and two cases no longer tested their condition. At 4 MHz/us,
+end_code_lockdet saw vtune above vhi for 2 samples after the step onto band 0,
+and the MASH ripple on vtune put a sample below vhi just before the loss, which
+failed its filter check. overshoot saw vtune below the offset vlo threshold
+for 1 sample. Both scenarios were rebuilt on the new loop with their checks
+unchanged.
+
+end_code_lockdet now drifts at 30 MHz/us. Band 0 then runs out about 1.6 us
+after the step onto it, inside the tracker's hold-off, so vtune stays above
+vhi for longer than the filter while the lock detector's end-code condition
+must stay quiet. The drift is far faster than the specification's temperature
+ramp and is chosen only to place the run-out inside the hold-off. The runs
+below were made on a scratch copy of the case with the vhi offset set, and
+they give the longest run of samples above vhi inside the hold-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Drift
+     - vhi offset -19.2 mV
+     - vhi offset 0
+     - vhi offset +19.2 mV
+   * - 25 MHz/us
+     - 29
+     - 19
+     - 25
+   * - 30 MHz/us
+     - 70
+     - 71
+     - 72
+   * - 35 MHz/us
+     - 105
+     - 108
+     - 110
+
+Every run gave one lol, 2.12 us after the step. At 30 MHz/us the run is more
+than four times the filter at either 3 sigma offset.
+
+overshoot could not be rebuilt. Its offsets are now opposed 3 sigma of the
+comparator's mismatch run (6.4 mV at vhi and 4.7 mV at vlo, "Bias, reference
+buffer and comparator failures", comparator offset near vhi), in place of the 40 mV that the case held before. The
+runs below, on a scratch copy of the case, give the lowest vtune inside the
+hold-off after the first step, against the offset vlo threshold of 0.434 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Oscillator
+     - Drift
+     - Lowest vtune
+     - Below for
+   * - 30 % overlap, Kvco 136.5 MHz/V (the design review's case)
+     - 1.5 MHz/us
+     - 0.455 V
+     - 0 samples
+   * - as above
+     - 3 MHz/us
+     - 0.467 V
+     - 0 samples
+   * - as above
+     - 10 MHz/us
+     - 0.490 V
+     - 0 samples
+   * - as above
+     - 30 MHz/us
+     - 0.518 V
+     - 0 samples
+   * - 43.15 % overlap (the vco bench's least), Kvco 171 MHz/V (the lowest
+       measured in any band)
+     - 1.5 MHz/us
+     - 0.520 V
+     - 0 samples
+   * - 30 % overlap, Kvco 136.5 MHz/V, offsets of 40 mV (threshold 0.460 V)
+     - 3 MHz/us
+     - 0.453 V
+     - 1 sample
+
+Moving the lock point by 20 to 40 MHz from band 8's vmid frequency,
+which moves the moment of the step, gave no lower vtune. The overshoot stops at
+least 21 mV above the threshold in the design review's own case, and 86 mV
+above it within the design's range of overlap and Kvco. On the 2 MHz loop the
+hazard of finding R10 is therefore not reproduced, and the tracker's hold-off
+after a step is not needed against overshoot. The case stays in as a listed
+miss, so row logic_bench misses by one.
+
 2.4 Fault
 ---------
 
@@ -536,6 +635,11 @@ scratch copy of commit 10a4618 with the patch applied, the bench gave
 failures = 7 over 3 failed cases (``locked_windows_-700ps``, end_code_lockdet and
 overshoot), so row logic_bench fails. On the earlier loop, with no offset sink
 in the pump, the same fault failed 17 cases.
+
+On a scratch copy of commit 5bb7a0f, after the two cases were rebuilt, the
+same patch gave failures = 5 over 2 failed cases (``locked_windows_-700ps`` with
+4 checks, and overshoot on its premise as on the design). end_code_lockdet
+passes under it.
 
 The following changes were tried on scratch copies of commit 7a9cbdf, and each
 failed the cases named:
@@ -548,6 +652,32 @@ cases), N_INT_SHADOW writing the active register (cold_27.33, commit_in_lock,
 end_code_4.1GHz, end_code_lockdet) and a loss in TRACK that always restarts the
 try's time-out (pump_open).
 
+The rebuilt cases were checked against the changes below on scratch copies of
+commit 5bb7a0f. Each copy gave failures = 2, with overshoot failing on its
+premise as on the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Change
+     - Result
+   * - Tracker with no hold-off after a step (the hold-off at closure kept)
+     - end_code_lockdet fails its no early lol check, lol 1.69 us after the
+       step onto band 0
+   * - Lock detector's end-code condition with no filter and no hold-off
+       (band 0 with above_hi, or band 15 with above_lo low, straight from the
+       synchronisers)
+     - end_code_lockdet fails its no early lol check, lol 0.01 us after the
+       step
+   * - End-code condition with its own 16-sample filter and no hold-off
+     - end_code_lockdet fails its no early lol check, lol 1.69 us after the
+       step
+
+The tracker with no hold-off after a step is caught by end_code_lockdet only.
+overshoot cannot catch it on the 2 MHz loop, because vtune never reaches the
+vlo threshold after a step (section 2.3).
+
 2.5 CPU time
 ------------
 
@@ -556,7 +686,8 @@ The run of section 2.2 took 14.18 s wall, 17.28 s user and 1.39 s system CPU
 That covers the Verilator build, the Icarus build, the bench and the reset test.
 The earlier bench, with three cases and one locked_windows offset fewer, took
 13.22 s wall and 14.64 s user CPU on commit db0c164. The faulted run took
-13.21 s wall and 16.05 s user CPU.
+13.21 s wall and 16.05 s user CPU. The run of commit 5bb7a0f took 11.56 s wall,
+14.87 s user and 1.11 s system CPU.
 
 3 Limits
 ========
@@ -574,6 +705,11 @@ relocks. A slip early in a count window is won back by the loop before the
 window closes, and no count sees it, so forced_slip and lol_sticky place the
 extra edge 3.5 cycles before a window closes. A tracker hold-off started by a
 loss of lock would avoid the two steps. It is not built.
+
+The overshoot case fails on its premise on the 2 MHz loop, because the
+overshoot after a bank step stops at least 21 mV above the offset vlo
+threshold even in the design review's case (section 2.3). The case is kept as
+a listed miss.
 
 A cold start whose first search fails locks only after a second search, at
 34.60 us in search_retry, which is beyond the specification's 30 us for a cold
