@@ -452,18 +452,18 @@ void handover_above_vhi() {
 // ============================================================================
 // The design review's case of 30 % overlap and Kvco 40 % low, with opposed
 // comparator offsets of 3 sigma (6.4 mV at vhi, 4.7 mV at vlo). The tracker
-// steps towards higher frequency and vtune overshoots towards vlo, and the
-// tracker must not step back. The premise needs vtune below the offset vlo
-// threshold for the filter's length inside the hold-off. On the design's loop
-// the overshoot stops at least 20 mV short of it at every drift tried, so the
-// case fails on its premise and stays in as a listed miss.
+// steps from band 4 to band 3, the deepest overshoot of bands 2 to 13, and
+// must not step back. The premise needs vtune below the offset vlo threshold
+// for the filter's length inside the hold-off. On the design's loop the
+// overshoot stops at least 13 mV short of it at every drift and band tried,
+// so the case fails on its premise and stays in as a listed miss.
 void overshoot() {
     Case result("overshoot");
     Setup setup;
     setup.vco.overlap = 0.30;
     setup.vco.kvco = 0.6 * KVCO;
     setup.vco.build();
-    setup.vco.top += target(N_26_67) - setup.vco.centre[8];
+    setup.vco.top += target(N_26_67) - setup.vco.centre[4];
     setup.drawn = false;
     setup.hi_offset = -3 * 0.0064;
     setup.lo_offset = 3 * 0.0047;
