@@ -354,12 +354,12 @@ listed.
 
 The results below are from ``signoff sim signoff/lanepll.toml logic --corner tt``
 on commit c59e6a8 (2026-12-23), except the rows of end_code_lockdet and
-overshoot. Those two come from the same command on commit 5bb7a0f (2026-12-23),
+overshoot. Those two come from the same command on commit d4f312d (2026-12-23),
 after the pump was redesigned for the specified 2 MHz bandwidth, and their
 scenarios were rebuilt for that loop (section 2.3). Every figure is from the
 behavioural loop model with the RTL. The run of commit c59e6a8 gave
 failures = 0 and reset_unknowns = 0 (820 output checks). The run of commit
-5bb7a0f gave failures = 1 (the premise of overshoot, a listed miss) and
+d4f312d gave failures = 1 (the premise of overshoot, a listed miss) and
 reset_unknowns = 0 (820 output checks).
 
 .. list-table::
@@ -436,11 +436,12 @@ reset_unknowns = 0 (820 output checks).
      - closure step -30.7 MHz; lock at 24.36 us on band 6
    * - overshoot
      - 30 % overlap, Kvco 40 % under the bench's, comparator offsets of
-       -19.2 mV at vhi and +14.1 mV at vlo (3 sigma), 1.5 MHz/us drift: vtune
-       below the offset vlo threshold for at least 16 samples inside the
-       hold-off after a step (premise), every step in one direction, no lol
+       -19.2 mV at vhi and +14.1 mV at vlo (3 sigma), lock in band 4,
+       1.5 MHz/us drift: vtune below the offset vlo threshold for at least 16
+       samples inside the hold-off after a step (premise), every step in one
+       direction, no lol
      - R10
-     - listed miss on its premise: vtune down to 0.455 V against a threshold
+     - listed miss on its premise: vtune down to 0.447 V against a threshold
        of 0.434 V, no sample below; one step, towards higher frequency; no lol
    * - locked_windows (-700, -200, -100, 0, +100, +200 ps)
      - 1,000 windows in lock at N = 26 2/3 at each detector offset: no lol,
@@ -580,51 +581,50 @@ than four times the filter at either 3 sigma offset.
 
 overshoot could not be rebuilt. Its offsets are now opposed 3 sigma of the
 comparator's mismatch run (6.4 mV at vhi and 4.7 mV at vlo, "Bias, reference
-buffer and comparator failures", comparator offset near vhi), in place of the 40 mV that the case held before. The
-runs below, on a scratch copy of the case, give the lowest vtune inside the
-hold-off after the first step, against the offset vlo threshold of 0.434 V.
+buffer and comparator failures", comparator offset near vhi), in place of the
+40 mV that the case held before. The runs below, on a scratch copy of the case,
+give the lowest vtune inside the hold-off after the first step, against the
+offset vlo threshold of 0.434 V. The design review's case is 30 % overlap and
+Kvco 136.5 MHz/V. The design's range is taken as the vco bench's least overlap
+(43.15 %) and the lowest Kvco measured in any band (171 MHz/V).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 34 22 22 22
 
-   * - Oscillator
+   * - Oscillator and lock band
      - Drift
      - Lowest vtune
      - Below for
-   * - 30 % overlap, Kvco 136.5 MHz/V (the design review's case)
+   * - Review's case, band 8
+     - 1.5, 3, 10, 30 MHz/us
+     - 0.455, 0.467, 0.490, 0.518 V
+     - 0 samples
+   * - Review's case, bands 2 to 13
      - 1.5 MHz/us
-     - 0.455 V
+     - 0.447 V (band 4) to 0.468 V (band 3)
      - 0 samples
-   * - as above
-     - 3 MHz/us
-     - 0.467 V
+   * - Review's case, band 4, lock point moved by -20 to +10 MHz
+     - 1 to 3 MHz/us
+     - 0.447 V at the least
      - 0 samples
-   * - as above
-     - 10 MHz/us
-     - 0.490 V
-     - 0 samples
-   * - as above
-     - 30 MHz/us
-     - 0.518 V
-     - 0 samples
-   * - 43.15 % overlap (the vco bench's least), Kvco 171 MHz/V (the lowest
-       measured in any band)
+   * - Design's range, bands 2, 4, 8 and 9
      - 1.5 MHz/us
-     - 0.520 V
+     - 0.513 to 0.520 V
      - 0 samples
-   * - 30 % overlap, Kvco 136.5 MHz/V, offsets of 40 mV (threshold 0.460 V)
+   * - Review's case, band 8, offsets of 40 mV (threshold 0.460 V)
      - 3 MHz/us
      - 0.453 V
      - 1 sample
 
-Moving the lock point by 20 to 40 MHz from band 8's vmid frequency,
-which moves the moment of the step, gave no lower vtune. The overshoot stops at
-least 21 mV above the threshold in the design review's own case, and 86 mV
-above it within the design's range of overlap and Kvco. On the 2 MHz loop the
-hazard of finding R10 is therefore not reproduced, and the tracker's hold-off
-after a step is not needed against overshoot. The case stays in as a listed
-miss, so row logic_bench misses by one.
+The run at 30 MHz/us also flagged a loss of lock, which was not looked into.
+The lock band sets the size of the step through the spread of the band plan,
+and the lock point and the drift set the moment of the step. The overshoot
+stops at least 13 mV above the threshold in the design review's own case, and
+79 mV above it within the design's range. On the 2 MHz loop the hazard of
+finding R10 is therefore not reproduced, and the tracker's hold-off after a
+step is not needed against overshoot. The case is kept at its deepest
+overshoot (band 4) as a listed miss, so row logic_bench misses by one.
 
 2.4 Fault
 ---------
@@ -636,7 +636,7 @@ failures = 7 over 3 failed cases (``locked_windows_-700ps``, end_code_lockdet an
 overshoot), so row logic_bench fails. On the earlier loop, with no offset sink
 in the pump, the same fault failed 17 cases.
 
-On a scratch copy of commit 5bb7a0f, after the two cases were rebuilt, the
+On a scratch copy of commit d4f312d, after the two cases were rebuilt, the
 same patch gave failures = 5 over 2 failed cases (``locked_windows_-700ps`` with
 4 checks, and overshoot on its premise as on the design). end_code_lockdet
 passes under it.
@@ -653,7 +653,7 @@ end_code_4.1GHz, end_code_lockdet) and a loss in TRACK that always restarts the
 try's time-out (pump_open).
 
 The rebuilt cases were checked against the changes below on scratch copies of
-commit 5bb7a0f. Each copy gave failures = 2, with overshoot failing on its
+commit d4f312d. Each copy gave failures = 2, with overshoot failing on its
 premise as on the design.
 
 .. list-table::
@@ -686,8 +686,8 @@ The run of section 2.2 took 14.18 s wall, 17.28 s user and 1.39 s system CPU
 That covers the Verilator build, the Icarus build, the bench and the reset test.
 The earlier bench, with three cases and one locked_windows offset fewer, took
 13.22 s wall and 14.64 s user CPU on commit db0c164. The faulted run took
-13.21 s wall and 16.05 s user CPU. The run of commit 5bb7a0f took 11.56 s wall,
-14.87 s user and 1.11 s system CPU.
+13.21 s wall and 16.05 s user CPU. The run of commit d4f312d took 11.85 s wall,
+15.50 s user and 1.09 s system CPU.
 
 3 Limits
 ========
@@ -707,7 +707,7 @@ extra edge 3.5 cycles before a window closes. A tracker hold-off started by a
 loss of lock would avoid the two steps. It is not built.
 
 The overshoot case fails on its premise on the 2 MHz loop, because the
-overshoot after a bank step stops at least 21 mV above the offset vlo
+overshoot after a bank step stops at least 13 mV above the offset vlo
 threshold even in the design review's case (section 2.3). The case is kept as
 a listed miss.
 
