@@ -48,7 +48,15 @@ CASES = ("cold_26.0", "cold_26.667", "cold_27.33", "range_miss", "search_retry",
          "locked_windows_+100ps", "locked_windows_+200ps", "forced_slip", "lol_sticky", "registers",
          "band_override")
 
-CASE_LINE = re.compile(r"^case\s+(\S+)\s+(pass|FAIL)\b(.*)$", re.M)
+CASE_LINE = re.compile(r"^case\s+(\S+)\s+(pass|FAIL|MISS)\b(.*)$", re.M)
+
+# Cases whose premise the design's loop no longer meets. The bench prints them as
+# MISS and counts no failure; any other case printed as MISS fails the parse.
+LISTED_MISSES = {
+    "overshoot": "on the 2 MHz loop a bank step's overshoot stays above the vlo threshold with opposed "
+                 "3 sigma comparator offsets, so the case cannot hold vtune below vlo for the filter's "
+                 "16 samples (design review, finding R10)",
+}
 FIGURE = re.compile(r"^\s*([a-z_]+)\s*=\s*(\S+)\s*$", re.M)
 
 
@@ -246,8 +254,9 @@ def figure(text, name):
     return int(values[0])
 
 
-def parse_bench(text, cases=CASES):
-    """Failures and the case lines of the bench; a missing, repeated or unknown case raises."""
+def parse_bench(text, cases=CASES, listed=LISTED_MISSES):
+    """Failures and the case lines of the bench; a missing, repeated or unknown case raises, and so
+    does a miss of a case that is not listed."""
     failures = figure(text, "failures")
     found = CASE_LINE.findall(text)
     names = [name for name, _, _ in found]
@@ -256,6 +265,9 @@ def parse_bench(text, cases=CASES):
         extra = [name for name in names if name not in cases]
         raise LogicError(f"case lines do not match the bench's cases (missing {missing}, extra {extra}, "
                          f"{len(names)} lines)")
+    unlisted = [name for name, verdict, _ in found if verdict == "MISS" and name not in listed]
+    if unlisted:
+        raise LogicError(f"cases {unlisted} printed a miss but are not listed misses")
     failed = [name for name, verdict, _ in found if verdict == "FAIL"]
     if bool(failed) != bool(failures):
         raise LogicError(f"failures = {failures} against {len(failed)} failed cases")
@@ -328,6 +340,8 @@ def main():
 
     for name, verdict, detail in cases:
         print(f"case {name:<22} {verdict:<4} {detail}")
+        if verdict == "MISS":
+            print(f"note: listed miss of case {name}, not counted in failures: {LISTED_MISSES[name]}")
     filt = values["filter"]
     print(f"loop values at {values['corner']}: window {values['vlo']:.3f} / {values['vmid']:.3f} / {values['vhi']:.3f} V, "
           f"R1 {filt.r1 / 1e3:.3f} kohm, C1 {filt.c1 * 1e12:.1f} pF, C2 {filt.c2 * 1e12:.2f} pF, "

@@ -46,6 +46,18 @@ def test_bench_failed_checks():
     assert [name for name, verdict, _ in cases if verdict == "FAIL"] == ["forced_slip"]
 
 
+def test_bench_listed_miss():
+    # A listed case's premise miss counts no failure; the same miss of another case fails the parse.
+    text = verdict(bench_text(), "overshoot", "MISS [premise]")
+    failures, cases = logic.parse_bench(text)
+    assert failures == 0
+    assert [name for name, verdict, _ in cases if verdict == "MISS"] == ["overshoot"]
+    with pytest.raises(logic.LogicError, match="not listed"):
+        logic.parse_bench(verdict(bench_text(), "forced_slip", "MISS [premise]"))
+    with pytest.raises(logic.LogicError, match="not listed"):
+        logic.parse_bench(text, listed={})
+
+
 def test_bench_count_disagrees():
     text = verdict(bench_text(), "overshoot", "FAIL")
     with pytest.raises(logic.LogicError, match="failed cases"):
@@ -149,9 +161,10 @@ def test_pump_rule_follows_loopgain():
     assert bounds == sorted(bounds) and len(codes) == len(bounds) + 1
     for kvco in (150e6, 227e6, 300e6, 400e6, 600e6, 2e9):
         assert codes[sum(kvco > bound for bound in bounds)] == loopgain.pump_code(kvco), kvco
-    # code 5 at 400 MHz/V (250 uA), code 7 at the bench's 227 MHz/V
-    assert codes[sum(400e6 > bound for bound in bounds)] == 5
-    assert codes[sum(227e6 > bound for bound in bounds)] == 7
+    # (4 + k) steps of 75 uA against 142,000 A Hz/V: 355 uA at 400 MHz/V lies nearest code 1
+    # (375 uA), 626 uA at the bench's 227 MHz/V nearest code 4 (600 uA)
+    assert codes[sum(400e6 > bound for bound in bounds)] == 1
+    assert codes[sum(227e6 > bound for bound in bounds)] == 4
 
 
 def test_pump_rule_of_another_rule(monkeypatch):
@@ -199,6 +212,9 @@ def test_values_header():
     assert float(numbers["VHI"]) == pytest.approx(0.78)
     assert float(numbers["KVCO"]) == pytest.approx(values["kvco"], rel=1e-6)
     currents = re.search(r"PUMP_CURRENT\[8\] = \{(.*)\};", text).group(1).split(", ")
-    assert float(currents[0]) == 0.0 and float(currents[7]) == pytest.approx(loopgain.pump_current(7), rel=1e-6)
+    # code 0 carries the base of four steps
+    assert loopgain.pump_current(0) > 0
+    assert float(currents[0]) == pytest.approx(loopgain.pump_current(0), rel=1e-6)
+    assert float(currents[7]) == pytest.approx(loopgain.pump_current(7), rel=1e-6)
     codes = re.search(r"RULE_CODE\[\d+\]\s*=\s*\{(.*)\};", text).group(1).split(", ")
     assert [int(code) for code in codes] == logic.pump_rule()[1]
