@@ -30,7 +30,10 @@ pre_osdi vco_phase.osdi
 .param tper=6.666667n ref_start=3.333333n ref_step=0 step_time=1
 * run, band and pump code
 .param band=7 pump_code=4
-.param reset_time=10n v_start=0.6 x_start=-31 tstop=30u tmax=2n
+.param reset_time=10n v_start=0.6 x_start=-31 tstop=30u tmax=2n tprint=10n
+* start from a recorded state: filter voltages against vtune, held with the
+* pump off until release
+.param dv_cp=0 dv_c1=0 release=0 rhold=5
 
 * ----------------------------------------------------------------------------
 * Reference and reset
@@ -99,7 +102,7 @@ vb3   vb3 0 {floor(band/8)}
 vic0  ic0 0 {pump_code - 2*floor(pump_code/2)}
 vic1  ic1 0 {floor(pump_code/2) - 2*floor(pump_code/4)}
 vic2  ic2 0 {floor(pump_code/4)}
-vpen  pen 0 1
+bpen  pen 0 v = time < {release} ? 0 : 1
 vpre  pre 0 0
 
 * ----------------------------------------------------------------------------
@@ -133,13 +136,20 @@ bpre1 vcp   0 i = v(pre) * (v(vcp) - {vmid}) / {rsw}
 bpre2 c1    0 i = v(pre) * (v(c1) - {vmid}) / {rsw}
 bpre3 vtune 0 i = v(pre) * (v(vtune) - {vmid}) / {rsw}
 
-.ic v(x)={x_start} v(vcp)={v_start} v(c1)={v_start} v(vtune)={v_start}
+* Hold at the start state. A braced sum goes into a B-source as its text, so
+* it is put in parentheses. The hold is stiff against the filter's own
+* currents between nodes held at different voltages (5 uA through R1).
+bhld1 vcp   0 i = (1 - v(pen)) * (v(vcp) - ({v_start + dv_cp})) / {rhold}
+bhld2 c1    0 i = (1 - v(pen)) * (v(c1) - ({v_start + dv_c1})) / {rhold}
+bhld3 vtune 0 i = (1 - v(pen)) * (v(vtune) - {v_start}) / {rhold}
+
+.ic v(x)={x_start} v(vcp)={v_start + dv_cp} v(c1)={v_start + dv_c1} v(vtune)={v_start}
 
 * Only vtune is kept, at the print step: a 2 ms run holds some 30 million
 * time points, and every vector kept at each of them ran ngspice out of memory.
-.tran 10n {tstop} 0 {tmax} uic
+.tran {tprint} {tstop} 0 {tmax} uic
 .option method=trap interp
-.save v(vtune)
+.save v(vtune) v(vcp) v(c1)
 
 .control
 set num_threads=1
@@ -147,5 +157,6 @@ run
 rusage all
 eprint ddiv > div.txt
 eprint du3 du2 du1 du0 > moduli.txt
+wrdata vtune.txt v(vtune) v(vcp) v(c1)
 .endc
 .end

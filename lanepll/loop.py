@@ -2,6 +2,7 @@
 # loop.py: closed-loop bench, settling and transistor runs
 # ----------------------------------------------------------------------------
 import os
+import re
 import sys
 import threading
 import time
@@ -37,6 +38,13 @@ READY_CYCLES    = 1
 LONGEST_CYCLE   = 32 * T_VCO
 STOP_MARGIN     = 1e-9
 CODE_SAMPLE     = 0.5e-9
+
+# Model from a transistor run's jump
+REPLAY_PRE      = 20 * T_REF
+REPLAY_STEP     = 20e-12
+REPLAY_X_START  = -27
+REPLAY_LAG      = 1.5e-9
+REPLAY_SEARCH   = 12
 
 
 class LoopError(RuntimeError):
@@ -414,45 +422,64 @@ class TransistorStart:
         return self.found
 
     def run(self):
-        burst = 1e-9 + BURST_PERIOD * numpy.arange(BURST_CYCLES)
-        edges = numpy.concatenate([burst, reference_edges(REF_START, 40)])
+        edges = start_edges()
         ready = REF_START + READY_CYCLES * T_REF
         stop = ready + LONGEST_CYCLE + 0.3e-9
         folder = self.folder / "start"
         transistor_deck(self.inputs, folder, "transistor run, start", self.band, self.vtune, self.code,
                         edges, None, 2 * stop, stop)
-        record = transistor_record(folder, self.inputs.vdd)
-        divider = record["divider"]
-        after = numpy.nonzero(divider > ready)[0]
-        if after.size < 1 or after[0] < 1:
-            raise LoopError("the transistor divider gave no edge after its start-up")
-        before = float(divider[after[0]])
-        vco = record["vco"]
-        period = float(numpy.mean(numpy.diff(vco[(vco > before - 5e-9) & (vco < before)])))
-        first = before + int(record["codes"][after[0]]) * period
-        frequency, lag = start_figures(record, edges, before)
-        return {"edges": edges, "before": before, "first": first, "frequency": frequency, "lag": lag}
+        return start_point(transistor_record(folder, self.inputs.vdd), edges)
+
+
+def start_edges():
+    """Reference of the start run: the modulator's reset burst, then the regular train."""
+    burst = 1e-9 + BURST_PERIOD * numpy.arange(BURST_CYCLES)
+    return numpy.concatenate([burst, reference_edges(REF_START, 40)])
+
+
+def start_point(record, edges):
+    """Divider edge before the jump, the predicted edge after it and the figures before it, from the start run."""
+    ready = REF_START + READY_CYCLES * T_REF
+    divider = record["divider"]
+    after = numpy.nonzero(divider > ready)[0]
+    if after.size < 1 or after[0] < 1:
+        raise LoopError("the transistor divider gave no edge after its start-up")
+    before = float(divider[after[0]])
+    vco = record["vco"]
+    period = float(numpy.mean(numpy.diff(vco[(vco > before - 5e-9) & (vco < before)])))
+    first = before + int(record["codes"][after[0]]) * period
+    frequency, lag = start_figures(record, edges, before)
+    return {"edges": edges, "before": before, "first": first, "frequency": frequency, "lag": lag}
+
+
+def step_timing(found, code, sign, cycles=TRANSISTOR_CYCLES):
+    """Lead, pump enable and end of a step run."""
+    lead = nominal_lag(code) + sign * STEP
+    return lead, found["before"] + 0.2e-9, found["first"] + cycles * T_REF + STOP_MARGIN
 
 
 def step_run(start, sign, cycles=TRANSISTOR_CYCLES):
     """A reference phase jump to the lock offset plus or minus the step, then closed loop."""
     found = start.get()
-    before, first = found["before"], found["first"]
-    lead = nominal_lag(start.code) + sign * STEP
-    enable = before + 0.2e-9
-    stop = first + cycles * T_REF + STOP_MARGIN
+    lead, enable, stop = step_timing(found, start.code, sign, cycles)
     folder = start.folder / ("plus" if sign > 0 else "minus")
-    rises, falls = jumped_reference(found["edges"], before, first - lead, cycles + 2)
+    rises, falls = jumped_reference(found["edges"], found["before"], found["first"] - lead, cycles + 2)
     transistor_deck(start.inputs, folder, f"transistor run, {sign * STEP * 1e9:+.1f} ns step", start.band,
                     start.vtune, start.code, rises, falls, enable, stop)
-    record = transistor_record(folder, start.inputs.vdd)
-    errors, counted = cycle_errors(record, before, stop, cycles)
+    return step_figures(transistor_record(folder, start.inputs.vdd), found, start.code, sign, start.caps, cycles)
+
+
+def step_figures(record, found, code, sign, caps, cycles=TRANSISTOR_CYCLES):
+    """Counts, charge and start of one step run from its record."""
+    lead, enable, stop = step_timing(found, code, sign, cycles)
+    errors, counted = cycle_errors(record, found["before"], stop, cycles)
     divider = record["divider"]
-    after = divider[divider > before + 0.1e-9]
-    return {"errors": errors, "cycles": counted, "sign": sign,
-            "charge": pump_charge(record["filter"], enable, stop - 0.6e-9, start.caps),
-            "initial": float(after[0] - (first - lead)), "record": record, "stop": stop, "lead": lead,
-            "train": first - lead}
+    after = divider[divider > found["before"] + 0.1e-9]
+    train = found["first"] - lead
+    return {"errors": errors, "cycles": counted, "sign": sign, "before": found["before"],
+            "charge": pump_charge(record["filter"], enable, stop - 0.6e-9, caps),
+            "initial": float(after[0] - train), "record": record, "stop": stop, "lead": lead,
+            "train": train, "enable": enable}
 
 
 def signs(runs, lock_lag):
@@ -518,6 +545,210 @@ def step_mismatch(model_times, model_errors, figures):
     return mismatch_pct(model, settling_response(figures))
 
 
+def jump_response(vco_edges, train, sign, cycles=TRANSISTOR_CYCLES):
+    """Share of the step taken up in each reference cycle after a reference jump.
+
+    The VCO phase error is taken at every rising edge against the ideal
+    N f_ref phase of the jumped reference train, whose first edge is at train,
+    and averaged over each reference cycle. Each cycle's mean, less the mean over
+    the cycle before the jump, is divided by minus the signed step: 0 before the
+    loop acts, 1 once the VCO has taken up the whole step."""
+    if sign not in (1, -1):
+        raise phase.MeasureError(f"the step's sign must be +1 or -1, got {sign}")
+    edges = numpy.asarray(vco_edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise phase.MeasureError("the VCO edges must be a vector of at least two times")
+    start, end = train - T_REF, train + cycles * T_REF
+    if edges[0] > start or edges[-1] < end - T_VCO:
+        raise phase.MeasureError(f"the VCO edges do not cover the cycle before the jump and {cycles} after it")
+    inside = edges[(edges >= start - 2 * T_VCO) & (edges <= end + 2 * T_VCO)]
+    errors = phase.phase_error(inside, F_REF, RATIO)
+    bins = numpy.floor((inside - train) / T_REF).astype(int)
+    means = numpy.array([errors[bins == cycle].mean() for cycle in range(-1, cycles)])
+    return (means[0] - means[1:]) / (sign * STEP)
+
+
+def worst_mismatch(comparisons):
+    """Name and figure of the worst of several mismatches, in percent."""
+    if not comparisons:
+        raise phase.MeasureError("no comparison to take the worst of")
+    figures = {name: float(value) for name, value in comparisons.items()}
+    if not all(numpy.isfinite(value) and value >= 0 for value in figures.values()):
+        raise phase.MeasureError("a mismatch is not a finite, non-negative number")
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+# ----------------------------------------------------------------------------
+# Loop model from the state of a transistor run at its jump
+# ----------------------------------------------------------------------------
+def model_vco_edges(time, vtune, oscillator, temp, divider, moduli, anchor):
+    """Rising edges of the model's oscillator, from its vtune record and its fit.
+
+    The phase is the integral of the fitted frequency, taken as zero at the
+    divider edge anchor, where the model's count starts a cycle. At every later
+    divider edge the phase must equal the moduli counted since anchor, which
+    checks the record against the oscillator the model ran."""
+    from lanepll import model
+
+    time, vtune = numpy.asarray(time, dtype=float), numpy.asarray(vtune, dtype=float)
+    if time.ndim != 1 or time.shape != vtune.shape or time.size < 2 or numpy.any(numpy.diff(time) <= 0):
+        raise phase.MeasureError("the model's vtune record is not a rising time series")
+    freq = model.vco_frequency(oscillator, 0, vtune, temp)
+    cycles = numpy.concatenate([[0.0], numpy.cumsum(0.5 * (freq[1:] + freq[:-1]) * numpy.diff(time))])
+    if not time[0] <= anchor <= time[-1]:
+        raise phase.MeasureError("the anchor edge lies outside the model's vtune record")
+    cycles -= numpy.interp(anchor, time, cycles)
+
+    # Phase at the divider edges against the moduli issued
+    times, states = moduli
+    later = divider[(divider > anchor + T_VCO) & (divider <= time[-1])]
+    if later.size < 2:
+        raise phase.MeasureError("fewer than two model divider edges after the anchor")
+    counted = numpy.cumsum(16 + phase.bus_values(times, states, numpy.concatenate([[anchor], later[:-1]]) + 10e-12))
+    slip = numpy.abs(numpy.interp(later, time, cycles) - counted)
+    if slip.max() > 0.02:
+        raise phase.MeasureError(f"the model's phase at its divider edges is off the moduli by up to "
+                                 f"{slip.max():.3f} VCO cycles")
+    whole = numpy.arange(numpy.ceil(cycles[0]), numpy.floor(cycles[-1]) + 1)
+    return numpy.interp(whole, cycles, time)
+
+
+def lock_lag_of_model(folder):
+    """Mean divider lag of the model's step run over the reference cycles before its step."""
+    from lanepll import model
+
+    divider = event_edges(Path(folder) / "div.txt")
+    step_time = model.REF_START + (round(model.STEP_SETTLE / T_REF) + 0.75) * T_REF
+    keep = divider[(divider > step_time - 100 * T_REF) & (divider < step_time - T_REF)]
+    if keep.size < 90:
+        raise LoopError(f"the model's step run gave {keep.size} divider edges in lock, 100 expected")
+    lag = (keep - model.REF_START) % T_REF
+    return float(numpy.mean(numpy.where(lag > T_REF / 2, lag - T_REF, lag)))
+
+
+def jump_state(run):
+    """Filter voltages of a transistor step run at its pump enable."""
+    time, values = run["record"]["filter"]
+    if not time[0] <= run["enable"] <= time[-1]:
+        raise LoopError("the filter record does not hold the pump enable")
+    c1, vcp, vtune = (float(numpy.interp(run["enable"], time, values[:, k])) for k in range(3))
+    return {"vtune": vtune, "vcp": vcp, "c1": c1}
+
+
+def run_moduli(run, cycles=TRANSISTOR_CYCLES):
+    """Moduli of a transistor step run's divider cycles from its edge before the jump."""
+    divider, codes = run["record"]["divider"], run["record"]["codes"]
+    keep = numpy.nonzero(divider > run["before"] - 0.1e-9)[0][:cycles + 1]
+    if keep.size < cycles + 1:
+        raise LoopError("the transistor run holds too few divider cycles after its jump")
+    return codes[keep]
+
+
+def model_moduli(divider, stream):
+    """Modulus in force for the model's divider cycle that starts at each edge."""
+    times, states = stream
+    return 16 + phase.bus_values(times, states, numpy.asarray(divider) + 10e-12)
+
+
+def model_jump(modelled, run, lock_lag, temp, inputs, folder):
+    """The loop model started from the state of one transistor step run at its jump.
+
+    A first run with the pump off and the filter held at the transistor run's
+    voltages gives the model's divider edges after a pre-roll that takes its
+    modulator out of reset. The second run then jumps the reference so that it
+    leads the next divider edge by the transistor run's lead, less its lock
+    offset and plus the model's own, and releases the pump and filter 0.2 ns
+    after the divider edge before, as the transistor run does. Returns the
+    response over the transistor run's window and the model's start."""
+    from lanepll import model
+
+    state = jump_state(run)
+    base = dict(modelled["params"], band=modelled["band"], pump_code=modelled["code"], temp_start=temp,
+                temp_stop=temp, v_start=f"{state['vtune']:.6f}", dv_cp=f"{state['vcp'] - state['vtune']:.6f}",
+                dv_c1=f"{state['c1'] - state['vtune']:.6f}", reset_time=f"{model.RESET_TIME:.6g}",
+                tmax=f"{REPLAY_STEP:.3g}", tprint=f"{REPLAY_STEP:.3g}")
+    header, cells = inputs.header, inputs.cells
+
+    def deck(name, params):
+        work = Path(folder) / name
+        work.mkdir(parents=True, exist_ok=True)
+        for link, target in (("logic.so", model.modulator_library()), ("vco_phase.osdi", model.compile_oscillator())):
+            path = work / link
+            path.unlink(missing_ok=True)
+            path.symlink_to(target)
+        text = sim.bench("model_step", work, params, header=header, cells=cells)
+        if bad := model.COSIM_FAILURE.search(text):
+            raise LoopError(f"{work}: d_cosim reported '{bad.group(0)}'")
+        return work, sim.cpu_seconds(text)
+
+    # Pre-roll, then the first divider edge that a reference edge leads by 0.3 ns to half a
+    # period and from which the model's moduli are those of the transistor run from its
+    # edge before the jump. The start of the count is moved when the edges lag too little
+    # or too much.
+    wanted = run_moduli(run)
+    stop = REPLAY_PRE + (REPLAY_SEARCH + wanted.size + 2) * T_REF
+    ref_start, start, cpu = model.REF_START, REPLAY_X_START, 0.0
+    for attempt in range(3):
+        work, seconds = deck(f"free{attempt}", dict(base, x_start=f"{start}", release=f"{2 * stop:.6e}",
+                                                    tstop=f"{stop:.6e}"))
+        cpu += seconds
+        divider = event_edges(work / "div.txt")
+        moduli = model_moduli(divider, modulator_stream(work / "moduli.txt"))
+        lag = (divider - ref_start) % T_REF
+        usable = [index for index in numpy.nonzero((divider > REPLAY_PRE) & (lag > 0.3e-9) & (lag < T_REF / 2))[0]
+                  if numpy.array_equal(moduli[index:index + wanted.size], wanted)]
+        if usable:
+            break
+        late = divider > REPLAY_PRE
+        wrapped = numpy.where(lag[late] > T_REF / 2, lag[late] - T_REF, lag[late])
+        start -= int(round((REPLAY_LAG - numpy.mean(wrapped)) * RATIO * F_REF))
+    else:
+        raise LoopError(f"no edge of the model's divider after its pre-roll leads the moduli of the transistor "
+                        f"run ({', '.join(str(value) for value in wanted)}) with the detector idle")
+    before = float(divider[usable[0]])
+    following = float(divider[usable[0] + 1])
+    leading = before - lag[usable[0]]
+
+    # Jumped train and the switch to it while both trains are low
+    train = following - modelled["lock_lag"] - (run["lead"] - lock_lag)
+    ref_step = (train - ref_start) % T_REF
+    low = max(leading + T_REF / 2, train - T_REF / 2)
+    high = min(leading + T_REF, train)
+    if high - low < 0.2e-9:
+        raise LoopError("no instant where both model reference trains are low before the jump")
+    stop = train + TRANSISTOR_CYCLES * T_REF + T_REF
+    work, seconds = deck("jump", dict(base, x_start=f"{start}", release=f"{before + 0.2e-9:.6e}", ref_step=f"{ref_step:.6e}",
+                                       step_time=f"{0.5 * (low + high):.6e}", tstop=f"{stop:.6e}"))
+    divider = event_edges(work / "div.txt")
+    stream = modulator_stream(work / "moduli.txt")
+    after = model_moduli(divider, stream)[divider > before - 0.1e-9][:wanted.size]
+    if not numpy.array_equal(after, wanted):
+        raise LoopError(f"the model's moduli after its jump ({', '.join(str(value) for value in after)}) are not "
+                        f"those of the transistor run ({', '.join(str(value) for value in wanted)})")
+
+    # The jump run's own edge before the jump, within a few ps of the first run's
+    anchor = float(divider[numpy.argmin(numpy.abs(divider - before))])
+    if abs(anchor - before) > 0.1e-9:
+        raise LoopError("the model's divider edge before the jump moved between its two runs")
+    time, values = sim.wrdata(work / "vtune.txt", 3)
+    edges = model_vco_edges(time, values[:, 0], modelled["oscillator"], temp, divider, stream, anchor)
+    after = divider[divider > anchor + 0.1e-9]
+    caps = [float(modelled["params"][name]) for name in ("c1", "c2", "c3")]
+    charge = pump_charge((time, values[:, [2, 1, 0]]), anchor + 0.2e-9, train + run["stop"] - run["train"] - 0.6e-9, caps)
+    return {"response": jump_response(edges, train, run["sign"]), "initial": float(after[0] - train) - modelled["lock_lag"],
+            "cpu": cpu + seconds, "state": state, "anchor": anchor, "charge": charge, "train": train}
+
+
+def jump_mismatch(modelled, run, lock_lag, temp, inputs, folder):
+    """Mismatch in percent of the step between one transistor step run and the model from its state."""
+    replay = model_jump(modelled, run, lock_lag, temp, inputs, folder)
+    measured = jump_response(run["record"]["vco"], run["train"], run["sign"])
+    replay["measured"] = measured
+    replay["mismatch"] = mismatch_pct(replay["response"], measured)
+    return replay
+
+
 # ----------------------------------------------------------------------------
 # Loop model step in the fitted band
 # ----------------------------------------------------------------------------
@@ -573,14 +804,42 @@ def model_step(inputs, fit, band, code, temp, folder):
     except model.ModelError as failure:
         raise LoopError(f"loop model: {failure}") from None
     return {"times": times, "errors": errors, "fit_error": worst, "window": window, "filter": filt,
-            "currents": currents[code]}
+            "currents": currents[code], "params": params, "oscillator": oscillator, "band": band, "code": code,
+            "lock_lag": lock_lag_of_model(folder / "step")}
 
 
 # ----------------------------------------------------------------------------
 # Oscillator fit at the corner
 # ----------------------------------------------------------------------------
+def settled_offset(runs):
+    """Largest settled vtune less the vcp held, over (vcp, result of vco.point) pairs."""
+    try:
+        offsets = [float(run["vtune_v"]) - vcp for vcp, run in runs]
+    except (KeyError, TypeError, ValueError):
+        raise LoopError("a VCO run gave no settled vtune") from None
+    if not offsets or not numpy.all(numpy.isfinite(offsets)):
+        raise LoopError("the VCO runs gave no settled vtune")
+    return max(offsets, key=abs)
+
+
+def measured_curve(runs):
+    """Tuning curve from (vcp, result of vco.point) pairs, each frequency on its settled vtune.
+
+    The VCO bench holds vcp, and vtune settles behind the filter up to a few
+    tens of mV above it."""
+    settled_offset(runs)
+    vtunes = numpy.array([run["vtune_v"] for _, run in runs], dtype=float)
+    freqs = numpy.array([run.get("freq", numpy.nan) for _, run in runs], dtype=float)
+    if vtunes.size < 4 or not numpy.all(numpy.isfinite(freqs)):
+        raise LoopError("the VCO runs gave no usable tuning curve")
+    if numpy.any(numpy.diff(vtunes) <= 0):
+        raise LoopError(f"settled vtune not rising with vcp ({', '.join(f'{v:.4f}' for v in vtunes)} V)")
+    return [float(v) for v in vtunes], [float(f) for f in freqs]
+
+
 def loop_fit(header, netlist, folder, vdd):
-    """Band whose mid-window frequency is nearest 4.0 GHz, and its tuning curve at five points."""
+    """Band whose mid-window frequency is nearest 4.0 GHz, its tuning curve at five points on the
+    settled vtune, and the largest vtune - vcp of the runs."""
     from lanepll import vco
 
     target = RATIO * F_REF
@@ -589,21 +848,28 @@ def loop_fit(header, netlist, folder, vdd):
 
     def measure(bands):
         bands = [band for band in bands if band not in centres]
-        found = sim.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd)["freq"], bands)
+        found = sim.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd), bands)
         centres.update(zip(bands, found))
 
     # Frequency falls with the code: a coarse pass, then the codes around the crossing
     measure((0, 5, 10, 15))
-    above = max([band for band, freq in centres.items() if freq >= target], default=0)
+    above = max([band for band, run in centres.items() if run["freq"] >= target], default=0)
     measure(range(above, min(above + 6, 16)))
-    band = min(centres, key=lambda code: abs(centres[code] - target))
-    vtunes = [fraction * vdd for fraction in (0.30, 0.35, 0.50, 0.65, 0.70)]
-    freqs = sim.parallel(lambda vtune: vco.point(header, netlist, folder, band, vtune, vdd)["freq"], vtunes)
+    band = min(centres, key=lambda code: abs(centres[code]["freq"] - target))
+
+    # The band's mid point has been run already
+    vcps = [fraction * vdd for fraction in (0.30, 0.35, 0.50, 0.65, 0.70)]
+    others = [vcp for vcp in vcps if vcp != mid]
+    runs = dict(zip(others, sim.parallel(lambda vcp: vco.point(header, netlist, folder, band, vcp, vdd), others)))
+    runs[mid] = centres[band]
+    fit = measured_curve([(vcp, runs[vcp]) for vcp in vcps])
+    offset = settled_offset([(mid, run) for run in centres.values()] + [(vcp, runs[vcp]) for vcp in others])
+    vtunes, freqs = fit
     if numpy.any(numpy.diff(freqs) <= 0):
         raise LoopError(f"band {band}: tuning curve not rising ({', '.join(f'{f / 1e9:.4f}' for f in freqs)} GHz)")
     if not freqs[1] <= target <= freqs[3]:
         raise LoopError(f"band {band}: 4.0 GHz lies outside the window ({freqs[1] / 1e9:.4f} to {freqs[3] / 1e9:.4f} GHz)")
-    return band, (vtunes, freqs)
+    return band, fit, offset
 
 
 # ----------------------------------------------------------------------------
@@ -622,7 +888,7 @@ def main():
 
     log.say("oscillator fit started")
     used = sim.children_cpu()
-    band, fit = loop_fit(header, sim.with_levels(netlist, folder), folder / "fit", vdd)
+    band, fit, settled = loop_fit(header, sim.with_levels(netlist, folder), folder / "fit", vdd)
     fit_cpu = sim.children_cpu() - used
     log.say(f"oscillator fit ended, {fit_cpu:.0f} s CPU in its runs")
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
@@ -654,9 +920,23 @@ def main():
     figures, runs = results["settle"], [results["plus"], results["minus"]]
     found = start.get()
 
+    # Loop model from the state of each step run at its jump
+    jumps = {}
+    used = sim.children_cpu()
+    if modelled:
+        try:
+            for run in runs:
+                name = "jump_plus" if run["sign"] > 0 else "jump_minus"
+                jumps[run["sign"]] = jump_mismatch(modelled, run, figures["lock_lag"], temp, inputs, folder / "model" / name)
+        except (LoopError, sim.SimError, phase.MeasureError) as failure:
+            failed = LoopError(f"loop model from the transistor runs' state: {failure}")
+    jump_cpu = sim.children_cpu() - used
+
     margin, peaking = loopgain.margins(kvco(fit), code, corner)
     print(f"note: band {band}, vtune {vtune:.4f} V for 4.0 GHz, Kvco {kvco(fit) / 1e6:.0f} MHz/V, "
           f"pump code {code} (oscillator fit, {corner})")
+    print(f"note: worst settled vtune - vcp {settled * 1e3:+.1f} mV over the oscillator fit's VCO runs; every "
+          f"fit point is filed on its settled vtune ({corner})")
     print(f"note: phase margin {margin:.1f} deg, closed-loop peaking {peaking:.2f} dB "
           f"(loop-gain model at the fitted Kvco and pump code, {corner})")
     print(f"note: settling run at {corner}: lock offset {figures['lock_lag'] * 1e9:.3f} ns, "
@@ -676,10 +956,16 @@ def main():
               f"down {i_down * 1e6:.2f} uA, offset {offset * 1e6:.2f} uA, filter R1 {filt['r1'] / 1e3:.3f} kohm, "
               f"C1 {filt['c1'] * 1e12:.2f} pF, C2 {filt['c2'] * 1e12:.3f} pF, R3 {filt['r3'] / 1e3:.3f} kohm, "
               f"C3 {filt['c3'] * 1e12:.3f} pF (model block runs, {corner})")
-        print(f"note: step_mismatch_pct compares the loop model's step run (bench/model_step.cir, {corner}) with "
-              f"the settling run (bench/settle.cir, {corner})")
+    for sign, jump in jumps.items():
+        state = jump["state"]
+        print(f"note: loop model from the {sign * STEP * 1e9:+.1f} ns transistor run's state at its jump ({corner}): "
+              f"vtune {state['vtune']:.4f} V, vcp {state['vcp'] - state['vtune']:+.4f} V and C1 "
+              f"{state['c1'] - state['vtune']:+.4f} V from it, started {jump['initial'] * 1e9:+.3f} ns from the model's "
+              f"lock offset; share of the step taken up after {TRANSISTOR_CYCLES} cycles {jump['response'][-1]:.3f} "
+              f"(model) and {jump['measured'][-1]:.3f} (transistor run), pump charge {jump['charge'] * 1e15:+.1f} fC "
+              f"(model)")
     for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), ("loop model", model_cpu),
-                           *log.times]:
+                           *log.times, ("loop model from the step runs' state", jump_cpu)]:
         print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
 
     # Settling run
@@ -696,7 +982,16 @@ def main():
         sys.stdout.flush()
         print(f"loop bench failed: {failed}", file=sys.stderr)
         return 1
-    print(f"step_mismatch_pct = {step_mismatch(modelled['times'], modelled['errors'], figures):.4g}")
+    comparisons = {f"the settling run (bench/settle.cir, {corner})":
+                   step_mismatch(modelled["times"], modelled["errors"], figures)}
+    for sign, jump in jumps.items():
+        comparisons[f"the {sign * STEP * 1e9:+.1f} ns transistor run (bench/transistor.cir, {corner}) over its "
+                    f"{TRANSISTOR_CYCLES} cycles, model from its state"] = jump["mismatch"]
+    for name, value in comparisons.items():
+        print(f"note: step_mismatch_pct of the loop model (bench/model_step.cir) against {name}: {value:.4g} %")
+    worst, value = worst_mismatch(comparisons)
+    print(f"note: step_mismatch_pct is the worst, against {worst}")
+    print(f"step_mismatch_pct = {value:.4g}")
     return 0
 
 
@@ -725,7 +1020,7 @@ def whole_settle(corner="tt"):
     """The settling run on transistors alone: hours a corner, so it is a make target."""
     inputs = hand_inputs(corner)
     folder = sim.ROOT / "build" / "hand" / corner
-    band, fit = loop_fit(inputs.header, inputs.cells, folder / "fit", inputs.vdd)
+    band, fit, _ = loop_fit(inputs.header, inputs.cells, folder / "fit", inputs.vdd)
     vtune = float(numpy.interp(RATIO * F_REF, fit[1], fit[0]))
     start = TransistorStart(inputs, band, vtune, pump_code(kvco(fit)), folder / "whole", filter_caps(corner))
     run = step_run(start, +1, SETTLE_CYCLES)
@@ -734,12 +1029,69 @@ def whole_settle(corner="tt"):
           f"phase_drift_ps {phase.phase_drift_ps(record['vco'], F_REF, RATIO, end):.4g}, count_errors {run['errors']}")
 
 
+def hand_compare(folder, corner="tt"):
+    """The model comparisons again from the records of a finished loop bench at one corner.
+
+    folder is the bench's run folder (the one holding fit, model, settle and
+    transistors). The model's step run is read back, and only the runs of the
+    model from the step runs' state are made again."""
+    folder = Path(folder).resolve()
+    inputs = Inputs(folder.parent / "header.spice", folder / "loop_cells.sp", sim.corners()[corner]["vdd"], Log(corner))
+    temp = sim.corners()[corner]["temp"]
+    params = read_params(folder / "model" / "step" / "model_step.params.sp")
+    start = read_params(folder / "transistors" / "start" / "transistor.params.sp")
+    band, code = int(start["band"]), int(start["code"])
+    for name in ("band", "pump_code", "temp_start", "temp_stop", "v_start", "ref_step", "step_time", "tstop",
+                 "reset_time", "x_start"):
+        params.pop(name, None)
+    from lanepll import model
+
+    oscillator = {name: float(params[name]) for name in (*model.VCO_NAMES, "vref", "tref")}
+    modelled = {"params": params, "oscillator": oscillator, "band": band, "code": code,
+                "lock_lag": lock_lag_of_model(folder / "model" / "step")}
+    step = read_params(folder / "model" / "step" / "model_step.params.sp")
+    step_time = float(step["step_time"])
+    times, errors = model.step_record(folder / "model" / "step", step_time)
+    found = start_point(transistor_record(folder / "transistors" / "start", inputs.vdd), start_edges())
+    divider = event_edges(folder / "settle" / "div_edges.txt")
+    vco_edges = event_edges(folder / "settle" / "vco_edges.txt")
+    timing = read_params(folder / "settle" / "settle.params.sp")
+    enable, stop = float(timing["enable"]), FIRST_EDGE + SETTLE_CYCLES * T_REF
+    figures = {"vco_edges": vco_edges, "enable": enable, "end": stop,
+               "lock_lag": float(numpy.mean(lags(divider, len(divider) - 76, len(divider) - 1)))}
+    comparisons = {"settling run": step_mismatch(times, errors, figures)}
+    for sign, name in ((+1, "plus"), (-1, "minus")):
+        record = transistor_record(folder / "transistors" / name, inputs.vdd)
+        run = step_figures(record, found, code, sign, filter_caps(corner))
+        jump = jump_mismatch(modelled, run, figures["lock_lag"], temp, inputs, folder / "model" / f"hand_{name}")
+        comparisons[f"{sign * STEP * 1e9:+.1f} ns transistor run"] = jump["mismatch"]
+        print(f"{sign * STEP * 1e9:+.1f} ns run: share of the step taken up, model "
+              f"{' '.join(f'{value:.3f}' for value in jump['response'])}")
+        print(f"{sign * STEP * 1e9:+.1f} ns run: share of the step taken up, transistors "
+              f"{' '.join(f'{value:.3f}' for value in jump['measured'])}")
+    for name, value in comparisons.items():
+        print(f"step_mismatch_pct against the {name}: {value:.4g} %")
+    worst, value = worst_mismatch(comparisons)
+    print(f"step_mismatch_pct = {value:.4g} (against the {worst})")
+
+
+def read_params(path):
+    """The .param lines of a parameter file that sim.bench wrote."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise LoopError(f"{path} was not written") from None
+    return dict(re.findall(r"^\.param (\S+)=(\S+)$", text, re.M))
+
+
 if __name__ == "__main__":
     try:
         if sys.argv[1:2] == ["--slice"]:
             sys.exit(slice_timing(*sys.argv[2:3]))
         if sys.argv[1:2] == ["--whole"]:
             sys.exit(whole_settle(*sys.argv[2:3]))
+        if sys.argv[1:2] == ["--compare"]:
+            sys.exit(hand_compare(*sys.argv[2:4]))
         sys.exit(main())
     except (sim.SimError, LoopError, phase.MeasureError, cosim.BuildError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -713,8 +713,13 @@ def step_response(folder, params, fit, band, code, temp, header, cells, step=STE
     text = sim.bench("model_step", folder, run, header=header, cells=cells)
     if bad := COSIM_FAILURE.search(text):
         raise ModelError(f"{folder}: d_cosim reported '{bad.group(0)}'")
-    divider = rising(transitions(folder / "div.txt"))
-    moduli = transitions(folder / "moduli.txt", 4)
+    return step_record(folder, step_time, ratio)
+
+
+def step_record(folder, step_time, ratio=RATIOS["n26p67"]):
+    """Divider-edge times after the step and the VCO phase error at each, from a step run's records."""
+    divider = rising(transitions(Path(folder) / "div.txt"))
+    moduli = transitions(Path(folder) / "moduli.txt", 4)
     keep = divider > step_time - 0.5e-6
     times, error = vco_phase_error(divider[keep], moduli, ratio)
     before = times < step_time

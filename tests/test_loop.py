@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_loop.py: edge records, lags, charge and sign of the loop bench
+# test_loop.py: loop bench records, counts, charge and model agreement
 # ----------------------------------------------------------------------------
 import os
 import time
@@ -453,3 +453,161 @@ def test_model_step_params_at_one_code():
     assert params["su_4"] == "0" and params["sd_0"] == "0" and params["su_3"] == "0.9"
     assert params["cv_1"] == "0.37" and params["vmid"] == "0.6" and params["r1"] == "2490"
     assert float(params["a0"]) == pytest.approx(oscillator["a0"]) and params["tref"] == "27"
+
+
+# ----------------------------------------------------------------------------
+# Model against the transistor step runs
+# ----------------------------------------------------------------------------
+def jumped_edges(train, gain=0.0, ppm=0.0, offset=0.3e-9, cycles=14):
+    """VCO edges that run at N f_ref with a phase offset until the jump at train, then take up
+    gain times the step per reference cycle, all on top of a frequency error in ppm."""
+    ideal = train - 3 * loop.T_REF + loop.T_VCO * numpy.arange(int(cycles * loop.RATIO))
+    taken = gain * loop.STEP * numpy.clip(ideal - train, 0, None) / loop.T_REF
+    return ideal + offset - taken - ppm * 1e-6 * (ideal - ideal[0])
+
+
+def test_jump_response_known_gain():
+    train = 40e-9
+    response = loop.jump_response(jumped_edges(train, gain=0.04), train, +1)
+    assert response.size == loop.TRANSISTOR_CYCLES
+    assert response == pytest.approx(0.04 * (numpy.arange(loop.TRANSISTOR_CYCLES) + 0.5), abs=2e-3)
+
+    # A locked VCO at any phase takes up nothing
+    assert loop.jump_response(jumped_edges(train), train, +1) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_jump_response_of_a_frequency_error():
+    # 1000 ppm fast: 6.67 ps a reference cycle, earlier edges, so a +0.5 ns step is taken up
+    train = 40e-9
+    response = loop.jump_response(jumped_edges(train, ppm=1000), train, +1)
+    expected = 1e-3 * loop.T_REF * (numpy.arange(loop.TRANSISTOR_CYCLES) + 1) / loop.STEP
+    assert response == pytest.approx(expected, abs=5e-4)
+    assert loop.jump_response(jumped_edges(train, ppm=1000), train, -1) == pytest.approx(-expected, abs=5e-4)
+
+
+def test_jump_mismatch_catches_half_gain_and_a_sign_slip():
+    train = 40e-9
+    right = loop.jump_response(jumped_edges(train, gain=0.04), train, +1)
+    half = loop.jump_response(jumped_edges(train, gain=0.02), train, +1)
+    assert loop.mismatch_pct(right, half) == pytest.approx(100 * 0.02 * 9.5, abs=0.3)
+
+    # The transistor run taken with the wrong sign of its step
+    flipped = loop.jump_response(jumped_edges(train, gain=0.04), train, -1)
+    assert loop.mismatch_pct(right, flipped) == pytest.approx(2 * 100 * 0.04 * 9.5, abs=0.5)
+
+
+@pytest.mark.parametrize("cut", ["end", "start"])
+def test_jump_response_of_a_short_record_raises(cut):
+    train = 40e-9
+    edges = jumped_edges(train, gain=0.04)
+    edges = edges[edges < train + 9.5 * loop.T_REF] if cut == "end" else edges[edges > train - 0.5 * loop.T_REF]
+    with pytest.raises(phase.MeasureError):
+        loop.jump_response(edges, train, +1)
+
+
+def test_jump_response_of_a_garbled_record_raises():
+    train = 40e-9
+    edges = jumped_edges(train, gain=0.04)
+    with pytest.raises(phase.MeasureError):
+        loop.jump_response(numpy.delete(edges, 200), train, +1)
+    garbled = edges.copy()
+    garbled[150] = numpy.nan
+    with pytest.raises(phase.MeasureError):
+        loop.jump_response(garbled, train, +1)
+    with pytest.raises(phase.MeasureError):
+        loop.jump_response(edges, train, 0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_mismatch_is_picked_in_either_order(order):
+    entries = [("settling run", 4.4), ("+0.5 ns transistor run", 12.5), ("-0.5 ns transistor run", 3.1)][::order]
+    assert loop.worst_mismatch(dict(entries)) == ("+0.5 ns transistor run", 12.5)
+
+
+def test_worst_mismatch_of_nothing_or_a_bad_figure_raises():
+    with pytest.raises(phase.MeasureError):
+        loop.worst_mismatch({})
+    with pytest.raises(phase.MeasureError):
+        loop.worst_mismatch({"settling run": 4.4, "+0.5 ns transistor run": float("nan")})
+
+
+def model_record(freq, anchor, moduli, slip=0):
+    """Constant frequency, divider edges every modulus cycles from anchor, and the moduli record."""
+    time = numpy.linspace(anchor - 10e-9, anchor + 80e-9, 4001)
+    edges = anchor + numpy.cumsum([0, *moduli]) / freq
+    edges[3:] += slip / freq
+    events = numpy.concatenate([[anchor - 20e-9], edges[:-1] + 1e-12])
+    bits = numpy.array([[(modulus - 16) >> bit & 1 for bit in (3, 2, 1, 0)] for modulus in [26, *moduli]])
+    return time, edges, (events, bits)
+
+
+def test_model_edges_follow_the_fitted_frequency():
+    from lanepll import model
+
+    oscillator, _ = loop.model_oscillator(tank_fit(), 0.6, 27.0)
+    freq = float(model.vco_frequency(oscillator, 0, 0.65, 27.0)[0])
+    anchor, moduli = 30e-9, [27, 26, 27, 27, 26, 27, 26, 27]
+    time, divider, stream = model_record(freq, anchor, moduli)
+    edges = loop.model_vco_edges(time, numpy.full_like(time, 0.65), oscillator, 27.0, divider, stream, anchor)
+    assert numpy.diff(edges) == pytest.approx(1 / freq, rel=1e-9)
+    assert numpy.min(numpy.abs(edges - anchor)) < 1e-15
+
+
+def test_model_edges_off_the_moduli_raise():
+    from lanepll import model
+
+    oscillator, _ = loop.model_oscillator(tank_fit(), 0.6, 27.0)
+    freq = float(model.vco_frequency(oscillator, 0, 0.65, 27.0)[0])
+    time, divider, stream = model_record(freq, 30e-9, [27, 26, 27, 27, 26, 27, 26, 27], slip=1)
+    with pytest.raises(phase.MeasureError):
+        loop.model_vco_edges(time, numpy.full_like(time, 0.65), oscillator, 27.0, divider, stream, 30e-9)
+    with pytest.raises(phase.MeasureError):
+        loop.model_vco_edges(time[::-1], numpy.full_like(time, 0.65), oscillator, 27.0, divider, stream, 30e-9)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator fit on the settled vtune
+# ----------------------------------------------------------------------------
+def vco_runs(offsets):
+    vcps = [0.36, 0.42, 0.60, 0.78, 0.84]
+    return [(vcp, {"vtune_v": vcp + offset, "freq": 3.9e9 + 0.25e9 * vcp}) for vcp, offset in zip(vcps, offsets)]
+
+
+def test_fit_takes_the_settled_vtune():
+    runs = vco_runs([0.001, 0.004, 0.0085, -0.0002, 0.033])
+    vtunes, freqs = loop.measured_curve(runs)
+    assert vtunes == pytest.approx([0.361, 0.424, 0.6085, 0.7798, 0.873])
+    assert freqs == pytest.approx([run["freq"] for _, run in runs])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_settled_offset_in_either_order(order):
+    runs = vco_runs([0.001, -0.021, 0.0085, -0.0002, 0.017])[::order]
+    assert loop.settled_offset(runs) == pytest.approx(-0.021)
+
+
+def test_fit_without_settled_vtune_or_falling_raises():
+    runs = vco_runs([0.0] * 5)
+    del runs[2][1]["vtune_v"]
+    with pytest.raises(loop.LoopError):
+        loop.measured_curve(runs)
+    with pytest.raises(loop.LoopError):
+        loop.measured_curve(vco_runs([0.0, 0.0, 0.2, 0.0, 0.0]))
+    with pytest.raises(loop.LoopError):
+        loop.settled_offset([(0.6, {"vtune_v": float("nan")})])
+
+
+def test_run_moduli_start_at_the_edge_before_the_jump():
+    divider = 5e-9 + loop.T_REF * numpy.arange(16)
+    codes = numpy.array([26, 26, 27, 26, 27, 27, 26, 27, 26, 28, 26, 27, 26, 27, 27, 26])
+    run = {"record": {"divider": divider, "codes": codes}, "before": divider[3]}
+    assert list(loop.run_moduli(run)) == list(codes[3:14])
+    with pytest.raises(loop.LoopError):
+        loop.run_moduli(dict(run, before=divider[6]))
+
+
+def test_model_moduli_are_those_issued_at_each_edge():
+    divider = numpy.array([10e-9, 16.6e-9, 23.3e-9])
+    events = numpy.array([0.0, 10e-9 + 1e-12, 16.6e-9 + 1e-12, 23.3e-9 + 1e-12])
+    bits = numpy.array([[1, 0, 1, 0], [1, 0, 1, 1], [1, 0, 1, 0], [1, 1, 0, 0]])
+    assert list(loop.model_moduli(divider, (events, bits))) == [27, 26, 28]
