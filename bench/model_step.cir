@@ -108,11 +108,19 @@ vpre  pre 0 0
 * ----------------------------------------------------------------------------
 * Detector and pump
 * ----------------------------------------------------------------------------
-apfdu one dref zero dclear dup dupn pfd_flop
-apfdd one ddiv zero dclear ddn ddnn pfd_flop
+apfdu one dref zero dreset dup dupn pfd_flop
+apfdd one ddiv zero dreset ddn ddnn pfd_flop
 aclear [dup ddn] dclear pfd_and
 .model pfd_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model pfd_and d_and(rise_delay={pfd_delay} fall_delay=1e-12)
+.model pfd_and d_and(rise_delay={pfd_delay - 1e-12} fall_delay=1e-12)
+
+* The hold also resets the detector, which a pre-roll can leave pairing each
+* divider edge with the reference edge after it. The OR's 1 ps is taken off
+* the AND, so that the reset delay stays pfd_delay.
+bhold hold 0 v = 1 - v(pen)
+ahold [hold] [dhold] level_in
+areset [dclear dhold] dreset pfd_or
+.model pfd_or d_or(rise_delay=1e-12 fall_delay=1e-12)
 apump [dup ddn] [up dn] pump_out
 .model pump_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 

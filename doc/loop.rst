@@ -17,7 +17,8 @@ the run folder) is in place.
 1. The settling run (bench/settle.cir). The reference buffer, bias, phase
    detector, pump, filter and the two varactors are transistors. The oscillator is
    an XSPICE d_osc whose tuning curve is fitted at the corner from the VCO bench
-   (band preset, five vtune points of that band), and the divider is a behavioural
+   (band preset, five vtune points of that band, each frequency on the vtune that
+   the VCO bench measured behind its filter), and the divider is a behavioural
    multi-modulus counter with the modulator in d_cosim (bench/behav_div.sv),
    retiming its modulus on its own output edge as the transistor divider does.
    Short alignment runs of 40 reference cycles place the divider 0.5 ns ahead of
@@ -86,14 +87,18 @@ The bench prints the figures in the table below, each from the run named.
    * - count_errors, sign_errors
      - the two step runs of the transistor run
    * - step_mismatch_pct
-     - loop model's step run against the settling run (section 4)
+     - the worst of three comparisons of the loop model: its 0.5 ns step run
+       against the settling run, and its runs from the state of each step run
+       against that step run (section 4)
 
 Its notes give the fitted band, Kvco and pump code, the phase margin and peaking
 of the loop-gain model at that Kvco and code, the settling run's lock offset
 and number of counted cycles, the VCO frequency and divider lag that the start run
 measured before the jump, each step run's cycles, starting error and charge, the
 loop model's pump currents and filter values with the error of its oscillator at
-the fit points, and the CPU time of every run. While ``make loop`` runs, the target follows the
+the fit points, the largest settled vtune less vcp over the VCO runs of the fit,
+the state from which the model followed each step run, each of the three
+comparisons with the run it names, and the CPU time of every run. While ``make loop`` runs, the target follows the
 bench's log, so each run shows as it starts and ends.
 
 2 Bring-up
@@ -419,9 +424,14 @@ cycles against their moduli with no miss (419 s of CPU).
 Model agreement
 ---------------
 
-The row model_agreement takes the largest difference, in percent of the step, of
-the normalised VCO phase-error responses of the loop model and of the settling run
-to the same 0.5 ns step. Each response is the mean phase error in every reference
+The row model_agreement takes the worst of three comparisons of the loop model,
+one with the settling run and one with each step run of the transistor run
+(below). Each is the largest difference, in percent of the step, of two
+normalised VCO phase-error responses, and the bench prints all three as notes
+with the run that each names.
+
+Against the settling run, the model's 0.5 ns step run and the settling run are
+compared over the settling run's cycles. Each response is the mean phase error in every reference
 cycle after loop closure, less its mean over the last quarter of the cycles and
 divided by its value in the first cycle (``loop.normalised_response`` and
 ``loop.mismatch_pct``, with their tests). The settling run starts with the
@@ -456,6 +466,72 @@ The model's own oscillator fit over 48 QVCO runs is not used here. It missed
 cost about 1,300 s of CPU a corner. The model's block runs that the step takes
 (one filter run and one or two pump sweeps) and its step run took 4 to 7 s of CPU
 together a corner (section 5).
+
+Model against the transistor step runs
+--------------------------------------
+
+The settling run shares its oscillator fit with the model, so it can't show an
+oscillator gain or a pump current that differs in the assembled loop from the
+block benches. The model is therefore also started from the state of each step
+run of the transistor run at its jump and compared with that run over its ten
+reference cycles (``loop.jump_mismatch``).
+
+The measured quantity is the share of the step taken up in each reference cycle
+after the jump (``loop.jump_response``). The VCO phase error is taken at every
+rising VCO edge against the ideal N f_ref phase of the jumped reference train and
+averaged over each reference cycle that starts at an edge of that train. The mean
+over the cycle before the jump is subtracted, and the result is divided by minus
+the signed step, so the response is 0 where the loop has not acted and 1 where
+the VCO has taken up the whole step. A VCO that runs fast by 1,000 ppm, with no
+loop at all, gives 0.0133 a cycle for the +0.5 ns step and −0.0133 for the
+−0.5 ns step. The transistor run's VCO edges are the rising zero crossings of I
+minus Ib. The model's are the integer crossings of its phase, the integral of the
+fitted frequency over its vtune record, counted from its divider edge before the
+jump. At every later divider edge that phase must equal the moduli issued since,
+within 0.02 VCO cycles, or the comparison fails.
+
+The model (bench/model_step.cir) runs at least twice from each step run's
+state. The first run holds the model's C1, vcp and vtune at the step run's voltages at its
+pump enable, with the pump off, for a pre-roll of 20 reference cycles that takes
+the modulator out of reset. Its divider edges give the edge before the model's
+jump, the first after the pre-roll that a reference edge leads by 0.3 ns to half
+a period, from which the model's moduli for the next eleven divider cycles are
+those that the step run's retime flops held from its own edge before the jump.
+Where no such edge comes within 24 cycles, the first run is repeated with the
+model's count started to move its divider edges to 1.5 ns behind the reference,
+at most three times. The second run jumps the model's reference so that it leads the next divider edge
+by the step run's lead less the settling run's lock offset plus the model's own
+lock offset (the mean divider lag of its step run in lock). It releases the hold
+and enables the pump 0.2 ns after the edge before, as the step run does, and
+fails unless its moduli after the jump are those of the step run. The model's
+band and pump code are those of the loop runs, and its oscillator, window, filter
+and pump currents those of its step run.
+
+The three comparisons and the values that they take from the runs are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Responses
+     - Normalised by
+     - Cycles
+   * - model's step run against the settling run
+     - mean phase error a cycle, less the mean of the last quarter
+     - the first cycle's value
+     - the settling run's, from loop closure
+   * - model from the +0.5 ns step run's state against that run
+     - change of the mean phase error a cycle since the cycle before the jump
+     - minus the signed step
+     - 10 after the jump
+   * - model from the −0.5 ns step run's state against that run
+     - as above
+     - as above
+     - 10 after the jump
+
+The model's two runs from each step run took 2 to 3 s of CPU together (section
+7).
 
 5 Results
 =========

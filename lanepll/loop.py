@@ -28,6 +28,7 @@ ALIGN_ATTEMPTS  = 6
 ALIGN_TOLERANCE = 20e-12
 FIRST_EDGE      = 3e-9
 GATE            = 60e-9
+GATE_DELAY      = 1e-12
 
 # Transistor run
 TRANSISTOR_CYCLES = 10
@@ -42,9 +43,8 @@ CODE_SAMPLE     = 0.5e-9
 # Model from a transistor run's jump
 REPLAY_PRE      = 20 * T_REF
 REPLAY_STEP     = 20e-12
-REPLAY_X_START  = -27
-REPLAY_LAG      = 1.5e-9
-REPLAY_SEARCH   = 12
+REPLAY_STARTS   = (-24, -22, -26, -20, -28, -18, -30, -32)
+REPLAY_SEARCH   = 24
 
 
 class LoopError(RuntimeError):
@@ -231,7 +231,64 @@ def window_check(folder, start):
     return vtune
 
 
-def align(inputs, fit, code, folder):
+def predicted_divider(rises, falls, stream, timing, reference, delay, stop):
+    """Divider edges of an alignment run at another gate and oscillator phase, from the records of one run.
+
+    The oscillator runs at a fixed frequency with the pump off, and the
+    modulator is clocked by the reference alone, so its outputs do not depend
+    on the divider. A larger phase makes every VCO edge earlier. The gate lets
+    the clock through at once when the VCO is high. The counter of
+    bench/behav_div.sv starts from Verilator's zeros, since d_cosim passes
+    no falling edge of a reset that is low from time zero: its first cycle
+    ends when the count wraps (32 edges), its second takes P = 0 (16), and
+    each later one the P that it took two output edges before."""
+    shift = (timing["phase"] - reference["phase"]) / 360 * T_VCO
+    rises, falls = rises - shift, falls - shift
+    gate = timing["gate"]
+    high = numpy.searchsorted(rises, gate) > numpy.searchsorted(falls, gate)
+    clock = numpy.concatenate([[gate] if high else [], rises[rises > gate]])
+    times, states = stream
+    edges, position, retimed, in_force = [], -1, 16, 32
+    while True:
+        position += in_force
+        if position >= clock.size or clock[position] + delay > stop:
+            break
+        edges.append(clock[position])
+        in_force, retimed = retimed, 16 + int(phase.bus_values(times, states, [clock[position] + delay])[0])
+    return numpy.array(edges) + delay + GATE_DELAY
+
+
+def aligned_timing(rises, falls, stream, reference, delay, target):
+    """Gate and phase at which the predicted mean lag meets target, or None where none is found within 1 ps."""
+    stop = ALIGN_CYCLES * T_REF
+    best = None
+    for whole in range(-60, 61):
+        for tenths in range(36):
+            timing = {"gate": reference["gate"] + whole * T_VCO, "phase": 10.0 * tenths}
+            divider = predicted_divider(rises, falls, stream, timing, reference, delay, stop)
+            if divider.size < ALIGN_CYCLES - 16:
+                continue
+            lag = float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8)))
+            phase_now = timing["phase"] + (lag - target) / T_VCO * 360
+            if not 0 <= phase_now < 360:
+                continue
+            timing["phase"] = phase_now
+            divider = predicted_divider(rises, falls, stream, timing, reference, delay, stop)
+            error = abs(float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8))) - target)
+            if error < 1e-12 and (best is None or abs(whole) < abs(best[0])):
+                best = (whole, timing)
+    return None if best is None else best[1]
+
+
+def predict_from_records(inputs, folder, reference, target):
+    """Gate and phase for the next alignment run from the records of one, or None where the
+    prediction misses."""
+    times, states = phase.read_events(folder / "vco_edges.txt", 1)
+    rises, falls = (phase.event_edges(times, states[:, 0], rising) for rising in (True, False))
+    return aligned_timing(rises, falls, modulator_stream(folder / "moduli.txt"), reference, inputs.delay, target)
+
+
+def align(inputs, fit, code, folder, predict=predict_from_records):
     """Gate time and oscillator phase that put the divider edges the step ahead of the lock offset.
 
     The reference then lags the divider as after the loop model's reference
@@ -249,6 +306,11 @@ def align(inputs, fit, code, folder):
         tried.append((abs(lag - target), lag, dict(timing, first_divider=float(divider[0]))))
         if abs(lag - target) < ALIGN_TOLERANCE / 4:
             break
+
+        # The first run's records give the divider at any gate and phase
+        if attempt == 0 and (predicted := predict(inputs, folder / "align0", dict(timing), target)):
+            timing = predicted
+            continue
 
         # Where the counting starts decides which modulator output the first
         # divider cycle takes, so a shift can move the mean by part of a cycle
@@ -683,15 +745,15 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
         return work, sim.cpu_seconds(text)
 
     # Pre-roll, then the first divider edge that a reference edge leads by 0.3 ns to half a
-    # period and from which the model's moduli are those of the transistor run from its
-    # edge before the jump. The start of the count is moved when the edges lag too little
-    # or too much.
+    # period (the switch to the jumped train needs it) and from which the model's moduli are those of the transistor run from its
+    # edge before the jump. Which modulator output the first divider cycles take depends
+    # on where the count starts, and so does the lag after them, so a few starts are tried.
     wanted = run_moduli(run)
     stop = REPLAY_PRE + (REPLAY_SEARCH + wanted.size + 2) * T_REF
-    ref_start, start, cpu = model.REF_START, REPLAY_X_START, 0.0
-    for attempt in range(3):
-        work, seconds = deck(f"free{attempt}", dict(base, x_start=f"{start}", release=f"{2 * stop:.6e}",
-                                                    tstop=f"{stop:.6e}"))
+    ref_start, cpu = model.REF_START, 0.0
+    for start in REPLAY_STARTS:
+        work, seconds = deck(f"free{-start}", dict(base, x_start=f"{start}", release=f"{2 * stop:.6e}",
+                                                   tstop=f"{stop:.6e}"))
         cpu += seconds
         divider = event_edges(work / "div.txt")
         moduli = model_moduli(divider, modulator_stream(work / "moduli.txt"))
@@ -700,12 +762,9 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
                   if numpy.array_equal(moduli[index:index + wanted.size], wanted)]
         if usable:
             break
-        late = divider > REPLAY_PRE
-        wrapped = numpy.where(lag[late] > T_REF / 2, lag[late] - T_REF, lag[late])
-        start -= int(round((REPLAY_LAG - numpy.mean(wrapped)) * RATIO * F_REF))
     else:
         raise LoopError(f"no edge of the model's divider after its pre-roll leads the moduli of the transistor "
-                        f"run ({', '.join(str(value) for value in wanted)}) with the detector idle")
+                        f"run ({', '.join(str(value) for value in wanted)}) 0.3 ns to half a period after a reference edge")
     before = float(divider[usable[0]])
     following = float(divider[usable[0] + 1])
     leading = before - lag[usable[0]]
@@ -964,6 +1023,11 @@ def main():
               f"lock offset; share of the step taken up after {TRANSISTOR_CYCLES} cycles {jump['response'][-1]:.3f} "
               f"(model) and {jump['measured'][-1]:.3f} (transistor run), pump charge {jump['charge'] * 1e15:+.1f} fC "
               f"(model)")
+    if len(jumps) == 2:
+        model_mean, run_mean = (float(numpy.mean([jump[key][-1] for jump in jumps.values()])) for key in ("response", "measured"))
+        print(f"note: mean of the two step runs' responses after {TRANSISTOR_CYCLES} cycles, the share of the starting "
+              f"error taken up whatever the lock offset: {model_mean:.3f} (model), {run_mean:.3f} (transistor runs), "
+              f"ratio {run_mean / model_mean:.2f} ({corner})")
     for label, seconds in [("oscillator fit", fit_cpu), ("divider delay run", delay_cpu), ("loop model", model_cpu),
                            *log.times, ("loop model from the step runs' state", jump_cpu)]:
         print(f"note: CPU time at {corner}, {label}: {seconds:.0f} s")
@@ -1059,18 +1123,22 @@ def hand_compare(folder, corner="tt"):
     enable, stop = float(timing["enable"]), FIRST_EDGE + SETTLE_CYCLES * T_REF
     figures = {"vco_edges": vco_edges, "enable": enable, "end": stop,
                "lock_lag": float(numpy.mean(lags(divider, len(divider) - 76, len(divider) - 1)))}
-    comparisons = {"settling run": step_mismatch(times, errors, figures)}
+    comparisons, ends = {"settling run": step_mismatch(times, errors, figures)}, []
     for sign, name in ((+1, "plus"), (-1, "minus")):
         record = transistor_record(folder / "transistors" / name, inputs.vdd)
         run = step_figures(record, found, code, sign, filter_caps(corner))
         jump = jump_mismatch(modelled, run, figures["lock_lag"], temp, inputs, folder / "model" / f"hand_{name}")
         comparisons[f"{sign * STEP * 1e9:+.1f} ns transistor run"] = jump["mismatch"]
+        ends.append((jump["response"][-1], jump["measured"][-1]))
         print(f"{sign * STEP * 1e9:+.1f} ns run: share of the step taken up, model "
               f"{' '.join(f'{value:.3f}' for value in jump['response'])}")
         print(f"{sign * STEP * 1e9:+.1f} ns run: share of the step taken up, transistors "
               f"{' '.join(f'{value:.3f}' for value in jump['measured'])}")
     for name, value in comparisons.items():
         print(f"step_mismatch_pct against the {name}: {value:.4g} %")
+    model_mean, run_mean = numpy.mean(ends, axis=0)
+    print(f"mean of the two responses after {TRANSISTOR_CYCLES} cycles: {model_mean:.3f} (model), {run_mean:.3f} "
+          f"(transistors), ratio {run_mean / model_mean:.2f}")
     worst, value = worst_mismatch(comparisons)
     print(f"step_mismatch_pct = {value:.4g} (against the {worst})")
 

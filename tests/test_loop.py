@@ -395,13 +395,65 @@ def test_alignment_survives_phase_wraps(monkeypatch, tmp_path):
     for start in numpy.linspace(0, 6.6e-9, 40):
         for salt in range(5):
             try:
-                timing, lag = loop.align(None, None, 4, tmp_path)
+                timing, lag = loop.align(None, None, 4, tmp_path, predict=lambda *args: None)
             except loop.LoopError:
                 missed += 1
                 continue
             assert abs(lag - (loop.nominal_lag(4) - loop.STEP)) < loop.ALIGN_TOLERANCE
             assert 0 <= timing["phase"] < 360
     assert missed <= 4
+
+
+def free_vco():
+    rises = 0.125e-9 + 0.25e-9 * numpy.arange(1200)
+    return rises, rises + 0.125e-9
+
+
+def modulus_stream(values, period=loop.T_REF, start=20e-9):
+    """P bits of a modulator that issues the given moduli in turn, one a reference period."""
+    events = numpy.concatenate([[0.0], start + period * numpy.arange(len(values))])
+    bits = [[0, 0, 0, 0]] + [[(value - 16) >> bit & 1 for bit in (3, 2, 1, 0)] for value in values]
+    return events, numpy.array(bits)
+
+
+@pytest.mark.parametrize("gate, first", [(60.06e-9, 60.125e-9), (60.2e-9, 60.2e-9)])
+def test_predicted_divider_known_counts(gate, first):
+    rises, falls = free_vco()
+    stream = modulus_stream([26] * 60, start=1e-9)
+    reference = {"gate": 60e-9, "phase": 0.0}
+    edges = loop.predicted_divider(rises, falls, stream, {"gate": gate, "phase": 0.0}, reference, 0.4e-9, 120e-9)
+    clock = numpy.concatenate([[first] if first == gate else [], rises[rises > gate]])
+    expected = clock[numpy.cumsum([31, 16, 26, 26])] + 0.4e-9 + loop.GATE_DELAY
+    assert edges[:4] == pytest.approx(expected, abs=1e-15)
+
+
+def test_predicted_divider_moves_with_the_phase():
+    # A quarter turn more phase makes every VCO edge a quarter period earlier
+    rises, falls = free_vco()
+    stream = modulus_stream([26] * 60, start=1e-9)
+    reference = {"gate": 60e-9, "phase": 0.0}
+    edges = loop.predicted_divider(rises, falls, stream, {"gate": 60.06e-9, "phase": 0.0}, reference, 0.4e-9, 120e-9)
+    later = loop.predicted_divider(rises, falls, stream, {"gate": 60.06e-9, "phase": 90.0}, reference, 0.4e-9, 120e-9)
+    assert later[:4] - edges[:4] == pytest.approx([-0.0625e-9] * 4, abs=1e-15)
+
+
+def test_predicted_divider_takes_the_modulus_two_edges_back():
+    rises, falls = free_vco()
+    stream = modulus_stream([27] * 60, start=1e-9)
+    edges = loop.predicted_divider(rises, falls, stream, {"gate": 60.06e-9, "phase": 0.0},
+                                   {"gate": 60e-9, "phase": 0.0}, 0.4e-9, 160e-9)
+    assert numpy.round(numpy.diff(edges[:5]) / 0.25e-9).tolist() == [16, 27, 27, 27]
+
+
+def test_aligned_timing_meets_the_target():
+    rises, falls = free_vco()
+    stream = modulus_stream([27, 26, 27] * 20)
+    reference = {"gate": loop.GATE, "phase": 0.0}
+    target = loop.nominal_lag(7) - loop.STEP
+    timing = loop.aligned_timing(rises, falls, stream, reference, 0.4e-9, target)
+    assert timing is not None and 0 <= timing["phase"] < 360
+    divider = loop.predicted_divider(rises, falls, stream, timing, reference, 0.4e-9, loop.ALIGN_CYCLES * loop.T_REF)
+    assert abs(numpy.mean(loop.lags(divider, 8, loop.ALIGN_CYCLES - 8)) - target) < 1e-12
 
 
 # ----------------------------------------------------------------------------
