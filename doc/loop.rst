@@ -23,8 +23,11 @@ the run folder) is in place.
    retiming its modulus on its own output edge as the transistor divider does.
    Short alignment runs of 40 reference cycles place the divider 0.5 ns ahead of
    the lock offset (reference lagging), where the loop model's 0.5 ns reference
-   step leaves its divider; the settling run then starts with the preset
-   vtune that gives 4.0 GHz on the fit and runs 480 reference cycles. The pump
+   step leaves its divider. The second alignment run takes the gate and phase
+   that the first run's records predict (``loop.aligned_timing``), and any
+   later one corrects from the lag measured (section 7). The settling run then
+   starts with the preset vtune that gives 4.0 GHz on the fit and runs 480
+   reference cycles. The pump
    code is chosen from the fitted Kvco by the loop-gain rule (lanepll/loopgain.py),
    and the lock offset is the offset current's share of the pump current (10 %)
    of a reference period. The run gives freq_error_ppm and
@@ -491,15 +494,17 @@ jump. At every later divider edge that phase must equal the moduli issued since,
 within 0.02 VCO cycles, or the comparison fails.
 
 The model (bench/model_step.cir) runs at least twice from each step run's
-state. The first run holds the model's C1, vcp and vtune at the step run's voltages at its
-pump enable, with the pump off, for a pre-roll of 20 reference cycles that takes
-the modulator out of reset. Its divider edges give the edge before the model's
+state. The first run holds the model's C1, vcp and vtune at the step run's
+voltages at its pump enable through 5 ohm, with the pump off and the detector
+reset, for a pre-roll of 20 reference cycles that takes the modulator out of
+reset. Its divider edges give the edge before the model's
 jump, the first after the pre-roll that a reference edge leads by 0.3 ns to half
 a period, from which the model's moduli for the next eleven divider cycles are
 those that the step run's retime flops held from its own edge before the jump.
-Where no such edge comes within 24 cycles, the first run is repeated with the
-model's count started to move its divider edges to 1.5 ns behind the reference,
-at most three times. The second run jumps the model's reference so that it leads the next divider edge
+Which modulator outputs the first divider cycles take depends on where the
+model's count starts, and so does the lag after them, so where no such edge
+comes within 24 cycles the first run is repeated from another start of the
+count, up to eight starts in all. The second run jumps the model's reference so that it leads the next divider edge
 by the step run's lead less the settling run's lock offset plus the model's own
 lock offset (the mean divider lag of its step run in lock). It releases the hold
 and enables the pump 0.2 ns after the edge before, as the step run does, and
@@ -789,3 +794,163 @@ alignment runs), 211 s (start run), 443 s (settling run) and 608 and 610 s (step
 runs) of CPU, 2,125 s in all (2,849 s in the CI run of 758404c); slow took 1,793
 s and fast 2,185 s. The loop benches started 7 minutes into the spec check and
 ended after 25 to 28 minutes.
+
+7 Model against the transistor runs
+===================================
+
+The runs of this section are from the schematic at tt, made with ``signoff sim
+signoff/lanepll.toml loop --corner tt`` on 2026-12-23, on a machine shared with
+other runs. The first, on the working tree at commit 10772e0, is the bench before
+the comparison against the step runs and before the fit on the settled vtune.
+The second is commit 8f48793, the first with both, and the third commit 5c17338,
+with the repairs of "Loop failures" ("Model's detector out of step after its
+pre-roll") and the predicted alignment.
+
+Oscillator fit on the settled vtune
+-----------------------------------
+
+The loop bench's fit now files each VCO frequency against the vtune that the VCO
+bench measured behind its filter. At tt the largest settled vtune less vcp over
+the twelve VCO runs of the fit was +23.0 mV (band 15 at 0.6 V, a run of the band
+search), and +8.5 mV in the fitted band 6 (at 0.6 V). The vtune for 4.0 GHz moved
+from 0.6694 to 0.6745 V and the fitted Kvco from 236 to 239 MHz/V. The whole
+transistor deck starts at that vtune, and its VCO before the jump ran at +1,375
+ppm against +1,089 ppm before, so the assembled oscillator runs about 1,400 ppm
+above the VCO bench's fit at the same vtune. The settling run's freq_error_ppm
+and phase_drift_ps went from 0.548 and 0.2222 to 1.809 and 0.336 (residuals, as
+in section 6).
+
+Comparisons
+-----------
+
+The table below gives the three comparisons of each run, with the mean of the two
+step runs' responses after ten cycles as a ratio of the transistors' to the
+model's. The hand rows were made with ``python3 -m lanepll.loop --compare FOLDER
+tt``, which reads a finished bench's records and runs only the model from the
+step runs' state again, on the records of commit 8f48793 and at commit 5c17338,
+with the patches of tests/cases/loop applied to a copy of the repository where
+named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Settling run (%)
+     - +0.5 ns step run (%)
+     - −0.5 ns step run (%)
+     - step_mismatch_pct
+     - Mean ratio
+   * - bench, 10772e0 (settling run only)
+     - 4.379
+     - –
+     - –
+     - 4.379
+     - –
+   * - bench, 8f48793
+     - 3.847
+     - 353.1
+     - 64.47
+     - 353.1 (missed)
+     - –
+   * - hand, 8f48793 records, 5c17338
+     - 3.847
+     - 1.173
+     - 13.17
+     - 13.17
+     - 0.79
+   * - hand, as above, model's pump current halved
+     - 3.847
+     - 10.41
+     - 6.323
+     - 10.41
+     - 1.51
+   * - hand, as above, model's Kvco halved at the start vtune
+     - 3.847
+     - 7.366
+     - 9.474
+     - 9.474
+     - 1.52
+   * - bench, 5c17338
+     - FINAL_SETTLE
+     - FINAL_PLUS
+     - FINAL_MINUS
+     - FINAL_WORST
+     - FINAL_RATIO
+
+In the +0.5 ns step run at 8f48793 the transistors took up 0.257 of the step in
+ten cycles and the model 0.258, in the −0.5 ns run 0.238 against 0.369. The
+model's pump charge over the −0.5 ns run's window was −1,899 fC against −1,737 fC
+in the transistor run (records of 10772e0). At the pump enable the transistor
+pump injects about +30 fC within 0.5 ns, and its offset sink then discharges the
+filter at about 29 uA, against the 35 uA that the pump bench gives the model, so
+the model corrects the −0.5 ns run's error faster. The in-place Kvco of the same
+records, from the VCO frequency in each reference period against the period's
+mean vtune, is 222 and 228 MHz/V against the fit's 236 MHz/V.
+
+The comparison holds at tt, but it does not catch a halved loop gain. With the
+model's pump current or its Kvco halved, the worst of the comparisons fell to
+10.4 and 9.5 %, below that of the model as it stands ("Loop failures", "Halved
+loop gain not seen by the comparison against the step runs"). In ten cycles the
+loop takes up only 0.15 to 0.37 of the step, so a gain off by a factor of two
+moves the response by at most about 0.2 of the step. The mean ratio separates
+the cases (0.79 against 1.51 and 1.52), but no row is held to it.
+
+CPU time
+--------
+
+The table below gives the CPU time of each run of the bench at tt in the three
+bench runs, from their notes. The whole bench's user time is from
+/usr/bin/time around signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 10772e0 (s)
+     - 8f48793 (s)
+     - 5c17338 (s)
+   * - oscillator fit (VCO runs)
+     - 91 (13)
+     - 93 (12)
+     - 82 (12)
+   * - divider delay run
+     - 37
+     - 36
+     - 33
+   * - loop model (block runs and step run)
+     - 5
+     - 5
+     - 6
+   * - alignment runs
+     - 130 (5 runs)
+     - 131 (5 runs)
+     - 55 (2 runs)
+   * - transistor start run
+     - 235
+     - 230
+     - FINAL_START
+   * - settling run
+     - 495
+     - 467
+     - FINAL_SETTLING
+   * - +0.5 ns and −0.5 ns step runs
+     - 717, 731
+     - 681, 688
+     - FINAL_STEPS
+   * - loop model from the step runs' state
+     - –
+     - 3
+     - FINAL_REPLAY
+   * - whole bench, user time
+     - 2,436
+     - 2,329
+     - FINAL_USER
+
+Two cuts hold the figures. The fit runs the fitted band's mid point once instead
+of twice (one VCO run of about 8 s). The second alignment run takes its gate and
+phase from the first run's records (``loop.predicted_divider``, which counts the
+first run's VCO edges with the modulator's outputs as the behavioural divider
+does), and at tt it landed 0.002 ps from the target, so the settling run started
+after two alignment runs instead of five. The model from the step runs' state
+adds 3 s. The other runs differ by up to 7 % between the bench runs with the load
+of the machine.

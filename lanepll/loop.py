@@ -744,10 +744,11 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
             raise LoopError(f"{work}: d_cosim reported '{bad.group(0)}'")
         return work, sim.cpu_seconds(text)
 
-    # Pre-roll, then the first divider edge that a reference edge leads by 0.3 ns to half a
-    # period (the switch to the jumped train needs it) and from which the model's moduli are those of the transistor run from its
-    # edge before the jump. Which modulator output the first divider cycles take depends
-    # on where the count starts, and so does the lag after them, so a few starts are tried.
+    # Pre-roll, then the first divider edge 0.3 ns to half a period behind a reference
+    # edge, so that the switch to the jumped train finds both trains low, from which the
+    # model's moduli are those of the step run. Which modulator outputs the first divider
+    # cycles take depends on where the count starts, and so does the lag after them, so a
+    # few starts are tried.
     wanted = run_moduli(run)
     stop = REPLAY_PRE + (REPLAY_SEARCH + wanted.size + 2) * T_REF
     ref_start, cpu = model.REF_START, 0.0
@@ -764,7 +765,8 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
             break
     else:
         raise LoopError(f"no edge of the model's divider after its pre-roll leads the moduli of the transistor "
-                        f"run ({', '.join(str(value) for value in wanted)}) 0.3 ns to half a period after a reference edge")
+                        f"run ({', '.join(str(value) for value in wanted)}) 0.3 ns to half a period after a "
+                        f"reference edge")
     before = float(divider[usable[0]])
     following = float(divider[usable[0] + 1])
     leading = before - lag[usable[0]]
@@ -777,8 +779,9 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     if high - low < 0.2e-9:
         raise LoopError("no instant where both model reference trains are low before the jump")
     stop = train + TRANSISTOR_CYCLES * T_REF + T_REF
-    work, seconds = deck("jump", dict(base, x_start=f"{start}", release=f"{before + 0.2e-9:.6e}", ref_step=f"{ref_step:.6e}",
-                                       step_time=f"{0.5 * (low + high):.6e}", tstop=f"{stop:.6e}"))
+    work, seconds = deck("jump", dict(base, x_start=f"{start}", release=f"{before + 0.2e-9:.6e}",
+                                      ref_step=f"{ref_step:.6e}", step_time=f"{0.5 * (low + high):.6e}",
+                                      tstop=f"{stop:.6e}"))
     divider = event_edges(work / "div.txt")
     stream = modulator_stream(work / "moduli.txt")
     after = model_moduli(divider, stream)[divider > before - 0.1e-9][:wanted.size]
@@ -786,7 +789,7 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
         raise LoopError(f"the model's moduli after its jump ({', '.join(str(value) for value in after)}) are not "
                         f"those of the transistor run ({', '.join(str(value) for value in wanted)})")
 
-    # The jump run's own edge before the jump, within a few ps of the first run's
+    # Edge before the jump in this run, a few ps from the first run's
     anchor = float(divider[numpy.argmin(numpy.abs(divider - before))])
     if abs(anchor - before) > 0.1e-9:
         raise LoopError("the model's divider edge before the jump moved between its two runs")
@@ -794,8 +797,10 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     edges = model_vco_edges(time, values[:, 0], modelled["oscillator"], temp, divider, stream, anchor)
     after = divider[divider > anchor + 0.1e-9]
     caps = [float(modelled["params"][name]) for name in ("c1", "c2", "c3")]
-    charge = pump_charge((time, values[:, [2, 1, 0]]), anchor + 0.2e-9, train + run["stop"] - run["train"] - 0.6e-9, caps)
-    return {"response": jump_response(edges, train, run["sign"]), "initial": float(after[0] - train) - modelled["lock_lag"],
+    end = train + run["stop"] - run["train"] - 0.6e-9
+    charge = pump_charge((time, values[:, [2, 1, 0]]), anchor + 0.2e-9, end, caps)
+    return {"response": jump_response(edges, train, run["sign"]),
+            "initial": float(after[0] - train) - modelled["lock_lag"],
             "cpu": cpu + seconds, "state": state, "anchor": anchor, "charge": charge, "train": train}
 
 
@@ -986,7 +991,8 @@ def main():
         try:
             for run in runs:
                 name = "jump_plus" if run["sign"] > 0 else "jump_minus"
-                jumps[run["sign"]] = jump_mismatch(modelled, run, figures["lock_lag"], temp, inputs, folder / "model" / name)
+                jumps[run["sign"]] = jump_mismatch(modelled, run, figures["lock_lag"], temp, inputs,
+                                                   folder / "model" / name)
         except (LoopError, sim.SimError, phase.MeasureError) as failure:
             failed = LoopError(f"loop model from the transistor runs' state: {failure}")
     jump_cpu = sim.children_cpu() - used
@@ -1024,7 +1030,8 @@ def main():
               f"(model) and {jump['measured'][-1]:.3f} (transistor run), pump charge {jump['charge'] * 1e15:+.1f} fC "
               f"(model)")
     if len(jumps) == 2:
-        model_mean, run_mean = (float(numpy.mean([jump[key][-1] for jump in jumps.values()])) for key in ("response", "measured"))
+        model_mean, run_mean = (float(numpy.mean([jump[key][-1] for jump in jumps.values()]))
+                                for key in ("response", "measured"))
         print(f"note: mean of the two step runs' responses after {TRANSISTOR_CYCLES} cycles, the share of the starting "
               f"error taken up whatever the lock offset: {model_mean:.3f} (model), {run_mean:.3f} (transistor runs), "
               f"ratio {run_mean / model_mean:.2f} ({corner})")

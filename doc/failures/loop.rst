@@ -177,3 +177,73 @@ start in the jump that failed its count in the alignment work above (27 cycles
 for a modulus of 26, its first edge at the modulator's update) fits the same
 cause. A divider edge that meets the update still hides it; the settling run's
 count then fails the run rather than passing a wrong one.
+
+Model's moduli one cycle behind the step run's
+----------------------------------------------
+
+The first runs of the loop model from a step run's state took the model's
+divider edge before the jump at a fixed place after its pre-roll. On the records
+of the tt bench of commit 10772e0, the model's moduli after that edge were the
+step run's shifted by one cycle (27, 26, 27, 27, 26 against 26, 27, 27, 26, 27),
+so its divider edges carried another part of the modulator's pattern, each up to
+a VCO period off, and the two responses differed by 3.4 and 8.3 % of the step. The
+model's edge before the jump is now the first after the pre-roll from which the
+model's next eleven moduli are those of the step run, and the model run after the
+jump fails unless its moduli are those of the step run.
+
+Hold of the model's filter pulled the wrong way
+-----------------------------------------------
+
+The model's hold of vcp and C1 at a step run's voltages pulled C1 to 0.695 V
+where the step run had 0.671 V. A braced parameter sum such as {v_start + dv_c1}
+goes into a B-source expression as its text, so "v(c1) - {v_start + dv_c1}" read
+as v(c1) − v_start + dv_c1 and the offset took the wrong sign. The sums are now
+in parentheses. The hold went from 500 ohm to 5 ohm at the same time, since at
+500 ohm the currents of the filter's own resistors between the held nodes (5 uA
+through R1) left vcp 1.5 mV off its target.
+
+Model's detector out of step after its pre-roll
+-----------------------------------------------
+
+The first tt bench with the comparison against the step runs (commit 8f48793,
+``signoff sim signoff/lanepll.toml loop --corner tt``) missed model_agreement at
+353.1 %: the model from the +0.5 ns run's state took up −3.27 of the step in ten
+cycles, and from the −0.5 ns run's state 0.88, against 0.26 and 0.24 in the step
+runs. After the pre-roll the model's divider edges lagged the reference by about
+3.4 ns, and its detector, which had met a divider edge before a reference edge in
+the first irregular cycles, paired each divider edge with the reference edge after
+it. When the pump was enabled the down output was set, and the pump discharged vcp
+by about 60 mV a nanosecond. The hold now also resets the model's detector, so
+that it starts idle at the release, and the pre-roll is tried from up to eight
+starts of the model's count until an edge with the right moduli lies 0.3 ns to
+half a period behind a reference edge. The same records compared by hand with
+the repaired bench gave 1.17 and 13.17 % (section 7 of "lanepll closed-loop
+bench").
+
+Halved loop gain not seen by the comparison against the step runs
+-----------------------------------------------------------------
+
+The comparison against the step runs was made to catch a top level whose loop
+gain differs from the block benches. Halving the model's pump current, or its
+oscillator gain at the start vtune, and comparing again on the records of the tt
+bench (hand runs with the patches of tests/cases/loop) gave a worst mismatch of
+10.4 and 9.5 %, less than the 13.2 % of the model as it stands, and well inside
+the row's 20 %. In ten reference cycles the loop takes up only 0.15 to 0.37 of
+the step, so even a gain off by a factor of two moves the response by at most
+about 0.2 of the step, and the step runs already differ from the model by up to
+0.13. The comparison as defined therefore can't catch a halved loop gain. The
+mean of the two step runs' responses after ten cycles, in which the lock offset
+and the VCO's frequency error before the jump cancel, was 0.79 of the model's,
+and 1.51 and 1.52 of the halved models'. That ratio is printed as a note, and no
+row is held to it.
+
+Counter of the behavioural divider never takes its reset
+--------------------------------------------------------
+
+A prediction of the alignment runs from the records of one of them matched the
+settling deck only when the counter of bench/behav_div.sv was taken to start from
+zeros: its first cycle ends when the count wraps (32 VCO cycles) and its second
+takes P = 0 (16 cycles). The reset input is low from time zero, and d_cosim passes
+no falling edge of it, so the counter's reset branch never runs. The alignment
+measures its lag from the eighth divider cycle on, so no figure is affected, and
+the counter was left as it is.
