@@ -798,13 +798,16 @@ ended after 25 to 28 minutes.
 7 Model against the transistor runs
 ===================================
 
-The runs of this section are from the schematic at tt, made with ``signoff sim
-signoff/lanepll.toml loop --corner tt`` on 2026-12-23, on a machine shared with
-other runs. The first, on the working tree at commit 10772e0, is the bench before
+The bench runs of this section are from the schematic at tt, made with
+``signoff sim signoff/lanepll.toml loop --corner tt`` on 2026-12-23, on a
+machine shared with other runs. The first, at commit 10772e0, is the bench before
 the comparison against the step runs and before the fit on the settled vtune.
 The second is commit 8f48793, the first with both, and the third commit 5c17338,
 with the repairs of "Loop failures" ("Model's detector out of step after its
-pre-roll") and the predicted alignment.
+pre-roll") and the predicted alignment. The third met every loop row at tt and
+exited 0 after 21 min 27 s of wall time. It printed freq_error_ppm 0.2246,
+phase_drift_ps 0.07246, count_errors 0, sign_errors 0 and step_mismatch_pct
+12.66.
 
 Oscillator fit on the settled vtune
 -----------------------------------
@@ -817,8 +820,10 @@ from 0.6694 to 0.6745 V and the fitted Kvco from 236 to 239 MHz/V. The whole
 transistor deck starts at that vtune, and its VCO before the jump ran at +1,375
 ppm against +1,089 ppm before, so the assembled oscillator runs about 1,400 ppm
 above the VCO bench's fit at the same vtune. The settling run's freq_error_ppm
-and phase_drift_ps went from 0.548 and 0.2222 to 1.809 and 0.336 (residuals, as
-in section 6).
+and phase_drift_ps went from 0.548 and 0.2222 (10772e0) to 1.809 and 0.336
+(8f48793), and to 0.2246 and 0.07246 (5c17338), whose settling run starts from
+another alignment (gate 57.75 ns and phase 326.4 degrees against 77.75 ns and
+326.4 degrees). These figures are residuals, as in section 6.
 
 Comparisons
 -----------
@@ -826,10 +831,11 @@ Comparisons
 The table below gives the three comparisons of each run, with the mean of the two
 step runs' responses after ten cycles as a ratio of the transistors' to the
 model's. The hand rows were made with ``python3 -m lanepll.loop --compare FOLDER
-tt``, which reads a finished bench's records and runs only the model from the
-step runs' state again, on the records of commit 8f48793 and at commit 5c17338,
-with the patches of tests/cases/loop applied to a copy of the repository where
-named.
+tt`` at commit 31faf0d, which reads a finished bench's records and runs only the
+model from the step runs' state again. They were run on a copy of the folder of
+the 5c17338 bench, with the include paths of its loop_cells.sp and blocks.sp
+moved to the copy, and with the patches of tests/cases/loop applied to a copy of
+the repository where named.
 
 .. list-table::
    :header-rows: 1
@@ -852,40 +858,45 @@ named.
      - 64.47
      - 353.1 (missed)
      - –
-   * - hand, 8f48793 records, 5c17338
-     - 3.847
-     - 1.173
-     - 13.17
-     - 13.17
-     - 0.79
-   * - hand, as above, model's pump current halved
-     - 3.847
-     - 10.41
-     - 6.323
-     - 10.41
-     - 1.51
-   * - hand, as above, model's Kvco halved at the start vtune
-     - 3.847
-     - 7.366
-     - 9.474
-     - 9.474
-     - 1.52
    * - bench, 5c17338
-     - FINAL_SETTLE
-     - FINAL_PLUS
-     - FINAL_MINUS
-     - FINAL_WORST
-     - FINAL_RATIO
+     - 3.67
+     - 1.174
+     - 12.66
+     - 12.66
+     - 0.80
+   * - hand, 5c17338 records
+     - 3.67
+     - 1.174
+     - 12.66
+     - 12.66
+     - 0.80
+   * - hand, as above, model's pump current halved
+     - 3.67
+     - 10.41
+     - 6.584
+     - 10.41
+     - 1.52
+   * - hand, as above, model's Kvco halved at the start vtune
+     - 3.67
+     - 7.367
+     - 9.472
+     - 9.472
+     - 1.52
 
-In the +0.5 ns step run at 8f48793 the transistors took up 0.257 of the step in
-ten cycles and the model 0.258, in the −0.5 ns run 0.238 against 0.369. The
-model's pump charge over the −0.5 ns run's window was −1,899 fC against −1,737 fC
-in the transistor run (records of 10772e0). At the pump enable the transistor
-pump injects about +30 fC within 0.5 ns, and its offset sink then discharges the
-filter at about 29 uA, against the 35 uA that the pump bench gives the model, so
-the model corrects the −0.5 ns run's error faster. The in-place Kvco of the same
-records, from the VCO frequency in each reference period against the period's
-mean vtune, is 222 and 228 MHz/V against the fit's 236 MHz/V.
+The records of 8f48793, compared by hand with the repaired model, gave 1.173
+and 13.17 % against the step runs. Their step runs are those of 5c17338 (the
+same charges and starting errors), and their settling run's lock offset is
+0.866 ns against 0.867 ns.
+
+In the +0.5 ns step run of 5c17338 the transistors took up 0.257 of the step in
+ten cycles and the model 0.258, with pump charges of +1,300.0 and +1,282.2 fC.
+In the −0.5 ns run they took up 0.238 against 0.364, with −1,813.7 and −1,935.2
+fC. On the records of 10772e0, the transistor pump injects about +30 fC within
+0.5 ns of its enable, and its offset sink then discharges the filter at about
+29 uA, against the 35 uA that the pump bench gives the model, so the model
+corrects the −0.5 ns run's error faster. The in-place Kvco of those records, from
+the VCO frequency in each reference period against the period's mean vtune, is
+222 and 228 MHz/V against their fit's 236 MHz/V.
 
 The comparison holds at tt, but it does not catch a halved loop gain. With the
 model's pump current or its Kvco halved, the worst of the comparisons fell to
@@ -893,7 +904,7 @@ model's pump current or its Kvco halved, the worst of the comparisons fell to
 loop gain not seen by the comparison against the step runs"). In ten cycles the
 loop takes up only 0.15 to 0.37 of the step, so a gain off by a factor of two
 moves the response by at most about 0.2 of the step. The mean ratio separates
-the cases (0.79 against 1.51 and 1.52), but no row is held to it.
+the cases (0.80 against 1.52 and 1.52), but no row is held to it.
 
 CPU time
 --------
@@ -928,29 +939,30 @@ bench runs, from their notes. The whole bench's user time is from
    * - transistor start run
      - 235
      - 230
-     - FINAL_START
+     - 186
    * - settling run
      - 495
      - 467
-     - FINAL_SETTLING
+     - 416
    * - +0.5 ns and −0.5 ns step runs
      - 717, 731
      - 681, 688
-     - FINAL_STEPS
+     - 625, 614
    * - loop model from the step runs' state
      - –
      - 3
-     - FINAL_REPLAY
+     - 2
    * - whole bench, user time
      - 2,436
      - 2,329
-     - FINAL_USER
+     - 2,018
 
 Two cuts hold the figures. The fit runs the fitted band's mid point once instead
 of twice (one VCO run of about 8 s). The second alignment run takes its gate and
 phase from the first run's records (``loop.predicted_divider``, which counts the
 first run's VCO edges with the modulator's outputs as the behavioural divider
 does), and at tt it landed 0.002 ps from the target, so the settling run started
-after two alignment runs instead of five. The model from the step runs' state
-adds 3 s. The other runs differ by up to 7 % between the bench runs with the load
-of the machine.
+after two alignment runs instead of five, 55 s of CPU against 130 s. The model
+from the step runs' state adds 2 to 3 s. The other runs differ by up to 21 %
+between the bench runs with the load of the machine, so the whole bench's 2,018 s
+against 2,436 s overstates the saving, which is about 85 s of the runs named.
