@@ -153,8 +153,9 @@ bhld3 vtune 0 i = (1 - v(pen)) * (v(vtune) - {v_start}) / {rhold}
 
 .ic v(x)={x_start} v(vcp)={v_start + dv_cp} v(c1)={v_start + dv_c1} v(vtune)={v_start}
 
-* Only vtune is kept, at the print step: a 2 ms run holds some 30 million
-* time points, and every vector kept at each of them ran ngspice out of memory.
+* Only the filter nodes are kept, at the print step: a 2 ms run holds some 30
+* million time points, and every vector kept at each of them ran ngspice out of
+* memory.
 .tran {tprint} {tstop} 0 {tmax} uic
 .option method=trap interp
 .save v(vtune) v(vcp) v(c1)

@@ -535,8 +535,10 @@ the table below.
      - as above
      - 10 after the jump
 
-The model's two runs from each step run took 2 to 3 s of CPU together (section
-7).
+The model's runs from each step run took 2 to 3 s of CPU together (section
+7). When one of them fails, the bench prints the lock figures, leaves
+step_mismatch_pct unprinted and ends with exit status 1, as for the model's step
+run.
 
 5 Results
 =========

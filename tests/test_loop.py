@@ -663,3 +663,26 @@ def test_model_moduli_are_those_issued_at_each_edge():
     events = numpy.array([0.0, 10e-9 + 1e-12, 16.6e-9 + 1e-12, 23.3e-9 + 1e-12])
     bits = numpy.array([[1, 0, 1, 0], [1, 0, 1, 1], [1, 0, 1, 0], [1, 1, 0, 0]])
     assert list(loop.model_moduli(divider, (events, bits))) == [27, 26, 28]
+
+
+def test_jump_state_outside_the_filter_record_raises():
+    time = numpy.linspace(0, 40e-9, 401)
+    values = numpy.column_stack([numpy.full_like(time, 0.67), numpy.full_like(time, 0.68), numpy.full_like(time, 0.69),
+                                 numpy.full_like(time, 0.42), numpy.full_like(time, 0.78)])
+    run = {"record": {"filter": (time, values)}, "enable": 30e-9}
+    assert loop.jump_state(run) == pytest.approx({"vtune": 0.69, "vcp": 0.68, "c1": 0.67})
+    with pytest.raises(loop.LoopError):
+        loop.jump_state(dict(run, enable=45e-9))
+
+
+def test_model_lock_lag_needs_its_cycles_in_lock(tmp_path):
+    from lanepll import model
+
+    step_time = model.REF_START + (round(model.STEP_SETTLE / loop.T_REF) + 0.75) * loop.T_REF
+    rises = model.REF_START + 0.7e-9 + loop.T_REF * numpy.arange(int(step_time / loop.T_REF))
+    events = [(time, state) for rise in rises for time, state in ((rise, "1s"), (rise + 20e-12, "0s"))]
+    eprint_file(tmp_path / "div.txt", events)
+    assert loop.lock_lag_of_model(tmp_path) == pytest.approx(0.7e-9, abs=1e-15)
+    eprint_file(tmp_path / "div.txt", events[:-240])
+    with pytest.raises(loop.LoopError):
+        loop.lock_lag_of_model(tmp_path)
