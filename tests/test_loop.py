@@ -404,6 +404,22 @@ def test_alignment_survives_phase_wraps(monkeypatch, tmp_path):
     assert missed <= 4
 
 
+def test_alignment_takes_the_predicted_timing(monkeypatch, tmp_path):
+    target = loop.nominal_lag(4) - loop.STEP
+    predicted = {"gate": 57.75e-9, "phase": 326.4}
+    calls = []
+
+    def deck(inputs, fit, code, timing, stop, folder, label):
+        calls.append(dict(timing))
+        lag = target if timing == predicted else target + 1.3e-9
+        return None, loop.FIRST_EDGE + lag + loop.T_REF * numpy.arange(loop.ALIGN_CYCLES)
+
+    monkeypatch.setattr(loop, "settle_deck", deck)
+    timing, lag = loop.align(None, None, 4, tmp_path, predict=lambda *args: dict(predicted))
+    assert len(calls) == 2 and calls[1] == predicted
+    assert lag == pytest.approx(target) and timing["gate"] == predicted["gate"]
+
+
 def free_vco():
     rises = 0.125e-9 + 0.25e-9 * numpy.arange(1200)
     return rises, rises + 0.125e-9
