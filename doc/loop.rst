@@ -908,6 +908,49 @@ loop takes up only 0.15 to 0.37 of the step, so a gain off by a factor of two
 moves the response by at most about 0.2 of the step. The mean ratio separates
 the cases (0.80 against 1.52 and 1.52), but no row is held to it.
 
+Slow corner
+-----------
+
+``signoff sim signoff/lanepll.toml loop --corner slow`` at commit 31faf0d
+(schematic, 2026-12-23) met every loop row and exited 0 after 12 min 11 s of
+wall time and 1,640 s of user time. The table below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - slow, 31faf0d
+   * - freq_error_ppm, phase_drift_ps (settling run)
+     - 1.614, 0.2615
+   * - count_errors, sign_errors (two step runs)
+     - 0, 0
+   * - step_mismatch_pct against the settling run
+     - 4.323 %
+   * - step_mismatch_pct against the +0.5 ns and −0.5 ns step runs
+     - 2.535 %, 19.9 %
+   * - step_mismatch_pct (worst)
+     - 19.9
+   * - share of the step taken up in ten cycles, +0.5 ns run (model, transistors)
+     - 0.337, 0.353
+   * - share of the step taken up in ten cycles, −0.5 ns run (model, transistors)
+     - 0.563, 0.364
+   * - mean ratio of the two runs (transistors to model)
+     - 0.80
+   * - worst settled vtune less vcp (VCO runs of the fit)
+     - +19.4 mV
+   * - band, Kvco, pump code (oscillator fit)
+     - 4, 337 MHz/V, 6
+   * - VCO before the jump (start run)
+     - +1,645 ppm
+   * - alignment runs
+     - 2
+
+The −0.5 ns comparison at slow lies 0.1 % inside the row's limit. As at tt, the
+transistors take up less of the −0.5 ns step than the model, and the +0.5 ns
+runs agree. The −0.5 ns step is corrected mostly by the pump's offset sink,
+which on the tt records of 10772e0 discharges the filter at about 29 uA in place
+against the 35 uA that the pump bench gives the model.
+
 CPU time
 --------
 
