@@ -908,46 +908,67 @@ loop takes up only 0.15 to 0.37 of the step, so a gain off by a factor of two
 moves the response by at most about 0.2 of the step. The mean ratio separates
 the cases (0.80 against 1.52 and 1.52), but no row is held to it.
 
-Slow corner
------------
+Slow and fast corners
+---------------------
 
-``signoff sim signoff/lanepll.toml loop --corner slow`` at commit 31faf0d
-(schematic, 2026-12-23) met every loop row and exited 0 after 12 min 11 s of
-wall time and 1,640 s of user time. The table below gives its figures.
+``signoff sim signoff/lanepll.toml loop --corner slow`` and ``--corner fast`` at
+commit 31faf0d (schematic, 2026-12-23) met every loop row and exited 0, slow
+after 12 min 11 s of wall time and 1,640 s of user time, fast after 16 min 23 s
+and 2,036 s. The table below gives their figures.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure (run)
      - slow, 31faf0d
+     - fast, 31faf0d
    * - freq_error_ppm, phase_drift_ps (settling run)
      - 1.614, 0.2615
+     - 0.3226, 0.001782
    * - count_errors, sign_errors (two step runs)
+     - 0, 0
      - 0, 0
    * - step_mismatch_pct against the settling run
      - 4.323 %
+     - 3.942 %
    * - step_mismatch_pct against the +0.5 ns and −0.5 ns step runs
      - 2.535 %, 19.9 %
+     - 3.157 %, 5.802 %
    * - step_mismatch_pct (worst)
      - 19.9
+     - 5.802
    * - share of the step taken up in ten cycles, +0.5 ns run (model, transistors)
      - 0.337, 0.353
+     - 0.261, 0.230
    * - share of the step taken up in ten cycles, −0.5 ns run (model, transistors)
      - 0.563, 0.364
+     - 0.227, 0.169
    * - mean ratio of the two runs (transistors to model)
      - 0.80
+     - 0.82
    * - worst settled vtune less vcp (VCO runs of the fit)
      - +19.4 mV
+     - +5.3 mV
    * - band, Kvco, pump code (oscillator fit)
      - 4, 337 MHz/V, 6
+     - 8, 211 MHz/V, 7
    * - VCO before the jump (start run)
      - +1,645 ppm
-   * - alignment runs
-     - 2
+     - +1,488 ppm
+   * - alignment runs (CPU)
+     - 2 (51 s)
+     - 2 (54 s)
+   * - start, settling and step runs (CPU)
+     - 130, 369, 416 and 419 s
+     - 209, 423, 606 and 619 s
+   * - loop model from the step runs' state (CPU)
+     - 2 s
+     - 2 s
 
-The −0.5 ns comparison at slow lies 0.1 % inside the row's limit. As at tt, the
-transistors take up less of the −0.5 ns step than the model, and the +0.5 ns
-runs agree. The −0.5 ns step is corrected mostly by the pump's offset sink,
+The −0.5 ns comparison at slow lies 0.1 % inside the row's limit. At every
+corner the transistors take up less of the −0.5 ns step than the model, by 0.20
+of the step at slow, 0.13 at tt and 0.06 at fast, while the +0.5 ns runs agree
+within 0.03. The −0.5 ns step is corrected mostly by the pump's offset sink,
 which on the tt records of 10772e0 discharges the filter at about 29 uA in place
 against the 35 uA that the pump bench gives the model.
 
