@@ -226,15 +226,15 @@ Halved loop gain not seen by the comparison against the step runs
 The comparison against the step runs was made to catch a top level whose loop
 gain differs from the block benches. Halving the model's pump current, or its
 oscillator gain at the start vtune, and comparing again on the records of the tt
-bench (hand runs with the patches of tests/cases/loop) gave a worst mismatch of
-10.4 and 9.5 %, less than the 13.2 % of the model as it stands, and well inside
-the row's 20 %. In ten reference cycles the loop takes up only 0.15 to 0.37 of
+bench of commit 5c17338 (hand runs with the patches of tests/cases/loop) gave a
+worst mismatch of 10.4 and 9.5 %, less than the 12.7 % of the model as it
+stands, and well inside the row's 20 %. In ten reference cycles the loop takes up only 0.15 to 0.37 of
 the step, so even a gain off by a factor of two moves the response by at most
 about 0.2 of the step, and the step runs already differ from the model by up to
 0.13. The comparison as defined therefore can't catch a halved loop gain. The
 mean of the two step runs' responses after ten cycles, in which the lock offset
-and the VCO's frequency error before the jump cancel, was 0.79 of the model's,
-and 1.51 and 1.52 of the halved models'. That ratio is printed as a note, and no
+and the VCO's frequency error before the jump cancel, was 0.80 of the model's,
+and 1.52 of each halved model's. That ratio is printed as a note, and no
 row is held to it.
 
 Counter of the behavioural divider never takes its reset
