@@ -17,13 +17,17 @@ the run folder) is in place.
 1. The settling run (bench/settle.cir). The reference buffer, bias, phase
    detector, pump, filter and the two varactors are transistors. The oscillator is
    an XSPICE d_osc whose tuning curve is fitted at the corner from the VCO bench
-   (band preset, five vtune points of that band), and the divider is a behavioural
+   (band preset, five vtune points of that band, each frequency on the vtune that
+   the VCO bench measured behind its filter), and the divider is a behavioural
    multi-modulus counter with the modulator in d_cosim (bench/behav_div.sv),
    retiming its modulus on its own output edge as the transistor divider does.
    Short alignment runs of 40 reference cycles place the divider 0.5 ns ahead of
    the lock offset (reference lagging), where the loop model's 0.5 ns reference
-   step leaves its divider; the settling run then starts with the preset
-   vtune that gives 4.0 GHz on the fit and runs 480 reference cycles. The pump
+   step leaves its divider. The second alignment run takes the gate and phase
+   that the first run's records predict (``loop.aligned_timing``), and any
+   later one corrects from the lag measured (section 7). The settling run then
+   starts with the preset vtune that gives 4.0 GHz on the fit and runs 480
+   reference cycles. The pump
    code is chosen from the fitted Kvco by the loop-gain rule (lanepll/loopgain.py),
    and the lock offset is the offset current's share of the pump current (10 %)
    of a reference period. The run gives freq_error_ppm and
@@ -86,14 +90,18 @@ The bench prints the figures in the table below, each from the run named.
    * - count_errors, sign_errors
      - the two step runs of the transistor run
    * - step_mismatch_pct
-     - loop model's step run against the settling run (section 4)
+     - the worst of three comparisons of the loop model: its 0.5 ns step run
+       against the settling run, and its runs from the state of each step run
+       against that step run (section 4)
 
 Its notes give the fitted band, Kvco and pump code, the phase margin and peaking
 of the loop-gain model at that Kvco and code, the settling run's lock offset
 and number of counted cycles, the VCO frequency and divider lag that the start run
 measured before the jump, each step run's cycles, starting error and charge, the
 loop model's pump currents and filter values with the error of its oscillator at
-the fit points, and the CPU time of every run. While ``make loop`` runs, the target follows the
+the fit points, the largest settled vtune less vcp over the VCO runs of the fit,
+the state from which the model followed each step run, each of the three
+comparisons with the run it names, and the CPU time of every run. While ``make loop`` runs, the target follows the
 bench's log, so each run shows as it starts and ends.
 
 2 Bring-up
@@ -419,9 +427,14 @@ cycles against their moduli with no miss (419 s of CPU).
 Model agreement
 ---------------
 
-The row model_agreement takes the largest difference, in percent of the step, of
-the normalised VCO phase-error responses of the loop model and of the settling run
-to the same 0.5 ns step. Each response is the mean phase error in every reference
+The row model_agreement takes the worst of three comparisons of the loop model,
+one with the settling run and one with each step run of the transistor run
+(below). Each is the largest difference, in percent of the step, of two
+normalised VCO phase-error responses, and the bench prints all three as notes
+with the run that each names.
+
+Against the settling run, the model's 0.5 ns step run and the settling run are
+compared over the settling run's cycles. Each response is the mean phase error in every reference
 cycle after loop closure, less its mean over the last quarter of the cycles and
 divided by its value in the first cycle (``loop.normalised_response`` and
 ``loop.mismatch_pct``, with their tests). The settling run starts with the
@@ -456,6 +469,76 @@ The model's own oscillator fit over 48 QVCO runs is not used here. It missed
 cost about 1,300 s of CPU a corner. The model's block runs that the step takes
 (one filter run and one or two pump sweeps) and its step run took 4 to 7 s of CPU
 together a corner (section 5).
+
+Model against the transistor step runs
+--------------------------------------
+
+The settling run shares its oscillator fit with the model, so it can't show an
+oscillator gain or a pump current that differs in the assembled loop from the
+block benches. The model is therefore also started from the state of each step
+run of the transistor run at its jump and compared with that run over its ten
+reference cycles (``loop.jump_mismatch``).
+
+The measured quantity is the share of the step taken up in each reference cycle
+after the jump (``loop.jump_response``). The VCO phase error is taken at every
+rising VCO edge against the ideal N f_ref phase of the jumped reference train and
+averaged over each reference cycle that starts at an edge of that train. The mean
+over the cycle before the jump is subtracted, and the result is divided by minus
+the signed step, so the response is 0 where the loop has not acted and 1 where
+the VCO has taken up the whole step. A VCO that runs fast by 1,000 ppm, with no
+loop at all, gives 0.0133 a cycle for the +0.5 ns step and −0.0133 for the
+−0.5 ns step. The transistor run's VCO edges are the rising zero crossings of I
+minus Ib. The model's are the integer crossings of its phase, the integral of the
+fitted frequency over its vtune record, counted from its divider edge before the
+jump. At every later divider edge that phase must equal the moduli issued since,
+within 0.02 VCO cycles, or the comparison fails.
+
+The model (bench/model_step.cir) runs at least twice from each step run's
+state. The first run holds the model's C1, vcp and vtune at the step run's
+voltages at its pump enable through 5 ohm, with the pump off and the detector
+reset, for a pre-roll of 20 reference cycles that takes the modulator out of
+reset. Its divider edges give the edge before the model's
+jump, the first after the pre-roll that a reference edge leads by 0.3 ns to half
+a period, from which the model's moduli for the next eleven divider cycles are
+those that the step run's retime flops held from its own edge before the jump.
+Which modulator outputs the first divider cycles take depends on where the
+model's count starts, and so does the lag after them, so where no such edge
+comes within 24 cycles the first run is repeated from another start of the
+count, up to eight starts in all. The second run jumps the model's reference so that it leads the next divider edge
+by the step run's lead less the settling run's lock offset plus the model's own
+lock offset (the mean divider lag of its step run in lock). It releases the hold
+and enables the pump 0.2 ns after the edge before, as the step run does, and
+fails unless its moduli after the jump are those of the step run. The model's
+band and pump code are those of the loop runs, and its oscillator, window, filter
+and pump currents those of its step run.
+
+The three comparisons and the values that they take from the runs are given in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparison
+     - Responses
+     - Normalised by
+     - Cycles
+   * - model's step run against the settling run
+     - mean phase error a cycle, less the mean of the last quarter
+     - the first cycle's value
+     - the settling run's, from loop closure
+   * - model from the +0.5 ns step run's state against that run
+     - change of the mean phase error a cycle since the cycle before the jump
+     - minus the signed step
+     - 10 after the jump
+   * - model from the −0.5 ns step run's state against that run
+     - as above
+     - as above
+     - 10 after the jump
+
+The model's runs from each step run took 2 to 3 s of CPU together (section
+7). When one of them fails, the bench prints the lock figures, leaves
+step_mismatch_pct unprinted and ends with exit status 1, as for the model's step
+run.
 
 5 Results
 =========
@@ -713,3 +796,239 @@ alignment runs), 211 s (start run), 443 s (settling run) and 608 and 610 s (step
 runs) of CPU, 2,125 s in all (2,849 s in the CI run of 758404c); slow took 1,793
 s and fast 2,185 s. The loop benches started 7 minutes into the spec check and
 ended after 25 to 28 minutes.
+
+7 Model against the transistor runs
+===================================
+
+The bench runs of this section are from the schematic at tt, made with
+``signoff sim signoff/lanepll.toml loop --corner tt`` on 2026-12-23, on a
+machine shared with other runs. The first, at commit 10772e0, is the bench before
+the comparison against the step runs and before the fit on the settled vtune.
+The second is commit 8f48793, the first with both, and the third commit 5c17338,
+with the repairs of "Loop failures" ("Model's detector out of step after its
+pre-roll") and the predicted alignment. The third met every loop row at tt and
+exited 0 after 21 min 27 s of wall time. It printed freq_error_ppm 0.2246,
+phase_drift_ps 0.07246, count_errors 0, sign_errors 0 and step_mismatch_pct
+12.66.
+
+Oscillator fit on the settled vtune
+-----------------------------------
+
+The loop bench's fit now files each VCO frequency against the vtune that the VCO
+bench measured behind its filter. At tt the largest settled vtune less vcp over
+the twelve VCO runs of the fit was +23.0 mV (band 15 at 0.6 V, a run of the band
+search), and +8.5 mV in the fitted band 6 (at 0.6 V). The vtune for 4.0 GHz moved
+from 0.6694 to 0.6745 V and the fitted Kvco from 236 to 239 MHz/V. The whole
+transistor deck starts at that vtune, and its VCO before the jump ran at +1,375
+ppm against +1,089 ppm before, so the assembled oscillator runs about 1,400 ppm
+above the VCO bench's fit at the same vtune. The settling run's freq_error_ppm
+and phase_drift_ps went from 0.548 and 0.2222 (10772e0) to 1.809 and 0.336
+(8f48793), and to 0.2246 and 0.07246 (5c17338), whose settling run starts from
+another alignment (gate 57.75 ns and phase 326.4 degrees against 77.75 ns and
+326.4 degrees). These figures are residuals, as in section 6.
+
+Comparisons
+-----------
+
+The table below gives the three comparisons of each run, with the mean of the two
+step runs' responses after ten cycles as a ratio of the transistors' to the
+model's. The hand rows were made with ``python3 -m lanepll.loop --compare FOLDER
+tt`` at commit 31faf0d, which reads a finished bench's records and runs only the
+model from the step runs' state again. They were run on a copy of the folder of
+the 5c17338 bench, with the include paths of its loop_cells.sp and blocks.sp
+moved to the copy, and with the patches of tests/cases/loop applied to a copy of
+the repository where named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Settling run (%)
+     - +0.5 ns step run (%)
+     - −0.5 ns step run (%)
+     - step_mismatch_pct
+     - Mean ratio
+   * - bench, 10772e0 (settling run only)
+     - 4.379
+     - –
+     - –
+     - 4.379
+     - –
+   * - bench, 8f48793
+     - 3.847
+     - 353.1
+     - 64.47
+     - 353.1 (missed)
+     - –
+   * - bench, 5c17338
+     - 3.67
+     - 1.174
+     - 12.66
+     - 12.66
+     - 0.80
+   * - hand, 5c17338 records
+     - 3.67
+     - 1.174
+     - 12.66
+     - 12.66
+     - 0.80
+   * - hand, as above, model's pump current halved
+     - 3.67
+     - 10.41
+     - 6.584
+     - 10.41
+     - 1.52
+   * - hand, as above, model's Kvco halved at the start vtune
+     - 3.67
+     - 7.367
+     - 9.472
+     - 9.472
+     - 1.52
+
+The records of 8f48793, compared by hand with the repaired model, gave 1.173
+and 13.17 % against the step runs. Their step runs are those of 5c17338 (the
+same charges and starting errors), and their settling run's lock offset is
+0.866 ns against 0.867 ns.
+
+In the +0.5 ns step run of 5c17338 the transistors took up 0.257 of the step in
+ten cycles and the model 0.258, with pump charges of +1,300.0 and +1,282.2 fC.
+In the −0.5 ns run they took up 0.238 against 0.364, with −1,813.7 and −1,935.2
+fC. On the records of 10772e0, the transistor pump injects about +30 fC within
+0.5 ns of its enable, and its offset sink then discharges the filter at about
+29 uA, against the 35 uA that the pump bench gives the model, so the model
+corrects the −0.5 ns run's error faster. The in-place Kvco of those records, from
+the VCO frequency in each reference period against the period's mean vtune, is
+222 and 228 MHz/V against their fit's 236 MHz/V.
+
+The comparison holds at tt, but it does not catch a halved loop gain. With the
+model's pump current or its Kvco halved, the worst of the comparisons fell to
+10.4 and 9.5 %, below that of the model as it stands ("Loop failures", "Halved
+loop gain not seen by the comparison against the step runs"). In ten cycles the
+loop takes up only 0.15 to 0.37 of the step, so a gain off by a factor of two
+moves the response by at most about 0.2 of the step. The mean ratio separates
+the cases (0.80 against 1.52 and 1.52), but no row is held to it.
+
+Slow and fast corners
+---------------------
+
+``signoff sim signoff/lanepll.toml loop --corner slow`` and ``--corner fast`` at
+commit 31faf0d (schematic, 2026-12-23) met every loop row and exited 0, slow
+after 12 min 11 s of wall time and 1,640 s of user time, fast after 16 min 23 s
+and 2,036 s. The table below gives their figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (run)
+     - slow, 31faf0d
+     - fast, 31faf0d
+   * - freq_error_ppm, phase_drift_ps (settling run)
+     - 1.614, 0.2615
+     - 0.3226, 0.001782
+   * - count_errors, sign_errors (two step runs)
+     - 0, 0
+     - 0, 0
+   * - step_mismatch_pct against the settling run
+     - 4.323 %
+     - 3.942 %
+   * - step_mismatch_pct against the +0.5 ns and −0.5 ns step runs
+     - 2.535 %, 19.9 %
+     - 3.157 %, 5.802 %
+   * - step_mismatch_pct (worst)
+     - 19.9
+     - 5.802
+   * - share of the step taken up in ten cycles, +0.5 ns run (model, transistors)
+     - 0.337, 0.353
+     - 0.261, 0.230
+   * - share of the step taken up in ten cycles, −0.5 ns run (model, transistors)
+     - 0.563, 0.364
+     - 0.227, 0.169
+   * - mean ratio of the two runs (transistors to model)
+     - 0.80
+     - 0.82
+   * - worst settled vtune less vcp (VCO runs of the fit)
+     - +19.4 mV
+     - +5.3 mV
+   * - band, Kvco, pump code (oscillator fit)
+     - 4, 337 MHz/V, 6
+     - 8, 211 MHz/V, 7
+   * - VCO before the jump (start run)
+     - +1,645 ppm
+     - +1,488 ppm
+   * - alignment runs (CPU)
+     - 2 (51 s)
+     - 2 (54 s)
+   * - start, settling and step runs (CPU)
+     - 130, 369, 416 and 419 s
+     - 209, 423, 606 and 619 s
+   * - loop model from the step runs' state (CPU)
+     - 2 s
+     - 2 s
+
+The −0.5 ns comparison at slow lies 0.1 % inside the row's limit. At every
+corner the transistors take up less of the −0.5 ns step than the model, by 0.20
+of the step at slow, 0.13 at tt and 0.06 at fast, while the +0.5 ns runs agree
+within 0.03. The −0.5 ns step is corrected mostly by the pump's offset sink,
+which on the tt records of 10772e0 discharges the filter at about 29 uA in place
+against the 35 uA that the pump bench gives the model.
+
+CPU time
+--------
+
+The table below gives the CPU time of each run of the bench at tt in the three
+bench runs, from their notes. The whole bench's user time is from
+/usr/bin/time around signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - 10772e0 (s)
+     - 8f48793 (s)
+     - 5c17338 (s)
+   * - oscillator fit (VCO runs)
+     - 91 (13)
+     - 93 (12)
+     - 82 (12)
+   * - divider delay run
+     - 37
+     - 36
+     - 33
+   * - loop model (block runs and step run)
+     - 5
+     - 5
+     - 6
+   * - alignment runs
+     - 130 (5 runs)
+     - 131 (5 runs)
+     - 55 (2 runs)
+   * - transistor start run
+     - 235
+     - 230
+     - 186
+   * - settling run
+     - 495
+     - 467
+     - 416
+   * - +0.5 ns and −0.5 ns step runs
+     - 717, 731
+     - 681, 688
+     - 625, 614
+   * - loop model from the step runs' state
+     - –
+     - 3
+     - 2
+   * - whole bench, user time
+     - 2,436
+     - 2,329
+     - 2,018
+
+Two cuts hold the figures. The fit runs the fitted band's mid point once instead
+of twice (one VCO run of about 8 s). The second alignment run takes its gate and
+phase from the first run's records (``loop.predicted_divider``, which counts the
+first run's VCO edges with the modulator's outputs as the behavioural divider
+does), and at tt it landed 0.002 ps from the target, so the settling run started
+after two alignment runs instead of five, 55 s of CPU against 130 s. The model
+from the step runs' state adds 2 to 3 s. The other runs differ by up to 21 %
+between the bench runs with the load of the machine, so the whole bench's 2,018 s
+against 2,436 s overstates the saving, which is about 85 s of the runs named.
