@@ -6,7 +6,10 @@ model_comp.cir: window comparators on a slow ramp through their thresholds
 * Conditions
 * ----------------------------------------------------------------------------
 * The ramp crosses each threshold 3 mV below to 3 mV above over 60
-* reference cycles, 0.1 mV a cycle.
+* reference cycles, 0.1 mV a cycle. Mismatch runs pass span=24m cycles=48,
+* 1 mV a cycle, so that a comparator at 5 sigma still decides on the ramp.
+* Their lag behind the input filters is then near 3 mV, the same in every
+* sample, so only their spread is taken.
 .param per=6.666667n tedge=150p span=3m cycles=60
 .param tramp={5*per} tstop={tramp + cycles*per + 3*per}
 

@@ -64,6 +64,24 @@ DRIFT_TAIL = 5e-6
 DRIFT_SPAN = 150.0              # temperature units of the drift's ramp
 HOLD = 2e-6                     # tracker's hold-off after a step (300 reference cycles)
 
+# Ramps: start and end temperature of each. The oscillator slows as it warms,
+# so the rising ramp pushes vtune up to vhi and steps to lower codes, and the
+# falling one steps to higher codes. N = 26.0 takes the rising ramp, which is
+# the step from vhi of finding R10, in a band of low Kvco near the top of the
+# bank, and N = 27.33 the falling one; both then step towards the middle of
+# the bank, clear of the end codes.
+RAMP_TEMPERATURES = {"n26": (-40.0, 125.0), "n26p67": (-40.0, 125.0), "n27p33": (125.0, -40.0)}
+EDGE_RAMPS = ("n26", "n27p33")
+COUNT_HZ = 31 * F_REF / 512     # one count of the search's fine pass at the oscillator
+SEARCH_MARGIN = 1.5             # counts between the target and the midpoint of two bands
+REACH_SHARE = 0.25              # band steps past the window edge at the ramp's end
+
+# Comparator mismatch
+MISMATCH_SEEDS = range(1, 17)
+MISMATCH_SPAN = 24e-3
+MISMATCH_CYCLES = 48
+SIGMAS = 3
+
 # Open-loop proof and closed-loop frequency
 COUNT_TOLERANCE = 0.05
 DRIFT_LIMIT_PPM = 1.0
@@ -201,9 +219,89 @@ def mean_frequency_ppm(divider, moduli, ratio, start, stop, f_ref=F_REF):
     return (frequency / (ratio * f_ref) - 1) * 1e6
 
 
-def band_steps(band, start):
-    """Band changes after start."""
-    return sum(1 for time, _ in band[1:] if time > start)
+def band_moves(band, start, stop):
+    """(time, band) of each band change inside start..stop. The four bits of one change can come
+    as separate lines at one time, so only the last line at each time counts."""
+    moves = []
+    before = value_at(band, start)
+    for index, (time, value) in enumerate(band):
+        if not start < time <= stop:
+            continue
+        if index + 1 < len(band) and band[index + 1][0] - time < 1e-15:
+            continue
+        if value != before:
+            moves.append((time, value))
+            before = value
+    return moves
+
+
+def step_faults(steps, start_band, expected=0):
+    """Faults of a ramp's bank steps: any step back (a step followed by one the other way), and, for
+    a ramp meant to step towards expected (-1 lower codes, +1 higher), no step or one the other way."""
+    faults = []
+    moves, before = [], start_band
+    for time, band in steps:
+        moves.append((time, int(numpy.sign(band - before)), before, band))
+        before = band
+    for (time, direction, old, new), (later, after, _, newer) in zip(moves, moves[1:]):
+        if after != direction:
+            faults.append(f"step back: band {old} to {new} at {time * 1e6:.2f} us, then to {newer} at "
+                          f"{later * 1e6:.2f} us")
+    if expected:
+        if not moves:
+            faults.append("no band step")
+        for time, direction, old, new in moves:
+            if direction != expected:
+                faults.append(f"step from band {old} to {new} at {time * 1e6:.2f} us, against the drift")
+    return faults
+
+
+def ramp_judge(records, start, stop, expected=0, band=None):
+    """Faults and figures of a ramp: lock before the ramp, the searched band (when the lock was placed
+    in one), the bank steps up to the first loss of lock (the sequencer's retry searches again), the
+    flags, slips and worst detector error."""
+    start_band, end_band = value_at(records["band"], start), value_at(records["band"], stop)
+    locked = lock_time(records["lock"], RESET_TIME)
+    if locked is None or RESET_TIME + locked > start:
+        return ["no lock before the ramp"], {"bands": (start_band, end_band), "steps": []}
+    faults = []
+    if band is not None and start_band != band:
+        faults.append(f"the search ended on band {start_band}, not on band {band} where the lock was placed")
+    lost = rising(records["lol"])
+    lost = lost[(lost > start) & (lost <= stop)]
+    steps = band_moves(records["band"], start, lost[0] if lost.size else stop)
+    faults += step_faults(steps, start_band, expected)
+    errors = detector_errors(records["divider"], start)
+    return faults, {"bands": (start_band, end_band), "steps": steps,
+                    "lol": flags(records["lol"], records["lock"], start, stop), "slips": slips(errors),
+                    "worst_ns": float(numpy.max(numpy.abs(errors))) * 1e9}
+
+
+def mismatch_spread(samples):
+    """Sample standard deviation of each comparator's offset over the mismatch runs."""
+    if len(samples) < 2:
+        raise ModelError(f"{len(samples)} comparator mismatch samples are too few for a spread")
+    spread = {}
+    for side in ("hi", "lo"):
+        values = numpy.array([sample[side] for sample in samples], float)
+        if not numpy.all(numpy.isfinite(values)):
+            raise ModelError(f"a {side} comparator offset is not a number")
+        spread[side] = float(numpy.std(values, ddof=1))
+    return spread
+
+
+def opposed_offsets(nominal, sigma, count=SIGMAS):
+    """Offsets of the hi and lo comparators at count sigma from nominal, with opposed signs, in the
+    pairing that leaves the narrower window. After a step from vhi the loop lands below vmid and
+    overshoots towards vlo: an early hi decision lands it lower and an early lo decision meets it
+    sooner, so the narrow window is the harsher case for a step back."""
+    for side in ("hi", "lo"):
+        if not (numpy.isfinite(nominal[side]) and numpy.isfinite(sigma[side]) and sigma[side] >= 0):
+            raise ModelError(f"offset {nominal[side]!r} or spread {sigma[side]!r} of the {side} comparator "
+                             f"is not usable")
+    pairings = [{"hi": nominal["hi"] + signs[0] * count * sigma["hi"],
+                 "lo": nominal["lo"] + signs[1] * count * sigma["lo"]} for signs in ((1, -1), (-1, 1))]
+    return min(pairings, key=lambda pair: pair["hi"] - pair["lo"])
 
 
 def vco_phase_error(divider, moduli, ratio, f_ref=F_REF):
@@ -416,6 +514,26 @@ def comparators(header, cells, folder, vdd):
     """Offset, decision delay and polarity of each window comparator. The polarity is measured,
     not assumed: +1 when the output rises as the input passes the threshold upwards."""
     text = sim.bench("model_comp", folder / "comp", {}, header=header, cells=cells)
+    return comparator_figures(text, vdd)
+
+
+def comparator_sample(header, cells, folder, vdd, seed):
+    """Offsets of both comparators with the kit's mismatch at one seed, on the wide ramp."""
+    from lanepll import startup
+
+    work = folder / f"comp_seed{seed}"
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        models = startup.mismatch_header(header, seed, work)
+    except sim.SimError as failure:
+        raise ModelError(str(failure)) from None
+    text = sim.bench("model_comp", work, {"span": f"{MISMATCH_SPAN:.6g}", "cycles": MISMATCH_CYCLES},
+                     header=models, cells=cells)
+    found = comparator_figures(text, vdd)
+    return {side: found[side][0] for side in ("hi", "lo")}
+
+
+def comparator_figures(text, vdd):
     values = sim.measures(text)
     try:
         tramp, span, cycles = values["ramp_start"], values["ramp_span"], values["ramp_cycles"]
@@ -602,6 +720,55 @@ def drift_params(params, fit, ratio, vmid):
                 tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
 
 
+def edge_ramp_params(params, fit, ratio, window, offsets, temps):
+    """Parameters of a ramp meant to step the bank, and the figures of its set-up.
+
+    The band is the one whose vmid frequency lies nearest the target at the start temperature.
+    The drift's sign over the ramp (from the fit at vmid) gives the neighbour the tracker must step
+    to. The constant a0 is moved so that the target lies between the band's vmid frequency and the
+    neighbour's, SEARCH_MARGIN counts of the fine search from their midpoint, so that the search
+    still picks the band and the lock sits as near the edge as the search allows. Where the fitted
+    drift cannot take the band at the window edge (offset included) REACH_SHARE of a band step past
+    the target by the end, a linear temperature term that is zero at the start makes up the rest."""
+    start, end = temps
+    vmid, target = window["vmid"], ratio * F_REF
+    at = lambda values, band, vtune, temp: float(vco_frequency(values, band, vtune, temp)[0])
+    band = min(BANDS, key=lambda code: abs(at(fit, code, vmid, start) - target))
+    drift = at(fit, band, vmid, end) - at(fit, band, vmid, start)
+    expected = 1 if drift > 0 else -1
+    neighbour = band + expected
+    if neighbour not in BANDS:
+        raise ModelError(f"band {band} has no neighbour to step to at N = {ratio:.4f}")
+    if vco_gain(fit, band, vmid, start) <= 0:
+        raise ModelError(f"the fit's Kvco in band {band} is not positive")
+
+    # Lock placement
+    moved = dict(fit)
+    for _ in range(8):
+        here, there = at(moved, band, vmid, start), at(moved, neighbour, vmid, start)
+        step = abs(there - here)
+        if step / 2 <= SEARCH_MARGIN * COUNT_HZ:
+            raise ModelError(f"band step {step / 1e6:.1f} MHz leaves no room for the search's margin")
+        wanted = target - numpy.sign(there - here) * (step / 2 - SEARCH_MARGIN * COUNT_HZ)
+        moved["a0"] += (1e9 / wanted) ** 2 - (1e9 / here) ** 2
+    here = at(moved, band, vmid, start)
+
+    # Drift made up where the fit's own falls short
+    edge = window["vhi"] + offsets["hi"] if expected < 0 else window["vlo"] + offsets["lo"]
+    reach = at(moved, band, edge, end)
+    wanted_end = target + expected * REACH_SHARE * step
+    added = 0.0
+    if expected * (reach - wanted_end) < 0:
+        added = ((1e9 / wanted_end) ** 2 - (1e9 / reach) ** 2) / (end - start)
+    final = dict(moved, ct1=moved["ct1"] + added, a0=moved["a0"] - added * (start - moved["tref"]))
+    figures = {"band": band, "expected": expected, "start_hz": here, "share": abs(target - here) / step,
+               "margin_counts": (step / 2 - abs(target - here)) / COUNT_HZ, "drift_hz": drift,
+               "added_hz": at(final, band, vmid, end) - at(moved, band, vmid, end),
+               "past_hz": expected * (at(final, band, edge, end) - target)}
+    run = dict(params, a0=f"{final['a0']:.10g}", ct1=f"{final['ct1']:.10g}")
+    return run, figures
+
+
 def drift_judge(records):
     """Faults of the end-code lock-detection run: it must lock before the drift, step once, from
     band 1 onto band 0, with no loss of lock then, and flag exactly one loss more than the tracker's
@@ -616,7 +783,7 @@ def drift_judge(records):
     lost = rising(records["lol"])
     lost = lost[(lost > DRIFT_START) & (lost <= stop)]
     until = lost[0] if lost.size else stop
-    steps = [(time, band) for time, band in records["band"][1:] if DRIFT_START < time <= until]
+    steps = band_moves(records["band"], DRIFT_START, until)
     start_band = value_at(records["band"], DRIFT_START)
     relocks = rising(records["lock"])
     relocks = relocks[(relocks > DRIFT_START) & (relocks <= stop)]
@@ -631,7 +798,12 @@ def drift_judge(records):
                       f"inside the tracker's hold-off")
     if relocks.size:
         faults.append(f"{relocks.size} relocks")
-    summary = {"lock_us": locked * 1e6, "steps": steps, "lost": lost.tolist(), "relocks": relocks.size}
+
+    # Past the loss band 0 is out of reach, so slips there are the loss itself
+    divider = numpy.asarray(records["divider"], float)
+    errors = detector_errors(divider[divider <= until], DRIFT_START)
+    summary = {"lock_us": locked * 1e6, "steps": steps, "lost": lost.tolist(), "relocks": relocks.size,
+               "slips": slips(errors), "worst_ns": float(numpy.max(numpy.abs(errors))) * 1e9}
     return faults, summary
 
 
@@ -642,21 +814,17 @@ def end_code_drift(folder, params, fit, vmid, header, cells, library=None):
     return {"faults": faults, "cpu": records["cpu"], **summary}
 
 
-def ramp(name, folder, params, header, cells, length=None, library=None):
+def ramp(name, folder, params, header, cells, length=None, library=None, temps=(-40.0, 125.0), expected=0,
+         band=None):
+    """A cold start at the first temperature, then a ramp to the second. expected and band: the step
+    direction the ramp must take and the band its lock was placed in (0 and None: neither judged)."""
     length = RAMP_LENGTH if length is None else length
     stop = RAMP_START + length + RAMP_TAIL
-    run = dict(params, temp_start=-40, temp_stop=125, ramp_start=f"{RAMP_START:.6g}",
+    run = dict(params, temp_start=f"{temps[0]:g}", temp_stop=f"{temps[1]:g}", ramp_start=f"{RAMP_START:.6g}",
                ramp_stop=f"{RAMP_START + length:.6g}", tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
     records = run_model(name, folder, run, header, cells, library)
-    locked = lock_time(records["lock"], RESET_TIME)
-    if locked is None or RESET_TIME + locked > RAMP_START:
-        return {"locked": False, "cpu": records["cpu"], "bands": (value_at(records["band"], RAMP_START),
-                                                                  value_at(records["band"], stop))}
-    errors = detector_errors(records["divider"], RAMP_START)
-    return {"locked": True, "lol": flags(records["lol"], records["lock"], RAMP_START, stop),
-            "slips": slips(errors), "worst_ns": float(numpy.max(numpy.abs(errors))) * 1e9,
-            "steps": band_steps(records["band"], RAMP_START), "cpu": records["cpu"],
-            "bands": (value_at(records["band"], RAMP_START), value_at(records["band"], stop))}
+    faults, summary = ramp_judge(records, RAMP_START, stop, expected, band)
+    return {"locked": "lol" in summary, "faults": faults, "cpu": records["cpu"], **summary}
 
 
 def lock_voltage(fit, band, temp, ratio, f_ref=F_REF, low=0.0, high=1.5):
@@ -738,11 +906,14 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
                for temp in TEMPERATURES}
     points = oscillator_points(window, corner_temp)
     jobs = [("comparators", None)] + [("pump", code) for code in CODES] + [("vco", point) for point in points]
+    jobs += [("mismatch", seed) for seed in MISMATCH_SEEDS]
 
     def one(job):
         kind, what = job
         if kind == "comparators":
             return comparators(header, cells, folder, vdd)
+        if kind == "mismatch":
+            return comparator_sample(header, cells, folder, vdd, what)
         if kind == "pump":
             return pump_run(header, cells, folder, what)
         return oscillator_run(headers, levels, oscillator_folder, what, vdd)
@@ -750,10 +921,12 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
     results = sim.parallel(one, jobs)
     offsets = results[0]
     currents, shape_points, shape = pump_figures(dict(zip(CODES, results[1:1 + len(CODES)])), window, vdd)
-    samples = [(*point, freq) for point, freq in zip(points, results[1 + len(CODES):])]
+    first = 1 + len(CODES)
+    samples = [(*point, freq) for point, freq in zip(points, results[first:first + len(points)])]
     fit, worst = fit_vco(samples, window["vmid"], corner_temp)
     return {"cells": cells, "window": window, "filter": filt, "offsets": offsets, "currents": currents,
-            "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples}
+            "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples,
+            "mismatch": results[first + len(points):]}
 
 
 def corner_params(header, netlist, folder, vdd, corner_temp):
@@ -787,11 +960,28 @@ def main():
     libraries = dict(zip(RATIOS, sim.parallel(lambda name: logic_library(name, output=folder / "logic", table=table),
                                               list(RATIOS))))
 
+    # Ramps: comparators at opposed 3 sigma, and the locks of the edge ramps
+    # placed next to the window edge that their drift moves towards
+    nominal = {side: blocks["offsets"][side][0] for side in ("hi", "lo")}
+    sigma = mismatch_spread(blocks["mismatch"])
+    ramp_offsets = opposed_offsets(nominal, sigma)
+    ramp_base = dict(params, off_hi=f"{ramp_offsets['hi']:.6g}", off_lo=f"{ramp_offsets['lo']:.6g}")
+    setups = {}
+    for name, ratio in RATIOS.items():
+        temps = RAMP_TEMPERATURES[name]
+        if name in EDGE_RAMPS:
+            setups[name] = (*edge_ramp_params(ramp_base, blocks["fit"], ratio, blocks["window"], ramp_offsets,
+                                              temps), temps)
+        else:
+            setups[name] = (ramp_base, None, temps)
+
     def one(job):
         kind, name = job
         work = folder / f"{kind}_{name}"
         if kind == "ramp":
-            return job, ramp(name, work, params, header, cells, library=libraries[name])
+            run, placed, temps = setups[name]
+            return job, ramp(name, work, run, header, cells, library=libraries[name], temps=temps,
+                             expected=placed["expected"] if placed else 0, band=placed["band"] if placed else None)
         if kind == "drift":
             return job, end_code_drift(work, params, blocks["fit"], blocks["window"]["vmid"], header, cells,
                                        libraries[DRIFT_RATIO])
@@ -881,25 +1071,44 @@ def main():
         if good and worst_lock is not None:
             worst_lock = max(worst_lock, run["lock_us"])
 
-    lol, slip, judged = 0, 0, ramps_run
+    print(f"note: comparator mismatch over {len(blocks['mismatch'])} runs (seeds {MISMATCH_SEEDS[0]} to "
+          f"{MISMATCH_SEEDS[-1]}): sigma {sigma['hi'] * 1e3:.3f} mV (hi), {sigma['lo'] * 1e3:.3f} mV (lo); the "
+          f"ramps take {ramp_offsets['hi'] * 1e3:+.3f} mV (hi) and {ramp_offsets['lo'] * 1e3:+.3f} mV (lo), "
+          f"nominal and {SIGMAS} sigma opposed, the narrower window")
+    for name, ratio in RATIOS.items():
+        _, placed, (start, end) = setups[name]
+        text = f"note: ramp N = {ratio:.4f}, {start:g} to {end:g} C: "
+        if placed is None:
+            print(text + "searched as in the cold starts, no step required")
+            continue
+        side = "above" if placed["expected"] < 0 else "below"
+        print(text + f"lock placed in band {placed['band']}, target {placed['share']:.2f} of a band step {side} "
+              f"its vmid frequency ({placed['start_hz'] / 1e9:.4f} GHz at {start:g} C), "
+              f"{placed['margin_counts']:.2f} counts from the midpoint; drift at vmid {placed['drift_hz'] / 1e6:+.1f} "
+              f"MHz fitted, {placed['added_hz'] / 1e6:+.1f} MHz added, so that at the end band {placed['band']} at the "
+              f"window edge falls {placed['past_hz'] / 1e6:.1f} MHz short of the target; steps to band "
+              f"{placed['band'] + placed['expected']} required")
+
+    lol, slip, judged, ramp_faults = 0, 0, ramps_run, []
     if not ramps_run:
         print("note: ramps not run, since a cold start did not lock")
     for name, ratio in RATIOS.items():
         if not ramps_run:
             break
         run = results[("ramp", name)]
-        if not run["locked"]:
-            print(f"note: ramp N = {ratio:.4f}: no lock before the ramp started, so it was not judged "
-                  f"(band {run['bands'][0]}, CPU {run['cpu']:.0f} s)")
+        text = f"note: ramp N = {ratio:.4f}: band {run['bands'][0]} at the start and {run['bands'][1]} at the end, "
+        text += "steps " + (", ".join(f"to {band} at {time * 1e6:.2f} us" for time, band in run["steps"]) or "none")
+        if run["locked"]:
+            lol += run["lol"]
+            slip += run["slips"]
+            text += (f", worst detector error {run['worst_ns']:.2f} ns, {run['lol']} lol flags or relocks, "
+                     f"{run['slips']} slips")
+        else:
             judged = False
-            continue
-        lol += run["lol"]
-        slip += run["slips"]
-        print(f"note: ramp N = {ratio:.4f}: {run['lol']} lol flags or relocks, {run['slips']} slips, worst detector "
-              f"error {run['worst_ns']:.2f} ns, {run['steps']} band steps (band {run['bands'][0]} to {run['bands'][1]}) "
-              f"(CPU {run['cpu']:.0f} s)")
+        ramp_faults += [f"ramp N = {ratio:.4f}: {fault}" for fault in run["faults"]]
+        print(text + (f"; {'; '.join(run['faults'])}" if run["faults"] else "") + f" (CPU {run['cpu']:.0f} s)")
 
-    drift_good = False
+    drift_good = drift_slips = False
     if ramps_run:
         drift = results[("drift", "end0")]
         text = f"note: end-code lock detection at N = {RATIOS[DRIFT_RATIO]:.4f}: "
@@ -907,7 +1116,10 @@ def main():
             text += (f"lock {drift['lock_us']:.2f} us, band steps "
                      + (", ".join(f"to {band} at {time * 1e6:.2f} us" for time, band in drift["steps"]) or "none")
                      + ", losses of lock at " + (", ".join(f"{time * 1e6:.2f}" for time in drift["lost"]) or "none")
-                     + f" us, {drift['relocks']} relocks")
+                     + f" us, {drift['relocks']} relocks, {drift['slips']} slips before the first loss, worst "
+                       f"detector error {drift['worst_ns']:.2f} ns")
+            slip += drift["slips"]
+            drift_slips = True
         drift_good = not drift["faults"]
         print(text + (f"; {'; '.join(drift['faults'])}" if drift["faults"] else "") + f" (CPU {drift['cpu']:.0f} s)")
 
@@ -925,12 +1137,19 @@ def main():
         print("note: ramp_lol_flags and ramp_slips not printed, since the ramps were not run")
     elif not judged:
         print("note: ramp_lol_flags and ramp_slips not printed, since a ramp run never locked")
+    elif ramp_faults:
+        print("note: ramp_lol_flags and ramp_slips not printed, since a ramp failed its bank-step check")
     else:
         if drift_good:
             print(f"ramp_lol_flags = {lol}")
         else:
             print("note: ramp_lol_flags not printed, since the end-code lock-detection run failed")
-        print(f"ramp_slips = {slip}")
+        if drift_slips:
+            print(f"ramp_slips = {slip}")
+        else:
+            print("note: ramp_slips not printed, since the end-code lock-detection run never locked")
+    if ramp_faults:
+        raise ModelError("; ".join(ramp_faults))
 
 
 if __name__ == "__main__":

@@ -376,8 +376,12 @@ def test_pump_figures_need_the_shape_code():
 # ----------------------------------------------------------------------------
 # End-code lock detection
 # ----------------------------------------------------------------------------
-def drift_records(bands, lost, locks):
-    return {"band": bands, "lol": lost, "lock": locks}
+def locked_divider(stop, error=0.8e-9):
+    return model.REF_START + T_REF * numpy.arange(1, int(stop / T_REF)) + error
+
+
+def drift_records(bands, lost, locks, divider=None):
+    return {"band": bands, "lol": lost, "lock": locks, "divider": locked_divider(200e-6) if divider is None else divider}
 
 
 GOOD_DRIFT = drift_records([(0.0, 0), (1e-6, 7), (15e-6, 1), (60e-6, 0)],
@@ -424,6 +428,21 @@ def test_drift_judge_needs_the_step_onto_band_0_and_the_loss():
     assert any("band 2 at the drift's start" in fault for fault in faults)
 
 
+def test_drift_judge_counts_slips_up_to_the_loss():
+    faults, summary = model.drift_judge(GOOD_DRIFT)
+    assert summary["slips"] == 0
+    assert summary["worst_ns"] == pytest.approx(0.8)
+    divider = locked_divider(200e-6)
+    # one lost divider cycle at 80 us, before the loss at 120 us, counts
+    slipped = dict(GOOD_DRIFT, divider=numpy.delete(divider, numpy.searchsorted(divider, 80e-6)))
+    assert model.drift_judge(slipped)[1]["slips"] == 1
+    # the same after the loss is band 0 run out, and does not
+    late = dict(GOOD_DRIFT, divider=numpy.delete(divider, numpy.searchsorted(divider, 150e-6)))
+    assert model.drift_judge(late)[1]["slips"] == 0
+    with pytest.raises(model.ModelError):
+        model.drift_judge(dict(GOOD_DRIFT, divider=numpy.array([1e-6])))
+
+
 def test_drift_judge_needs_lock_before_the_drift():
     late = dict(GOOD_DRIFT, lock=[(0.0, 0), (40e-6, 1)])
     assert model.drift_judge(late)[0] == ["no lock before the drift"]
@@ -453,3 +472,133 @@ def test_pump_table_follows_the_rule_band_by_band():
     # a steeper varactor asks for a smaller code, never a larger one
     steep = dict(KNOWN, cv1=2 * KNOWN["cv1"], cv2=2 * KNOWN["cv2"], cvb=2 * KNOWN["cvb"])
     assert all(a <= b for a, b in zip(model.pump_table(steep, window, 27.0), table))
+
+
+# ----------------------------------------------------------------------------
+# Ramps and their bank steps
+# ----------------------------------------------------------------------------
+def test_band_moves_keeps_the_last_line_of_each_time():
+    # band 8 to 7 comes as four bit changes at one time
+    band = record((0.0, 0), (1e-6, 8), (100e-6, 0), (100e-6, 15), (100e-6, 7), (300e-6, 7), (400e-6, 6))
+    assert model.band_moves(band, 50e-6, 500e-6) == [(100e-6, 7), (400e-6, 6)]
+    assert model.band_moves(band, 50e-6, 350e-6) == [(100e-6, 7)]
+    assert model.band_moves(band, 150e-6, 350e-6) == []
+
+
+def test_step_faults_direction_and_step_back():
+    assert model.step_faults([(1e-3, 7)], 8, expected=-1) == []
+    assert model.step_faults([(1e-3, 7), (1.5e-3, 6)], 8, expected=-1) == []
+    assert model.step_faults([], 8, expected=0) == []
+    assert model.step_faults([], 8, expected=-1) == ["no band step"]
+    faults = model.step_faults([(1e-3, 9)], 8, expected=-1)
+    assert len(faults) == 1 and "against the drift" in faults[0]
+    assert model.step_faults([(1e-3, 5)], 4, expected=1) == []
+    assert "against the drift" in model.step_faults([(1e-3, 3)], 4, expected=1)[0]
+
+
+@pytest.mark.parametrize("expected", [-1, 0, 1])
+def test_step_faults_catch_a_step_back_either_way(expected):
+    down_up = model.step_faults([(1e-3, 7), (1.01e-3, 8)], 8, expected)
+    up_down = model.step_faults([(1e-3, 9), (1.01e-3, 8)], 8, expected)
+    for faults, first, second in ((down_up, 7, 8), (up_down, 9, 8)):
+        backs = [fault for fault in faults if fault.startswith("step back")]
+        assert backs == [f"step back: band 8 to {first} at 1000.00 us, then to {second} at 1010.00 us"]
+
+
+def ramp_records(bands, lost=None, locks=None, divider=None, stop=300e-6):
+    return {"band": bands, "lol": lost or [(0.0, 0)], "lock": locks or [(0.0, 0), (22e-6, 1)],
+            "divider": locked_divider(stop) if divider is None else divider}
+
+
+def test_ramp_judge_passes_one_step_the_right_way():
+    records = ramp_records(record((0.0, 0), (1e-6, 8), (150e-6, 7)))
+    faults, summary = model.ramp_judge(records, 45e-6, 290e-6, expected=-1, band=8)
+    assert faults == []
+    assert summary["steps"] == [(150e-6, 7)]
+    assert summary["bands"] == (8, 7)
+    assert summary["lol"] == 0 and summary["slips"] == 0
+    assert summary["worst_ns"] == pytest.approx(0.8)
+
+
+def test_ramp_judge_catches_missing_step_wrong_band_and_slip():
+    records = ramp_records(record((0.0, 0), (1e-6, 9)))
+    faults, _ = model.ramp_judge(records, 45e-6, 290e-6, expected=-1, band=8)
+    assert "no band step" in faults
+    assert any("search ended on band 9" in fault for fault in faults)
+    divider = locked_divider(300e-6)
+    slipped = ramp_records(record((0.0, 0), (1e-6, 8)), divider=numpy.delete(divider, 20000))
+    assert model.ramp_judge(slipped, 45e-6, 290e-6)[1]["slips"] == 1
+
+
+def test_ramp_judge_leaves_the_retry_after_a_loss_to_the_flags():
+    bands = record((0.0, 0), (1e-6, 8), (150e-6, 7), (200e-6, 8), (201e-6, 12), (230e-6, 7))
+    records = ramp_records(bands, lost=[(0.0, 0), (199e-6, 1)], locks=[(0.0, 0), (22e-6, 1), (199e-6, 0), (240e-6, 1)])
+    faults, summary = model.ramp_judge(records, 45e-6, 290e-6, expected=-1, band=8)
+    assert faults == []
+    assert summary["lol"] == 2
+    late = ramp_records(record((0.0, 0), (1e-6, 8)), locks=[(0.0, 0), (50e-6, 1)])
+    assert model.ramp_judge(late, 45e-6, 290e-6, expected=-1)[0] == ["no lock before the ramp"]
+
+
+def test_mismatch_spread_known_answer():
+    samples = [{"hi": value, "lo": 2 * value} for value in (1e-3, 2e-3, 3e-3, 4e-3)]
+    spread = model.mismatch_spread(samples)
+    assert spread["hi"] == pytest.approx(numpy.std([1, 2, 3, 4], ddof=1) * 1e-3)
+    assert spread["lo"] == pytest.approx(2 * spread["hi"])
+    with pytest.raises(model.ModelError):
+        model.mismatch_spread(samples[:1])
+    with pytest.raises(model.ModelError):
+        model.mismatch_spread(samples + [{"hi": float("nan"), "lo": 0.0}])
+    with pytest.raises((model.ModelError, KeyError)):
+        model.mismatch_spread([{"hi": 1e-3}, {"hi": 2e-3}])
+
+
+@pytest.mark.parametrize("sigma_hi, sigma_lo", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_opposed_offsets_pick_the_narrower_window(sigma_hi, sigma_lo):
+    nominal = {"hi": 0.3e-3, "lo": 0.1e-3}
+    offsets = model.opposed_offsets(nominal, {"hi": sigma_hi, "lo": sigma_lo})
+    assert offsets["hi"] == pytest.approx(0.3e-3 - 3 * sigma_hi)
+    assert offsets["lo"] == pytest.approx(0.1e-3 + 3 * sigma_lo)
+    with pytest.raises(model.ModelError):
+        model.opposed_offsets(nominal, {"hi": -1e-3, "lo": 1e-3})
+    with pytest.raises(model.ModelError):
+        model.opposed_offsets({"hi": float("nan"), "lo": 0.0}, {"hi": 1e-3, "lo": 1e-3})
+
+
+WINDOW = {"vlo": 0.42, "vmid": 0.6, "vhi": 0.78}
+
+
+@pytest.mark.parametrize("ratio, temps", [(26.0, (-40.0, 125.0)), (27.33, (125.0, -40.0))])
+def test_edge_ramp_params_place_the_lock_and_make_up_the_drift(ratio, temps):
+    offsets = {"hi": -3e-3, "lo": 3e-3}
+    params = {"a0": f"{KNOWN['a0']:.10g}", "ct1": f"{KNOWN['ct1']:.10g}"}
+    run, placed = model.edge_ramp_params(params, KNOWN, ratio, WINDOW, offsets, temps)
+    fit = dict(KNOWN, a0=float(run["a0"]), ct1=float(run["ct1"]))
+    at = lambda band, vtune, temp: float(model.vco_frequency(fit, band, vtune, temp)[0])
+    start, end = temps
+    band, target = placed["band"], ratio * model.F_REF
+
+    # KNOWN slows as it warms: the rising ramp steps down a code, the falling one up
+    assert placed["expected"] == (-1 if start < end else 1)
+    neighbour = band + placed["expected"]
+    here, there = at(band, 0.6, start), at(neighbour, 0.6, start)
+    assert here == pytest.approx(placed["start_hz"], rel=1e-9)
+    assert (target - here) * (there - here) > 0
+    midpoint = 0.5 * (here + there)
+    assert abs(target - midpoint) == pytest.approx(model.SEARCH_MARGIN * model.COUNT_HZ, rel=1e-3)
+    assert abs(target - here) < abs(target - there) - 2 * model.COUNT_HZ
+
+    # at the end the band at its window edge falls a quarter step short
+    edge = 0.78 - 3e-3 if placed["expected"] < 0 else 0.42 + 3e-3
+    short = placed["expected"] * (at(band, edge, end) - target)
+    assert short == pytest.approx(model.REACH_SHARE * abs(there - here), rel=1e-3)
+    assert placed["past_hz"] == pytest.approx(short, rel=1e-6)
+
+
+def test_edge_ramp_params_add_nothing_to_a_large_drift():
+    steep = dict(KNOWN, ct1=20 * KNOWN["ct1"])
+    params = {"a0": f"{steep['a0']:.10g}", "ct1": f"{steep['ct1']:.10g}"}
+    run, placed = model.edge_ramp_params(params, steep, 26.0, WINDOW, {"hi": 0.0, "lo": 0.0}, (-40.0, 125.0))
+    assert placed["added_hz"] == 0.0
+    assert float(run["ct1"]) == pytest.approx(steep["ct1"])
+    assert placed["past_hz"] > model.REACH_SHARE * 30e6
