@@ -32,7 +32,7 @@ Filter              R1, C1, C2, R3 and C3 with both varactors           bench/mo
 Preset              500 ohm to vmid on vcp, C1 and vtune                Sizing note of the preset switches
 Window              vlo, vmid, vhi                                      Bias block operating point (model_filter)
 Comparators         Threshold plus offset, sampled on the reference,    bench/model_comp.cir, 0.1 mV steps through
-                    decision delay                                      each threshold
+                    decision delay                                      each threshold, and 16 mismatch runs
 ==================  ==================================================  ============================================
 
 2 Oscillator and divider
@@ -138,6 +138,20 @@ delay is the time from that edge. The model compares vtune with vhi and vlo plus
 these offsets and samples the results on the rising reference edge after that
 delay.
 
+Sixteen more runs of the same deck take the kit's mismatch sections, with
+.option seed 1 to 16 in the corner's header, and a ramp of 1 mV a cycle from
+24 mV below to 24 mV above each threshold, so that a comparator at 5σ still
+decides on it. The spread σ of each comparator's offset is the sample standard
+deviation over these runs. The ramp's lag behind the input filters (near 3 mV at
+this slope) is the same in every sample, so it drops out of σ. The ramps of
+section 4 set each offset at its nominal value ∓3σ, the hi comparator's lowered
+and the lo comparator's raised (``lanepll.model.opposed_offsets``). Of the two
+opposed pairings this one leaves the narrower window, which is the harsher case
+for finding R10 of the design review. After a step from vhi the loop lands below
+vmid and overshoots towards vlo. An early hi decision makes the step from a lower
+vtune, so the landing is lower still, and an early lo decision meets the
+overshoot sooner. The step from vlo is the mirror image.
+
 4 Runs and figures
 ==================
 
@@ -177,12 +191,42 @@ that.
   cases. Such a start counts in lock_time_us (the worst of all five); one that
   ends elsewhere, sets cal_fail, never locks or misses 20 ppm leaves
   lock_time_us unprinted, which fails row cold_start.
-- Ramps at the same three N: a cold start at −40 °C, then from 45 us a ramp to
-  125 °C over 2 ms and 20 us more at 125 °C. ramp_lol_flags counts rising edges of
-  lol and relocks from the ramp's start. ramp_slips counts the excursions of the
-  detector error (each divider edge against its reference edge, paired from the
-  ramp's start) beyond one reference period. A ramp fails the bench if the loop has
-  not locked before it starts.
+- Ramps at the same three N: a cold start at the ramp's first temperature, then
+  from 45 us a ramp to the other end of −40 to 125 °C over 2 ms and 20 us more
+  there. The window comparators carry the opposed 3σ offsets of section 3. At
+  every corner run the fit's oscillator slows as it warms, so a rising ramp pushes
+  vtune towards vhi and the tracker steps to lower codes, and a falling ramp steps
+  to higher codes. N = 26.0 runs from −40 to 125 °C and N = 27.33 from 125 to
+  −40 °C. The step from vhi is the case of finding R10, and N = 26.0 sits in the
+  higher codes, where Kvco is lowest. Both edge ramps then step towards the
+  middle of the bank, clear of the end codes. N = 26 2/3 keeps the band of its own
+  search and runs from −40 to 125 °C.
+- Lock placement of the edge ramps (``lanepll.model.edge_ramp_params``). The
+  band is the one whose vmid frequency lies nearest the target at the start
+  temperature, and the drift's sign from the fit at vmid over the ramp gives the
+  neighbour that the tracker must step to. The fit's constant a0 is moved, every
+  band moving with it, so that at the start temperature the target lies between
+  the band's vmid frequency and the neighbour's, 1.5 counts of the search's fine
+  pass (13.6 MHz, a count being 31 times 150 MHz over 512) from their midpoint. The
+  lock then sits 0.2 to 0.27 of a band step from vmid towards the edge, about as
+  far as a correct search allows, and the search's count resolution of one count
+  cannot pick the neighbour. A ramp whose search ends on another band fails.
+- Added drift of the edge ramps. The drift of the fit alone (24 to 33 MHz over
+  the ramp) cannot take such a lock past the window edge at any corner run, since
+  the reach from vmid to vhi or vlo is 35 to 60 MHz. A linear temperature term,
+  zero at the start temperature, is therefore added to the fit's own, so that at
+  the end of the ramp the band at its window edge (offset included) falls a
+  quarter of a band step short of the target. The tracker must step before then.
+  The fitted and added drift are printed as notes.
+- Ramp judges. ramp_lol_flags counts rising edges of lol and relocks from each
+  ramp's start. ramp_slips counts the excursions of the detector error (each
+  divider edge against its reference edge, paired from the ramp's start) beyond one
+  reference period, over the three ramps and the end-code drift run below. A ramp
+  fails the bench if the loop has not locked before it starts, if it stepped back
+  (a step followed by a step the other way), or, for an edge ramp, if it made no
+  step or a step against its drift. Steps after a loss of lock come from the
+  sequencer's retry and are left to the flags. A failed ramp leaves both figures
+  unprinted.
 - End-code lock detection (finding S4 of the design review), run beside the
   ramps: at N = 27.33 the fit's constant is moved so that band 1's vmid frequency
   lies 12.5 MHz under 4.1 GHz, and its four temperature terms are replaced by one
@@ -195,11 +239,16 @@ that.
   the step, when band 0 runs out, with no relock. The sequencer's retry after
   that loss searches the bands again, so band steps after the loss are not
   judged. A run that breaks any of these leaves ramp_lol_flags unprinted, which
-  fails row ramp_loss_of_lock; ramp_slips is still printed.
+  fails row ramp_loss_of_lock; ramp_slips is still printed. Slips are counted
+  from the drift's start up to the first loss of lock and add to ramp_slips. Past
+  the loss band 0 is out of reach, and the slips there are the loss that the flag
+  reports.
 
 The bench also prints, as notes, every block figure, the fit's worst error, the band
-and pump code found by each cold start, the bank steps of each ramp, the phase
-margin, bandwidth and closed-loop peaking of the linear loop at each cold start's
+and pump code found by each cold start, the comparators' σ and the offsets that
+the ramps take, the lock placement and drift of each edge ramp, the bands at the
+start and end of every ramp with each step and its time and the worst detector
+error, the phase margin, bandwidth and closed-loop peaking of the linear loop at each cold start's
 band and code (from the fitted Kvco at vmid, the measured filter and the mean of
 the measured up and down currents), and the CPU time of each run.
 
@@ -400,7 +449,10 @@ corner in 798 s, the pole of that CI run's faults check.
   transient are not modelled.
 - Divider and retime delays are not modelled; they add a constant to the detector
   error, which the loop takes up.
-- The comparators' offsets are systematic only (no mismatch samples).
+- The comparators' mismatch enters the ramps alone, as opposed 3σ offsets. The
+  cold starts, the end-code starts and the drift run take the nominal offsets.
+- The edge ramps' drift is the fit's own plus an added linear term (section 4),
+  so they show that the tracker steps cleanly, not that a real ramp needs a step.
 - The reference edges fall 1.7 ps after their nominal times, the delay of the
   ring's enable through its bridge. This is a constant that the loop takes up.
 - The pump's up and down currents follow bridge ramps of 20 ps, and ngspice places
@@ -427,3 +479,28 @@ corner in 798 s, the pole of that CI run's faults check.
   2 ns (32 s, 150 us runs), and at trtol 7 (37 s). With the logic's output delay
   at half a reference period a 60 us run took 11.6 s against 10.9 s, and with the
   pump's table sources held constant 10.5 s, so no change was made.
+- Trials on the ramp deck after the edge ramps were added, none adopted. Each
+  was timed on a shortened ramp at N = 26 2/3 (tt, block values of a hand block
+  run of the working tree, 2026-12-23: cold start from 10 ns, ramp from 45 us
+  for 60 us, 20 us tail, 18,750 reference cycles), the deck run alone with
+  ``ngspice -b`` inside an ngspice slot. The baseline took 894,782 accepted and
+  145,800 rejected time points (47.7 a reference cycle), 2.85 Newton iterations
+  a time point and 28.6 s of CPU, median of three runs under ``farm-bench -n 3
+  --vs`` on the shared machine. The trials and their figures are listed below.
+
+  ================================================  ================================  ==========================
+  Trial                                             After                             Outcome
+  ================================================  ================================  ==========================
+  .option method=gear maxord=2                      36.6 s (A/B 1.20 to 1.29)         slower
+  constants from d_pullup and d_pulldown in place   29.6 s against 30.5 s             within the spread, records
+  of a bridge and two sources                       (A/B 0.92 to 1.04)                identical
+  blind bound of the oscillator 2.5, 4, 7, 10 and   1,139,203 to 1,584,530 accepted   more time points
+  20 ps in place of 5 ps                            time points
+  modulus bridge ramps of 1 ps in place of 5 ps     894,782 accepted time points      no change
+  pump bridge ramps of 10 ps in place of 20 ps      894,283 accepted time points      no change
+  ================================================  ================================  ==========================
+
+  A profile of the same run (``perf record``, one thread) put 8 % of the CPU in
+  libgomp, 9 % in the kernel and 3 % in the vDSO's clock_gettime. The ngspice
+  binary is stripped, so their callers were not resolved.
+

@@ -540,6 +540,15 @@ def test_ramp_judge_leaves_the_retry_after_a_loss_to_the_flags():
     assert model.ramp_judge(late, 45e-6, 290e-6, expected=-1)[0] == ["no lock before the ramp"]
 
 
+def test_ramp_judge_needs_divider_edges_and_a_band_record():
+    silent = ramp_records(record((0.0, 0), (1e-6, 8)), divider=numpy.array([20e-6, 30e-6]))
+    with pytest.raises(model.ModelError):
+        model.ramp_judge(silent, 45e-6, 290e-6)
+    unrecorded = ramp_records(record((50e-6, 8)))
+    with pytest.raises(model.ModelError):
+        model.ramp_judge(unrecorded, 45e-6, 290e-6)
+
+
 def test_mismatch_spread_known_answer():
     samples = [{"hi": value, "lo": 2 * value} for value in (1e-3, 2e-3, 3e-3, 4e-3)]
     spread = model.mismatch_spread(samples)
