@@ -287,6 +287,9 @@ def mismatch_spread(samples):
         if not numpy.all(numpy.isfinite(values)):
             raise ModelError(f"a {side} comparator offset is not a number")
         spread[side] = float(numpy.std(values, ddof=1))
+        if spread[side] == 0:
+            raise ModelError(f"every mismatch run gave the {side} comparator the same offset, so the kit's "
+                             f"mismatch or the seeds did not reach them")
     return spread
 
 

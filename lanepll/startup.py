@@ -49,7 +49,9 @@ def mismatch_header(header, seed, folder):
                           r"\1_mismatch", text, flags=re.M)
     if count != 4:
         raise sim.SimError(f"{header}: expected 4 model sections to give mismatch, found {count}")
-    text, count = re.subn(r"^\.option\s+seed\s*=\s*\d+\s*$", f".option seed={seed}", text, flags=re.M)
+    # signoff's header sets the seed on one line with other options, and
+    # ngspice keeps the first seed it reads, so the value is replaced in place.
+    text, count = re.subn(r"^(\.option\b.*?\bseed\s*=\s*)\d+", rf"\g<1>{seed}", text, flags=re.M | re.I)
     if count == 0:
         text += f".option seed={seed}\n"
     path = Path(folder) / f"header_seed{seed}.spice"

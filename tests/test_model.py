@@ -560,6 +560,9 @@ def test_mismatch_spread_known_answer():
         model.mismatch_spread(samples + [{"hi": float("nan"), "lo": 0.0}])
     with pytest.raises((model.ModelError, KeyError)):
         model.mismatch_spread([{"hi": 1e-3}, {"hi": 2e-3}])
+    # one offset for every seed: the mismatch never reached the runs
+    with pytest.raises(model.ModelError):
+        model.mismatch_spread([{"hi": 1e-3, "lo": value} for value in (1e-3, 2e-3, 3e-3)])
 
 
 @pytest.mark.parametrize("sigma_hi, sigma_lo", [(1e-3, 2e-3), (2e-3, 1e-3)])

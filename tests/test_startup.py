@@ -135,6 +135,11 @@ def test_mismatch_header_switches_every_section_and_sets_the_seed(tmp_path):
     assert text.count("_mismatch") == 4
     assert ".option seed=7" in text and "seed=1" not in text
 
+    # signoff's form, the seed beside another option
+    header.write_text(header.read_text().replace(".option seed=1 \n", ".option seed=1 method=trap\n.temp 27\n"))
+    text = startup.mismatch_header(header, 7, tmp_path).read_text()
+    assert ".option seed=7 method=trap\n" in text and "seed=1" not in text and text.count("seed=") == 1
+
 
 def test_mismatch_header_without_model_sections_fails(tmp_path):
     header = tmp_path / "nokit.spice"
