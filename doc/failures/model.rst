@@ -95,3 +95,15 @@ run). Every open-loop cycle of modulus 31 held 30.909 VCO cycles, a drift of
 −2,900 ppm, and the runs took more time points than with the 20 ps pulse. The
 cause is not known, so the deck keeps W = 20 ps and 1 ps
 ramps.
+
+Every comparator mismatch run gave the same offset at slow
+----------------------------------------------------------
+
+The first bench run at slow with the mismatch runs printed σ = 0 for both
+comparators: all 16 runs decided on the same clock edge. signoff's header sets
+the seed on one line with another option (``.option seed=1 method=trap``), the
+mismatch header appended its own ``.option seed`` below it, and ngspice kept the
+first. The seed is now replaced in place on whatever option line carries it, two
+hand runs at slow then gave different offsets, and a spread of zero fails the
+bench. The ramps of that run carried the nominal offsets, so its ramp figures
+are not counted.
