@@ -208,12 +208,13 @@ that.
   band moving with it, so that at the start temperature the target lies between
   the band's vmid frequency and the neighbour's, 1.5 counts of the search's fine
   pass (13.6 MHz, a count being 31 times 150 MHz over 512) from their midpoint. The
-  lock then sits 0.2 to 0.27 of a band step from vmid towards the edge, about as
-  far as a correct search allows, and the search's count resolution of one count
-  cannot pick the neighbour. A ramp whose search ends on another band fails.
-- Added drift of the edge ramps. The drift of the fit alone (24 to 33 MHz over
-  the ramp) cannot take such a lock past the window edge at any corner run, since
-  the reach from vmid to vhi or vlo is 35 to 60 MHz. A linear temperature term,
+  lock then sits about a quarter of a band step from vmid towards the edge, about
+  as far as a correct search allows, and the search's count resolution of one
+  count cannot pick the neighbour. A ramp whose search ends on another band fails.
+- Added drift of the edge ramps. The drift of the fit alone cannot take such a
+  lock past the window edge at any corner run (section 5), since the band's reach
+  from vmid to its window edge exceeds the drift by more than the lock's offset
+  from vmid. A linear temperature term,
   zero at the start temperature, is therefore added to the fit's own, so that at
   the end of the ramp the band at its window edge (offset included) falls a
   quarter of a band step short of the target. The tracker must step before then.

@@ -80,6 +80,7 @@ REACH_SHARE = 0.25              # band steps past the window edge at the ramp's 
 MISMATCH_SEEDS = range(1, 17)
 MISMATCH_SPAN = 24e-3
 MISMATCH_CYCLES = 48
+MISMATCH_STEP = 50e-12
 SIGMAS = 3
 
 # Open-loop proof and closed-loop frequency
@@ -530,8 +531,8 @@ def comparator_sample(header, cells, folder, vdd, seed):
         models = startup.mismatch_header(header, seed, work)
     except sim.SimError as failure:
         raise ModelError(str(failure)) from None
-    text = sim.bench("model_comp", work, {"span": f"{MISMATCH_SPAN:.6g}", "cycles": MISMATCH_CYCLES},
-                     header=models, cells=cells)
+    text = sim.bench("model_comp", work, {"span": f"{MISMATCH_SPAN:.6g}", "cycles": MISMATCH_CYCLES,
+                                          "tmax": f"{MISMATCH_STEP:.6g}"}, header=models, cells=cells)
     found = comparator_figures(text, vdd)
     return {side: found[side][0] for side in ("hi", "lo")}
 
