@@ -143,7 +143,12 @@ Sixteen more runs of the same deck take the kit's mismatch sections, with
 24 mV below to 24 mV above each threshold, so that a comparator at 5σ still
 decides on it. The spread σ of each comparator's offset is the sample standard
 deviation over these runs. The ramp's lag behind the input filters (near 3 mV at
-this slope) is the same in every sample, so it drops out of σ. The ramps of
+this slope) is the same in every sample, so it drops out of σ. The mismatch runs
+take a step limit of 50 ps, the nominal run 10 ps. On the 16 seeds at slow (hand
+runs of the working tree, hand headers, 2026-12-23) 30 of the 32 decisions fell
+on the same clock edge at both limits and two lo decisions one edge (1 mV) later
+at 50 ps. σ was 4.58 mV (hi) at both, and 3.51 mV at 10 ps against 3.43 mV at
+50 ps (lo), for 515 s of CPU at 10 ps and 132 s at 50 ps. The ramps of
 section 4 set each offset at its nominal value ∓3σ, the hi comparator's lowered
 and the lo comparator's raised (``lanepll.model.opposed_offsets``). Of the two
 opposed pairings this one leaves the narrower window, which is the harsher case
