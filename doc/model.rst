@@ -198,10 +198,10 @@ that.
   lock_time_us unprinted, which fails row cold_start.
 - Ramps at the same three N: a cold start at the ramp's first temperature, then
   from 45 us a ramp to the other end of −40 to 125 °C over 2 ms and 20 us more
-  there. The window comparators carry the opposed 3σ offsets of section 3. At
-  every corner run the fit's oscillator slows as it warms, so a rising ramp pushes
-  vtune towards vhi and the tracker steps to lower codes, and a falling ramp steps
-  to higher codes. N = 26.0 runs from −40 to 125 °C and N = 27.33 from 125 to
+  there. The window comparators carry the opposed 3σ offsets of section 3. At tt
+  and slow the fit's oscillator slows as it warms, so a rising ramp pushes vtune
+  towards vhi and the tracker steps to lower codes, and a falling ramp steps to
+  higher codes. The bench takes the direction of each step from the fit. N = 26.0 runs from −40 to 125 °C and N = 27.33 from 125 to
   −40 °C. The step from vhi is the case of finding R10, and N = 26.0 sits in the
   higher codes, where Kvco is lowest. Both edge ramps then step towards the
   middle of the bank, clear of the end codes. N = 26 2/3 keeps the band of its own
@@ -216,14 +216,14 @@ that.
   lock then sits about a quarter of a band step from vmid towards the edge, about
   as far as a correct search allows, and the search's count resolution of one
   count cannot pick the neighbour. A ramp whose search ends on another band fails.
-- Added drift of the edge ramps. The drift of the fit alone cannot take such a
-  lock past the window edge at any corner run (section 5), since the band's reach
-  from vmid to its window edge exceeds the drift by more than the lock's offset
-  from vmid. A linear temperature term,
-  zero at the start temperature, is therefore added to the fit's own, so that at
-  the end of the ramp the band at its window edge (offset included) falls a
-  quarter of a band step short of the target. The tracker must step before then.
-  The fitted and added drift are printed as notes.
+- Added drift of the edge ramps. At tt and slow the drift of the fit alone
+  cannot take such a lock past the window edge (section 5), since the band's
+  reach from vmid to its window edge exceeds the drift by more than the lock's
+  offset from vmid. A linear temperature term, zero at the start temperature, is
+  therefore added to the fit's own wherever it falls short, so that at the end of
+  the ramp the band at its window edge (offset included) falls a quarter of a
+  band step short of the target. The tracker must step before then. The fitted
+  and added drift are printed as notes.
 - Ramp judges. ramp_lol_flags counts rising edges of lol and relocks from each
   ramp's start. ramp_slips counts the excursions of the detector error (each
   divider edge against its reference edge, paired from the ramp's start) beyond one
@@ -254,9 +254,9 @@ The bench also prints, as notes, every block figure, the fit's worst error, the 
 and pump code found by each cold start, the comparators' σ and the offsets that
 the ramps take, the lock placement and drift of each edge ramp, the bands at the
 start and end of every ramp with each step and its time and the worst detector
-error, the phase margin, bandwidth and closed-loop peaking of the linear loop at each cold start's
-band and code (from the fitted Kvco at vmid, the measured filter and the mean of
-the measured up and down currents), and the CPU time of each run.
+error, the phase margin, bandwidth and closed-loop peaking of the linear loop at
+each cold start's band and code (from the fitted Kvco at vmid, the measured filter
+and the mean of the measured up and down currents), and the CPU time of each run.
 
 The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
 wires the window comparator's input pair to the wrong filter nodes. The
@@ -444,6 +444,56 @@ top code still gives about 0.9 to 1.25 MHz, under the 2 MHz of the plan: the
 pump's largest current, not the table, now sets the model's bandwidth there.
 The faulted copy with the comparator inputs swapped failed cold_start at every
 corner in 798 s, the pole of that CI run's faults check.
+
+Ramps that step the bank
+------------------------
+
+The edge ramps, the opposed 3σ offsets and the slip count of the drift run were
+run with ``signoff sim signoff/lanepll.toml model --corner CORNER`` (model,
+schematic blocks, 2026-12-23, three ngspice at once on the shared machine): tt on
+the working tree of commit 963fe7c, whose mismatch runs took a 10 ps step limit,
+and slow on commit 2acb86c, with the 50 ps limit. Both printed lock_time_us
+22.636, ramp_lol_flags 0 and ramp_slips 0, with the cold starts, end-code starts
+and open loop as in the runs above. Their ramp figures are listed below.
+
+=====================================  ==========================  ==========================
+Figure                                 tt (963fe7c)                slow (2acb86c)
+=====================================  ==========================  ==========================
+Comparator σ (hi, lo)                  4.568, 3.642 mV             4.583, 3.435 mV
+Offsets of the ramps (hi, lo)          −13.452, +11.178 mV         −13.397, +10.555 mV
+N = 26.0, −40 to 125 °C: lock          band 8, 0.20 of a step      band 6, 0.24 of a step
+                                       above its vmid frequency    above its vmid frequency
+N = 26.0: drift fitted, added          −23.6, −18.4 MHz            −32.5, −14.3 MHz
+N = 26.0: steps                        8 to 7 at 1890.32 us        6 to 5 at 1907.57 us
+N = 26.0: worst detector error         1.09 ns                     1.11 ns
+N = 26 2/3, −40 to 125 °C              band 6, no step, 1.17 ns    band 4, no step, 1.17 ns
+N = 27.33, 125 to −40 °C: lock         band 3, 0.23 of a step      band 2, 0.27 of a step
+                                       below its vmid frequency    below its vmid frequency
+N = 27.33: drift fitted, added         +23.5, +20.7 MHz            +29.6, +12.0 MHz
+N = 27.33: steps                       3 to 4 at 1566.81 us        2 to 3 at 1367.44 us
+N = 27.33: worst detector error        2.09 ns                     2.13 ns
+Drift run: step onto band 0, loss      60.03 us, 108.36 us         72.03 us, 126.90 us
+Drift run: slips before the loss       0 (worst error 1.28 ns)     0 (worst error 1.16 ns)
+CPU of each 2 ms ramp                  424, 434, 441 s             405, 417, 428 s
+CPU of the block runs                  897 s                       867 s
+Bench CPU, wall time                   2,337 s, 1,339 s            2,249 s, 1,289 s
+=====================================  ==========================  ==========================
+
+Every search ended on the band that its lock was placed in, 1.50 counts from the
+midpoint, and at the end the band at its window edge fell 11.3 and 12.7 MHz
+short of the target at tt and 12.9 and 14.7 MHz at slow. Each edge ramp stepped
+once, in the direction of its drift, with no step back, no flag and no slip, with
+the window narrowed by 24.6 mV at tt and 24.0 mV at slow. No lol flag was raised
+during a step. The ramps took 405 to 441 s of CPU each, against 445 to 448 s
+in the hand run of the end-code cases above, with no change to the ramp deck;
+the difference is the load of the shared machine. The 16 mismatch runs added
+about 500 s at 10 ps and about 130 s at 50 ps to the block runs.
+
+A run at slow before the seed fix of the mismatch header (doc/failures/model.rst)
+had σ = 0, so its ramps took the nominal offsets. Its edge ramps stepped 6 to 5
+at 1714.16 us and 2 to 3 at 1153.50 us, with no flag or slip. A hand run at tt of
+the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
+σ 4.44 and 3.60 mV) stepped 8 to 7 at 1884.79 us and 3 to 4 at 1563.50 us.
 
 6 Limits of the model
 =====================
