@@ -198,8 +198,8 @@ that.
   lock_time_us unprinted, which fails row cold_start.
 - Ramps at the same three N: a cold start at the ramp's first temperature, then
   from 45 us a ramp to the other end of −40 to 125 °C over 2 ms and 20 us more
-  there. The window comparators carry the opposed 3σ offsets of section 3. At tt
-  and slow the fit's oscillator slows as it warms, so a rising ramp pushes vtune
+  there. The window comparators carry the opposed 3σ offsets of section 3. At
+  every corner the fit's oscillator slows as it warms, so a rising ramp pushes vtune
   towards vhi and the tracker steps to lower codes, and a falling ramp steps to
   higher codes. The bench takes the direction of each step from the fit. N = 26.0 runs from −40 to 125 °C and N = 27.33 from 125 to
   −40 °C. The step from vhi is the case of finding R10, and N = 26.0 sits in the
@@ -216,7 +216,7 @@ that.
   lock then sits about a quarter of a band step from vmid towards the edge, about
   as far as a correct search allows, and the search's count resolution of one
   count cannot pick the neighbour. A ramp whose search ends on another band fails.
-- Added drift of the edge ramps. At tt and slow the drift of the fit alone
+- Added drift of the edge ramps. At every corner the drift of the fit alone
   cannot take such a lock past the window edge (section 5), since the band's
   reach from vmid to its window edge exceeds the drift by more than the lock's
   offset from vmid. A linear temperature term, zero at the start temperature, is
@@ -450,41 +450,42 @@ Ramps that step the bank
 
 The edge ramps, the opposed 3σ offsets and the slip count of the drift run were
 run with ``signoff sim signoff/lanepll.toml model --corner CORNER`` (model,
-schematic blocks, 2026-12-23, three ngspice at once on the shared machine): tt on
-the working tree of commit 963fe7c, whose mismatch runs took a 10 ps step limit,
-and slow on commit 2acb86c, with the 50 ps limit. Both printed lock_time_us
-22.636, ramp_lol_flags 0 and ramp_slips 0, with the cold starts, end-code starts
-and open loop as in the runs above. Their ramp figures are listed below.
+schematic blocks, 2026-12-23, three ngspice at once on the shared machine): tt
+on the working tree of commit 963fe7c, whose mismatch runs took a 10 ps step
+limit, and slow and fast on commit 2acb86c, with the 50 ps limit. All three
+printed lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0, with the cold
+starts, end-code starts and open loop as in the runs above. Their ramp figures
+are listed below.
 
-=====================================  ==========================  ==========================
-Figure                                 tt (963fe7c)                slow (2acb86c)
-=====================================  ==========================  ==========================
-Comparator σ (hi, lo)                  4.568, 3.642 mV             4.583, 3.435 mV
-Offsets of the ramps (hi, lo)          −13.452, +11.178 mV         −13.397, +10.555 mV
-N = 26.0, −40 to 125 °C: lock          band 8, 0.20 of a step      band 6, 0.24 of a step
-                                       above its vmid frequency    above its vmid frequency
-N = 26.0: drift fitted, added          −23.6, −18.4 MHz            −32.5, −14.3 MHz
-N = 26.0: steps                        8 to 7 at 1890.32 us        6 to 5 at 1907.57 us
-N = 26.0: worst detector error         1.09 ns                     1.11 ns
-N = 26 2/3, −40 to 125 °C              band 6, no step, 1.17 ns    band 4, no step, 1.17 ns
-N = 27.33, 125 to −40 °C: lock         band 3, 0.23 of a step      band 2, 0.27 of a step
-                                       below its vmid frequency    below its vmid frequency
-N = 27.33: drift fitted, added         +23.5, +20.7 MHz            +29.6, +12.0 MHz
-N = 27.33: steps                       3 to 4 at 1566.81 us        2 to 3 at 1367.44 us
-N = 27.33: worst detector error        2.09 ns                     2.13 ns
-Drift run: step onto band 0, loss      60.03 us, 108.36 us         72.03 us, 126.90 us
-Drift run: slips before the loss       0 (worst error 1.28 ns)     0 (worst error 1.16 ns)
-CPU of each 2 ms ramp                  424, 434, 441 s             405, 417, 428 s
-CPU of the block runs                  897 s                       867 s
-Bench CPU, wall time                   2,337 s, 1,339 s            2,249 s, 1,289 s
-=====================================  ==========================  ==========================
+=====================================  ==========================  ==========================  ==========================
+Figure                                 tt (963fe7c)                slow (2acb86c)              fast (2acb86c)
+=====================================  ==========================  ==========================  ==========================
+Comparator σ (hi, lo)                  4.568, 3.642 mV             4.583, 3.435 mV             4.396, 3.610 mV
+Offsets of the ramps (hi, lo)          −13.452, +11.178 mV         −13.397, +10.555 mV         −13.038, +10.980 mV
+N = 26.0, −40 to 125 °C: lock          band 8, 0.20 of a step      band 6, 0.24 of a step      band 10, 0.16 of a step
+                                       above its vmid frequency    above its vmid frequency    above its vmid frequency
+N = 26.0: drift fitted, added          −23.6, −18.4 MHz            −32.5, −14.3 MHz            −17.4, −25.3 MHz
+N = 26.0: steps                        8 to 7 at 1890.32 us        6 to 5 at 1907.57 us        10 to 9 at 1916.16 us
+N = 26.0: worst detector error         1.09 ns                     1.11 ns                     0.94 ns
+N = 26 2/3, −40 to 125 °C              band 6, no step, 1.17 ns    band 4, no step, 1.17 ns    band 8, no step, 1.17 ns
+N = 27.33, 125 to −40 °C: lock         band 3, 0.23 of a step      band 2, 0.27 of a step      band 5, 0.20 of a step
+                                       below its vmid frequency    below its vmid frequency    below its vmid frequency
+N = 27.33: drift fitted, added         +23.5, +20.7 MHz            +29.6, +12.0 MHz            +20.7, +22.8 MHz
+N = 27.33: steps                       3 to 4 at 1566.81 us        2 to 3 at 1367.44 us        5 to 6 at 1635.48 us
+N = 27.33: worst detector error        2.09 ns                     2.13 ns                     2.31 ns
+Drift run: step onto band 0, loss      60.03 us, 108.36 us         72.03 us, 126.90 us         59.21 us, 101.47 us
+Drift run: slips before the loss       0 (worst error 1.28 ns)     0 (worst error 1.16 ns)     0 (worst error 1.16 ns)
+CPU of each 2 ms ramp                  424, 434, 441 s             405, 417, 428 s             407, 421, 433 s
+CPU of the block runs                  897 s                       867 s                       513 s
+Bench CPU, wall time                   2,337 s, 1,339 s            2,249 s, 1,289 s            1,906 s, 838 s
+=====================================  ==========================  ==========================  ==========================
 
 Every search ended on the band that its lock was placed in, 1.50 counts from the
 midpoint, and at the end the band at its window edge fell 11.3 and 12.7 MHz
-short of the target at tt and 12.9 and 14.7 MHz at slow. Each edge ramp stepped
-once, in the direction of its drift, with no step back, no flag and no slip, with
-the window narrowed by 24.6 mV at tt and 24.0 mV at slow. No lol flag was raised
-during a step. The ramps took 405 to 441 s of CPU each, against 445 to 448 s
+short of the target at tt, 12.9 and 14.7 MHz at slow and 10.0 and 11.4 MHz at
+fast. Each edge ramp stepped once, in the direction of its drift, with no step
+back, no flag and no slip, with the window narrowed by 24.6 mV at tt and 24.0 mV
+at slow and fast. The ramps took 405 to 441 s of CPU each, against 445 to 448 s
 in the hand run of the end-code cases above, with no change to the ramp deck;
 the difference is the load of the shared machine. The 16 mismatch runs added
 about 500 s at 10 ps and about 130 s at 50 ps to the block runs.
