@@ -35,7 +35,7 @@ Filter              R1, C1, C2, R3 and C3 with both varactors           bench/mo
 Preset              500 ohm to vmid on vcp, C1 and vtune                Sizing note of the preset switches
 Window              vlo, vmid, vhi                                      Bias block operating point (model_filter)
 Comparators         Threshold plus offset, sampled on the reference,    bench/model_comp.cir, 0.1 mV steps through
-                    decision delay                                      each threshold
+                    decision delay                                      each threshold, and 16 mismatch runs
 ==================  ==================================================  ============================================
 
 2 Oscillator and divider
@@ -223,6 +223,25 @@ delay is the time from that edge. The model compares vtune with vhi and vlo plus
 these offsets and samples the results on the rising reference edge after that
 delay.
 
+Sixteen more runs of the same deck take the kit's mismatch sections, with
+.option seed 1 to 16 in the corner's header, and a ramp of 1 mV a cycle from
+24 mV below to 24 mV above each threshold, so that a comparator at 5σ still
+decides on it. The spread σ of each comparator's offset is the sample standard
+deviation over these runs. The ramp's lag behind the input filters (near 3 mV at
+this slope) is the same in every sample, so it drops out of σ. The mismatch runs
+take a step limit of 50 ps, the nominal run 10 ps. On the 16 seeds at slow (hand
+runs of the working tree, hand headers, 2026-12-23) 30 of the 32 decisions fell
+on the same clock edge at both limits and two lo decisions one edge (1 mV) later
+at 50 ps. σ was 4.58 mV (hi) at both, and 3.51 mV at 10 ps against 3.43 mV at
+50 ps (lo), for 515 s of CPU at 10 ps and 132 s at 50 ps. The ramps of
+section 4 set each offset at its nominal value ∓3σ, the hi comparator's lowered
+and the lo comparator's raised (``lanepll.model.opposed_offsets``). Of the two
+opposed pairings this one leaves the narrower window, which is the harsher case
+for finding R10 of the design review. After a step from vhi the loop lands below
+vmid and overshoots towards vlo. An early hi decision makes the step from a lower
+vtune, so the landing is lower still, and an early lo decision meets the
+overshoot sooner. The step from vlo is the mirror image.
+
 4 Runs and figures
 ==================
 
@@ -272,12 +291,43 @@ that.
   cases. Such a start counts in lock_time_us (the worst of all five); one that
   ends elsewhere, sets cal_fail, never locks, loses its lock or misses 20 ppm
   leaves lock_time_us unprinted, which fails row cold_start.
-- Ramps at the same three N: a cold start at −40 °C, then from 45 us a ramp to
-  125 °C over 2 ms and 20 us more at 125 °C. ramp_lol_flags counts rising edges of
-  lol and relocks from the ramp's start. ramp_slips counts the excursions of the
-  detector error (each divider edge against its reference edge, paired from the
-  ramp's start) beyond one reference period. A ramp fails the bench if the loop has
-  not locked before it starts.
+- Ramps at the same three N: a cold start at the ramp's first temperature, then
+  from 45 us a ramp to the other end of −40 to 125 °C over 2 ms and 20 us more
+  there. The window comparators carry the opposed 3σ offsets of section 3. At
+  every corner the fit's oscillator slows as it warms, so a rising ramp pushes vtune
+  towards vhi and the tracker steps to lower codes, and a falling ramp steps to
+  higher codes. The bench takes the direction of each step from the fit. N = 26.0 runs from −40 to 125 °C and N = 27.33 from 125 to
+  −40 °C. The step from vhi is the case of finding R10, and N = 26.0 sits in the
+  higher codes, where Kvco is lowest. Both edge ramps then step towards the
+  middle of the bank, clear of the end codes. N = 26 2/3 keeps the band of its own
+  search and runs from −40 to 125 °C.
+- Lock placement of the edge ramps (``lanepll.model.edge_ramp_params``). The
+  band is the one whose vmid frequency lies nearest the target at the start
+  temperature, and the drift's sign from the fit at vmid over the ramp gives the
+  neighbour that the tracker must step to. The fit's constant a0 is moved, every
+  band moving with it, so that at the start temperature the target lies between
+  the band's vmid frequency and the neighbour's, 1.5 counts of the search's fine
+  pass (13.6 MHz, a count being 31 times 150 MHz over 512) from their midpoint. The
+  lock then sits about a quarter of a band step from vmid towards the edge, about
+  as far as a correct search allows, and the search's count resolution of one
+  count cannot pick the neighbour. A ramp whose search ends on another band fails.
+- Added drift of the edge ramps. At every corner the drift of the fit alone
+  cannot take such a lock past the window edge (section 5), since the band's
+  reach from vmid to its window edge exceeds the drift by more than the lock's
+  offset from vmid. A linear temperature term, zero at the start temperature, is
+  therefore added to the fit's own wherever it falls short, so that at the end of
+  the ramp the band at its window edge (offset included) falls a quarter of a
+  band step short of the target. The tracker must step before then. The fitted
+  and added drift are printed as notes.
+- Ramp judges. ramp_lol_flags counts rising edges of lol and relocks from each
+  ramp's start. ramp_slips counts the excursions of the detector error (each
+  divider edge against its reference edge, paired from the ramp's start) beyond one
+  reference period, over the three ramps and the end-code drift run below. A ramp
+  fails the bench if the loop has not locked before it starts, if it stepped back
+  (a step followed by a step the other way), or, for an edge ramp, if it made no
+  step or a step against its drift. Steps after a loss of lock come from the
+  sequencer's retry and are left to the flags. A failed ramp leaves both figures
+  unprinted.
 - End-code lock detection (finding S4 of the design review), run beside the
   ramps: at N = 27.33 the fit's constant is moved so that band 1's vmid frequency
   lies 12.5 MHz under 4.1 GHz, and its four temperature terms are replaced by one
@@ -290,17 +340,22 @@ that.
   the step, when band 0 runs out, with no relock. The sequencer's retry after
   that loss searches the bands again, so band steps after the loss are not
   judged. A run that breaks any of these leaves ramp_lol_flags unprinted, which
-  fails row ramp_loss_of_lock; ramp_slips is still printed.
+  fails row ramp_loss_of_lock; ramp_slips is still printed. Slips are counted
+  from the drift's start up to the first loss of lock and add to ramp_slips. Past
+  the loss band 0 is out of reach, and the slips there are the loss that the flag
+  reports.
 
 The bench also prints, as notes, every block figure, the fit's worst error and
 worst vtune − vcp, the gate bias start (the gates' settling time within 2 mV and
 the departure of the 32 points), the band and pump code found by each cold start,
-the bank steps of each ramp and the CPU time of each run. It prints the linear
-loop of every band and of each cold start's band, and the extremes over the
-sixteen bands, with the bands where they fall. Each loop takes the band's Kvco
-across the window (vlo to vhi) from the corner's fit, the measured filter, and
-the mean of the measured up and down currents of the code that the model's
-pump-code table gives the band. Its figures are the open-loop unity-gain
+the comparators' σ and the offsets that the ramps take, the lock placement and
+drift of each edge ramp, the bands at the start and end of every ramp with each
+step and its time and the worst detector error, and the CPU time of each run. It
+prints the linear loop of every band and of each cold start's band, and the
+extremes over the sixteen bands, with the bands where they fall. Each loop takes
+the band's Kvco across the window (vlo to vhi) from the corner's fit, the measured
+filter, and the mean of the measured up and down currents of the code that the
+model's pump-code table gives the band. Its figures are the open-loop unity-gain
 frequency, the closed-loop −3 dB bandwidth, the phase margin and the closed-loop
 peaking, computed by lanepll/loopgain.py (phase_margin, bandwidth, peaking) at
 N = 26 2/3 for the bands and at the start's own N for a cold start.
@@ -577,6 +632,57 @@ cold start at N = 26.0 locked in 22.64 us on band 8, the end-code start at
 N = 26.0 in 18.80 us on band 15, and the drift run passed (one step onto band 0
 at 61.80 us, one loss at 110.35 us and no relock), as with settled gates.
 
+Ramps that step the bank
+------------------------
+
+The edge ramps, the opposed 3σ offsets and the slip count of the drift run were
+run with ``signoff sim signoff/lanepll.toml model --corner CORNER`` (model,
+schematic blocks, 2026-12-23, three ngspice at once on the shared machine): tt
+on the working tree of commit 963fe7c, whose mismatch runs took a 10 ps step
+limit, and slow and fast on commit 2acb86c, with the 50 ps limit. All three
+printed lock_time_us 22.636, ramp_lol_flags 0 and ramp_slips 0, with the cold
+starts, end-code starts and open loop as in the runs above. Their ramp figures
+are listed below.
+
+=====================================  ==========================  ==========================  ==========================
+Figure                                 tt (963fe7c)                slow (2acb86c)              fast (2acb86c)
+=====================================  ==========================  ==========================  ==========================
+Comparator σ (hi, lo)                  4.568, 3.642 mV             4.583, 3.435 mV             4.396, 3.610 mV
+Offsets of the ramps (hi, lo)          −13.452, +11.178 mV         −13.397, +10.555 mV         −13.038, +10.980 mV
+N = 26.0, −40 to 125 °C: lock          band 8, 0.20 of a step      band 6, 0.24 of a step      band 10, 0.16 of a step
+                                       above its vmid frequency    above its vmid frequency    above its vmid frequency
+N = 26.0: drift fitted, added          −23.6, −18.4 MHz            −32.5, −14.3 MHz            −17.4, −25.3 MHz
+N = 26.0: steps                        8 to 7 at 1890.32 us        6 to 5 at 1907.57 us        10 to 9 at 1916.16 us
+N = 26.0: worst detector error         1.09 ns                     1.11 ns                     0.94 ns
+N = 26 2/3, −40 to 125 °C              band 6, no step, 1.17 ns    band 4, no step, 1.17 ns    band 8, no step, 1.17 ns
+N = 27.33, 125 to −40 °C: lock         band 3, 0.23 of a step      band 2, 0.27 of a step      band 5, 0.20 of a step
+                                       below its vmid frequency    below its vmid frequency    below its vmid frequency
+N = 27.33: drift fitted, added         +23.5, +20.7 MHz            +29.6, +12.0 MHz            +20.7, +22.8 MHz
+N = 27.33: steps                       3 to 4 at 1566.81 us        2 to 3 at 1367.44 us        5 to 6 at 1635.48 us
+N = 27.33: worst detector error        2.09 ns                     2.13 ns                     2.31 ns
+Drift run: step onto band 0, loss      60.03 us, 108.36 us         72.03 us, 126.90 us         59.21 us, 101.47 us
+Drift run: slips before the loss       0 (worst error 1.28 ns)     0 (worst error 1.16 ns)     0 (worst error 1.16 ns)
+CPU of each 2 ms ramp                  424, 434, 441 s             405, 417, 428 s             407, 421, 433 s
+CPU of the block runs                  897 s                       867 s                       513 s
+Bench CPU, wall time                   2,337 s, 1,339 s            2,249 s, 1,289 s            1,906 s, 838 s
+=====================================  ==========================  ==========================  ==========================
+
+Every search ended on the band that its lock was placed in, 1.50 counts from the
+midpoint, and at the end the band at its window edge fell 11.3 and 12.7 MHz
+short of the target at tt, 12.9 and 14.7 MHz at slow and 10.0 and 11.4 MHz at
+fast. Each edge ramp stepped once, in the direction of its drift, with no step
+back, no flag and no slip, with the window narrowed by 24.6 mV at tt and 24.0 mV
+at slow and fast. The ramps took 405 to 441 s of CPU each, against 445 to 448 s
+in the hand run of the end-code cases above, with no change to the ramp deck;
+the difference is the load of the shared machine. The 16 mismatch runs added
+about 500 s at 10 ps and about 130 s at 50 ps to the block runs.
+
+A run at slow before the seed fix of the mismatch header (doc/failures/model.rst)
+had σ = 0, so its ramps took the nominal offsets. Its edge ramps stepped 6 to 5
+at 1714.16 us and 2 to 3 at 1153.50 us, with no flag or slip. A hand run at tt of
+the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
+σ 4.44 and 3.60 mV) stepped 8 to 7 at 1884.79 us and 3 to 4 at 1563.50 us.
+
 6 Limits of the model
 =====================
 
@@ -593,7 +699,10 @@ at 61.80 us, one loss at 110.35 us and no relock), as with settled gates.
   transient are not modelled.
 - Divider and retime delays are not modelled; they add a constant to the detector
   error, which the loop takes up.
-- The comparators' offsets are systematic only (no mismatch samples).
+- The comparators' mismatch enters the ramps alone, as opposed 3σ offsets. The
+  cold starts, the end-code starts and the drift run take the nominal offsets.
+- The edge ramps' drift is the fit's own plus an added linear term (section 4),
+  so they show that the tracker steps cleanly, not that a real ramp needs a step.
 - The reference edges fall 1.7 ps after their nominal times, the delay of the
   ring's enable through its bridge. This is a constant that the loop takes up.
 - The pump's up and down currents follow bridge ramps of 20 ps, and ngspice places
@@ -620,3 +729,28 @@ at 61.80 us, one loss at 110.35 us and no relock), as with settled gates.
   2 ns (32 s, 150 us runs), and at trtol 7 (37 s). With the logic's output delay
   at half a reference period a 60 us run took 11.6 s against 10.9 s, and with the
   pump's table sources held constant 10.5 s, so no change was made.
+- Trials on the ramp deck after the edge ramps were added, none adopted. Each
+  was timed on a shortened ramp at N = 26 2/3 (tt, block values of a hand block
+  run of the working tree, 2026-12-23: cold start from 10 ns, ramp from 45 us
+  for 60 us, 20 us tail, 18,750 reference cycles), the deck run alone with
+  ``ngspice -b`` inside an ngspice slot. The baseline took 894,782 accepted and
+  145,800 rejected time points (47.7 a reference cycle), 2.85 Newton iterations
+  a time point and 28.6 s of CPU, median of three runs under ``farm-bench -n 3
+  --vs`` on the shared machine. The trials and their figures are listed below.
+
+  ================================================  ================================  ==========================
+  Trial                                             After                             Outcome
+  ================================================  ================================  ==========================
+  .option method=gear maxord=2                      36.6 s (A/B 1.20 to 1.29)         slower
+  constants from d_pullup and d_pulldown in place   29.6 s against 30.5 s             within the spread, records
+  of a bridge and two sources                       (A/B 0.92 to 1.04)                identical
+  blind bound of the oscillator 2.5, 4, 7, 10 and   1,139,203 to 1,584,530 accepted   more time points
+  20 ps in place of 5 ps                            time points
+  modulus bridge ramps of 1 ps in place of 5 ps     894,782 accepted time points      no change
+  pump bridge ramps of 10 ps in place of 20 ps      894,283 accepted time points      no change
+  ================================================  ================================  ==========================
+
+  A profile of the same run (``perf record``, one thread) put 8 % of the CPU in
+  libgomp, 9 % in the kernel and 3 % in the vDSO's clock_gettime. The ngspice
+  binary is stripped, so their callers were not resolved.
+

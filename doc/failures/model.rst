@@ -136,3 +136,15 @@ their final value whenever the supply is up, or switches must short the slow bia
 paths while preset is high. The transistor run of that repair takes the place of
 bench/biasstart.cir, and the same bench run then shows whether the cold starts
 meet 30 us.
+
+Every comparator mismatch run gave the same offset at slow
+----------------------------------------------------------
+
+The first bench run at slow with the mismatch runs printed σ = 0 for both
+comparators: all 16 runs decided on the same clock edge. signoff's header sets
+the seed on one line with another option (``.option seed=1 method=trap``), the
+mismatch header appended its own ``.option seed`` below it, and ngspice kept the
+first. The seed is now replaced in place on whatever option line carries it, two
+hand runs at slow then gave different offsets, and a spread of zero fails the
+bench. The ramps of that run carried the nominal offsets, so its ramp figures
+are not counted.
