@@ -82,7 +82,7 @@ those of edc92c8.
      - Pi models of the kit's inductor2 geometry: 1.20 nH differential, Q 17 at 4 GHz; 0.6 nH filter coil
      - (passive)
    * - core, varactor, bank (qvco)
-     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors; 4-bit bank biased from the bit complements (an on switch's nodes at an eighth of vdd)
+     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors, each gate held from vbias through 20 kohm and a PMOS switch while preset is high; 4-bit bank biased from the bit complements (an on switch's nodes at an eighth of vdd)
      - 33.52 mW
    * - outbuf, divbuf
      - CML buffers, AC-coupled from the tanks; a dummy divbuf loads the Q tank
@@ -100,7 +100,7 @@ those of edc92c8.
      - R1 2.5 kohm, C1 200 pF, C2 5 pF, R3 2 kohm, C3 1 pF (rppd, cap_cmim), preset switches
      - (passive)
    * - vtcomp, bias
-     - StrongARM comparators; constant-gm reference, ladder vlo, vmid, vhi (0.35, 0.50, 0.65 vdd), vbias (0.83 vdd)
+     - StrongARM comparators; constant-gm reference, ladder vlo, vmid, vhi (0.35, 0.50, 0.65 vdd), vbias (0.83 vdd) behind a 1 Mohm filter that a PMOS shorts while preset is high, and a switched divider that holds vmid for the preset
      - 0.02 and 0.29 mW
    * - logic (rtl/)
      - Registers, sequencer, band search, MASH 1-1-1, lock detector, tracker ("lanepll logic")

@@ -83,7 +83,7 @@ requirements.txt, the d_cosim libraries under build/cosim).
 | Command | What it does |
 |---|---|
 | `make loop` | Main job: the closed loop at the typical corner (`signoff sim signoff/lanepll.toml loop --corner tt`), printing its figures |
-| `make test` | Tests: unit tests, then `signoff run signoff/lanepll.toml` whole, then the pending list (what `.ci/run` calls) |
+| `make test` | Tests: unit tests, then `signoff run signoff/lanepll.toml` whole, then the pending list and the CPU of the whole sign-off run (what `.ci/run` calls) |
 
 The Makefile limits the ngspice runs on the machine to one a core
 (LANEPLL_SLOTS, from `nproc`), over every bench, corner and fault copy that
