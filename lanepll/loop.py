@@ -713,6 +713,27 @@ def model_moduli(divider, stream):
     return 16 + phase.bus_values(times, states, numpy.asarray(divider) + 10e-12)
 
 
+def matched_oscillator(oscillator, vtune, temp, frequency):
+    """The model's oscillator with its constant a0 moved so that it runs at frequency (Hz) at vtune,
+    every other term kept: the transistor loop's VCO runs some 1,000 ppm off the VCO bench at the
+    same vtune, and the model must start from that frequency as well as from that vtune."""
+    from lanepll import model
+
+    if not frequency > 0:
+        raise LoopError(f"the transistor run's frequency before its jump is {frequency!r}")
+    own = float(model.vco_frequency(oscillator, 0, vtune, temp)[0])
+    return dict(oscillator, a0=oscillator["a0"] + (1e9 / frequency) ** 2 - (1e9 / own) ** 2)
+
+
+def run_frequency(run):
+    """VCO frequency of a transistor step run over its reference train before the jump."""
+    vco = run["record"]["vco"]
+    inside = vco[(vco >= REF_START) & (vco <= run["before"])]
+    if inside.size < 20:
+        raise LoopError("too few VCO edges before the jump to give its frequency")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     """The loop model started from the state of one transistor step run at its jump.
 
@@ -726,7 +747,9 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     from lanepll import model
 
     state = jump_state(run)
-    base = dict(modelled["params"], band=modelled["band"], pump_code=modelled["code"], temp_start=temp,
+    frequency = run_frequency(run)
+    oscillator = matched_oscillator(modelled["oscillator"], state["vtune"], temp, frequency)
+    base = dict(modelled["params"], a0=f"{oscillator['a0']:.10g}", band=modelled["band"], pump_code=modelled["code"], temp_start=temp,
                 temp_stop=temp, v_start=f"{state['vtune']:.6f}", dv_cp=f"{state['vcp'] - state['vtune']:.6f}",
                 dv_c1=f"{state['c1'] - state['vtune']:.6f}", reset_time=f"{model.RESET_TIME:.6g}",
                 tmax=f"{REPLAY_STEP:.3g}", tprint=f"{REPLAY_STEP:.3g}")
@@ -794,14 +817,15 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     if abs(anchor - before) > 0.1e-9:
         raise LoopError("the model's divider edge before the jump moved between its two runs")
     time, values = sim.wrdata(work / "vtune.txt", 3)
-    edges = model_vco_edges(time, values[:, 0], modelled["oscillator"], temp, divider, stream, anchor)
+    edges = model_vco_edges(time, values[:, 0], oscillator, temp, divider, stream, anchor)
     after = divider[divider > anchor + 0.1e-9]
     caps = [float(modelled["params"][name]) for name in ("c1", "c2", "c3")]
     end = train + run["stop"] - run["train"] - 0.6e-9
     charge = pump_charge((time, values[:, [2, 1, 0]]), anchor + 0.2e-9, end, caps)
     return {"response": jump_response(edges, train, run["sign"]),
             "initial": float(after[0] - train) - modelled["lock_lag"],
-            "cpu": cpu + seconds, "state": state, "anchor": anchor, "charge": charge, "train": train}
+            "cpu": cpu + seconds, "state": state, "anchor": anchor, "charge": charge, "train": train,
+            "frequency": frequency}
 
 
 def jump_mismatch(modelled, run, lock_lag, temp, inputs, folder):
@@ -1024,7 +1048,8 @@ def main():
     for sign, jump in jumps.items():
         state = jump["state"]
         print(f"note: loop model from the {sign * STEP * 1e9:+.1f} ns transistor run's state at its jump ({corner}): "
-              f"vtune {state['vtune']:.4f} V, vcp {state['vcp'] - state['vtune']:+.4f} V and C1 "
+              f"vtune {state['vtune']:.4f} V, oscillator at the run's {jump['frequency'] / 1e9:.5f} GHz before its jump, "
+              f"vcp {state['vcp'] - state['vtune']:+.4f} V and C1 "
               f"{state['c1'] - state['vtune']:+.4f} V from it, started {jump['initial'] * 1e9:+.3f} ns from the model's "
               f"lock offset; share of the step taken up after {TRANSISTOR_CYCLES} cycles {jump['response'][-1]:.3f} "
               f"(model) and {jump['measured'][-1]:.3f} (transistor run), pump charge {jump['charge'] * 1e15:+.1f} fC "

@@ -67,7 +67,8 @@ HOLD = 2e-6                     # tracker's hold-off after a step (300 reference
 # Varactor gate bias from bias_en rising (bench/biasstart.cir)
 GATE_POINTS = 32                # points of the deck's gate error source
 GATE_DISCHARGED = 0.05          # largest gate voltage at the record's start
-GATE_SETTLED = 2e-3             # settling band around the operating point
+GATE_SETTLED = 2e-3             # settling band around the record's final value
+GATE_FLAT = 0.2e-3              # largest change over the record's last quarter
 GATE_FIT = 2e-3                 # largest departure of the points from the record
 BIAS_SLACK = 1e-12              # on the time of the model's bias_en
 BIAS_EDGES = 3                  # reference edges from reset release: two synchroniser stages and RESET to BIAS
@@ -373,16 +374,23 @@ def gate_record(path):
     return time, numpy.mean(values[:, :4], axis=1), values[:, 4]
 
 
-def gate_error(time, gate, settled, band=GATE_SETTLED):
-    """Gate minus its settled value, and the time from which it stays within band. A record that
-    ends outside the band has not settled, which fails."""
-    error = numpy.asarray(gate, float) - settled
-    outside = numpy.flatnonzero(numpy.abs(error) > band)
-    if outside.size and outside[-1] == error.size - 1:
-        raise ModelError(f"the gate record ends {error[-1] * 1e3:+.1f} mV from the settled gate bias "
-                         f"{settled:.4f} V, outside {band * 1e3:.0f} mV")
+def gate_error(time, gate, settled, band=GATE_SETTLED, flat=GATE_FLAT):
+    """Gate minus its operating point (settled), the time from which the gate stays within band of
+    its own final value, and that final value's offset from the operating point. While preset holds
+    the gates on vbias through the hold switches they sit a few mV above the operating point, where
+    the varactors' gate current flows through the 2 Mohm resistors. A record that still moves by
+    flat or more over its last quarter has no final value, which fails."""
+    time, gate = numpy.asarray(time, float), numpy.asarray(gate, float)
+    last = time >= time[-1] - (time[-1] - time[0]) / 4
+    if numpy.count_nonzero(last) < 2:
+        raise ModelError("the gate record has too few points in its last quarter")
+    drift = float(numpy.max(numpy.abs(gate[last] - gate[-1])))
+    if drift >= flat:
+        raise ModelError(f"the gate record still moves by {drift * 1e3:.2f} mV over its last quarter")
+    error = gate - settled
+    outside = numpy.flatnonzero(numpy.abs(gate - gate[-1]) > band)
     settle = float(time[outside[-1] + 1]) if outside.size else float(time[0])
-    return error, settle
+    return error, settle, float(gate[-1] - settled)
 
 
 def gate_points(time, error, count=GATE_POINTS):
@@ -646,8 +654,8 @@ def bias_start(header, cells, folder, settled):
     work = folder / "biasstart"
     text = sim.bench("biasstart", work, {}, header=header, cells=cells)
     time, gate, _ = gate_record(work / "gates.txt")
-    error, settle = gate_error(time, gate, settled)
-    return {"time": time, "error": error, "settle": settle, "cpu": sim.cpu_seconds(text)}
+    error, settle, held = gate_error(time, gate, settled)
+    return {"time": time, "error": error, "settle": settle, "held": held, "cpu": sim.cpu_seconds(text)}
 
 
 def pump_run(header, cells, folder, code):
@@ -1248,7 +1256,9 @@ def main():
           f"{blocks['fit_error'] / 1e6:.2f} MHz; worst settled vtune - vcp {blocks['tune_offset'] * 1e3:+.1f} mV")
     span = fit_span(blocks["samples"], corner_temp)
     print(f"note: bias start: varactor gates {gates['error'][0] * 1e3:+.0f} mV from their operating point "
-          f"{blocks['gate_bias']:.4f} V at bias_en, within {GATE_SETTLED * 1e3:.0f} mV from {gates['settle'] * 1e6:.2f} us; "
+          f"{blocks['gate_bias']:.4f} V at bias_en, within {GATE_SETTLED * 1e3:.0f} mV of their held value from "
+          f"{gates['settle'] * 1e6:.2f} us, held {gates['held'] * 1e3:+.2f} mV from the operating point while preset "
+          f"is high (the relaxation after preset falls is not modelled; the error stays at the held value); "
           f"{GATE_POINTS} points within {gates['departure'] * 1e3:.2f} mV of the record, from bias_en at "
           f"{bias_enable_time() * 1e9:.3f} ns; push bounded to vtune {span[0]:.3f} to {span[1]:.3f} V "
           f"(CPU {gates['cpu']:.0f} s)")

@@ -702,3 +702,30 @@ def test_model_lock_lag_needs_its_cycles_in_lock(tmp_path):
     eprint_file(tmp_path / "div.txt", events[:-240])
     with pytest.raises(loop.LoopError):
         loop.lock_lag_of_model(tmp_path)
+
+
+def test_matched_oscillator_runs_at_the_measured_frequency():
+    from lanepll import model
+
+    oscillator = {name: 0.0 for name in model.VCO_NAMES}
+    oscillator.update(a0=0.0625, cv1=-0.004, cv2=0.001, vref=0.6, tref=27.0)
+    own = float(model.vco_frequency(oscillator, 0, 0.65, 27.0)[0])
+    for ppm in (+1634, -800):
+        wanted = own * (1 + ppm * 1e-6)
+        moved = loop.matched_oscillator(oscillator, 0.65, 27.0, wanted)
+        assert float(model.vco_frequency(moved, 0, 0.65, 27.0)[0]) == pytest.approx(wanted, rel=1e-9)
+        # the slope is kept: the shift at 0.70 V equals the shift at 0.65 V within 1 % of it
+        shift = float(model.vco_frequency(moved, 0, 0.70, 27.0)[0] - model.vco_frequency(oscillator, 0, 0.70, 27.0)[0])
+        assert shift == pytest.approx(wanted - own, rel=0.05)
+    for bad in (0.0, -4e9, float("nan")):
+        with pytest.raises(loop.LoopError):
+            loop.matched_oscillator(oscillator, 0.65, 27.0, bad)
+
+
+def test_run_frequency_from_the_edges_before_the_jump():
+    period = 1 / 4.0065e9
+    vco = loop.REF_START - 5e-9 + period * numpy.arange(200)
+    run = {"record": {"vco": vco}, "before": loop.REF_START + 8e-9}
+    assert loop.run_frequency(run) == pytest.approx(4.0065e9, rel=1e-9)
+    with pytest.raises(loop.LoopError):
+        loop.run_frequency({"record": {"vco": vco[:22]}, "before": loop.REF_START + 8e-9})

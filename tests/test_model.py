@@ -570,12 +570,28 @@ def test_gate_record_garbled_truncated_or_not_discharged_fails(tmp_path):
 def test_gate_error_settling_time_and_an_unsettled_end():
     time = numpy.linspace(0, 200e-6, 2001)
     gate = SETTLED * (1 - numpy.exp(-time / 10e-6))
-    error, settle = model.gate_error(time, gate, SETTLED)
+    error, settle, held = model.gate_error(time, gate, SETTLED)
     assert error[0] == pytest.approx(-SETTLED)
+    assert held == pytest.approx(-SETTLED * numpy.exp(-20), rel=1e-3)
     # within 2 mV once exp(-t/tau) < 2e-3/0.987
     assert settle == pytest.approx(10e-6 * numpy.log(SETTLED / 2e-3), abs=0.2e-6)
     with pytest.raises(model.ModelError):
         model.gate_error(time[:300], gate[:300], SETTLED)
+
+
+def test_gate_error_held_above_the_operating_point():
+    # Held 6 mV above the operating point by the hold switches: settling is judged against the held
+    # value, and the oscillator's error keeps the 6 mV
+    time = numpy.linspace(0, 200e-6, 2001)
+    held = SETTLED + 6e-3
+    gate = held * (1 - numpy.exp(-time / 10e-6))
+    error, settle, offset = model.gate_error(time, gate, SETTLED)
+    assert offset == pytest.approx(6e-3, rel=1e-6)
+    assert error[-1] == pytest.approx(6e-3, rel=1e-6)
+    assert settle == pytest.approx(10e-6 * numpy.log(held / 2e-3), abs=0.2e-6)
+    low = SETTLED - 6e-3
+    _, _, offset = model.gate_error(time, low * (1 - numpy.exp(-time / 10e-6)), SETTLED)
+    assert offset == pytest.approx(-6e-3, rel=1e-6)
 
 
 def test_gate_points_follow_the_record():
