@@ -490,6 +490,12 @@ in the hand run of the end-code cases above, with no change to the ramp deck;
 the difference is the load of the shared machine. The 16 mismatch runs added
 about 500 s at 10 ps and about 130 s at 50 ps to the block runs.
 
+The same command at tt on commit 2acb86c (50 ps mismatch runs) printed the same
+three figures, with σ 4.464 and 3.642 mV, offsets −13.142 and +11.178 mV, steps
+8 to 7 at 1885.57 us and 3 to 4 at 1566.81 us, worst detector errors of 1.11,
+1.17 and 2.09 ns, 470 to 492 s of CPU a ramp and 495 s of block runs (bench CPU
+2,090 s, wall time 717 s).
+
 A run at slow before the seed fix of the mismatch header (doc/failures/model.rst)
 had σ = 0, so its ramps took the nominal offsets. Its edge ramps stepped 6 to 5
 at 1714.16 us and 2 to 3 at 1153.50 us, with no flag or slip. A hand run at tt of
