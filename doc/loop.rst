@@ -908,6 +908,29 @@ loop takes up only 0.15 to 0.37 of the step, so a gain off by a factor of two
 moves the response by at most about 0.2 of the step. The mean ratio separates
 the cases (0.80 against 1.52 and 1.52), but no row is held to it.
 
+Start at the run's own frequency
+--------------------------------
+
+Merged with the new pump and the bias hold switches, the bench at slow
+(``signoff sim signoff/lanepll.toml loop --corner slow``, working tree after
+commit eeb23fd, schematic, 2026-12-23) missed model_agreement at 25.93 % against
+the −0.5 ns step run, while the +0.5 ns run agreed within 2.3 %. The whole
+transistor deck's VCO ran at +1,634 ppm before the jump (4.00654 GHz), and the
+model, started at the same vtune, ran at its fit's 4.0 GHz. Over ten reference
+cycles 6.5 MHz adds about 108 ps of phase, about 0.2 of the step, which the
+normalisation by the signed step adds to one run's response and takes from the
+other's. The model now starts at the run's own VCO frequency before the jump as
+well as at its vtune: the fit's constant a0 is moved so that the oscillator gives
+that frequency at the run's vtune, every other term kept
+(``lanepll.loop.matched_oscillator``, tests/test_loop.py). The same bench on
+commit 951182a then printed 8.232 % against the settling run, 8.012 % against the
++0.5 ns run and 18.31 % against the −0.5 ns run, so step_mismatch_pct 18.31 met
+the row, with freq_error_ppm 2.754, phase_drift_ps 0.4749 and no count or sign
+error. The model still takes up more of the −0.5 ns step than the transistors do
+(0.561 against 0.378 of it in ten cycles), and the row's margin at slow is
+1.7 %; the cause is not found yet (the offset sink in place and the pump's
+switching charge are the suspects of section 7).
+
 Slow and fast corners
 ---------------------
 

@@ -692,6 +692,14 @@ the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
 6 Limits of the model
 =====================
 
+- While preset is high the hold switches keep the varactor gates on vbias, about
+  6 mV above their operating point with preset low, where each varactor's gate
+  current of about 1 nA flows through the 2 Mohm resistors (6.03 mV at tt,
+  bench/biasstart.cir). The gate error keeps that held value after the record
+  ends: its relaxation over about 100 us once preset falls at loop closure is
+  not modelled, since it moves the oscillator by about 1.5 MHz slowly enough for
+  the loop to follow. The gates' settling time is taken within 2 mV of the held
+  value.
 - Temperature moves the oscillator alone; the pump currents, filter values,
   window and comparator offsets are those of the corner's temperature.
 - The gate error is that of the corner's temperature, also in the ramps, which

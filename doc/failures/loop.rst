@@ -247,3 +247,14 @@ takes P = 0 (16 cycles). The reset input is low from time zero, and d_cosim pass
 no falling edge of it, so the counter's reset branch never runs. The alignment
 measures its lag from the eighth divider cycle on, so no figure is affected, and
 the counter was left as it is.
+
+Model started off the transistor loop's frequency
+-------------------------------------------------
+
+With the new pump, the comparison against the −0.5 ns step run at slow read
+25.93 %, over the row's 20 %. The transistor VCO ran 1,634 ppm above the fit at
+the run's vtune, and the model, started at that vtune, ran at the fit's
+frequency, so the difference of the two frequencies entered the comparison as
+about 0.2 of the step, with opposite signs in the two runs. The model now starts
+at the run's measured frequency before the jump (its a0 moved), and the same
+corner gave 18.31 % ("lanepll closed-loop bench", section 7).
