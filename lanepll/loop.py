@@ -452,13 +452,16 @@ def jumped_reference(edges, before, start, cycles):
 
 def start_figures(record, edges, before):
     """VCO frequency over the reference train before the jump and the divider's lag at the edge before it."""
-    vco = record["vco"]
+    lead = edges[edges <= before]
+    return frequency_before(record["vco"], before), before - (lead[-1] if lead.size else numpy.nan)
+
+
+def frequency_before(vco, before):
+    """VCO frequency over the reference train before the jump, from the VCO edges up to before."""
     inside = vco[(vco >= REF_START) & (vco <= before)]
     if inside.size < 20:
         raise LoopError("too few VCO edges before the jump to give its frequency")
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    lead = edges[edges <= before]
-    return frequency, before - (lead[-1] if lead.size else numpy.nan)
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 class TransistorStart:
@@ -725,15 +728,6 @@ def matched_oscillator(oscillator, vtune, temp, frequency):
     return dict(oscillator, a0=oscillator["a0"] + (1e9 / frequency) ** 2 - (1e9 / own) ** 2)
 
 
-def run_frequency(run):
-    """VCO frequency of a transistor step run over its reference train before the jump."""
-    vco = run["record"]["vco"]
-    inside = vco[(vco >= REF_START) & (vco <= run["before"])]
-    if inside.size < 20:
-        raise LoopError("too few VCO edges before the jump to give its frequency")
-    return (inside.size - 1) / (inside[-1] - inside[0])
-
-
 def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     """The loop model started from the state of one transistor step run at its jump.
 
@@ -747,7 +741,7 @@ def model_jump(modelled, run, lock_lag, temp, inputs, folder):
     from lanepll import model
 
     state = jump_state(run)
-    frequency = run_frequency(run)
+    frequency = frequency_before(run["record"]["vco"], run["before"])
     oscillator = matched_oscillator(modelled["oscillator"], state["vtune"], temp, frequency)
     base = dict(modelled["params"], a0=f"{oscillator['a0']:.10g}", band=modelled["band"], pump_code=modelled["code"], temp_start=temp,
                 temp_stop=temp, v_start=f"{state['vtune']:.6f}", dv_cp=f"{state['vcp'] - state['vtune']:.6f}",

@@ -722,10 +722,9 @@ def test_matched_oscillator_runs_at_the_measured_frequency():
             loop.matched_oscillator(oscillator, 0.65, 27.0, bad)
 
 
-def test_run_frequency_from_the_edges_before_the_jump():
+def test_frequency_before_the_jump_from_the_edges():
     period = 1 / 4.0065e9
     vco = loop.REF_START - 5e-9 + period * numpy.arange(200)
-    run = {"record": {"vco": vco}, "before": loop.REF_START + 8e-9}
-    assert loop.run_frequency(run) == pytest.approx(4.0065e9, rel=1e-9)
+    assert loop.frequency_before(vco, loop.REF_START + 8e-9) == pytest.approx(4.0065e9, rel=1e-9)
     with pytest.raises(loop.LoopError):
-        loop.run_frequency({"record": {"vco": vco[:22]}, "before": loop.REF_START + 8e-9})
+        loop.frequency_before(vco[:22], loop.REF_START + 8e-9)
