@@ -82,7 +82,7 @@ those of edc92c8.
      - Pi models of the kit's inductor2 geometry: 1.20 nH differential, Q 17 at 4 GHz; 0.6 nH filter coil
      - (passive)
    * - core, varactor, bank (qvco)
-     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors, each gate held from vbias through 20 kohm and a PMOS switch while preset is high; 4-bit bank biased from the bit complements (an on switch's nodes at an eighth of vdd)
+     - Series-coupled tail-less cores; 45 rfmode NMOS varactors a side behind RF MIMs with 2 Mohm gate resistors, each gate held from vbias through 20 kohm and a PMOS switch while preset is high; 4-bit bank biased from the bit complements, with a pull-down to vss at each switch node of an on bit
      - 33.52 mW
    * - outbuf, divbuf
      - CML buffers, AC-coupled from the tanks; a dummy divbuf loads the Q tank

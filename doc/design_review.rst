@@ -248,10 +248,12 @@ such. The findings are listed below with the test or run that covers each now.
        bank bias tests): every off switch reverse-biased with its gate at
        least 0.48 V below its source and drain ("lanepll QVCO tuning and
        start-up benches", section 3). The nodes of an on switch followed
-       the tank's common mode down to −0.05 to −0.08 V; the complements'
-       low side now returns to vsw (an eighth of vdd), and the least
-       reverse bias of any switch junction is +0.077 V (fast), +0.078 V
-       (tt) and +0.094 V (slow) in the vco bench runs of that section.
+       the tank's common mode down to −0.05 to −0.08 V, far below
+       conduction. A later low side at vsw (an eighth of vdd) kept the on
+       switches half on for up to 100 ns after a supply ramp, and was
+       removed: an on bit's nodes are held at vss by pull-downs ("VCO
+       failures", section "Swing fell during a supply-ramp start"; least
+       reverse bias −0.068 V at tt, vco bench of that change).
    * - L2
      - 20 kohm varactor gate resistors behind about 5.5 pF and an
        unbypassed tap give about -110.5 dBc/Hz at 1 MHz at slow from their

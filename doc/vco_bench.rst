@@ -298,6 +298,20 @@ at tt, 89.77 at slow and 90.01 at fast, with no failed start (479 s
 of CPU in the ngspice runs at slow and 590 s at fast, 561 s of user time for the
 whole command at tt).
 
+The vsw bias was later removed: on a supply-ramp start at slow it kept the on
+switches half on for up to 100 ns ("VCO failures", section "Swing fell during
+a supply-ramp start"). Each switch node now has a small NMOS pull-down to vss,
+gated by the bit, beside its 20 kohm bias resistor, and the complements' low
+side returns to vss. ``signoff sim signoff/lanepll.toml vco --corner tt`` on the
+working tree with that change (schematic, 2026-12-23) printed f_min_ghz
+3.579, f_max_ghz 4.3557, overlap_min_pct 41.27 and soa_margin_v −0.627, with a
+least switch junction reverse bias of −0.068 V (672 s of CPU in its ngspice
+runs; that run still read the pull-downs as switches, so its largest off-switch
+gate drive, +0.000 V, is a pull-down's gate at vss beside its source at vss).
+The start-up bench at slow on the same tree printed q_lag_min_deg 89.02 with no
+failed start (686 s of CPU in its ngspice runs). Other corners are in the CI
+run named in the README.
+
 The stress margin is 12 mV better at tt and 39 mV better at fast, and 153 mV
 worse at slow, likely because the larger replica current and the lower bank
 loss raise the swing there. At every corner the worst pair is still the drain-bulk junction of a

@@ -265,11 +265,12 @@ def stress(devices, probes, values, kit):
 
 
 def switches(devices):
-    """Bank devices whose gate is a band bit, with the bit number."""
+    """Bank switches (gate on a band bit, drain and source off ground), with the bit
+    number; the pull-downs that hold an on bit's nodes at ground are not switches."""
     found = []
     for name, model, pins, cell in devices:
         bit = re.fullmatch(r"b(\d)", pins[1])
-        if cell == "bank" and bit:
+        if cell == "bank" and bit and "0" not in (pins[0], pins[2]):
             found.append((name, model, pins, int(bit.group(1))))
     return found
 

@@ -19,21 +19,17 @@ xvarq   qp  qn  vtune  vbias  presetb  vdd  vss  varactor
 xbankq  qp  qn  b0  b1  b2  b3  nb0  nb1  nb2  nb3  vss  bank
 
 * ---- band bit complements, bias of both banks' switch nodes -----------------
-* Static loads only (eight 20 kohm resistors each), so minimum devices. The
-* low side returns to vsw, an eighth of vdd, so that the nodes of an on
-* switch, which follow the tank's common mode down by up to 80 mV (fast),
-* stay above vss; it costs the on switch about a fifth of its overdrive.
+* Static loads only (eight 20 kohm resistors each), so minimum devices. An on
+* bit's nodes are held at vss by the bank's pull-downs, so the low side
+* returns to vss as well.
 xnp0  nb0  b0  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
-xnn0  nb0  b0  vsw  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnn0  nb0  b0  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 xnp1  nb1  b1  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
-xnn1  nb1  b1  vsw  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnn1  nb1  b1  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 xnp2  nb2  b2  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
-xnn2  nb2  b2  vsw  vss  sg13_lv_nmos w=0.5u l=0.13u
+xnn2  nb2  b2  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 xnp3  nb3  b3  vdd  vdd  sg13_lv_pmos w=1u   l=0.13u
-xnn3  nb3  b3  vsw  vss  sg13_lv_nmos w=0.5u l=0.13u
-xrsw1 vdd  vsw  vss  rppd w=0.5u l=140u                    $ 70 kohm over 10: vsw 0.15 V, 15 uA
-xrsw2 vsw  vss  vss  rppd w=0.5u l=20u                     $ 10 kohm
-xcsw  vsw  vss  cap_cmim w=10u l=10u                       $ 150 fF bypass
+xnn3  nb3  b3  vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- wire loads -------------------------------------------------------------
 * Each tank node runs about 50 um to its own core and 213 um, the coil's outer

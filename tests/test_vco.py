@@ -204,6 +204,13 @@ def test_walk_finds_the_bank_switch_and_its_bit():
     assert [(name, bit) for name, _, _, bit in found] == [("xvco.xbank.xs0", 0)]
 
 
+def test_bank_pull_down_to_ground_is_not_a_switch():
+    devices = [("xvco.xbank.xs0", "sg13_lv_nmos", ("xvco.xbank.x0", "b0", "xvco.xbank.y0", "0"), "bank"),
+               ("xvco.xbank.xpx0", "sg13_lv_nmos", ("xvco.xbank.x0", "b0", "0", "0"), "bank"),
+               ("xvco.xbank.xpy0", "sg13_lv_nmos", ("0", "b0", "xvco.xbank.y0", "0"), "bank")]
+    assert [name for name, _, _, _ in vco.switches(devices)] == ["xvco.xbank.xs0"]
+
+
 def test_walk_with_a_wrong_port_count_fails(tmp_path):
     (tmp_path / "cells.sp").write_text((CASES / "walk" / "cells.sp").read_text()
                                        .replace("xbank ip in b0 vss bank", "xbank ip in vss bank"))

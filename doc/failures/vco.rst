@@ -161,7 +161,9 @@ worst, far below conduction. The inverters' low side now returns to vsw, an
 eighth of vdd, so an on switch's nodes sit near 0.15 V and its junctions keep
 at least +0.077 V of reverse bias (fast) in the vco bench runs of the circuit
 of commit 018b52e ("lanepll QVCO tuning and start-up benches", section 3), for
-about a fifth of the on switch's overdrive.
+about a fifth of the on switch's overdrive. vsw was later removed, and an on
+switch's nodes are again held at vss, now by pull-downs (section "Swing fell
+during a supply-ramp start").
 
 Bank steps too large once the switches were off
 -----------------------------------------------
@@ -340,3 +342,34 @@ Q-first start fell to 0.05 V and had grown back only to 0.40 V. A centre-tap
 supply that keeps the start-up current, such as an amplitude control that
 lowers it once the swing is up, remains the open fix. The best figure in CI
 remains that of the present circuit (README, section 2).
+
+Swing fell during a supply-ramp start
+-------------------------------------
+
+Once every mismatch sample of the start-up bench drew its own seed, the
+supply-ramp start at slow in band 7 at vlo (seed 3) ended its 48 ns with the I
+swing still falling (1.148 V, then 1.019 V), and the bench failed iq_order (CI
+run of commit 951182a). A hand run of the same case to 160 ns showed the swing
+growing to 2.3 V at 6 ns, falling to 0.41 V at 64 ns, and growing back to
+2.4 V with Q still 89.4 deg behind I. The dip was the same with the bias
+block's and the filter's preset held high from the ramp, so vbias, the varactor
+gates, vlo and vtune were not its cause. The saved bank nodes were: the supply
+ramp lifts every on switch's nodes to about 0.9 V through the MIMs, and they
+came down towards vsw (0.15 V) only through the 20 kohm bias resistors and a
+vsw of 8.75 kohm, in about 100 ns. On the way the on switches, their gates at
+vdd, passed through half-on, where the bank's loss is largest. The same happens
+to a bit that turns on in a band step, with its nodes starting from vdd.
+
+Small NMOS pull-downs beside the bias resistors, gated by the bit, with vsw
+made stiffer (7 and 1 kohm) took the start to a least swing of 1.65 V in the
+same case, but band 15 at vlo (seed 2) then fell to 0.10 V, because every
+switch node of both banks discharged into vsw. With the pull-downs to vss and
+the complements' low side at vss (vsw removed), hand runs at slow of the three
+supply-ramp cases at bands 7, 8 and 15 gave no dip: least swing after the
+start 2.44, 2.40 and 2.07 V, against 0.41, 0.46 and 0.10 V with pull-downs to
+vsw. The nodes of an on switch now sit at vss; before vsw they followed the
+tank's common mode down to −0.08 V (fast), far below conduction.
+
+The supply-ramp starts that failed in attempt 6 of the device-stress repairs
+(above) ended with no swing at bands 7, 8 and 15 at slow; whether the same
+bank settling played a part there was not run.
