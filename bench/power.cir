@@ -122,12 +122,12 @@ clqb  qb  0  100f
 * Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
 * run with the RF MIMs' feed inductors ("lanepll QVCO tuning and start-up
 * benches", section 1).
-* With the bias hold switches and the pump reference of this release the
-* default operating-point search failed at tt (gmin and source stepping, then
-* the transient op); 1,000 iterations a point and 100 gmin steps reach it by
-* source stepping (hand run at tt: 48.91 mW, against 48.92 mW with a 1e12 ohm
-* shunt on every node).
-.option method=trap minbreak=1e-15 itl1=1000 gminsteps=100
+* The whole IP's operating point is found with a 1e12 ohm shunt on every
+* node: without it gmin and source stepping and the transient op failed at tt
+* with the bias hold switches, the pump reference and the bank pull-downs of
+* this release. The shunt moves a varactor gate behind 2 Mohm by about 2 uV
+* (hand run at tt: 48.87 mW).
+.option method=trap minbreak=1e-15 rshunt=1e12
 .nodeset v(vbn)=0.55
 .ic v(ip)={vdd + 0.01} v(in)={vdd - 0.01}
 + v(vcp)={vtset} v(vtune)={vtset} v(xlpf.c1)={vtset}

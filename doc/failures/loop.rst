@@ -258,3 +258,17 @@ frequency, so the difference of the two frequencies entered the comparison as
 about 0.2 of the step, with opposite signs in the two runs. The model now starts
 at the run's measured frequency before the jump (its a0 moved), and the same
 corner gave 18.31 % ("lanepll closed-loop bench", section 7).
+
+Whole-IP decks stopped at their operating point
+-----------------------------------------------
+
+With the bias hold switches, the pump reference and the bank pull-downs of
+this release, the power deck's operating point failed at tt (gmin stepping,
+source stepping and the transient op, CI runs of commits 951182a and
+cd226f0), and the transistor loop's start run at fast found its operating
+point only by source stepping and then stopped at 2.3 ns with a timestep too
+small at vmid (CI run of commit cd226f0). A 1e12 ohm shunt on every node
+(rshunt) lets both converge: by hand, the start run at fast ran to its end,
+and the power deck gave 48.87 mW at tt (`signoff sim`). The shunt moves a
+varactor gate behind 2 Mohm by about 2 uV; the 10 Mohm shunt tried earlier
+moved the VCO by 3 %.
