@@ -69,8 +69,9 @@ runs the whole IP in band 7 with the pump disabled and the modulus fixed at 27.
 The oscillator ran at 3.953 GHz there, as band 7 of the repaired QVCO sits
 below 4.0 GHz at that vtune. The blocks draw 47.84 mW in all, the logic not
 included. The CI run of commit 0046b0d, with the bank's on-switch bias from an
-eighth of vdd, gave 47.95 mW in all (qvco 33.63 mW); the other figures below are
-those of edc92c8.
+eighth of vdd, gave 47.95 mW in all (qvco 33.63 mW), and the CI run of commit
+c28c4ba, with the bias hold switches, the new pump reference and the bank
+pull-downs, 48.87 mW; the other figures below are those of edc92c8.
 
 .. list-table::
    :header-rows: 1
@@ -157,12 +158,13 @@ and the CI wall time, under 60 minutes but over the specification's aim of
 ==========
 
 The CPU time (user and system seconds of the ngspice runs) of each bench corner
-is given below, as the benches printed it in the CI run of commit 0046b0d on a
+is given below, as the benches printed it in the CI run of commit c28c4ba on a
 clean clone (every bench corner of the spec check side by side): for loop the
 sum of its runs' notes, for model its whole bench, for div, vco and start-up the
-note of their ngspice runs. The power deck prints no CPU time; signoff runs it
-itself. Earlier figures are those of the CI run of commit 758404c, where some
-twenty ngspice processes shared the eight cores.
+note of their ngspice runs. The power and biasstart decks print no CPU time;
+signoff runs them itself. The last column gives the figures of the CI run of
+commit 0046b0d, before the bias start, the bandwidth repair, the bank-stepping
+ramps and the whole transistor comparison.
 
 .. list-table::
    :header-rows: 1
@@ -171,38 +173,48 @@ twenty ngspice processes shared the eight cores.
      - tt
      - slow
      - fast
-     - 758404c (tt, slow, fast)
-   * - loop (fit, delay, settling, model step and three transistor runs)
-     - 2,125
-     - 1,793
-     - 2,185
-     - 2,849, 2,527, 2,946
+     - 0046b0d (tt, slow, fast)
+   * - loop (fit, delay, settling, two alignment runs, model step and three
+       transistor runs)
+     - 2,790
+     - 2,340
+     - 3,023
+     - 2,125, 1,793, 2,185
    * - model (block runs, open loop, five cold starts, three 2 ms ramps,
        end-code drift)
-     - 1,821
-     - 2,180
-     - 1,834
-     - 2,209, 2,615, 2,168
-   * - div (bias, QVCO, delay and six or seven search runs)
-     - 693
-     - 547
-     - 688
-     - 1,743, 1,441, 1,876
+     - 2,253
+     - 2,727
+     - 2,320
+     - 1,821, 2,180, 1,834
+   * - div (bias, QVCO, delay and nine or ten search runs)
+     - 758
+     - 639
+     - 782
+     - 693, 547, 688
    * - vco
-     - 482
-     - 1,165
-     - 548
-     - not printed
+     - 565
+     - 1,426
+     - 601
+     - 482, 1,165, 548
    * - startup
-     - 509
-     - 451
-     - 588
-     - not printed
+     - 634
+     - 604
+     - 655
+     - 509, 451, 588
    * - logic (no corners, builds and runs)
+     - 18
+     - –
+     - –
      - 16
-     - –
-     - –
-     - 20
+
+The whole CI run of commit c28c4ba took 73 min 12 s of wall time on 8 cores, and
+`make test` printed 513.5 CPU minutes for the whole sign-off run (user and system
+of signoff and every bench run), against 391 for commit 0046b0d: the loop's
+whole transistor comparison and the model's block runs for the bias start and
+the bank-stepping ramps added to it, and two alignment runs instead of five and
+the comparator mismatch runs at a 50 ps step limit took from it. This is over
+the 240 CPU minutes that a two-core machine allows within CI's 120-minute limit
+(pending, ci-cpu-budget).
 
 The whole CI run of commit 0046b0d took 56 min 11 s of wall time on 8 cores
 (391 CPU minutes of user time), against 71 min 45 s and 523 CPU minutes for
@@ -225,6 +237,6 @@ longer runs) waited for cores behind the loop's and model's runs and ended after
 29 min 21 s, 39 s inside its 30-minute time-out; the time-out is now 45 minutes
 (signoff/lanepll.toml), a change made after that run. The faults check's pole
 was the model bench on the copy with the comparator inputs swapped (798 s),
-which measures every block before its cold starts fail. CI now runs in under
-60 minutes on 8 cores; the specification's aim of 30 minutes is not met
-(pending, ci-wall-time).
+which measures every block before its cold starts fail. The CI run of commit
+c28c4ba took 73 min 12 s on 8 cores (spec check 3,167 s, faults check 1,156 s);
+the specification's aim of 30 minutes is not met (pending, ci-cpu-budget).

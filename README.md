@@ -24,36 +24,44 @@ on the kit's devices; the modulator is SystemVerilog.
 ## 2 Results
 
 The table below gives the figures of the schematic at every corner from the
-whole sign-off run of CI on a clean clone (`make test`, commit 0046b0d,
+whole sign-off run of CI on a clean clone (`make test`, commit c28c4ba,
 2026-12-23), which ended SIGNOFF OPEN. Nothing is extracted yet. signoff/pending
 lists every row that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.5785 | 3.4333 | 3.6940 | ≤ 3.9 GHz | met |
-| range_high | f_max_ghz (vco) | 4.3587 | 4.2796 | 4.4313 | ≥ 4.1 GHz | met |
-| band_overlap | overlap_min_pct (vco) | 43.15 | 51.34 | 46.47 | ≥ 30 % | met on the schematic bank |
-| device_stress | soa_margin_v (vco) | −0.6312 | −0.2429 | −0.9190 | ≥ 0 V | not met (pending) |
-| iq_order | q_lag_min_deg (startup) | 90.00 | 89.77 | 90.01 | ≥ 45° | met |
-| divider_speed | margin_pct (div, to 2.5 %) | 35.00 | 22.50 | 35.00 | ≥ 10 % | met |
-| power | total_mw (power) | 47.95 | – | – | ≤ 90 mW | met (tt only) |
-| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 0.548 | 2.231 | 0.4477 | ≤ 20 ppm | met |
-| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.2222 | 0.3426 | 0.08223 | ≤ 5 ps | met |
+| range_low | f_min_ghz (vco) | 3.579 | 3.4337 | 3.6947 | ≤ 3.9 GHz | met |
+| range_high | f_max_ghz (vco) | 4.3557 | 4.2763 | 4.4284 | ≥ 4.1 GHz | met |
+| band_overlap | overlap_min_pct (vco) | 41.27 | 50.65 | 44.52 | ≥ 30 % | met on the schematic bank |
+| device_stress | soa_margin_v (vco) | −0.627 | −0.2384 | −0.9101 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 89.12 | 89.02 | 89.05 | ≥ 45° | met |
+| divider_speed | margin_pct (div, to 2.5 %) | 35 | 22.5 | 35 | ≥ 10 % | met |
+| power | total_mw (power) | 48.87 | – | – | ≤ 90 mW | met (tt only) |
+| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 1.414 | 2.948 | 2.38 | ≤ 20 ppm | met |
+| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.1456 | 0.5502 | 0.4394 | ≤ 5 ps | met |
 | lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
 | lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
-| model_agreement | step_mismatch_pct (loop, model against settling run) | 4.379 | 4.523 | 4.486 | ≤ 20 % | met |
-| cold_start | lock_time_us (model) | 22.636 | 22.636 | 22.636 | ≤ 30 us | met (model) |
+| model_agreement | step_mismatch_pct (loop, worst of three comparisons) | 16.43 | 18.06 | 14.16 | ≤ 20 % | met |
+| cold_start | lock_time_us (model, from power-up) | 24.343 | 24.343 | 24.343 | ≤ 30 us | met (model) |
 | ramp_loss_of_lock | ramp_lol_flags (model) | 0 | 0 | 0 | 0 | met (model) |
 | ramp_cycle_slips | ramp_slips (model) | 0 | 0 | 0 | 0 | met (model) |
+| bias_wait | wait_margin_us (biasstart; the project's own row) | 1.3992 | 1.0741 | 1.7356 | ≥ 0 us | met |
 | logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
 | logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
+
+The loop's bandwidth, as the model bench prints it over the 16 bands at
+N = 26 2/3 with the pump code of the loop-gain rule and the Kvco measured at the
+corner (same run): unity gain 1.89 to 2.10 MHz at tt, 1.75 to 2.01 MHz at
+slow and 2.01 to 2.24 MHz at fast, with at least 63.9, 62.7 and 63.4 deg of
+phase margin ("lanepll loop model").
 
 The loop figures come from the loop bench's runs ("lanepll closed-loop bench"):
 freq_error_ppm and phase_drift_ps from the settling run (fitted behavioural
 oscillator, behavioural divider with the div bench's delay, the other analog
 blocks as transistors), count_errors and sign_errors from the +0.5 ns and
 −0.5 ns step runs of the whole transistor deck, and step_mismatch_pct from the
-loop model's step run in the same fitted band against the settling run. The
+loop model's step run in the same fitted band, the worst of its comparisons with
+the settling run and with each transistor step run from that run's state. The
 logic figures come from the logic bench's own behavioural loop ("lanepll
 logic"). The power figure is from the power bench, pump disabled and the
 modulus fixed, logic not included ("lanepll charge pump, loop filter and
@@ -63,11 +71,12 @@ cold_start and ramp figures come from the loop model bench (phase-domain model
 with the project's logic in d_cosim, the pump-code table of the loop-gain rule
 and block values measured at the corner, "lanepll loop model", sections 4 and
 5); lock_time_us is the worst of three cold starts and two end-code starts, and
-ramp_lol_flags also needs the end-code lock-detection run to pass. The four
+ramp_lol_flags also needs the end-code lock-detection run to pass. The five
 planted faults of the sign-off configuration (logic window on the rising edge,
 comparator inputs swapped, divider latch loads drawn narrow, the Q core's
-coupling not crossed) are run by the same CI run, and all four were caught. It
-took 56 minutes 11 seconds of wall time on 8 cores (datasheet, section 7).
+coupling not crossed, the bias hold switches drawn narrow) are run by the same
+CI run, and all five were caught. It
+took 73 minutes 12 seconds of wall time on 8 cores and 513.5 CPU minutes (datasheet, section 7).
 
 The plots below were made by lanepll/plots.py (`make plots`) from the CI run of
 commit edc92c8 (schematic).
