@@ -73,9 +73,9 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 * filtered vbias down and moved the VCO by +3 %; the 1e12 ohm shunt here moves
 * them by about 2 uV. Without it the start run at fast, with the bank
 * pull-downs of this release, found its operating point only by source
-* stepping and then stopped at 2.3 ns (timestep too small at vmid). 20 mV across the I
-* tank at the operating point drives a few mA through the coil, which starts
-* the oscillator when it is released.
+* stepping and then stopped at 2.3 ns (timestep too small at vmid). 20 mV
+* across the I tank at the operating point drives a few mA through the coil,
+* which starts the oscillator when it is released.
 * Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
 * run with the RF MIMs' feed inductors ("lanepll QVCO tuning and start-up
 * benches", section 1).
