@@ -55,14 +55,14 @@ xvari    vdd vdd vtune vbias presetb vdd 0 varactor
 xvarq    vdd vdd vtune vbias presetb vdd 0 varactor
 
 * Wire loads of the top level
-xwvcp    vcp     0  cparasitic c=30f
-xwvt     vtune   0  cparasitic c=40f
-xwvbn    vbn     0  cparasitic c=30f
-xwvb     vbias   0  cparasitic c=20f
-xwvlo    vlo     0  cparasitic c=10f
-xwvhi    vhi     0  cparasitic c=10f
-xwvmid   vmid    0  cparasitic c=10f
-xwpb     presetb 0  cparasitic c=20f
+xwvcp    vcp     0  cparasitic c={cw_vcp}
+xwvt     vtune   0  cparasitic c={cw_vtune}
+xwvbn    vbn     0  cparasitic c={cw_vbn}
+xwvb     vbias   0  cparasitic c={cw_vbias}
+xwvlo    vlo     0  cparasitic c={cw_tap}
+xwvhi    vhi     0  cparasitic c={cw_tap}
+xwvmid   vmid    0  cparasitic c={cw_tap}
+xwpb     presetb 0  cparasitic c={cw_presetb}
 
 * ----------------------------------------------------------------------------
 * Run

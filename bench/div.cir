@@ -32,7 +32,7 @@ ven    en    0   {vdd}
 xbias  en 0 ibp ibn vlo vmid vhi vbias presetb vbn vdd 0 bias
 xibp   ibp   0   0 0 sg13_lv_nmos w=2u l=1u
 vibn   ibn   vdd 0
-xwvbn  vbn   0   cparasitic c=10f
+xwvbn  vbn   0   cparasitic c={cw_vbn}
 
 * ---------------------------------------------------------------- input
 vinp   srcp  0   sin({common}  {swing/2} {fin})
@@ -44,8 +44,8 @@ xwtn   tkn   0   cparasitic c=10f
 
 * ---------------------------------------------------------------- divider
 xbuf   tkp tkn dp dn vbn vddb 0 divbuf
-xwdp   dp    0   cparasitic c=5f
-xwdn   dn    0   cparasitic c=5f
+xwdp   dp    0   cparasitic c={cw_divin}
+xwdn   dn    0   cparasitic c={cw_divin}
 xdut   dp dn d0 d1 d2 d3 fdiv vbn vddd 0 mmd
 
 * ---------------------------------------------------------------- modulus bits
@@ -68,7 +68,7 @@ vd3    d3    0   pwl(0 {b13} {tsw1} {b13} {tsw1+tedge} {b23} {tsw2} {b23} {tsw2+
 * ---------------------------------------------------------------- fdiv load
 * PFD clock pin (a kit flop, as in pfd) and the route to the detector
 xpfd   qd qdb fdiv vdd vdd vdd 0 sg13g2_dfrbp_1
-xwfd   fdiv  0   cparasitic c=10f
+xwfd   fdiv  0   cparasitic c={cw_fdiv}
 
 * The 10 Mohm shunt and the vbn nodeset are needed for the operating point,
 * which otherwise fails on the bistable latches.

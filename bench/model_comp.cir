@@ -24,7 +24,7 @@ vibp  ibp 0 {vdd/2}
 vibn  ibn vdd 0
 vclk  clks 0 pulse(0 {vdd} {per/2} {tedge} {tedge} {per/2 - tedge} {per})
 rclk  clks clk 50
-xwclk clk 0 cparasitic c=20f
+xwclk clk 0 cparasitic c={cw_clk}
 
 * ----------------------------------------------------------------------------
 * Ramps referred to the ladder taps

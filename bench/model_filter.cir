@@ -16,8 +16,8 @@ vdd   vdd 0 {vdd}
 xbias vdd 0 ibp ibn vlo vmid vhi vbias presetb vbn vdd 0 bias
 vibp  ibp 0 {vdd/2}
 vibn  ibn vdd 0
-xwvb  vbias 0 cparasitic c=20f
-xwvn  vbn   0 cparasitic c=30f
+xwvb  vbias 0 cparasitic c={cw_vbias}
+xwvn  vbn   0 cparasitic c={cw_vbn}
 
 * ----------------------------------------------------------------------------
 * Filter driven at vcp, vtune held (admittance at vcp, current through R3)
@@ -34,7 +34,7 @@ vtub  tub 0 dc {vdd/2} ac 1
 xlpfb cpb tub 0 vmid 0 lpf
 xvari vdd vdd tub vbias presetb vdd 0 varactor
 xvarq vdd vdd tub vbias presetb vdd 0 varactor
-xwtub tub 0 cparasitic c=40f
+xwtub tub 0 cparasitic c={cw_vtune}
 
 .control
 op

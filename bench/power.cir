@@ -82,28 +82,28 @@ xlpf    vcp vtune preset vmid 0 lpf
 xhi     vtune vhi clk above_hi vdd_hi 0 vtcomp
 xlo     vtune vlo clk above_lo vdd_lo 0 vtcomp
 
-xw01 clk   0 cparasitic c=20f
-xw02 ip    0 cparasitic c=8f
-xw03 in    0 cparasitic c=8f
-xw04 qp    0 cparasitic c=8f
-xw05 qn    0 cparasitic c=8f
-xw06 dvp   0 cparasitic c=5f
-xw07 dvn   0 cparasitic c=5f
-xw08 dqp   0 cparasitic c=50f
-xw09 dqn   0 cparasitic c=50f
-xw10 fdiv  0 cparasitic c=10f
-xw11 up    0 cparasitic c=5f
-xw12 dn    0 cparasitic c=5f
-xw13 upb   0 cparasitic c=5f
-xw14 dnb   0 cparasitic c=5f
-xw15 vcp   0 cparasitic c=30f
-xw16 vtune 0 cparasitic c=40f
-xw17 vbn   0 cparasitic c=30f
-xw18 vbias 0 cparasitic c=20f
-xw19 vlo   0 cparasitic c=10f
-xw20 vhi   0 cparasitic c=10f
-xw21 vmid  0 cparasitic c=10f
-xw22 presetb 0 cparasitic c=20f
+xw01 clk   0 cparasitic c={cw_clk}
+xw02 ip    0 cparasitic c={cw_tank}
+xw03 in    0 cparasitic c={cw_tank}
+xw04 qp    0 cparasitic c={cw_tank}
+xw05 qn    0 cparasitic c={cw_tank}
+xw06 dvp   0 cparasitic c={cw_divin}
+xw07 dvn   0 cparasitic c={cw_divin}
+xw08 dqp   0 cparasitic c={cw_dummy}
+xw09 dqn   0 cparasitic c={cw_dummy}
+xw10 fdiv  0 cparasitic c={cw_fdiv}
+xw11 up    0 cparasitic c={cw_pump}
+xw12 dn    0 cparasitic c={cw_pump}
+xw13 upb   0 cparasitic c={cw_pump}
+xw14 dnb   0 cparasitic c={cw_pump}
+xw15 vcp   0 cparasitic c={cw_vcp}
+xw16 vtune 0 cparasitic c={cw_vtune}
+xw17 vbn   0 cparasitic c={cw_vbn}
+xw18 vbias 0 cparasitic c={cw_vbias}
+xw19 vlo   0 cparasitic c={cw_tap}
+xw20 vhi   0 cparasitic c={cw_tap}
+xw21 vmid  0 cparasitic c={cw_tap}
+xw22 presetb 0 cparasitic c={cw_presetb}
 
 * ----------------------------------------------------------------------------
 * Loads

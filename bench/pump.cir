@@ -31,12 +31,12 @@ xbias  vdd   0 ib vdd lo mid hi vb presetb vbn vdd 0 bias
 xlpf   vcp   vt 0 vset 0 lpf
 chold  vcp   0  10n
 
-xw_up  up    0  cparasitic c=5f
-xw_dn  dn    0  cparasitic c=5f
-xw_upb upb   0  cparasitic c=5f
-xw_dnb dnb   0  cparasitic c=5f
-xw_vcp vcp   0  cparasitic c=30f
-xw_vt  vt    0  cparasitic c=40f
+xw_up  up    0  cparasitic c={cw_pump}
+xw_dn  dn    0  cparasitic c={cw_pump}
+xw_upb upb   0  cparasitic c={cw_pump}
+xw_dnb dnb   0  cparasitic c={cw_pump}
+xw_vcp vcp   0  cparasitic c={cw_vcp}
+xw_vt  vt    0  cparasitic c={cw_vtune}
 .ends pumpcopy
 
 * ----------------------------------------------------------------------------

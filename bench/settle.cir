@@ -54,16 +54,16 @@ xlpf    vcp vtune preset vmid 0 lpf
 rspare  ibn vdd 1k
 
 * Estimated wire loads
-xw_refo  refo  0 cparasitic c=20f
-xw_divo  divo  0 cparasitic c=15f
-xw_up    up    0 cparasitic c=5f
-xw_dn    dn    0 cparasitic c=5f
-xw_upb   upb   0 cparasitic c=5f
-xw_dnb   dnb   0 cparasitic c=5f
-xw_vcp   vcp   0 cparasitic c=30f
-xw_vtune vtune 0 cparasitic c=40f
-xw_vbias vbias 0 cparasitic c=20f
-xw_vmid  vmid  0 cparasitic c=10f
+xw_refo  refo  0 cparasitic c={cw_clk}
+xw_divo  divo  0 cparasitic c={cw_fdiv}
+xw_up    up    0 cparasitic c={cw_pump}
+xw_dn    dn    0 cparasitic c={cw_pump}
+xw_upb   upb   0 cparasitic c={cw_pump}
+xw_dnb   dnb   0 cparasitic c={cw_pump}
+xw_vcp   vcp   0 cparasitic c={cw_vcp}
+xw_vtune vtune 0 cparasitic c={cw_vtune}
+xw_vbias vbias 0 cparasitic c={cw_vbias}
+xw_vmid  vmid  0 cparasitic c={cw_tap}
 
 * Varactor load of both cores, tanks at their centre-tap level (vdd)
 xvari vdd vdd vtune vbias presetb vdd 0 varactor

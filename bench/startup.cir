@@ -64,8 +64,8 @@ xdivq  qp qn dqp dqn vbn vddb 0 divbuf
 * Divider input stage on I, held at divide-by-2 (p low, modin low against
 * the cell's own vck, as the second cell drives it in the divider)
 xcell0 dvp dvn 0 0 vck0 mod0p mod0n f0p f0n vck0 vbn vddb 0 div23cml
-xwf0p  f0p   0  cparasitic c=5f
-xwf0n  f0n   0  cparasitic c=5f
+xwf0p  f0p   0  cparasitic c={cw_cellout}
+xwf0n  f0n   0  cparasitic c={cw_cellout}
 
 * Output loads of the specification
 coip   oip   0  100f
@@ -74,22 +74,22 @@ coqp   oqp   0  100f
 coqn   oqn   0  100f
 
 * Wire loads of the top level
-xwip   ip    0  cparasitic c=8f
-xwin   in    0  cparasitic c=8f
-xwqp   qp    0  cparasitic c=8f
-xwqn   qn    0  cparasitic c=8f
-xwdvp  dvp   0  cparasitic c=5f
-xwdvn  dvn   0  cparasitic c=5f
-xwdqp  dqp   0  cparasitic c=50f                            $ dummy's divider load and wire
-xwdqn  dqn   0  cparasitic c=50f
-xwvcp  vcp   0  cparasitic c=30f
-xwvt   vtune 0  cparasitic c=40f
-xwvbn  vbn   0  cparasitic c=30f
-xwvb   vbias 0  cparasitic c=20f
-xwvlo  vlo   0  cparasitic c=10f
-xwvhi  vhi   0  cparasitic c=10f
-xwvmid vmid  0  cparasitic c=10f
-xwpb   presetb 0 cparasitic c=20f
+xwip   ip    0  cparasitic c={cw_tank}
+xwin   in    0  cparasitic c={cw_tank}
+xwqp   qp    0  cparasitic c={cw_tank}
+xwqn   qn    0  cparasitic c={cw_tank}
+xwdvp  dvp   0  cparasitic c={cw_divin}
+xwdvn  dvn   0  cparasitic c={cw_divin}
+xwdqp  dqp   0  cparasitic c={cw_dummy}                            $ dummy's divider load and wire
+xwdqn  dqn   0  cparasitic c={cw_dummy}
+xwvcp  vcp   0  cparasitic c={cw_vcp}
+xwvt   vtune 0  cparasitic c={cw_vtune}
+xwvbn  vbn   0  cparasitic c={cw_vbn}
+xwvb   vbias 0  cparasitic c={cw_vbias}
+xwvlo  vlo   0  cparasitic c={cw_tap}
+xwvhi  vhi   0  cparasitic c={cw_tap}
+xwvmid vmid  0  cparasitic c={cw_tap}
+xwpb   presetb 0 cparasitic c={cw_presetb}
 
 * ----------------------------------------------------------------------------
 * Start

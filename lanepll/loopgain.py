@@ -12,6 +12,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 FILTER_NETLIST = ROOT / "spice" / "lpf.sp"
 TOP_NETLIST = ROOT / "spice" / "lanepll.sp"
+WIRE_LOADS = ROOT / "spice" / "wires.sp"
 TABLE = ROOT / "doc" / "tables" / "loop_margins.csv"
 
 F_REF = 150e6
@@ -157,12 +158,31 @@ def filter_devices(netlist=FILTER_NETLIST):
     return devices
 
 
-def wire_load(net, netlist=TOP_NETLIST):
+def wire_params(path=WIRE_LOADS):
+    """The wire-load parameters (.param NAME = VALUE) of the top level."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].replace("=", " = ").split()
+        if words and words[0].lower() == ".param":
+            if len(words) != 4 or words[2] != "=":
+                raise LoopGainError(f"{path}: unreadable parameter line: {line}")
+            found[words[1]] = spice_number(words[3])
+    return found
+
+
+def wire_load(net, netlist=TOP_NETLIST, params=WIRE_LOADS):
     """Estimated wire load (cparasitic) on one net of the top level."""
     for line in Path(netlist).read_text().splitlines():
         words = line.split("$")[0].split()
         if len(words) >= 5 and words[0].lower().startswith("x") and words[1] == net and words[3] == "cparasitic":
-            return spice_number(words[4].split("=", 1)[1])
+            value = words[4].split("=", 1)[1]
+            if value.startswith("{") and value.endswith("}"):
+                name = value[1:-1].strip()
+                known = wire_params(params)
+                if name not in known:
+                    raise LoopGainError(f"{netlist}: wire load {name} of {net} is not in {params}")
+                return known[name]
+            return spice_number(value)
     raise LoopGainError(f"{netlist}: no wire load on {net}")
 
 

@@ -20,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lanepll.limits.toml"
 CONFIG = ROOT / "signoff" / "lanepll.toml"
 LEVELS = ("qvco", "mmd", "lanepll")
+WIRES = "wires"                  # the top level's wire loads, which every bench deck reads
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # Include lines of a bench deck run by hand after `make headers`; a command
@@ -228,7 +229,7 @@ def wrdata(path, columns):
 def with_levels(netlist, folder, levels=LEVELS):
     """The leaf blocks of the signoff netlist and the levels above them, as one file to include."""
     path = Path(folder) / "blocks.sp"
-    lines = [f'.include "{netlist}"', *(f'.include "{ROOT / "spice" / name}.sp"' for name in levels)]
+    lines = [f'.include "{netlist}"', *(f'.include "{ROOT / "spice" / name}.sp"' for name in (WIRES, *levels))]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -288,7 +289,7 @@ def hand_headers(folder, corner="tt"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "models.spice").write_text(f"* models at {corner}, written by make headers\n"
                                          + "\n".join(model_lines(corner)) + "\n")
-    cells = [*leaf_cells(), *LEVELS]
+    cells = [*leaf_cells(), WIRES, *LEVELS]
     (folder / "cells.sp").write_text("* blocks, written by make headers\n"
                                      + "\n".join(f'.include "{ROOT / "spice" / name}.sp"' for name in cells)
                                      + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')

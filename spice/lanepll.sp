@@ -42,27 +42,27 @@ xlo     vtune vlo clk above_lo vdd vss vtcomp
 * ----------------------------------------------------------------------------
 * The dummy divbuf on Q carries the divider's input load (about 45 fF a side)
 * plus its wire, so that I and Q see equal loads.
-xw01 clk   vss cparasitic c=20f
-xw02 ip    vss cparasitic c=8f
-xw03 in    vss cparasitic c=8f
-xw04 qp    vss cparasitic c=8f
-xw05 qn    vss cparasitic c=8f
-xw06 dvp   vss cparasitic c=5f
-xw07 dvn   vss cparasitic c=5f
-xw08 dqp   vss cparasitic c=50f
-xw09 dqn   vss cparasitic c=50f
-xw10 fdiv  vss cparasitic c=10f
-xw11 up    vss cparasitic c=5f
-xw12 dn    vss cparasitic c=5f
-xw13 upb   vss cparasitic c=5f
-xw14 dnb   vss cparasitic c=5f
-xw15 vcp   vss cparasitic c=30f
-xw16 vtune vss cparasitic c=40f
-xw17 vbn   vss cparasitic c=30f
-xw18 vbias vss cparasitic c=20f
-xw19 vlo   vss cparasitic c=10f
-xw20 vhi   vss cparasitic c=10f
-xw21 vmid  vss cparasitic c=10f
-xw22 presetb vss cparasitic c=20f
+xw01 clk   vss cparasitic c={cw_clk}
+xw02 ip    vss cparasitic c={cw_tank}
+xw03 in    vss cparasitic c={cw_tank}
+xw04 qp    vss cparasitic c={cw_tank}
+xw05 qn    vss cparasitic c={cw_tank}
+xw06 dvp   vss cparasitic c={cw_divin}
+xw07 dvn   vss cparasitic c={cw_divin}
+xw08 dqp   vss cparasitic c={cw_dummy}
+xw09 dqn   vss cparasitic c={cw_dummy}
+xw10 fdiv  vss cparasitic c={cw_fdiv}
+xw11 up    vss cparasitic c={cw_pump}
+xw12 dn    vss cparasitic c={cw_pump}
+xw13 upb   vss cparasitic c={cw_pump}
+xw14 dnb   vss cparasitic c={cw_pump}
+xw15 vcp   vss cparasitic c={cw_vcp}
+xw16 vtune vss cparasitic c={cw_vtune}
+xw17 vbn   vss cparasitic c={cw_vbn}
+xw18 vbias vss cparasitic c={cw_vbias}
+xw19 vlo   vss cparasitic c={cw_tap}
+xw20 vhi   vss cparasitic c={cw_tap}
+xw21 vmid  vss cparasitic c={cw_tap}
+xw22 presetb vss cparasitic c={cw_presetb}
 
 .ends lanepll

@@ -28,8 +28,8 @@ xret2  d2     fdiv   p2     vdd    vss    retime
 xret3  d3     fdiv   p3     vdd    vss    retime
 
 * ---------------------------------------------------------------- wire loads
-xw1    f0p    vss    cparasitic c=5f
-xw2    f0n    vss    cparasitic c=5f
+xw1    f0p    vss    cparasitic c={cw_cellout}
+xw2    f0n    vss    cparasitic c={cw_cellout}
 xw3    mod1p  vss    cparasitic c=3f
 xw4    mod1n  vss    cparasitic c=3f
 xw5    f1p    vss    cparasitic c=5f

@@ -281,3 +281,17 @@ def test_wire_load_read_from_top_level(tmp_path):
     assert loopgain.wire_load("vtune", path) == pytest.approx(0.12e-12)
     with pytest.raises(loopgain.LoopGainError):
         loopgain.wire_load("vcp", path)
+
+
+def test_wire_load_named_by_parameter(tmp_path):
+    top = tmp_path / "top.sp"
+    top.write_text(".subckt top vtune vcp vss\nxw1 vtune vss cparasitic c={cw_vtune}\n"
+                   "xw2 vcp vss cparasitic c={cw_missing}\n.ends top\n")
+    wires = tmp_path / "wires.sp"
+    wires.write_text(".param cw_vtune = 55f      $ filter to the varactors\n")
+    assert loopgain.wire_load("vtune", top, wires) == pytest.approx(55e-15)
+    with pytest.raises(loopgain.LoopGainError):
+        loopgain.wire_load("vcp", top, wires)
+    wires.write_text(".param cw_vtune 55f\n")
+    with pytest.raises(loopgain.LoopGainError):
+        loopgain.wire_load("vtune", top, wires)
