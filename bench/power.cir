@@ -82,28 +82,7 @@ xlpf    vcp vtune preset vmid 0 lpf
 xhi     vtune vhi clk above_hi vdd_hi 0 vtcomp
 xlo     vtune vlo clk above_lo vdd_lo 0 vtcomp
 
-xw01 clk   0 cparasitic c=20f
-xw02 ip    0 cparasitic c=8f
-xw03 in    0 cparasitic c=8f
-xw04 qp    0 cparasitic c=8f
-xw05 qn    0 cparasitic c=8f
-xw06 dvp   0 cparasitic c=5f
-xw07 dvn   0 cparasitic c=5f
-xw08 dqp   0 cparasitic c=50f
-xw09 dqn   0 cparasitic c=50f
-xw10 fdiv  0 cparasitic c=10f
-xw11 up    0 cparasitic c=5f
-xw12 dn    0 cparasitic c=5f
-xw13 upb   0 cparasitic c=5f
-xw14 dnb   0 cparasitic c=5f
-xw15 vcp   0 cparasitic c=30f
-xw16 vtune 0 cparasitic c=40f
-xw17 vbn   0 cparasitic c=30f
-xw18 vbias 0 cparasitic c=20f
-xw19 vlo   0 cparasitic c=10f
-xw20 vhi   0 cparasitic c=10f
-xw21 vmid  0 cparasitic c=10f
-xw22 presetb 0 cparasitic c=20f
+xwires clk ip in qp qn dvp dvn dqp dqn fdiv up dn upb dnb vcp vtune vbn vbias vlo vhi vmid presetb 0 wireloads
 
 * ----------------------------------------------------------------------------
 * Loads
