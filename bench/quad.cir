@@ -60,7 +60,7 @@ xdivi  ip in dvp dvn vbn vdd 0 divbuf
 xdivq  qp qn dqp dqn vbn vdd 0 divbuf
 
 * Divider input stage on I, held at divide-by-2 as in the vco bench. The
-* whole divider in its place moved the spacings by under 0.1 deg at slow and
+* whole divider in its place moved the spacings by under 0.05 deg at slow and
 * doubled the run time.
 xcell0 dvp dvn 0 0 vck0 mod0p mod0n f0p f0n vck0 vbn vdd 0 div23cml
 
@@ -70,8 +70,8 @@ clib   ib    0  100f
 clq    q     0  100f
 clqb   qb    0  100f
 
-* Wire loads of the top level; the reference, divider output, detector and
-* pump nets are absent
+* Wire loads of the top level, with the reference, divider output, detector
+* and pump nets on ground
 xwires 0 ip in qp qn dvp dvn dqp dqn 0 0 0 0 0 vcp vtune vbn vbias vlo vhi vmid presetb 0 wireloads
 
 * ----------------------------------------------------------------------------
