@@ -14,7 +14,7 @@ export LANEPLL_SLOTS ?= $(shell nproc)
 export LANEPLL_SLOT_DIR ?= $(CURDIR)/build/slots
 export LANEPLL_FIRST ?= settle transistor model
 
-.PHONY: setup cosim tables headers deck loop vco startup logic model model-osdi unit signoff test svaricap slice settle-transistors plots
+.PHONY: setup cosim tables layout extract layout-plot headers deck loop vco startup logic model model-osdi unit signoff test svaricap slice settle-transistors plots
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -31,10 +31,30 @@ cosim: setup
 tables: setup
 	$(PYTHON) -m lanepll.tables
 
+# ----------------------------------------------------------------------------
+# Layout of the bank
+# ----------------------------------------------------------------------------
+# Every bench simulates the extracted bank, so each target that runs one
+# draws the layout first; signoff extracts it again in its own runs.
+layout: build/layout/bank.gds
+
+build/layout/bank.gds: layout/bank.py spice/bank.sp build/.setup
+	$(PYTHON) layout/bank.py
+
+extract: build/extracted/bank.spice
+
+build/extracted/bank.spice: build/layout/bank.gds signoff/bank.toml
+	signoff extract signoff/bank.toml bank
+
+layout-plot: doc/plots/bank_layout.png
+
+doc/plots/bank_layout.png: build/layout/bank.gds layout/plot.py
+	$(PYTHON) layout/plot.py build/layout/bank_pair.gds $@
+
 # Models, blocks and .spiceinit at one corner, for bench decks run by hand:
 # make deck BENCH=div CORNER=slow
 CORNER ?= tt
-headers: setup
+headers: setup extract
 	$(PYTHON) -m lanepll.sim $(CORNER)
 
 deck: headers cosim
@@ -49,19 +69,19 @@ deck: headers cosim
 # so the log is followed here: each run shows as it starts and ends.
 LOOP_LOG = build/signoff/lanepll.sim.loop/spec/loop/tt/command.log
 
-loop: cosim
+loop: cosim layout
 	@rm -f $(LOOP_LOG)
 	@tail -n +1 -F $(LOOP_LOG) 2>/dev/null & follower=$$!; \
 	    signoff sim signoff/lanepll.toml loop --corner tt; status=$$?; \
 	    kill $$follower; exit $$status
 
-vco: setup
+vco: layout
 	signoff sim signoff/lanepll.toml vco --corner tt
 
-startup: setup
+startup: layout
 	signoff sim signoff/lanepll.toml startup --corner tt
 
-logic: setup
+logic: layout
 	signoff sim signoff/lanepll.toml logic --corner tt
 
 # Loop model by hand at one corner (make model CORNER=slow): block runs, fits,
@@ -80,13 +100,14 @@ build/model/%.osdi: bench/%.va
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off
 # ----------------------------------------------------------------------------
-unit: cosim model-osdi
+unit: cosim model-osdi extract
 	$(PYTHON) -m pytest -q tests
 
 # The shell's times builtin gives the CPU of signoff and of every bench run it
 # waited for, summed: the figure that the CI budget counts.
-signoff: cosim model-osdi headers
-	@status=0; signoff run signoff/lanepll.toml || status=$$?; \
+signoff: cosim model-osdi headers layout
+	@status=0; signoff run signoff/bank.toml || status=$$?; \
+	    signoff run signoff/lanepll.toml || status=$$?; \
 	    times > build/signoff.times; \
 	    awk 'NR == 2 { for (i = 1; i <= NF; i++) { split($$i, part, "m"); cpu += 60 * part[1] + part[2] } } \
 	         END { if (NR != 2) exit 1; printf "CPU of the sign-off run: %.1f minutes (user and system of signoff and every bench run)\n", cpu / 60 }' \
@@ -109,10 +130,10 @@ svaricap: setup
 	cd build/svaricap && SPICE_USERINIT_DIR=. ngspice -b ../../bench/svaricap_hot.cir > svaricap.log 2>&1; \
 	    echo "ngspice exit $$?"; grep -iE "error|abort|too small|length" svaricap.log | head -5
 
-slice: cosim
+slice: cosim layout
 	$(PYTHON) -m lanepll.loop --slice slow
 
-settle-transistors: cosim
+settle-transistors: cosim layout
 	$(PYTHON) -m lanepll.loop --whole tt
 
 # Datasheet plots from the last whole run (build/signoff/lanepll)

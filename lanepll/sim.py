@@ -250,6 +250,18 @@ def leaf_cells():
     return tomllib.loads(CONFIG.read_text())["library"]["cells"]
 
 
+def cell_source(name):
+    """The netlist of a block for hand runs: its extraction once it is drawn (a [[cell]]
+    with a layout in the configuration), else its schematic."""
+    drawn = {entry["name"] for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("layout")}
+    if name not in drawn:
+        return ROOT / "spice" / f"{name}.sp"
+    path = ROOT / "build" / "extracted" / f"{name}.spice"
+    if not path.is_file():
+        raise SimError(f"{path} not found: the drawn {name} is extracted by make extract")
+    return path
+
+
 def model_lines(corner):
     """The kit's model sections and the corner's parameters (no temperature, no options)."""
     kit = os.environ.get("PDK_ROOT", "")
@@ -290,7 +302,7 @@ def hand_headers(folder, corner="tt"):
                                          + "\n".join(model_lines(corner)) + "\n")
     cells = [*leaf_cells(), *LEVELS]
     (folder / "cells.sp").write_text("* blocks, written by make headers\n"
-                                     + "\n".join(f'.include "{ROOT / "spice" / name}.sp"' for name in cells)
+                                     + "\n".join(f'.include "{cell_source(name)}"' for name in cells)
                                      + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')
     (folder / ".spiceinit").write_text("\n".join(init_lines(corners()[corner]["temp"])) + "\n")
 
@@ -299,7 +311,7 @@ def hand_headers(folder, corner="tt"):
                                          + "\n".join(model_lines(corner))
                                          + f"\n.option seed=1\n.temp {corners()[corner]['temp']}\n")
     (folder / "leaf.sp").write_text("* leaf blocks, written by make headers\n"
-                                    + "\n".join(f'.include "{ROOT / "spice" / name}.sp"' for name in leaf_cells())
+                                    + "\n".join(f'.include "{cell_source(name)}"' for name in leaf_cells())
                                     + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')
     return folder
 
