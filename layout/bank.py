@@ -339,7 +339,7 @@ def main():
 
     placement = gdstk.Library("bank_pair", unit=1e-6, precision=1e-9)
     placement.add(cell)
-    placement.add(pair(placement, cell))
+    pair(placement, cell)
     placement.write_gds(folder / "bank_pair.gds")
     print(f"wrote {folder / 'bank.gds'} and {folder / 'bank_pair.gds'}")
 
