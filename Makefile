@@ -41,10 +41,13 @@ layout: build/layout/bank.gds
 build/layout/bank.gds: layout/bank.py spice/bank.sp build/.setup
 	$(PYTHON) layout/bank.py
 
-extract: build/extracted/bank.spice
+extract: build/extracted/bank_merged.spice
 
 build/extracted/bank.spice: build/layout/bank.gds signoff/bank.toml
 	signoff extract signoff/bank.toml bank
+
+build/extracted/bank_merged.spice: build/extracted/bank.spice layout/merge.py
+	$(PYTHON) layout/merge.py $< $@
 
 layout-plot: doc/plots/bank_layout.png
 
@@ -69,19 +72,19 @@ deck: headers cosim
 # so the log is followed here: each run shows as it starts and ends.
 LOOP_LOG = build/signoff/lanepll.sim.loop/spec/loop/tt/command.log
 
-loop: cosim layout
+loop: cosim extract
 	@rm -f $(LOOP_LOG)
 	@tail -n +1 -F $(LOOP_LOG) 2>/dev/null & follower=$$!; \
 	    signoff sim signoff/lanepll.toml loop --corner tt; status=$$?; \
 	    kill $$follower; exit $$status
 
-vco: layout
+vco: extract
 	signoff sim signoff/lanepll.toml vco --corner tt
 
-startup: layout
+startup: extract
 	signoff sim signoff/lanepll.toml startup --corner tt
 
-logic: layout
+logic: extract
 	signoff sim signoff/lanepll.toml logic --corner tt
 
 # Loop model by hand at one corner (make model CORNER=slow): block runs, fits,
@@ -105,7 +108,7 @@ unit: cosim model-osdi extract
 
 # The shell's times builtin gives the CPU of signoff and of every bench run it
 # waited for, summed: the figure that the CI budget counts.
-signoff: cosim model-osdi headers layout
+signoff: cosim model-osdi headers extract
 	@status=0; signoff run signoff/bank.toml || status=$$?; \
 	    signoff run signoff/lanepll.toml || status=$$?; \
 	    times > build/signoff.times; \
@@ -130,10 +133,10 @@ svaricap: setup
 	cd build/svaricap && SPICE_USERINIT_DIR=. ngspice -b ../../bench/svaricap_hot.cir > svaricap.log 2>&1; \
 	    echo "ngspice exit $$?"; grep -iE "error|abort|too small|length" svaricap.log | head -5
 
-slice: cosim layout
+slice: cosim extract
 	$(PYTHON) -m lanepll.loop --slice slow
 
-settle-transistors: cosim layout
+settle-transistors: cosim extract
 	$(PYTHON) -m lanepll.loop --whole tt
 
 # Datasheet plots from the last whole run (build/signoff/lanepll)

@@ -253,10 +253,10 @@ def leaf_cells():
 def cell_source(name):
     """The netlist of a block for hand runs: its extraction once it is drawn (a [[cell]]
     with a layout in the configuration), else its schematic."""
-    drawn = {entry["name"] for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("layout")}
+    drawn = {entry["name"]: entry for entry in tomllib.loads(CONFIG.read_text()).get("cell", []) if entry.get("layout")}
     if name not in drawn:
         return ROOT / "spice" / f"{name}.sp"
-    path = ROOT / "build" / "extracted" / f"{name}.spice"
+    path = ROOT / drawn[name].get("extracted", f"build/extracted/{name}.spice")
     if not path.is_file():
         raise SimError(f"{path} not found: the drawn {name} is extracted by make extract")
     return path
