@@ -92,7 +92,7 @@ requirements.txt, the d_cosim libraries under build/cosim).
 | Command | What it does |
 |---|---|
 | `make loop` | Main job: the closed loop at the typical corner (`signoff sim signoff/lanepll.toml loop --corner tt`), printing its figures |
-| `make test` | Tests: unit tests, then `signoff run signoff/lanepll.toml` whole, then the pending list and the CPU of the whole sign-off run (what `.ci/run` calls) |
+| `make test` | Tests: unit tests, then `signoff run signoff/bank.toml` and `signoff run signoff/lanepll.toml` whole, then the pending list and the CPU of the whole sign-off run (what `.ci/run` calls) |
 
 The Makefile limits the ngspice runs on the machine to one a core
 (LANEPLL_SLOTS, from `nproc`), over every bench, corner and fault copy that
@@ -104,7 +104,9 @@ Other targets: `make vco`, `make startup` and `make logic` (one bench at tt),
 by hand), `make model CORNER=tt` (the loop model by hand), `make tables` (gm/ID and
 delay tables), `make svaricap` (the kit's accumulation varactor at 125 °C),
 `make slice` (the 20 ns whole-transistor timing slice at slow) and
-`make settle-transistors` (the whole-transistor settling run, hours a corner).
+`make settle-transistors` (the whole-transistor settling run, hours a corner),
+`make layout` (the bank's GDS), `make extract` (its extraction, with parallel fingers
+merged, that every bench simulates) and `make layout-plot` (the bank pair's picture).
 
 ## 4 Tools
 
