@@ -1,6 +1,6 @@
-========================
+============================
 lanepll switched bank layout
-========================
+============================
 
 1 Floorplan
 ===========
@@ -20,7 +20,7 @@ made by make layout-plot with layout/plot.py).
 
 The switches sit in a central column of rows, bit 3 at the top and bit 0 at
 the bottom, each bit beside its two MIMs. The MIM columns of the a and b
-sides flank the switches, their Metal5 botto plates reach the ends of the
+sides flank the switches, their Metal5 bottom plates reach the ends of the
 switch rows through a via stack at each bus end, and their TopMetal1 top
 plates are joined down each column. The fixed MIM sits above the switches,
 between the two tank pins on TopMetal1 at the top edge. The bias resistors
@@ -156,3 +156,49 @@ is therefore Magic's with the fingers of equal nodes and sizes merged into
 one device with m (layout/merge.py, make extract), 668 fingers as 24
 devices. On the bank deck at tt the merged and unmerged netlists gave the
 same step, range and Q to 11 digits.
+
+The QVCO figures with both banks extracted were measured by signoff sim
+signoff/lanepll.toml vco --corner tt and signoff sim signoff/lanepll.toml
+startup --corner tt on commit 82caf82, the other blocks as schematics. They
+are listed below against the schematic figures of the CI run of commit
+c28c4ba. The slow and fast corners were not run on the extracted bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row (tt)
+     - Schematic bank
+     - Extracted bank
+     - Limit
+   * - range_low (f_min_ghz)
+     - 3.579 GHz
+     - 3.5672 GHz
+     - at most 3.9 GHz
+   * - range_high (f_max_ghz)
+     - 4.3557 GHz
+     - 4.228 GHz
+     - at least 4.1 GHz
+   * - band_overlap (overlap_min_pct)
+     - 41.27 %
+     - 48.07 %
+     - at least 30 %
+   * - iq_order (q_lag_min_deg)
+     - 89.12 deg
+     - 89.38 deg
+     - at least 45 deg
+   * - CPU of the vco bench's ngspice runs
+     - 565 s
+     - 835 s
+     -
+   * - CPU of the start-up bench's ngspice runs
+     - 634 s
+     - 1,004 s
+     -
+
+The top of the range falls by 128 MHz (2.9 %) with the bank's off-state
+wiring, and the smaller LSB step widens the band overlap. At slow the
+schematic gave 4.2763 GHz for range_high, so the same fall would leave about
+50 MHz above the limit (estimate, not simulated). In the vco run the least
+junction reverse bias of a switch was -0.068 V (band 2) and the largest gate
+drive of an off switch -0.592 V (band 0).
