@@ -9,10 +9,11 @@ model_comp.cir: window comparators on a slow ramp through their thresholds
 * reference cycles, 0.1 mV a cycle. Mismatch runs pass span=24m cycles=48,
 * 1 mV a cycle, so that a comparator at 5 sigma still decides on the ramp.
 * Their lag behind the input filters is then near 3 mV, the same in every
-* sample, so only their spread is taken. They also pass tmax=50p, a quarter
-* of the CPU: over 16 seeds at slow 30 of the 32 decisions fell on the same
-* clock edge as at 10 ps and two fell one edge later.
-.param per=6.666667n tedge=150p span=3m cycles=60 tmax=10p
+* sample, so only their spread is taken. The step limit of 50 ps takes a
+* quarter of the CPU of 10 ps: over 16 seeds at slow 30 of the 32 decisions
+* fell on the same clock edge as at 10 ps and two fell one edge later, and
+* the nominal decisions at tt fell on the same edges, within 16 ps.
+.param per=6.666667n tedge=150p span=3m cycles=60 tmax=50p
 .param tramp={5*per} tstop={tramp + cycles*per + 3*per}
 
 * ----------------------------------------------------------------------------

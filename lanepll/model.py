@@ -90,7 +90,6 @@ REACH_SHARE = 0.25              # band steps past the window edge at the ramp's 
 MISMATCH_SEEDS = range(1, 17)
 MISMATCH_SPAN = 24e-3
 MISMATCH_CYCLES = 48
-MISMATCH_STEP = 50e-12
 SIGMAS = 3
 
 # Open-loop proof and closed-loop frequency. A MASH 1-1-1 issues the integer
@@ -696,8 +695,8 @@ def comparator_sample(header, cells, folder, vdd, seed):
         models = startup.mismatch_header(header, seed, work)
     except sim.SimError as failure:
         raise ModelError(str(failure)) from None
-    text = sim.bench("model_comp", work, {"span": f"{MISMATCH_SPAN:.6g}", "cycles": MISMATCH_CYCLES,
-                                          "tmax": f"{MISMATCH_STEP:.6g}"}, header=models, cells=cells)
+    text = sim.bench("model_comp", work, {"span": f"{MISMATCH_SPAN:.6g}", "cycles": MISMATCH_CYCLES},
+                     header=models, cells=cells)
     found = comparator_figures(text, vdd)
     return {side: found[side][0] for side in ("hi", "lo")}
 
@@ -1129,7 +1128,6 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
     points = oscillator_points(window, corner_temp)
     jobs = ([("bias", None), ("comparators", None)] + [("pump", code) for code in CODES]
             + [("vco", point) for point in points])
-    jobs += [("mismatch", seed) for seed in MISMATCH_SEEDS]
 
     def one(job):
         kind, what = job
@@ -1137,8 +1135,6 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
             return bias_start(header, cells, folder, values["gate_v"])
         if kind == "comparators":
             return comparators(header, cells, folder, vdd)
-        if kind == "mismatch":
-            return comparator_sample(header, cells, folder, vdd, what)
         if kind == "pump":
             return pump_run(header, cells, folder, what)
         return oscillator_run(headers, levels, oscillator_folder, what, vdd)
@@ -1153,8 +1149,7 @@ def fit_corner(header, netlist, folder, vdd, corner_temp):
     fit, worst = fit_vco(samples, window["vmid"], corner_temp)
     return {"cells": cells, "window": window, "filter": filt, "offsets": offsets, "currents": currents,
             "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples,
-            "tune_offset": worst_offset(offsets_tune), "gates": gates, "gate_bias": values["gate_v"],
-            "mismatch": results[first + len(points):]}
+            "tune_offset": worst_offset(offsets_tune), "gates": gates, "gate_bias": values["gate_v"]}
 
 
 def corner_params(header, netlist, folder, vdd, corner_temp):
@@ -1198,18 +1193,21 @@ def main():
 
     # Ramps: comparators at opposed 3 sigma, and the locks of the edge ramps
     # placed next to the window edge that their drift moves towards
-    nominal = {side: blocks["offsets"][side][0] for side in ("hi", "lo")}
-    sigma = mismatch_spread(blocks["mismatch"])
-    ramp_offsets = opposed_offsets(nominal, sigma)
-    ramp_base = dict(params, off_hi=f"{ramp_offsets['hi']:.6g}", off_lo=f"{ramp_offsets['lo']:.6g}")
+    def ramp_setups(mismatch):
+        nominal = {side: blocks["offsets"][side][0] for side in ("hi", "lo")}
+        sigma = mismatch_spread(mismatch)
+        offsets = opposed_offsets(nominal, sigma)
+        base = dict(params, off_hi=f"{offsets['hi']:.6g}", off_lo=f"{offsets['lo']:.6g}")
+        found = {}
+        for name, ratio in RATIOS.items():
+            temps = RAMP_TEMPERATURES[name]
+            if name in EDGE_RAMPS:
+                found[name] = (*edge_ramp_params(base, blocks["fit"], ratio, blocks["window"], offsets, temps), temps)
+            else:
+                found[name] = (base, None, temps)
+        return sigma, offsets, found
+
     setups = {}
-    for name, ratio in RATIOS.items():
-        temps = RAMP_TEMPERATURES[name]
-        if name in EDGE_RAMPS:
-            setups[name] = (*edge_ramp_params(ramp_base, blocks["fit"], ratio, blocks["window"], ramp_offsets,
-                                              temps), temps)
-        else:
-            setups[name] = (ramp_base, None, temps)
 
     def one(job):
         kind, name = job
@@ -1245,7 +1243,16 @@ def main():
     if faults := open_loop_faults(opened, RATIOS["n26p67"]):
         raise ModelError(f"the open-loop check failed: {'; '.join(faults)}")
     ramps_run = all(results[("cold", name)]["lock_us"] is not None for name in RATIOS)
+
+    # The ramps alone take the comparators' spread, so its runs wait for the
+    # cold starts as well
+    mismatch = []
     if ramps_run:
+        used = sim.children_cpu()
+        mismatch = sim.parallel(lambda seed: comparator_sample(header, cells, folder, vdd, seed), list(MISMATCH_SEEDS))
+        block_cpu += sim.children_cpu() - used
+        sigma, ramp_offsets, found = ramp_setups(mismatch)
+        setups.update(found)
         results.update(sim.parallel(one, [("ramp", name) for name in RATIOS] + [("drift", "end0")]))
 
     window, filt, fit, gates = blocks["window"], blocks["filter"], blocks["fit"], blocks["gates"]
@@ -1337,11 +1344,16 @@ def main():
         if good and worst_lock is not None:
             worst_lock = max(worst_lock, run["lock_us"])
 
-    print(f"note: comparator mismatch over {len(blocks['mismatch'])} runs (seeds {MISMATCH_SEEDS[0]} to "
-          f"{MISMATCH_SEEDS[-1]}): sigma {sigma['hi'] * 1e3:.3f} mV (hi), {sigma['lo'] * 1e3:.3f} mV (lo); the "
-          f"ramps take {ramp_offsets['hi'] * 1e3:+.3f} mV (hi) and {ramp_offsets['lo'] * 1e3:+.3f} mV (lo), "
-          f"nominal and {SIGMAS} sigma opposed, the narrower window")
+    if ramps_run:
+        print(f"note: comparator mismatch over {len(mismatch)} runs (seeds {MISMATCH_SEEDS[0]} to "
+              f"{MISMATCH_SEEDS[-1]}): sigma {sigma['hi'] * 1e3:.3f} mV (hi), {sigma['lo'] * 1e3:.3f} mV (lo); the "
+              f"ramps take {ramp_offsets['hi'] * 1e3:+.3f} mV (hi) and {ramp_offsets['lo'] * 1e3:+.3f} mV (lo), "
+              f"nominal and {SIGMAS} sigma opposed, the narrower window")
+    else:
+        print("note: comparator mismatch runs not made, since a cold start did not lock")
     for name, ratio in RATIOS.items():
+        if not ramps_run:
+            break
         _, placed, (start, end) = setups[name]
         text = f"note: ramp N = {ratio:.4f}, {start:g} to {end:g} C: "
         if placed is None:
