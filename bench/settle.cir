@@ -95,13 +95,8 @@ adac    [ddiv] [divo] div_out
 .ic v(vcp)={vtune0} v(vtune)={vtune0} v(xlpf.c1)={vtune0}
 .option method=trap
 .tran 10p {stop} 0 {max_step}
-* The XSPICE devices cut trtol from 7 to 1, as in the transistor deck. At
-* trtol 3 the settling run at tt took a third fewer time points, with the
-* lock offset 12 ps and the frequency error 1.2 ppm from trtol 1 ("lanepll
-* closed-loop bench", section 8).
 .control
 set num_threads=1
-set xtrtol=3
 run
 eprint vclk > vco_edges.txt
 eprint ddiv > div_edges.txt
