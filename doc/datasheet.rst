@@ -216,6 +216,56 @@ the comparator mismatch runs at a 50 ps step limit took from it. This is over
 the 240 CPU minutes that a two-core machine allows within CI's 120-minute limit
 (pending, ci-cpu-budget).
 
+The loop and model benches were also run alone at tt, with `signoff sim
+signoff/lanepll.toml loop --corner tt` and `signoff sim signoff/lanepll.toml
+model --corner tt` (schematic, two ngspice runs at a time for each bench, on a
+machine shared with other runs), before and after the cuts to the model bench.
+The table below gives the CPU seconds from the benches' notes. The loop bench's
+second column is from commit ecb09e4, whose settling deck at trtol 3 was taken
+back because its settling figures lost accuracy ("lanepll closed-loop bench",
+section 8), so the loop bench is as at fc87b73.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - fc87b73
+     - after
+   * - loop: oscillator fit, divider delay, loop model
+     - 120, 38, 12
+     - 118, 35, 12 (ecb09e4)
+   * - loop: two alignment runs, settling run
+     - 36 and 50, 653
+     - 28 and 26, 430 (ecb09e4)
+   * - loop: start, +0.5 ns and −0.5 ns transistor runs
+     - 289, 900, 874
+     - 273, 877, 895 (ecb09e4)
+   * - loop: sum of the runs' notes
+     - 2,975
+     - 2,697 (ecb09e4)
+   * - model: block runs (mismatch runs included)
+     - 739
+     - 683 (fa0d9f0)
+   * - model: three 2 ms ramps
+     - 562, 592, 544
+     - 488, 512, 566 (fa0d9f0)
+   * - model: whole bench (user and system)
+     - 2,590
+     - 2,410 (fa0d9f0)
+
+The model bench printed the same lock_time_us (24.343 us), ramp_lol_flags (0)
+and ramp_slips (0) at both commits, with the same band steps and detector errors
+in every ramp. Its nominal comparator run now takes the 50 ps step limit of the
+mismatch runs (10 to 12 s of CPU against 45 to 52 s at 10 ps, at the three
+corners), and the 16 mismatch runs wait for the cold starts, so the planted
+fault with the comparator inputs swapped no longer makes them. That fault run
+has not been timed yet ("lanepll loop model", sections 3 and 4). The ramps made
+the same runs at both commits, so their spread of 10 % is the load of the
+machine, and the cut saves about 40 s of CPU a corner. The loop bench at
+ecb09e4 printed freq_error_ppm 8.469, phase_drift_ps 2.196 and
+step_mismatch_pct 15.2, against 1.414, 0.1456 and 16.43 at fc87b73, both with
+no count or sign error.
+
 The whole CI run of commit 0046b0d took 56 min 11 s of wall time on 8 cores
 (391 CPU minutes of user time), against 71 min 45 s and 523 CPU minutes for
 commit 758404c: the spec check took 2,500 s (3,305 s before) and the faults

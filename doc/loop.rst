@@ -1055,3 +1055,139 @@ after two alignment runs instead of five, 55 s of CPU against 130 s. The model
 from the step runs' state adds 2 to 3 s. The other runs differ by up to 21 %
 between the bench runs with the load of the machine, so the whole bench's 2,018 s
 against 2,436 s overstates the saving, which is about 85 s of the runs named.
+
+8 Truncation tolerance trials
+=============================
+
+Settling run
+------------
+
+The settling deck holds XSPICE devices (the fitted oscillator, the behavioural
+divider in d_cosim and their bridges), so ngspice cuts trtol from 7 to 1 for the
+whole deck, and the settling run takes about 98,000 time points for its 3.2 us,
+some 205 a reference cycle. Every oscillator edge is an event that the analog
+step must meet, and the steps between them around the detector and pump edges
+are bound by the truncation error. A looser trtol was tried and is not used.
+
+The settling run of ``signoff sim signoff/lanepll.toml loop --corner tt`` at
+commit fc87b73 (schematic, 2026-12-23, trtol 1) was run again by hand from its own
+folder with xtrtol 3, 5 and 7, one ngspice process each in an ngspice slot beside
+the bench's other runs. Each record was read with the bench's own functions: the
+count of every divider cycle against the modulator, freq_error_ppm,
+phase_drift_ps, the lock offset and the comparison with that bench's step run of
+the loop model. The table below gives the results, with the same bench at commit
+ecb09e4 (xtrtol 3 in the deck) and two hand runs at trtol 1 from that bench's
+folder, at its starting phase and 0.0043 degree (3 fs) below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (tt)
+     - Time points
+     - CPU (s)
+     - freq_error_ppm
+     - phase_drift_ps
+     - Lock offset (ns)
+     - Against the model (%)
+   * - bench fc87b73, trtol 1, phase 326.402649
+     - 98,383
+     - 653
+     - 1.414
+     - 0.1456
+     - 0.8985
+     - 7.677
+   * - hand, as above, trtol 3
+     - 66,013
+     - 470
+     - 0.195
+     - 0.09317
+     - 0.8861
+     - 7.302
+   * - hand, as above, trtol 5
+     - 51,897
+     - 388
+     - 1.202
+     - 0.006071
+     - 0.8831
+     - 6.503
+   * - hand, as above, trtol 7
+     - 44,937
+     - 314
+     - 3.655
+     - 0.7098
+     - 0.9002
+     - 7.274
+   * - bench ecb09e4, trtol 3, phase 326.404274
+     - 66,059
+     - 430
+     - 8.469
+     - 2.196
+     - 0.8864
+     - 7.379
+   * - hand, as above, trtol 1
+     - 
+     - 647
+     - 1.151
+     - 0.06664
+     - 0.8988
+     - 7.692
+   * - hand, as above, trtol 1, phase 326.4
+     - 
+     - 650
+     - 2.294
+     - 0.3722
+     - 0.8981
+     - 7.653
+
+Every run counted 470 divider cycles against the modulator with none missed.
+The second alignment run of the bench at trtol 3 gave a starting phase 1.1 fs of
+the oscillator's period from that at trtol 1, and the settling runs from it at
+trtol 3 and 1 ended 7.3 ppm apart. Over the last 60 reference cycles of the trtol 3 run the
+mean phase error fell by about 4.5 ps, where the trtol 1 runs moved by up to
+2.6 ps over their last 180. Over three starts the figures at trtol 1 stayed within
+1.15 to 2.29 ppm and 0.07 to 0.37 ps, while at trtol 3 two starts gave 0.195 and
+8.469 ppm. The fitted oscillator's phase is the sum of its frequency at each time
+point times the step, so the longer steps are a likely cause. The settling deck
+therefore keeps trtol 1, and the saving would have been
+about 220 s of CPU a corner in the settling run and 30 s in the alignment runs.
+
+Step runs at trtol 5
+--------------------
+
+Both step runs of the bench at commit fc87b73 (trtol 3) were run again by hand from their
+folders at trtol 5 and read with the bench's record readers. The table below
+gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (tt)
+     - +0.5 ns, trtol 3 / 5
+     - −0.5 ns, trtol 3 / 5
+   * - wrong cycles
+     - 0 of 11 / 0 of 11
+     - 0 of 11 / 0 of 11
+   * - pump charge (fC)
+     - +1822.0 / +1741.2
+     - −2862.8 / −2912.4
+   * - share of the step taken up after ten cycles
+     - 0.328 / 0.350
+     - 0.426 / 0.413
+   * - largest change of the response (share of the step)
+     - 0.022
+     - 0.012
+   * - VCO before the jump, trtol 5 against 3
+     - +193 ppm
+     - +193 ppm
+   * - largest divider edge shift
+     - 17.2 ps
+     - 12.0 ps
+   * - CPU (s)
+     - 900 / 618
+     - 874 / 652
+
+The change is smaller than that from trtol 1 to 3, and the step runs would take
+about 30 % less CPU. It is not made. step_mismatch_pct at slow stood at 18.06 %
+in the CI run of commit c28c4ba, 1.9 points inside the row's limit, and a
+response moved by up to 0.022 of the step can move it by as much. Trtol 7 had stopped both fast runs (section 3). Runs at slow and fast are
+needed first.

@@ -228,12 +228,19 @@ Sixteen more runs of the same deck take the kit's mismatch sections, with
 24 mV below to 24 mV above each threshold, so that a comparator at 5σ still
 decides on it. The spread σ of each comparator's offset is the sample standard
 deviation over these runs. The ramp's lag behind the input filters (near 3 mV at
-this slope) is the same in every sample, so it drops out of σ. The mismatch runs
-take a step limit of 50 ps, the nominal run 10 ps. On the 16 seeds at slow (hand
+this slope) is the same in every sample, so it drops out of σ. Every comparator
+run takes a step limit of 50 ps. On the 16 seeds at slow (hand
 runs of the working tree, hand headers, 2026-12-23) 30 of the 32 decisions fell
 on the same clock edge at both limits and two lo decisions one edge (1 mV) later
 at 50 ps. σ was 4.58 mV (hi) at both, and 3.51 mV at 10 ps against 3.43 mV at
-50 ps (lo), for 515 s of CPU at 10 ps and 132 s at 50 ps. The ramps of
+50 ps (lo), for 515 s of CPU at 10 ps and 132 s at 50 ps. The nominal run was
+made again by hand at 50 ps at tt, from the folder of the model bench at commit
+fc87b73, and at 10 and 50 ps at slow and fast with hand headers. Each decision
+fell on the same clock edge at both limits, so every offset was the same. The
+decision delays moved by up to 33 ps, and the model's comp_delay, the longer of
+the two, by 0, 30 and 33 ps at tt, slow and fast (of 1.658, 2.551 and 1.292 ns
+at 10 ps), against a reference period of 6.67 ns. The run took 10 to 12 s of CPU
+against 45 to 52 s. The ramps of
 section 4 set each offset at its nominal value ∓3σ, the hi comparator's lowered
 and the lo comparator's raised (``lanepll.model.opposed_offsets``). Of the two
 opposed pairings this one leaves the narrower window, which is the harsher case
@@ -246,10 +253,13 @@ overshoot sooner. The step from vlo is the mirror image.
 ==================
 
 One bench run makes the block runs (the bias start among them) and the fits, then
-the open loop, the three cold starts and the two end-code starts, and then the
-three ramps and the drift run, up to four runs at a time. The ramps run only when the three cold starts have locked, since a loop
-that never locks fails row cold_start anyway and 2 ms runs would add nothing to
-that.
+the open loop, the three cold starts and the two end-code starts, then the 16
+comparator mismatch runs, and then the three ramps and the drift run, up to four
+runs at a time. The mismatch runs and the ramps run only when the three cold
+starts have locked, since a loop that never locks fails row cold_start anyway,
+and the comparators' spread and 2 ms runs would add nothing to that. The planted
+fault with the comparator inputs swapped therefore costs the block runs and the
+starts alone.
 
 - Open loop. The fit keeps its constant a0 alone, so the oscillator runs at a fixed
   frequency whatever vtune, band and temperature do, and every divider cycle must
