@@ -272,3 +272,14 @@ small at vmid (CI run of commit cd226f0). A 1e12 ohm shunt on every node
 and the power deck gave 48.87 mW at tt (`signoff sim`). The shunt moves a
 varactor gate behind 2 Mohm by about 2 uV; the 10 Mohm shunt tried earlier
 moved the VCO by 3 %.
+
+Settling figures noisy at a looser trtol
+----------------------------------------
+
+With xtrtol 3 in the settling deck (commit ecb09e4), the loop bench at tt printed
+freq_error_ppm 8.469 and phase_drift_ps 2.196, against 1.414 and 0.1456 at
+trtol 1. Its alignment had started the settling run 1.1 fs of the oscillator's
+period from the trtol 1 bench, and the same start at trtol 1 gave 1.151 ppm.
+The fitted oscillator integrates its frequency over each analog step, and the
+longer steps of trtol 3 are the likely cause. The settling deck is back at
+trtol 1 ("lanepll closed-loop bench", section 8).
