@@ -14,7 +14,7 @@ export LANEPLL_SLOTS ?= $(shell nproc)
 export LANEPLL_SLOT_DIR ?= $(CURDIR)/build/slots
 export LANEPLL_FIRST ?= settle transistor model
 
-.PHONY: setup cosim tables headers deck loop vco startup logic model model-osdi unit signoff test svaricap slice settle-transistors plots
+.PHONY: setup cosim tables headers deck loop vco startup logic pn model model-osdi unit signoff test svaricap slice settle-transistors plots pn-plot
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -63,6 +63,9 @@ startup: setup
 
 logic: setup
 	signoff sim signoff/lanepll.toml logic --corner tt
+
+pn: setup
+	signoff sim signoff/lanepll.toml pn --corner $(CORNER)
 
 # Loop model by hand at one corner (make model CORNER=slow): block runs, fits,
 # cold starts and the 2 ms ramps, as the sign-off run makes them (bench model).
@@ -118,3 +121,7 @@ settle-transistors: cosim
 # Datasheet plots from the last whole run (build/signoff/lanepll)
 plots: setup
 	$(PYTHON) -m lanepll.plots build/signoff/lanepll
+
+# Phase noise by source from the last pn bench run (make pn CORNER=slow)
+pn-plot: setup
+	$(PYTHON) -m lanepll.plots --pn build/signoff/lanepll.sim.pn $(CORNER)

@@ -60,11 +60,50 @@ def lock(run, corner):
     save(figure, f"lock_{corner}.png", folder)
 
 
+def pn_sources(run, corner):
+    """Phase noise at 1 MHz of each source group, at each target frequency, from the pn bench's table."""
+    path = Path(run) / "spec" / "pn" / corner / "pn" / f"pn_sources_{corner}.csv"
+    if not path.exists():
+        raise sim.SimError(f"{path} was not written")
+    rows = [row for row in csv.DictReader(line for line in path.open() if not line.startswith("#"))]
+    if not rows:
+        raise sim.SimError(f"{path} holds no rows")
+    power = lambda text: 10 ** (float(text) / 10) if text else 0.0
+    targets = sorted({row["target_ghz"] for row in rows})
+    groups = list(dict.fromkeys(row["group"] for row in rows))
+    values = {(row["target_ghz"], row["group"]): sum(power(row[part]) for part in ("tanks_dbc", "tuning_dbc", "pushing_dbc"))
+              for row in rows}
+    shown = [group for group in groups if max(values[(target, group)] for target in targets) > 1e-16]
+    if not shown:
+        raise sim.SimError(f"{path} has no source above -160 dBc/Hz")
+    figure, axes = plt.subplots(figsize=(6, 4))
+    width = 0.8 / len(targets)
+    for index, target in enumerate(targets):
+        levels = [10 * numpy.log10(max(values[(target, group)], 1e-18)) for group in shown]
+        axes.barh(numpy.arange(len(shown)) + index * width, numpy.array(levels) + 180, left=-180, height=width,
+                  label=f"{target} GHz")
+    axes.axvline(-112, color="k", linewidth=1, linestyle="--")
+    axes.set_yticks(numpy.arange(len(shown)) + width * (len(targets) - 1) / 2)
+    axes.set_yticklabels([group + (" *" if group == "loop filter" else "") for group in shown], fontsize=7)
+    axes.invert_yaxis()
+    axes.set_xlim(-180, -100)
+    axes.set_xlabel("L(1 MHz) (dBc/Hz), estimate")
+    axes.set_title(f"QVCO phase noise by source, {corner} (schematic; * not counted)", fontsize=9)
+    axes.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    save(figure, "pn_sources.png", path)
+
+
 def main(argv):
+    if argv[:1] == ["--pn"]:
+        run = Path(argv[1]) if len(argv) > 1 else sim.ROOT / "build" / "signoff" / "lanepll.sim.pn"
+        pn_sources(run, argv[2] if len(argv) > 2 else "slow")
+        return 0
     run = Path(argv[0]) if argv else sim.ROOT / "build" / "signoff" / "lanepll"
     for corner in ("tt", "slow", "fast"):
         tuning(run, corner)
     lock(run, "tt")
+    pn_sources(run, "slow")
     return 0
 
 
