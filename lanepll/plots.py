@@ -73,8 +73,11 @@ def pn_sources(run, corner):
     groups = list(dict.fromkeys(row["group"] for row in rows))
     values = {(row["target_ghz"], row["group"]): sum(power(row[part]) for part in ("tanks_dbc", "tuning_dbc", "pushing_dbc"))
               for row in rows}
-    shown = [group for group in groups if max(values[(target, group)] for target in targets) > 1e-16]
-    if not shown:
+    counted = {row["group"] for row in rows if row["counted"] == "1"}
+    for target in targets:
+        values[(target, "total")] = sum(values[(target, group)] for group in counted)
+    shown = ["total"] + [group for group in groups if max(values[(target, group)] for target in targets) > 1e-16]
+    if len(shown) == 1:
         raise sim.SimError(f"{path} has no source above -160 dBc/Hz")
     figure, axes = plt.subplots(figsize=(6, 4))
     width = 0.8 / len(targets)
@@ -82,14 +85,14 @@ def pn_sources(run, corner):
         levels = [10 * numpy.log10(max(values[(target, group)], 1e-18)) for group in shown]
         axes.barh(numpy.arange(len(shown)) + index * width, numpy.array(levels) + 180, left=-180, height=width,
                   label=f"{target} GHz")
-    axes.axvline(-112, color="k", linewidth=1, linestyle="--")
+    axes.axvline(-112, color="k", linewidth=1, linestyle="--", label="limit")
     axes.set_yticks(numpy.arange(len(shown)) + width * (len(targets) - 1) / 2)
     axes.set_yticklabels([group + (" *" if group == "loop filter" else "") for group in shown], fontsize=7)
     axes.invert_yaxis()
-    axes.set_xlim(-180, -100)
+    axes.set_xlim(-180, -90)
     axes.set_xlabel("L(1 MHz) (dBc/Hz), estimate")
     axes.set_title(f"QVCO phase noise by source, {corner} (schematic; * not counted)", fontsize=9)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=7, loc="center right")
     figure.tight_layout()
     save(figure, "pn_sources.png", path)
 

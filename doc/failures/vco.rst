@@ -373,3 +373,38 @@ tank's common mode down to −0.08 V (fast), far below conduction.
 The supply-ramp starts that failed in attempt 6 of the device-stress repairs
 (above) ended with no swing at bands 7, 8 and 15 at slow; whether the same
 bank settling played a part there was not run.
+
+Phase noise at slow
+-------------------
+
+The pn bench gave −109.56 dBc/Hz at 1 MHz at slow, 3.9 GHz, against the
+specification's −112 dBc/Hz (estimate, schematic, commit d441558), while tt
+gave −117.49 dBc/Hz. The switch gate bias sets 81 % of it. Its slow noise moves
+the carrier through the gates' pushing, 95.3 MHz/V at that point. The flicker
+noise of the replica device xm5 on vg reaches both gates alike and gives 47 %
+of the gate noise, and the two 10 kohm gate resistors give 26 % each. Two
+repairs were estimated by hand with the noise deck at one bias point of the
+same cycle and the bench's pushing, ISF and other sources unchanged. They are
+listed below, and neither is in spice/core.sp yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Repair
+     - Switch gate bias (dBc/Hz)
+     - L(1 MHz) at slow, 3.9 GHz (dBc/Hz)
+   * - None (bench run)
+     - −110.5
+     - −109.56
+   * - 100 kohm rhigh and 10 pF cap_cmim between vg and the gate resistors
+     - −113.9
+     - −112.1
+   * - The same filter and 5 kohm gate resistors
+     - −116.8
+     - −113.7
+
+The filter alone leaves 0.1 dB of margin. The smaller gate resistors load the
+tanks through the coupling MIMs, so the swing, the start at slow (band 15) and
+the ISF would change, and only the vco, start-up and pn benches can judge that
+repair.

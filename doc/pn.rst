@@ -1,0 +1,352 @@
+===============================
+lanepll QVCO phase-noise bench
+===============================
+
+1 Method
+========
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. The phase noise of the QVCO is therefore an estimate, made by the
+method of the impulse sensitivity function (ISF) from simulated sensitivities
+and simulated device noise. Every figure of the pn bench is labelled an
+estimate. The bench (lanepll/pn.py, `make pn CORNER=tt`) runs three decks
+through the project's ngspice slots and prints pn.l_1mhz_dbc, the worst
+L(1 MHz) of 3.9, 4.0 and 4.1 GHz.
+
+The circuit of both decks is that of the vco bench: the bias block, the QVCO
+(spice/qvco.sp), both output buffers into 100 fF per side, both divider buffers,
+the first divider cell on the I divider buffer, the dummy load of the Q divider
+buffer and the top level's wire loads.
+
+1.1 Operating points
+--------------------
+
+bench/pn.cir runs the QVCO at one band and one vcp, with vtune held on vcp by a
+10 ohm switch for the whole run. Behind R3 the varactors' mean charge would drift
+the frequency for some 30 ns after the start, and that drift would read as phase.
+A search finds the point of each target. Bands 0, 5, 10 and 15 are run at vmid,
+and a quadratic of 1/f² in the code gives the band whose vmid frequency lies
+nearest the target. A secant on vcp, inside the bias block's window widened by
+50 mV, then brings the frequency within 5 MHz of the target, and a band whose
+window misses moves by one code. Kvco is the slope of the two points nearest the
+target. Each run is 8 ns long and records its last 2 ns, and a point whose swing
+still grows by more than 1 % over that window is run again for 20 ns and 40 ns.
+
+1.2 Impulse sensitivity
+-----------------------
+
+At each point a kicked run and an unkicked run of equal length start from the
+same operating point. The kicked run puts 20 charge kicks of 25 fC (about 1 % of
+q_max) into ip and out of in, one at a time, 8 cycles and 1/20 of a cycle apart,
+so that the kicks walk over the cycle in steps of 18 degrees. Each kick is a
+5 ps trapezoid. The phase response of a kick settles within about six cycles (a
+single kick at band 15, tt, was within 0.005 ps of its final lag after five). The
+lag of every rising crossing of the I tank against the unkicked run is averaged
+over the last three crossings before the next kick, and the difference of two
+such levels is the kick's phase step. The unkicked run takes the slow drift of
+the AC-coupled nodes out of the comparison. The ISF is Gamma = (phase step) q_max / q,
+with q_max the differential tank capacitance, 1/(ω0² L) from the carrier and the
+coil's 1.2 nH (spice/coil.sp), times the differential peak swing. The figure
+itself does not depend on q_max, since the noise is weighted by the phase step
+per coulomb.
+
+At 4.0 GHz a third run kicks every second phase with 50 fC. The bench fails if
+its Gamma rms differs by more than 5 % from that of the 25 fC kicks at the same
+phases. Only the I tank is kicked. The cores match, so the Q tank's ISF is taken
+as the I tank's one Q lag later (the lag measured in the cycle, 90.0 degrees at
+tt).
+
+1.3 Noise
+---------
+
+bench/pn_noise.cir takes the circuit at one instant of the steady cycle. Each
+tank node is held at its voltage of that instant by a source, and every other
+terminal node of a kit MOS in the QVCO, the buffers and the divider cell (99
+nodes) is held at its own through 100 H, a short for the operating point and an
+open circuit at the offset and at the carrier. The operating point then gives
+every device the bias it has at that instant, and .noise (sparse solver, since
+KLU breaks it) gives the noise current of each source into the held tank nodes.
+Half the difference of a tank's two currents is the differential current that a
+kick stands for. Sixteen instants spread over the last cycle of the search run
+give the cyclostationary density of each source. Six analyses are made at each
+instant, and the contributions of each source add up to each analysis' total
+within 2 %, or the run fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Analysis
+     - Frequency
+     - Output
+   * - itank_carrier, qtank_carrier
+     - carrier
+     - differential current into the I and the Q tank
+   * - itank_offset, qtank_offset
+     - 1 MHz
+     - the same, for slow noise (flicker and low-frequency paths)
+   * - gate_offset
+     - 1 MHz
+     - voltage of one varactor gate against vtune
+   * - gates_offset
+     - 1 MHz
+     - sum of the two switch gate voltages of the I core
+
+1.4 Combination
+---------------
+
+Each source's phase noise at 1 MHz is the sum of the terms below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Term
+     - Rule
+   * - tanks
+     - Hajimiri and Lee's 1/f² result for a cyclostationary source,
+       L = mean(h² S) / (2 Δω²), with h the phase step per coulomb at each
+       instant and S the single-sided density of the differential current
+       there, for both tanks. The cycle's mean of the effective sensitivity
+       (h times the square root of S) weights the density at the offset, and the
+       rest of its mean square the density at the carrier.
+   * - tuning
+     - The gate noise moves one of the four varactors and so a quarter of the
+       measured Kvco for a source inside the QVCO. A source outside it moves all
+       four gates alike and the whole Kvco. L = K² S / (2 fm²).
+   * - pushing
+     - The slow noise of the switch gates moves the carrier quasi-statically.
+       A 2 uA current into the I core's gp moves it by 21 to 24 mV, and the
+       shift of the carrier gives the pushing K. The noise of the sum of both
+       gate voltages then gives L = K² S / (2 fm²). The Q core's gates are
+       counted as equal to the I core's.
+
+The switch gate bias (the 10 kohm gate resistors, the replica and its 1.2 kohm)
+is counted through its pushing and not through the ISF's mean. The differential
+kicks do not see the common-mode half of the current that the gate noise drives.
+In a first tt run the same noise read −115.2 dBc/Hz through the ISF's mean at
+4.1 GHz against −121.1 dBc/Hz through the pushing, and a hand run with 2 uA into
+gp (±21 mV) moved the carrier by +0.81 and −0.85 MHz at that point, which is the
+pushing that the bench now measures. The loop filter's noise reaches vtune and
+is printed but not counted, because it belongs to the loop and to the jitter
+budget, and 1 MHz lies inside the 2 MHz loop bandwidth.
+
+2 Assumptions
+=============
+
+The figure is an estimate. The assumptions below lie behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Assumption
+     - Effect
+   * - Device noise at a frozen bias point of the cycle
+     - The noise models are quasi-static, so the density at each instant is
+       that of the device at that instant's bias. Sixteen instants sample the
+       cycle.
+   * - White noise of each source near every harmonic equals its density at
+       the carrier
+     - Harmonics other than the fundamental are weighted with the carrier's
+       density.
+   * - Modulation keeps its sign over the cycle
+     - The effective ISF takes the square root of each density.
+   * - Common-mode current into a tank is left out of the tanks term
+     - Only the differential ISF is measured. The switch gates, where this
+       matters most, are counted through their pushing instead.
+   * - Q tank's ISF and Q core's pushing from the I tank by symmetry
+     - One kick set and one push a target.
+   * - A source's currents into the two tanks add as powers
+     - The correlation of one source's currents into both tanks is left out.
+   * - Schematic bank
+     - The switched bank is the schematic (spice/bank.sp). It will be
+       extracted later, and the bench will then need to run again.
+
+3 Results
+=========
+
+The figures below are estimates on the schematic, from
+`signoff sim signoff/lanepll.toml pn --corner CORNER` on commit d441558. The
+table gives L(1 MHz) at each target and the bench's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
+
+   * - Corner
+     - 3.9 GHz
+     - 4.0 GHz
+     - 4.1 GHz
+     - pn.l_1mhz_dbc
+     - Limit
+   * - tt
+     - −117.49
+     - −118.04
+     - −118.69
+     - −117.49
+     - ≤ −112 dBc/Hz
+   * - slow
+     - −109.56
+     - −112.74
+     - −111.37
+     - −109.56 (missed)
+     - ≤ −112 dBc/Hz
+
+The fast corner was not run.
+
+The operating points and ISF of each target are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 8 10 12 12 12 12 14
+
+   * - Corner
+     - Target
+     - Band
+     - vtune (V)
+     - Kvco (MHz/V)
+     - Swing (V)
+     - Gamma rms
+     - Gamma mean
+     - Pushing (MHz/V)
+   * - tt
+     - 3.9 GHz
+     - 8
+     - 0.640
+     - 226
+     - 1.926
+     - 0.344
+     - −0.035
+     - 44.5
+   * - tt
+     - 4.0 GHz
+     - 6
+     - 0.660
+     - 238
+     - 1.953
+     - 0.347
+     - −0.050
+     - 39.8
+   * - tt
+     - 4.1 GHz
+     - 4
+     - 0.665
+     - 256
+     - 1.958
+     - 0.352
+     - −0.040
+     - 33.8
+   * - slow
+     - 3.9 GHz
+     - 5
+     - 0.500
+     - 340
+     - 1.244
+     - 0.359
+     - +0.103
+     - 95.3
+   * - slow
+     - 4.0 GHz
+     - 4
+     - 0.661
+     - 333
+     - 1.296
+     - 0.343
+     - +0.034
+     - 65.7
+   * - slow
+     - 4.1 GHz
+     - 2
+     - 0.612
+     - 360
+     - 1.324
+     - 0.341
+     - +0.076
+     - 77.5
+
+The swing is the differential peak. Q lags I by 90.0 degrees at every point. The
+50 fC kicks at 4.0 GHz gave 0.994 (tt) and 1.036 (slow) of the Gamma rms of the 25 fC kicks.
+
+The sources are grouped below at the worst target of each corner, in dBc/Hz at
+1 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - tt, 3.9 GHz
+     - slow, 3.9 GHz
+   * - switch gate bias (pushing)
+     - −118.7
+     - −110.5
+   * - switching pairs
+     - −127.4
+     - −121.2
+   * - tank coils
+     - −132.2
+     - −120.2
+   * - coupling gate resistors (75 ohm)
+     - −131.0
+     - −130.1
+   * - varactor bias (tuning)
+     - −132.7
+     - −128.7
+   * - coupling devices
+     - −133.1
+     - −130.2
+   * - varactors
+     - −140.7
+     - −142.4
+   * - filter coils
+     - −142.0
+     - −138.4
+   * - loop filter (not counted)
+     - −121.5
+     - −116.2
+
+The bank switches, the bank's bias and MIMs, the buffers, the divider cell and
+the bias block each lie under −140 dBc/Hz. The switch gate bias sets the figure
+at every target and corner. At slow its share is 81 % at 3.9 GHz, where the
+replica's xm5 gives 47 % of the noise on the switch gates (mostly its flicker
+noise) and the two 10 kohm gate resistors 26 % each. The pushing is also at its
+highest there (95.3 MHz/V against 34 to 45 MHz/V at tt), with the smallest swing
+of the six points. The row is therefore met at tt and missed at slow by
+2.4 dB, and it stays in signoff/pending. The cause and the hand estimates of two
+repairs are in "VCO failures" (section "Phase noise at slow").
+
+The plot below was made by lanepll/plots.py (`make pn-plot CORNER=slow`, after
+`make pn CORNER=slow`) from the slow run above.
+
+.. image:: plots/pn_sources.png
+
+4 CPU time
+==========
+
+The bench's ngspice runs took the CPU times below (user and system, as the
+bench prints them).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Search and pushing
+     - Kick runs
+     - Noise runs
+     - Total
+   * - tt
+     - 118 s
+     - 334 s
+     - 49 s
+     - 501 s
+   * - slow
+     - 158 s
+     - 300 s
+     - 47 s
+     - 505 s
+
+The kick runs are the largest part: six runs of about 48 ns and one of 26 ns a
+corner. Fewer cycles between kicks would leave the phase response unsettled
+(section 1.2).
