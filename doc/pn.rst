@@ -167,8 +167,9 @@ The figure is an estimate. The assumptions below lie behind it.
 =========
 
 The figures below are estimates on the schematic, from
-`signoff sim signoff/lanepll.toml pn --corner CORNER` on commit d441558. The
-table gives L(1 MHz) at each target and the bench's figure.
+`signoff sim signoff/lanepll.toml pn --corner CORNER`, tt and slow on commit
+d441558 and fast on commit 28b3f22, whose bench files are the same. The table
+gives L(1 MHz) at each target and the bench's figure.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +193,12 @@ table gives L(1 MHz) at each target and the bench's figure.
      - −111.37
      - −109.56 (missed)
      - ≤ −112 dBc/Hz
-
-The fast corner was not run.
+   * - fast
+     - −120.88
+     - −119.29
+     - −120.06
+     - −119.29
+     - ≤ −112 dBc/Hz
 
 The operating points and ISF of each target are listed below.
 
@@ -264,9 +269,36 @@ The operating points and ISF of each target are listed below.
      - 0.341
      - +0.076
      - 77.5
+   * - fast
+     - 3.9 GHz
+     - 10
+     - 0.599
+     - 200
+     - 2.326
+     - 0.357
+     - −0.073
+     - 27.8
+   * - fast
+     - 4.0 GHz
+     - 8
+     - 0.664
+     - 214
+     - 2.321
+     - 0.358
+     - −0.107
+     - 33.5
+   * - fast
+     - 4.1 GHz
+     - 6
+     - 0.727
+     - 226
+     - 2.338
+     - 0.367
+     - −0.088
+     - 25.7
 
-The swing is the differential peak. Q lags I by 90.0 degrees at every point. The
-50 fC kicks at 4.0 GHz gave 0.994 (tt) and 1.036 (slow) of the Gamma rms of the 25 fC kicks.
+The swing is the differential peak. Q lags I by 89.9 to 90.0 degrees at every point. The
+50 fC kicks at 4.0 GHz gave 0.994 (tt), 1.036 (slow) and 0.974 (fast) of the Gamma rms of the 25 fC kicks.
 
 The sources are grouped below at the worst target of each corner, in dBc/Hz at
 1 MHz.
@@ -312,8 +344,9 @@ at every target and corner. At slow its share is 81 % at 3.9 GHz, where the
 replica's xm5 gives 47 % of the noise on the switch gates (mostly its flicker
 noise) and the two 10 kohm gate resistors 26 % each. The pushing is also at its
 highest there (95.3 MHz/V against 34 to 45 MHz/V at tt), with the smallest swing
-of the six points. The row is therefore met at tt and missed at slow by
-2.4 dB, and it stays in signoff/pending. The cause and the hand estimates of two
+of the six points. At fast it sets 45 % of the figure. The row is
+therefore met at tt and fast and missed at slow by 2.4 dB, and it stays in
+signoff/pending. The cause and the hand estimates of two
 repairs are in "VCO failures" (section "Phase noise at slow").
 
 The plot below was made by lanepll/plots.py (`make pn-plot CORNER=slow`, after
@@ -346,7 +379,14 @@ bench prints them).
      - 300 s
      - 47 s
      - 505 s
+   * - fast
+     - 124 s
+     - 360 s
+     - 52 s
+     - 535 s
 
-The kick runs are the largest part: six runs of about 48 ns and one of 26 ns a
-corner. Fewer cycles between kicks would leave the phase response unsettled
-(section 1.2).
+The kick runs are the largest part, with six runs of about 48 ns and one of
+26 ns a corner. Fewer cycles between kicks would leave the phase response
+unsettled (section 1.2). The three corners add about 1,540 CPU seconds to a
+sign-off run. With two runs at a time (LANEPLL_JOBS=2) the bench took 9 min
+39 s of wall time at tt, 10 min 10 s at slow and 10 min 20 s at fast.

@@ -609,10 +609,8 @@ def main():
 
     # Kicks, the unkicked runs and the linearity check at the middle target
     middle = TARGETS[len(TARGETS) // 2]
-    jobs = []
-    for target, point in points.items():
-        label = f"f{round(target / 1e7):03d}"
-        jobs.append((target, label))
+    jobs = [(target, f"f{round(target / 1e7):03d}") for target in TARGETS]
+
     def isf(job):
         target, label = job
         point = points[target]
@@ -624,6 +622,7 @@ def main():
             checked, check_kicks, _ = kick_runs(bench, point, f"{label}_check", CHECK_CHARGE, CHECK_EVERY)
             check = sensitivity(checked, check_kicks, reference, point["period"], CHECK_CHARGE)
         return phases, values, check
+
     kick_sets = dict(zip(TARGETS, sim.parallel(isf, jobs)))
     kick_cpu = sim.children_cpu() - search_cpu
 
@@ -673,7 +672,7 @@ def main():
 
     target, figure = worst(figures)
     note(f"worst at {target / 1e9:.1f} GHz: {figure:.2f} dBc/Hz, an estimate from the ISF and .noise (schematic)")
-    note(f"CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system): search {search_cpu:.0f} s, "
+    note(f"CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system): search and pushing {search_cpu:.0f} s, "
          f"kick runs {kick_cpu:.0f} s, noise runs {noise_cpu:.0f} s")
     print(f"l_1mhz_dbc = {figure:.2f}")
 
