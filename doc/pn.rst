@@ -131,6 +131,46 @@ pushing that the bench now measures. The loop filter's noise reaches vtune and
 is printed but not counted, because it belongs to the loop and to the jitter
 budget, and 1 MHz lies inside the 2 MHz loop bandwidth.
 
+1.5 Hand runs
+-------------
+
+Both decks run by hand after `make headers` (`make deck BENCH=pn` and
+`make deck BENCH=pn_noise`). A hand run of pn.cir gives one unkicked 8 ns run
+at band 8 and vmid, and a hand run of pn_noise.cir holds the four tank nodes at
+1.2 V and no other node. The parameters of pn.cir are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - band
+     - 8
+     - bank code
+   * - lo, mid, hi, dv
+     - 0, 1, 0, 0
+     - vcp = lo · vlo + mid · vmid + hi · vhi + dv
+   * - tstop, tsave, step
+     - 8 ns, 0, 4 ps
+     - run length, start of the record, largest time step
+   * - kicks, qkick
+     - 0, 25 fC
+     - number of kicks and the charge of each
+   * - tkick, kperiod
+     - 6 ns, 1.5 ns
+     - first kick and kick spacing
+   * - kedge, kwidth
+     - 2 ps, 3 ps
+     - kick edges and top
+   * - istart
+     - 12 mA
+     - start kick across the I tank (100 ps)
+   * - ipush
+     - 0
+     - DC current into the I core's gp (pushing run)
+
 2 Assumptions
 =============
 
@@ -168,8 +208,9 @@ The figure is an estimate. The assumptions below lie behind it.
 
 The figures below are estimates on the schematic, from
 `signoff sim signoff/lanepll.toml pn --corner CORNER`, tt and slow on commit
-d441558 and fast on commit 28b3f22, whose bench files are the same. The table
-gives L(1 MHz) at each target and the bench's figure.
+d441558 and fast on commit 28b3f22, whose bench files are the same. A rerun at
+tt on commit 317ae68 gave the same figures (479 CPU seconds). The table gives
+L(1 MHz) at each target and the bench's figure.
 
 .. list-table::
    :header-rows: 1
