@@ -14,7 +14,7 @@ export LANEPLL_SLOTS ?= $(shell nproc)
 export LANEPLL_SLOT_DIR ?= $(CURDIR)/build/slots
 export LANEPLL_FIRST ?= settle transistor model
 
-.PHONY: setup cosim tables layout extract layout-plot headers deck loop vco startup logic model model-osdi unit signoff test svaricap slice settle-transistors plots
+.PHONY: setup cosim tables layout extract layout-plot headers deck loop vco startup logic pn model model-osdi unit signoff test svaricap slice settle-transistors plots pn-plot
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -87,6 +87,9 @@ startup: extract
 logic: extract
 	signoff sim signoff/lanepll.toml logic --corner tt
 
+pn: extract
+	signoff sim signoff/lanepll.toml pn --corner $(CORNER)
+
 # Loop model by hand at one corner (make model CORNER=slow): block runs, fits,
 # cold starts and the 2 ms ramps, as the sign-off run makes them (bench model).
 model: cosim model-osdi headers
@@ -142,3 +145,7 @@ settle-transistors: cosim extract
 # Datasheet plots from the last whole run (build/signoff/lanepll)
 plots: setup
 	$(PYTHON) -m lanepll.plots build/signoff/lanepll
+
+# Phase noise by source from the last pn bench run (make pn CORNER=slow)
+pn-plot: setup
+	$(PYTHON) -m lanepll.plots --pn build/signoff/lanepll.sim.pn $(CORNER)
