@@ -150,7 +150,7 @@ in "lanepll closed-loop bench", section 1.
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
-with six recorded repair attempts in "VCO failures"), the bank layout, the logic's flow, the spur, phase-noise and jitter rows,
+with six recorded repair attempts in "VCO failures"), the phase noise at slow, the logic's flow, the spur and jitter rows,
 and the CI wall time, under 60 minutes but over the specification's aim of
 30 (section 7).
 

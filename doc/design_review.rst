@@ -81,8 +81,8 @@ stands on the pending list (signoff/pending).
      - serious
      - Kvco at least 225 MHz/V at slow, varactor swing at least 1.55 LSB,
        overlap at least 35 % before extraction.
-     - vco bench, vco.overlap_min_pct (schematic bank until the bank is
-       drawn).
+     - vco bench, vco.overlap_min_pct on the extracted bank: 48.07 % at tt
+       and 55.43 % at slow (signoff sim of commits 82caf82 and 393c59d).
    * - R7
      - Icp 200 uA, 8 kohm, 35 pF, 2.7 pF and a 10 MHz third pole give 46 to
        49 degrees of margin over the Kvco spread and up to 0.81 ps of
@@ -265,8 +265,10 @@ such. The findings are listed below with the test or run that covers each now.
      - Fixed: 2 Mohm rhigh gate resistors and a 1 Mohm, 1.6 pF filter on
        vbias. Hand estimate with the measured Kvco: −128.6, −124.6 and
        −130.0 dBc/Hz at 1 MHz at tt, slow and fast ("lanepll QVCO
-       varactor", section 3); the pn bench that will list this source is
-       not built yet.
+       varactor", section 3). The pn bench lists the varactor bias at
+       -129.0 dBc/Hz and the varactors at -144.3 dBc/Hz at slow, 3.9 GHz
+       (estimate, extracted bank, signoff sim of commit a97a5b4), each
+       under 2.1 % of the total ("lanepll QVCO phase-noise bench").
    * - L3
      - The divider fails from 4.6 GHz at slow, where the VCO reaches
        4.564 GHz at Vhi + 50 mV: 1.4 % margin.
