@@ -55,7 +55,7 @@ PHASES = 16
 HELD = ("qvco", "outbuf", "divbuf", "div23cml")
 TANK = ("ip", "in", "qp", "qn")
 DRIVEN = {"0", "vdd", "vddb", "en", "b0", "b1", "b2", "b3", "vcp"}
-CHUNK = 40
+CHUNK = vco.CHUNK
 ANALYSES = ("itank_carrier", "qtank_carrier", "itank_offset", "qtank_offset", "gate_offset", "gates_offset")
 TOTAL_TOLERANCE = 0.02           # sources' sum against the analysis total, as a share
 
@@ -320,16 +320,8 @@ def held_nodes(deck, netlist, kit):
 
 
 def write_probes(path, nodes):
-    """.save lines and wrdata records of the held nodes, in chunks of CHUNK nodes."""
-    chunks = [nodes[start:start + CHUNK] for start in range(0, len(nodes), CHUNK)]
-    lines = ["* cycle records, written by lanepll/pn.py from the netlist walk"]
-    lines += [".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
-    lines += [".control"]
-    lines += [f"wrdata cycle{index}.dat " + " ".join(f"v({node})" for node in chunk)
-              for index, chunk in enumerate(chunks)]
-    lines += [".endc"]
-    Path(path).write_text("\n".join(lines) + "\n")
-    return chunks
+    """.save lines and wrdata records of the held nodes (cycle0.dat, ...)."""
+    return vco.write_probes(path, nodes, "cycle", "cycle records, written by lanepll/pn.py")
 
 
 def write_holds(path, nodes):

@@ -191,13 +191,14 @@ def probe_nodes(devices):
     return sorted({node for _, _, pins, _ in devices for node in pins if node != "0"})
 
 
-def write_probes(path, nodes):
-    """The .save lines and wrdata records of the stress probes, in chunks of CHUNK nodes."""
+def write_probes(path, nodes, record="stress", title="stress probes, written by lanepll/vco.py"):
+    """The .save lines and wrdata records (RECORD0.dat, ...) of the probed nodes, in chunks
+    of CHUNK nodes."""
     chunks = [nodes[start:start + CHUNK] for start in range(0, len(nodes), CHUNK)]
-    lines = ["* stress probes, written by lanepll/vco.py from the netlist walk"]
+    lines = [f"* {title} from the netlist walk"]
     lines += [".save " + " ".join(f"v({node})" for node in chunk) for chunk in chunks]
     lines += [".control"]
-    lines += [f"wrdata stress{index}.dat " + " ".join(f"v({node})" for node in chunk)
+    lines += [f"wrdata {record}{index}.dat " + " ".join(f"v({node})" for node in chunk)
               for index, chunk in enumerate(chunks)]
     lines += [".endc"]
     Path(path).write_text("\n".join(lines) + "\n")
