@@ -33,8 +33,10 @@ WINDOW_REACH = 0.05              # vcp may pass vlo and vhi by this much
 # Kicks
 KICKS = 20
 CYCLES_APART = 8                 # the phase response settles within about six cycles
-CHARGE = 25e-15                  # about 1 % of q_max
-CHECK_CHARGE = 50e-15
+# Kicks of 25 fC read 0.887 of the check run at fast, 4.0 GHz, with the
+# extracted bank, because one phase step was lost in the runs' numerical noise.
+CHARGE = 50e-15                  # 1.5 to 3 % of q_max
+CHECK_CHARGE = 100e-15
 CHECK_EVERY = 2                  # the check run kicks every second phase
 SETTLED = 3                      # crossings averaged at the end of each interval
 KICK_EDGE = 2e-12
@@ -71,7 +73,7 @@ GROUPS = (
     ("filter coils",      r"^xvco\.xfcoil[iq]\."),
     ("varactors",         r"^xvco\.xvar[iq]\.xmv[ab]\."),
     ("varactor bias",     r"^xvco\.xvar[iq]\."),
-    ("bank switches",     r"^xvco\.xbank[iq]\.xs\d\."),
+    ("bank MOS",          r"^xvco\.xbank[iq]\.(xs\d|xp[xy]\d|xm\d+)\."),   # schematic or extracted names
     ("bank bias and MIMs", r"^xvco\.xbank[iq]\."),
     ("band complements",  r"^xvco\.xn[pn]\d\."),
     ("output buffers",    r"^xout[iq]\."),
