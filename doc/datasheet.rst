@@ -140,9 +140,12 @@ The choices that the requirement names are listed with the run that supports eac
 =========
 
 The figures of the sign-off rows, at every corner and each with the run that made
-it, are tabulated in the lanepll overview, section 2 (Results). All of them come from schematics;
-nothing is extracted yet. The loop's two-run form and its bring-up are described
-in "lanepll closed-loop bench", section 1.
+it, are tabulated in the lanepll overview, section 2 (Results). The switched
+banks of both tanks are simulated from their extracted layout (capacitance
+only, "lanepll switched bank layout") in every bench, and every other block is a
+schematic. The loop's two-run form and its bring-up are described in "lanepll
+closed-loop bench", section 1. The phase-noise figures are estimates from the
+impulse sensitivity function and .noise ("lanepll QVCO phase-noise bench").
 
 6 Not met and not built
 =======================
@@ -158,13 +161,15 @@ and the CI wall time, under 60 minutes but over the specification's aim of
 ==========
 
 The CPU time (user and system seconds of the ngspice runs) of each bench corner
-is given below, as the benches printed it in the CI run of commit c28c4ba on a
-clean clone (every bench corner of the spec check side by side): for loop the
-sum of its runs' notes, for model its whole bench, for div, vco and start-up the
-note of their ngspice runs. The power and biasstart decks print no CPU time;
-signoff runs them itself. The last column gives the figures of the CI run of
-commit 0046b0d, before the bias start, the bandwidth repair, the bank-stepping
-ramps and the whole transistor comparison.
+is given below, as the benches printed it in the CI run of commit 2a3b4db on a
+clean clone (every bench corner of the spec check side by side), the first with
+both banks extracted: for loop the sum of its runs' notes, for model its whole
+bench, for div, vco, start-up and pn the note of their ngspice runs. The power,
+biasstart and quad decks print no CPU time, since signoff runs them itself; the
+16 quad samples took 415 s in a hand run of `signoff sim` ("lanepll quadrature
+bench", section 5). The loop bench at fast and the pn bench at fast stopped with
+an error in that run, so they have no figure. The last column gives the figures
+of the CI run of commit c28c4ba, with the schematic bank.
 
 .. list-table::
    :header-rows: 1
@@ -173,39 +178,51 @@ ramps and the whole transistor comparison.
      - tt
      - slow
      - fast
-     - 0046b0d (tt, slow, fast)
+     - c28c4ba (tt, slow, fast)
    * - loop (fit, delay, settling, two alignment runs, model step and three
        transistor runs)
-     - 2,790
-     - 2,340
-     - 3,023
-     - 2,125, 1,793, 2,185
+     - 2,847
+     - 2,500
+     - –
+     - 2,790, 2,340, 3,023
    * - model (block runs, open loop, five cold starts, three 2 ms ramps,
        end-code drift)
-     - 2,253
-     - 2,727
-     - 2,320
-     - 1,821, 2,180, 1,834
+     - 2,385
+     - 2,997
+     - 2,363
+     - 2,253, 2,727, 2,320
    * - div (bias, QVCO, delay and nine or ten search runs)
-     - 758
-     - 639
-     - 782
-     - 693, 547, 688
-   * - vco
-     - 565
-     - 1,426
-     - 601
-     - 482, 1,165, 548
-   * - startup
+     - 814
      - 634
-     - 604
-     - 655
-     - 509, 451, 588
+     - 913
+     - 758, 639, 782
+   * - vco
+     - 878
+     - 2,281
+     - 950
+     - 565, 1,426, 601
+   * - startup
+     - 1,046
+     - 937
+     - 1,089
+     - 634, 604, 655
+   * - pn (search, pushing, kicks, noise)
+     - 727
+     - 672
+     - –
+     - not built
    * - logic (no corners, builds and runs)
      - 18
      - –
      - –
-     - 16
+     - 18
+
+The extracted bank holds each of the 668 switch fingers of a bank as its own
+device, merged into 24 devices with m by layout/merge.py, against 12 in the
+schematic, so the QVCO benches (vco, start-up, div) take 15 to 60 % more CPU
+time. In the CI run of 2a3b4db the unit tests, the bank's configuration and the
+spec check took 64 minutes of wall time (spec check 3,857 s); the run was
+stopped in its faults check, so it printed no CPU sum.
 
 The whole CI run of commit c28c4ba took 73 min 12 s of wall time on 8 cores, and
 `make test` printed 513.5 CPU minutes for the whole sign-off run (user and system

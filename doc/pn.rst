@@ -199,9 +199,10 @@ The figure is an estimate. The assumptions below lie behind it.
      - One kick set and one push a target.
    * - A source's currents into the two tanks add as powers
      - The correlation of one source's currents into both tanks is left out.
-   * - Schematic bank
-     - The switched bank is the schematic (spice/bank.sp). It will be
-       extracted later, and the bench will then need to run again.
+   * - Extracted bank
+     - The switched bank is simulated from its extracted layout, capacitance
+       only, as in every other bench. The figures of section 3 before section
+       3.1 were made on the schematic bank.
 
 3 Results
 =========
@@ -390,8 +391,21 @@ therefore met at tt and fast and missed at slow by 2.4 dB, and it stays in
 signoff/pending. The cause and the hand estimates of two
 repairs are in "VCO failures" (section "Phase noise at slow").
 
-The plot below was made by lanepll/plots.py (`make pn-plot CORNER=slow`, after
-`make pn CORNER=slow`) from the slow run above.
+3.1 Extracted bank
+------------------
+
+In the CI run of commit 2a3b4db on a clean clone, with both banks simulated
+from their extracted layout, the bench gave −117.67 dBc/Hz at tt and
+−111.13 dBc/Hz at slow (−112.12, −111.51 and −111.13 at 3.9, 4.0 and 4.1 GHz),
+so the row is still missed at slow. At slow the switch gate bias sets 80 to
+84 % of each target's figure, with pushing of 70 to 79 MHz/V. At fast the bench
+stopped on its linearity check at 4.0 GHz ("VCO failures", section "Kick
+linearity at fast with the extracted bank"), so fast has no figure. A hand
+run of `signoff sim` at commit b98ef32, with kicks of 50 fC, gave −117.69 and
+−111.34 dBc/Hz at tt and slow.
+
+The plot below was made by lanepll/plots.py (`make plots`) from the slow run
+of that CI run.
 
 .. image:: plots/pn_sources.png
 

@@ -98,7 +98,7 @@ worst spacing in both orders, swapped I and Q and broken records.
 =========
 
 The figures below are from the schematic, with the bank as a schematic
-(its extraction is not built yet), run with
+(before its layout), run with
 ``signoff sim signoff/lanepll.toml quad --corner slow`` at commit d0e4afc
 (16 samples). The deck has changed only in its comments since. Every sample met the quadrature row, and sample 14 missed the
 stretch row.
@@ -241,6 +241,56 @@ themselves, where I to Q reads 88.873 degrees against 88.888 at the outputs.
 The buffers add duty-cycle error to both pairs (Ib moves from 0.28 degree
 late to 0.46 degree early against the inverse of I, and Qb from 0.06 to 0.69
 degree early against the inverse of Q).
+
+3.1 Extracted bank
+------------------
+
+In the CI run of commit 2a3b4db on a clean clone, where both banks are
+simulated from their extracted layout (capacitance only), every sample met the
+quadrature row and the stretch row: the worst was 1.469 degrees (sample 12),
+the best 0.245 degrees. Each sample's error is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - error_deg
+   * - 1
+     - 0.245
+   * - 2
+     - 0.276
+   * - 3
+     - 0.863
+   * - 4
+     - 0.322
+   * - 5
+     - 0.886
+   * - 6
+     - 0.833
+   * - 7
+     - 0.722
+   * - 8
+     - 0.514
+   * - 9
+     - 0.332
+   * - 10
+     - 0.593
+   * - 11
+     - 0.692
+   * - 12
+     - 1.469
+   * - 13
+     - 0.366
+   * - 14
+     - 0.990
+   * - 15
+     - 0.823
+   * - 16
+     - 1.458
+
+The samples draw their mismatch from the same seeds as on the schematic bank,
+but the extracted bank is a different netlist, so the draws fall on other
+devices and the two lists can't be compared sample by sample.
 
 4 Mismatch and accuracy checks
 ==============================

@@ -38,7 +38,7 @@ def tuning(run, corner):
     axes.axhspan(3.9, 4.1, color="0.9")
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"QVCO tuning, 16 bands, {corner} (schematic)")
+    axes.set_title(f"QVCO tuning, 16 bands, {corner} (schematic, extracted bank)")
     save(figure, f"tuning_{corner}.png", path)
 
 
@@ -91,7 +91,7 @@ def pn_sources(run, corner):
     axes.invert_yaxis()
     axes.set_xlim(-180, -90)
     axes.set_xlabel("L(1 MHz) (dBc/Hz), estimate")
-    axes.set_title(f"QVCO phase noise by source, {corner} (schematic; * not counted)", fontsize=9)
+    axes.set_title(f"QVCO phase noise by source, {corner} (extracted bank; * not counted)", fontsize=9)
     axes.legend(fontsize=7, loc="center right")
     figure.tight_layout()
     save(figure, "pn_sources.png", path)

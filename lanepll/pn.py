@@ -33,10 +33,8 @@ WINDOW_REACH = 0.05              # vcp may pass vlo and vhi by this much
 # Kicks
 KICKS = 20
 CYCLES_APART = 8                 # the phase response settles within about six cycles
-# Kicks of 25 fC read 0.887 of the check run at fast, 4.0 GHz, with the
-# extracted bank, because one phase step was lost in the runs' numerical noise.
-CHARGE = 50e-15                  # 1.5 to 3 % of q_max
-CHECK_CHARGE = 100e-15
+CHARGE = 25e-15                  # about 1 % of q_max
+CHECK_CHARGE = 50e-15
 CHECK_EVERY = 2                  # the check run kicks every second phase
 SETTLED = 3                      # crossings averaged at the end of each interval
 KICK_EDGE = 2e-12

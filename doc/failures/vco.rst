@@ -408,3 +408,15 @@ The filter alone leaves 0.1 dB of margin. The smaller gate resistors load the
 tanks through the coupling MIMs, so the swing, the start at slow (band 15) and
 the ISF would change, and only the vco, start-up and pn benches can judge that
 repair.
+
+Kick linearity at fast with the extracted bank
+----------------------------------------------
+
+In the CI run of commit 2a3b4db the pn bench stopped at fast, 4.0 GHz, on its
+linearity check: 10 kicks of 50 fC gave 0.887 of the Gamma rms of the 25 fC
+kicks at the same phases, against a bound of 5 %, while the schematic bank had
+given 0.974 there. One kick phase read 0.72 against a peak of 0.54 at the other
+targets. A hand run of `signoff sim` with kicks of 50 fC and a 100 fC check
+(commit b98ef32) gave 0.913 and the same outlier (0.74), so the step scales with
+the charge and numerical noise is not the cause. The kicks are back at 25 fC,
+and the corner has no phase-noise figure on the extracted bank (pending).

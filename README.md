@@ -23,36 +23,55 @@ on the kit's devices; the modulator is SystemVerilog.
 
 ## 2 Results
 
-The table below gives the figures of the schematic at every corner from the
-whole sign-off run of CI on a clean clone (`make test`, commit c28c4ba,
-2026-12-23), which ended SIGNOFF OPEN. Nothing is extracted yet. signoff/pending
-lists every row that is not met or not built, with its reason.
+The table below gives the figures of the whole sign-off run of CI on a clean
+clone of commit 2a3b4db (`make test`, 2026-12-23), the first in which every
+bench simulates both switched banks extracted from their layout (capacitance
+only) and every other block as a schematic. That run's spec check ended with
+two errors, both at fast: the −0.5 ns transistor step run of the loop bench
+stopped on a time step too small, and the pn bench's kick linearity check
+failed. The loop rows at fast and the phase noise at fast therefore have no
+figure from it, and the run was stopped in its faults check. The repairs
+(a transistor run that stops this way is run again at trtol 1, and kicks of
+50 fC) came after it and were checked by hand runs only, named below the table.
+signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.579 | 3.4337 | 3.6947 | ≤ 3.9 GHz | met |
-| range_high | f_max_ghz (vco) | 4.3557 | 4.2763 | 4.4284 | ≥ 4.1 GHz | met |
-| band_overlap | overlap_min_pct (vco) | 41.27 | 50.65 | 44.52 | ≥ 30 % | met on the schematic bank |
-| device_stress | soa_margin_v (vco) | −0.627 | −0.2384 | −0.9101 | ≥ 0 V | not met (pending) |
-| iq_order | q_lag_min_deg (startup) | 89.12 | 89.02 | 89.05 | ≥ 45° | met |
-| divider_speed | margin_pct (div, to 2.5 %) | 35 | 22.5 | 35 | ≥ 10 % | met |
-| power | total_mw (power) | 48.87 | – | – | ≤ 90 mW | met (tt only) |
-| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 1.414 | 2.948 | 2.38 | ≤ 20 ppm | met |
-| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.1456 | 0.5502 | 0.4394 | ≤ 5 ps | met |
-| lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
-| lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
-| model_agreement | step_mismatch_pct (loop, worst of three comparisons) | 16.43 | 18.06 | 14.16 | ≤ 20 % | met |
+| range_low | f_min_ghz (vco) | 3.5672 | 3.4227 | 3.6817 | ≤ 3.9 GHz | met, extracted bank |
+| range_high | f_max_ghz (vco) | 4.228 | 4.1462 | 4.3015 | ≥ 4.1 GHz | met, extracted bank |
+| band_overlap | overlap_min_pct (vco) | 48.07 | 55.43 | 51.18 | ≥ 30 % | met, extracted bank |
+| device_stress | soa_margin_v (vco) | −0.6203 | −0.2231 | −0.9103 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 89.38 | 89.04 | 89.36 | ≥ 45° | met |
+| divider_speed | margin_pct (div, to 2.5 %) | 40 | 25 | 40 | ≥ 10 % | met |
+| quadrature | error_deg (quad, worst of 16 mismatch samples) | – | 1.469 | – | ≤ 3° | met, extracted bank |
+| quadrature_stretch | error_deg (quad) | – | 1.469 | – | ≤ 1.5° | met (stretch, gates nothing) |
+| phase_noise | l_1mhz_dbc (pn, estimate) | −117.67 | −111.13 | no figure | ≤ −112 dBc/Hz | not met at slow (pending) |
+| power | total_mw (power) | 48.79 | – | – | ≤ 90 mW | met (tt only) |
+| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 3.944 | 2.859 | no figure | ≤ 20 ppm | met at tt and slow |
+| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.7268 | 0.598 | no figure | ≤ 5 ps | met at tt and slow |
+| lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | no figure | 0 | met at tt and slow |
+| lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | no figure | 0 | met at tt and slow |
+| model_agreement | step_mismatch_pct (loop, worst of three comparisons) | 19.21 | 19.71 | no figure | ≤ 20 % | met at tt and slow |
 | cold_start | lock_time_us (model, from power-up) | 24.343 | 24.343 | 24.343 | ≤ 30 us | met (model) |
 | ramp_loss_of_lock | ramp_lol_flags (model) | 0 | 0 | 0 | 0 | met (model) |
 | ramp_cycle_slips | ramp_slips (model) | 0 | 0 | 0 | 0 | met (model) |
 | bias_wait | wait_margin_us (biasstart; the project's own row) | 1.3992 | 1.0741 | 1.7356 | ≥ 0 us | met |
+| bank_q_on | q_on (bank, signoff/bank.toml; the project's own row) | 76.67 | 59.84 | 91.65 | ≥ 40 | met, extracted bank |
 | logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
 | logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
 
+signoff/bank.toml, run whole in the same CI run, ended SIGNOFF PASS: zero DRC
+errors in the kit's deck, an LVS match of the drawn bank against its schematic,
+the bank_q_on row at every corner and its layout fault caught. The quad and pn
+figures depend on the extracted bank, and so do the vco, start-up, loop and
+model figures, since the QVCO is in all of them.
+
+HAND_RUNS
+
 The loop's bandwidth, as the model bench prints it over the 16 bands at
 N = 26 2/3 with the pump code of the loop-gain rule and the Kvco measured at the
-corner (same run): unity gain 1.89 to 2.10 MHz at tt, 1.75 to 2.01 MHz at
-slow and 2.01 to 2.24 MHz at fast, with at least 63.9, 62.7 and 63.4 deg of
+corner (same CI run): unity gain 1.89 to 2.10 MHz at tt, 1.75 to 2.01 MHz at
+slow and 2.02 to 2.25 MHz at fast, with at least 63.9, 62.8 and 63.3 deg of
 phase margin ("lanepll loop model").
 
 The loop figures come from the loop bench's runs ("lanepll closed-loop bench"):
@@ -74,15 +93,22 @@ and block values measured at the corner, "lanepll loop model", sections 4 and
 ramp_lol_flags also needs the end-code lock-detection run to pass. The five
 planted faults of the sign-off configuration (logic window on the rising edge,
 comparator inputs swapped, divider latch loads drawn narrow, the Q core's
-coupling not crossed, the bias hold switches drawn narrow) are run by the same
-CI run, and all five were caught. It
-took 73 minutes 12 seconds of wall time on 8 cores and 513.5 CPU minutes (datasheet, section 7).
+coupling not crossed, the bias hold switches drawn narrow) were last run whole
+in the CI run of commit c28c4ba, which caught all five; the CI run of 2a3b4db
+was stopped in its faults check. The layout fault of the bank (the last strip
+of each switch row left uncontacted) was caught by LVS in the CI run of
+2a3b4db. In that run the unit tests, the bank's configuration and the spec check
+took 64 minutes of wall time on 8 cores (spec check 3,857 s), against 73
+minutes 12 seconds for the whole CI run of c28c4ba (datasheet, section 7).
 
 The plots below were made by lanepll/plots.py (`make plots`) from the CI run of
-commit edc92c8 (schematic).
+commit 2a3b4db (schematics with both banks extracted), and the bank's picture
+by layout/plot.py (`make layout-plot`) from its GDS.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Settling after the 0.5 ns step at tt](doc/plots/lock_tt.png)
+![Phase noise by source at slow, estimate](doc/plots/pn_sources.png)
+![The I and Q banks](doc/plots/bank_layout.png)
 
 ## 3 Commands
 
@@ -106,7 +132,9 @@ delay tables), `make svaricap` (the kit's accumulation varactor at 125 °C),
 `make slice` (the 20 ns whole-transistor timing slice at slow) and
 `make settle-transistors` (the whole-transistor settling run, hours a corner),
 `make layout` (the bank's GDS), `make extract` (its extraction, with parallel fingers
-merged, that every bench simulates) and `make layout-plot` (the bank pair's picture).
+merged, that every bench simulates), `make layout-plot` (the bank pair's picture),
+`make pn CORNER=slow` (the phase-noise bench at one corner) and `make pn-plot CORNER=slow`
+(its plot of phase noise by source).
 
 ## 4 Tools
 
@@ -120,11 +148,12 @@ $PDK_ROOT.
 
 | Folder | Contents |
 |---|---|
-| spice/ | One block a file; qvco.sp, mmd.sp and lanepll.sp are the levels above the leaf blocks |
+| spice/ | One block a file; qvco.sp, mmd.sp and lanepll.sp are the levels above the leaf blocks, wires.sp the top level's estimated wire loads |
+| layout/ | The bank's gdstk drawing, the merge of its extracted fingers and its picture |
 | rtl/ | The logic: registers, sequencer, band search, modulator, lock detector, tracker, synchronisers, its d_cosim wrapper |
 | bench/ | Bench decks (run by hand after `make headers`), the loop model's decks and Verilog-A oscillator, the behavioural divider, the logic bench |
-| lanepll/ | Bench scripts (vco, startup, div, loop, model, logic), the loop-gain model, the phase measurement, the table generator, the d_cosim build |
+| lanepll/ | Bench scripts (vco, startup, div, quad, pn, loop, model, logic), the loop-gain model, the phase measurement, the table generator, the d_cosim build |
 | tables/ | gm/ID and delay tables (generated by lanepll/tables.py) |
-| signoff/ | Sign-off configuration, the locked limits, the pending list |
+| signoff/ | Sign-off configurations (lanepll.toml for the IP, bank.toml for the drawn bank), the locked limits, the pending list |
 | doc/ | Datasheet notes, design review, design failures |
 | tests/ | Unit tests; tests/cases holds the inputs the project writes |
