@@ -16,6 +16,7 @@ lanepll transistor run
 .param vtune0 = 0.536
 .param enable = 1
 .param stop   = 20n
+.param trtol  = 3
 
 .param bit0 = {code - 2 * floor(code / 2)}
 .param bit1 = {floor(code / 2) - 2 * floor(code / 4)}
@@ -88,9 +89,11 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 * runs take 30 to 50 % less CPU time and, on the same decks at every corner,
 * gave the counts and pump-charge signs of trtol 1, with the VCO within 520 ppm
 * and the divider edges within 35 ps ("lanepll closed-loop bench", section 3).
+* A run that stops on a time step too small is run again at trtol 1.
+.csparam trtol = {trtol}
 .control
 set num_threads=1
-set xtrtol=3
+set xtrtol = $&trtol
 run
 wrdata output.txt v(i) v(ib)
 wrdata divider.txt v(xtop.fdiv) v(xtop.xmmd.p0) v(xtop.xmmd.p1) v(xtop.xmmd.p2) v(xtop.xmmd.p3)

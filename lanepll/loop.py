@@ -359,7 +359,21 @@ def transistor_deck(inputs, folder, label, band, vtune, code, rises, falls, enab
     link_cosim(folder)
     write_reference(folder / "reference.sp", rises, inputs.vdd, falls)
     params = {"band": band, "code": code, "vtune0": f"{vtune:.6f}", "enable": f"{enable:.6e}", "stop": f"{stop:.6e}"}
-    return inputs.log.run(label, lambda: sim.bench("transistor", folder, params, header=inputs.header, cells=inputs.cells))
+    try:
+        return inputs.log.run(label, lambda: sim.bench("transistor", folder, params, header=inputs.header,
+                                                        cells=inputs.cells))
+    except sim.SimError:
+        log = folder / "transistor.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+
+    # The looser tolerance of the other runs can stop a run on a time step
+    # too small (the -0.5 ns run at fast on the extracted bank); the run is
+    # made again at the tolerance that XSPICE sets, which is tighter.
+    inputs.log.say(f"{label} stopped on a time step too small at trtol 3, run again at trtol 1")
+    params["trtol"] = 1
+    return inputs.log.run(f"{label} at trtol 1",
+                          lambda: sim.bench("transistor", folder, params, header=inputs.header, cells=inputs.cells))
 
 
 def transistor_record(folder, vdd):

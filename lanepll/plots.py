@@ -23,14 +23,20 @@ def save(figure, name, source):
     plt.close(figure)
 
 
-def tuning(run, corner):
-    """Frequency against vtune, every band, from the vco bench's table."""
-    path = Path(run) / "spec" / "vco" / corner / "vco" / f"tuning_{corner}.csv"
+def table(path):
+    """Rows of a bench's CSV table, comment lines left out; a missing or empty table fails."""
     if not path.exists():
         raise sim.SimError(f"{path} was not written")
     rows = [row for row in csv.DictReader(line for line in path.open() if not line.startswith("#"))]
     if not rows:
         raise sim.SimError(f"{path} holds no rows")
+    return rows
+
+
+def tuning(run, corner):
+    """Frequency against vtune, every band, from the vco bench's table."""
+    path = Path(run) / "spec" / "vco" / corner / "vco" / f"tuning_{corner}.csv"
+    rows = table(path)
     figure, axes = plt.subplots(figsize=(5.5, 4))
     for band in sorted({int(row["band"]) for row in rows}):
         points = sorted((float(row["vtune_v"]), float(row["freq_ghz"])) for row in rows if int(row["band"]) == band)
@@ -63,11 +69,7 @@ def lock(run, corner):
 def pn_sources(run, corner):
     """Phase noise at 1 MHz of each source group, at each target frequency, from the pn bench's table."""
     path = Path(run) / "spec" / "pn" / corner / "pn" / f"pn_sources_{corner}.csv"
-    if not path.exists():
-        raise sim.SimError(f"{path} was not written")
-    rows = [row for row in csv.DictReader(line for line in path.open() if not line.startswith("#"))]
-    if not rows:
-        raise sim.SimError(f"{path} holds no rows")
+    rows = table(path)
     power = lambda text: 10 ** (float(text) / 10) if text else 0.0
     targets = sorted({row["target_ghz"] for row in rows})
     groups = list(dict.fromkeys(row["group"] for row in rows))

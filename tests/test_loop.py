@@ -728,3 +728,35 @@ def test_frequency_before_the_jump_from_the_edges():
     assert loop.frequency_before(vco, loop.REF_START + 8e-9) == pytest.approx(4.0065e9, rel=1e-9)
     with pytest.raises(loop.LoopError):
         loop.frequency_before(vco[:22], loop.REF_START + 8e-9)
+
+
+def test_transistor_run_stopped_on_time_step_is_run_again_at_trtol_1(tmp_path, monkeypatch):
+    calls = []
+
+    def bench(deck, folder, params, header=None, cells=None):
+        calls.append(dict(params))
+        if len(calls) == 1:
+            (folder / "transistor.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.87e-08\n")
+            raise sim.SimError("ngspice exited 1")
+        return f"{sim.CPU_LINE} 12.00\n"
+
+    monkeypatch.setattr(sim, "bench", bench)
+    inputs = loop.Inputs("header.spice", "cells.sp", 1.26, loop.Log("fast"))
+    text = loop.transistor_deck(inputs, tmp_path / "minus", "transistor run", 6, 0.59, 5, [1e-9, 7.7e-9], None, 1, 2e-8)
+    assert sim.cpu_seconds(text) == 12.0
+    assert "trtol" not in calls[0] and calls[1]["trtol"] == 1
+
+
+def test_transistor_run_with_another_error_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def bench(deck, folder, params, header=None, cells=None):
+        calls.append(dict(params))
+        (folder / "transistor.log").write_text("Error: unknown subckt: qvco\n")
+        raise sim.SimError("ngspice exited 1")
+
+    monkeypatch.setattr(sim, "bench", bench)
+    inputs = loop.Inputs("header.spice", "cells.sp", 1.26, loop.Log("fast"))
+    with pytest.raises(sim.SimError):
+        loop.transistor_deck(inputs, tmp_path / "minus", "transistor run", 6, 0.59, 5, [1e-9, 7.7e-9], None, 1, 2e-8)
+    assert len(calls) == 1

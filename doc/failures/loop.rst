@@ -283,3 +283,16 @@ period from the trtol 1 bench, and the same start at trtol 1 gave 1.151 ppm.
 The fitted oscillator integrates its frequency over each analog step, and the
 longer steps of trtol 3 are the likely cause. The settling deck is back at
 trtol 1 ("lanepll closed-loop bench", section 8).
+
+Transistor step run stopped at fast with the extracted bank
+-----------------------------------------------------------
+
+In the CI run of commit 2a3b4db, the first with both banks extracted, the
+−0.5 ns transistor step run at fast stopped at 58.7 ns of its 106 ns on a time
+step too small (6e-24 s, no node named), at the trtol of 3 that the transistor
+runs use. The start and +0.5 ns runs at fast and every run at tt and slow ran
+to their ends. A run that stops this way is now made again at trtol 1, the
+tolerance that XSPICE sets, which costs about 40 % more CPU time on that run
+alone. By hand, the same deck from the CI run's folder ran to its end at
+trtol 1 (1,574 s of CPU) and at trtol 2 (1,115 s), with the same retimed codes
+in every divider cycle ("lanepll closed-loop bench", section 3).

@@ -30,10 +30,11 @@ only) and every other block as a schematic. That run's spec check ended with
 two errors, both at fast: the −0.5 ns transistor step run of the loop bench
 stopped on a time step too small, and the pn bench's kick linearity check
 failed. The loop rows at fast and the phase noise at fast therefore have no
-figure from it, and the run was stopped in its faults check. The repairs
-(a transistor run that stops this way is run again at trtol 1, and kicks of
-50 fC) came after it and were checked by hand runs only, named below the table.
-signoff/pending lists every row that is not met or not built, with its reason.
+figure from it, and the run was stopped in its faults check. A transistor run
+that stops this way is now run again at trtol 1, a repair that came after that
+run and was checked by a hand run only (below the table). The phase noise at
+fast stays without a figure and is on signoff/pending, which lists every row
+that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
@@ -66,7 +67,12 @@ the bank_q_on row at every corner and its layout fault caught. The quad and pn
 figures depend on the extracted bank, and so do the vco, start-up, loop and
 model figures, since the QVCO is in all of them.
 
-HAND_RUNS
+The −0.5 ns transistor step run at fast of that CI run, which stopped at 58.7 ns
+on a time step too small at trtol 3, ran to its end by hand from the same deck
+at trtol 1 (1,574 s of CPU) and at trtol 2, with the same retimed codes in all
+17 divider cycles ("lanepll closed-loop bench", section 3). The loop bench now
+runs such a run again at trtol 1; it has not been run whole at fast since, so
+the loop rows at fast have no figure from this release's bank.
 
 The loop's bandwidth, as the model bench prints it over the 16 bands at
 N = 26 2/3 with the pump code of the loop-gain rule and the Kvco measured at the
