@@ -153,9 +153,11 @@ impulse sensitivity function and .noise ("lanepll QVCO phase-noise bench").
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
-with six recorded repair attempts in "VCO failures"), the phase noise at slow, the logic's flow, the spur and jitter rows,
-and the CI wall time, under 60 minutes but over the specification's aim of
-30 (section 7).
+with six recorded repair attempts in "VCO failures"), the phase noise at slow
+(and its figure at fast, where the bench's linearity check stops it), the
+logic's flow, the spur and jitter rows, and the CI time, over 60 minutes of wall
+time and over 240 CPU minutes, against the specification's aim of 30 minutes
+(section 7).
 
 7 CPU time
 ==========
