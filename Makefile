@@ -106,24 +106,26 @@ build/model/%.osdi: bench/%.va
 # ----------------------------------------------------------------------------
 # Tests: unit tests, then the whole sign-off
 # ----------------------------------------------------------------------------
+# /usr/bin/time gives the CPU of each part with every process it waited for;
+# lanepll/cpu.py prints the table of the run after the verdict from these
+# files, signoff's reports and the benches' logs.
+TIME = /usr/bin/time -f "cpu %U %S wall %e"
+
 unit: cosim model-osdi extract
-	$(PYTHON) -m pytest -q tests
+	$(TIME) -o build/unit.time $(PYTHON) -m pytest -q tests
 
-# The shell's times builtin gives the CPU of signoff and of every bench run it
-# waited for, summed: the figure that the CI budget counts.
+SIGNOFF_RUNS = status=0; \
+	    $(TIME) -o build/bank.time signoff run signoff/bank.toml || status=$$?; \
+	    $(TIME) -o build/lanepll.time signoff run signoff/lanepll.toml || status=$$?
+
 signoff: cosim model-osdi headers extract
-	@status=0; signoff run signoff/bank.toml || status=$$?; \
-	    signoff run signoff/lanepll.toml || status=$$?; \
-	    times > build/signoff.times; \
-	    awk 'NR == 2 { for (i = 1; i <= NF; i++) { split($$i, part, "m"); cpu += 60 * part[1] + part[2] } } \
-	         END { if (NR != 2) exit 1; printf "CPU of the sign-off run: %.1f minutes (user and system of signoff and every bench run)\n", cpu / 60 }' \
-	        build/signoff.times > build/signoff.cpu || { echo "no CPU time of the sign-off run"; status=1; }; \
-	    exit $$status
+	@$(SIGNOFF_RUNS); exit $$status
 
-test: unit signoff
-	@echo "---- signoff/pending ----"
-	@cat signoff/pending
-	@cat build/signoff.cpu
+test: unit cosim model-osdi headers extract
+	@$(SIGNOFF_RUNS); \
+	    echo "---- signoff/pending ----"; cat signoff/pending; \
+	    echo "---- CPU ----"; $(PYTHON) -m lanepll.cpu build || status=1; \
+	    exit $$status
 
 # ----------------------------------------------------------------------------
 # Recorded runs outside CI

@@ -94,6 +94,9 @@ run
 let since = time - release_at
 setscale since
 wrdata release.txt v(xvari.ga) v(xvari.gb) v(xvarq.ga) v(xvarq.gb) v(vbias)
+
+* run time for the CPU table (this ngspice build reports elapsed time only)
+rusage totalcputime
 .endc
 
 .end

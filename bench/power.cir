@@ -178,6 +178,9 @@ echo "note: mean over $&tmid to $&tstop s, blocks sum to $&blocks_mw mW, $&early
 echo "note: qvco $&qvco_mw mW, outbuf x2 $&outbuf_mw mW, divbuf x2 $&divbuf_mw mW, mmd $&mmd_mw mW"
 echo "note: refbuf $&refbuf_mw mW, pfd $&pfd_mw mW, cp $&cp_mw mW, vtcomp x2 $&vtcomp_mw mW, bias $&bias_mw mW"
 print total_mw
+
+* run time for the CPU table (this ngspice build reports elapsed time only)
+rusage totalcputime
 .endc
 
 .end

@@ -156,6 +156,9 @@ print icp_up_ua icp_dn_ua offset_ua offset_ratio_pct lock_offset_ns
 print mismatch_lo_pct mismatch_mid_pct mismatch_hi_pct
 print icp_up_ua_lo icp_dn_ua_lo icp_up_ua_hi icp_dn_ua_hi
 print pfd_min_pulse_ps cp_supply_ua pfd_supply_ua
+
+* run time for the CPU table (this ngspice build reports elapsed time only)
+rusage totalcputime
 .endc
 
 .end

@@ -107,6 +107,9 @@ ikick  ip in pulse(0 4m 50p 10p 10p 100p 1)
 run
 meas tran vtune_v avg v(vtune) from=$&tmeas to=$&tstop
 wrdata outputs.dat v(i) v(q) v(ib) v(qb)
+
+* run time for the CPU table (this ngspice build reports elapsed time only)
+rusage totalcputime
 .endc
 
 .end

@@ -1204,3 +1204,5 @@ if __name__ == "__main__":
     except (sim.SimError, LoopError, phase.MeasureError, cosim.BuildError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        sim.print_cpu()

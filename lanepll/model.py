@@ -1436,3 +1436,5 @@ if __name__ == "__main__":
     except (ModelError, sim.SimError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        sim.print_cpu()

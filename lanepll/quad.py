@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from lanepll import phase
+from lanepll import phase, sim
 
 OUTPUTS      = ("I", "Q", "Ib", "Qb")      # columns of the record, in phase order
 RECORD       = "outputs.dat"
@@ -192,4 +192,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    finally:
+        sim.print_cpu()

@@ -45,12 +45,21 @@ class SimError(RuntimeError):
 
 
 def entry(main):
-    """Run a bench's main; a SimError ends it with its message and exit status 1."""
+    """Run a bench's main; a SimError ends it with its message and exit status 1. The
+    bench's CPU line is printed last either way, for the CPU table of make test."""
     try:
         main()
     except SimError as failure:
         print(f"Error: {failure}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print_cpu()
+
+
+def print_cpu():
+    from lanepll import cpu
+
+    print(cpu.bench_line(), flush=True)
 
 
 def corner():
