@@ -9,6 +9,8 @@ pump currents, up/down match and offset at one pump code
 .param per   = 6.666667n
 .param dphi  = 1n
 .param tedge = 150p
+.param settle = 6
+.param cycles = 4
 .param vlow  = {0.35*vdd - 0.05}
 .param vmidl = {0.50*vdd}
 .param vhigh = {0.65*vdd + 0.05}
@@ -16,6 +18,8 @@ pump currents, up/down match and offset at one pump code
 .csparam per   = {per}
 .csparam vhalf = {vdd/2}
 .csparam code  = {code}
+.csparam settle = {settle}
+.csparam cycles = {cycles}
 
 * ----------------------------------------------------------------------------
 * One detector and pump into the filter
@@ -101,7 +105,7 @@ vs_hi_m  out_hi_m  vcp_hi_m  0
 .ic v(vcp_hi_m)={vhigh}  v(xhi_m.vt)={vhigh}  v(xhi_m.xlpf.c1)={vhigh}
 
 .option method=trap
-.tran 10p {2n + 11*per} 0 20p
+.tran 10p {2n + (settle + cycles + 1)*per} 0 20p
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -112,14 +116,15 @@ vs_hi_m  out_hi_m  vcp_hi_m  0
 * widths of each copy.
 .control
 run
-let t1 = 2n + 6*per
-let t2 = 2n + 10*per
+let t1 = 2n + settle*per
+let t2 = t1 + cycles*per
+let last = settle + cycles
 
 foreach held lo mid hi
   foreach case p z m
     meas tran i_{$held}_{$case}  avg i(vs_{$held}_{$case}) from=$&t1 to=$&t2
-    meas tran wu_{$held}_{$case} trig v(x{$held}_{$case}.up) val=$&vhalf rise=10 targ v(x{$held}_{$case}.up) val=$&vhalf fall=10
-    meas tran wd_{$held}_{$case} trig v(x{$held}_{$case}.dn) val=$&vhalf rise=10 targ v(x{$held}_{$case}.dn) val=$&vhalf fall=10
+    meas tran wu_{$held}_{$case} trig v(x{$held}_{$case}.up) val=$&vhalf rise=$&last targ v(x{$held}_{$case}.up) val=$&vhalf fall=$&last
+    meas tran wd_{$held}_{$case} trig v(x{$held}_{$case}.dn) val=$&vhalf rise=$&last targ v(x{$held}_{$case}.dn) val=$&vhalf fall=$&last
   end
   meas tran v_{$held} avg v(vcp_{$held}_z) from=$&t1 to=$&t2
 
