@@ -14,9 +14,9 @@ divider chain from divbuf to fdiv, two modulus switches
 .param common = {vdd}
 .param first  = 16
 .param second = 31
-.param tsw1   = {3*first/fin}
-.param tsw2   = {tsw1+6*second/fin}
-.param tstop  = {tsw2+9*first/fin}
+.param tsw1   = {6.5*first/fin}
+.param tstop  = {tsw1+5*second/fin}
+.param tsw2   = {2*tstop}
 .param tedge  = 50p
 * Time points an input period: the step is held at 1/(points fin). At 25
 * the pass or fail of both points round f_divider_max at every corner, of

@@ -93,8 +93,9 @@ The div bench is a command bench (``python3 -m lanepll.div``, lanepll/div.py)
 around the deck bench/div.cir. The deck drives divbuf from a sine through 50 ohm
 on each side, at the single-ended swing and common mode of the I tank, and loads
 fdiv with one sg13g2_dfrbp_1 clock pin and 10 fF of route. The divider and divbuf
-have their own supplies so that their currents are measured apart. The modulus
-is 16 for three divider cycles, 31 for six and 16 again for nine.
+have their own supplies so that their currents are measured apart. By default the
+modulus is 16 for 6.5 divider cycles and then 31 for five, the plan of a search
+run.
 
 The deck's parameters are listed below. Each can be set from a second file of
 .param lines, as the bench does.
@@ -114,9 +115,9 @@ The deck's parameters are listed below. Each can be set from a second file of
    * - first, second
      - 16, 31
      - Modulus before the first switch and after it
-   * - tsw1, tsw2, tstop
-     - 3, 6 and 9 divider cycles
-     - Switch times and end of the run (s)
+   * - tsw1, tstop, tsw2
+     - 6.5 cycles of first, then five of second, twice tstop
+     - Switch to second, end of the run, and switch back to first (s)
    * - points
      - 25
      - Time points an input period: the step is held at 1/(points fin) (section 9)
@@ -126,31 +127,38 @@ The deck runs by hand after ``make headers`` with ``make deck BENCH=div`` (add
 
 At each corner the bench does the following.
 
-1. A short run of the deck gives vhi from the bias block.
+1. A run of four input periods at 4.0 GHz gives vhi from the bias block.
 2. ``lanepll.vco.point`` runs the QVCO at band 0 and vhi + 50 mV. Its frequency is
    f_vco_max, and its I tank gives the source's swing and common mode.
-3. A run at 4.0 GHz dividing by 16 gives the chain delay and the divider current.
-   Its cycles after the first two must each hold 16 input periods, or the bench
-   fails. It runs beside the first round of the search.
-4. A bisection of four steps between 1.0 and 1.4 f_vco_max finds f_divider_max,
-   the highest frequency that divides correctly, to 2.5 % of f_vco_max. Each
-   round runs the middle of the bracket and both quarter points side by side,
-   which are the points that the next two steps can ask for, so the search gives
-   the answer of a plain bisection in two rounds of three runs. An end of the bracket is run, in the last round, only when the search
-   has not left it. If the bottom fails, the octave below is searched with as
-   many steps, and a chain that fails at the bottom of that octave as well fails
-   the bench with no margin printed.
+3. A run at 4.0 GHz dividing by 16 for eight cycles gives the chain delay and the
+   divider current. Its cycles after the first two must each hold 16 input
+   periods, or the bench fails. It runs beside the first round of the search, and
+   its deck is the one that the bench ran before the cut of section 10, switch
+   times included, since the PWL breakpoints place time points.
+4. A search on the grid f_vco_max (1 + 0.025 k), k from −20 to 16 (0.5 to
+   1.4 f_vco_max), finds f_divider_max, the highest grid point that divides
+   correctly. The first round runs the step that divided last at the corner
+   (16 at tt and fast, 10 at slow, CI run of commit 2a3b4db) and the step above
+   it. Where both divide the search climbs, where neither does it falls, by one,
+   two and three steps a round and further as it goes, and between a step that
+   divides and one that fails it runs the middle and both quarter points. A
+   chain that fails at 0.5 f_vco_max fails the bench with no margin printed.
 
-A run divides correctly when, after each switch, the divider cycles that follow
-the first two each hold exactly the modulus in force, counting the rising source
-crossings between consecutive rising fdiv crossings, and at least three such
-cycles are seen before the next switch or the end of the run. A missing or
+A run divides correctly when three cycles of 16, after the first two from the
+operating point, and three cycles of 31 each hold exactly the modulus in force,
+and at least three such cycles are seen in each. The code goes to 31 between
+the falls of the sixth and seventh fdiv edges, and the cycle that the retiming
+fall sets is not checked. A cycle's count is the time between consecutive
+rising fdiv crossings in source periods, rounded. The fdiv edge trails a source
+crossing by 2 to 5 ps at 4.66 GHz and tt, and a count of the source crossings
+between fdiv edges then gave 15 and 32 for a pair of cycles that last 15.98 and
+31.03 periods. A missing or
 truncated record, or time that runs backwards, fails the bench. ngspice writes
 some time points twice at source breakpoints, and these are read once.
 
 The bench prints ``margin_pct = 100 (f_divider_max / f_vco_max - 1)`` and notes
-with both frequencies, the delay, the divider power and the CPU time of its
-ngspice runs. The delay is taken from each fdiv rising edge back through the
+with both frequencies, the delay, the divider power and the number of runs, and
+its CPU time last. The delay is taken from each fdiv rising edge back through the
 last ck2 crossing and the last crossing of each CML output, second cell first, to
 the last rising source crossing before it, so no stage can be charged a whole
 period. The loop bench can call ``lanepll.div.delay(header, cells, folder)``, which returns it in
@@ -456,9 +464,8 @@ The divider_speed row is met on the schematic at every corner run (section 4).
 The first cell now fails by missing its swallow from about 5.2 GHz at slow, and
 the two-cell chain has not been traced stage by stage at that frequency.
 
-The bench's run time was not cut in this release. A clean bench corner takes 824
-to 969 s of CPU (section 4 and below), and a faulted one 781 to 1734 s
-(section 6). The ratio check of the delay run was tried on the record of an
+Before the cut of section 10 a clean bench corner took 824 to 969 s of CPU
+(section 4 and below), and a faulted one 781 to 1734 s (section 6). The ratio check of the delay run was tried on the record of an
 earlier 4.0 GHz delay run at tt (seven cycles of 16, none flagged), and it ran in
 the three faulted corners and in the clean runs below.
 
@@ -649,3 +656,74 @@ corner (1,743, 1,441 and 1,876 s in the CI run of 758404c). Its faulted copy
 gave 7.50, −3.13 and 10.00 % in 718, 1,157 and 610 s of CPU (10, 16 and 9 runs):
 the fault still meets the row at fast, a miss of that planted case that
 signoff/pending lists (fault-circuit-transistor-fast).
+
+10 Run time and the short bench
+===============================
+
+The search now starts on the grid step that divided last at the corner and
+runs a search run of 16 then 31 (259 input periods, against 378 for 16, 31 and
+16 again), and the bias run lasts four input periods. A clean chain that still
+divides where it did needs one round of one or two search runs beside the delay
+run. The grid, the ratio check and the delay run are those of before, so
+margin_pct keeps its resolution of 2.5 %. The figures below are from ``signoff
+sim signoff/lanepll.toml div`` at each corner (schematic divider, extracted
+bank, 2026-12-24, beside other benches under the ngspice slots), against the CI
+run of commit ba730b2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - f_vco_max (GHz)
+     - 4.2359
+     - 4.1602
+     - 4.3099
+   * - f_divider_max, lowest that fails (GHz)
+     - 5.9303, top of the search
+     - 5.2002, 5.3042
+     - 6.0338, top of the search
+   * - margin_pct, CI run of ba730b2
+     - 40.00
+     - 25.00
+     - 40.00
+   * - margin_pct now (at least 10)
+     - 40.00
+     - 25.00
+     - 40.00
+   * - Delay at 4.0 GHz (ps), mmd power (mW)
+     - 433.3, 4.41
+     - 497.5, 4.27
+     - 379.4, 4.73
+   * - Runs (search runs)
+     - 4 (1)
+     - 5 (2)
+     - 4 (1)
+   * - CPU (s), CI run of ba730b2
+     - 839
+     - 717
+     - 772
+   * - CPU (s) now
+     - 149
+     - 239
+     - 146
+
+A hand run of the search run at 1.4 f_vco_max and tt at 50 points an input
+period divided by 16 and 31 (three cycles of each) in 149 s of CPU, so the tt
+figure holds at the finer step.
+
+The divider fault (section 6) now fails a row of its own, divider_top, on the
+short bench divtop (``python3 -m lanepll.divtop``, lanepll/divtop.py), so that
+the faults check no longer reruns the whole search. divtop finds f_vco_max and
+the tank levels as the div bench does, then runs bench/div.cir once at
+1.2 f_vco_max: 16 for 4.5 cycles, then 31. It counts two cycles of 16 after the
+first from the operating point and two cycles of 31 from the cycle that the
+retiming fall sets, and prints ``wrong_cycles``, the cycles off their modulus
+and those missing, which must be 0. The specification's row asks for 10 %, and
+the clean chain divides to 25 % at slow, so the short row keeps half of that
+headroom in force. The faulted copy divides at 1.1 f_vco_max at tt with the
+extracted bank (16 16 and 31 31, hand run of an earlier plan of this bench),
+where the fault's own chain misses its swallow at 1.15 and 1.2 f_vco_max
+(30 30).

@@ -9,17 +9,18 @@ from lanepll import div, sim
 FIN = 5.0e9
 VDD = 1.2
 POINTS = 20                     # samples an input period
+FALL = 4                        # input periods from an fdiv rise to its fall
 SWITCHES, STOP = div.plan(FIN)
 
 
-def driven_edges(moduli, offset=5):
+def driven_edges(moduli, offset=13):
     """Input edge indices of the fdiv rising edges of a divider given its cycle moduli."""
     return offset + numpy.concatenate(([0], numpy.cumsum(moduli)))
 
 
 def good_moduli():
-    # 16 until just after the first switch, 31 to just after the second, then 16
-    return [16] * 4 + [31] * 6 + [16] * 6
+    # the code that the fall after the seventh edge retimes sets the cycle from the eighth
+    return [16] * 7 + [31] * 5
 
 
 def level(time, edges, high):
@@ -37,7 +38,7 @@ def record(moduli, delays=(40e-12, 30e-12, 60e-12, 80e-12), points=POINTS):
     second = level(time, first_edges + delays[1], 0.6) - 0.3
     converter = level(time, first_edges + delays[1] + delays[2], VDD)
     rises = driven_edges(moduli) * period + sum(delays)
-    falls = rises + 4 * period
+    falls = rises + FALL * period
     fdiv = level(time, numpy.sort(numpy.concatenate((rises, falls))), VDD)
     return time, numpy.column_stack((source, first, second, converter, fdiv))
 
@@ -54,51 +55,88 @@ def input_edges():
     return numpy.arange(int(STOP * FIN) + 4) / FIN
 
 
+def wrong(moduli, inputs=None, switches=SWITCHES, stop=STOP):
+    rises = driven_edges(moduli) / FIN
+    return div.wrong_cycles(input_edges() if inputs is None else inputs, rises, rises + FALL / FIN, switches, stop)
+
+
 # ----------------------------------------------------------------------------
 # Ratio check
 # ----------------------------------------------------------------------------
 def test_plan_known_answer():
-    assert SWITCHES[0] == (pytest.approx(48 / FIN), 31)
-    assert SWITCHES[1] == (pytest.approx((48 + 186) / FIN), 16)
-    assert STOP == pytest.approx((48 + 186 + 144) / FIN)
+    assert SWITCHES[0] == (0.0, 16)
+    assert SWITCHES[1] == (pytest.approx(104 / FIN), 31)
+    assert STOP == pytest.approx((104 + 155) / FIN)
 
 
 def test_correct_divider_passes():
-    div_edges = driven_edges(good_moduli()) / FIN
-    assert div.wrong_cycles(input_edges(), div_edges, SWITCHES, STOP) == []
+    assert wrong(good_moduli()) == []
 
 
-@pytest.mark.parametrize("slip", [(6, 32), (6, 30), (13, 15), (13, 17)])
+def test_counts_known_answer():
+    rises = driven_edges(good_moduli()) / FIN
+    segments = div.segment_counts(input_edges(), rises, rises + FALL / FIN, SWITCHES, STOP)
+    assert [(modulus, counts) for _, modulus, counts in segments] == [(16, [16, 16, 16]), (31, [31, 31, 31])]
+    assert div.count_errors(segments) == 0
+
+
+@pytest.mark.parametrize("slip", [(3, 17), (4, 15), (8, 30), (10, 32)])
 def test_wrong_modulus_in_either_segment_is_caught(slip):
     moduli = good_moduli()
     moduli[slip[0]] = slip[1]
-    failed = div.wrong_cycles(input_edges(), driven_edges(moduli) / FIN, SWITCHES, STOP)
+    failed = wrong(moduli)
     assert len(failed) == 1
     assert slip[1] in failed[0][2]
 
 
+def test_edges_on_either_side_of_a_source_crossing_count_whole_periods():
+    # an fdiv edge 1 ps before or after a source crossing
+    rises = driven_edges(good_moduli()) / FIN + numpy.where(numpy.arange(13) % 2, 1e-12, -1e-12)
+    segments = div.segment_counts(input_edges(), rises, rises + FALL / FIN, SWITCHES, STOP)
+    assert [counts for _, _, counts in segments] == [[16, 16, 16], [31, 31, 31]]
+
+
+def test_retimed_cycle_is_not_checked():
+    # the cycle after the retiming fall may still hold the old modulus
+    moduli = good_moduli()
+    moduli[7] = 16
+    assert wrong(moduli) == []
+
+
 def test_whole_segment_at_the_old_modulus_is_caught():
-    moduli = [16] * 20
-    failed = div.wrong_cycles(input_edges(), driven_edges(moduli) / FIN, SWITCHES, STOP)
+    failed = wrong([16] * 20)
     assert [modulus for _, modulus, _ in failed] == [31]
 
 
+def test_missed_swallow_is_caught():
+    failed = wrong([16] * 7 + [30] * 5)
+    assert [(modulus, counts) for _, modulus, counts in failed] == [(31, [30, 30, 30])]
+
+
+def test_missed_divider_edge_is_caught():
+    rises = numpy.delete(driven_edges(good_moduli()), 9) / FIN
+    segments = div.segment_counts(input_edges(), rises, rises + FALL / FIN, SWITCHES, STOP)
+    assert [counts for _, _, counts in segments] == [[16, 16, 16], [62, 31]]
+    assert div.count_errors(segments) == 2
+
+
 def test_divider_edge_after_the_last_input_edge_is_left_out():
-    div_edges = driven_edges(good_moduli()) / FIN
+    rises = driven_edges(good_moduli()) / FIN
     inputs = input_edges()
-    inputs = inputs[inputs < div_edges[-1] - 0.5 / FIN]
-    assert div.wrong_cycles(inputs, div_edges, SWITCHES, STOP) == []
+    inputs = inputs[inputs < rises[-1] - 0.5 / FIN]
+    assert wrong(good_moduli(), inputs=inputs) == []
 
 
 def test_stalled_divider_fails():
-    div_edges = driven_edges(good_moduli())[:6] / FIN
-    failed = div.wrong_cycles(input_edges(), div_edges, SWITCHES, STOP)
-    assert [(modulus, counts) for _, modulus, counts in failed] == [(31, []), (16, [])]
+    failed = wrong(good_moduli()[:5])
+    assert [(modulus, counts) for _, modulus, counts in failed] == [(31, [])]
 
 
 def test_no_divider_edge_fails():
-    failed = div.wrong_cycles(input_edges(), numpy.empty(0), SWITCHES, STOP)
-    assert len(failed) == 2
+    failed = div.wrong_cycles(input_edges(), numpy.empty(0), numpy.empty(0), SWITCHES, STOP)
+    assert [(modulus, counts) for _, modulus, counts in failed] == [(16, []), (31, [])]
+    segments = div.segment_counts(input_edges(), numpy.empty(0), numpy.empty(0), SWITCHES, STOP)
+    assert div.count_errors(segments) == 2 * div.CHECKED_CYCLES
 
 
 def test_record_of_a_good_chain_divides(tmp_path):
@@ -106,7 +144,7 @@ def test_record_of_a_good_chain_divides(tmp_path):
     assert div.divides(path, FIN, SWITCHES, STOP, VDD)
 
 
-@pytest.mark.parametrize("slip", [(7, 32), (14, 15)])
+@pytest.mark.parametrize("slip", [(3, 17), (9, 30)])
 def test_record_of_a_wrong_ratio_fails(tmp_path, slip):
     moduli = good_moduli()
     moduli[slip[0]] = slip[1]
@@ -208,82 +246,52 @@ class Divider:
     def __init__(self, limit):
         self.limit, self.runs, self.rounds = limit, [], []
 
-    def __call__(self, frequencies):
-        self.runs.extend(frequencies)
-        self.rounds.append(list(frequencies))
-        return [fin <= self.limit for fin in frequencies]
+    def __call__(self, steps):
+        self.runs.extend(steps)
+        self.rounds.append(list(steps))
+        return [step <= self.limit for step in steps]
 
 
-def search(limit, steps=6):
+def search(limit, start=10):
     divider = Divider(limit)
-    return div.Search(divider).search(4.0e9, 6.0e9, steps=steps), divider
+    return div.grid_search(divider, start), divider
 
 
-def plain_bisection(limit, low, high, steps):
-    top = high
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if middle <= limit:
-            low = middle
-        else:
-            high = middle
-    return (top, None) if high == top and top <= limit else (low, high)
+@pytest.mark.parametrize("limit", range(div.BOTTOM, div.TOP + 1))
+def test_search_finds_every_step_from_every_start(limit):
+    for start in (div.BOTTOM, -1, 0, 10, div.TOP):
+        (low, high), divider = search(limit, start)
+        assert (low, high) == (limit, None if limit == div.TOP else limit + 1)
+        assert len(divider.runs) == len(set(divider.runs))
+        assert all(div.BOTTOM <= step <= div.TOP for step in divider.runs)
 
 
-@pytest.mark.parametrize("limit", [4.63e9, 5.37e9])
-def test_search_known_answer(limit):
-    (low, high), divider = search(limit)
-    assert low <= limit < high
-    assert high - low == pytest.approx(2.0e9 / 64)
-    assert len(divider.rounds) == 3
-    assert len(divider.runs) == 9
+def test_search_at_the_expected_step_takes_one_round_of_two():
+    (found, divider) = search(10, start=10)
+    assert found == (10, 11)
+    assert divider.rounds == [[10, 11]]
 
 
-@pytest.mark.parametrize("steps", [1, 2, 3, 4, 5, 6])
-def test_search_equals_a_plain_bisection(steps):
-    for limit in numpy.linspace(4.01e9, 5.99e9, 37):
-        (found, _) = search(limit, steps)
-        assert found == plain_bisection(limit, 4.0e9, 6.0e9, steps)
+def test_search_at_the_top_takes_one_run():
+    (found, divider) = search(div.TOP + 3, start=div.TOP)
+    assert found == (div.TOP, None)
+    assert divider.rounds == [[div.TOP]]
 
 
-def test_search_rounds_run_side_by_side():
-    (_, _), divider = search(5.37e9, steps=5)
-    assert [len(batch) for batch in divider.rounds] == [3, 3, 1]
+@pytest.mark.parametrize("limit, rounds", [(12, 2), (7, 2), (-2, 4)])
+def test_search_off_the_expected_step_in_few_rounds(limit, rounds):
+    (found, divider) = search(limit, start=10)
+    assert found[0] == limit
+    assert len(divider.rounds) <= rounds
+    assert max(len(batch) for batch in divider.rounds) <= 3
 
 
-def test_search_at_the_bottom_runs_it_in_the_last_round():
-    (_, _), divider = search(3.99e9, steps=5)
-    assert [len(batch) for batch in divider.rounds[:3]] == [3, 3, 2]
-    assert 4.0e9 in divider.rounds[2]
-
-
-def test_search_below_the_bracket_takes_the_octave_below():
-    (low, high), divider = search(3.1e9)
-    assert low <= 3.1e9 < high
-    assert high - low == pytest.approx(2.0e9 / 64)
-    assert len(divider.rounds) == 6
-
-
-def test_search_just_below_the_bracket_does_not_rerun_its_bottom():
-    (low, high), divider = search(3.99e9)
-    assert (low, high) == (pytest.approx(4.0e9 - 2.0e9 / 64), 4.0e9)
-    assert divider.runs.count(4.0e9) == 1
-
-
-def test_search_that_fails_an_octave_down_raises():
+def test_search_that_fails_at_the_bottom_raises():
     with pytest.raises(div.DividerError):
-        search(1.5e9)
+        search(div.BOTTOM - 1)
 
 
-def test_search_top_that_passes_returns_top():
-    (found, divider) = search(7.0e9)
-    assert found == (6.0e9, None)
-    assert 6.0e9 in divider.rounds[-1]
-    assert len(divider.rounds) == 3
-
-
-def test_search_near_bottom_checks_the_bottom_once():
-    (low, high), divider = search(4.01e9)
-    assert (low, high) == (4.0e9, pytest.approx(4.0e9 + 2.0e9 / 64))
-    assert divider.runs.count(4.0e9) == 1
-    assert len(divider.runs) == 10
+def test_search_grid_spans_half_to_1_4_f_vco_max():
+    assert 1 + div.STEP * div.TOP == pytest.approx(1.4)
+    assert 1 + div.STEP * div.BOTTOM == pytest.approx(0.5)
+    assert set(div.EXPECTED) == {"tt", "slow", "fast"}
