@@ -656,6 +656,7 @@ corner (1,743, 1,441 and 1,876 s in the CI run of 758404c). Its faulted copy
 gave 7.50, −3.13 and 10.00 % in 718, 1,157 and 610 s of CPU (10, 16 and 9 runs):
 the fault still meets the row at fast, a miss of that planted case that
 signoff/pending lists (fault-circuit-transistor-fast).
+The fault now fails the short row of section 10 instead.
 
 10 Run time and the short bench
 ===============================
@@ -727,3 +728,42 @@ headroom in force. The faulted copy divides at 1.1 f_vco_max at tt with the
 extracted bank (16 16 and 31 31, hand run of an earlier plan of this bench),
 where the fault's own chain misses its swallow at 1.15 and 1.2 f_vco_max
 (30 30).
+
+``signoff sim signoff/lanepll.toml divtop`` at each corner gave the figures
+below, on the worktree and on a copy with the fault's patch applied (schematic
+divider, extracted bank, 2026-12-24). The row fails on the faulted copy at every
+corner, fast included, where the div bench's search had left the fault at
+10.00 % in the CI run of commit 0046b0d.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Input, 1.2 f_vco_max (GHz)
+     - 5.0831
+     - 4.9922
+     - 5.1719
+   * - Clean: counts for 16, for 31
+     - 16 16, 31 31
+     - 16 16, 31 31
+     - 16 16, 31 31
+   * - Clean: wrong_cycles (at most 0), CPU (s)
+     - 0, 65
+     - 0, 56
+     - 0, 71
+   * - Faulted: counts for 16, for 31
+     - 16 16, 30 30
+     - 16 16, 30 30
+     - 16 16, 30 30
+   * - Faulted: wrong_cycles, CPU (s)
+     - 2, 60
+     - 2, 54
+     - 2, 68
+
+A hand run of the count run at tt with 50 points an input period also counted
+16 16 and 31 31 (74 s of CPU). Three runs make a divtop corner: the bias run,
+the QVCO point (18 s of CPU alone at tt) and the count run of 165 input periods.
+Its wall time is mostly the wait for a free core, so its time-out is 30 minutes.
