@@ -713,7 +713,9 @@ run of commit ba730b2.
 
 A hand run of the search run at 1.4 f_vco_max and tt at 50 points an input
 period divided by 16 and 31 (three cycles of each) in 149 s of CPU, so the tt
-figure holds at the finer step.
+figure holds at the finer step. At slow the two steps round f_divider_max gave
+the same answers at 50 points (5.2002 GHz divides, 5.3043 GHz counts 30 30 30
+for 31), in 122 s of CPU each.
 
 The divider fault (section 6) now fails a row of its own, divider_top, on the
 short bench divtop (``python3 -m lanepll.divtop``, lanepll/divtop.py), so that
