@@ -467,20 +467,28 @@ def vco_columns(band, vtune, temp, vref, tref):
 VCO_NAMES = ("a0", "bit0", "bit1", "bit2", "bit3", "bank2", "cv1", "cv2", "cvb", "ct1", "ct2", "ctv", "ctb")
 
 
-def fit_vco(points, vref, tref):
+def fit_vco(points, vref, tref, names=VCO_NAMES):
     """Fit of 1/f^2 (ns^2), which is L times the tank capacitance: a constant, one step a bank bit and
     a square term of the code (the steps shrink towards code 15), a quadratic varactor C-V whose
     slope changes with the code, and temperature terms. points: (band, vtune, temp, freq in Hz).
-    Returns the parameters and the worst error in Hz over the points."""
-    if len(points) < len(VCO_NAMES) + 2:
+    names: the terms fitted, every other term zero. Returns the parameters and the worst error in Hz
+    over the points."""
+    unknown = [name for name in names if name not in VCO_NAMES]
+    if unknown or not names:
+        raise ModelError(f"no oscillator terms {', '.join(unknown) or 'given'}")
+    if len(points) < len(names) + 2:
         raise ModelError(f"{len(points)} oscillator points are too few for the fit")
-    rows = numpy.array([vco_columns(band, vtune, temp, vref, tref) for band, vtune, temp, _ in points])
+    columns = [VCO_NAMES.index(name) for name in names]
+    rows = numpy.array([vco_columns(band, vtune, temp, vref, tref) for band, vtune, temp, _ in points])[:, columns]
     freqs = numpy.array([freq for *_, freq in points], float)
     if not numpy.all(numpy.isfinite(freqs)) or numpy.any(freqs <= 0):
         raise ModelError("an oscillator frequency is not a positive number")
     target = 1 / (freqs / 1e9) ** 2
-    solution, *_ = numpy.linalg.lstsq(rows, target, rcond=None)
-    params = dict(zip(VCO_NAMES, (float(value) for value in solution)))
+    solution, _, rank, _ = numpy.linalg.lstsq(rows, target, rcond=None)
+    if rank < len(names):
+        raise ModelError(f"the oscillator points fix {rank} of the {len(names)} terms of the fit")
+    params = dict.fromkeys(VCO_NAMES, 0.0)
+    params.update(zip(names, (float(value) for value in solution)))
     params.update(vref=vref, tref=tref)
     worst = float(numpy.max(numpy.abs(vco_frequency(params, [p[0] for p in points], [p[1] for p in points],
                                                     [p[2] for p in points]) - freqs)))
@@ -1156,6 +1164,12 @@ def corner_params(header, netlist, folder, vdd, corner_temp):
     """Block runs, fits and the parameters of the model decks at one corner. Every model run
     carries the gate error of the bias start, aligned to its own bias_en."""
     blocks = fit_corner(header, netlist, folder, vdd, corner_temp)
+    return blocks, blocks_params(blocks, corner_temp)
+
+
+def blocks_params(blocks, corner_temp):
+    """Parameters of the model decks from the block figures and fits of one corner, with the gate
+    error of the bias start."""
     params = model_params(blocks["fit"], blocks["window"], blocks["filter"], blocks["currents"],
                           blocks["points"], blocks["shape"], blocks["offsets"])
     gates = blocks["gates"]
@@ -1165,7 +1179,7 @@ def corner_params(header, netlist, folder, vdd, corner_temp):
                          f"record, over {GATE_FIT * 1e3:.0f} mV")
     gates["departure"] = departure
     params.update(gate_params(times, values, bias_enable_time(), *fit_span(blocks["samples"], corner_temp)))
-    return blocks, params
+    return params
 
 
 def main():

@@ -831,3 +831,23 @@ def test_edge_ramp_params_add_nothing_to_a_large_drift():
     assert placed["added_hz"] == 0.0
     assert float(run["ct1"]) == pytest.approx(steep["ct1"])
     assert placed["past_hz"] > model.REACH_SHARE * 30e6
+
+
+def test_fit_vco_at_one_temperature_leaves_the_temperature_terms_out():
+    names = tuple(name for name in model.VCO_NAMES if not name.startswith("ct"))
+    flat = dict(KNOWN, ct1=0.0, ct2=0.0, ctv=0.0, ctb=0.0)
+    points = [point for point in synthetic_points(flat) if point[2] == 27.0]
+    params, worst = model.fit_vco(points, 0.6, 27.0, names=names)
+    assert worst < 1e3
+    for name in names:
+        assert params[name] == pytest.approx(KNOWN[name], rel=1e-4, abs=1e-12)
+    assert all(params[name] == 0.0 for name in ("ct1", "ct2", "ctv", "ctb"))
+    with pytest.raises(model.ModelError):
+        model.fit_vco(points, 0.6, 27.0, names=(*names, "gain"))
+
+
+def test_fit_vco_fails_on_points_that_cannot_fix_every_term():
+    # Bands 0 and 15 alone cannot tell the four bank bits apart
+    points = [point for point in synthetic_points(KNOWN) if point[0] in (0, 15)]
+    with pytest.raises(model.ModelError, match="fix"):
+        model.fit_vco(points, 0.6, 27.0, names=("a0", "bit0", "bit1", "cv1"))
