@@ -11,11 +11,18 @@ from lanepll import model, sim
 from lanepll.model import BANDS, EDGE, END_CASES, F_REF, RATIOS, SHAPE_CODE, ModelError
 
 # Oscillator points. Every start runs at the corner's temperature, where
-# each temperature term of the fit is zero, so they are not fitted.
-SEED_BANDS = (0, 8, 15)         # at vmid: first code of the search, and the end codes
+# each temperature term of the fit is zero, so they are not fitted. The end
+# bands hold the fit's C-V at three tuning points, as in the model bench; any
+# other band is run at vmid alone, where the search counts it.
 END_BANDS = (0, 15)             # lock bands of the end-code starts
+FIRST_CODE = 8                  # first code of the search
 FIT_NAMES = tuple(name for name in model.VCO_NAMES if not name.startswith("ct"))
-FIT_ROUNDS = 3                  # rounds of points after the seeds, until every lock band has its own
+FIT_ROUNDS = 3                  # rounds of points after the seeds
+
+# A start runs 40 us from power-up, 10 us past the specification's 30 us for
+# the lock, which leaves 5 us of settling and 10 us of frequency after a lock
+# at the model bench's 24.3 us.
+STOP = 40e-6
 
 
 # ----------------------------------------------------------------------------
@@ -49,24 +56,71 @@ def lock_bands(frequencies, targets):
     return found
 
 
-def point_jobs(window, corner_temp, tuned, searched):
-    """(band, vcp, temp) of the points: tuned bands at vlo - 50 mV, vmid and vhi + 50 mV, as the
-    model bench's, and searched bands at vmid."""
+def call_margin(frequencies, target, band, neighbour):
+    """Counts of the fine pass by which the nearest band beats its neighbour."""
+    return (abs(frequencies[neighbour] - target) - abs(frequencies[band] - target)) / model.COUNT_HZ
+
+
+def vmid_bands(frequencies, targets, calls=1):
+    """Bands to run at vmid: the first code, each target's nearest band, and the neighbours of the
+    closest calls of the fine pass, the decisions that the fit alone would most likely turn."""
+    chosen = lock_bands(frequencies, targets)
+    bands = {FIRST_CODE} | {band for band, _ in chosen.values()}
+    margins = sorted((call_margin(frequencies, targets[name], band, neighbour), neighbour)
+                     for name, (band, neighbour) in chosen.items() if neighbour is not None)
+    bands |= {neighbour for _, neighbour in margins[:calls]}
+    return chosen, sorted(bands)
+
+
+def point_jobs(window, corner_temp, bands):
+    """(band, vcp, temp) of the points: the end bands at vlo - 50 mV, vmid and vhi + 50 mV, and
+    the given bands at vmid."""
     low, mid, high = window["vlo"] - EDGE, window["vmid"], window["vhi"] + EDGE
-    jobs = {(band, vcp, corner_temp) for band in tuned for vcp in (low, mid, high)}
-    jobs |= {(band, mid, corner_temp) for band in searched}
+    jobs = {(band, vcp, corner_temp) for band in END_BANDS for vcp in (low, mid, high)}
+    jobs |= {(band, mid, corner_temp) for band in bands}
     return sorted(jobs)
 
 
-def tuned_bands(jobs, window):
-    """Bands with points at both window edges."""
-    edges = {}
-    for band, vcp, _ in jobs:
-        if vcp < window["vlo"]:
-            edges.setdefault(band, set()).add("low")
-        elif vcp > window["vhi"]:
-            edges.setdefault(band, set()).add("high")
-    return sorted(band for band, sides in edges.items() if sides == {"low", "high"})
+def samples_of(done):
+    """(band, settled vtune, temp, frequency) of the runs, keyed by (band, vcp, temp)."""
+    return [(band, run["vtune_v"], temp, run["freq"]) for (band, _, temp), run in sorted(done.items())]
+
+
+def band_estimate(done, window, corner_temp):
+    """vmid frequency of every band, and whether it comes from the fit: from the fit once its
+    points fix every term, from the quadratic of the vmid runs before that."""
+    try:
+        fit, _ = model.fit_vco(samples_of(done), window["vmid"], corner_temp, names=FIT_NAMES)
+    except ModelError:
+        runs = [(band, run["freq"]) for (band, vcp, _), run in done.items() if vcp == window["vmid"]]
+        return vmid_estimate(runs), False
+    return model.vco_frequency(fit, list(BANDS), window["vmid"], corner_temp), True
+
+
+def point_rounds(done, window, corner_temp, targets, measure):
+    """Rounds of oscillator points after the seeds in done, until the fit fixes every term and asks
+    for no band not yet run. measure(points) runs the points and files them in done. Returns each
+    target's nearest band and neighbour."""
+    calls = 1
+    for _ in range(FIT_ROUNDS + len(targets)):
+        estimate, fitted = band_estimate(done, window, corner_temp)
+        chosen, bands = vmid_bands(estimate, targets, calls)
+        wanted = point_jobs(window, corner_temp, bands)
+        if all(point in done for point in wanted):
+            if fitted:
+                return chosen
+            # Points that leave a term of the fit open: the neighbour of the
+            # next closest call as well, then both neighbours of every nearest band
+            calls += 1
+            _, bands = vmid_bands(estimate, targets, calls)
+            if calls > len(targets):
+                bands += [band + step for band, _ in chosen.values() for step in (-1, 1) if band + step in BANDS]
+            wanted = point_jobs(window, corner_temp, bands)
+            if all(point in done for point in wanted):
+                bands = " ".join(str(band) for band in sorted({band for band, _, _ in done}))
+                raise ModelError(f"the oscillator points of bands {bands} leave a term of the fit open")
+        measure(wanted)
+    raise ModelError(f"the bands to run still moved after {FIT_ROUNDS + len(targets)} rounds of oscillator points")
 
 
 # ----------------------------------------------------------------------------
@@ -84,6 +138,11 @@ def visited_bands(band, stop):
     return seen
 
 
+def searched_bands(work, stop=STOP):
+    """Bands of a start's band record, in the order first held."""
+    return visited_bands(model.transitions(work / "band.txt", 4), stop)
+
+
 def worst_start(starts, ends):
     """Worst lock time (us) over the cold starts and the end-code starts, or None when any start
     did not count: a cold start must lock and keep its lock, an end-code start must also end on its
@@ -98,7 +157,7 @@ def worst_start(starts, ends):
 # ----------------------------------------------------------------------------
 def block_runs(header, netlist, folder, vdd, corner_temp):
     """Block runs at the corner and the fit that the starts take. The oscillator points come in
-    rounds, the seeds first, until every start's nearest band at vmid has its tuning points."""
+    rounds, the seeds first, until the fit fixes every term and asks for no band not yet run."""
     cells = sim.with_levels(netlist, folder)
     values = model.filter_run(header, cells, folder)
     window, filt = model.bias_and_filter(header, cells, folder, values)
@@ -107,7 +166,7 @@ def block_runs(header, netlist, folder, vdd, corner_temp):
     levels = sim.with_levels(netlist, oscillator_folder, ("qvco",))
     headers = {corner_temp: header}
     targets = {name: ratio * F_REF for name, ratio in RATIOS.items()}
-    done, samples = {}, []
+    done = {}
 
     def one(job):
         kind, what = job
@@ -122,30 +181,19 @@ def block_runs(header, netlist, folder, vdd, corner_temp):
     def measure(points, others=()):
         points = [point for point in points if point not in done]
         results = sim.parallel(one, [*others, *(("vco", point) for point in points)])
-        for point, run in zip(points, results[len(others):]):
-            done[point] = run
-            samples.append((point[0], run["vtune_v"], point[2], run["freq"]))
+        done.update(zip(points, results[len(others):]))
         return results[:len(others)]
 
-    seeds = point_jobs(window, corner_temp, END_BANDS, SEED_BANDS)
+    # Seeds, then rounds until the estimate asks for no new band
+    seeds = point_jobs(window, corner_temp, [FIRST_CODE])
     gates, offsets, shape_run = measure(seeds, [("bias", None), ("comparators", None), ("pump", SHAPE_CODE)])
-    for _ in range(FIT_ROUNDS):
-        estimate = vmid_estimate([(band, run["freq"]) for (band, vcp, _), run in done.items()
-                                  if vcp == window["vmid"]])
-        chosen = lock_bands(estimate, targets)
-        tuned = {band for band, _ in chosen.values()} | set(END_BANDS)
-        searched = {neighbour for _, neighbour in chosen.values() if neighbour is not None}
-        wanted = point_jobs(window, corner_temp, tuned, searched)
-        if all(point in done for point in wanted):
-            break
-        measure(wanted)
-    else:
-        raise ModelError(f"the lock bands still moved after {FIT_ROUNDS} rounds of oscillator points")
+    chosen = point_rounds(done, window, corner_temp, targets, measure)
 
+    samples = samples_of(done)
     fit, worst = model.fit_vco(samples, window["vmid"], corner_temp, names=FIT_NAMES)
     table = model.pump_table(fit, window, corner_temp)
-    tuned = tuned_bands(list(done), window)
-    codes = sorted({table[band] for band in tuned} | {SHAPE_CODE})
+    measured = sorted({band for band, _, _ in done})
+    codes = sorted({table[band] for band in measured} | {SHAPE_CODE})
     runs = dict(zip(codes, [shape_run if code == SHAPE_CODE else None for code in codes]))
     missing = [code for code in codes if runs[code] is None]
     for code, run in zip(missing, sim.parallel(lambda code: model.pump_run(header, cells, folder, code), missing)):
@@ -155,13 +203,13 @@ def block_runs(header, netlist, folder, vdd, corner_temp):
     return {"cells": cells, "window": window, "filter": filt, "offsets": offsets, "currents": currents,
             "points": shape_points, "shape": shape, "fit": fit, "fit_error": worst, "samples": samples,
             "tune_offset": model.worst_offset(offsets_tune), "gates": gates, "gate_bias": values["gate_v"],
-            "table": table, "tuned": tuned, "chosen": chosen, "jobs": sorted(done)}
+            "table": table, "measured": measured, "chosen": chosen, "jobs": sorted(done)}
 
 
-def judge_start(run, table, tuned, end_band=None):
+def judge_start(run, table, measured, end_band=None):
     """Verdict of one start, and the faults that fail the bench: a mean frequency off by more
-    than the model's limit, a pump code that is not the table's, or a lock band without tuning
-    points of its own (the fit would stand in for it there)."""
+    than the model's limit, a pump code that is not the table's, or a lock band without a point
+    of its own (the fit alone would stand in for it there)."""
     faults = []
     locked = run["lock_us"] is not None
     good = locked and not run["drops"]
@@ -174,8 +222,8 @@ def judge_start(run, table, tuned, end_band=None):
     if end_band is None and run["icp"] != table[run["band"]]:
         faults.append(f"the logic drove pump code {run['icp']} in band {run['band']}, where the table built "
                       f"into it holds {table[run['band']]}")
-    if locked and run["band"] not in tuned:
-        faults.append(f"band {run['band']}, where the start ended, has no tuning points of its own")
+    if locked and run["band"] not in measured:
+        faults.append(f"band {run['band']}, where the start ended, has no oscillator point of its own")
     return good, faults
 
 
@@ -198,7 +246,7 @@ def start_text(run):
         text += f", mean frequency {run['freq_ppm']:+.2f} ppm"
     if run["drops"]:
         text += ", lock dropped at " + ", ".join(f"{time * 1e6:.2f}" for time in run["drops"]) + " us"
-    return text + f", bands searched {' '.join(str(band) for band in run['visited'])} (CPU {run['cpu']:.0f} s)"
+    return text + f", bands held {' '.join(str(band) for band in run['visited'])} (CPU {run['cpu']:.0f} s)"
 
 
 def main():
@@ -222,12 +270,12 @@ def main():
         kind, name = job
         work = folder / f"{kind}_{name}"
         if kind == "cold":
-            run = model.cold_start(name, work, params, header, cells, corner_temp, libraries[name])
+            run = model.cold_start(name, work, params, header, cells, corner_temp, libraries[name], STOP)
         else:
             ratio_name, band = END_CASES[name]
             moved, _ = model.end_code_params(params, fit, band, RATIOS[ratio_name], window["vmid"], corner_temp)
-            run = model.cold_start(ratio_name, work, moved, header, cells, corner_temp, libraries[ratio_name])
-        run["visited"] = visited_bands(model.transitions(work / "band.txt", 4), model.COLD_STOP)
+            run = model.cold_start(ratio_name, work, moved, header, cells, corner_temp, libraries[ratio_name], STOP)
+        run["visited"] = searched_bands(work)
         return job, run
 
     # The end-code starts wait for the cold starts, since a cold start
@@ -247,10 +295,13 @@ def main():
           f"vtune, without the temperature terms (the model bench fits 46 runs at three temperatures): "
           f"band@vcp {points}; worst error {blocks['fit_error'] / 1e6:.2f} MHz, worst settled vtune - vcp "
           f"{blocks['tune_offset'] * 1e3:+.1f} mV")
+    at_vmid = model.vco_frequency(fit, list(BANDS), window["vmid"], corner_temp)
     for name, (band, neighbour) in blocks["chosen"].items():
-        print(f"note: N = {RATIOS[name]:.4f}: nearest band at vmid {band}, neighbour weighed by the fine pass "
-              f"{neighbour}; fit {model.vco_frequency(fit, band, window['vmid'], corner_temp)[0] / 1e9:.4f} GHz "
-              f"at vmid in band {band}")
+        text = f"note: N = {RATIOS[name]:.4f}: nearest band at vmid {band}, {at_vmid[band] / 1e9:.4f} GHz in the fit"
+        if neighbour is not None:
+            margin = call_margin(at_vmid, RATIOS[name] * F_REF, band, neighbour)
+            text += f"; band {neighbour}, which the fine pass weighs against it, {margin:.2f} counts further off"
+        print(text)
     span = model.fit_span(blocks["samples"], corner_temp)
     print(f"note: bias start: varactor gates {gates['error'][0] * 1e3:+.0f} mV from their operating point "
           f"{blocks['gate_bias']:.4f} V at bias_en, within {model.GATE_SETTLED * 1e3:.0f} mV of their held value "
@@ -262,7 +313,7 @@ def main():
         print(f"note: comparator {side}: offset {offset * 1e3:+.3f} mV, decision {delay * 1e9:.3f} ns"
               + ("" if polarity > 0 else ", output inverted"))
     print(f"note: pump-code table from the loop-gain rule, bands 0 to 15: {' '.join(str(code) for code in table)} "
-          f"(bands {' '.join(str(band) for band in blocks['tuned'])} from their own tuning points)")
+          f"(bands run: {' '.join(str(band) for band in blocks['measured'])})")
     for code, (i_up, i_down, offset) in sorted(blocks["currents"].items()):
         print(f"note: pump code {code}: up {i_up * 1e6:.2f} uA, down {i_down * 1e6:.2f} uA, "
               f"offset {offset * 1e6:.2f} uA")
@@ -270,7 +321,7 @@ def main():
     starts, ends, faults = [], [], []
     for name, ratio in RATIOS.items():
         run = results[("cold", name)]
-        run["good"], found = judge_start(run, table, blocks["tuned"])
+        run["good"], found = judge_start(run, table, blocks["measured"])
         starts.append(run)
         faults += [f"cold start N = {ratio:.4f}: {fault}" for fault in found]
         text = f"note: cold start N = {ratio:.4f}: {start_text(run)}"
@@ -284,7 +335,7 @@ def main():
             print(f"note: end-code start {name} not run, since a cold start did not lock")
             continue
         run = results[("end", name)]
-        run["good"], found = judge_start(run, table, blocks["tuned"], end_band=band)
+        run["good"], found = judge_start(run, table, blocks["measured"], end_band=band)
         ends.append(run)
         faults += [f"end-code start {name}: {fault}" for fault in found]
         _, wanted = model.end_code_params(params, fit, band, RATIOS[ratio_name], window["vmid"], corner_temp)

@@ -900,18 +900,18 @@ def open_loop_faults(result, ratio, tolerance=COUNT_TOLERANCE, drift_limit=DRIFT
     return faults
 
 
-def cold_start(name, folder, params, header, cells, temp, library=None):
-    run = dict(params, temp_start=temp, temp_stop=temp, tstop=f"{COLD_STOP:.6g}", reset_time=f"{RESET_TIME:.6g}")
+def cold_start(name, folder, params, header, cells, temp, library=None, stop=COLD_STOP):
+    run = dict(params, temp_start=temp, temp_stop=temp, tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
     records = run_model(name, folder, run, header, cells, library)
     locked = lock_time(records["lock"], RESET_TIME)
     result = {"lock_us": None if locked is None else locked * 1e6, "cpu": records["cpu"],
-              "band": value_at(records["band"], COLD_STOP), "icp": value_at(records["icp"], COLD_STOP),
-              "cal_fail": value_at(records["cal"], COLD_STOP),
+              "band": value_at(records["band"], stop), "icp": value_at(records["icp"], stop),
+              "cal_fail": value_at(records["cal"], stop),
               "drops": lock_drops(records["lock"], records["lol"], RESET_TIME),
               "first_band": None if locked is None else value_at(records["band"], RESET_TIME + locked)}
     if locked is not None:
         start = RESET_TIME + locked + SETTLE
-        result["freq_ppm"] = mean_frequency_ppm(records["divider"], records["moduli"], RATIOS[name], start, COLD_STOP)
+        result["freq_ppm"] = mean_frequency_ppm(records["divider"], records["moduli"], RATIOS[name], start, stop)
     return result
 
 
