@@ -20,8 +20,8 @@ FIT_NAMES = tuple(name for name in model.VCO_NAMES if not name.startswith("ct"))
 FIT_ROUNDS = 3                  # rounds of points after the seeds
 
 # A start runs 40 us from power-up, 10 us past the specification's 30 us for
-# the lock, which leaves 5 us of settling and 10 us of frequency after a lock
-# at the model bench's 24.3 us.
+# the lock. After a lock at 24.3 us (model bench, CI run of commit ba730b2)
+# that leaves 5 us of settling and 10 us of frequency.
 STOP = 40e-6
 
 

@@ -65,14 +65,13 @@ class Oscillator:
     """Block runs of a known tank: vtune settles 20 mV above vcp."""
 
     def __init__(self, params=TANK):
-        self.params, self.done, self.rounds = params, {}, []
+        self.params, self.done = params, {}
 
     def run(self, point):
         band, vcp, temp = point
         return {"vtune_v": vcp + 0.02, "freq": float(model.vco_frequency(self.params, band, vcp + 0.02, temp)[0])}
 
     def measure(self, points):
-        self.rounds.append([point for point in points if point not in self.done])
         self.done.update((point, self.run(point)) for point in points)
 
 
