@@ -22,23 +22,26 @@ pump currents, up/down match and offset at one pump code
 .csparam cycles = {cycles}
 
 * ----------------------------------------------------------------------------
-* One detector and pump into the filter
+* Detector, and pump into the filter
 * ----------------------------------------------------------------------------
 * The reference and divider come through 50 ohm each. The filter output is
-* held by the 10 nF on vcp, so one run stands for one tuning voltage.
-.subckt pumpcopy rs div vset out vcp vdd vddp vddc ic0 ic1 ic2
+* held by the 10 nF on vcp, so one pump copy stands for one tuning voltage.
+.subckt detector rs div up dn upb dnb vddp
 rref   rs    ref   50
 rdiv   div   divi  50
 xpfd   ref   divi  up dn upb dnb vddp 0 pfd
-xcp    up dn upb dnb vdd ic0 ic1 ic2 out ib lo vddc 0 cp
-xbias  vdd   0 ib vdd lo mid hi vb presetb vbn vdd 0 bias
-xlpf   vcp   vt 0 vset 0 lpf
-chold  vcp   0  10n
 
 xw_up  up    0  cparasitic c={cw_pump}
 xw_dn  dn    0  cparasitic c={cw_pump}
 xw_upb upb   0  cparasitic c={cw_pump}
 xw_dnb dnb   0  cparasitic c={cw_pump}
+.ends detector
+
+.subckt pumpcopy up dn upb dnb vset out vcp ib lo vdd vddc ic0 ic1 ic2
+xcp    up dn upb dnb vdd ic0 ic1 ic2 out ib lo vddc 0 cp
+xlpf   vcp   vt 0 vset 0 lpf
+chold  vcp   0  10n
+
 xw_vcp vcp   0  cparasitic c={cw_vcp}
 xw_vt  vt    0  cparasitic c={cw_vtune}
 .ends pumpcopy
@@ -46,9 +49,9 @@ xw_vt  vt    0  cparasitic c={cw_vtune}
 * ----------------------------------------------------------------------------
 * Supplies, code and clocks
 * ----------------------------------------------------------------------------
-* Nine copies: three held voltages, each with the divider lagging (p), in
-* phase (z) and leading (m). The in-phase copy at mid has its own pump and
-* detector supplies for the supply figures.
+* Nine pumps: three held voltages, each with the divider lagging (p), in
+* phase (z) and leading (m). The in-phase pump at mid and its detector have
+* their own supplies for the supply figures.
 vdd      vdd    0  {vdd}
 vddc     vddc   0  {vdd}
 vddp     vddp   0  {vdd}
@@ -67,17 +70,56 @@ vsetmid  vset_mid 0  {vmidl}
 vsethi   vset_hi  0  {vhigh}
 
 * ----------------------------------------------------------------------------
-* Copies
+* Bias and detectors, shared
 * ----------------------------------------------------------------------------
-xlo_p   rs div_p vset_lo  out_lo_p  vcp_lo_p  vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xlo_z   rs div_z vset_lo  out_lo_z  vcp_lo_z  vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xlo_m   rs div_m vset_lo  out_lo_m  vcp_lo_m  vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xmid_p  rs div_p vset_mid out_mid_p vcp_mid_p vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xmid_z  rs div_z vset_mid out_mid_z vcp_mid_z vdd vddp vddc ic0 ic1 ic2 pumpcopy
-xmid_m  rs div_m vset_mid out_mid_m vcp_mid_m vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xhi_p   rs div_p vset_hi  out_hi_p  vcp_hi_p  vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xhi_z   rs div_z vset_hi  out_hi_z  vcp_hi_z  vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
-xhi_m   rs div_m vset_hi  out_hi_m  vcp_hi_m  vdd vdd  vdd  ic0 ic1 ic2 pumpcopy
+* One bias block serves all pumps. Its ladder's vlo meets only the pumps'
+* amplifier gates, and its 20 uA output feeds the in-phase pump at mid, whose
+* tail current is copied into the others. Their amplifiers sit at the same
+* vref, so each tail would draw the same current from its own bias block.
+* One detector serves each phase case. It drives the pump at mid, and the
+* pumps at lo and hi take copies of its up and dn, so its load is that of one
+* pump, as in the top level.
+xbias    vdd 0 ib vdd lo mid hi vb presetb vbn vdd 0 bias
+vib      ib  ib_mid_z  0
+
+xdet_p   rs div_p up_mid_p dn_mid_p upb_p dnb_p vdd  detector
+xdet_z   rs div_z up_mid_z dn_mid_z upb_z dnb_z vddp detector
+xdet_m   rs div_m up_mid_m dn_mid_m upb_m dnb_m vdd  detector
+
+* ----------------------------------------------------------------------------
+* Pumps
+* ----------------------------------------------------------------------------
+xlo_p   up_lo_p  dn_lo_p  upb_p dnb_p vset_lo  out_lo_p  vcp_lo_p  ib_lo_p  lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xlo_z   up_lo_z  dn_lo_z  upb_z dnb_z vset_lo  out_lo_z  vcp_lo_z  ib_lo_z  lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xlo_m   up_lo_m  dn_lo_m  upb_m dnb_m vset_lo  out_lo_m  vcp_lo_m  ib_lo_m  lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xmid_p  up_mid_p dn_mid_p upb_p dnb_p vset_mid out_mid_p vcp_mid_p ib_mid_p lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xmid_z  up_mid_z dn_mid_z upb_z dnb_z vset_mid out_mid_z vcp_mid_z ib_mid_z lo vdd vddc ic0 ic1 ic2 pumpcopy
+xmid_m  up_mid_m dn_mid_m upb_m dnb_m vset_mid out_mid_m vcp_mid_m ib_mid_m lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xhi_p   up_hi_p  dn_hi_p  upb_p dnb_p vset_hi  out_hi_p  vcp_hi_p  ib_hi_p  lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xhi_z   up_hi_z  dn_hi_z  upb_z dnb_z vset_hi  out_hi_z  vcp_hi_z  ib_hi_z  lo vdd vdd  ic0 ic1 ic2 pumpcopy
+xhi_m   up_hi_m  dn_hi_m  upb_m dnb_m vset_hi  out_hi_m  vcp_hi_m  ib_hi_m  lo vdd vdd  ic0 ic1 ic2 pumpcopy
+
+fib_lo_p   vdd ib_lo_p   vib 1
+fib_lo_z   vdd ib_lo_z   vib 1
+fib_lo_m   vdd ib_lo_m   vib 1
+fib_mid_p  vdd ib_mid_p  vib 1
+fib_mid_m  vdd ib_mid_m  vib 1
+fib_hi_p   vdd ib_hi_p   vib 1
+fib_hi_z   vdd ib_hi_z   vib 1
+fib_hi_m   vdd ib_hi_m   vib 1
+
+eup_lo_p   up_lo_p  0 up_mid_p 0 1
+edn_lo_p   dn_lo_p  0 dn_mid_p 0 1
+eup_lo_z   up_lo_z  0 up_mid_z 0 1
+edn_lo_z   dn_lo_z  0 dn_mid_z 0 1
+eup_lo_m   up_lo_m  0 up_mid_m 0 1
+edn_lo_m   dn_lo_m  0 dn_mid_m 0 1
+eup_hi_p   up_hi_p  0 up_mid_p 0 1
+edn_hi_p   dn_hi_p  0 dn_mid_p 0 1
+eup_hi_z   up_hi_z  0 up_mid_z 0 1
+edn_hi_z   dn_hi_z  0 dn_mid_z 0 1
+eup_hi_m   up_hi_m  0 up_mid_m 0 1
+edn_hi_m   dn_hi_m  0 dn_mid_m 0 1
 
 vs_lo_p  out_lo_p  vcp_lo_p  0
 vs_lo_z  out_lo_z  vcp_lo_z  0
@@ -104,8 +146,15 @@ vs_hi_m  out_hi_m  vcp_hi_m  0
 .ic v(vcp_hi_z)={vhigh}  v(xhi_z.vt)={vhigh}  v(xhi_z.xlpf.c1)={vhigh}
 .ic v(vcp_hi_m)={vhigh}  v(xhi_m.vt)={vhigh}  v(xhi_m.xlpf.c1)={vhigh}
 
-.option method=trap
-.tran 10p {2n + (settle + cycles + 1)*per} 0 20p
+* The operating point goes straight to source stepping. The plain Newton
+* and gmin-stepped solutions fail on this deck, and took 54 s of its 65 s
+* operating point (hand run at tt on the schematic, commit 1bef93e), which
+* found the same solution within 4 uV.
+.option method=trap noopiter gminsteps=0
+
+* The run ends one edge after the window, since the last pulses measured end
+* early in their cycle.
+.tran 10p {2n + (settle + cycles)*per + tedge} 0 20p
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -123,8 +172,8 @@ let last = settle + cycles
 foreach held lo mid hi
   foreach case p z m
     meas tran i_{$held}_{$case}  avg i(vs_{$held}_{$case}) from=$&t1 to=$&t2
-    meas tran wu_{$held}_{$case} trig v(x{$held}_{$case}.up) val=$&vhalf rise=$&last targ v(x{$held}_{$case}.up) val=$&vhalf fall=$&last
-    meas tran wd_{$held}_{$case} trig v(x{$held}_{$case}.dn) val=$&vhalf rise=$&last targ v(x{$held}_{$case}.dn) val=$&vhalf fall=$&last
+    meas tran wu_{$held}_{$case} trig v(up_{$held}_{$case}) val=$&vhalf rise=$&last targ v(up_{$held}_{$case}) val=$&vhalf fall=$&last
+    meas tran wd_{$held}_{$case} trig v(dn_{$held}_{$case}) val=$&vhalf rise=$&last targ v(dn_{$held}_{$case}) val=$&vhalf fall=$&last
   end
   meas tran v_{$held} avg v(vcp_{$held}_z) from=$&t1 to=$&t2
 
@@ -141,8 +190,8 @@ foreach held lo mid hi
   let vcp_{$held}_v = v_{$held}
 end
 
-meas tran vlo_ladder avg v(xmid_z.lo) from=$&t1 to=$&t2
-meas tran vhi_ladder avg v(xmid_z.hi) from=$&t1 to=$&t2
+meas tran vlo_ladder avg v(lo) from=$&t1 to=$&t2
+meas tran vhi_ladder avg v(hi) from=$&t1 to=$&t2
 meas tran i_cp  avg i(vddc) from=$&t1 to=$&t2
 meas tran i_pfd avg i(vddp) from=$&t1 to=$&t2
 

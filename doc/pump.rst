@@ -68,11 +68,11 @@ replica follower carries no mean current in lock.
 --------------
 
 bench/pump.cir is a deck bench (``pump`` in the sign-off configuration, run
-by hand with ``make deck BENCH=pump``). It holds nine copies of detector,
-pump, bias and filter, three at each of vlo - 50 mV, vmid and vhi + 50 mV,
-with the divider 1 ns late, in phase and 1 ns early against a reference fed
-through 50 ohm with 150 ps edges. Each vcp is held by 10 nF. Because the
-detector's pulse widths move by a few picoseconds between copies, the up and
+by hand with ``make deck BENCH=pump``). It holds nine copies of pump and
+filter, three at each of vlo - 50 mV, vmid and vhi + 50 mV, with the divider
+1 ns late, in phase and 1 ns early against a reference fed through 50 ohm
+with 150 ps edges. Each vcp is held by 10 nF. Because the detector's pulse
+widths move by a few picoseconds between the three phase cases, the up and
 down currents are solved from the three charges and the measured widths of
 each copy. The code is the deck parameter ``code`` (default 4), so a command
 bench can call ``sim.bench("pump", folder, {"code": code}, ...)`` for each
@@ -97,6 +97,28 @@ code it needs. The figures it prints are listed below.
      - Mean up and down pulse width at zero phase error (ps)
    * - cp_supply_ua, pfd_supply_ua
      - Supply current of one pump and one detector (uA)
+
+One bias block and three detectors serve the nine pumps. The pumps at vmid
+load them as in the top level, the other pumps take ideal copies of the
+detector's up and down and of the bias block's 20 uA, and every pump's
+reference amplifier reads the one ladder's vlo. The pumps' amplifiers all sit
+at the same vref, so the copied tail current is the one that a bias block of
+their own would give. The operating point goes straight to source stepping,
+and the run ends one edge after the measured window.
+
+These changes were checked at code 4 on the schematic, with hand runs of
+commit 1bef93e and of the working tree that followed it side by side on a
+shared machine. At tt no figure moved by more than 0.003 % in mismatch or
+0.03 uA in current, and at slow and fast by no more than 0.017 % (mismatch at
+vlo - 50 mV, slow) and 0.08 uA. The bench's own accuracy at tt is coarser. A
+run at a quarter of the time step with reltol 1e-4 gave mismatches higher by
+0.07, 0.19 and 0.22 % at the three voltages, and a run with 24 settling
+cycles gave currents up to 4.3 uA higher. The replica amplifier's dump node
+is still settling after six cycles, and shorter windows moved the mismatch at
+vlo - 50 mV by 0.15 %, so the six settling and four measured cycles stay. The
+deck's CPU time fell from 229 to 85 s at tt (user and system), and from 212
+and 224 s to 89 and 112 s at slow and fast (ngspice's elapsed time under
+``signoff sim`` after the change).
 
 1.3 Results
 -----------
