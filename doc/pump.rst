@@ -705,8 +705,30 @@ source with 150 ps edges, the outputs drive 100 fF each, and the modulus bits
 (27), band (7), pump code (4) and enables are sources at 0 and vdd. The pump is
 disabled so that vtune stays near its preset, and a current-steering pump draws
 the same supply current as in lock. The logic's power is not included. The
-run lasts five reference periods (33.3 ns), and the figures are means over the
-last two, with the two before them printed as a settling check.
+run lasts 20 ns, and the figures are means over the last reference period,
+with the period half a period earlier printed as a settling check.
+
+The oscillator is at full swing within 2 ns, but its start lifts the tail
+bias vbn by 10 mV and vtune by 0.1 V, and both take some 20 ns to come back,
+which held the mean power up to 0.5 mW high in the first periods. The deck
+therefore holds vbn and vtune on 1 nF each until 3 ns. The oscillator's own
+current still rises by 0.2 mW over the next 10 ns, so the measured period
+starts at 13.3 ns.
+
+These changes were checked on the schematic with hand runs of commit 1bef93e
+and of the deck that followed it, side by side on a shared machine. At tt a
+66.7 ns run of the earlier deck came to 48.75 to 48.76 mW over its last four
+periods with vtune still falling through 0.69 V, and a 40 ns run with the
+holds gave 48.77 to 48.80 mW from 12 ns on, with vtune at 0.68 V. The earlier
+deck's 48.79 mW lies within 0.05 mW of both, which is taken as the figure's
+tolerance. The deck now gives 48.77 mW at tt (vtune 0.681 V) and 41.42 mW at
+slow, against 48.79 and 41.51 mW before. At slow the detector, pump and
+divider shares differ from the earlier two-period means by up to 0.02 mW
+each, as a divider cycle (7.1 ns there) no longer fits the one period
+measured, and the oscillator's by 0.04 mW at a vtune 5 mV lower. At fast the earlier deck stopped on a time step too
+small at 2.4 ns, and the deck now gives 52.90 mW. Its CPU time (user and
+system) fell from 198 to 127 s at tt, and from 155 s to 92 s at slow
+(ngspice's elapsed time under ``signoff sim`` after the change).
 
 The table below gives the run of ``signoff sim signoff/lanepll.toml power
 --corner tt`` on 2026-12-23 with the netlists of commit a9fd778 (schematic).
