@@ -712,8 +712,9 @@ The oscillator is at full swing within 2 ns, but its start lifts the tail
 bias vbn by 10 mV and vtune by 0.1 V, and both take some 20 ns to come back,
 which held the mean power up to 0.5 mW high in the first periods. The deck
 therefore holds vbn and vtune on 1 nF each until 3 ns. The oscillator's own
-current still rises by 0.2 mW over the next 10 ns, so the measured period
-starts at 13.3 ns.
+current still rises by 0.2 mW over the next 10 ns, while its swing grows
+from 2.07 to 2.09 V and the varactors' hold nodes fall by 15 mV behind their
+20 kohm, so the measured period starts at 13.3 ns.
 
 These changes were checked on the schematic with hand runs of commit 1bef93e
 and of the deck that followed it, side by side on a shared machine. At tt a
