@@ -68,11 +68,11 @@ replica follower carries no mean current in lock.
 --------------
 
 bench/pump.cir is a deck bench (``pump`` in the sign-off configuration, run
-by hand with ``make deck BENCH=pump``). It holds nine copies of detector,
-pump, bias and filter, three at each of vlo - 50 mV, vmid and vhi + 50 mV,
-with the divider 1 ns late, in phase and 1 ns early against a reference fed
-through 50 ohm with 150 ps edges. Each vcp is held by 10 nF. Because the
-detector's pulse widths move by a few picoseconds between copies, the up and
+by hand with ``make deck BENCH=pump``). It holds nine copies of pump and
+filter, three at each of vlo - 50 mV, vmid and vhi + 50 mV, with the divider
+1 ns late, in phase and 1 ns early against a reference fed through 50 ohm
+with 150 ps edges. Each vcp is held by 10 nF. Because the detector's pulse
+widths move by a few picoseconds between the three phase cases, the up and
 down currents are solved from the three charges and the measured widths of
 each copy. The code is the deck parameter ``code`` (default 4), so a command
 bench can call ``sim.bench("pump", folder, {"code": code}, ...)`` for each
@@ -97,6 +97,28 @@ code it needs. The figures it prints are listed below.
      - Mean up and down pulse width at zero phase error (ps)
    * - cp_supply_ua, pfd_supply_ua
      - Supply current of one pump and one detector (uA)
+
+One bias block and three detectors serve the nine pumps. The pumps at vmid
+load them as in the top level, the other pumps take ideal copies of the
+detector's up and down and of the bias block's 20 uA, and every pump's
+reference amplifier reads the one ladder's vlo. The pumps' amplifiers all sit
+at the same vref, so the copied tail current is the one that a bias block of
+their own would give. The operating point goes straight to source stepping,
+and the run ends one edge after the measured window.
+
+These changes were checked at code 4 on the schematic, with hand runs of
+commit 1bef93e and of the working tree that followed it side by side on a
+shared machine. At tt no figure moved by more than 0.003 % in mismatch or
+0.03 uA in current, and at slow and fast by no more than 0.017 % (mismatch at
+vlo - 50 mV, slow) and 0.08 uA. The bench's own accuracy at tt is coarser. A
+run at a quarter of the time step with reltol 1e-4 gave mismatches higher by
+0.07, 0.19 and 0.22 % at the three voltages, and a run with 24 settling
+cycles gave currents up to 4.3 uA higher. The replica amplifier's dump node
+is still settling after six cycles, and shorter windows moved the mismatch at
+vlo - 50 mV by 0.15 %, so the six settling and four measured cycles stay. The
+deck's CPU time fell from 229 to 85 s at tt (user and system), and from 212
+and 224 s to 89 and 112 s at slow and fast (ngspice's elapsed time under
+``signoff sim`` after the change).
 
 1.3 Results
 -----------
@@ -683,8 +705,31 @@ source with 150 ps edges, the outputs drive 100 fF each, and the modulus bits
 (27), band (7), pump code (4) and enables are sources at 0 and vdd. The pump is
 disabled so that vtune stays near its preset, and a current-steering pump draws
 the same supply current as in lock. The logic's power is not included. The
-run lasts five reference periods (33.3 ns), and the figures are means over the
-last two, with the two before them printed as a settling check.
+run lasts 20 ns, and the figures are means over the last reference period,
+with the period half a period earlier printed as a settling check.
+
+The oscillator is at full swing within 2 ns, but its start lifts the tail
+bias vbn by 10 mV and vtune by 0.1 V, and both take some 20 ns to come back,
+which held the mean power up to 0.5 mW high in the first periods. The deck
+therefore holds vbn and vtune on 1 nF each until 3 ns. The oscillator's own
+current still rises by 0.2 mW over the next 10 ns, while its swing grows
+from 2.07 to 2.09 V and the varactors' hold nodes fall by 15 mV behind their
+20 kohm, so the measured period starts at 13.3 ns.
+
+These changes were checked on the schematic with hand runs of commit 1bef93e
+and of the deck that followed it, side by side on a shared machine. At tt a
+66.7 ns run of the earlier deck came to 48.75 to 48.76 mW over its last four
+periods with vtune still falling through 0.69 V, and a 40 ns run with the
+holds gave 48.77 to 48.80 mW from 12 ns on, with vtune at 0.68 V. The earlier
+deck's 48.79 mW lies within 0.05 mW of both, which is taken as the figure's
+tolerance. The deck now gives 48.77 mW at tt (vtune 0.681 V) and 41.42 mW at
+slow, against 48.79 and 41.51 mW before. At slow the detector, pump and
+divider shares differ from the earlier two-period means by up to 0.02 mW
+each, as a divider cycle (7.1 ns there) no longer fits the one period
+measured, and the oscillator's by 0.04 mW at a vtune 5 mV lower. At fast the earlier deck stopped on a time step too
+small at 2.4 ns, and the deck now gives 52.90 mW. Its CPU time (user and
+system) fell from 198 to 127 s at tt, and from 155 s to 92 s at slow
+(ngspice's elapsed time under ``signoff sim`` after the change).
 
 The table below gives the run of ``signoff sim signoff/lanepll.toml power
 --corner tt`` on 2026-12-23 with the netlists of commit a9fd778 (schematic).
