@@ -25,8 +25,8 @@ pre_osdi vco_count.osdi
 .param r1=7k c1=80p c2=2p r3=10k c3=2p rsw=500
 * bias ladder and comparators
 .param vlo=0.42 vmid=0.6 vhi=0.78 off_hi=0 off_lo=0 comp_delay=2n pol_hi=1 pol_lo=1
-* detector reset delay, divider pulse, reference
-.param pfd_delay=150p pulse_width=20p pulse_ramp=1p inject_delay=20p
+* detector reset delay, reference
+.param pfd_delay=150p
 .param tper=6.666667n ref_start=3.333333n
 * run
 .param reset_time=10n v_start=0.6 x_start=-31 tstop=30u tmax=2n
@@ -65,15 +65,17 @@ ain   [rstn] [drst] level_in
 * ----------------------------------------------------------------------------
 * Oscillator and divider
 * ----------------------------------------------------------------------------
-* x is the count of VCO cycles less the moduli issued. A divider edge is the
-* time point where x reaches zero; its one-shot then draws a pulse g = g1 - g2
-* whose area, set by digital delays alone, takes the new modulus off x exactly.
-nvco  x vtune gerr vb0 vb1 vb2 vb3 temp n g1 g2 vco_fit
+* x is the count of VCO cycles less s, the running sum of the moduli issued.
+* A divider edge is the time point where x reaches zero, and that edge adds
+* the modulus of the cycle it starts to s. The oscillator integrates x + s,
+* so each step of s takes exactly one modulus off x, whichever time points
+* the step falls between, and s places no time point of its own.
+nvco  x vtune gerr vb0 vb1 vb2 vb3 temp s vco_fit
 * The space before the bracket matters: without it ngspice drops the first
 * parameter of an OSDI model card.
 .model vco_fit vco_count (a0={a0} bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bank2={bank2}
 + cv1={cv1} cv2={cv2} cvb={cvb} ct1={ct1} ct2={ct2} ctv={ctv} ctb={ctb} vref={vref} tref={tref} level=0.5
-+ vlow={vlow} vhigh={vhigh} width={pulse_width} ramp={pulse_ramp})
++ vlow={vlow} vhigh={vhigh})
 
 * Gate error of the varactors, held at its first value until bias_en rises and
 * at its last after the record ends. pwl() carries its end segments on, so
@@ -90,21 +92,59 @@ across [x] [dcross] cross_in
 .model cross_in adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
 adiv  one dcross zero dwide ddiv ddivn shot
 awide ddiv dwide pulse_delay
-ainj  ddiv dinj inject
-* Both bridges start on the same event with the same slope, so g only bends
-* at ramp ends, where the oscillator places its time points. A bridge event
-* restarts the step with one backward-Euler step, which is exact while g is
-* flat.
-adacg1 [dinj] [g1] ramp_double
-adacg2 [dinj] [g2] ramp_single
 .model shot d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model pulse_delay d_buffer(rise_delay={pulse_width - 2e-12} fall_delay={pulse_width - 2e-12})
-.model inject d_buffer(rise_delay={inject_delay} fall_delay={inject_delay})
-.model ramp_double dac_bridge(out_low=0 out_high=2 out_undef=1 input_load=1e-15 t_rise={2*pulse_ramp}
-+ t_fall={2*pulse_ramp})
-.model ramp_single dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise={pulse_ramp}
-+ t_fall={pulse_ramp})
+.model pulse_delay d_buffer(rise_delay=18e-12 fall_delay=18e-12)
 .model unit_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=5e-12 t_fall=5e-12)
+
+* Sum of the moduli: a 24-bit adder and register, which holds twice the 8.5
+* million cycles of a 2 ms ramp. Each divider edge adds 16 plus the code that
+* the retime stage holds just before the edge, which is the modulus of the
+* cycle that the edge starts. The bits reach s through real_to_v bridges,
+* which set no breakpoint.
+.subckt sum_bit addend carry_in clock carry_out level
+abit_p [held addend]   half      sum_xor
+abit_s [half carry_in] next      sum_xor
+abit_g [held addend]   both      sum_and
+abit_t [half carry_in] pass      sum_and
+abit_c [both pass]     carry_out sum_or
+abit_r next clock NULL NULL held held_n shot
+abit_d held NULL weight bit_real
+abit_v weight level real_volt
+.ends
+.model sum_xor   d_xor(rise_delay=1e-12 fall_delay=1e-12)
+.model sum_and   d_and(rise_delay=1e-12 fall_delay=1e-12)
+.model sum_or    d_or(rise_delay=1e-12 fall_delay=1e-12)
+.model bit_real  d_to_real(zero=0 one=1 delay=1e-12)
+.model real_volt real_to_v(transition_time=1e-12)
+
+xsum0  dm0  zero ddiv dc0  s0   sum_bit
+xsum1  dm1  dc0  ddiv dc1  s1   sum_bit
+xsum2  dm2  dc1  ddiv dc2  s2   sum_bit
+xsum3  dm3  dc2  ddiv dc3  s3   sum_bit
+xsum4  one  dc3  ddiv dc4  s4   sum_bit
+xsum5  zero dc4  ddiv dc5  s5   sum_bit
+xsum6  zero dc5  ddiv dc6  s6   sum_bit
+xsum7  zero dc6  ddiv dc7  s7   sum_bit
+xsum8  zero dc7  ddiv dc8  s8   sum_bit
+xsum9  zero dc8  ddiv dc9  s9   sum_bit
+xsum10 zero dc9  ddiv dc10 s10  sum_bit
+xsum11 zero dc10 ddiv dc11 s11  sum_bit
+xsum12 zero dc11 ddiv dc12 s12  sum_bit
+xsum13 zero dc12 ddiv dc13 s13  sum_bit
+xsum14 zero dc13 ddiv dc14 s14  sum_bit
+xsum15 zero dc14 ddiv dc15 s15  sum_bit
+xsum16 zero dc15 ddiv dc16 s16  sum_bit
+xsum17 zero dc16 ddiv dc17 s17  sum_bit
+xsum18 zero dc17 ddiv dc18 s18  sum_bit
+xsum19 zero dc18 ddiv dc19 s19  sum_bit
+xsum20 zero dc19 ddiv dc20 s20  sum_bit
+xsum21 zero dc20 ddiv dc21 s21  sum_bit
+xsum22 zero dc21 ddiv dc22 s22  sum_bit
+xsum23 zero dc22 ddiv dc23 s23  sum_bit
+bsum  s 0 v = 1*v(s0) + 2*v(s1) + 4*v(s2) + 8*v(s3) + 16*v(s4) + 32*v(s5) + 64*v(s6) + 128*v(s7) +
++ 256*v(s8) + 512*v(s9) + 1024*v(s10) + 2048*v(s11) + 4096*v(s12) + 8192*v(s13) + 16384*v(s14) +
++ 32768*v(s15) + 65536*v(s16) + 131072*v(s17) + 262144*v(s18) + 524288*v(s19) + 1048576*v(s20) +
++ 2097152*v(s21) + 4194304*v(s22) + 8388608*v(s23)
 
 * Retime: the code taken at one divider edge sets the cycle after the next
 aret0 dp0 ddiv zero zero dm0 dm0n shot
@@ -115,8 +155,6 @@ ause0 dm0 ddiv zero zero du0 du0n shot
 ause1 dm1 ddiv zero zero du1 du1n shot
 ause2 dm2 ddiv zero zero du2 du2n shot
 ause3 dm3 ddiv zero zero du3 du3n shot
-adacn [du0 du1 du2 du3] [n0 n1 n2 n3] unit_out
-bn    n 0 v = 16 + v(n0) + 2*v(n1) + 4*v(n2) + 8*v(n3)
 
 * ----------------------------------------------------------------------------
 * Logic
@@ -136,9 +174,11 @@ acode [di0 di1 di2 dpump dpreset] [ic0 ic1 ic2 pen pre] unit_out
 * ----------------------------------------------------------------------------
 apfdu one dref zero dclear dup dupn pfd_flop
 apfdd one ddiv zero dclear ddn ddnn pfd_flop
+* The flops' reset and fall delays of 2 ps are taken off the gate, so both
+* pump currents fall pfd_delay after the later detector output rises.
 aclear [dup ddn] dclear pfd_and
 .model pfd_flop d_dff(clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12)
-.model pfd_and d_and(rise_delay={pfd_delay} fall_delay=1e-12)
+.model pfd_and d_and(rise_delay={pfd_delay - 2e-12} fall_delay=1e-12)
 apump [dup ddn] [up dn] pump_out
 .model pump_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=20e-12 t_fall=20e-12)
 
@@ -174,8 +214,8 @@ asaml dclo dref zero zero dlo dlon sampler
 
 .ic v(x)={x_start} v(vcp)={v_start} v(c1)={v_start} v(vtune)={v_start}
 
-* Only vtune is kept, at the print step: a 2 ms run holds some 30 million
-* time points, and every vector kept at each of them ran ngspice out of memory.
+* Only vtune is kept, at the print step: a 2 ms run holds millions of time
+* points, and every vector kept at each of them ran ngspice out of memory.
 .tran 10n {tstop} 0 {tmax} uic
 .option method=trap interp
 .save v(vtune)

@@ -1,11 +1,11 @@
 // ----------------------------------------------------------------------------
-// vco_count.va: oscillator count with a flat-cornered modulus pulse
+// vco_count.va: oscillator count against the running sum of moduli
 // ----------------------------------------------------------------------------
 `include "disciplines.vams"
 
-module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2);
-    inout x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2;
-    electrical x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2;
+module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, s);
+    inout x, vtune, gerr, b0, b1, b2, b3, temp, s;
+    electrical x, vtune, gerr, b0, b1, b2, b3, temp, s;
 
     // Fit of 1/f^2 in ns^2 (tank L times C)
     parameter real a0    = 0.0625;
@@ -29,15 +29,10 @@ module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2);
     parameter real vlow  = -10.0;
     parameter real vhigh = 10.0;
 
-    // Modulus pulse: g = g1 - g2 has ramps of this length and the area of
-    // the one-shot's width; past is the step margin beyond a crossing
-    parameter real width  = 20e-12;
-    parameter real ramp   = 1e-12;
-    parameter real blind  = 5e-12;
-    parameter real past   = 0.2e-12;
-    parameter real corner = 1e-17;
+    // Step margin beyond a crossing
+    parameter real past  = 0.2e-12;
 
-    real tune, dv, dt, code, inverse, freq, g, bound;
+    real tune, dv, dt, code, inverse, freq, bound;
 
     analog begin
         // The varactor sees its gate less vtune, so a gate error acts as a
@@ -63,38 +58,17 @@ module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, n, g1, g2);
         if (inverse < 1e-3) inverse = 1e-3;
         freq = 1e9 / sqrt(inverse);
 
-        // x counts VCO cycles less the moduli issued; each pulse takes one
-        // modulus off. Scaled by 1 nF so that currents stay near 1 A.
-        g = V(g1) - V(g2);
-        I(x) <+ 1e-9 * (ddt(V(x)) - freq + V(n) * g / width);
+        // x counts VCO cycles less s, the sum of the moduli issued. The
+        // cycle count x + s is the integrated state, so a step of s takes
+        // exactly its size off x wherever the time points fall. Scaled by
+        // 1 nF so that currents stay near 1 A.
+        I(x) <+ 1e-9 * (ddt(V(x) + V(s)) - freq);
 
         // The step that follows must land just past the crossing of zero,
         // since the divider edge is taken at the first time point beyond it.
         bound = 1;
         if (V(x) < 0)
             bound = -V(x) / freq + past;
-
-        // Trapezoidal integration of g is exact only with a time point on
-        // each corner of g, and the bridges place none there. g1 (0 to 2)
-        // and g2 (0 to 1) start together with equal slopes, so g stays flat
-        // across both of its own bridge events and bends only at ramp ends,
-        // which the pair of levels locates. Until a ramp is seen (past the
-        // crossing's own time point, or on the flat top) the step stays under
-        // blind; ngspice rejects a step longer than the bound at its end.
-        // Another event's breakpoint inside a ramp of g still makes one
-        // backward-Euler step there, so the ramps are kept short.
-        if (V(x) >= 2 * past * freq || V(g1) > 0 || V(g2) > 0) begin
-            if (V(g2) > 0 && V(g2) < 1 && g < 0.5)
-                bound = min(bound, (1 - V(g2)) * ramp + corner);
-            else if (V(g2) >= 1 && V(g1) > 1 && V(g1) < 2)
-                bound = min(bound, (2 - V(g1)) * ramp + corner);
-            else if (V(g2) > 0 && V(g2) < 1 && g >= 0.5)
-                bound = min(bound, V(g2) * ramp + corner);
-            else if (V(g2) <= 0 && V(g1) > 0 && V(g1) <= 1)
-                bound = min(bound, V(g1) * ramp + corner);
-            else
-                bound = min(bound, blind);
-        end
         $bound_step(bound);
     end
 endmodule

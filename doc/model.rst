@@ -74,37 +74,33 @@ would give 18.4 MHz over all 48 points, so band 7 stays.
 Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
-The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
-x stays between −31 and a fraction of a cycle whatever the run length:
+The block keeps x, the count of VCO cycles less s, the running sum of the moduli
+issued, so x stays between −31 and a fraction of a cycle whatever the run length:
 
 .. math::
 
-   \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
+   \frac{d(x + s)}{dt} = f(v_{tune}, \mathrm{band}, T)
 
-A divider edge is the first time point at which x reaches zero. The edge fires a
-one-shot of width W = 20 ps, and the modulus in force N_k is taken off x by a pulse
-g of area W. Each divider cycle therefore holds exactly N_k VCO cycles however late
-the modulus arrives (design review R11). The modulus is retimed as in the
+A divider edge is the first time point at which x reaches zero, and the edge adds
+the modulus in force N_k to s. The oscillator integrates x + s, the whole count of
+VCO cycles, so a step of s takes exactly N_k off x wherever the time points around
+the step fall. Each divider cycle therefore holds exactly N_k VCO cycles however
+late the modulus arrives (design review R11). The modulus is retimed as in the
 transistor divider: the code taken at one divider edge sets the cycle that starts
 at the next.
 
-The pulse is g = g1 − g2, drawn by two dac_bridge outputs of the one-shot: g1 goes
-to 2 over 2 ps and g2 to 1 over 1 ps, so both start on the same event with the
-same slope. g then stays flat for 1 ps after each edge of the one-shot, rises or
-falls over the next 1 ps, and its area is W. Two facts of ngspice set this shape.
-It places no time point where a bridge's ramp ends, and it takes the first step
-after every breakpoint (each bridge event is one) with backward Euler, which
-integrates a sloped g wrongly by half the step squared times the slope. g is flat
-across its own bridge events, and the oscillator bounds its step so that a time
-point falls 1e-17 s past each of the four ramp ends, which it tells apart by the
-levels of g1 and g2. While no ramp is seen yet (past the crossing, and on the flat
-top) the step stays below 5 ps. The step is also bounded to the time left before x
-reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
+s is held by a 24-bit adder and register of XSPICE gates and flip-flops, which
+reach 16.7 million cycles, twice the count of a 2 ms ramp. Each divider edge adds
+16 plus the code that the retime stage holds just before the edge, the modulus of
+the cycle that the edge starts. Each bit reaches the analog side through a
+d_to_real and a real_to_v bridge, which set no breakpoint, so s places no time
+point of its own. The step is bounded to the time left before x reaches zero plus
+0.2 ps, so the divider edge is at most 0.2 ps late.
 
-A bridge event of another part (a pump edge) that falls inside a 1 ps ramp of g
-still costs one backward-Euler step there. The error is at most a few thousandths
-of a cycle, in the rare cycle where it happens. The open-loop check of every bench
-run holds the count of each cycle and the drift of the record (section 4).
+Until this release x was brought down by a pulse of area N_k drawn by two
+dac_bridge outputs, which was exact only with a time point on each of its four
+corners. The pulse and its breakpoints took about half of the time points of a
+ramp (section 6).
 
 The logic's d_cosim instance has an output delay of 3 ns, above the largest time
 step of 2 ns. d_cosim cuts the step to a third of its delay when an output changes
@@ -134,8 +130,7 @@ vtune      Tuning voltage, V
 gerr       Mean varactor gate less its operating point, V
 b0 to b3   Band bits, high above 0.5 V
 temp       Temperature, in °C as a voltage
-n          Modulus in force
-g1, g2     Ramps of the modulus pulse
+s          Sum of the moduli issued
 =========  =====================================================================
 
 The gate error comes from a transistor run of the bias block and both varactor
@@ -286,8 +281,9 @@ starts alone.
   fails the bench.
 - Cold starts at N = 26.0, 26 2/3 and 27.33 at the corner's temperature, 50 us each
   from power-up (reset release at 10 ns), with the varactor gates charging from
-  0 V as the bias-start run gives them. lock_time_us is the worst time from
-  power-up to the lock flag. A start fails if lock falls or lol rises at any time
+  0 V as the bias-start run gives them. The bench prints the worst time from
+  power-up to the lock flag as a note; row cold_start reads lock_time_us from the
+  coldstart bench. A start fails if lock falls or lol rises at any time
   after its first lock flag within the run, and the mean VCO frequency from 5 us
   after lock to the end must lie within 20 ppm of N times the reference, or the
   bench fails.
@@ -298,9 +294,9 @@ starts alone.
   with the count about 2.75 counts off, inside the logic's end tolerance of 4
   counts (36 MHz) and inside the band's reach from vmid, so the loop must close
   and lock on the end band without cal_fail, as in the logic bench's end-code
-  cases. Such a start counts in lock_time_us (the worst of all five); one that
+  cases. Such a start counts in the worst lock time (of all five); one that
   ends elsewhere, sets cal_fail, never locks, loses its lock or misses 20 ppm
-  leaves lock_time_us unprinted, which fails row cold_start.
+  is reported in a note instead.
 - Ramps at the same three N: a cold start at the ramp's first temperature, then
   from 45 us a ramp to the other end of −40 to 125 °C over 2 ms and 20 us more
   there. The window comparators carry the opposed 3σ offsets of section 3. At
@@ -360,7 +356,8 @@ worst vtune − vcp, the gate bias start (the gates' settling time within 2 mV a
 the departure of the 32 points), the band and pump code found by each cold start,
 the comparators' σ and the offsets that the ramps take, the lock placement and
 drift of each edge ramp, the bands at the start and end of every ramp with each
-step and its time and the worst detector error, and the CPU time of each run. It
+step and its time and the worst detector error, the accepted time points of each
+ramp run a reference cycle (from ngspice's count), and the CPU time of each run. It
 prints the linear loop of every band and of each cold start's band, and the
 extremes over the sixteen bands, with the bands where they fall. Each loop takes
 the band's Kvco across the window (vlo to vhi) from the corner's fit, the measured
@@ -374,7 +371,8 @@ The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
 wires the window comparator's input pair to the wrong filter nodes. The
 comparator run then measures an inverted output, the model takes that polarity,
 and the logic never sees vtune inside its window, so no cold start reaches the
-lock flag, lock_time_us is not printed (row cold_start) and the ramps are not run.
+lock flag and the ramps are not run, which leaves ramp_lol_flags and ramp_slips
+unprinted.
 The bench run on a patched copy at tt is given in section 5. The fault's rerun
 through signoff at every corner has not been made.
 
@@ -735,25 +733,29 @@ the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
   of that edge by up to half the step. In lock this is the same every cycle and
   moved the detector error in lock from 0.758 to 0.747 ns at tt (hand runs of
   the cold start at N = 26 2/3 before and after the reference ring).
-- The bench's CPU time is spent mostly in the three 2 ms ramps, at about 48 time
-  points a reference cycle and about 28 us of CPU a time point. ngspice caps each
-  step at twice the one before, and every bridge event restarts it at a tenth of
-  the last, so each cluster of events (divider edge and modulus pulse, pump reset,
-  reference edge) is followed by some ten steps that double back to the 2 ns
-  limit. The reference ring and the modulus pulse of section 2 took the count
-  from 94 to 48. A pulse of 6 ps with 0.5 ps ramps was tried and took more time
-  points, with every cycle 0.09 cycle short, so it is not in the deck.
-- A hand run of the ramp deck at N = 26 2/3 (tt, block values of the CI run of
-  commit edc92c8, 30 us, every time point kept) held 49 time points a reference
-  cycle after lock: 14 steps under 1.1 ps, 8 of 1.1 to 4.9 ps, 6 at the 5 ps
-  blind bound of the oscillator, 7.5 of 5 to 50 ps, 9 of 50 to 500 ps and 4.4
-  longer. Most of them fall within 1.2 ns of the reference edge, where the pump
-  pulses, the divider edge and the modulus pulse cluster. Shortened ramps on the
-  same deck took more CPU at a step limit of 1 ns (34.5 s) or 5 ns (43 s) than at
-  2 ns (32 s, 150 us runs), and at trtol 7 (37 s). With the logic's output delay
-  at half a reference period a 60 us run took 11.6 s against 10.9 s, and with the
-  pump's table sources held constant 10.5 s, so no change was made.
-- Trials on the ramp deck after the edge ramps were added, none adopted. Each
+- The bench's CPU time is spent mostly in the three 2 ms ramps. ngspice caps
+  each step at twice the one before and restarts it at a tenth of the last after
+  every breakpoint, and each bridge event of the detector and pump is one, so
+  each cluster of events (reference edge, divider edge, pump reset) is followed
+  by some ten steps that double back to the 2 ns limit. The modulus pulse of the
+  earlier deck added four corners and two bridge events to each divider edge, at
+  about 48 time points a reference cycle in all. The sum register of section 2
+  sets no breakpoint, and with both pump currents falling exactly pfd_delay after
+  the later detector output the reset lands on the step that the doubling after
+  the divider edge reaches. A hand run of a cold start at N = 26 2/3 (model,
+  deck defaults with a0 = 0.0541, 50 us, every time point kept, working tree,
+  2026-12-24) held 23.2 time points a reference cycle in lock (35 to 50 us)
+  against 50.5 with the earlier deck, with the same lock
+  time (24.343 us) and a detector error in lock of 0.6615 ns against 0.6637 ns
+  (0.6624 ns at a step limit of 0.5 ns).
+- Trials on the deck of this release, none adopted (same hand runs). Pump
+  ramps of 1 ps with .option minbreak=2p, which drops the breakpoint at each
+  ramp's end, took 21.5 time points a reference cycle over the run but moved the
+  detector error in lock by 30 ps, since an event within 2 ps after a time point
+  then gets none of its own. Pump ramps of 50 and 100 ps took as many time points
+  as 20 ps. Counting the moduli in a second d_cosim library crashed ngspice, as
+  two Verilator libraries in one process do (doc/failures/loop.rst).
+- Trials on the earlier deck after the edge ramps were added, none adopted. Each
   was timed on a shortened ramp at N = 26 2/3 (tt, block values of a hand block
   run of the working tree, 2026-12-23: cold start from 10 ns, ramp from 45 us
   for 60 us, 20 us tail, 18,750 reference cycles), the deck run alone with

@@ -247,6 +247,17 @@ def mean_frequency_ppm(divider, moduli, ratio, start, stop, f_ref=F_REF):
     return (frequency / (ratio * f_ref) - 1) * 1e6
 
 
+def points_per_cycle(text, stop, period=T_REF):
+    """Accepted time points of a run a reference cycle, from the count that rusage prints and
+    the run's length."""
+    found = re.findall(r"^\s*Accepted timepoints\s*=\s*(\d+)", text, re.M)
+    if len(found) != 1:
+        raise ModelError(f"expected one count of accepted time points in the log, found {len(found)}")
+    if not stop > 0:
+        raise ModelError(f"run length {stop!r} is not positive")
+    return int(found[0]) / (stop / period)
+
+
 def band_moves(band, start, stop):
     """(time, band) of each band change inside start..stop. The four bits of one change can come
     as separate lines at one time, so only the last line at each time counts."""
@@ -851,7 +862,8 @@ def run_model(name, folder, params, header, cells, library=None):
                "band": transitions(folder / "band.txt", 4),
                "icp": transitions(folder / "icp.txt", 3),
                "bias": transitions(folder / "bias.txt"),
-               "cpu": sim.cpu_seconds(text)}
+               "cpu": sim.cpu_seconds(text),
+               "points": points_per_cycle(text, loopgain.spice_number(str(params["tstop"])))}
     if "gt_0" in params:
         check_bias_alignment(records["bias"], float(params["gt_0"]))
     return records
@@ -1038,7 +1050,8 @@ def ramp(name, folder, params, header, cells, length=None, library=None, temps=(
                ramp_stop=f"{RAMP_START + length:.6g}", tstop=f"{stop:.6g}", reset_time=f"{RESET_TIME:.6g}")
     records = run_model(name, folder, run, header, cells, library)
     faults, summary = ramp_judge(records, RAMP_START, stop, expected, band)
-    return {"locked": "lol" in summary, "faults": faults, "cpu": records["cpu"], **summary}
+    return {"locked": "lol" in summary, "faults": faults, "cpu": records["cpu"], "points": records["points"],
+            **summary}
 
 
 def lock_voltage(fit, band, temp, ratio, f_ref=F_REF, low=0.0, high=1.5):
@@ -1384,7 +1397,8 @@ def main():
         else:
             judged = False
         ramp_faults += [f"ramp N = {ratio:.4f}: {fault}" for fault in run["faults"]]
-        print(text + (f"; {'; '.join(run['faults'])}" if run["faults"] else "") + f" (CPU {run['cpu']:.0f} s)")
+        print(text + (f"; {'; '.join(run['faults'])}" if run["faults"] else "")
+              + f" ({run['points']:.1f} time points a reference cycle, CPU {run['cpu']:.0f} s)")
 
     drift_good = drift_slips = False
     if ramps_run:
@@ -1406,11 +1420,11 @@ def main():
     total = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     print(f"note: block runs CPU {block_cpu:.0f} s, bench CPU {total:.0f} s (user + system), "
           f"wall time {clock.time() - started:.0f} s")
-    if worst_lock is not None and ramps_run and starts_good and ends_locked:
-        print(f"lock_time_us = {worst_lock:.3f}")
+    if worst_lock is not None and starts_good and ends_locked:
+        print(f"note: slowest lock of the cold starts {worst_lock:.3f} us (lock_time_us is the coldstart bench's row)")
     else:
-        print("note: lock_time_us not printed, since a cold start did not lock or lost its lock (or an end-code "
-              "start did not lock on its end band and keep it)")
+        print("note: a cold start did not lock or lost its lock, or an end-code start did not lock on its end band "
+              "and keep it")
     if not ramps_run:
         print("note: ramp_lol_flags and ramp_slips not printed, since the ramps were not run")
     elif not judged:

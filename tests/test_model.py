@@ -694,6 +694,21 @@ def test_fit_span_of_the_settled_points():
 
 # Ramps and their bank steps
 # ----------------------------------------------------------------------------
+def test_points_per_cycle_from_the_rusage_count():
+    text = "Transient timepoints = 21000\nAccepted timepoints = 15000\nRejected timepoints = 6000\n"
+    assert model.points_per_cycle(text, 1000 * T_REF) == pytest.approx(15.0)
+    assert model.points_per_cycle(text, 2e-6, period=1e-9) == pytest.approx(7.5)
+
+
+def test_points_per_cycle_needs_one_count_and_a_length():
+    with pytest.raises(model.ModelError):
+        model.points_per_cycle("Transient timepoints = 21000\n", 1e-6)
+    with pytest.raises(model.ModelError):
+        model.points_per_cycle("Accepted timepoints = 1\nAccepted timepoints = 2\n", 1e-6)
+    with pytest.raises(model.ModelError):
+        model.points_per_cycle("Accepted timepoints = 15000\n", 0.0)
+
+
 def test_band_moves_keeps_the_last_line_of_each_time():
     # band 8 to 7 comes as four bit changes at one time
     band = record((0.0, 0), (1e-6, 8), (100e-6, 0), (100e-6, 15), (100e-6, 7), (300e-6, 7), (400e-6, 6))
