@@ -25,8 +25,8 @@ pre_osdi vco_count.osdi
 .param r1=7k c1=80p c2=2p r3=10k c3=2p rsw=500
 * bias ladder and comparators
 .param vlo=0.42 vmid=0.6 vhi=0.78 off_hi=0 off_lo=0 comp_delay=2n pol_hi=1 pol_lo=1
-* detector reset delay, reference
-.param pfd_delay=150p
+* detector reset delay, span of the moduli's sum (6 bits), reference
+.param pfd_delay=150p sum_span=64
 .param tper=6.666667n ref_start=3.333333n
 * run
 .param reset_time=10n v_start=0.6 x_start=-31 tstop=30u tmax=2n
@@ -65,17 +65,19 @@ ain   [rstn] [drst] level_in
 * ----------------------------------------------------------------------------
 * Oscillator and divider
 * ----------------------------------------------------------------------------
-* x is the count of VCO cycles less s, the running sum of the moduli issued.
-* A divider edge is the time point where x reaches zero, and that edge adds
-* the modulus of the cycle it starts to s. The oscillator integrates x + s,
-* so each step of s takes exactly one modulus off x, whichever time points
-* the step falls between, and s places no time point of its own.
+* x is the count of VCO cycles less s, the sum of the moduli issued modulo
+* sum_span. A divider edge is the time point where y, x wrapped into half a
+* span either side of zero, reaches zero, and that edge adds the modulus of
+* the cycle it starts to s. The oscillator integrates x + s, so each step of s
+* takes exactly one modulus off x, whichever time points the step falls
+* between, and s places no time point of its own. x itself grows by sum_span
+* at each wrap of s, some 8.5 million cycles over a 2 ms ramp.
 nvco  x vtune gerr vb0 vb1 vb2 vb3 temp s vco_fit
 * The space before the bracket matters: without it ngspice drops the first
 * parameter of an OSDI model card.
 .model vco_fit vco_count (a0={a0} bit0={bit0} bit1={bit1} bit2={bit2} bit3={bit3} bank2={bank2}
 + cv1={cv1} cv2={cv2} cvb={cvb} ct1={ct1} ct2={ct2} ctv={ctv} ctb={ctb} vref={vref} tref={tref} level=0.5
-+ vlow={vlow} vhigh={vhigh})
++ vlow={vlow} vhigh={vhigh} span={sum_span})
 
 * Gate error of the varactors, held at its first value until bias_en rises and
 * at its last after the record ends. pwl() carries its end segments on, so
@@ -88,7 +90,8 @@ bgerr gerr 0 v = pwl(time, -1, {ge_0},
 + {gt_24}, {ge_24}, {gt_25}, {ge_25}, {gt_26}, {ge_26}, {gt_27}, {ge_27}, {gt_28}, {ge_28}, {gt_29}, {ge_29},
 + {gt_30}, {ge_30}, {gt_31}, {ge_31}, {gt_31 + 1}, {ge_31})
 
-across [x] [dcross] cross_in
+bwrap y 0 v = v(x) - {sum_span}*floor((v(x) + {sum_span}/2)/{sum_span})
+across [y] [dcross] cross_in
 .model cross_in adc_bridge(in_low=0 in_high=0 rise_delay=1e-12 fall_delay=1e-12)
 adiv  one dcross zero dwide ddiv ddivn shot
 awide ddiv dwide pulse_delay
@@ -96,11 +99,12 @@ awide ddiv dwide pulse_delay
 .model pulse_delay d_buffer(rise_delay=18e-12 fall_delay=18e-12)
 .model unit_out dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=5e-12 t_fall=5e-12)
 
-* Sum of the moduli: a 24-bit adder and register, which holds twice the 8.5
-* million cycles of a 2 ms ramp. Each divider edge adds 16 plus the code that
-* the retime stage holds just before the edge, which is the modulus of the
-* cycle that the edge starts. The bits reach s through real_to_v bridges,
-* which set no breakpoint.
+* Sum of the moduli modulo sum_span: a 6-bit adder and register of XSPICE
+* gates and flops. Each divider edge adds 16 plus the code that the retime
+* stage holds just before the edge, which is the modulus of the cycle that
+* the edge starts. The bits reach s through real_to_v bridges, which set no
+* breakpoint. Every bit is a code model loaded at each Newton iteration, so
+* the sum is kept as narrow as the largest modulus allows.
 .subckt sum_bit addend carry_in clock carry_out level
 abit_p [held addend]   half      sum_xor
 abit_s [half carry_in] next      sum_xor
@@ -123,28 +127,7 @@ xsum2  dm2  dc1  ddiv dc2  s2   sum_bit
 xsum3  dm3  dc2  ddiv dc3  s3   sum_bit
 xsum4  one  dc3  ddiv dc4  s4   sum_bit
 xsum5  zero dc4  ddiv dc5  s5   sum_bit
-xsum6  zero dc5  ddiv dc6  s6   sum_bit
-xsum7  zero dc6  ddiv dc7  s7   sum_bit
-xsum8  zero dc7  ddiv dc8  s8   sum_bit
-xsum9  zero dc8  ddiv dc9  s9   sum_bit
-xsum10 zero dc9  ddiv dc10 s10  sum_bit
-xsum11 zero dc10 ddiv dc11 s11  sum_bit
-xsum12 zero dc11 ddiv dc12 s12  sum_bit
-xsum13 zero dc12 ddiv dc13 s13  sum_bit
-xsum14 zero dc13 ddiv dc14 s14  sum_bit
-xsum15 zero dc14 ddiv dc15 s15  sum_bit
-xsum16 zero dc15 ddiv dc16 s16  sum_bit
-xsum17 zero dc16 ddiv dc17 s17  sum_bit
-xsum18 zero dc17 ddiv dc18 s18  sum_bit
-xsum19 zero dc18 ddiv dc19 s19  sum_bit
-xsum20 zero dc19 ddiv dc20 s20  sum_bit
-xsum21 zero dc20 ddiv dc21 s21  sum_bit
-xsum22 zero dc21 ddiv dc22 s22  sum_bit
-xsum23 zero dc22 ddiv dc23 s23  sum_bit
-bsum  s 0 v = 1*v(s0) + 2*v(s1) + 4*v(s2) + 8*v(s3) + 16*v(s4) + 32*v(s5) + 64*v(s6) + 128*v(s7) +
-+ 256*v(s8) + 512*v(s9) + 1024*v(s10) + 2048*v(s11) + 4096*v(s12) + 8192*v(s13) + 16384*v(s14) +
-+ 32768*v(s15) + 65536*v(s16) + 131072*v(s17) + 262144*v(s18) + 524288*v(s19) + 1048576*v(s20) +
-+ 2097152*v(s21) + 4194304*v(s22) + 8388608*v(s23)
+bsum  s 0 v = v(s0) + 2*v(s1) + 4*v(s2) + 8*v(s3) + 16*v(s4) + 32*v(s5)
 
 * Retime: the code taken at one divider edge sets the cycle after the next
 aret0 dp0 ddiv zero zero dm0 dm0n shot

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// vco_count.va: oscillator count against the running sum of moduli
+// vco_count.va: oscillator count against the wrapped sum of moduli
 // ----------------------------------------------------------------------------
 `include "disciplines.vams"
 
@@ -29,10 +29,11 @@ module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, s);
     parameter real vlow  = -10.0;
     parameter real vhigh = 10.0;
 
-    // Step margin beyond a crossing
+    // Step margin beyond a crossing, and the span that s wraps at
     parameter real past  = 0.2e-12;
+    parameter real span  = 64.0;
 
-    real tune, dv, dt, code, inverse, freq, bound;
+    real tune, dv, dt, code, inverse, freq, wrapped, bound;
 
     analog begin
         // The varactor sees its gate less vtune, so a gate error acts as a
@@ -58,17 +59,20 @@ module vco_count(x, vtune, gerr, b0, b1, b2, b3, temp, s);
         if (inverse < 1e-3) inverse = 1e-3;
         freq = 1e9 / sqrt(inverse);
 
-        // x counts VCO cycles less s, the sum of the moduli issued. The
-        // cycle count x + s is the integrated state, so a step of s takes
-        // exactly its size off x wherever the time points fall. Scaled by
-        // 1 nF so that currents stay near 1 A.
+        // x counts VCO cycles less s, the sum of the moduli issued modulo
+        // span. The cycle count x + s is the integrated state, so a step of s
+        // takes exactly its size off x wherever the time points fall, and a
+        // wrap of s adds span to x. Scaled by 1 nF so that currents stay near
+        // 1 A.
         I(x) <+ 1e-9 * (ddt(V(x) + V(s)) - freq);
 
-        // The step that follows must land just past the crossing of zero,
-        // since the divider edge is taken at the first time point beyond it.
+        // The step that follows must land just past the crossing of zero of x
+        // wrapped into half a span either side, since the divider edge is
+        // taken at the first time point beyond it.
+        wrapped = V(x) - span * floor((V(x) + span / 2) / span);
         bound = 1;
-        if (V(x) < 0)
-            bound = -V(x) / freq + past;
+        if (wrapped < 0)
+            bound = -wrapped / freq + past;
         $bound_step(bound);
     end
 endmodule

@@ -74,28 +74,31 @@ would give 18.4 MHz over all 48 points, so band 7 stays.
 Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
-The block keeps x, the count of VCO cycles less s, the running sum of the moduli
-issued, so x stays between −31 and a fraction of a cycle whatever the run length:
+The block keeps x, the count of VCO cycles less s, the sum of the moduli issued
+taken modulo 64:
 
 .. math::
 
    \frac{d(x + s)}{dt} = f(v_{tune}, \mathrm{band}, T)
 
-A divider edge is the first time point at which x reaches zero, and the edge adds
-the modulus in force N_k to s. The oscillator integrates x + s, the whole count of
-VCO cycles, so a step of s takes exactly N_k off x wherever the time points around
-the step fall. Each divider cycle therefore holds exactly N_k VCO cycles however
-late the modulus arrives (design review R11). The modulus is retimed as in the
-transistor divider: the code taken at one divider edge sets the cycle that starts
-at the next.
+A divider edge is the first time point at which y, x wrapped into −32 to +32,
+reaches zero, and the edge adds the modulus in force N_k to s. The oscillator
+integrates x + s, so a step of s takes exactly N_k off x wherever the time
+points around the step fall, and a wrap of s adds 64 to x, which y does not
+see. Each divider cycle therefore holds exactly N_k VCO cycles however late the
+modulus arrives (design review R11). The modulus is retimed as in the transistor
+divider: the code taken at one divider edge sets the cycle that starts at the
+next. x itself grows to some 8.5 million over a 2 ms ramp, which double
+precision holds to about 1e-9 cycle.
 
-s is held by a 24-bit adder and register of XSPICE gates and flip-flops, which
-reach 16.7 million cycles, twice the count of a 2 ms ramp. Each divider edge adds
-16 plus the code that the retime stage holds just before the edge, the modulus of
-the cycle that the edge starts. Each bit reaches the analog side through a
-d_to_real and a real_to_v bridge, which set no breakpoint, so s places no time
-point of its own. The step is bounded to the time left before x reaches zero plus
-0.2 ps, so the divider edge is at most 0.2 ps late.
+s is held by a 6-bit adder and register of XSPICE gates and flip-flops. Each
+divider edge adds 16 plus the code that the retime stage holds just before the
+edge, the modulus of the cycle that the edge starts. Each bit reaches the analog
+side through a d_to_real and a real_to_v bridge, which set no breakpoint, so s
+places no time point of its own. Every bridge is loaded at each Newton
+iteration, and a 24-bit sum that never wrapped cost 50 % more CPU a time point
+than 6 bits (hand runs, section 6). The step is bounded to the time left before
+y reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
 
 Until this release x was brought down by a pulse of area N_k drawn by two
 dac_bridge outputs, which was exact only with a time point on each of its four
@@ -130,7 +133,7 @@ vtune      Tuning voltage, V
 gerr       Mean varactor gate less its operating point, V
 b0 to b3   Band bits, high above 0.5 V
 temp       Temperature, in °C as a voltage
-s          Sum of the moduli issued
+s          Sum of the moduli issued, modulo 64
 =========  =====================================================================
 
 The gate error comes from a transistor run of the bias block and both varactor
@@ -747,13 +750,16 @@ the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
   2026-12-24) held 23.2 time points a reference cycle in lock (35 to 50 us)
   against 50.5 with the earlier deck, with the same lock
   time (24.343 us) and a detector error in lock of 0.6615 ns against 0.6637 ns
-  (0.6624 ns at a step limit of 0.5 ns).
+  (0.6624 ns at a step limit of 0.5 ns). The run took 6.7 s of CPU against
+  11.2 s for the earlier deck (runs side by side on the shared machine).
 - Trials on the deck of this release, none adopted (same hand runs). Pump
   ramps of 1 ps with .option minbreak=2p, which drops the breakpoint at each
   ramp's end, took 21.5 time points a reference cycle over the run but moved the
   detector error in lock by 30 ps, since an event within 2 ps after a time point
   then gets none of its own. Pump ramps of 50 and 100 ps took as many time points
-  as 20 ps. Counting the moduli in a second d_cosim library crashed ngspice, as
+  as 20 ps. A 24-bit sum, which never wraps, took the same time points and 9.5 s
+  of CPU against 6.7 s, since each of its bridges is loaded at every Newton
+  iteration. Counting the moduli in a second d_cosim library crashed ngspice, as
   two Verilator libraries in one process do (doc/failures/loop.rst).
 - Trials on the earlier deck after the edge ramps were added, none adopted. Each
   was timed on a shortened ramp at N = 26 2/3 (tt, block values of a hand block
