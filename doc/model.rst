@@ -700,6 +700,48 @@ at 1714.16 us and 2 to 3 at 1153.50 us, with no flag or slip. A hand run at tt o
 the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
 σ 4.44 and 3.60 mV) stepped 8 to 7 at 1884.79 us and 3 to 4 at 1563.50 us.
 
+Sum register against the modulus pulse
+--------------------------------------
+
+The block runs of a tt bench run of the working tree of commit 730dd9d
+(``signoff sim signoff/lanepll.toml model --corner tt``, 2026-12-24) were kept,
+and that run's model runs were made again by hand on its parameters with the
+earlier deck (bench/model.cir of commit 2d3ac8d, modulus pulse), with the deck of
+this release (6-bit sum), and with the sum deck at a step limit of 0.5 ns as the
+finer run. The bench run itself hit its 60-minute limit in its ramps, after 50
+minutes of block runs on a machine shared with other benches. All are model runs
+on schematic block values, on the same shared machine; the CPU times are ngspice's
+user and system time of each run.
+
+=====================================  ========================  ========================  ========================
+Figure (tt)                            Earlier deck              Sum deck                  Sum deck, 0.5 ns
+=====================================  ========================  ========================  ========================
+Open loop: worst cycle, drift          7.57e-4, +0.148 ppm       6.82e-4, +0.000 ppm       –
+Cold starts N = 26.0, 26 2/3, 27.33    24.343 us on bands 6,     24.343 us on bands 6,     –
+                                       4, 2                      4, 2
+End-code starts                        20.930 us on bands 15, 0  20.930 us on bands 15, 0  –
+N = 26.0 ramp: step, worst error       6 to 5 at 1932.41 us,     6 to 5 at 1949.33 us,     6 to 5 at 1940.90 us,
+                                       0.941 ns                  0.942 ns                  0.941 ns
+N = 26 2/3 ramp: worst error           no step, 1.174 ns         no step, 1.172 ns         no step, 1.172 ns
+N = 27.33 ramp: step, worst error      1 to 2 at 1747.48 us,     1 to 2 at 1726.13 us,     1 to 2 at 1722.11 us,
+                                       1.862 ns                  1.775 ns                  1.886 ns
+Drift run: step onto band 0, loss,     61.68 us, 103.36 us,      61.23 us, 103.23 us,      61.80 us, 103.42 us,
+worst error                            1.156 ns                  1.154 ns                  1.229 ns
+Flags, relocks and slips               0 in every run            0 in every run            0 in every run
+Time points a reference cycle (ramps)  48.8 to 50.0              28.9 to 29.8              35.5 to 35.7
+CPU of each 2 ms ramp                  480, 488, 513 s           318, 328, 335 s           526, 542, 543 s
+CPU of the drift run, open loop,       41, 13, 11 to 14 s        26, 7, 6 s                –
+each start
+=====================================  ========================  ========================  ========================
+
+The finer ramps were made with the 24-bit sum of commit 730dd9d, whose
+equations are those of the 6-bit sum, and the finer drift run with the 6-bit
+sum. A bank step's time moves by up to 25 us and the
+worst detector error of a ramp with a step by up to 0.11 ns between runs that
+differ only in their time points, since the step falls where a slow drift
+carries vtune past a comparator threshold. The earlier deck and the sum deck
+differ by no more than that.
+
 6 Limits of the model
 =====================
 
