@@ -74,37 +74,36 @@ would give 18.4 MHz over all 48 points, so band 7 stays.
 Temperature enters the model only through the oscillator, driven by a node
 that the ramp run sweeps.
 
-The block keeps x, the count of VCO cycles less the sum of the moduli issued, so
-x stays between −31 and a fraction of a cycle whatever the run length:
+The block keeps x, the count of VCO cycles less s, the sum of the moduli issued
+taken modulo 64:
 
 .. math::
 
-   \frac{dx}{dt} = f(v_{tune}, \mathrm{band}, T) - N_k \frac{g(t)}{W}
+   \frac{d(x + s)}{dt} = f(v_{tune}, \mathrm{band}, T)
 
-A divider edge is the first time point at which x reaches zero. The edge fires a
-one-shot of width W = 20 ps, and the modulus in force N_k is taken off x by a pulse
-g of area W. Each divider cycle therefore holds exactly N_k VCO cycles however late
-the modulus arrives (design review R11). The modulus is retimed as in the
-transistor divider: the code taken at one divider edge sets the cycle that starts
-at the next.
+A divider edge is the first time point at which y, x wrapped into −32 to +32,
+reaches zero, and the edge adds the modulus in force N_k to s. The oscillator
+integrates x + s, so a step of s takes exactly N_k off x wherever the time
+points around the step fall, and a wrap of s adds 64 to x, which y does not
+see. Each divider cycle therefore holds exactly N_k VCO cycles however late the
+modulus arrives (design review R11). The modulus is retimed as in the transistor
+divider: the code taken at one divider edge sets the cycle that starts at the
+next. x itself grows to some 8.5 million over a 2 ms ramp, which double
+precision holds to about 1e-9 cycle.
 
-The pulse is g = g1 − g2, drawn by two dac_bridge outputs of the one-shot: g1 goes
-to 2 over 2 ps and g2 to 1 over 1 ps, so both start on the same event with the
-same slope. g then stays flat for 1 ps after each edge of the one-shot, rises or
-falls over the next 1 ps, and its area is W. Two facts of ngspice set this shape.
-It places no time point where a bridge's ramp ends, and it takes the first step
-after every breakpoint (each bridge event is one) with backward Euler, which
-integrates a sloped g wrongly by half the step squared times the slope. g is flat
-across its own bridge events, and the oscillator bounds its step so that a time
-point falls 1e-17 s past each of the four ramp ends, which it tells apart by the
-levels of g1 and g2. While no ramp is seen yet (past the crossing, and on the flat
-top) the step stays below 5 ps. The step is also bounded to the time left before x
-reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
+s is held by a 6-bit adder and register of XSPICE gates and flip-flops. Each
+divider edge adds 16 plus the code that the retime stage holds just before the
+edge, the modulus of the cycle that the edge starts. Each bit reaches the analog
+side through a d_to_real and a real_to_v bridge, which set no breakpoint, so s
+places no time point of its own. Every bridge is loaded at each Newton
+iteration, and a 24-bit sum that never wrapped cost 50 % more CPU a time point
+than 6 bits (hand runs, section 6). The step is bounded to the time left before
+y reaches zero plus 0.2 ps, so the divider edge is at most 0.2 ps late.
 
-A bridge event of another part (a pump edge) that falls inside a 1 ps ramp of g
-still costs one backward-Euler step there. The error is at most a few thousandths
-of a cycle, in the rare cycle where it happens. The open-loop check of every bench
-run holds the count of each cycle and the drift of the record (section 4).
+Until this release x was brought down by a pulse of area N_k drawn by two
+dac_bridge outputs, which was exact only with a time point on each of its four
+corners. The pulse and its breakpoints took about half of the time points of a
+ramp (section 6).
 
 The logic's d_cosim instance has an output delay of 3 ns, above the largest time
 step of 2 ns. d_cosim cuts the step to a third of its delay when an output changes
@@ -134,8 +133,7 @@ vtune      Tuning voltage, V
 gerr       Mean varactor gate less its operating point, V
 b0 to b3   Band bits, high above 0.5 V
 temp       Temperature, in °C as a voltage
-n          Modulus in force
-g1, g2     Ramps of the modulus pulse
+s          Sum of the moduli issued, modulo 64
 =========  =====================================================================
 
 The gate error comes from a transistor run of the bias block and both varactor
@@ -286,8 +284,9 @@ starts alone.
   fails the bench.
 - Cold starts at N = 26.0, 26 2/3 and 27.33 at the corner's temperature, 50 us each
   from power-up (reset release at 10 ns), with the varactor gates charging from
-  0 V as the bias-start run gives them. lock_time_us is the worst time from
-  power-up to the lock flag. A start fails if lock falls or lol rises at any time
+  0 V as the bias-start run gives them. The bench prints the worst time from
+  power-up to the lock flag as a note; row cold_start reads lock_time_us from the
+  coldstart bench. A start fails if lock falls or lol rises at any time
   after its first lock flag within the run, and the mean VCO frequency from 5 us
   after lock to the end must lie within 20 ppm of N times the reference, or the
   bench fails.
@@ -298,9 +297,9 @@ starts alone.
   with the count about 2.75 counts off, inside the logic's end tolerance of 4
   counts (36 MHz) and inside the band's reach from vmid, so the loop must close
   and lock on the end band without cal_fail, as in the logic bench's end-code
-  cases. Such a start counts in lock_time_us (the worst of all five); one that
+  cases. Such a start counts in the worst lock time (of all five); one that
   ends elsewhere, sets cal_fail, never locks, loses its lock or misses 20 ppm
-  leaves lock_time_us unprinted, which fails row cold_start.
+  is reported in a note instead.
 - Ramps at the same three N: a cold start at the ramp's first temperature, then
   from 45 us a ramp to the other end of −40 to 125 °C over 2 ms and 20 us more
   there. The window comparators carry the opposed 3σ offsets of section 3. At
@@ -360,7 +359,8 @@ worst vtune − vcp, the gate bias start (the gates' settling time within 2 mV a
 the departure of the 32 points), the band and pump code found by each cold start,
 the comparators' σ and the offsets that the ramps take, the lock placement and
 drift of each edge ramp, the bands at the start and end of every ramp with each
-step and its time and the worst detector error, and the CPU time of each run. It
+step and its time and the worst detector error, the accepted time points of each
+ramp run a reference cycle (from ngspice's count), and the CPU time of each run. It
 prints the linear loop of every band and of each cold start's band, and the
 extremes over the sixteen bands, with the bands where they fall. Each loop takes
 the band's Kvco across the window (vlo to vhi) from the corner's fit, the measured
@@ -374,7 +374,8 @@ The planted fault for this bench (tests/faults/comparator_inputs_swapped.patch)
 wires the window comparator's input pair to the wrong filter nodes. The
 comparator run then measures an inverted output, the model takes that polarity,
 and the logic never sees vtune inside its window, so no cold start reaches the
-lock flag, lock_time_us is not printed (row cold_start) and the ramps are not run.
+lock flag and the ramps are not run, which leaves ramp_lol_flags and ramp_slips
+unprinted.
 The bench run on a patched copy at tt is given in section 5. The fault's rerun
 through signoff at every corner has not been made.
 
@@ -699,6 +700,48 @@ at 1714.16 us and 2 to 3 at 1153.50 us, with no flag or slip. A hand run at tt o
 the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
 σ 4.44 and 3.60 mV) stepped 8 to 7 at 1884.79 us and 3 to 4 at 1563.50 us.
 
+Sum register against the modulus pulse
+--------------------------------------
+
+The block runs of a tt bench run of the working tree of commit 730dd9d
+(``signoff sim signoff/lanepll.toml model --corner tt``, 2026-12-24) were kept,
+and that run's model runs were made again by hand on its parameters with the
+earlier deck (bench/model.cir of commit 2d3ac8d, modulus pulse), with the deck of
+this release (6-bit sum), and with the sum deck at a step limit of 0.5 ns as the
+finer run. The bench run itself hit its 60-minute limit in its ramps, after 50
+minutes of block runs on a machine shared with other benches. All are model runs
+on schematic block values, on the same shared machine; the CPU times are ngspice's
+user and system time of each run.
+
+=====================================  ========================  ========================  ========================
+Figure (tt)                            Earlier deck              Sum deck                  Sum deck, 0.5 ns
+=====================================  ========================  ========================  ========================
+Open loop: worst cycle, drift          7.57e-4, +0.148 ppm       6.82e-4, +0.000 ppm       –
+Cold starts N = 26.0, 26 2/3, 27.33    24.343 us on bands 6,     24.343 us on bands 6,     –
+                                       4, 2                      4, 2
+End-code starts                        20.930 us on bands 15, 0  20.930 us on bands 15, 0  –
+N = 26.0 ramp: step, worst error       6 to 5 at 1932.41 us,     6 to 5 at 1949.33 us,     6 to 5 at 1940.90 us,
+                                       0.941 ns                  0.942 ns                  0.941 ns
+N = 26 2/3 ramp: worst error           no step, 1.174 ns         no step, 1.172 ns         no step, 1.172 ns
+N = 27.33 ramp: step, worst error      1 to 2 at 1747.48 us,     1 to 2 at 1726.13 us,     1 to 2 at 1722.11 us,
+                                       1.862 ns                  1.775 ns                  1.886 ns
+Drift run: step onto band 0, loss,     61.68 us, 103.36 us,      61.23 us, 103.23 us,      61.80 us, 103.42 us,
+worst error                            1.156 ns                  1.154 ns                  1.229 ns
+Flags, relocks and slips               0 in every run            0 in every run            0 in every run
+Time points a reference cycle (ramps)  48.8 to 50.0              28.9 to 29.8              35.5 to 35.7
+CPU of each 2 ms ramp                  480, 488, 513 s           318, 328, 335 s           526, 542, 543 s
+CPU of the drift run, open loop,       41, 13, 11 to 14 s        26, 7, 6 s                –
+each start
+=====================================  ========================  ========================  ========================
+
+The finer ramps were made with the 24-bit sum of commit 730dd9d, whose
+equations are those of the 6-bit sum, and the finer drift run with the 6-bit
+sum. A bank step's time moves by up to 25 us and the
+worst detector error of a ramp with a step by up to 0.11 ns between runs that
+differ only in their time points, since the step falls where a slow drift
+carries vtune past a comparator threshold. The earlier deck and the sum deck
+differ by no more than that.
+
 6 Limits of the model
 =====================
 
@@ -735,25 +778,32 @@ the ramp functions (block values of a hand block run, mismatch on a 12 mV ramp,
   of that edge by up to half the step. In lock this is the same every cycle and
   moved the detector error in lock from 0.758 to 0.747 ns at tt (hand runs of
   the cold start at N = 26 2/3 before and after the reference ring).
-- The bench's CPU time is spent mostly in the three 2 ms ramps, at about 48 time
-  points a reference cycle and about 28 us of CPU a time point. ngspice caps each
-  step at twice the one before, and every bridge event restarts it at a tenth of
-  the last, so each cluster of events (divider edge and modulus pulse, pump reset,
-  reference edge) is followed by some ten steps that double back to the 2 ns
-  limit. The reference ring and the modulus pulse of section 2 took the count
-  from 94 to 48. A pulse of 6 ps with 0.5 ps ramps was tried and took more time
-  points, with every cycle 0.09 cycle short, so it is not in the deck.
-- A hand run of the ramp deck at N = 26 2/3 (tt, block values of the CI run of
-  commit edc92c8, 30 us, every time point kept) held 49 time points a reference
-  cycle after lock: 14 steps under 1.1 ps, 8 of 1.1 to 4.9 ps, 6 at the 5 ps
-  blind bound of the oscillator, 7.5 of 5 to 50 ps, 9 of 50 to 500 ps and 4.4
-  longer. Most of them fall within 1.2 ns of the reference edge, where the pump
-  pulses, the divider edge and the modulus pulse cluster. Shortened ramps on the
-  same deck took more CPU at a step limit of 1 ns (34.5 s) or 5 ns (43 s) than at
-  2 ns (32 s, 150 us runs), and at trtol 7 (37 s). With the logic's output delay
-  at half a reference period a 60 us run took 11.6 s against 10.9 s, and with the
-  pump's table sources held constant 10.5 s, so no change was made.
-- Trials on the ramp deck after the edge ramps were added, none adopted. Each
+- The bench's CPU time is spent mostly in the three 2 ms ramps. ngspice caps
+  each step at twice the one before and restarts it at a tenth of the last after
+  every breakpoint, and each bridge event of the detector and pump is one, so
+  each cluster of events (reference edge, divider edge, pump reset) is followed
+  by some ten steps that double back to the 2 ns limit. The modulus pulse of the
+  earlier deck added four corners and two bridge events to each divider edge, at
+  about 48 time points a reference cycle in all. The sum register of section 2
+  sets no breakpoint, and with both pump currents falling exactly pfd_delay after
+  the later detector output the reset lands on the step that the doubling after
+  the divider edge reaches. A hand run of a cold start at N = 26 2/3 (model,
+  deck defaults with a0 = 0.0541, 50 us, every time point kept, working tree,
+  2026-12-24) held 23.2 time points a reference cycle in lock (35 to 50 us)
+  against 50.5 with the earlier deck, with the same lock
+  time (24.343 us) and a detector error in lock of 0.6615 ns against 0.6637 ns
+  (0.6624 ns at a step limit of 0.5 ns). The run took 6.7 s of CPU against
+  11.2 s for the earlier deck (runs side by side on the shared machine).
+- Trials on the deck of this release, none adopted (same hand runs). Pump
+  ramps of 1 ps with .option minbreak=2p, which drops the breakpoint at each
+  ramp's end, took 21.5 time points a reference cycle over the run but moved the
+  detector error in lock by 30 ps, since an event within 2 ps after a time point
+  then gets none of its own. Pump ramps of 50 and 100 ps took as many time points
+  as 20 ps. A 24-bit sum, which never wraps, took the same time points and 9.5 s
+  of CPU against 6.7 s, since each of its bridges is loaded at every Newton
+  iteration. Counting the moduli in a second d_cosim library crashed ngspice, as
+  two Verilator libraries in one process do (doc/failures/loop.rst).
+- Trials on the earlier deck after the edge ramps were added, none adopted. Each
   was timed on a shortened ramp at N = 26 2/3 (tt, block values of a hand block
   run of the working tree, 2026-12-23: cold start from 10 ns, ramp from 45 us
   for 60 us, 20 us tail, 18,750 reference cycles), the deck run alone with
