@@ -95,8 +95,9 @@ let since = time - release_at
 setscale since
 wrdata release.txt v(xvari.ga) v(xvari.gb) v(xvarq.ga) v(xvarq.gb) v(vbias)
 
-* run time for the CPU table (this ngspice build reports elapsed time only)
-rusage totalcputime
+* CPU of this ngspice process for the CPU table, read from /proc, since this
+* build's rusage gives elapsed time only. Double quotes: ngspice drops single ones.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().split(); s = s if 'ngspice' in s[1] else open('/proc/%s/stat' % s[3]).read().split(); print(chr(10) + 'ngspice cpu: %.2f s' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

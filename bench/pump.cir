@@ -211,8 +211,9 @@ print mismatch_lo_pct mismatch_mid_pct mismatch_hi_pct
 print icp_up_ua_lo icp_dn_ua_lo icp_up_ua_hi icp_dn_ua_hi
 print pfd_min_pulse_ps cp_supply_ua pfd_supply_ua
 
-* run time for the CPU table (this ngspice build reports elapsed time only)
-rusage totalcputime
+* CPU of this ngspice process for the CPU table, read from /proc, since this
+* build's rusage gives elapsed time only. Double quotes: ngspice drops single ones.
+shell python3 -c "import os; s = open('/proc/%d/stat' % os.getppid()).read().split(); s = s if 'ngspice' in s[1] else open('/proc/%s/stat' % s[3]).read().split(); print(chr(10) + 'ngspice cpu: %.2f s' % ((int(s[13]) + int(s[14])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 
 .end

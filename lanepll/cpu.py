@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow", "fast")
 BENCH_LINE = re.compile(r"^bench cpu: ([0-9.]+) s\b", re.M)
-NGSPICE_LINE = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.]+)", re.M)
+NGSPICE_LINE = re.compile(r"^ngspice cpu: ([0-9.]+) s\b", re.M)
 TIMES_LINE = re.compile(r"^cpu ([0-9.]+) ([0-9.]+) wall ([0-9.]+)$", re.M)
 
 # signoff runs these checks one after another, after the others have ended
@@ -128,8 +128,8 @@ def summary(build):
 
 
 def render(found):
-    lines = ["CPU seconds of the sign-off run, by bench and corner (benches: their own CPU lines; decks: ngspice's",
-             "elapsed time of a one-thread run, since this ngspice build prints no CPU time)",
+    lines = ["CPU seconds of the sign-off run, by bench and corner (benches: their own CPU lines; decks: the",
+             "ngspice process's user and system time, which the deck reads from /proc before it ends)",
              f"{'bench':<14}" + "".join(f"{corner:>9}" for corner in CORNERS) + f"{'sum':>9}"]
     bench_sum = 0.0
     for bench, row in found["benches"].items():

@@ -18,7 +18,7 @@ def command_run(folder, seconds):
 
 
 def deck_run(folder, ngspice, post=None):
-    write(folder / "run.log", f"x = 1\nTotal elapsed time (seconds) = {ngspice} \n")
+    write(folder / "run.log", f"x = 1\nTotal elapsed time (seconds) = 999 \nngspice cpu: {ngspice} s\n")
     if post is not None:
         write(folder / "post.log", f"bench cpu: {post} s (its own process)\n")
 
@@ -85,8 +85,8 @@ def test_missing_cpu_line_fails(tmp_path, text):
         cpu.run_seconds(tmp_path / "run")
 
 
-def test_deck_without_elapsed_fails(tmp_path):
-    write(tmp_path / "run" / "run.log", "x = 1\n")
+def test_deck_without_cpu_line_fails(tmp_path):
+    write(tmp_path / "run" / "run.log", "x = 1\nTotal elapsed time (seconds) = 3.0 \n")
     with pytest.raises(cpu.CpuError):
         cpu.run_seconds(tmp_path / "run")
 
