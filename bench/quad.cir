@@ -9,16 +9,19 @@ quad.cir: QVCO quadrature at the four buffer outputs
 * Parameters
 * ----------------------------------------------------------------------------
 * vcp is lo*vlo + mid*vmid + hi*vhi + dv of the bias block. The record of the
-* four outputs runs from tmeas to tstop.
-.param band  = 3
-.param lo    = 0
-.param mid   = 1
-.param hi    = 0
-.param dv    = 0
-.param thold = 3n
-.param step  = 2p
-.param tmeas = 8n
-.param tstop = 12n
+* four outputs runs from tmeas to tstop. The Q tank's start kick follows the
+* I tank's by tquarter, a quarter of the cycle at band 3 and slow.
+.param band     = 3
+.param lo       = 0
+.param mid      = 1
+.param hi       = 0
+.param dv       = 0
+.param thold    = 3n
+.param istart   = 12m
+.param tquarter = 62p
+.param step     = 1.2p
+.param tmeas    = 4n
+.param tstop    = 7n
 
 * Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
 * run with the RF MIMs' feed inductors ("lanepll QVCO tuning and start-up
@@ -91,9 +94,12 @@ xwvmid vmid  0  cparasitic c={cw_tap}
 xwpb   presetb 0 cparasitic c={cw_presetb}
 
 * ----------------------------------------------------------------------------
-* Start kick
+* Start kicks
 * ----------------------------------------------------------------------------
-ikick  ip in pulse(0 4m 50p 10p 10p 100p 1)
+* Both tanks are kicked, a quarter cycle apart, so that the cores start near
+* their steady spacing and the record can begin at 4 ns.
+ikick  ip in pulse(0 {istart} 50p 10p 10p 100p 1)
+ikickq qp qn pulse(0 {istart} {50p + tquarter} 10p 10p 100p 1)
 
 * ----------------------------------------------------------------------------
 * Run
