@@ -21,21 +21,23 @@ OFFSET = 1e6
 COIL = sim.ROOT / "spice" / "coil.sp"
 
 # Search for the band and vtune of each target
-SEARCH_BANDS = (0, 5, 10, 15)
+SEARCH_BANDS = (2, 6, 10)        # around the targets' bands at every corner
 TOLERANCE = 5e6                  # largest frequency error at the chosen point
 KVCO_GUESS = 300e6               # first secant step only (Hz/V)
 SEARCH_STEPS = 5
-LENGTHS = (8e-9, 20e-9, 40e-9)   # the next length while the swing still grows
+LENGTHS = (6e-9, 20e-9, 40e-9)   # the next length while the swing still grows
 RECORD = 2e-9                    # recorded end window of a search run
 MAX_GROWTH = 1.01
 WINDOW_REACH = 0.05              # vcp may pass vlo and vhi by this much
 
 # Kicks
-KICKS = 20
+KICKED = 4.0e9                   # the target whose ISF stands for all three
+KICKS = 10
 CYCLES_APART = 8                 # the phase response settles within about six cycles
+STEPS = 200                      # time steps a cycle of the kick, cycle and pushing runs at each target
 CHARGE = 25e-15                  # about 1 % of q_max
 CHECK_CHARGE = 50e-15
-CHECK_EVERY = 2                  # the check run kicks every second phase
+CHECK_EVERY = 1                  # the check run kicks the same phases
 SETTLED = 3                      # crossings averaged at the end of each interval
 KICK_EDGE = 2e-12
 KICK_WIDTH = 3e-12
@@ -355,14 +357,17 @@ class Bench:
         return {"folder": work, "time": time, "tank": tank, "chunks": chunks, "cpu": sim.cpu_seconds(text),
                 **{name: values[name] for name in ("tstop", "vlo_v", "vmid_v", "vhi_v", "vtune_v")}}
 
-    def cycle(self, band, vcp=None, push=0.0):
+    def cycle(self, band, vcp=None, push=0.0, step=None):
         """Steady cycle of one band with vcp at an absolute voltage (or at vmid): frequency, swing,
-        Q's lag and the cycle record, from the first run length at which the swing has settled."""
+        Q's lag and the cycle record, from the first run length at which the swing has settled.
+        step is the largest time step (s), the deck's own when None."""
         tuning = {"mid": 1, "dv": 0} if vcp is None else {"mid": 0, "dv": f"{vcp:.5f}"}
         if push:
             tuning["ipush"] = f"{push:.4g}"
+        if step:
+            tuning["step"] = f"{step:.6g}"
         name = (f"b{band:02d}_" + ("vmid" if vcp is None else f"v{round(vcp * 1e4):05d}")
-                + (f"_push{round(push * 1e9)}n" if push else ""))
+                + (f"_push{round(push * 1e9)}n" if push else "") + (f"_step{step * 1e15:.0f}f" if step else ""))
         for length in LENGTHS:
             work = self.folder / "cycle" / f"{name}_t{round(length * 1e9)}ns"
             run = self.transient(work, {"band": band, **tuning, "tstop": f"{length:.4g}",
@@ -403,12 +408,17 @@ def record_mean(point, nodes, node):
 
 
 def pushing(bench, point):
-    """Carrier shift (Hz/V) against the DC voltage of one switch gate."""
-    pushed = bench.cycle(point["band"], point["vcp"], PUSH)
-    moved = record_mean(pushed, bench.nodes, PUSHED_NODE) - record_mean(point, bench.nodes, PUSHED_NODE)
+    """The target's steady cycle at the phase step, and the carrier shift (Hz/V) against the DC
+    voltage of one switch gate from that cycle and a pushed one. The search's Kvco is kept.
+    The shift is smaller than the carrier's own error at the deck's step, so both runs take
+    the phase step."""
+    step = point["period"] / STEPS
+    cycle = bench.cycle(point["band"], point["vcp"], step=step)
+    pushed = bench.cycle(point["band"], point["vcp"], PUSH, step=step)
+    moved = record_mean(pushed, bench.nodes, PUSHED_NODE) - record_mean(cycle, bench.nodes, PUSHED_NODE)
     if not abs(moved) > 1e-3:
         raise NoiseError(f"the push moved {PUSHED_NODE} by {moved * 1e3:.3f} mV only")
-    return (pushed["freq"] - point["freq"]) / moved, moved
+    return {**cycle, "kvco": point["kvco"], "push": (pushed["freq"] - cycle["freq"]) / moved, "moved": moved}
 
 
 def band_guess(runs, target):
@@ -453,23 +463,40 @@ def search(bench, target, first):
     raise NoiseError(f"no band reaches {target / 1e9:.2f} GHz inside the bias window")
 
 
-def kick_runs(bench, point, name, charge, every):
-    """Kicked run at every kick phase step, and its kick times."""
+def kick_schedule(point, every):
+    """Kick times of a run that kicks every given phase step, and the run's end."""
     period = point["period"]
     count = KICKS // every
     spacing = (CYCLES_APART + every / KICKS) * period
     start = point["length"] - RECORD
-    stop = start + count * spacing + period
-    params = {"band": point["band"], "mid": 0, "dv": f"{point['vcp']:.5f}", "kicks": count,
-              "qkick": f"{charge:.4g}", "tkick": f"{start:.6g}", "kperiod": f"{spacing:.6g}",
-              "kedge": f"{KICK_EDGE:.3g}", "kwidth": f"{KICK_WIDTH:.3g}", "tstop": f"{stop:.6g}"}
+    return start + numpy.arange(count) * spacing, spacing, start + count * spacing + period
+
+
+def phase_step(point):
+    return f"{point['period'] / STEPS:.6g}"
+
+
+def carried_sensitivity(values, kicked_q_max, q_max):
+    """Sensitivities (rad/C) of a target that takes the kicked target's Gamma over its own q_max."""
+    if not kicked_q_max > 0 or not q_max > 0:
+        raise NoiseError(f"q_max must be positive, got {kicked_q_max!r} and {q_max!r}")
+    return numpy.asarray(values, float) * kicked_q_max / q_max
+
+
+def kick_runs(bench, point, name, charge, every):
+    """Kicked run at every kick phase step, and its kick times."""
+    starts, spacing, stop = kick_schedule(point, every)
+    params = {"band": point["band"], "mid": 0, "dv": f"{point['vcp']:.5f}", "kicks": len(starts),
+              "qkick": f"{charge:.4g}", "tkick": f"{starts[0]:.6g}", "kperiod": f"{spacing:.6g}",
+              "kedge": f"{KICK_EDGE:.3g}", "kwidth": f"{KICK_WIDTH:.3g}", "tstop": f"{stop:.6g}",
+              "step": phase_step(point)}
     run = bench.transient(bench.folder / "kicks" / name, params, probes=False)
-    kicks = start + numpy.arange(count) * spacing + KICK_EDGE + KICK_WIDTH / 2
-    return run, kicks, stop
+    return run, starts + KICK_EDGE + KICK_WIDTH / 2
 
 
 def reference_run(bench, point, name, stop):
-    params = {"band": point["band"], "mid": 0, "dv": f"{point['vcp']:.5f}", "tstop": f"{stop:.6g}"}
+    params = {"band": point["band"], "mid": 0, "dv": f"{point['vcp']:.5f}", "tstop": f"{stop:.6g}",
+              "step": phase_step(point)}
     return bench.transient(bench.folder / "kicks" / name, params, probes=False)
 
 
@@ -595,28 +622,38 @@ def main():
 
     # Band and vtune of each target
     first = sim.parallel(bench.cycle, SEARCH_BANDS)
-    points = dict(zip(TARGETS, sim.parallel(lambda target: search(bench, target, first), TARGETS)))
-    pushes = dict(zip(TARGETS, sim.parallel(lambda target: pushing(bench, points[target]), TARGETS)))
+    found = sim.parallel(lambda target: search(bench, target, first), TARGETS)
     search_cpu = sim.children_cpu()
 
-    # Kicks, the unkicked runs and the linearity check at the middle target
-    middle = TARGETS[len(TARGETS) // 2]
-    jobs = [(target, f"f{round(target / 1e7):03d}") for target in TARGETS]
+    # Each target's cycle at the phase step, and its pushing
+    points = dict(zip(TARGETS, sim.parallel(lambda point: pushing(bench, point), found)))
+    push_cpu = sim.children_cpu() - search_cpu
 
-    def isf(job):
-        target, label = job
-        point = points[target]
-        kicked, kicks, stop = kick_runs(bench, point, f"{label}_q", CHARGE, 1)
-        reference = reference_run(bench, point, f"{label}_reference", stop)
-        phases, values = sensitivity(kicked, kicks, reference, point["period"], CHARGE)
-        check = None
-        if target == middle:
-            checked, check_kicks, _ = kick_runs(bench, point, f"{label}_check", CHECK_CHARGE, CHECK_EVERY)
-            check = sensitivity(checked, check_kicks, reference, point["period"], CHECK_CHARGE)
-        return phases, values, check
+    # Kicks, the unkicked run and the linearity check at one target
+    kicked_point = points[KICKED]
+    label = f"f{round(KICKED / 1e7):03d}"
+    _, _, stop = kick_schedule(kicked_point, 1)
+    runs = sim.parallel(lambda job: job(), [
+        lambda: kick_runs(bench, kicked_point, f"{label}_q", CHARGE, 1),
+        lambda: reference_run(bench, kicked_point, f"{label}_reference", stop),
+        lambda: kick_runs(bench, kicked_point, f"{label}_check", CHECK_CHARGE, CHECK_EVERY)])
+    (kicked, kicks), reference, (checked, check_kicks) = runs
+    phases, kicked_values = sensitivity(kicked, kicks, reference, kicked_point["period"], CHARGE)
+    check = sensitivity(checked, check_kicks, reference, kicked_point["period"], CHECK_CHARGE)
+    kicked_q_max = charge_swing(kicked_point["freq"], kicked_point["swing"], inductance)
+    kick_cpu = sim.children_cpu() - search_cpu - push_cpu
+    gamma = kicked_values * kicked_q_max
+    note(f"{KICKED / 1e9:.1f} GHz: Gamma rms {gamma_rms(phases, gamma):.4f}, mean {numpy.mean(gamma):+.4f}, "
+         f"peak {numpy.max(numpy.abs(gamma)):.4f} over {len(phases)} kicks of {CHARGE * 1e15:.0f} fC, "
+         f"{CYCLES_APART} cycles apart at {STEPS} steps a cycle")
 
-    kick_sets = dict(zip(TARGETS, sim.parallel(isf, jobs)))
-    kick_cpu = sim.children_cpu() - search_cpu
+    check_phases, check_values = check
+    own = periodic(phases, kicked_values, check_phases)
+    ratio = gamma_rms(check_phases, check_values) / gamma_rms(check_phases, own)
+    note(f"{KICKED / 1e9:.1f} GHz: linearity, {len(check_phases)} kicks of {CHECK_CHARGE * 1e15:.0f} fC give "
+         f"{ratio:.4f} of the Gamma rms of the {CHARGE * 1e15:.0f} fC kicks at the same phases")
+    if not abs(ratio - 1) <= MAX_NONLINEARITY:
+        raise NoiseError(f"kick response is not linear: {ratio:.4f} of the smaller kicks' Gamma rms")
 
     # Noise at the bias points of each target's cycle
     states = {target: cycle_states(point, nodes) for target, point in points.items()}
@@ -629,10 +666,10 @@ def main():
     # Figures
     results, figures = {}, {}
     for target, point in points.items():
-        phases, values, check = kick_sets[target]
+        # The kicked target's Gamma, over this target's own q_max
         q_max = charge_swing(point["freq"], point["swing"], inductance)
-        gamma = values * q_max
-        push, moved = pushes[target]
+        values = carried_sensitivity(kicked_values, kicked_q_max, q_max)
+        push, moved = point["push"], point["moved"]
         found = estimate(phases, values, point["lag"], states[target][0], records[target], point["kvco"], push)
         groups = by_group(found)
         total = counted_total(groups)
@@ -642,16 +679,6 @@ def main():
              f"Kvco {point['kvco'] / 1e6:.0f} MHz/V, swing {point['swing']:.3f} V differential peak, "
              f"q_max {q_max * 1e12:.3f} pC, Q lags I by {math.degrees(point['lag']):.1f} deg, "
              f"switch gate pushing {push / 1e6:.1f} MHz/V ({moved * 1e3:.1f} mV push)")
-        note(f"{target / 1e9:.1f} GHz: Gamma rms {gamma_rms(phases, gamma):.4f}, mean {numpy.mean(gamma):+.4f}, "
-             f"peak {numpy.max(numpy.abs(gamma)):.4f} over {len(phases)} kicks of {CHARGE * 1e15:.0f} fC")
-        if check is not None:
-            check_phases, check_values = check
-            own = periodic(phases, values, check_phases)
-            ratio = gamma_rms(check_phases, check_values) / gamma_rms(check_phases, own)
-            note(f"{target / 1e9:.1f} GHz: linearity, {len(check_phases)} kicks of {CHECK_CHARGE * 1e15:.0f} fC give "
-                 f"{ratio:.4f} of the Gamma rms of the {CHARGE * 1e15:.0f} fC kicks at the same phases")
-            if not abs(ratio - 1) <= MAX_NONLINEARITY:
-                raise NoiseError(f"kick response is not linear: {ratio:.4f} of the smaller kicks' Gamma rms")
         for name, _ in GROUPS:
             if name in groups:
                 level = sum(groups[name])
@@ -664,8 +691,8 @@ def main():
 
     target, figure = worst(figures)
     note(f"worst at {target / 1e9:.1f} GHz: {figure:.2f} dBc/Hz, an estimate from the ISF and .noise (schematic)")
-    note(f"CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system): search and pushing {search_cpu:.0f} s, "
-         f"kick runs {kick_cpu:.0f} s, noise runs {noise_cpu:.0f} s")
+    note(f"CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system): search {search_cpu:.0f} s, "
+         f"cycles and pushing {push_cpu:.0f} s, kick runs {kick_cpu:.0f} s, noise runs {noise_cpu:.0f} s")
     print(f"l_1mhz_dbc = {figure:.2f}")
 
 

@@ -154,6 +154,45 @@ def test_negative_density_fails():
         pn.noise_sections(NOISE_LOG.replace("3.0000000000e-12", "-3.0e-12"), names=("itank_carrier",))
 
 
+def test_tank_isf_at_the_bench_spacing():
+    kicked, reference, times = tank_runs(25e-15, apart=pn.CYCLES_APART)
+    phases, steps = pn.kick_response(kicked, reference, times, 1 / FREQUENCY)
+    assert numpy.allclose(steps / 25e-15 * CAPACITANCE * AMPLITUDE, numpy.cos(phases), atol=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Kick schedule and the kicked target
+# ----------------------------------------------------------------------------
+POINT = {"period": 1 / FREQUENCY, "length": 6e-9}
+
+
+def test_kicks_walk_once_over_the_cycle():
+    starts, spacing, stop = pn.kick_schedule(POINT, 1)
+    steps = numpy.round((starts - starts[0]) / POINT["period"] * pn.KICKS) % pn.KICKS
+    assert len(starts) == pn.KICKS
+    assert sorted(steps) == list(range(pn.KICKS))
+    assert starts[0] == pytest.approx(POINT["length"] - pn.RECORD)
+    assert stop - starts[-1] >= pn.CYCLES_APART * POINT["period"]
+
+
+def test_check_kicks_its_share_of_the_phases():
+    starts, _, _ = pn.kick_schedule(POINT, pn.CHECK_EVERY)
+    steps = numpy.round((starts - starts[0]) / POINT["period"] * pn.KICKS) % pn.KICKS
+    assert sorted(steps) == list(range(0, pn.KICKS, pn.CHECK_EVERY))
+
+
+def test_kicked_runs_keep_the_phase_step_count():
+    assert POINT["period"] / float(pn.phase_step(POINT)) == pytest.approx(pn.STEPS, rel=1e-5)
+
+
+def test_carried_isf_scales_with_q_max():
+    values = numpy.array([1.0, -0.5])
+    assert numpy.allclose(pn.carried_sensitivity(values, 2e-12, 4e-12), [0.5, -0.25])
+    assert numpy.allclose(pn.carried_sensitivity(values, 4e-12, 2e-12), [2.0, -1.0])
+    with pytest.raises(sim.SimError):
+        pn.carried_sensitivity(values, 2e-12, 0.0)
+
+
 def test_kicked_run_with_lost_crossings_fails():
     kicked, reference, times = tank_runs(25e-15)
     with pytest.raises(sim.SimError):
