@@ -25,7 +25,7 @@ SEARCH_BANDS = (2, 6, 10)        # around the targets' bands at every corner
 TOLERANCE = 5e6                  # largest frequency error at the chosen point
 KVCO_GUESS = 300e6               # first secant step only (Hz/V)
 SEARCH_STEPS = 5
-LENGTHS = (6e-9, 20e-9, 40e-9)   # the next length while the swing still grows
+LENGTHS = (6e-9, 10e-9, 20e-9, 40e-9)   # the next length while the swing still grows
 RECORD = 2e-9                    # recorded end window of a search run
 MAX_GROWTH = 1.01
 WINDOW_REACH = 0.05              # vcp may pass vlo and vhi by this much
@@ -357,10 +357,10 @@ class Bench:
         return {"folder": work, "time": time, "tank": tank, "chunks": chunks, "cpu": sim.cpu_seconds(text),
                 **{name: values[name] for name in ("tstop", "vlo_v", "vmid_v", "vhi_v", "vtune_v")}}
 
-    def cycle(self, band, vcp=None, push=0.0, step=None):
+    def cycle(self, band, vcp=None, push=0.0, step=None, lengths=LENGTHS):
         """Steady cycle of one band with vcp at an absolute voltage (or at vmid): frequency, swing,
-        Q's lag and the cycle record, from the first run length at which the swing has settled.
-        step is the largest time step (s), the deck's own when None."""
+        Q's lag and the cycle record, from the first of the run lengths at which the swing has
+        settled. step is the largest time step (s), the deck's own when None."""
         tuning = {"mid": 1, "dv": 0} if vcp is None else {"mid": 0, "dv": f"{vcp:.5f}"}
         if push:
             tuning["ipush"] = f"{push:.4g}"
@@ -368,7 +368,7 @@ class Bench:
             tuning["step"] = f"{step:.6g}"
         name = (f"b{band:02d}_" + ("vmid" if vcp is None else f"v{round(vcp * 1e4):05d}")
                 + (f"_push{round(push * 1e9)}n" if push else "") + (f"_step{step * 1e15:.0f}f" if step else ""))
-        for length in LENGTHS:
+        for length in lengths:
             work = self.folder / "cycle" / f"{name}_t{round(length * 1e9)}ns"
             run = self.transient(work, {"band": band, **tuning, "tstop": f"{length:.4g}",
                                         "tsave": f"{length - RECORD:.4g}"}, probes=True)
@@ -376,7 +376,7 @@ class Bench:
             if result["growth"] <= MAX_GROWTH:
                 return {**run, **result, "band": band, "vcp": run["vtune_v"], "length": length}
         raise NoiseError(f"{work}: swing still grows by {100 * (result['growth'] - 1):.1f} % at "
-                         f"{LENGTHS[-1] * 1e9:.0f} ns")
+                         f"{lengths[-1] * 1e9:.0f} ns")
 
 
 def steady(time, tank):
@@ -413,8 +413,9 @@ def pushing(bench, point):
     The shift is smaller than the carrier's own error at the deck's step, so both runs take
     the phase step."""
     step = point["period"] / STEPS
-    cycle = bench.cycle(point["band"], point["vcp"], step=step)
-    pushed = bench.cycle(point["band"], point["vcp"], PUSH, step=step)
+    lengths = [length for length in LENGTHS if length >= point["length"]]
+    cycle = bench.cycle(point["band"], point["vcp"], step=step, lengths=lengths)
+    pushed = bench.cycle(point["band"], point["vcp"], PUSH, step=step, lengths=lengths)
     moved = record_mean(pushed, bench.nodes, PUSHED_NODE) - record_mean(cycle, bench.nodes, PUSHED_NODE)
     if not abs(moved) > 1e-3:
         raise NoiseError(f"the push moved {PUSHED_NODE} by {moved * 1e3:.3f} mV only")
