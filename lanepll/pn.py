@@ -269,9 +269,11 @@ def noise_sections(text, names=ANALYSES):
 def device_totals(section):
     """Squared density of each noise source (device), without its parts, and the flicker part of each."""
     names = [name for name in section if name != "spectrum"]
+    known = set(names)
     totals = {}
     for name in names:
-        if not any(name.startswith(other + "_") for other in names if other != name):
+        # a part's name is its device's name, an underscore and more
+        if not any(name[:index] in known for index, letter in enumerate(name) if letter == "_"):
             totals[name] = section[name] ** 2
     flicker = {}
     for name in names:
