@@ -24,21 +24,26 @@ buffer and the top level's wire loads.
 bench/pn.cir runs the QVCO at one band and one vcp, with vtune held on vcp by a
 10 ohm switch for the whole run. Behind R3 the varactors' mean charge would drift
 the frequency for some 30 ns after the start, and that drift would read as phase.
-A search finds the point of each target. Bands 0, 5, 10 and 15 are run at vmid,
-and a quadratic of 1/f² in the code gives the band whose vmid frequency lies
-nearest the target. A secant on vcp, inside the bias block's window widened by
+A search finds the point of each target. Bands 2, 6 and 10, around the bands of
+the targets at every corner, are run at vmid, and a quadratic of 1/f² in the
+code gives the band whose vmid frequency lies nearest the target. A secant on vcp, inside the bias block's window widened by
 50 mV, then brings the frequency within 5 MHz of the target, and a band whose
 window misses moves by one code. Kvco is the slope of the two points nearest the
-target. Each run is 8 ns long and records its last 2 ns, and a point whose swing
-still grows by more than 1 % over that window is run again for 20 ns and 40 ns.
+target. Each run is 6 ns long and records its last 2 ns, and a point whose swing
+still grows by more than 1 % over that window is run again for 10, 20 and 40 ns.
+The search runs take the deck's 4 ps step, some 64 steps a cycle. The chosen
+point of each target is then run again at 200 steps a cycle, and that run
+gives the cycle that the ISF and the noise runs use (frequency, swing, Q's lag
+and the held node voltages).
 
 1.2 Impulse sensitivity
 -----------------------
 
-At each point a kicked run and an unkicked run of equal length start from the
-same operating point. The kicked run puts 20 charge kicks of 25 fC (about 1 % of
-q_max) into ip and out of in, one at a time, 8 cycles and 1/20 of a cycle apart,
-so that the kicks walk over the cycle in steps of 18 degrees. Each kick is a
+At the 4.0 GHz point a kicked run and an unkicked run of equal length start
+from the same operating point, both at 200 steps a cycle. The kicked run puts
+10 charge kicks of 25 fC (about 1 % of q_max) into ip and out of in, one at a
+time, 8 cycles and 1/10 of a cycle apart, so that the kicks walk over the cycle
+in steps of 36 degrees. Each kick is a
 5 ps trapezoid. The phase response of a kick settles within about six cycles (a
 single kick at band 15, tt, was within 0.005 ps of its final lag after five). The
 lag of every rising crossing of the I tank against the unkicked run is averaged
@@ -48,11 +53,13 @@ the AC-coupled nodes out of the comparison. The ISF is Gamma = (phase step) q_ma
 with q_max the differential tank capacitance, 1/(ω0² L) from the carrier and the
 coil's 1.2 nH (spice/coil.sp), times the differential peak swing. The figure
 itself does not depend on q_max, since the noise is weighted by the phase step
-per coulomb.
+per coulomb. The targets at 3.9 and 4.1 GHz take the 4.0 GHz Gamma over their
+own q_max, since Gamma rms differed by under 2 % between the targets at tt,
+and the figure by at most 0.03 dB (section 3.3).
 
-At 4.0 GHz a third run kicks every second phase with 50 fC. The bench fails if
-its Gamma rms differs by more than 5 % from that of the 25 fC kicks at the same
-phases. Only the I tank is kicked. The cores match, so the Q tank's ISF is taken
+A third run kicks the same ten phases with 50 fC, as the earlier check of every
+second phase of twenty did. The bench fails if its Gamma rms differs by more
+than 5 % from that of the 25 fC kicks at the same phases. Only the I tank is kicked. The cores match, so the Q tank's ISF is taken
 as the I tank's one Q lag later (the lag measured in the cycle, 90.0 degrees at
 tt).
 
@@ -117,7 +124,8 @@ Each source's phase noise at 1 MHz is the sum of the terms below.
    * - pushing
      - The slow noise of the switch gates moves the carrier quasi-statically.
        A 2 uA current into the I core's gp moves it by 21 to 24 mV, and the
-       shift of the carrier gives the pushing K. The noise of the sum of both
+       shift of the carrier against the cycle run at 200 steps a cycle, with
+       the pushed run at the same step, gives the pushing K. The noise of the sum of both
        gate voltages then gives L = K² S / (2 fm²). The Q core's gates are
        counted as equal to the I core's.
 
@@ -409,39 +417,152 @@ of that CI run.
 
 .. image:: plots/pn_sources.png
 
-4 CPU time
-==========
+3.2 Time step
+-------------
 
-The bench's ngspice runs took the CPU times below (user and system, as the
-bench prints them).
+The pushing is a carrier shift of about 0.02 %, and the deck's 4 ps step
+misreads it. Hand runs of bench/pn.cir at tt on commit 8d4416e (extracted
+bank), band 4 at vcp 0.6176 V, 6 ns each with and without the 2 uA push, gave
+the figures below. The gate moved by 21.3 mV in each pair, within 0.01 mV.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 25 25 25 25
+
+   * - Largest step
+     - Steps a cycle
+     - Pushing (MHz/V)
+     - Swing (V)
+   * - 4 ps
+     - 64
+     - 42.8
+     - 1.942
+   * - 1.25 ps
+     - 200
+     - 33.8
+     - 2.035
+   * - 0.625 ps
+     - 400
+     - 31.8
+     - 2.059
+   * - 0.3125 ps
+     - 800
+     - 30.9
+     - 2.072
+
+The pushing falls by 2.1 and then 0.9 MHz/V with each halving of the step, so
+it converges at about first order, towards some 30.2 MHz/V. Since the pushing
+term sets most of the figure, the figures made at 64 steps a cycle (sections 3
+and 3.1) read about 3 dB high in that term, and the bench's cycle and pushing
+runs now take 200 steps a cycle, like the kicks. At 200 steps the term still
+reads 0.8 dB high against the 800-step pushing.
+
+3.3 Runs at 200 steps a cycle
+-----------------------------
+
+The tt and slow runs below were started with
+``signoff sim signoff/lanepll.toml pn --corner CORNER`` on commit 8d4416e (tt)
+and abd9b18 (slow), with both banks extracted. On the shared machine their runs
+waited for the ngspice slots, so signoff stopped the tt run on its 45-minute
+time-out with 45 of its 48 noise runs done, and the slow run was stopped by
+hand. Both were finished by a hand continuation that reads back every run whose
+log is complete and runs the rest, and on commit 2d105fa both gave the same
+figures again from their logs alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 18 18
 
    * - Corner
-     - Search and pushing
+     - 3.9 GHz
+     - 4.0 GHz
+     - 4.1 GHz
+     - pn.l_1mhz_dbc
+     - Limit
+   * - tt
+     - −119.11
+     - −119.43
+     - −119.98
+     - −119.11
+     - ≤ −112 dBc/Hz
+   * - slow
+     - −112.58
+     - −113.28
+     - −113.32
+     - −112.58
+     - ≤ −112 dBc/Hz
+
+The pushing read 36.4, 34.1 and 30.5 MHz/V at tt and 70.1, 63.5 and 62.8 MHz/V
+at slow, and the switch gate bias set 63 to 73 % of each figure at tt and 84 to
+88 % at slow. Gamma rms at 4.0 GHz was 0.334 at both corners, and the 50 fC
+kicks gave 1.001 (tt) and 0.997 (slow) of the 25 fC kicks' Gamma rms. Against the
+CI run of commit 2a3b4db (section 3.1) the figure fell by 1.44 dB at tt and by
+1.45 dB at slow, where the row is now met. At tt and 3.9 GHz the pushing's move
+from 42.9 MHz/V (64 steps a cycle, hand run) to 36.4 MHz/V accounts for 1.1 dB
+of it, and the rest came with the cycle at 200 steps, whose swing is 5 % larger.
+
+The ISF choices were checked at tt against the kicks of a hand run at 400 steps
+a cycle, with 20 kicks 8.05 cycles apart at each of the three targets, taken
+with the noise records of the tt run above. Each target's own ISF moved the
+figure by at most 0.03 dB, the 4.0 GHz ISF carried over q_max by at most 0.03
+dB, and ten of its twenty kicks by at most 0.06 dB. The pushing at 800 steps a
+cycle (section 3.2) lowers the tt figure by a further 0.56 dB. The figure is
+therefore within about 0.6 dB of a converged one, on the pessimistic side.
+
+4 CPU time
+==========
+
+The bench's runs took the CPU times below, a corner. The rows before the cut
+are from the schematic bank (commit d441558), as the bench printed them. The
+rows after it are the wall times of the runs' logs on the shared machine in
+the runs of section 3.3, which may read some 10 % above their CPU time, and the
+bench's own process. Until commit 2d105fa that process spent about 230 s a
+corner reading the noise logs, which the CI run's 691 s (tt) and 616 s (slow)
+include.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - Search
+     - Cycles and pushing
      - Kick runs
      - Noise runs
+     - Own process
      - Total
-   * - tt
-     - 118 s
+   * - tt, before
+     - 118 s (with the pushing)
+     - –
      - 334 s
      - 49 s
+     - –
      - 501 s
-   * - slow
-     - 158 s
+   * - slow, before
+     - 158 s (with the pushing)
+     - –
      - 300 s
      - 47 s
+     - –
      - 505 s
-   * - fast
-     - 124 s
-     - 360 s
-     - 52 s
-     - 535 s
+   * - tt, after
+     - 73 s
+     - 176 s
+     - 259 s
+     - 55 s
+     - 15 s
+     - 578 s
+   * - slow, after
+     - 168 s
+     - 218 s
+     - 304 s
+     - 51 s
+     - 12 s
+     - 753 s
 
-The kick runs are the largest part, with six runs of about 48 ns and one of
-26 ns a corner. Fewer cycles between kicks would leave the phase response
-unsettled (section 1.2). The three corners add about 1,540 CPU seconds to a
-sign-off run. With two runs at a time (LANEPLL_JOBS=2) the bench took 9 min
-39 s of wall time at tt, 10 min 10 s at slow and 10 min 20 s at fast.
+The runs at 200 steps a cycle cost about 2.4 times as much as those at 64 steps
+for the same simulated time (hand runs of 12 ns at band 6, tt: 24 s at 4 ps,
+57 s at 1.25 ps). Kicks at one target and ten phases take three runs of about
+24.5 ns, where seven runs of up to 48 ns were made before. At slow every search
+run still grew by 2 to 4 % over its record at 6 ns and ran again for 10 ns, so
+the search costs twice as much there as at tt.

@@ -23,11 +23,12 @@ output network, held on vcp for the first 3 ns as in the vco bench.
 
 The band and tuning point were chosen from the vco bench's tuning curves at
 slow (CI run of commit edc92c8), which place band 3 at about 4.03 GHz at vmid. The bench measured 4.037 to
-4.042 GHz over the 16 samples. A 4 mA, 100 ps current kick across the I tank
-starts the oscillator from the operating point, as in the vco bench. The run is
-12 ns long with a 2 ps largest step (about 125 steps a cycle), and only the
-window from 8 to 12 ns (about 16 cycles) is recorded. The parameters of the deck
-are listed below.
+4.042 GHz over the 16 samples on the schematic bank, and 3.940 to 3.947 GHz
+on the extracted bank (section 3.1). Two 12 mA, 100 ps current kicks, one across
+each tank and the Q tank's a quarter cycle after the I tank's, start the cores
+near their steady spacing. The run is 7 ns long with a 1.2 ps largest step
+(about 210 steps a cycle), and only the window from 4 to 7 ns (about 12 cycles)
+is recorded. The parameters of the deck are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -45,11 +46,17 @@ are listed below.
    * - thold
      - 3 ns
      - vtune held on vcp until then
+   * - istart
+     - 12 mA
+     - start kick into each tank (100 ps)
+   * - tquarter
+     - 62 ps
+     - delay of the Q tank's kick after the I tank's
    * - tmeas, tstop
-     - 8 ns, 12 ns
+     - 4 ns, 7 ns
      - recorded window
    * - step
-     - 2 ps
+     - 1.2 ps
      - largest time step
 
 A hand run (`make deck BENCH=quad CORNER=slow`) uses nominal models and writes
@@ -248,49 +255,129 @@ degree early against the inverse of Q).
 In the CI run of commit 2a3b4db on a clean clone, where both banks are
 simulated from their extracted layout (capacitance only), every sample met the
 quadrature row and the stretch row: the worst was 1.469 degrees (sample 12),
-the best 0.245 degrees. Each sample's error is listed below.
+the best 0.245 degrees. That run kicked the I tank alone with 4 mA and recorded
+8 to 12 ns at a 2 ps step. The run with both tanks kicked (section 3.2), a
+``signoff sim`` of the quad bench at slow on commit ee1a751, gave 1.490
+degrees at worst (sample 12) and met both rows again. Each sample's error is
+listed below.
 
 .. list-table::
    :header-rows: 1
 
    * - Sample
-     - error_deg
+     - error_deg, I kick (2a3b4db)
+     - error_deg, both kicks (ee1a751)
    * - 1
      - 0.245
+     - 0.237
    * - 2
      - 0.276
+     - 0.296
    * - 3
      - 0.863
+     - 0.857
    * - 4
      - 0.322
+     - 0.311
    * - 5
      - 0.886
+     - 0.901
    * - 6
      - 0.833
+     - 0.821
    * - 7
      - 0.722
+     - 0.717
    * - 8
      - 0.514
+     - 0.495
    * - 9
      - 0.332
+     - 0.336
    * - 10
      - 0.593
+     - 0.562
    * - 11
      - 0.692
+     - 0.682
    * - 12
      - 1.469
+     - 1.490
    * - 13
+     - 0.366
      - 0.366
    * - 14
      - 0.990
+     - 0.982
    * - 15
      - 0.823
+     - 0.815
    * - 16
      - 1.458
+     - 1.389
 
 The samples draw their mismatch from the same seeds as on the schematic bank,
 but the extracted bank is a different netlist, so the draws fall on other
 devices and the two lists can't be compared sample by sample.
+
+3.2 Quadrature start
+--------------------
+
+After a kick into the I tank alone, the Q core starts from the coupling and the
+spacings swing by several degrees before they settle. Both tanks are therefore
+kicked, the Q tank a quarter cycle (62 ps) after the I tank, with 12 mA each, so
+that the cores start near their steady spacing and the record can begin at 4 ns.
+The step is 1.2 ps, some 210 steps a cycle at 3.94 GHz, against 2 ps before.
+
+Hand runs at slow, from the decks of commit ee1a751 with their window and
+kicks changed, show how far each start has settled. The table gives the
+largest change of a spacing between the halves of each window, as the post
+script measures it. The nominal runs use the hand headers with the extracted
+bank, and samples 12 and 16 are the decks that signoff wrote for the run of
+section 3.1, each run for 20 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - 4 to 7 ns
+     - 8 to 12 ns
+     - 16 to 20 ns
+   * - nominal, I kick (4 mA, 2 ps)
+     - 4.0 deg
+     - 0.004 deg
+     - 0.003 deg
+   * - nominal, both kicks (12 mA, 1.2 ps)
+     - 0.005 deg
+     - 0.002 deg
+     - n/a (16 ns run)
+   * - sample 12, I kick (4 mA, 2 ps)
+     - 3.8 deg
+     - 0.011 deg
+     - 0.001 deg
+   * - sample 12, both kicks
+     - 0.025 deg
+     - 0.002 deg
+     - 0.004 deg
+   * - sample 16, I kick (4 mA, 2 ps)
+     - 3.8 deg
+     - 0.032 deg
+     - 0.003 deg
+   * - sample 16, both kicks
+     - 0.047 deg
+     - 0.009 deg
+     - 0.002 deg
+
+Once settled within the post script's 0.1 degree, the error still drifts
+slowly, because vtune settles behind the filter's R3 after its release at 3 ns.
+The drift sets the accuracy of the figure. Sample 12 read 1.469 degrees from 8 to
+12 ns after the I kick and 1.482 from 16 to 20 ns, and 1.490 from 4 to 7 ns
+after both kicks and 1.495 from 16 to 20 ns. Sample 16 read 1.458 and 1.420
+after the I kick, and 1.389 and 1.358 after both kicks. The two starts thus
+differ by up to 0.07 degree at the windows that the bench uses and by 0.06
+degree at 16 to 20 ns, so the tolerance of error_deg is 0.07 degree. A step of 1.25 ps
+against 2 ps moved the spacings of the nominal run by under 0.002 degree.
 
 4 Mismatch and accuracy checks
 ==============================
@@ -326,9 +413,16 @@ each, schematic, on the tree of commit d0e4afc or the deck just before it).
 5 CPU time
 ==========
 
-The 16 samples took 415 s of CPU (user and system, measured with the shell's
-time around the signoff sim command, signoff's eight runs at once and the post
-scripts included), about 26 s a sample, and 96 s of wall time on the shared
-8-core machine. A single hand run of the deck at slow took 17.1 s of CPU.
+The 16 samples took 415 s of CPU in the run of section 3.1, with the I kick and
+12 ns at 2 ps (user and system, measured with the shell's time around the
+signoff sim command, signoff's eight runs at once and the post scripts
+included), about 26 s a sample, and 96 s of wall time on the shared 8-core
+machine. A single hand run of the deck at slow took 17.1 s of CPU.
 signoff starts its deck runs itself, so they do not wait for the ngspice slots
 of the Makefile.
+
+Both kicks, 7 ns at 1.2 ps, take about the CPU of the earlier 12 ns at 2 ps:
+samples 5 and 12 took 25.0 and 26.5 s against 27.7 and 25.3 s, run side by
+side through the ngspice slots on the shared machine (user and system). The
+shorter run pays for the finer step, so the bench stays at about 415 s a
+corner.
