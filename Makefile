@@ -63,7 +63,7 @@ headers: setup extract
 deck: headers cosim
 	mkdir -p build/deck/$(BENCH)
 	ln -sfn $(CURDIR)/build/cosim build/deck/$(BENCH)/cosim
-	cd build/deck/$(BENCH) && SPICE_USERINIT_DIR=$(CURDIR)/build/headers ngspice -b $(CURDIR)/bench/$(BENCH).cir
+	cd build/deck/$(BENCH) && ROOT=$(CURDIR) SPICE_USERINIT_DIR=$(CURDIR)/build/headers ngspice -b $(CURDIR)/bench/$(BENCH).cir
 
 # ----------------------------------------------------------------------------
 # Main job: the closed loop at the typical corner
@@ -97,7 +97,7 @@ model: cosim model-osdi headers
 	    SIGNOFF_NETLIST=$(CURDIR)/build/headers/leaf.sp SIGNOFF_DIR=$(CURDIR)/build/model/$(CORNER) \
 	    SPICE_USERINIT_DIR=$(CURDIR)/build/headers $(PYTHON) -m lanepll.model
 
-model-osdi: build/model/vco_phase.osdi build/model/vco_count.osdi
+model-osdi: build/model/vco_phase.osdi build/model/vco_count.osdi build/model/step_bound.osdi
 
 build/model/%.osdi: bench/%.va
 	mkdir -p build/model

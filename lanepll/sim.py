@@ -95,12 +95,13 @@ def run(deck, folder, name):
 
 def bench(deck, folder, params=None, header=None, cells=None, name=None):
     """Run bench/DECK.cir in folder with the corner's header and cells in place of the hand-run
-    includes, and the parameters as a second input file, whose .param lines take precedence."""
+    includes, $ROOT as the project's root, and the parameters as a second input file, whose
+    .param lines take precedence."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     name = name or deck
     source = ROOT / "bench" / f"{deck}.cir"
-    text = source.read_text()
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), source.read_text())
     swaps = {HAND_MODELS: header, HAND_CELLS: cells}
     for hand, actual in swaps.items():
         if actual is None:
@@ -310,9 +311,12 @@ def hand_headers(folder, corner="tt"):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "models.spice").write_text(f"* models at {corner}, written by make headers\n"
                                          + "\n".join(model_lines(corner)) + "\n")
+    # Paths relative to the folder, so that a copy of the project with its build
+    # folder (signoff's fault runs of a deck) reads its own blocks
     cells = [*leaf_cells(), WIRES, *LEVELS]
     (folder / "cells.sp").write_text("* blocks, written by make headers\n"
-                                     + "\n".join(f'.include "{cell_source(name)}"' for name in cells)
+                                     + "\n".join(f'.include "{os.path.relpath(cell_source(name), folder)}"'
+                                                  for name in cells)
                                      + f'\n.include "{os.path.expandvars(STDCELLS)}"\n')
     (folder / ".spiceinit").write_text("\n".join(init_lines(corners()[corner]["temp"])) + "\n")
 
