@@ -10,14 +10,18 @@ vco.cir: QVCO at one band and tuning point, loaded as in the loop
 * ----------------------------------------------------------------------------
 * vcp is set against the bias block's own window, lo*vlo + hi*vhi + dv
 * (lo = hi = 0 gives an absolute voltage dv).
-.param band  = 15
-.param lo    = 1
-.param hi    = 0
-.param dv    = 0
-.param step  = 4p
-.param thold = 3n
-.param tstop = 8n
-.param tmeas = 4n
+.param band     = 15
+.param lo       = 1
+.param hi       = 0
+.param dv       = 0
+.param step     = 4p
+.param thold    = 3n
+.param tstop    = 8n
+.param tmeas    = 4n
+.param ikick    = 4m
+.param ikickq   = 0
+.param kwidth   = 100p
+.param tquarter = 0
 
 * ngspice can step a sliver short of a breakpoint (the supply ramp's end, the
 * end of the run). At such a step the RF MIMs' pH feed inductors in series
@@ -102,7 +106,11 @@ xwpb   presetb 0 cparasitic c={cw_presetb}
 * ----------------------------------------------------------------------------
 * Start kick
 * ----------------------------------------------------------------------------
-ikick  ip in pulse(0 4m 50p 10p 10p 100p 1)
+* A pulse across each tank, Q a quarter cycle after I. The defaults kick I
+* alone with 0.44 pC, and the Q pulse then shares the I pulse's breakpoints.
+* The bench sizes both pulses so that the swing starts near its settled value.
+ikicki ip in pulse(0 {ikick}  50p            10p 10p {kwidth} 1)
+ikickq qp qn pulse(0 {ikickq} {50p + tquarter} 10p 10p {kwidth} 1)
 
 * ----------------------------------------------------------------------------
 * Run

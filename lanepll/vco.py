@@ -19,9 +19,18 @@ MAX_REACH = 0.08
 STRESSED = ("qvco", "outbuf", "divbuf")
 PAIRS = ("gs", "gd", "gb", "ds", "db", "sb")
 CHUNK = 40
-LENGTHS = (8e-9, 20e-9, 40e-9)   # run lengths, the next one while the swing still grows
-WINDOW = 4e-9
 MAX_GROWTH = 1.03
+
+# Runs of point(), started by the deck's default kick: the next length while the
+# swing still grows
+LENGTHS = (8e-9, 20e-9, 40e-9)
+WINDOW = 4e-9
+
+# Runs of the bench, started with 1.8 pC across each tank, Q a quarter cycle after
+# I, so that the swing starts within a few percent of its settled value
+SIZED = (5e-9, 10e-9, 20e-9)
+SIZED_WINDOW = 3e-9
+KICK = {"ikick": "45m", "ikickq": "45m", "kwidth": "30p", "tquarter": "65p", "thold": "1.5n"}
 
 # name, weight of vlo, weight of vhi, offset (V)
 POINTS = (("lo_minus", 1, 0, -EDGE), ("lo", 1, 0, 0.0), ("hi", 0, 1, 0.0), ("hi_plus", 0, 1, EDGE))
@@ -331,17 +340,25 @@ def read_stress(folder, chunks):
     return numpy.hstack([values for _, values in records])
 
 
-def run(header, cells, folder, band, params, devices=(), kit=None):
-    """Runs of the deck at one point, longer each time while the swing still grows in the
-    measured window: frequency, settled vtune, bias window and stress of the last run."""
-    for length in LENGTHS:
-        work = Path(folder) if length == LENGTHS[0] else Path(folder) / f"t{round(length * 1e9)}ns"
-        timing = {} if length == LENGTHS[0] else {"tstop": f"{length:.3g}", "tmeas": f"{length - WINDOW:.3g}"}
-        result = attempt(header, cells, work, band, {**params, **timing}, devices, kit)
-        if result["growth"] <= MAX_GROWTH:
+def settled(growth, sized):
+    """A sized start must neither grow nor shrink by more than MAX_GROWTH over the window,
+    since its kick can overshoot; a run from the small kick only grows."""
+    return growth <= MAX_GROWTH and (not sized or growth >= 1 / MAX_GROWTH)
+
+
+def run(header, cells, folder, band, params, devices=(), kit=None, sized=False):
+    """Runs of the deck at one point, longer each time while the swing still settles in the
+    measured window: frequency, settled vtune, bias window and stress of the last run.
+    sized starts from the bench's kick (KICK) with the shorter runs SIZED."""
+    lengths, window = (SIZED, SIZED_WINDOW) if sized else (LENGTHS, WINDOW)
+    for length in lengths:
+        work = Path(folder) if length == lengths[0] else Path(folder) / f"t{round(length * 1e9)}ns"
+        timing = {} if length == LENGTHS[0] and not sized else {"tstop": f"{length:.3g}", "tmeas": f"{length - window:.3g}"}
+        result = attempt(header, cells, work, band, {**params, **(KICK if sized else {}), **timing}, devices, kit)
+        if settled(result["growth"], sized):
             return result
-    raise sim.SimError(f"{folder}: swing still grows by {100 * (result['growth'] - 1):.1f} % "
-                       f"over the window at {LENGTHS[-1] * 1e9:.0f} ns")
+    raise sim.SimError(f"{folder}: swing still changes by {100 * (result['growth'] - 1):+.1f} % "
+                       f"over the window at {lengths[-1] * 1e9:.0f} ns")
 
 
 def attempt(header, cells, folder, band, params, devices=(), kit=None):
@@ -407,7 +424,8 @@ def main():
 
     def task(job):
         band, (name, lo, hi, dv) = job
-        return run(header, cells, folder / f"b{band:02d}_{name}", band, {"lo": lo, "hi": hi, "dv": dv}, devices, kit)
+        return run(header, cells, folder / f"b{band:02d}_{name}", band, {"lo": lo, "hi": hi, "dv": dv}, devices, kit,
+                   sized=True)
 
     jobs = [(band, entry) for band in BANDS for entry in POINTS]
     results = dict(zip([(band, entry[0]) for band, entry in jobs], sim.parallel(task, jobs)))
@@ -456,7 +474,7 @@ def main():
          f" buffers {min(b for _, b in currents) * 1e3:.1f} to {max(b for _, b in currents) * 1e3:.1f} mA")
 
     longer = sorted(f"{band}/{name} ({result['tstop'] * 1e9:.0f} ns)" for (band, name), result in results.items()
-                    if result["tstop"] > LENGTHS[0] * 1.01)
+                    if result["tstop"] > SIZED[0] * 1.01)
     note(f"{len(longer)} of {len(results)} points needed a longer run for a settled swing: {', '.join(longer) or 'none'}")
     note(f"CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system)")
 

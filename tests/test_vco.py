@@ -357,3 +357,11 @@ def test_stress_records_out_of_step_fail(tmp_path):
 def test_missing_stress_record_fails(tmp_path):
     with pytest.raises(sim.SimError):
         vco.read_stress(tmp_path, [["a"]])
+
+
+def test_sized_start_settled_both_ways():
+    assert vco.settled(1.02, sized=True) and vco.settled(0.98, sized=True)
+    assert not vco.settled(1.05, sized=True)
+    assert not vco.settled(0.95, sized=True)
+    assert vco.settled(0.95, sized=False)
+    assert not vco.settled(1.05, sized=False)
