@@ -24,6 +24,8 @@ startup.cir: QVCO start from a supply ramp or from a Q-first drive
 .param nstep  = 20p
 .param nstop  = 3n
 .param step   = 4p
+.param fine   = 1.1p
+.param tfine  = 45n
 .param tstop  = 48n
 
 * Breakpoints closer than 1 fs are merged: a sliver step beside one stops the
@@ -111,6 +113,18 @@ bnz3   qn    0  i = v(nz3)*(1 - {qfirst})*u({nstop} - time)
 * 10 mA the cores hold their own order against the drive at tt.
 bdi    ip in  i = {qfirst*idrive}*sin(2*pi*{fdrive}*time)*0.5*(1 - tanh((time - {tdrive})/0.3n))
 bdq    qp qn  i = {qfirst*idrive}*sin(2*pi*{fdrive}*time + pi/2)*0.5*(1 - tanh((time - {tdrive})/0.3n))
+
+* ----------------------------------------------------------------------------
+* Time step
+* ----------------------------------------------------------------------------
+* The start runs at step. From tfine to the end the step is held at fine,
+* 200 steps a cycle at 4.5 GHz, for the phase (bench/step_bound.va, built by
+* make model-osdi).
+.control
+pre_osdi $ROOT/build/model/step_bound.osdi
+.endc
+nfine  0  fine_step
+.model fine_step step_bound tfine={tfine} fine={fine}
 
 * ----------------------------------------------------------------------------
 * Run

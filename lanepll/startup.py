@@ -14,12 +14,23 @@ import numpy
 from lanepll import phase, sim, vco
 
 DECK = "startup"
-MEASURE = 8e-9       # end window for the final phase and swing
+MEASURE = 3e-9       # end window for the final phase and swing, at the fine step
+FINE = 1.1e-12       # 200 steps a cycle at 4.5 GHz
 MIN_SWING = 0.5      # differential peak-to-peak at the end
-MIN_HOLD = 0.9       # least ratio of the swing in the last half of MEASURE to the half before
+MIN_HOLD = 0.96      # least ratio of the swing in the last half of MEASURE to the half before
+MAX_DRIFT = 0.5      # largest change of the lag (deg) between the halves of MEASURE
 DRIVEN = 3e-9        # window before the drive fades, for the phase it forced
 FADE = 0.5e-9        # the window ends this long before tdrive
 DRIVEN_LAG = (-135.0, -45.0)
+
+# Run lengths of each kind of start: one whose order has not settled by the end of
+# the first is run again to the second, which is judged as it ends. Q-first starts
+# came within a degree of 90 by 16 to 20 ns at tt, 10 to 14 ns after the drive's
+# release (signoff sim of 48 ns runs, schematic with the extracted bank).
+LENGTHS = {"ramp": (12e-9, 48e-9), "qfirst": (24e-9, 48e-9)}
+
+STEP_SOURCE = sim.ROOT / "bench" / "step_bound.va"
+STEP_OSDI = sim.ROOT / "build" / "model" / "step_bound.osdi"
 
 # Weights of vlo, vmid and vhi in vcp
 WINDOW = {"lo": (1, 0, 0), "mid": (0, 1, 0), "hi": (0, 0, 1)}
@@ -62,8 +73,8 @@ def mismatch_header(header, seed, folder):
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-def lag(time, tank, start, stop):
-    """Mean lag of Q behind I in degrees over a window, its spread, and the frequency."""
+def edge_lags(time, tank, start, stop):
+    """Lag of Q behind I in degrees at each rising I edge of a window, and the frequency."""
     keep = (time >= start) & (time <= stop)
     time, tank = time[keep], tank[keep]
     i = tank[:, 0] - tank[:, 1]
@@ -78,7 +89,20 @@ def lag(time, tank, start, stop):
             lags.append(degrees if degrees <= 180 else degrees - 360)
     if len(lags) < 8:
         raise sim.SimError(f"only {len(lags)} I edges with a Q edge after them")
+    return numpy.array(lags), freq
+
+
+def lag(time, tank, start, stop):
+    """Mean lag of Q behind I in degrees over a window, its spread, and the frequency."""
+    lags, freq = edge_lags(time, tank, start, stop)
     return float(numpy.mean(lags)), float(numpy.std(lags)), freq
+
+
+def drift(time, tank, stop):
+    """Change of the lag from the first half of the end window to the second, in degrees."""
+    lags, _ = edge_lags(time, tank, stop - MEASURE, stop)
+    half = len(lags) // 2
+    return float(numpy.mean(lags[half:]) - numpy.mean(lags[:half]))
 
 
 def q_lag(time, tank, stop):
@@ -127,31 +151,56 @@ def drive_frequencies(header, cells, folder):
         band, point = job
         low, middle, high = WINDOW[point]
         weights = {"lo": low + middle / 2, "hi": high + middle / 2, "dv": 0}
-        return vco.run(header, cells, Path(folder) / f"freq_b{band:02d}_{point}", band, weights)["freq"]
+        return vco.run(header, cells, Path(folder) / f"freq_b{band:02d}_{point}", band, weights, sized=True)["freq"]
 
     return dict(zip(points, sim.parallel(measure, points)))
 
 
+def step_library():
+    """The step bound's OSDI library that the deck loads, compiled when missing or older
+    than its source."""
+    from lanepll import model
+    try:
+        return model.compile_oscillator(STEP_SOURCE, STEP_OSDI)
+    except model.ModelError as failure:
+        raise sim.SimError(str(failure)) from None
+
+
 def start(header, cells, folder, case, drives):
     name, kind, band, point, seed = case
-    work = Path(folder) / name
-    work.mkdir(parents=True, exist_ok=True)
-    models = mismatch_header(header, seed, work) if seed is not None else header
+    base = Path(folder) / name
+    base.mkdir(parents=True, exist_ok=True)
+    models = mismatch_header(header, seed, base) if seed is not None else header
     low, middle, high = WINDOW[point]
-    params = {"band": band, "lo": low, "mid": middle, "hi": high, "qfirst": int(kind == "qfirst")}
+    params = {"band": band, "lo": low, "mid": middle, "hi": high, "qfirst": int(kind == "qfirst"),
+              "fine": f"{FINE:.3g}"}
     if kind == "qfirst":
         params["fdrive"] = f"{drives[(band, point)]:.6g}"
-    try:
-        text = sim.bench(DECK, work, params, header=models, cells=cells)
-        values = sim.measures(text)
-        if "tdrive" not in values or "tstop" not in values:
-            raise sim.SimError("no tdrive or tstop in the log")
-        time, tank = vco.distinct(*sim.wrdata(work / "tank.dat", 4))
-        driven = driven_lag(time, tank, values["tdrive"]) if kind == "qfirst" else None
-        final = q_lag(time, tank, values["tstop"])
-    except (sim.SimError, phase.MeasureError) as failure:
-        raise sim.SimError(f"{name}: {failure}") from None
-    return name, final, driven, start_time(time, tank, values["tstop"])
+    lengths = LENGTHS[kind]
+    for length in lengths:
+        work = base if length == lengths[0] else base / f"t{round(length * 1e9)}ns"
+        timing = {"tstop": f"{length:.3g}", "tfine": f"{length - MEASURE:.3g}"}
+        try:
+            text = sim.bench(DECK, work, {**params, **timing}, header=models, cells=cells)
+            values = sim.measures(text)
+            if "tdrive" not in values or "tstop" not in values:
+                raise sim.SimError("no tdrive or tstop in the log")
+            time, tank = vco.distinct(*sim.wrdata(work / "tank.dat", 4))
+            driven = driven_lag(time, tank, values["tdrive"]) if kind == "qfirst" else None
+        except (sim.SimError, phase.MeasureError) as failure:
+            raise sim.SimError(f"{name}: {failure}") from None
+
+        # A start still under way at the first length goes on to the next
+        last = length == lengths[-1]
+        try:
+            final = q_lag(time, tank, values["tstop"])
+            if not last and abs(drift(time, tank, values["tstop"])) > MAX_DRIFT:
+                continue
+        except (sim.SimError, phase.MeasureError) as failure:
+            if last:
+                raise sim.SimError(f"{name}: {failure}") from None
+            continue
+        return name, final, driven, start_time(time, tank, values["tstop"]), values["tstop"]
 
 
 def attempt(header, cells, folder, case, drives):
@@ -169,6 +218,7 @@ def main():
     cells = sim.with_levels(netlist, folder, ("qvco",))
     only = sys.argv[1:]
     cases = [case for case in CASES if not only or case[0] in only]
+    step_library()
     drives = drive_frequencies(header, cells, folder / "drive")
     for (band, point), freq in sorted(drives.items()):
         print(f"note: {corner} band {band} at {point}: {freq / 1e9:.4f} GHz drive", file=sys.stderr)
@@ -179,10 +229,11 @@ def main():
         if isinstance(result, str):
             print(f"note: {corner} {result}", file=sys.stderr)
             continue
-        name, (lag_deg, spread, freq), driven, began = result
+        name, (lag_deg, spread, freq), driven, began, stop = result
         before = f", {driven[0]:.1f} deg while driven at {driven[2] / 1e9:.4f} GHz" if driven else ""
-        print(f"note: {corner} {name}: Q lags I by {lag_deg:.1f} deg (spread {spread:.1f}) at {freq / 1e9:.4f} GHz"
-              f"{before}, swing last under half its final value at {began * 1e9:.0f} ns", file=sys.stderr)
+        print(f"note: {corner} {name}: Q lags I by {lag_deg:.2f} deg (spread {spread:.2f}) at {freq / 1e9:.4f} GHz"
+              f"{before}, swing last under half its final value at {began * 1e9:.0f} ns, run of {stop * 1e9:.0f} ns",
+              file=sys.stderr)
     print(f"note: {corner} CPU time of its ngspice runs: {sim.children_cpu():.0f} s (user + system)",
           file=sys.stderr)
     if failed:
