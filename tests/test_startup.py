@@ -146,3 +146,20 @@ def test_mismatch_header_without_model_sections_fails(tmp_path):
     header.write_text("* nokit\n.lib /k/nokit.lib typical\n")
     with pytest.raises(sim.SimError):
         startup.mismatch_header(header, 3, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Settling of the order over the end window
+# ----------------------------------------------------------------------------
+def test_settled_order_has_no_drift():
+    time, nodes = tanks(90.0)
+    assert abs(startup.drift(time, nodes, STOP)) < 0.05
+
+
+def test_turning_order_drifts():
+    time = numpy.arange(0, STOP, STEP)
+    phase_i = 2 * numpy.pi * FREQ * time + 0.4
+    lag = numpy.radians(numpy.interp(time, [0, STOP - startup.MEASURE, STOP], [60.0, 60.0, 80.0]))
+    i, q = 0.4 * numpy.sin(phase_i), 0.4 * numpy.sin(phase_i - lag)
+    nodes = numpy.column_stack([1.2 + i, 1.2 - i, 1.2 + q, 1.2 - q])
+    assert 8.0 < startup.drift(time, nodes, STOP) < 12.0
