@@ -13,27 +13,32 @@ divider's first 2/3 cell (div23cml, held at divide-by-2) on the I divider buffer
 the dummy load of the Q divider buffer and the top level's wire loads. vcp is set
 against the bias block's own vlo and vhi in the same run, and vtune follows it
 through the loop filter's R3 and C3 (an lpf instance), so that vtune carries the
-varactors' ripple. A 4 mA, 100 ps current kick across the I tank starts the
-oscillator from the operating point.
+varactors' ripple. The bench starts each run near its settled swing with a
+45 mA current pulse of 30 ps across each tank, 1.8 pC with its edges, the Q pulse
+65 ps after the I pulse, about a quarter cycle. The swing then starts within
+about 12 % of its settled value and comes within 1 % by 1.5 ns (tt). The deck's
+own default is the earlier 4 mA, 100 ps kick across the I tank alone, which
+vco.point() still uses for the div, loop and model benches.
 
 The start moves the mean charge of the varactors, and behind R3 that step would
 take about 30 ns to leak away (vtune stood 125 mV above vcp 4 ns after the kick
-in a first run at band 15, tt). A switch across R3 therefore holds vtune on vcp for
-the first 3 ns, while the swing grows, and opens 1 ns before the measured window.
+in a first run at band 15, tt). A switch across R3 therefore holds vtune on vcp
+while the swing grows, for 1.5 ns in the bench's runs (3 ns by default), and
+opens 0.5 ns before the measured window.
 The tuning node still settles up to 33 mV above vcp after the switch opens (tt),
 so each figure is taken at the measured mean of vtune rather than at vcp.
 
 Each band is run at four points of vcp: vlo − 50 mV, vlo, vhi and vhi + 50 mV.
 The frequency at vlo is read on the straight line through the measured
 (mean vtune, frequency) pairs of the two lower points, and the frequency at vhi on
-that of the two upper points. The runs are 8 ns long with a 4 ps step, and the
-frequency is counted edge by edge over the last 4 ns. Where the swing over the
-last nanosecond of that window exceeds the swing over its first nanosecond by more
-than 3 %, the oscillator is still starting (bands 7 to 15 at slow), and the
-point is run again for 20 ns and, if it still grows, for 40 ns, each time with the
-window at the end. A point still growing at 40 ns fails the bench. The figures and the
-stress come from the last run of each point. The parameters of the deck are
-listed below.
+that of the two upper points. The runs are 5 ns long with a 4 ps step, at least
+54 steps a cycle up to 4.6 GHz, and the frequency is counted edge by edge over
+the last 3 ns, at least ten cycles. Where the swing over the last nanosecond of
+that window differs from the swing over its first nanosecond by more than 3 % in
+either direction, the point is run again for 10 ns and then for 20 ns, each time
+with the window at the end. A point still changing at 20 ns fails the bench.
+The figures and the stress come from the last run of each point. The
+parameters of the deck are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -51,6 +56,12 @@ listed below.
    * - thold
      - 3 ns
      - vtune held on vcp until then
+   * - ikick, ikickq
+     - 4 mA, 0
+     - peak of the start pulse across the I tank and the Q tank
+   * - kwidth, tquarter
+     - 100 ps, 0
+     - width of both pulses, and the delay of the Q pulse after the I pulse
    * - tmeas, tstop
      - 4 ns, 8 ns
      - measured window
@@ -176,8 +187,18 @@ frequency is the band's frequency at that tuning point, measured first in the
 same bench by one run of the vco deck at the corner. The lag of Q behind I is
 measured over the 3 ns that end 0.5 ns before the fade, and a Q-first case fails
 unless it reads between −135 and −45 degrees there. Every start must end with at
-least 0.5 V peak-to-peak differential on both tanks, not shrinking over the last
-8 ns, and a failed start fails the bench. Runs are 48 ns long.
+least 0.5 V peak-to-peak differential on both tanks, and the swing over the last
+1.5 ns must be at least 96 % of the swing over the 1.5 ns before. A failed start
+fails the bench.
+
+A supply-ramp start runs for 12 ns and a Q-first start for 24 ns. Over the last
+3 ns of a run the time step is held at 1.1 ps, 200 steps a cycle at 4.5 GHz, by
+a Verilog-A instance that only bounds the step (bench/step_bound.va, built by
+``make model-osdi``), and the lag and swing are read there. ngspice's largest
+step holds for a whole run, so without it the phase would cost the fine step
+over all 12 to 24 ns. A start whose lag moves by more than 0.5 degree between the
+halves of that window, or whose swing fails, is run again for 48 ns and judged
+at that end.
 
 3 Results
 =========
@@ -387,8 +408,9 @@ well.
 =====================================
 
 The fault qvco_coupling_uncrossed (tests/faults/qvco_coupling_uncrossed.patch,
-row iq_order) connects the Q core's coupling devices to the I tank in the same
-order as the I core's take the Q tank, so the coupling is not crossed: a slip of
+now aimed at row qfirst_order of the Q-first bench, section 6) connects the Q
+core's coupling devices to the I tank in the same order as the I core's take the
+Q tank, so the coupling is not crossed: a slip of
 one pair of node names in spice/qvco.sp. The cores then settle in phase or in
 antiphase. ``signoff sim signoff/lanepll.toml startup --corner fast`` on a
 patched copy of the working tree (schematic, 2026-12-23) gave, for the ten
@@ -401,3 +423,172 @@ In the faults check of the CI run of commit 0046b0d (every corner, with the
 bank's on-switch bias of section 3) the patched copy printed q_lag_min_deg
 −179.95 at tt and −179.94 at slow and fast, with no failed start, and failed
 iq_order at every corner (482, 501 and 510 s of CPU).
+
+6 Q-first bench
+===============
+
+The qfirst bench (bench/qfirst.cir, measured by lanepll/qfirst.py) is one
+start of the start-up bench's circuit at band 0, vmid, with nominal models. At
+full supply both tanks are kicked as in the vco bench, but with the Q pulse
+65 ps ahead of the I pulse, so that the oscillator starts near its settled
+swing with Q leading. It must turn to I leading Q by itself. The run is 14 ns
+long, at a 4 ps step until 11 ns and at 1.1 ps after it (bench/step_bound.va,
+as in the start-up bench). The post script reads the lag of Q behind I over the
+first four I cycles after 0.2 ns, each edge against its own cycle, and fails the
+run unless it lies between −135 and −45 degrees. It then reads the lag and swing
+over the last 3 ns as the start-up bench does, and fails a record whose last
+3 ns hold fewer than 200 steps a cycle, which is how a record cut short shows.
+The row qfirst_order asks for a lag of at least 45 degrees, as iq_order does.
+
+In 24 ns runs of the deck (``signoff sim``, schematic with the extracted bank)
+the lag came within 0.1 degree of 90 by 6 ns at tt and fast and by 11 ns at
+slow, where the kick leaves the swing at 2.2 V against 2.64 V settled and the
+turn starts at about 4 ns. The 14 ns runs (``signoff sim``, the bench of commit
+dfc333c) printed the figures below. The copy with the planted fault read −126
+to −115 degrees after the kick and settled in antiphase.
+
+A copy of the project for a fault keeps its build folder, and the hand-run
+headers that a deck includes (build/headers/cells.sp) named the blocks by
+absolute paths, so a deck bench in the copy read the unpatched spice/qvco.sp:
+the first patched run printed 90.01 degrees at tt. make headers now writes those
+includes relative to build/headers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - slow
+     - fast
+   * - q_lag_deg
+     - 90.01
+     - 89.96
+     - 90.02
+   * - Lag after the kick (deg)
+     - −105.9
+     - −100.4
+     - −110.5
+   * - q_lag_deg, qvco_coupling_uncrossed applied
+     - −179.85
+     - −179.74
+     - −179.72
+   * - ngspice time of the run (s)
+     - 39
+     - 51
+     - 43
+
+The same circuit stepped at 1.1 ps swings 5 % wider than at 4 ps at tt and 12 %
+wider at slow (4.11 V against 3.91 V, 2.95 V against 2.64 V, differential peak to
+peak in these runs). The difference is most likely the damping that xmu = 0.4
+adds to the trapezoidal rule at the coarser step, so swings and stress read at
+4 ps are low by about that much.
+
+
+7 Cuts in CPU time
+==================
+
+The vco bench starts every point near its settled swing and measures 3 ns of
+a 5 ns run (section 1), the start-up bench reads the lag at 200 steps a cycle
+over the last 3 ns of 12 or 24 ns runs (section 2), and the planted fault of
+the coupling moved to the 14 ns qfirst bench (section 6). The figures before
+are those of the CI run of commit ba730b2 (schematic with the extracted bank),
+and those after are from ``signoff sim`` of the benches of commits 7a2bda8
+(vco) and 063cbfc (start-up), one corner at a time on the shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt
+     - slow before
+     - slow
+     - fast before
+     - fast
+     - Tolerance
+   * - f_min_ghz
+     - 3.5672
+     - 3.5658
+     - 3.4227
+     - 3.4235
+     - 3.6817
+     - 3.6812
+     - 0.0006
+   * - f_max_ghz
+     - 4.228
+     - 4.2279
+     - 4.1462
+     - 4.1455
+     - 4.3015
+     - 4.3013
+     - 0.0024
+   * - overlap_min_pct
+     - 48.07
+     - 48.13
+     - 55.43
+     - 55.81
+     - 51.18
+     - 51.27
+     - 1.64
+   * - soa_margin_v
+     - −0.6203
+     - −0.6127
+     - −0.2231
+     - −0.2473
+     - −0.9103
+     - −0.8894
+     - 0.035
+   * - q_lag_min_deg
+     - 89.38
+     - 89.36
+     - 89.04
+     - 89.20
+     - 89.36
+     - 89.35
+     - 0.03
+   * - vco, CPU s
+     - 877
+     - 630
+     - 2,402
+     - 473
+     - 937
+     - 585
+     -
+   * - startup, CPU s
+     - 1,015
+     - 438
+     - 881
+     - 760
+     - 1,086
+     - 478
+     -
+
+Each tolerance is the difference between the figure before and the same
+figure from a finer run at tt on a copy of the bench: a 2 ps step, 10 ns runs
+measured over their last 4 ns, at bands 0, 1, 3, 4, 7, 8, 14 and 15, which hold
+the range's ends, the two least overlaps and the worst stress. That run gave
+f_min_ghz 3.5678, f_max_ghz 4.2256, an overlap of 46.43 % between bands 3 and 4
+and soa_margin_v −0.6548 V (band 3). The start-up bench on a copy with a 2 ps
+step, and 0.55 ps over the last 3 ns, gave 89.35 degrees at tt for the least
+start, ramp_b07_lo_s3, which reads 89.36 degrees in this bench.
+
+f_min_ghz at tt moved by 1.4 MHz, more than the 0.6 MHz by which the finer run
+differs from the figure before, though less than the 2.4 MHz of f_max_ghz; the
+finer run itself reads band 15 at vlo 2.0 MHz above this bench and 0.6 MHz above
+the run before, so the bottom of the range carries about 2 MHz of uncertainty
+from the measured window and the step. The frequency of a settled point still
+drifts by a few MHz over tens of nanoseconds (section 3). No point needed a
+longer run at tt or slow, where 55 of the 64 points needed 20 ns in the runs of
+section 3.
+
+Q-first starts turn slowly at slow. Four of the six had not settled by 24 ns
+(over 20 to 23 ns they read −88, −45, −42 and +81 degrees) and were run again
+for 48 ns, so the start-up bench at slow saves less than at tt.
+
+Together the two benches took 1,068 CPU seconds at tt, 1,233 at slow and
+1,063 at fast, against 1,892, 3,283 and 2,023 before, and the qfirst bench adds
+40 to 50 s a corner. That is still about twice the 550 s a corner that these
+two benches were to fit. Runs of 4 ns with vtune held for 0.8 ns and the window
+from 1 ns would save a fifth of the vco bench: on a copy at tt, bands 0 and 1 read
+within 0.5 MHz of this bench at both ends and 0.4 points more overlap between
+them, but the other bands and corners were not run.
