@@ -590,6 +590,8 @@ Together the two benches took 1,068 CPU seconds at tt, 1,233 at slow and
 40 to 50 s a corner. That is still about twice the 550 s a corner that these
 two benches were to fit. Runs of 4 ns with vtune held for 0.8 ns and the window
 from 1 ns would save about a fifth of the vco bench. On a copy at tt, bands 0,
-1, 3, 4, 14 and 15 read within 0.5 MHz of this bench at both ends, f_min_ghz
+1, 3, 4, 14 and 15 read within 0.8 MHz of this bench at both ends, f_min_ghz
 3.5663, 0.2 to 0.4 points more overlap (48.39 % between bands 3 and 4) and
-soa_margin_v −0.6113 V. Slow and fast were not run, so the cut is not taken.
+soa_margin_v −0.6113 V, but one point's swing still grew by 2.5 % over its
+window, near the 3 % that calls for a longer run. Slow and fast were not run,
+so the cut is not taken.
