@@ -89,7 +89,7 @@ alogic_out [dp3 dp2 dp1 dp0] [p3 p2 p1 p0] logic_out
 * runs take 30 to 50 % less CPU time and, on the same decks at every corner,
 * gave the counts and pump-charge signs of trtol 1, with the VCO within 520 ppm
 * and the divider edges within 35 ps ("lanepll closed-loop bench", section 3).
-* A run that stops on a time step too small is run again at trtol 1.
+* A run that stops on a time step too small is run again at trtol 2, then 1.
 .csparam trtol = {trtol}
 .control
 set num_threads=1

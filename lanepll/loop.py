@@ -22,10 +22,11 @@ STDCELLS        = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 LIBRARIES       = ("loop_logic", "behav_div")
 
 # Settling run
-SETTLE_CYCLES   = 480
+SETTLE_CYCLES   = 400
 ALIGN_CYCLES    = 40
 ALIGN_ATTEMPTS  = 6
 ALIGN_TOLERANCE = 20e-12
+EDGE_TOLERANCE  = 1e-12
 FIRST_EDGE      = 3e-9
 GATE            = 60e-9
 GATE_DELAY      = 1e-12
@@ -39,6 +40,7 @@ READY_CYCLES    = 1
 LONGEST_CYCLE   = 32 * T_VCO
 STOP_MARGIN     = 1e-9
 CODE_SAMPLE     = 0.5e-9
+RERUN_TRTOLS    = (2, 1)
 
 # Model from a transistor run's jump
 REPLAY_PRE      = 20 * T_REF
@@ -276,7 +278,8 @@ def aligned_timing(rises, falls, stream, reference, delay, target):
             divider = predicted_divider(rises, falls, stream, timing, reference, delay, stop)
             error = abs(float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8))) - target)
             if error < 1e-12 and (best is None or abs(whole) < abs(best[0])):
-                best = (whole, timing)
+                best = (whole, dict(timing, first_divider=float(divider[0]),
+                                    lag=float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8)))))
     return None if best is None else best[1]
 
 
@@ -288,18 +291,21 @@ def predict_from_records(inputs, folder, reference, target):
     return aligned_timing(rises, falls, modulator_stream(folder / "moduli.txt"), reference, inputs.delay, target)
 
 
-def align(inputs, fit, code, folder, predict=predict_from_records):
+def align(inputs, fit, code, folder, predict=predict_from_records, start=None):
     """Gate time and oscillator phase that put the divider edges the step ahead of the lock offset.
 
     The reference then lags the divider as after the loop model's reference
     step. The first divider edge comes about 4 ns before the regular ones, and
     for a divider behind the lock offset it met the modulator's update on the
     falling reference edge, where its retimed modulus, and so the lag of every
-    later edge, jumps by one VCO period."""
+    later edge, jumps by one VCO period. A timing predicted from the first
+    run's records is returned unrun, and the settling run checks its first
+    divider edge against the prediction. Given a start timing, the runs begin
+    from it and correct from the lags measured."""
     target = nominal_lag(code) - STEP
-    timing = {"gate": GATE, "phase": 0.0}
+    timing = {"gate": GATE, "phase": 0.0} if start is None else dict(start)
     tried = []
-    for attempt in range(ALIGN_ATTEMPTS):
+    for attempt in range(0 if start is None else 1, ALIGN_ATTEMPTS):
         _, divider = settle_deck(inputs, fit, code, timing, ALIGN_CYCLES * T_REF, folder / f"align{attempt}",
                                  f"settling run, alignment {attempt}")
         lag = float(numpy.mean(lags(divider, 8, ALIGN_CYCLES - 8)))
@@ -309,8 +315,8 @@ def align(inputs, fit, code, folder, predict=predict_from_records):
 
         # The first run's records give the divider at any gate and phase
         if attempt == 0 and (predicted := predict(inputs, folder / "align0", dict(timing), target)):
-            timing = predicted
-            continue
+            lag = predicted.pop("lag")
+            return dict(predicted, predicted=True), lag
 
         # Where the counting starts decides which modulator output the first
         # divider cycle takes, so a shift can move the mean by part of a cycle
@@ -329,14 +335,33 @@ def align(inputs, fit, code, folder, predict=predict_from_records):
     return best, lag
 
 
+def aligned_settle(inputs, fit, code, folder, stop):
+    """Alignment and the settling run from it: timing, starting lag, VCO and divider edges."""
+
+    def run(timing):
+        # Loop closes just after the first divider edge, when the detector is idle
+        timing["enable"] = timing["first_divider"] + 1e-9
+        return settle_deck(inputs, fit, code, timing, stop, folder / "settle", "settling run")
+
+    timing, lag = align(inputs, fit, code, folder)
+    vco_edges, divider = run(timing)
+
+    # Up to the pump enable the settling deck is the alignment deck, so its
+    # first divider edge must be the predicted one. Where it is not, the
+    # prediction is run as an alignment run and the settling run made again.
+    offset = divider[0] - timing["first_divider"]
+    if timing.get("predicted") and abs(offset) > EDGE_TOLERANCE:
+        inputs.log.say(f"settling run's first divider edge {offset * 1e12:+.2f} ps off the prediction, "
+                       f"aligned by runs")
+        timing, lag = align(inputs, fit, code, folder, start={name: timing[name] for name in ("gate", "phase")})
+        vco_edges, divider = run(timing)
+    return timing, lag, vco_edges, divider
+
+
 def settle(inputs, fit, code, folder):
     """Preset, step and settle; returns the figures of the settling run."""
-    timing, lag = align(inputs, fit, code, folder)
-
-    # Loop closes just after the first divider edge, when the detector is idle
-    timing["enable"] = timing["first_divider"] + 1e-9
     stop = FIRST_EDGE + SETTLE_CYCLES * T_REF + T_REF / 4
-    vco_edges, divider = settle_deck(inputs, fit, code, timing, stop, folder / "settle", "settling run")
+    timing, lag, vco_edges, divider = aligned_settle(inputs, fit, code, folder, stop)
     window_check(folder / "settle", timing["enable"])
     end = FIRST_EDGE + SETTLE_CYCLES * T_REF
     return {
@@ -359,21 +384,24 @@ def transistor_deck(inputs, folder, label, band, vtune, code, rises, falls, enab
     link_cosim(folder)
     write_reference(folder / "reference.sp", rises, inputs.vdd, falls)
     params = {"band": band, "code": code, "vtune0": f"{vtune:.6f}", "enable": f"{enable:.6e}", "stop": f"{stop:.6e}"}
-    try:
-        return inputs.log.run(label, lambda: sim.bench("transistor", folder, params, header=inputs.header,
-                                                        cells=inputs.cells))
-    except sim.SimError:
-        log = folder / "transistor.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
 
     # The looser tolerance of the other runs can stop a run on a time step
     # too small (the -0.5 ns run at fast on the extracted bank); the run is
-    # made again at the tolerance that XSPICE sets, which is tighter.
-    inputs.log.say(f"{label} stopped on a time step too small at trtol 3, run again at trtol 1")
-    params["trtol"] = 1
-    return inputs.log.run(f"{label} at trtol 1",
-                          lambda: sim.bench("transistor", folder, params, header=inputs.header, cells=inputs.cells))
+    # made again at a tighter one, trtol 2 first, and 1 (XSPICE's own) last.
+    for trtol in (None, *RERUN_TRTOLS):
+        if trtol is not None:
+            inputs.log.say(f"{label} stopped on a time step too small at trtol {params.get('trtol', 3)}, "
+                           f"run again at trtol {trtol}")
+            params["trtol"] = trtol
+        name = label if trtol is None else f"{label} at trtol {trtol}"
+        try:
+            return inputs.log.run(name, lambda: sim.bench("transistor", folder, params, header=inputs.header,
+                                                           cells=inputs.cells))
+        except sim.SimError:
+            log = folder / "transistor.log"
+            if trtol == RERUN_TRTOLS[-1] or not log.is_file() or \
+                    "Timestep too small" not in log.read_text(errors="replace"):
+                raise
 
 
 def transistor_record(folder, vdd):
@@ -933,6 +961,37 @@ def measured_curve(runs):
     return [float(v) for v in vtunes], [float(f) for f in freqs]
 
 
+def nearest_band(measure, target, codes=16):
+    """Band whose mid-window frequency lies nearest target, from as few runs as the bank allows.
+
+    measure takes a list of band codes and returns their frequencies. Frequency
+    falls with the code, and 1/f^2 is close to linear in it, so the two end bands
+    predict the crossing. The pair of codes around it is then run and moved one
+    code at a time until it brackets target, and the nearer of the pair is taken."""
+
+    def run(bands):
+        result = measure(bands)
+        if not all(numpy.isfinite(value) and value > 0 for value in result.values()):
+            raise LoopError(f"a VCO run of bands {', '.join(str(band) for band in bands)} gave no frequency")
+        return result
+
+    found = run([0, codes - 1])
+    if found[0] <= target:
+        return 0
+    if found[codes - 1] >= target:
+        return codes - 1
+    slope = (found[codes - 1] ** -2 - found[0] ** -2) / (codes - 1)
+    low = int(numpy.clip(numpy.floor((target ** -2 - found[0] ** -2) / slope), 0, codes - 2))
+    while True:
+        found.update(run([code for code in (low, low + 1) if code not in found]))
+        if found[low] < target:
+            low -= 1
+        elif found[low + 1] >= target:
+            low += 1
+        else:
+            return min((low, low + 1), key=lambda code: abs(found[code] - target))
+
+
 def loop_fit(header, netlist, folder, vdd):
     """Band whose mid-window frequency is nearest 4.0 GHz, its tuning curve at five points on the
     settled vtune, and the largest vtune - vcp of the runs."""
@@ -947,11 +1006,11 @@ def loop_fit(header, netlist, folder, vdd):
         found = sim.parallel(lambda band: vco.point(header, netlist, folder, band, mid, vdd), bands)
         centres.update(zip(bands, found))
 
-    # Frequency falls with the code: a coarse pass, then the codes around the crossing
-    measure((0, 5, 10, 15))
-    above = max([band for band, run in centres.items() if run["freq"] >= target], default=0)
-    measure(range(above, min(above + 6, 16)))
-    band = min(centres, key=lambda code: abs(centres[code]["freq"] - target))
+    def frequencies(bands):
+        measure(bands)
+        return {band: centres[band].get("freq", numpy.nan) for band in bands}
+
+    band = nearest_band(frequencies, target)
 
     # The band's mid point has been run already
     vcps = [fraction * vdd for fraction in (0.30, 0.35, 0.50, 0.65, 0.70)]

@@ -414,10 +414,50 @@ def test_alignment_takes_the_predicted_timing(monkeypatch, tmp_path):
         lag = target if timing == predicted else target + 1.3e-9
         return None, loop.FIRST_EDGE + lag + loop.T_REF * numpy.arange(loop.ALIGN_CYCLES)
 
+    def predict(*args):
+        return dict(predicted, first_divider=loop.FIRST_EDGE + target, lag=target + 0.4e-12)
+
     monkeypatch.setattr(loop, "settle_deck", deck)
-    timing, lag = loop.align(None, None, 4, tmp_path, predict=lambda *args: dict(predicted))
-    assert len(calls) == 2 and calls[1] == predicted
+    timing, lag = loop.align(None, None, 4, tmp_path, predict=predict)
+    assert len(calls) == 1 and timing["predicted"] and lag == target + 0.4e-12
+    assert timing["gate"] == predicted["gate"] and timing["first_divider"] == loop.FIRST_EDGE + target
+
+    calls.clear()
+    timing, lag = loop.align(None, None, 4, tmp_path, predict=predict, start=predicted)
+    assert calls == [predicted] and "predicted" not in timing
     assert lag == pytest.approx(target) and timing["gate"] == predicted["gate"]
+
+
+class Say:
+    def __init__(self):
+        self.lines = []
+
+    def say(self, line):
+        self.lines.append(line)
+
+
+@pytest.mark.parametrize("miss, runs", [(0.3e-12, 1), (-0.3e-12, 1), (2e-12, 2), (-2e-12, 2)])
+def test_settling_run_checks_the_predicted_first_edge(monkeypatch, tmp_path, miss, runs):
+    """The settling run's first divider edge must be the predicted one within 1 ps, or the
+    alignment runs from the predicted timing and the settling run is made again."""
+    first = 65.83e-9
+    aligned, made = [], []
+
+    def align(inputs, fit, code, folder, start=None):
+        aligned.append(start)
+        timing = {"gate": 57.75e-9, "phase": 326.4, "first_divider": first}
+        return (timing if start else dict(timing, predicted=True)), 1e-9
+
+    def deck(inputs, fit, code, timing, stop, folder, label):
+        made.append(timing["enable"])
+        shift = 0.0 if len(aligned) > 1 else miss
+        return None, first + shift + loop.T_REF * numpy.arange(5)
+
+    monkeypatch.setattr(loop, "align", align)
+    monkeypatch.setattr(loop, "settle_deck", deck)
+    timing, lag, _, divider = loop.aligned_settle(loop.Inputs(None, None, None, Say()), None, 4, tmp_path, 1e-6)
+    assert len(made) == runs and aligned == [None, {"gate": 57.75e-9, "phase": 326.4}][:runs]
+    assert made[-1] == pytest.approx(first + 1e-9, abs=1e-15) and divider[0] == pytest.approx(first, abs=0.5e-12)
 
 
 def free_vco():
@@ -730,12 +770,13 @@ def test_frequency_before_the_jump_from_the_edges():
         loop.frequency_before(vco[:22], loop.REF_START + 8e-9)
 
 
-def test_transistor_run_stopped_on_time_step_is_run_again_at_trtol_1(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stops, tolerances", [(1, [None, 2]), (2, [None, 2, 1])])
+def test_transistor_run_stopped_on_time_step_is_run_again_tighter(tmp_path, monkeypatch, stops, tolerances):
     calls = []
 
     def bench(deck, folder, params, header=None, cells=None):
         calls.append(dict(params))
-        if len(calls) == 1:
+        if len(calls) <= stops:
             (folder / "transistor.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.87e-08\n")
             raise sim.SimError("ngspice exited 1")
         return f"{sim.CPU_LINE} 12.00\n"
@@ -744,7 +785,23 @@ def test_transistor_run_stopped_on_time_step_is_run_again_at_trtol_1(tmp_path, m
     inputs = loop.Inputs("header.spice", "cells.sp", 1.26, loop.Log("fast"))
     text = loop.transistor_deck(inputs, tmp_path / "minus", "transistor run", 6, 0.59, 5, [1e-9, 7.7e-9], None, 1, 2e-8)
     assert sim.cpu_seconds(text) == 12.0
-    assert "trtol" not in calls[0] and calls[1]["trtol"] == 1
+    assert [call.get("trtol") for call in calls] == tolerances
+    assert inputs.log.times[-1][0] == f"transistor run at trtol {tolerances[-1]}"
+
+
+def test_transistor_run_stopped_at_every_tolerance_fails(tmp_path, monkeypatch):
+    calls = []
+
+    def bench(deck, folder, params, header=None, cells=None):
+        calls.append(dict(params))
+        (folder / "transistor.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 5.87e-08\n")
+        raise sim.SimError("ngspice exited 1")
+
+    monkeypatch.setattr(sim, "bench", bench)
+    inputs = loop.Inputs("header.spice", "cells.sp", 1.26, loop.Log("fast"))
+    with pytest.raises(sim.SimError):
+        loop.transistor_deck(inputs, tmp_path / "minus", "transistor run", 6, 0.59, 5, [1e-9, 7.7e-9], None, 1, 2e-8)
+    assert [call.get("trtol") for call in calls] == [None, 2, 1]
 
 
 def test_transistor_run_with_another_error_is_not_run_again(tmp_path, monkeypatch):
@@ -760,3 +817,54 @@ def test_transistor_run_with_another_error_is_not_run_again(tmp_path, monkeypatc
     with pytest.raises(sim.SimError):
         loop.transistor_deck(inputs, tmp_path / "minus", "transistor run", 6, 0.59, 5, [1e-9, 7.7e-9], None, 1, 2e-8)
     assert len(calls) == 1
+
+
+# ----------------------------------------------------------------------------
+# Band search
+# ----------------------------------------------------------------------------
+def bank(bent=0.0):
+    """Mid-window frequency of each band: 1/f^2 linear in the code, bent by a share of one code."""
+    codes = numpy.arange(16)
+    return 1 / numpy.sqrt((1 / 4.3e9 ** 2) + (codes + bent * numpy.sin(codes)) * 0.154e-20)
+
+
+def searched(freqs, target):
+    asked = []
+
+    def measure(bands):
+        asked.extend(bands)
+        return {band: float(freqs[band]) for band in bands}
+
+    return loop.nearest_band(measure, target), asked
+
+
+@pytest.mark.parametrize("bent", [0.0, 0.6, -0.6])
+@pytest.mark.parametrize("target", [3.75e9, 3.9e9, 4.0e9, 4.1e9, 4.2e9])
+def test_band_search_finds_the_nearest_band(bent, target):
+    freqs = bank(bent)
+    band, asked = searched(freqs, target)
+    assert band == int(numpy.argmin(numpy.abs(freqs - target)))
+    assert len(asked) == len(set(asked)) <= 7
+
+
+def test_band_search_takes_either_nearer_code():
+    freqs = bank()
+    low = int(numpy.nonzero(freqs >= 4.0e9)[0][-1])
+    for target, expected in ((0.9 * freqs[low] + 0.1 * freqs[low + 1], low),
+                             (0.1 * freqs[low] + 0.9 * freqs[low + 1], low + 1)):
+        assert searched(freqs, target)[0] == expected
+
+
+def test_band_search_at_the_ends_of_the_bank():
+    freqs = bank()
+    assert searched(freqs, freqs[0] * 1.01) == (0, [0, 15])
+    assert searched(freqs, freqs[15] * 0.99) == (15, [0, 15])
+
+
+def test_band_search_without_a_frequency_raises():
+    freqs = bank()
+    with pytest.raises(loop.LoopError):
+        loop.nearest_band(lambda bands: {band: numpy.nan for band in bands}, 4.0e9)
+    with pytest.raises(loop.LoopError):
+        loop.nearest_band(lambda bands: {band: float(freqs[band]) if band in (0, 15) else 0.0 for band in bands},
+                          4.0e9)
