@@ -23,11 +23,12 @@ the run folder) is in place.
    retiming its modulus on its own output edge as the transistor divider does.
    Short alignment runs of 40 reference cycles place the divider 0.5 ns ahead of
    the lock offset (reference lagging), where the loop model's 0.5 ns reference
-   step leaves its divider. The second alignment run takes the gate and phase
-   that the first run's records predict (``loop.aligned_timing``), and any
-   later one corrects from the lag measured (section 7). The settling run then
-   starts with the preset vtune that gives 4.0 GHz on the fit and runs 480
-   reference cycles. The pump
+   step leaves its divider. The settling run takes the gate and phase that
+   the first run's records predict (``loop.aligned_timing``) and checks its
+   first divider edge against the prediction. Where that misses, alignment
+   runs from the predicted timing correct from the lag measured (sections 7
+   and 9). The settling run starts with the preset vtune that gives 4.0 GHz on
+   the fit and runs 400 reference cycles. The pump
    code is chosen from the fitted Kvco by the loop-gain rule (lanepll/loopgain.py),
    and the lock offset is the offset current's share of the pump current (10 %)
    of a reference period. The run gives freq_error_ppm and
@@ -1200,3 +1201,122 @@ about 30 % less CPU. It is not made. step_mismatch_pct at slow stood at 18.06 %
 in the CI run of commit c28c4ba, 1.9 points inside the row's limit, and a
 response moved by up to 0.022 of the step can move it by as much. Trtol 7 had stopped both fast runs (section 3). Runs at slow and fast are
 needed first.
+
+9 Runs cut for the CPU budget
+=============================
+
+Some 70 % of the bench's CPU time at tt goes to its transistor runs. The start
+run and the two step runs each simulate the whole deck, and each step run
+simulates again the 32 ns before the jump that the start run has made. Their
+decks, tolerances and lengths are unchanged, and the cuts are in the runs
+around them.
+
+- The fit finds its band from the two end bands, whose mid-window frequencies
+  put the crossing of 4.0 GHz on a line of 1/f² against the code, and then runs
+  the pair of codes around it, moving one code at a time until the pair brackets
+  4.0 GHz. It took 8 VCO runs at each corner, where the coarse pass and the codes
+  after it took 12 to 14.
+- The settling run starts from the gate and phase that the first alignment run's
+  records predict, without a second alignment run. Up to the pump enable the
+  settling deck is the alignment deck, so the settling run checks its first
+  divider edge against the predicted one. Where they differ by more than 1 ps,
+  the alignment runs from the predicted timing and the settling run is made
+  again.
+- The settling run lasts 400 reference cycles instead of 480 (table below).
+- A transistor run that stops on a time step too small at trtol 3 is run again
+  at trtol 2 before trtol 1. The hand runs of section 3 gave the same codes at
+  both tolerances, and trtol 2 took 1,115 s against 1,574 s.
+
+The settling run of ``signoff sim signoff/lanepll.toml loop --corner tt`` on
+commit 1bef93e with the band search and the predicted alignment (extracted
+bank, 480 cycles) gave freq_error_ppm 3.944 and phase_drift_ps 0.7268, the
+figures of the CI run of commit ba730b2. Its record, read with the bench's
+functions at earlier ends, gives the figures below.
+
+======================  ================  ================  ==========================
+End (reference cycles)  freq_error_ppm    phase_drift_ps    Against the model (%)
+======================  ================  ================  ==========================
+320                     7.280             1.831             9.269
+340                     7.579             2.179             9.257
+360                     5.008             0.7493            9.259
+380                     1.554             0.3419            9.239
+400                     1.862             0.519             9.227
+420                     0.3932            0.1158            9.235
+440                     0.7321            0.08243           9.235
+460                     0.7401            0.1752            9.253
+480                     3.944             0.7268            9.233
+======================  ================  ================  ==========================
+
+From 380 cycles on, both figures wander within 0.39 to 3.94 ppm and 0.08 to
+0.73 ps, the run's numerical floor, as the trtol trials of section 8 found with
+other starts. Up to 340 cycles they stand above it while the loop still settles.
+The tolerance of the two rows is taken from this spread, 3.6 ppm and 0.65 ps.
+
+The settling run of 400 cycles, made again by hand from that bench's folder,
+gave the same oscillator edges as the first 400 cycles of the 480-cycle run, to
+the femtosecond: freq_error_ppm 1.862, phase_drift_ps 0.519, 390 divider cycles
+counted with none missed, and 9.227 % against the model. It took 470 s of CPU,
+against 659 s for 480 cycles in the bench beside more runs.
+
+Both step runs of that bench were run again by hand from their folders at
+trtol 2, a finer run than the bench's trtol 3, and read with the bench's own
+functions (``python3 -m lanepll.loop --compare``). The table below gives the
+results. The difference sets the tolerance of the step rows at 1.3 points of
+step_mismatch_pct, and of the rerun at trtol 2.
+
+==========================================  ==================  ==================
+Figure (tt)                                 trtol 3 (bench)     trtol 2 (hand)
+==========================================  ==================  ==================
+Wrong cycles, +0.5 / −0.5 ns                0 of 11 / 0 of 11   0 of 11 / 0 of 11
+Pump charge (fC), +0.5 / −0.5 ns            +1797.6 / −2846.4   +1849.6 / −2826.0
+Start from the lock offset, +0.5 / −0.5 ns  +0.267 / −0.733 ns  +0.270 / −0.730 ns
+VCO before the jump                         +1521 ppm           +1443 ppm
+Against the model, +0.5 / −0.5 ns           8.998 / 19.21 %     10.31 / 18.29 %
+Largest divider edge shift                                      6.5 ps
+CPU, +0.5 / −0.5 ns                         847 / 848 s         979 / 916 s
+==========================================  ==================  ==================
+
+The bench's lock offset is the mean divider lag over the settling run's last 75
+divider edges, and the model's runs from the step runs' state start from it. At
+400 cycles it came out 0.7 ps later at tt (0.9020 against 0.9013 ns), and the
+comparison with the −0.5 ns run, read again from the bench's records with that
+offset, moved from 19.21 to 19.27 %, inside the tolerance above.
+
+``signoff sim signoff/lanepll.toml loop`` at slow and fast on commit f61d643
+(extracted bank, 2026-12-24, beside other benches on eight cores) gave the
+figures below, with those of the CI run of commit ba730b2 before the cuts. At
+fast the −0.5 ns step run stopped on a time step too small at trtol 3 and ran to
+its end at trtol 2, so the loop rows at fast have figures from this bank for the
+first time.
+
+======================  ====================  ======================  ======================
+Figure                  tt, before / after    slow, before / after    fast, before / after
+======================  ====================  ======================  ======================
+freq_error_ppm          3.944 / 1.862         2.859 / 3.858           none / 0.09721
+phase_drift_ps          0.7268 / 0.519        0.598 / 0.9498          none / 0.03912
+count_errors            0 / 0                 0 / 0                   none / 0
+sign_errors             0 / 0                 0 / 0                   none / 0
+step_mismatch_pct       19.21 / 19.27         19.71 / 19.85           none / 16.92
+VCO runs of the fit     12 to 14 / 8          12 to 14 / 8            12 to 14 / 8
+Bench CPU               3,132 / 2,942 s       2,685 / 2,192 s         4,395 / 3,756 s
+======================  ====================  ======================  ======================
+
+The tt figures after the cuts are those of the 400-cycle settling run and the
+bench's step records read with its offset, as above. The tt bench CPU is that of
+the 480-cycle bench run; at 400 cycles its settling run would take about 110 s
+less. At fast the bench CPU holds about 530 s of the −0.5 ns run that stopped
+at trtol 3, and 1,217 s for its rerun at trtol 2. Every change stays within the
+tolerances above, and step_mismatch_pct, set by the −0.5 ns run at every corner,
+stays under its 20 % limit by less than its own 1.3-point tolerance at tt and
+slow.
+
+The bench stays well over its share of 1,200 s a corner. The start run and the
+two step runs took 2,050 s at tt, 1,411 s at slow and 2,505 s at fast, and
+none of their decks, tolerances or lengths was changed. They do not start in
+lock. When the oscillator starts, the varactors lift vtune by about 100 mV within
+2.5 ns (0.724 V mean over 2.5 to 5 ns against its preset 0.622 V at tt), and the
+filter then settles over tens of nanoseconds. At the jump, 32 ns in, vtune still
+stands at 0.639 V, vcp at 0.636 V and C1 at 0.623 V, and the VCO has come down
+from +6,400 ppm in the first 2.5 ns to +1,520 ppm. A start from the filter's
+settled state would let the pre-roll shrink, but it changes the state from which
+both step runs leave, and so their figures.
