@@ -381,13 +381,13 @@ under the same load as before, the step runs at trtol 3 took 734 s at tt, 574 s
 at slow and 747 to 783 s at fast, against 807 to 1,348 s at trtol 1.
 
 A transistor run that stops on a time step too small at trtol 3 is run again at
-trtol 1 in the same folder, and the bench notes it. In the CI run of commit
-2a3b4db, the first with both banks extracted, the −0.5 ns step run at fast
-stopped at 58.7 ns of its 106.3 ns that way. The same deck, taken from that
+trtol 2, and then at trtol 1, in the same folder, and the bench notes it. In the
+CI run of commit 2a3b4db, the first with both banks extracted, the −0.5 ns step
+run at fast stopped at 58.7 ns of its 106.3 ns that way. The same deck, taken from that
 run's folder, ran to its end by hand at trtol 1 (1,574 s of CPU) and at trtol 2
 (1,115 s), with the same retimed codes in all 17 divider cycles and divider
-edges within 13.5 ps of each other. The bench has not been run whole at fast
-since the rerun was added.
+edges within 13.5 ps of each other. The bench at fast on commit f61d643 made
+that rerun at trtol 2 (section 9).
 
 4 Divider edges and open points
 ===============================
