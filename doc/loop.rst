@@ -1298,13 +1298,15 @@ count_errors            0 / 0                 0 / 0                   none / 0
 sign_errors             0 / 0                 0 / 0                   none / 0
 step_mismatch_pct       19.21 / 19.27         19.71 / 19.85           none / 16.92
 VCO runs of the fit     12 to 14 / 8          12 to 14 / 8            12 to 14 / 8
-Bench CPU               3,132 / 2,942 s       2,685 / 2,192 s         4,395 / 3,756 s
+Bench CPU               3,132 / 2,154 s       2,685 / 2,192 s         4,395 / 3,756 s
 ======================  ====================  ======================  ======================
 
-The tt figures after the cuts are those of the 400-cycle settling run and the
-bench's step records read with its offset, as above. The tt bench CPU is that of
-the 480-cycle bench run; at 400 cycles its settling run would take about 110 s
-less. At fast the bench CPU holds about 530 s of the −0.5 ns run that stopped
+The bench at tt on commit a4962f8 (extracted bank, 2026-12-24, a quieter
+machine) printed the tt figures above, those read from the first bench's records
+with the 400-cycle offset. Its runs took 90 s (fit), 31 s (divider delay), 9 s
+(model), 30 s (one alignment run), 226 s (start run), 396 s (settling run) and
+660 and 704 s (step runs), 2,154 s in all, against 2,942 s for the first bench
+run with 480 cycles on a busier machine. At fast the bench CPU holds about 530 s of the −0.5 ns run that stopped
 at trtol 3, and 1,217 s for its rerun at trtol 2. Every change stays within the
 tolerances above, and step_mismatch_pct, set by the −0.5 ns run at every corner,
 stays under its 20 % limit by less than its own 1.3-point tolerance at tt and
