@@ -153,159 +153,132 @@ impulse sensitivity function and .noise ("lanepll QVCO phase-noise bench").
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
-with six recorded repair attempts in "VCO failures"), the phase noise at slow
-(and its figure at fast, where the bench's linearity check stops it), the
-logic's flow, the spur and jitter rows, and the CI time, over 60 minutes of wall
-time and over 240 CPU minutes, against the specification's aim of 30 minutes
-(section 7).
+with six recorded repair attempts in "VCO failures"), the logic's flow, the spur
+and jitter rows, and the CI cost, which is under CI's 120-minute limit on 8 cores
+but over the 240 CPU minutes of a two-core machine (section 7).
 
 7 CPU time
 ==========
 
-The CPU time (user and system seconds of the ngspice runs) of each bench corner
-is given below, as the benches printed it in the CI run of commit 2a3b4db on a
-clean clone (every bench corner of the spec check side by side), the first with
-both banks extracted: for loop the sum of its runs' notes, for model its whole
-bench, for div, vco, start-up and pn the note of their ngspice runs. The power,
-biasstart and quad decks print no CPU time, since signoff runs them itself; the
-16 quad samples took 415 s in a hand run of `signoff sim` ("lanepll quadrature
-bench", section 5). The loop bench at fast and the pn bench at fast stopped with
-an error in that run, so they have no figure. The last column gives the figures
-of the CI run of commit c28c4ba, with the schematic bank.
+`make test` prints, after the verdict, the CPU seconds of every bench at every
+corner, of each planted fault's reruns, of the unit tests and of the bank's
+configuration. A command bench prints its own CPU and that of every ngspice run
+it waited for. A deck run by signoff prints the user and system time of its
+ngspice process, read from /proc before the run ends, since this ngspice build
+reports elapsed time only. The whole figure is /usr/bin/time around each
+sign-off run, and the wall time is read from signoff's reports.
+
+The table below gives the CPU minutes of each group for all three corners,
+against the budget of the plan (section CPU time), before and after the cuts.
+The before column is the CI run of commit ba730b2 on a clean clone, whose decks
+read ngspice's elapsed time. The after column is the CI run of commit 10e7e9a on
+a clean clone (8 cores, empty HOME).
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - tt
-     - slow
-     - fast
-     - c28c4ba (tt, slow, fast)
-   * - loop (fit, delay, settling, two alignment runs, model step and three
-       transistor runs)
-     - 2,847
-     - 2,500
-     - –
-     - 2,790, 2,340, 3,023
-   * - model (block runs, open loop, five cold starts, three 2 ms ramps,
-       end-code drift)
-     - 2,385
-     - 2,997
-     - 2,363
-     - 2,253, 2,727, 2,320
-   * - div (bias, QVCO, delay and nine or ten search runs)
-     - 814
-     - 634
-     - 913
-     - 758, 639, 782
-   * - vco
-     - 878
-     - 2,281
-     - 950
-     - 565, 1,426, 601
-   * - startup
-     - 1,046
-     - 937
-     - 1,089
-     - 634, 604, 655
-   * - pn (search, pushing, kicks, noise)
-     - 727
-     - 672
-     - –
-     - not built
-   * - logic (no corners, builds and runs)
-     - 18
-     - –
-     - –
-     - 18
+   * - Group
+     - Budget
+     - ba730b2
+     - 10e7e9a
+   * - loop
+     - 60
+     - 170.2
+     - 127.8
+   * - model and coldstart
+     - 30
+     - 153.7
+     - 116.3
+   * - vco, startup and div (with qfirst and divtop)
+     - 40
+     - 158.8
+     - 66.1
+   * - pn and quad
+     - 25
+     - about 28 (pn at fast stopped)
+     - 36.0
+   * - power, pump, biasstart and logic
+     - 5
+     - about 6
+     - 3.1
+   * - faults
+     - 10
+     - about 150
+     - 17.6
+   * - unit tests and bank configuration
+     - 8
+     - about 1.5
+     - 1.1
+   * - whole test run (/usr/bin/time)
+     - 178
+     - 699
+     - 368.4
+   * - wall time on 8 cores (minutes)
+     - 45
+     - 102.3
+     - 54.6
 
-The extracted bank holds each of the 668 switch fingers of a bank as its own
-device, merged into 24 devices with m by layout/merge.py, against 12 in the
-schematic, so the QVCO benches (vco, start-up, div) take 15 to 60 % more CPU
-time. In the CI run of 2a3b4db the unit tests, the bank's configuration and the
-spec check took 64 minutes of wall time (spec check 3,857 s); the run was
-stopped in its faults check, so it printed no CPU sum.
+The CPU table that `make test` printed in the CI run of commit 10e7e9a is
+copied below.
 
-The whole CI run of commit c28c4ba took 73 min 12 s of wall time on 8 cores, and
-`make test` printed 513.5 CPU minutes for the whole sign-off run (user and system
-of signoff and every bench run), against 391 for commit 0046b0d: the loop's
-whole transistor comparison and the model's block runs for the bias start and
-the bank-stepping ramps added to it, and two alignment runs instead of five and
-the comparator mismatch runs at a 50 ps step limit took from it. This is over
-the 240 CPU minutes that a two-core machine allows within CI's 120-minute limit
-(pending, ci-cpu-budget).
+.. code-block:: text
 
-The loop and model benches were also run alone at tt, with `signoff sim
-signoff/lanepll.toml loop --corner tt` and `signoff sim signoff/lanepll.toml
-model --corner tt` (schematic, two ngspice runs at a time for each bench, on a
-machine shared with other runs), before and after the cuts to the model bench.
-The table below gives the CPU seconds from the benches' notes. The loop bench's
-second column is from commit ecb09e4, whose settling deck at trtol 3 was taken
-back because its settling figures lost accuracy ("lanepll closed-loop bench",
-section 8), so the loop bench is as at fc87b73.
+   CPU seconds of the sign-off run, by bench and corner (benches: their own CPU lines; decks: the
+   ngspice process's user and system time, which the deck reads from /proc before it ends)
+   bench                tt     slow     fast      sum
+   biasstart            10       11       11       32
+   coldstart           212      389      231      831
+   div                 124      171      125      420
+   divtop               53       52       59      165
+   logic                17        -        -       17
+   loop               2360     1953     3352     7665
+   model              1832     2454     1861     6147
+   pn                  490      718      528     1735
+   power               136        -        -      136
+   qfirst               31       25       29       85
+   quad                  -      422        -      422
+   startup             414      749      461     1624
+   vco                 570      485      616     1672
+   benches                                      20950
+   fault bias_hold_switch_narrow                   29
+   fault comparator_inputs_swapped                777
+   fault divider_latch3_load_width                155
+   fault logic_window_rising_edge                  17
+   fault qvco_coupling_uncrossed                   76
+   faults                                        1054
+   signoff itself and other tools                  34
+   unit tests                                      38
+   bank configuration                              28
+   CPU of the whole test run: 368.4 minutes (user and system, /usr/bin/time)
+   wall time: unit tests 0.6, bank 0.1, lanepll 53.9, 54.6 minutes in all (signoff's reports)
 
-.. list-table::
-   :header-rows: 1
+The faults now fail short rows of their own benches. The comparator fault
+fails cold_start on the coldstart bench, which fits the model at the corner's
+temperature from 11 oscillator points. The Q core's coupling fault fails
+qfirst_order, one start kicked with Q a quarter cycle ahead of I. The divider
+fault fails divider_top, one run at 1.2 times the corner's highest VCO
+frequency, which also catches it at fast. The cuts and the figures before and
+after them at every corner are given in the design notes of each bench
+("lanepll closed-loop bench", "lanepll loop model", "lanepll cold-start bench",
+"lanepll QVCO tuning and start-up benches", "lanepll multi-modulus divider",
+"lanepll QVCO phase-noise bench", "lanepll quadrature bench", "lanepll charge
+pump, loop filter and power"). Every row met before is still met, with the
+same figure within its tolerance, except the phase noise, whose cycle and
+pushing runs now take 200 steps a cycle ("lanepll design review of the plan",
+section 4, M9). It now meets its row at every corner, and the bench gives a
+figure at fast, where its linearity check now kicks the same phases as the
+main set.
 
-   * - Run (tt)
-     - fc87b73
-     - after
-   * - loop: oscillator fit, divider delay, loop model
-     - 120, 38, 12
-     - 118, 35, 12 (ecb09e4)
-   * - loop: two alignment runs, settling run
-     - 36 and 50, 653
-     - 28 and 26, 430 (ecb09e4)
-   * - loop: start, +0.5 ns and −0.5 ns transistor runs
-     - 289, 900, 874
-     - 273, 877, 895 (ecb09e4)
-   * - loop: sum of the runs' notes
-     - 2,975
-     - 2,697 (ecb09e4)
-   * - model: block runs (mismatch runs included)
-     - 739
-     - 683 (fa0d9f0)
-   * - model: three 2 ms ramps
-     - 562, 592, 544
-     - 488, 512, 566 (fa0d9f0)
-   * - model: whole bench (user and system)
-     - 2,590
-     - 2,410 (fa0d9f0)
+Five groups stay over their shares. The figures below are from the CI run of
+commit 4432279, the same benches as 10e7e9a. The loop bench's transistor start
+and step runs took 1,723, 1,200 and 2,137 s at tt, slow and fast, and at fast the
+−0.5 ns run stopped at trtol 3 before its rerun at trtol 2. These runs are not
+yet started in lock, and each step run simulates again the 32 ns before its
+step. The model's block runs (46 QVCO points at three temperatures and the
+comparator mismatch runs) took 711, 1,361 and 702 s, and its three 2 ms ramps
+about 320 s each at 29 time points a reference cycle (50 before), against the
+plan's 15. The coldstart bench's fault reruns took 792 s of the faults' 10
+minutes, most of it oscillator points. The QVCO benches' Q-first start-up cases
+at slow need up to 40 ns to turn, and the pn bench's kick runs take about 250 s
+a corner at 200 steps a cycle. These stand on the pending list (ci-cpu-budget).
 
-The model bench printed the same lock_time_us (24.343 us), ramp_lol_flags (0)
-and ramp_slips (0) at both commits, with the same band steps and detector errors
-in every ramp. Its nominal comparator run now takes the 50 ps step limit of the
-mismatch runs (10 to 12 s of CPU against 45 to 52 s at 10 ps, at the three
-corners), and the 16 mismatch runs wait for the cold starts, so the planted
-fault with the comparator inputs swapped no longer makes them. That fault run
-has not been timed yet ("lanepll loop model", sections 3 and 4). The ramps made
-the same runs at both commits, so their spread of 10 % is the load of the
-machine, and the cut saves about 40 s of CPU a corner. The loop bench at
-ecb09e4 printed freq_error_ppm 8.469, phase_drift_ps 2.196 and
-step_mismatch_pct 15.2, against 1.414, 0.1456 and 16.43 at fc87b73, both with
-no count or sign error.
-
-The whole CI run of commit 0046b0d took 56 min 11 s of wall time on 8 cores
-(391 CPU minutes of user time), against 71 min 45 s and 523 CPU minutes for
-commit 758404c: the spec check took 2,500 s (3,305 s before) and the faults
-check, now with four faults, 799 s (932 s). Three changes made the difference.
-The div deck runs at 25 time points an input period instead of 50 ("lanepll
-multi-modulus divider", section 9), which halved its runs. The Makefile now
-limits the ngspice runs on the machine to one a core (LANEPLL_SLOTS), over all
-bench corners and fault copies that signoff runs side by side: the same runs
-cost 25 to 56 % more CPU time beside some twenty other processes than alone
-("lanepll closed-loop bench", section 6), and eight cores shared by sixteen
-copies of one divider run spent 17 % more CPU time a run than eight copies. The
-runs of the loop's settling and transistor decks and of the model deck take a
-free core first (LANEPLL_FIRST), since signoff starts those benches last.
-
-In that run the loop benches started after 7 minutes and ended after 25 to 28,
-and the model benches started after 10 to 13 minutes and ended after 35 to 42;
-the model at slow ended the spec check. The vco bench at slow (64 points and 55
-longer runs) waited for cores behind the loop's and model's runs and ended after
-29 min 21 s, 39 s inside its 30-minute time-out; the time-out is now 45 minutes
-(signoff/lanepll.toml), a change made after that run. The faults check's pole
-was the model bench on the copy with the comparator inputs swapped (798 s),
-which measures every block before its cold starts fail. The CI run of commit
-c28c4ba took 73 min 12 s on 8 cores (spec check 3,167 s, faults check 1,156 s);
-the specification's aim of 30 minutes is not met (pending, ci-cpu-budget).

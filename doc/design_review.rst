@@ -542,3 +542,32 @@ repair and the test or run that covers each now.
      - make test prints the CPU of the whole sign-off run; the cuts made
        and the poles that remain are given in the datasheet, section 7.
      - The CI run itself; the poles over budget stand on the pending list.
+   * - M8 (again)
+     - The CI run of commit ba730b2 cost 699 CPU minutes and 102.3 minutes of
+       wall time, with three of its five planted faults aimed at rows of
+       benches of 15 to 60 CPU minutes a corner, which the faults check runs
+       again at every corner.
+     - serious
+     - Each fault fails a short row of its own bench (cold_start on the
+       coldstart bench, qfirst_order, divider_top); vco, start-up, div and pn
+       runs start near their operating points; the model deck takes each
+       modulus off through a sum register; the loop fits four bands and
+       aligns once. make test prints a CPU table by bench and corner.
+     - CI run of commit 10e7e9a (datasheet, section 7); the loop, the model
+       with the cold starts, the QVCO benches, pn and the faults check stay
+       over their shares (pending, ci-cpu-budget).
+   * - M9
+     - The pn bench read the switch-gate pushing from runs at 64 steps a
+       cycle, which overstates it by about 25 % (42.8 against 33.8, 31.8 and
+       30.9 MHz/V at 200, 400 and 800 steps, tt, band 4), so the phase-noise
+       estimate read about 1.4 dB high.
+     - moderate
+     - Cycle and pushing runs at 200 steps a cycle.
+     - pn bench at every corner ("lanepll QVCO phase-noise bench").
+   * - M10
+     - The hand headers named the blocks by absolute paths, so a copy of the
+       project with a planted fault read the unpatched qvco.sp through a
+       build folder copied from the original.
+     - minor
+     - make headers writes relative include paths.
+     - The qvco_coupling_uncrossed fault on row qfirst_order (faults check).

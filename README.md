@@ -24,61 +24,44 @@ on the kit's devices; the modulator is SystemVerilog.
 ## 2 Results
 
 The table below gives the figures of the whole sign-off run of CI on a clean
-clone of commit 2a3b4db (`make test`, 2026-12-23), the first in which every
-bench simulates both switched banks extracted from their layout (capacitance
-only) and every other block as a schematic. That run's spec check ended with
-two errors, both at fast: the −0.5 ns transistor step run of the loop bench
-stopped on a time step too small, and the pn bench's kick linearity check
-failed. The loop rows at fast and the phase noise at fast therefore have no
-figure from it, and the run was stopped in its faults check. A transistor run
-that stops this way is now run again at trtol 1, a repair that came after that
-run and was checked by a hand run only (below the table). The phase noise at
-fast stays without a figure and is on signoff/pending, which lists every row
-that is not met or not built, with its reason.
+clone of commit 10e7e9a (`make test`, 2026-12-24), which ended SIGNOFF OPEN.
+Every bench simulates both switched banks extracted from their layout
+(capacitance only, no wiring resistance) and every other block as a schematic.
+signoff/pending lists every row that is not met or not built, with its reason.
 
 | Row | Figure (bench) | tt | slow | fast | Limit | Status |
 |---|---|---|---|---|---|---|
-| range_low | f_min_ghz (vco) | 3.5672 | 3.4227 | 3.6817 | ≤ 3.9 GHz | met, extracted bank |
-| range_high | f_max_ghz (vco) | 4.228 | 4.1462 | 4.3015 | ≥ 4.1 GHz | met, extracted bank |
-| band_overlap | overlap_min_pct (vco) | 48.07 | 55.43 | 51.18 | ≥ 30 % | met, extracted bank |
-| device_stress | soa_margin_v (vco) | −0.6203 | −0.2231 | −0.9103 | ≥ 0 V | not met (pending) |
-| iq_order | q_lag_min_deg (startup) | 89.38 | 89.04 | 89.36 | ≥ 45° | met |
-| divider_speed | margin_pct (div, to 2.5 %) | 40 | 25 | 40 | ≥ 10 % | met |
-| quadrature | error_deg (quad, worst of 16 mismatch samples) | – | 1.469 | – | ≤ 3° | met, extracted bank |
-| quadrature_stretch | error_deg (quad) | – | 1.469 | – | ≤ 1.5° | met (stretch, gates nothing) |
-| phase_noise | l_1mhz_dbc (pn, estimate) | −117.67 | −111.13 | no figure | ≤ −112 dBc/Hz | not met at slow (pending) |
-| power | total_mw (power) | 48.79 | – | – | ≤ 90 mW | met (tt only) |
-| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 3.944 | 2.859 | no figure | ≤ 20 ppm | met at tt and slow |
-| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.7268 | 0.598 | no figure | ≤ 5 ps | met at tt and slow |
-| lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | no figure | 0 | met at tt and slow |
-| lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | no figure | 0 | met at tt and slow |
-| model_agreement | step_mismatch_pct (loop, worst of three comparisons) | 19.21 | 19.71 | no figure | ≤ 20 % | met at tt and slow |
-| cold_start | lock_time_us (model, from power-up) | 24.343 | 24.343 | 24.343 | ≤ 30 us | met (model) |
+| range_low | f_min_ghz (vco) | 3.5658 | 3.4235 | 3.6812 | ≤ 3.9 GHz | met, extracted bank |
+| range_high | f_max_ghz (vco) | 4.2279 | 4.1455 | 4.3013 | ≥ 4.1 GHz | met, extracted bank |
+| band_overlap | overlap_min_pct (vco) | 48.13 | 55.81 | 51.27 | ≥ 30 % | met, extracted bank |
+| device_stress | soa_margin_v (vco) | −0.6127 | −0.2473 | −0.8894 | ≥ 0 V | not met (pending) |
+| iq_order | q_lag_min_deg (startup) | 89.36 | 89.20 | 89.35 | ≥ 45° | met, extracted bank |
+| qfirst_order | q_lag_deg (qfirst; the project's own row) | 90.01 | 89.96 | 90.02 | ≥ 45° | met, extracted bank |
+| divider_speed | margin_pct (div, to 2.5 %) | 40 | 25 | 40 | ≥ 10 % | met, extracted bank |
+| divider_top | wrong_cycles (divtop, at 1.2 f_vco_max; the project's own row) | 0 | 0 | 0 | 0 | met, extracted bank |
+| quadrature | error_deg (quad, worst of 16 mismatch samples) | – | 1.49 | – | ≤ 3° | met, extracted bank |
+| quadrature_stretch | error_deg (quad) | – | 1.49 | – | ≤ 1.5° | met (stretch, gates nothing) |
+| phase_noise | l_1mhz_dbc (pn, estimate) | −119.11 | −112.58 | −122.56 | ≤ −112 dBc/Hz | met, extracted bank |
+| power | total_mw (power) | 48.77 | – | – | ≤ 90 mW | met (tt only) |
+| lock_typical_*, lock_frequency | freq_error_ppm (loop, settling run) | 1.862 | 3.858 | 0.09721 | ≤ 20 ppm | met |
+| lock_typical_*, lock_phase | phase_drift_ps (loop, settling run) | 0.519 | 0.9498 | 0.03912 | ≤ 5 ps | met |
+| lock_typical_*, lock_count | count_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
+| lock_typical_*, lock_sign | sign_errors (loop, transistor runs) | 0 | 0 | 0 | 0 | met |
+| model_agreement | step_mismatch_pct (loop, worst of three comparisons) | 19.27 | 19.85 | 16.92 | ≤ 20 % | met |
+| cold_start | lock_time_us (coldstart, model from power-up) | 24.343 | 24.343 | 24.343 | ≤ 30 us | met (model) |
 | ramp_loss_of_lock | ramp_lol_flags (model) | 0 | 0 | 0 | 0 | met (model) |
 | ramp_cycle_slips | ramp_slips (model) | 0 | 0 | 0 | 0 | met (model) |
 | bias_wait | wait_margin_us (biasstart; the project's own row) | 1.3992 | 1.0741 | 1.7356 | ≥ 0 us | met |
-| bank_q_on | q_on (bank, signoff/bank.toml; the project's own row) | 76.67 | 59.84 | 91.65 | ≥ 40 | met, extracted bank |
+| bank_q_on | q_on (bank, signoff/bank.toml; the project's own row) | 76.67 | 59.84 | 91.65 | ≥ 40 | met, extracted bank (capacitance only) |
 | logic_bench | failures (logic) | 0 | – | – | 0 | met (no corners) |
 | logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
+| ref_spur, jitter, flow_* | – | – | – | – | – | not built (pending) |
 
 signoff/bank.toml, run whole in the same CI run, ended SIGNOFF PASS: zero DRC
 errors in the kit's deck, an LVS match of the drawn bank against its schematic,
-the bank_q_on row at every corner and its layout fault caught. The quad and pn
-figures depend on the extracted bank, and so do the vco, start-up, loop and
-model figures, since the QVCO is in all of them.
-
-The −0.5 ns transistor step run at fast of that CI run, which stopped at 58.7 ns
-on a time step too small at trtol 3, ran to its end by hand from the same deck
-at trtol 1 (1,574 s of CPU) and at trtol 2, with the same retimed codes in all
-17 divider cycles ("lanepll closed-loop bench", section 3). The loop bench now
-runs such a run again at trtol 1; it has not been run whole at fast since, so
-the loop rows at fast have no figure from this release's bank.
-
-The loop's bandwidth, as the model bench prints it over the 16 bands at
-N = 26 2/3 with the pump code of the loop-gain rule and the Kvco measured at the
-corner (same CI run): unity gain 1.89 to 2.10 MHz at tt, 1.75 to 2.01 MHz at
-slow and 2.02 to 2.25 MHz at fast, with at least 63.9, 62.8 and 63.3 deg of
-phase margin ("lanepll loop model").
+the bank_q_on row at every corner and its layout fault caught. The bank's
+figures leave out its wiring resistance, which its capacitance-only extraction
+does not hold.
 
 The loop figures come from the loop bench's runs ("lanepll closed-loop bench"):
 freq_error_ppm and phase_drift_ps from the settling run (fitted behavioural
@@ -86,30 +69,35 @@ oscillator, behavioural divider with the div bench's delay, the other analog
 blocks as transistors), count_errors and sign_errors from the +0.5 ns and
 −0.5 ns step runs of the whole transistor deck, and step_mismatch_pct from the
 loop model's step run in the same fitted band, the worst of its comparisons with
-the settling run and with each transistor step run from that run's state. The
-logic figures come from the logic bench's own behavioural loop ("lanepll
-logic"). The power figure is from the power bench, pump disabled and the
-modulus fixed, logic not included ("lanepll charge pump, loop filter and
-power"). The vco and start-up figures are from "lanepll QVCO tuning and
-start-up benches", the divider's from "lanepll multi-modulus divider". The
-cold_start and ramp figures come from the loop model bench (phase-domain model
-with the project's logic in d_cosim, the pump-code table of the loop-gain rule
-and block values measured at the corner, "lanepll loop model", sections 4 and
-5); lock_time_us is the worst of three cold starts and two end-code starts, and
-ramp_lol_flags also needs the end-code lock-detection run to pass. The five
-planted faults of the sign-off configuration (logic window on the rising edge,
-comparator inputs swapped, divider latch loads drawn narrow, the Q core's
-coupling not crossed, the bias hold switches drawn narrow) were last run whole
-in the CI run of commit c28c4ba, which caught all five; the CI run of 2a3b4db
-was stopped in its faults check. The layout fault of the bank (the last strip
-of each switch row left uncontacted) was caught by LVS in the CI run of
-2a3b4db. In that run the unit tests, the bank's configuration and the spec check
-took 64 minutes of wall time on 8 cores (spec check 3,857 s), against 73
-minutes 12 seconds for the whole CI run of c28c4ba (datasheet, section 7).
+the settling run and with each transistor step run from that run's state. A
+transistor run that stops on a time step too small is run again at trtol 2,
+then 1; at fast the −0.5 ns run needed trtol 2. The logic figures come from the
+logic bench's own behavioural loop ("lanepll logic"). The power figure is from
+the power bench, pump disabled and the modulus fixed, logic not included
+("lanepll charge pump, loop filter and power"). The vco, start-up and qfirst
+figures are from "lanepll QVCO tuning and start-up benches", the divider's from
+"lanepll multi-modulus divider", the phase noise (an estimate from the impulse
+sensitivity function and .noise, cycle and pushing runs at 200 steps a cycle)
+from "lanepll QVCO phase-noise bench". The cold_start figure comes from the
+coldstart bench ("lanepll cold-start bench"), the ramp figures from the loop
+model bench ("lanepll loop model"): both run the phase-domain model with the
+project's logic in d_cosim, the pump-code table of the loop-gain rule and block
+values measured at the corner. lock_time_us is the worst of three cold starts
+and two end-code starts.
+
+The five planted faults of the sign-off configuration were caught in the same
+run, each on a short row: the logic window on the rising edge (logic_bench),
+the comparator inputs swapped (cold_start), the divider latch loads drawn
+narrow (divider_top, at every corner), the Q core's coupling not crossed
+(qfirst_order) and the bias hold switches drawn narrow (bias_wait). The run
+took 54.6 minutes of wall time on 8 cores and 368.4 CPU minutes (datasheet,
+section 7), against the 178 of the budget and the 240 that a two-core machine
+allows (pending, ci-cpu-budget).
 
 The plots below were made by lanepll/plots.py (`make plots`) from the CI run of
-commit 2a3b4db (schematics with both banks extracted), and the bank's picture
-by layout/plot.py (`make layout-plot`) from its GDS.
+commit 2a3b4db (schematics with both banks extracted), before the cuts of this
+release, and the bank's picture by layout/plot.py (`make layout-plot`) from its
+GDS.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Settling after the 0.5 ns step at tt](doc/plots/lock_tt.png)
@@ -124,7 +112,7 @@ requirements.txt, the d_cosim libraries under build/cosim).
 | Command | What it does |
 |---|---|
 | `make loop` | Main job: the closed loop at the typical corner (`signoff sim signoff/lanepll.toml loop --corner tt`), printing its figures |
-| `make test` | Tests: unit tests, then `signoff run signoff/bank.toml` and `signoff run signoff/lanepll.toml` whole, then the pending list and the CPU of the whole sign-off run (what `.ci/run` calls) |
+| `make test` | Tests: unit tests, then `signoff run signoff/bank.toml` and `signoff run signoff/lanepll.toml` whole, then the pending list and the CPU table by bench, corner and fault (what `.ci/run` calls) |
 
 The Makefile limits the ngspice runs on the machine to one a core
 (LANEPLL_SLOTS, from `nproc`), over every bench, corner and fault copy that
