@@ -153,7 +153,9 @@ impulse sensitivity function and .noise ("lanepll QVCO phase-noise bench").
 Every row that is not met and every part not built yet is listed with its reason in
 signoff/pending, which CI prints. The main open points of this release are the
 device stress of the tail-less cores (tank peaks above the 1.6 V junction rating,
-with six recorded repair attempts in "VCO failures"), the logic's flow, the spur
+with six recorded repair attempts in "VCO failures"), the divider's miss of
+divider_speed at the slow and cold crossing (ss, 1.14 V, −40 °C), which CI does
+not run ("lanepll multi-modulus divider", section 7), the logic's flow, the spur
 and jitter rows, and the CI cost, which is under CI's 120-minute limit on 8 cores
 but over the 240 CPU minutes of a two-core machine (section 7).
 

@@ -571,3 +571,10 @@ repair and the test or run that covers each now.
      - minor
      - make headers writes relative include paths.
      - The qvco_coupling_uncrossed fault on row qfirst_order (faults check).
+   * - M11
+     - The divider miscounts inside divider_speed's 10 % margin at ss, 1.14 V,
+       −40 °C; the vco bench's trap at xmu 0.4 and 4 ps reads band overlap
+       high, most at slow.
+     - moderate
+     - Both stated in the documents; the divider is not mended.
+     - Pending, corner-crossings.

@@ -464,6 +464,18 @@ The divider_speed row is met on the schematic at every corner run (section 4).
 The first cell now fails by missing its swallow from about 5.2 GHz at slow, and
 the two-cell chain has not been traced stage by stage at that frequency.
 
+The divider fails divider_speed at the slow and cold crossing: ss transistors,
+1.14 V, −40 °C, wcs passives and rcoil 1.1, which the div bench (tt, slow and
+fast) does not run. A run outside CI at that crossing wired divbuf, the mmd and
+the detector's clock load as in the top level, drove the I side through 20 ohm
+a side with a sine at the I tank's own swing and common mode for band 0 at vhi,
+and stepped the modulus through 16 to 31 with every timing of a change against
+the divider edge. The chain divided every modulus correctly at that crossing's
+highest VCO frequency, and miscounted inside the 10 % margin above it, most
+often on moduli with p1 set, the second CML cell's bit. That cell's modulus
+loop, slowest at low supply and cold, has not been traced stage by stage, and
+the divider is not mended for this crossing (pending, corner-crossings).
+
 Before the cut of section 10 a clean bench corner took 824 to 969 s of CPU
 (section 4 and below), and a faulted one 781 to 1734 s (section 6). The ratio check of the delay run was tried on the record of an
 earlier 4.0 GHz delay run at tt (seven cycles of 16, none flagged), and it ran in

@@ -37,8 +37,13 @@ the last 3 ns, at least ten cycles. Where the swing over the last nanosecond of
 that window differs from the swing over its first nanosecond by more than 3 % in
 either direction, the point is run again for 10 ns and then for 20 ns, each time
 with the window at the end. A point still changing at 20 ns fails the bench.
-The figures and the stress come from the last run of each point. The
-parameters of the deck are listed below.
+The figures and the stress come from the last run of each point.
+
+The deck integrates with trap at xmu = 0.4 and a 4 ps step. That setting damps
+the swing and reads each band's tuning span high, most at slow, so the
+band-overlap figures of this document, the slow ones most, are read high; the
+swings and the stress read low (section 6). The parameters of the deck are
+listed below.
 
 .. list-table::
    :header-rows: 1
@@ -562,6 +567,9 @@ and those after are from ``signoff sim`` of the benches of commits 7a2bda8
      - 1,086
      - 478
      -
+
+The overlap figures are read with trap at xmu = 0.4 and a 4 ps step, which
+reads the tuning spans high, most at slow (section 1).
 
 Each tolerance is the difference between the figure before and the same
 figure from a finer run at tt on a copy of the bench: a 2 ps step, 10 ns runs

@@ -57,6 +57,10 @@ signoff/pending lists every row that is not met or not built, with its reason.
 | logic_reset | reset_unknowns (logic) | 0 | – | – | 0 | met (no corners) |
 | ref_spur, jitter, flow_* | – | – | – | – | – | not built (pending) |
 
+The vco bench reads overlap_min_pct with trap at xmu = 0.4 and a 4 ps step,
+which damps the swing and reads the tuning span of each band high, most at
+slow, so the overlap figures above, the slow one most, are high.
+
 signoff/bank.toml, run whole in the same CI run, ended SIGNOFF PASS: zero DRC
 errors in the kit's deck, an LVS match of the drawn bank against its schematic,
 the bank_q_on row at every corner and its layout fault caught. The bank's
