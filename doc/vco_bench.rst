@@ -568,9 +568,6 @@ and those after are from ``signoff sim`` of the benches of commits 7a2bda8
      - 478
      -
 
-The overlap figures are read with trap at xmu = 0.4 and a 4 ps step, which
-reads the tuning spans high, most at slow (section 1).
-
 Each tolerance is the difference between the figure before and the same
 figure from a finer run at tt on a copy of the bench: a 2 ps step, 10 ns runs
 measured over their last 4 ns, at bands 0, 1, 3, 4, 7, 8, 14 and 15, which hold
